@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Bench lock: the whole transistor loop at one corner, 40 reference cycles from near lock.
+
+1. Short VCO runs of its own (VCO, coil, buffer and the ILFD as the buffer's load, vint and vprop from
+   ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then the vint that gives
+   6.4 GHz on it.
+2. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset, vprop at vcm, the PFD held in
+   reset and the divider held in reset while the VCO and the ILFD start; both are released on one reference
+   edge (design review R8), then 40 reference cycles at trap, 50 steps a VCO cycle.
+3. It prints, over the last 8 reference cycles:
+     phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
+     period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
+     power_mw        mean supply power of the loop (vdd times the mean supply current)
+   and band, vint_v, ilfd_code, devices, wall_s. It writes lock_cycles.csv (one row a reference cycle) in
+   its run folder for the plot, and exits non-zero when any simulation fails.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml lock --corner tt`), which sets SIGNOFF_HEADER (models,
+temperature, vdd and the corner's parameters), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR and
+SIGNOFF_VDD. For development, LOCK_BHV (or --bhv) names cells to replace by their behavioural stand-ins in
+model/standins.sp, and LOCK_CYCLES (or --cycles) shortens the run; neither is set in sign-off.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 200e6
+TREF = 1 / FREF
+N = 32
+FTARGET = N * FREF
+STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
+CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"]
+# The ILFD's L2 code for each VCO band at tt: the banks' MIM shares are matched (design review R5), so the
+# codes are equal until the ilfd bench gives a table of its own.
+ILFD_CODE = {band: band for band in range(16)}
+TRIM_CODE = 7                      # proportional pump at 1.02 x its nominal 0.5 mA
+WARMUP_CYCLES = 2                  # reference cycles for the VCO and ILFD to start before loop close
+LAST = 8                           # cycles measured at the end
+
+
+class SimFailed(Exception):
+    pass
+
+
+def bits(code, width=4):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def run_ngspice(deck_text, name, folder):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    log.write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|no such command|Too (few|many) parameters", line)
+           and not re.search(r"(?i)measure", line)]
+    if done.returncode != 0 or bad:
+        raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    return done.stdout
+
+
+def measured(text, name):
+    match = re.search(rf"(?mi)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match or re.search(rf"(?mi)^\s*{name}\s*=\s*failed|measure {name}.*failed", text):
+        return None
+    return float(match[1])
+
+
+def top_text(bhv):
+    """blocks/mystrobe_top.sp, with the named cells replaced by their stand-ins."""
+    text = (ROOT / "blocks/mystrobe_top.sp").read_text()
+    for cell in bhv:
+        text = re.sub(rf"(?m)^(x\S+\s.*\s){cell}\s*$", rf"\1bhv_{cell}", text)
+    return text
+
+
+def head(args, folder, bhv):
+    lines = [f'.include "{args.header}"', f'.include "{args.netlist}"']
+    if bhv:
+        lines.append(f'.include "{ROOT / "model/standins.sp"}"')
+    (folder / "top.sp").write_text(top_text(bhv))
+    lines.append(f'.include "{folder / "top.sp"}"')
+    return "\n".join(lines)
+
+
+def vco_deck(args, folder, bhv, band, vint):
+    """The RF chain alone: frequency of the tank over 32 cycles after start-up."""
+    inst = lambda cell: ("bhv_" + cell) if cell in bhv else cell
+    b = bits(band)
+    c = bits(ILFD_CODE[band])
+    vdd = args.vdd
+    code = lambda v: f"{vdd if v else 0}"
+    return f"""* lock bench: VCO band search, band {band}, vint {vint:.4f}
+{head(args, folder, bhv)}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vint vint 0 {vint:.5f}
+Vprop vprop 0 {{vdd/2}}
+Vb0 b0 0 {code(b[0])}
+Vb1 b1 0 {code(b[1])}
+Vb2 b2 0 {code(b[2])}
+Vb3 b3 0 {code(b[3])}
+Vc0 c0 0 {code(c[0])}
+Vc1 c1 0 {code(c[1])}
+Vc2 c2 0 {code(c[2])}
+Vc3 c3 0 {code(c[3])}
+Iibv vdd ib_vco 50u
+Iibb vdd ib_buf 50u
+Iibi vdd ib_ilfd 50u
+xvco tp tn vint vprop b0 b1 b2 b3 ib_vco en vdd 0 {inst('vco')}
+xlvco tp tn vdd {inst('coil_vco')}
+xbuf tp tn injp injn ib_buf en vdd 0 {inst('vco_buf')}
+xilfd op on injp injn ljp ljn l2p l2n c0 c1 c2 c3 vint ib_ilfd en vdd 0 {inst('ilfd')}
+xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
+.ic v(tp)={vdd + 0.02} v(tn)={vdd - 0.02} v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
+.options method=trap
+.tran {STEP:.4e} 9n 0 {STEP:.4e}
+.meas tran ta when v(tp)=v(tn) rise=20
+.meas tran tb when v(tp)=v(tn) rise=52
+.end
+"""
+
+
+def vco_frequency(args, folder, bhv, band, vint):
+    text = run_ngspice(vco_deck(args, folder, bhv, band, vint), f"vco_b{band}_v{vint:.4f}", folder)
+    ta, tb = measured(text, "ta"), measured(text, "tb")
+    if ta is None or tb is None or tb <= ta:
+        raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V; see {folder}")
+    return 32 / (tb - ta)
+
+
+def find_band_and_vint(args, folder, bhv, log):
+    vmid = args.vdd / 2
+    seen = {}
+
+    def f_at(band, vint=vmid):
+        key = (band, round(vint, 5))
+        if key not in seen:
+            seen[key] = vco_frequency(args, folder, bhv, band, vint)
+            log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz")
+        return seen[key]
+
+    # Binary search at vmid: a higher code switches more capacitance in, so the frequency falls with code.
+    low, high = 0, 15
+    while high - low > 1:
+        mid = (low + high) // 2
+        if f_at(mid) > FTARGET:
+            low = mid
+        else:
+            high = mid
+    # Both bands that bracket the target are measured; the nearer is kept (design review R6).
+    band = min((low, high), key=lambda b: abs(f_at(b) - FTARGET))
+    # vint on that band by the secant method from two points.
+    v0, v1 = vmid - 0.15, vmid + 0.15
+    f0, f1 = f_at(band, v0), f_at(band, v1)
+    vint = vmid
+    for _ in range(4):
+        if f1 == f0:
+            break
+        vint = v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
+        vint = min(max(vint, 0.2), args.vdd - 0.2)
+        fv = f_at(band, vint)
+        if abs(fv - FTARGET) < 1e6:
+            break
+        v0, f0, v1, f1 = v1, f1, vint, fv
+    return band, vint, f_at(band, vint)
+
+
+def loop_deck(args, folder, bhv, band, vint, cycles):
+    vdd = args.vdd
+    b, c, t = bits(band), bits(ILFD_CODE[band]), bits(TRIM_CODE)
+    code = lambda v: f"{vdd if v else 0}"
+    rise = 20e-12
+    # Reference: 50 % crossings at k * TREF (k = 0, 1, ...): the pulse starts rise/2 early.
+    t_close = WARMUP_CYCLES * TREF
+    t_release = t_close + 30e-12          # just after the closing edge: the PFD's first edge is the next one
+    t_end = t_close + (cycles + 0.3) * TREF
+    return f"""* lock bench: whole loop, band {band}, vint {vint:.4f} V, {cycles} reference cycles
+{head(args, folder, bhv)}
+Vdd vdd 0 {{vdd}}
+Vref ref 0 PULSE(0 {{vdd}} {TREF - rise / 2:.6e} {rise:.3e} {rise:.3e} {TREF / 2 - rise:.6e} {TREF:.6e})
+Ven en 0 {{vdd}}
+* PFD held in reset and divider held in reset until just after the closing reference edge
+Vrst rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + rise:.6e} 0)
+Vrstb rstb 0 PWL(0 0 {t_release:.6e} 0 {t_release + rise:.6e} {{vdd}})
+Vhold hold 0 0
+Vts1 tsel1 0 0
+Vts0 tsel0 0 0
+Vb0 b0 0 {code(b[0])}
+Vb1 b1 0 {code(b[1])}
+Vb2 b2 0 {code(b[2])}
+Vb3 b3 0 {code(b[3])}
+Vc0 c0 0 {code(c[0])}
+Vc1 c1 0 {code(c[1])}
+Vc2 c2 0 {code(c[2])}
+Vc3 c3 0 {code(c[3])}
+Vt0 t0 0 {code(t[0])}
+Vt1 t1 0 {code(t[1])}
+Vt2 t2 0 {code(t[2])}
+Vt3 t3 0 {code(t[3])}
+xtop ref rst rstb en hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
++ outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd 0 mystrobe_top
+* the PHY's load on the output converter
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.tp)={vdd + 0.02} v(xtop.tn)={vdd - 0.02}
++ v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
+.options method=trap
+.save v(ref) v(fb) v(vint) v(vprop) i(vdd)
+.tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
+.meas tran ivdd avg i(vdd) from={t_close + (cycles - LAST) * TREF:.6e} to={t_close + cycles * TREF:.6e}
+.control
+run
+wrdata {folder / 'loop.dat'} v(fb) v(vint) v(vprop)
+.endc
+.end
+"""
+
+
+def crossings(times, values, level):
+    """Times where values rise through level, by linear interpolation."""
+    found = []
+    for i in range(1, len(times)):
+        if values[i - 1] < level <= values[i]:
+            found.append(times[i - 1] + (level - values[i - 1]) * (times[i] - times[i - 1]) / (values[i] - values[i - 1]))
+    return found
+
+
+def read_wrdata(path):
+    """wrdata writes a time column before each vector: t fb t vint t vprop."""
+    times, fb, vint, vprop = [], [], [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 6:
+            times.append(float(words[0]))
+            fb.append(float(words[1]))
+            vint.append(float(words[3]))
+            vprop.append(float(words[5]))
+    return times, fb, vint, vprop
+
+
+def value_at(times, values, when):
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    return values[lo]
+
+
+def count_devices(netlist_path, top):
+    """PSP transistors, varactors, MIM capacitors and resistors of the kit in the flattened loop."""
+    text = Path(netlist_path).read_text() + "\n" + top
+    subckts, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            subckts[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xXmM":
+            plain = [w for w in words[1:] if "=" not in w]
+            mult = 1
+            for w in words:
+                if w.lower().startswith("m="):
+                    try:
+                        mult = int(float(w[2:]))
+                    except ValueError:
+                        pass
+            subckts[current].append((plain[-1].lower() if plain else "", mult))
+
+    def count(name):
+        total = 0
+        for model, mult in subckts.get(name, []):
+            if model.startswith(("sg13_", "cap_", "rppd", "rsil", "rhigh")):
+                total += 1
+            elif model in subckts:
+                total += count(model)
+        return total
+
+    return count("mystrobe_top")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--bhv", default=os.environ.get("LOCK_BHV", ""), help="cells to replace by stand-ins, with commas")
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", "40")))
+    parser.add_argument("--band", type=int, help="skip the search: this band")
+    parser.add_argument("--vint", type=float, help="skip the search: this vint")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd):
+        sys.exit("lock.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD (or --header, --netlist, --dir, --vdd)")
+    bhv = [cell.strip() for cell in args.bhv.split(",") if cell.strip()]
+    if unknown := [cell for cell in bhv if cell not in CELLS]:
+        sys.exit(f"lock.py: no stand-in for {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+    if args.cycles < LAST + 1:
+        sys.exit(f"lock.py: --cycles must be more than {LAST}")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    def log(text):
+        print(text, flush=True)
+
+    try:
+        log(f"stand-ins: {', '.join(bhv) or 'none (whole transistor loop)'}")
+        if args.band is not None and args.vint is not None:
+            band, vint = args.band, args.vint
+            fvco = float("nan")
+        else:
+            band, vint, fvco = find_band_and_vint(args, folder, bhv, log)
+        log(f"chosen: band {band}, vint {vint:.4f} V, VCO alone at {fvco / 1e9:.5f} GHz")
+        text = run_ngspice(loop_deck(args, folder, bhv, band, vint, args.cycles), "loop", folder)
+    except SimFailed as error:
+        print(f"Error: {error}")
+        return 1
+
+    times, fb, vints, vprops = read_wrdata(folder / "loop.dat")
+    t_close = WARMUP_CYCLES * TREF
+    edges = [t for t in crossings(times, fb, args.vdd / 2) if t > t_close + 0.5 * TREF]
+    refs = [t_close + k * TREF for k in range(1, args.cycles + 1)]
+    rows = []
+    for k, t_ref in enumerate(refs, start=1):
+        near = min(edges, key=lambda t: abs(t - t_ref)) if edges else None
+        if near is None or abs(near - t_ref) > TREF / 2:
+            near = None
+        rows.append((k, t_ref, near, None if near is None else near - t_ref, value_at(times, vints, t_ref),
+                     value_at(times, vprops, t_ref)))
+    with open(folder / "lock_cycles.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "t_ref_ns", "t_fb_ns", "phase_err_ps", "vint_v", "vprop_v"])
+        for k, t_ref, near, err, vi, vp in rows:
+            table.writerow([k, f"{t_ref * 1e9:.4f}", "" if near is None else f"{near * 1e9:.4f}",
+                            "" if err is None else f"{err * 1e12:.3f}", f"{vi:.5f}", f"{vp:.5f}"])
+    last = rows[-LAST:]
+    ivdd = measured(text, "ivdd")
+    if any(row[3] is None for row in last) or ivdd is None:
+        print("Error: the feedback had no rising edge near every one of the last reference edges, "
+              "or the supply current was not measured: the loop did not lock")
+        for k, t_ref, near, err, vi, vp in rows:
+            log(f"  cycle {k:2d}: fb {'none' if near is None else f'{err * 1e12:8.1f} ps'}  vint {vi:.4f}")
+        return 1
+    phase_err = sum(abs(row[3]) for row in last) / LAST
+    fb_last = [row[2] for row in last]
+    period = (fb_last[-1] - fb_last[0]) / (LAST - 1)
+    for k, t_ref, near, err, vi, vp in rows:
+        log(f"  cycle {k:2d}: phase error {err * 1e12:8.1f} ps  vint {vi:.4f} V  vprop {vp:.4f} V" if err is not None
+            else f"  cycle {k:2d}: no fb edge  vint {vi:.4f} V")
+    print(f"band = {band}")
+    print(f"vint_v = {vint:.5f}")
+    print(f"ilfd_code = {ILFD_CODE[band]}")
+    print(f"devices = {count_devices(args.netlist, (folder / 'top.sp').read_text())}")
+    print(f"phase_err_ps = {phase_err * 1e12:.4f}")
+    print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
+    print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+"""The project's own tests of the lock bench's script, the loop's wiring and the stand-ins."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lock  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+ALL = ",".join(lock.CELLS)
+
+
+def plain(text):
+    """SPICE text with comments dropped and continuation lines joined."""
+    lines = [re.sub(r"\s\$.*|;.*", "", line) for line in text.split("\n") if not line.lstrip().startswith("*")]
+    return re.sub(r"\n\+", " ", "\n".join(lines))
+
+
+def subckts(text):
+    """{name: [ports]} of every .subckt in a SPICE text."""
+    text = plain(text)
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            found[words[1]] = [w for w in words[2:] if "=" not in w]
+    return found
+
+
+def cell_ports():
+    ports = {}
+    for cell in lock.CELLS:
+        ports.update(subckts((ROOT / "blocks" / f"{cell}.sp").read_text()))
+    return ports
+
+
+def test_every_listed_cell_has_its_file_and_subcircuit():
+    config = tomllib.loads((ROOT / "signoff/mystrobe.toml").read_text())
+    listed = config["library"]["cells"]
+    assert listed == lock.CELLS
+    assert "mystrobe_top" not in listed
+    ports = cell_ports()
+    for cell in listed:
+        assert cell in ports, f"blocks/{cell}.sp has no .subckt {cell}"
+
+
+def test_top_instances_match_cell_ports():
+    ports = cell_ports()
+    text = plain((ROOT / "blocks/mystrobe_top.sp").read_text())
+    used = set()
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            cell = words[-1]
+            assert cell in ports, f"mystrobe_top instantiates {cell}, which no leaf cell defines"
+            assert len(words) - 2 == len(ports[cell]), f"{words[0]}: {len(words) - 2} nodes for {cell}'s {len(ports[cell])} ports"
+            used.add(cell)
+    assert used == set(lock.CELLS)
+
+
+def test_leaf_cells_are_leaves():
+    """A listed cell instantiates only kit devices, so that its layout is not hidden by a parent."""
+    for cell in lock.CELLS:
+        for line in plain((ROOT / "blocks" / f"{cell}.sp").read_text()).split("\n"):
+            words = line.split()
+            if words and words[0][0] in "xX":
+                model = [w for w in words[1:] if "=" not in w][-1]
+                assert re.match(r"sg13_lv_(n|p)mos|cap_cmim|rppd|rsil", model), f"{cell}: {words[0]} is a {model}"
+
+
+def test_standins_have_the_cells_ports():
+    ports = cell_ports()
+    stand = subckts((ROOT / "model/standins.sp").read_text())
+    for cell in lock.CELLS:
+        assert stand.get(f"bhv_{cell}") == ports[cell], f"bhv_{cell} and {cell} differ in ports"
+
+
+def test_crossings_interpolate_rising_edges():
+    times = [0, 1, 2, 3, 4, 5, 6]
+    values = [0, 0, 1, 1, 0, 0, 1]
+    assert lock.crossings(times, values, 0.5) == [1.5, 5.5]
+
+
+def run_lock(tmp_path, netlist, *more):
+    env = dict(os.environ, SIGNOFF_HEADER=str(CASES / "header_standins.spice"), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    env.pop("LOCK_BHV", None)
+    env.pop("LOCK_CYCLES", None)
+    return subprocess.run([sys.executable, str(ROOT / "benches/lock.py"), *more], env=env, capture_output=True, text=True)
+
+
+def test_standin_loop_locks(tmp_path):
+    """The behavioural loop, all stand-ins, closes from the band search's state within 24 cycles."""
+    done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", ALL, "--cycles", "24")
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = dict(re.findall(r"(?m)^(\w+) = ([-0-9.e+]+)$", done.stdout))
+    assert float(figures["phase_err_ps"]) < 10
+    assert float(figures["period_err_ppm"]) < 500
+    assert (tmp_path / "lock_cycles.csv").exists()
+
+
+def test_dead_vco_stops_the_bench(tmp_path):
+    """A VCO that never oscillates ends the bench with an error and no figures."""
+    others = ",".join(cell for cell in lock.CELLS if cell not in ("vco", "coil_vco"))
+    done = run_lock(tmp_path, CASES / "vco_dead.sp", "--bhv", others)
+    assert done.returncode != 0
+    assert "did not oscillate" in done.stdout
+    assert "phase_err_ps" not in done.stdout
+
+
+def test_missing_environment_is_an_error(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lock.py")], capture_output=True, text=True,
+                          env={k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")})
+    assert done.returncode != 0
+    assert "needs SIGNOFF_HEADER" in done.stderr
+
+
+def test_unknown_standin_is_an_error(tmp_path):
+    done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", "nocell")
+    assert done.returncode != 0
+    assert "no stand-in for nocell" in done.stderr

@@ -37,9 +37,11 @@ N = 32
 FTARGET = N * FREF
 STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
 CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"]
-# The ILFD's L2 code for each VCO band at tt: the banks' MIM shares are matched (design review R5), so the
-# codes are equal until the ilfd bench gives a table of its own.
-ILFD_CODE = {band: band for band in range(16)}
+# The ILFD's L2 code for each VCO band (the joint table's ilfd_code, design review R5): ILFD centres at tt
+# from the ILFD's free-running runs, mapped against the plan's nominal bands (5.80 to 7.05 GHz, 74 MHz
+# steps). Provisional until the ilfd bench measures each band with the real VCO; band 7 (6.4 GHz at tt)
+# takes code 7, whose centre lies at 6.40 GHz input-referred.
+ILFD_CODE = dict(enumerate([2, 3, 3, 4, 5, 5, 6, 7, 7, 8, 9, 10, 10, 11, 12, 13]))
 TRIM_CODE = 7                      # proportional pump at 1.02 x its nominal 0.5 mA
 WARMUP_CYCLES = 2                  # reference cycles for the VCO and ILFD to start before loop close
 LAST = 8                           # cycles measured at the end
@@ -122,7 +124,7 @@ xlvco tp tn vdd {inst('coil_vco')}
 xbuf tp tn injp injn ib_buf en vdd 0 {inst('vco_buf')}
 xilfd op on injp injn ljp ljn l2p l2n c0 c1 c2 c3 vint ib_ilfd en vdd 0 {inst('ilfd')}
 xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
-.ic v(tp)={vdd + 0.02} v(tn)={vdd - 0.02} v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
+.ic v(tp)={vdd + 0.005} v(tn)={vdd - 0.005} v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
 .options method=trap
 .tran {STEP:.4e} 9n 0 {STEP:.4e}
 .meas tran ta when v(tp)=v(tn) rise=20
@@ -213,7 +215,7 @@ xtop ref rst rstb en hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
 * the PHY's load on the output converter
 Cloadp outp 0 100f
 Cloadn outn 0 100f
-.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.tp)={vdd + 0.02} v(xtop.tn)={vdd - 0.02}
+.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.tp)={vdd + 0.005} v(xtop.tn)={vdd - 0.005}
 + v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
 .options method=trap
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
@@ -261,9 +263,10 @@ def value_at(times, values, when):
 
 
 def count_devices(netlist_path, top):
-    """PSP transistors, varactors, MIM capacitors and resistors of the kit in the flattened loop."""
+    """Device instances of the kit (transistors, varactors, MIM capacitors, resistors) in the flattened loop."""
     text = Path(netlist_path).read_text() + "\n" + top
     subckts, current = {}, None
+    text = re.sub(r"\n\+", " ", "\n".join(re.sub(r"\s\$.*|;.*", "", line) for line in text.split("\n")))
     for line in text.split("\n"):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -275,18 +278,11 @@ def count_devices(netlist_path, top):
             current = None
         elif current and words[0][0] in "xXmM":
             plain = [w for w in words[1:] if "=" not in w]
-            mult = 1
-            for w in words:
-                if w.lower().startswith("m="):
-                    try:
-                        mult = int(float(w[2:]))
-                    except ValueError:
-                        pass
-            subckts[current].append((plain[-1].lower() if plain else "", mult))
+            subckts[current].append(plain[-1].lower() if plain else "")
 
     def count(name):
         total = 0
-        for model, mult in subckts.get(name, []):
+        for model in subckts.get(name, []):
             if model.startswith(("sg13_", "cap_", "rppd", "rsil", "rhigh")):
                 total += 1
             elif model in subckts:

@@ -64,13 +64,18 @@ def test_top_instances_match_cell_ports():
 
 
 def test_leaf_cells_are_leaves():
-    """A listed cell instantiates only kit devices, so that its layout is not hidden by a parent."""
+    """A listed cell instantiates kit devices and its own subcircuits, never another listed cell (a listed
+    parent would hide its child's layout)."""
     for cell in lock.CELLS:
-        for line in plain((ROOT / "blocks" / f"{cell}.sp").read_text()).split("\n"):
+        text = plain((ROOT / "blocks" / f"{cell}.sp").read_text())
+        own = set(subckts(text)) - {cell}
+        for line in text.split("\n"):
             words = line.split()
             if words and words[0][0] in "xX":
                 model = [w for w in words[1:] if "=" not in w][-1]
-                assert re.match(r"sg13_lv_(n|p)mos|cap_cmim|rppd|rsil", model), f"{cell}: {words[0]} is a {model}"
+                assert model not in lock.CELLS, f"{cell}: {words[0]} instantiates the listed cell {model}"
+                assert re.match(r"sg13_lv_(n|p)mos|cap_cmim|rppd|rsil", model) or model in own, \
+                    f"{cell}: {words[0]} is a {model}, neither a kit device nor a subcircuit of its own file"
 
 
 def test_standins_have_the_cells_ports():

@@ -1,0 +1,217 @@
+* vco_tune: VCO + coil + CML buffer (40 fF per side), tuning over all 16 bands
+* For each band code (b3..b0, 1 = capacitor in) the oscillation frequency at
+* (vint, vprop) = (0.3, vcm) (vmid, vcm) (vdd - 0.3, vcm) (vmid, vcm - 0.1) (vmid, vcm + 0.1), with
+* vmid = vcm = vdd/2 of the corner: vint's usable range is 0.3 V to vdd - 0.3 V (design review R1, R3).
+* Frequency = 40 cycles / time between the 20th and 60th rising zero crossings of
+* v(tp)-v(tn), after a kick by .ic; the supplies and swings at (0.6, 0.6).
+* Per band: f03_bandN, f06_bandN, f09_bandN (GHz at vint 0.3, vmid, vdd - 0.3), kvi_bandN, kvp_bandN
+* (MHz/V), swing_bandN (buffer, V peak a side), tank_bandN (tank, V peak a side).
+.options method=trap
+Vdd vdd 0 {vdd}
+* the buffer's supply through an ammeter, so the two powers are told apart
+Vmb vdd vddb 0
+* bias currents as the bias cell's PMOS mirrors deliver them
+Iib1 vdd ibv 50u
+Iib2 vddb ibb 50u
+Ven en 0 {vdd}
+* vint = 0.3 + fi (vdd - 0.6): fi = 0, 0.5, 1 gives 0.3 V, vdd/2, vdd - 0.3 V; vprop = vdd/2 + dp
+Vi fi 0 0.5
+Bvi vint 0 V = 0.3 + v(fi)*(v(vdd) - 0.6)
+Vp dp 0 0
+Bvp vprop 0 V = v(vdd)/2 + v(dp)
+* band bits at CMOS levels of this corner's vdd: s0..s3 select (0 or 1)
+Vs0 s0 0 0
+Vs1 s1 0 0
+Vs2 s2 0 0
+Vs3 s3 0 0
+Bb0 b0 0 v=v(s0)*v(vdd)
+Bb1 b1 0 v=v(s1)*v(vdd)
+Bb2 b2 0 v=v(s2)*v(vdd)
+Bb3 b3 0 v=v(s3)*v(vdd)
+Xv tp tn vint vprop b0 b1 b2 b3 ibv en vdd 0 vco
+Xl tp tn vdd coil_vco
+Xb tp tn op on ibb en vddb 0 vco_buf
+* the ILFD's injection coupling capacitors, until the ILFD lands
+Cl1 op 0 40f
+Cl2 on 0 40f
+Ed dd 0 tp tn 1
+* a small kick: +-5 mV about vdd sets a few mA in the coil halves, and the core grows it
+.ic v(tp)={vdd+0.005} v(tn)={vdd-0.005}
+.save v(dd) v(tp) v(op) v(on) v(vdd) i(Vdd) i(Vmb)
+.control
+setplot const
+let vis = vector(5)
+let vps = vector(5)
+let vis[0] = 0
+let vis[1] = 0.5
+let vis[2] = 1
+let vis[3] = 0.5
+let vis[4] = 0.5
+let vps[0] = 0
+let vps[1] = 0
+let vps[2] = 0
+let vps[3] = -0.1
+let vps[4] = 0.1
+* span of vint, vdd - 0.6, set from the supply measured in the first run at mid control
+let span = 0.6
+let fr = vector(80)
+let swing = vector(16)
+let amptank = vector(16)
+let pv = vector(16)
+let pb = vector(16)
+let nfail = 0
+let code = 0
+while code < 16
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8)
+  alter Vs0 dc = $&bit0
+  alter Vs1 dc = $&bit1
+  alter Vs2 dc = $&bit2
+  alter Vs3 dc = $&bit3
+  let k = 0
+  while k < 5
+    let vv = vis[k]
+    alter Vi dc = $&vv
+    let vv = vps[k]
+    alter Vp dc = $&vv
+    tran 3p 11.2n 0 3p
+    let t1 = 0
+    let t2 = 0
+    meas tran t1 when v(dd)=0 rise=20
+    meas tran t2 when v(dd)=0 rise=60
+    let idx = 5*code + k
+    if t2 > t1
+      let fr[idx] = 40/(t2-t1)/1e9
+    else
+      let fr[idx] = 0
+      let nfail = nfail + 1
+    end
+    if k = 1
+      meas tran tmax max v(tp) from=7n to=10.5n
+      meas tran tmin min v(tp) from=7n to=10.5n
+      meas tran opmax max v(op) from=7n to=10.5n
+      meas tran opmin min v(op) from=7n to=10.5n
+      meas tran ion avg i(Vdd) from=7n to=10.5n
+      meas tran ibf avg i(Vmb) from=7n to=10.5n
+      meas tran vsup avg v(vdd) from=7n to=10.5n
+      let amptank[code] = (tmax - tmin)/2
+      let swing[code] = (opmax - opmin)/2
+      let pv[code] = (-ion - ibf)*vsup*1000
+      let pb[code] = ibf*vsup*1000
+      let span = vsup - 0.6
+    end
+    destroy all
+    let k = k + 1
+  end
+  let i0 = 5*code
+  let fa = fr[i0]
+  let fb = fr[i0 + 1]
+  let fc = fr[i0 + 2]
+  let kvi = (fr[i0 + 2] - fr[i0])/span*1000
+  let kvp = (fr[i0 + 4] - fr[i0 + 3])/0.2*1000
+  let sw = swing[code]
+  let at = amptank[code]
+  echo "f03_band$&code = $&fa"
+  echo "f06_band$&code = $&fb"
+  echo "f09_band$&code = $&fc"
+  echo "kvi_band$&code = $&kvi"
+  echo "kvp_band$&code = $&kvp"
+  echo "swing_band$&code = $&sw"
+  echo "tank_band$&code = $&at"
+  let code = code + 1
+end
+* --- summary
+let fmin = fr[75]
+let fmax = fr[2]
+let ovl = 100
+let c = 0
+while c < 15
+  let lo_hi = fr[5*c + 2]
+  let lo_lo = fr[5*c]
+  let nx_hi = fr[5*c + 7]
+  let nx_lo = fr[5*c + 5]
+  let wa = lo_hi - lo_lo
+  let wb = nx_hi - nx_lo
+  let wmax = wa
+  if wb > wa
+    let wmax = wb
+  end
+  let o = 100*(nx_hi - lo_lo)/wmax
+  if o < ovl
+    let ovl = o
+  end
+  let c = c + 1
+end
+* band whose mid-control frequency is nearest 6.4 GHz
+let best = 0
+let dbest = 1e9
+let c = 0
+while c < 16
+  let d = abs(fr[5*c + 1] - 6.4)
+  if d < dbest
+    let dbest = d
+    let best = c
+  end
+  let c = c + 1
+end
+let j = 5*best
+let f03 = fr[j]
+let f06 = fr[j + 1]
+let f09 = fr[j + 2]
+let kvi = (f09 - f03)/span*1000
+let kvp = (fr[j + 4] - fr[j + 3])/0.2*1000
+* local integral gain below and above mid control (the C-V curve is not straight)
+let kvi_lo = (f06 - f03)/(span/2)*1000
+let kvi_hi = (f09 - f06)/(span/2)*1000
+* vint giving exactly 6.4 GHz: quadratic through the band's three points
+let a2 = (f09 - 2*f06 + f03)/(2*(span/2)^2)
+let a1 = (f09 - f03)/span
+let a0 = f06 - 6.4
+let x = 0
+if abs(a2) > 1e-6
+  let x = (-a1 + sqrt(a1*a1 - 4*a2*a0))/(2*a2)
+else
+  let x = -a0/a1
+end
+let vint64 = 0.3 + span/2 + x
+* switched share of the tank capacitance at full code, mid control
+let share = 1 - (fr[76]/fr[1])^2
+let sw = swing[best]
+let swmin = vecmin(swing)
+let atk = amptank[best]
+let atkmin = vecmin(amptank)
+let pwv = pv[best]
+let pwb = pb[best]
+let pw = pwv + pwb
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "overlap_pct = $&ovl"
+echo "band_6g4 = $&best"
+echo "vint_6g4_v = $&vint64"
+echo "kvi_mhz_v = $&kvi"
+echo "kvp_mhz_v = $&kvp"
+echo "kvi_lo_mhz_v = $&kvi_lo"
+echo "kvi_hi_mhz_v = $&kvi_hi"
+echo "mim_share = $&share"
+echo "buf_swing_v = $&sw"
+echo "buf_swing_min_v = $&swmin"
+echo "tank_swing_v = $&atk"
+echo "tank_swing_min_v = $&atkmin"
+echo "vco_power_mw = $&pwv"
+echo "buf_power_mw = $&pwb"
+echo "power_mw = $&pw"
+* --- en low: the core must stop (band 15, mid control)
+alter Ven dc = 0
+alter Vi dc = 0.5
+alter Vp dc = 0
+tran 3p 4n 0 3p
+meas tran offmax max v(dd) from=2n to=4n
+meas tran offi avg i(Vdd) from=2n to=4n
+let off_ua = -offi*1e6
+echo "off_swing_v = $&offmax"
+echo "off_current_ua = $&off_ua"
+echo "meas_failures = $&nfail"
+.endc
+.end

@@ -1,0 +1,64 @@
+* c2c: CML-to-CMOS converter, 3.2 GHz, differential in (ILFD tank, CM ~0.6 V), rail-to-rail CMOS out.
+* Per side: MIM coupling cap -> self-biased inverter (rppd feedback holds its input at its own trip
+* point, so the duty cycle does not depend on the input common mode) -> three more inverters of the
+* same P/N ratio (each sits at its trip point too, so the chain is a linear amplifier until it
+* saturates: 150 mV peak per side needs all four at ss_hot, where an inverter's gain at 3.2 GHz is
+* only ~1.7) -> taper inverter -> driver. Six inversions: outp is in phase with inp.
+* Weak cross-coupled latches between the sides at stage 4 and at the driver inputs hold the two
+* sides 180 degrees apart and align each rising edge with its complementary falling edge (duty).
+* No latch earlier in the chain: at small swing a latch there holds the state (seen at ss_hot).
+* All inverters P/N = 1.8, which puts this kit's lv inverter trip point near vdd/2.
+* en low: the p-side stage-1 gate is pulled to vss and the n-side one to vdd, so outp = 0 and outn = 1
+* (complementary, so the latches agree and nothing fights: only the feedback resistors draw current).
+.subckt c2c inp inn outp outn en vdd vss
+* --- enable inverter
+XMe1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ drives two small gates only
+XMe2 enb en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1   $ ratio 1.8
+* --- input coupling: 96 fF against ~8 fF of stage-1 gate, so >90 % of the swing reaches the gate
+XCp inp ap cap_cmim w=8u l=8u            $ 96 fF: 0.5 kohm at 3.2 GHz, small against the bias network
+XCn inn an cap_cmim w=8u l=8u            $ matched to XCp
+* disable clamps: ~2 kohm on, beat the feedback resistor's 57 uA; each adds <1 fF to its gate node
+XMdp ap enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ en low: ap to vss, so outp = 0
+XMdn an en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1    $ en low: an to vdd, so outn = 1; 1.8x for equal drive
+* --- stage 1: self-biased amplifier
+XM1pn bp ap vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ gm ~2 mS at the trip point (tt)
+XM1pp bp ap vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ ratio 1.8
+XM1nn bn an vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ matched to XM1pn
+XM1np bn an vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ matched to XM1pp
+* feedback resistor ~21 kohm: with the Miller gain the input high-pass is ~0.3 GHz
+XRfp bp ap vss rppd w=0.5u l=40u b=0      $ 80 squares: sets DC only, far below 3.2 GHz
+XRfn bn an vss rppd w=0.5u l=40u b=0      $ matched to XRfp
+* --- stages 2 to 4: gain stages, same size and ratio as stage 1 (fanout 1: most gain per stage)
+XM2pn cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ fanout 1
+XM2pp cp bp vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ ratio 1.8
+XM2nn cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ matched
+XM2np cn bn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ matched
+XM3pn qp cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ fanout 1
+XM3pp qp cp vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ ratio 1.8
+XM3nn qn cn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ matched
+XM3np qn cn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ matched
+XM4pn ep qp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1     $ fanout ~1.5 (stage 5 + latch)
+XM4pp ep qp vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1   $ ratio 1.8
+XM4nn en4 qn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1    $ matched
+XM4np en4 qn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=2 m=1  $ matched
+* --- weak latch ep <-> en4: a quarter of stage 4's drive
+XMLpn en4 ep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ weak: aligns the sides without slowing edges
+XMLpp en4 ep vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1  $ ratio 1.8
+XMLnn ep en4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ matched
+XMLnp ep en4 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1  $ matched
+* --- stage 5: taper, fanout ~2.5 from stage 4
+XM5pn dp ep vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1     $ drives the driver gate (~35 fF)
+XM5pp dp ep vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2 m=1   $ ratio 1.8
+XM5nn dn en4 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1    $ matched
+XM5np dn en4 vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2 m=1  $ matched
+* --- weak latch dp <-> dn: aligns the driver inputs' crossings
+XMKpn dn dp vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1  $ a quarter of stage 5
+XMKpp dn dp vdd vdd sg13_lv_pmos w=1.35u l=0.13u ng=1 m=1  $ ratio 1.8
+XMKnn dp dn vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1  $ matched
+XMKnp dp dn vdd vdd sg13_lv_pmos w=1.35u l=0.13u ng=1 m=1  $ matched
+* --- stage 6: drivers, 100 fF per side at 3.2 GHz with ~25 ps edges
+XM6pn outp dp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1   $ fanout ~3.5 into 100 fF
+XM6pp outp dp vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=8 m=1 $ ratio 1.8
+XM6nn outn dn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1   $ matched
+XM6np outn dn vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=8 m=1 $ matched
+.ends c2c

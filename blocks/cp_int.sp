@@ -1,0 +1,104 @@
+* cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 10 pF (IHP SG13G2, 1.2 V)
+*
+* Current-steering pump (design review R2). The PMOS source and NMOS sink run all the time; up/dn
+* (with upb/dnb, time-aligned) only steer them between the output po and a dummy node that
+* amplifier B holds at vint, so the sources' drains never jump and no charge is shared at an edge.
+* A replica branch (1/4 scale: the same unit devices, m=1 against m=4, switches held on) has its
+* midpoint vrep held at vint by amplifier A, which servoes the PMOS source gate vgp: the PMOS then
+* sources what the NMOS sinks at the drain voltages that vint sets, so |Iup - Idn|/I stays within
+* a few per cent over vint 0.3 V to vdd - 0.3 V. Both amplifiers see inputs from 0.3 V to 0.96 V,
+* so each is an NMOS-input and a PMOS-input five-transistor OTA with their outputs tied (the NMOS
+* half works above about 0.4 V, the PMOS half below about 0.7 V).
+* hold = 1 (design review R7): a transmission gate cuts po from vint while bias, replica and servo
+* stay settled (no step at release); vint is tied through a second transmission gate to vmid
+* (tsel1 tsel0 = 00), vlo (01) or vhi (10; 11 also gives vhi). hold = 0: the tie is open.
+* The PFD should be held in reset (up = dn = 0) while hold is high: a lone up or dn held for long
+* drives the dummy to a rail, which amplifier B then takes some 30 ns to recover.
+* ib takes 20 uA from the bias cell's V/R leg (vcm across an rppd matched to Rp).
+* 46 MOS devices, Ci, three small MIM caps and one rppd; 0.19 mW at tt (ib included).
+* The servo settles a 20 mV step of vint in 50 to 100 ns, well damped, at every corner.
+* Loads on the PFD: up and upb each drive PMOS w=4u l=0.13u; dn and dnb each NMOS w=2u l=0.13u.
+
+.subckt cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint vdd vss
+
+*** bias: ib (20 uA) into a diode; the unit NMOS w=16u l=2u carries 20 uA in weak inversion, long
+*** for a flat Ii over vint (drain-induced change under 6 % from 0.25 V to 0.9 V)
+XMN0 ib ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ ib diode, the unit for every NMOS mirror
+XMNB vbp ib vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA for the PMOS tail bias
+XMPB vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ PMOS tail-bias diode, 10 uA (unit 2.5 uA/um)
+
+*** main pump: 80 uA, four units; low Vdsat so 0.25 V of headroom holds each
+XMN1 sn ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=4 $ main sink, 4 x 20 uA
+XMP1 sp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=4 $ main source, 4 x 20 uA at Vsg about 0.53 V
+* steering switches: minimum length for 80 ps pulses; they cascode the source at the far end of vint
+XMS1 sp upb po vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 $ up: source to the output
+XMS2 sp up dum vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 $ up off: source to dummy
+XMS3 po dn sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 $ dn: output to sink
+XMS4 dum dnb sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 $ dn off: dummy to sink
+
+*** replica: 20 uA, one unit of each main device, switches held on
+XMP2 rp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=1 $ replica source, 1/4 of main
+XMS5 rp vss vrep vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ replica of the on up switch
+XMS6 vrep vdd rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ replica of the on dn switch
+XMN2 rn ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ replica sink, 1/4 of main
+* servo compensation: vrep is a high-impedance node (two current sources) and so a second low pole;
+* a Miller cap across the replica PMOS (gate vgp, drain side vrep) splits the two poles, and Rz
+* (about 1/gm of the replica source) moves its right-half-plane zero out
+XCM vgp vz cap_cmim w=18.26u l=18.26u $ Cm = 0.5 pF
+XRZ vz vrep vss rppd w=1u l=12.4u b=0 $ Rz = 3.3 kohm
+XCA vgp vdd cap_cmim w=36.5u l=36.5u $ 2 pF from vgp to vdd: a quiet source gate
+
+*** amplifier A: vrep (+) against vint (-), out vgp; vrep up -> vgp up -> less source current
+XMA1 ad1 vrep at1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $ NMOS pair, works for inputs above 0.4 V
+XMA2 vgp vint at1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $
+XMA3 ad1 ad1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 $ mirror load of the NMOS pair
+XMA4 vgp ad1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 $
+XMA5 at1 ib vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 $ 5 uA tail
+XMA6 ad2 vrep at2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ PMOS pair, works for inputs below 0.7 V
+XMA7 vgp vint at2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $
+XMA8 ad2 ad2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ mirror load of the PMOS pair
+XMA9 vgp ad2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $
+XMA10 at2 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 $ 5 uA tail
+
+*** amplifier B: unity-gain buffer, vint (+) to dum; sinks or sources the main sources' difference
+XMB1 bd1 vint bt1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 $ NMOS pair
+XMB2 dum dum bt1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 $
+XMB3 bd1 bd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 $ mirror load
+XMB4 dum bd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 $
+XMB5 bt1 ib vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA tail
+XMB6 bd2 vint bt2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 $ PMOS pair
+XMB7 dum dum bt2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 $
+XMB8 bd2 bd2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2 $ mirror load
+XMB9 dum bd2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2 $
+XMB10 bt2 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ 10 uA tail
+* the dummy moves 80 uA x 100 ps / 0.5 pF = 16 mV in a lone up or dn pulse
+XCB dum vss cap_cmim w=18.26u l=18.26u $ 0.5 pF on the dummy
+
+*** integrating capacitor
+XCI vint vss cap_cmim w=81.65u l=81.65u $ Ci = 10 pF (1.5 fF/um^2)
+
+*** hold: the pump's output po is cut from vint; bias, replica and servo stay settled, so the pump
+* resumes at once when hold falls (no vgp recovery, no vint step); about 300 ohm in series with a
+* current source costs only 24 mV of headroom at the ends of vint
+XMH1 po holdb vint vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ output gate, NMOS (strong at low vint)
+XMH2 po hold vint vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 $ output gate, PMOS (strong at high vint)
+XIH1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ hold inverter
+XIH2 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
+XIT1 t1b tsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ tsel1 inverter
+XIT2 t1b tsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
+
+*** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, 10 pF goes from
+* 0.9 V to within 5 mV of vmid in 33 ns (60 ns at ss_hot); off, all leak under 1.2 nA into vint
+XMT1 vint hold tn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ hold transmission gate, NMOS
+XMT2 vint holdb tn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ hold transmission gate, PMOS
+* vlo (0.3 V) passes through NMOS alone: on for tsel = 01 only
+XMT3 tn tsel0 tl vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ tsel0 = 1
+XMT4 tl t1b vlo vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ and tsel1 = 0
+* vhi (vdd - 0.3 V) passes through PMOS alone: on for tsel = 10 (and 11)
+XMT5 tn t1b vhi vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ tsel1 = 1
+* vmid through PMOS alone, on for tsel = 00; their own n-well sits at vmid, so no body effect and
+* Vsg = vmid, only 0.1 to 0.2 V of overdrive: 40u each keeps the pair under 1 kohm at ss_hot
+XMT6 tn tsel0 tq vmid sg13_lv_pmos w=40u l=0.13u ng=8 m=1 $ tsel0 = 0
+XMT7 tq tsel1 vmid vmid sg13_lv_pmos w=40u l=0.13u ng=8 m=1 $ and tsel1 = 0
+
+.ends cp_int

@@ -32,9 +32,9 @@ runs named). Limits are the specification's.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | LOCK_PHASE | `signoff sim signoff/mystrobe.toml lock --corner tt` (LOCK_WHEN) | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | LOCK_PERIOD | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | LOCK_POWER | same run | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 9.83 ps | `signoff sim signoff/mystrobe.toml lock --corner tt` (run of 2026-12-20 on the committed blocks) | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.77 ppm | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 16.11 mW | same run | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.774 / 5.528 / 6.021 (tt / ss_hot / ff_cold) | `signoff sim signoff/mystrobe.toml vco --corner C`, one corner a run | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.078 / 6.855 / 7.291 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 52.1 / 44.2 / 59.2 | same runs | met on the schematic |
@@ -48,10 +48,12 @@ runs named). Limits are the specification's.
 | logic_failures, logic_cases | 0, ≥ 20 | not measured | the logic is not built | pending |
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is not built | pending |
 
-The lock run found band LOCK_BAND and vint LOCK_VINT V by its own short VCO runs, closed the loop on one
-reference edge, and ran 40 reference cycles at trap with 50 steps a VCO cycle: LOCK_DEVICES device instances
-(LOCK_PSP PSP transistors), LOCK_WALL of wall time on one core. doc/plots/lock_tt.png shows the phase error and
-vint per reference cycle from that run (`make`).
+The lock run found band 7 and vint 0.662 V by its own short VCO runs, closed the loop on one
+reference edge, and ran 40 reference cycles at trap with 50 steps a VCO cycle: 504 device instances
+(334 PSP transistors), 2085 s (35 minutes) of wall time on one core. doc/plots/lock_tt.png shows the phase error and
+vint per reference cycle from that run (`make`). The loop started 145 ps late (the first fb edge after
+release), crossed zero at cycle 16 and held a static offset of -9.8 ps (fb early) over the last 8 cycles,
+with vprop settled about 30 mV below vdd/2 (see the review table's weaknesses).
 
 ![lock at tt](doc/plots/lock_tt.png)
 

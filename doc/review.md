@@ -52,4 +52,4 @@ marked shown on reading alone.
 | vco | Kvi about 286 MHz/V (plan 225); the tank peaks at 1.73 V at ff_cold, so the off bank switches see about 1.7 V drain to gate (oxide stress not judged by any row) | vco at every corner |
 | ilfd | tank common mode 0.68 to 0.84 V, not vdd/2; injector gates swing from -0.2 V to 1.67 V; a second L1-L2 mode near 7.3 to 7.6 GHz, not seen to oscillate | ilfd_lock and exploratory AC runs |
 | tspc_div16 | divides up to about 3.6 GHz at ss_hot (fails at 4 GHz), about 10 % above the highest output frequency; self-correction timing at ss_hot shown from one start state only | div_tr at ss_hot |
-| loop | 334 PSP devices; the lock bench takes about 40 minutes of one core at tt | the lock run |
+| loop | 334 PSP devices (504 device instances with the passives); the lock bench takes about 35 minutes of one core at tt, and settles with a -9.8 ps static offset | the lock run |

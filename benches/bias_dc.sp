@@ -6,11 +6,16 @@
 * it should be 5*vdd at every corner (iprp_vdd_pct is its departure). kick_vgs: the start-up device's
 * gate-source voltage once running (must be well below threshold). ib_span_pct: worst spread of a pin
 * current over pin 0.35 ... 0.9 V, in % of its value at 0.6 V.
+* vlo_margin_mv = vlo - 0.3 V and vhi_margin_mv = (vdd - 0.3 V) - vhi: both must be positive (R17).
+* vcm_mv: vcm - vdd/2 with no load; zcm_ohm from 17 uA drawn out of vcm; vcm_step_mv, vcm_dip_mv and
+* vcm_ring_pct: the same load stepped on at 300 ns in the transient (the buffer's damping).
 * gear, not trap: no oscillator here, and trap rings on the capacitive currents read by the ammeters.
 .options method=gear
 Vdd vdd 0 {vdd}
 Ven en 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
-XB en vdd 0 ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi bias
+XB en vdd 0 ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas bias
+* a load on vcm (Rp's current, up to ~17 uA either way): zcm_ohm is vcm's DC output impedance
+Icm 0 vcm dc 0 pwl(0 0 300n 0 300.2n -17u)
 Vpin pin 0 0.6
 Vvco ib_vco pin 0
 Vbuf ib_buf pin 0
@@ -40,6 +45,18 @@ let off = time lt 19n
 let ioff_ua = vecmax((abs(ivco) + abs(ibuf) + abs(iilf) + abs(icpi) + abs(icpp))*off)
 let power_off_mw = vecmax(-i(Vdd)*off)*v(vdd)[0]*1e3
 print settle_ns ioff_ua power_off_mw
+* vcm's buffer against a 17 uA load step at 300 ns (0.2 ns edge): the dip before the loop answers
+* (vcm_dip_mv, CL 1 pF alone for the first few ns), the settled step (vcm_step_mv) and the rebound
+* beyond the settled value as % of the dip (vcm_ring_pct: a well-damped loop rebounds little)
+meas tran vcm_a find v(vcm) at=299n
+meas tran vcm_b find v(vcm) at=399n
+meas tran vcm_lo min v(vcm) from=300n to=400n
+* (the dip bottoms at 305 to 309 ns at the three corners, so the rebound is sought from 312 ns)
+meas tran vcm_hi max v(vcm) from=312n to=400n
+let vcm_step_mv = (vcm_a - vcm_b)*1000
+let vcm_dip_mv = (vcm_a - vcm_lo)*1000
+let vcm_ring_pct = 100*(vcm_hi - vcm_b)/(vcm_b - vcm_lo)
+print vcm_step_mv vcm_dip_mv vcm_ring_pct
 * --- operating point, pins at 0.6 V
 op
 let ib_vco_ua = i(Vvco)*1e6
@@ -56,10 +73,22 @@ let vmid = v(vmid)
 let vcm = v(vcm)
 let vlo = v(vlo)
 let vhi = v(vhi)
+let vcas = v(vcas)
+let vlo_margin_mv = (v(vlo) - 0.3)*1000
+let vhi_margin_mv = (v(vdd) - 0.3 - v(vhi))*1000
+let vcm_mv = (v(vcm) - v(vdd)/2)*1000
+print vcas vlo_margin_mv vhi_margin_mv vcm_mv
 * start-up device gate-source voltage once running: must sit well below threshold (off)
 let kick_vgs = v(xb.st) - v(xb.nb)
 print kick_vgs
 print ib_vco_ua ib_buf_ua ib_ilfd_ua ib_cpi_ua ib_cpp_ua vmid vcm vlo vhi power_mw rp_kohm iprp_v iprp_vdd_pct
+let vcm0 = v(vcm)
+set vcm0s = $&vcm0
+alter Icm dc = -17u
+op
+let zcm_ohm = abs(v(vcm) - $vcm0s)/17e-6
+print zcm_ohm
+alter Icm dc = 0
 * --- pin voltage 0.35 ... 0.9 V: spread of each current as % of its value at 0.6 V
 dc Vpin 0.35 0.9 0.01
 * point 25 of the sweep is 0.6 V

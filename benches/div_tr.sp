@@ -42,7 +42,7 @@ RsCn scn icn 50
 XCc icp icn clkc clkcn en vddcc 0 c2c
 CCn clkcn 0 60f
 Vrst rstb 0 pwl(0 0 2.17n 0 2.19n {vdd})
-XCd clkc rstb jc0 jc1 jc2 jc3 jc4 jc5 jc6 jc7 fbc vddcd 0 tspc_div16
+XCd clkc clkcn rstb jc0 jc1 jc2 jc3 jc4 jc5 jc6 jc7 fbc vddcd 0 tspc_div16
 CCj0 jc0 0 5f
 CCj1 jc1 0 5f
 CCj2 jc2 0 5f
@@ -55,7 +55,9 @@ CCfb fbc 0 10f
 
 * --- D: illegal start, ideal 3.2 GHz clock (first rising edge at 0.2 ns), rstb high throughout
 VckD ckd 0 pulse(0 {vdd} 0.2n 20p 20p 136.25p 312.5p)
-XDd ckd vddd jd0 jd1 jd2 jd3 jd4 jd5 jd6 jd7 fbd vddd 0 tspc_div16
+* its complement on the dummy clock input
+VckDb ckdb 0 pulse({vdd} 0 0.2n 20p 20p 136.25p 312.5p)
+XDd ckd ckdb vddd jd0 jd1 jd2 jd3 jd4 jd5 jd6 jd7 fbd vddd 0 tspc_div16
 CDj0 jd0 0 5f
 CDj1 jd1 0 5f
 CDj2 jd2 0 5f
@@ -76,7 +78,7 @@ RsEp sep iep 50
 RsEn sen ien 50
 XEc iep ien clke clken en vdde 0 c2c
 CEn clken 0 60f
-XEd clke rstb je0 je1 je2 je3 je4 je5 je6 je7 fbe vdde 0 tspc_div16
+XEd clke clken rstb je0 je1 je2 je3 je4 je5 je6 je7 fbe vdde 0 tspc_div16
 CEj0 je0 0 5f
 CEj1 je1 0 5f
 CEj2 je2 0 5f

@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 """Bench lock: the whole transistor loop at one corner, 40 reference cycles from near lock.
 
-1. Short VCO runs of its own (VCO, coil, buffer and the ILFD as the buffer's load, vint and vprop from
-   ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then the vint that gives
-   6.4 GHz on it.
+1. Short VCO runs of its own (bias cell, VCO, coil, buffer and the ILFD as the buffer's load, vint and vprop
+   from ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then the vint that gives
+   6.4 GHz on it. Each band runs with its ILFD code from the joint table (model/table.csv, design review R20),
+   the one table that the logic's reset values and the model read too.
 2. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset, vprop at vcm, the PFD held in
-   reset and the divider held in reset while the VCO and the ILFD start; both are released on one reference
-   edge (design review R8), then 40 reference cycles at trap, 50 steps a VCO cycle.
+   reset and the divider held in reset for 10 reference cycles while the VCO and the ILFD start and settle;
+   both are released on one reference edge (design review R8), then 40 reference cycles at trap, 50 steps a
+   VCO cycle. The four enables (R18) are on from the start; the proportional pump's code is the table's,
+   TRIM[200 MHz] + the band's ip_adj.
 3. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
      power_mw        mean supply power of the loop (vdd times the mean supply current)
-   and band, vint_v, ilfd_code, devices, wall_s. It writes lock_cycles.csv (one row a reference cycle) in
+   and band, vint_v, ilfd_code, ip_code, devices, wall_s. It writes lock_cycles.csv (one row a reference cycle) in
    its run folder for the plot, and exits non-zero when any simulation fails.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml lock --corner tt`), which sets SIGNOFF_HEADER (models,
@@ -37,18 +40,59 @@ N = 32
 FTARGET = N * FREF
 STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
 CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"]
-# The ILFD's L2 code for each VCO band (the joint table's ilfd_code, design review R5): ILFD centres at tt
-# from the ILFD's free-running runs, mapped against the plan's nominal bands (5.80 to 7.05 GHz, 74 MHz
-# steps). Provisional until the ilfd bench measures each band with the real VCO; band 7 (6.4 GHz at tt)
-# takes code 7, whose centre lies at 6.40 GHz input-referred.
-ILFD_CODE = dict(enumerate([2, 3, 3, 4, 5, 5, 6, 7, 7, 8, 9, 10, 10, 11, 12, 13]))
-TRIM_CODE = 7                      # proportional pump at 1.02 x its nominal 0.5 mA
-WARMUP_CYCLES = 2                  # reference cycles for the VCO and ILFD to start before loop close
+TABLE = ROOT / "model/table.csv"    # the joint table (design review R20), written by model/make_table.py
+REF_CODE = 2                       # the reference's code in the table's TRIM rows: 200 MHz
+WARMUP_CYCLES = 10                 # reference cycles for the VCO and ILFD to start and settle before loop close
+# The RF chain started from its operating point settles slowly: at tt its frequency falls about 14 MHz from
+# 3 to 23 ns and 3 MHz more by 63 ns (the AC-coupled varactor gates and the ILFD's bias nodes take their
+# DC with the oscillation). The band search's short runs read the early frequency; vint is then refined in
+# runs as long as the loop's warm-up, read where the loop closes.
+SHORT_NS = 9                       # band search: 32 cycles from the 20th rising crossing
+SETTLED_NS = WARMUP_CYCLES * TREF * 1e9   # vint refinement: 32 cycles ending near the loop's closing edge
 LAST = 8                           # cycles measured at the end
 
 
 class SimFailed(Exception):
     pass
+
+
+class BadTable(Exception):
+    pass
+
+
+def read_table(path=TABLE):
+    """The joint table: {band: (vco_code, ilfd_code, ip_adj)} and {ref_code: trim}, as the logic's reset values
+    hold them. The lock bench applies the band's ILFD code and ip code = clamp(TRIM[200 MHz] + ip_adj, 0, 15)."""
+    if not Path(path).exists():
+        raise BadTable(f"no joint table at {path} (model/make_table.py writes it)")
+    bands, trims = {}, {}
+    for line in Path(path).read_text().splitlines()[1:]:
+        if not line.strip() or line.startswith("#"):
+            continue
+        cells = line.split(",")
+        try:
+            if cells[0].startswith("trim"):
+                trims[int(cells[0][4:])] = int(cells[9])
+            else:
+                bands[int(cells[0])] = (int(cells[1]), int(cells[2]), int(cells[4]))
+        except (ValueError, IndexError) as error:
+            raise BadTable(f"{path}: unreadable row {line!r} ({error})") from None
+    if sorted(bands) != list(range(16)) or sorted(trims) != list(range(5)):
+        raise BadTable(f"{path}: needs bands 0..15 and trim rows 0..4, has bands {sorted(bands)} and trims {sorted(trims)}")
+    for band, (vco_code, ilfd_code, ip_adj) in bands.items():
+        if vco_code != band or not 0 <= ilfd_code <= 15 or not -8 <= ip_adj <= 7:
+            raise BadTable(f"{path}: band {band} has vco_code {vco_code}, ilfd_code {ilfd_code}, ip_adj {ip_adj}")
+    if not all(0 <= trim <= 15 for trim in trims.values()):
+        raise BadTable(f"{path}: a trim code lies outside 0..15: {trims}")
+    return bands, trims
+
+
+def ilfd_code(table, band):
+    return table[0][band][1]
+
+
+def ip_code(table, band):
+    return min(max(table[1][REF_CODE] + table[0][band][2], 0), 15)
 
 
 def bits(code, width=4):
@@ -95,11 +139,11 @@ def head(args, folder, bhv):
     return "\n".join(lines)
 
 
-def vco_deck(args, folder, bhv, band, vint):
-    """The RF chain alone: frequency of the tank over 32 cycles after start-up."""
+def vco_deck(args, folder, bhv, band, vint, table, settled=False):
+    """The bias cell and the RF chain: frequency of the tank over 32 cycles after start-up."""
     inst = lambda cell: ("bhv_" + cell) if cell in bhv else cell
     b = bits(band)
-    c = bits(ILFD_CODE[band])
+    c = bits(ilfd_code(table, band))
     vdd = args.vdd
     code = lambda v: f"{vdd if v else 0}"
     return f"""* lock bench: VCO band search, band {band}, vint {vint:.4f}
@@ -107,7 +151,8 @@ def vco_deck(args, folder, bhv, band, vint):
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vint vint 0 {vint:.5f}
-Vprop vprop 0 {{vdd/2}}
+* vprop on vcm, where the proportional path rests in lock (design review R14)
+Vprop vprop vcm 0
 Vb0 b0 0 {code(b[0])}
 Vb1 b1 0 {code(b[1])}
 Vb2 b2 0 {code(b[2])}
@@ -116,40 +161,55 @@ Vc0 c0 0 {code(c[0])}
 Vc1 c1 0 {code(c[1])}
 Vc2 c2 0 {code(c[2])}
 Vc3 c3 0 {code(c[3])}
-Iibv vdd ib_vco 50u
-Iibb vdd ib_buf 50u
-Iibi vdd ib_ilfd 50u
-xvco tp tn vint vprop b0 b1 b2 b3 ib_vco en vdd 0 {inst('vco')}
-xlvco tp tn vdd {inst('coil_vco')}
+* the bias cell itself feeds the RF chain, as in the loop: the VCO's frequency moves with its tail current
+xbias en vdd 0 ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas {inst('bias')}
+Rcpi ib_cpi 0 10k
+Rcpp ib_cpp 0 10k
+xvco tp tn ct vint vprop b0 b1 b2 b3 ib_vco en vdd 0 {inst('vco')}
+xlvco tp tn ct {inst('coil_vco')}
 xbuf tp tn injp injn ib_buf en vdd 0 {inst('vco_buf')}
 xilfd op on injp injn ljp ljn l2p l2n c0 c1 c2 c3 vint ib_ilfd en vdd 0 {inst('ilfd')}
 xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
-.ic v(tp)={vdd + 0.005} v(tn)={vdd - 0.005} v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
+* a small kick across the tank (1 mA for 30 ps), which the core grows; the tank starts from its own
+* operating point (its centre tap sits below vdd, fed by the VCO's PMOS tail)
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+.ic v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
 .options method=trap
-.tran {STEP:.4e} 9n 0 {STEP:.4e}
-.meas tran ta when v(tp)=v(tn) rise=20
-.meas tran tb when v(tp)=v(tn) rise=52
+{measure(settled)}
 .end
 """
 
 
-def vco_frequency(args, folder, bhv, band, vint):
-    text = run_ngspice(vco_deck(args, folder, bhv, band, vint), f"vco_b{band}_v{vint:.4f}", folder)
+def measure(settled):
+    """The VCO deck's run length and its two crossings, 32 cycles apart."""
+    if not settled:
+        return (f".tran {STEP:.4e} {SHORT_NS}n 0 {STEP:.4e}\n"
+                ".meas tran ta when v(tp)=v(tn) rise=20\n.meas tran tb when v(tp)=v(tn) rise=52")
+    start = SETTLED_NS - 6.0
+    return (f".tran {STEP:.4e} {SETTLED_NS + 0.5:.3f}n 0 {STEP:.4e}\n"
+            f".meas tran ta when v(tp)=v(tn) rise=1 td={start:.3f}n\n"
+            f".meas tran tb when v(tp)=v(tn) rise=33 td={start:.3f}n")
+
+
+def vco_frequency(args, folder, bhv, band, vint, table, settled=False):
+    name = f"vco_b{band}_v{vint:.4f}" + ("_settled" if settled else "")
+    text = run_ngspice(vco_deck(args, folder, bhv, band, vint, table, settled), name, folder)
     ta, tb = measured(text, "ta"), measured(text, "tb")
     if ta is None or tb is None or tb <= ta:
         raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V; see {folder}")
     return 32 / (tb - ta)
 
 
-def find_band_and_vint(args, folder, bhv, log):
+def find_band_and_vint(args, folder, bhv, log, table):
     vmid = args.vdd / 2
     seen = {}
 
-    def f_at(band, vint=vmid):
-        key = (band, round(vint, 5))
+    def f_at(band, vint=vmid, settled=False):
+        key = (band, round(vint, 5), settled)
         if key not in seen:
-            seen[key] = vco_frequency(args, folder, bhv, band, vint)
-            log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz")
+            seen[key] = vco_frequency(args, folder, bhv, band, vint, table, settled)
+            log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz"
+                + (f" (settled, at {SETTLED_NS:.0f} ns)" if settled else ""))
         return seen[key]
 
     # Binary search at vmid: a higher code switches more capacitance in, so the frequency falls with code.
@@ -162,25 +222,30 @@ def find_band_and_vint(args, folder, bhv, log):
             high = mid
     # Both bands that bracket the target are measured; the nearer is kept (design review R6).
     band = min((low, high), key=lambda b: abs(f_at(b) - FTARGET))
-    # vint on that band by the secant method from two points.
+    # vint on that band by the secant method: two short runs at vmid -+ 0.15 V give the slope and a first
+    # guess; then settled runs (as long as the loop's warm-up) from that guess and 50 mV beside it.
     v0, v1 = vmid - 0.15, vmid + 0.15
     f0, f1 = f_at(band, v0), f_at(band, v1)
-    vint = vmid
-    for _ in range(4):
+    guess = vmid if f1 == f0 else v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
+    v0 = min(max(guess, 0.25), args.vdd - 0.25)
+    v1 = v0 + (0.05 if v0 < vmid else -0.05)
+    f0, f1 = f_at(band, v0, True), f_at(band, v1, True)
+    vint = v0
+    for _ in range(3):
         if f1 == f0:
             break
         vint = v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
         vint = min(max(vint, 0.2), args.vdd - 0.2)
-        fv = f_at(band, vint)
+        fv = f_at(band, vint, True)
         if abs(fv - FTARGET) < 1e6:
             break
         v0, f0, v1, f1 = v1, f1, vint, fv
-    return band, vint, f_at(band, vint)
+    return band, vint, f_at(band, vint, True)
 
 
-def loop_deck(args, folder, bhv, band, vint, cycles):
+def loop_deck(args, folder, bhv, band, vint, cycles, table):
     vdd = args.vdd
-    b, c, t = bits(band), bits(ILFD_CODE[band]), bits(TRIM_CODE)
+    b, c, t = bits(band), bits(ilfd_code(table, band)), bits(ip_code(table, band))
     code = lambda v: f"{vdd if v else 0}"
     rise = 20e-12
     # Reference: 50 % crossings at k * TREF (k = 0, 1, ...): the pulse starts rise/2 early.
@@ -191,7 +256,11 @@ def loop_deck(args, folder, bhv, band, vint, cycles):
 {head(args, folder, bhv)}
 Vdd vdd 0 {{vdd}}
 Vref ref 0 PULSE(0 {{vdd}} {TREF - rise / 2:.6e} {rise:.3e} {rise:.3e} {TREF / 2 - rise:.6e} {TREF:.6e})
-Ven en 0 {{vdd}}
+* the four enables of design review R18, all on: the bench starts the loop from near lock
+Venb en_bias 0 {{vdd}}
+Venr en_rf 0 {{vdd}}
+Vend en_div 0 {{vdd}}
+Venc en_cp 0 {{vdd}}
 * PFD held in reset and divider held in reset until just after the closing reference edge
 Vrst rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + rise:.6e} 0)
 Vrstb rstb 0 PWL(0 0 {t_release:.6e} 0 {t_release + rise:.6e} {{vdd}})
@@ -210,13 +279,14 @@ Vt0 t0 0 {code(t[0])}
 Vt1 t1 0 {code(t[1])}
 Vt2 t2 0 {code(t[2])}
 Vt3 t3 0 {code(t[3])}
-xtop ref rst rstb en hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
+xtop ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
 + outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd 0 mystrobe_top
 * the PHY's load on the output converter
 Cloadp outp 0 100f
 Cloadn outn 0 100f
-.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.tp)={vdd + 0.005} v(xtop.tn)={vdd - 0.005}
-+ v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
+* the VCO tank starts from its own operating point with a small kick across it (1 mA for 30 ps)
+Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
+.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
 .options method=trap
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
@@ -300,6 +370,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--bhv", default=os.environ.get("LOCK_BHV", ""), help="cells to replace by stand-ins, with commas")
     parser.add_argument("--cycles", type=int, default=int(os.environ.get("LOCK_CYCLES", "40")))
+    parser.add_argument("--table", default=str(TABLE), help="the joint table (default model/table.csv)")
     parser.add_argument("--band", type=int, help="skip the search: this band")
     parser.add_argument("--vint", type=float, help="skip the search: this vint")
     args = parser.parse_args()
@@ -310,6 +381,10 @@ def main():
         sys.exit(f"lock.py: no stand-in for {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
     if args.cycles < LAST + 1:
         sys.exit(f"lock.py: --cycles must be more than {LAST}")
+    try:
+        table = read_table(args.table)
+    except BadTable as error:
+        sys.exit(f"lock.py: {error}")
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
@@ -323,9 +398,9 @@ def main():
             band, vint = args.band, args.vint
             fvco = float("nan")
         else:
-            band, vint, fvco = find_band_and_vint(args, folder, bhv, log)
+            band, vint, fvco = find_band_and_vint(args, folder, bhv, log, table)
         log(f"chosen: band {band}, vint {vint:.4f} V, VCO alone at {fvco / 1e9:.5f} GHz")
-        text = run_ngspice(loop_deck(args, folder, bhv, band, vint, args.cycles), "loop", folder)
+        text = run_ngspice(loop_deck(args, folder, bhv, band, vint, args.cycles, table), "loop", folder)
     except SimFailed as error:
         print(f"Error: {error}")
         return 1
@@ -342,10 +417,10 @@ def main():
         rows.append((k, t_ref, near, None if near is None else near - t_ref, value_at(times, vints, t_ref),
                      value_at(times, vprops, t_ref)))
     with open(folder / "lock_cycles.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["cycle", "t_ref_ns", "t_fb_ns", "phase_err_ps", "vint_v", "vprop_v"])
+        sheet = csv.writer(stream)
+        sheet.writerow(["cycle", "t_ref_ns", "t_fb_ns", "phase_err_ps", "vint_v", "vprop_v"])
         for k, t_ref, near, err, vi, vp in rows:
-            table.writerow([k, f"{t_ref * 1e9:.4f}", "" if near is None else f"{near * 1e9:.4f}",
+            sheet.writerow([k, f"{t_ref * 1e9:.4f}", "" if near is None else f"{near * 1e9:.4f}",
                             "" if err is None else f"{err * 1e12:.3f}", f"{vi:.5f}", f"{vp:.5f}"])
     last = rows[-LAST:]
     ivdd = measured(text, "ivdd")
@@ -363,7 +438,8 @@ def main():
             else f"  cycle {k:2d}: no fb edge  vint {vi:.4f} V")
     print(f"band = {band}")
     print(f"vint_v = {vint:.5f}")
-    print(f"ilfd_code = {ILFD_CODE[band]}")
+    print(f"ilfd_code = {ilfd_code(table, band)}")
+    print(f"ip_code = {ip_code(table, band)}")
     print(f"devices = {count_devices(args.netlist, (folder / 'top.sp').read_text())}")
     print(f"phase_err_ps = {phase_err * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")

@@ -5,7 +5,8 @@
 *   offset  :  0  0 +20 -20 +200 -200 0  0  0 +200  none   0      (+ = fb late, up wider)
 * rst is high 0-0.5 ns (power-up) and 33.5-42.5 ns (cycles 7, 8 held; released while ref and fb are
 * high, so nothing may set until cycle 9). Cycle 10 has no fb edge: up must hold high (tri-state)
-* across ref low until fb returns in cycle 11. Each output carries 20 fF of pump switch gates.
+* across ref low until fb returns in cycle 11. The outputs drive the real pumps (cp_int, and cp_prop
+* at code 7), their outputs held at vdd/2 by sources that read each pump's current (design review R13).
 * Prints:
 *   reset_ps        up/dn overlap at zero offset (cycle 1), at vdd/2
 *   peak_pct        lower peak of up, dn at zero offset, % of vdd (full swing: no dead zone)
@@ -17,7 +18,13 @@
 *   rst_hold_mv     highest up or dn while rst is high or just released (must stay near 0)
 *   rst_next_ps     net width at cycle 9, +200 ps, the first edge after rst release
 *   tri_hold_mv     lowest up across ref low in cycle 10 with no fb edge (must stay near vdd)
-*   power_mw        supply power averaged over cycles 1-6
+*   power_mw        supply power averaged over cycles 1-6 (PFD with the pumps' bias and switching)
+*   swing_pct       the least swing at the pumps' gates at zero offset: min of up's and dn's peaks and of
+*                   vdd minus upb's and dnb's troughs, % of vdd (100: the pulses reach both rails)
+*   rise_up_ps ...  10-90 % rise of up and dn at the pumps' gates (cycle 1)
+*   int_net_ps      cp_int's net charge in cycle 1 (zero offset) over 80 uA: the static phase that the
+*                   integral path would settle to from the PFD and the pump (+: net up)
+*   prop_net_ps     the same for cp_prop over 0.51 mA
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vref ref 0 pulse(0 {vdd} 1n 25p 25p 2.475n 5n)
@@ -36,10 +43,18 @@ Vfb fb 0 pwl(
 + 58.5250n 0 )
 Vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.525n 0 33.5n 0 33.525n {vdd} 42.5n {vdd} 42.525n 0)
 XDUT ref fb rst up upb dn dnb vdd vss pfd
-Cup up 0 20f
-Cupb upb 0 20f
-Cdn dn 0 20f
-Cdnb dnb 0 20f
+* the real pumps as the load (R13): cp_int and cp_prop (code 7), biases ideal, outputs held at vdd/2 by
+* sources that read each pump's output current (up/dn charge per cycle)
+Vmid vmid 0 {vdd/2}
+Vlo vlo 0 0.3
+Vhi vhi 0 {vdd-0.3}
+Vcm vcm 0 {vdd/2}
+Iibi vdd ibi 20u
+Iibp vdd ibp 50u
+Vvi vint 0 {vdd/2}
+Vvp vprop 0 {vdd/2}
+XCPI up upb dn dnb 0 0 0 vmid vlo vhi ibi vint vdd vdd vss cp_int
+XCPP up upb dn dnb vdd vdd vdd 0 0 vcm vcm ibp vprop vdd vdd vss cp_prop
 .options method=trap
 .control
 tran 1p 58n 0 1p
@@ -97,6 +112,26 @@ let rst_hold_mv = 1000*(umx+dmx+abs(umx-dmx))/2
 meas tran umn min v(up) from=51.3n to=56n
 let tri_hold_mv = 1000*umn
 meas tran iavg avg i(vdd) from=6n to=36n
+meas tran ubmn min v(upb) from=5.5n to=8n
+meas tran dbmn min v(dnb) from=5.5n to=8n
+let sw = vector(4)
+let sw[0] = upk
+let sw[1] = dpk
+let sw[2] = vv - ubmn
+let sw[3] = vv - dbmn
+let swing_pct = 100*vecmin(sw)/vv
+let v10 = 0.1*vv
+let v90 = 0.9*vv
+meas tran rup trig v(up) val=$&v10 rise=1 targ v(up) val=$&v90 rise=1 from=5.5n to=8n
+meas tran rdn trig v(dn) val=$&v10 rise=1 targ v(dn) val=$&v90 rise=1 from=5.5n to=8n
+let rise_up_ps = rup*1e12
+let rise_dn_ps = rdn*1e12
+let iin = i(Vvi)
+let ipn = i(Vvp)
+meas tran qi integ iin from=5.5n to=10.5n
+meas tran qp integ ipn from=5.5n to=10.5n
+let int_net_ps = qi/80e-6*1e12
+let prop_net_ps = qp/0.51e-3*1e12
 let power_mw = -1000*iavg*vv
 echo "reset_ps = $&reset_ps"
 echo "peak_pct = $&peak_pct"
@@ -114,5 +149,10 @@ echo "rst_hold_mv = $&rst_hold_mv"
 echo "rst_next_ps = $&rst_next_ps"
 echo "tri_hold_mv = $&tri_hold_mv"
 echo "power_mw = $&power_mw"
+echo "swing_pct = $&swing_pct"
+echo "rise_up_ps = $&rise_up_ps"
+echo "rise_dn_ps = $&rise_dn_ps"
+echo "int_net_ps = $&int_net_ps"
+echo "prop_net_ps = $&prop_net_ps"
 .endc
 .end

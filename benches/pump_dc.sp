@@ -6,6 +6,9 @@
 * code 7 with vprop at vcm +- 0.2 V: ip_up_ua, ip_dn_ua at vcm (Rp's own current, read with the
 * pump idle, taken out) and ip_mismatch_pct over the range; then codes 0 and 15 at vcm. Hold (other
 * instances, up held on): the tie's levels with vint left to it (tsel 00, 01, 10) and vprop - vcm.
+* dmp_mv: cp_prop's dummy against vprop with both currents steered to it (code 7, along the sweep);
+* dmp15_mv: the same at code 15 with up on (the sink's whole current drawn through amplifier D).
+* Disabled (en = 0): ioff_na, the two pumps' whole draw (supply and ib pins), and off_tie_mv, vint - vmid.
 * Up and dn of each pump come from one instance, so a mismatch sample compares like with like.
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vdd/2}
@@ -24,15 +27,15 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vsi vi vii 0
 Iib1 vdd ib1 20u
-XI up upb dn dnb hx 0 0 vmid vlo vhi ib1 vii vdd 0 cp_int
+XI up upb dn dnb hx 0 0 vmid vlo vhi ib1 vii vdd vdd 0 cp_int
 
 * cp_int in hold, up on, vint left to the tie: tsel 00, 01, 10
 Iib3 vdd ib3 20u
-XIH0 vdd 0 0 vdd h1 0 0 vmid vlo vhi ib3 vh0 vdd 0 cp_int
+XIH0 vdd 0 0 vdd h1 0 0 vmid vlo vhi ib3 vh0 vdd vdd 0 cp_int
 Iib4 vdd ib4 20u
-XIH1 vdd 0 0 vdd h1 0 vdd vmid vlo vhi ib4 vh1 vdd 0 cp_int
+XIH1 vdd 0 0 vdd h1 0 vdd vmid vlo vhi ib4 vh1 vdd vdd 0 cp_int
 Iib5 vdd ib5 20u
-XIH2 vdd 0 0 vdd h1 vdd 0 vmid vlo vhi ib5 vh2 vdd 0 cp_int
+XIH2 vdd 0 0 vdd h1 vdd 0 vmid vlo vhi ib5 vh2 vdd vdd 0 cp_int
 
 * cp_prop: vprop forced by Bvp, read by Vsp; trim bits from sources (code 7 to start)
 Vpup pup 0 0
@@ -45,10 +48,19 @@ Vt2 t2 0 {vdd}
 Vt3 t3 0 0
 Vsp vp vpp 0
 Ipb1 vdd pb1 50u
-XP pup pupb pdn pdnb t0 t1 t2 t3 hx vmid pb1 vpp vdd 0 cp_prop
+XP pup pupb pdn pdnb t0 t1 t2 t3 hx vmid vmid pb1 vpp vdd vdd 0 cp_prop
 * cp_prop in hold with up on, vprop left to Rp
 Ipb8 vdd pb8 50u
-XPH vdd 0 0 vdd vdd vdd vdd 0 h1 vmid pb8 vph vdd 0 cp_prop
+XPH vdd 0 0 vdd vdd vdd vdd 0 h1 vmid vmid pb8 vph vdd vdd 0 cp_prop
+
+* both pumps disabled (en = 0, R18), up on, own supplies; the ib pins held at vdd by ammeters (the bias's
+* mirror outputs rise to vdd when their load opens): ioff_na is all that the two draw
+Vdo vddo 0 {vdd}
+Vibi ibo1 0 {vdd}
+Vibp ibo2 0 {vdd}
+XIO vddo 0 0 vddo hx 0 0 vmid vlo vhi ibo1 vio 0 vddo 0 cp_int
+XPO vddo 0 0 vddo vddo vddo vddo 0 hx vmid vmid ibo2 vpo 0 vddo 0 cp_prop
+* vint of the disabled cp_int must sit at its tie (vmid, tsel 00)
 
 .options method=trap
 .control
@@ -103,6 +115,11 @@ let a = dc1.v(vh2)[n2]
 echo "tie_hi_v = $&a"
 let a = (dc1.v(vph)[n2] - dc1.v(vmid)[n2])*1000
 echo "prop_hold_mv = $&a"
+* cp_prop's dummy dmp against vprop while both currents are steered to it (idle run, code 7): amplifier D
+* takes their difference; dmp_mv is the worst |v(dmp) - v(vprop)| along the sweep
+let dmpd = abs(dc1.v(xp.dmp) - dc1.v(vpp))*1000
+let a = vecmax(dmpd)
+echo "dmp_mv = $&a"
 * cp_prop: Rp's own current is the idle run's
 let ipu = (dc1.i(vsp) - dc2.i(vsp))*1e6
 let ipd = (dc3.i(vsp) - dc1.i(vsp))*1e6
@@ -135,15 +152,23 @@ alter Vt3 dc = $vv
 op
 let ipu15 = -i(vsp)*1e6
 set s_ipu15 = $&ipu15
+* up on, dn off at code 15: the sink's whole current comes out of dmp through amplifier D
+let dmp15 = abs(v(xp.dmp) - v(vpp))*1000
+set s_dmp15 = $&dmp15
 alter Vpup dc = 0
 alter Vpupb dc = $vv
 alter Vpdn dc = $vv
 alter Vpdnb dc = 0
 op
 let ipd15 = i(vsp)*1e6
+let ioff = (abs(i(Vdo)) + abs(i(Vibi)) + abs(i(Vibp)))*1e9
+echo "ioff_na = $&ioff"
+let a = (v(vio) - v(vmid))*1000
+echo "off_tie_mv = $&a"
 echo "ip0_up_ua = $s_ipu0"
 echo "ip0_dn_ua = $s_ipd0"
 echo "ip15_up_ua = $s_ipu15"
 echo "ip15_dn_ua = $&ipd15"
+echo "dmp15_mv = $s_dmp15"
 .endc
 .end

@@ -27,16 +27,16 @@ Vdb100 db100 0 pulse({vdd} 0 0.98n 20p 20p 100p 5n)
 
 * cp_int: zero offset (own supply, for power), +20 ps, -20 ps
 Iib0 vddi ib0 20u
-XI0 u80 ub80 d80 db80 0 0 0 vmid vlo vhi ib0 vi0 vddi 0 cp_int
+XI0 u80 ub80 d80 db80 0 0 0 vmid vlo vhi ib0 vi0 vddi vddi 0 cp_int
 Iib1 vdd ib1 20u
-XIP u100 ub100 d80 db80 0 0 0 vmid vlo vhi ib1 vip vdd 0 cp_int
+XIP u100 ub100 d80 db80 0 0 0 vmid vlo vhi ib1 vip vdd vdd 0 cp_int
 Iib2 vdd ib2 20u
-XIM u80 ub80 d100 db100 0 0 0 vmid vlo vhi ib2 vim vdd 0 cp_int
+XIM u80 ub80 d100 db100 0 0 0 vmid vlo vhi ib2 vim vdd vdd 0 cp_int
 .ic v(vi0)={vic} v(vip)={vic} v(vim)={vic}
 
 * cp_prop, code 7, zero offset, own supply
 Ipb0 vddp pb0 50u
-XP0 u80 ub80 d80 db80 vdd vdd vdd 0 0 vmid pb0 vp0 vddp 0 cp_prop
+XP0 u80 ub80 d80 db80 vdd vdd vdd 0 0 vmid vmid pb0 vp0 vddp vddp 0 cp_prop
 
 .options method=trap
 .control

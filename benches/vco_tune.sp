@@ -3,40 +3,45 @@
 * (vint, vprop) = (0.3, vcm) (vmid, vcm) (vdd - 0.3, vcm) (vmid, vcm - 0.1) (vmid, vcm + 0.1), with
 * vmid = vcm = vdd/2 of the corner: vint's usable range is 0.3 V to vdd - 0.3 V (design review R1, R3).
 * Frequency = 40 cycles / time between the 20th and 60th rising zero crossings of
-* v(tp)-v(tn), after a kick by .ic; the supplies and swings at (0.6, 0.6).
+* v(tp)-v(tn), after a current kick across the tank; the supplies and swings at (vmid, vcm).
 * Per band: f03_bandN, f06_bandN, f09_bandN (GHz at vint 0.3, vmid, vdd - 0.3), kvi_bandN, kvp_bandN
 * (MHz/V), swing_bandN (buffer, V peak a side), tank_bandN (tank, V peak a side).
 .options method=trap
+* run settings, changed by alterparam and a reset before each run, so every run solves its own
+* operating point from scratch (with alter alone, ngspice started a run from the last run's state and
+* at ff_cold found a false operating point with the tank at -0.9 V in a few runs)
+.param ps0=0 ps1=0 ps2=0 ps3=0 pfi=0.5 pdp=0 pen=1
 Vdd vdd 0 {vdd}
 * the buffer's supply through an ammeter, so the two powers are told apart
 Vmb vdd vddb 0
 * bias currents as the bias cell's PMOS mirrors deliver them
 Iib1 vdd ibv 50u
 Iib2 vddb ibb 50u
-Ven en 0 {vdd}
+Ven en 0 {pen*vdd}
 * vint = 0.3 + fi (vdd - 0.6): fi = 0, 0.5, 1 gives 0.3 V, vdd/2, vdd - 0.3 V; vprop = vdd/2 + dp
-Vi fi 0 0.5
+Vi fi 0 {pfi}
 Bvi vint 0 V = 0.3 + v(fi)*(v(vdd) - 0.6)
-Vp dp 0 0
+Vp dp 0 {pdp}
 Bvp vprop 0 V = v(vdd)/2 + v(dp)
 * band bits at CMOS levels of this corner's vdd: s0..s3 select (0 or 1)
-Vs0 s0 0 0
-Vs1 s1 0 0
-Vs2 s2 0 0
-Vs3 s3 0 0
+Vs0 s0 0 {ps0}
+Vs1 s1 0 {ps1}
+Vs2 s2 0 {ps2}
+Vs3 s3 0 {ps3}
 Bb0 b0 0 v=v(s0)*v(vdd)
 Bb1 b1 0 v=v(s1)*v(vdd)
 Bb2 b2 0 v=v(s2)*v(vdd)
 Bb3 b3 0 v=v(s3)*v(vdd)
-Xv tp tn vint vprop b0 b1 b2 b3 ibv en vdd 0 vco
-Xl tp tn vdd coil_vco
+Xv tp tn ct vint vprop b0 b1 b2 b3 ibv en vdd 0 vco
+Xl tp tn ct coil_vco
 Xb tp tn op on ibb en vddb 0 vco_buf
 * the ILFD's injection coupling capacitors, until the ILFD lands
 Cl1 op 0 40f
 Cl2 on 0 40f
 Ed dd 0 tp tn 1
-* a small kick: +-5 mV about vdd sets a few mA in the coil halves, and the core grows it
-.ic v(tp)={vdd+0.005} v(tn)={vdd-0.005}
+* a small kick: 1 mA for 40 ps across the tank (~70 mV), and the core grows it; the tank starts from
+* its own operating point (an .ic there made some runs stop with 'timestep too small')
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 .save v(dd) v(tp) v(op) v(on) v(vdd) i(Vdd) i(Vmb)
 .control
 setplot const
@@ -66,16 +71,17 @@ while code < 16
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit3 = floor(code/8)
-  alter Vs0 dc = $&bit0
-  alter Vs1 dc = $&bit1
-  alter Vs2 dc = $&bit2
-  alter Vs3 dc = $&bit3
+  alterparam ps0 = $&bit0
+  alterparam ps1 = $&bit1
+  alterparam ps2 = $&bit2
+  alterparam ps3 = $&bit3
   let k = 0
   while k < 5
     let vv = vis[k]
-    alter Vi dc = $&vv
+    alterparam pfi = $&vv
     let vv = vps[k]
-    alter Vp dc = $&vv
+    alterparam pdp = $&vv
+    reset
     tran 3p 11.2n 0 3p
     let t1 = 0
     let t2 = 0
@@ -203,9 +209,10 @@ echo "vco_power_mw = $&pwv"
 echo "buf_power_mw = $&pwb"
 echo "power_mw = $&pw"
 * --- en low: the core must stop (band 15, mid control)
-alter Ven dc = 0
-alter Vi dc = 0.5
-alter Vp dc = 0
+alterparam pen = 0
+alterparam pfi = 0.5
+alterparam pdp = 0
+reset
 tran 3p 4n 0 3p
 meas tran offmax max v(dd) from=2n to=4n
 meas tran offi avg i(Vdd) from=2n to=4n

@@ -4,12 +4,19 @@
 * ib_vco, ib_buf, ib_ilfd: 50 uA each from the beta multiplier (core 25 uA a branch, PMOS mirror x2).
 * ib_cpp 50 uA, ib_cpi 20 uA: an amplifier forces vdd/2 across R_vr, an rppd of w=1u like the
 *   proportional pump's Rp (12 kohm, l=46.5u), so I = (vdd/2)/R_vr and Ip*Rp tracks only vdd.
-* vmid = vdd/2, vlo = vdd/4 (0.3 V at 1.2 V), vhi = 3*vdd/4 (vdd - 0.3 V at 1.2 V): 4 x 2 kohm ladder.
-* vcm = vdd/2: its own 2 x 6 kohm divider (3 kohm DC) with a 9.6 pF bypass for the pump's pulses.
-* vref = vdd/2 for the V/R amplifier: a third divider, quiet.
+* vmid = vdd/2, vlo = 5/18 vdd, vhi = 13/18 vdd: a ladder of 18 equal rppd units (5, 4, 4, 5), so the
+*   taps sit inside 0.3 V ... vdd - 0.3 V at every corner (design review R17): 0.320 / 0.825 V at
+*   ss_hot, 0.353 / 0.911 V at ff_cold in bias_dc (vlo = vdd/4 was 0.285 V at ss_hot).
+* vcm = vdd/2 from a buffer (design review R14): a copy of the V/R amplifier and pass device forcing
+*   vref onto an rppd load like R_vr, so vcm is low-impedance (77 to 154 ohm at DC over the corners
+*   in bias_dc, 1 pF beyond the loop's crossover) and takes only Rp's current (the proportional pump's steered-off current now
+*   goes to its own buffered dummy).
+* vcas = vdd/2 for cp_prop's cascode gates: its own divider, quiet (R14: not vcm).
+* vref = vdd/2 for the two amplifiers: a divider of its own, quiet.
 * Every ib pin sources current into the block's NMOS diode (pin 0.35 ... 0.9 V).
-* en low: every current off (pmos gate lines to vdd, nmos gate line to vss); the taps stay.
-.subckt bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi
+* en low: every current off (pmos gate lines to vdd, nmos gate line to vss) and every divider's foot
+* open, so the cell draws only leakage (design review R18: the ladders drew 0.35 mA with en low).
+.subckt bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas
 
 * --- enable inverter
 XMI1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1     $ logic inverter, drives three small gates
@@ -59,20 +66,65 @@ XRVR x vss vss rppd w=1u l=46.5u b=0                        $ R_vr: same rppd, w
 XMO4 ib_cpp pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=5      $ 5 units = (vdd/2)/R_vr = 50 uA
 XMO5 ib_cpi pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=2      $ 2 units = 0.4 x ib_cpp = 20 uA
 
-* --- taps (stay on with en low)
-* ladder 4 x 2 kohm = 150 uA: vmid sees 2 kohm, so a 10 pF hold tie from 0.3 V settles to 3 mV in ~0.1 us
-XRA1 vdd vhi vss rppd w=1u l=7.5u b=0                       $ ladder segment, 2 kohm
-XRA2 vhi vmid vss rppd w=1u l=7.5u b=0                      $ ladder segment, 2 kohm
-XRA3 vmid vlo vss rppd w=1u l=7.5u b=0                      $ ladder segment, 2 kohm
-XRA4 vlo vss vss rppd w=1u l=7.5u b=0                       $ ladder segment, 2 kohm
+* --- vcm buffer: the V/R loop again (same amplifier, Miller CC and RZ, pass device and rppd load), so
+* the same crossover (13-27 MHz) and margin; CL 1 pF on vcm lowers the margin by ~10 deg by hand (its
+* pole gm_MQ/CL ~ 100 MHz); bias_dc: a 17 uA load step rebounds 11 to 22 % of its dip, settled in 50 ns. 50 uA through RCM at vdd/2 leaves +-40 uA for Rp's current (<= 17 uA).
+XMA2 oa2 vcm ta2 vss sg13_lv_nmos w=4u l=1u ng=2 m=1         $ + input (vcm), diode side; as XMA
+XMB2 pq vref ta2 vss sg13_lv_nmos w=4u l=1u ng=2 m=1         $ - input (vref), output side; as XMB
+XMT2 ta2 nb vss vss sg13_lv_nmos w=4u l=1u ng=2 m=2          $ tail 50 uA, as XMT
+XMC2 oa2 oa2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2         $ load diode, as XMC
+XMD2 pq oa2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=2          $ load mirror, output pq; as XMD
+XCC2 pq xq cap_cmim w=26u l=26u                              $ Miller 1 pF, as XCC
+XRZ2 xq vcm vss rppd w=1u l=6u b=0                           $ 1.6 kohm zero nulling, as XRZ
+XMQ vcm pq vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=5           $ pass device, as XMP: 50 uA into RCM
+XRCM vcm fcm vss rppd w=1u l=46.5u b=0                       $ load, as R_vr: 12 kohm
+XMFC fcm en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1       $ foot: RCM open when disabled
+XME4 pq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1        $ pq to vdd: pass device off when disabled
+XCCM vcm vss cap_cmim w=25.8u l=25.8u                         $ CL 1 pF: holds vcm beyond the crossover
+
+* --- taps: ladder of 18 rppd units of ~475 ohm (w=1u l=1.5u), 140 uA; vmid sees 2.1 kohm, so a 10 pF
+* hold tie (~1.5 kohm) from 0.3 V settles to 3 mV in ~0.17 us (by hand)
+XRA1 vdd ra1 vss rppd w=1u l=1.5u b=0                       $ vdd - vhi: 5 units
+XRA2 ra1 ra2 vss rppd w=1u l=1.5u b=0
+XRA3 ra2 ra3 vss rppd w=1u l=1.5u b=0
+XRA4 ra3 ra4 vss rppd w=1u l=1.5u b=0
+XRA5 ra4 vhi vss rppd w=1u l=1.5u b=0
+XRA6 vhi ra6 vss rppd w=1u l=1.5u b=0                       $ vhi - vmid: 4 units
+XRA7 ra6 ra7 vss rppd w=1u l=1.5u b=0
+XRA8 ra7 ra8 vss rppd w=1u l=1.5u b=0
+XRA9 ra8 vmid vss rppd w=1u l=1.5u b=0
+XRA10 vmid ra10 vss rppd w=1u l=1.5u b=0                    $ vmid - vlo: 4 units
+XRA11 ra10 ra11 vss rppd w=1u l=1.5u b=0
+XRA12 ra11 ra12 vss rppd w=1u l=1.5u b=0
+XRA13 ra12 vlo vss rppd w=1u l=1.5u b=0
+XRA14 vlo ra14 vss rppd w=1u l=1.5u b=0                     $ vlo - foot: 5 units
+XRA15 ra14 ra15 vss rppd w=1u l=1.5u b=0
+XRA16 ra15 ra16 vss rppd w=1u l=1.5u b=0
+XRA17 ra16 ra17 vss rppd w=1u l=1.5u b=0
+XRA18 ra17 fla vss rppd w=1u l=1.5u b=0
+XMFA fla en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1     $ foot ~15 ohm (0.6 % of the bottom 5 units): vlo -2 mV
 XCHI vhi vss cap_cmim w=36u l=36u                           $ 1.9 pF: shares charge with a 10 pF hold tie
 XCMD vmid vss cap_cmim w=36u l=36u                          $ 1.9 pF: same
 XCLO vlo vss cap_cmim w=36u l=36u                           $ 1.9 pF: same
-XRB1 vdd vcm vss rppd w=1u l=23u b=0                        $ vcm divider, 2 x 6 kohm: 3 kohm DC at vcm
-XRB2 vcm vss vss rppd w=1u l=23u b=0                        $ vcm divider
-XCCM vcm vss cap_cmim w=80u l=80u                           $ 9.6 pF: a 50 fC pump pulse moves vcm ~5 mV
-* V/R reference: its own divider, so neither the pump's pulses on vcm nor a hold tie on vmid reach ib_cpp
-XRC1 vdd vref vss rppd w=1u l=93u b=0                       $ 2 x 24 kohm = 25 uA: vdd/2 for the V/R amplifier
-XRC2 vref vss vss rppd w=1u l=93u b=0                       $ reference divider
+* V/R reference: its own divider, so neither Rp's current on vcm nor a hold tie on vmid reach ib_cpp
+XRC1 vdd vref vss rppd w=1u l=93u b=0                       $ 2 x 24 kohm = 25 uA: vdd/2 for both amplifiers
+XRC2 vref flr vss rppd w=1u l=93u b=0                       $ reference divider
+XMFR flr en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1      $ foot, ~80 ohm: 0.2 % of 24 kohm
 XCF vref vss cap_cmim w=26u l=26u                           $ 1 pF: 12 ns filter on vref against supply spikes
+* vcas: cp_prop's cascode gates, its own divider (R14)
+XRD1 vdd vcas vss rppd w=1u l=93u b=0                       $ 2 x 24 kohm = 25 uA
+XRD2 vcas flc vss rppd w=1u l=93u b=0
+XMFD flc en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1      $ foot, as XMFR
+XCD vcas vss cap_cmim w=26u l=26u                           $ 1 pF: a quiet gate line
+* estimated wire loads (R19): plain capacitors until drawn
+CWV vmid vss 20f $ wire: vmid to cp_int's tie, ~200 um
+CWL vlo vss 20f $ wire: vlo to cp_int's tie, ~200 um
+CWH vhi vss 20f $ wire: vhi to cp_int's tie, ~200 um
+CWM vcm vss 20f $ wire: vcm to cp_prop's Rp, ~200 um
+CWK vcas vss 20f $ wire: vcas to cp_prop's cascodes, ~200 um
+CWIV ib_vco vss 30f $ wire: ib_vco to the VCO's tail mirror, ~300 um
+CWIB ib_buf vss 30f $ wire: ib_buf to the buffer's tail mirror, ~300 um
+CWII ib_ilfd vss 30f $ wire: ib_ilfd to the ILFD, ~300 um
+CWIP ib_cpp vss 20f $ wire: ib_cpp to cp_prop, ~200 um
+CWIN ib_cpi vss 20f $ wire: ib_cpi to cp_int, ~200 um
 .ends bias

@@ -61,4 +61,13 @@ XM6pn outp dp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1   $ fanout ~3.5 into 10
 XM6pp outp dp vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=8 m=1 $ ratio 1.8
 XM6nn outn dn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1   $ matched
 XM6np outn dn vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=8 m=1 $ matched
+* --- estimated wire loads (design review R19); a drawn converter drops them
+Cw_inp inp vss 5f $ wire: the ILFD tank (op) to this converter's coupling cap (~50 um, top metal)
+Cw_inn inn vss 5f $ wire: on side, matched
+Cw_ap ap vss 0.5f $ wire: coupling cap to stage 1 and the feedback resistor
+Cw_an an vss 0.5f $ wire: n side, matched
+Cw_dp dp vss 2f $ wire: stage 5 to the driver's 8 fingers (~20 um)
+Cw_dn dn vss 2f $ wire: n side, matched
+Cw_outp outp vss 3f $ wire: driver to the cell's output pin (~30 um); the load beyond the pin is the user's
+Cw_outn outn vss 3f $ wire: n side, matched
 .ends c2c

@@ -15,20 +15,32 @@
 * The PFD should be held in reset (up = dn = 0) while hold is high: a lone up or dn held for long
 * drives the dummy to a rail, which amplifier B then takes some 30 ns to recover.
 * ib takes 20 uA from the bias cell's V/R leg (vcm across an rppd matched to Rp).
-* 46 MOS devices, Ci, three small MIM caps and one rppd; 0.19 mW at tt (ib included).
+* 55 MOS devices, Ci, three small MIM caps, one rppd and a wire capacitor; 0.19 mW at tt (ib
+* included; pump_tr).
 * The servo settles a 20 mV step of vint in 50 to 100 ns, well damped, at every corner.
+* en = 0 (design review R18): the ib input is opened and the NMOS gate line grounded, so the bias's
+* current, the mirrors, the replica and both amplifiers are off (the PMOS tails' gate line vbp is pulled
+* to vdd); the sources' gate vgp is left to the idle amplifier, since with the sinks off the sources have
+* no path (a pull-up on vgp drove 25 uA back through amplifier A's PMOS pair); po is cut from vint and vint is tied to its tap as in hold: no static current beyond leakage.
 * Loads on the PFD: up and upb each drive PMOS w=4u l=0.13u; dn and dnb each NMOS w=2u l=0.13u.
+* Wire loads (R19, estimates until drawn): vint's route to the VCO's and the ILFD's varactors.
 
-.subckt cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint vdd vss
+.subckt cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint en vdd vss
 
 *** bias: ib (20 uA) into a diode; the unit NMOS w=16u l=2u carries 20 uA in weak inversion, long
 *** for a flat Ii over vint (drain-induced change under 6 % from 0.25 V to 0.9 V)
-XMN0 ib ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ ib diode, the unit for every NMOS mirror
-XMNB vbp ib vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA for the PMOS tail bias
+*** (the diode's gate line is ig; ib reaches it through the enable switch)
+XMEI ib en ig vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 $ ib input switch: ~10 mV at 20 uA, outside the mirror
+XMEG ig enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 $ gate line to vss when disabled
+XMEB vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ PMOS tail gate line to vdd when disabled (else the tails leak ~25 uA)
+XIE1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ en inverter
+XIE2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
+XMN0 ig ig vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ ib diode, the unit for every NMOS mirror
+XMNB vbp ig vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA for the PMOS tail bias
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ PMOS tail-bias diode, 10 uA (unit 2.5 uA/um)
 
 *** main pump: 80 uA, four units; low Vdsat so 0.25 V of headroom holds each
-XMN1 sn ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=4 $ main sink, 4 x 20 uA
+XMN1 sn ig vss vss sg13_lv_nmos w=16u l=2u ng=1 m=4 $ main sink, 4 x 20 uA
 XMP1 sp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=4 $ main source, 4 x 20 uA at Vsg about 0.53 V
 * steering switches: minimum length for 80 ps pulses; they cascode the source at the far end of vint
 XMS1 sp upb po vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 $ up: source to the output
@@ -40,7 +52,7 @@ XMS4 dum dnb sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 $ dn off: dummy to sink
 XMP2 rp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=1 $ replica source, 1/4 of main
 XMS5 rp vss vrep vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ replica of the on up switch
 XMS6 vrep vdd rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ replica of the on dn switch
-XMN2 rn ib vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ replica sink, 1/4 of main
+XMN2 rn ig vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ replica sink, 1/4 of main
 * servo compensation: vrep is a high-impedance node (two current sources) and so a second low pole;
 * a Miller cap across the replica PMOS (gate vgp, drain side vrep) splits the two poles, and Rz
 * (about 1/gm of the replica source) moves its right-half-plane zero out
@@ -53,7 +65,7 @@ XMA1 ad1 vrep at1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $ NMOS pair, works for i
 XMA2 vgp vint at1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $
 XMA3 ad1 ad1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 $ mirror load of the NMOS pair
 XMA4 vgp ad1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 $
-XMA5 at1 ib vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 $ 5 uA tail
+XMA5 at1 ig vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1 $ 5 uA tail
 XMA6 ad2 vrep at2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ PMOS pair, works for inputs below 0.7 V
 XMA7 vgp vint at2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $
 XMA8 ad2 ad2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ mirror load of the PMOS pair
@@ -65,7 +77,7 @@ XMB1 bd1 vint bt1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 $ NMOS pair
 XMB2 dum dum bt1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2 $
 XMB3 bd1 bd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 $ mirror load
 XMB4 dum bd1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=2 $
-XMB5 bt1 ib vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA tail
+XMB5 bt1 ig vss vss sg13_lv_nmos w=8u l=2u ng=1 m=1 $ 10 uA tail
 XMB6 bd2 vint bt2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 $ PMOS pair
 XMB7 dum dum bt2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 $
 XMB8 bd2 bd2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=2 $ mirror load
@@ -76,21 +88,28 @@ XCB dum vss cap_cmim w=18.26u l=18.26u $ 0.5 pF on the dummy
 
 *** integrating capacitor
 XCI vint vss cap_cmim w=81.65u l=81.65u $ Ci = 10 pF (1.5 fF/um^2)
+*** estimated wire loads (R19): plain capacitors until drawn
+CWI vint vss 30f $ wire: vint from the pump to the VCO's and the ILFD's varactors, ~300 um
 
 *** hold: the pump's output po is cut from vint; bias, replica and servo stay settled, so the pump
 * resumes at once when hold falls (no vgp recovery, no vint step); about 300 ohm in series with a
 * current source costs only 24 mV of headroom at the ends of vint
-XMH1 po holdb vint vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ output gate, NMOS (strong at low vint)
-XMH2 po hold vint vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 $ output gate, PMOS (strong at high vint)
-XIH1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ hold inverter
-XIH2 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
+XMH1 po hb vint vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 $ output gate, NMOS (strong at low vint)
+XMH2 po h vint vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 $ output gate, PMOS (strong at high vint)
+* hb = nor(hold, enb): low in hold or when disabled; h = not hb drives the gates that hold drove
+XIH1 hb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ nor: hold pulls hb low
+XIH3 hb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ nor: disabled pulls hb low
+XIH2 hn hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ nor pull-up, series pair
+XIH4 hb enb hn vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $
+XIH5 h hb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ h = not hb
+XIH6 h hb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 XIT1 t1b tsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ tsel1 inverter
 XIT2 t1b tsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 
 *** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, 10 pF goes from
 * 0.9 V to within 5 mV of vmid in 33 ns (60 ns at ss_hot); off, all leak under 1.2 nA into vint
-XMT1 vint hold tn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ hold transmission gate, NMOS
-XMT2 vint holdb tn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ hold transmission gate, PMOS
+XMT1 vint h tn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ hold transmission gate, NMOS
+XMT2 vint hb tn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ hold transmission gate, PMOS
 * vlo (0.3 V) passes through NMOS alone: on for tsel = 01 only
 XMT3 tn tsel0 tl vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ tsel0 = 1
 XMT4 tl t1b vlo vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ and tsel1 = 0

@@ -5,18 +5,23 @@
 * section II, "Injection-saturation phenomenon".
 *
 * Core: complementary cross-coupled pairs on the tank op/on (coil_ilfd's L1, no centre tap), NMOS tail
-* 44 x ib = 2.2 mA; the tank common mode is vdd - Vsg(PMOS), ~0.69 V at DC and ~0.74 V oscillating.
-* Injection: an NMOS (gate from injp) and a PMOS (gate from injn) across the gap ljp-ljn of the peaking
-* coil L_inj, which coil_ilfd puts in series with the tank (op - L_inj/2 - ljp, ljn - L_inj/2 - on).
-* Both conduct on the same half of the 6.4 GHz input, so the gap conductance g(t) is modulated at
-* 2 f_out and mixes with the gap voltage into a current at f_out (the reference's drain-pumped mixer,
-* its eq. (2)). Gates AC-coupled (cap_cmim) and biased by replicas of the injectors at the tank
-* common mode: the NMOS a threshold above it, the PMOS a threshold below it.
+* 44 x ib = 2.2 mA; the tank common mode is vdd - Vsg(PMOS), ~0.68 V at DC and ~0.77 V oscillating (tt).
+* Injection: one PMOS (gate from injn) across the gap ljp-ljn of the peaking coil L_inj, which coil_ilfd
+* puts in series with the tank (op - L_inj/2 - ljp, ljn - L_inj/2 - on). It conducts on the troughs of
+* injn, so the gap conductance g(t) is modulated at 2 f_out and mixes with the gap voltage into a
+* current at f_out (the reference's drain-pumped mixer, its eq. (2)). Its gate is AC-coupled (cap_cmim)
+* and biased by a replica of the injector at the tank common mode, one Vsg at 0.5 uA/um below it
+* (design review R4, R15). The first cut's NMOS injector (gate from injp) is gone: a threshold above the
+* common mode plus the body effect put its gate at ~1.15 V, so no current source above its replica kept
+* 0.2 V at vdd 1.14 V (R15: 18..35 mV), and with the drive it peaked at 1.67 V (R12). injp now sees a
+* matched dummy load. Measured (ideal 0.35 V drive into the real buffer, code 7, vint 0.6 V, 100 ns
+* input chirps, varactor gate then at vdd; exploratory, not committed): input lock range 1027 / 764 / 1062 MHz at tt / ss_hot /
+* ff_cold, the replica's sink 0.33 / 0.25 / 0.42 V above vss.
 * Bank: 4-bit binary cap_cmim + NMOS switches on L2, stacked over L1 (k13 = 0.7): c3..c0 = 1 adds C
 * on L2, so L1,eff = L1 (1 + k13^2 x/(1-x)), x = w^2 L2 C2 (the reference's eq. (4)), rises and the
 * frequency falls, ~50 MHz a code at the output. Varactor: NMOS (rfmode=1), channel on vint, gate
-* AC-coupled from the tank and held at vdd as the VCO's varactor gates are: rising vint raises f.
-* en low pulls the ib diode to vss: tail and replicas off, the tank rests at vdd.
+* AC-coupled from the tank and held at 0.88 vdd as the VCO's integral varactor A: rising vint raises f.
+* en low pulls the ib diode to vss: tail and replica off, the tank rests near vdd.
 *
 * Peaking coil, re-derived for this tank (the reference starts from k12 = 0.6, L_inj/L1,eff = 2.2):
 * 1. Gap gain. The reference's eq. (3) adds to the transformer ratio a resonance of L_inj with C_T;
@@ -30,8 +35,8 @@
 *    B^2, whatever Q is; the peaking only saves injector width, which at 3.2 GHz (tank ~1.6 pF a side)
 *    costs little capacitance. So B trades lock range for swing (the injection saturation of the
 *    second reference: the tank's Q falls as the injectors conduct more).
-* 3. Measured at tt, code 7, vint 0.6 V, ideal 0.42 V drive, in 200 ns input chirps (exploratory decks,
-*    not committed; benches/ilfd_lock.sp runs the chosen point at fixed input frequencies):
+* 3. Measured on the first cut (NMOS + PMOS injectors) at tt, code 7, vint 0.6 V, ideal 0.42 V drive, in
+*    200 ns input chirps (exploratory decks, not committed):
 *      B 1.44 (L_inj 1.2 nH):  input lock range 522 MHz, single-ended swing 0.37 V
 *      B 1.64 (L_inj 2.6 nH):  788 MHz, 0.33 V        B 1.85 (L_inj 4.5 nH): 990 MHz, 0.29 V
 *    and at equal B = 1.64: k12 0.45 / 0.6 / 0.75 (L_inj 4.6 / 2.6 / 1.66 nH) give 737 / 788 / 774 MHz:
@@ -57,33 +62,43 @@ XMN2 on op cs vss sg13_lv_nmos w=60u l=0.13u ng=30 m=1 $ mirror of XMN1
 XMP1 op on vdd vdd sg13_lv_pmos w=160u l=0.13u ng=80 m=1 $ PMOS pair: Vsg ~0.5 V at 1.1 mA puts the tank CM near 0.7 V
 XMP2 on op vdd vdd sg13_lv_pmos w=160u l=0.13u ng=80 m=1 $ mirror of XMP1
 *
-* --- injection pair across the peaking gap
-XMIN ljp gn ljn vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ NMOS injector: ~1 GHz input range at B 1.64
-XMIP ljp gp ljn vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 $ PMOS injector from injn, 2x for mobility
-XCIN injp gn cap_cmim w=8u l=8u $ ~96 fF vs ~6 fF of gate: ~90 % of the drive reaches it
-XCIP injn gp cap_cmim w=8u l=8u $ ~96 fF vs ~10 fF of gate
-XRIN gn gnb vss rppd w=0.5u l=40u b=0 $ ~21k: corner ~80 MHz, far below 6.4 GHz
-XRIP gp gpb vss rppd w=0.5u l=40u b=0 $ ~21k
+* --- injector across the peaking gap (design review R4, R12, R15): one PMOS, gate from injn.
+* An NMOS injector would need its gate a threshold above the tank common mode: ~1.15 V with the body
+* effect, so no current source above it keeps 0.2 V at vdd 1.14 V, and its gate peaked at 1.67 V (R12).
+* The PMOS injector's gate sits a threshold below the common mode, ~0.3 V, with its sink below it.
+XMIP ljp gp ljn vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1 $ injector: conducts at the troughs of injn, 2f pumped
+XCIP injn gp cap_cmim w=10u l=10u $ ~150 fF vs ~25 fF of gate: ~85 % of the drive reaches it
+XRIP gp gpb vss rppd w=0.5u l=40u b=0 $ ~21k: corner ~50 MHz, far below 6.4 GHz
+* matched load on injp: the buffer sees equal loads a side
+XCIN injp gd cap_cmim w=10u l=10u $ as XCIP
+XRID gd gpb vss rppd w=0.5u l=40u b=0 $ as XRIP
+XMID cmx gd cmx vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1 $ dummy injector: same gate, S/D at the common mode
 *
-* --- injection bias: replica stack vdd -> PMOS source -> NMOS replica diode -> cmx -> PMOS replica
-* diode -> NMOS sink, same current in and out of cmx, so the tank CM sense is not loaded
-XRCP op cmx vss rppd w=0.5u l=40u b=0 $ ~21k CM sense: 42k diff across the ~500 ohm tank
+* --- injection bias: replica of the injector at the tank common mode (R15)
+* cmx senses the tank CM; a PMOS replica diode from cmx sinks 4 uA into an NMOS mirror, so gpb sits one
+* replica Vsg (~0.46 V at 0.5 uA/um) below the CM and the sink keeps >= 0.2 V. A matched PMOS source
+* puts the same 4 uA into cmx, so the sense carries no net current.
+XRCP op cmx vss rppd w=0.5u l=40u b=0 $ ~21k CM sense: 42k diff across the ~750 ohm tank
 XRCN on cmx vss rppd w=0.5u l=40u b=0 $ ~21k CM sense
 XCCM cmx vss cap_cmim w=10u l=10u $ ~150 fF: removes the 2f common-mode ripple from the sense
-XMRS pd ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $ 1/4 of ib: 12.5 uA for the PMOS mirror
-XMPD pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1 $ PMOS diode of that copy
-XMPS gnb pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1 $ 1:1: 12.5 uA into the NMOS replica
-XMRN gnb gnb cmx vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 $ replica of XMIN at ~3 uA/um: gn ~0.43 V above the tank CM
-XMRP cmx gpb gpb vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 $ replica of XMIP, same current: gp ~0.5 V below the tank CM
-XMNS gpb ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 $ 1/4 of ib: sinks the same 12.5 uA
-XCNB gnb vss cap_cmim w=6u l=6u $ ~54 fF: quiet bias node
-XCPB gpb vss cap_cmim w=6u l=6u $ ~54 fF
+XMRP cmx gpb gpb vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 $ replica of a third of XMIP: 0.5 uA/um
+XMNS gpb ib vss vss sg13_lv_nmos w=0.64u l=0.5u ng=1 m=1 $ 1/12.5 of the ib diode: sinks 4 uA
+XMRS pd ib vss vss sg13_lv_nmos w=0.64u l=0.5u ng=1 m=1 $ 4 uA for the PMOS feed
+XMPD pd pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 $ PMOS diode of that copy
+XMPF cmx pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 $ 1:1 feed into cmx: ~0.4 V across it
+XCPB gpb vss cap_cmim w=6u l=6u $ ~54 fF: quiet bias node
+XCPD pd vdd cap_cmim w=4u l=4u $ ~25 fF: quiet mirror gate
 *
-* --- vint varactor, AC-coupled; gate held at vdd like the VCO's (tank at vdd)
+* --- vint varactor, AC-coupled, gate at vgv = 0.88 vdd as the VCO's integral varactor A (its ladder),
+* so the two C-V steps sit alike in vint (R5) and the gate peaks at vgv + the tank swing, ~1.5 V at
+* ff_cold, not vdd + swing (R12)
 XCV1 op gv1 cap_cmim w=20u l=20u $ ~600 fF coupling: ~3x the varactor's Cmax
 XCV2 on gv2 cap_cmim w=20u l=20u $ ~600 fF
-XRV1 gv1 vdd vss rppd w=0.5u l=40u b=0 $ ~21k: DC bias only
-XRV2 gv2 vdd vss rppd w=0.5u l=40u b=0 $ ~21k
+XRV1 gv1 vgv vss rppd w=0.5u l=40u b=0 $ ~21k: DC bias only
+XRV2 gv2 vgv vss rppd w=0.5u l=40u b=0 $ ~21k
+XRG1 vdd vgv vss rppd w=0.5u l=12u b=0 $ ladder top ~6.4k
+XRG2 vgv vss vss rppd w=0.5u l=88u b=0 $ ladder bottom ~47k: vgv = 0.88 vdd, 22 uA
+XCGV vgv vss cap_cmim w=10u l=10u $ ~150 fF: common AC ground of the two gate resistors
 XV1 vint gv1 vint vss sg13_lv_nmos w=56u l=0.25u ng=56 m=1 rfmode=1 $ ~2 % over vint 0.3..0.9 V, as the VCO's ~135 MHz a band
 XV2 vint gv2 vint vss sg13_lv_nmos w=56u l=0.25u ng=56 m=1 rfmode=1 $ n side
 *
@@ -124,4 +139,16 @@ XCA3 l2p a3 cap_cmim w=20u l=52u $ 8x LSB cap
 XCB3 l2n b3 cap_cmim w=20u l=52u $ 8x LSB cap
 XRA3 a3 bb3 vss rppd w=0.5u l=20u b=0 $ plate bias
 XRB3 b3 bb3 vss rppd w=0.5u l=20u b=0 $ plate bias
+*
+* --- estimated wire loads (design review R19): plain capacitors to vss; a drawn core drops them
+Cw_op op vss 12f $ wire: tank op from the pairs through varactor, XCF and the sense to coil L1's end (~120 um, top metal)
+Cw_on on vss 12f $ wire: tank on, matched
+Cw_ljp ljp vss 6f $ wire: gap ljp from L_inj's end to the injector's drain (~60 um)
+Cw_ljn ljn vss 6f $ wire: gap ljn, matched
+Cw_injp injp vss 8f $ wire: injp from the buffer's output to XCIN (~80 um, routed beside injn)
+Cw_injn injn vss 8f $ wire: injn from the buffer's output to XCIP, matched
+Cw_l2p l2p vss 8f $ wire: L2's end over the bank's four capacitors (~80 um)
+Cw_l2n l2n vss 8f $ wire: L2's other end, matched
+Cw_vint vint vss 15f $ wire: vint from cp_int's Ci to both varactors (~150 um)
+Cw_ib ib vss 10f $ wire: ib from the bias cell (~100 um)
 .ends ilfd

@@ -52,7 +52,28 @@ XMr2 y rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: holds y 
 XMr3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: pulls x low
 .ends tspc_div16_ffl
 
-.subckt tspc_div16 clk rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
+.subckt tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
+* clkb: the divider's converter drives ck into the ring and ckb here. The ring does not use ckb; the
+* dummy below loads it as the ring loads clk, so the converter's two sides see one load (design review).
+* Ring clock load, per flop: 2 PMOS (stage-1 series device, stage-2 precharge) of 2u and 2 NMOS
+* (stage-2 and stage-3 feet) of 1.5u; 8 flops: 32u PMOS + 24u NMOS of gate at l=0.13u.
+XDCP vdd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=16 $ dummy: the ring's 16 clocked PMOS, S/D at vdd
+XDCN vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=16 $ dummy: the ring's 16 clocked NMOS, S/D at vss
+* --- estimated wire loads (design review R19); a drawn divider drops them
+Cw_clk clk vss 12f $ wire: clk from the converter's pin along the 8 flops (~120 um, M2/M3)
+Cw_clkb clkb vss 12f $ wire: clkb, routed beside clk to the dummy at the ring's far end (matched to Cw_clk)
+Cw_fb fb vss 8f $ wire: fb to the PFD's fb input (~80 um)
+Cw_x0 x0 vss 0.5f $ wire: ring link flop 0 -> flop 1 (abutted flops, ~5 um)
+Cw_x1 x1 vss 0.5f $ wire: ring link flop 1 -> flop 2
+Cw_x2 x2 vss 0.5f $ wire: ring link flop 2 -> flop 3
+Cw_x3 x3 vss 0.5f $ wire: ring link flop 3 -> flop 4
+Cw_x4 x4 vss 1f $ wire: ring link flop 4 -> majority gate (~10 um)
+Cw_d5 d5 vss 0.5f $ wire: majority gate -> flop 5
+Cw_x5 x5 vss 0.5f $ wire: ring link flop 5 -> flop 6
+Cw_x6 x6 vss 0.5f $ wire: ring link flop 6 -> flop 7
+Cw_x7 x7 vss 1f $ wire: flop 7 -> flop 0 (ring closure, ~10 um) and the fb inverter
+Cw_rst rst vss 3f $ wire: rst to the 8 flops (~40 um)
+Cw_rstb rstb vss 3f $ wire: rstb from the logic's pin to the flops
 * reset inverter: rst drives 3 x 0.5u + 5 x 1.5u of gate, ~15 fF
 XMr1 rst rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   $ reset edges are not timed: ~30 ps is plenty
 XMr2 rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1   $ ratio 2

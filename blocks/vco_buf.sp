@@ -1,8 +1,10 @@
 * vco_buf: CML buffer between the VCO tank and the ILFD's injection coupling capacitors.
-* Inputs AC-coupled from the tank (which sits at vdd) and re-biased near 0.95 V, so the tail keeps
-* its headroom and the outputs can swing down to ~0.35 V. Rppd loads; tail 64 x ib = 3.2 mA.
-* With 40 fF a side: 0.38..0.40 V peak a side at tt on the real tank (0.33..0.38 at ss_hot), 3.5 mW.
-* Outputs sit at ~0.77 V mean; the ILFD's own coupling capacitors take them.
+* Inputs AC-coupled from the tank (which sits near 0.5 V, fed by the VCO's PMOS tail) and re-biased
+* near 0.95 V, so the tail keeps its headroom and the outputs can swing down to ~0.35 V. Rppd loads;
+* tail 64 x ib = 3.2 mA. Gate peaks ~1.4 V at ff_cold (vb + ~0.8 of the tank swing), drains >= 0.35 V:
+* every terminal pair < 1.45 V (benches/stress.py).
+* With 40 fF a side and the wire loads below: ~0.40 V peak a side at tt on the real tank (>= 0.34 at
+* ss_hot), 3.5 mW. Outputs sit at ~0.77 V mean; the ILFD's own coupling capacitors take them.
 .subckt vco_buf inp inn outp outn ib en vdd vss
 * --- input coupling: C >> gate C so the tank swing reaches the gates; small load on the tank
 XCC1 inp gp cap_cmim w=13u l=13u $ ~255 fF vs ~50 fF gate and wiring: ~80 % of the swing
@@ -28,4 +30,10 @@ XCG ib vss cap_cmim w=10u l=10u $ ~150 fF mirror filter
 XMEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ minimum inverter
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ minimum inverter
 XMOFF ib enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ en low: tail off
+* --- estimated wire loads (design review R19); a drawn buffer drops them
+Cw_inp inp vss 6f $ wire: VCO tank tp to the coupling cap XCC1 (~60 um, top metal)
+Cw_inn inn vss 6f $ wire: tn side, matched
+Cw_outp outp vss 6f $ wire: output to the ILFD's injection coupling caps (~60 um, top metal)
+Cw_outn outn vss 6f $ wire: n side, matched
+Cw_tl tl vss 2f $ wire: pair sources to the tail (~20 um)
 .ends vco_buf

@@ -17,7 +17,7 @@
 
 .func sl(v, vd) {0.5*(1 + tanh((v - vd/2)/0.03))}
 
-.subckt bhv_bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi
+.subckt bhv_bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas
 Bvco vdd ib_vco I = 50u*sl(V(en,vss), V(vdd,vss))
 Bbuf vdd ib_buf I = 50u*sl(V(en,vss), V(vdd,vss))
 Bilfd vdd ib_ilfd I = 50u*sl(V(en,vss), V(vdd,vss))
@@ -27,6 +27,7 @@ Bmid vmid vss V = V(vdd,vss)/2
 Bcm vcm vss V = V(vdd,vss)/2
 Blo vlo vss V = 0.3
 Bhi vhi vss V = V(vdd,vss) - 0.3
+Bcas vcas vss V = V(vdd,vss)/2
 .ends bhv_bias
 
 * Tri-state PFD: two D flip-flops with D = 1, reset by (up and dn) after 80 ps, or by rst.
@@ -48,26 +49,27 @@ Adac [dup dupb ddn ddnb] [up upb dn dnb] bhv_dac
 .model bhv_zero d_pulldown(load=1e-15)
 .ends bhv_pfd
 
-.subckt bhv_cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint vdd vss
+.subckt bhv_cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint en vdd vss
 Rib ib vss 10k
-Bcp vss vint I = 80u*(sl(V(up,vss),V(vdd,vss)) - sl(V(dn,vss),V(vdd,vss)))*(1 - sl(V(hold,vss),V(vdd,vss)))
+Bcp vss vint I = 80u*(sl(V(up,vss),V(vdd,vss)) - sl(V(dn,vss),V(vdd,vss)))*(1 - sl(V(hold,vss),V(vdd,vss)))*sl(V(en,vss),V(vdd,vss))
 + * (1 - exp(-max(V(vint,vss),0)/0.1)) * (1 - exp(-max(V(vdd,vint),0)/0.1))
 Btie vint vss I = sl(V(hold,vss),V(vdd,vss))*(V(vint,vss) - (sl(V(tsel1,vss),V(vdd,vss))*V(vhi,vss)
 + + (1-sl(V(tsel1,vss),V(vdd,vss)))*(sl(V(tsel0,vss),V(vdd,vss))*V(vlo,vss) + (1-sl(V(tsel0,vss),V(vdd,vss)))*V(vmid,vss))))/1k
 Ci vint vss 10p
 .ends bhv_cp_int
 
-.subckt bhv_cp_prop up upb dn dnb t0 t1 t2 t3 hold vcm ib vprop vdd vss
+.subckt bhv_cp_prop up upb dn dnb t0 t1 t2 t3 hold vcm vcas ib vprop en vdd vss
 Rib ib vss 10k
 Bcp vss vprop I = 0.5m*(0.6 + 0.06*(8*sl(V(t3,vss),V(vdd,vss)) + 4*sl(V(t2,vss),V(vdd,vss)) + 2*sl(V(t1,vss),V(vdd,vss))
 + + sl(V(t0,vss),V(vdd,vss))))*(sl(V(up,vss),V(vdd,vss)) - sl(V(dn,vss),V(vdd,vss)))*(1 - sl(V(hold,vss),V(vdd,vss)))
++ * sl(V(en,vss),V(vdd,vss))
 Rp vprop vcm 12k
 Cp vprop vss 0.5p
 Btie vprop vss I = sl(V(hold,vss),V(vdd,vss))*V(vprop,vcm)/1k
 .ends bhv_cp_prop
 
 * VCO: quadrature oscillator on two 1 pF state nodes, amplitude 1, a kick at t = 0 to start it.
-.subckt bhv_vco tp tn vint vprop b0 b1 b2 b3 ib en vdd vss
+.subckt bhv_vco tp tn ct vint vprop b0 b1 b2 b3 ib en vdd vss
 Rib ib vss 10k
 Bw w vss V = 2*pi*(bhv_f0 - bhv_fstep*(8*sl(V(b3,vss),V(vdd,vss)) + 4*sl(V(b2,vss),V(vdd,vss)) + 2*sl(V(b1,vss),V(vdd,vss))
 + + sl(V(b0,vss),V(vdd,vss))) + bhv_kvi*(V(vint,vss) - 0.6) + bhv_kvp*(V(vprop,vss) - 0.6))
@@ -76,8 +78,10 @@ By vss y I = 1p*( V(w)*V(x) + 2e9*(1 - V(x)^2 - V(y)^2)*V(y))
 Cx x vss 1p
 Cy y vss 1p
 Ikick vss x PWL(0 0 1p 0.1 11p 0.1 12p 0)
-Btp tp vss V = V(vdd,vss) + 0.5*V(x)*sl(V(en,vss),V(vdd,vss))
-Btn tn vss V = V(vdd,vss) - 0.5*V(x)*sl(V(en,vss),V(vdd,vss))
+* the tank's centre tap sits below vdd (PMOS tail into the coil's centre tap, design review R12)
+Bct ct vss V = 0.5
+Btp tp vss V = V(ct,vss) + 0.5*V(x)*sl(V(en,vss),V(vdd,vss))
+Btn tn vss V = V(ct,vss) - 0.5*V(x)*sl(V(en,vss),V(vdd,vss))
 .ends bhv_vco
 
 .subckt bhv_coil_vco p n ct
@@ -121,7 +125,8 @@ Bn outn vss V = V(vdd,vss)*0.5*(1 - tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss)
 .ends bhv_c2c
 
 * Johnson ring of 8 flip-flops, D0 = not Q7, fb = not Q7: after rstb rises, fb rises at the 16th clk edge.
-.subckt bhv_tspc_div16 clk rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
+.subckt bhv_tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
+Rclkb clkb vss 1meg
 Aadc [clk rstb] [dclk drstb] bhv_dadc
 Ainv drstb drst bhv_inv
 Alo nos bhv_dzero

@@ -129,3 +129,26 @@ def test_unknown_standin_is_an_error(tmp_path):
     done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", "nocell")
     assert done.returncode != 0
     assert "no stand-in for nocell" in done.stderr
+
+
+def test_missing_table_is_an_error(tmp_path):
+    done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", ALL, "--table", str(tmp_path / "none.csv"))
+    assert done.returncode != 0
+    assert "no joint table" in done.stderr
+
+
+def test_table_with_a_band_missing_is_an_error(tmp_path):
+    rows = (ROOT / "model/table.csv").read_text().splitlines()
+    broken = tmp_path / "table.csv"
+    broken.write_text("\n".join(row for row in rows if not row.startswith("15,")) + "\n")
+    done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", ALL, "--table", str(broken))
+    assert done.returncode != 0
+    assert "needs bands 0..15" in done.stderr
+
+
+def test_ip_code_is_trim_plus_adjust_clamped():
+    table = ({band: (band, 7, adj) for band, adj in zip(range(16), [-8] * 8 + [7] * 8)}, {r: 5 for r in range(5)})
+    assert lock.ip_code(table, 0) == 0
+    assert lock.ip_code(table, 15) == 12
+    table[1][lock.REF_CODE] = 12
+    assert lock.ip_code(table, 15) == 15

@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""Bench ilfd: the ILFD's margin beyond every VCO band, driven by the real VCO and buffer (row ilfd_margin).
+
+The chain is built from the leaf cells in $SIGNOFF_NETLIST: vco + coil_vco -> vco_buf -> ilfd + coil_ilfd (each
+cell's ports read from its .subckt line), ideal 50 uA into each ib pin as the bias cell's mirrors deliver them, the
+two converters' inputs as 15 fF a side on the ILFD tank. One vint node reaches the VCO and the ILFD (the ILFD's
+varactor tracks the VCO within a band, design review R5). Each band b runs with its joint-table row from
+model/table.csv (vco_code = b: ilfd_code, inj_bias); with --auto-codes (development only, to bootstrap the table)
+the code is the one whose free-running centre is nearest the band's centre.
+
+The ILFD law (second review, case 4): d(theta_i)/dt = w_free + w_L sin(theta - 2 theta_i). In lock
+phi = theta - 2 theta_i = phi0 + asin((w_in/2 - w_free)/w_L), phi0 being the circuit's own offset (the buffer's
+delay and the injector's), so the input-referred lock range is 2 f_free +- 2 f_L.
+
+Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from a current kick (no .ic):
+  free  (one per ILFD code, all 16, and vint end): VCO disabled, buffer biased and quiet; f_free from the ILFD
+        tank's rising zero crossings over FREE_WIN.
+  edge  (one per band and edge, vint 0.3 V or vdd - 0.3 V): the VCO runs on the band; step A: vprop = vcm +-
+        DV_IN, toward the band's inside; E: vprop = vcm, the band edge; B: vprop = vcm and an ideal capacitor across
+        the VCO's tank (bench only) sized from the band's tt edge in model/table.csv to put the VCO BEYOND = 50 MHz
+        beyond the edge (vprop alone reaches only 28..47 MHz beyond on this VCO at tt: its Kvp flattens toward
+        the rails); E2: the capacitor out, at the edge again, so that the fit can take up the slow drift of the
+        ILFD's bias networks. Each step settles SETTLE and is read over WIN: the VCO's frequency, the
+        ILFD's, whether it divides (two VCO cycles in every ILFD cycle, 2 f_ilfd = f_vco within 5e-4, phi within
+        20 degrees over the window) and phi (circular mean of 2 pi (t_ilfd - t_vco)/T_vco over the rising crossings).
+  From the locked steps of an edge run and f_free: phi0, f_L and a phase drift d (rad/s, from E against E2) by
+  least squares of phi = phi0 + asin(D/f_L) + d (t - t_E) (exact with three steps, no drift term with two); with
+  fewer than two locked steps, f_L = sqrt(D^2 - f_beat^2) from the innermost unlocked step.
+  Margin, input-referred: low edge f_E - 2 (f_free - f_L); high edge 2 (f_free + f_L) - f_E, f_E the VCO's
+  frequency at E or E2 (its own bias still settles by a few MHz), whichever gives the smaller margin.
+Printed (MHz unless named):
+  margin_mhz               least margin over the 16 bands and both edges (row ilfd_margin, >= 40 MHz)
+  margin_band / margin_edge  the band and edge (0 low, 1 high) that set it
+  margin_lo_bandN, margin_hi_bandN, beyond_lo_bandN, beyond_hi_bandN (the VCO's step beyond the edge of the
+  locked run B, 0 when B did not lock), fl_lo_bandN / fl_hi_bandN (2 f_L, input-referred half range),
+  f_lo_bandN / f_hi_bandN (GHz, band edges), code_bandN, fit_rms_deg_max (law residual)
+  inj_gate_v (injector gate bias, mean over the run, least and largest over the edge runs: _min, _max),
+  inj_vsg_v (tank common mode minus that bias, least), replica_headroom_v (the replica sink's drain, XMNS,
+  least over the runs), feed_headroom_v (the replica feed XMPF's source-drain, least), cm_v (tank common mode),
+  sense_offset_mv (the common-mode sense cmx less the tank's mean common mode, largest magnitude: the replica's
+  net load on the sense),
+  ilfd_power_mw (ILFD supply with its ib, mean over the locked edge runs), wall_s.
+It writes ilfd_free.csv and ilfd_bands.csv in $SIGNOFF_DIR (model/make_table.py reads them) and exits non-zero
+when ngspice fails, a run's output is missing, the ILFD does not oscillate free, or a margin can't be formed.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml ilfd --corner tt`), which sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_COIL_L. --jobs N runs N decks at once
+(development; sign-off uses one); --bands and --codes take subsets (development).
+"""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = 1 / (6.4e9 * 50)             # 50 steps a 6.4 GHz cycle
+VEDGE = 0.3                         # band edges at vint 0.3 V and vdd - 0.3 V
+DV_IN = 0.3                         # vprop step toward the band's inside (step A)
+BEYOND = 50e6                       # step B: the VCO this far beyond the edge (>= 40 MHz at every corner, printed)
+LDIFF = 1e-9                        # coil_vco's differential inductance before coil_l: sizes step B's capacitor
+T_START = 7e-9                      # VCO grown from its kick and the ILFD pulled in
+SETTLE = 3.5e-9                     # after each step
+WIN = 3e-9                          # read window: ~19 VCO cycles
+RAMP = 0.2e-9
+FREE_START, FREE_WIN = 12e-9, 4e-9  # free-running: read where the edge runs' E steps are (~15..30 ns), ~13 cycles
+CLOAD = "15f"                       # the two converters' AC-coupled inputs, a side
+LOCK_TOL = 5e-4                     # 2 f_ilfd = f_vco within 1.6 MHz (the bias networks still settle: see step E2)
+PHASE_SPAN = math.radians(20)       # and the phase within a window spans less than this
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- netlist and decks
+
+def subckt_ports(netlist_text, cell):
+    text = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"(?mi)^\s*\.subckt\s+{cell}\s+([^\n]*)$", text)
+    if not match:
+        raise BenchError(f"no .subckt {cell} in the netlist")
+    return [w for w in match[1].split() if "=" not in w]
+
+
+def instance(name, cell, ports, nets):
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise BenchError(f"{cell}: no net for port(s) {', '.join(missing)} (ports: {' '.join(ports)})")
+    return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
+
+
+def bits(code):
+    return [(code >> i) & 1 for i in range(4)]
+
+
+def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx_pwl="0 0 1 0"):
+    vdd = args.vdd
+    lvl = lambda b: f"{vdd if b else 0}"
+    b, c, k = bits(band), bits(code), [(inj >> i) & 1 for i in range(2)]
+    vco_nets = {"tp": "tp", "tn": "tn", "ct": "ct", "vint": "vint", "vprop": "vprop", "ib": "ibv", "en": "env",
+                "vdd": "vdd", "vss": "0", **{f"b{i}": f"b{i}" for i in range(4)}}
+    ct = "ct" if "ct" in ports["vco"] else "vdd"
+    ilfd_nets = {"op": "op", "on": "on", "injp": "injp", "injn": "injn", "ljp": "ljp", "ljn": "ljn", "l2p": "l2p",
+                 "l2n": "l2n", "vint": "vint", "ib": "ibi", "en": "en", "vdd": "vddi", "vss": "0",
+                 **{f"c{i}": f"c{i}" for i in range(4)}, "k0": "k0", "k1": "k1"}
+    lines = [f"* ilfd bench: {name}",
+             f'.include "{args.header}"', f'.include "{args.netlist}"',
+             "Vdd vdd 0 {vdd}", "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", f"Venv env 0 {lvl(vco_on)}",
+             "Iibv vdd ibv 50u", "Iibb vdd ibb 50u", "Iibi vddi ibi 50u",
+             f"Vint vint 0 {vint:.5f}", f"Vprop vprop 0 PWL({vprop_pwl})"]
+    lines += [f"Vb{i} b{i} 0 {lvl(b[i])}" for i in range(4)]
+    lines += [f"Vc{i} c{i} 0 {lvl(c[i])}" for i in range(4)]
+    lines += [f"Vk{i} k{i} 0 {lvl(k[i])}" for i in range(2)]
+    lines += [instance("Xv", "vco", ports["vco"], vco_nets),
+              instance("Xlv", "coil_vco", ports["coil_vco"], {"p": "tp", "n": "tn", "ct": ct}),
+              instance("Xb", "vco_buf", ports["vco_buf"], {"inp": "tp", "inn": "tn", "outp": "injp", "outn": "injn",
+                                                           "ib": "ibb", "en": "en", "vdd": "vdd", "vss": "0"}),
+              instance("Xd", "ilfd", ports["ilfd"], ilfd_nets),
+              instance("Xl", "coil_ilfd", ports["coil_ilfd"], {"l1p": "op", "l1n": "on", "l2p": "l2p", "l2n": "l2n",
+                                                               "ljp": "ljp", "ljn": "ljn"}),
+              f"Clp op 0 {CLOAD}", f"Cln on 0 {CLOAD}",
+              # kicks: a short current pulse across each tank starts it (no .ic: the tank DC is the cell's own)
+              "Ikv tn tp PULSE(0 2m 20p 10p 10p 40p 1)",
+              "Iki on op PULSE(0 4m 20p 10p 10p 60p 1)",
+              # step B: an ideal capacitor across the VCO tank (bench only), its value v(cx) in fF
+              f"Vcx cx 0 PWL({cx_pwl})",
+              "Bcx tp tn I = v(cx)*1e-15*ddt(v(tp)-v(tn))",
+              ".options method=trap",
+              f".tran {STEP:.4e} {t_stop:.4e} 0 {STEP:.4e}",
+              ".control", "run",
+              "let dv = v(tp)-v(tn)", "let di = v(op)-v(on)", "let cm = (v(op)+v(on))/2",
+              f"wrdata {name}.dat dv di cm v(xd.gp) v(xd.gpb) v(xd.cmx) i(vddi)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(args, name, text):
+    folder = Path(args.dir)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / f"{name}.log").write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|no such command|Too (few|many) parameters|singular matrix", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}): {'; '.join(bad[:3])}")
+    data = folder / f"{name}.dat"
+    if not data.exists():
+        raise BenchError(f"{name}: no waveform written")
+    cols = [[] for _ in range(8)]
+    for line in data.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 14:
+            cols[0].append(float(words[0]))
+            for j in range(7):
+                cols[j + 1].append(float(words[2 * j + 1]))
+    if len(cols[0]) < 100:
+        raise BenchError(f"{name}: waveform too short ({len(cols[0])} points)")
+    return cols
+
+
+# ---------------------------------------------------------------- waveform measures
+
+def rising(t, v):
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < 0 <= v[i] and v[i] != v[i - 1]:
+            out.append(t[i - 1] - v[i - 1] * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def mean_over(t, v, t0, t1):
+    area = span = 0.0
+    for i in range(1, len(t)):
+        a, b = max(t[i - 1], t0), min(t[i], t1)
+        if b > a:
+            area += 0.5 * (v[i - 1] + v[i]) * (b - a)
+            span += b - a
+    if span <= 0:
+        raise BenchError("empty averaging window")
+    return area / span
+
+
+def freq(edges):
+    return (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 2 else float("nan")
+
+
+def step_read(cols, t0, t1):
+    """VCO and ILFD frequency, lock and phase over [t0, t1]."""
+    t, dv, di = cols[0], cols[1], cols[2]
+    tv = [x for x in rising(t, dv) if t0 - 0.5e-9 <= x <= t1]
+    ti = [x for x in rising(t, di) if t0 <= x <= t1]
+    fv, fi = freq([x for x in tv if x >= t0]), freq(ti)
+    res = {"fv": fv, "fi": fi, "locked": False, "phi": float("nan"), "beat": abs(fi - fv / 2)}
+    if not (fv > 1e9 and fi > 5e8) or len(ti) < 4:
+        return res
+    counts = [sum(1 for x in tv if a <= x < b) for a, b in zip(ti, ti[1:])]
+    res["locked"] = all(n == 2 for n in counts) and abs(2 * fi / fv - 1) < LOCK_TOL
+    tvco = 1 / fv
+    sx = sy = 0.0
+    angs = []
+    for x in ti:
+        prev = [y for y in tv if y <= x]
+        if not prev:
+            continue
+        ang = 2 * math.pi * ((x - prev[-1]) / tvco % 1.0)
+        angs.append(ang)
+        sx, sy = sx + math.cos(ang), sy + math.sin(ang)
+    res["phi"] = math.atan2(sy, sx)
+    span = max(abs(wrap(a - res["phi"])) for a in angs) * 2 if angs else math.inf
+    res["locked"] = res["locked"] and span < PHASE_SPAN
+    return res
+
+
+def wrap(a):
+    return (a + math.pi) % (2 * math.pi) - math.pi
+
+
+def fit_law(points):
+    """points: [(D, phi, tau)] of the locked steps (D = f_in/2 - f_free in Hz, tau = the step's time less E's).
+    Least squares of phi = phi0 + asin(D/fL) + d tau: d takes up the slow drift of the ILFD's bias networks
+    (the VCO's and the ILFD's), which steps E and E2 (same vprop, ~13 ns apart) expose; with two
+    points, d = 0 and the fit is exact."""
+    dmax = max(abs(d) for d, _, _ in points)
+    use_drift = len(points) >= 3
+
+    def cost(fl):
+        s = [p - math.asin(d / fl) for d, p, _ in points]
+        s = [s[0] + wrap(x - s[0]) for x in s]
+        taus = [tau for _, _, tau in points]
+        n = len(s)
+        if use_drift:
+            mt, ms = sum(taus) / n, sum(s) / n
+            stt = sum((x - mt) ** 2 for x in taus)
+            drift = sum((x - mt) * (y - ms) for x, y in zip(taus, s)) / stt if stt > 0 else 0.0
+            phi0 = ms - drift * mt
+        else:
+            drift, phi0 = 0.0, sum(s) / n
+        return sum((y - phi0 - drift * x) ** 2 for x, y in zip(taus, s)), phi0, drift
+
+    grid = [dmax * (1 + 1e-6) * (1.02 ** k) for k in range(400)]   # up to ~2700 x dmax
+    best = min(grid, key=lambda fl: cost(fl)[0])
+    lo, hi = best / 1.02, best * 1.02
+    for _ in range(60):                                             # golden-section refine
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if cost(max(m1, dmax * (1 + 1e-9)))[0] < cost(max(m2, dmax * (1 + 1e-9)))[0]:
+            hi = m2
+        else:
+            lo = m1
+    fl = max(0.5 * (lo + hi), dmax * (1 + 1e-9))
+    c, phi0, drift = cost(fl)
+    dof = max(1, len(points) - (3 if use_drift else 2))
+    return fl, phi0, math.sqrt(c / dof), drift
+
+
+# ---------------------------------------------------------------- runs
+
+def free_run(args, ports, code, inj, vint, tag):
+    name = f"free_c{code}_{tag}"
+    t_stop = FREE_START + FREE_WIN
+    cols = run_deck(args, name, deck(args, ports, name, 0, code, inj, vint, False,
+                                     f"0 {args.vdd / 2:.4f} 1 {args.vdd / 2:.4f}", t_stop))
+    ti = [x for x in rising(cols[0], cols[2]) if x >= FREE_START]
+    half = FREE_START + FREE_WIN / 2
+    fa, fb = freq([x for x in ti if x < half]), freq([x for x in ti if x >= half])
+    f = freq(ti)
+    if not f > 1e9:
+        raise BenchError(f"{name}: the ILFD did not oscillate free (code {code}, vint {vint:.3f} V)")
+    return {"code": code, "vint": vint, "f_free": f, "drift": fb - fa}
+
+
+def edge_run(args, ports, band, code, inj, edge, f_est):
+    vdd = args.vdd
+    vint = VEDGE if edge == "lo" else vdd - VEDGE
+    vcm = vdd / 2
+    inside = +1 if edge == "lo" else -1                 # vprop up raises f: the band's inside is up from its low edge
+                                                        # (and a capacitor added lowers f: beyond the low edge)
+    t1 = T_START + WIN
+    t2 = t1 + RAMP + SETTLE + WIN
+    t3 = t2 + RAMP + SETTLE + WIN
+    t4 = t3 + RAMP + SETTLE + WIN
+    va = vcm + inside * DV_IN
+    pwl = f"0 {va:.4f} {t1:.4e} {va:.4f} {t1 + RAMP:.4e} {vcm:.4f} 1 {vcm:.4f}"
+    # step B: df/f = -dC/(2C), C = 1/((2 pi f)^2 L): dC = 2 df / ((2 pi)^2 f^3 L), from the band's tt edge;
+    # step E2: the capacitor out again, back at the edge
+    cx = inside * 2 * BEYOND / ((2 * math.pi) ** 2 * f_est ** 3 * LDIFF * args.coil_l) * 1e15
+    cx_pwl = f"0 0 {t2:.4e} 0 {t2 + RAMP:.4e} {cx:.4f} {t3:.4e} {cx:.4f} {t3 + RAMP:.4e} 0 1 0"
+    name = f"edge_b{band}_{edge}"
+    cols = run_deck(args, name, deck(args, ports, name, band, code, inj, vint, True, pwl, t4, cx_pwl))
+    steps = [step_read(cols, t - WIN, t) for t in (t1, t2, t3, t4)]
+    for s, t in zip(steps, (t1, t2, t3, t4)):
+        s["tau"] = t - t2
+    t, cm, gp, gpb, cmx, ii = cols[0], cols[3], cols[4], cols[5], cols[6], cols[7]
+    w0, w1 = T_START, t4
+    bias = {"cm": mean_over(t, cm, w0, w1), "gp": mean_over(t, gp, w0, w1), "gpb": mean_over(t, gpb, w0, w1),
+            "cmx": mean_over(t, cmx, w0, w1), "p_mw": -mean_over(t, ii, w0, w1) * vdd * 1e3}
+    return {"band": band, "code": code, "inj": inj, "edge": edge, "vint": vint, "steps": steps, "bias": bias}
+
+
+def margin_of(run, f_free):
+    a, e, b, e2 = run["steps"]
+    # the band edge: the VCO at E and at E2 (its own bias still settles by a few MHz): the one nearer the band's
+    # inside, the smaller margin
+    f_edge = min(e["fv"], e2["fv"]) if run["edge"] == "lo" else max(e["fv"], e2["fv"])
+    locked = [(s["fv"] / 2 - f_free, s["phi"], s["tau"]) for s in (a, e, b, e2) if s["locked"]]
+    method, rms, drift = "phase", 0.0, 0.0
+    if len(locked) >= 2:
+        fl, phi0, rms, drift = fit_law(locked)
+    else:
+        first = next((s for s in (a, e, b) if not s["locked"]), None)
+        d = first["fv"] / 2 - f_free
+        if not (abs(d) > first["beat"]):
+            raise BenchError(f"band {run['band']} {run['edge']}: fewer than two locked steps and no beat to read")
+        fl, phi0, method = math.sqrt(d * d - first["beat"] ** 2), float("nan"), "beat"
+    if run["edge"] == "lo":
+        margin = f_edge - 2 * (f_free - fl)
+    else:
+        margin = 2 * (f_free + fl) - f_edge
+    beyond = abs(b["fv"] - f_edge) if (b["locked"] and e["locked"]) else 0.0
+    return {"f_edge": f_edge, "fl": fl, "phi0": phi0, "rms": rms, "drift": drift, "method": method,
+            "margin": margin, "beyond": beyond, "locked": [s["locked"] for s in (a, e, b, e2)]}
+
+
+def table_codes(auto, free_by_code, band_mid):
+    table = ROOT / "model/table.csv"
+    if not auto:
+        if not table.exists():
+            raise BenchError("model/table.csv does not exist (model/make_table.py writes it; --auto-codes bootstraps)")
+        rows = {}
+        with table.open() as handle:
+            for row in csv.DictReader(r for r in handle if not r.startswith("#")):
+                if row.get("band", "").strip().isdigit():
+                    rows[int(row["band"])] = (int(row["ilfd_code"]), int(row["inj_bias"]),
+                                              float(row["f_lo_ghz"]) * 1e9, float(row["f_hi_ghz"]) * 1e9)
+        if sorted(rows) != list(range(16)):
+            raise BenchError("model/table.csv does not hold bands 0..15")
+        return rows, "model/table.csv"
+    return None, "auto"
+
+
+def parse_list(text):
+    out = []
+    for part in text.split(","):
+        lo, _, hi = part.partition("-")
+        out += list(range(int(lo), int(hi or lo) + 1))
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("--coil-l", type=float, default=float(os.environ.get("SIGNOFF_COIL_L", "nan")))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ILFD_JOBS", "1")))
+    parser.add_argument("--auto-codes", action="store_true", default=os.environ.get("ILFD_AUTO_CODES") == "1",
+                        help="development: codes from the free-running centres, not model/table.csv")
+    parser.add_argument("--bands", default="0-15", help="development: a subset, e.g. 0,7,15")
+    parser.add_argument("--codes", default="0-15", help="development: free-running runs of these codes only")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd) or math.isnan(args.coil_l):
+        sys.exit("ilfd.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_COIL_L")
+    bands = parse_list(args.bands)
+    started = time.time()
+    Path(args.dir).mkdir(parents=True, exist_ok=True)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs))
+    try:
+        text = Path(args.netlist).read_text()
+        ports = {c: subckt_ports(text, c) for c in ("vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd")}
+        has_inj = "k0" in ports["ilfd"]
+        table, source = table_codes(args.auto_codes, None, None)
+        print(f"ilfd ports: {' '.join(ports['ilfd'])}; vco ports: {' '.join(ports['vco'])}; codes from {source}")
+        vhi = args.vdd - VEDGE
+        codes = parse_list(args.codes)      # every code's free-running range, for the table's choice and the model
+        if table:
+            inj_of = {b: (table[b][1] if has_inj else 0) for b in bands}
+            if not has_inj and any(table[b][1] for b in bands):
+                raise BenchError("model/table.csv sets inj_bias but the ilfd cell has no k0 k1 ports")
+        else:
+            inj_of = {b: 0 for b in bands}
+        # free-running runs: every code at both vint ends
+        jobs = [(c, v, tag) for c in codes for v, tag in ((VEDGE, "lo"), (vhi, "hi"))]
+        inj_code = max(inj_of.values()) if inj_of else 0
+        free = {}
+        for (c, v, tag), res in zip(jobs, pool.map(lambda j: free_run(args, ports, j[0], inj_code, j[1], j[2]), jobs)):
+            free[(c, tag)] = res
+            print(f"  free code {c:2d} vint {v:.3f} V: f_free {res['f_free'] / 1e9:.5f} GHz "
+                  f"(drift {res['drift'] / 1e6:+.2f} MHz between halves)", flush=True)
+        if table is None:
+            # bootstrap: the VCO's band centres are not known before the edge runs; take the plan's 5.80..7.05 GHz
+            centre = {b: (7.05e9 - (7.05e9 - 5.80e9) * (b + 0.5) / 16) for b in bands}
+            table = {b: (min(codes, key=lambda c: abs(free[(c, "lo")]["f_free"] + free[(c, "hi")]["f_free"]
+                                                     - centre[b])), 0, centre[b] - 70e6, centre[b] + 70e6)
+                     for b in bands}
+        f_est = {(b, e): table[b][2 if e == "lo" else 3] for b in bands for e in ("lo", "hi")}
+        jobs = [(b, e) for b in bands for e in ("lo", "hi")]
+        runs = list(pool.map(lambda j: edge_run(args, ports, j[0], table[j[0]][0], inj_of[j[0]], j[1],
+                                                f_est[(j[0], j[1])]), jobs))
+    except BenchError as error:
+        print(f"Error: {error}")
+        return 1
+    finally:
+        pool.shutdown()
+
+    rows, worst = [], None
+    try:
+        for run in runs:
+            key = (run["code"], run["edge"])
+            if key not in free:
+                raise BenchError(f"no free-running run for code {run['code']}")
+            m = margin_of(run, free[key]["f_free"])
+            run.update(m)
+            s = run["steps"]
+            print(f"  band {run['band']:2d} {run['edge']} code {run['code']:2d}: edge {m['f_edge'] / 1e9:.4f} GHz, "
+                  f"f_free {free[key]['f_free'] / 1e9:.4f}, 2fL {2 * m['fl'] / 1e6:.0f} MHz ({m['method']}, "
+                  f"rms {math.degrees(m['rms']):.2f} deg, drift {math.degrees(m['drift']) * 1e-9:+.2f} deg/ns), "
+                  f"margin {m['margin'] / 1e6:.1f} MHz; steps "
+                  + ", ".join(f"{x['fv'] / 1e9:.4f}{'L' if x['locked'] else 'u'}" for x in s), flush=True)
+            if worst is None or m["margin"] < worst["margin"]:
+                worst = run
+    except BenchError as error:
+        print(f"Error: {error}")
+        return 1
+
+    folder = Path(args.dir)
+    (folder / "ilfd_meta.txt").write_text(
+        f"corner = {args.corner}\nvdd = {args.vdd}\ncodes = {source}\nbands = {args.bands}\n"
+        f"date = {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}\n"
+        f"netlist_note = cells from {args.netlist}\n")
+    with open(folder / "ilfd_free.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["code", "edge", "vint_v", "f_free_ghz", "drift_mhz"])
+        for (c, tag), r in sorted(free.items()):
+            out.writerow([c, tag, f"{r['vint']:.4f}", f"{r['f_free'] / 1e9:.6f}", f"{r['drift'] / 1e6:.3f}"])
+    with open(folder / "ilfd_bands.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "edge", "ilfd_code", "inj_bias", "vint_v", "f_edge_ghz", "f_free_ghz", "two_fl_mhz",
+                      "margin_mhz", "beyond_mhz", "method", "fit_rms_deg", "phi0_deg", "drift_deg_ns", "locked_a_e_b_e2"])
+        for r in runs:
+            out.writerow([r["band"], r["edge"], r["code"], r["inj"], f"{r['vint']:.4f}", f"{r['f_edge'] / 1e9:.6f}",
+                          f"{free[(r['code'], r['edge'])]['f_free'] / 1e9:.6f}", f"{2 * r['fl'] / 1e6:.2f}",
+                          f"{r['margin'] / 1e6:.2f}", f"{r['beyond'] / 1e6:.2f}", r["method"],
+                          f"{math.degrees(r['rms']):.3f}", f"{math.degrees(r['phi0']):.2f}",
+                          f"{math.degrees(r['drift']) * 1e-9:.3f}",
+                          "".join("L" if x else "u" for x in r["locked"])])
+
+    for r in runs:
+        n, e = r["band"], r["edge"]
+        print(f"margin_{e}_band{n} = {r['margin'] / 1e6:.3f}")
+        print(f"fl_{e}_band{n} = {2 * r['fl'] / 1e6:.3f}")
+        print(f"beyond_{e}_band{n} = {r['beyond'] / 1e6:.3f}")
+        print(f"f_{e}_band{n} = {r['f_edge'] / 1e9:.6f}")
+    for b in bands:
+        print(f"code_band{b} = {table[b][0]}")
+    gps = [r["bias"]["gp"] for r in runs]
+    print(f"margin set by band {worst['band']}, {'low' if worst['edge'] == 'lo' else 'high'} edge: "
+          f"{worst['margin'] / 1e6:.2f} MHz")
+    print(f"margin_band = {worst['band']}")
+    print(f"margin_edge = {0 if worst['edge'] == 'lo' else 1}")
+    print(f"fit_rms_deg_max = {max(math.degrees(r['rms']) for r in runs):.3f}")
+    print(f"inj_gate_v_min = {min(gps):.4f}")
+    print(f"inj_gate_v_max = {max(gps):.4f}")
+    print(f"inj_vsg_v = {min(r['bias']['cm'] - r['bias']['gp'] for r in runs):.4f}")
+    print(f"replica_headroom_v = {min(r['bias']['gpb'] for r in runs):.4f}")
+    print(f"feed_headroom_v = {min(args.vdd - r['bias']['cmx'] for r in runs):.4f}")
+    print(f"cm_v = {sum(r['bias']['cm'] for r in runs) / len(runs):.4f}")
+    print(f"sense_offset_mv = {max((r['bias']['cmx'] - r['bias']['cm'] for r in runs), key=abs) * 1e3:.3f}")
+    print(f"ilfd_power_mw = {sum(r['bias']['p_mw'] for r in runs) / len(runs):.4f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"margin_mhz = {worst['margin'] / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

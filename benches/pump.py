@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+"""Bench pump: the transistor PFD, bias and both pumps with their filters, the VCO as its measured gain.
+
+Rows: ref_spur (pump.spur_dbc <= -40 dBc) and static_phase (pump.static_phase_ps <= 40 ps), worst of
+vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
+
+1. VCO gain. Short transient runs of the real VCO with its coil and buffer (the buffer loaded by 40 fF a
+   side for the ILFD's injection gates; vint, vprop from ideal sources, ib 50 uA): a binary search at
+   vint = vprop = vdd/2 for the band nearest 6.4 GHz (the nearer of the two bracketing bands), then on
+   that band, at each vint point v_k, f at (v_k -+ 0.05 V, vdd/2) for Kvi and at (v_k, vdd/2 -+ 0.08 V)
+   for Kvp and its curvature. The vco's port list is read from its .subckt line in $SIGNOFF_NETLIST, so
+   a tank centre-tap port `ct` (a PMOS tail into the coil's centre tap) is wired to the coil's ct.
+2. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
+   Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO and divider: the excess
+   phase a(t) (seconds of fb advance) integrates (f - 32 fref)/(32 fref) with
+   f - 32 fref = g(vprop) - g(vp_lock) + Kvi (vint - v_k),  g(v) = Kvp0 (v - vp0) + c2/2 (v - vp0)^2,
+   vp0 = vdd/2, so the loop locks at vint = v_k; ref and fb are the same smooth square wave (tanh of a sine), fb
+   shifted by a(t): an ideal divide-by-32 taken from the phase. First an open-loop run (a held at 0,
+   OPEN_CYCLES cycles) gives cp_int's charge a cycle q0 and vprop's mean; the closed-loop run then starts
+   near lock: a = q0 / 80 uA (the static phase to start from, held within +-100 ps), vprop at the open
+   loop's mean plus the proportional pump's answer to that phase, vint = v_k, and the VCO law locked at
+   that vprop; the PFD is held in reset for 0.5 ns; it runs CYCLES reference cycles. The curvature c2 is
+   held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over +-0.08 V only).
+3. Figures, over the last LAST cycles of each run:
+     static_phase_ps  worst of the three points of |mean(t_ref - t_fb)| at the rising crossings of
+                      vdd/2 (fb early is positive in the per-point lines), no trim applied
+     spur_dbc         worst of the three points of the 200 MHz sideband at the VCO by narrowband FM
+                      from the settled ripple: the 200 MHz Fourier component F1 of
+                      df(t) = Kvi vint(t) + (Kvp0 + c2 (vprop - vp0)) vprop(t), both paths summed with
+                      their phase; beta = |F1| / fref; spur = 20 log10(beta / 2). The 400 and 600 MHz
+                      sidebands (harmonics) are printed too.
+     kp_per_s         Ip Rp Kvp / N at the code used (Kvp at vdd/2 on the vdd/2 point); the code is clamped
+                      to 0..15, so Kp falls short of 2.27e7 when Kvp is below ~81 MHz/V
+     A loop that lost lock reads as a large static phase (nearest fb edge), a failed row, not a crash.
+     per point: vcm_shift_mv (mean vcm minus vdd/2), vprop_v (settled mean), vprop_vcm_mv, kvi_mhz_v,
+                kvp_mhz_v (at the settled vprop), drift_ps (phase change over the last LAST cycles)
+   and ip_code, band, wall_s. It exits non-zero when any simulation fails or a figure is missing.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml pump --corner tt`), which sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+FREF = 200e6
+TREF = 1 / FREF
+N = 32
+FTARGET = N * FREF
+KP_TARGET = 2.27e7                 # 1/s: the plan's proportional gain Ip Rp Kvp / N (Kvp in Hz/V)
+STEP_VCO = 1 / (FTARGET * 50)      # 50 steps a VCO cycle in the VCO runs
+DV_INT = 0.05                      # V: half-step of vint for Kvi
+DV_PROP = 0.08                     # V: step of vprop about vdd/2 for Kvp and its curvature
+CYCLES = 24                        # reference cycles of each closed-loop run
+OPEN_CYCLES = 7                    # reference cycles of each open-loop run
+LAST = 8                           # cycles measured at the end
+EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz
+
+
+class SimFailed(Exception):
+    pass
+
+
+def run_ngspice(deck_text, name, folder):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    log.write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|no such command|Too (few|many) parameters|[Ss]ource stepping failed", line)
+           and not re.search(r"(?i)measure", line)]
+    if done.returncode != 0 or bad:
+        raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    return done.stdout
+
+
+def measured(text, name):
+    match = re.search(rf"(?mi)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match or re.search(rf"(?mi)^\s*{name}\s*=\s*failed|measure {name}.*failed", text):
+        return None
+    return float(match[1])
+
+
+def subckt_ports(netlist, cell):
+    """The port list of CELL's .subckt line (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"(?mi)^\s*\.subckt\s+{cell}\s+([^\n]*)", text)
+    if not match:
+        raise SimFailed(f"no .subckt {cell} in {netlist}")
+    return [w for w in match[1].split() if "=" not in w]
+
+
+def instance(name, cell, ports, nets):
+    """An instance line: every port by name through NETS; an unknown port is an error, not a guess."""
+    missing = [p for p in ports if p.lower() not in nets]
+    if missing:
+        raise SimFailed(f"pump.py does not know how to wire port(s) {', '.join(missing)} of {cell}; "
+                        f"its ports are: {' '.join(ports)}")
+    return f"{name} {' '.join(nets[p.lower()] for p in ports)} {cell}"
+
+
+def header(args):
+    return f'.include "{args.header}"\n.include "{args.netlist}"'
+
+
+# ---------------------------------------------------------------- VCO gain
+
+def vco_deck(args, band, vint, vprop):
+    vdd = args.vdd
+    bits = [(band >> i) & 1 for i in range(4)]
+    vports = subckt_ports(args.netlist, "vco")
+    has_ct = "ct" in [p.lower() for p in vports]
+    nets = {"tp": "tp", "tn": "tn", "vint": "vint", "vprop": "vprop", "b0": "b0", "b1": "b1", "b2": "b2",
+            "b3": "b3", "ib": "ib_vco", "en": "en", "vdd": "vdd", "vss": "0", "ct": "ct"}
+    coil = instance("xlvco", "coil_vco", subckt_ports(args.netlist, "coil_vco"),
+                    {"p": "tp", "n": "tn", "ct": "ct" if has_ct else "vdd"})
+    buf = instance("xbuf", "vco_buf", subckt_ports(args.netlist, "vco_buf"),
+                   {"inp": "tp", "inn": "tn", "outp": "injp", "outn": "injn", "ib": "ib_buf", "en": "en",
+                    "vdd": "vdd", "vss": "0"})
+    return f"""* pump bench: VCO gain, band {band}, vint {vint:.4f} V, vprop {vprop:.4f} V
+{header(args)}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vint vint 0 {vint:.5f}
+Vprop vprop 0 {vprop:.5f}
+{chr(10).join(f"Vb{i} b{i} 0 {vdd if bits[i] else 0}" for i in range(4))}
+Iibv vdd ib_vco 50u
+Iibb vdd ib_buf 50u
+{instance("xvco", "vco", vports, nets)}
+{coil}
+{buf}
+* the ILFD's injection gates and their wires, about 40 fF a side
+Cinjp injp 0 40f
+Cinjn injn 0 40f
+.ic v(tp)={vdd + 0.005} v(tn)={vdd - 0.005}
+.options method=trap
+.tran {STEP_VCO:.4e} 9n 0 {STEP_VCO:.4e}
+.meas tran ta when v(tp)=v(tn) rise=20
+.meas tran tb when v(tp)=v(tn) rise=52
+.end
+"""
+
+
+def vco_frequency(args, folder, band, vint, vprop, log, seen):
+    key = (band, round(vint, 5), round(vprop, 5))
+    if key not in seen:
+        text = run_ngspice(vco_deck(args, band, vint, vprop), f"vco_b{band}_i{vint:.3f}_p{vprop:.3f}", folder)
+        ta, tb = measured(text, "ta"), measured(text, "tb")
+        if ta is None or tb is None or tb <= ta:
+            raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V, vprop {vprop:.3f} V")
+        seen[key] = 32 / (tb - ta)
+        log(f"  vco band {band:2d}  vint {vint:.4f} V  vprop {vprop:.4f} V  f = {seen[key] / 1e9:.5f} GHz")
+    return seen[key]
+
+
+def find_band(args, folder, log, seen):
+    vmid = args.vdd / 2
+    low, high = 0, 15
+    while high - low > 1:             # a higher code switches more capacitance in: f falls with code
+        mid = (low + high) // 2
+        if vco_frequency(args, folder, mid, vmid, vmid, log, seen) > FTARGET:
+            low = mid
+        else:
+            high = mid
+    return min((low, high), key=lambda b: abs(vco_frequency(args, folder, b, vmid, vmid, log, seen) - FTARGET))
+
+
+def vco_gain(args, folder, band, vk, log, seen):
+    """Kvi (Hz/V) at vint vk; Kvp (Hz/V) at vprop = vdd/2 and its curvature c2 (Hz/V^2)."""
+    vp0 = args.vdd / 2
+    f_lo = vco_frequency(args, folder, band, vk - DV_INT, vp0, log, seen)
+    f_hi = vco_frequency(args, folder, band, vk + DV_INT, vp0, log, seen)
+    p_lo = vco_frequency(args, folder, band, vk, vp0 - DV_PROP, log, seen)
+    p_hi = vco_frequency(args, folder, band, vk, vp0 + DV_PROP, log, seen)
+    kvi = (f_hi - f_lo) / (2 * DV_INT)
+    # the centre (vk, vp0) from the vint pair: f is smooth in vint over +-0.05 V
+    f_c = (f_lo + f_hi) / 2
+    kvp = (p_hi - p_lo) / (2 * DV_PROP)
+    c2 = (p_hi - 2 * f_c + p_lo) / DV_PROP ** 2
+    return kvi, kvp, c2
+
+
+# ---------------------------------------------------------------- loop
+
+def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, vp_lock=None, a0=0.0, vprop0=None):
+    """The loop at vint point vk. vp_lock: the vprop at which the behavioural VCO sits at 32 fref with
+    vint = vk (None: open loop, fb held at zero offset); a0: initial fb advance (ps); vprop0: .ic."""
+    vdd = args.vdd
+    vp0 = vdd / 2
+    t_end = cycles * TREF + 0.5 * TREF
+    common = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
+              "hold": "hold", "tsel1": "0", "tsel0": "0", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi",
+              "vcm": "vcm", "vcas": "vcas", "vint": "vint", "vprop": "vprop",
+              "t0": "t0", "t1": "t1", "t2": "t2", "t3": "t3"}
+    bias = instance("xbias", "bias", subckt_ports(args.netlist, "bias"),
+                    dict(common, ib_vco="pin", ib_buf="pin", ib_ilfd="pin", ib_cpi="ib_cpi", ib_cpp="ib_cpp"))
+    pfd = instance("xpfd", "pfd", subckt_ports(args.netlist, "pfd"),
+                   dict(common, ref="ref", fb="fb", rst="rst"))
+    cpi = instance("xcpi", "cp_int", subckt_ports(args.netlist, "cp_int"), dict(common, ib="ib_cpi"))
+    cpp = instance("xcpp", "cp_prop", subckt_ports(args.netlist, "cp_prop"), dict(common, ib="ib_cpp"))
+    bits = [(code >> i) & 1 for i in range(4)]
+    # fb advance a(t) in ps on node va: d(va)/dt = 1e12 (f - 32 fref) / (32 fref)
+    # the curvature is measured over +-0.08 V: it is held at its value at +-0.2 V beyond that, so that
+    # the slope Kvp + c2 (vprop - vp0) stays that of the measured curve near vp0 and never turns over
+    dclamp = lambda v: f"min(max({v}-{vp0:.6f},-0.2),0.2)"
+    g = lambda v: f"({kvp:.6e}*({v}-{vp0:.6f}) + {c2 / 2:.6e}*{dclamp(v)}*{dclamp(v)})"
+    if vp_lock is None:
+        df = "0"
+    else:
+        df = f"({kvi:.6e}*(v(vint)-{vk:.6f}) + {g('v(vprop)')} - {g(f'{vp_lock:.6f}')})"
+    ic_prop = "" if vprop0 is None else f" v(vprop)={vprop0:.5f}"
+    phase = f"2*pi*({FREF:.6e}*time - 0.25)"
+    return f"""* pump bench: loop at vint {vk:.4f} V, behavioural VCO (Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V), code {code}
+{header(args)}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vhold hold 0 0
+{chr(10).join(f"Vt{i} t{i} 0 {vdd if bits[i] else 0}" for i in range(4))}
+* the RF blocks' bias pins (NMOS diodes near 0.6 V in the loop)
+Vpin pin 0 0.6
+* PFD held in reset for 0.5 ns while ref and fb are low
+Vrst rst 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
+{bias}
+{pfd}
+{cpi}
+{cpp}
+* behavioural VCO (measured gain) and ideal divide-by-32: ref and fb the same smooth square wave,
+* rising through vdd/2 at t = (k + 1/4) Tref; fb advanced by a(t) = v(va) ps
+Bref ref 0 V = {vdd / 2:.5f}*(1 + tanh({EDGE_S}*sin({phase})))
+Bfb fb 0 V = {vdd / 2:.5f}*(1 + tanh({EDGE_S}*sin({phase} + 2*pi*{FREF:.6e}*v(va)*1e-12)))
+Bva 0 va I = 1e12*{df}/{FTARGET:.6e}
+Cva va 0 1
+Rva va 0 1e15
+.ic v(vint)={vk:.5f}{ic_prop} v(va)={a0:.4f}
+.options method=trap reltol=1e-4
+.save v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
+.control
+tran 2p {t_end:.6e} 0 10p
+linearize v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
+wrdata {out} v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
+.endc
+.end
+"""
+
+
+def read_wrdata(path, columns):
+    """wrdata writes a time column before each vector."""
+    data = {name: [] for name in ["time"] + columns}
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 2 * len(columns):
+            data["time"].append(float(words[0]))
+            for i, name in enumerate(columns):
+                data[name].append(float(words[2 * i + 1]))
+    if len(data["time"]) < 100:
+        raise SimFailed(f"{path} holds too few points")
+    return data
+
+
+def crossings(times, values, level):
+    found = []
+    for i in range(1, len(times)):
+        if values[i - 1] < level <= values[i]:
+            found.append(times[i - 1] + (level - values[i - 1]) * (times[i] - times[i - 1]) / (values[i] - values[i - 1]))
+    return found
+
+
+def window_mean(times, values, t0, t1):
+    """Mean over [t0, t1] of a uniformly sampled waveform (trapezoids)."""
+    acc, span = 0.0, 0.0
+    for i in range(1, len(times)):
+        a, b = times[i - 1], times[i]
+        if b <= t0 or a >= t1:
+            continue
+        acc += 0.5 * (values[i - 1] + values[i]) * (b - a)
+        span += b - a
+    return acc / span
+
+
+def fourier(times, values, t0, t1, freq):
+    """Complex amplitude of the component at FREQ over [t0, t1] (an integer number of its periods)."""
+    acc, span = 0j, 0.0
+    for i in range(1, len(times)):
+        a, b = times[i - 1], times[i]
+        if b <= t0 or a >= t1:
+            continue
+        tm = 0.5 * (a + b)
+        acc += 0.5 * (values[i - 1] + values[i]) * cmath.exp(-2j * math.pi * freq * tm) * (b - a)
+        span += b - a
+    return 2 * acc / span
+
+
+def open_loop(args, data, cycles):
+    """fb at zero offset: cp_int's charge per cycle (Ci taken as 10 pF) and vprop's mean, cycles 3 to end."""
+    t = data["time"]
+    t1 = cycles * TREF + 0.25 * TREF
+    t0 = 3 * TREF + 0.25 * TREF
+    at = lambda name, when: min(zip(t, data[name]), key=lambda p: abs(p[0] - when))[1]
+    q0 = 10e-12 * (at("vint", t1) - at("vint", t0)) / (cycles - 3)
+    return q0, window_mean(t, data["vprop"], t0, t1)
+
+
+def analyse(args, data, vk, kvi, kvp, c2):
+    vdd = args.vdd
+    vp0 = vdd / 2
+    t = data["time"]
+    t1 = CYCLES * TREF + 0.25 * TREF
+    t0 = t1 - LAST * TREF
+    refs = [x for x in crossings(t, data["ref"], vdd / 2) if t0 - 0.1 * TREF < x <= t1]
+    fbs = crossings(t, data["fb"], vdd / 2)
+    if len(refs) < LAST or not fbs:
+        raise SimFailed("too few ref or fb edges in the last cycles")
+    offsets = []
+    for r in refs[-LAST:]:
+        # the nearest fb edge (one a period while fb runs): a loop that lost lock reads as a large offset,
+        # a failed row, not a crash
+        f = min(fbs, key=lambda x: abs(x - r))
+        if abs(f - r) > TREF / 2 + 1e-12:
+            raise SimFailed(f"fb stopped: no edge within half a cycle of the ref edge at {r * 1e9:.3f} ns")
+        offsets.append(r - f)             # fb early: positive
+    phase = sum(offsets) / len(offsets)
+    drift = offsets[-1] - offsets[0]
+    vprop_m = window_mean(t, data["vprop"], t0, t1)
+    vint_m = window_mean(t, data["vint"], t0, t1)
+    vcm_m = window_mean(t, data["vcm"], t0, t1)
+    kvp_here = kvp + c2 * (vprop_m - vp0)
+    # narrowband FM: the VCO's frequency deviation from both paths, with their phases
+    dfreq = [kvi * (vi - vint_m) + kvp_here * (vp - vprop_m) for vi, vp in zip(data["vint"], data["vprop"])]
+    spurs = []
+    for h in (1, 2, 3):
+        f_h = fourier(t, dfreq, t0, t1, h * FREF)
+        beta = abs(f_h) / (h * FREF)
+        spurs.append(20 * math.log10(max(beta / 2, 1e-15)))
+    a_i = abs(fourier(t, data["vint"], t0, t1, FREF))
+    a_p = abs(fourier(t, data["vprop"], t0, t1, FREF))
+    return dict(phase_ps=phase * 1e12, drift_ps=drift * 1e12, vprop_v=vprop_m, vint_v=vint_m,
+                vcm_shift_mv=(vcm_m - vdd / 2) * 1e3, vprop_vcm_mv=(vprop_m - vcm_m) * 1e3,
+                kvp_here=kvp_here, spur1=spurs[0], spur2=spurs[1], spur3=spurs[2],
+                vint_a1_uv=a_i * 1e6, vprop_a1_uv=a_p * 1e6)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--band", type=int, default=int(os.environ["PUMP_BAND"]) if os.environ.get("PUMP_BAND") else None,
+                        help="development only (or PUMP_BAND): skip the band search")
+    parser.add_argument("--points", default=os.environ.get("PUMP_POINTS", ""),
+                        help="development only (or PUMP_POINTS): vint points, with commas")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd):
+        sys.exit("pump.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD "
+                 "(or --header, --netlist, --dir, --vdd)")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    def log(text):
+        print(text, flush=True)
+
+    points = [0.3, args.vdd / 2, args.vdd - 0.3]
+    if args.points:
+        points = [float(x) for x in args.points.split(",")]
+    seen = {}
+    results = []
+    try:
+        band = args.band if args.band is not None else find_band(args, folder, log, seen)
+        log(f"band {band}")
+        gains = [vco_gain(args, folder, band, vk, log, seen) for vk in points]
+        # trim: the code whose Ip gives Kp = 2.27e7 1/s at the measured Kvp at vdd/2, with
+        # Ip Rp = 0.3 vdd (10 + code) (bias V/R leg and cp_prop's mirror)
+        kvp_mid = gains[len(gains) // 2][1]
+        code = round(KP_TARGET * N / (kvp_mid * 0.3 * args.vdd) - 10)
+        code = min(max(code, 0), 15)
+        kp = 0.3 * args.vdd * (10 + code) * kvp_mid / N
+        log(f"ip_code {code}: Kp = {kp:.4g} 1/s at Kvp {kvp_mid / 1e6:.1f} MHz/V")
+        for vk, (kvi, kvp, c2) in zip(points, gains):
+            log(f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
+                f"c2 {c2 / 1e6:.1f} MHz/V^2")
+            t_run = time.time()
+            # open loop (fb at zero offset): cp_int's net charge gives the static phase to start from,
+            # theta_s = q0 / Ii (Ii taken as 80 uA), and vprop's mean plus the proportional pump's answer
+            # to theta_s gives the vprop where the loop settles (Ip Rp = 0.3 vdd (10 + code))
+            tag = f"open_v{vk:.3f}"
+            out = folder / f"{tag}.dat"
+            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES), tag, folder)
+            q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES)
+            # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
+            theta0 = min(max(q0 / 80e-6, -100e-12), 100e-12)
+            vp_lock = vprop_open - 0.3 * args.vdd * (10 + code) * theta0 / TREF
+            log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start at "
+                f"{theta0 * 1e12:+.2f} ps, vprop {vp_lock:.4f} V")
+            tag = f"loop_v{vk:.3f}"
+            out = folder / f"{tag}.dat"
+            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, CYCLES, vp_lock, theta0 * 1e12, vp_lock),
+                        tag, folder)
+            data = read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"])
+            r = analyse(args, data, vk, kvi, kvp, c2)
+            r.update(vk=vk, kvi=kvi, kvp=kvp, wall=time.time() - t_run)
+            results.append(r)
+            log(f"  static phase {r['phase_ps']:+.3f} ps (fb early +), drift {r['drift_ps']:+.3f} ps over the last "
+                f"{LAST} cycles; spur {r['spur1']:.2f} dBc (400 MHz {r['spur2']:.2f}, 600 MHz {r['spur3']:.2f}); "
+                f"vint {r['vint_v']:.4f} V, vprop {r['vprop_v']:.4f} V ({r['vprop_vcm_mv']:+.2f} mV from vcm), "
+                f"vcm shift {r['vcm_shift_mv']:+.2f} mV, Kvp there {r['kvp_here'] / 1e6:.1f} MHz/V; "
+                f"vint a1 {r['vint_a1_uv']:.2f} uV, vprop a1 {r['vprop_a1_uv']:.2f} uV; {r['wall']:.0f} s")
+    except SimFailed as error:
+        print(f"Error: {error}")
+        return 1
+    names = ["lo", "mid", "hi"] if len(results) == 3 else [f"p{i}" for i in range(len(results))]
+    for name, r in zip(names, results):
+        print(f"static_phase_ps_{name} = {r['phase_ps']:.4f}")
+        print(f"spur_dbc_{name} = {r['spur1']:.3f}")
+        print(f"spur2_dbc_{name} = {r['spur2']:.3f}")
+        print(f"drift_ps_{name} = {r['drift_ps']:.4f}")
+        print(f"vcm_shift_mv_{name} = {r['vcm_shift_mv']:.3f}")
+        print(f"vprop_v_{name} = {r['vprop_v']:.5f}")
+        print(f"vprop_vcm_mv_{name} = {r['vprop_vcm_mv']:.3f}")
+        print(f"kvi_mhz_v_{name} = {r['kvi'] / 1e6:.3f}")
+        print(f"kvp_mhz_v_{name} = {r['kvp_here'] / 1e6:.3f}")
+    print(f"band = {band}")
+    print(f"ip_code = {code}")
+    print(f"kp_per_s = {kp:.4e}")
+    print(f"static_phase_ps = {max(abs(r['phase_ps']) for r in results):.4f}")
+    print(f"spur_dbc = {max(r['spur1'] for r in results):.3f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""Bench stress: terminal-pair voltages of every MOS device of the RF chain over the oscillation (design review R12).
+
+The chain is built from the leaf cells as they stand in $SIGNOFF_NETLIST: the VCO with its coil, the CML buffer,
+the ILFD with its coils driven by that buffer, and the two CML-to-CMOS converters on the ILFD's tank (the output
+one into 100 fF a side, the divider's one into the ring's clock load on ck and its matched dummy on ckb). Bias
+currents are ideal 50 uA sources into each ib pin, as the bias cell's mirrors deliver them; vprop = vdd/2.
+
+Four transient runs at the corner (from $SIGNOFF_HEADER): VCO bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, the
+ILFD's code (and injection bias, where its cell has that port) from the joint table model/table.csv when it
+exists, else from the lock bench's mapping (benches/lock.py ILFD_CODE). Each run starts from a kicked tank and
+is read over WINDOW after START, 50 steps a VCO cycle.
+
+Every MOS instance (sg13_lv_nmos and sg13_lv_pmos, varactors included) is found by walking the subcircuits of
+the netlist from the instances of the deck; its drain, gate, source and bulk nets are taken as written on its
+device line. Over the window, each run gives the largest |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb|, |Vsb| of each device.
+Printed:
+    worst_v                  largest of them over every device and run (row device_stress, limit 1.6 V)
+    worst_<cell>_v           the same for the devices of one cell (vco, vco_buf, ilfd, c2c)
+    <run>_vco_amp_v          VCO tank swing (V, peak of v(tp) - v(tn), half of peak to peak)
+    <run>_ilfd_amp_v         ILFD tank swing (V, half of peak to peak of v(op) - v(on))
+    <run>_ilfd_ratio         VCO cycles per ILFD cycle over the window (2 when the ILFD divides)
+and, as text lines with a colon, which device, pair and run gave each worst figure, and every device above
+LIMIT. It exits non-zero when ngspice fails, when a run's output is missing or unreadable, or when a run did
+not oscillate (VCO tank below 0.1 V, ILFD tank below 0.05 V, or a converter output that does not toggle).
+
+Run by signoff (`signoff sim signoff/mystrobe.toml stress --corner tt`), which sets SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
+FVCO = 6.4e9
+STEP = 1 / (FVCO * 50)              # 50 steps a VCO cycle
+START = 8e-9                        # VCO settled, ILFD pulled in (from a kicked tank)
+WINDOW = 6e-9                       # ~38 VCO cycles, ~19 ILFD cycles
+BANDS = (0, 15)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2), ("db", 0, 3), ("sb", 2, 3))
+CELL_LOAD_CK = "80f"                # tspc_div16 on ck (8 flops: 32 um PMOS + 24 um NMOS of gate, 12 fF wire), and its dummy on ckb
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def clean_lines(text):
+    """Netlist lines with comments dropped and continuations joined, lower case."""
+    out = []
+    for line in text.split("\n"):
+        line = re.sub(r"\s\$.*|;.*", "", line).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return [line.lower() for line in out]
+
+
+def read_subckts(netlist_text):
+    """{name: (ports, [(inst, nodes, model)])} for every .subckt of the netlist."""
+    subckts, current = {}, None
+    for line in clean_lines(netlist_text):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = words[1]
+            subckts[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current and words[0][0] == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain:
+                subckts[current][1].append((words[0], plain[:-1], plain[-1]))
+    return subckts
+
+
+def mos_of(subckts, cell, inst, netmap, prefix):
+    """Every MOS device under instance inst of cell: (path, [d, g, s, b] as ngspice vector names)."""
+    if cell not in subckts:
+        raise BenchError(f"cell {cell} is not in the netlist")
+    ports, devices = subckts[cell]
+    found = []
+
+    def net(node):
+        if node in netmap:
+            return netmap[node]
+        if node in ("0", "gnd"):
+            return "0"
+        return f"{prefix}.{node}"
+
+    for name, nodes, model in devices:
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise BenchError(f"{prefix}.{name}: {len(nodes)} nodes on a MOS line, expected d g s b")
+            found.append((f"{prefix}.{name}", [net(n) for n in nodes]))
+        elif model in subckts:
+            child_ports = subckts[model][0]
+            if len(child_ports) != len(nodes):
+                raise BenchError(f"{prefix}.{name}: {len(nodes)} nodes for {model}'s {len(child_ports)} ports")
+            child_map = {p: net(n) for p, n in zip(child_ports, nodes)}
+            found += mos_of(subckts, model, name, child_map, f"{prefix}.{name}")
+        elif model.startswith("sg13_") and ("mos" in model):
+            raise BenchError(f"{prefix}.{name}: MOS model {model} not handled by this bench")
+    return found
+
+
+def table_row(vco_code):
+    """(ilfd_code, inj_bias, source) for the table row whose vco_code is vco_code."""
+    table = ROOT / "model/table.csv"
+    if table.exists():
+        with table.open() as handle:
+            for row in csv.DictReader(handle):
+                try:
+                    if row.get("band", "").strip().isdigit() and int(row["vco_code"]) == vco_code:
+                        return int(row["ilfd_code"]), int(row.get("inj_bias") or 0), "model/table.csv"
+                except (KeyError, ValueError) as err:
+                    raise BenchError(f"model/table.csv: unreadable row {row}: {err}")
+        raise BenchError(f"model/table.csv has no row with vco_code {vco_code}")
+    match = re.search(r"ILFD_CODE\s*=\s*dict\(enumerate\(\[([0-9,\s]+)\]\)\)", (ROOT / "benches/lock.py").read_text())
+    if not match:
+        raise BenchError("no model/table.csv and no ILFD_CODE mapping in benches/lock.py")
+    codes = [int(c) for c in match[1].split(",")]
+    if len(codes) != 16:
+        raise BenchError("benches/lock.py ILFD_CODE does not have 16 entries")
+    return codes[vco_code], 0, "benches/lock.py ILFD_CODE (no model/table.csv)"
+
+
+def port_nets(cell, ports, fixed, inj_bits):
+    """Nets for a cell's ports by name; an unknown port is an error, never a guess."""
+    nets = []
+    for port in ports:
+        if port in fixed:
+            nets.append(fixed[port])
+            continue
+        match = re.fullmatch(r"(?:inj_?bias|inj|ibs)_?(\d)", port)
+        if match and cell == "ilfd":
+            nets.append(f"inj{match[1]}")
+            inj_bits.add(int(match[1]))
+            continue
+        raise BenchError(f"stress.py does not know how to wire port '{port}' of cell {cell}")
+    return nets
+
+
+def build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias):
+    for cell in ("vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c"):
+        if cell not in subckts:
+            raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
+    common = {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint"}
+    vco_ports = subckts["vco"][0]
+    ct_net = "ct" if "ct" in vco_ports else "vdd"          # centre tap: the VCO's own tail, or vdd
+    inj_bits = set()
+    vco = port_nets("vco", vco_ports, {**common, "tp": "tp", "tn": "tn", "ct": "ct", "vprop": "vprop",
+                                       "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "ib": "ib_vco"}, inj_bits)
+    coil_v = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, inj_bits)
+    buf = port_nets("vco_buf", subckts["vco_buf"][0], {**common, "inp": "tp", "inn": "tn", "outp": "injp",
+                                                      "outn": "injn", "ib": "ib_buf"}, inj_bits)
+    ilfd = port_nets("ilfd", subckts["ilfd"][0], {**common, "op": "op", "on": "on", "injp": "injp", "injn": "injn",
+                                                 "ljp": "ljp", "ljn": "ljn", "l2p": "l2p", "l2n": "l2n",
+                                                 "c0": "c0", "c1": "c1", "c2": "c2", "c3": "c3", "ib": "ib_ilfd"},
+                     inj_bits)
+    coil_i = port_nets("coil_ilfd", subckts["coil_ilfd"][0], {"l1p": "op", "l1n": "on", "l2p": "l2p", "l2n": "l2n",
+                                                             "ljp": "ljp", "ljn": "ljn"}, inj_bits)
+    c2co = port_nets("c2c", subckts["c2c"][0], {**common, "inp": "op", "inn": "on", "outp": "outp", "outn": "outn"},
+                     inj_bits)
+    c2cd = port_nets("c2c", subckts["c2c"][0], {**common, "inp": "op", "inn": "on", "outp": "ck", "outn": "ckb"},
+                     inj_bits)
+    b, c = bits(band, 4), bits(ilfd_code, 4)
+    level = lambda v: f"{vdd if v else 0}"
+    inj_lines = "\n".join(f"Vinj{i} inj{i} 0 {level((inj_bias >> i) & 1)}" for i in sorted(inj_bits))
+    insts = {"xvco": ("vco", vco), "xbuf": ("vco_buf", buf), "xilfd": ("ilfd", ilfd),
+             "xc2co": ("c2c", c2co), "xc2cd": ("c2c", c2cd)}
+    tstop = START + WINDOW
+    deck = f"""* stress: VCO band {band}, vint {vint:.3f} V, ILFD code {ilfd_code}, inj_bias {inj_bias}
+.include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vint vint 0 {vint:.4f}
+Vprop vprop 0 {{vdd/2}}
+Vb0 b0 0 {level(b[0])}
+Vb1 b1 0 {level(b[1])}
+Vb2 b2 0 {level(b[2])}
+Vb3 b3 0 {level(b[3])}
+Vc0 c0 0 {level(c[0])}
+Vc1 c1 0 {level(c[1])}
+Vc2 c2 0 {level(c[2])}
+Vc3 c3 0 {level(c[3])}
+{inj_lines}
+Iibv vdd ib_vco 50u
+Iibb vdd ib_buf 50u
+Iibi vdd ib_ilfd 50u
+xvco {' '.join(vco)} vco
+xlvco {' '.join(coil_v)} coil_vco
+xbuf {' '.join(buf)} vco_buf
+xilfd {' '.join(ilfd)} ilfd
+xlilfd {' '.join(coil_i)} coil_ilfd
+* the output converter into the PHY's 100 fF a side; the divider's into the ring's clock load and its dummy
+xc2co {' '.join(c2co)} c2c
+xc2cd {' '.join(c2cd)} c2c
+Coutp outp 0 100f
+Coutn outn 0 100f
+Cck ck 0 {CELL_LOAD_CK}
+Cckb ckb 0 {CELL_LOAD_CK}
+.options method=trap
+"""
+    return deck, insts, tstop
+
+
+def read_columns(path, names):
+    """wrdata with wr_singlescale and wr_vecnames: a header line, then time and one column a vector."""
+    lines = path.read_text().split("\n")
+    if len(lines) < 3:
+        raise BenchError(f"{path.name}: no data")
+    head = lines[0].split()
+    if len(head) != len(names) + 1:
+        raise BenchError(f"{path.name}: {len(head)} columns for {len(names) + 1} expected")
+    cols = [[] for _ in head]
+    for line in lines[1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(head):
+            raise BenchError(f"{path.name}: a short line")
+        for i, w in enumerate(words):
+            cols[i].append(float(w))
+    if not cols[0]:
+        raise BenchError(f"{path.name}: no samples")
+    return cols[0], dict(zip(names, cols[1:]))
+
+
+def rising(times, values):
+    found = []
+    for i in range(1, len(times)):
+        if values[i - 1] < 0 <= values[i]:
+            found.append(times[i - 1] - values[i - 1] * (times[i] - times[i - 1]) / (values[i] - values[i - 1]))
+    return found
+
+
+def run_one(folder, tag, subckts, header, netlist, band, vint, vdd):
+    ilfd_code, inj_bias, source = table_row(band)
+    deck, insts, tstop = build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias)
+    devices = []
+    for inst, (cell, nets) in insts.items():
+        netmap = dict(zip(subckts[cell][0], nets))
+        devices += [(cell, path, nodes) for path, nodes in mos_of(subckts, cell, inst, netmap, inst)]
+    nodes = sorted({n for _, _, ns in devices for n in ns if n != "0"} | {"tp", "tn", "op", "on", "outp", "ck"})
+    data = folder / f"{tag}.dat"
+    vecs = " ".join(f"v({n})" for n in nodes)
+    deck += f"""* kicks: 1 mA for 40 ps across the VCO tank; the ILFD tank from a 40 mV offset
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+.ic v(op)={vdd / 2 + 0.02:.3f} v(on)={vdd / 2 - 0.02:.3f}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+save {vecs}
+tran {STEP:.4e} {tstop:.4e} {START:.4e} {STEP:.4e}
+wrdata {data} {vecs}
+.endc
+.end
+"""
+    path = folder / f"{tag}.sp"
+    path.write_text(deck)
+    log = folder / f"{tag}.log"
+    if data.exists():
+        data.unlink()
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    log.write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|no such command|Too (few|many) parameters|singular matrix", line)]
+    if done.returncode != 0 or bad or not data.exists():
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    times, cols = read_columns(data, nodes)
+    v = lambda n: cols[n] if n != "0" else None
+    # oscillation checks
+    diff = [a - b for a, b in zip(cols["tp"], cols["tn"])]
+    idiff = [a - b for a, b in zip(cols["op"], cols["on"])]
+    vco_amp = (max(diff) - min(diff)) / 2
+    ilfd_amp = (max(idiff) - min(idiff)) / 2
+    f_v, f_i = rising(times, diff), rising(times, idiff)
+    ratio = ((len(f_v) - 1) / (f_v[-1] - f_v[0])) / ((len(f_i) - 1) / (f_i[-1] - f_i[0])) \
+        if len(f_v) > 2 and len(f_i) > 2 else 0.0
+    problems = []
+    if vco_amp < 0.1:
+        problems.append(f"VCO tank swing {vco_amp:.3f} V")
+    if ilfd_amp < 0.05:
+        problems.append(f"ILFD tank swing {ilfd_amp:.3f} V")
+    for out in ("outp", "ck"):
+        if max(cols[out]) - min(cols[out]) < vdd / 2:
+            problems.append(f"converter output {out} swings {max(cols[out]) - min(cols[out]):.3f} V")
+    results = []
+    for cell, name, nn in devices:
+        waves = [v(n) for n in nn]
+        for pair, i, j in PAIRS:
+            a, b = waves[i], waves[j]
+            if a is None and b is None:
+                peak = 0.0
+            elif a is None:
+                peak = max(abs(x) for x in b)
+            elif b is None:
+                peak = max(abs(x) for x in a)
+            else:
+                peak = max(abs(x - y) for x, y in zip(a, b))
+            results.append((peak, cell, name, "v" + pair, tag))
+    return results, vco_amp, ilfd_amp, ratio, ilfd_code, inj_bias, source, problems, len(devices)
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not (header and netlist and folder) or vdd != vdd:
+        print("stress.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    failed = []
+    try:
+        subckts = read_subckts(Path(netlist).read_text())
+        everything = []
+        for band in BANDS:
+            for vint in (0.3, vdd - 0.3):
+                tag = f"b{band}_vint{vint:.2f}".replace(".", "p")
+                res, amp, iamp, ratio, code, inj, source, problems, ndev = run_one(
+                    folder, tag, subckts, header, netlist, band, vint, vdd)
+                everything += res
+                print(f"{tag}_vco_amp_v = {amp:.4f}")
+                print(f"{tag}_ilfd_amp_v = {iamp:.4f}")
+                print(f"{tag}_ilfd_ratio = {ratio:.4f}")
+                print(f"{tag}: ILFD code {code}, inj_bias {inj} from {source}; {ndev} MOS devices")
+                worst = max(res)
+                print(f"{tag}_worst_v = {worst[0]:.4f}")
+                print(f"{tag}: worst {worst[2]} ({worst[1]}) {worst[3]} {worst[0]:.4f} V")
+                if problems:
+                    failed.append(f"{tag} did not oscillate as it must: {'; '.join(problems)}")
+    except BenchError as err:
+        print(f"stress.py: {err}", file=sys.stderr)
+        return 1
+    worst = max(everything)
+    print(f"worst_v = {worst[0]:.4f}")
+    print(f"worst: {worst[2]} ({worst[1]}) {worst[3]} = {worst[0]:.4f} V in run {worst[4]}")
+    for cell in ("vco", "vco_buf", "ilfd", "c2c"):
+        mine = [r for r in everything if r[1] == cell]
+        if not mine:
+            failed.append(f"no MOS device found in cell {cell}")
+            continue
+        w = max(mine)
+        print(f"worst_{cell}_v = {w[0]:.4f}")
+        print(f"worst {cell}: {w[2]} {w[3]} = {w[0]:.4f} V in run {w[4]}")
+    over = {}                       # (device, pair) -> (largest peak above LIMIT, run)
+    for peak, cell, name, pair, tag in everything:
+        if peak > LIMIT and peak > over.get((name, pair), (0.0, ""))[0]:
+            over[(name, pair)] = (peak, tag)
+    for (name, pair), (peak, tag) in sorted(over.items(), key=lambda kv: -kv[1][0]):
+        print(f"over {LIMIT} V: {name} {pair} = {peak:.4f} V in run {tag}")
+    print(f"wall_s = {time.time() - start:.1f}")
+    if failed:
+        for line in failed:
+            print(f"stress.py: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

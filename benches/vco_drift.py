@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Bench vco_drift: each VCO band's drift from -40 to 105 C at the corner's process, against its room (second review, case 2).
+
+The band search keeps the band whose frequency at vmid (vint = vdd/2) lies nearest the target, so the target lies
+within half a step of that band's mid frequency; the loop then holds it with vint between 0.3 V and vdd - 0.3 V.
+A temperature change after the search moves the band by its drift, which vint must absorb. So each band b has
+    room_b = half_b - step_b / 2 - drift_b
+where, at the corner's own temperature, step_b is the larger of the mid-frequency steps to its neighbours and
+half_b is half the band's width f(vdd - 0.3) - f(0.3); drift_b = |f(105 C) - f(-40 C)| at vmid, at the corner's
+process, vdd and passives. Printed (MHz):
+    drift_room_mhz       least room_b over the 16 bands with half_b = half the band's width (the review's reading;
+                         project row vco_drift_room: min 0)
+    drift_room_side_mhz  least room_b with half_b = the smaller side of the band about f(vmid) (stricter: the
+                         C-V curve flattens towards vdd - 0.3 V, so a band's upper side is the shorter one)
+    drift_max_mhz        largest drift_b; drift_bN_mhz, room_bN_mhz per band; worst_band
+The circuit is the vco bench's (benches/vco_tune.sp): the VCO, its coil and the CML buffer into 40 fF a side, bias
+currents from ideal 50 uA sources, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V,
+vdd/2, vdd - 0.3 V), -40 C and 105 C (16 bands at vdd/2); each point is a kicked 11.2 ns run, frequency from the
+20th to the 60th rising zero crossing of v(tp) - v(tn). The temperature is set by rewriting the .temp line of
+$SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice fails or any frequency is
+missing.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
+
+TEMPS = (-40, 105)
+BANDS = range(16)
+
+
+def deck_text(header, netlist, vdd, points, subckts):
+    vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
+                                               "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "b0", "b1": "b1",
+                                               "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
+    ct_net = "ct" if "ct" in subckts["vco"][0] else "vdd"
+    coil = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, set())
+    buf = port_nets("vco_buf", subckts["vco_buf"][0], {"vdd": "vdd", "vss": "0", "en": "en", "inp": "tp",
+                                                       "inn": "tn", "outp": "op", "outn": "on", "ib": "ibb"}, set())
+    lines = [f"""* vco_drift: {len(points)} points
+.include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {{vdd}}
+Iib1 vdd ibv 50u
+Iib2 vdd ibb 50u
+Ven en 0 {{vdd}}
+* run settings, changed by alterparam and a reset before each run: every run solves its own operating
+* point from scratch (alter alone let ngspice start from the last run's state and find a false one)
+.param pb0=0 pb1=0 pb2=0 pb3=0 pvi=0.6
+Vi vint 0 {{pvi}}
+Vprop vprop 0 {{vdd/2}}
+Vs0 b0 0 {{pb0}}
+Vs1 b1 0 {{pb1}}
+Vs2 b2 0 {{pb2}}
+Vs3 b3 0 {{pb3}}
+Xv {' '.join(vco)} vco
+Xl {' '.join(coil)} coil_vco
+Xb {' '.join(buf)} vco_buf
+Cl1 op 0 40f
+Cl2 on 0 40f
+Ed dd 0 tp tn 1
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+.options method=trap
+.save v(dd)
+.control
+set num_threads=1
+"""]
+    for name, band, vint in points:
+        lines.append(f"alterparam pb0 = {vdd * (band & 1)}\nalterparam pb1 = {vdd * ((band >> 1) & 1)}\n"
+                     f"alterparam pb2 = {vdd * ((band >> 2) & 1)}\nalterparam pb3 = {vdd * ((band >> 3) & 1)}\n"
+                     f"alterparam pvi = {vint:.4f}\nreset\ntran 3p 11.2n 0 3p\nlet t1 = 0\nlet t2 = 0\n"
+                     f"meas tran t1 when v(dd)=0 rise=20\nmeas tran t2 when v(dd)=0 rise=60\n"
+                     f"if t2 > t1\n  let fq = 40/(t2 - t1)/1e6\nelse\n  let fq = 0\nend\n"
+                     f"echo \"{name} = $&fq\"\ndestroy all\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def run(folder, tag, text):
+    path = folder / f"{tag}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    (folder / f"{tag}.log").write_text(done.stdout)
+    bad = [line for line in done.stdout.splitlines()
+           if re.search(r"^\s*(Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|"
+                        r"no such command|Too (few|many) parameters|singular matrix", line)
+           or re.match(r"^\s*Error", line) and "measure" not in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
+    return {k: float(v) for k, v in re.findall(r"(?m)^(f_\w+) = ([-+0-9.eE]+)\s*$", done.stdout)}
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not (header and netlist and folder) or vdd != vdd:
+        print("vco_drift.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    start = time.time()
+    try:
+        head = Path(header).read_text()
+        if len(re.findall(r"(?m)^\.temp\s+\S+\s*$", head)) != 1:
+            raise BenchError("$SIGNOFF_HEADER has no single .temp line to rewrite")
+        subckts = read_subckts(Path(netlist).read_text())
+        for cell in ("vco", "coil_vco", "vco_buf"):
+            if cell not in subckts:
+                raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
+        f = {}
+        corner_pts = [(f"f_c_b{b}_v{i}", b, v) for b in BANDS for i, v in enumerate((0.3, vdd / 2, vdd - 0.3))]
+        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts)))
+        for temp in TEMPS:
+            hfile = folder / f"header_{temp}.spice"
+            hfile.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", head))
+            tag = "m40" if temp < 0 else f"p{temp}"
+            pts = [(f"f_{tag}_b{b}", b, vdd / 2) for b in BANDS]
+            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts)))
+        need = [p[0] for p in corner_pts] + [f"f_{t}_b{b}" for t in ("m40", "p105") for b in BANDS]
+        missing = [n for n in need if f.get(n, 0) <= 0]
+        if missing:
+            raise BenchError(f"no frequency for {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''}")
+    except BenchError as err:
+        print(f"vco_drift.py: {err}", file=sys.stderr)
+        return 1
+    mid = [f[f"f_c_b{b}_v1"] for b in BANDS]
+    rooms, rooms_side, drifts = [], [], []
+    for b in BANDS:
+        lo, hi = f[f"f_c_b{b}_v0"], f[f"f_c_b{b}_v2"]
+        steps = [abs(mid[b] - mid[n]) for n in (b - 1, b + 1) if 0 <= n < 16]
+        step = max(steps)
+        drift = abs(f[f"f_p105_b{b}"] - f[f"f_m40_b{b}"])
+        side = min(hi - mid[b], mid[b] - lo)        # the drift may go either way: search cold, run hot, or the reverse
+        rooms.append((hi - lo) / 2 - step / 2 - drift)
+        rooms_side.append(side - step / 2 - drift)
+        drifts.append(drift)
+        print(f"drift_b{b}_mhz = {drift:.2f}")
+        print(f"room_b{b}_mhz = {rooms[-1]:.2f}")
+        print(f"band {b}: f(0.3) {lo:.1f}, f(vmid) {mid[b]:.1f}, f(vdd-0.3) {hi:.1f} MHz, step {step:.1f}, "
+              f"f(vmid) at -40 C {f[f'f_m40_b{b}']:.1f}, at 105 C {f[f'f_p105_b{b}']:.1f} MHz")
+    worst = min(BANDS, key=lambda b: rooms[b])
+    print(f"drift_max_mhz = {max(drifts):.2f}")
+    print(f"drift_room_side_mhz = {min(rooms_side):.2f}")
+    print(f"worst_band = {worst}")
+    print(f"drift_room_mhz = {rooms[worst]:.2f}")
+    print(f"wall_s = {time.time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1113 @@
+#!/usr/bin/env python3
+"""Bench model: measure every block at the corner, fit the behavioural loop, run it, print the model rows.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml model --corner C`), which sets SIGNOFF_HEADER (models,
+temperature, vdd and the corner's parameters), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR, SIGNOFF_CORNER
+and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches share no results).
+
+1. Measure (transistor decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each cell wired by the port names
+   of its .subckt line in $SIGNOFF_NETLIST):
+   dc     bias taps vmid, vcm, vlo, vhi; cp_int up and dn currents over vint 0.05 .. vdd - 0.05 (mismatch,
+          compliance), the hold tie's levels and resistance; cp_prop's Ip at every code (up, dn), its
+          compliance, Rp; Ci and Cp by an AC probe. The pumps take their ib from the bias cell.
+   pfd    the PFD loaded by the real pumps: reset pulse and clock-to-up delay at zero offset.
+   vco    VCO + coil + buffer + ILFD + coil + both converters (the bias cell feeding them): every table band
+          at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the two end bands at vint 0.1 V and vdd - 0.1 V;
+          on the bands chosen for 6.24, 6.40 and 6.56 GHz, at the vint where each locks: vprop = vcm +- 0.1 V
+          (Kvp) and the ILFD at its code +- 2 (locked phases), and the ILFD free-running (VCO off) at the
+          code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
+   div    c2c + tspc_div16 from a sine at the ILFD's measured swing, 27 ns: converter delay, ring delay to
+          the first fb edge after release, and the ring's steady division (clock edges between the last two
+          fb rises); a ring that does not divide by 16 ends the bench with an error (the model divides by 16).
+2. Fit: writes $SIGNOFF_DIR/model_CORNER.inc (.param values and the .model cards of vco.va, filter.va) and
+   compiles model/vco.va and model/filter.va with OpenVAF into the run folder.
+3. Loop figures: per target (6.24, 6.40, 6.56 GHz at 195, 200, 205 MHz) the band the logic picks, the vint
+   where it locks, Kp = Ip Rp Kvp/N with Ip at the code the logic applies (TRIM[ref_code] + ip_adj[band]),
+   Ki = Ii Kvi/(N Ci), and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2);
+   prints the worst: bw_mhz (farthest from 5 MHz) and peaking_db (largest).
+4. The behavioural loop (model/loop.sp, logic replaced by fixed levels, closed near lock on the 6.40 GHz band)
+   run twice from identical states, with and without a 50 ps reference step (10 ps maximum step); the
+   difference of the fb edges against the formula's step response: step_agree_pct (largest difference, % of
+   the step) and step_rms_pct.
+5. The co-simulation (model/harness.py, the harness helper's): lock_us, oob_cases, oob_false_locks,
+   oob_missed_flags and the stopped-reference case. Until it exists this bench says so and exits non-zero.
+Any simulation failure, a missing figure or a failed fit exits non-zero.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model" / "lib"))
+sys.path.insert(0, str(ROOT / "model"))
+import loopfit as lf  # noqa: E402
+from loopfit import FitError  # noqa: E402
+
+N = 32
+TARGETS = [(6.24e9, 0), (6.40e9, 2), (6.56e9, 4)]   # (VCO target, ref_code): 195, 200, 205 MHz
+VCO_STEP = 1 / (6.4e9 * 50)                           # 50 steps a VCO cycle
+ILFD_STEP = 1 / (3.2e9 * 50)
+RC_FB = 100 * 100e-15                                 # loop.sp's fb RC (s)
+RAIL = 0.1                                            # vint of the end bands' runs beyond 0.3 .. vdd - 0.3
+STEP_PS = 50.0                                        # reference step of the model's step run
+
+
+class SimFailed(Exception):
+    pass
+
+
+def log(text=""):
+    print(text, flush=True)
+
+
+# --- ngspice ---------------------------------------------------------------------------------------
+
+def run_ngspice(deck_text, name, folder):
+    deck = folder / f"{name}.sp"
+    out = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    started = time.time()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True, errors="replace")
+    out.write_text(done.stdout + "\n--- stderr\n" + done.stderr)
+    bad = [line for line in (done.stdout + "\n" + done.stderr).splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                        r"Unable to open|no such command|Too (few|many) parameters|singular matrix|"
+                        r"failed|doAnalyses: ", line, re.I)
+           and not re.search(r"(?i)^\s*warning", line)]
+    if done.returncode != 0 or bad:
+        raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {out}")
+    return done.stdout, time.time() - started
+
+
+def read_columns(path, count):
+    """wrdata: a scale column before every vector; returns the scale and `count` vectors."""
+    if not path.exists():
+        raise SimFailed(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2 * count:
+        raise SimFailed(f"{path.name} holds {data.shape} (expected {count} vectors)")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def echoes(text):
+    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+
+
+def need(values, *names):
+    missing = [n for n in names if n not in values or not math.isfinite(values[n])]
+    if missing:
+        raise SimFailed(f"not measured: {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def rising(t, v, level=0.0):
+    """Times where v rises through level (linear interpolation)."""
+    i = np.where((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+# --- the bench -------------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, args):
+        self.args = args
+        self.dir = Path(args.dir)
+        self.vdd = args.vdd
+        self.corner = args.corner
+        self.ports = lf.subckt_ports(Path(args.netlist).read_text())
+        for cell in ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd",
+                     "c2c", "tspc_div16"]:
+            if cell not in self.ports:
+                raise FitError(f"{args.netlist} has no .subckt {cell}")
+        self.rows, self.trim, self.table_source = lf.read_table(ROOT)
+        self.m = {}          # measured figures
+        self.runs = []       # (name, seconds)
+
+    def head(self, title):
+        return f"* {title}\n.include \"{self.args.header}\"\n.include \"{self.args.netlist}\"\n"
+
+    def inst(self, name, cell, nodes):
+        base = {"vdd": "vdd", "vss": "0"}
+        base.update(nodes)
+        return lf.instance(name, cell, self.ports[cell], base)
+
+    def sim(self, text, name):
+        out, secs = run_ngspice(text, name, self.dir)
+        self.runs.append((name, secs))
+        log(f"  ran {name}: {secs:.1f} s")
+        return out
+
+    # --- bias and pumps (DC and AC) ------------------------------------------------------------------
+    def measure_dc(self):
+        v = self.vdd
+        d = self.dir
+        bias = self.inst("XB", "bias", dict(en="en", ib_vco="pv", ib_buf="pb", ib_ilfd="pi", ib_cpi="ib_cpi",
+                                            ib_cpp="ib_cpp", vmid="vmid", vcm="vcm", vlo="vlo", vhi="vhi",
+                                            vcas="vcas"))
+        cpi = self.inst("XI", "cp_int", dict(up="up", upb="upb", dn="dn", dnb="dnb", hold="hold", tsel1="ts1",
+                                             tsel0="ts0", vmid="vmid", vlo="vlo", vhi="vhi", ib="ib_cpi",
+                                             vint="vii", en="en"))
+        cpp = self.inst("XP", "cp_prop", dict(up="pup", upb="pupb", dn="pdn", dnb="pdnb", t0="t0", t1="t1",
+                                              t2="t2", t3="t3", hold="phold", vcm="vcmi", vcas="vcas", ib="ib_cpp",
+                                              vprop="vpp", en="en"))
+        n_sweep = 46
+        step = (v - 0.1) / (n_sweep - 1)
+        codes = []
+        for code in range(16):
+            bits = [(code >> k) & 1 for k in range(4)]
+            alters = " ".join(f"\nalter Vt{k} dc = {v if b else 0}" for k, b in enumerate(bits))
+            codes.append(f"""{alters}
+alter Vpup dc = {v}
+alter Vpupb dc = 0
+op
+let a = i(vsp)
+echo "ipu_{code} = $&a"
+alter Vpup dc = 0
+alter Vpupb dc = {v}
+alter Vpdn dc = {v}
+alter Vpdnb dc = 0
+op
+let a = i(vsp)
+echo "ipd_{code} = $&a"
+alter Vpdn dc = 0
+alter Vpdnb dc = {v}
+op
+let a = i(vsp)
+echo "ipi_{code} = $&a"
+""")
+        deck = self.head(f"fit dc: bias taps, pumps (corner {self.corner})") + f"""
+Vdd vdd 0 {v}
+Ven en 0 {v}
+Vpv pv 0 0.6
+Vpb pb 0 0.6
+Vpi pi 0 0.6
+{bias}
+Vup up 0 0
+Vupb upb 0 {v}
+Vdn dn 0 0
+Vdnb dnb 0 {v}
+Vhold hold 0 0
+Vts1 ts1 0 0
+Vts0 ts0 0 0
+Vsi vii 0 dc {v / 2} ac 0
+{cpi}
+Vpup pup 0 0
+Vpupb pupb 0 {v}
+Vpdn pdn 0 0
+Vpdnb pdnb 0 {v}
+Vphold phold 0 0
+Vt0 t0 0 {v}
+Vt1 t1 0 {v}
+Vt2 t2 0 {v}
+Vt3 t3 0 0
+Vsp vpp 0 dc {v / 2} ac 0
+* cp_prop's vcm pin: an ideal source set to the bias's vcm tap (the pump's steered-off current in a DC run
+* would load the tap with a whole Ip, which in the loop it sees only for the PFD's pulses)
+Vcmi vcmi 0 {v / 2}
+{cpp}
+.options method=gear
+.control
+set noaskquit
+op
+let a = v(vmid)
+echo "vmid = $&a"
+let a = v(vcm)
+echo "vcm = $&a"
+let a = v(vlo)
+echo "vlo = $&a"
+let a = v(vhi)
+echo "vhi = $&a"
+let a = i(vpv)
+echo "ib_vco = $&a"
+let a = i(vpb)
+echo "ib_buf = $&a"
+let a = i(vpi)
+echo "ib_ilfd = $&a"
+let a = v(vcm)
+alter Vsp dc = $&a
+alter Vcmi dc = $&a
+* the integral pump's output over 0.05 .. vdd - 0.05: idle, up, dn
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ii_idle.dat i(vsi)
+alter Vup dc = {v}
+alter Vupb dc = 0
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ii_up.dat i(vsi)
+alter Vup dc = 0
+alter Vupb dc = {v}
+alter Vdn dc = {v}
+alter Vdnb dc = 0
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ii_dn.dat i(vsi)
+alter Vdn dc = 0
+alter Vdnb dc = {v}
+* the proportional pump (code 7) over vprop 0.05 .. vdd - 0.05: idle, up, dn
+dc Vsp 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ip_idle.dat i(vsp)
+alter Vpup dc = {v}
+alter Vpupb dc = 0
+dc Vsp 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ip_up.dat i(vsp)
+alter Vpup dc = 0
+alter Vpupb dc = {v}
+alter Vpdn dc = {v}
+alter Vpdnb dc = 0
+dc Vsp 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_ip_dn.dat i(vsp)
+alter Vpdn dc = 0
+alter Vpdnb dc = {v}
+* Ip at every code with vprop at vcm: up, dn, idle
+let a = v(vcm)
+{''.join(codes)}
+* Ci and Rp || Cp by an AC probe, both pumps idle, vint at vdd/2 and vprop at vcm
+alter Vsi dc = {v / 2}
+alter Vsi ac = 1
+alter Vsp ac = 1
+ac lin 1 1e6 1e6
+let yi = -i(vsi)
+let a = imag(yi)
+echo "yi_im = $&a"
+ac lin 1 20e6 20e6
+let yp = -i(vsp)
+let a = imag(yp)
+echo "yp_im = $&a"
+ac lin 1 5e6 5e6
+let yp = -i(vsp)
+let a = real(yp)
+echo "yp_re = $&a"
+alter Vsi ac = 0
+alter Vsp ac = 0
+* the hold tie: vint forced 0.1 V about each tap, tsel 00 (vmid), 01 (vlo), 10 (vhi)
+alter Vhold dc = {v}
+alter Vphold dc = {v}
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_tie_mid.dat i(vsi)
+alter Vts0 dc = {v}
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_tie_lo.dat i(vsi)
+alter Vts0 dc = 0
+alter Vts1 dc = {v}
+dc Vsi 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_tie_hi.dat i(vsi)
+* vprop in hold: its rest level with the pump off
+dc Vsp 0.05 {v - 0.05 + step / 4} {step}
+wrdata {d}/dc_prop_hold.dat i(vsp)
+.endc
+.end
+"""
+        out = self.sim(deck, "fit_dc")
+        e = echoes(out)
+        m = self.m
+        m["vmid"], m["vcm"], m["vlo"], m["vhi"], yi_im, yp_im, yp_re = need(
+            e, "vmid", "vcm", "vlo", "vhi", "yi_im", "yp_im", "yp_re")
+        m["ib_vco"], m["ib_buf"], m["ib_ilfd"] = need(e, "ib_vco", "ib_buf", "ib_ilfd")
+        for name in ("ib_vco", "ib_buf", "ib_ilfd"):
+            if not 1e-6 < m[name] < 1e-3:
+                raise FitError(f"bias: {name} = {m[name]:.3g} A at a 0.6 V pin (sign or value wrong)")
+        m["ci"], m["cp"], m["rp_ac"] = yi_im / (2 * math.pi * 1e6), yp_im / (2 * math.pi * 20e6), 1 / yp_re
+        x, (idle,) = read_columns(d / "dc_ii_idle.dat", 1)
+        _, (up,) = read_columns(d / "dc_ii_up.dat", 1)
+        _, (dn,) = read_columns(d / "dc_ii_dn.dat", 1)
+        # a voltage source's current flows in at its + node: what the pump delivers into vint
+        iup, idn = up - idle, -(dn - idle)
+        m["ii_x"], m["ii_up_v"], m["ii_dn_v"] = x, iup, idn
+        inside = (x >= 0.3 - 1e-6) & (x <= v - 0.3 + 1e-6)
+        if iup[inside].min() <= 0 or idn[inside].min() <= 0:
+            raise FitError("cp_int: up or dn current not positive over vint 0.3 .. vdd - 0.3")
+        m["ii_mismatch_pct"] = float(np.max(200 * np.abs(iup - idn) / (iup + idn) * inside))
+        xp, (pidle,) = read_columns(d / "dc_ip_idle.dat", 1)
+        _, (pup,) = read_columns(d / "dc_ip_up.dat", 1)
+        _, (pdn,) = read_columns(d / "dc_ip_dn.dat", 1)
+        m["ip_x"], m["ip_up_v"], m["ip_dn_v"] = xp, pup - pidle, -(pdn - pidle)
+        # Rp from the idle pump: the slope of its current on vprop about vcm
+        near = np.abs(xp - m["vcm"]) <= 0.15
+        slope = np.polyfit(xp[near], -pidle[near], 1)[0]
+        m["rp_dc"] = 1 / slope
+        m["rp"] = m["rp_ac"]
+        ipu = [e.get(f"ipu_{c}") for c in range(16)]
+        ipd = [e.get(f"ipd_{c}") for c in range(16)]
+        ipi = [e.get(f"ipi_{c}") for c in range(16)]
+        if None in ipu + ipd + ipi:
+            raise SimFailed("cp_prop: a code's current was not printed")
+        m["ip_up"] = [a - b for a, b in zip(ipu, ipi)]
+        m["ip_dn"] = [-(a - b) for a, b in zip(ipd, ipi)]
+        for c in range(16):
+            if m["ip_up"][c] <= 0 or m["ip_dn"][c] <= 0:
+                raise FitError(f"cp_prop: code {c} gives up {m['ip_up'][c]:.3g} A, dn {m['ip_dn'][c]:.3g} A")
+        # hold ties: the level where the forced source takes no current, and the resistance about it
+        for tap in ("mid", "lo", "hi"):
+            xt, (it,) = read_columns(d / f"dc_tie_{tap}.dat", 1)
+            cross = np.where(np.diff(np.sign(it)) != 0)[0]
+            if len(cross) == 0:
+                raise FitError(f"cp_int hold tie {tap}: no rest level within 0.05 .. vdd - 0.05")
+            k = cross[0]
+            level = xt[k] - it[k] * (xt[k + 1] - xt[k]) / (it[k + 1] - it[k])
+            around = np.abs(xt - level) <= 0.06
+            r = 1 / np.polyfit(xt[around], -it[around], 1)[0]
+            m[f"tie_{tap}"], m[f"rtie_{tap}"] = level, r
+        return m
+
+    def fit_pumps(self):
+        m, v = self.m, self.vdd
+        x, iu, idn = m["ii_x"], m["ii_up_v"], m["ii_dn_v"]
+        res = {}
+        for name, cur, rail in (("up", iu, lambda xx: v - xx), ("dn", idn, lambda xx: xx)):
+            inside = (x >= 0.3 - 1e-6) & (x <= v - 0.3 + 1e-6)
+            a1, a0 = np.polyfit(x[inside] - m["vmid"], cur[inside], 1)
+            # compliance: I = I0 (1 + s (v - vmid)) tanh(headroom / vk), vk from the points within 0.3 V of the rail
+            edge = (~inside) & (rail(x) > 0)
+            vks = []
+            for xx, ii in zip(x[edge], cur[edge]):
+                ratio = ii / (a0 + a1 * (xx - m["vmid"]))
+                if 0 < ratio < 0.999:
+                    vks.append(rail(xx) / math.atanh(ratio))
+            vk = float(np.median(vks)) if vks else 0.02
+            res[name] = (a0, a1 / a0, min(max(vk, 0.005), 0.3))
+        m["ii_fit"] = res
+        # Ip: the law 0.5 mA (0.6 + 0.06 code) times one scale (least squares over the 16 codes, mean of up
+        # and dn); mismatch as (up - dn)/mean at the codes in use
+        law = np.array([0.5e-3 * (0.6 + 0.06 * c) for c in range(16)])
+        mean = (np.array(m["ip_up"]) + np.array(m["ip_dn"])) / 2
+        m["ip_scale"] = float(np.sum(mean * law) / np.sum(law * law))
+        m["ip_law_err_pct"] = float(np.max(np.abs(mean / (law * m["ip_scale"]) - 1)) * 100)
+        m["ip_mm"] = float(np.median((np.array(m["ip_up"]) - np.array(m["ip_dn"])) / mean))
+        xp, pu, pd = m["ip_x"], m["ip_up_v"], m["ip_dn_v"]
+        i7 = mean[7]
+        vks = {}
+        for name, cur, rail in (("up", pu, lambda xx: v - xx), ("dn", pd, lambda xx: xx)):
+            vals = []
+            for xx, ii in zip(xp, cur):
+                ratio = ii / i7
+                if rail(xx) < 0.4 and 0 < ratio < 0.97:
+                    vals.append(rail(xx) / math.atanh(ratio))
+            vks[name] = min(max(float(np.median(vals)), 0.005), 0.5) if vals else 0.05
+        m["ip_vk"] = vks
+
+    def ii_at(self, vint):
+        m = self.m
+        up = float(np.interp(vint, m["ii_x"], m["ii_up_v"]))
+        dn = float(np.interp(vint, m["ii_x"], m["ii_dn_v"]))
+        return (up + dn) / 2
+
+    # --- PFD with the real pumps as its load ---------------------------------------------------------
+    def measure_pfd(self):
+        v = self.vdd
+        d = self.dir
+        bias = self.inst("XB", "bias", dict(en="en", ib_vco="pv", ib_buf="pb", ib_ilfd="pi", ib_cpi="ib_cpi",
+                                            ib_cpp="ib_cpp", vmid="vmid", vcm="vcm", vlo="vlo", vhi="vhi",
+                                            vcas="vcas"))
+        pfd = self.inst("XPFD", "pfd", dict(ref="ref", fb="fb", rst="rst", up="up", upb="upb", dn="dn",
+                                            dnb="dnb"))
+        cpi = self.inst("XI", "cp_int", dict(up="up", upb="upb", dn="dn", dnb="dnb", hold="0", tsel1="0",
+                                             tsel0="0", vmid="vmid", vlo="vlo", vhi="vhi", ib="ib_cpi",
+                                             vint="vint", en="en"))
+        cpp = self.inst("XP", "cp_prop", dict(up="up", upb="upb", dn="dn", dnb="dnb", t0="en", t1="en",
+                                              t2="en", t3="0", hold="0", vcm="vcm", vcas="vcas", ib="ib_cpp", vprop="vprop",
+                                              en="en"))
+        # ref and fb together every 2 ns from 1 ns; rst released at 0.5 ns
+        deck = self.head(f"fit pfd: reset pulse with the pumps as load (corner {self.corner})") + f"""
+Vdd vdd 0 {v}
+Ven en 0 {v}
+Vpv pv 0 0.6
+Vpb pb 0 0.6
+Vpi pi 0 0.6
+{bias}
+Vref ref 0 PULSE(0 {v} 1n 25p 25p 0.975n 2n)
+Vfb fb 0 PULSE(0 {v} 1n 25p 25p 0.975n 2n)
+Vrst rst 0 PWL(0 {v} 0.5n {v} 0.525n 0)
+{pfd}
+{cpi}
+{cpp}
+Vvi vint 0 {v / 2}
+.options method=trap
+.control
+tran 1p 7.2n 0 1p
+wrdata {d}/pfd.dat v(ref) v(up) v(dn)
+.endc
+.end
+"""
+        self.sim(deck, "fit_pfd")
+        t, (ref, up, dn) = read_columns(d / "pfd.dat", 3)
+        half = v / 2
+        widths, delays = [], []
+        for k in (1, 2):                     # the edges at 3 ns and 5 ns (the first is after reset)
+            t0, t1 = 1e-9 + 2e-9 * k - 0.2e-9, 1e-9 + 2e-9 * k + 1.0e-9
+            sel = (t >= t0) & (t <= t1)
+            tt, uu, dd, rr = t[sel], up[sel], dn[sel], ref[sel]
+            ur, dr, rr_ = rising(tt, uu, half), rising(tt, dd, half), rising(tt, rr, half)
+            uf, df = rising(tt, -uu, -half), rising(tt, -dd, -half)
+            if not (len(ur) and len(dr) and len(uf) and len(df) and len(rr_)):
+                raise SimFailed(f"pfd: up/dn pulse {k} not found (the pulse must cross vdd/2)")
+            widths.append(min(uf[0], df[0]) - max(ur[0], dr[0]))
+            delays.append((ur[0] + dr[0]) / 2 - rr_[0])
+        self.m["pfd_reset"] = float(np.mean(widths))
+        self.m["pfd_tck"] = float(np.mean(delays))
+
+    # --- the RF chain ------------------------------------------------------------------------------------
+    def rf_deck(self, title, values, name):
+        """VCO + coil + buffer + ILFD + coil, fed with the bias cell's currents as measured by the dc deck (the
+        bias cell itself is measured there); the two converters' AC-coupled inputs as 30 fF a side (their
+        36-device netlists would double the run's cost and load the tank only through those caps)."""
+        v = self.vdd
+        vco_ports = self.ports["vco"]
+        ct = "ct" if "ct" in vco_ports else "vdd"
+        vco = self.inst("xvco", "vco", dict(tp="tp", tn="tn", ct="ct", vint="vint", vprop="vprop", b0="b0",
+                                            b1="b1", b2="b2", b3="b3", ib="ib_vco", en="env"))
+        coil = self.inst("xlvco", "coil_vco", dict(p="tp", n="tn", ct=ct))
+        buf = self.inst("xbuf", "vco_buf", dict(inp="tp", inn="tn", outp="injp", outn="injn", ib="ib_buf",
+                                                en="en"))
+        ilfd = self.inst("xilfd", "ilfd", dict(op="op", on="on", injp="injp", injn="injn", ljp="ljp", ljn="ljn",
+                                               l2p="l2p", l2n="l2n", c0="c0", c1="c1", c2="c2", c3="c3",
+                                               vint="vint", ib="ib_ilfd", en="en"))
+        coil2 = self.inst("xlilfd", "coil_ilfd", dict(l1p="op", l1n="on", l2p="l2p", l2n="l2n", ljp="ljp",
+                                                      ljn="ljn"))
+        nodes = dict(Vb0="b0", Vb1="b1", Vb2="b2", Vb3="b3", Vc0="c0", Vc1="c1", Vc2="c2", Vc3="c3", Vint="vint",
+                     Vprop="vprop", Venv="env")
+        src = "\n".join(f"{k} {node} 0 {values[k]:.6g}" for k, node in nodes.items())
+        tstop = values.get("_tstop", 6e-9)
+        step = values.get("_step", VCO_STEP)
+        m = self.m
+        return self.head(title) + f"""
+Vdd vdd 0 {v}
+Ven en 0 {v}
+{src}
+* the bias cell's currents at this corner (dc deck)
+Iibv vdd ib_vco {m['ib_vco']:.6g}
+Iibb vdd ib_buf {m['ib_buf']:.6g}
+Iibi vdd ib_ilfd {m['ib_ilfd']:.6g}
+{vco}
+{coil}
+{buf}
+{ilfd}
+{coil2}
+* two converters' AC-coupled inputs on the ILFD tank
+Clp op 0 30f
+Cln on 0 30f
+* kicks that start the VCO tank and the ILFD tank
+Ikv tp tn PWL(0 0 10p 2m 30p 2m 40p 0)
+Iki op on PWL(0 0 10p 1m 30p 1m 40p 0)
+.options method=trap
+.control
+tran {step:.4e} {tstop:.4e} 0 {step:.4e}
+wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
+.endc
+.end
+"""
+
+    def run_rf(self, title, runs):
+        for name, values in runs:
+            try:
+                self.sim(self.rf_deck(f"{title}: {name}", values, name), name)
+            except SimFailed as error:
+                # one retry with the start-up kicks halved: a time step lost at the first picoseconds of a run
+                # (seen once at ss_hot) depends on the kick, not on the circuit; a second failure ends the bench
+                log(f"  {name} failed ({error}); run again with half the start-up kicks")
+                text = self.rf_deck(f"{title}: {name} (kicks halved)", values, name)
+                text = text.replace("10p 2m 30p 2m", "10p 1m 30p 1m").replace("10p 1m 30p 1m 40p 0)\n.options",
+                                                                                   "10p 0.5m 30p 0.5m 40p 0)\n.options")
+                self.sim(text, name)
+
+    def code_values(self, vco_code, ilfd_code, vint, vprop, vco_on=True, **extra):
+        v = self.vdd
+        vals = {f"Vb{k}": v * ((vco_code >> k) & 1) for k in range(4)}
+        vals.update({f"Vc{k}": v * ((ilfd_code >> k) & 1) for k in range(4)})
+        vals.update(Vint=vint, Vprop=vprop, Venv=v if vco_on else 0)
+        vals.update(extra)
+        return vals
+
+    def analyse_rf(self, name, locked=True, t_from=3e-9):
+        """Frequencies of the VCO and the ILFD, the ILFD's locked phase psi = (theta - 2 thetai) mod 1 at its
+        rising crossings, and its swing, from a run's waveforms."""
+        t, (dv, di, op) = read_columns(self.dir / f"{name}.dat", 3)
+        ti = rising(t, di)
+        ti = ti[ti >= t_from]
+        if len(ti) < 6:
+            raise FitError(f"{name}: the ILFD gave {len(ti)} rising crossings after {t_from * 1e9:.0f} ns")
+        fi = (len(ti) - 1) / (ti[-1] - ti[0])
+        sel = t >= t_from
+        res = dict(fi=fi, swing=float((op[sel].max() - op[sel].min()) / 2), cm=float(op[sel].mean()))
+        if locked:
+            tv = rising(t, dv)
+            tv = tv[tv >= t_from]
+            if len(tv) < 12:
+                raise FitError(f"{name}: the VCO gave {len(tv)} rising crossings after {t_from * 1e9:.0f} ns")
+            fv = (len(tv) - 1) / (tv[-1] - tv[0])
+            res["fv"] = fv
+            res["divides"] = abs(2 * fi / fv - 1) < 1e-3
+            psis = []
+            for x in ti:
+                k = np.searchsorted(tv, x) - 1
+                if 0 <= k < len(tv) - 1:
+                    psis.append(((x - tv[k]) / (tv[k + 1] - tv[k])) % 1.0)
+            # circular mean
+            ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(psis))))
+            res["psi"] = float((ang / (2 * np.pi)) % 1.0)
+            res["psi_spread"] = float(np.abs(np.exp(2j * np.pi * np.array(psis)) - np.exp(1j * ang)).max()
+                                      / (2 * np.pi))
+        return res
+
+    def measure_vco(self):
+        m, v = self.m, self.vdd
+        vcm = m["vcm"]
+        vlo, vmid, vhi = 0.3, v / 2, v - 0.3
+        codes = sorted({row["vco_code"] for row in self.rows.values()})
+        # the ILFD code each VCO code is measured with: its table row's (the first row using it)
+        ilfd_of = {}
+        for b in range(16):
+            ilfd_of.setdefault(self.rows[b]["vco_code"], self.rows[b]["ilfd_code"])
+        runs = []
+        for c in codes:
+            for tag, x in (("lo", vlo), ("mid", vmid), ("hi", vhi)):
+                runs.append((f"vco_c{c}_{tag}", self.code_values(c, ilfd_of[c], x, vcm)))
+        end_lo = self.rows[15]["vco_code"]       # the lowest band (most capacitance)
+        end_hi = self.rows[0]["vco_code"]
+        for c in sorted({end_lo, end_hi}):
+            runs.append((f"vco_c{c}_rail0", self.code_values(c, ilfd_of[c], RAIL, vcm)))
+            runs.append((f"vco_c{c}_rail1", self.code_values(c, ilfd_of[c], v - RAIL, vcm)))
+        self.run_rf(f"fit vco: bands (corner {self.corner})", runs)
+        f = {}
+        ilfd_ok = {}
+        for name, _ in runs:
+            r = self.analyse_rf(name)
+            f[name] = r["fv"]
+            ilfd_ok[name] = r["divides"]
+        m["vco_points"] = {c: ((vlo, f[f"vco_c{c}_lo"]), (vmid, f[f"vco_c{c}_mid"]), (vhi, f[f"vco_c{c}_hi"]))
+                           for c in codes}
+        m["ilfd_divides_bands"] = ilfd_ok
+        # beyond the measured range: the slope to the rail as a share of the quadratic's end slope
+        klo, khi = [], []
+        for c in sorted({end_lo, end_hi}):
+            pts = m["vco_points"][c]
+            klo.append((pts[0][1] - f[f"vco_c{c}_rail0"]) / ((0.3 - RAIL) * lf.lagrange_slope(pts, vlo)))
+            khi.append((f[f"vco_c{c}_rail1"] - pts[2][1]) / ((0.3 - RAIL) * lf.lagrange_slope(pts, vhi)))
+        m["kout_lo"], m["kout_hi"] = float(np.mean(klo)), float(np.mean(khi))
+        m["rail_f"] = {name: f[name] for name, _ in runs if "rail" in name}
+
+    def curve(self, code, x):
+        return lf.band_curve(self.m["vco_points"][code], self.m["kout_lo"], self.m["kout_hi"], x)
+
+    def choose_bands(self):
+        """The band the logic picks for each target: binary search on the bands' frequencies at vmid, both
+        bracketing bands compared and the nearer kept (R6); an end band only if the target lies in its reach
+        at the vlo or vhi tie (R7). Returns {target: (band, vint_lock)}."""
+        m = self.m
+        fmid = [self.curve(self.rows[b]["vco_code"], self.vdd / 2) for b in range(16)]
+        chosen = {}
+        for ft, ref_code in TARGETS:
+            lo, hi = 0, 15
+            while hi - lo > 1:
+                mid = (lo + hi) // 2
+                if fmid[mid] > ft:
+                    lo = mid
+                else:
+                    hi = mid
+            band = min((lo, hi), key=lambda b: abs(fmid[b] - ft))
+            code = self.rows[band]["vco_code"]
+            vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft, 0.3, self.vdd - 0.3)
+            if vint is None:
+                # the end bands are accepted within their reach at the ties
+                vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft,
+                                     min(m["tie_lo"], 0.3), max(m["tie_hi"], self.vdd - 0.3))
+            if vint is None:
+                raise FitError(f"target {ft / 1e9:.2f} GHz: band {band} (vco code {code}) cannot reach it within "
+                               f"its ties {m['tie_lo']:.3f} .. {m['tie_hi']:.3f} V: the VCO misses the range here")
+            chosen[ft] = (band, vint, ref_code)
+        m["chosen"] = chosen
+
+    def measure_ilfd(self):
+        """On each chosen band at its lock vint: Kvp (vprop = vcm +- 0.1 V) and the ILFD locked at its code
+        and code +- 2 (vprop = vcm), and free-running (VCO off) at those codes: Adler's w_L and psi0."""
+        m, v = self.m, self.vdd
+        vcm = m["vcm"]
+        runs, plan = [], []
+        for ft, (band, vint, _) in m["chosen"].items():
+            row = self.rows[band]
+            c, ic = row["vco_code"], row["ilfd_code"]
+            icodes = sorted({min(15, max(0, ic + dk)) for dk in (-2, 0, 2)})
+            if len(icodes) < 3:
+                icodes = sorted({ic, min(15, ic + 2), min(15, ic + 4)} if ic < 2 else
+                                {ic, max(0, ic - 2), max(0, ic - 4)})
+            tag = f"b{band}"
+            runs.append((f"kvp_{tag}_m", self.code_values(c, ic, vint, vcm - 0.1)))
+            runs.append((f"kvp_{tag}_p", self.code_values(c, ic, vint, vcm + 0.1)))
+            for k in icodes:
+                if k != ic:
+                    runs.append((f"lk_{tag}_i{k}", self.code_values(c, k, vint, vcm)))
+                runs.append((f"free_{tag}_i{k}", self.code_values(c, k, vint, vcm, vco_on=False,
+                                                                    _tstop=8e-9, _step=ILFD_STEP)))
+            plan.append((ft, band, vint, c, ic, icodes))
+        # the ILFD's free-running slope on vint, at the middle band's code
+        _, band_m, vint_m, c_m, ic_m, _ = plan[1]
+        for tag, x in (("lo", 0.3), ("hi", v - 0.3)):
+            runs.append((f"free_slope_{tag}", self.code_values(c_m, ic_m, x, vcm, vco_on=False,
+                                                              _tstop=8e-9, _step=ILFD_STEP)))
+        self.run_rf(f"fit ilfd: Kvp and Adler's law on the chosen bands (corner {self.corner})", runs)
+        free_at = {}
+        per_band = {}
+        kvp = {}
+        swings = []
+        for ft, band, vint, c, ic, icodes in plan:
+            tag = f"b{band}"
+            rm, rp_ = self.analyse_rf(f"kvp_{tag}_m"), self.analyse_rf(f"kvp_{tag}_p")
+            kvp[c] = (rp_["fv"] - rm["fv"]) / 0.2
+            points = []
+            for k in icodes:
+                fr = self.analyse_rf(f"free_{tag}_i{k}", locked=False)["fi"]
+                free_at[(k, round(vint, 4))] = fr
+                locked = [rm, rp_] if k == ic else [self.analyse_rf(f"lk_{tag}_i{k}")]
+                for r in locked:
+                    swings.append((r["swing"], r["cm"]))
+                    if r["divides"]:
+                        points.append((r["fv"] / 2 - fr, r["psi"]))
+                    else:
+                        log(f"  ILFD code {k} on band {band} does not divide at vint {vint:.3f} V "
+                            f"(VCO {r['fv'] / 1e9:.4f} GHz, ILFD {r['fi'] / 1e9:.4f} GHz): left out of the fit")
+            if len(points) < 2:
+                raise FitError(f"band {band}: fewer than two locked ILFD runs; Adler's law cannot be fitted")
+            wl, psi0, res = lf.adler_fit(points)
+            per_band[band] = dict(ft=ft, vint=vint, vco_code=c, ilfd_code=ic, wl=wl, psi0=psi0, res=res,
+                                  points=points, free=free_at[(ic, round(vint, 4))])
+        flo = self.analyse_rf("free_slope_lo", locked=False)["fi"]
+        fhi = self.analyse_rf("free_slope_hi", locked=False)["fi"]
+        m["kwf"] = (fhi - flo) / (v - 0.6)
+        m["kvp"] = kvp
+        m["adler"] = per_band
+        m["ilfd_free_at"] = free_at
+        m["ilfd_swing"] = float(np.mean([s for s, _ in swings]))
+        m["ilfd_cm"] = float(np.mean([cm for _, cm in swings]))
+
+    # --- divider: converter and ring delays ---------------------------------------------------------------
+    def measure_div(self):
+        v = self.vdd
+        d = self.dir
+        amp, cm = self.m["ilfd_swing"], self.m["ilfd_cm"]
+        f = 3.2e9
+        c2cd = self.inst("xc2cd", "c2c", dict(inp="op", inn="on", outp="ck", outn="ckb", en="en"))
+        div = self.inst("xdiv", "tspc_div16", dict(clk="ck", clkb="ckb", rstb="rstb", j0="j0", j1="j1", j2="j2",
+                                                   j3="j3", j4="j4", j5="j5", j6="j6", j7="j7", fb="fb"))
+        t_rel = 2e-9 + 0.3 / f
+        deck = self.head(f"fit div: converter and ring delays (corner {self.corner})") + f"""
+Vdd vdd 0 {v}
+Ven en 0 {v}
+Vop op 0 SIN({cm:.4f} {amp:.4f} {f:.6e} 0 0 0)
+Von on 0 SIN({cm:.4f} {amp:.4f} {f:.6e} 0 0 180)
+Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {v})
+{c2cd}
+{div}
+Cfb fb 0 10f
+.options method=trap
+.control
+tran {ILFD_STEP:.4e} 27n 0 {ILFD_STEP:.4e}
+wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
+.endc
+.end
+"""
+        self.sim(deck, "fit_div")
+        t, (vi, vc, fb) = read_columns(d / "div.dat", 3)
+        ti = rising(t, vi)
+        tc = rising(t, vc)
+        tf = rising(t, fb, v / 2)
+        tc_after = tc[tc > t_rel + 10e-12]
+        tf = tf[tf > t_rel]
+        if len(tc_after) < 20 or len(tf) < 4:
+            raise SimFailed("div: the divider gave no fb edge after its release (does the converter switch?)")
+        # converter delay: from each ILFD rising crossing to the next clock rising crossing
+        dck = []
+        for x in tc[(tc > 1e-9)]:
+            k = np.searchsorted(ti, x) - 1
+            if k >= 0:
+                dck.append((x - ti[k]) * f)
+        dck = float(np.median(dck))
+        # ring: the first fb rise after release follows the k-th clock edge after release
+        k = int(np.searchsorted(tc_after, tf[0]))
+        last_ck = tc_after[k - 1]
+        dff = (k - 16) + (tf[0] - last_ck) * f - RC_FB * f
+        # the ring's division: clock edges between its last two fb rises (16 when it divides as designed)
+        ratio = int(np.sum((tc_after > tf[-2]) & (tc_after <= tf[-1])))
+        self.m.update(dck=dck, dff=float(dff), div_k=k, div_period=tf[-1] - tf[-2], div_ratio=ratio,
+                      div_first_period=tf[1] - tf[0], div_delay_ps=(tf[0] - last_ck) * 1e12)
+
+    # --- fit and write the model --------------------------------------------------------------------------
+    def write_params(self):
+        m, v = self.m, self.vdd
+        vco = dict(vlo_fit=0.3, vmid_fit=v / 2, vhi_fit=v - 0.3, vcm=m["vcm"], kout_lo=m["kout_lo"],
+                   kout_hi=m["kout_hi"])
+        # Kvp on the bands not measured: from the nearest measured band, scaled as f^3 (architecture 3)
+        measured = m["kvp"]
+        for c in range(16):
+            if c in m["vco_points"]:
+                pts = m["vco_points"][c]
+            else:
+                near = min(m["vco_points"], key=lambda k: abs(k - c))
+                pts = m["vco_points"][near]
+            vco[f"fl_{c}"], vco[f"fm_{c}"], vco[f"fh_{c}"] = pts[0][1], pts[1][1], pts[2][1]
+            ref = min(measured, key=lambda k: abs(k - c))
+            vco[f"kvp_{c}"] = measured[ref] * (pts[1][1] / m["vco_points"][ref][1][1]) ** 3
+        # ILFD: w_free per code at vmid (free runs at the lock vints, taken to vmid by the measured slope; a
+        # straight line in code through them for the codes not run), w_L per code (straight between the three
+        # measured codes, held beyond them), psi0 the circular mean of the three bands'
+        kwf = m["kwf"]
+        xs, ys = [], []
+        for (k, vint), fr in m["ilfd_free_at"].items():
+            xs.append(k)
+            ys.append(fr - kwf * (vint - v / 2))
+        line = np.polyfit(xs, ys, 1 if len(set(xs)) < 4 else 2)
+        wfree = {k: float(np.polyval(line, k)) for k in range(16)}
+        for k in set(xs):
+            wfree[k] = float(np.mean([y for x, y in zip(xs, ys) if x == k]))
+        ad = sorted(m["adler"].values(), key=lambda r: r["ilfd_code"])
+        wl_codes = [r["ilfd_code"] for r in ad]
+        wl_vals = [r["wl"] for r in ad]
+        for k in range(16):
+            vco[f"wf_{k}"] = wfree[k]
+            vco[f"kwf_{k}"] = kwf
+            vco[f"wl_{k}"] = float(np.interp(k, wl_codes, wl_vals))
+        ang = np.angle(np.mean([np.exp(2j * np.pi * r["psi0"]) for r in ad]))
+        vco["psi0"] = float((ang / (2 * np.pi)) % 1.0)
+        vco["dck"], vco["dff"] = m["dck"], m["dff"]
+        m["wfree"] = wfree
+        iu, idn = m["ii_fit"]["up"], m["ii_fit"]["dn"]
+        flt = dict(ii_up=iu[0], ii_sup=iu[1], vk_up=iu[2], ii_dn=idn[0], ii_sdn=idn[1], vk_dn=idn[2],
+                   ip_scale=m["ip_scale"], ip_mm=m["ip_mm"], vkp_up=m["ip_vk"]["up"], vkp_dn=m["ip_vk"]["dn"],
+                   ci=m["ci"], rp=m["rp"], cp=m["cp"], vmid=m["tie_mid"], vlo=m["tie_lo"], vhi=m["tie_hi"],
+                   vcm=m["vcm"], rtie=float(np.mean([m["rtie_mid"], m["rtie_lo"], m["rtie_hi"]])))
+        # PFD: the AND gate's delay makes the reset pulse (10 ps in the flops' reset, 1 ps in the OR and 1 ps in
+        # the flops' output: XSPICE's least delay)
+        trst = 10e-12
+        tand = m["pfd_reset"] - trst - 2e-12
+        # clock to up: the measured delay less the adc_bridge's 1 ps, the flop's 1 ps output delay and half the
+        # dac_bridge's 20 ps edge
+        tck = m["pfd_tck"] - 12e-12
+        if tand <= 1e-12 or tck <= 1e-12:
+            raise FitError(f"pfd reset pulse {m['pfd_reset'] * 1e12:.1f} ps is too short for the model's flops")
+
+        def card(pairs):
+            return "\n".join(f"+ {k}={val:.9g}" for k, val in pairs.items())
+
+        path = self.dir / f"model_{self.corner}.inc"
+        path.write_text(f"""* mystrobe behavioural model parameters, corner {self.corner}: written by model/fit.py from this run's
+* transistor measurements (run folder {self.dir}). Include before model/loop.sp. Not a committed file.
+.param mys_vdd={v:.6g} mys_tedge=20e-12 mys_tck={tck:.6g} mys_trst={trst:.6g} mys_tand={tand:.6g}
+.model mys_vco_m mystrobe_vco
+{card(vco)}
+.model mys_filter_m mystrobe_filter
+{card(flt)}
+""")
+        self.params = path
+        self.vco_params, self.flt_params = vco, flt
+        return path
+
+    def save_record(self):
+        """fit.json in the run folder: every measured figure of this run (a record for the reader, not read back)."""
+        import json
+
+        def plain(x):
+            if isinstance(x, dict):
+                return {str(k): plain(v) for k, v in x.items()}
+            if isinstance(x, (list, tuple)):
+                return [plain(v) for v in x]
+            if isinstance(x, np.ndarray):
+                return x.tolist()
+            if isinstance(x, (np.floating, np.integer, np.bool_)):
+                return x.item()
+            return x
+
+        (self.dir / "fit.json").write_text(json.dumps(plain(dict(measured=self.m, vco=self.vco_params,
+                                                                   filter=self.flt_params)), indent=1))
+
+    def compile_va(self):
+        out = []
+        for name in ("vco", "filter"):
+            target = self.dir / f"{name}.osdi"
+            done = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(target)],
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+            if done.returncode != 0 or not target.exists():
+                raise SimFailed(f"openvaf failed on model/{name}.va: {done.stdout[-400:]}")
+            out.append(target)
+        self.osdi = out
+
+    # --- loop figures ---------------------------------------------------------------------------------
+    def loop_figures(self):
+        m = self.m
+        rows = []
+        for ft, (band, vint, ref_code) in m["chosen"].items():
+            row = self.rows[band]
+            c = row["vco_code"]
+            code = lf.ip_code(self.trim, ref_code, row["ip_adj"])
+            ip = (m["ip_up"][code] + m["ip_dn"][code]) / 2
+            kvi = lf.lagrange_slope(m["vco_points"][c], vint)
+            kvp = m["kvp"][c]
+            ii = self.ii_at(vint)
+            kp, ki = lf.loop_gains(ip, m["rp"], kvp, ii, kvi, m["ci"])
+            wp = 1 / (m["rp"] * m["cp"])
+            bw, pk = lf.bandwidth_peaking(kp, ki, wp, N / ft)
+            rows.append(dict(ft=ft, band=band, vint=vint, code=code, ip=ip, kvi=kvi, kvp=kvp, ii=ii, kp=kp, ki=ki,
+                             wp=wp, bw=bw, pk=pk))
+        m["loop"] = rows
+        return rows
+
+    def step_run(self):
+        """The behavioural loop closed near lock on the 6.40 GHz band, fixed levels for the logic's outputs,
+        run from identical states with and without a reference step of STEP_PS."""
+        m, v = self.m, self.vdd
+        band, vint, ref_code = m["chosen"][6.40e9]
+        row = self.rows[band]
+        code = lf.ip_code(self.trim, ref_code, row["ip_adj"])
+        lvl = lambda bit: f"{v if bit else 0}"
+        b = [(row["vco_code"] >> k) & 1 for k in range(4)]
+        c = [(row["ilfd_code"] >> k) & 1 for k in range(4)]
+        kk = [(row["inj_bias"] >> k) & 1 for k in range(2)]
+        t = [(code >> k) & 1 for k in range(4)]
+        tref = 5e-9
+        t_rel = 20e-9
+        t_step = 1.5e-6
+        t_end = 3.0e-6
+        decks = {}
+        for name, step in (("step_off", 0.0), ("step_on", STEP_PS * 1e-12)):
+            # reference: 50 % crossings at k tref; from t_step on every edge comes `step` later
+            delay = tref - 10e-12
+            src = (f"Vref0 r0 0 PULSE(0 {v} {delay:.6e} 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})\n"
+                   f"Vref1 r1 0 PULSE(0 {v} {delay + step:.6e} 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})\n"
+                   f"Vsel sel 0 PWL(0 0 {t_step - tref / 4:.6e} 0 {t_step - tref / 4 + 1e-12:.6e} 1)\n"
+                   f"Bref ref 0 V = v(sel) > 0.5 ? v(r1) : v(r0)\n")
+            decks[name] = f"""* fit step: the behavioural loop closed near lock, band {band}, {'with' if step else 'without'} a {STEP_PS:.0f} ps reference step
+.include "{self.params}"
+.include "{ROOT / 'model' / 'loop.sp'}"
+Vdd vdd 0 {v}
+{src}Vrst pfd_rst 0 PWL(0 {v} {t_rel:.6e} {v} {t_rel + 20e-12:.6e} 0)
+Vrstb div_rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {v})
+Vlo lo 0 0
+Vhi hi 0 {v}
+X1 ref pfd_rst div_rstb lo lo lo {' '.join('hi' if x else 'lo' for x in b)} {' '.join('hi' if x else 'lo' for x in c)}
++ {' '.join('hi' if x else 'lo' for x in kk)} {' '.join('hi' if x else 'lo' for x in t)} hi hi hi hi
++ fb j0 j1 j2 j3 j4 j5 j6 j7 theta thetai vint vprop vdd 0 mystrobe_model
+.ic v(vint)={vint:.6f} v(vprop)={m['vcm']:.6f}
+.options method=trap
+.control
+{''.join(f"pre_osdi {p}" + chr(10) for p in self.osdi)}tran 5p {t_end:.6e} 0 10p
+wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
+.endc
+.end
+"""
+        fbs = {}
+        for name, text in decks.items():
+            self.sim(text, name)
+            tt, (fb, vi, vp) = read_columns(self.dir / f"{name}.dat", 3)
+            fbs[name] = rising(tt, fb, v / 2)
+            if name == "step_off":
+                before = (tt > t_step - 200e-9) & (tt < t_step)
+                m["vprop_settled"] = float(np.mean(vp[before]))
+                m["vint_settled"] = float(np.mean(vi[before]))
+        a, b_ = fbs["step_off"], fbs["step_on"]
+        # the same edges of both runs, paired by nearness: every edge of the run without the step from 200 ns
+        # before the step to two reference periods before the end must have its partner within 1 ns
+        a = a[(a > t_step - 200e-9) & (a < t_end - 2 * tref)]
+        k = np.clip(np.searchsorted(b_, a), 1, len(b_) - 1)
+        b_ = np.where(np.abs(b_[k] - a) < np.abs(b_[k - 1] - a), b_[k], b_[k - 1])
+        if len(a) < 100 or np.abs(b_ - a).max() > 1e-9:
+            raise SimFailed(f"step runs: of {len(a)} fb edges about the step, not all have a partner within 1 ns in "
+                            f"the other run (the loop did not run alike)")
+        # settledness before the step: fb against the reference grid over the last 40 cycles before it
+        pre = a[(a > t_step - 200e-9) & (a < t_step - 5e-9)]
+        err_pre = (pre - np.round(pre / tref) * tref) * 1e12
+        diff = (b_ - a) * 1e12                      # ps: the fb edges' move caused by the step
+        times = a - t_step
+        after = times > 0
+        m_loop = [r for r in m["loop"] if r["ft"] == 6.40e9][0]
+        # the formula: fb moves by step x (unit step response of H) at each edge's time; its delay from the PFD
+        # sample to the edge is inside the half-period of e^(-sT/2) and the run's own timing
+        y = lf.step_response(m_loop["kp"], m_loop["ki"], m_loop["wp"], tref, list(times[after]))
+        form = STEP_PS * np.array(y)
+        mism = np.abs(diff[after] - form)
+        m["step"] = dict(agree_pct=float(mism.max() / STEP_PS * 100), rms_pct=float(np.sqrt(np.mean(mism ** 2))
+                                                                                    / STEP_PS * 100),
+                         peak_model=float(diff[after].max()), peak_formula=float(form.max()),
+                         pre_drift_ps=float(err_pre.max() - err_pre.min()), pre_mean_ps=float(err_pre.mean()),
+                         before_ps=float(np.abs(diff[~after]).max()) if (~after).any() else 0.0)
+        np.savetxt(self.dir / "step.csv", np.column_stack([times[after] * 1e9, diff[after], form]),
+                   delimiter=",", header="t_ns,model_ps,formula_ps", comments="")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--no-harness", action="store_true",
+                        help="development only: stop before the co-simulation (the bench then exits non-zero)")
+    args = parser.parse_args()
+    if not (args.header and args.netlist and args.dir and args.corner) or math.isnan(args.vdd):
+        sys.exit("fit.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD "
+                 "(or --header, --netlist, --dir, --corner, --vdd)")
+    started = time.time()
+    Path(args.dir).mkdir(parents=True, exist_ok=True)
+    missing, faults = [], []
+    try:
+        bench = Bench(args)
+        log(f"corner {args.corner}, vdd {args.vdd} V; joint table from {bench.table_source}; "
+            f"TRIM {[bench.trim[k] for k in range(5)]}")
+        bench.measure_dc()
+        bench.fit_pumps()
+        bench.measure_pfd()
+        bench.measure_vco()
+        bench.choose_bands()
+        bench.measure_ilfd()
+        bench.measure_div()
+        bench.write_params()
+        bench.save_record()
+        bench.compile_va()
+        rows = bench.loop_figures()
+        t_meas = time.time() - started
+        m = bench.m
+        log(f"measured and fitted in {t_meas:.0f} s; parameters in {bench.params}")
+        print(f"vmid_v = {m['vmid']:.5f}")
+        print(f"vcm_v = {m['vcm']:.5f}")
+        print(f"vlo_v = {m['vlo']:.5f}")
+        print(f"vhi_v = {m['vhi']:.5f}")
+        print(f"tie_lo_v = {m['tie_lo']:.5f}")
+        print(f"tie_hi_v = {m['tie_hi']:.5f}")
+        print(f"rtie_ohm = {bench.flt_params['rtie']:.1f}")
+        print(f"ii_ua = {bench.ii_at(args.vdd / 2) * 1e6:.3f}")
+        print(f"ii_mismatch_pct = {m['ii_mismatch_pct']:.3f}")
+        print(f"ip_scale = {m['ip_scale']:.5f}")
+        print(f"ip_law_err_pct = {m['ip_law_err_pct']:.3f}")
+        print(f"ip_mismatch_pct = {m['ip_mm'] * 100:.3f}")
+        print(f"rp_kohm = {m['rp'] / 1e3:.4f}")
+        print(f"rp_dc_kohm = {m['rp_dc'] / 1e3:.4f}")
+        print(f"cp_pf = {m['cp'] * 1e12:.4f}")
+        print(f"ci_pf = {m['ci'] * 1e12:.4f}")
+        print(f"pfd_reset_ps = {m['pfd_reset'] * 1e12:.2f}")
+        print(f"pfd_tck_ps = {m['pfd_tck'] * 1e12:.2f}")
+        for c, pts in sorted(m["vco_points"].items()):
+            for tag, (_, fx) in zip(("lo", "mid", "hi"), pts):
+                print(f"f_code{c}_{tag}_ghz = {fx / 1e9:.5f}")
+        print(f"kout_lo = {m['kout_lo']:.4f}")
+        print(f"kout_hi = {m['kout_hi']:.4f}")
+        bad_div = [k for k, ok in m["ilfd_divides_bands"].items() if not ok]
+        print(f"ilfd_band_runs_not_dividing = {len(bad_div)}")
+        if bad_div:
+            log(f"  the ILFD did not divide in: {', '.join(bad_div)}")
+        for band, r in sorted(m["adler"].items()):
+            print(f"ilfd_wl_mhz_band{band} = {r['wl'] / 1e6:.2f}")
+            print(f"ilfd_psi0_band{band} = {r['psi0']:.4f}")
+            print(f"ilfd_fit_rms_mhz_band{band} = {r['res'] / 1e6:.3f}")
+            print(f"ilfd_free_ghz_band{band} = {r['free'] / 1e9:.5f}")
+        print(f"ilfd_kwf_mhz_v = {m['kwf'] / 1e6:.2f}")
+        print(f"ilfd_swing_v = {m['ilfd_swing']:.4f}")
+        print(f"dck_cycles = {m['dck']:.4f}")
+        print(f"dff_cycles = {m['dff']:.4f}")
+        print(f"div_first_edge = {m['div_k']}")
+        print(f"div_period_ns = {m['div_period'] * 1e9:.4f}")
+        print(f"div_first_period_ns = {m['div_first_period'] * 1e9:.4f}")
+        print(f"div_ratio = {m['div_ratio']}")
+        faults = []
+        if m["div_ratio"] != 16:
+            faults.append(f"the transistor divider (c2c + tspc_div16 from a 3.2 GHz sine at the ILFD's swing) divides "
+                          f"by {m['div_ratio']} at this corner, not 16: the model's ring (16) does not stand for it")
+            log(f"Error: {faults[-1]}")
+        f_lo = bench.curve(bench.rows[15]["vco_code"], m["tie_lo"])
+        f_hi = bench.curve(bench.rows[0]["vco_code"], m["tie_hi"])
+        print(f"reach_lo_ghz = {f_lo / 1e9:.5f}")
+        print(f"reach_hi_ghz = {f_hi / 1e9:.5f}")
+        worst_bw, worst_pk = None, None
+        for r in rows:
+            tag = f"{r['ft'] / 1e9:.2f}".replace(".", "g")
+            print(f"band_{tag} = {r['band']}")
+            print(f"vint_{tag}_v = {r['vint']:.4f}")
+            print(f"ip_code_{tag} = {r['code']}")
+            print(f"kvi_{tag}_mhz_v = {r['kvi'] / 1e6:.2f}")
+            print(f"kvp_{tag}_mhz_v = {r['kvp'] / 1e6:.2f}")
+            print(f"kp_{tag} = {r['kp']:.5g}")
+            print(f"ki_{tag} = {r['ki']:.5g}")
+            print(f"bw_{tag}_mhz = {r['bw'] / 1e6:.4f}")
+            print(f"peaking_{tag}_db = {r['pk']:.4f}")
+            if worst_bw is None or abs(r["bw"] - 5e6) > abs(worst_bw - 5e6):
+                worst_bw = r["bw"]
+            worst_pk = r["pk"] if worst_pk is None else max(worst_pk, r["pk"])
+        print(f"bw_mhz = {worst_bw / 1e6:.4f}")
+        print(f"peaking_db = {worst_pk:.4f}")
+        bench.step_run()
+        s = m["step"]
+        print(f"step_agree_pct = {s['agree_pct']:.3f}")
+        print(f"step_rms_pct = {s['rms_pct']:.3f}")
+        print(f"step_peak_model_ps = {s['peak_model']:.3f}")
+        print(f"step_peak_formula_ps = {s['peak_formula']:.3f}")
+        print(f"step_pre_drift_ps = {s['pre_drift_ps']:.3f}")
+        print(f"step_pre_mean_ps = {s['pre_mean_ps']:.3f}")
+        print(f"model_vprop_settled_v = {m['vprop_settled']:.5f}")
+        print(f"model_vint_settled_v = {m['vint_settled']:.5f}")
+        # --- the co-simulation (harness helper's model/harness.py)
+        if args.no_harness:
+            missing = ["lock_us", "oob_cases", "oob_false_locks", "oob_missed_flags"]
+            log("harness not run (--no-harness)")
+        else:
+            missing = run_harness(bench, f_lo, f_hi)
+    except (SimFailed, FitError) as error:
+        print(f"Error: {error}")
+        print(f"wall_s = {time.time() - started:.1f}")
+        return 1
+    print(f"wall_s = {time.time() - started:.1f}")
+    if missing:
+        print(f"Error: not produced by this run: {', '.join(missing)}")
+    for fault in faults:
+        print(f"Error: {fault}")
+    return 1 if missing or faults else 0
+
+
+def run_harness(bench, f_lo, f_hi):
+    """Calls model/harness.py's run_corner (the interface in model/harness.py's docstring). Returns the row
+    figures it could not produce."""
+    rows = ["lock_us", "oob_cases", "oob_false_locks", "oob_missed_flags"]
+    if not (ROOT / "model" / "harness.py").exists():
+        log("Error: model/harness.py does not exist yet: lock_us, oob_cases, oob_false_locks, oob_missed_flags "
+            "and the stopped-reference case are not produced")
+        return rows
+    import importlib
+    harness = importlib.import_module("harness")
+    if not hasattr(harness, "run_corner"):
+        log("Error: model/harness.py has no run_corner(): the co-simulation rows are not produced")
+        return rows
+    work = bench.dir / "harness"
+    work.mkdir(exist_ok=True)
+    started = time.time()
+    try:
+        res = harness.run_corner(params=str(bench.params), corner=bench.corner, vdd=bench.vdd,
+                                 reach_hz=(f_lo, f_hi), workdir=str(work), osdi=[str(p) for p in bench.osdi],
+                                 loop_sp=str(ROOT / "model" / "loop.sp"))
+    except Exception as error:            # the harness's own failures end the bench
+        raise SimFailed(f"the co-simulation failed: {type(error).__name__}: {error}")
+    log(f"co-simulation: {time.time() - started:.0f} s")
+    missing = []
+    for name in rows:
+        value = res.get(name) if isinstance(res, dict) else None
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            missing.append(name)
+        else:
+            print(f"{name} = {value:.4f}" if name == "lock_us" else f"{name} = {int(value)}")
+    reflost = res.get("reflost") if isinstance(res, dict) else None
+    if isinstance(reflost, dict) and reflost:
+        for key, value in reflost.items():
+            if isinstance(value, (int, float)) and math.isfinite(value):
+                print(f"reflost_{key} = {value:.4f}")
+            else:
+                log(f"  reflost {key}: {value}")
+    else:
+        log("Error: the co-simulation gave no stopped-reference result")
+        missing.append("reflost")
+    return missing
+
+
+if __name__ == "__main__":
+    sys.exit(main())

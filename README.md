@@ -8,8 +8,13 @@ a direct-injection divide-by-2 ILFD with modified inductive peaking, whose 3.2 G
 CML-to-CMOS converters: one for the PHY, one clocking a TSPC divide-by-16 Johnson ring that closes the
 loop (N = 32). A beta-multiplier bias with a V/R leg sets the pump currents so that Ip·Rp tracks only
 vdd. Every analog block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd; the coils
-are the project's coupled pi models. The logic, the calibrations, the behavioural model, the C bring-up
-and the drawn ILFD core are not built yet (see the pending list).
+are the project's coupled pi models. The logic (rtl/, SystemVerilog) sequences four enables (bias; RF chain;
+converters; pumps), searches the joint band table (VCO bank and ILFD bank together, with the end-band reach
+check through the vint tie), trims the proportional pump by reference code and band, detects lock, loss of
+lock and three error conditions, and holds the register block. A behavioural model (Verilog-A through
+OpenVAF, an XSPICE PFD, the logic through Verilator and d_cosim, the C bring-up of fw/ compiled into it) is
+fitted to the transistor blocks at each corner. The drawn ILFD core, the logic's flow, the noise budget, the
+output's duty cycle and the datasheet are not built yet (see the pending list).
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
@@ -22,61 +27,88 @@ and the drawn ILFD core are not built yet (see the pending list).
           | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
           +--------------------------------------------------------------------------------------------------|  Johnson   |
                                                                                                                +------------+
- bias: beta multiplier (VCO, buffer, ILFD currents) + V/R leg (pump currents) + taps vmid = vcm = vdd/2, vlo, vhi
+ bias: beta multiplier (VCO, buffer, ILFD currents) + V/R leg (pump currents) + taps vmid, vcm (buffered), vlo, vhi, vcas
+ logic (rtl/): sequencer, band search from the joint table, trim, lock/LOL/errors, registers; fw/: C bring-up
 ```
 
 ## Results
 
-Rows of the specification's check, as `signoff` judges them (`make test`; the figures below are from the
-runs named). Limits are the specification's.
+Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
+below name the runs that made them: `signoff sim signoff/mystrobe.toml BENCH --corner C` development runs made
+while the blocks were designed this session (one bench at one corner, on a machine loaded with other runs), their
+folders named `build/sim-...` (not committed). Limits are the specification's.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 9.83 ps | `signoff sim signoff/mystrobe.toml lock --corner tt` (run of 2026-12-20 on the committed blocks) | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.77 ppm | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 16.11 mW | same run | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.774 / 5.528 / 6.021 (tt / ss_hot / ff_cold) | `signoff sim signoff/mystrobe.toml vco --corner C`, one corner a run | met on the schematic |
-| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.078 / 6.855 / 7.291 | same runs | met on the schematic |
-| vco_overlap (vco.overlap_pct) | ≥ 30 % | 52.1 / 44.2 / 59.2 | same runs | met on the schematic |
-| ilfd_margin | ≥ 40 MHz | not measured | the ilfd bench is not built | pending |
-| bandwidth, peaking | 3.75–6.25 MHz, ≤ 1.5 dB | not measured | the model bench is not built | pending |
-| jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is not built | pending |
-| ref_spur, static_phase | ≤ -40 dBc, ≤ 40 ps | not measured | the pump bench is not built | pending |
-| lock_time, oob_cases, oob_false_locks, oob_missed_flags | ≤ 10 µs; ≥ 5, 0, 0 | not measured | the model bench, logic and bring-up are not built | pending |
-| model_match | ≤ 20 % | not measured | the loop bench is not built | pending |
-| duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is not built | stretch, not built |
-| logic_failures, logic_cases | 0, ≥ 20 | not measured | the logic is not built | pending |
-| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is not built | pending |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 26.05 | lock bench, build/sim-lead-lock2, on the blocks as they stood at 20:58 UTC (see below) | met there; CI reruns it on the committed blocks |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.82 | same run | met there |
+| power (lock.power_mw) | ≤ 36 mW at tt | 16.74 | same run | met there |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench, build/sim-rfvco-15, -16, -17 | met on the schematic |
+| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
+| vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.412 / 1.357 / 1.478 | stress bench, build/sim-rfvco-19, -20, -18 | met on the schematic |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 431.3 / 269.5 / 593.2 (band 14, high edge, each) | ilfd bench, build/sim-ilfd-11, -13, -12 | met on the schematic; the drawn core is the next issue's |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench, build/sim-pump-40, -41, -42 | met |
+| static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722* / 5.798 | model bench, build/sim-fit-6, -9, -10 | met at tt and ff_cold; pending at ss_hot* |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.842 / 0.797* / 1.148 | same runs | met at tt and ff_cold; pending at ss_hot* |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314* / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met at tt and ff_cold; pending at ss_hot* |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner* | same runs | met at tt and ff_cold; pending at ss_hot* |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 39 | logic bench, build/sim-lead-logic | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench, build/sim-rfvco-21, -22, -23 | met |
+| jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
+| model_match | ≤ 20 % | not measured | the loop bench is the next issue's | pending |
+| duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
-The lock run found band 7 and vint 0.662 V by its own short VCO runs, closed the loop on one
-reference edge, and ran 40 reference cycles at trap with 50 steps a VCO cycle: 504 device instances
-(334 PSP transistors), 2085 s (35 minutes) of wall time on one core. doc/plots/lock_tt.png shows the phase error and
-vint per reference cycle from that run (`make`). The loop started 145 ps late (the first fb edge after
-release), crossed zero at cycle 16 and held a static offset of -9.8 ps (fb early) over the last 8 cycles,
-with vprop settled about 30 mV below vdd/2 (see the review table's weaknesses).
+\* At ss_hot the model bench prints these figures and then stops with an error, since the transistor divider with
+its wire loads divides by 17 there (design review R16, the next issue's): those rows stay on the pending list.
+| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
+
+The lock run named above (build/sim-lead-lock2, `signoff sim signoff/mystrobe.toml lock --corner tt`) ran on the
+repaired blocks as they stood at 20:58 UTC: the bias, PFD and integral pump as committed, cp_prop before its dummy
+buffer's last change and the VCO before its last tail trim. Its band search chose band 7, its settled runs vint
+0.739 V; the loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference cycles at
+trap with 50 steps a VCO cycle: 578 device instances, 4070 s of wall time on a loaded machine. It started 112 ps
+late (the divider's latency after release), crossed zero at cycle 13 and held -26 ps (fb early) over the last 8
+cycles, vint still creeping up 0.1 mV a cycle (the overdamped loop's slow pole). The whole transistor loop on the
+committed blocks is run by CI (`make test`). doc/plots/lock_tt.png shows the phase error and vint per reference
+cycle of the run named in its title (`make plot`).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`)
+### Bench wall times (one core a run, this session's development runs on a machine loaded with 6 to 8 other runs)
 
-| Block | Bench | Figure (tt / ss_hot / ff_cold where run) |
+| Bench | What it runs | Wall time a corner |
 |---|---|---|
-| bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 50.0 / 42.5 / 58.8 µA; Ip·Rp 6.005 / 5.698 / 6.306 V (5·vdd within 0.1 %); 0.77 mW; settles in 94 ns at tt |
-| pfd | pfd_tr | reset pulse 85.7 / 118.9 / 64.6 ps; up/dn skew 0 ps (nominal); 0.13 mW |
-| cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V: 1.04 / 1.31 / 2.47 %; Ii 83.4 µA, Ip (code 7) 513 / 521 µA at tt; both pumps 0.97 mW at tt |
-| vco, coil_vco, vco_buf | vco | 16 bands, 76 MHz steps near 6.4 GHz; band 7 holds 6.4 GHz at tt; Kvi 286 MHz/V, Kvp 125 MHz/V on it; VCO 4.0 mW, buffer 3.5 mW at tt |
-| vco (temperature) | vco_drift | the 6.4 GHz band at fixed vint drifts 27 / 26 / 23 MHz from -40 to 105 C at tt / ss / ff process (`--at temp=-40,105`) |
-| ilfd, coil_ilfd | ilfd_lock | driven by the real buffer, code 7, vint 0.6 V: divides from 5.95 to 6.85 GHz input at tt, free-running 3.204 GHz; 2.48 mW |
-| c2c, tspc_div16 | div_tr | c2c duty 50.6 % at 150 mV input, 253 ps delay, 2.3 mW into 100 fF a side; divider fb 5.000 ns, 107 ps from clk, 0.34 mW; divides at 4 GHz at tt and ff_cold, not at ss_hot (limit about 3.6 GHz) |
+| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 68 minutes (build/sim-lead-lock2; 35 minutes for the first cut's 504 instances on an idle core) |
+| vco | 16 bands × 5 control points | 10 to 12 minutes |
+| vco_drift | 16 bands at -40 and 105 °C | 11 to 14 minutes |
+| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2 to 3 minutes |
+| ilfd | 32 free-running runs and 32 four-step edge runs | 33 to 35 minutes (not the plan's 10; see doc/review.md) |
+| pump | VCO gain runs, then three closed-loop runs | 7 to 10 minutes |
+| model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 20 to 27 minutes (measure and fit 10 to 11.5, co-simulation 9 to 13) |
+| logic | Verilator build and 39 cases | 31 seconds |
 
-The block figures at ss_hot and ff_cold were printed by the same decks run one corner at a time while each
-block was designed; `doc/failures.md` keeps each design failure met with its cause and fix, and
-`doc/review.md` maps each finding of the plan's design review to its test or run.
+### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
+
+| Block | Bench | Figure |
+|---|---|---|
+| bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 50.05 / 42.6 / 58.9 µA; Ip·Rp 6.015 / 5.710 / 6.316 V (5·vdd within 0.25 %); taps vlo 0.337 / 0.320 / 0.353 V, vhi 0.868 / 0.825 / 0.911 V; vcm buffered, 107 / 154 / 77 Ω; 0.78 / 0.69 / 0.89 mW; off with en low 15 / 92 / 3 nW (build/sim-pump-33-*) |
+| pfd | pfd_tr, loaded by the real pumps | reset pulse 87.5 / 120.8 / 64.6 ps; rise skew -0.56 / -0.69 / -0.42 ps, fall skew -2.25 / -2.84 / -1.87 ps; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd (build/sim-pump-43, -44, -45) |
+| cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 513 / 507 / 524 µA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 0.91 / 0.84 / 0.99 mW (build/sim-pump-38-*, -46, -47, -49) |
+| vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 251 / 259 / 252 MHz/V and Kvp 130.5 / 135.0 / 134.0 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V); VCO 3.90 / 3.52 / 4.34 mW, buffer 3.50 / 2.88 / 3.91 mW; least buffer swing 0.398 / 0.349 / 0.398 V a side (build/sim-rfvco-15, -16, -17) |
+| ilfd, coil_ilfd | ilfd | injector gate 0.30-0.31 / 0.21-0.22 / 0.41 V; replica headroom 0.312 / 0.222 / 0.418 V (≥ 0.2 V, R15); 2.53 mW at tt (build/sim-ilfd-11, -13, -12) |
+| c2c, tspc_div16 | div_tr (first cut), the model bench's divider run | the first cut's figures (c2c duty 50.6 %, divider fb 107 ps from clk) were not rerun with this session's wire loads; with them the ring divides by 16 at tt and ff_cold and by 17 at ss_hot (R16, next issue) |
+
+`doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
+the design reviews (R1 to R21) and each case of the second review to its test or run.
 
 ## Commands
 
     make        # the lock bench at tt (whole transistor loop) and doc/plots/lock_tt.png
     make test   # what CI runs: the project's tests (pytest), then `signoff run signoff/mystrobe.toml`
+    python3 model/make_table.py --ilfd RUN --vco RUN   # the joint table from an ilfd and a vco run at tt
+    make -C fw test                                    # the C bring-up against a fake register file
 
 `make test` fails on SIGNOFF FAIL or a failed test and prints `signoff/pending`, the one list of rows not
 met and parts not built yet.
@@ -86,11 +118,17 @@ met and parts not built yet.
 The project needs `signoff`, the project's tested sign-off command, on the PATH (with ngspice 45 and the
 IHP SG13G2 kit in $PDK_ROOT). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list; SIGNOFF FAIL means that something not listed
-failed. The project's own tests use pytest; the plots use matplotlib (`.ci/run` installs both).
+failed. The project's own tests use pytest; the plots use matplotlib; the model's fit and the ilfd bench use
+numpy (`.ci/run` installs them, and gcc, g++ and patch). The logic bench and the co-simulation use Verilator
+(and ngspice's vlnggen), the model OpenVAF: they come with this machine's image, and CI stops if one is missing.
 
 ## Layout of the repository
 
 `blocks/` one leaf cell a file (`mystrobe_top.sp` wires them and is included by decks, never listed);
-`benches/` the plain decks and the lock bench's script; `model/` the behavioural stand-ins the loop was
-first closed on; `signoff/` the configuration, the copy of the locked limits, the pending list; `doc/` the
-review table, the design failures, plots; `tests/` the project's own tests and their cases.
+`benches/` the plain decks and the command benches' scripts (lock, stress, vco_drift, ilfd, pump; `logic/` the
+logic's bench); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
+table; `fw/` the C bring-up and its register header; `model/` the Verilog-A model, its fit (the model bench),
+the co-simulation harness (`cosim/`, `harness.py`), the table's generator and the table, and the behavioural
+stand-ins the loop was first closed on; `signoff/` the configuration, the copy of the locked limits, the
+pending list; `doc/` the review table, the design failures, plots; `tests/` the project's own tests, their
+cases and the planted faults (`tests/faults/`).

@@ -127,3 +127,108 @@ benches in benches/ run through `signoff sim` at tt unless a corner is named.
   the order PFD; bias, PFD and pumps; the RF chain (VCO, coil, buffer, ILFD, coils); all. None broke the
   loop. The swap with the first-cut PFD and pumps settled slowly, still -27 ps at cycle 40 (a static offset
   from the pumps' and PFD's first cuts, since reduced: see their notes above).
+
+## Repairs after the review of the first loop (design review R12 to R20)
+
+### vco, vco_buf, c2c, tspc_div16 (benches/vco_tune.sp, benches/stress.py, benches/vco_drift.py)
+- **VCO tank over the kit's voltage limits (R12).** Seen: at ff_cold, band 0, vint 0.96 V the first cut's tank
+  peaked at 1.77 V and the off bank plates at 1.67 V against a grounded gate. Cause: the coil's centre tap on vdd
+  put the tank's DC at vdd; the off plates sat at vdd; the integral varactor's gate was on the tank. Fix: a PMOS
+  tail feeds the centre tap and the NMOS pair's sources go to vss, so the tank sits at the pair's Vgs (~0.5 V)
+  and its swing is held by the pair's triode at the trough; every varactor gate is AC-coupled from one ladder
+  (A and P at 0.88 vdd, B at 0.6 vdd); off plates at 0.6 vdd. Stress bench: 1.41 / 1.36 / 1.48 V worst at
+  tt / ss_hot / ff_cold.
+- **vco bench: false operating point between runs.** Seen: ff_cold band 15 at vint 0.96 V read 5.978 GHz
+  (6.172 GHz alone) and Kvp 1672 MHz/V, overlap -69.9 %. Cause: `alter` then `tran` started each run's operating
+  point from the last run's state, which converged to a false one (centre tap above vdd). Fix: the settings are
+  parameters changed by `alterparam` with a `reset` before every run.
+- **vco bench: 'timestep too small' from an .ic kick.** Seen: 2 of 80 runs stopped at ~50 ps with the new tank.
+  Fix: no .ic on the tank; a 1 mA, 40 ps current kick across it (vco_tune, vco_drift, stress, lock benches).
+- **The divider divides by 17 at ss_hot with its wire loads (R16, R19; open).** Seen: c2c driving tspc_div16 at
+  3.2 GHz at ss_hot gives a 5.3125 ns fb period (17 clocks) once the estimated wire loads (12 fF on clk and clkb,
+  0.5 to 1 fF a ring link) and the clkb dummy are in; without either set of loads it divides. Cause: the ring had
+  about 5 % of speed margin at ss_hot unloaded. Not fixed here: the loads stay, since they are the estimate; R16
+  (a faster first stage) is the next issue's. The model bench stops at ss_hot on it.
+
+### bias, pfd, cp_int, cp_prop (benches/pump.py, pfd_tr, pump_dc, bias_dc)
+- **The -9.8 ps static offset of the first lock run.** Seen: the first lock run at tt held -9.8 ps over its last 8
+  cycles. Shown here: the first-cut PFD driving the real pumps at tt gave 58 / 44 ps edges on up / dn reaching
+  only 86.7 % of the swing at the pumps' gates, and at zero phase offset a net down charge of 36.5 ps of Ii; the
+  pump bench on the first-cut blocks settled at -14.1 ps (tt, vint 0.6 V, build/sim-pump-3). Cause: (1) runt
+  pulses: the PFD's 4u/2u drivers, benched into 20 fF, drive about 85 fF (up, upb) and 45 fF (dn, dnb) in the
+  loop, so the PMOS up switches and NMOS dn switches steered at different points of slow partial edges; (2) the
+  lock run's 40 cycles do not settle a type-2 loop started 145 ps off (slow pole about 290 ns), a tail estimated
+  by hand at about -16 ps (not a run). Fix for (1): 24u/12u drivers behind 10u/5u pre-drivers, an 18u dummy NMOS
+  gate on each of dn and dnb so that the four loads are alike: swing 101.6 % at the gates, net charge +0.07 ps of
+  Ii at tt; the pump bench's static phase is within 3.3 ps at every corner. For (2) the lock bench now settles
+  the RF chain before it closes (below).
+- **cp_int drew 25 uA with en low (R18).** Cause: a PMOS pull-up on the sources' gate drove current back through
+  amplifier A's PMOS input pair. Fix: no pull-up there; the PMOS tails' gate line is pulled to vdd: 49 nA.
+- **cp_prop's dummy buffer too weak (R14).** Seen: with 20 uA tails amplifier D held the dummy 60 / 64 / 94 mV
+  from vprop. Cause: the 0.5 mA source's and sink's output resistance loads the dummy. Fix: 40 uA tails and twice
+  the pair width: 37 / 41 / 50 mV.
+
+### ilfd (benches/ilfd.py, model/make_table.py)
+- **Injection replica in triode (R15).** Seen: the NMOS injector's gate bias at 1.143 / 1.085 / 1.212 V DC left
+  57 / 55 / 48 mV across the replica's PMOS source, and the common-mode sense sat 24 to 34 mV below the tank's DC.
+  Cause: an NMOS replica diode a threshold above the tank's common mode sits 0.40 V above it even at 0.5 uA (body
+  effect), and with the tank at 0.62 to 0.80 V no current source above it keeps 0.2 V at vdd 1.14 V. Fix: the
+  NMOS injector is removed; one PMOS injector (24 um) is biased a replica Vsg below the tank's common mode, a
+  matched PMOS feed puts the replica's current into the sense node, and a matched dummy load sits on injp.
+- **Injector and varactor gates near 1.6 V (R12).** Seen: the NMOS injector gate at ~1.67 V; the vint varactor's
+  gate, held at vdd with the tank's swing on it, at 1.44 V at tt. Fix: the NMOS injector removed; the varactor's
+  gate DC at 0.88 vdd from a ladder. Stress bench: ILFD worst 1.41 / 1.36 / 1.46 V.
+- **vprop alone cannot put the VCO 40 MHz beyond every band edge.** Seen: vprop stepped to vcm -+ 0.5 V moved the
+  VCO only 28 to 47 MHz beyond the edge (the proportional varactor flattens toward the rails). Fix: the bench's
+  beyond-edge step holds vprop at vcm and adds an ideal capacitor across the VCO's tank, sized for 50 MHz; the
+  bench prints the step reached, and the margin comes from the law.
+- **Slow bias settling read as loss of lock.** Seen: the first ss_hot run flagged 15 steps as not dividing and
+  read -20.0 MHz. Cause: the ILFD was locked throughout, its phase drifting 0.5 to 1 deg/ns while the VCO's and
+  ILFD's bias networks settled after the kick, which entered the phase steps the law is fitted to. Fix: a fourth
+  step back at the edge and a drift term in the fit; lock judged per cycle. The same band then read 306 MHz.
+- **The table's codes did not settle.** Seen: codes flipped between tt runs (bands 0, 14, 15). Cause: f_L depends
+  on the code and vint. Fix: a candidate code's f_L comes from an edge run that used that code, and a code
+  replaces the run's only when its least margin is 20 MHz larger.
+- **The first ILFD bench drove the buffer with ideal sines (R20).** Fix: retired (benches/ilfd_lock.sp); the ilfd
+  bench runs the real VCO, buffer, ILFD and coils.
+
+### The logic (rtl/, benches/logic/)
+- **Flags one edge behind the state.** Seen: two cases read STATE = ERROR with no flag. Cause: the sequencer raised
+  one-cycle events and a separate block set the sticky bits on the next edge. Fix: the flags rise on the same edge
+  as the state change; the W1C clear comes first in that block.
+- **The first bus accesses after reset were lost.** Cause: the ref domain's reset synchroniser holds the register
+  block for two ref edges, and the auto-started sequencer refuses REF while busy. Fix: accesses count from the
+  third edge; a bring-up writes STOP before REF, the tables and START (rtl/README.md).
+- **Window sum too narrow (found by reading).** A 13-bit sum of the fb advance would read a loop at 3 x ref as no
+  drift (an alias of R10's kind). Fix: 15 bits.
+- **Watchdog re-arm (found by reading).** A second loss while the first's acknowledge was high would have cleared
+  after one fb cycle. Fix: lost is set on every fb edge while the count stands at its limit.
+- **Icarus 13 cannot read the table's array parameters.** Route: the RTL calls table_reset()/trim_reset();
+  `benches/logic/run.py --sim icarus` writes them as case functions from the .svh.
+
+### The model, the harness and the bring-up (model/, fw/)
+- **Model start phases had no effect.** Seen: the 8 closing phases gave the same closing phase. Cause: the logic is
+  clocked by ref, so delaying the reference moves nothing; and OpenVAF's `idt(f, th0)` applies its initial value
+  at the operating point only. Fix: start phases th0, thi0 outside the integrator, `th0 + idt(f, 0)`; the harness
+  stops if the second case's phase is not about 1/8 cycle from the first.
+- **The bring-up returned OK with the err pin high.** Cause: its first writes reached the logic in its reset
+  synchroniser and then busy, so REF was refused (REG_ERR). Fix: read ID until right, STOP, then REF, clear, START.
+- **The harness crashed inside the model bench.** Cause: numpy scalars from fit.py made json refuse a case record.
+  Fix: floats on entry, a test.
+- **RF runs chained by `alter` in one deck landed on a latched ILFD.** Fix: one deck a run, each from its own
+  operating point and kicks.
+- **The step run's reference switched mid-fall**, a glitch the PFD took as an edge. Fix: the switch in the low half.
+- **XSPICE refuses delays below 1 ps.** Fix: 1 ps bridge, flop and OR delays; the AND's fitted delay takes them out
+  of the reset pulse.
+- **vlnggen leaves user objects out of its link**, so a DPI import stays undefined and d_cosim refuses the library.
+  Fix: model/cosim/build.py links again from vlnggen's objects and the C objects with `-Wl,-z,defs`.
+
+### The lock bench on the repaired blocks (benches/lock.py)
+- **Band search read the RF chain before it settled.** Seen: the first lock run on the repaired blocks (12 cycles,
+  build/sim-lead-lock1) pulled in at only 3 to 5 ps a cycle with vprop 185 mV above vcm; the RF chain alone with
+  the PFD held read 6.401 GHz at 10 ns, but a run of the bias and RF chain read 6.397 GHz at 3 ns, 6.384 GHz at
+  23 ns and 6.378 GHz at 63 ns (the same with ideal bias currents: the varactor gates' DC, e.g. ga1 rising from
+  1.00 to 1.05 V toward its 1.056 V ladder tap over 50 ns). Cause: the band search's runs read the frequency 3 to
+  9 ns after start, about 15 MHz above where the loop closed. Fix: the loop closes after 10 reference cycles of
+  warm-up, and vint is refined in runs as long as the warm-up, read where the loop closes; the band search's VCO
+  runs use the bias cell itself and vprop on vcm.

@@ -1,55 +1,86 @@
 # mystrobe: the project's review table
 
-Each finding of the plan's design review (the design review of the architecture plan, findings R1 to R11)
-with the test or run in this project that shows it, where it stands now, and, where it is not shown yet,
-the part that will show it. "Shown" means a run of this project printed the figure named; nothing here is
-marked shown on reading alone.
+Each finding of the plan's design review (findings R1 to R11), of the review of the first transistor loop
+(R12 to R21) and each case of the second review of the plan, with the test or run in this project that shows
+it, where it stands now, and, where it is not shown yet, the part that will show it. "Shown" means a run of this
+project printed the figure named; nothing here is marked shown on reading alone. Runs named `build/sim-...` are
+`signoff sim` runs made while the blocks were designed (one bench at one corner); the rows' sign-off figures are
+those of CI's `signoff run` (the README's table names them).
+
+## The design review of the architecture plan (R1 to R11)
 
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
-| R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at ss_hot and ff_cold (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown for the range: the vco bench (benches/vco_tune.sp, vint 0.3 V, vdd/2, vdd - 0.3 V of each corner) gives fmin 5.774 / 5.528 / 6.021 GHz and fmax 7.078 / 6.855 / 7.291 GHz at tt / ss_hot / ff_cold: 219 MHz to spare at ff_cold's bottom, 295 MHz at ss_hot's top. lock_time waits for the model bench |
-| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; DC sweep of the integral pump's up and down currents against vint | Partly shown: pump_dc sweeps the integral pump's currents over vint 0.3 V to vdd - 0.3 V, 1.04 / 1.31 / 2.47 % at tt / ss_hot / ff_cold (limit 5 %); pfd_tr gives reset pulses of 85.7 / 118.9 / 64.6 ps (limits 100 / 150 / >= 40 ps) and 0 ps nominal skew. Under mismatch (16 samples at tt) the skew's sigma is 2 ps, so 3 sigma exceeds 5 ps: open. The pump bench (static_phase, ref_spur with the VCO's gain) is not built (pending `pump-bench`) |
-| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench printing Ip·Rp per corner; vco bench's Kvp; model bench's bw_mhz | Partly shown: bias_dc prints Ip·Rp = 6.005 / 5.698 / 6.306 V at tt / ss_hot / ff_cold, 5·vdd within 0.1 %; the vco bench prints Kvp per band at every corner (125 MHz/V on band 7 at tt). Open weaknesses: the PFD's small-signal gain is about 1.25, the integral varactor gives Kvi about 286 MHz/V against the plan's 225, and cp_prop returns its steered-off current into vcm, which moves vcm by about -23 mV at tt. The model bench (bw_mhz) is not built (pending `model-bench`) |
-| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at ss_hot and ff_cold with the injection devices' bias and swing | Built with this topology (blocks/ilfd.sp). ilfd_lock, driven by the real buffer at code 7, prints the injectors' gate bias and swing: NMOS gate 1.173 / 1.105 / 1.242 V DC with 0.40 to 0.42 V peak, PMOS gate 0.205 / 0.128 / 0.302 V with 0.39 to 0.41 V peak, at tt / ss_hot / ff_cold, dividing at 5.95 to 6.85 GHz at tt. The tank common mode is 0.68 to 0.84 V, not vdd/2. The +-0.1 V bias and +-3 dB drive sweeps were run at tt only, in exploratory decks. margin_mhz waits for the ilfd bench (pending `ilfd-bench`) |
-| R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share, budget written | ilfd bench at ff_cold on the highest band and ss_hot on the lowest | Not shown: the ilfd bench is not built. The first cut carries the vint varactor and the L2 bank; its input lock range at tt, code 7, is about 1 GHz against a budget of about 355 MHz (exploratory chirp runs). The switched MIM share at code 7 is 0.25 against the VCO's 0.30 (within 0.1) |
-| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | model bench lock_us, 8 closing phases, every corner | The lock bench's band search keeps the nearer of the two bracketing bands and closes on one reference edge; Kvp is 125 MHz/V on the 6.4 GHz band at tt. lock_us waits for the model bench |
-| R7 | End bands rejected in-spec references: vint tie to vmid, vlo or vhi | logic bench case; model lock_time at ff_cold 195 MHz, ss_hot 205 MHz | The tie is built in cp_int (hold, tsel1, tsel0); the logic and model benches are not built |
-| R8 | Closing phase: PFD reset and divider release on one reference edge | model and transistor lock runs from 8 closing phases | The lock bench closes this way (one closing phase so far). div_tr shows fb's first rise at the 16th clk edge after rstb, plus 107 ps at tt; at ss_hot an edge 32 ps after release fell in the flops' reset recovery and the first fb came one clk period (312 ps) later. 8 phases wait for the model bench |
-| R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench with ref gated; model case with ref stopped 2 us | Not built (pending `logic`) |
-| R10 | Out-of-band references could alias or end unflagged | model bench oob rows; logic bench cases | Not built (pending `model`, `logic`) |
-| R11 | Two benches could not run in budget | each bench's wall time in the CI log; no-step residual drift | The lock bench prints wall_s; the ilfd and loop benches are not built |
+| R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12): fmin 5.785 / 5.543 / 6.028 GHz, fmax 7.034 / 6.809 / 7.257 GHz at tt / ss_hot / ff_cold (vco bench, build/sim-rfvco-15, -16, -17): 212 MHz to spare at ff_cold's bottom, 249 MHz at ss_hot's top. lock_time at 195 and 205 MHz: the model bench (below) |
+| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown: pump bench static_phase 2.96 / 1.79 / 3.28 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (build/sim-pump-40, -41, -42); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc); reset pulse 87.5 / 120.8 / 64.6 ps, up/dn skew at most 2.84 ps (pfd_tr into the real pumps). Skew under mismatch was not rerun on the new PFD |
+| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README |
+| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); the ±0.1 V bias and ±3 dB drive sweeps were not run |
+| R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands (ilfd_margin, README); the ILFD's varactor and the VCO's share the one vint node |
+| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6); Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
+| R7 | End bands rejected in-spec references: vint tie to vmid, vlo or vhi | logic bench cases r7_end_band15_at_vlo, r7_end_band0_at_vhi, r7_beyond_reach_band_err | Shown in the logic bench (all three pass). On the fitted models the 195 MHz and 205 MHz cases land on inner bands (13 and 2 at ff_cold and ss_hot), so the end-band path is shown by the logic bench only |
+| R8 | Closing phase: PFD reset and divider release on one reference edge | logic bench sequence_r18_r8; model lock runs from 8 closing phases; the lock bench's close | Shown: pfd_rst falls, div_rstb and hold fall/rise on one ref edge (logic bench); the model's 8 closing phases step by 1/8 ILFD cycle and all lock (model bench); the lock bench closes the transistor loop this way |
+| R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench r9_ref_stopped_after_lock, r9_ref_stopped_in_search; model case with ref stopped 2 µs | Shown: lock falls 19 fb cycles after the last ref edge with no ref edge needed (logic bench); in the model bench at tt lock falls 88.7 ns after the stop, the bring-up reads REF_LOST 18.9 ns after ref returns, the loop re-locks 5.64 µs later (build/sim-fit-6). A planted fault (tests/faults/logic_watchdog_on_ref.patch) makes both R9 cases fail |
+| R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass |
+| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine, not the plan's 10; the loop bench is the next issue's. Wall times in the README |
+
+## The review of the first transistor loop (R12 to R21)
+
+| # | Finding (short) | Test or run that shows it | Status now |
+|---|---|---|---|
+| R12 | Devices over the kit's 1.6 V limits (VCO tank at vdd, off plates, ILFD injector gate) | stress bench (row device_stress), every corner | Shown: the VCO's tank now sits at ~0.5 V (a PMOS tail into the coil's centre tap), every varactor gate is AC-coupled from a ladder, off plates at 0.6·vdd; the ILFD's NMOS injector is gone and its varactor gate sits at 0.88·vdd. worst_v 1.412 / 1.357 / 1.478 V at tt / ss_hot / ff_cold (limit 1.6; build/sim-rfvco-19, -20, -18). The planted fault tests/faults/stress_tank_at_vdd.patch gives 1.91 / 1.73 / 2.17 V |
+| R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd, cp_int's net charge at zero offset +0.07 / -0.42 / -2.28 ps of Ii (first cut at tt: 86.7 % and -36.5 ps) (pfd_tr, build/sim-pump-43, -44, -45) |
+| R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
+| R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
+| R16 | Divider speed margin | divider bench at every corner with wire loads (div_margin, next issue) | Open, next issue. With this issue's wire loads (R19) and the clkb dummy the ring divides by 17 at ss_hot at 3.2 GHz (private deck of the VCO work; the model bench's divider run at ss_hot, build/sim-fit-4). The model bench stops at ss_hot on it, so the model rows at ss_hot are pending |
+| R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
+| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). A transistor start-up run from reset was not made |
+| R19 | No wire loads | the blocks | Done as estimates: every block carries plain capacitors, each commented with the wire it stands for; the vco, pump, ilfd and lock benches run with them |
+| R20 | Band table and ILFD drive not from the built blocks | ilfd bench; model/make_table.py | Shown: model/make_table.py writes model/table.csv and rtl/mystrobe_table.svh from the ilfd bench's tt run and the vco bench's tt run (both named in the files' headers); the logic's reset values, the model (fit.py), the stress bench and the lock bench read it; every ILFD run is driven by the real VCO and buffer (benches/ilfd_lock.sp, which drove ideal sines, is retired) |
+| R21 | ILFD second mode at start-up | ilfd bench (next issue) | Open, next issue |
+
+Smaller findings of that review: the divider's converter now drives a dummy clock load on tspc_div16's clkb equal
+to the ring's; supply pushing goes to the noise budget (next issue); the -9.8 ps static offset of the first lock run
+is explained in doc/failures.md (runt pulses at the pumps' gates, plus the loop's slow tail) and the first part is
+removed (pump bench: static phase within 3.3 ps at every corner); the lock bench's figures can be rightly tiny, so
+its bench lists them in `as_printed`.
 
 ## Ports changed from the plan
 
 | Cell | Change | Why |
 |---|---|---|
-| bias | ib_c2c dropped | the c2c cells are self-biased inverters with no bias pin, so the output had no load |
+| bias | ib_c2c dropped; vcas added | the c2c cells are self-biased; vcas is the cascode tap of its own (R14) |
+| vco | ct added | the PMOS tail feeds the coil's centre tap (R12) |
+| cp_int, cp_prop | en added; cp_prop takes vcas | separate pump enable (R18); R14 |
+| tspc_div16 | clkb added | the dummy clock load that matches the ring's (review of the first loop, smaller finding) |
+| mystrobe_top | en replaced by en_bias, en_rf, en_div, en_cp | R18 |
+| ilfd | unchanged; no inj_bias port | R15: not needed at the measured margins |
 
 ## Choices that differ from the plan's starting numbers
 
 | What | Plan | Built | Why, and where shown |
 |---|---|---|---|
-| ILFD peaking coil | k12 = 0.6, L_inj/L1,eff = 2.2 to start | k12 = 0.6, L_inj/L1,eff = 0.76 (L_inj 2.6 nH) | re-derived for this tank in the header of blocks/ilfd.sp: range and tank loss both grow as the square of the gap gain, and at 2.2 injection saturation cut the swing from 0.52 to 0.20 V a side; at 0.76 the input range is still about 1 GHz at tt |
-| VCO integral gain | Kvi about 225 MHz/V | about 286 MHz/V (218 to 342 across vint) | bands two steps wide keep >= 44 % overlap at every corner (vco bench); the pump current will be set against the measured gain by the model's fit |
-| Device count | about 250 PSP devices in the loop | 334 PSP devices | the pumps' rail-to-rail servo amplifiers and the divider's self-correcting ring; the lock bench's wall time in the README follows from it |
+| ILFD peaking coil | k12 = 0.6, L_inj/L1,eff = 2.2 to start | k12 = 0.6, L_inj/L1,eff = 0.76 (L_inj 2.6 nH) | re-derived for this tank in the header of blocks/ilfd.sp: range and tank loss both grow as the square of the gap gain |
+| ILFD injection | NMOS and PMOS injectors, replica-biased | one PMOS injector, replica-biased a Vsg below the tank's common mode | R15: an NMOS replica above the tank's common mode cannot keep 0.2 V of headroom at vdd 1.14 V (blocks/ilfd.sp; doc/failures.md) |
+| VCO tank | centre tap on vdd | PMOS tail into the centre tap, tank at ~0.5 V | R12 (doc/failures.md) |
+| VCO integral gain | Kvi about 225 MHz/V | 251 / 259 / 252 MHz/V on the 6.4 GHz band at tt / ss_hot / ff_cold, compressing towards vdd - 0.3 V (346 MHz/V below vmid, 156 above, band 7 at tt) | the AC-coupled varactors' C-V curve; the trim and the model take the measured gains |
+| Device count | about 250 PSP devices in the loop | the lock bench prints it (devices) | the pumps' servo amplifiers and cp_prop's dummy buffer, the vcm buffer, the self-correcting ring, and the dummy loads |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 
 | Case | What it says | What was done here | Status |
 |---|---|---|---|
-| 1 | The Gray fb count and the sampled Johnson state change at different times, so one sample can read a whole fb cycle wrong (100 MHz at W = 64, more than a band step) | The logic is not built. Rule for it: the Gray count is kept on both fb edges and the sampled Johnson state selects the count that is not changing; the co-simulation carries realistic fb clock and flop delays | Not built yet; on the pending list as `review2-1` |
-| 2 | One band chosen at -40 C may run out of vint when the chip warms to 105 C | Shortest run: the band that holds 6.4 GHz, at fixed vint, from -40 to 105 C at each process (`signoff sim signoff/mystrobe.toml vco_drift --corner C --at temp=-40,105`, band and vint by `--at`): 27 / 26 / 23 MHz at tt / ss / ff process. The vco bench at tt gives that band 172 MHz over vint 0.3 to 0.9 V and 76 MHz steps, so half a band minus half a step is 48 MHz: the case does not break this first cut at tt; the coil's own temperature drift is not modelled | Still open and listed (`review2-2`): the rule goes into the vco bench for every band and corner |
-| 3 | The lock detector's +-1 count window ignores the ref clock tree's delay (0.8 ns is 2.5 counts) | The logic is not built. Rule for it: j[] is sampled in flops beside the divider, clocked by the PFD's own ref node, and the remaining delay is put in the model at each corner | Not built yet; `review2-3` |
-| 4 | The plan's ILFD equation, sin(theta/2 - theta_i), is not a divide-by-2 law and overstates the range inferred from phase by up to 1.8 | The case holds: the plan's form changes sign when theta grows by 2 pi. Rule for vco.va, fit.py and the ilfd bench: d(theta_i)/dt = w_free + w_L sin(theta - 2 theta_i). The behavioural stand-in already obeys this form: its mixing term averages to (k/4) cos(theta_in - 2 theta) | Not built yet (model, ilfd bench); `review2-4` |
+| 1 | The Gray fb count and the sampled Johnson state change at different times, so one sample can read a whole fb cycle wrong | The Gray count is kept on both fb edges and the sampled Johnson state selects the count that is not changing (rtl/mystrobe_phase.sv). Logic bench cases rev2_case1_fb250ps_fast, _fb600ps_fast, _fb120ps_slow, _fb1100ps_fast: the sampled phase equals the ideal one at every one of 2030 to 2116 ref cycles with j 80 to 150 ps and fb 120 to 1100 ps after the clock edge and about 300 samples a case resolving either way | Shown; the planted fault tests/faults/logic_single_edge_gray.patch makes all four fail |
+| 2 | One band chosen at -40 C may run out of vint when the chip warms to 105 C | The vco_drift bench (benches/vco_drift.py) runs all 16 bands at -40 and 105 C at each corner's process and prints drift_room_mhz: half the band's width less half the step, less the drift; the project's row vco_drift_room (min 0) | Met: 7.5 / 2.4 / 16.0 MHz at tt / ss_hot / ff_cold (build/sim-rfvco-21, -22, -23). Thin at ss_hot, and the stricter reading (the band's shorter side about its vmid frequency, drift_room_side_mhz) is negative at every corner (-18.6 / -23.8 / -7.1 MHz): the tuning curve's upper side is short. Listed as a weakness below |
+| 3 | The lock detector's ±1 count window ignores the ref clock tree's delay | j[] is sampled in the first flops of the logic, which stand beside the divider on the PFD's own ref node; LOCKCFG's centre takes any remaining delay; the model fits the divider's clock and ring delays at each corner | Shown: logic bench rev2_case3_pfd_node_lock (locks), rev2_case3_tree_0p8ns_centre0 (behind a 0.8 ns tree: no lock, LOCK_ERR, as the case predicts), rev2_case3_tree_0p8ns_centre3 (locks) |
+| 4 | The plan's ILFD law sin(theta/2 - theta_i) is not a divide-by-2 law | vco.va integrates d(theta_i)/dt = w_free + w_L sin(theta - 2 theta_i - psi0); fit.py and the ilfd bench fit the same law | Shown: tests/test_model_fit.py (a mistuned ILFD free-runs; a planted case dropping the factor 2 is caught); the ilfd bench's fit residual 0.33 / 0.52 deg rms at tt / ff_cold |
 
-## Weaknesses of the first cut found by the block benches (open, for the corner work)
+## Weaknesses open after this issue
 
 | Block | Weakness | Seen in |
 |---|---|---|
-| bias | vlo and vhi are vdd/4 and 3 vdd/4: 0.285 and 0.855 V at ss_hot, 15 mV outside 0.3 V to vdd - 0.3 V | bias_dc at ss_hot |
-| bias, cp_prop | cp_prop returns its steered-off current into vcm (3 kohm DC), which moves vcm by -23 / +20 / -75 mV at tt / ss_hot / ff_cold; in the lock run vprop settles about 29 mV below vdd/2 | pump_dc, the lock run's per-cycle table |
-| pfd | small-signal gain about 1.25 near zero phase, and up/dn skew sigma 2 ps under mismatch (3 sigma above the 5 ps of R2) | pfd_tr and exploratory sweeps at tt |
-| vco | Kvi about 286 MHz/V (plan 225); the tank peaks at 1.73 V at ff_cold, so the off bank switches see about 1.7 V drain to gate (oxide stress not judged by any row) | vco at every corner |
-| ilfd | tank common mode 0.68 to 0.84 V, not vdd/2; injector gates swing from -0.2 V to 1.67 V; a second L1-L2 mode near 7.3 to 7.6 GHz, not seen to oscillate | ilfd_lock and exploratory AC runs |
-| tspc_div16 | divides up to about 3.6 GHz at ss_hot (fails at 4 GHz), about 10 % above the highest output frequency; self-correction timing at ss_hot shown from one start state only | div_tr at ss_hot |
-| loop | 334 PSP devices (504 device instances with the passives); the lock bench takes about 35 minutes of one core at tt, and settles with a -9.8 ps static offset | the lock run |
+| tspc_div16 | with its wire loads and the clkb dummy it divides by 17 at ss_hot at 3.2 GHz (R16, next issue) | the model bench's divider run at ss_hot; the VCO work's private divider deck |
+| vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
+| vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
+| pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
+| ilfd bench | 33 to 35 minutes a corner on a loaded machine, against the plan's 10 | ilfd bench wall times |
+| model bench | about 27 minutes at tt, against the plan's 15 | model bench wall time |

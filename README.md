@@ -36,13 +36,17 @@ output's duty cycle and the datasheet are not built yet (see the pending list).
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: `signoff sim signoff/mystrobe.toml BENCH --corner C` development runs made
 while the blocks were designed this session (one bench at one corner, on a machine loaded with other runs), their
-folders named `build/sim-...` (not committed). Limits are the specification's.
+folders named `build/sim-...` (not committed). CI's `signoff run` on a clean clone of 61f0196 (`bash .ci/run`, an
+empty HOME) printed the same figure for every row below that has one, and ended SIGNOFF OPEN: every failing row is
+on signoff/pending, the four planted faults were caught, and the project's 78 tests passed; the whole run took
+about 96 minutes of wall time on this 8-core machine (the lock bench, 61 minutes, is its longest part). Limits are
+the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 26.05 | lock bench, build/sim-lead-lock2, on the blocks as they stood at 20:58 UTC (see below) | met there; CI reruns it on the committed blocks |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.82 | same run | met there |
-| power (lock.power_mw) | ≤ 36 mW at tt | 16.74 | same run | met there |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 26.62 | lock bench in CI's `signoff run` of 61f0196 (clean clone, see below) | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.18 | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 16.79 | same run | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench, build/sim-rfvco-15, -16, -17 | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
@@ -64,15 +68,16 @@ folders named `build/sim-...` (not committed). Limits are the specification's.
 its wire loads divides by 17 there (design review R16, the next issue's): those rows stay on the pending list.
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above (build/sim-lead-lock2, `signoff sim signoff/mystrobe.toml lock --corner tt`) ran on the
-repaired blocks as they stood at 20:58 UTC: the bias, PFD and integral pump as committed, cp_prop before its dummy
-buffer's last change and the VCO before its last tail trim. Its band search chose band 7, its settled runs vint
-0.739 V; the loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference cycles at
-trap with 50 steps a VCO cycle: 578 device instances, 4070 s of wall time on a loaded machine. It started 112 ps
-late (the divider's latency after release), crossed zero at cycle 13 and held -26 ps (fb early) over the last 8
-cycles, vint still creeping up 0.1 mV a cycle (the overdamped loop's slow pole). The whole transistor loop on the
-committed blocks is run by CI (`make test`). doc/plots/lock_tt.png shows the phase error and vint per reference
-cycle of the run named in its title (`make plot`).
+The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of 61f0196 (`bash .ci/run`,
+the committed blocks): its band search chose band 7 (ILFD code 8 and ip code 5 from the joint table), its settled
+runs vint 0.739 V; the loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference
+cycles at trap with 50 steps a VCO cycle: 578 device instances, 3679 s of wall time (one core, the machine shared
+with the other benches for its first half). It started 116 ps late (the divider's latency after release), crossed
+zero at cycle 12 and held -26.7 ps (fb early) over the last 8 cycles, vint still creeping up about 0.05 mV a cycle
+(the overdamped loop's slow pole). That static offset is larger than the pump bench's (within 3.3 ps with an ideal
+divider and a behavioural VCO): it is listed as an open weakness in doc/review.md. An earlier run on the blocks of
+20:58 UTC (build/sim-lead-lock2) gave 26.05 ps, 8.82 ppm, 16.74 mW. doc/plots/lock_tt.png shows the phase error
+and vint per reference cycle of CI's run (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -80,7 +85,7 @@ cycle of the run named in its title (`make plot`).
 
 | Bench | What it runs | Wall time a corner |
 |---|---|---|
-| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 68 minutes (build/sim-lead-lock2; 35 minutes for the first cut's 504 instances on an idle core) |
+| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 61 minutes in CI's run, 68 minutes in build/sim-lead-lock2 on a loaded machine (35 minutes for the first cut's 504 instances) |
 | vco | 16 bands × 5 control points | 10 to 12 minutes |
 | vco_drift | 16 bands at -40 and 105 °C | 11 to 14 minutes |
 | stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2 to 3 minutes |

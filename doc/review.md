@@ -81,6 +81,7 @@ its bench lists them in `as_printed`.
 | tspc_div16 | with its wire loads and the clkb dummy it divides by 17 at ss_hot at 3.2 GHz (R16, next issue) | the model bench's divider run at ss_hot; the VCO work's private divider deck |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
+| loop | the whole transistor loop at tt holds -26.7 ps (fb early) over its last 8 cycles, with vint still creeping up about 0.05 mV a cycle, where the pump bench (transistor PFD and pumps, ideal divider, behavioural VCO) holds within 3.3 ps: the real divider's fb edge at the PFD, or the slow pole's tail, not yet told apart | the lock bench in CI's run of 61f0196; the pump bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 33 to 35 minutes a corner on a loaded machine, against the plan's 10 | ilfd bench wall times |
 | model bench | about 27 minutes at tt, against the plan's 15 | model bench wall time |

@@ -1,9 +1,9 @@
 * div_tr: c2c and tspc_div16 at transistor level, one transient
 * A: c2c, 3.2 GHz sine 150 mV peak per side (CM 0.6 V, 50 ohm), 100 fF per side
 * B: c2c, as A at 400 mV peak per side
-* C: c2c (150 mV in) -> tspc_div16 at 3.2 GHz, rstb released at 2.18 ns (~100 ps after a clk rise at tt)
-* D: tspc_div16 from the illegal state j0..j7 = 11011011 (one of the two slowest to recover: 13 clocks
-*    by exhaustive logic check), ideal clock
+* C: c2c (150 mV in) -> tspc_div16 at 3.2 GHz, rstb released at 2.18 ns (~240 ps before a clk rise at tt)
+* D: tspc_div16 from an illegal state: ring e0..e3 = 1101 (with 0010, the slowest to recover: 3 half-rate
+*    clocks by exhaustive logic check, 6 clk cycles, and the shadows one clk later), odd phases 1010, ideal clock
 * E: c2c (150 mV in) -> tspc_div16 at 4.0 GHz (margin)
 * F: c2c with en low, 400 mV in: outp held low, outn held high, supply current
 .options method=trap
@@ -67,9 +67,10 @@ CDj5 jd5 0 5f
 CDj6 jd6 0 5f
 CDj7 jd7 0 5f
 CDfb fbd 0 10f
-* x(i) = j(i) for i = 0, 2, 4, 5, 7 and not j(i) for 1, 3, 6 (see blocks/tspc_div16.sp)
-.ic v(jd0)={vdd} v(jd1)={vdd} v(jd2)=0 v(jd3)={vdd} v(jd4)={vdd} v(jd5)=0 v(jd6)={vdd} v(jd7)={vdd}
-+ v(xdd.x0)={vdd} v(xdd.x1)=0 v(xdd.x2)=0 v(xdd.x3)=0 v(xdd.x4)={vdd} v(xdd.x5)=0 v(xdd.x6)=0 v(xdd.x7)={vdd}
+* ring x0 = e0, x1 = not e1, x2 = not e2, x3 = e3; shadows s0 = not j1, s1 = j3, s2 = j5, s3 = not j7
+* (see blocks/tspc_div16.sp); xt low
+.ic v(xdd.x0)={vdd} v(xdd.x1)=0 v(xdd.x2)={vdd} v(xdd.x3)={vdd}
++ v(xdd.s0)=0 v(xdd.s1)=0 v(xdd.s2)={vdd} v(xdd.s3)={vdd} v(xdd.xt)=0
 
 * --- E: divider at 4.0 GHz
 VsEp sep 0 sin(0.6 0.15 4.0G 0 0 0)
@@ -145,16 +146,12 @@ meas tran tck1 when v(clkc)=$&vh rise=1 td=$&trel
 meas tran tfb2 when v(fbc)=$&vh rise=2 td=$&trel
 meas tran tfb4 when v(fbc)=$&vh rise=4 td=$&trel
 meas tran tfbf when v(fbc)=$&vh fall=3 td=$&trel
-* clk-to-fb in steady state: from the last clk rise before an fb rise (the delay is under a period)
-let tsrch = tfb2 - 312.5e-12
-meas tran tckb when v(clkc)=$&vh rise=1 td=$&tsrch
 let fbper = (tfb4 - tfb2)/2*1e9
 let fbduty = 100*(tfbf - tfb2)/(tfb4 - tfb2)*2
 let tfirst = (tfb1 - trel)*1e9
-let ck2fb = (tfb2 - tckb)*1e12
-* which clk rise after rstb's release made the first fb rise (16 by contract; 17 when the first
-* one fell inside the flops' reset-recovery window)
-let nedge = floor((tfb1 - tfb2 + tckb - tck1)/312.5e-12 + 0.5) + 1
+* clk to fb under the contract (fb rises D after the 16th clk rise after release, and every 16 after):
+* the second fb rise follows the 32nd; D is over a clk period here (the shadow path: about 1.7 periods at tt)
+let ck2fb = (tfb2 - tck1 - 31*312.5e-12)*1e12
 let rel2ck = (tck1 - trel)*1e12
 meas tran iavd avg i(vmcd) from=$&tfb2 to=$&tfb4
 meas tran iavc avg i(vmcc) from=$&tfb2 to=$&tfb4
@@ -164,7 +161,6 @@ echo "div_fb_period_ns = $&fbper"
 echo "div_fb_duty_pct = $&fbduty"
 echo "div_fb_first_rise_ns = $&tfirst"
 echo "div_clk_to_fb_ps = $&ck2fb"
-echo "div_fb_first_edge_index = $&nedge"
 echo "div_rstb_to_first_clk_ps = $&rel2ck"
 echo "div_power_mw = $&pwd"
 echo "div_c2c_power_mw = $&pwc"

@@ -3,7 +3,7 @@
 
 The chain is built from the leaf cells as they stand in $SIGNOFF_NETLIST: the VCO with its coil, the CML buffer,
 the ILFD with its coils driven by that buffer, and the two CML-to-CMOS converters on the ILFD's tank (the output
-one into 100 fF a side, the divider's one into the ring's clock load on ck and its matched dummy on ckb). Bias
+one into 100 fF a side, the divider's one into the toggle flop's clock load on ck and its matched dummy on ckb). Bias
 currents are ideal 50 uA sources into each ib pin, as the bias cell's mirrors deliver them; vprop = vdd/2.
 
 Four transient runs at the corner (from $SIGNOFF_HEADER): VCO bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, the
@@ -29,12 +29,13 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
 import csv
-import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
@@ -45,7 +46,7 @@ WINDOW = 6e-9                       # ~38 VCO cycles, ~19 ILFD cycles
 BANDS = (0, 15)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2), ("db", 0, 3), ("sb", 2, 3))
-CELL_LOAD_CK = "80f"                # tspc_div16 on ck (8 flops: 32 um PMOS + 24 um NMOS of gate, 12 fF wire), and its dummy on ckb
+CELL_LOAD_CK = "25f"                # tspc_div16 on ck (its toggle flop: 8 um PMOS + 6 um NMOS of gate, 4 fF wire), and its dummy on ckb
 
 
 class BenchError(Exception):
@@ -208,7 +209,7 @@ xlvco {' '.join(coil_v)} coil_vco
 xbuf {' '.join(buf)} vco_buf
 xilfd {' '.join(ilfd)} ilfd
 xlilfd {' '.join(coil_i)} coil_ilfd
-* the output converter into the PHY's 100 fF a side; the divider's into the ring's clock load and its dummy
+* the output converter into the PHY's 100 fF a side; the divider's into the toggle flop's clock load and its dummy
 xc2co {' '.join(c2co)} c2c
 xc2cd {' '.join(c2cd)} c2c
 Coutp outp 0 100f
@@ -274,19 +275,14 @@ wrdata {data} {vecs}
 .endc
 .end
 """
-    path = folder / f"{tag}.sp"
-    path.write_text(deck)
-    log = folder / f"{tag}.log"
     if data.exists():
         data.unlink()
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|no such command|Too (few|many) parameters|singular matrix", line)]
-    if done.returncode != 0 or bad or not data.exists():
-        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    try:
+        run_ngspice(deck, tag, folder)
+    except SimFailed as err:
+        raise BenchError(str(err)) from None
+    if not data.exists():
+        raise BenchError(f"{tag}: no waveform written; see {folder / (tag + '.log')}")
     times, cols = read_columns(data, nodes)
     v = lambda n: cols[n] if n != "0" else None
     # oscillation checks
@@ -323,14 +319,7 @@ wrdata {data} {vecs}
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not (header and netlist and folder) or vdd != vdd:
-        print("stress.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
-        return 2
-    folder = Path(folder)
+    header, netlist, folder, vdd = signoff_env("stress.py")
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     failed = []

@@ -23,14 +23,13 @@ missing.
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """
 
-import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 TEMPS = (-40, 105)
@@ -85,29 +84,12 @@ set num_threads=1
 
 
 def run(folder, tag, text):
-    path = folder / f"{tag}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / f"{tag}.log").write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|"
-                        r"no such command|Too (few|many) parameters|singular matrix", line)
-           or re.match(r"^\s*Error", line) and "measure" not in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {path.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
-    return {k: float(v) for k, v in re.findall(r"(?m)^(f_\w+) = ([-+0-9.eE]+)\s*$", done.stdout)}
+    out = run_ngspice(text, tag, folder)
+    return {k: float(v) for k, v in re.findall(r"(?m)^(f_\w+) = ([-+0-9.eE]+)\s*$", out)}
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not (header and netlist and folder) or vdd != vdd:
-        print("vco_drift.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
-        return 2
-    folder = Path(folder)
+    header, netlist, folder, vdd = signoff_env("vco_drift.py")
     start = time.time()
     try:
         head = Path(header).read_text()
@@ -130,7 +112,7 @@ def main():
         missing = [n for n in need if f.get(n, 0) <= 0]
         if missing:
             raise BenchError(f"no frequency for {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''}")
-    except BenchError as err:
+    except (BenchError, SimFailed) as err:
         print(f"vco_drift.py: {err}", file=sys.stderr)
         return 1
     mid = [f[f"f_c_b{b}_v1"] for b in BANDS]

@@ -685,6 +685,8 @@ task automatic run_cases();
   c_case1("rev2_case1_fb600ps_fast", 600.0, 150.0, 1.0 + 1.0 / 250.0);
   c_case1("rev2_case1_fb120ps_slow", 120.0, 80.0, 1.0 - 1.0 / 300.0);
   c_case1("rev2_case1_fb1100ps_fast", 1100.0, 100.0, 1.0 + 1.0 / 250.0);
+  // the half-rate divider of design review R16: j and fb about 0.4 and 0.5 ns after the clk edge at tt, more at ss_hot
+  c_case1("rev2_case1_fb800ps_j450ps_fast", 800.0, 450.0, 1.0 + 1.0 / 250.0);
   c_case3("rev2_case3_pfd_node_lock", 20.0, 4'd0, 1);
   c_case3("rev2_case3_tree_0p8ns_centre0", 800.0, 4'd0, 0);
   c_case3("rev2_case3_tree_0p8ns_centre3", 800.0, 4'd3, 1);

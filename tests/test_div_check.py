@@ -1,0 +1,97 @@
+"""The project's own tests of the div bench's checks (benches/div.py, check()), on waveforms made here.
+
+An ideal divider is written from the chirp's closed-form phase: ck rises at every whole input cycle, the 16-state
+Johnson word j0..j7 steps one bit at each rising edge after a fixed delay, and fb = not j7. Each case then breaks
+it in one way, and the checks must say where and how.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import div  # noqa: E402
+
+VDD = 1.2
+F_SEE = 3.4e9
+STEP = 2e-12
+
+
+def waves(stop_at=None, skip_at=None, late_odd_from=None):
+    """t and the 11 columns (ip, ck, fb, j0..j7) of a divider that starts on the first edge after release.
+    stop_at: the divider stops moving at that time; skip_at: it misses one edge there; late_odd_from: from that
+    time j1, j3 and j5 lag two more edges (j7 and fb keep time)."""
+    f0 = div.F_START * F_SEE
+    f1 = div.CHIRP_TOP * F_SEE
+    kr = (f1 - f0) / (div.CHIRP_NS * 1e-9 - div.T_CHIRP)
+
+    def phase(x):
+        return f0 * x + 0.5 * kr * max(x - div.T_CHIRP, 0.0) ** 2
+
+    n = int(div.CHIRP_NS * 1e-9 / STEP)
+    t = [i * STEP for i in range(n)]
+    delay = 0.6                                   # input cycles from an edge to the pins
+    k_rel = math.ceil(phase(div.T_REL))           # the first edge after release
+    cols = [[] for _ in range(11)]
+    for x in t:
+        p = phase(x)
+        cols[0].append(0.6 + 0.15 * math.sin(2 * math.pi * p))
+        cols[1].append(VDD if (p % 1.0) < 0.5 else 0.0)
+        if stop_at is not None and x > stop_at:
+            p = phase(stop_at)
+        steps = max(0, math.floor(p - delay) - k_rel + 1) if x > div.T_REL else 0
+        if skip_at is not None and x > skip_at:
+            steps -= 1
+        s = steps % 16
+        bits = [1 if (s > i if s <= 8 else s - 8 <= i) else 0 for i in range(8)]
+        if late_odd_from is not None and x > late_odd_from:
+            s2 = (steps - 2) % 16
+            late = [1 if (s2 > i if s2 <= 8 else s2 - 8 <= i) else 0 for i in range(8)]
+            bits = [late[i] if i in (1, 3, 5) else bits[i] for i in range(8)]
+        for i in range(8):
+            cols[3 + i].append(VDD * bits[i])
+        cols[2].append(VDD * (1 - bits[7]))
+    return t, cols, f0, kr
+
+
+def test_johnson_states():
+    assert div.johnson_state([0] * 8) == 0
+    assert div.johnson_state([1, 1, 1, 0, 0, 0, 0, 0]) == 3
+    assert div.johnson_state([1] * 8) == 8
+    assert div.johnson_state([0, 0, 0, 1, 1, 1, 1, 1]) == 11
+    assert div.johnson_state([0, 1, 0, 1, 1, 1, 1, 1]) is None
+
+
+def test_ideal_divider_passes_the_whole_chirp():
+    t, cols, f0, kr = waves()
+    r = div.check(t, cols, f0, kr, VDD)
+    assert r["kind"] == 0
+    assert r["f_ok"] == pytest.approx(r["f_end"])
+    assert r["periods"] >= 15
+
+
+@pytest.mark.parametrize("stop_ns", [30.0, 60.0])
+def test_a_divider_that_stops_fails_where_it_stopped(stop_ns):
+    t, cols, f0, kr = waves(stop_at=stop_ns * 1e-9)
+    r = div.check(t, cols, f0, kr, VDD)
+    assert r["kind"] in (4, 5)
+    f_stop = f0 + kr * (stop_ns * 1e-9 - div.T_CHIRP)
+    assert r["f_ok"] <= f_stop
+    assert r["f_ok"] > f_stop - 0.1 * F_SEE
+
+
+def test_a_missed_edge_fails_its_fb_period():
+    t, cols, f0, kr = waves(skip_at=40e-9)
+    r = div.check(t, cols, f0, kr, VDD)
+    assert r["kind"] in (1, 3)
+    assert r["f_ok"] <= f0 + kr * (40e-9 - div.T_CHIRP)
+
+
+def test_late_odd_pins_give_an_illegal_word():
+    t, cols, f0, kr = waves(late_odd_from=50e-9)
+    r = div.check(t, cols, f0, kr, VDD)
+    assert r["kind"] == 2
+    assert r["f_ok"] <= f0 + kr * (50e-9 - div.T_CHIRP)

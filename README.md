@@ -5,8 +5,9 @@ its differential 3.2 GHz clock. A 200 MHz reference drives a tri-state PFD and t
 integral pump into a 10 pF capacitor (vint) and a proportional pump into Rp and Cp (vprop), each steering
 its own varactor in an NMOS cross-coupled LC VCO with a 4-bit MIM bank. A CML buffer injects the VCO into
 a direct-injection divide-by-2 ILFD with modified inductive peaking, whose 3.2 GHz tank feeds two
-CML-to-CMOS converters: one for the PHY, one clocking a TSPC divide-by-16 Johnson ring that closes the
-loop (N = 32). A beta-multiplier bias with a V/R leg sets the pump currents so that Ip·Rp tracks only
+CML-to-CMOS converters: one for the PHY, one clocking the divide-by-16 that closes the loop (N = 32): a TSPC
+toggle flop at 3.2 GHz, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops that give the
+logic all 16 phases. A beta-multiplier bias with a V/R leg sets the pump currents so that Ip·Rp tracks only
 vdd. Every analog block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd; the coils
 are the project's coupled pi models. The logic (rtl/, SystemVerilog) sequences four enables (bias; RF chain;
 converters; pumps), searches the joint band table (VCO bank and ILFD bank together, with the end-band reach
@@ -54,18 +55,18 @@ the specification's.
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 431.3 / 269.5 / 593.2 (band 14, high edge, each) | ilfd bench, build/sim-ilfd-11, -13, -12 | met on the schematic; the drawn core is the next issue's |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench, build/sim-pump-40, -41, -42 | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722* / 5.798 | model bench, build/sim-fit-6, -9, -10 | met at tt and ff_cold; pending at ss_hot* |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.842 / 0.797* / 1.148 | same runs | met at tt and ff_cold; pending at ss_hot* |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314* / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met at tt and ff_cold; pending at ss_hot* |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner* | same runs | met at tt and ff_cold; pending at ss_hot* |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722 / 5.798 | model bench, build/sim-fit-6, -11, -10 | met |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.842 / 0.797 / 1.148 | same runs | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench, build/sim-div-5-tt, build/sim-div-mc3 (nominal), build/sim-div-5-ff_cold | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 6.55 to 40; 6 samples below 15 | div bench, build/sim-div-mc3 | pending (doc/review.md, R16) |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 39 | logic bench, build/sim-lead-logic | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench, build/sim-rfvco-21, -22, -23 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
 | model_match | ≤ 20 % | not measured | the loop bench is the next issue's | pending |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
-\* At ss_hot the model bench prints these figures and then stops with an error, since the transistor divider with
-its wire loads divides by 17 there (design review R16, the next issue's): those rows stay on the pending list.
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
 The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of 61f0196 (`bash .ci/run`,
@@ -92,7 +93,8 @@ and vint per reference cycle of CI's run (`make plot` draws it from a `make lock
 | ilfd | 32 free-running runs and 32 four-step edge runs | 33 to 35 minutes (not the plan's 10; see doc/review.md) |
 | pump | VCO gain runs, then three closed-loop runs | 7 to 10 minutes |
 | model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 20 to 27 minutes (measure and fit 10 to 11.5, co-simulation 9 to 13) |
-| logic | Verilator build and 39 cases | 31 seconds |
+| logic | Verilator build and 40 cases | 31 to 68 seconds |
+| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot | 2.5 to 4 minutes a run (build/sim-div-5-*, build/sim-div-mc3) |
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 

@@ -144,11 +144,10 @@ benches in benches/ run through `signoff sim` at tt unless a corner is named.
   parameters changed by `alterparam` with a `reset` before every run.
 - **vco bench: 'timestep too small' from an .ic kick.** Seen: 2 of 80 runs stopped at ~50 ps with the new tank.
   Fix: no .ic on the tank; a 1 mA, 40 ps current kick across it (vco_tune, vco_drift, stress, lock benches).
-- **The divider divides by 17 at ss_hot with its wire loads (R16, R19; open).** Seen: c2c driving tspc_div16 at
-  3.2 GHz at ss_hot gives a 5.3125 ns fb period (17 clocks) once the estimated wire loads (12 fF on clk and clkb,
-  0.5 to 1 fF a ring link) and the clkb dummy are in; without either set of loads it divides. Cause: the ring had
-  about 5 % of speed margin at ss_hot unloaded. Not fixed here: the loads stay, since they are the estimate; R16
-  (a faster first stage) is the next issue's. The model bench stops at ss_hot on it.
+- **The divider divided by 17 at ss_hot with its wire loads (R16, R19).** Seen: c2c driving the first cut's
+  tspc_div16 (8 TSPC flops at 3.2 GHz) at ss_hot gave a 5.3125 ns fb period (17 clocks) once the estimated wire
+  loads (12 fF on clk and clkb, 0.5 to 1 fF a ring link) and the clkb dummy were in. Cause: the ring had about 5 %
+  of speed margin at ss_hot unloaded. Fixed by the redesign below (section "The divider's redesign").
 
 ### bias, pfd, cp_int, cp_prop (benches/pump.py, pfd_tr, pump_dc, bias_dc)
 - **The -9.8 ps static offset of the first lock run.** Seen: the first lock run at tt held -9.8 ps over its last 8
@@ -232,3 +231,40 @@ benches in benches/ run through `signoff sim` at tt unless a corner is named.
   9 ns after start, about 15 MHz above where the loop closed. Fix: the loop closes after 10 reference cycles of
   warm-up, and vint is refined in runs as long as the warm-up, read where the loop closes; the band search's VCO
   runs use the bias cell itself and vprop on vcm.
+
+## The divider's redesign (design review R16; benches/div.py, benches/div_tr.sp)
+
+The new tspc_div16 is a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and
+4 shadow flops on the other half-rate edge (16 phases as before). The div bench follows a chirp from the highest
+clock the divider can see at the corner to 1.4 times it; each failure below was read from its waveforms at ss_hot.
+- **The bench first passed a divider that had stopped.** Seen: a mismatch sample printed 40 % (the chirp's top;
+  build/sim-div-mc, sample 1) although fb had stopped at 45 ns; its j words stood still, which the check allowed (a state may stand still
+  once while the delay grows). Fix: fb must rise until the chirp's end, and the j state may not stand still at
+  two input edges running (failure kinds 4 and 5).
+- **Shadows fed from the pins missed their sample** (first step: 3.16 GHz, below the 3.42 GHz it must reach;
+  build/sim-div-1, 150 mV a side, 0.9 to 1.6 times f_see).
+  Seen: j1 fell two clocks after j0, word 01011111. Cause: the shadows took the buffered even pins, and two
+  inverters ate their setup time. Fix: the shadows take the ring's x nodes.
+- **ckr did not reach the rail** (1.07 of 1.14 V at 4.1 GHz; 13.6 % in build/sim-div-2-ss_hot) and the ring's x
+  nodes glitched at its rising edge.
+  Cause: a 0.5/1 um inverter drove ckr's 6 um driver, which loads four flops (about 60 fF). Fix: 1/2 um then 4/8 um.
+- **The toggle flop's size did not matter at first** (3.69 GHz at k = 1.5, 2 and 2.5 alike; these and the
+  figures below up to the fix are div bench runs at ss_hot, 150 mV a side, on copies of the tree under /tmp,
+  not kept). Cause: the shadows'
+  stage 1 could not pull xa up inside ckh's low phase, which is short because xt's high phase is (T's x rises in
+  two stages and falls in one). A longer ckh delay (seven inverters) moved the odd pins past the next even pin
+  (illegal words), and a skewed first buffer or a weaker T pull-down made it worse (15.5 %, 4.3 %). Fix: five
+  inverters, the shadows' stage-1 PMOS doubled (wa = 4u) and T's pull-up 1.5 times the ring flop's ratio:
+  25.7 % at ss_hot at 150 mV a side (build/sim-div-mc2, its nominal run), where fb stopped near 4.3 GHz.
+- **The converter's n side stopped near 4.0 GHz at 150 mV a side** (ss_hot, mismatch sample 2 of a 30-sample div bench
+  run stopped after its first samples, build/sim-div-mc2): ckb stuck high from 37 ns while ck still toggled, then the divider
+  stopped (17.6 % against 25.7 % at the nominal). Cause: at 150 mV, half of the ILFD's smallest swing, the
+  converter's four gain stages have little gain to spare at 4 GHz at ss_hot, and mismatch takes the rest. Not
+  changed here (the converter also drives the output, whose duty cycle is the last issue's): the div bench drives
+  it at 0.2 V a side, 70 % of the ILFD's smallest swing, and this note keeps the 150 mV limit on record.
+- **Under mismatch at ss_hot the divider with its converter still falls short of 15 % (open).** Seen: at 0.2 V a
+  side, 6 of 30 samples stopped between 3.64 and 3.87 GHz (least 6.55 %, sample 24; nominal 33.3 %; build/sim-div-mc3),
+  fb first and the converter's output a few ns later; in sample 3 the converter's ckb glitched and the toggle flop's
+  high phase shrank before fb stopped. A toggle flop 1.5 times larger gave the same figures on samples 1 and 2.
+  Cause not yet told apart (the converter's duty cycle under mismatch, or the toggle flop); the row
+  div_margin_mismatch is on the pending list.

@@ -31,7 +31,7 @@ those of CI's `signoff run` (the README's table names them).
 | R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd, cp_int's net charge at zero offset +0.07 / -0.42 / -2.28 ps of Ii (first cut at tt: 86.7 % and -36.5 ps) (pfd_tr, build/sim-pump-43, -44, -45) |
 | R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
-| R16 | Divider speed margin | divider bench at every corner with wire loads (div_margin, next issue) | Open, next issue. With this issue's wire loads (R19) and the clkb dummy the ring divides by 17 at ss_hot at 3.2 GHz (private deck of the VCO work; the model bench's divider run at ss_hot, build/sim-fit-4). The model bench stops at ss_hot on it, so the model rows at ss_hot are pending |
+| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown in part. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold (build/sim-div-5-tt, build/sim-div-mc3 nominal, build/sim-div-5-ff_cold). Under mismatch at ss_hot it falls short: in 6 of the 30 samples of build/sim-div-mc3 fb stopped at 3.64 to 3.87 GHz (least margin 6.55 %, sample 24; every sample divides at least up to 3.64 GHz, above the 3.42 GHz it can see) and the converter's output stopped a few ns later; in sample 3 (17.6 %) the converter's ckb glitched and the toggle flop's high phase shrank before fb stopped. Whether the converter's duty cycle under mismatch or the toggle flop sets this is not yet told apart (a toggle flop 1.5 times larger gave the same figures on samples 1 and 2), so div_margin_mismatch stays pending. The model bench runs through at ss_hot on the new divider (build/sim-fit-11): its rows are met there |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
 | R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). A transistor start-up run from reset was not made |
 | R19 | No wire loads | the blocks | Done as estimates: every block carries plain capacitors, each commented with the wire it stands for; the vco, pump, ilfd and lock benches run with them |
@@ -39,7 +39,7 @@ those of CI's `signoff run` (the README's table names them).
 | R21 | ILFD second mode at start-up | ilfd bench (next issue) | Open, next issue |
 
 Smaller findings of that review: the divider's converter now drives a dummy clock load on tspc_div16's clkb equal
-to the ring's; supply pushing goes to the noise budget (next issue); the -9.8 ps static offset of the first lock run
+to the toggle flop's clock load; supply pushing goes to the noise budget (next issue); the -9.8 ps static offset of the first lock run
 is explained in doc/failures.md (runt pulses at the pumps' gates, plus the loop's slow tail) and the first part is
 removed (pump bench: static phase within 3.3 ps at every corner); the lock bench's figures can be rightly tiny, so
 its bench lists them in `as_printed`.
@@ -78,7 +78,7 @@ its bench lists them in `as_printed`.
 
 | Block | Weakness | Seen in |
 |---|---|---|
-| tspc_div16 | with its wire loads and the clkb dummy it divides by 17 at ss_hot at 3.2 GHz (R16, next issue) | the model bench's divider run at ss_hot; the VCO work's private divider deck |
+| c2c, tspc_div16 | under mismatch at ss_hot the divider with its converter stops at 3.64 to 3.87 GHz in 6 of 30 samples (0.2 V a side), only 6.5 to 13 % above the highest clock it can see, the converter's output a few ns after fb; at 150 mV a side the converter's n side stopped near 4.0 GHz. Converter duty cycle or toggle flop: not yet told apart (R16's mismatch row pending) | the div bench's mismatch runs, build/sim-div-mc2 and -mc3 |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
 | loop | the whole transistor loop at tt holds -26.7 ps (fb early) over its last 8 cycles, with vint still creeping up about 0.05 mV a cycle, where the pump bench (transistor PFD and pumps, ideal divider, behavioural VCO) holds within 3.3 ps: the real divider's fb edge at the PFD, or the slow pole's tail, not yet told apart | the lock bench in CI's run of 61f0196; the pump bench |

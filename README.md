@@ -35,19 +35,21 @@ output's duty cycle and the datasheet are not built yet (see the pending list).
 ## Results
 
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
-below name the runs that made them: `signoff sim signoff/mystrobe.toml BENCH --corner C` development runs made
-while the blocks were designed this session (one bench at one corner, on a machine loaded with other runs), their
-folders named `build/sim-...` (not committed). CI's `signoff run` on a clean clone of 61f0196 (`bash .ci/run`, an
-empty HOME) printed the same figure for every row below that has one, and ended SIGNOFF OPEN: every failing row is
-on signoff/pending, the four planted faults were caught, and the project's 78 tests passed; the whole run took
-about 96 minutes of wall time on this 8-core machine (the lock bench, 61 minutes, is its longest part). Limits are
-the specification's.
+below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
+runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
+committed). CI's `signoff run` on a clean clone of bc2c462 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF
+OPEN, exit 0: every failing row is on signoff/pending, the four planted faults were caught, and the project's 84
+tests passed; the whole run took 108.5 minutes of wall time on this 8-core machine (02:59:40 to 04:48:09 UTC), close
+to CI's 120: the lock bench (70 minutes, its loop started after about 27 minutes of band search beside the other
+benches) and then the faults' reruns (15 minutes) set it. The vco, vco_drift, stress, ilfd and pump figures below
+are the development runs of the last session; CI's run printed the same figures for each of those rows. Limits
+are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 26.62 | lock bench in CI's `signoff run` of 61f0196 (clean clone, see below) | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 8.18 | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 16.79 | same run | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 39.74 | lock bench in CI's `signoff run` of bc2c462 (clean clone, see below) | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 63.2 | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 16.63 | same run | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench, build/sim-rfvco-15, -16, -17 | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
@@ -55,13 +57,13 @@ the specification's.
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 431.3 / 269.5 / 593.2 (band 14, high edge, each) | ilfd bench, build/sim-ilfd-11, -13, -12 | met on the schematic; the drawn core is the next issue's |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench, build/sim-pump-40, -41, -42 | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722 / 5.798 | model bench, build/sim-fit-6, -11, -10 | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722 / 5.798 | model bench in CI's run of bc2c462 (build/sim-fit-6, -11, -10 gave the same) | met |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.842 / 0.797 / 1.148 | same runs | met |
 | lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench, build/sim-div-5-tt, build/sim-div-mc3 (nominal), build/sim-div-5-ff_cold | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 6.55 to 40; 6 samples below 15 | div bench, build/sim-div-mc3 | pending (doc/review.md, R16) |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 39 | logic bench, build/sim-lead-logic | met |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of bc2c462 (build/sim-div-5-tt, build/sim-div-mc3, build/sim-div-5-ff_cold gave the same) | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 6.55 to 40; 6 samples below 15 | div bench in CI's run of bc2c462 (build/sim-div-mc3 gave the same) | pending: the converter's duty cycle under mismatch (doc/review.md, R16) |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of bc2c462 (build/sim-lead-logic2) | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench, build/sim-rfvco-21, -22, -23 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
 | model_match | ≤ 20 % | not measured | the loop bench is the next issue's | pending |
@@ -69,32 +71,35 @@ the specification's.
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of 61f0196 (`bash .ci/run`,
-the committed blocks): its band search chose band 7 (ILFD code 8 and ip code 5 from the joint table), its settled
-runs vint 0.739 V; the loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference
-cycles at trap with 50 steps a VCO cycle: 578 device instances, 3679 s of wall time (one core, the machine shared
-with the other benches for its first half). It started 116 ps late (the divider's latency after release), crossed
-zero at cycle 12 and held -26.7 ps (fb early) over the last 8 cycles, vint still creeping up about 0.05 mV a cycle
-(the overdamped loop's slow pole). That static offset is larger than the pump bench's (within 3.3 ps with an ideal
-divider and a behavioural VCO): it is listed as an open weakness in doc/review.md. An earlier run on the blocks of
-20:58 UTC (build/sim-lead-lock2) gave 26.05 ps, 8.82 ppm, 16.74 mW. doc/plots/lock_tt.png shows the phase error
-and vint per reference cycle of CI's run (`make plot` draws it from a `make lock` run).
+The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of bc2c462 (`bash .ci/run`,
+the committed blocks with the redesigned divider): its band search chose band 7 (ILFD code 8 and ip code 5 from the
+joint table), its settled runs vint 0.739 V; the loop closed after 10 reference cycles of warm-up on one reference
+edge and ran 40 reference cycles at trap with 50 steps a VCO cycle: 603 device instances, 4173 s of wall time (one
+core, the machine shared with the other benches for its first half). It started 434 ps late: the new divider's fb
+comes about 480 ps after the 16th clock edge after its release (the first cut's came 116 ps after it), crossed zero
+at cycle 20, swung to -41.6 ps and held -38.7 ps (fb early) at cycle 40, vint falling about 0.2 mV a cycle (the
+overdamped loop's slow tail). The larger closing error leaves more of that tail inside the 40 cycles: 39.7 ps
+against 26.6 ps with the first divider (CI's run of 61f0196), within the 50 ps limit but with less room; the
+weakness is listed in doc/review.md. A development run on an earlier step of the new divider (build/sim-lead-lock4)
+gave 44.6 ps, 69.2 ppm, 16.61 mW. doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's
+run of bc2c462, drawn by benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
-### Bench wall times (one core a run, this session's development runs on a machine loaded with 6 to 8 other runs)
+### Bench wall times (one core a run; CI's run of bc2c462 on a clean clone, all benches side by side)
 
 | Bench | What it runs | Wall time a corner |
 |---|---|---|
-| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 61 minutes in CI's run, 68 minutes in build/sim-lead-lock2 on a loaded machine (35 minutes for the first cut's 504 instances) |
-| vco | 16 bands × 5 control points | 10 to 12 minutes |
-| vco_drift | 16 bands at -40 and 105 °C | 11 to 14 minutes |
-| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2 to 3 minutes |
-| ilfd | 32 free-running runs and 32 four-step edge runs | 33 to 35 minutes (not the plan's 10; see doc/review.md) |
-| pump | VCO gain runs, then three closed-loop runs | 7 to 10 minutes |
-| model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 20 to 27 minutes (measure and fit 10 to 11.5, co-simulation 9 to 13) |
-| logic | Verilator build and 40 cases | 31 to 68 seconds |
-| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot | 2.5 to 4 minutes a run (build/sim-div-5-*, build/sim-div-mc3) |
+| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 70 minutes in CI's run (61 with the first divider's 578 instances) |
+| vco | 16 bands × 5 control points | 10 to 12 minutes (development runs) |
+| vco_drift | 16 bands at -40 and 105 °C | 11.6 to 12.6 minutes |
+| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.4 to 2.6 minutes |
+| ilfd | 32 free-running runs and 32 four-step edge runs | 33.5 to 35.6 minutes (not the plan's 10; see doc/review.md) |
+| pump | VCO gain runs, then three closed-loop runs | 6.7 to 7.9 minutes |
+| model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 24.4 to 24.7 minutes |
+| logic | Verilator build and 40 cases | about 1 minute |
+| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.4 to 3.4 minutes a run |
+| faults | stress and pump faults at every corner, two logic faults | 15 minutes in all, after the benches |
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 
@@ -105,7 +110,7 @@ and vint per reference cycle of CI's run (`make plot` draws it from a `make lock
 | cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 513 / 507 / 524 µA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 0.91 / 0.84 / 0.99 mW (build/sim-pump-38-*, -46, -47, -49) |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 251 / 259 / 252 MHz/V and Kvp 130.5 / 135.0 / 134.0 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V); VCO 3.90 / 3.52 / 4.34 mW, buffer 3.50 / 2.88 / 3.91 mW; least buffer swing 0.398 / 0.349 / 0.398 V a side (build/sim-rfvco-15, -16, -17) |
 | ilfd, coil_ilfd | ilfd | injector gate 0.30-0.31 / 0.21-0.22 / 0.41 V; replica headroom 0.312 / 0.222 / 0.418 V (≥ 0.2 V, R15); 2.53 mW at tt (build/sim-ilfd-11, -13, -12) |
-| c2c, tspc_div16 | div_tr (first cut), the model bench's divider run | the first cut's figures (c2c duty 50.6 %, divider fb 107 ps from clk) were not rerun with this session's wire loads; with them the ring divides by 16 at tt and ff_cold and by 17 at ss_hot (R16, next issue) |
+| c2c, tspc_div16 | div_tr at tt (build/sim-lead-divtr2); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.6 %, 256 ps, 2.31 mW; divider (toggle flop, half-rate ring and shadows): fb period 5.000 ns, duty 49.5 %, fb 479 ps after the 16th clk rise, 0.88 mW with its converter's 1.90 mW; from the slowest illegal state legal within 7 clocks; at 4 GHz fb period 4.000 ns. Margin above the highest clock it can see: see div_margin above |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
 the design reviews (R1 to R21) and each case of the second review to its test or run.

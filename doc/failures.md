@@ -264,7 +264,10 @@ clock the divider can see at the corner to 1.4 times it; each failure below was 
   it at 0.2 V a side, 70 % of the ILFD's smallest swing, and this note keeps the 150 mV limit on record.
 - **Under mismatch at ss_hot the divider with its converter still falls short of 15 % (open).** Seen: at 0.2 V a
   side, 6 of 30 samples stopped between 3.64 and 3.87 GHz (least 6.55 %, sample 24; nominal 33.3 %; build/sim-div-mc3),
-  fb first and the converter's output a few ns later; in sample 3 the converter's ckb glitched and the toggle flop's
-  high phase shrank before fb stopped. A toggle flop 1.5 times larger gave the same figures on samples 1 and 2.
-  Cause not yet told apart (the converter's duty cycle under mismatch, or the toggle flop); the row
-  div_margin_mismatch is on the pending list.
+  fb first and the converter's output a few ns later. Cause, shown on sample 24 (its deck rerun by hand with an ideal
+  clock into the divider and the converter beside it on a 25 fF load, build/sim-div-mc3/spec/div/ss_hot_sample_24/
+  ideal.sp): the divider alone divides to 4.42 GHz (29.6 %), while the converter's duty cycle falls from 43.9 % at
+  3.47 GHz to 36.9 % at 3.65 GHz, 10.6 % at 3.74 GHz, and then it stops. Its gain stages after the first are biased
+  by the stage before, so their mismatch offsets add up and skew the duty cycle until the edges vanish. Not fixed
+  yet: the converter needs every stage held at its own trip point (or a duty-cycle loop), which the output's
+  duty-cycle row needs as well; div_margin_mismatch stays on the pending list.

@@ -31,7 +31,7 @@ those of CI's `signoff run` (the README's table names them).
 | R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd, cp_int's net charge at zero offset +0.07 / -0.42 / -2.28 ps of Ii (first cut at tt: 86.7 % and -36.5 ps) (pfd_tr, build/sim-pump-43, -44, -45) |
 | R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
-| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown in part. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold (build/sim-div-5-tt, build/sim-div-mc3 nominal, build/sim-div-5-ff_cold). Under mismatch at ss_hot it falls short: in 6 of the 30 samples of build/sim-div-mc3 fb stopped at 3.64 to 3.87 GHz (least margin 6.55 %, sample 24; every sample divides at least up to 3.64 GHz, above the 3.42 GHz it can see) and the converter's output stopped a few ns later; in sample 3 (17.6 %) the converter's ckb glitched and the toggle flop's high phase shrank before fb stopped. Whether the converter's duty cycle under mismatch or the toggle flop sets this is not yet told apart (a toggle flop 1.5 times larger gave the same figures on samples 1 and 2), so div_margin_mismatch stays pending. The model bench runs through at ss_hot on the new divider (build/sim-fit-11): its rows are met there |
+| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown in part. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold (build/sim-div-5-tt, build/sim-div-mc3 nominal, build/sim-div-5-ff_cold). Under mismatch at ss_hot it falls short: in 6 of the 30 samples of build/sim-div-mc3 fb stopped at 3.64 to 3.87 GHz (least margin 6.55 %, sample 24; every sample divides at least up to 3.64 GHz, above the 3.42 GHz it can see) and the converter's output stopped a few ns later; in sample 3 (17.6 %) the converter's ckb glitched and the toggle flop's high phase shrank before fb stopped. The converter sets it: sample 24 rerun with an ideal clock divides to 4.42 GHz (29.6 %), while its converter's duty cycle falls from 43.9 % at 3.47 GHz to 10.6 % at 3.74 GHz and stops (doc/failures.md), so div_margin_mismatch stays pending until the converter holds each stage at its own trip point. The model bench runs through at ss_hot on the new divider (build/sim-fit-11, and CI's run of bc2c462): its rows are met there |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
 | R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). A transistor start-up run from reset was not made |
 | R19 | No wire loads | the blocks | Done as estimates: every block carries plain capacitors, each commented with the wire it stands for; the vco, pump, ilfd and lock benches run with them |
@@ -78,10 +78,11 @@ its bench lists them in `as_printed`.
 
 | Block | Weakness | Seen in |
 |---|---|---|
-| c2c, tspc_div16 | under mismatch at ss_hot the divider with its converter stops at 3.64 to 3.87 GHz in 6 of 30 samples (0.2 V a side), only 6.5 to 13 % above the highest clock it can see, the converter's output a few ns after fb; at 150 mV a side the converter's n side stopped near 4.0 GHz. Converter duty cycle or toggle flop: not yet told apart (R16's mismatch row pending) | the div bench's mismatch runs, build/sim-div-mc2 and -mc3 |
+| c2c, tspc_div16 | under mismatch at ss_hot the divider with its converter stops at 3.64 to 3.87 GHz in 6 of 30 samples (0.2 V a side), only 6.5 to 13 % above the highest clock it can see, the converter's output a few ns after fb; at 150 mV a side the converter's n side stopped near 4.0 GHz. The converter's duty cycle collapses under mismatch (sample 24: 43.9 % at 3.47 GHz, 10.6 % at 3.74 GHz) while the divider alone divides to 4.42 GHz (R16's mismatch row pending) | the div bench's mismatch runs, build/sim-div-mc2 and -mc3 |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
-| loop | the whole transistor loop at tt holds -26.7 ps (fb early) over its last 8 cycles, with vint still creeping up about 0.05 mV a cycle, where the pump bench (transistor PFD and pumps, ideal divider, behavioural VCO) holds within 3.3 ps: the real divider's fb edge at the PFD, or the slow pole's tail, not yet told apart | the lock bench in CI's run of 61f0196; the pump bench |
+| loop | the whole transistor loop at tt starts 434 ps late with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 33 to 35 minutes a corner on a loaded machine, against the plan's 10 | ilfd bench wall times |
-| model bench | about 27 minutes at tt, against the plan's 15 | model bench wall time |
+| model bench | about 24.5 minutes a corner in CI's run, against the plan's 15 | model bench wall time |
+| CI | 108.5 minutes of CI's 120 on a clean clone of bc2c462: the lock bench's 70 minutes, then 15 minutes of fault reruns | CI's run of bc2c462 |

@@ -43,7 +43,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
+from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 AMP = 0.20                  # V peak a side into the converter: 70 % of the ILFD's smallest swing (see above)
@@ -57,29 +57,12 @@ STEPS = 50                  # time steps a cycle at the chirp's top
 
 
 def vco_top(folder, header, netlist, vdd, subckts):
-    vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
-                                               "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "0", "b1": "0",
-                                               "b2": "0", "b3": "0", "ib": "ibv"}, set())
-    ct_net = "ct" if "ct" in subckts["vco"][0] else "vdd"
-    coil = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, set())
-    buf = port_nets("vco_buf", subckts["vco_buf"][0], {"vdd": "vdd", "vss": "0", "en": "en", "inp": "tp",
-                                                       "inn": "tn", "outp": "op", "outn": "on", "ib": "ibb"}, set())
     text = f"""* div: the top of the VCO's range at this corner (band 0, vint at vdd, vprop at vdd/2 + 0.1 V)
-.include "{header}"
-.include "{netlist}"
-Vdd vdd 0 {vdd}
-Iib1 vdd ibv 50u
-Iib2 vdd ibb 50u
-Ven en 0 {vdd}
-Vi vint 0 {vdd}
-Vprop vprop 0 {vdd / 2 + 0.1:.4f}
-Xv {' '.join(vco)} vco
-Xl {' '.join(coil)} coil_vco
-Xb {' '.join(buf)} vco_buf
-Cl1 op 0 40f
-Cl2 on 0 40f
-Ed dd 0 tp tn 1
-Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+{vco_chain(header, netlist, subckts, port_nets, vdd, f"{vdd / 2 + 0.1:.4f}")}Vi vint 0 {vdd}
+Vs0 b0 0 0
+Vs1 b1 0 0
+Vs2 b2 0 0
+Vs3 b3 0 0
 .options method=trap
 .save v(dd)
 .control

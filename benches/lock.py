@@ -28,10 +28,12 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimFailed, measured, run_ngspice  # noqa: E402  (the command benches' shared runner)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 200e6
@@ -51,9 +53,6 @@ SHORT_NS = 9                       # band search: 32 cycles from the 20th rising
 SETTLED_NS = WARMUP_CYCLES * TREF * 1e9   # vint refinement: 32 cycles ending near the loop's closing edge
 LAST = 8                           # cycles measured at the end
 
-
-class SimFailed(Exception):
-    pass
 
 
 class BadTable(Exception):
@@ -97,29 +96,6 @@ def ip_code(table, band):
 
 def bits(code, width=4):
     return [(code >> i) & 1 for i in range(width)]
-
-
-def run_ngspice(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|no such command|Too (few|many) parameters", line)
-           and not re.search(r"(?i)measure", line)]
-    if done.returncode != 0 or bad:
-        raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return done.stdout
-
-
-def measured(text, name):
-    match = re.search(rf"(?mi)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
-    if not match or re.search(rf"(?mi)^\s*{name}\s*=\s*failed|measure {name}.*failed", text):
-        return None
-    return float(match[1])
 
 
 def top_text(bhv):

@@ -45,10 +45,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimFailed, measured, run_ngspice  # noqa: E402  (the command benches' shared runner)
 
 FREF = 200e6
 TREF = 1 / FREF
@@ -63,32 +65,6 @@ OPEN_CYCLES = 7                    # reference cycles of each open-loop run
 LAST = 8                           # cycles measured at the end
 EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz
 
-
-class SimFailed(Exception):
-    pass
-
-
-def run_ngspice(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|no such command|Too (few|many) parameters|[Ss]ource stepping failed", line)
-           and not re.search(r"(?i)measure", line)]
-    if done.returncode != 0 or bad:
-        raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return done.stdout
-
-
-def measured(text, name):
-    match = re.search(rf"(?mi)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
-    if not match or re.search(rf"(?mi)^\s*{name}\s*=\s*failed|measure {name}.*failed", text):
-        return None
-    return float(match[1])
 
 
 def subckt_ports(netlist, cell):

@@ -38,6 +38,43 @@ def run_ngspice(deck_text, name, folder):
     return done.stdout
 
 
+def measured(text, name):
+    """The value ngspice printed as `name = number`, or None where it is missing or the measure failed."""
+    match = re.search(rf"(?mi)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match or re.search(rf"(?mi)^\s*{name}\s*=\s*failed|measure {name}.*failed", text):
+        return None
+    return float(match[1])
+
+
+def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
+    """The deck's first lines for the VCO with its coil and buffer, as the div and vco_drift benches run them:
+    bias currents, enable, vprop, the three cells (their band bits on b0..b3, vint on net vint, for the caller to
+    drive), 40 fF on each buffer output (the ILFD's injector and wiring) and dd = v(tp) - v(tn) with a 1 mA kick.
+    subckts and port_nets are the stress bench's netlist reader and port mapper."""
+    vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
+                                               "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "b0", "b1": "b1",
+                                               "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
+    ct_net = "ct" if "ct" in subckts["vco"][0] else "vdd"
+    coil = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, set())
+    buf = port_nets("vco_buf", subckts["vco_buf"][0], {"vdd": "vdd", "vss": "0", "en": "en", "inp": "tp",
+                                                       "inn": "tn", "outp": "op", "outn": "on", "ib": "ibb"}, set())
+    return f""".include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {vdd}
+Iib1 vdd ibv 50u
+Iib2 vdd ibb 50u
+Ven en 0 {vdd}
+Vprop vprop 0 {vprop}
+Xv {' '.join(vco)} vco
+Xl {' '.join(coil)} coil_vco
+Xb {' '.join(buf)} vco_buf
+Cl1 op 0 40f
+Cl2 on 0 40f
+Ed dd 0 tp tn 1
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+"""
+
+
 def signoff_env(bench):
     """($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR as a Path, $SIGNOFF_VDD as a float); exits 2 without them."""
     header = os.environ.get("SIGNOFF_HEADER")

@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
+from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 TEMPS = (-40, 105)
@@ -37,36 +37,15 @@ BANDS = range(16)
 
 
 def deck_text(header, netlist, vdd, points, subckts):
-    vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
-                                               "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "b0", "b1": "b1",
-                                               "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
-    ct_net = "ct" if "ct" in subckts["vco"][0] else "vdd"
-    coil = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, set())
-    buf = port_nets("vco_buf", subckts["vco_buf"][0], {"vdd": "vdd", "vss": "0", "en": "en", "inp": "tp",
-                                                       "inn": "tn", "outp": "op", "outn": "on", "ib": "ibb"}, set())
     lines = [f"""* vco_drift: {len(points)} points
-.include "{header}"
-.include "{netlist}"
-Vdd vdd 0 {{vdd}}
-Iib1 vdd ibv 50u
-Iib2 vdd ibb 50u
-Ven en 0 {{vdd}}
-* run settings, changed by alterparam and a reset before each run: every run solves its own operating
+{vco_chain(header, netlist, subckts, port_nets, "{vdd}", "{vdd/2}")}* run settings, changed by alterparam and a reset before each run: every run solves its own operating
 * point from scratch (alter alone let ngspice start from the last run's state and find a false one)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pvi=0.6
 Vi vint 0 {{pvi}}
-Vprop vprop 0 {{vdd/2}}
 Vs0 b0 0 {{pb0}}
 Vs1 b1 0 {{pb1}}
 Vs2 b2 0 {{pb2}}
 Vs3 b3 0 {{pb3}}
-Xv {' '.join(vco)} vco
-Xl {' '.join(coil)} coil_vco
-Xb {' '.join(buf)} vco_buf
-Cl1 op 0 40f
-Cl2 on 0 40f
-Ed dd 0 tp tn 1
-Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 .options method=trap
 .save v(dd)
 .control

@@ -10,8 +10,9 @@ frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn):
 Then the divider's converter (c2c, the cell that the top instantiates as xc2cd) is driven by an ideal
 differential sine of 0.20 V peak a side, common mode 0.6 V (the converter's input is AC-coupled): about 70 % of
 the ILFD's smallest swing, 0.28 V a side at ff_cold (0.31 at tt, 0.34 at ss_hot: the model bench's ILFD runs,
-mean over its bands, build/sim-fit-10, -6, -9). At 150 mV a side, the converter's design minimum, its n side
-stopped near 4.0 GHz in one mismatch sample at ss_hot (doc/failures.md). The converter drives tspc_div16 on
+mean over its bands, build/sim-fit-10, -6, -9). At 150 mV a side, the converter's design minimum, it has no room
+left under mismatch at ss_hot (3 of 20 samples below 15 %, least 13.3 %, on the converter with stage 3 self-biased;
+doc/failures.md). The converter drives tspc_div16 on
 clk, its dummy on clkb; j0..j7 carry 5 fF pins and fb the PFD's input (10 fF). The sine starts at f_see with the divider in reset, rstb rises at 2.0 ns, and from
 4 ns the frequency rises linearly to CHIRP_TOP x f_see at CHIRP_NS. The input's phase is known in closed form,
 so every check counts input cycles exactly:

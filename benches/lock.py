@@ -270,6 +270,8 @@ Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
 .control
 run
 wrdata {folder / 'loop.dat'} v(fb) v(vint) v(vprop)
+* quit: with a .meas line in the deck, ngspice -b runs the whole transient again after the control block
+quit
 .endc
 .end
 """

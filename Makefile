@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/mystrobe.toml
 LOCKRUN := build/signoff/mystrobe.sim.lock/spec/lock/tt
 
-.PHONY: all lock plot test pytest signoff-run pending clean
+.PHONY: all lock plot test pytest signoff-run pending clean layout
 
 all: lock plot
 
@@ -17,16 +17,34 @@ plot:
 	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png \
 	  "lock bench at tt: whole transistor loop (make lock)"
 
-# CI: the project's own tests, then signoff's run of every check; fails on SIGNOFF FAIL or a failed test,
-# and prints the pending list either way.
-test:
+# The drawn ILFD core: build/layout/ilfd.gds (layout/ilfd.py, the kit's PCells), Magic's extraction of it through
+# signoff (with signoff/ilfd.toml's own extracted netlist emptied), that netlist with each device's fingers merged
+# back (build/layout/ilfd.pex.spice, which signoff/ilfd.toml names) and doc/plots/ilfd_layout.png.
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ilfd.py
+	$(SIGNOFF) extract signoff/ilfd.toml -D pex= --to build/layout/magic --out build/signoff/ilfd-extract ilfd
+	$(PYTHON) layout/pex.py build/layout/magic/ilfd.spice build/layout/ilfd.pex.spice
+	$(PYTHON) layout/plot.py build/layout/ilfd.gds doc/plots/ilfd_layout.png
+
+# CI: the drawn ILFD core first (make layout), then the project's own tests and signoff's run of every check of both
+# configurations: signoff/ilfd.toml (the core alone: DRC, LVS, extraction, ilfd_core_range) runs in the background
+# beside the main one, each into its own log. Fails on SIGNOFF FAIL (or no verdict) in either or a failed test, and
+# prints the pending list and both verdicts either way.
+test: layout
 	@mkdir -p build; status=0; \
+	$(SIGNOFF) run signoff/ilfd.toml > build/signoff-ilfd.log 2>&1 & ilfd_pid=$$!; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	wait $$ilfd_pid; \
+	echo "--- signoff run signoff/ilfd.toml (build/signoff-ilfd.log) ---"; \
+	cat build/signoff-ilfd.log; \
 	tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	tail -n 1 build/signoff-ilfd.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	echo "--- signoff/pending: open rows and parts not built yet ---"; \
 	cat signoff/pending; \
-	tail -n 1 build/signoff-run.log; \
+	echo "$(CONFIG): $$(tail -n 1 build/signoff-run.log)"; \
+	echo "signoff/ilfd.toml: $$(tail -n 1 build/signoff-ilfd.log)"; \
 	exit $$status
 
 clean:

@@ -28,6 +28,18 @@ Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from
   fewer than two locked steps, f_L = sqrt(D^2 - f_beat^2) from the innermost unlocked step.
   Margin, input-referred: low edge f_E - 2 (f_free - f_L); high edge 2 (f_free + f_L) - f_E, f_E the VCO's
   frequency at E or E2 (its own bias still settles by a few MHz), whichever gives the smaller margin.
+  start (design review R21; one per ILFD code undriven, one per code driven), each from a SMALL kick on the ILFD
+        tank (0.2 mA for 20 ps, ~6 mV: both modes start small-signal; the kick of the runs above, ~0.24 V, sits
+        near the final swing), vint at vdd - 0.3 V (the tank highest: rising vint lowers the varactor's
+        capacitance). Undriven: the VCO disabled, as the free runs, SU_FREE_STOP long. Driven: the VCO from its own
+        kick at the same instant, on the band whose table row uses the code (the highest such band; a code no band
+        uses, the nearest band), vprop = vcm + DV_IN (the top of the band: the input nearest the second mode), or
+        vcm - DV_IN for a code below every used one in frequency (codes 14, 15: band 15's bottom is their nearest
+        input), SU_DRIVE_STOP long. The mode is read from the tank voltage op - on (read_mode: the energy in 2.4..4.2
+        GHz, the intended mode, against 5.5..18 GHz, the L1-L2 mode: near 7.3..7.6 GHz at codes 10..12, 6.4..6.8 GHz
+        at code 15, 17 GHz at code 0, with the main tone's harmonics 2..5 removed, by a DFT over a Hann window) in an early window (from where the envelope first
+        reaches half its final value) and a late one (the last MODE_WIN). Intended mode: the second part at least
+        20 dB below the main in the late window and, driven, the ILFD dividing (step_read, as the edge runs).
 Printed (MHz unless named):
   margin_mhz               least margin over the 16 bands and both edges (row ilfd_margin, >= 40 MHz)
   margin_band / margin_edge  the band and edge (0 low, 1 high) that set it
@@ -40,12 +52,25 @@ Printed (MHz unless named):
   sense_offset_mv (the common-mode sense cmx less the tank's mean common mode, largest magnitude: the replica's
   net load on the sense),
   ilfd_power_mw (ILFD supply with its ib, mean over the locked edge runs), wall_s.
-It writes ilfd_free.csv and ilfd_bands.csv in $SIGNOFF_DIR (model/make_table.py reads them) and exits non-zero
-when ngspice fails, a run's output is missing, the ILFD does not oscillate free, or a margin can't be formed.
+  mode_runs (start-up runs), mode_reruns (of them, run again 4 ns longer: still growing or not yet in the intended
+  mode over the first late window), mode_wrong (runs not in the intended mode: row ilfd_start_mode, 0),
+  mode_second_db_max (dB, the largest second part against the main over the runs, late window),
+  mode_early_second_db_max (dB, the same over the early windows), mode_f_second_ghz (GHz, where that largest part
+  peaks if above -40 dB, else 0), mode_h2_db_max and mode_h3_db_max (dB, the main tone's 2nd harmonic with the
+  drive's feed-through at f_vco, and its 3rd), startup_ns_max (ns, the slowest undriven growth from the kick to 90 % of the final envelope, read on
+  0.5 ns spans), mode_free_db_cN and mode_drive_db_cN (dB, each run's late second part), mode_wall_s (s, the
+  start-up runs' share of wall_s).
+It writes ilfd_free.csv and ilfd_bands.csv in $SIGNOFF_DIR (model/make_table.py reads them), and ilfd_mode.csv
+(one row a start-up run), and exits non-zero when ngspice fails, a run's output is missing, the ILFD does not
+oscillate free, a margin can't be formed, or a start-up run does not start, still grows into its late window or
+can't be read (the mode_* figures are then not printed).
 
 Run by signoff (`signoff sim signoff/mystrobe.toml ilfd --corner tt`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_COIL_L. --jobs N runs N decks at once
-(development; sign-off uses one); --bands and --codes take subsets (development).
+(development; sign-off uses one); --bands and --codes take subsets (development; --codes also the start-up runs').
+Development only, never in the configuration's sign-off command: --startup-only runs the start-up runs alone (no
+free or edge runs, no margin, no csv files but ilfd_mode.csv), --startup-kinds free|drive one kind of them,
+--startup-kick-ma the kick's amplitude (0: no kick), --startup-ns their lengths.
 """
 
 import argparse
@@ -54,10 +79,14 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimFailed, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1 / (6.4e9 * 50)             # 50 steps a 6.4 GHz cycle
@@ -73,6 +102,34 @@ FREE_START, FREE_WIN = 12e-9, 4e-9  # free-running: read where the edge runs' E 
 CLOAD = "15f"                       # the two converters' AC-coupled inputs, a side
 LOCK_TOL = 5e-4                     # 2 f_ilfd = f_vco within 1.6 MHz (the bias networks still settle: see step E2)
 PHASE_SPAN = math.radians(20)       # and the phase within a window spans less than this
+KICK_STRONG = "PULSE(0 4m 20p 10p 10p 60p 1)"   # free and edge runs: ~0.24 V on the ILFD tank, near its swing
+# Start-up runs (design review R21): from a SMALL kick, which mode does the ILFD start in?
+# The kick: 0.2 mA for 20 ps (10 ps edges), ~6 fC, ~6 mV on the ~1 pF differential tank: tens of times below the
+# swing and the pairs' overdrive, so both modes start small-signal and the one with more loop gain wins (the 4 mA
+# kick of the other runs, ~0.24 V, already sits near the final swing and would choose the mode itself). Its
+# spectrum is flat within 10 % to 7.5 GHz (sinc of 30 ps), so it favours neither mode.
+KICK_SMALL = "PULSE(0 0.2m 20p 10p 10p 20p 1)"
+MODE_MAIN = (2.4e9, 4.2e9)          # the intended mode: 2.85..3.8 GHz over codes and corners
+MODE_SECOND = (5.5e9, 18e9)         # the L1-L2 mode: near 7.3..7.6 GHz at codes 10..12 (R21), but it follows the
+                                    # bank: 6.4 GHz (ss_hot) .. 6.8 GHz (ff_cold) at code 15 up to 16.5..17.3 GHz at
+                                    # code 0 (AC at vint vdd - 0.3 V); 5.5 GHz: a Hann lobe (1 GHz) above 4.2 GHz
+MODE_HARM = 5                       # the main tone's harmonics 2..5 (up to 19 GHz) are removed before reading it
+MODE_MARGIN_DB = 20                 # intended: the second part at least this far below the main, late window
+MODE_SEEN_DB = -40                  # the second mode's frequency is reported where its part is above this
+MODE_WIN = 2e-9                     # read windows: ~6 cycles of the main tone, 500 MHz bins
+MODE_MIN_WIN = 2e-9                 # shorter windows raise (a Hann main lobe, 2/W, must not span 4.2..5.5 GHz)
+HARM_LIMIT_DB = {2: -40, 3: 0, 4: -40, 5: 0}   # a "harmonic" of the main tone stronger than this (dB against it)
+                                    # is read as the second mode: the differential tank cancels even ones (the 2nd
+                                    # measured at -74 dB and below); odd ones are large (the 3rd up to -18.6 dB driven)
+                                    # and only one above the tone itself is no harmonic
+MODE_MIN_RMS = 1e-3                 # a window quieter than this (V rms) holds no oscillation to read
+MODE_DT = 2e-12                     # the read's uniform grid (the simulator's step is 3.125 ps at most)
+SU_FREE_STOP = 7e-9                 # undriven run: 90 % by 4.5 ns at ss_hot (code 15), then the late window
+SU_DRIVE_STOP = 10e-9               # driven: the VCO's growth and the ILFD's pull-in, 90 % by 7.5 ns at ss_hot (code 14)
+SU_FREE_STEP = 2 * STEP             # undriven: 6.25 ps, 40+ steps a main-mode cycle, 9 of a 17 GHz one (trap neither
+                                    # damps nor grows a mode; measured: same growth and levels as 3.125 ps, f -0.1 %)
+SU_RETRY = 4e-9                     # a run still growing, or not in the intended mode, over its late window is rerun
+                                    # once this much longer (the rerun's reading stands)
 
 
 class BenchError(Exception):
@@ -100,7 +157,8 @@ def bits(code):
     return [(code >> i) & 1 for i in range(4)]
 
 
-def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx_pwl="0 0 1 0"):
+def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx_pwl="0 0 1 0",
+         ilfd_kick=KICK_STRONG, step=STEP):
     vdd = args.vdd
     lvl = lambda b: f"{vdd if b else 0}"
     b, c, k = bits(band), bits(code), [(inj >> i) & 1 for i in range(2)]
@@ -128,12 +186,12 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
               f"Clp op 0 {CLOAD}", f"Cln on 0 {CLOAD}",
               # kicks: a short current pulse across each tank starts it (no .ic: the tank DC is the cell's own)
               "Ikv tn tp PULSE(0 2m 20p 10p 10p 40p 1)",
-              "Iki on op PULSE(0 4m 20p 10p 10p 60p 1)",
+              *([f"Iki on op {ilfd_kick}"] if ilfd_kick else []),
               # step B: an ideal capacitor across the VCO tank (bench only), its value v(cx) in fF
               f"Vcx cx 0 PWL({cx_pwl})",
               "Bcx tp tn I = v(cx)*1e-15*ddt(v(tp)-v(tn))",
               ".options method=trap",
-              f".tran {STEP:.4e} {t_stop:.4e} 0 {STEP:.4e}",
+              f".tran {step:.4e} {t_stop:.4e} 0 {step:.4e}",
               ".control", "run",
               "let dv = v(tp)-v(tn)", "let di = v(op)-v(on)", "let cm = (v(op)+v(on))/2",
               f"wrdata {name}.dat dv di cm v(xd.gp) v(xd.gpb) v(xd.cmx) i(vddi)",
@@ -143,15 +201,10 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
 
 def run_deck(args, name, text):
     folder = Path(args.dir)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / f"{name}.log").write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"Unable to open|no such command|Too (few|many) parameters|singular matrix", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}): {'; '.join(bad[:3])}")
+    try:
+        run_ngspice(text, name, folder)
+    except SimFailed as error:
+        raise BenchError(str(error)) from None
     data = folder / f"{name}.dat"
     if not data.exists():
         raise BenchError(f"{name}: no waveform written")
@@ -218,6 +271,106 @@ def step_read(cols, t0, t1):
     span = max(abs(wrap(a - res["phi"])) for a in angs) * 2 if angs else math.inf
     res["locked"] = res["locked"] and span < PHASE_SPAN
     return res
+
+
+def read_mode(t, v, t0, t1):
+    """Which mode v (the ILFD tank, op - on) oscillates in over [t0, t1] (design review R21).
+
+    v is resampled on a uniform MODE_DT grid, the mean removed and a Hann window applied; its DFT (zero-padded FFT,
+    3.8 MHz bins) gives the main part, the energy in MODE_MAIN (2.4..4.2 GHz, the intended mode at every code and corner) and
+    the main tone f_main (the peak there, refined). The tone and its harmonics 2..MODE_HARM (exactly at k f_main:
+    the drive's own f_vco = 2 f_main when the ILFD divides) are removed by a Hann-weighted least-squares fit;
+    the second part is the residual's energy in MODE_SECOND (5.5..18 GHz, where the L1-L2 mode lies at one code
+    or another), at f_second (its peak). A "harmonic" above HARM_LIMIT_DB[k] of the tone is not removed (no tank
+    oscillation has one: it is the second mode near a multiple of the main tone, whose fit it would enter, or at a
+    multiple of a weak main peak). Returned: second_db = 10 log10(second / main),
+    f_main, f_second, h2_db and h3_db (the harmonics' power against the tone's), amp (the tone's amplitude, V).
+    Raises BenchError when the window is shorter than MODE_MIN_WIN (a 2.4 GHz tone would not resolve from the
+    second band), lies outside the waveform, holds too few points or no signal."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (t1 - t0 >= MODE_MIN_WIN * (1 - 1e-9)):
+        raise BenchError(f"mode window {(t1 - t0) * 1e9:.3f} ns is shorter than {MODE_MIN_WIN * 1e9:.2f} ns")
+    if len(t) < 2 or t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise BenchError(f"mode window {t0 * 1e9:.3f}..{t1 * 1e9:.3f} ns outside the waveform")
+    inside = np.count_nonzero((t >= t0) & (t <= t1))
+    if inside < (t1 - t0) / MODE_DT / 4:
+        raise BenchError(f"mode window {t0 * 1e9:.3f}..{t1 * 1e9:.3f} ns holds only {inside} points")
+    n = int(round((t1 - t0) / MODE_DT)) + 1
+    x = np.linspace(t0, t1, n)
+    y = np.interp(x, t, v)
+    y = y - y.mean()
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / (n - 1))
+    tau = x - t0
+
+    def dft(sig, freqs):
+        return np.exp(-2j * np.pi * np.outer(freqs, tau)) @ (w * sig)
+
+    nfft = 1 << max(17, int(n - 1).bit_length())                # zero-padded: 3.8 MHz bins at MODE_DT = 2 ps
+    grid = np.fft.rfftfreq(nfft, MODE_DT)
+    spec = np.abs(np.fft.rfft(w * y, nfft)) ** 2
+    in_main = (grid >= MODE_MAIN[0]) & (grid <= MODE_MAIN[1])
+    in_second = (grid >= MODE_SECOND[0]) & (grid <= MODE_SECOND[1])
+    e_main = spec[in_main].sum()
+    rms = float(np.sqrt(np.mean(y * y)))
+    if not (rms >= MODE_MIN_RMS and e_main > 0):
+        raise BenchError(f"mode window {t0 * 1e9:.3f}..{t1 * 1e9:.3f} ns holds no signal ({rms * 1e3:.3g} mV rms)")
+    k = int(np.argmax(np.where(in_main, spec, -1.0)))
+    lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
+    for _ in range(40):                                         # golden-section refine of the peak
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if abs(dft(y, [m1])[0]) > abs(dft(y, [m2])[0]):
+            hi = m2
+        else:
+            lo = m1
+    f_main = 0.5 * (lo + hi)
+    cols = [np.ones(n)]
+    for h in range(1, MODE_HARM + 1):
+        cols += [np.cos(2 * np.pi * h * f_main * tau), np.sin(2 * np.pi * h * f_main * tau)]
+    a = np.array(cols).T
+    sw = np.sqrt(w)
+    floor = lambda r: 10 * math.log10(max(r, 1e-30))
+
+    def fit(keep):
+        coef = np.linalg.lstsq(a[:, keep] * sw[:, None], y * sw, rcond=None)[0]
+        return coef, y - a[:, keep] @ coef
+
+    every = list(range(2 * MODE_HARM + 1))
+    coef, resid = fit(every)
+    p = [0.5 * (coef[2 * h - 1] ** 2 + coef[2 * h] ** 2) for h in range(1, MODE_HARM + 1)]
+    h_db = [floor(x / p[0]) if p[0] > 0 else 300.0 for x in p[1:]]
+    # a tone at k f_main above HARM_LIMIT_DB[k] is no harmonic of the tank's oscillation: the second mode near a
+    # multiple of the main tone, or at a multiple of a weak main peak; it stays in the residual. (A second-mode
+    # tone within ~0.5 GHz of 3 or 5 f_main and below the tone can't be told from the harmonic in a 2 ns window:
+    # it is read as the harmonic, h3_db.)
+    keep = [0, 1, 2] + [c for h in range(2, MODE_HARM + 1) if h_db[h - 2] < HARM_LIMIT_DB[h]
+                        for c in (2 * h - 1, 2 * h)]
+    if len(keep) < len(every):
+        resid = fit(keep)[1]
+    rspec = np.abs(np.fft.rfft(w * resid, nfft)) ** 2
+    e_second = rspec[in_second].sum()
+    return {"second_db": floor(e_second / e_main), "f_main": f_main,
+            "f_second": float(grid[in_second][int(np.argmax(rspec[in_second]))]),
+            "h2_db": h_db[0], "h3_db": h_db[1], "amp": math.sqrt(2 * p[0])}
+
+
+def intended(reading, divides=None):
+    """The ILFD is in its intended mode: the second part at least MODE_MARGIN_DB below the main over the late
+    window, and (driven runs) the ILFD dividing, 2 f_ilfd = f_vco (step_read, as the edge runs)."""
+    return reading["second_db"] <= -MODE_MARGIN_DB and divides in (None, True)
+
+
+def envelope(t, v, span=0.5e-9):
+    """[(t_end, max |v| over the span before it)] on consecutive spans from the waveform's start (a span ending
+    at the waveform's last point is left out)."""
+    out, t_next = [], t[0] + span
+    peak = 0.0
+    for i in range(len(t)):
+        if t[i] > t_next:
+            out.append((t_next, peak))
+            peak, t_next = 0.0, t_next + span
+        peak = max(peak, abs(v[i]))
+    return out
 
 
 def wrap(a):
@@ -329,6 +482,74 @@ def margin_of(run, f_free):
             "margin": margin, "beyond": beyond, "locked": [s["locked"] for s in (a, e, b, e2)]}
 
 
+def startup_run(args, ports, code, band, inj, driven, kick, t_stop, side=1, retry=True):
+    """One start-up run (design review R21): the ILFD kicked small at code CODE, vint at vdd - VEDGE (the tank at
+    its highest: rising vint lowers the varactor's capacitance, so both modes sit highest, the main one nearest
+    the second). Undriven: the VCO disabled, as the free runs. Driven: the VCO on band BAND from its own kick,
+    vprop = vcm + DV_IN (the VCO at the top of its band, as far up as step A of the edge runs goes), so the input
+    is the highest the band gives; the ILFD kicked small at the same instant. Mode read over an early window
+    (from where the ILFD's envelope first reaches half its final value) and a late one (the run's last MODE_WIN);
+    driven runs must also divide over the late window (step_read, as the edge runs). A run still growing into
+    its late window (a slower corner or a drawn core) is rerun once SU_RETRY longer, then fails; a run not in the
+    intended mode is rerun once SU_RETRY longer (a slow pull-in), and its rerun's reading stands."""
+    vdd = args.vdd
+    vint = vdd - VEDGE
+    vprop = vdd / 2 + (DV_IN * side if driven else 0.0)
+    name = f"start_{'drive' if driven else 'free'}_c{code}" + (f"_b{band}" if driven else "")
+    cols = run_deck(args, name, deck(args, ports, name, band, code, inj, vint, driven,
+                                     f"0 {vprop:.4f} 1 {vprop:.4f}", t_stop, ilfd_kick=kick,
+                                     step=STEP if driven else SU_FREE_STEP))
+    t, di = cols[0], cols[2]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise BenchError(f"{name}: waveform ends at {t[-1] * 1e9:.3f} ns, not {t_stop * 1e9:.3f} ns")
+    env = envelope(t, di)
+    final = env[-1][1]
+    if not final > 0.05:
+        raise BenchError(f"{name}: the ILFD did not start (late peak {final * 1e3:.1f} mV a differential)")
+    t_half = next(te for te, pk in env if pk >= 0.5 * final)
+    t_grow = next(te for te, pk in env if pk >= 0.9 * final)   # the span's end: a bound on the growth time
+    t_late = t_stop - MODE_WIN
+    if t_grow > t_late:
+        if not retry:
+            raise BenchError(f"{name}: still growing into the late window ({t_grow * 1e9:.2f} ns > "
+                             f"{t_late * 1e9:.2f} ns) after a rerun {SU_RETRY * 1e9:g} ns longer")
+        print(f"  {name}: still growing into the late window ({t_grow * 1e9:.2f} ns > {t_late * 1e9:.2f} ns): "
+              f"rerun {SU_RETRY * 1e9:g} ns longer", flush=True)
+        return startup_run(args, ports, code, band, inj, driven, kick, t_stop + SU_RETRY, side, retry=False)
+    early = read_mode(t, di, max(t_half - 0.5e-9, 0.0), min(max(t_half - 0.5e-9, 0.0) + MODE_WIN, t_stop))
+    late = read_mode(t, di, t_late, t_stop)
+    res = {"name": name, "code": code, "band": band, "driven": driven, "vint": vint, "vprop": vprop,
+           "early": early, "late": late, "t_grow": t_grow, "t_half": t_half, "amp": late["amp"],
+           "divides": None, "fv": float("nan")}
+    if driven:
+        step = step_read(cols, t_late, t_stop)
+        res["divides"], res["fv"] = step["locked"], step["fv"]
+    res["ok"] = intended(late, res["divides"])
+    res["rerun"] = not retry
+    if not res["ok"] and retry:
+        # a slow pull-in (ss_hot, codes 12 and 14 driven: the ILFD starts near its own frequency and locks after
+        # ~9 ns) is not a wrong mode: the judgement is where the run lands, so read it again later
+        print(f"  {name}: not in the intended mode over {t_late * 1e9:.1f}..{t_stop * 1e9:.1f} ns (second "
+              f"{late['second_db']:.1f} dB, {'divides' if res['divides'] else 'does not divide'}): rerun "
+              f"{SU_RETRY * 1e9:g} ns longer", flush=True)
+        return startup_run(args, ports, code, band, inj, driven, kick, t_stop + SU_RETRY, side, retry=False)
+    return res
+
+
+def startup_jobs(table, codes):
+    """(code, band) of the driven runs. A code the table uses: the highest band using it (the input nearest the
+    second mode). A code no band uses (0, 1, 14, 15 in today's table): the nearest band, the band of the nearest
+    used code at the end facing the code (codes below the used ones sit higher in frequency: band 0's side)."""
+    bands_of = {}
+    for b in sorted(table):
+        bands_of.setdefault(table[b][0], []).append(b)
+    jobs = []
+    for c in codes:
+        u = min(bands_of, key=lambda x: (abs(x - c), x))
+        jobs.append((c, max(bands_of[u]) if c > u else min(bands_of[u]), -1 if c > u else 1))
+    return jobs
+
+
 def table_codes(auto, free_by_code, band_mid):
     table = ROOT / "model/table.csv"
     if not auto:
@@ -344,6 +565,78 @@ def table_codes(auto, free_by_code, band_mid):
             raise BenchError("model/table.csv does not hold bands 0..15")
         return rows, "model/table.csv"
     return None, "auto"
+
+
+def startup_section(args, ports, table, inj_of, pool, started):
+    """The start-up runs (design review R21): every code undriven and driven, each from a small kick; prints one
+    line a run and the mode_* figures, writes ilfd_mode.csv. Returns 0, or 1 when a run failed or could not be
+    read (the figures are then not printed: never a zero in their place)."""
+    t0 = time.time()
+    codes = parse_list(args.codes)
+    if args.startup_kick_ma is None:
+        kick = KICK_SMALL
+    elif args.startup_kick_ma == 0:
+        kick = None
+    else:
+        kick = f"PULSE(0 {args.startup_kick_ma:g}m 20p 10p 10p 20p 1)"
+    stop_free, stop_drive = SU_FREE_STOP, SU_DRIVE_STOP
+    if args.startup_ns:
+        stop_free, stop_drive = (float(x) * 1e-9 for x in args.startup_ns.split(","))
+    kinds = set(args.startup_kinds.split(","))
+    if not kinds or kinds - {"free", "drive"}:
+        print(f"Error: --startup-kinds takes free, drive or both, not {args.startup_kinds}")
+        return 1
+    jobs = [(c, 0, False, stop_free, 0) for c in codes] if "free" in kinds else []
+    jobs += [(c, b, True, stop_drive, side) for c, b, side in startup_jobs(table, codes)] if "drive" in kinds else []
+    try:
+        runs = list(pool.map(lambda j: startup_run(args, ports, j[0], j[1], inj_of[j[1]], j[2], kick, j[3], j[4]),
+                             jobs))
+    except BenchError as error:
+        print(f"Error: start-up run (R21): {error}")
+        return 1
+    for r in runs:
+        e, l = r["early"], r["late"]
+        drive = (f"driven, band {r['band']:2d} vprop {r['vprop']:.3f} V, f_vco {r['fv'] / 1e9:.4f} GHz, "
+                 f"{'divides' if r['divides'] else 'DOES NOT DIVIDE'}" if r["driven"] else "undriven")
+        print(f"  start code {r['code']:2d} {drive}{' (rerun)' if r['rerun'] else ''}: 90 % by "
+              f"{r['t_grow'] * 1e9:.1f} ns, amp {r['amp']:.3f} V; "
+              f"early (from {max(r['t_half'] - 0.5e-9, 0) * 1e9:.1f} ns) f {e['f_main'] / 1e9:.4f} GHz second "
+              f"{e['second_db']:.1f} dB at {e['f_second'] / 1e9:.2f}; late f {l['f_main'] / 1e9:.4f} GHz second "
+              f"{l['second_db']:.1f} dB at {l['f_second'] / 1e9:.2f}, h2 {l['h2_db']:.1f} dB: "
+              f"{'intended mode' if r['ok'] else 'WRONG MODE'}", flush=True)
+    with open(Path(args.dir) / "ilfd_mode.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["code", "driven", "band", "vint_v", "vprop_v", "f_vco_ghz", "divides", "grow_ns", "amp_v",
+                      "early_f_ghz", "early_second_db", "early_f_second_ghz", "late_f_ghz", "late_second_db",
+                      "late_f_second_ghz", "late_h2_db", "late_h3_db", "intended"])
+        for r in runs:
+            e, l = r["early"], r["late"]
+            out.writerow([r["code"], int(r["driven"]), r["band"] if r["driven"] else "", f"{r['vint']:.4f}",
+                          f"{r['vprop']:.4f}", f"{r['fv'] / 1e9:.6f}" if r["driven"] else "",
+                          "" if r["divides"] is None else int(r["divides"]), f"{r['t_grow'] * 1e9:.2f}",
+                          f"{r['amp']:.4f}", f"{e['f_main'] / 1e9:.6f}", f"{e['second_db']:.2f}",
+                          f"{e['f_second'] / 1e9:.3f}", f"{l['f_main'] / 1e9:.6f}", f"{l['second_db']:.2f}",
+                          f"{l['f_second'] / 1e9:.3f}", f"{l['h2_db']:.2f}", f"{l['h3_db']:.2f}", int(r["ok"])])
+    worst = max(runs, key=lambda r: r["late"]["second_db"])
+    seen = worst["late"]["second_db"] > MODE_SEEN_DB
+    for r in runs:
+        print(f"mode_{'drive' if r['driven'] else 'free'}_db_c{r['code']} = {r['late']['second_db']:.2f}")
+    print(f"mode_second_db_max set by code {worst['code']} {'driven' if worst['driven'] else 'undriven'}")
+    print(f"mode_runs = {len(runs)}")
+    print(f"mode_reruns = {sum(1 for r in runs if r['rerun'])}")
+    print(f"mode_wrong = {sum(1 for r in runs if not r['ok'])}")
+    print(f"mode_second_db_max = {worst['late']['second_db']:.2f}")
+    print(f"mode_early_second_db_max = {max(r['early']['second_db'] for r in runs):.2f}")
+    print(f"mode_f_second_ghz = {worst['late']['f_second'] / 1e9 if seen else 0:.4f}")
+    print(f"mode_h2_db_max = {max(r['late']['h2_db'] for r in runs):.2f}")
+    print(f"mode_h3_db_max = {max(r['late']['h3_db'] for r in runs):.2f}")
+    free_runs = [r for r in runs if not r["driven"]]
+    if free_runs:
+        print(f"startup_ns_max = {max(r['t_grow'] for r in free_runs) * 1e9:.2f}")
+    print(f"mode_wall_s = {time.time() - t0:.1f}")
+    if started is not None:
+        print(f"wall_s = {time.time() - started:.1f}")
+    return 0
 
 
 def parse_list(text):
@@ -366,7 +659,19 @@ def main():
     parser.add_argument("--auto-codes", action="store_true", default=os.environ.get("ILFD_AUTO_CODES") == "1",
                         help="development: codes from the free-running centres, not model/table.csv")
     parser.add_argument("--bands", default="0-15", help="development: a subset, e.g. 0,7,15")
-    parser.add_argument("--codes", default="0-15", help="development: free-running runs of these codes only")
+    parser.add_argument("--codes", default="0-15", help="development: free-running and start-up runs of these "
+                        "codes only")
+    parser.add_argument("--startup-only", action="store_true",
+                        help="development: the start-up runs alone (no free or edge runs, no margin; of the csv "
+                        "files only ilfd_mode.csv)")
+    parser.add_argument("--startup-kick-ma", type=float, default=None,
+                        help="development: the ILFD's start-up kick in mA (0: none, the ILFD starts from its DC "
+                        "operating point; the VCO's own kick stays, as in the free runs); default 0.2 mA for 20 ps")
+    parser.add_argument("--startup-kinds", default="free,drive",
+                        help="development: which start-up runs (free: undriven, drive: driven), default both")
+    parser.add_argument("--startup-ns", default=None,
+                        help="development: start-up run lengths FREE,DRIVE in ns (default "
+                        f"{SU_FREE_STOP * 1e9:g},{SU_DRIVE_STOP * 1e9:g})")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd) or math.isnan(args.coil_l):
         sys.exit("ilfd.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_COIL_L")
@@ -379,7 +684,14 @@ def main():
         ports = {c: subckt_ports(text, c) for c in ("vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd")}
         has_inj = "k0" in ports["ilfd"]
         table, source = table_codes(args.auto_codes, None, None)
+        table_all = dict(table) if table else None            # every band: the start-up runs' bands (R21)
+        inj_all = {b: (table_all[b][1] if has_inj else 0) for b in table_all} if table_all else None
         print(f"ilfd ports: {' '.join(ports['ilfd'])}; vco ports: {' '.join(ports['vco'])}; codes from {source}")
+        if args.startup_only:
+            if table is None:
+                raise BenchError("--startup-only needs model/table.csv (the driven runs' bands)")
+            inj_of = {b: (table[b][1] if has_inj else 0) for b in table}
+            return startup_section(args, ports, table, inj_of, pool, started)
         vhi = args.vdd - VEDGE
         codes = parse_list(args.codes)      # every code's free-running range, for the table's choice and the model
         if table:
@@ -454,6 +766,17 @@ def main():
                           f"{math.degrees(r['drift']) * 1e-9:.3f}",
                           "".join("L" if x else "u" for x in r["locked"])])
 
+    startup_failed = False
+    if table_all is not None:
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs))
+        try:
+            startup_failed = startup_section(args, ports, table_all, inj_all, pool, None) != 0
+        finally:
+            pool.shutdown()
+    else:
+        print("Error: start-up runs (R21) not run: --auto-codes has no table to take the driven runs' bands from")
+        startup_failed = True
+
     for r in runs:
         n, e = r["band"], r["edge"]
         print(f"margin_{e}_band{n} = {r['margin'] / 1e6:.3f}")
@@ -478,7 +801,7 @@ def main():
     print(f"ilfd_power_mw = {sum(r['bias']['p_mw'] for r in runs) / len(runs):.4f}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"margin_mhz = {worst['margin'] / 1e6:.3f}")
-    return 0
+    return 1 if startup_failed else 0
 
 
 if __name__ == "__main__":

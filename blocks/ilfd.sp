@@ -22,6 +22,10 @@
 * frequency falls, ~50 MHz a code at the output. Varactor: NMOS (rfmode=1), channel on vint, gate
 * AC-coupled from the tank and held at 0.88 vdd as the VCO's integral varactor A: rising vint raises f.
 * en low pulls the ib diode to vss: tail and replica off, the tank rests near vdd.
+* Layout: the core is drawn (layout/ilfd.py, `make layout`) and signed off alone by signoff/ilfd.toml. Every
+* bench simulates Magic's capacitance-only extraction of it (signoff/mystrobe.toml's [[cell]] ilfd), which takes
+* the place of the estimated wire loads (the Cw_ capacitors of design review R19) that this netlist carried
+* before; it carries none now, since LVS refuses ideal elements.
 *
 * Peaking coil, re-derived for this tank (the reference starts from k12 = 0.6, L_inj/L1,eff = 2.2):
 * 1. Gap gain. The reference's eq. (3) adds to the transformer ratio a resonance of L_inj with C_T;
@@ -140,15 +144,6 @@ XCB3 l2n b3 cap_cmim w=20u l=52u $ 8x LSB cap
 XRA3 a3 bb3 vss rppd w=0.5u l=20u b=0 $ plate bias
 XRB3 b3 bb3 vss rppd w=0.5u l=20u b=0 $ plate bias
 *
-* --- estimated wire loads (design review R19): plain capacitors to vss; a drawn core drops them
-Cw_op op vss 12f $ wire: tank op from the pairs through varactor, XCF and the sense to coil L1's end (~120 um, top metal)
-Cw_on on vss 12f $ wire: tank on, matched
-Cw_ljp ljp vss 6f $ wire: gap ljp from L_inj's end to the injector's drain (~60 um)
-Cw_ljn ljn vss 6f $ wire: gap ljn, matched
-Cw_injp injp vss 8f $ wire: injp from the buffer's output to XCIN (~80 um, routed beside injn)
-Cw_injn injn vss 8f $ wire: injn from the buffer's output to XCIP, matched
-Cw_l2p l2p vss 8f $ wire: L2's end over the bank's four capacitors (~80 um)
-Cw_l2n l2n vss 8f $ wire: L2's other end, matched
-Cw_vint vint vss 15f $ wire: vint from cp_int's Ci to both varactors (~150 um)
-Cw_ib ib vss 10f $ wire: ib from the bias cell (~100 um)
+* --- wire loads: the core is drawn (layout/ilfd.py); its extracted netlist carries its wiring, so the
+* estimated wire loads of design review R19 are gone from this schematic (LVS refuses ideal elements)
 .ends ilfd

@@ -14,8 +14,10 @@ converters; pumps), searches the joint band table (VCO bank and ILFD bank togeth
 check through the vint tie), trims the proportional pump by reference code and band, detects lock, loss of
 lock and three error conditions, and holds the register block. A behavioural model (Verilog-A through
 OpenVAF, an XSPICE PFD, the logic through Verilator and d_cosim, the C bring-up of fw/ compiled into it) is
-fitted to the transistor blocks at each corner. The drawn ILFD core, the logic's flow, the noise budget, the
-output's duty cycle and the datasheet are not built yet (see the pending list).
+fitted to the transistor blocks at each corner. The ILFD core is drawn with the kit's PCells (layout/ilfd.py) and
+signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
+simulates its extraction. The loop bench (the model against the transistors on a phase step), the logic's flow, the
+noise budget, the output's duty cycle and the datasheet are not built yet (see the pending list).
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
@@ -54,7 +56,9 @@ are the specification's.
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.412 / 1.357 / 1.478 | stress bench, build/sim-rfvco-19, -20, -18 | met on the schematic |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 431.3 / 269.5 / 593.2 (band 14, high edge, each) | ilfd bench, build/sim-ilfd-11, -13, -12 | met on the schematic; the drawn core is the next issue's |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (schematic: 431.3 / 269.5 / 593.2, band 14) | ilfd bench, build/sim-lay-ilfd-2, -3, -4 (development runs with `--jobs`; -5, -6, -7 with the start-up runs gave the same margins) | met on the drawn core |
+| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB) | ilfd bench's start-up runs on the drawn core, build/sim-r21-3, -2, -1 (--startup-only development runs) and build/sim-lay-ilfd-5, -6, -7 | met |
+| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in the tree (SIGNOFF PASS: DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench, build/sim-pump-40, -41, -42 | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
 | bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.353 / 4.722 / 5.798 | model bench in CI's run of bc2c462 (build/sim-fit-6, -11, -10 gave the same) | met |
@@ -62,11 +66,11 @@ are the specification's.
 | lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
 | div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of bc2c462 (build/sim-div-5-tt, build/sim-div-mc3, build/sim-div-5-ff_cold gave the same) | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 6.55 to 40; 6 samples below 15 | div bench in CI's run of bc2c462 (build/sim-div-mc3 gave the same) | pending: the converter's duty cycle under mismatch (doc/review.md, R16) |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (nominal 33.34), with the converter's stage 3 self-biased (the first converter: 6.55 to 40, 6 samples below 15) | div bench, build/sim-c2c-1 (a development run on a copy of the tree) | met |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of bc2c462 (build/sim-lead-logic2) | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench, build/sim-rfvco-21, -22, -23 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match | ≤ 20 % | not measured | the loop bench is the next issue's | pending |
+| model_match | ≤ 20 % | not measured in sign-off (a first development run of the loop bench at tt on the schematic ILFD gave 27.98 %: the model answers the step slower than the transistors; cause traced to vprop's filter as fitted out of place, not yet mended) | the loop bench is not in the tree yet | pending |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
@@ -86,6 +90,13 @@ run of bc2c462, drawn by benches/plot_lock.py from its run folder (`make plot` d
 
 ![lock at tt](doc/plots/lock_tt.png)
 
+The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
+589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
+right; MOS devices below the Metal4 channel, MIM capacitors and rppd resistors above; the coils stay pi models
+outside, at its pins.
+
+![drawn ILFD core](doc/plots/ilfd_layout.png)
+
 ### Bench wall times (one core a run; CI's run of bc2c462 on a clean clone, all benches side by side)
 
 | Bench | What it runs | Wall time a corner |
@@ -94,11 +105,13 @@ run of bc2c462, drawn by benches/plot_lock.py from its run folder (`make plot` d
 | vco | 16 bands × 5 control points | 10 to 12 minutes (development runs) |
 | vco_drift | 16 bands at -40 and 105 °C | 11.6 to 12.6 minutes |
 | stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.4 to 2.6 minutes |
-| ilfd | 32 free-running runs and 32 four-step edge runs | 33.5 to 35.6 minutes (not the plan's 10; see doc/review.md) |
+| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 35 to 37 minutes of one core a corner (development runs' CPU time; the start-up runs about 5 of them) |
 | pump | VCO gain runs, then three closed-loop runs | 6.7 to 7.9 minutes |
 | model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 24.4 to 24.7 minutes |
 | logic | Verilator build and 40 cases | about 1 minute |
 | div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.4 to 3.4 minutes a run |
+| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down | about 4 minutes a corner; the whole `signoff run signoff/ilfd.toml` (DRC, LVS, extraction, three corners) 4.5 minutes, beside the main run |
+| make layout | the GDS, Magic's extraction through signoff, the fingers merged, the plot | 15 seconds |
 | faults | stress and pump faults at every corner, two logic faults | 15 minutes in all, after the benches |
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
@@ -118,12 +131,14 @@ the design reviews (R1 to R21) and each case of the second review to its test or
 ## Commands
 
     make        # the lock bench at tt (whole transistor loop) and doc/plots/lock_tt.png
-    make test   # what CI runs: the project's tests (pytest), then `signoff run signoff/mystrobe.toml`
+    make layout # the drawn ILFD core: build/layout/ilfd.gds, its extraction, doc/plots/ilfd_layout.png
+    make test   # what CI runs: make layout, the project's tests (pytest), then `signoff run` of
+                # signoff/mystrobe.toml and, beside it, of signoff/ilfd.toml (the drawn core alone)
     python3 model/make_table.py --ilfd RUN --vco RUN   # the joint table from an ilfd and a vco run at tt
     make -C fw test                                    # the C bring-up against a fake register file
 
-`make test` fails on SIGNOFF FAIL or a failed test and prints `signoff/pending`, the one list of rows not
-met and parts not built yet.
+`make test` fails on SIGNOFF FAIL (or no verdict) in either configuration or a failed test and prints
+`signoff/pending`, the one list of rows not met and parts not built yet, and both verdicts.
 
 ## Tools
 
@@ -132,15 +147,17 @@ IHP SG13G2 kit in $PDK_ROOT). Its last line is the verdict: only SIGNOFF PASS is
 means that everything that failed is on the pending list; SIGNOFF FAIL means that something not listed
 failed. The project's own tests use pytest; the plots use matplotlib; the model's fit and the ilfd bench use
 numpy (`.ci/run` installs them, and gcc, g++ and patch). The logic bench and the co-simulation use Verilator
-(and ngspice's vlnggen), the model OpenVAF: they come with this machine's image, and CI stops if one is missing.
+(and ngspice's vlnggen), the model OpenVAF, `make layout` KLayout with the kit's PCells (its Python module draws
+the plot): they come with this machine's image, and CI stops if one is missing.
 
 ## Layout of the repository
 
 `blocks/` one leaf cell a file (`mystrobe_top.sp` wires them and is included by decks, never listed);
-`benches/` the plain decks and the command benches' scripts (lock, stress, vco_drift, ilfd, pump; `logic/` the
-logic's bench); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
+`benches/` the plain decks and the command benches' scripts (lock, stress, vco_drift, ilfd, ilfd_core, pump, div,
+the shared ngspice runner spice.py; `logic/` the logic's bench); `layout/` the ILFD core's klayout.db script
+(ilfd.py), the extraction's finger merge (pex.py) and the plot (plot.py); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
 table; `fw/` the C bring-up and its register header; `model/` the Verilog-A model, its fit (the model bench),
 the co-simulation harness (`cosim/`, `harness.py`), the table's generator and the table, and the behavioural
-stand-ins the loop was first closed on; `signoff/` the configuration, the copy of the locked limits, the
-pending list; `doc/` the review table, the design failures, plots; `tests/` the project's own tests, their
+stand-ins the loop was first closed on; `signoff/` the configuration, the drawn core's own configuration (ilfd.toml), the copy of the locked
+limits, the pending list; `doc/` the review table, the design failures, plots; `tests/` the project's own tests, their
 cases and the planted faults (`tests/faults/`).

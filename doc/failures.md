@@ -261,13 +261,82 @@ clock the divider can see at the corner to 1.4 times it; each failure below was 
   stopped (17.6 % against 25.7 % at the nominal). Cause: at 150 mV, half of the ILFD's smallest swing, the
   converter's four gain stages have little gain to spare at 4 GHz at ss_hot, and mismatch takes the rest. Not
   changed here (the converter also drives the output, whose duty cycle is the last issue's): the div bench drives
-  it at 0.2 V a side, 70 % of the ILFD's smallest swing, and this note keeps the 150 mV limit on record.
-- **Under mismatch at ss_hot the divider with its converter still falls short of 15 % (open).** Seen: at 0.2 V a
+  it at 0.2 V a side, 70 % of the ILFD's smallest swing, and this note keeps the 150 mV limit on record. With stage 3
+  self-biased (below) there is still no room at 150 mV: 3 of 20 samples at ss_hot below 15 %, least 13.3 %
+  (div.py at 0.15 V a side, build/sim-c2c-8, a development run on a copy of the tree).
+- **Under mismatch at ss_hot the divider with its converter fell short of 15 %.** Seen: at 0.2 V a
   side, 6 of 30 samples stopped between 3.64 and 3.87 GHz (least 6.55 %, sample 24; nominal 33.3 %; build/sim-div-mc3),
   fb first and the converter's output a few ns later. Cause, shown on sample 24 (its deck rerun by hand with an ideal
   clock into the divider and the converter beside it on a 25 fF load, build/sim-div-mc3/spec/div/ss_hot_sample_24/
   ideal.sp): the divider alone divides to 4.42 GHz (29.6 %), while the converter's duty cycle falls from 43.9 % at
   3.47 GHz to 36.9 % at 3.65 GHz, 10.6 % at 3.74 GHz, and then it stops. Its gain stages after the first are biased
-  by the stage before, so their mismatch offsets add up and skew the duty cycle until the edges vanish. Not fixed
-  yet: the converter needs every stage held at its own trip point (or a duty-cycle loop), which the output's
-  duty-cycle row needs as well; div_margin_mismatch stays on the pending list.
+  by the stage before, so their mismatch offsets add up and skew the duty cycle until the edges vanish. Fix: stage 3
+  AC-coupled (96 fF MIM) and self-biased (80-square rppd) like stage 1, so each offset passes one stage's gain at
+  most before a self-biased input takes it out: 30 samples at ss_hot 23.7 to 35.15 %, nominal 33.34 %
+  (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1, a development run on
+  a copy of the tree); tt and ff_cold nominal still 40 %, the chirp's top (build/sim-c2c-2n, -3n). Re-biasing stages
+  2 and 3 both was tried on 14 samples: 15.4 to 25.7 %, nominal 25.7 % (the second coupling cap's bottom-plate load
+  on stage 1 costs more gain than the offset it removes).
+
+## The lock bench ran its loop twice (benches/lock.py)
+
+- **Seen:** the loop deck's log in CI's run of bc2c462 holds two "Initial Transient Solution" lines; the loop took
+  3717 s of ngspice's analysis time, half of it spent on a second pass that nothing read. **Cause:** ngspice -b with a .control block
+  that runs the analysis runs the deck's .tran once more after the block when the deck also holds a .meas line
+  (a 1 us RC deck run by hand: two transient runs with a .meas line, one without it, one with `quit` at the
+  block's end).
+  **Fix:** the loop deck ends its control block with `quit`; the figures come from the first pass as before (its
+  wrdata and its .meas). Found while building the loop bench, whose decks end the same way.
+
+## The drawn ILFD core and its start-up (issue 7; layout/, signoff/ilfd.toml, benches/ilfd.py)
+
+Layout failures met while drawing the core (layout/ilfd.py; development runs of `signoff run` on a configuration
+of the core alone and `klayout -zz -r layout/ilfd.py`, previous session):
+- **Every stub at x = 0.** Seen: the script's own spacing check (no two nets' Metal3/4/5 shapes within 0.21 um)
+  stopped the first drawing with vint touching 20 other nets. Cause: mos() read the PCell's finger strips and gates
+  in the PCell's own coordinates and forgot the device's x. Fix: add x.
+- **A failing layout script passed make.** Seen: klayout -r printed nothing and exited 0 on
+  `raise SystemExit("message")`. Cause: klayout's handling of SystemExit with a message. Fix: fail() prints to
+  stderr and calls sys.exit(1); shown by four one-line scripts run through `klayout -zz -r`.
+- **DRC, first run:** M2.d 242, M3.d 36, M4.d 36 (the 1 x 1 via stacks' pads, 0.29 x 0.2 um, below 0.144 um2 where a
+  stack only passes a metal), MIM.e 13 and TM1.b 13 (the top plate's TopMetal1 tab stopped at the MIM's edge, while
+  the PCell's own plate starts 0.2 um inside it for every size but 10 x 10), Pin.f_M4 4 (a pin box longer than its
+  track). Fix: a 0.29 x 0.5 um pad on each metal a stack passes or ends on; the tab at the plate's own width,
+  overlapping it by 0.3 um; the pin box inside the track. Second run: DRC clean.
+- **LVS, first run:** 52 nets against 39, 13 capacitors' top plates alone on their own nets. Cause: as above, the
+  TopMetal1 tab never reached the PCell's plate except on the 10 x 10 capacitors. Fix: as above; the circuits then
+  match uniquely.
+- **The extracted core too slow to simulate.** Seen: Magic extracts one PSP instance a gate finger, 765 for the
+  core's 30 devices; a 2 ns piece of the range bench took 32 s, so each 160 ns sweep would take about 40 minutes.
+  Fix: layout/pex.py merges the fingers that share drain/source, gate, bulk, model, length and flags back into one
+  instance (w and ng summed, areas and perimeters summed), every capacitor kept; signoff's pex check passes on it
+  and its LVS matches. The range bench then runs about 4 minutes a corner.
+- **`signoff extract` gave back the project's own netlist.** Seen: pex.py reported 30 fingers merged into 30
+  devices once the configuration named its own extraction. Cause: with `extracted` set, `signoff extract` writes
+  that netlist, not Magic's. Fix: `extracted = "$pex"` with [vars] pex, and `make layout` calls `signoff extract
+  signoff/ilfd.toml -D pex= ...` to get Magic's own.
+- **Tank wiring far above the schematic's estimate.** Seen: with the tail drawn as 44 separate units in a 220 um
+  row between the pair halves, op and on carried 151 / 154 fF of extracted wiring (estimate 12 fF) and the core's
+  range at tt was 775.5 MHz about 6.26 GHz (schematic 839.2 MHz about 6.43 GHz). Cause: the tail's 44 units, each
+  with its own tie, gate strap and gap, set the distance between the pair halves, and op and on ran on adjacent
+  tracks. Fix: the tail drawn as two halves of 22 units, op and on two tracks apart: 124.5 / 128.1 fF, range
+  828.6 MHz about 6.34 GHz at tt. Still about ten times the estimate (metal over the 160 um PMOS halves and their
+  n-well, and the tracks across the core): the ILFD's centre at code 7 sits about 90 MHz (input) lower than on the
+  schematic, so the joint table's ILFD codes were measured again on the drawn core (one code lower for bands 1 and 5
+  to 11, 13 and 14, two lower for bands 2 to 4, the same for bands 0, 12 and 15; model/table.csv names the runs).
+- **The range bench's sweep cut the range at ff_cold.** Seen: on the schematic the locked span ran to 7.276 GHz
+  with the sweep ending at 7.3 GHz, so the 1161 MHz printed was only a lower bound. Fix: sweep 5.3 to 7.5 GHz at
+  the same 12 MHz/ns, and the bench prints cut_by_sweep (1 when the span reaches within 1 % of an end).
+
+The start-up check (design review R21; `signoff sim ... ilfd --corner C` with the development option
+--startup-only, on copies of the tree):
+- **A slow pull-in read as a wrong-mode start.** Seen: at ss_hot codes 12 (band 13) and 14 (band 15) driven did not
+  divide over 8 to 10 ns (2 f_ilfd / f_vco - 1 = 5.2e-4 and 5.7e-4, the phase still moving): mode_wrong 2. Cause:
+  the ILFD starts near its own frequency from its small kick while the VCO grows, and pulls in over about 9 ns at
+  ss_hot; in 16 ns runs both divided from about 10 ns on. Fix: a run not in the intended mode over its late window,
+  or still growing into it, is rerun once 4 ns longer and the rerun's reading stands; it is printed and counted
+  (mode_reruns).
+- **The second-mode band must follow the bank.** Seen: a small-signal AC run of the ILFD at its operating point puts
+  the L1-L2 mode at 16.9 GHz (code 0) down to 6.6 GHz (code 15) at tt, 6.4 to 17.3 GHz over the corners; the first
+  reader's 6.5 to 8.5 GHz band covered it only at codes 8 to 14. Fix: 5.5 to 18 GHz, with the main tone's harmonics 2
+  to 5 removed by a least-squares fit (a 3rd harmonic up to -18.6 dB lies in that band).

@@ -21,7 +21,7 @@ those of CI's `signoff run` (the README's table names them).
 | R8 | Closing phase: PFD reset and divider release on one reference edge | logic bench sequence_r18_r8; model lock runs from 8 closing phases; the lock bench's close | Shown: pfd_rst falls, div_rstb and hold fall/rise on one ref edge (logic bench); the model's 8 closing phases step by 1/8 ILFD cycle and all lock (model bench); the lock bench closes the transistor loop this way |
 | R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench r9_ref_stopped_after_lock, r9_ref_stopped_in_search; model case with ref stopped 2 µs | Shown: lock falls 19 fb cycles after the last ref edge with no ref edge needed (logic bench); in the model bench at tt lock falls 88.7 ns after the stop, the bring-up reads REF_LOST 18.9 ns after ref returns, the loop re-locks 5.64 µs later (build/sim-fit-6). A planted fault (tests/faults/logic_watchdog_on_ref.patch) makes both R9 cases fail |
 | R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass |
-| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine, not the plan's 10; the loop bench is the next issue's. Wall times in the README |
+| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine (35 to 37 minutes of one core on the drawn core with the 32 start-up runs of R21), not the plan's 10. The loop bench is not in the tree yet: its first development version ran at tt in about 47 minutes (two transistor decks side by side, about 33 minutes each on a loaded machine, after 13 minutes of fit). Wall times in the README |
 
 ## The review of the first transistor loop (R12 to R21)
 
@@ -31,12 +31,12 @@ those of CI's `signoff run` (the README's table names them).
 | R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd, cp_int's net charge at zero offset +0.07 / -0.42 / -2.28 ps of Ii (first cut at tt: 86.7 % and -36.5 ps) (pfd_tr, build/sim-pump-43, -44, -45) |
 | R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
-| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown in part. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold (build/sim-div-5-tt, build/sim-div-mc3 nominal, build/sim-div-5-ff_cold). Under mismatch at ss_hot it falls short: in 6 of the 30 samples of build/sim-div-mc3 fb stopped at 3.64 to 3.87 GHz (least margin 6.55 %, sample 24; every sample divides at least up to 3.64 GHz, above the 3.42 GHz it can see) and the converter's output stopped a few ns later; in sample 3 (17.6 %) the converter's ckb glitched and the toggle flop's high phase shrank before fb stopped. The converter sets it: sample 24 rerun with an ideal clock divides to 4.42 GHz (29.6 %), while its converter's duty cycle falls from 43.9 % at 3.47 GHz to 10.6 % at 3.74 GHz and stops (doc/failures.md), so div_margin_mismatch stays pending until the converter holds each stage at its own trip point. The model bench runs through at ss_hot on the new divider (build/sim-fit-11, and CI's run of bc2c462): its rows are met there |
+| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); CI's figures are in the README. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
 | R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). A transistor start-up run from reset was not made |
-| R19 | No wire loads | the blocks | Done as estimates: every block carries plain capacitors, each commented with the wire it stands for; the vco, pump, ilfd and lock benches run with them |
+| R19 | No wire loads | the blocks; the drawn ILFD core's extraction | Done as estimates in every block but the ILFD, each capacitor commented with the wire it stands for. The ILFD core is drawn (layout/ilfd.py) and every bench that uses it simulates its capacitance-only extraction (1457.9 fF of wiring, about 125 fF a side on the tank against the 12 fF estimate; signoff run signoff/ilfd.toml, pex); its estimates left blocks/ilfd.sp. The wires between the core and its neighbours that those estimates also stood for (injp/injn from the buffer, vint, ib) are estimated nowhere now: listed below |
 | R20 | Band table and ILFD drive not from the built blocks | ilfd bench; model/make_table.py | Shown: model/make_table.py writes model/table.csv and rtl/mystrobe_table.svh from the ilfd bench's tt run and the vco bench's tt run (both named in the files' headers); the logic's reset values, the model (fit.py), the stress bench and the lock bench read it; every ILFD run is driven by the real VCO and buffer (benches/ilfd_lock.sp, which drove ideal sines, is retired) |
-| R21 | ILFD second mode at start-up | ilfd bench (next issue) | Open, next issue |
+| R21 | ILFD second mode at start-up | ilfd bench (benches/ilfd.py): 32 start-up runs a corner, every code undriven and driven, each from a 6 mV kick; project row ilfd_start_mode (runs not ending in the ~3.2 GHz mode, max 0) | Shown; the mode did not need moving. Every start lands in the intended mode: mode_wrong 0 at tt / ss_hot / ff_cold on the schematic (largest second-mode part -66.8 / -71.4 / -64.8 dB; build/sim-r21-10, -12, -11) and on the drawn core (-64.8 / -70.7 / -64.5 dB; build/sim-r21-3, -2, -1; --startup-only development runs on copies of the bench). The risky case the review names, ff_cold, band 0 at vint vdd - 0.3 V (7.29 GHz in) with codes 0 to 2, divides. A small-signal AC run puts the L1-L2 mode at 17.3 GHz (code 0) down to 6.4 GHz (code 15), following the bank, so the reader looks at 5.5 to 18 GHz. On the drawn core at ff_cold that mode is no longer damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz, against -107 ohm for the main mode) and barely at code 14; the table uses neither (band 15 takes code 13), and every start there still ends in the main mode. Listed below as a weakness |
 
 Smaller findings of that review: the divider's converter now drives a dummy clock load on tspc_div16's clkb equal
 to the toggle flop's clock load; supply pushing goes to the noise budget (next issue); the -9.8 ps static offset of the first lock run
@@ -78,11 +78,13 @@ its bench lists them in `as_printed`.
 
 | Block | Weakness | Seen in |
 |---|---|---|
-| c2c, tspc_div16 | under mismatch at ss_hot the divider with its converter stops at 3.64 to 3.87 GHz in 6 of 30 samples (0.2 V a side), only 6.5 to 13 % above the highest clock it can see, the converter's output a few ns after fb; at 150 mV a side the converter's n side stopped near 4.0 GHz. The converter's duty cycle collapses under mismatch (sample 24: 43.9 % at 3.47 GHz, 10.6 % at 3.74 GHz) while the divider alone divides to 4.42 GHz (R16's mismatch row pending) | the div bench's mismatch runs, build/sim-div-mc2 and -mc3 |
+| c2c | at 150 mV a side (the converter's design minimum) no room under mismatch at ss_hot (3 of 20 samples below 15 %); the output's duty cycle under mismatch at ss_hot 48.8 to 53.1 % over 5 samples (2 outside 48 to 52 %; the first converter 46.6 to 54.4 %); 0.25 mW with en low (four feedback resistors) | div bench at 0.15 V a side (build/sim-c2c-8); a duty deck on the div bench's set-up (development, not committed); div_tr |
+| ilfd (drawn) | at ff_cold the L1-L2 mode is not damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz) and barely at 14; the table uses neither and every start ends in the main mode, but a later table that did would rest on the main mode's larger negative resistance alone. Damping it (bank switch resistance, a few kohm across L2, less k13) is open | R21's AC run and start-up runs on the drawn core |
+| ilfd (drawn) | the wires between the drawn core and its neighbours (injp/injn from the buffer, about 80 um; vint from cp_int, about 150 um; ib from the bias cell, about 100 um), which the schematic's Cw_ lines also stood for, are estimated nowhere since those lines left blocks/ilfd.sp (about 8 to 15 fF each) | blocks/ilfd.sp's history |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
 | loop | the whole transistor loop at tt starts 434 ps late with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
-| ilfd bench | 33 to 35 minutes a corner on a loaded machine, against the plan's 10 | ilfd bench wall times |
+| ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24.5 minutes a corner in CI's run, against the plan's 15 | model bench wall time |
 | CI | 108.5 minutes of CI's 120 on a clean clone of bc2c462: the lock bench's 70 minutes, then 15 minutes of fault reruns | CI's run of bc2c462 |

@@ -83,8 +83,8 @@ its bench lists them in `as_printed`.
 | ilfd (drawn) | the wires between the drawn core and its neighbours (injp/injn from the buffer, about 80 um; vint from cp_int, about 150 um; ib from the bias cell, about 100 um), which the schematic's Cw_ lines also stood for, are estimated nowhere since those lines left blocks/ilfd.sp (about 8 to 15 fF each) | blocks/ilfd.sp's history |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the AC-coupled varactor gates take their DC with the oscillation); benches that read the frequency in the first 10 ns read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
-| loop | the whole transistor loop at tt starts 434 ps late with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
+| loop | the whole transistor loop at tt starts 434 ps late (439 ps on the drawn ILFD core, CI's run of 5b07172: first_lock 40.9 ps) with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
-| model bench | about 24.5 minutes a corner in CI's run, against the plan's 15 | model bench wall time |
-| CI | 108.5 minutes of CI's 120 on a clean clone of bc2c462: the lock bench's 70 minutes, then 15 minutes of fault reruns | CI's run of bc2c462 |
+| model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
+| CI | 80.5 minutes of CI's 120 on a clean clone of 5b07172 (108.5 for bc2c462, before the lock deck's second pass was removed); signoff starts the lock bench, which sets the run, about 20 minutes in. The loop bench (three corners, each a fit and two transistor decks of about 33 minutes) does not fit beside it yet | CI's runs of bc2c462 and 5b07172 |

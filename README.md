@@ -103,16 +103,16 @@ outside, at its pins.
 | Bench | What it runs | Wall time a corner |
 |---|---|---|
 | lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 44.5 minutes: 7 of band search, 38 of loop (70 in CI's run of bc2c462, when the loop ran twice) |
-| vco | 16 bands × 5 control points | 10 to 12 minutes (development runs) |
+| vco | 16 bands × 5 control points | 12.0 to 13.4 minutes (run folders' times in CI's run) |
 | vco_drift | 16 bands at -40 and 105 °C | 11.2 to 12.0 minutes |
 | stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 3.0 to 3.3 minutes |
 | ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 38.4 to 40.2 minutes (the start-up runs 5.1 to 5.8 of them) |
 | pump | VCO gain runs, then three closed-loop runs | 5.3 to 6.7 minutes |
 | model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 23.7 to 23.9 minutes |
-| logic | Verilator build and 40 cases | about 1 minute |
+| logic | Verilator build and 40 cases | 43 seconds (run folder's times in CI's run) |
 | div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.2 to 3.3 minutes a run |
 | ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down | the three corners side by side in 4.1 minutes; with DRC (19 s), LVS and extraction, beside the main run |
-| make layout | the GDS, Magic's extraction through signoff, the fingers merged, the plot | about 15 seconds |
+| make layout | the GDS, Magic's extraction through signoff, the fingers merged, the plot | 15 seconds (`rm -rf build/layout; make layout` in the tree); in CI's run the plot followed the GDS by 8 seconds |
 | faults | stress and pump faults at every corner, two logic faults | 13.7 minutes in all, after the benches |
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)

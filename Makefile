@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/mystrobe.toml
 LOCKRUN := build/signoff/mystrobe.sim.lock/spec/lock/tt
+LOOPRUN := build/signoff/mystrobe.sim.loop/spec/loop
 
-.PHONY: all lock plot test pytest signoff-run pending clean layout
+.PHONY: all lock plot plot-loop test pytest signoff-run pending clean layout
 
 all: lock plot
 
@@ -16,6 +17,12 @@ lock:
 plot:
 	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png \
 	  "lock bench at tt: whole transistor loop (make lock)"
+
+# doc/plots/loop_step.png: the loop bench's step responses, transistors against the model, from the three corners'
+# runs of a `make test` (signoff run) in this tree.
+plot-loop:
+	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_loop.py doc/plots/loop_step.png \
+	  "loop bench in signoff run: 50 ps reference step" tt=$(LOOPRUN)/tt ss_hot=$(LOOPRUN)/ss_hot ff_cold=$(LOOPRUN)/ff_cold
 
 # The drawn ILFD core: build/layout/ilfd.gds (layout/ilfd.py, the kit's PCells), Magic's extraction of it through
 # signoff (with signoff/ilfd.toml's own extracted netlist emptied), that netlist with each device's fingers merged

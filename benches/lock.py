@@ -115,7 +115,7 @@ def head(args, folder, bhv):
     return "\n".join(lines)
 
 
-def vco_deck(args, folder, bhv, band, vint, table, settled=False):
+def vco_deck(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS):
     """The bias cell and the RF chain: frequency of the tank over 32 cycles after start-up."""
     inst = lambda cell: ("bhv_" + cell) if cell in bhv else cell
     b = bits(band)
@@ -151,25 +151,26 @@ xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
 Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 .ic v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
 .options method=trap
-{measure(settled)}
+{measure(settled, settled_ns)}
 .end
 """
 
 
-def measure(settled):
-    """The VCO deck's run length and its two crossings, 32 cycles apart."""
+def measure(settled, settled_ns=SETTLED_NS):
+    """The VCO deck's run length and its two crossings, 32 cycles apart (the settled ones ending near
+    settled_ns)."""
     if not settled:
         return (f".tran {STEP:.4e} {SHORT_NS}n 0 {STEP:.4e}\n"
                 ".meas tran ta when v(tp)=v(tn) rise=20\n.meas tran tb when v(tp)=v(tn) rise=52")
-    start = SETTLED_NS - 6.0
-    return (f".tran {STEP:.4e} {SETTLED_NS + 0.5:.3f}n 0 {STEP:.4e}\n"
+    start = settled_ns - 6.0
+    return (f".tran {STEP:.4e} {settled_ns + 0.5:.3f}n 0 {STEP:.4e}\n"
             f".meas tran ta when v(tp)=v(tn) rise=1 td={start:.3f}n\n"
             f".meas tran tb when v(tp)=v(tn) rise=33 td={start:.3f}n")
 
 
-def vco_frequency(args, folder, bhv, band, vint, table, settled=False):
+def vco_frequency(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS):
     name = f"vco_b{band}_v{vint:.4f}" + ("_settled" if settled else "")
-    text = run_ngspice(vco_deck(args, folder, bhv, band, vint, table, settled), name, folder)
+    text = run_ngspice(vco_deck(args, folder, bhv, band, vint, table, settled, settled_ns), name, folder)
     ta, tb = measured(text, "ta"), measured(text, "tb")
     if ta is None or tb is None or tb <= ta:
         raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V; see {folder}")
@@ -178,16 +179,7 @@ def vco_frequency(args, folder, bhv, band, vint, table, settled=False):
 
 def find_band_and_vint(args, folder, bhv, log, table):
     vmid = args.vdd / 2
-    seen = {}
-
-    def f_at(band, vint=vmid, settled=False):
-        key = (band, round(vint, 5), settled)
-        if key not in seen:
-            seen[key] = vco_frequency(args, folder, bhv, band, vint, table, settled)
-            log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz"
-                + (f" (settled, at {SETTLED_NS:.0f} ns)" if settled else ""))
-        return seen[key]
-
+    f_at = frequency_reader(args, folder, bhv, log, table)
     # Binary search at vmid: a higher code switches more capacitance in, so the frequency falls with code.
     low, high = 0, 15
     while high - low > 1:
@@ -198,14 +190,38 @@ def find_band_and_vint(args, folder, bhv, log, table):
             high = mid
     # Both bands that bracket the target are measured; the nearer is kept (design review R6).
     band = min((low, high), key=lambda b: abs(f_at(b) - FTARGET))
-    # vint on that band by the secant method: two short runs at vmid -+ 0.15 V give the slope and a first
-    # guess; then settled runs (as long as the loop's warm-up) from that guess and 50 mV beside it.
-    v0, v1 = vmid - 0.15, vmid + 0.15
-    f0, f1 = f_at(band, v0), f_at(band, v1)
-    guess = vmid if f1 == f0 else v1 + (FTARGET - f1) * (v1 - v0) / (f1 - f0)
+    # vint on that band by the secant method: two short runs at vmid -+ 0.15 V give the slope and a first guess
+    f0, f1 = f_at(band, vmid - 0.15), f_at(band, vmid + 0.15)
+    guess = vmid if f1 == f0 else vmid + 0.15 + (FTARGET - f1) * 0.3 / (f1 - f0)
+    vint, fv = refine_vint(args, f_at, band, guess)
+    return band, vint, fv
+
+
+def frequency_reader(args, folder, bhv, log, table, settled_ns=SETTLED_NS):
+    """f_at(band, vint=vmid, settled=False): the VCO deck's frequency, each point run once."""
+    seen = {}
+
+    def f_at(band, vint=args.vdd / 2, settled=False):
+        key = (band, round(vint, 5), settled)
+        if key not in seen:
+            seen[key] = vco_frequency(args, folder, bhv, band, vint, table, settled, settled_ns)
+            log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz"
+                + (f" (settled, at {settled_ns:.0f} ns)" if settled else ""))
+        return seen[key]
+
+    return f_at
+
+
+def refine_vint(args, f_at, band, guess):
+    """vint for FTARGET on `band` by the secant method on settled runs (as long as the loop's warm-up), from
+    `guess` and 50 mV beside it, unless `guess` already gives it within 1 MHz: (vint, settled frequency there)."""
+    vmid = args.vdd / 2
     v0 = min(max(guess, 0.25), args.vdd - 0.25)
+    f0 = f_at(band, v0, True)
+    if abs(f0 - FTARGET) < 1e6:
+        return v0, f0
     v1 = v0 + (0.05 if v0 < vmid else -0.05)
-    f0, f1 = f_at(band, v0, True), f_at(band, v1, True)
+    f1 = f_at(band, v1, True)
     vint = v0
     for _ in range(3):
         if f1 == f0:
@@ -216,13 +232,39 @@ def find_band_and_vint(args, folder, bhv, log, table):
         if abs(fv - FTARGET) < 1e6:
             break
         v0, f0, v1, f1 = v1, f1, vint, fv
-    return band, vint, f_at(band, vint, True)
+    return vint, f_at(band, vint, True)
 
 
-def loop_deck(args, folder, bhv, band, vint, cycles, table):
+def loop_body(args, band, vint, table):
+    """The whole loop's instance (blocks/mystrobe_top.sp) with the levels that the logic would hold: the four
+    enables of design review R18 on, no hold, the band's VCO and ILFD codes and ip code from the joint table, the
+    PHY's load, the tank's start-up kick and the preset vint and vprop. A deck adds vdd, ref, rst and rstb."""
     vdd = args.vdd
     b, c, t = bits(band), bits(ilfd_code(table, band)), bits(ip_code(table, band))
     code = lambda v: f"{vdd if v else 0}"
+    levels = "\n".join([f"Vb{k} b{k} 0 {code(b[k])}" for k in range(4)] + [f"Vc{k} c{k} 0 {code(c[k])}" for k in range(4)]
+                       + [f"Vt{k} t{k} 0 {code(t[k])}" for k in range(4)])
+    return f"""* the four enables of design review R18, all on: the bench starts the loop from near lock
+Venb en_bias 0 {{vdd}}
+Venr en_rf 0 {{vdd}}
+Vend en_div 0 {{vdd}}
+Venc en_cp 0 {{vdd}}
+Vhold hold 0 0
+Vts1 tsel1 0 0
+Vts0 tsel0 0 0
+{levels}
+xtop ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
++ outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd 0 mystrobe_top
+* the PHY's load on the output converter
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+* the VCO tank starts from its own operating point with a small kick across it (1 mA for 30 ps)
+Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
+.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
+"""
+
+
+def loop_deck(args, folder, bhv, band, vint, cycles, table):
     rise = 20e-12
     # Reference: 50 % crossings at k * TREF (k = 0, 1, ...): the pulse starts rise/2 early.
     t_close = WARMUP_CYCLES * TREF
@@ -232,38 +274,10 @@ def loop_deck(args, folder, bhv, band, vint, cycles, table):
 {head(args, folder, bhv)}
 Vdd vdd 0 {{vdd}}
 Vref ref 0 PULSE(0 {{vdd}} {TREF - rise / 2:.6e} {rise:.3e} {rise:.3e} {TREF / 2 - rise:.6e} {TREF:.6e})
-* the four enables of design review R18, all on: the bench starts the loop from near lock
-Venb en_bias 0 {{vdd}}
-Venr en_rf 0 {{vdd}}
-Vend en_div 0 {{vdd}}
-Venc en_cp 0 {{vdd}}
 * PFD held in reset and divider held in reset until just after the closing reference edge
 Vrst rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + rise:.6e} 0)
 Vrstb rstb 0 PWL(0 0 {t_release:.6e} 0 {t_release + rise:.6e} {{vdd}})
-Vhold hold 0 0
-Vts1 tsel1 0 0
-Vts0 tsel0 0 0
-Vb0 b0 0 {code(b[0])}
-Vb1 b1 0 {code(b[1])}
-Vb2 b2 0 {code(b[2])}
-Vb3 b3 0 {code(b[3])}
-Vc0 c0 0 {code(c[0])}
-Vc1 c1 0 {code(c[1])}
-Vc2 c2 0 {code(c[2])}
-Vc3 c3 0 {code(c[3])}
-Vt0 t0 0 {code(t[0])}
-Vt1 t1 0 {code(t[1])}
-Vt2 t2 0 {code(t[2])}
-Vt3 t3 0 {code(t[3])}
-xtop ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
-+ outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd 0 mystrobe_top
-* the PHY's load on the output converter
-Cloadp outp 0 100f
-Cloadn outn 0 100f
-* the VCO tank starts from its own operating point with a small kick across it (1 mA for 30 ps)
-Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
-.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
-.options method=trap
+{loop_body(args, band, vint, table)}.options method=trap
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
 .meas tran ivdd avg i(vdd) from={t_close + (cycles - LAST) * TREF:.6e} to={t_close + cycles * TREF:.6e}

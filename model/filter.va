@@ -7,6 +7,12 @@
 //   proportional path  Cp dvprop/dt = s(up) Ipu(vprop) - s(dn) Ipd(vprop) - (vprop - vcm)/Rp
 //                      Ip = 0.5 mA (0.6 + 0.06 code) ip_scale, code = t3..t0; up and dn differ by ip_mm
 //                      (Ipu = Ip (1 + ip_mm/2), Ipd = Ip (1 - ip_mm/2)), with compliance near the rails
+//   PFD gain near lock the real PFD's later pulse ends early when the two edges are close (blocks/pfd.sp), so a
+//                      phase offset D moves I (D + x tanh(D/x0)) of charge per cycle, not I D: near zero offset
+//                      the gain is 1 + x/x0. Each pump adds I x sech^2(a/x0)/x0 (s(up) - s(dn)), where a is the
+//                      time since one pump alone turned on (a ramps while exactly one of up, dn is high and
+//                      falls back to 0 in trs otherwise, 200 ps against the 5 ns between the PFD's pulses);
+//                      x = xi for the integral pump, xp for the proportional
 //   hold               both pumps off; vint tied through rtie to vmid, vlo or vhi (tsel1 tsel0 = 00, 01,
 //                      10; 11 gives vhi as the cell does); vprop rests on Rp at vcm
 //   en_cp, en_bias     both high, or the pumps are off (Rp stays); en_cp low also ties vint as hold does (R18)
@@ -24,8 +30,10 @@ parameter real ip_scale = 1.0, ip_mm = 0, vkp_up = 0.1, vkp_dn = 0.1;
 parameter real ci = 10e-12, rp = 12e3, cp = 0.5e-12;
 parameter real vmid = 0.6, vlo = 0.3, vhi = 0.9, vcm = 0.6, rtie = 1e3, gleak = 1e-12;
 parameter real vsw = 0.03;
+parameter real xi = 0, xp = 0, x0 = 40e-12, trs = 200e-12;
 
-real vd, vth, su, sd, sh, s1, s0, st, en, code, ip, vi, vp, vtie;
+real vd, vth, su, sd, sh, s1, s0, st, en, code, ip, vi, vp, vtie, one, ex, ch;
+electrical age;
 
 analog begin
     vd = V(vdd, vss);
@@ -41,9 +49,18 @@ analog begin
     vi = V(vint, vss);
     vp = V(vprop, vss);
 
+    // time since one pump alone turned on, in ns (1 V a ns, on an internal node; 1 pF scale); it falls back to 0
+    // in trs, long before the next cycle's edges (the model's up and dn fall together at the end of a pulse)
+    one = (su - sd)*(su - sd);
+    I(age) <+ ddt(1e-12*V(age));
+    I(age) <+ -1e-12*(1e9*one - (1 - one)*V(age)/trs);
+    ch = cosh(min(1e-9*V(age)/x0, 30));
+    ex = (su - sd)/(ch*ch*x0);
+
     // integral pump into Ci
     I(vss, vint) <+ en*(su*ii_up*(1 + ii_sup*(vi - vmid))*tanh(max(vd - vi, 0)/vk_up)
-                      - sd*ii_dn*(1 + ii_sdn*(vi - vmid))*tanh(max(vi, 0)/vk_dn));
+                      - sd*ii_dn*(1 + ii_sdn*(vi - vmid))*tanh(max(vi, 0)/vk_dn)
+                      + 0.5*(ii_up + ii_dn)*xi*ex);
     I(vint, vss) <+ ddt(ci*vi);
     // hold: tie vint to vmid (00), vlo (01) or vhi (1x) through the tie's resistance
     vtie = s1*vhi + (1 - s1)*(s0*vlo + (1 - s0)*vmid);
@@ -53,7 +70,7 @@ analog begin
 
     // proportional pump into Rp || Cp
     I(vss, vprop) <+ en*ip*(su*(1 + 0.5*ip_mm)*tanh(max(vd - vp, 0)/vkp_up)
-                          - sd*(1 - 0.5*ip_mm)*tanh(max(vp, 0)/vkp_dn));
+                          - sd*(1 - 0.5*ip_mm)*tanh(max(vp, 0)/vkp_dn) + xp*ex);
     I(vprop, vss) <+ (vp - vcm)/rp + ddt(cp*vp);
 end
 endmodule

@@ -10,10 +10,14 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
    dc     bias taps vmid, vcm, vlo, vhi; cp_int up and dn currents over vint 0.05 .. vdd - 0.05 (mismatch,
           compliance), the hold tie's levels and resistance; cp_prop's Ip at every code (up, dn), its
           compliance, Rp; Ci and Cp by an AC probe. The pumps take their ib from the bias cell.
-   pfd    the PFD loaded by the real pumps: reset pulse and clock-to-up delay at zero offset.
+   pfd    the PFD loaded by the real pumps: reset pulse and clock-to-up delay at zero offset; and the charge
+          per cycle of both pumps against the ref-to-fb offset (0, +-10 .. +-300 ps; vint at the 6.40 GHz band's
+          lock vint, vprop at vcm): Q = I D + X tanh(D/x0), the later pulse of this PFD ending early when the
+          edges are close, a gain of 1 + X/(I x0) near lock.
    vco    VCO + coil + buffer + ILFD + coil + both converters (the bias cell feeding them): every table band
           at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the two end bands at vint 0.1 V and vdd - 0.1 V;
-          on the bands chosen for 6.24, 6.40 and 6.56 GHz, at the vint where each locks: vprop = vcm +- 0.1 V
+          on the bands chosen for 6.24, 6.40 and 6.56 GHz: two settled runs (41 ns) that move the band's
+          curve to the RF chain's settled state and the vint where each locks; there vprop = vcm +- 0.1 V
           (Kvp) and the ILFD at its code +- 2 (locked phases), and the ILFD free-running (VCO off) at the
           code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
    div    c2c + tspc_div16 from a sine at the ILFD's measured swing, 27 ns: converter delay, ring delay to
@@ -23,7 +27,7 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
    compiles model/vco.va and model/filter.va with OpenVAF into the run folder.
 3. Loop figures: per target (6.24, 6.40, 6.56 GHz at 195, 200, 205 MHz) the band the logic picks, the vint
    where it locks, Kp = Ip Rp Kvp/N with Ip at the code the logic applies (TRIM[ref_code] + ip_adj[band]),
-   Ki = Ii Kvi/(N Ci), and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2);
+   Ki = Ii Kvi/(N Ci), each times the PFD's gain near lock, and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2);
    prints the worst: bw_mhz (farthest from 5 MHz) and peaking_db (largest).
 4. The behavioural loop (model/loop.sp, logic replaced by fixed levels, closed near lock on the 6.40 GHz band)
    run twice from identical states, with and without a 50 ps reference step (10 ps maximum step); the
@@ -59,6 +63,7 @@ ILFD_STEP = 1 / (3.2e9 * 50)
 RC_FB = 100 * 100e-15                                 # loop.sp's fb RC (s)
 RAIL = 0.1                                            # vint of the end bands' runs beyond 0.3 .. vdd - 0.3
 STEP_PS = 50.0                                        # reference step of the model's step run
+SETTLED_S = 41e-9                                     # settled RF runs: the loop's warm-up and closing
 
 
 class SimFailed(Exception):
@@ -400,9 +405,9 @@ wrdata {d}/dc_prop_hold.dat i(vsp)
         return (up + dn) / 2
 
     # --- PFD with the real pumps as its load ---------------------------------------------------------
-    def measure_pfd(self):
-        v = self.vdd
-        d = self.dir
+    def pfd_pumps(self, trim):
+        """The supply, enable and the bias cell (its RF outputs on 0.6 V sources), the PFD (ref, fb, rst) and both
+        pumps on vint and vprop, enabled and out of hold, cp_prop's trim bits on the nets given: four deck texts."""
         bias = self.inst("XB", "bias", dict(en="en", ib_vco="pv", ib_buf="pb", ib_ilfd="pi", ib_cpi="ib_cpi",
                                             ib_cpp="ib_cpp", vmid="vmid", vcm="vcm", vlo="vlo", vhi="vhi",
                                             vcas="vcas"))
@@ -411,17 +416,19 @@ wrdata {d}/dc_prop_hold.dat i(vsp)
         cpi = self.inst("XI", "cp_int", dict(up="up", upb="upb", dn="dn", dnb="dnb", hold="0", tsel1="0",
                                              tsel0="0", vmid="vmid", vlo="vlo", vhi="vhi", ib="ib_cpi",
                                              vint="vint", en="en"))
-        cpp = self.inst("XP", "cp_prop", dict(up="up", upb="upb", dn="dn", dnb="dnb", t0="en", t1="en",
-                                              t2="en", t3="0", hold="0", vcm="vcm", vcas="vcas", ib="ib_cpp", vprop="vprop",
-                                              en="en"))
+        cpp = self.inst("XP", "cp_prop", dict(up="up", upb="upb", dn="dn", dnb="dnb", hold="0", vcm="vcm",
+                                              vcas="vcas", ib="ib_cpp", vprop="vprop", en="en", **trim))
+        v = self.vdd
+        supply = f"Vdd vdd 0 {v}\nVen en 0 {v}\nVpv pv 0 0.6\nVpb pb 0 0.6\nVpi pi 0 0.6\n{bias}"
+        return supply, pfd, cpi, cpp
+
+    def measure_pfd(self):
+        v = self.vdd
+        d = self.dir
+        supply, pfd, cpi, cpp = self.pfd_pumps(dict(t0="en", t1="en", t2="en", t3="0"))
         # ref and fb together every 2 ns from 1 ns; rst released at 0.5 ns
         deck = self.head(f"fit pfd: reset pulse with the pumps as load (corner {self.corner})") + f"""
-Vdd vdd 0 {v}
-Ven en 0 {v}
-Vpv pv 0 0.6
-Vpb pb 0 0.6
-Vpi pi 0 0.6
-{bias}
+{supply}
 Vref ref 0 PULSE(0 {v} 1n 25p 25p 0.975n 2n)
 Vfb fb 0 PULSE(0 {v} 1n 25p 25p 0.975n 2n)
 Vrst rst 0 PWL(0 {v} 0.5n {v} 0.525n 0)
@@ -452,6 +459,84 @@ wrdata {d}/pfd.dat v(ref) v(up) v(dn)
             delays.append((ur[0] + dr[0]) / 2 - rr_[0])
         self.m["pfd_reset"] = float(np.mean(widths))
         self.m["pfd_tck"] = float(np.mean(delays))
+
+    def measure_pfd_gain(self):
+        """Charge per reference cycle against the ref-to-fb offset D, the real PFD driving both pumps (the bias cell
+        feeding them, vint held at the 6.40 GHz band's lock vint, vprop held at vcm, the band's ip code): one run
+        of 2.5 ns cycles with D = 0, +-10, +-25, +-50, +-100, +-300 ps. The later side's pulse of this PFD ends early when
+        the edges are close (blocks/pfd.sp), so Q(D) = I D + X tanh(D/x0) + q0; X/I (xi, xp) and x0 go into
+        filter.va. A common x0 for both pumps, the least squares over 10 to 80 ps."""
+        m, v = self.m, self.vdd
+        band, vint, ref_code = m["chosen"][6.40e9]
+        code = lf.ip_code(self.trim, ref_code, self.rows[band]["ip_adj"])
+        t = [v if (code >> k) & 1 else 0 for k in range(4)]
+        period, t0, warm = 2.5e-9, 1.0e-9, 2
+        offsets = [0.0] * warm + [0, 10, 25, 50, 100, 300, -10, -25, -50, -100, -300, 0]
+        fb = ["0 0"]
+        for k, d in enumerate(offsets):
+            rise = t0 + k * period + d * 1e-12
+            fb.append(f"{rise - 10e-12:.5e} 0 {rise + 10e-12:.5e} {v} {rise + period / 2 - 10e-12:.5e} {v} "
+                      f"{rise + period / 2 + 10e-12:.5e} 0")
+        t_end = t0 + len(offsets) * period
+        supply, pfd, cpi, cpp = self.pfd_pumps(dict(t0="t0", t1="t1", t2="t2", t3="t3"))
+        deck = self.head(f"fit pfd gain: charge per cycle against the offset (corner {self.corner})") + f"""
+{supply}
+Vref ref 0 PULSE(0 {v} {t0 - 10e-12:.5e} 20p 20p {period / 2 - 20e-12:.5e} {period:.5e})
+Vfb fb 0 PWL({' '.join(fb)})
+Vrst rst 0 PWL(0 {v} {t0 - period / 2:.5e} {v} {t0 - period / 2 + 20e-12:.5e} 0)
+{''.join(f"Vt{k} t{k} 0 {t[k]}" + chr(10) for k in range(4))}{pfd}
+{cpi}
+{cpp}
+Vvi vint 0 {vint:.5f}
+* vprop held at vcm's DC level (the dc deck's): the pump's charge goes into the source, Rp's small steady current
+* goes into the fit's constant
+Vvp vprop 0 {m['vcm']:.5f}
+.options method=trap
+.control
+tran 1p {t_end:.5e} 0 1p
+wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
+.endc
+.end
+"""
+        self.sim(deck, "fit_pfd_gain")
+        tt, (ii, ip) = read_columns(self.dir / "pfd_gain.dat", 2)
+        ds, qi, qp = [], [], []
+        for k, d in enumerate(offsets):
+            if k < warm:
+                continue
+            sel = (tt >= t0 + k * period - 0.35 * period) & (tt < t0 + k * period + 0.65 * period)
+            if sel.sum() < 10:
+                raise SimFailed(f"pfd gain: cycle {k} has no points")
+            ds.append(d * 1e-12)
+            qi.append(float(np.trapezoid(ii[sel], tt[sel])))
+            qp.append(float(np.trapezoid(ip[sel], tt[sel])))
+        ds, qi, qp = np.array(ds), np.array(qi), np.array(qp)
+        best = None
+        for x0 in np.arange(10, 81, 1) * 1e-12:
+            a = np.column_stack([ds, np.tanh(ds / x0), np.ones_like(ds)])
+            fits = [np.linalg.lstsq(a, q, rcond=None)[0] for q in (qi, qp)]
+            if min(f[0] for f in fits) <= 0:
+                continue
+            cost = sum(float(np.mean((a @ f - q) ** 2)) / f[0] ** 2 for f, q in zip(fits, (qi, qp)))
+            if best is None or cost < best[0]:
+                best = (cost, x0, fits)
+        if best is None:
+            raise FitError("pfd gain: the charge does not rise with the offset for both pumps")
+        _, x0, (fi, fp) = best
+        # the model keeps each pump's own current (the dc deck's, at this vint and code) for long pulses, and takes
+        # the excess that gives it the measured slope at zero offset: x = (slope0 / I - 1) x0
+        cur = (self.ii_at(vint), (m["ip_up"][code] + m["ip_dn"][code]) / 2)
+        slope0 = [f[0] + f[1] / x0 for f in (fi, fp)]
+        xs = [(s / i - 1) * x0 for s, i in zip(slope0, cur)]
+        if min(xs) < 0:
+            raise FitError(f"pfd gain: the slope at zero offset ({slope0[0] * 1e6:.1f}, {slope0[1] * 1e6:.1f} uA) is "
+                           f"below the pumps' own currents: not the early end of the later pulse that the model holds")
+        rms = math.sqrt(best[0] / 2)
+        m["pfd_gain"] = dict(x0=float(x0), xi=float(xs[0]), xp=float(xs[1]), i_int=cur[0], i_prop=cur[1],
+                             slope0_int=float(slope0[0]), slope0_prop=float(slope0[1]), i_fit_int=float(fi[0]),
+                             i_fit_prop=float(fp[0]), q0_int=float(fi[2]), q0_prop=float(fp[2]), rms_ps=rms * 1e12,
+                             code=code,
+                             d=ds.tolist(), q_int=qi.tolist(), q_prop=qp.tolist())
 
     # --- the RF chain ------------------------------------------------------------------------------------
     def rf_deck(self, title, values, name):
@@ -624,6 +709,45 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             chosen[ft] = (band, vint, ref_code)
         m["chosen"] = chosen
 
+    def settle_bands(self):
+        """The chosen bands' curves moved to the RF chain's settled state. The short runs read the VCO about 3 to 6 ns
+        after start-up, while the varactors' bias ladder (vga, vgb) is still recovering from the charge that the
+        growing oscillation pulled through the AC-coupled gates: at tt band 7 runs about 20 MHz higher there than
+        at 40 ns, with another slope, so the loop locks about 90 mV of vint away from where the short curve says.
+        Per chosen band, two runs of SETTLED_S (as long as the loop bench's warm-up and closing) read the frequency
+        over their last 5.5 ns: at the short curve's vint and one secant step towards the target from it. The
+        band's three points then move by the straight line through both differences, and vint is solved again."""
+        m, v = self.m, self.vdd
+        vcm = m["vcm"]
+        m["settle"] = {}
+        for ft, (band, vint, ref_code) in sorted(m["chosen"].items()):
+            row = self.rows[band]
+            c, ic = row["vco_code"], row["ilfd_code"]
+            pts = m["vco_points"][c]
+
+            def settled(x, tag):
+                name = f"settle_b{band}_{tag}"
+                self.run_rf(f"fit settle: band {band} at vint {x:.4f} V (corner {self.corner})",
+                            [(name, self.code_values(c, ic, x, vcm, _tstop=SETTLED_S))])
+                return self.analyse_rf(name, t_from=SETTLED_S - 5.5e-9)["fv"]
+
+            f1 = settled(vint, "a")
+            step = (ft - f1) / lf.lagrange_slope(pts, vint)
+            step = math.copysign(min(max(abs(step), 0.03), 0.15), step)
+            v2 = min(max(vint + step, 0.15), v - 0.15)
+            f2 = settled(v2, "b")
+            a = f1 - self.curve(c, vint)
+            b = ((f2 - self.curve(c, v2)) - a) / (v2 - vint)
+            m["vco_points"][c] = tuple((x, fx + a + b * (x - vint)) for x, fx in pts)
+            new = lf.solve_vint(m["vco_points"][c], m["kout_lo"], m["kout_hi"], ft, min(m["tie_lo"], 0.3),
+                                max(m["tie_hi"], v - 0.3))
+            if new is None:
+                raise FitError(f"target {ft / 1e9:.2f} GHz: band {band}'s settled curve cannot reach it within its ties")
+            m["settle"][band] = dict(v1=vint, f1=f1, v2=v2, f2=f2, shift=a, tilt=b, vint=new)
+            log(f"  band {band}: settled {f1 / 1e9:.5f} GHz at {vint:.4f} V, {f2 / 1e9:.5f} GHz at {v2:.4f} V "
+                f"(short curve {a / 1e6:+.1f} MHz off); vint {vint:.4f} -> {new:.4f} V")
+            m["chosen"][ft] = (band, new, ref_code)
+
     def measure_ilfd(self):
         """On each chosen band at its lock vint: Kvp (vprop = vcm +- 0.1 V) and the ILFD locked at its code
         and code +- 2 (vprop = vcm), and free-running (VCO off) at those codes: Adler's w_L and psi0."""
@@ -780,7 +904,8 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
         flt = dict(ii_up=iu[0], ii_sup=iu[1], vk_up=iu[2], ii_dn=idn[0], ii_sdn=idn[1], vk_dn=idn[2],
                    ip_scale=m["ip_scale"], ip_mm=m["ip_mm"], vkp_up=m["ip_vk"]["up"], vkp_dn=m["ip_vk"]["dn"],
                    ci=m["ci"], rp=m["rp"], cp=m["cp"], vmid=m["tie_mid"], vlo=m["tie_lo"], vhi=m["tie_hi"],
-                   vcm=m["vcm"], rtie=float(np.mean([m["rtie_mid"], m["rtie_lo"], m["rtie_hi"]])))
+                   vcm=m["vcm"], rtie=float(np.mean([m["rtie_mid"], m["rtie_lo"], m["rtie_hi"]])),
+                   xi=m["pfd_gain"]["xi"], xp=m["pfd_gain"]["xp"], x0=m["pfd_gain"]["x0"])
         # PFD: the AND gate's delay makes the reset pulse (10 ps in the flops' reset, 1 ps in the OR and 1 ps in
         # the flops' output: XSPICE's least delay)
         trst = 10e-12
@@ -849,6 +974,10 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
             kvp = m["kvp"][c]
             ii = self.ii_at(vint)
             kp, ki = lf.loop_gains(ip, m["rp"], kvp, ii, kvi, m["ci"])
+            # the PFD's gain near zero offset (measure_pfd_gain): the loop runs there in lock
+            g = m["pfd_gain"]
+            kp *= 1 + g["xp"] / g["x0"]
+            ki *= 1 + g["xi"] / g["x0"]
             wp = 1 / (m["rp"] * m["cp"])
             bw, pk = lf.bandwidth_peaking(kp, ki, wp, N / ft)
             rows.append(dict(ft=ft, band=band, vint=vint, code=code, ip=ip, kvi=kvi, kvp=kvp, ii=ii, kp=kp, ki=ki,
@@ -856,31 +985,30 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
         m["loop"] = rows
         return rows
 
-    def step_run(self):
-        """The behavioural loop closed near lock on the 6.40 GHz band, fixed levels for the logic's outputs,
-        run from identical states with and without a reference step of STEP_PS."""
+    def step_decks(self, band, vint, code, t_rel, t_step, t_end, step_ps=STEP_PS, tag="step"):
+        """The behavioural loop closed on `band` (the table's ILFD code, proportional code `code`), fixed levels
+        for the logic's outputs, vint preset: two decks that are the same to the letter but for the reference's
+        selector, TAG_off and TAG_on, the second with every reference edge from t_step on `step_ps` later. The
+        reference's 50 % crossings lie at k tref; the divider and the PFD are released at t_rel. Returns
+        {name: deck text}; each deck writes NAME.dat (fb, vint, vprop) into the run folder."""
         m, v = self.m, self.vdd
-        band, vint, ref_code = m["chosen"][6.40e9]
         row = self.rows[band]
-        code = lf.ip_code(self.trim, ref_code, row["ip_adj"])
-        lvl = lambda bit: f"{v if bit else 0}"
+        tref = 5e-9
+        lvl = lambda x: "hi" if x else "lo"
         b = [(row["vco_code"] >> k) & 1 for k in range(4)]
         c = [(row["ilfd_code"] >> k) & 1 for k in range(4)]
         kk = [(row["inj_bias"] >> k) & 1 for k in range(2)]
         t = [(code >> k) & 1 for k in range(4)]
-        tref = 5e-9
-        t_rel = 20e-9
-        t_step = 1.5e-6
-        t_end = 3.0e-6
+        delay = tref - 10e-12
         decks = {}
-        for name, step in (("step_off", 0.0), ("step_on", STEP_PS * 1e-12)):
-            # reference: 50 % crossings at k tref; from t_step on every edge comes `step` later
-            delay = tref - 10e-12
+        for name, switch in ((f"{tag}_off", 0), (f"{tag}_on", 1)):
+            # both decks carry both reference trains and the same selector breakpoints: only the level differs
             src = (f"Vref0 r0 0 PULSE(0 {v} {delay:.6e} 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})\n"
-                   f"Vref1 r1 0 PULSE(0 {v} {delay + step:.6e} 20p 20p {tref / 2 - 20e-12:.6e} {tref:.6e})\n"
-                   f"Vsel sel 0 PWL(0 0 {t_step - tref / 4:.6e} 0 {t_step - tref / 4 + 1e-12:.6e} 1)\n"
+                   f"Vref1 r1 0 PULSE(0 {v} {delay + step_ps * 1e-12:.6e} 20p 20p {tref / 2 - 20e-12:.6e} "
+                   f"{tref:.6e})\n"
+                   f"Vsel sel 0 PWL(0 0 {t_step - tref / 4:.6e} 0 {t_step - tref / 4 + 1e-12:.6e} {switch})\n"
                    f"Bref ref 0 V = v(sel) > 0.5 ? v(r1) : v(r0)\n")
-            decks[name] = f"""* fit step: the behavioural loop closed near lock, band {band}, {'with' if step else 'without'} a {STEP_PS:.0f} ps reference step
+            decks[name] = f"""* the behavioural loop closed near lock, band {band}, {'with' if switch else 'without'} a {step_ps:.0f} ps reference step
 .include "{self.params}"
 .include "{ROOT / 'model' / 'loop.sp'}"
 Vdd vdd 0 {v}
@@ -888,8 +1016,8 @@ Vdd vdd 0 {v}
 Vrstb div_rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {v})
 Vlo lo 0 0
 Vhi hi 0 {v}
-X1 ref pfd_rst div_rstb lo lo lo {' '.join('hi' if x else 'lo' for x in b)} {' '.join('hi' if x else 'lo' for x in c)}
-+ {' '.join('hi' if x else 'lo' for x in kk)} {' '.join('hi' if x else 'lo' for x in t)} hi hi hi hi
+X1 ref pfd_rst div_rstb lo lo lo {' '.join(lvl(x) for x in b)} {' '.join(lvl(x) for x in c)}
++ {' '.join(lvl(x) for x in kk)} {' '.join(lvl(x) for x in t)} hi hi hi hi
 + fb j0 j1 j2 j3 j4 j5 j6 j7 theta thetai vint vprop vdd 0 mystrobe_model
 .ic v(vint)={vint:.6f} v(vprop)={m['vcm']:.6f}
 .options method=trap
@@ -899,8 +1027,19 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
 .endc
 .end
 """
+        return decks
+
+    def step_run(self):
+        """The behavioural loop closed near lock on the 6.40 GHz band, run from identical states with and without
+        a reference step of STEP_PS."""
+        m, v = self.m, self.vdd
+        band, vint, ref_code = m["chosen"][6.40e9]
+        code = lf.ip_code(self.trim, ref_code, self.rows[band]["ip_adj"])
+        tref = 5e-9
+        t_step = 1.5e-6
+        t_end = 3.0e-6
         fbs = {}
-        for name, text in decks.items():
+        for name, text in self.step_decks(band, vint, code, 20e-9, t_step, t_end).items():
             self.sim(text, name)
             tt, (fb, vi, vp) = read_columns(self.dir / f"{name}.dat", 3)
             fbs[name] = rising(tt, fb, v / 2)
@@ -908,19 +1047,13 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
                 before = (tt > t_step - 200e-9) & (tt < t_step)
                 m["vprop_settled"] = float(np.mean(vp[before]))
                 m["vint_settled"] = float(np.mean(vi[before]))
-        a, b_ = fbs["step_off"], fbs["step_on"]
-        # the same edges of both runs, paired by nearness: every edge of the run without the step from 200 ns
-        # before the step to two reference periods before the end must have its partner within 1 ns
-        a = a[(a > t_step - 200e-9) & (a < t_end - 2 * tref)]
-        k = np.clip(np.searchsorted(b_, a), 1, len(b_) - 1)
-        b_ = np.where(np.abs(b_[k] - a) < np.abs(b_[k - 1] - a), b_[k], b_[k - 1])
-        if len(a) < 100 or np.abs(b_ - a).max() > 1e-9:
-            raise SimFailed(f"step runs: of {len(a)} fb edges about the step, not all have a partner within 1 ns in "
-                            f"the other run (the loop did not run alike)")
+        a, diff = paired_shift(fbs["step_off"], fbs["step_on"], t_step - 200e-9, t_end - 2 * tref)
+        if len(a) < 100:
+            raise SimFailed(f"step runs: only {len(a)} fb edges about the step")
         # settledness before the step: fb against the reference grid over the last 40 cycles before it
         pre = a[(a > t_step - 200e-9) & (a < t_step - 5e-9)]
         err_pre = (pre - np.round(pre / tref) * tref) * 1e12
-        diff = (b_ - a) * 1e12                      # ps: the fb edges' move caused by the step
+        diff = diff * 1e12                          # ps: the fb edges' move caused by the step
         times = a - t_step
         after = times > 0
         m_loop = [r for r in m["loop"] if r["ft"] == 6.40e9][0]
@@ -938,19 +1071,65 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
                    delimiter=",", header="t_ns,model_ps,formula_ps", comments="")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+def paired_shift(a, b, t_from, t_to):
+    """The same fb edges of two runs that differ by a reference step: every rising edge of run a between t_from and
+    t_to, and how much later its partner in run b (the nearest edge) comes (s). Raises SimFailed where an edge has no
+    partner within 1 ns (the runs did not run alike)."""
+    a = np.asarray(a)
+    b = np.asarray(b)
+    a = a[(a > t_from) & (a < t_to)]
+    if len(a) == 0 or len(b) < 2:
+        raise SimFailed(f"no fb edges between {t_from * 1e9:.1f} and {t_to * 1e9:.1f} ns to pair")
+    k = np.clip(np.searchsorted(b, a), 1, len(b) - 1)
+    near = np.where(np.abs(b[k] - a) < np.abs(b[k - 1] - a), b[k], b[k - 1])
+    if np.abs(near - a).max() > 1e-9:
+        raise SimFailed(f"of {len(a)} fb edges from {t_from * 1e9:.1f} ns, not all have a partner within 1 ns in the "
+                        f"other run (the two runs did not run alike)")
+    return a, near - a
+
+
+def signoff_parser(doc):
+    """The command line of a bench that fits the model: signoff's $SIGNOFF_* or their options."""
+    parser = argparse.ArgumentParser(description=doc.split("\n")[0])
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--no-harness", action="store_true",
-                        help="development only: stop before the co-simulation (the bench then exits non-zero)")
+    return parser
+
+
+def signoff_args(parser, bench):
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir and args.corner) or math.isnan(args.vdd):
-        sys.exit("fit.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD "
+        sys.exit(f"{bench}: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD "
                  "(or --header, --netlist, --dir, --corner, --vdd)")
+    return args
+
+
+def fit_corner(bench):
+    """Measure every block at the corner and fit the model: the model bench's steps 1 and 2 and its loop figures
+    (step 3). Returns the loop figures' rows."""
+    bench.measure_dc()
+    bench.fit_pumps()
+    bench.measure_pfd()
+    bench.measure_vco()
+    bench.choose_bands()
+    bench.settle_bands()
+    bench.measure_pfd_gain()
+    bench.measure_ilfd()
+    bench.measure_div()
+    bench.write_params()
+    bench.save_record()
+    bench.compile_va()
+    return bench.loop_figures()
+
+
+def main():
+    parser = signoff_parser(__doc__)
+    parser.add_argument("--no-harness", action="store_true",
+                        help="development only: stop before the co-simulation (the bench then exits non-zero)")
+    args = signoff_args(parser, "fit.py")
     started = time.time()
     Path(args.dir).mkdir(parents=True, exist_ok=True)
     missing, faults = [], []
@@ -958,17 +1137,7 @@ def main():
         bench = Bench(args)
         log(f"corner {args.corner}, vdd {args.vdd} V; joint table from {bench.table_source}; "
             f"TRIM {[bench.trim[k] for k in range(5)]}")
-        bench.measure_dc()
-        bench.fit_pumps()
-        bench.measure_pfd()
-        bench.measure_vco()
-        bench.choose_bands()
-        bench.measure_ilfd()
-        bench.measure_div()
-        bench.write_params()
-        bench.save_record()
-        bench.compile_va()
-        rows = bench.loop_figures()
+        rows = fit_corner(bench)
         t_meas = time.time() - started
         m = bench.m
         log(f"measured and fitted in {t_meas:.0f} s; parameters in {bench.params}")
@@ -990,6 +1159,13 @@ def main():
         print(f"ci_pf = {m['ci'] * 1e12:.4f}")
         print(f"pfd_reset_ps = {m['pfd_reset'] * 1e12:.2f}")
         print(f"pfd_tck_ps = {m['pfd_tck'] * 1e12:.2f}")
+        g = m["pfd_gain"]
+        print(f"pfd_x0_ps = {g['x0'] * 1e12:.1f}")
+        print(f"pfd_xi_ps = {g['xi'] * 1e12:.2f}")
+        print(f"pfd_xp_ps = {g['xp'] * 1e12:.2f}")
+        print(f"pfd_gain_int = {1 + g['xi'] / g['x0']:.4f}")
+        print(f"pfd_gain_prop = {1 + g['xp'] / g['x0']:.4f}")
+        print(f"pfd_gain_fit_rms_ps = {g['rms_ps']:.3f}")
         for c, pts in sorted(m["vco_points"].items()):
             for tag, (_, fx) in zip(("lo", "mid", "hi"), pts):
                 print(f"f_code{c}_{tag}_ghz = {fx / 1e9:.5f}")

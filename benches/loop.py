@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+"""Bench loop: the whole transistor loop against the model fitted at the corner, on a 50 ps reference phase step.
+
+1. The model's fit at this corner (model/fit.py's steps 1 and 2, every block measured through $SIGNOFF_HEADER and
+   $SIGNOFF_NETLIST, the chosen bands' curves moved to the RF chain's settled state and the PFD's gain near zero
+   offset measured with the real pumps): the band that the logic picks for 6.40 GHz, its ILFD code and the ip code
+   that the logic applies at 200 MHz (TRIM[200 MHz] + the band's ip_adj, the joint table's).
+2. On that band, vint for 6.40 GHz from settled runs of the bias cell and RF chain as long as the loop's warm-up
+   (the lock bench's secant), from the fit's vint.
+3. A settled start: the whole loop (blocks/mystrobe_top.sp, the drawn ILFD core's extraction) runs with the PFD
+   and the divider held in reset for WARMUP_NS while the VCO and the ILFD start; the divider is released first.
+   A first run to a little past the divider's second fb edge gives that edge's time; the reference is then
+   placed on it, so that the loop closes on a zero phase error with vint preset where the band gives 6.40 GHz.
+   The PFD is released half a reference period before that edge.
+4. Two decks of the whole loop, the same to the letter but for the reference's selector: from SETTLE_CYCLES
+   reference cycles after the closing edge on, every reference edge of the second comes STEP_PS later. They run
+   side by side (two ngspice, one thread each). The transistor response is each fb edge's shift between them.
+5. The same in the model fitted at this corner (model/loop.sp on the same band and codes, its own settled lock),
+   and the same shift of its fb edges.
+6. Prints step_mismatch_pct: the largest difference of the two responses over the AFTER_CYCLES fb edges from the
+   step on, as a share of the step; the responses' peaks and their edge of largest difference; the settled start's
+   closing error and its phase error just before the step; and, from the run without the step, phase_err_ps
+   (mean magnitude of the reference-to-fb offset over its last 8 cycles), period_err_ppm and power_mw (the loop's
+   supply power there): the whole loop's lock at this corner from near lock. loop_step.csv in the run folder has
+   both responses, one row an fb edge; loop_cycles.csv the phase error and vint of each cycle of both runs.
+Any simulation failure, a missing edge or a figure that was not measured exits non-zero.
+
+Run by signoff (`signoff sim signoff/mystrobe.toml loop --corner C`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
+"""
+
+import csv
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "model" / "lib"))
+import lock  # noqa: E402  (the lock bench: the joint table, the VCO decks, the loop's body)
+import fit  # noqa: E402  (the model bench: measure, fit, the behavioural step decks)
+import loopfit as lf  # noqa: E402
+from spice import SimFailed, measured, run_ngspice  # noqa: E402
+
+TREF = lock.TREF
+STEP = lock.STEP                  # 50 steps a VCO cycle
+STEP_PS = 50.0                    # the reference phase step
+WARMUP_NS = 30.0                  # the RF chain starts and settles with the PFD and the divider held
+SETTLE_CYCLES = 8                 # reference cycles from the closing edge to the step
+AFTER_CYCLES = 20                 # fb edges compared from the step on
+LAST = 8                          # cycles of the run without the step for its phase error, period and power
+RISE = 20e-12
+MODEL_T_STEP = 1.5e-6             # the model settles for 300 reference cycles before its step
+
+
+def log(text=""):
+    print(text, flush=True)
+
+
+def rising(t, v, level):
+    return fit.rising(np.asarray(t), np.asarray(v), level)
+
+
+def read_dat(path):
+    """wrdata of (fb, vint, vprop): time and the three vectors."""
+    if not path.exists():
+        raise SimFailed(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 6:
+        raise SimFailed(f"{path.name} holds {data.shape} (expected 3 vectors)")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def timeline(first_fb=None):
+    """The transistor decks' times (s): divider release, closing fb edge (the second after release; estimated as
+    16 ILFD cycles and about 0.5 ns after the release when first_fb is None), PFD release, step and end."""
+    t_rd = WARMUP_NS * 1e-9
+    e1 = t_rd + 5.5e-9 if first_fb is None else first_fb
+    t_close = e1 + TREF
+    return dict(t_rd=t_rd, e1=e1, t_close=t_close, t_rst=t_close - TREF / 2,
+                t_step=t_close + SETTLE_CYCLES * TREF,
+                t_end=t_close + (SETTLE_CYCLES + AFTER_CYCLES + 0.3) * TREF)
+
+
+def step_deck(args, folder, band, vint, table, tl, switch, t_stop, name):
+    """The whole loop with two reference trains (edges at t_close + k TREF, the second STEP_PS later) and a
+    selector that takes the second from t_step on when switch is 1. Every deck carries the same sources and
+    breakpoints; only the selector's level after t_step differs."""
+    vdd = args.vdd
+    phase = tl["t_close"] % TREF
+    d0 = phase - RISE / 2
+    if d0 < 0:
+        d0 += TREF
+    return f"""* loop bench: whole loop, band {band}, vint {vint:.4f} V, {'with' if switch else 'without'} a {STEP_PS:.0f} ps reference step
+{lock.head(args, folder, [])}
+Vdd vdd 0 {{vdd}}
+Vr0 r0 0 PULSE(0 {{vdd}} {d0:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})
+Vr1 r1 0 PULSE(0 {{vdd}} {d0 + STEP_PS * 1e-12:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})
+Vsel sel 0 PWL(0 0 {tl['t_step'] - TREF / 4:.6e} 0 {tl['t_step'] - TREF / 4 + 1e-12:.6e} {switch})
+Bref ref 0 V = v(sel) > 0.5 ? v(r1) : v(r0)
+* the divider released first, the PFD half a reference period before the closing edge
+Vrstb rstb 0 PWL(0 0 {tl['t_rd']:.6e} 0 {tl['t_rd'] + RISE:.6e} {{vdd}})
+Vrst rst 0 PWL(0 {{vdd}} {tl['t_rst']:.6e} {{vdd}} {tl['t_rst'] + RISE:.6e} 0)
+{lock.loop_body(args, band, vint, table)}.options method=trap
+.save v(ref) v(fb) v(vint) v(vprop) i(vdd)
+.control
+tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}
+meas tran ivdd avg i(vdd) from={tl['t_end'] - (LAST + 0.3) * TREF:.6e} to={tl['t_end'] - 0.3 * TREF:.6e}
+wrdata {folder / (name + '.dat')} v(fb) v(vint) v(vprop)
+quit
+.endc
+.end
+"""
+
+
+def transistor_step(args, folder, band, vint, table):
+    """Steps 3 and 4: the settled start and the two step decks. Returns the timeline, both runs' fb edges, their
+    waveforms and the supply current of the run without the step."""
+    tl = timeline()
+    pre_stop = tl["t_rd"] + TREF + 2e-9
+    run_ngspice(step_deck(args, folder, band, vint, table, tl, 0, pre_stop, "loop_pre"), "loop_pre", folder)
+    t, fb, _, _ = read_dat(folder / "loop_pre.dat")
+    edges = rising(t, fb, args.vdd / 2)
+    edges = edges[edges > tl["t_rd"]]
+    if len(edges) < 1:
+        raise SimFailed(f"the divider gave no fb edge in the {(pre_stop - tl['t_rd']) * 1e9:.1f} ns after its "
+                        f"release (loop_pre)")
+    tl = timeline(edges[0])
+    log(f"  divider: first fb edge {(edges[0] - tl['t_rd']) * 1e9:.4f} ns after its release; closing edge at "
+        f"{tl['t_close'] * 1e9:.4f} ns, step at {tl['t_step'] * 1e9:.4f} ns")
+    decks = {name: step_deck(args, folder, band, vint, table, tl, switch, tl["t_end"], name)
+             for name, switch in (("loop_off", 0), ("loop_on", 1))}
+    started = time.time()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_ngspice, text, name, folder) for name, text in decks.items()}
+        texts = {name: job.result() for name, job in jobs.items()}
+    log(f"  the two step decks side by side: {time.time() - started:.0f} s")
+    runs = {}
+    for name in decks:
+        t, fb, vi, vp = read_dat(folder / f"{name}.dat")
+        runs[name] = dict(t=t, fb=fb, vint=vi, vprop=vp, edges=rising(t, fb, args.vdd / 2))
+    ivdd = measured(texts["loop_off"], "ivdd")
+    if ivdd is None:
+        raise SimFailed("the supply current of loop_off was not measured")
+    return tl, runs, ivdd
+
+
+def model_step(bench, band, vint_model, code):
+    """Step 5: the model's two runs; the shift of its fb edges from its step on (s), AFTER_CYCLES of them."""
+    t_end = MODEL_T_STEP + (AFTER_CYCLES + 0.3) * TREF
+    edges = {}
+    for name, text in bench.step_decks(band, vint_model, code, 20e-9, MODEL_T_STEP, t_end, STEP_PS,
+                                       tag="model_step").items():
+        bench.sim(text, name)
+        tt, (fbm, _, _) = fit.read_columns(bench.dir / f"{name}.dat", 3)
+        edges[name] = rising(tt, fbm, bench.vdd / 2)
+    a, shift = fit.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - TREF / 4, t_end)
+    if len(a) < AFTER_CYCLES:
+        raise SimFailed(f"the model gave {len(a)} fb edges after its step, not {AFTER_CYCLES}")
+    before, _ = fit.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - 20 * TREF,
+                                 MODEL_T_STEP - TREF / 4)
+    return a[:AFTER_CYCLES] - MODEL_T_STEP, shift[:AFTER_CYCLES], len(before)
+
+
+def phase_errors(edges, t_first, count):
+    """fb against each reference edge t_first + k TREF (k < count): the nearest fb edge's offset (s), or None."""
+    out = []
+    for k in range(count):
+        tr = t_first + k * TREF
+        if len(edges) == 0:
+            out.append(None)
+            continue
+        near = edges[np.argmin(np.abs(edges - tr))]
+        out.append(near - tr if abs(near - tr) < TREF / 2 else None)
+    return out
+
+
+def main():
+    args = fit.signoff_args(fit.signoff_parser(__doc__), "loop.py")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    try:
+        table = lock.read_table()
+        # 1. the model's fit at this corner
+        bench = fit.Bench(args)
+        fit.fit_corner(bench)
+        band, vint_model, ref_code = bench.m["chosen"][6.40e9]
+        row = bench.rows[band]
+        code = lf.ip_code(bench.trim, ref_code, row["ip_adj"])
+        if (row["ilfd_code"], code) != (lock.ilfd_code(table, band), lock.ip_code(table, band)):
+            raise SimFailed(f"band {band}: the model's codes (ILFD {row['ilfd_code']}, ip {code}) are not the lock "
+                            f"bench's (ILFD {lock.ilfd_code(table, band)}, ip {lock.ip_code(table, band)})")
+        log(f"fitted in {time.time() - started:.0f} s: band {band}, ILFD code {row['ilfd_code']}, ip code {code}, "
+            f"the model's vint {vint_model:.4f} V")
+        # 2. vint on that band from settled runs
+        warm = timeline()["t_close"] * 1e9
+        f_at = lock.frequency_reader(args, folder, [], log, table, settled_ns=warm)
+        vint, fv = lock.refine_vint(args, f_at, band, vint_model)
+        log(f"vint {vint:.4f} V: the RF chain alone at {fv / 1e9:.5f} GHz near {warm:.0f} ns")
+        # 3, 4. the transistor loop
+        tl, runs, ivdd = transistor_step(args, folder, band, vint, table)
+        # 5. the model
+        t_model, shift_model, model_before = model_step(bench, band, vint_model, code)
+    except (SimFailed, fit.SimFailed, fit.FitError, lock.BadTable) as error:
+        print(f"Error: {error}")
+        print(f"wall_s = {time.time() - started:.1f}")
+        return 1
+
+    off, on = runs["loop_off"], runs["loop_on"]
+    try:
+        before_a, before_shift = fit.paired_shift(off["edges"], on["edges"], tl["t_close"] - TREF / 4,
+                                                  tl["t_step"] - TREF / 4)
+        a, shift = fit.paired_shift(off["edges"], on["edges"], tl["t_step"] - TREF / 4, tl["t_end"])
+    except fit.SimFailed as error:
+        print(f"Error: {error}")
+        return 1
+    if len(a) < AFTER_CYCLES:
+        print(f"Error: the transistor loop gave {len(a)} fb edges after the step, not {AFTER_CYCLES}")
+        return 1
+    a, shift = a[:AFTER_CYCLES], shift[:AFTER_CYCLES]
+    tr_ps, md_ps = shift * 1e12, shift_model * 1e12
+    diff = np.abs(tr_ps - md_ps)
+    worst = int(np.argmax(diff))
+    with open(Path(args.dir) / "loop_step.csv", "w", newline="") as stream:
+        sheet = csv.writer(stream)
+        sheet.writerow(["edge", "t_tr_ns", "t_model_ns", "transistor_ps", "model_ps"])
+        for k in range(AFTER_CYCLES):
+            sheet.writerow([k, f"{(a[k] - tl['t_step']) * 1e9:.4f}", f"{t_model[k] * 1e9:.4f}", f"{tr_ps[k]:.4f}",
+                            f"{md_ps[k]:.4f}"])
+    # the run without the step: phase error of every cycle from the closing edge, and of the last LAST
+    cycles = SETTLE_CYCLES + AFTER_CYCLES
+    errs = {name: phase_errors(r["edges"], tl["t_close"], cycles + 1) for name, r in runs.items()}
+    with open(Path(args.dir) / "loop_cycles.csv", "w", newline="") as stream:
+        sheet = csv.writer(stream)
+        sheet.writerow(["cycle", "t_ref_ns", "err_off_ps", "err_on_ps", "vint_off_v", "vprop_off_v"])
+        for k in range(cycles + 1):
+            tr = tl["t_close"] + k * TREF
+            i = min(np.searchsorted(off["t"], tr), len(off["t"]) - 1)
+            sheet.writerow([k, f"{tr * 1e9:.4f}"] + ["" if errs[n][k] is None else f"{errs[n][k] * 1e12:.3f}"
+                                                    for n in ("loop_off", "loop_on")]
+                           + [f"{off['vint'][i]:.5f}", f"{off['vprop'][i]:.5f}"])
+    last = errs["loop_off"][-LAST:]
+    closing = errs["loop_off"][0]
+    pre = errs["loop_off"][SETTLE_CYCLES - 3:SETTLE_CYCLES + 1]
+    if any(e is None for e in last + pre) or closing is None:
+        print("Error: the run without the step has no fb edge near every reference edge: the loop did not lock")
+        return 1
+    fb_last = [tl["t_close"] + (cycles - LAST + 1 + k) * TREF + e for k, e in enumerate(last)]
+    period = (fb_last[-1] - fb_last[0]) / (LAST - 1)
+    for k in range(AFTER_CYCLES):
+        log(f"  edge {k:2d}: transistors {tr_ps[k]:7.2f} ps  model {md_ps[k]:7.2f} ps  difference "
+            f"{tr_ps[k] - md_ps[k]:7.2f} ps")
+    print(f"band = {band}")
+    print(f"ilfd_code = {row['ilfd_code']}")
+    print(f"ip_code = {code}")
+    print(f"vint_v = {vint:.5f}")
+    print(f"vint_model_v = {vint_model:.5f}")
+    g = bench.m["pfd_gain"]
+    print(f"pfd_gain_int = {1 + g['xi'] / g['x0']:.4f}")
+    print(f"pfd_gain_prop = {1 + g['xp'] / g['x0']:.4f}")
+    print(f"closing_err_ps = {closing * 1e12:.3f}")
+    print(f"pre_step_err_ps = {np.mean([e * 1e12 for e in pre]):.3f}")
+    print(f"pre_step_shift_ps = {np.abs(before_shift).max() * 1e12 if len(before_shift) else 0.0:.4f}")
+    print(f"model_edges_before_step = {model_before}")
+    print(f"peak_transistor_ps = {tr_ps.max():.3f}")
+    print(f"peak_model_ps = {md_ps.max():.3f}")
+    print(f"worst_edge = {worst}")
+    print(f"step_mismatch_pct = {diff.max() / STEP_PS * 100:.3f}")
+    print(f"step_rms_pct = {math.sqrt(float(np.mean(diff ** 2))) / STEP_PS * 100:.3f}")
+    print(f"phase_err_ps = {np.mean([abs(e) for e in last]) * 1e12:.4f}")
+    print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
+    print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

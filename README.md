@@ -16,8 +16,9 @@ lock and three error conditions, and holds the register block. A behavioural mod
 OpenVAF, an XSPICE PFD, the logic through Verilator and d_cosim, the C bring-up of fw/ compiled into it) is
 fitted to the transistor blocks at each corner. The ILFD core is drawn with the kit's PCells (layout/ilfd.py) and
 signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
-simulates its extraction. The loop bench (the model against the transistors on a phase step), the logic's flow, the
-noise budget, the output's duty cycle and the datasheet are not built yet (see the pending list).
+simulates its extraction. The loop bench runs the whole transistor loop against the model fitted at each corner on a
+50 ps reference step. The logic's flow, the noise budget, the output's duty cycle and the datasheet are not built yet,
+and the loop's bandwidth misses its row (the PFD's gain near lock; see the pending list).
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
@@ -60,16 +61,16 @@ minutes in), the faults' reruns 14 minutes; signoff/ilfd.toml ran beside it. Lim
 | ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of 5b07172: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench in CI's run of 5b07172 (build/sim-pump-40, -41, -42 gave the same) | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.366 / 4.733 / 5.810 | model bench in CI's run of 5b07172 (build/sim-lead-fit1 and -fit2 gave the same at tt and ss_hot) | met |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.852 / 0.812 / 1.155 | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 10.67 at tt with the PFD's measured gain near lock (10.43 / 10.08 / 10.67 for the 6.24 / 6.40 / 6.56 GHz bands); 5.366 / 4.733 / 5.810 in CI's run of 5b07172, before the model held that gain | model bench, development run build/sim-model2-tt; CI's figures for every corner below | **not met** (pending: the PFD's gain near lock, see below) |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.595 at tt (0.852 / 0.812 / 1.155 in CI's run of 5b07172) | same runs | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 at tt (worst of 195, 200, 205 MHz × 8 closing phases; 6.314 at every corner in CI's run of 5b07172) | same runs | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at tt (and at each corner in CI's run of 5b07172) | same runs | met |
 | div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of 5b07172 | met |
 | div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of 5b07172 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of 5b07172 | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of 5b07172 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match | ≤ 20 % | not measured in sign-off (a first development run of the loop bench at tt on the schematic ILFD gave 27.98 %: the model answers the step slower than the transistors; cause traced to vprop's filter as fitted out of place, not yet mended) | the loop bench is not in the tree yet | pending |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 8.241 / 8.544 / 4.689 (26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench, development runs build/sim-loop2-tt, -ss_hot, -ff_cold (`signoff sim signoff/mystrobe.toml loop --corner C`, side by side on a loaded machine) | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
@@ -91,6 +92,41 @@ benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock
 
 ![lock at tt](doc/plots/lock_tt.png)
 
+The loop bench (benches/loop.py, row model_match) fits the model at its corner (model/fit.py's measurements), finds
+vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
+that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
+decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
+shift over the 20 edges from the step on. Development runs build/sim-loop2-tt, -ss_hot, -ff_cold (side by side, with
+a model bench run and the PFD study's runs on the same 8 cores):
+
+| Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | model_match | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 7, 5 | 0.7261 / 0.7266 V | 2.7 ps | 11.75 ps | 22.1 ppm | 16.80 mW | 8.24 % | 49.5 min (decks 22 min) |
+| ss_hot | 4, 4, 6 | 0.7058 / 0.7083 V | 3.7 ps | 21.22 ps | 9.6 ppm | 15.04 mW | 8.54 % | 49.4 min (decks 22 min) |
+| ff_cold | 10, 9, 4 | 0.6110 / 0.6107 V | 1.3 ps | 4.90 ps | 53.9 ppm | 18.67 mW | 4.69 % | 52.1 min |
+
+The whole transistor loop locks from near lock at every corner; the phase error over the last cycles is the tail of
+the settled start (vint still moving towards its own lock point, about -10 to -17 ps before the step), not a static
+offset (the pump bench's static phase: 2.96 / 1.79 / 3.28 ps). The two decks of a corner agree to 0.0000 ps at every
+fb edge before the step (pre_step_shift_ps).
+
+The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
+1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the real PFD moves
+I (D + X tanh(D/x0)) of charge per cycle for an offset D, with x0 about 40 ps and X/I about 35 ps at tt, a gain of
+1.7 to 1.9 near lock, falling to 1 beyond about 100 ps: when the two edges are close, the later side's pulse ends
+early (with ideal complementary pulses the pumps are linear). fit.py now measures that charge with the real PFD and
+pumps and filter.va holds it; fit.py also moves the chosen bands' curves to the RF chain's settled state (the short
+runs read them about 20 MHz high). doc/failures.md has both. The same gain puts the loop's small-signal bandwidth at
+about 10 MHz, above the bandwidth row's 6.25 MHz: the row stands on the pending list until the PFD is repaired (a
+study of the PFD alone (development decks outside the tree) found a reset taken from the driven outputs linear within 8 % at tt and 5 % at
+ss_hot, but 13 % at ff_cold, and with an overlap of 146 / 202 ps at tt / ss_hot, above the 100 / 150 ps that static
+phase was designed to; doc/failures.md).
+
+![loop bench: step responses](doc/plots/loop_step.png)
+
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the three runs' loop_step.csv (`make plot-loop` draws it
+from a `make test` run in the tree).
+
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
 right; MOS devices below the Metal4 channel, MIM capacitors and rppd resistors above; the coils stay pi models
@@ -103,12 +139,13 @@ outside, at its pins.
 | Bench | What it runs | Wall time a corner |
 |---|---|---|
 | lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 44.5 minutes: 7 of band search, 38 of loop (70 in CI's run of bc2c462, when the loop ran twice) |
+| loop | the model's fit (every block, the settled bands, the PFD's gain), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 49.4 to 52.1 minutes in development runs (loaded machine; the two decks 22 minutes side by side); CI's figures to come from its run |
 | vco | 16 bands × 5 control points | 12.0 to 13.4 minutes (run folders' times in CI's run) |
 | vco_drift | 16 bands at -40 and 105 °C | 11.2 to 12.0 minutes |
 | stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 3.0 to 3.3 minutes |
 | ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 38.4 to 40.2 minutes (the start-up runs 5.1 to 5.8 of them) |
 | pump | VCO gain runs, then three closed-loop runs | 5.3 to 6.7 minutes |
-| model | measure and fit (about 76 ngspice runs), then 30 co-simulated cases from reset | 23.7 to 23.9 minutes |
+| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 23.7 to 23.9 minutes in CI's run of 5b07172; 30.2 minutes at tt with the settled bands and the PFD's gain (build/sim-model2-tt, loaded machine) |
 | logic | Verilator build and 40 cases | 43 seconds (run folder's times in CI's run) |
 | div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.2 to 3.3 minutes a run |
 | ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down | the three corners side by side in 4.1 minutes; with DRC (19 s), LVS and extraction, beside the main run |
@@ -132,6 +169,7 @@ the design reviews (R1 to R21) and each case of the second review to its test or
 ## Commands
 
     make        # the lock bench at tt (whole transistor loop) and doc/plots/lock_tt.png
+    make plot-loop  # doc/plots/loop_step.png from the loop bench's three runs of a `make test` in this tree
     make layout # the drawn ILFD core: build/layout/ilfd.gds, its extraction, doc/plots/ilfd_layout.png
     make test   # what CI runs: make layout, the project's tests (pytest), then `signoff run` of
                 # signoff/mystrobe.toml and, beside it, of signoff/ilfd.toml (the drawn core alone)
@@ -154,7 +192,7 @@ the plot): they come with this machine's image, and CI stops if one is missing.
 ## Layout of the repository
 
 `blocks/` one leaf cell a file (`mystrobe_top.sp` wires them and is included by decks, never listed);
-`benches/` the plain decks and the command benches' scripts (lock, stress, vco_drift, ilfd, ilfd_core, pump, div,
+`benches/` the plain decks and the command benches' scripts (lock, loop, stress, vco_drift, ilfd, ilfd_core, pump, div,
 the shared ngspice runner spice.py; `logic/` the logic's bench); `layout/` the ILFD core's klayout.db script
 (ilfd.py), the extraction's finger merge (pex.py) and the plot (plot.py); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
 table; `fw/` the C bring-up and its register header; `model/` the Verilog-A model, its fit (the model bench),

@@ -340,3 +340,49 @@ The start-up check (design review R21; `signoff sim ... ilfd --corner C` with th
   the L1-L2 mode at 16.9 GHz (code 0) down to 6.6 GHz (code 15) at tt, 6.4 to 17.3 GHz over the corners; the first
   reader's 6.5 to 8.5 GHz band covered it only at codes 8 to 14. Fix: 5.5 to 18 GHz, with the main tone's harmonics 2
   to 5 removed by a least-squares fit (a 3rd harmonic up to -18.6 dB lies in that band).
+
+## The loop bench: the model against the transistors (benches/loop.py, model/fit.py, model/filter.va)
+
+The loop bench runs the whole transistor loop (the drawn ILFD core's extraction) twice from identical states, with
+and without a 50 ps reference step, and the model fitted at the corner the same way; model_match is the largest
+difference of the two fb responses over the 20 fb edges from the step on, as a share of the step.
+- **The model answered the step far slower than the transistors.** Seen: the first runs of the bench
+  (`signoff sim signoff/mystrobe.toml loop --corner C`, build/sim-loop1-tt, -ss_hot, -ff_cold) gave 26.86 / 33.36 /
+  25.86 % at tt / ss_hot / ff_cold: the transistors reached 47 ps 8 edges after the step at tt, the model 34 ps.
+  Cause: the PFD's gain near zero offset. With the real PFD, the bias cell and both pumps (vint held at the loop's
+  vint, vprop held at vcm, 200 MHz, development decks by hand at tt), the charge per cycle against the ref-to-fb
+  offset D is I D + X tanh(D/x0) with x0 about 40 ps and X/I about 35 ps for both pumps: a slope of about 1.9 I at
+  zero offset, I beyond about 100 ps. With ideal complementary up/upb/dn/dnb pulses of a fixed 90 ps overlap the
+  pumps are linear (slope I within 3 %), so the pumps are not the cause: at D = 50 ps the later side's pulse ends
+  about 13 ps early (dn 76 ps against 90 ps at D = 0, up 140.6 ps), and its complement (dnb) 14 ps early, as the
+  cell's own header warns. The model's XSPICE PFD is exact, so its loop gain was about half the transistors' near
+  lock. Fix in the model (a fitted gain at its cause): fit.py measures the charge per cycle of both pumps against
+  the offset with the real PFD in one run (D = 0, ±10, ±25, ±50, ±100, ±300 ps, 2.5 ns cycles), fits I, X, x0,
+  and filter.va adds I x sech²(a/x0)/x0 to each pump while exactly one of up and dn is high (a: the time since it
+  turned on), so that a pulse-width difference D moves I (D + x tanh(D/x0)), x chosen to give the measured slope at
+  zero offset. With it: 8.24 / 8.54 / 4.69 % (development runs build/sim-loop2-tt, -ss_hot, -ff_cold); the fit gave
+  gains near lock of 1.85 (integral) and 1.74 (proportional) at tt.
+- **The design consequence: the loop's bandwidth.** The bandwidth row's figure came from the linear gain; with the
+  PFD's measured gain near lock (1.7 to 1.9 times on each path) the loop's small-signal bandwidth is about 10 MHz
+  at tt, outside 3.75 to 6.25 MHz, and the transistors' step response agrees (it rises about 1.8 times faster than
+  the linear model's). Not fixed yet: the fix belongs in the PFD (a pulse whose later side is not cut short,
+  within the overlap that static phase allows), then the trim. The row stands on signoff/pending with its figures.
+- **A linear PFD costs overlap.** A study of the PFD alone (development decks outside the tree: the real
+  bias cell and both pumps, charge per cycle at six offsets, slope over ±25 ps against the slope from 100 to 300 ps):
+  the later side's y had fallen only to 0.11 V, its q peaked at 1.10 V and its complement's pre-driver at 0.95 V when
+  the three-gate reset arrived, so its pulses were runts. Taking the reset stacks' gates from the driven up and dn
+  (a five-stage loop; stacks 4u, q 10u/5u driving the pre-driver only, pre-drivers 14u/7u, the always-on gate 6u so
+  that upb and dnb follow up and dn, 12u dummy gates on upb and dnb) gave slope ratios 1.08 / 1.05 / 1.12 at tt /
+  ss_hot / ff_cold (from 1.80 / 1.81 / 1.86), still working as a PFD (180 and 220 MHz against 200 MHz, rst hold; tt
+  only), but with an overlap of 146 / 202 / 108 ps, above the 100 / 150 ps that static phase was designed to, and
+  cp_prop itself is about 6 to 8 % non-linear with the longer overlap (ideal pulses). Variants that kept the overlap
+  near 110 ps stayed 10 to 40 % non-linear. Not taken into the tree: the PFD and cp_prop need to be repaired
+  together, with the static phase, spur and trim benches run again.
+- **The model's VCO curves sat about 20 MHz above the settled RF chain.** Seen: the model locked band 7 at vint
+  0.6355 V at tt while the transistor loop needs 0.7224 V (the settled runs of the loop bench, about 40 ns after
+  start). Cause: fit.py reads every band from 6 ns runs; the varactors' bias ladder (vga, vgb) is pulled about
+  50 mV low by the charge that the growing oscillation moves through the AC-coupled gates and recovers over tens of
+  ns (a 60 ns run at tt: vga 1.004 V at 3 to 7 ns, 1.049 V at 56 ns; band 7 from 6.391 to 6.365 GHz). Fix: two
+  settled runs (41 ns) on each chosen band move its curve by the straight line through both differences
+  (settle_bands): vint 0.7266 V at tt, Kvi 208 MHz/V there (the short curve said 226 MHz/V at 0.6355 V). Every RF
+  run starting from a settled state is design review R31's, not done here.

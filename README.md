@@ -40,55 +40,56 @@ and the loop's bandwidth misses its row (the PFD's gain near lock; see the pendi
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
 runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of 5b07172 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF OPEN for
-signoff/mystrobe.toml, exit 0 (every failing row is on signoff/pending; the four planted faults were caught), and
-SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone); the project's 118 tests
-passed. The whole run took 80.5 minutes of wall time on this 8-core machine (09:18:51 to 10:39:21 UTC): `make layout`
-and the tests 2.5 minutes, the main run's benches 64 minutes (set by the lock bench, which signoff started 20
-minutes in), the faults' reruns 14 minutes; signoff/ilfd.toml ran beside it. Limits are the specification's.
+committed). CI's run on a clean clone of ce7f7a0 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF OPEN for
+signoff/mystrobe.toml, exit 0 (22 of 28 rows met; every failing row is on signoff/pending; the four planted faults
+were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone); the project's 127 tests passed. The whole
+run took 86.1 minutes of wall time on this 8-core machine (17:05:34 to 18:31:40 UTC): `make layout` and the tests
+2.5 minutes, the main run's benches 70.9 minutes (the three loop benches, the lock bench and the three ilfd benches
+started first, side by side), the faults' reruns 12.5 minutes; signoff/ilfd.toml ran beside it. Every figure that
+this run shares with CI's run of 5b07172 (the vco, stress, ilfd, pump, div, vco_drift, logic and lock benches, none
+of which changed but for the lock deck's line order) came out the same to the printed digit. Limits are the
+specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.89 | lock bench in CI's run of 5b07172 (clean clone, see below), on the drawn ILFD core | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.89 | lock bench in CI's run of ce7f7a0 (clean clone, see below), on the drawn ILFD core | met |
 | first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 67.0 | same run | met |
 | power (lock.power_mw) | ≤ 36 mW at tt | 16.80 | same run (615 devices) | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of 5b07172 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of ce7f7a0 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
-| device_stress (stress.worst_v) | ≤ 1.6 V | 1.402 / 1.345 / 1.478 | stress bench in CI's run of 5b07172, the drawn ILFD core and the new converter in it | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (the schematic, CI's run of bc2c462: 431.3 / 269.5 / 593.2, band 14) | ilfd bench in CI's run of 5b07172 (build/sim-lay-ilfd-2, -3, -4 gave the same) | met on the drawn core (signoff's table says "on the schematic" because the other cells of the bench are schematics) |
-| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of 5b07172, on the drawn core | met |
-| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of 5b07172: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench in CI's run of 5b07172 (build/sim-pump-40, -41, -42 gave the same) | met |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.402 / 1.345 / 1.478 | stress bench in CI's run of ce7f7a0, the drawn ILFD core and the new converter in it | met |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (the schematic, CI's run of bc2c462: 431.3 / 269.5 / 593.2, band 14) | ilfd bench in CI's run of ce7f7a0 (build/sim-lay-ilfd-2, -3, -4 gave the same) | met on the drawn core (signoff's table says "on the schematic" because the other cells of the bench are schematics) |
+| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of ce7f7a0, on the drawn core | met |
+| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of ce7f7a0: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench in CI's run of ce7f7a0 (build/sim-pump-40, -41, -42 gave the same) | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 10.67 at tt with the PFD's measured gain near lock (10.43 / 10.08 / 10.67 for the 6.24 / 6.40 / 6.56 GHz bands); 5.366 / 4.733 / 5.810 in CI's run of 5b07172, before the model held that gain | model bench, development run build/sim-model2-tt; CI's figures for every corner below | **not met** (pending: the PFD's gain near lock, see below) |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.595 at tt (0.852 / 0.812 / 1.155 in CI's run of 5b07172) | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 at tt (worst of 195, 200, 205 MHz × 8 closing phases; 6.314 at every corner in CI's run of 5b07172) | same runs | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at tt (and at each corner in CI's run of 5b07172) | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of 5b07172 | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of 5b07172 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of 5b07172 | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of 5b07172 | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 10.669 / 10.034 / 12.132 with the PFD's measured gain near lock (at tt 10.43 / 10.08 / 10.67 for the 6.24 / 6.40 / 6.56 GHz bands); 5.366 / 4.733 / 5.810 in CI's run of 5b07172, before the model held that gain | model bench in CI's run of ce7f7a0 (build/sim-model2-tt gave the same at tt) | **not met** (pending: the PFD's gain near lock, see below) |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.595 / 0.533 / 0.914 (0.852 / 0.812 / 1.155 in CI's run of 5b07172) | same run | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same run | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same run | met |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of ce7f7a0 | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of ce7f7a0 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of ce7f7a0 | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of ce7f7a0 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 8.241 / 8.544 / 4.689 (26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench, development runs build/sim-loop2-tt, -ss_hot, -ff_cold (`signoff sim signoff/mystrobe.toml loop --corner C`, side by side on a loaded machine) | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 10.868 / 8.492 / 4.695 (26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, development runs build/sim-loop1-*) | loop bench in CI's run of ce7f7a0 (development runs build/sim-loop2-*: 8.24 / 8.54 / 4.69) | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of 5b07172 (`bash .ci/run`):
+The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of ce7f7a0 (`bash .ci/run`):
 the drawn ILFD core's extraction, the joint table measured on it and the converter with its stage 3 self-biased.
-Its band search chose band 7 (ILFD code 7, one lower than on the schematic, and ip code 5 from the joint table), its
-settled runs vint 0.730 V; the loop closed after 10 reference cycles of warm-up on one reference edge and ran 40
-reference cycles at trap with 50 steps a VCO cycle: 615 device instances, 2670 s of wall time (one core; 7 minutes
-of band search, then 38 minutes of loop). Until 9c60c8b the loop deck ran its transient twice (doc/failures.md),
-which is why CI's run of bc2c462 took 4173 s. It started 439 ps late (the divider's fb comes about 480 ps after the
-16th clock edge after its release), crossed zero after cycle 20 and held -39.8 ps (fb early) at cycle 40, in the
-overdamped loop's slow tail: 40.9 ps against the 50 ps limit, as on the schematic ILFD with the first converter
-(39.7 ps, CI's run of bc2c462; development runs: build/sim-lead-lock5, the drawn core with
-the first converter, 40.6 ps from its loop.dat; build/sim-lead-lock7 gave CI's figures exactly). The weakness is
-listed in doc/review.md; the loop bench's settled start (not in the tree yet) aligns the reference to the divider.
-doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of 5b07172, drawn by
-benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
+Its band search chose band 7 (ILFD code 7 and ip code 5 from the joint table), its settled runs vint 0.7298 V; the
+loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference cycles at trap with 50
+steps a VCO cycle: 615 device instances, 2430 s of wall time (one core, beside the three loop benches and the three
+ilfd benches). It started 439 ps late (the divider's fb comes about 480 ps after the 16th clock edge after its
+release), crossed zero after cycle 20 and held -39.8 ps (fb early) at cycle 40, in the loop's slow tail: 40.9 ps
+against the 50 ps limit, as in CI's run of 5b07172. The weakness is listed in doc/review.md (design review R23 asks
+for the divider's latency to be allowed for at release); the loop bench's settled start, which places the reference
+on the divider's first fb edge, closes within 1.5 to 3.4 ps (below). doc/plots/lock_tt.png shows the phase error and
+vint per reference cycle of CI's run of ce7f7a0, drawn by benches/plot_lock.py from its run folder (`make plot` draws
+it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -96,36 +97,39 @@ The loop bench (benches/loop.py, row model_match) fits the model at its corner (
 vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
 that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
-shift over the 20 edges from the step on. Development runs build/sim-loop2-tt, -ss_hot, -ff_cold (side by side, with
-a model bench run and the PFD study's runs on the same 8 cores):
+shift over the 20 edges from the step on. CI's run of ce7f7a0 (the three corners side by side, beside the lock bench
+and the three ilfd benches):
 
-| Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | model_match | Wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 5 | 0.7261 / 0.7266 V | 2.7 ps | 11.75 ps | 22.1 ppm | 16.80 mW | 8.24 % | 49.5 min (decks 22 min) |
-| ss_hot | 4, 4, 6 | 0.7058 / 0.7083 V | 3.7 ps | 21.22 ps | 9.6 ppm | 15.04 mW | 8.54 % | 49.4 min (decks 22 min) |
-| ff_cold | 10, 9, 4 | 0.6110 / 0.6107 V | 1.3 ps | 4.90 ps | 53.9 ppm | 18.67 mW | 4.69 % | 52.1 min |
+| Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 2.6 ps | 12.12 ps | 21.3 ppm | 16.80 mW | 1.85 / 1.74 | 10.87 % | 53.0 min (the two decks 28.7 min side by side) |
+| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 3.4 ps | 22.78 ps | 7.8 ppm | 15.04 mW | 1.91 / 1.78 | 8.49 % | 51.8 min (27.6) |
+| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 1.5 ps | 4.58 ps | 56.2 ppm | 18.67 mW | 1.98 / 1.83 | 4.70 % | 55.3 min (29.8) |
+
+(The development runs build/sim-loop2-*, before the settled vint refinement stopped at the fit's vint when it gave
+6.40 GHz within 1 MHz, gave 8.24 / 8.54 / 4.69 %.)
 
 The whole transistor loop locks from near lock at every corner; the phase error over the last cycles is the tail of
-the settled start (vint still moving towards its own lock point, about -10 to -17 ps before the step), not a static
+the settled start (vint still moving towards its own lock point, -2.9 to -18.6 ps before the step), not a static
 offset (the pump bench's static phase: 2.96 / 1.79 / 3.28 ps). The two decks of a corner agree to 0.0000 ps at every
 fb edge before the step (pre_step_shift_ps).
 
 The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
 1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the real PFD moves
 I (D + X tanh(D/x0)) of charge per cycle for an offset D, with x0 about 40 ps and X/I about 35 ps at tt, a gain of
-1.7 to 1.9 near lock, falling to 1 beyond about 100 ps: when the two edges are close, the later side's pulse ends
+1.7 to 2.0 near lock (1.74 to 1.98 over the corners and paths in CI's run), falling to 1 beyond about 100 ps: when the two edges are close, the later side's pulse ends
 early (with ideal complementary pulses the pumps are linear). fit.py now measures that charge with the real PFD and
 pumps and filter.va holds it; fit.py also moves the chosen bands' curves to the RF chain's settled state (the short
 runs read them about 20 MHz high). doc/failures.md has both. The same gain puts the loop's small-signal bandwidth at
-about 10 MHz, above the bandwidth row's 6.25 MHz: the row stands on the pending list until the PFD is repaired (a
+10.0 to 12.1 MHz, above the bandwidth row's 6.25 MHz: the row stands on the pending list until the PFD is repaired (a
 study of the PFD alone (development decks outside the tree) found a reset taken from the driven outputs linear within 8 % at tt and 5 % at
 ss_hot, but 13 % at ff_cold, and with an overlap of 146 / 202 ps at tt / ss_hot, above the 100 / 150 ps that static
 phase was designed to; doc/failures.md).
 
 ![loop bench: step responses](doc/plots/loop_step.png)
 
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the three runs' loop_step.csv (`make plot-loop` draws it
-from a `make test` run in the tree).
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's three runs of ce7f7a0
+(`make plot-loop` draws it from a `make test` run in the tree).
 
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
@@ -134,23 +138,32 @@ outside, at its pins.
 
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### Bench wall times (one core a run; CI's run of 5b07172 on a clean clone, all benches side by side)
+### CI's profile (CI's run of ce7f7a0 on a clean clone, all benches side by side on 8 cores)
 
-| Bench | What it runs | Wall time a corner |
-|---|---|---|
-| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 44.5 minutes: 7 of band search, 38 of loop (70 in CI's run of bc2c462, when the loop ran twice) |
-| loop | the model's fit (every block, the settled bands, the PFD's gain), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 49.4 to 52.1 minutes in development runs (loaded machine; the two decks 22 minutes side by side); CI's figures to come from its run |
-| vco | 16 bands × 5 control points | 12.0 to 13.4 minutes (run folders' times in CI's run) |
-| vco_drift | 16 bands at -40 and 105 °C | 11.2 to 12.0 minutes |
-| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 3.0 to 3.3 minutes |
-| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 38.4 to 40.2 minutes (the start-up runs 5.1 to 5.8 of them) |
-| pump | VCO gain runs, then three closed-loop runs | 5.3 to 6.7 minutes |
-| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 23.7 to 23.9 minutes in CI's run of 5b07172; 30.2 minutes at tt with the settled bands and the PFD's gain (build/sim-model2-tt, loaded machine) |
-| logic | Verilator build and 40 cases | 43 seconds (run folder's times in CI's run) |
-| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.2 to 3.3 minutes a run |
-| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down | the three corners side by side in 4.1 minutes; with DRC (19 s), LVS and extraction, beside the main run |
-| make layout | the GDS, Magic's extraction through signoff, the fingers merged, the plot | 15 seconds (`rm -rf build/layout; make layout` in the tree); in CI's run the plot followed the GDS by 8 seconds |
-| faults | stress and pump faults at every corner, two logic faults | 13.7 minutes in all, after the benches |
+Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches); core-minutes
+count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
+
+| Bench | What it runs | Wall time a corner | Core-minutes, all corners |
+|---|---|---|---|
+| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 40.5 minutes | 40.5 |
+| loop | the model's fit (every block, the settled bands, the PFD's gain: about 19 minutes), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 51.8 to 55.3 minutes (the two decks 27.6 to 29.8 of them) | about 246 |
+| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 34.3 to 36.5 minutes | 107 |
+| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 31.9 to 32.9 minutes (23.7 to 23.9 in CI's run of 5b07172, before the settled bands and the PFD's gain) | 97 |
+| vco | 16 bands × 5 control points | 9.2 to 10.4 minutes | 29 |
+| vco_drift | 16 bands at -40 and 105 °C | 9.5 to 9.6 minutes | 29 |
+| pump | VCO gain runs, then three closed-loop runs | 7.3 to 7.6 minutes | 22 |
+| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.4 to 2.9 minutes | 8 |
+| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 1.6 to 2.7 minutes a run | 67 |
+| logic | Verilator build and 40 cases | under a minute | 1 |
+| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | the three corners side by side in 3.3 minutes (198 s), beside the main run | about 10 |
+| make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 127 tests | 2.5 minutes | |
+| faults | stress and pump faults at every corner, two logic faults | 12.5 minutes in all, after the benches | |
+
+The main run's benches took 70.9 minutes for about 645 core-minutes: the longest (the three loop benches, the lock
+bench and the three ilfd benches) start first and set the first 55 minutes, the model and div benches the rest. With
+the faults and the set-up, 86.1 of CI's 120 minutes, within the 100 the project keeps to; the noise, outbuf and flow
+benches still to come need the cuts of design review R31 (every RF run from a settled state, the ilfd bench's runs
+only where a row needs them).
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 

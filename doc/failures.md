@@ -360,11 +360,12 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   the offset with the real PFD in one run (D = 0, ±10, ±25, ±50, ±100, ±300 ps, 2.5 ns cycles), fits I, X, x0,
   and filter.va adds I x sech²(a/x0)/x0 to each pump while exactly one of up and dn is high (a: the time since it
   turned on), so that a pulse-width difference D moves I (D + x tanh(D/x0)), x chosen to give the measured slope at
-  zero offset. With it: 8.24 / 8.54 / 4.69 % (development runs build/sim-loop2-tt, -ss_hot, -ff_cold); the fit gave
-  gains near lock of 1.85 (integral) and 1.74 (proportional) at tt.
+  zero offset. With it: 8.24 / 8.54 / 4.69 % (development runs build/sim-loop2-tt, -ss_hot, -ff_cold) and 10.87 /
+  8.49 / 4.70 % in CI's run of ce7f7a0; the fit gave gains near lock of 1.85 / 1.91 / 1.98 (integral) and 1.74 / 1.78
+  / 1.83 (proportional) at tt / ss_hot / ff_cold.
 - **The design consequence: the loop's bandwidth.** The bandwidth row's figure came from the linear gain; with the
-  PFD's measured gain near lock (1.7 to 1.9 times on each path) the loop's small-signal bandwidth is about 10 MHz
-  at tt, outside 3.75 to 6.25 MHz, and the transistors' step response agrees (it rises about 1.8 times faster than
+  PFD's measured gain near lock (1.7 to 2.0 times on each path) the loop's small-signal bandwidth is 10.67 / 10.03 /
+  12.13 MHz at tt / ss_hot / ff_cold (CI's run of ce7f7a0), outside 3.75 to 6.25 MHz, and the transistors' step response agrees (it rises about 1.8 times faster than
   the linear model's). Not fixed yet: the fix belongs in the PFD (a pulse whose later side is not cut short,
   within the overlap that static phase allows), then the trim. The row stands on signoff/pending with its figures.
 - **A linear PFD costs overlap.** A study of the PFD alone (development decks outside the tree: the real

@@ -13,7 +13,7 @@ those of CI's `signoff run` (the README's table names them).
 |---|---|---|---|
 | R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12): fmin 5.785 / 5.543 / 6.028 GHz, fmax 7.034 / 6.809 / 7.257 GHz at tt / ss_hot / ff_cold (vco bench, build/sim-rfvco-15, -16, -17): 212 MHz to spare at ff_cold's bottom, 249 MHz at ss_hot's top. lock_time at 195 and 205 MHz: the model bench (below) |
 | R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown: pump bench static_phase 2.96 / 1.79 / 3.28 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (build/sim-pump-40, -41, -42); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc); reset pulse 87.5 / 120.8 / 64.6 ps, up/dn skew at most 2.84 ps (pfd_tr into the real pumps). Skew under mismatch was not rerun on the new PFD |
-| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README. Since the model holds the PFD's measured gain near lock (1.7 to 1.9 times the pumps' currents; doc/failures.md), the bandwidth at tt is 10.43 / 10.08 / 10.67 MHz for the three targets (model bench, build/sim-model2-tt): the row is not met, and stands on signoff/pending until the PFD is repaired |
+| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README. Since the model holds the PFD's measured gain near lock (1.7 to 2.0 times the pumps' currents; doc/failures.md), the bandwidth is 10.669 / 10.034 / 12.132 MHz at tt / ss_hot / ff_cold (worst of the three targets; model bench in CI's run of ce7f7a0): the row is not met, and stands on signoff/pending until the PFD is repaired |
 | R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); the ±0.1 V bias and ±3 dB drive sweeps were not run |
 | R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands (ilfd_margin, README); the ILFD's varactor and the VCO's share the one vint node |
 | R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6); Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
@@ -21,7 +21,7 @@ those of CI's `signoff run` (the README's table names them).
 | R8 | Closing phase: PFD reset and divider release on one reference edge | logic bench sequence_r18_r8; model lock runs from 8 closing phases; the lock bench's close | Shown: pfd_rst falls, div_rstb and hold fall/rise on one ref edge (logic bench); the model's 8 closing phases step by 1/8 ILFD cycle and all lock (model bench); the lock bench closes the transistor loop this way |
 | R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench r9_ref_stopped_after_lock, r9_ref_stopped_in_search; model case with ref stopped 2 µs | Shown: lock falls 19 fb cycles after the last ref edge with no ref edge needed (logic bench); in the model bench at tt lock falls 88.7 ns after the stop, the bring-up reads REF_LOST 18.9 ns after ref returns, the loop re-locks 5.64 µs later (build/sim-fit-6). A planted fault (tests/faults/logic_watchdog_on_ref.patch) makes both R9 cases fail |
 | R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass |
-| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine (35 to 37 minutes of one core on the drawn core with the 32 start-up runs of R21), not the plan's 10. The loop bench (benches/loop.py) runs the model's fit, a settled start (the reference placed on the divider's fb edge) and two decks of the whole loop side by side from identical states; the two decks agree to 0.0000 ps before the step, so the tolerance problem the finding names is gone. model_match 8.24 / 8.54 / 4.69 % (development runs build/sim-loop2-tt, -ss_hot, -ff_cold), 49 to 52 minutes a corner on a loaded machine (the two decks 22 minutes side by side, the fit 19). Wall times in the README |
+| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine (35 to 37 minutes of one core on the drawn core with the 32 start-up runs of R21), not the plan's 10. The loop bench (benches/loop.py) runs the model's fit, a settled start (the reference placed on the divider's fb edge) and two decks of the whole loop side by side from identical states; the two decks agree to 0.0000 ps before the step, so the tolerance problem the finding names is gone. model_match 10.87 / 8.49 / 4.70 % in CI's run of ce7f7a0 (development runs build/sim-loop2-*: 8.24 / 8.54 / 4.69 %), 51.8 to 55.3 minutes a corner there (the two decks 27.6 to 29.8 minutes side by side, the fit about 19). Wall times in the README |
 
 ## The review of the first transistor loop (R12 to R21)
 
@@ -82,10 +82,10 @@ its bench lists them in `as_printed`.
 | ilfd (drawn) | at ff_cold the L1-L2 mode is not damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz) and barely at 14; the table uses neither and every start ends in the main mode, but a later table that did would rest on the main mode's larger negative resistance alone. Damping it (bank switch resistance, a few kohm across L2, less k13) is open | R21's AC run and start-up runs on the drawn core |
 | ilfd (drawn) | the wires between the drawn core and its neighbours (injp/injn from the buffer, about 80 um; vint from cp_int, about 150 um; ib from the bias cell, about 100 um), which the schematic's Cw_ lines also stood for, are estimated nowhere since those lines left blocks/ilfd.sp (about 8 to 15 fF each) | blocks/ilfd.sp's history |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the varactors' bias ladder vga, vgb is pulled about 50 mV low by the start-up's charge through the AC-coupled gates and recovers over tens of ns); benches that read the frequency in the first 10 ns read it high. The model's fit now moves the chosen bands to their settled state (two 41 ns runs each); the other bands and the vco bench still read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones); a 60 ns run of band 7 at tt (doc/failures.md) |
-| pfd | the PFD's gain near zero offset is 1.7 to 1.9 times the pumps' currents (the later pulse ends early when the edges are close): the loop's small-signal bandwidth is about 10 MHz, above the bandwidth row; the model holds the gain (fit.py measures it), so model_match is met and the bandwidth row fails truthfully. A PFD whose reset is taken from its driven outputs was linear within 8 / 5 / 13 % at tt / ss_hot / ff_cold with overlaps of 146 / 202 / 108 ps (a study of the PFD alone in development decks, not in the tree) | the loop bench's first runs (build/sim-loop1-*); charge against offset with the real PFD and pumps (fit.py's pfd gain run) |
+| pfd | the PFD's gain near zero offset is 1.7 to 2.0 times the pumps' currents (the later pulse ends early when the edges are close): the loop's small-signal bandwidth is 10.0 to 12.1 MHz, above the bandwidth row; the model holds the gain (fit.py measures it), so model_match is met and the bandwidth row fails truthfully. A PFD whose reset is taken from its driven outputs was linear within 8 / 5 / 13 % at tt / ss_hot / ff_cold with overlaps of 146 / 202 / 108 ps (a study of the PFD alone in development decks, not in the tree) | the loop bench's first runs (build/sim-loop1-*); charge against offset with the real PFD and pumps (fit.py's pfd gain run) |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
 | loop | the whole transistor loop at tt starts 434 ps late (439 ps on the drawn ILFD core, CI's run of 5b07172: first_lock 40.9 ps) with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
-| CI | 80.5 minutes of CI's 120 on a clean clone of 5b07172 (108.5 for bc2c462, before the lock deck's second pass was removed); signoff starts the lock bench, which sets the run, about 20 minutes in. The loop bench (three corners, each a fit and two transistor decks of about 33 minutes) does not fit beside it yet | CI's runs of bc2c462 and 5b07172 |
+| CI | 86.1 minutes of CI's 120 on a clean clone of ce7f7a0, with the loop bench at every corner (80.5 for 5b07172 without it); the main run's benches 70.9 minutes for about 645 core-minutes, the faults 12.5. The noise, outbuf and flow benches still to come need design review R31's cuts to stay within 100 | CI's runs of 5b07172 and ce7f7a0; the README's profile |

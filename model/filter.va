@@ -7,9 +7,10 @@
 //   proportional path  Cp dvprop/dt = s(up) Ipu(vprop) - s(dn) Ipd(vprop) - (vprop - vcm)/Rp
 //                      Ip = 0.5 mA (0.6 + 0.06 code) ip_scale, code = t3..t0; up and dn differ by ip_mm
 //                      (Ipu = Ip (1 + ip_mm/2), Ipd = Ip (1 - ip_mm/2)), with compliance near the rails
-//   PFD gain near lock the real PFD's later pulse ends early when the two edges are close (blocks/pfd.sp), so a
-//                      phase offset D moves I (D + x tanh(D/x0)) of charge per cycle, not I D: near zero offset
-//                      the gain is 1 + x/x0. Each pump adds I x sech^2(a/x0)/x0 (s(up) - s(dn)), where a is the
+//   PFD gain near lock the real PFD and pumps need not move I D of charge per cycle for a phase offset D when
+//                      the two edges are close (the first PFD's later pulse ended early: 1 + x/x0 was about 1.8),
+//                      so a phase offset D moves I (D + x tanh(D/x0)): near zero offset the gain is 1 + x/x0,
+//                      x of either sign (fit.py measures it). Each pump adds I x sech^2(a/x0)/x0 (s(up) - s(dn)), where a is the
 //                      time since one pump alone turned on (a ramps while exactly one of up, dn is high and
 //                      falls back to 0 in trs otherwise, 200 ps against the 5 ns between the PFD's pulses);
 //                      x = xi for the integral pump, xp for the proportional

@@ -12,8 +12,8 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           compliance, Rp; Ci and Cp by an AC probe. The pumps take their ib from the bias cell.
    pfd    the PFD loaded by the real pumps: reset pulse and clock-to-up delay at zero offset; and the charge
           per cycle of both pumps against the ref-to-fb offset (0, +-10 .. +-300 ps; vint at the 6.40 GHz band's
-          lock vint, vprop at vcm): Q = I D + X tanh(D/x0), the later pulse of this PFD ending early when the
-          edges are close, a gain of 1 + X/(I x0) near lock.
+          lock vint, vprop at vcm): Q = I D + X tanh(D/x0), X of either sign, a gain of 1 + X/(I x0) near lock
+          (about 1.8 with the first PFD, whose later pulse ended early when the edges were close).
    vco    VCO + coil + buffer + ILFD + coil + both converters (the bias cell feeding them): every table band
           at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the two end bands at vint 0.1 V and vdd - 0.1 V;
           on the bands chosen for 6.24, 6.40 and 6.56 GHz: two settled runs (41 ns) that move the band's
@@ -463,9 +463,10 @@ wrdata {d}/pfd.dat v(ref) v(up) v(dn)
     def measure_pfd_gain(self):
         """Charge per reference cycle against the ref-to-fb offset D, the real PFD driving both pumps (the bias cell
         feeding them, vint held at the 6.40 GHz band's lock vint, vprop held at vcm, the band's ip code): one run
-        of 2.5 ns cycles with D = 0, +-10, +-25, +-50, +-100, +-300 ps. The later side's pulse of this PFD ends early when
-        the edges are close (blocks/pfd.sp), so Q(D) = I D + X tanh(D/x0) + q0; X/I (xi, xp) and x0 go into
-        filter.va. A common x0 for both pumps, the least squares over 10 to 80 ps."""
+        of 2.5 ns cycles with D = 0, +-10, +-25, +-50, +-100, +-300 ps. Near lock the charge need not rise at the pumps'
+        currents (the first PFD's later pulse ended early when the edges were close: a gain of about 1.8; doc/failures.md),
+        so Q(D) = I D + X tanh(D/x0) + q0; X/I (xi, xp, of either sign) and x0 go into filter.va. A common x0 for both
+        pumps, the least squares over 10 to 80 ps."""
         m, v = self.m, self.vdd
         band, vint, ref_code = m["chosen"][6.40e9]
         code = lf.ip_code(self.trim, ref_code, self.rows[band]["ip_adj"])
@@ -528,9 +529,12 @@ wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
         cur = (self.ii_at(vint), (m["ip_up"][code] + m["ip_dn"][code]) / 2)
         slope0 = [f[0] + f[1] / x0 for f in (fi, fp)]
         xs = [(s / i - 1) * x0 for s, i in zip(slope0, cur)]
-        if min(xs) < 0:
+        # x < 0 is a small deficit near lock (the later pulse slightly short of its share); the model holds either
+        # sign while the gain near lock stays above half the pumps' currents
+        if min(xs) <= -0.5 * x0:
             raise FitError(f"pfd gain: the slope at zero offset ({slope0[0] * 1e6:.1f}, {slope0[1] * 1e6:.1f} uA) is "
-                           f"below the pumps' own currents: not the early end of the later pulse that the model holds")
+                           f"under half the pumps' own currents ({cur[0] * 1e6:.1f}, {cur[1] * 1e6:.1f} uA): a dead "
+                           f"zone, not the near-lock gain that the model holds")
         rms = math.sqrt(best[0] / 2)
         m["pfd_gain"] = dict(x0=float(x0), xi=float(xs[0]), xp=float(xs[1]), i_int=cur[0], i_prop=cur[1],
                              slope0_int=float(slope0[0]), slope0_prop=float(slope0[1]), i_fit_int=float(fi[0]),

@@ -18,7 +18,8 @@ fitted to the transistor blocks at each corner. The ILFD core is drawn with the 
 signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
 simulates its extraction. The loop bench runs the whole transistor loop against the model fitted at each corner on a
 50 ps reference step. The logic's flow, the noise budget, the output's duty cycle and the datasheet are not built yet,
-and the loop's bandwidth misses its row (the PFD's gain near lock; see the pending list).
+and first_lock misses its row since the PFD was made linear near lock (the loop still closes about 440 ps late,
+design review R23; see the pending list).
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
@@ -52,9 +53,9 @@ specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.89 | lock bench in CI's run of ce7f7a0 (clean clone, see below), on the drawn ILFD core | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 67.0 | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 16.80 | same run (615 devices) | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 71.99 (40.89 in CI's run of ce7f7a0, with the PFD's gain near lock 1.8) | lock bench, development run build/sim-lock3-tt on the drawn ILFD core | **not met** (pending: the loop closes about 440 ps late, R23; see below) |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 128.3 | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 17.08 | same run (629 devices) | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of ce7f7a0 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
@@ -62,34 +63,36 @@ specification's.
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (the schematic, CI's run of bc2c462: 431.3 / 269.5 / 593.2, band 14) | ilfd bench in CI's run of ce7f7a0 (build/sim-lay-ilfd-2, -3, -4 gave the same) | met on the drawn core (signoff's table says "on the schematic" because the other cells of the bench are schematics) |
 | ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of ce7f7a0, on the drawn core | met |
 | ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of ce7f7a0: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.9 / -71.8 / -58.8 | pump bench in CI's run of ce7f7a0 (build/sim-pump-40, -41, -42 gave the same) | met |
-| static_phase (pump.static_phase_ps) | ≤ 40 ps | 2.96 / 1.79 / 3.28 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 10.669 / 10.034 / 12.132 with the PFD's measured gain near lock (at tt 10.43 / 10.08 / 10.67 for the 6.24 / 6.40 / 6.56 GHz bands); 5.366 / 4.733 / 5.810 in CI's run of 5b07172, before the model held that gain | model bench in CI's run of ce7f7a0 (build/sim-model2-tt gave the same at tt) | **not met** (pending: the PFD's gain near lock, see below) |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.595 / 0.533 / 0.914 (0.852 / 0.812 / 1.155 in CI's run of 5b07172) | same run | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | same run | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same run | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -77.0 / -59.8 | pump bench, development runs build/sim-pump3-tt, -ss_hot, -ff_cold (-66.9 / -71.8 / -58.8 in CI's run of ce7f7a0, the PFD before) | met |
+| static_phase (pump.static_phase_ps) | ≤ 40 ps | 11.09 / 9.32 / 13.74 (2.96 / 1.79 / 3.28 with the PFD before: cp_int's net charge at zero offset with the new PFD's slower edges) | same runs | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.901 / 4.758 / 6.139 (worst of the 6.24, 6.40, 6.56 GHz bands; at tt 5.85 / 5.60 / 5.90), with the PFD's measured gain near lock 1.05 / 0.96 / 1.03 (proportional); 10.669 / 10.034 / 12.132 in CI's run of ce7f7a0 with the PFD before (gain 1.7 to 2.0) | model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold | met (thin at ff_cold: see doc/review.md) |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.968 / 0.890 / 1.309 | same runs | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
 | div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of ce7f7a0 | met |
 | div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of ce7f7a0 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of ce7f7a0 | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of ce7f7a0 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 10.868 / 8.492 / 4.695 (26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, development runs build/sim-loop1-*) | loop bench in CI's run of ce7f7a0 (development runs build/sim-loop2-*: 8.24 / 8.54 / 4.69) | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 7.594 / 3.238 / 11.272 (10.868 / 8.492 / 4.695 in CI's run of ce7f7a0 with the PFD before; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench, development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of ce7f7a0 (`bash .ci/run`):
-the drawn ILFD core's extraction, the joint table measured on it and the converter with its stage 3 self-biased.
-Its band search chose band 7 (ILFD code 7 and ip code 5 from the joint table), its settled runs vint 0.7298 V; the
-loop closed after 10 reference cycles of warm-up on one reference edge and ran 40 reference cycles at trap with 50
-steps a VCO cycle: 615 device instances, 2430 s of wall time (one core, beside the three loop benches and the three
-ilfd benches). It started 439 ps late (the divider's fb comes about 480 ps after the 16th clock edge after its
-release), crossed zero after cycle 20 and held -39.8 ps (fb early) at cycle 40, in the loop's slow tail: 40.9 ps
-against the 50 ps limit, as in CI's run of 5b07172. The weakness is listed in doc/review.md (design review R23 asks
-for the divider's latency to be allowed for at release); the loop bench's settled start, which places the reference
-on the divider's first fb edge, closes within 1.5 to 3.4 ps (below). doc/plots/lock_tt.png shows the phase error and
-vint per reference cycle of CI's run of ce7f7a0, drawn by benches/plot_lock.py from its run folder (`make plot` draws
-it from a `make lock` run).
+The lock run named above is a development run of the lock bench (`signoff sim signoff/mystrobe.toml lock --corner tt`,
+build/sim-lock3-tt) on this commit's PFD and cp_prop: the drawn ILFD core's extraction, the joint table measured on it
+and the converter with its stage 3 self-biased. Its band search chose band 7 (ILFD code 7 and ip code 5 from the joint
+table), its settled runs vint 0.7298 V; the loop closed after 10 reference cycles of warm-up on one reference edge and
+ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 2177 s of wall time (one core, beside
+the loop and model benches). It started 448 ps late (the divider's fb comes about 480 ps after the 16th clock edge
+after its release), crossed zero after cycle 21 and stood at -73.5 ps (fb early) at cycle 40, in the loop's slow tail:
+71.99 ps against the 50 ps limit. In CI's run of ce7f7a0 the same start held -39.8 ps at cycle 40 (40.9 ps, met), but
+only because the PFD then had 1.8 times its gain near lock; with the loop's design gain the integral path's overshoot
+from a 448 ps start decays with the loop's zero (about 70 reference cycles). The row stands on signoff/pending until
+design review R23's preset (the divider's latency allowed for at release) lets the loop close within about 160 ps; the
+loop bench's settled start, which places the reference on the divider's first fb edge, closes within 3.2 to 6.0 ps
+(below). doc/plots/lock_tt.png shows the phase error and vint per reference cycle of that run, drawn by
+benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -97,39 +100,38 @@ The loop bench (benches/loop.py, row model_match) fits the model at its corner (
 vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
 that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
-shift over the 20 edges from the step on. CI's run of ce7f7a0 (the three corners side by side, beside the lock bench
-and the three ilfd benches):
+shift over the 20 edges from the step on. Development runs on the PFD and cp_prop of this commit
+(build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold; the three side by side, beside other benches):
 
 | Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 2.6 ps | 12.12 ps | 21.3 ppm | 16.80 mW | 1.85 / 1.74 | 10.87 % | 53.0 min (the two decks 28.7 min side by side) |
-| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 3.4 ps | 22.78 ps | 7.8 ppm | 15.04 mW | 1.91 / 1.78 | 8.49 % | 51.8 min (27.6) |
-| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 1.5 ps | 4.58 ps | 56.2 ppm | 18.67 mW | 1.98 / 1.83 | 4.70 % | 55.3 min (29.8) |
+| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 4.7 ps | 20.87 ps | 39.5 ppm | 17.07 mW | 1.28 / 1.05 | 7.59 % | 44.5 min |
+| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 6.0 ps | 34.31 ps | 22.5 ppm | 15.26 mW | 1.16 / 0.96 | 3.24 % | 44.2 min |
+| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 3.2 ps | 10.53 ps | 76.7 ppm | 19.01 mW | 1.05 / 1.03 | 11.27 % | 47.0 min |
 
-(The development runs build/sim-loop2-*, before the settled vint refinement stopped at the fit's vint when it gave
-6.40 GHz within 1 MHz, gave 8.24 / 8.54 / 4.69 %.)
+(CI's run of ce7f7a0, on the PFD before this one, gave 10.87 / 8.49 / 4.70 % with gains near lock of 1.85 / 1.74,
+1.91 / 1.78 and 1.98 / 1.83.)
 
 The whole transistor loop locks from near lock at every corner; the phase error over the last cycles is the tail of
-the settled start (vint still moving towards its own lock point, -2.9 to -18.6 ps before the step), not a static
-offset (the pump bench's static phase: 2.96 / 1.79 / 3.28 ps). The two decks of a corner agree to 0.0000 ps at every
-fb edge before the step (pre_step_shift_ps).
+the settled start (vint still moving towards its own lock point) plus the static phase (the pump bench's: 11.09 /
+9.32 / 13.74 ps), not a loss of lock. The two decks of a corner agree to 0.0000 ps at every fb edge before the step
+(pre_step_shift_ps).
 
 The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
-1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the real PFD moves
-I (D + X tanh(D/x0)) of charge per cycle for an offset D, with x0 about 40 ps and X/I about 35 ps at tt, a gain of
-1.7 to 2.0 near lock (1.74 to 1.98 over the corners and paths in CI's run), falling to 1 beyond about 100 ps: when the two edges are close, the later side's pulse ends
-early (with ideal complementary pulses the pumps are linear). fit.py now measures that charge with the real PFD and
-pumps and filter.va holds it; fit.py also moves the chosen bands' curves to the RF chain's settled state (the short
-runs read them about 20 MHz high). doc/failures.md has both. The same gain puts the loop's small-signal bandwidth at
-10.0 to 12.1 MHz, above the bandwidth row's 6.25 MHz: the row stands on the pending list until the PFD is repaired (a
-study of the PFD alone (development decks outside the tree) found a reset taken from the driven outputs linear within 8 % at tt and 5 % at
-ss_hot, but 13 % at ff_cold, and with an overlap of 146 / 202 ps at tt / ss_hot, above the 100 / 150 ps that static
-phase was designed to; doc/failures.md).
+1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the first PFD (a
+three-gate reset loop) moved I (D + X tanh(D/x0)) of charge per cycle for an offset D, a gain of 1.7 to 2.0 near
+lock: when the two edges were close, the later side's pulse ended early. fit.py measures that charge with the real PFD
+and pumps and filter.va holds it (either sign); fit.py also moves the chosen bands' curves to the RF chain's settled
+state (the short runs read them about 20 MHz high). The same gain put the loop's bandwidth at 10.0 to 12.1 MHz. The PFD
+now takes its reset from the driven outputs (a five-stage loop: the later pulse reaches the rail at the pumps' gates
+before the reset starts), and cp_prop has a sink servoed to its source and a stiffer dummy node: the gain near lock
+is 0.96 to 1.05 on the proportional path, the bandwidth back inside its row, at the cost of a longer reset pulse
+(143 / 198 / 106 ps, above design review R2's 100 / 150 ps) and a larger static phase. doc/failures.md has each step.
 
 ![loop bench: step responses](doc/plots/loop_step.png)
 
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's three runs of ce7f7a0
-(`make plot-loop` draws it from a `make test` run in the tree).
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of the development runs named above
+(build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold; `make plot-loop` draws it from a `make test` run in the tree).
 
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
@@ -170,8 +172,8 @@ only where a row needs them).
 | Block | Bench | Figure |
 |---|---|---|
 | bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 50.05 / 42.6 / 58.9 µA; Ip·Rp 6.015 / 5.710 / 6.316 V (5·vdd within 0.25 %); taps vlo 0.337 / 0.320 / 0.353 V, vhi 0.868 / 0.825 / 0.911 V; vcm buffered, 107 / 154 / 77 Ω; 0.78 / 0.69 / 0.89 mW; off with en low 15 / 92 / 3 nW (build/sim-pump-33-*) |
-| pfd | pfd_tr, loaded by the real pumps | reset pulse 87.5 / 120.8 / 64.6 ps; rise skew -0.56 / -0.69 / -0.42 ps, fall skew -2.25 / -2.84 / -1.87 ps; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd (build/sim-pump-43, -44, -45) |
-| cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 513 / 507 / 524 µA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 0.91 / 0.84 / 0.99 mW (build/sim-pump-38-*, -46, -47, -49) |
+| pfd | pfd_tr, loaded by the real pumps | reset pulse 143.3 / 198.0 / 106.1 ps (above design review R2's 100 / 150 ps: the reset waits for both driven outputs, so that the PFD is linear near lock); net width at ±20 ps against ±200 ps 0.984 / 0.973 / 0.998 of its slope; rise skew -0.48 / -0.68 / -0.29 ps, fall skew -1.88 / -2.38 / -1.58 ps; swing at the pumps' gates 103.1 / 103.3 / 103.0 % of vdd; cp_int's net charge at zero offset +10.2 / +9.7 / +8.6 ps of Ii; PFD with the pumps' bias 1.64 / 1.50 / 1.81 mW (development runs build/sim-pfd_tr-3-tt, -ss_hot, -ff_cold) |
+| cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 87 / 511 / 27 nA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 1.07 / 0.99 / 1.17 mW (development runs build/sim-pump_dc-3-*, build/sim-pump_tr-3-*) |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 251 / 259 / 252 MHz/V and Kvp 130.5 / 135.0 / 134.0 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V); VCO 3.90 / 3.52 / 4.34 mW, buffer 3.50 / 2.88 / 3.91 mW; least buffer swing 0.398 / 0.349 / 0.398 V a side (build/sim-rfvco-15, -16, -17) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
 | c2c, tspc_div16 | div_tr at tt (build/sim-c2c-7, a development run on a copy of the tree with the converter's stage 3 self-biased); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW (the first converter: 50.61 %, 256.3 ps, 2.31 mW), 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows): fb period 5.000 ns, duty 49.5 %, fb 479 ps after the 16th clk rise, 0.88 mW; from the slowest illegal state legal within 7 clocks; at 4 GHz fb period 4.000 ns (those unchanged). Margin above the highest clock it can see: see div_margin above |

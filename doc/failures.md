@@ -364,21 +364,50 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   8.49 / 4.70 % in CI's run of ce7f7a0; the fit gave gains near lock of 1.85 / 1.91 / 1.98 (integral) and 1.74 / 1.78
   / 1.83 (proportional) at tt / ss_hot / ff_cold.
 - **The design consequence: the loop's bandwidth.** The bandwidth row's figure came from the linear gain; with the
-  PFD's measured gain near lock (1.7 to 2.0 times on each path) the loop's small-signal bandwidth is 10.67 / 10.03 /
-  12.13 MHz at tt / ss_hot / ff_cold (CI's run of ce7f7a0), outside 3.75 to 6.25 MHz, and the transistors' step response agrees (it rises about 1.8 times faster than
-  the linear model's). Not fixed yet: the fix belongs in the PFD (a pulse whose later side is not cut short,
-  within the overlap that static phase allows), then the trim. The row stands on signoff/pending with its figures.
-- **A linear PFD costs overlap.** A study of the PFD alone (development decks outside the tree: the real
-  bias cell and both pumps, charge per cycle at six offsets, slope over ±25 ps against the slope from 100 to 300 ps):
-  the later side's y had fallen only to 0.11 V, its q peaked at 1.10 V and its complement's pre-driver at 0.95 V when
-  the three-gate reset arrived, so its pulses were runts. Taking the reset stacks' gates from the driven up and dn
-  (a five-stage loop; stacks 4u, q 10u/5u driving the pre-driver only, pre-drivers 14u/7u, the always-on gate 6u so
-  that upb and dnb follow up and dn, 12u dummy gates on upb and dnb) gave slope ratios 1.08 / 1.05 / 1.12 at tt /
-  ss_hot / ff_cold (from 1.80 / 1.81 / 1.86), still working as a PFD (180 and 220 MHz against 200 MHz, rst hold; tt
-  only), but with an overlap of 146 / 202 / 108 ps, above the 100 / 150 ps that static phase was designed to, and
-  cp_prop itself is about 6 to 8 % non-linear with the longer overlap (ideal pulses). Variants that kept the overlap
-  near 110 ps stayed 10 to 40 % non-linear. Not taken into the tree: the PFD and cp_prop need to be repaired
-  together, with the static phase, spur and trim benches run again.
+  PFD's measured gain near lock (1.7 to 2.0 times on each path) the loop's small-signal bandwidth was 10.67 / 10.03 /
+  12.13 MHz at tt / ss_hot / ff_cold (CI's run of ce7f7a0), outside 3.75 to 6.25 MHz, and the transistors' step
+  response agreed (it rose about 1.8 times faster than the linear model's). Fixed in the PFD and cp_prop, below.
+- **The PFD's later pulse was a runt.** A study of the PFD with the real bias cell and both pumps (development decks
+  outside the tree: charge per cycle at offsets D = 0, ±10, ±25, ±50, ±100, ±300 ps, the slope over ±25 ps against
+  the slope from 100 to 300 ps, and the same pumps driven by ideal pulses): the later side's y had fallen only to
+  0.11 V, its q peaked at 1.10 V and its complement's pre-driver at 0.95 V when the three-gate reset arrived, so its
+  pulses ended 14 to 22 ps early (charge slope ratios 1.80 / 1.81 / 1.86 for cp_int, 1.78 / 1.75 / 1.82 for cp_prop
+  at tt / ss_hot / ff_cold). No three-stage loop fixed it: weaker stacks, a wider set stack, reset from a buffer of q
+  or an inverter of c gave 100 to 177 ps and stayed 9 to 39 % steeper near lock. Fix (blocks/pfd.sp): the reset
+  stacks' gates are the driven up and dn (a five-stage loop x, y, q, c, up), so the later pulse reaches the rail at
+  the pumps' gates before the reset starts; q drives only its pre-driver; a 10u set stack (was 5u) so that the later
+  side's y is at 6 mV, not 70 mV, when x falls (a slow tail on y had left the widths 5 % steeper); 20u y pull-up, 8u
+  stacks, 24u dummy gates on upb and dnb for the stacks' load on up and dn. Net width slope ratio 0.988 / 0.971 /
+  1.011 (up - dn), charge ratios 1.043 / 1.021 / 1.086 (cp_int) and 1.032 / 0.999 / 1.079 (old cp_prop). The cost:
+  the overlap is 143 / 198 / 106 ps (pfd_tr, build/sim-pfd_tr-3-*), above design review R2's 100 / 150 ps; the
+  slower edges (41 / 46 ps at tt) leave cp_int a net +10.2 / +9.7 / +8.6 ps of charge at zero offset, and the static
+  phase rises from 2.96 / 1.79 / 3.28 to 11.09 / 9.32 / 13.74 ps (pump bench, build/sim-pump3-*; limit 40).
+- **cp_prop was 4 to 9 % steeper near zero offset, even with ideal pulses.** Seen: driven by ideal complementary
+  pulses of 90 to 150 ps overlap, cp_prop's slope ratio was 1.056 to 1.069 at tt and 1.080 to 1.087 at ff_cold
+  (cp_int 1.00 to 1.03). Causes, by ideal substitutes in development decks: (1) the sink ran up to 8.5 % above the
+  source (the copy that feeds the sink's diode sits at another Vsd), and Q(D) rises at the source's current for
+  D > 0 and the sink's for D < 0, so the small-signal slope is their mean and the large one the source's; (2) while
+  only one side is on, the other's whole current is drawn from the dummy node dmp, which amplifier D cannot hold:
+  dmp moves 0.33 mV/ps, and when the later switch turns on, its drain node jumps by that and takes the charge from
+  vprop, a loss that grows with D. Fix (blocks/cp_prop.sp): a replica twelfth of the pump whose middle node an OTA
+  holds at vcas by trimming the sink's diode current (up/down difference at vcm, code 7: +0.8 / +0.7 / +1.1 %, from
+  +1.5 / -1.3 / +4.8 %, pump_dc, build/sim-pump_dc-3-*); dmp carries two MOS capacitors beside its 1 pF and 80 uA
+  tails; two-finger sources and sinks and the switches' smaller diffusion on sp and sn. Ratio with ideal pulses
+  1.010 to 1.017 at 90 to 150 ps (1.025 at ss_hot and 80 ps, the switches' crossover settling); cp_prop 1.07 mW at
+  tt (pump_tr, was 0.91), the pumps' off current 87 / 511 / 27 nA (was 57 / 375 / 9). The servo's stability was
+  seen only in transients (release from hold, the pump and loop benches); no AC run of its loop yet.
+- **With both repairs, the fit refused a gain below one.** Seen: the loop bench at ss_hot stopped in fit.py
+  (build/sim-loop3-ss_hot: "the slope at zero offset (81.4, 399.5 uA) is below the pumps' own currents"); the PFD is
+  now linear and the proportional path's gain near lock is 0.96 there. Fix: fit.py and filter.va take the near-lock
+  term of either sign, and stop only on a gain under one half (a dead zone). With it the model bench gives bandwidth
+  5.901 / 4.758 / 6.139 MHz and peaking 0.968 / 0.890 / 1.309 dB (build/sim-model3-tt, -ss_hot, -ff_cold), and the
+  loop bench model_match 7.59 / 3.24 / 11.27 % (build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold).
+- **first_lock no longer met with the linear PFD.** Seen: the lock bench at tt (development run build/sim-lock3-tt)
+  closes about 440 ps late, as before (design review R23), crosses zero after cycle 21 and stands at -73.5 ps at cycle
+  40: first_lock 71.99 ps against 50 (40.89 ps in CI's run of ce7f7a0). Cause: the loop's gain near lock is now its
+  design value (1.05, not 1.8), so the integral path's overshoot from a 440 ps start decays with the loop's zero
+  (about 70 reference cycles), not faster. The fix is R23's (the divider's latency allowed for at release, so that
+  the loop closes within about 160 ps), the next issue's first part; the row stands on signoff/pending until then.
 - **The model's VCO curves sat about 20 MHz above the settled RF chain.** Seen: the model locked band 7 at vint
   0.6355 V at tt while the transistor loop needs 0.7224 V (the settled runs of the loop bench, about 40 ns after
   start). Cause: fit.py reads every band from 6 ns runs; the varactors' bias ladder (vga, vgb) is pulled about

@@ -12,8 +12,8 @@ those of CI's `signoff run` (the README's table names them).
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
 | R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12): fmin 5.785 / 5.543 / 6.028 GHz, fmax 7.034 / 6.809 / 7.257 GHz at tt / ss_hot / ff_cold (vco bench, build/sim-rfvco-15, -16, -17): 212 MHz to spare at ff_cold's bottom, 249 MHz at ss_hot's top. lock_time at 195 and 205 MHz: the model bench (below) |
-| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown: pump bench static_phase 2.96 / 1.79 / 3.28 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (build/sim-pump-40, -41, -42); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc); reset pulse 87.5 / 120.8 / 64.6 ps, up/dn skew at most 2.84 ps (pfd_tr into the real pumps). Skew under mismatch was not rerun on the new PFD |
-| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README. Since the model holds the PFD's measured gain near lock (1.7 to 2.0 times the pumps' currents; doc/failures.md), the bandwidth is 10.669 / 10.034 / 12.132 MHz at tt / ss_hot / ff_cold (worst of the three targets; model bench in CI's run of ce7f7a0): the row is not met, and stands on signoff/pending until the PFD is repaired |
+| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown for the row, not for the reset target: static_phase 11.09 / 9.32 / 13.74 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (development runs build/sim-pump3-tt, -ss_hot, -ff_cold); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc, build/sim-pump_dc-3-*); up/dn skew at most 0.68 ps rise, 2.38 ps fall (pfd_tr, build/sim-pfd_tr-3-*). The reset pulse is 143 / 198 / 106 ps, above this finding's 100 ps at tt and 150 ps at ss_hot: the PFD whose reset waits for both driven outputs is the shortest one found that is linear near lock (the three-gate loop of 88 / 121 / 65 ps gave the loop 1.8 times its gain there; doc/failures.md). The static phase rose from 2.96 / 1.79 / 3.28 ps with it, mostly from cp_int's net charge at zero offset (+10.2 / +9.7 / +8.6 ps of Ii with the slower edges). Skew under mismatch was not rerun on this PFD |
+| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README. With the model holding the PFD's measured gain near lock, the first PFD (gain 1.7 to 2.0) put the bandwidth at 10.669 / 10.034 / 12.132 MHz (CI's run of ce7f7a0); with the PFD that takes its reset from the driven outputs and cp_prop's servoed sink (gain 1.05 / 0.96 / 1.03 on the proportional path) it is 5.901 / 4.758 / 6.139 MHz, peaking 0.968 / 0.890 / 1.309 dB, at tt / ss_hot / ff_cold (worst of the three targets; model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold): met, thin at ff_cold |
 | R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); the ±0.1 V bias and ±3 dB drive sweeps were not run |
 | R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands (ilfd_margin, README); the ILFD's varactor and the VCO's share the one vint node |
 | R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6); Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
@@ -28,7 +28,7 @@ those of CI's `signoff run` (the README's table names them).
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
 | R12 | Devices over the kit's 1.6 V limits (VCO tank at vdd, off plates, ILFD injector gate) | stress bench (row device_stress), every corner | Shown: the VCO's tank now sits at ~0.5 V (a PMOS tail into the coil's centre tap), every varactor gate is AC-coupled from a ladder, off plates at 0.6·vdd; the ILFD's NMOS injector is gone and its varactor gate sits at 0.88·vdd. worst_v 1.412 / 1.357 / 1.478 V at tt / ss_hot / ff_cold (limit 1.6; build/sim-rfvco-19, -20, -18). The planted fault tests/faults/stress_tank_at_vdd.patch gives 1.91 / 1.73 / 2.17 V |
-| R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb; swing at the pumps' gates 101.6 / 101.9 / 101.2 % of vdd, cp_int's net charge at zero offset +0.07 / -0.42 / -2.28 ps of Ii (first cut at tt: 86.7 % and -36.5 ps) (pfd_tr, build/sim-pump-43, -44, -45) |
+| R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb (18u) and on upb/dnb for the reset stacks (24u); swing at the pumps' gates 103.1 / 103.3 / 103.0 % of vdd, rise 41 / 55 / 30 ps (up), cp_int's net charge at zero offset +10.2 / +9.7 / +8.6 ps of Ii (the first cut at tt: 86.7 % and -36.5 ps; the PFD before the reset from the driven outputs: +0.07 / -0.42 / -2.28 ps) (pfd_tr, development runs build/sim-pfd_tr-3-tt, -ss_hot, -ff_cold) |
 | R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
 | R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); CI's figures are in the README. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
@@ -82,9 +82,11 @@ its bench lists them in `as_printed`.
 | ilfd (drawn) | at ff_cold the L1-L2 mode is not damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz) and barely at 14; the table uses neither and every start ends in the main mode, but a later table that did would rest on the main mode's larger negative resistance alone. Damping it (bank switch resistance, a few kohm across L2, less k13) is open | R21's AC run and start-up runs on the drawn core |
 | ilfd (drawn) | the wires between the drawn core and its neighbours (injp/injn from the buffer, about 80 um; vint from cp_int, about 150 um; ib from the bias cell, about 100 um), which the schematic's Cw_ lines also stood for, are estimated nowhere since those lines left blocks/ilfd.sp (about 8 to 15 fF each) | blocks/ilfd.sp's history |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the varactors' bias ladder vga, vgb is pulled about 50 mV low by the start-up's charge through the AC-coupled gates and recovers over tens of ns); benches that read the frequency in the first 10 ns read it high. The model's fit now moves the chosen bands to their settled state (two 41 ns runs each); the other bands and the vco bench still read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones); a 60 ns run of band 7 at tt (doc/failures.md) |
-| pfd | the PFD's gain near zero offset is 1.7 to 2.0 times the pumps' currents (the later pulse ends early when the edges are close): the loop's small-signal bandwidth is 10.0 to 12.1 MHz, above the bandwidth row; the model holds the gain (fit.py measures it), so model_match is met and the bandwidth row fails truthfully. A PFD whose reset is taken from its driven outputs was linear within 8 / 5 / 13 % at tt / ss_hot / ff_cold with overlaps of 146 / 202 / 108 ps (a study of the PFD alone in development decks, not in the tree) | the loop bench's first runs (build/sim-loop1-*); charge against offset with the real PFD and pumps (fit.py's pfd gain run) |
+| pfd | the reset pulse is 143 / 198 / 106 ps at tt / ss_hot / ff_cold, above design review R2's 100 / 150 ps: the reset waits for both driven outputs so that the PFD is linear near lock (the three-gate loop's later pulse ended early, a gain of 1.7 to 2.0); the static phase is 11.1 / 9.3 / 13.7 ps (limit 40), mostly cp_int's net charge at zero offset with the slower edges (+8.6 to +10.2 ps of Ii) | pfd_tr, pump bench (build/sim-pfd_tr-3-*, build/sim-pump3-*) |
+| loop | the bandwidth's room at ff_cold is thin: 6.14 MHz on the 6.56 GHz band against 6.25 (5.95 with a linear gain), and the peaking there 1.31 dB against 1.5; the trim is made from the tt runs alone, and Kvp is higher at ff_cold | the model's loop figures from the loop bench's fits (build/sim-loop3-ff_cold) |
+| cp_prop | the sink servo (a replica twelfth of the pump and an OTA) was seen settle only in transients (release from hold, the pump and loop benches); no AC run of its loop | pump bench, loop bench |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
-| loop | the whole transistor loop at tt starts 434 ps late (439 ps on the drawn ILFD core, CI's run of 5b07172: first_lock 40.9 ps) with the new divider (its fb comes about 480 ps after the 16th clock edge after release, against 116 ps with the first cut) and holds -38.7 ps (fb early) at cycle 40, vint still falling about 0.2 mV a cycle: first_lock 39.7 ps against the 50 ps limit (26.6 ps with the first divider). The pump bench (ideal divider, behavioural VCO) holds within 3.3 ps, so most of it is the slow tail of a larger closing error: a closing alignment that allows for the divider's delay, or a shorter fb path, would give the room back | the lock bench in CI's run of bc2c462 (and of 61f0196); the pump bench |
+| loop | the whole transistor loop at tt starts about 440 ps late (448 ps in the development run build/sim-lock3-tt) with the divider's fb about 480 ps after the 16th clock edge after release, and with the PFD now linear near lock stands at -73.5 ps (fb early) at cycle 40: first_lock 71.99 ps against the 50 ps limit, on signoff/pending (40.9 ps in CI's run of ce7f7a0, when the PFD's gain near lock of 1.8 hastened the tail). The loop bench's settled start closes within 3.2 to 6.0 ps; design review R23's preset (the next issue) is the fix | lock bench (build/sim-lock3-tt); loop bench |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |

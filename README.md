@@ -41,19 +41,20 @@ design review R23; see the pending list).
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
 runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of ce7f7a0 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF OPEN for
+committed). CI's run on a clean clone of c6b6795 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF OPEN for
 signoff/mystrobe.toml, exit 0 (22 of 28 rows met; every failing row is on signoff/pending; the four planted faults
 were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone); the project's 127 tests passed. The whole
-run took 86.1 minutes of wall time on this 8-core machine (17:05:34 to 18:31:40 UTC): `make layout` and the tests
-2.5 minutes, the main run's benches 70.9 minutes (the three loop benches, the lock bench and the three ilfd benches
-started first, side by side), the faults' reruns 12.5 minutes; signoff/ilfd.toml ran beside it. Every figure that
-this run shares with CI's run of 5b07172 (the vco, stress, ilfd, pump, div, vco_drift, logic and lock benches, none
-of which changed but for the lock deck's line order) came out the same to the printed digit. Limits are the
-specification's.
+run took 85.7 minutes of wall time on this 8-core machine (00:15:40 to 01:41:21 UTC): the set-up, `make layout` and
+the tests 3.0 minutes (pytest 2.6), the main run's benches 71.1 minutes (the three loop benches, the lock bench and the three ilfd
+benches started first, side by side), the faults' reruns 11.7 minutes; signoff/ilfd.toml ran beside it. The pump,
+model, loop and lock benches (the new PFD and cp_prop) gave the figures of their development runs to the printed
+digit; the vco, stress, ilfd, div, vco_drift and logic benches, whose cells did not change, gave those of CI's run of
+ce7f7a0 (fmin, fmax, overlap, worst_v, margin_mhz, mode_wrong, margin_pct, drift_room_mhz, failures and cases
+compared). Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 71.99 (40.89 in CI's run of ce7f7a0, with the PFD's gain near lock 1.8) | lock bench, development run build/sim-lock3-tt on the drawn ILFD core | **not met** (pending: the loop closes about 440 ps late, R23; see below) |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 71.99 (40.89 in CI's run of ce7f7a0, with the PFD's gain near lock 1.8) | lock bench in CI's run of c6b6795 (development run build/sim-lock3-tt gave the same), on the drawn ILFD core | **not met** (pending: the loop closes about 440 ps late, R23; see below) |
 | first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 128.3 | same run | met |
 | power (lock.power_mw) | ≤ 36 mW at tt | 17.08 | same run (629 devices) | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of ce7f7a0 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
@@ -63,36 +64,36 @@ specification's.
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (the schematic, CI's run of bc2c462: 431.3 / 269.5 / 593.2, band 14) | ilfd bench in CI's run of ce7f7a0 (build/sim-lay-ilfd-2, -3, -4 gave the same) | met on the drawn core (signoff's table says "on the schematic" because the other cells of the bench are schematics) |
 | ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of ce7f7a0, on the drawn core | met |
 | ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of ce7f7a0: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -77.0 / -59.8 | pump bench, development runs build/sim-pump3-tt, -ss_hot, -ff_cold (-66.9 / -71.8 / -58.8 in CI's run of ce7f7a0, the PFD before) | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -77.0 / -59.8 | pump bench in CI's run of c6b6795 (development runs build/sim-pump3-tt, -ss_hot, -ff_cold gave the same; -66.9 / -71.8 / -58.8 in CI's run of ce7f7a0, the PFD before) | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 11.09 / 9.32 / 13.74 (2.96 / 1.79 / 3.28 with the PFD before: cp_int's net charge at zero offset with the new PFD's slower edges) | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.901 / 4.758 / 6.139 (worst of the 6.24, 6.40, 6.56 GHz bands; at tt 5.85 / 5.60 / 5.90), with the PFD's measured gain near lock 1.05 / 0.96 / 1.03 (proportional); 10.669 / 10.034 / 12.132 in CI's run of ce7f7a0 with the PFD before (gain 1.7 to 2.0) | model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold | met (thin at ff_cold: see doc/review.md) |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.901 / 4.758 / 6.139 (worst of the 6.24, 6.40, 6.56 GHz bands; at tt 5.85 / 5.60 / 5.90), with the PFD's measured gain near lock 1.05 / 0.96 / 1.03 (proportional); 10.669 / 10.034 / 12.132 in CI's run of ce7f7a0 with the PFD before (gain 1.7 to 2.0) | model bench in CI's run of c6b6795 (development runs build/sim-model3-tt, -ss_hot, -ff_cold gave the same) | met (thin at ff_cold: see doc/review.md) |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.968 / 0.890 / 1.309 | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | model bench in CI's run of c6b6795 (and the development runs build/sim-model3-*) | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
 | div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of ce7f7a0 | met |
 | div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of ce7f7a0 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of ce7f7a0 | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of ce7f7a0 | met |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 7.594 / 3.238 / 11.272 (10.868 / 8.492 / 4.695 in CI's run of ce7f7a0 with the PFD before; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench, development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 7.594 / 3.238 / 11.272 (10.868 / 8.492 / 4.695 in CI's run of ce7f7a0 with the PFD before; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of c6b6795 (development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold gave the same) | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is a development run of the lock bench (`signoff sim signoff/mystrobe.toml lock --corner tt`,
-build/sim-lock3-tt) on this commit's PFD and cp_prop: the drawn ILFD core's extraction, the joint table measured on it
+The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of c6b6795 (the development run
+build/sim-lock3-tt, `signoff sim signoff/mystrobe.toml lock --corner tt`, gave the same figures): the drawn ILFD core's extraction, the joint table measured on it
 and the converter with its stage 3 self-biased. Its band search chose band 7 (ILFD code 7 and ip code 5 from the joint
 table), its settled runs vint 0.7298 V; the loop closed after 10 reference cycles of warm-up on one reference edge and
-ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 2177 s of wall time (one core, beside
-the loop and model benches). It started 448 ps late (the divider's fb comes about 480 ps after the 16th clock edge
+ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 2501 s of wall time in CI (one core,
+beside the three loop benches and the three ilfd benches). It started 448 ps late (the divider's fb comes about 480 ps after the 16th clock edge
 after its release), crossed zero after cycle 21 and stood at -73.5 ps (fb early) at cycle 40, in the loop's slow tail:
 71.99 ps against the 50 ps limit. In CI's run of ce7f7a0 the same start held -39.8 ps at cycle 40 (40.9 ps, met), but
 only because the PFD then had 1.8 times its gain near lock; with the loop's design gain the integral path's overshoot
 from a 448 ps start decays with the loop's zero (about 70 reference cycles). The row stands on signoff/pending until
 design review R23's preset (the divider's latency allowed for at release) lets the loop close within about 160 ps; the
 loop bench's settled start, which places the reference on the divider's first fb edge, closes within 3.2 to 6.0 ps
-(below). doc/plots/lock_tt.png shows the phase error and vint per reference cycle of that run, drawn by
-benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
+(below). doc/plots/lock_tt.png shows the phase error and vint per reference cycle of the development run build/sim-lock3-tt
+(the same figures as CI's), drawn by benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -100,14 +101,15 @@ The loop bench (benches/loop.py, row model_match) fits the model at its corner (
 vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
 that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
-shift over the 20 edges from the step on. Development runs on the PFD and cp_prop of this commit
-(build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold; the three side by side, beside other benches):
+shift over the 20 edges from the step on. CI's run of c6b6795 (the three corners side by side, beside the lock bench
+and the three ilfd benches; the development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold
+gave the same figures):
 
 | Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 4.7 ps | 20.87 ps | 39.5 ppm | 17.07 mW | 1.28 / 1.05 | 7.59 % | 44.5 min |
-| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 6.0 ps | 34.31 ps | 22.5 ppm | 15.26 mW | 1.16 / 0.96 | 3.24 % | 44.2 min |
-| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 3.2 ps | 10.53 ps | 76.7 ppm | 19.01 mW | 1.05 / 1.03 | 11.27 % | 47.0 min |
+| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 4.7 ps | 20.87 ps | 39.5 ppm | 17.07 mW | 1.28 / 1.05 | 7.59 % | 55.2 min (the two decks 30.6 min side by side) |
+| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 6.0 ps | 34.31 ps | 22.5 ppm | 15.26 mW | 1.16 / 0.96 | 3.24 % | 54.3 min (30.0) |
+| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 3.2 ps | 10.53 ps | 76.7 ppm | 19.01 mW | 1.05 / 1.03 | 11.27 % | 58.5 min (33.1) |
 
 (CI's run of ce7f7a0, on the PFD before this one, gave 10.87 / 8.49 / 4.70 % with gains near lock of 1.85 / 1.74,
 1.91 / 1.78 and 1.98 / 1.83.)
@@ -140,30 +142,30 @@ outside, at its pins.
 
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of ce7f7a0 on a clean clone, all benches side by side on 8 cores)
+### CI's profile (CI's run of c6b6795 on a clean clone, all benches side by side on 8 cores)
 
 Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches); core-minutes
 count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
 
 | Bench | What it runs | Wall time a corner | Core-minutes, all corners |
 |---|---|---|---|
-| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 40.5 minutes | 40.5 |
-| loop | the model's fit (every block, the settled bands, the PFD's gain: about 19 minutes), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 51.8 to 55.3 minutes (the two decks 27.6 to 29.8 of them) | about 246 |
-| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 34.3 to 36.5 minutes | 107 |
-| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 31.9 to 32.9 minutes (23.7 to 23.9 in CI's run of 5b07172, before the settled bands and the PFD's gain) | 97 |
-| vco | 16 bands × 5 control points | 9.2 to 10.4 minutes | 29 |
-| vco_drift | 16 bands at -40 and 105 °C | 9.5 to 9.6 minutes | 29 |
-| pump | VCO gain runs, then three closed-loop runs | 7.3 to 7.6 minutes | 22 |
-| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.4 to 2.9 minutes | 8 |
-| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 1.6 to 2.7 minutes a run | 67 |
-| logic | Verilator build and 40 cases | under a minute | 1 |
-| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | the three corners side by side in 3.3 minutes (198 s), beside the main run | about 10 |
-| make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 127 tests | 2.5 minutes | |
-| faults | stress and pump faults at every corner, two logic faults | 12.5 minutes in all, after the benches | |
+| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 41.7 minutes | 41.7 |
+| loop | the model's fit (every block, the settled bands, the PFD's gain: about 20 minutes), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 54.3 to 58.5 minutes (the two decks 30.0 to 33.1 of them) | about 265 |
+| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 34.8 to 37.6 minutes | 109 |
+| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 32.0 to 32.5 minutes | 97 |
+| vco | 16 bands × 5 control points | 9.1 to 10.7 minutes (the files' times) | 30 |
+| vco_drift | 16 bands at -40 and 105 °C | 8.2 to 9.7 minutes | 26 |
+| pump | VCO gain runs, then three closed-loop runs | 8.9 to 9.5 minutes | 28 |
+| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.8 to 3.1 minutes | 9 |
+| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 1.7 to 2.3 minutes a corner run (the samples' runs not re-read here) | 67 in CI's run of ce7f7a0 |
+| logic | Verilator build and 40 cases | under a minute (CI's run of ce7f7a0; not re-read here) | 1 |
+| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | the three corners side by side in 3.9 minutes (232 s), beside the main run | about 11 |
+| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 127 tests | 3.0 minutes (pytest 2.6) | |
+| faults | stress and pump faults at every corner, two logic faults | 11.7 minutes in all, after the benches | |
 
-The main run's benches took 70.9 minutes for about 645 core-minutes: the longest (the three loop benches, the lock
-bench and the three ilfd benches) start first and set the first 55 minutes, the model and div benches the rest. With
-the faults and the set-up, 86.1 of CI's 120 minutes, within the 100 the project keeps to; the noise, outbuf and flow
+The main run's benches took 71.1 minutes for about 675 core-minutes: the longest (the three loop benches, the lock
+bench and the three ilfd benches) start first and set the first 58 minutes, the model and div benches the rest. With
+the faults and the set-up, 85.7 of CI's 120 minutes, within the 100 the project keeps to; the noise, outbuf and flow
 benches still to come need the cuts of design review R31 (every RF run from a settled state, the ilfd bench's runs
 only where a row needs them).
 

@@ -9,14 +9,18 @@ LOOPRUN := build/signoff/mystrobe.sim.loop/spec/loop
 
 all: lock plot
 
-# The whole transistor loop at the typical corner: band search, then 40 reference cycles from near lock.
-lock:
+# The whole transistor loop at the typical corner: band search, then 40 reference cycles from near lock, closed at
+# the worst ILFD phase at release. Its ILFD is the drawn core's extraction, so the layout is made first when missing.
+lock: build/layout/ilfd.pex.spice
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+build/layout/ilfd.pex.spice:
+	$(MAKE) layout
 
 # doc/plots/lock_tt.png: phase error and vint per reference cycle, from the run above.
 plot:
 	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_lock.py $(LOCKRUN) doc/plots/lock_tt.png \
-	  "lock bench at tt: whole transistor loop (make lock)"
+	  "lock at tt, worst ILFD phase (make lock)"
 
 # doc/plots/loop_step.png: the loop bench's step responses, transistors against the model, from the three corners'
 # runs of a `make test` (signoff run) in this tree.

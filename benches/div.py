@@ -2,7 +2,7 @@
 """Bench div: the divider's speed margin with its converter (design review R16).
 
 The highest frequency that the divider can see at a corner is half the top of that corner's VCO range. The top
-is measured here at the corner: the VCO with its coil and CML buffer (bias from ideal 50 uA sources) on band 0,
+is measured here at the corner: the VCO with its coil and CML buffer (biased by the bias cell, design review R28) on band 0,
 the fastest, with vint on the rail (vdd, beyond the 0.3 ... vdd - 0.3 V that the loop uses and the vint tie of the
 end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range); a kicked 11.2 ns run,
 frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn):
@@ -27,7 +27,8 @@ failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
     margin_pct       100 (f_ok / f_see - 1)     (project rows div_margin, div_margin_mismatch: min 15)
     f_ok_ghz, f_see_ghz, f_vco_top_ghz, chirp_top_ghz, first_fail (0 none, 1 an fb period, 2 an illegal j word,
     3 a j state moving back or by more than 2, 4 fb stopped, 5 the j state standing still twice running),
-    first_fb_cycles (input cycles from the release to the first fb rise: 16 plus the delay), fb_periods_checked,
+    first_fb_cycles (input cycles from the release to the first fb rise: 15 plus the delay, the divider's
+    reset state reading as state 1), fb_periods_checked,
     words_checked, clk_to_fb_ps (clk's rising edge to fb's, at the chirp's start), div_power_mw, c2c_power_mw
     (at f_see, before the chirp)
 It exits non-zero when ngspice fails, a waveform is missing, the VCO does not oscillate, or the divider gives

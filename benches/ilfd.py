@@ -26,8 +26,19 @@ Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from
   From the locked steps of an edge run and f_free: phi0, f_L and a phase drift d (rad/s, from E against E2) by
   least squares of phi = phi0 + asin(D/f_L) + d (t - t_E) (exact with three steps, no drift term with two); with
   fewer than two locked steps, f_L = sqrt(D^2 - f_beat^2) from the innermost unlocked step.
-  Margin, input-referred: low edge f_E - 2 (f_free - f_L); high edge 2 (f_free + f_L) - f_E, f_E the VCO's
-  frequency at E or E2 (its own bias still settles by a few MHz), whichever gives the smaller margin.
+  Margin (design review R24: it rests on what the run showed as well as on the law), input-referred, per band
+  and edge, f_E the VCO's frequency at E or E2 (its own bias still settles by a few MHz), whichever lies further
+  out (the lower at the low edge, the higher at the high edge: the smaller figure, law and direct alike):
+    law     low edge f_E - 2 (f_free - f_L); high edge 2 (f_free + f_L) - f_E.
+    direct  step B's measured step beyond the edge, f_E - f_B at the low edge, f_B - f_E at the high one (f_B the
+            VCO's frequency at B; the capacitor is sized for BEYOND = 50 MHz nominal, the measured step is what
+            counts), when the ILFD divided at E, B and E2 alike, so the run saw it locked from the edge out to B;
+            otherwise 0: the run showed no lock beyond the edge, which fails the row whatever the law gives (a step
+            it did not lock at is no evidence of a margin up to that step). A locked B that did not go beyond the
+            edge counts as its own, negative step.
+    the edge's figure: min(law, direct). The row's figure is the least of it over the 16 bands and both edges
+  (least_margin, which holds no simulation: tests/test_ilfd_margin.py). A margin that is not a finite number
+  (no frequency read at E, E2 or B) is no figure: the bench stops with an error.
   start (design review R21; one per ILFD code undriven, one per code driven), each from a SMALL kick on the ILFD
         tank (0.2 mA for 20 ps, ~6 mV: both modes start small-signal; the kick of the runs above, ~0.24 V, sits
         near the final swing), vint at vdd - 0.3 V (the tank highest: rising vint lowers the varactor's
@@ -41,10 +52,14 @@ Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from
         reaches half its final value) and a late one (the last MODE_WIN). Intended mode: the second part at least
         20 dB below the main in the late window and, driven, the ILFD dividing (step_read, as the edge runs).
 Printed (MHz unless named):
-  margin_mhz               least margin over the 16 bands and both edges (row ilfd_margin, >= 40 MHz)
+  margin_mhz               least over the 16 bands and both edges of min(law, direct) (row ilfd_margin, >= 40 MHz)
   margin_band / margin_edge  the band and edge (0 low, 1 high) that set it
-  margin_lo_bandN, margin_hi_bandN, beyond_lo_bandN, beyond_hi_bandN (the VCO's step beyond the edge of the
-  locked run B, 0 when B did not lock), fl_lo_bandN / fl_hi_bandN (2 f_L, input-referred half range),
+  margin_source            which figure sets it there: 0 the law, 1 the direct one (0 when they are equal)
+  law_margin_mhz, law_margin_band, law_margin_edge        the least law margin and where
+  direct_margin_mhz, direct_margin_band, direct_margin_edge  the least direct figure and where
+  margin_lo_bandN, margin_hi_bandN (the law's margin), direct_lo_bandN, direct_hi_bandN (the direct figure, 0
+  when the run did not lock at E, B and E2), beyond_lo_bandN, beyond_hi_bandN (B's measured step beyond the
+  edge, signed, locked or not), fl_lo_bandN / fl_hi_bandN (2 f_L, input-referred half range),
   f_lo_bandN / f_hi_bandN (GHz, band edges), code_bandN, fit_rms_deg_max (law residual)
   inj_gate_v (injector gate bias, mean over the run, least and largest over the edge runs: _min, _max),
   inj_vsg_v (tank common mode minus that bias, least), replica_headroom_v (the replica sink's drain, XMNS,
@@ -60,8 +75,9 @@ Printed (MHz unless named):
   drive's feed-through at f_vco, and its 3rd), startup_ns_max (ns, the slowest undriven growth from the kick to 90 % of the final envelope, read on
   0.5 ns spans), mode_free_db_cN and mode_drive_db_cN (dB, each run's late second part), mode_wall_s (s, the
   start-up runs' share of wall_s).
-It writes ilfd_free.csv and ilfd_bands.csv in $SIGNOFF_DIR (model/make_table.py reads them), and ilfd_mode.csv
-(one row a start-up run), and exits non-zero when ngspice fails, a run's output is missing, the ILFD does not
+It writes ilfd_free.csv and ilfd_bands.csv in $SIGNOFF_DIR (model/make_table.py reads them; in ilfd_bands.csv
+margin_mhz is the law's margin, beyond_mhz and direct_mhz as printed, row_mhz the edge's min of the two and
+row_source which one), and ilfd_mode.csv (one row a start-up run), and exits non-zero when ngspice fails, a run's output is missing, the ILFD does not
 oscillate free, a margin can't be formed, or a start-up run does not start, still grows into its late window or
 can't be read (the mode_* figures are then not printed).
 
@@ -477,9 +493,43 @@ def margin_of(run, f_free):
         margin = f_edge - 2 * (f_free - fl)
     else:
         margin = 2 * (f_free + fl) - f_edge
-    beyond = abs(b["fv"] - f_edge) if (b["locked"] and e["locked"]) else 0.0
+    # step B's measured step beyond the edge, signed: positive when the VCO went beyond it (down from the low
+    # edge, up from the high one), whether or not the ILFD locked there
+    beyond = f_edge - b["fv"] if run["edge"] == "lo" else b["fv"] - f_edge
     return {"f_edge": f_edge, "fl": fl, "phi0": phi0, "rms": rms, "drift": drift, "method": method,
             "margin": margin, "beyond": beyond, "locked": [s["locked"] for s in (a, e, b, e2)]}
+
+
+def direct_figure(beyond, locked):
+    """What an edge run showed directly (Hz): BEYOND, step B's measured step beyond the edge, when the ILFD
+    locked at E, B and E2 (LOCKED: steps A, E, B, E2), so the run saw it divide from the edge out to B; else 0,
+    the run showed no lock beyond the edge, which fails the row whatever the law says. A locked B that did not
+    go beyond the edge counts as its (negative) step."""
+    _, e, b, e2 = locked
+    return beyond if (e and b and e2) else 0.0
+
+
+def least_margin(edges):
+    """The row's figure from the per-edge results, no simulation: EDGES is [{"band", "edge" ("lo" or "hi"),
+    "margin" (the law's margin, Hz), "beyond" (step B's measured step beyond the edge, Hz), "locked" (A, E, B,
+    E2)}] in the bench's order. Each edge takes min(law, direct) (direct_figure; a tie counts as the law's);
+    the least over all edges is the row's figure, the first such edge in EDGES on a tie. Returned: "edges" (one
+    {"band", "edge", "law", "direct", "margin", "source"} an input edge, source 0 law, 1 direct), "law",
+    "direct" and "margin" (each the edge at the least of that figure, the first on a tie). Raises ValueError
+    when EDGES is empty or a law margin or step is not a finite number (a margin that can't be formed is never a
+    pass)."""
+    out = []
+    for x in edges:
+        law, beyond = float(x["margin"]), float(x["beyond"])
+        if not (math.isfinite(law) and math.isfinite(beyond)):
+            raise ValueError(f"band {x['band']} {x['edge']}: law margin {law} or step beyond {beyond} not finite")
+        direct = direct_figure(beyond, x["locked"])
+        out.append({"band": x["band"], "edge": x["edge"], "law": law, "direct": direct,
+                    "margin": min(law, direct), "source": 0 if law <= direct else 1})
+    if not out:
+        raise ValueError("no edge runs to take a margin from")
+    least = lambda key: min(out, key=lambda r: r[key])          # min keeps the first of equal ones
+    return {"edges": out, "law": least("law"), "direct": least("direct"), "margin": least("margin")}
 
 
 def startup_run(args, ports, code, band, inj, driven, kick, t_stop, side=1, retry=True):
@@ -724,7 +774,6 @@ def main():
     finally:
         pool.shutdown()
 
-    rows, worst = [], None
     try:
         for run in runs:
             key = (run["code"], run["edge"])
@@ -736,10 +785,15 @@ def main():
             print(f"  band {run['band']:2d} {run['edge']} code {run['code']:2d}: edge {m['f_edge'] / 1e9:.4f} GHz, "
                   f"f_free {free[key]['f_free'] / 1e9:.4f}, 2fL {2 * m['fl'] / 1e6:.0f} MHz ({m['method']}, "
                   f"rms {math.degrees(m['rms']):.2f} deg, drift {math.degrees(m['drift']) * 1e-9:+.2f} deg/ns), "
-                  f"margin {m['margin'] / 1e6:.1f} MHz; steps "
+                  f"law margin {m['margin'] / 1e6:.1f} MHz, B {m['beyond'] / 1e6:.1f} MHz beyond, direct "
+                  f"{direct_figure(m['beyond'], m['locked']) / 1e6:.1f} MHz; steps "
                   + ", ".join(f"{x['fv'] / 1e9:.4f}{'L' if x['locked'] else 'u'}" for x in s), flush=True)
-            if worst is None or m["margin"] < worst["margin"]:
-                worst = run
+        try:
+            least = least_margin(runs)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+        for run, e in zip(runs, least["edges"]):
+            run["direct"], run["row"], run["source"] = e["direct"], e["margin"], e["source"]
     except BenchError as error:
         print(f"Error: {error}")
         return 1
@@ -757,11 +811,13 @@ def main():
     with open(folder / "ilfd_bands.csv", "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["band", "edge", "ilfd_code", "inj_bias", "vint_v", "f_edge_ghz", "f_free_ghz", "two_fl_mhz",
-                      "margin_mhz", "beyond_mhz", "method", "fit_rms_deg", "phi0_deg", "drift_deg_ns", "locked_a_e_b_e2"])
+                      "margin_mhz", "beyond_mhz", "direct_mhz", "row_mhz", "row_source", "method", "fit_rms_deg",
+                      "phi0_deg", "drift_deg_ns", "locked_a_e_b_e2"])
         for r in runs:
             out.writerow([r["band"], r["edge"], r["code"], r["inj"], f"{r['vint']:.4f}", f"{r['f_edge'] / 1e9:.6f}",
                           f"{free[(r['code'], r['edge'])]['f_free'] / 1e9:.6f}", f"{2 * r['fl'] / 1e6:.2f}",
-                          f"{r['margin'] / 1e6:.2f}", f"{r['beyond'] / 1e6:.2f}", r["method"],
+                          f"{r['margin'] / 1e6:.2f}", f"{r['beyond'] / 1e6:.2f}", f"{r['direct'] / 1e6:.2f}",
+                          f"{r['row'] / 1e6:.2f}", r["source"], r["method"],
                           f"{math.degrees(r['rms']):.3f}", f"{math.degrees(r['phi0']):.2f}",
                           f"{math.degrees(r['drift']) * 1e-9:.3f}",
                           "".join("L" if x else "u" for x in r["locked"])])
@@ -782,14 +838,25 @@ def main():
         print(f"margin_{e}_band{n} = {r['margin'] / 1e6:.3f}")
         print(f"fl_{e}_band{n} = {2 * r['fl'] / 1e6:.3f}")
         print(f"beyond_{e}_band{n} = {r['beyond'] / 1e6:.3f}")
+        print(f"direct_{e}_band{n} = {r['direct'] / 1e6:.3f}")
         print(f"f_{e}_band{n} = {r['f_edge'] / 1e9:.6f}")
     for b in bands:
         print(f"code_band{b} = {table[b][0]}")
     gps = [r["bias"]["gp"] for r in runs]
-    print(f"margin set by band {worst['band']}, {'low' if worst['edge'] == 'lo' else 'high'} edge: "
-          f"{worst['margin'] / 1e6:.2f} MHz")
+    for kind, key in (("law", "law"), ("direct", "direct"), ("row", "margin")):
+        w = least[key]
+        source = f" (the {('law', 'direct')[w['source']]} figure)" if kind == "row" else ""
+        print(f"{kind} margin set by band {w['band']}, {'low' if w['edge'] == 'lo' else 'high'} edge: "
+              f"{w[key] / 1e6:.2f} MHz{source}")
+    for prefix, key in (("law_margin", "law"), ("direct_margin", "direct")):
+        w = least[key]
+        print(f"{prefix}_mhz = {w[key] / 1e6:.3f}")
+        print(f"{prefix}_band = {w['band']}")
+        print(f"{prefix}_edge = {0 if w['edge'] == 'lo' else 1}")
+    worst = least["margin"]
     print(f"margin_band = {worst['band']}")
     print(f"margin_edge = {0 if worst['edge'] == 'lo' else 1}")
+    print(f"margin_source = {worst['source']}")
     print(f"fit_rms_deg_max = {max(math.degrees(r['rms']) for r in runs):.3f}")
     print(f"inj_gate_v_min = {min(gps):.4f}")
     print(f"inj_gate_v_max = {max(gps):.4f}")

@@ -10,12 +10,31 @@
    both are released on one reference edge (design review R8), then 40 reference cycles at trap, 50 steps a
    VCO cycle. The four enables (R18) are on from the start; the proportional pump's code is the table's,
    TRIM[200 MHz] + the band's ip_adj.
+   The loop closes at its worst ILFD phase at release (design review R23): the one that gives the latest
+   first fb edge. The divider's toggle flop counts the first rising clock edge after release only when it
+   comes more than a recovery time o_miss after the release (its reset must have let go); an edge just
+   inside that window is lost and the first counted edge comes almost a whole ILFD period later, so fb's
+   first edge is the latest when a clock edge falls just inside the window. The bench finds it in three steps:
+     a. o_miss at the corner: the converter and divider alone (c2c, tspc_div16), driven by a sine at the
+        ILFD's swing and common mode as the probe (b) saw them, released at a bisected offset before a clock
+        edge; o_miss is the largest offset at which the divider ignores that edge (to 2 ps), seen as its first
+        fb edge coming one clock period later than after a release 200 ps before the edge;
+     b. a probe: the loop deck itself up to 0.7 ns after the closing edge, which gives the divider's clock
+        edges there (the RF chain runs free while the PFD and the divider are held, so they do not depend on
+        the reference's timing);
+     c. the reference, and with it the release, shifted by phi (0 .. one ILFD period) so that a clock edge
+        comes o_miss - 15 ps after the release: 15 ps inside the window, so the edge is lost in the run
+        too (the probe and the run differ by the reference's breakpoints, well under a picosecond of
+        phase); the first counted edge then follows about one ILFD period minus 15 ps after release.
+   --shift-ps sets phi by hand instead (development runs only).
 3. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
      power_mw        mean supply power of the loop (vdd times the mean supply current)
-   and band, vint_v, ilfd_code, ip_code, devices, wall_s. It writes lock_cycles.csv (one row a reference cycle) in
-   its run folder for the plot, and exits non-zero when any simulation fails.
+   and band, vint_v, ilfd_code, ip_code, devices, wall_s; and the closing: close_err_ps (the first fb edge
+   against its reference edge, + = fb late), shift_ps (phi), miss_window_ps (o_miss), edge_after_release_ps
+   (the lost clock edge's time after release, from the probe). It writes lock_cycles.csv (one row a reference
+   cycle) in its run folder for the plot, and exits non-zero when any simulation fails.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml lock --corner tt`), which sets SIGNOFF_HEADER (models,
 temperature, vdd and the corner's parameters), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR and
@@ -264,20 +283,33 @@ Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
 """
 
 
-def loop_deck(args, folder, bhv, band, vint, cycles, table):
-    rise = 20e-12
-    # Reference: 50 % crossings at k * TREF (k = 0, 1, ...): the pulse starts rise/2 early.
-    t_close = WARMUP_CYCLES * TREF
-    t_release = t_close + 30e-12          # just after the closing edge: the PFD's first edge is the next one
-    t_end = t_close + (cycles + 0.3) * TREF
-    return f"""* lock bench: whole loop, band {band}, vint {vint:.4f} V, {cycles} reference cycles
-{head(args, folder, bhv)}
-Vdd vdd 0 {{vdd}}
-Vref ref 0 PULSE(0 {{vdd}} {TREF - rise / 2:.6e} {rise:.3e} {rise:.3e} {TREF / 2 - rise:.6e} {TREF:.6e})
-* PFD held in reset and divider held in reset until just after the closing reference edge
-Vrst rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + rise:.6e} 0)
-Vrstb rstb 0 PWL(0 0 {t_release:.6e} 0 {t_release + rise:.6e} {{vdd}})
-{loop_body(args, band, vint, table)}.options method=trap
+RELEASE_AFTER = 30e-12               # the PFD's and the divider's release after the closing reference edge
+RISE = 20e-12                        # the reference's and the releases' edges
+TCLK = 2 / FTARGET                   # the divider's clock period in lock (the ILFD's), 312.5 ps
+PROBE_AFTER = 0.7e-9                 # the probe runs this far past the closing edge
+INSIDE = 15e-12                      # the lost edge's place inside the toggle flop's recovery window
+
+
+def loop_deck(args, folder, bhv, band, vint, cycles, table, shift=0.0, probe=False):
+    """The whole loop with the reference and both releases shifted by `shift`; a probe deck stops
+    PROBE_AFTER past the closing edge and keeps the divider's clock and the ILFD's outputs."""
+    rise = RISE
+    # Reference: 50 % crossings at shift + k * TREF (k = 0, 1, ...): the pulse starts rise/2 early.
+    t_close = WARMUP_CYCLES * TREF + shift
+    t_release = t_close + RELEASE_AFTER   # just after the closing edge: the PFD's first edge is the next one
+    t_end = t_close + PROBE_AFTER if probe else t_close + (cycles + 0.3) * TREF
+    if probe:
+        tail = f""".options method=trap
+.save v(xtop.ck) v(xtop.ckb) v(xtop.op) v(xtop.on)
+.control
+tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
+wrdata {folder / 'probe.dat'} v(xtop.ck)-v(xtop.ckb) v(xtop.op) v(xtop.on)
+quit
+.endc
+.end
+"""
+    else:
+        tail = f""".options method=trap
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
 .meas tran ivdd avg i(vdd) from={t_close + (cycles - LAST) * TREF:.6e} to={t_close + cycles * TREF:.6e}
@@ -289,6 +321,121 @@ quit
 .endc
 .end
 """
+    return f"""* lock bench: whole loop, band {band}, vint {vint:.4f} V, {cycles} reference cycles, shift {shift * 1e12:.2f} ps{' (probe)' if probe else ''}
+{head(args, folder, bhv)}
+Vdd vdd 0 {{vdd}}
+Vref ref 0 PULSE(0 {{vdd}} {TREF + shift - rise / 2:.6e} {rise:.3e} {rise:.3e} {TREF / 2 - rise:.6e} {TREF:.6e})
+* PFD held in reset and divider held in reset until just after the closing reference edge
+Vrst rst 0 PWL(0 {{vdd}} {t_release:.6e} {{vdd}} {t_release + rise:.6e} 0)
+Vrstb rstb 0 PWL(0 0 {t_release:.6e} 0 {t_release + rise:.6e} {{vdd}})
+{loop_body(args, band, vint, table)}{tail}"""
+
+
+def read_cols(path, n):
+    """wrdata's columns: a time column before each of n vectors; returns t and the n vectors."""
+    t, cols = [], [[] for _ in range(n)]
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 2 * n:
+            t.append(float(words[0]))
+            for i in range(n):
+                cols[i].append(float(words[2 * i + 1]))
+    return t, cols
+
+
+def divider_deck(args, folder, bhv, amp, cm, t_rel):
+    """The divider's converter and the divider alone (the top's xc2cd and xdiv, or their stand-ins), a sine at the
+    ILFD's swing, run to its first fb edge."""
+    inst = lambda cell: ("bhv_" + cell) if cell in bhv else cell
+    extra = f'.include "{ROOT / "model/standins.sp"}"\n' if bhv else ""
+    return f"""* lock bench: the divider's recovery window, release at {t_rel * 1e12:.2f} ps
+.include "{args.header}"
+.include "{args.netlist}"
+{extra}Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vop op 0 SIN({cm:.4f} {amp:.4f} {FTARGET / 2:.6e} 0 0 0)
+Von on 0 SIN({cm:.4f} {amp:.4f} {FTARGET / 2:.6e} 0 0 180)
+Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + RISE:.6e} {{vdd}})
+xc2cd op on ck ckb en vdd 0 {inst('c2c')}
+xdiv ck ckb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd 0 {inst('tspc_div16')}
+Cfb fb 0 10f
+.options method=trap
+.save v(ck) v(ckb) v(fb)
+.control
+tran 1e-12 {t_rel + 16 * TCLK + 1.0e-9:.6e} 0 1e-12
+wrdata {folder / 'window.dat'} v(ck)-v(ckb) v(fb)
+quit
+.endc
+.end
+"""
+
+
+def miss_window(args, folder, bhv, amp, cm, log):
+    """o_miss: the largest time from the release to a rising clock edge (ck - ckb through 0) at which the
+    divider still ignores that edge, by bisection to 2 ps. The clock edges do not depend on the release, so the
+    first fb edge moves by a whole clock period when the edge is lost: a release 200 ps before the edge (counted)
+    is the yardstick, and a run whose first fb edge comes more than half a period after the yardstick's lost it."""
+    t0 = 2e-9
+
+    def run(t_rel, name):
+        run_ngspice(divider_deck(args, folder, bhv, amp, cm, t_rel), name, folder)
+        t, (ck, fb) = read_cols(folder / "window.dat", 2)
+        fbs = [x for x in crossings(t, fb, args.vdd / 2) if x > t_rel]
+        if not fbs:
+            raise SimFailed(f"the divider gave no fb edge after a release at {t_rel * 1e12:.1f} ps ({name}); see {folder}")
+        return crossings(t, ck, 0.0), fbs[0]
+
+    edges, _ = run(t0, "window_0")                 # the clock edges
+    edge = next((e for e in edges if e > t0 + 0.4e-9), None)
+    if edge is None:
+        raise SimFailed(f"the divider's converter gave no clock edges; see {folder}")
+    _, fb_counted = run(edge - 200e-12, "window_1")
+
+    def lost(offset, k):
+        _, fb_first = run(edge - offset, f"window_{k}")
+        return fb_first > fb_counted + TCLK / 2
+
+    lo, hi = 0.0, 200e-12
+    if not lost(lo, 2):
+        raise SimFailed(f"the divider does not lose a clock edge that comes with its release; see {folder}")
+    k = 3
+    while hi - lo > 2e-12:
+        mid = (lo + hi) / 2
+        if lost(mid, k):
+            lo = mid
+        else:
+            hi = mid
+        k += 1
+    log(f"  the divider loses a clock edge up to {lo * 1e12:.1f} ps after release (counts it at {hi * 1e12:.1f} ps)")
+    return lo
+
+
+def worst_shift(args, folder, bhv, band, vint, cycles, table, log):
+    """phi: the shift of the reference (and of the release) that puts a divider clock edge INSIDE ps inside the
+    toggle flop's recovery window; returns (phi, o_miss, the edge's time after release)."""
+    run_ngspice(loop_deck(args, folder, bhv, band, vint, cycles, table, probe=True), "probe", folder)
+    t, (ck, op, on) = read_cols(folder / "probe.dat", 3)
+    t_close = WARMUP_CYCLES * TREF
+    late = [i for i, x in enumerate(t) if x > t_close - 3e-9]
+    if len(late) < 10:
+        raise SimFailed(f"the probe ended early; see {folder}")
+    diff = [op[i] - on[i] for i in late]
+    amp = (max(diff) - min(diff)) / 4                 # a side's peak: a quarter of the differential peak-peak
+    cm = sum((op[i] + on[i]) / 2 for i in late) / len(late)
+    log(f"  probe: the ILFD's swing {amp:.3f} V a side, common mode {cm:.3f} V over the 3 ns before the closing edge")
+    o_miss = miss_window(args, folder, bhv, amp, cm, log)
+    shift = choose_shift(crossings(t, ck, 0.0), t_close, o_miss)
+    if shift is None:
+        raise SimFailed(f"the probe shows no divider clock edge after the closing edge; see {folder}")
+    return shift, o_miss, o_miss - INSIDE
+
+
+def choose_shift(edges, t_close, o_miss):
+    """The reference's shift (0 .. one clock period) that makes the release (RELEASE_AFTER after the shifted
+    closing edge) come o_miss - INSIDE before a clock edge: the first edge at or after the unshifted target."""
+    target = t_close + RELEASE_AFTER + o_miss - INSIDE
+    edge = next((e for e in edges if e >= target), None)
+    return None if edge is None else edge - target
 
 
 def crossings(times, values, level):
@@ -365,6 +512,8 @@ def main():
     parser.add_argument("--table", default=str(TABLE), help="the joint table (default model/table.csv)")
     parser.add_argument("--band", type=int, help="skip the search: this band")
     parser.add_argument("--vint", type=float, help="skip the search: this vint")
+    parser.add_argument("--shift-ps", type=float, help="development: shift the reference by this (ps) instead of "
+                        "closing at the worst ILFD phase")
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd):
         sys.exit("lock.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD (or --header, --netlist, --dir, --vdd)")
@@ -392,13 +541,18 @@ def main():
         else:
             band, vint, fvco = find_band_and_vint(args, folder, bhv, log, table)
         log(f"chosen: band {band}, vint {vint:.4f} V, VCO alone at {fvco / 1e9:.5f} GHz")
-        text = run_ngspice(loop_deck(args, folder, bhv, band, vint, args.cycles, table), "loop", folder)
+        if args.shift_ps is not None:
+            shift, o_miss, edge_after = args.shift_ps * 1e-12, float("nan"), float("nan")
+        else:
+            shift, o_miss, edge_after = worst_shift(args, folder, bhv, band, vint, args.cycles, table, log)
+        log(f"closing: reference shifted by {shift * 1e12:.1f} ps")
+        text = run_ngspice(loop_deck(args, folder, bhv, band, vint, args.cycles, table, shift), "loop", folder)
     except SimFailed as error:
         print(f"Error: {error}")
         return 1
 
     times, fb, vints, vprops = read_wrdata(folder / "loop.dat")
-    t_close = WARMUP_CYCLES * TREF
+    t_close = WARMUP_CYCLES * TREF + shift
     edges = [t for t in crossings(times, fb, args.vdd / 2) if t > t_close + 0.5 * TREF]
     refs = [t_close + k * TREF for k in range(1, args.cycles + 1)]
     rows = []
@@ -436,6 +590,11 @@ def main():
     print(f"phase_err_ps = {phase_err * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
     print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")
+    first = rows[0][3]
+    print(f"close_err_ps = {'nan' if first is None else f'{first * 1e12:.2f}'}")
+    print(f"shift_ps = {shift * 1e12:.2f}")
+    print(f"miss_window_ps = {o_miss * 1e12:.2f}")
+    print(f"edge_after_release_ps = {edge_after * 1e12:.2f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0
 

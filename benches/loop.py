@@ -78,8 +78,9 @@ def read_dat(path):
 
 
 def timeline(first_fb=None):
-    """The transistor decks' times (s): divider release, closing fb edge (the second after release; estimated as
-    16 ILFD cycles and about 0.5 ns after the release when first_fb is None), PFD release, step and end."""
+    """The transistor decks' times (s): divider release, closing fb edge (the second after release; placed 5.5 ns
+    after the release when first_fb is None, a bound: the divider's first fb edge comes 15 ILFD cycles and about
+    0.3 ns after it, design review R23), PFD release, step and end."""
     t_rd = WARMUP_NS * 1e-9
     e1 = t_rd + 5.5e-9 if first_fb is None else first_fb
     t_close = e1 + TREF

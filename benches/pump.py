@@ -5,7 +5,8 @@ Rows: ref_spur (pump.spur_dbc <= -40 dBc) and static_phase (pump.static_phase_ps
 vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
 
 1. VCO gain. Short transient runs of the real VCO with its coil and buffer (the buffer loaded by 40 fF a
-   side for the ILFD's injection gates; vint, vprop from ideal sources, ib 50 uA): a binary search at
+   side for the ILFD's injection gates; vint, vprop from ideal sources; the bias cell's ib_vco and ib_buf into
+   their ib pins as the top wires them, its other current outputs into 10 kohm): a binary search at
    vint = vprop = vdd/2 for the band nearest 6.4 GHz (the nearer of the two bracketing bands), then on
    that band, at each vint point v_k, f at (v_k -+ 0.05 V, vdd/2) for Kvi and at (v_k, vdd/2 -+ 0.08 V)
    for Kvp and its curvature. The vco's port list is read from its .subckt line in $SIGNOFF_NETLIST, so
@@ -103,6 +104,10 @@ def vco_deck(args, band, vint, vprop):
     buf = instance("xbuf", "vco_buf", subckt_ports(args.netlist, "vco_buf"),
                    {"inp": "tp", "inn": "tn", "outp": "injp", "outn": "injn", "ib": "ib_buf", "en": "en",
                     "vdd": "vdd", "vss": "0"})
+    bias = instance("xbias", "bias", subckt_ports(args.netlist, "bias"),
+                    {"en": "en", "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco", "ib_buf": "ib_buf",
+                     "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi", "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm",
+                     "vlo": "vlo", "vhi": "vhi", "vcas": "vcas"})
     return f"""* pump bench: VCO gain, band {band}, vint {vint:.4f} V, vprop {vprop:.4f} V
 {header(args)}
 Vdd vdd 0 {{vdd}}
@@ -110,8 +115,11 @@ Ven en 0 {{vdd}}
 Vint vint 0 {vint:.5f}
 Vprop vprop 0 {vprop:.5f}
 {chr(10).join(f"Vb{i} b{i} 0 {vdd if bits[i] else 0}" for i in range(4))}
-Iibv vdd ib_vco 50u
-Iibb vdd ib_buf 50u
+* the bias cell feeds the VCO and the buffer, as in the top; 10 kohm on the current outputs not used here
+{bias}
+Rlil ib_ilfd 0 10k
+Rlci ib_cpi 0 10k
+Rlcp ib_cpp 0 10k
 {instance("xvco", "vco", vports, nets)}
 {coil}
 {buf}

@@ -48,9 +48,20 @@ def measured(text, name):
 
 def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
     """The deck's first lines for the VCO with its coil and buffer, as the div and vco_drift benches run them:
-    bias currents, enable, vprop, the three cells (their band bits on b0..b3, vint on net vint, for the caller to
+    the bias cell, enable, vprop, the three cells (their band bits on b0..b3, vint on net vint, for the caller to
     drive), 40 fF on each buffer output (the ILFD's injector and wiring) and dd = v(tp) - v(tn) with a 1 mA kick.
-    subckts and port_nets are the stress bench's netlist reader and port mapper."""
+    The bias cell is wired as the top wires it (its ib_vco and ib_buf into the VCO's and the buffer's ib pins,
+    through the ammeters Vmiv and Vmib, whose currents i(Vmiv) and i(Vmib) the caller may read), on the same
+    supply, enable and temperature; its outputs that the chain does not use load 10 kohm each on ib_ilfd,
+    ib_cpi and ib_cpp (about the 0.5 V of a block's NMOS diode) and nothing on the taps.
+    subckts and port_nets are the stress bench's netlist reader and port mapper; SimFailed when a cell is missing."""
+    for cell in ("bias", "vco", "coil_vco", "vco_buf"):
+        if cell not in subckts:
+            raise SimFailed(f"cell {cell} is not in $SIGNOFF_NETLIST")
+    bias = port_nets("bias", subckts["bias"][0], {"en": "en", "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco",
+                                                  "ib_buf": "ib_buf", "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi",
+                                                  "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm", "vlo": "vlo",
+                                                  "vhi": "vhi", "vcas": "vcas"}, set())
     vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
                                                "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "b0", "b1": "b1",
                                                "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
@@ -61,10 +72,15 @@ def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
     return f""".include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
-Iib1 vdd ibv 50u
-Iib2 vdd ibb 50u
 Ven en 0 {vdd}
 Vprop vprop 0 {vprop}
+* the bias cell feeds the VCO and the buffer, as in the top; 10 kohm on the outputs this chain does not use
+Xbias {' '.join(bias)} bias
+Vmiv ib_vco ibv 0
+Vmib ib_buf ibb 0
+Rlil ib_ilfd 0 10k
+Rlci ib_cpi 0 10k
+Rlcp ib_cpp 0 10k
 Xv {' '.join(vco)} vco
 Xl {' '.join(coil)} coil_vco
 Xb {' '.join(buf)} vco_buf

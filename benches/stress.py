@@ -3,8 +3,10 @@
 
 The chain is built from the leaf cells as they stand in $SIGNOFF_NETLIST: the VCO with its coil, the CML buffer,
 the ILFD with its coils driven by that buffer, and the two CML-to-CMOS converters on the ILFD's tank (the output
-one into 100 fF a side, the divider's one into the toggle flop's clock load on ck and its matched dummy on ckb). Bias
-currents are ideal 50 uA sources into each ib pin, as the bias cell's mirrors deliver them; vprop = vdd/2.
+one into 100 fF a side, the divider's one into the toggle flop's clock load on ck and its matched dummy on ckb). The
+bias cell feeds the ib pins of the VCO, the buffer and the ILFD (ib_vco, ib_buf, ib_ilfd) as the top wires it, at the
+corner, its pump currents into 10 kohm each and its taps open (its own devices are not among those checked here);
+vprop = vdd/2.
 
 Four transient runs at the corner (from $SIGNOFF_HEADER): VCO bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, the
 ILFD's code (and injection bias, where its cell has that port) from the joint table model/table.csv when it
@@ -157,10 +159,14 @@ def port_nets(cell, ports, fixed, inj_bits):
 
 
 def build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias):
-    for cell in ("vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c"):
+    for cell in ("bias", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c"):
         if cell not in subckts:
             raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
     common = {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint"}
+    bias = port_nets("bias", subckts["bias"][0], {"en": "en", "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco",
+                                                  "ib_buf": "ib_buf", "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi",
+                                                  "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm", "vlo": "vlo",
+                                                  "vhi": "vhi", "vcas": "vcas"}, set())
     vco_ports = subckts["vco"][0]
     ct_net = "ct" if "ct" in vco_ports else "vdd"          # centre tap: the VCO's own tail, or vdd
     inj_bits = set()
@@ -201,9 +207,10 @@ Vc1 c1 0 {level(c[1])}
 Vc2 c2 0 {level(c[2])}
 Vc3 c3 0 {level(c[3])}
 {inj_lines}
-Iibv vdd ib_vco 50u
-Iibb vdd ib_buf 50u
-Iibi vdd ib_ilfd 50u
+* the bias cell feeds the VCO, the buffer and the ILFD, as in the top; the pumps' currents into 10 kohm
+xbias {' '.join(bias)} bias
+Rlci ib_cpi 0 10k
+Rlcp ib_cpp 0 10k
 xvco {' '.join(vco)} vco
 xlvco {' '.join(coil_v)} coil_vco
 xbuf {' '.join(buf)} vco_buf

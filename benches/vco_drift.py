@@ -13,12 +13,16 @@ process, vdd and passives. Printed (MHz):
     drift_room_side_mhz  least room_b with half_b = the smaller side of the band about f(vmid) (stricter: the
                          C-V curve flattens towards vdd - 0.3 V, so a band's upper side is the shorter one)
     drift_max_mhz        largest drift_b; drift_bN_mhz, room_bN_mhz per band; worst_band
-The circuit is the vco bench's (benches/vco_tune.sp): the VCO, its coil and the CML buffer into 40 fF a side, bias
-currents from ideal 50 uA sources, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V,
-vdd/2, vdd - 0.3 V), -40 C and 105 C (16 bands at vdd/2); each point is a kicked 11.2 ns run, frequency from the
-20th to the 60th rising zero crossing of v(tp) - v(tn). The temperature is set by rewriting the .temp line of
-$SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice fails or any frequency is
-missing.
+    ib_vco_ua, ib_buf_ua the bias cell's currents into the VCO's and the buffer's ib pins, mean over the points at
+                         the corner's temperature; ib_vco_m40_ua, ib_buf_m40_ua, ib_vco_p105_ua, ib_buf_p105_ua
+                         the same at -40 and 105 C (each mean over 7 to 11.2 ns of a run)
+The circuit is the vco bench's (benches/vco_tune.sp): the bias cell (its ib_vco and ib_buf into the VCO and the
+buffer, as the top wires it, its other current outputs into 10 kohm), the VCO, its coil and the CML buffer into
+40 fF a side, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V, vdd/2, vdd - 0.3 V),
+-40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO; each point is a kicked
+11.2 ns run, frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn). The temperature is set by
+rewriting the .temp line of $SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice
+fails or any frequency or bias current is missing.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """
@@ -47,7 +51,7 @@ Vs1 b1 0 {{pb1}}
 Vs2 b2 0 {{pb2}}
 Vs3 b3 0 {{pb3}}
 .options method=trap
-.save v(dd)
+.save v(dd) i(Vmiv) i(Vmib)
 .control
 set num_threads=1
 """]
@@ -57,14 +61,17 @@ set num_threads=1
                      f"alterparam pvi = {vint:.4f}\nreset\ntran 3p 11.2n 0 3p\nlet t1 = 0\nlet t2 = 0\n"
                      f"meas tran t1 when v(dd)=0 rise=20\nmeas tran t2 when v(dd)=0 rise=60\n"
                      f"if t2 > t1\n  let fq = 40/(t2 - t1)/1e6\nelse\n  let fq = 0\nend\n"
-                     f"echo \"{name} = $&fq\"\ndestroy all\n")
+                     f"echo \"{name} = $&fq\"\n"
+                     f"meas tran iv avg i(Vmiv) from=7n to=11.2n\nmeas tran ibu avg i(Vmib) from=7n to=11.2n\n"
+                     f"let ivu = iv*1e6\nlet ibuu = ibu*1e6\n"
+                     f"echo \"i{name[1:]}_vco = $&ivu\"\necho \"i{name[1:]}_buf = $&ibuu\"\ndestroy all\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
 def run(folder, tag, text):
     out = run_ngspice(text, tag, folder)
-    return {k: float(v) for k, v in re.findall(r"(?m)^(f_\w+) = ([-+0-9.eE]+)\s*$", out)}
+    return {k: float(v) for k, v in re.findall(r"(?m)^([fi]_\w+) = ([-+0-9.eE]+)\s*$", out)}
 
 
 def main():
@@ -75,7 +82,7 @@ def main():
         if len(re.findall(r"(?m)^\.temp\s+\S+\s*$", head)) != 1:
             raise BenchError("$SIGNOFF_HEADER has no single .temp line to rewrite")
         subckts = read_subckts(Path(netlist).read_text())
-        for cell in ("vco", "coil_vco", "vco_buf"):
+        for cell in ("bias", "vco", "coil_vco", "vco_buf"):
             if cell not in subckts:
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         f = {}
@@ -88,9 +95,11 @@ def main():
             pts = [(f"f_{tag}_b{b}", b, vdd / 2) for b in BANDS]
             f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts)))
         need = [p[0] for p in corner_pts] + [f"f_{t}_b{b}" for t in ("m40", "p105") for b in BANDS]
+        need += [f"i{n[1:]}_{c}" for n in need for c in ("vco", "buf")]
         missing = [n for n in need if f.get(n, 0) <= 0]
         if missing:
-            raise BenchError(f"no frequency for {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''}")
+            more = " ..." if len(missing) > 6 else ""
+            raise BenchError(f"no frequency or bias current for {', '.join(missing[:6])}{more}")
     except (BenchError, SimFailed) as err:
         print(f"vco_drift.py: {err}", file=sys.stderr)
         return 1
@@ -114,6 +123,12 @@ def main():
     print(f"drift_room_side_mhz = {min(rooms_side):.2f}")
     print(f"worst_band = {worst}")
     print(f"drift_room_mhz = {rooms[worst]:.2f}")
+    for tag, suffix, words in (("c", "", "the corner's temperature"), ("m40", "_m40", "-40 C"),
+                               ("p105", "_p105", "105 C")):
+        for c in ("vco", "buf"):
+            vals = [v for k, v in f.items() if k.startswith(f"i_{tag}_b") and k.endswith(f"_{c}")]
+            print(f"ib_{c}{suffix}_ua = {sum(vals) / len(vals):.3f}")
+            print(f"bias cell's ib_{c} at {words}: {min(vals):.3f} to {max(vals):.3f} uA over {len(vals)} runs")
     print(f"wall_s = {time.time() - start:.1f}")
     return 0
 

@@ -9,15 +9,21 @@
 * Ring (even phases e0..e3 = j0, j2, j4, j6): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
 * input is MAJ(e0, e1, e2): on the 8 legal states it equals e1; from any of the 8 illegal states the
 * ring is back on the legal sequence within 3 half-rate clocks (exhaustive check of all 16).
-* Shadows (odd phases): j(2m+1) <= j(2m) one clk period after the ring moved, so j0..j7 step as one
-* 8-bit Johnson ring at the clk rate: j(i) <= j(i-1), j0 <= not j7, one bit each clk edge.
+* Shadows: s(m) <= the ring's e(m) one clk period after the ring moved, so the ring and its shadows step as
+* one 8-bit Johnson ring at the clk rate, one bit each clk edge: e0, s0, e1, s1, e2, s2, e3, s3.
+* Pins, read one step ahead (design review R23): j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3, fb = not e3.
+* So the pins show the ring's next state (j(i) <= j(i-1), j0 <= not j7 as before), the reset state reads
+* as state 1 (j0 = 1, fb high) and fb = not j7 rises at the 15th rising clk edge after release, straight
+* from the ring's node x3 through one inverter: one ILFD period (312.5 ps) sooner than a reset state 0 and
+* about 90 ps sooner again than fb through the shadows. The loop then closes within about one ILFD period
+* of the reference edge instead of 170 to 510 ps late at tt.
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
 * inversion. Shadow m samples the ring's x(m) directly (the pin buffers would eat its setup time).
-* rstb low (asynchronous) sets xt low (ckr low, ckh high) and every j to 0; after rstb rises, the
-* first rising clk edge moves j0, and fb = not j7 rises at the 16th rising clk edge plus the
-* clk-to-fb delay (the same contract as the first cut); fb is high while rstb is low.
+* rstb low (asynchronous) sets xt low (ckr low, ckh high), the ring and shadows to 0, so the pins read
+* j0 = 1, j1..j7 = 0 (state 1); after rstb rises, the first rising clk edge moves j1, and fb = not j7
+* rises at the 15th rising clk edge plus the clk-to-fb delay, then every 16; fb is high while rstb is low.
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson); reset forces x high.
 .subckt tspc_div16_ffh d ck rst rstb x vdd vss wc=2u wa=2u
@@ -87,7 +93,7 @@ Cw_clkb clkb vss 4f $ wire: clkb to the dummy beside the toggle flop (matched to
 Cw_xt xt vss 1f $ wire: T's output to its own input and the clock buffer (~10 um)
 Cw_ckr ckr vss 8f $ wire: ckr along the 4 ring flops (~80 um, M2/M3)
 Cw_ckh ckh vss 8f $ wire: ckh along the 4 shadow flops (~80 um, beside ckr)
-Cw_fb fb vss 8f $ wire: fb to the PFD's fb input (~80 um)
+Cw_fb fb vss 8f $ wire: fb from the ring's end to the PFD's fb input (~80 um)
 Cw_x0 x0 vss 0.5f $ wire: ring link flop 0 -> flop 1 (abutted flops, ~5 um)
 Cw_x1 x1 vss 1f $ wire: ring link flop 1 -> majority gate (~10 um)
 Cw_d2 d2 vss 0.5f $ wire: majority gate -> flop 2
@@ -136,45 +142,45 @@ XMm7 k1 x0b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1  $ as XMm6
 XMm8 d2 e2b k2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm9 k2 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm10 k2 x0b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 $ as XMm6
-* even pins, 5 fF each: j0 = e0 (x0 through two inverters), j2 = e1 and j4 = e2 (one
-* inverter), j6 = e3 (two inverters); e2b = not j4 for the majority gate
+* ring pins, 5 fF each: j1 = e0 (x0 through two inverters), j3 = e1 and j5 = e2 (one inverter),
+* j7 = e3 (x3 through fb's inverter and one more); fb = not e3 comes from x3 through one inverter;
+* e2b = not j5 for the majority gate
 XMk0n x0b x0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ first inverter light: ~2 fF on the ring node
 XMk0p x0b x0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ ratio 2
-XMj0n j0 x0b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ 5 fF pin in ~30 ps
-XMj0p j0 x0b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
-XMj2n j2 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ as j0
-XMj2p j2 x1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ as j0
-XMj4n j4 x2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ 5 fF pin and e2b's gate
-XMj4p j4 x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ as j0
-XMe2n e2b j4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ the majority's side input (~4 fF)
-XMe2p e2b j4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
-XMk3n x3b x3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ as x0b
-XMk3p x3b x3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ as x0b
-XMj6n j6 x3b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j0
-XMj6p j6 x3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j0
+XMj1n j1 x0b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ 5 fF pin in ~30 ps
+XMj1p j1 x0b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
+XMj3n j3 x1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ as j1
+XMj3p j3 x1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ as j1
+XMj5n j5 x2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ 5 fF pin and e2b's gate
+XMj5p j5 x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ as j1
+XMe2n e2b j5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ the majority's side input (~4 fF)
+XMe2p e2b j5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
+XMf1 fb x3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1   $ fb = not e3: 10 fF + wire + j7's gate in ~40 ps, ~3.6 fF on x3
+XMf2 fb x3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ ratio 2
+XMj7n j7 fb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ as j1
+XMj7p j7 fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ as j1
 * --- shadows on ckh take the ring's x nodes (no pin buffer in the setup path): s0 = not e0, s1 = e1,
-* s2 = e2, s3 = not e3 of the previous half-rate cycle; in reset every odd j is 0. Stage 1's series PMOS
+* s2 = e2, s3 = not e3 of the previous half-rate cycle; in reset j2, j4, j6 are 0 and j0 is 1. Stage 1's series PMOS
 * doubled (wa = 4u): a falling d must pull xa up within ckh's short low phase (the ss_hot limit).
-XS0 x0 ckh rst rstb s0 vdd vss tspc_div16_ffh wa=4u   $ s0 = not j1: high in reset
-XS1 x1 ckh rst rstb s1 vdd vss tspc_div16_ffl wa=4u   $ s1 = j3: low in reset
-XS2 x2 ckh rst rstb s2 vdd vss tspc_div16_ffl wa=4u   $ s2 = j5: low in reset
-XS3 x3 ckh rst rstb s3 vdd vss tspc_div16_ffh wa=4u   $ s3 = not j7: high in reset
+XS0 x0 ckh rst rstb s0 vdd vss tspc_div16_ffh wa=4u   $ s0 = not j2: high in reset
+XS1 x1 ckh rst rstb s1 vdd vss tspc_div16_ffl wa=4u   $ s1 = j4: low in reset
+XS2 x2 ckh rst rstb s2 vdd vss tspc_div16_ffl wa=4u   $ s2 = j6: low in reset
+XS3 x3 ckh rst rstb s3 vdd vss tspc_div16_ffh wa=4u   $ s3 = j0: high in reset (the preset)
 Cw_s0 s0 vss 0.5f $ wire: shadow 0 -> its pin buffer (abutted)
-Cw_s3 s3 vss 0.5f $ wire: shadow 3 -> the j7 inverter
-* odd pins: j1 = not s0 and j7 = not s3 (one inverter), j3 = s1 and j5 = s2 (two inverters);
-* fb = not j7 drives the PFD's fb input (~10 fF)
-XMj1n j1 s0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ 5 fF pin in ~25 ps
-XMj1p j1 s0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ ratio 2
+Cw_s3 s3 vss 0.5f $ wire: shadow 3 -> the j0 inverters
+* shadow pins: j2 = not s0 (one inverter), j4 = s1, j6 = s2 and j0 = s3 (two inverters)
+XMj2n j2 s0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ 5 fF pin in ~25 ps
+XMj2p j2 s0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ ratio 2
 XMk1n s1b s1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ first inverter light: ~2 fF on the flop's x
 XMk1p s1b s1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ ratio 2
-XMj3n j3 s1b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j1
-XMj3p j3 s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j1
+XMj4n j4 s1b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j2
+XMj4p j4 s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j2
 XMk2n s2b s2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ as s1b
 XMk2p s2b s2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ as s1b
-XMj5n j5 s2b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j1
-XMj5p j5 s2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j1
-XMj7n j7 s3 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ 5 fF pin + the fb inverter's gate (~3.5 fF)
-XMj7p j7 s3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ ratio 2
-XMf1 fb j7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1     $ 10 fF + wire in ~25 ps
-XMf2 fb j7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1     $ ratio 2
+XMj6n j6 s2b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j2
+XMj6p j6 s2b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j2
+XMk4n s3b s3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ as s1b
+XMk4p s3b s3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ as s1b
+XMj0n j0 s3b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j2
+XMj0p j0 s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j2
 .ends tspc_div16

@@ -61,6 +61,7 @@ TARGETS = [(6.24e9, 0), (6.40e9, 2), (6.56e9, 4)]   # (VCO target, ref_code): 19
 VCO_STEP = 1 / (6.4e9 * 50)                           # 50 steps a VCO cycle
 ILFD_STEP = 1 / (3.2e9 * 50)
 RC_FB = 100 * 100e-15                                 # loop.sp's fb RC (s)
+DIV_PRESET = 1       # tspc_div16's reset state reads as Johnson state 1 (design review R23): fb after 15 edges
 RAIL = 0.1                                            # vint of the end bands' runs beyond 0.3 .. vdd - 0.3
 STEP_PS = 50.0                                        # reference step of the model's step run
 SETTLED_S = 41e-9                                     # settled RF runs: the loop's warm-up and closing
@@ -856,10 +857,12 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
             if k >= 0:
                 dck.append((x - ti[k]) * f)
         dck = float(np.median(dck))
-        # ring: the first fb rise after release follows the k-th clock edge after release
+        # ring: the first fb rise after release follows the k-th clock edge after release; the divider's
+        # preset state makes that the (16 - DIV_PRESET)-th when no edge is lost to the reset's release, and dff
+        # (the model's delay from that edge to fb, in ILFD cycles) carries the rest
         k = int(np.searchsorted(tc_after, tf[0]))
         last_ck = tc_after[k - 1]
-        dff = (k - 16) + (tf[0] - last_ck) * f - RC_FB * f
+        dff = (k - (16 - DIV_PRESET)) + (tf[0] - last_ck) * f - RC_FB * f
         # the ring's division: clock edges between its last two fb rises (16 when it divides as designed)
         ratio = int(np.sum((tc_after > tf[-2]) & (tc_after <= tf[-1])))
         self.m.update(dck=dck, dff=float(dff), div_k=k, div_period=tf[-1] - tf[-2], div_ratio=ratio,
@@ -902,7 +905,7 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
             vco[f"wl_{k}"] = float(np.interp(k, wl_codes, wl_vals))
         ang = np.angle(np.mean([np.exp(2j * np.pi * r["psi0"]) for r in ad]))
         vco["psi0"] = float((ang / (2 * np.pi)) % 1.0)
-        vco["dck"], vco["dff"] = m["dck"], m["dff"]
+        vco["dck"], vco["dff"], vco["npre"] = m["dck"], m["dff"], DIV_PRESET
         m["wfree"] = wfree
         iu, idn = m["ii_fit"]["up"], m["ii_fit"]["dn"]
         flt = dict(ii_up=iu[0], ii_sup=iu[1], vk_up=iu[2], ii_dn=idn[0], ii_sdn=idn[1], vk_dn=idn[2],

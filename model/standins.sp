@@ -124,13 +124,14 @@ Bp outp vss V = V(vdd,vss)*0.5*(1 + tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss)
 Bn outn vss V = V(vdd,vss)*0.5*(1 - tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss))
 .ends bhv_c2c
 
-* Johnson ring of 8 flip-flops, D0 = not Q7, fb = not Q7: after rstb rises, fb rises at the 16th clk edge.
+* Johnson ring of 8 flip-flops, D0 = not Q7, fb = not Q7, reset to state 1 (Q0 set) as tspc_div16 reads in
+* reset (design review R23): after rstb rises, fb rises at the 15th clk edge.
 .subckt bhv_tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
 Rclkb clkb vss 1meg
 Aadc [clk rstb] [dclk drstb] bhv_dadc
 Ainv drstb drst bhv_inv
 Alo nos bhv_dzero
-Af0 q7b dclk nos drst q0 q0b bhv_dff
+Af0 q7b dclk drst nos q0 q0b bhv_dff
 Af1 q0 dclk nos drst q1 q1b bhv_dff
 Af2 q1 dclk nos drst q2 q2b bhv_dff
 Af3 q2 dclk nos drst q3 q3b bhv_dff

@@ -6,7 +6,8 @@
 //    model with an integral and a proportional path when the loop is closed; with the loop closed and no
 //    reference, the pumps pull vint down at Ii/Ci (the failure of design review R9);
 //  - the ILFD's 3.2 GHz clock (f_vco / 2) driving a Johnson divide-by-16 (j(i) <= j(i-1), j0 <= ~j7,
-//    fb = ~j7), held by div_rstb, with j 100 ps and fb fb_dly (250 ps unless a case sets it) after the
+//    fb = ~j7), held by div_rstb in its preset state 1 (j0 = 1, as tspc_div16 reads in reset: fb rises at
+//    the 15th clk edge after release, design review R23), with j 100 ps and fb fb_dly (250 ps unless a case sets it) after the
 //    clk edge (TSPC clock-to-q and fb's buffers); where a case sets jit_ps, a seeded jitter on every half
 //    period, and where it sets meta_ps, a j or fb change that lands that close before a ref_clk edge
 //    reaches the sampling flops before or after the edge at random (the outcome of metastability);
@@ -155,12 +156,39 @@ module tb_logic;
   end
   wire div_on = en_div && div_rstb;
   always @(posedge dclk or negedge div_on) begin
-    if (!div_on) jq <= 8'h00;
+    if (!div_on) jq <= en_div ? 8'h01 : 8'h00;   // held: the preset state 1; powered off: 0
     else         jq <= {jq[6:0], ~jq[7]};
   end
+  // the divider's release (case preset_r23): the clk edges after div_rstb rises and the first fb rise
+  real t_clk_rel [$];
+  real t_fb_first = -1.0, t_div_rel = -1.0, t_ref_at_rel = -1.0;   // t_ref_last: the reference's last rise
+  always @(posedge div_rstb) begin
+    t_clk_rel.delete();
+    t_fb_first = -1.0;
+    t_div_rel = $realtime;
+    t_ref_at_rel = t_ref_last;
+  end
+  always @(posedge dclk) if (div_rstb && t_fb_first < 0.0) t_clk_rel.push_back($realtime);
+  always @(posedge fb) if (div_rstb && t_fb_first < 0.0) t_fb_first = $realtime;
   // pins: j after j_dly, fb after fb_dly; the divider powered off gives j = 0, fb = 0
   logic [7:0] j_true = 8'h00;
   logic       fb_true = 1'b0;
+  // transport delays: each change of the ring's state reaches the pins after its own delay, also when that
+  // is longer than a clk period. Verilator took an intra-assignment delay's value at the end of the delay
+  // (fb one clk edge early for fb_dly over a period), and Icarus does not keep a forked automatic copy: each
+  // simulator gets the form that it carries as the standard says (case preset_r23 checks it in both).
+`ifdef VERILATOR
+  task automatic carry(input logic [7:0] v);
+    fork
+      begin #(j_dly_ps); j_true = v; end
+      begin #(fb_dly_ps); fb_true = ~v[7]; end
+    join_none
+  endtask
+  always @(jq or en_div) begin
+    if (!en_div) begin j_true <= 8'h00; fb_true <= 1'b0; end
+    else carry(jq);
+  end
+`else
   always @(jq or en_div) begin
     if (!en_div) begin j_true <= 8'h00; fb_true <= 1'b0; end
     else begin
@@ -168,6 +196,7 @@ module tb_logic;
       fb_true <= #(fb_dly_ps) ~jq[7];
     end
   end
+`endif
   // Resolution of the flops that sample j (and the Gray counts fed by fb) when a change lands within
   // meta_ps before a ref_clk edge: old or new, drawn from the seeded generator. The pin then moves
   // just after the edge (old) or at once (new). meta_ps = 0: no such window.

@@ -17,9 +17,8 @@ OpenVAF, an XSPICE PFD, the logic through Verilator and d_cosim, the C bring-up 
 fitted to the transistor blocks at each corner. The ILFD core is drawn with the kit's PCells (layout/ilfd.py) and
 signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
 simulates its extraction. The loop bench runs the whole transistor loop against the model fitted at each corner on a
-50 ps reference step. The logic's flow, the noise budget, the output's duty cycle and the datasheet are not built yet,
-and first_lock misses its row since the PFD was made linear near lock (the loop still closes about 440 ps late,
-design review R23; see the pending list).
+50 ps reference step; the lock bench closes the whole transistor loop at its worst ILFD phase at release. The logic's
+flow, the noise budget, the output's duty cycle and the datasheet are not built yet (see the pending list).
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
@@ -54,14 +53,15 @@ compared). Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 71.99 (40.89 in CI's run of ce7f7a0, with the PFD's gain near lock 1.8) | lock bench in CI's run of c6b6795 (development run build/sim-lock3-tt gave the same), on the drawn ILFD core | **not met** (pending: the loop closes about 440 ps late, R23; see below) |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 128.3 | same run | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.49, closed at the worst ILFD phase 118.7 ps late (71.99 in CI's run of c6b6795, before the divider's preset, closed 448 ps late at its phase) | lock bench, development run build/sim-lock5-tt, on the drawn ILFD core | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 29.3 | same run | met |
 | power (lock.power_mw) | ≤ 36 mW at tt | 17.08 | same run (629 devices) | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of ce7f7a0 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
+| vco_dead_points (project row, design review R29) | 0 points | 0 at tt (every one of 80 points measured; the least end-of-run tank swing 0.673 V) | vco bench, development run build/sim-vcoR29-tt; with the bias cell in the deck 0 / 0 / 0 (build/sim-R28-vco-tt, -ss_hot, -ff_cold) | met |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.402 / 1.345 / 1.478 | stress bench in CI's run of ce7f7a0, the drawn ILFD core and the new converter in it | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 423.2 / 247.9 / 625.0 (band 15, high edge, each), on the drawn core's extraction with the table measured on it (the schematic, CI's run of bc2c462: 431.3 / 269.5 / 593.2, band 14) | ilfd bench in CI's run of ce7f7a0 (build/sim-lay-ilfd-2, -3, -4 gave the same) | met on the drawn core (signoff's table says "on the schematic" because the other cells of the bench are schematics) |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 43.807 at tt: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set by band 0's low edge, direct (the law's least 423.2, band 15 high; every step beyond locked, 43.8 to 49.3 MHz past its edge); the law alone gave 423.2 / 247.9 / 625.0 in CI's run of ce7f7a0 | ilfd bench, development run build/sim-ilfdR24-tt, on the drawn core's extraction | met at tt, with a few MHz of room by construction (the direct step is about 50 MHz nominal) |
 | ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of ce7f7a0, on the drawn core | met |
 | ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of ce7f7a0: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -77.0 / -59.8 | pump bench in CI's run of c6b6795 (development runs build/sim-pump3-tt, -ss_hot, -ff_cold gave the same; -66.9 / -71.8 / -58.8 in CI's run of ce7f7a0, the PFD before) | met |
@@ -73,27 +73,42 @@ compared). Limits are the specification's.
 | div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of ce7f7a0 | met |
 | div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of ce7f7a0 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
 | logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of ce7f7a0 | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | 7.5 / 2.4 / 16.0 | vco_drift bench in CI's run of ce7f7a0 | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -47.9 / -27.0 / -54.8 with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); 7.5 / 2.4 / 16.0 with ideal 50 uA in CI's run of ce7f7a0 | vco_drift bench, development runs build/sim-R28-vco_drift-tt, -ss_hot, -ff_cold | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
 | model_match (loop.step_mismatch_pct) | ≤ 20 % | 7.594 / 3.238 / 11.272 (10.868 / 8.492 / 4.695 in CI's run of ce7f7a0 with the PFD before; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of c6b6795 (development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold gave the same) | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the lock bench inside CI's `signoff run` on a clean clone of c6b6795 (the development run
-build/sim-lock3-tt, `signoff sim signoff/mystrobe.toml lock --corner tt`, gave the same figures): the drawn ILFD core's extraction, the joint table measured on it
-and the converter with its stage 3 self-biased. Its band search chose band 7 (ILFD code 7 and ip code 5 from the joint
-table), its settled runs vint 0.7298 V; the loop closed after 10 reference cycles of warm-up on one reference edge and
-ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 2501 s of wall time in CI (one core,
-beside the three loop benches and the three ilfd benches). It started 448 ps late (the divider's fb comes about 480 ps after the 16th clock edge
-after its release), crossed zero after cycle 21 and stood at -73.5 ps (fb early) at cycle 40, in the loop's slow tail:
-71.99 ps against the 50 ps limit. In CI's run of ce7f7a0 the same start held -39.8 ps at cycle 40 (40.9 ps, met), but
-only because the PFD then had 1.8 times its gain near lock; with the loop's design gain the integral path's overshoot
-from a 448 ps start decays with the loop's zero (about 70 reference cycles). The row stands on signoff/pending until
-design review R23's preset (the divider's latency allowed for at release) lets the loop close within about 160 ps; the
-loop bench's settled start, which places the reference on the divider's first fb edge, closes within 3.2 to 6.0 ps
-(below). doc/plots/lock_tt.png shows the phase error and vint per reference cycle of the development run build/sim-lock3-tt
-(the same figures as CI's), drawn by benches/plot_lock.py from its run folder (`make plot` draws it from a `make lock` run).
+The lock run named above is the development run build/sim-lock5-tt (`signoff sim signoff/mystrobe.toml lock --corner tt`):
+the drawn ILFD core's extraction, the joint table measured on it. Its band search chose band 7 (ILFD code 7 and ip
+code 5 from the joint table), its settled runs vint 0.7298 V; the loop closed after 10 reference cycles of warm-up on
+one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 3111 s of wall
+time (one core, on a loaded machine). The divider leaves reset in Johnson state 1 (design review R23: its pins read the
+ring one state ahead), so its first fb edge follows the 15th clock edge after release by 339 ps at tt (467 at ss_hot,
+252 at ff_cold: the divider alone with its converter, its release swept over one ILFD period, a development study outside the tree), not the 16th by 480 ps. The bench closes at its
+worst ILFD phase at release, the one that gives the latest first fb edge: the divider ignores a clock edge that comes
+within its reset's recovery (71.9 ps after release at tt, 100.0 at ss_hot, 54.7 at ff_cold, found by bisection on
+the converter and divider alone), so the bench shifts the reference until a clock edge falls 15 ps inside that window
+(benches/lock.py says how). At tt the loop then closed 118.7 ps late and stood at -40.9 ps at cycle 40: first_lock
+40.49 ps, first_lock_period 29.3 ppm, power 17.08 mW. The same bench at ss_hot and ff_cold, each from its worst phase
+(development runs build/sim-lock5-ss_hot and build/sim-lock5-ff_cold; first_lock is judged at tt only):
+
+| Corner | Band | Closing error (worst phase) | Phase error at cycle 40 | Mean over the last 8 | Period error | Power |
+|---|---|---|---|---|---|---|
+| tt | 7 | +118.7 ps | -40.9 ps | 40.49 ps | 29.3 ppm | 17.08 mW |
+| ss_hot | 4 | +276.0 ps | -62.5 ps | 61.63 ps | 70.7 ppm | 15.27 mW |
+| ff_cold | 10 | +14.3 ps | -28.3 ps | 27.86 ps | 25.3 ppm | 19.01 mW |
+
+Over every phase at release the closing error spans -179 to +125 ps at tt, -23 to +282 ps at ss_hot and -241 to
++9 ps at ff_cold (the divider alone, its release swept over one ILFD period in 7.8 ps steps, plus the bench's 30 ps
+release after the reference edge): within about ±160 ps at tt, but the divider's delay moves by 215 ps over the
+corners, so ss_hot closes up to 282 ps late and ff_cold up to 241 ps early. ss_hot from its worst phase ends at -62.5
+ps at cycle 40, outside the 50 ps that design review R23 asks of that run (doc/review.md). The tail is not the closing
+alone: ff_cold closes 14 ps late and still ends at -28.3 ps, because vint has to walk 9 to 23 mV from the settled
+runs' value during the run (the RF chain's bias networks still settle after the 50 ns warm-up, design review R31).
+doc/plots/lock_tt.png shows the phase error and vint per reference cycle of the run, drawn by benches/plot_lock.py from
+its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -178,14 +193,23 @@ only where a row needs them).
 | cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 87 / 511 / 27 nA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 1.07 / 0.99 / 1.17 mW (development runs build/sim-pump_dc-3-*, build/sim-pump_tr-3-*) |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 251 / 259 / 252 MHz/V and Kvp 130.5 / 135.0 / 134.0 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V); VCO 3.90 / 3.52 / 4.34 mW, buffer 3.50 / 2.88 / 3.91 mW; least buffer swing 0.398 / 0.349 / 0.398 V a side (build/sim-rfvco-15, -16, -17) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
-| c2c, tspc_div16 | div_tr at tt (build/sim-c2c-7, a development run on a copy of the tree with the converter's stage 3 self-biased); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW (the first converter: 50.61 %, 256.3 ps, 2.31 mW), 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows): fb period 5.000 ns, duty 49.5 %, fb 479 ps after the 16th clk rise, 0.88 mW; from the slowest illegal state legal within 7 clocks; at 4 GHz fb period 4.000 ns (those unchanged). Margin above the highest clock it can see: see div_margin above |
+| c2c, tspc_div16 | div_tr at tt (build/sim-div_tr5-tt, a development run); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read one state ahead so that it leaves reset in state 1, design review R23): fb period 5.000 ns, duty 50.3 %, fb 341 ps after the 15th clk rise after release (479 ps after the 16th before the preset, build/sim-c2c-7), 0.88 mW; from the slowest illegal state legal within 7 clocks; at 4 GHz fb period 4.000 ns. Margin above the highest clock it can see: see div_margin above |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
 the design reviews (R1 to R21) and each case of the second review to its test or run.
 
 ## Commands
 
-    make        # the lock bench at tt (whole transistor loop) and doc/plots/lock_tt.png
+On a fresh machine with this image (ngspice, Verilator, OpenVAF, KLayout, `signoff` and the kit in $PDK_ROOT), two
+commands do all the set-up, in this order:
+
+    bash .ci/run   # installs what the project imports (apt: make, python3, gcc, g++, patch; pip: pytest,
+                   # matplotlib, numpy) and runs `make test`, the tests and both sign-off runs (about 90 minutes)
+    make           # the main job: the drawn core when missing, the lock bench at tt and doc/plots/lock_tt.png
+
+The other commands:
+
+    make lock   # the lock bench at tt alone (whole transistor loop, closed at its worst ILFD phase)
     make plot-loop  # doc/plots/loop_step.png from the loop bench's three runs of a `make test` in this tree
     make layout # the drawn ILFD core: build/layout/ilfd.gds, its extraction, doc/plots/ilfd_layout.png
     make test   # what CI runs: make layout, the project's tests (pytest), then `signoff run` of

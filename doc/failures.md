@@ -416,3 +416,32 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   settled runs (41 ns) on each chosen band move its curve by the straight line through both differences
   (settle_bands): vint 0.7266 V at tt, Kvi 208 MHz/V there (the short curve said 226 MHz/V at 0.6355 V). Every RF
   run starting from a settled state is design review R31's, not done here.
+- **A dying VCO tank read as a good band (design review R29).** Seen: with a stand-in band whose oscillation rings
+  down from the kick, the vco bench printed fmin 5.925 GHz and meas_failures 0 (tests/test_vco_bench.py on the
+  deck as it was). Cause: a decaying tank still crosses zero 60 times, more and more faintly, so "no 60th crossing"
+  missed it. Fix (benches/vco_tune.sp): a point also needs a tank swing of at least 0.1 V from its 50th to its 60th
+  crossing; a dead point withholds every figure that rests on it, and the project row vco_dead_points (max 0) holds
+  the count.
+- **The logic bench's divider gave fb one clk edge early when fb's delay exceeded a clk period.** Seen: the new case
+  preset_r23 with fb 339 ps after the clk edge (more than the 312.5 ps period) saw fb after 14 edges in Verilator.
+  Cause: Verilator took an intra-assignment delay's value (`fb_true <= #(fb_dly_ps) ~jq[7]`) at the end of the delay,
+  by when the ring had moved on. Fix (benches/logic/tb_logic.sv): under Verilator each change of the ring's state is
+  carried to the pins by a forked transport delay from an automatic task; Icarus keeps the intra-assignment form,
+  which it carries as the standard says. Both give 15 edges; the other 40 cases pass as before.
+- **A preset in whole clock periods cannot centre the closing at every corner (design review R23).** Seen: with
+  tspc_div16's pins read one state ahead (fb after the 15th clock edge) the closing error over every ILFD phase at
+  release spans -179 to +125 ps at tt, but -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold (the divider alone
+  with its converter, its release swept over one ILFD period; a development study outside the tree), and the lock
+  bench at ss_hot from its worst phase ends at -62.5 ps at cycle 40 (build/sim-lock5-ss_hot). Cause: the delay from
+  the clock edge to fb (toggle flop, ckr's two inverters, the ring's flop, fb's inverter) is 252 / 339 / 467 ps at
+  ff_cold / tt / ss_hot, and the toggle flop's reset lets go of an edge only 54.7 / 71.9 / 100.0 ps after release; both
+  scale with the corner, against one fixed 312.5 ps step. The preset (one state, and fb straight from the ring's
+  node, 90 ps sooner than through the shadows) meets first_lock at tt (40.49 ps, build/sim-lock5-tt); the spread is
+  open: a full-rate retiming flop for fb and a faster reset release in the toggle flop are the next step.
+- **vco_drift_room lost with the bias cell in the bench (design review R28).** Seen: with the bias cell's own
+  currents in place of ideal 50 uA, band 0 at tt drifts 95.5 MHz from -40 to 105 C (31.2 MHz with ideal currents), and
+  drift_room is -47.9 / -27.0 / -54.8 MHz at tt / ss_hot / ff_cold (build/sim-R28-vco_drift-tt, -ss_hot, -ff_cold).
+  Cause: the beta multiplier's current rises about 1.7 times over that span (39.0 to 66.2 uA at tt, 48.0 to 80.4 uA on
+  ff), and the VCO's frequency falls about 2.3 MHz per uA of tail bias. Not fixed here: the row stands on
+  signoff/pending; the repair (a VCO tail bias with a smaller temperature coefficient, or a VCO less sensitive to its
+  tail current, with R22's re-centring) is the RF chain's issue.

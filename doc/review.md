@@ -1,7 +1,7 @@
 # mystrobe: the project's review table
 
 Each finding of the plan's design review (findings R1 to R11), of the review of the first transistor loop
-(R12 to R21) and each case of the second review of the plan, with the test or run in this project that shows
+(R12 to R21), of the review of the drawn core and the corners (R22 to R31) and each case of the second review of the plan, with the test or run in this project that shows
 it, where it stands now, and, where it is not shown yet, the part that will show it. "Shown" means a run of this
 project printed the figure named; nothing here is marked shown on reading alone. Runs named `build/sim-...` are
 `signoff sim` runs made while the blocks were designed (one bench at one corner); the rows' sign-off figures are
@@ -43,6 +43,21 @@ to the toggle flop's clock load; supply pushing goes to the noise budget (next i
 is explained in doc/failures.md (runt pulses at the pumps' gates, plus the loop's slow tail) and the first part is
 removed (pump bench: static phase within 3.3 ps at every corner); the lock bench's figures can be rightly tiny, so
 its bench lists them in `as_printed`.
+
+## The review of the drawn core and the corners (R22 to R31)
+
+| # | Finding (short) | Test or run that shows it | Status now |
+|---|---|---|---|
+| R22 | The loop cannot hold lock over temperature after its band search (the lopsided tuning curve) | vco_drift bench: project row vco_drift_room on the shorter side; pump_dc's compliance | Open: the next issue's (the RF chain's repairs) |
+| R23 | The loop closes late, so first_lock rested on a favourable closing phase | lock bench closing at its worst ILFD phase (benches/lock.py: the divider's recovery window by bisection on the converter and divider alone, a probe of the loop for the clock's phase, the reference shifted so that an edge falls 15 ps inside the window); logic bench case preset_r23; the model's ring with the preset (model/vco.va npre, fit.py's dff against 15 edges; tests/test_model_fit.py) | Shown at tt: tspc_div16's pins read the ring one state ahead, so it leaves reset in state 1 and fb follows the 15th clock edge by 339 ps (div_tr, build/sim-div_tr5-tt; was the 16th by 479 ps); from its worst phase the loop closes 118.7 ps late and first_lock is 40.49 ps, first_lock_period 29.3 ppm (build/sim-lock5-tt); the logic case sees fb after 15 clk edges, 265 ps before the next ref edge at a release 0.9 ps before a clk edge (41 cases, 0 failures); the model's 8 closing phases carry dff 1.054 cycles measured at tt, lock_us 6.3145 µs (build/sim-model5-tt). Not met in full: over every phase the closing error spans -179 to +125 ps at tt but -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold (the divider's delay moves 215 ps over the corners), and ss_hot from its worst phase ends at -62.5 ps at cycle 40 against the 50 ps asked (build/sim-lock5-ss_hot; ff_cold -28.3 ps, build/sim-lock5-ff_cold). Below as a weakness |
+| R24 | ilfd_margin could pass when the direct test failed | ilfd bench: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (0 when it did not lock at the edge and beyond); tests/test_ilfd_margin.py (16 cases) | Shown at tt: margin_mhz 43.807 MHz, set by the direct step at band 0's low edge (law's least 423.2 MHz, band 15 high); every step beyond locked, 43.8 to 49.3 MHz past its edge (build/sim-ilfdR24-tt). The row now rests on a step of about 50 MHz nominal, so its room is a few MHz by construction |
+| R25 | Power-down still draws 1-2 mA | a project row off_current on the whole top with every enable low | Open: the next issue's |
+| R26 | Supply pushing through the varactor biases | vco bench pushing, project row | Open: the next issue's |
+| R27 | The undrawn blocks' wire estimates rest on nothing | vco bench with recomputed estimates | Open: the next issue's |
+| R28 | Benches feed the chain ideal currents and idealised loads | vco, vco_drift, stress, pump, ilfd and div benches with the bias cell in the deck; ilfd loaded by both converters; div at the least swing | In part. Shown: the bias cell feeds the RF chain in the vco, vco_drift, stress, pump and div benches (its ib 50.1 / 54.8 / 48.0 uA at tt / ss_hot / ff_cold, 39.0 to 66.2 uA from -40 to 105 C at tt); fmin, fmax, overlap, worst_v, ref_spur, static_phase and div_margin move by under 1 % and stay met (build/sim-R28-vco-*, -stress-*, -pump-*, build/sim-div6-ss_hot: 33.18 %), but vco_drift_room fails at every corner, -47.9 / -27.0 / -54.8 MHz (build/sim-R28-vco_drift-*): the bias current's rise with temperature moves the VCO about 2.3 MHz/uA, and the row stands on signoff/pending. Not done: the ilfd bench fed by the bias cell and loaded by both converters runs (margin 43.801 MHz at tt, build/dev-R28-ilfd-tt) but 2.5 times as long, so it waits for R31; the div bench at the least swing is in development; the joint table is not made again yet (signoff/pending keys r28-*) |
+| R29 | A dead vco run passed vco_fmin | vco bench: a point with no 20th, 50th or 60th crossing, a tank swing under 0.1 V at the end, or a frequency that is not a number is dead, withholds every figure that rests on it, and counts in the project row vco_dead_points (max 0); tests/test_vco_bench.py (stand-in bands alive, latched, dying, too faint) | Shown: the four test cases pass; the bench at tt, every point alive, gives the figures it gave before (fmin 5.785, fmax 7.034 GHz, overlap 49.4 %, 0 dead points, least end-of-run tank swing 0.673 V; build/sim-vcoR29-tt) |
+| R30 | The drawn core's neighbours and its spare mode | stress and lock benches with the top's wires; ilfd start-up runs | Open: the next issue's |
+| R31 | CI has no room for the benches still to come | the README's profile from CI's run | Open in part: CI ran 85.7 minutes on 8 cores in CI's run of c6b6795 (within 100); the settled starts and shorter windows are not done, and the whole loop still walks vint 9 to 23 mV after its 50 ns warm-up (the lock bench's runs above) |
 
 ## Ports changed from the plan
 
@@ -86,7 +101,8 @@ its bench lists them in `as_printed`.
 | loop | the bandwidth's room at ff_cold is thin: 6.14 MHz on the 6.56 GHz band against 6.25 (5.95 with a linear gain), and the peaking there 1.31 dB against 1.5; the trim is made from the tt runs alone, and Kvp is higher at ff_cold | the model's loop figures from the loop bench's fits (build/sim-loop3-ff_cold) |
 | cp_prop | the sink servo (a replica twelfth of the pump and an OTA) was seen settle only in transients (release from hold, the pump and loop benches); no AC run of its loop | pump bench, loop bench |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
-| loop | the whole transistor loop at tt starts about 440 ps late (448 ps in the development run build/sim-lock3-tt) with the divider's fb about 480 ps after the 16th clock edge after release, and with the PFD now linear near lock stands at -73.5 ps (fb early) at cycle 40: first_lock 71.99 ps against the 50 ps limit, on signoff/pending (40.9 ps in CI's run of ce7f7a0, when the PFD's gain near lock of 1.8 hastened the tail). The loop bench's settled start closes within 3.2 to 6.0 ps; design review R23's preset (the next issue) is the fix | lock bench (build/sim-lock3-tt); loop bench |
+| loop | the closing error over every ILFD phase at release spans -179 to +125 ps at tt, -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold: the divider's delay from its 15th clock edge to fb moves 215 ps over the corners (252 / 339 / 467 ps) and its reset's recovery window 45 ps (54.7 / 71.9 / 100.0 ps), so no preset in whole clock periods holds ±160 ps at every corner; ss_hot from its worst phase ends at -62.5 ps at cycle 40. A retimed fb (a full-rate flop on the divider's clock) and a faster reset release in the toggle flop would narrow the spread | the divider alone with its converter, its release swept over one ILFD period in 7.8 ps steps at each corner (a development study outside the tree); lock bench build/sim-lock5-ss_hot, -ff_cold |
+| loop | the whole transistor loop still walks vint 9 to 23 mV after the 50 ns warm-up (the RF chain's bias networks settle over tens of ns), so its phase error drifts toward -28 to -62 ps at cycle 40 even from a 14 ps close (ff_cold) | lock bench build/sim-lock5-*; loop bench's phase error from a settled close 20.9 / 34.3 / 10.5 ps |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |

@@ -4,16 +4,40 @@
 The highest frequency that the divider can see at a corner is half the top of that corner's VCO range. The top
 is measured here at the corner: the VCO with its coil and CML buffer (biased by the bias cell, design review R28) on band 0,
 the fastest, with vint on the rail (vdd, beyond the 0.3 ... vdd - 0.3 V that the loop uses and the vint tie of the
-end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range); a kicked 11.2 ns run,
-frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn):
+end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range); a kicked 11.2 ns run
+(the window: 20 cycles of growth, then 40 cycles read, a frequency to about 0.1 %), frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn):
     f_see = f_vco_top / 2
+The least ILFD swing (design review R28) is measured here at the corner, before the VCO's top: the VCO (bias cell,
+coil, buffer, wired by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for
+cell ilfd) with coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the
+divider's into the toggle flop's clock load, 25 fF, and its dummy), vint at VINT_SWING = 0.3 V on VCO and ILFD
+alike, vprop at vdd/2, the ILFD's bias from the bias cell's ib_ilfd. One run a candidate band, with its ILFD code
+from the joint table model/table.csv, 30 ns at 50 steps a 6.4 GHz cycle from the cells' own operating point (the
+AC-coupled gates at their DC; the VCO from a kick, the ILFD's tank 40 mV apart), read over its last 2 ns (4 to 6
+whole ILFD cycles): the run must divide by 2 there (every ILFD cycle holds two VCO cycles, f_vco / f_ilfd within 0.1 %
+of 2), and the band's swing a side is the least over those cycles and both sides of half the peak to peak of
+v(op) and of v(on). The converter is then driven at the least of them over the candidates.
+    Candidates: bands 0, 7 and 15 (the top, the middle and the bottom of the range), not all 16, to keep the bench
+short: at tt the swing falls steadily from the top band to the bottom (0.32 / 0.31 / 0.30 V a side on bands 0, 7,
+15 after 37 ns in development runs at vint 0.3 V), falling with the band's frequency and ILFD code, so the
+bottom band sets it and the other two show the trend at each corner. The bench's own runs keep to it: bands
+0 / 7 / 15 gave 0.316 / 0.303 / 0.291 V a side at tt, 0.331 / 0.316 / 0.293 at ss_hot and 0.296 / 0.283 / 0.277 at
+ff_cold (build/sim-div-2-tt, build/sim-divmm-2 (its nominal), build/sim-div-2-ff_cold). Bands 1 to 6 and 8 to 14
+are not run: a corner whose least swing lay on one of them would not be seen. vint 0.3 V: at band 7 it gave the least
+swing of 0.3 / 0.6 / 0.9 V (0.304 / 0.311 / 0.309 V after 28 ns, development runs at tt).
+    Window: the ILFD's bias networks (the varactor gates' 21 kohm and 600 fF, about 13 ns; the tank's common-mode
+sense and the injector's gate) are not settled at 30 ns: the swing still grows by about 1 mV a ns there (band 7 at
+tt: 0.27 V at 4 ns, 0.30 V at 30 ns, 0.317 V from 70 to 80 ns in an 80 ns development run), so the reading lies
+about 4 % under the settled swing, on the converter's hard side. A start nearer the settled state, every node's mean over a settled run's last cycles given
+by .ic, did not start (time step too small at the first time point), so each run grows its own bias: about 30 s
+of a run at tt. Printed: ilfd_swing_min_v, ilfd_swing_band, ilfd_swing_code, ilfd_swing_max_v (the largest of the
+candidates' least swings), ilfd_swing_drift_mv (the largest change of a band's least swing between the window's
+halves), swing_wall_s, and a line a band.
 Then the divider's converter (c2c, the cell that the top instantiates as xc2cd) is driven by an ideal
-differential sine of 0.20 V peak a side, common mode 0.6 V (the converter's input is AC-coupled): about 70 % of
-the ILFD's smallest swing, 0.28 V a side at ff_cold (0.31 at tt, 0.34 at ss_hot: the model bench's ILFD runs,
-mean over its bands, build/sim-fit-10, -6, -9). At 150 mV a side, the converter's design minimum, it has no room
-left under mismatch at ss_hot (3 of 20 samples below 15 %, least 13.3 %, on the converter with stage 3 self-biased;
-doc/failures.md). The converter drives tspc_div16 on
-clk, its dummy on clkb; j0..j7 carry 5 fF pins and fb the PFD's input (10 fF). The sine starts at f_see with the divider in reset, rstb rises at 2.0 ns, and from
+differential sine of that least swing a side, common mode 0.6 V (the converter's input is AC-coupled). At 150 mV
+a side, the converter's design minimum, it has no room left under mismatch at ss_hot (3 of 20 samples below 15 %,
+least 13.3 %, on the converter with stage 3 self-biased; doc/failures.md); until this bench measured the swing it
+was driven at a fixed 0.20 V a side. The chirp run: the converter drives tspc_div16 on clk, its dummy on clkb; j0..j7 carry 5 fF pins and fb the PFD's input (10 fF). The sine starts at f_see with the divider in reset, rstb rises at 2.0 ns, and from
 4 ns the frequency rises linearly to CHIRP_TOP x f_see at CHIRP_NS. The input's phase is known in closed form,
 so every check counts input cycles exactly:
     - every fb period (rising edge to rising edge) spans 16 input cycles (to within half a cycle);
@@ -22,6 +46,9 @@ so every check counts input cycles exactly:
       crossing's (1 when settled; 0 or 2 while the divider's delay, in cycles, grows with the chirp), never
       standing still at two crossings running;
     - fb keeps rising to the chirp's end (no more than 19 input cycles after its last rise);
+The chirp's window: 2 ns in reset, 2 ns at f_see (the supply currents), then 76 ns of chirp, about 19 fb periods
+of about 2 % of f_see each, 50 steps a cycle at its top (it needs no settled start: the converter's input
+high-pass settles within a nanosecond, the divider is a logic ring released from reset).
 The divider holds up to f_ok, the input frequency at the start of the fb period in which the first check
 failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
     margin_pct       100 (f_ok / f_see - 1)     (project rows div_margin, div_margin_mismatch: min 15)
@@ -30,14 +57,15 @@ failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
     first_fb_cycles (input cycles from the release to the first fb rise: 15 plus the delay, the divider's
     reset state reading as state 1), fb_periods_checked,
     words_checked, clk_to_fb_ps (clk's rising edge to fb's, at the chirp's start), div_power_mw, c2c_power_mw
-    (at f_see, before the chirp)
-It exits non-zero when ngspice fails, a waveform is missing, the VCO does not oscillate, or the divider gives
-no fb edge at all.
+    (at f_see, before the chirp), wall_s (the whole bench)
+It exits non-zero when ngspice fails, a waveform is missing or short, the joint table can't be read, the ILFD
+does not divide by 2 in a swing run's window, the VCO does not oscillate, or the divider gives no fb edge at all.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml div --corner tt`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD (and a sample's mismatch in the header for the mismatch row).
 """
 
+import csv
 import math
 import re
 import sys
@@ -48,7 +76,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
-AMP = 0.20                  # V peak a side into the converter: 70 % of the ILFD's smallest swing (see above)
+ROOT = Path(__file__).resolve().parent.parent
+STEP_RF = 1 / (6.4e9 * 50)  # the swing runs: 50 steps a 6.4 GHz cycle
+VINT_SWING = 0.3            # V: the swing runs' vint (see above)
+SWING_BANDS = (0, 7, 15)    # the candidate bands: the top, middle and bottom of the range (see above)
+RUN_NS = 30.0               # each swing run (ns) ...
+WIN_NS = 2.0                # ... read over its last WIN_NS (4 to 6 whole ILFD cycles)
 CM = 0.6                    # V
 T_REL = 2.0e-9              # rstb rises
 T_CHIRP = 4.0e-9            # the chirp starts
@@ -88,7 +121,123 @@ echo "f_vco_top = $&fq"
     return float(m[1])
 
 
-def chirp_deck(folder, header, netlist, vdd, subckts, f_see):
+def read_table():
+    """{band: ilfd_code} from the joint table model/table.csv (the logic's reset values)."""
+    codes = {}
+    path = ROOT / "model/table.csv"
+    if not path.exists():
+        raise BenchError("no joint table model/table.csv (model/make_table.py writes it)")
+    for row in csv.DictReader(line for line in path.read_text().splitlines() if not line.startswith("#")):
+        if row["band"].strip().isdigit():
+            try:
+                codes[int(row["band"])] = int(row["ilfd_code"])
+            except ValueError:
+                raise BenchError(f"model/table.csv: unreadable row {row}") from None
+    if sorted(codes) != list(range(16)) or not all(0 <= c <= 15 for c in codes.values()):
+        raise BenchError(f"model/table.csv: needs bands 0..15 with ILFD codes 0..15, has {codes}")
+    return codes
+
+
+def swing_deck(header, netlist, vdd, subckts, band, code, t_stop, t_read):
+    """The VCO (bias cell, coil, buffer, as vco_chain wires them) injecting the drawn ILFD core with its coil,
+    both converters on the ILFD's tank as in the top, vint at VINT_SWING, vprop at vdd/2. v(op), v(on) and
+    v(dd) are written from t_read (swing_bN.dat). The run starts from the cells' own operating point (the
+    AC-coupled gates at their DC), the VCO from vco_chain's kick, the ILFD's tank 40 mV apart (as the lock bench)."""
+    ilfd = port_nets("ilfd", subckts["ilfd"][0], {"op": "op", "on": "on", "injp": "injp", "injn": "injn",
+                                                  "ljp": "ljp", "ljn": "ljn", "l2p": "l2p", "l2n": "l2n",
+                                                  **{f"c{i}": f"c{i}" for i in range(4)}, "vint": "vint",
+                                                  "ib": "ib_ilfd", "en": "en", "vdd": "vdd", "vss": "0"}, set())
+    coil = port_nets("coil_ilfd", subckts["coil_ilfd"][0], {"l1p": "op", "l1n": "on", "l2p": "l2p", "l2n": "l2n",
+                                                            "ljp": "ljp", "ljn": "ljn"}, set())
+    conv = {"vdd": "vdd", "vss": "0", "en": "en", "inp": "op", "inn": "on"}
+    c2co = port_nets("c2c", subckts["c2c"][0], {**conv, "outp": "outp", "outn": "outn"}, set())
+    c2cd = port_nets("c2c", subckts["c2c"][0], {**conv, "outp": "ck", "outn": "ckb"}, set())
+    lvl = lambda x: f"{vdd if x else 0}"
+    bb = "\n".join(f"Vs{i} b{i} 0 {lvl((band >> i) & 1)}" for i in range(4))
+    cc = "\n".join(f"Vc{i} c{i} 0 {lvl((code >> i) & 1)}" for i in range(4))
+    start = f".ic v(op)={vdd / 2 + 0.02:.4f} v(on)={vdd / 2 - 0.02:.4f}"
+    save = f"save v(op) v(on) v(dd)\ntran {STEP_RF:.4e} {t_stop:.4e} {t_read:.4e} {STEP_RF:.4e}"
+    return f"""* div: ILFD swing, VCO band {band}, ILFD code {code}, vint {VINT_SWING} V
+{vco_chain(header, netlist, subckts, port_nets, vdd, f"{vdd / 2:.4f}", ilfd=True)}Vi vint 0 {VINT_SWING}
+{bb}
+{cc}
+Xi {' '.join(ilfd)} ilfd
+Xli {' '.join(coil)} coil_ilfd
+* both converters on the ILFD's tank, as in the top: the PHY's into 100 fF a side, the divider's into the
+* toggle flop's clock load and its dummy (the stress bench's loads)
+Xco {' '.join(c2co)} c2c
+Xcd {' '.join(c2cd)} c2c
+Cop outp 0 100f
+Con outn 0 100f
+Cck ck 0 25f
+Cckb ckb 0 25f
+{start}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+{save}
+wrdata swing_b{band}.dat v(op) v(on) v(dd)
+.endc
+.end
+"""
+
+
+def swing_read(path, t0, band):
+    """Over the window from t0 to the run's end: the ILFD's least swing a side (half the peak to peak of v(op)
+    and of v(on) over each of its cycles, the least), the same in the window's first and second halves, the
+    VCO's and the ILFD's frequency; BenchError when a waveform is missing or the ILFD does not divide by 2."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    t, cols = read_wrdata(path, 3, least=50)
+    op, on, dd = cols
+    di = [a - b for a, b in zip(op, on)]
+    ri = [x for x in crossings(t, di, 0.0) if x >= t0]
+    rv = [x for x in crossings(t, dd, 0.0) if x >= t0]
+    if len(ri) < 4 or len(rv) < 8:
+        raise BenchError(f"band {band}: {len(ri)} ILFD and {len(rv)} VCO cycles in the read window ({path.name})")
+    fi = (len(ri) - 1) / (ri[-1] - ri[0])
+    fv = (len(rv) - 1) / (rv[-1] - rv[0])
+    counts = [sum(1 for x in rv if a <= x < b) for a, b in zip(ri, ri[1:])]
+    if any(c != 2 for c in counts) or abs(fv / fi - 2) > 2e-3:
+        raise BenchError(f"band {band}: the ILFD does not divide by 2 in the read window (f_vco {fv / 1e9:.4f}, "
+                         f"f_ilfd {fi / 1e9:.4f} GHz; {path.name})")
+    amps = []
+    j = 0
+    for a, b in zip(ri, ri[1:]):
+        while j < len(t) and t[j] < a:
+            j += 1
+        k = j
+        while k < len(t) and t[k] < b:
+            k += 1
+        if k - j < 10:
+            raise BenchError(f"band {band}: too few points in an ILFD cycle ({path.name})")
+        amps.append((a, min((max(v[j:k]) - min(v[j:k])) / 2 for v in (op, on))))
+    mid = 0.5 * (ri[0] + ri[-1])
+    if not any(a < mid for a, _ in amps) or not any(a >= mid for a, _ in amps):
+        raise BenchError(f"band {band}: too few ILFD cycles to read the window's halves ({path.name})")
+    return dict(swing=min(x for _, x in amps), first=min(x for a, x in amps if a < mid),
+                second=min(x for a, x in amps if a >= mid), f_vco=fv, f_ilfd=fi, cycles=len(amps))
+
+
+def find_least_swing(folder, header, netlist, vdd, subckts, log):
+    """One run a candidate band (SWING_BANDS, with its joint-table ILFD code): {band: reading}, and the codes."""
+    codes = read_table()
+    res = {}
+    for band in SWING_BANDS:
+        data = folder / f"swing_b{band}.dat"
+        if data.exists():
+            data.unlink()
+        text = swing_deck(header, netlist, vdd, subckts, band, codes[band], RUN_NS * 1e-9, (RUN_NS - WIN_NS) * 1e-9)
+        run_ngspice(text, f"swing_b{band}", folder)
+        res[band] = swing_read(data, (RUN_NS - WIN_NS) * 1e-9, band)
+        log(band, codes[band], res[band])
+    return res, codes
+
+
+def chirp_deck(folder, header, netlist, vdd, subckts, f_see, amp):
     f0 = F_START * f_see
     f1 = CHIRP_TOP * f_see
     kr = (f1 - f0) / (CHIRP_NS * 1e-9 - T_CHIRP)
@@ -100,7 +249,7 @@ def chirp_deck(folder, header, netlist, vdd, subckts, f_see):
     step = 1 / (f1 * STEPS)
     ph = f"({f0:.6e}*time + {0.5 * kr:.6e}*pwr(max(time-{T_CHIRP:.4e},0),2))"
     vecs = "v(ip) v(ck) v(fb) " + " ".join(f"v(j{i})" for i in range(8))
-    text = f"""* div: converter and divider, {f0 / 1e9:.4f} GHz, then a chirp to {f1 / 1e9:.4f} GHz at {CHIRP_NS} ns
+    text = f"""* div: converter and divider, {amp:.4f} V a side, {f0 / 1e9:.4f} GHz, then a chirp to {f1 / 1e9:.4f} GHz at {CHIRP_NS} ns
 .include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
@@ -108,8 +257,8 @@ Vmc vdd vddc 0
 Vmd vdd vddd 0
 Ven en 0 {vdd}
 Vrstb rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {vdd})
-Bip ip 0 V = {CM} + {AMP} * sin(2*pi*{ph})
-Bin in 0 V = {CM} - {AMP} * sin(2*pi*{ph})
+Bip ip 0 V = {CM} + {amp:.5f} * sin(2*pi*{ph})
+Bin in 0 V = {CM} - {amp:.5f} * sin(2*pi*{ph})
 Xc {' '.join(c2c)} c2c
 Xd {' '.join(div)} tspc_div16
 {chr(10).join(f"Cj{i} j{i} 0 5f" for i in range(8))}
@@ -131,7 +280,7 @@ wrdata chirp.dat {vecs}
     return text, f0, kr
 
 
-def read_wrdata(path, n):
+def read_wrdata(path, n, least=1000):
     t, cols = [], [[] for _ in range(n)]
     lines = path.read_text().split("\n")
     for line in lines[1:]:
@@ -143,7 +292,7 @@ def read_wrdata(path, n):
         t.append(float(w[0]))
         for i in range(n):
             cols[i].append(float(w[i + 1]))
-    if len(t) < 1000:
+    if len(t) < least:
         raise BenchError(f"{path.name}: {len(t)} samples")
     return t, cols
 
@@ -260,12 +409,24 @@ def main():
     start = time.time()
     try:
         subckts = read_subckts(Path(netlist).read_text())
-        for cell in ("vco", "coil_vco", "vco_buf", "c2c", "tspc_div16"):
+        for cell in ("bias", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"):
             if cell not in subckts:
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
+
+        def log(band, code, r):
+            print(f"swing: band {band:2d}, ILFD code {code:2d}: least {r['swing']:.4f} V a side "
+                  f"(first half {r['first']:.4f}, second {r['second']:.4f}), f_vco {r['f_vco'] / 1e9:.4f} GHz, "
+                  f"f_ilfd {r['f_ilfd'] / 1e9:.4f} GHz, {r['cycles']} cycles, at {time.time() - start:.0f} s")
+
+        swings, codes = find_least_swing(folder, header, netlist, vdd, subckts, log)
+        band = min(swings, key=lambda b: swings[b]["swing"])
+        amp = swings[band]["swing"]
+        if not 0.05 < amp < vdd:
+            raise BenchError(f"the least ILFD swing {amp:.4f} V a side is no swing to drive the converter with")
+        t_swing = time.time() - start
         f_top = vco_top(folder, header, netlist, vdd, subckts)
         f_see = f_top / 2
-        text, f0, kr = chirp_deck(folder, header, netlist, vdd, subckts, f_see)
+        text, f0, kr = chirp_deck(folder, header, netlist, vdd, subckts, f_see, amp)
         data = folder / "chirp.dat"
         if data.exists():
             data.unlink()
@@ -276,7 +437,7 @@ def main():
         if set(meas) != {"ic", "id"}:
             raise BenchError("the supply currents were not measured (chirp.log)")
         t, cols = read_wrdata(data, 11)
-    except (BenchError, SimFailed) as err:
+    except (BenchError, SimFailed, OSError) as err:
         print(f"div.py: {err}", file=sys.stderr)
         return 1
     try:
@@ -288,6 +449,12 @@ def main():
         print(line)
     f_ok = res["f_ok"]
     margin = 100 * (f_ok / f_see - 1)
+    print(f"ilfd_swing_min_v = {amp:.4f}")
+    print(f"ilfd_swing_band = {band}")
+    print(f"ilfd_swing_code = {codes[band]}")
+    print(f"ilfd_swing_max_v = {max(r['swing'] for r in swings.values()):.4f}")
+    print(f"ilfd_swing_drift_mv = {1e3 * max(abs(r['second'] - r['first']) for r in swings.values()):.2f}")
+    print(f"swing_wall_s = {t_swing:.1f}")
     print(f"f_vco_top_ghz = {f_top / 1e9:.4f}")
     print(f"f_see_ghz = {f_see / 1e9:.4f}")
     print(f"chirp_top_ghz = {res['f_end'] / 1e9:.4f}")

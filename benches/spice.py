@@ -46,10 +46,12 @@ def measured(text, name):
     return float(match[1])
 
 
-def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
+def vco_chain(header, netlist, subckts, port_nets, vdd, vprop, ilfd=False):
     """The deck's first lines for the VCO with its coil and buffer, as the div and vco_drift benches run them:
     the bias cell, enable, vprop, the three cells (their band bits on b0..b3, vint on net vint, for the caller to
     drive), 40 fF on each buffer output (the ILFD's injector and wiring) and dd = v(tp) - v(tn) with a 1 mA kick.
+    With ilfd=True the buffer drives nets injp and injn with no capacitors (the caller puts the ILFD there) and
+    the bias cell's ib_ilfd is left to the caller (no 10 kohm on it).
     The bias cell is wired as the top wires it (its ib_vco and ib_buf into the VCO's and the buffer's ib pins,
     through the ammeters Vmiv and Vmib, whose currents i(Vmiv) and i(Vmib) the caller may read), on the same
     supply, enable and temperature; its outputs that the chain does not use load 10 kohm each on ib_ilfd,
@@ -67,8 +69,11 @@ def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
                                                "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
     ct_net = "ct" if "ct" in subckts["vco"][0] else "vdd"
     coil = port_nets("coil_vco", subckts["coil_vco"][0], {"p": "tp", "n": "tn", "ct": ct_net}, set())
+    outp, outn = ("injp", "injn") if ilfd else ("op", "on")
     buf = port_nets("vco_buf", subckts["vco_buf"][0], {"vdd": "vdd", "vss": "0", "en": "en", "inp": "tp",
-                                                       "inn": "tn", "outp": "op", "outn": "on", "ib": "ibb"}, set())
+                                                       "inn": "tn", "outp": outp, "outn": outn, "ib": "ibb"}, set())
+    loads = ("* the buffer drives the ILFD's injector, which the caller instantiates\n" if ilfd
+             else "Cl1 op 0 40f\nCl2 on 0 40f\n")
     return f""".include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
@@ -78,15 +83,12 @@ Vprop vprop 0 {vprop}
 Xbias {' '.join(bias)} bias
 Vmiv ib_vco ibv 0
 Vmib ib_buf ibb 0
-Rlil ib_ilfd 0 10k
-Rlci ib_cpi 0 10k
+{"" if ilfd else "Rlil ib_ilfd 0 10k" + chr(10)}Rlci ib_cpi 0 10k
 Rlcp ib_cpp 0 10k
 Xv {' '.join(vco)} vco
 Xl {' '.join(coil)} coil_vco
 Xb {' '.join(buf)} vco_buf
-Cl1 op 0 40f
-Cl2 on 0 40f
-Ed dd 0 tp tn 1
+{loads}Ed dd 0 tp tn 1
 Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 """
 

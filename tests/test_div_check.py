@@ -1,8 +1,10 @@
-"""The project's own tests of the div bench's checks (benches/div.py, check()), on waveforms made here.
+"""The project's own tests of the div bench's checks (benches/div.py, check() and swing_read()), on waveforms
+made here.
 
 An ideal divider is written from the chirp's closed-form phase: ck rises at every whole input cycle, the 16-state
 Johnson word j0..j7 steps one bit at each rising edge after a fixed delay, and fb = not j7. Each case then breaks
-it in one way, and the checks must say where and how.
+it in one way, and the checks must say where and how. The swing reader gets an ILFD tank written as two sines,
+at half the VCO's frequency or not, and must give the least swing a side or refuse.
 """
 
 import math
@@ -95,3 +97,45 @@ def test_late_odd_pins_give_an_illegal_word():
     r = div.check(t, cols, f0, kr, VDD)
     assert r["kind"] == 2
     assert r["f_ok"] <= f0 + kr * (50e-9 - div.T_CHIRP)
+
+
+def swing_file(path, amps=(0.30, 0.28), f_vco=6.4e9, ratio=2.0, stop=4e-9, step=3e-12):
+    """swing_bN.dat as the bench writes it: time, v(op), v(on), v(dd); op and on swing amps[0] and amps[1] a side
+    about 0.76 V at f_vco / ratio, dd a sine at f_vco."""
+    f_i = f_vco / ratio
+    lines = ["time v(op) v(on) v(dd)"]
+    n = int(stop / step)
+    for i in range(n + 1):
+        x = i * step
+        s = math.sin(2 * math.pi * f_i * x)
+        lines.append(f"{x:.6e} {0.76 + amps[0] * s:.6e} {0.76 - amps[1] * s:.6e} "
+                     f"{0.5 * math.sin(2 * math.pi * f_vco * x + 0.3):.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_swing_read_gives_the_least_side(tmp_path):
+    r = div.swing_read(swing_file(tmp_path / "swing_b15.dat"), 2e-9, 15)
+    assert r["swing"] == pytest.approx(0.28, abs=2e-3)
+    assert r["f_ilfd"] == pytest.approx(3.2e9, rel=1e-3)
+    assert r["f_vco"] == pytest.approx(6.4e9, rel=1e-3)
+    assert r["cycles"] >= 5
+
+
+def test_swing_read_refuses_an_ilfd_that_does_not_divide(tmp_path):
+    with pytest.raises(div.BenchError, match="does not divide"):
+        div.swing_read(swing_file(tmp_path / "swing_b0.dat", ratio=2.1), 2e-9, 0)
+
+
+def test_swing_read_refuses_a_missing_or_short_waveform(tmp_path):
+    with pytest.raises(div.BenchError):
+        div.swing_read(tmp_path / "swing_b7.dat", 2e-9, 7)
+    with pytest.raises(div.BenchError):
+        div.swing_read(swing_file(tmp_path / "swing_b7.dat", stop=2.3e-9), 2e-9, 7)
+
+
+def test_the_joint_table_gives_every_band_a_code():
+    codes = div.read_table()
+    assert sorted(codes) == list(range(16))
+    assert all(0 <= c <= 15 for c in codes.values())
+    assert all(b in codes for b in div.SWING_BANDS)

@@ -2,8 +2,12 @@
 """Bench ilfd: the ILFD's margin beyond every VCO band, driven by the real VCO and buffer (row ilfd_margin).
 
 The chain is built from the leaf cells in $SIGNOFF_NETLIST: vco + coil_vco -> vco_buf -> ilfd + coil_ilfd (each
-cell's ports read from its .subckt line), ideal 50 uA into each ib pin as the bias cell's mirrors deliver them, the
-two converters' inputs as 15 fF a side on the ILFD tank. One vint node reaches the VCO and the ILFD (the ILFD's
+cell's ports read from its .subckt line), fed by the bias cell at the corner as blocks/mystrobe_top.sp wires it
+(spice.bias_cell, as the div and vco_drift benches: ib_vco, ib_buf, ib_ilfd into the three ib pins through ammeters,
+the pump currents into 10 kohm; design review R28), and the ILFD's tank loaded by the two real converters (c2c) as
+the top has them: the PHY's into its 100 fF a side, the divider's into the toggle flop's clock load and its matched
+dummy (the stress bench's CELL_LOAD_CK, 25 fF a side: tspc_div16's clock gates and wire) in place of the divider
+itself. Before R28 the bench fed ideal 50 uA and loaded the tank with 15 fF a side. One vint node reaches the VCO and the ILFD (the ILFD's
 varactor tracks the VCO within a band, design review R5). Each band b runs with its joint-table row from
 model/table.csv (vco_code = b: ilfd_code, inj_bias); with --auto-codes (development only, to bootstrap the table)
 the code is the one whose free-running centre is nearest the band's centre.
@@ -12,10 +16,18 @@ The ILFD law (second review, case 4): d(theta_i)/dt = w_free + w_L sin(theta - 2
 phi = theta - 2 theta_i = phi0 + asin((w_in/2 - w_free)/w_L), phi0 being the circuit's own offset (the buffer's
 delay and the injector's), so the input-referred lock range is 2 f_free +- 2 f_L.
 
-Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from a current kick (no .ic):
-  free  (one per ILFD code, all 16, and vint end): VCO disabled, buffer biased and quiet; f_free from the ILFD
-        tank's rising zero crossings over FREE_WIN.
-  edge  (one per band and edge, vint 0.3 V or vdd - 0.3 V): the VCO runs on the band; step A: vprop = vcm +-
+Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, one ngspice at a time, each tank from a current kick:
+  settle (four: undriven and driven, at each vint end; design review R31): the chain from its DC operating point
+        for SETTLE_STOP = 40 ns, undriven as a free run at band SETTLE_BAND's code, driven as an edge run on that
+        band at vprop = vcm. Each internal node of the VCO, buffer, ILFD and converters and the mirror gates and
+        centre tap (slow_nodes: the AC-coupled gates, the ILFD's injector and varactor bias, its common-mode sense;
+        not the banks' bottom plates, which follow each run's own code) is read as its mean over whole ILFD periods of the last SETTLE_AVG; every free and
+        edge run at that vint end starts from those voltages (.ic): settled, not grown over tens of ns.
+  free  (one per ILFD code, all 16, and vint end; make_table.py reads every code): VCO disabled, buffer biased
+        and quiet; from the undriven settle run's nodes; f_free from the ILFD tank's rising zero crossings over
+        FREE_WIN after FREE_START.
+  edge  (one per band and edge, vint 0.3 V or vdd - 0.3 V), from the driven settle run's nodes: the VCO runs on
+        the band; step A: vprop = vcm +-
         DV_IN, toward the band's inside; E: vprop = vcm, the band edge; B: vprop = vcm and an ideal capacitor across
         the VCO's tank (bench only) sized from the band's tt edge in model/table.csv to put the VCO BEYOND = 50 MHz
         beyond the edge (vprop alone reaches only 28..47 MHz beyond on this VCO at tt: its Kvp flattens toward
@@ -39,7 +51,8 @@ Runs, at the corner of $SIGNOFF_HEADER, 50 steps a 6.4 GHz cycle, every run from
     the edge's figure: min(law, direct). The row's figure is the least of it over the 16 bands and both edges
   (least_margin, which holds no simulation: tests/test_ilfd_margin.py). A margin that is not a finite number
   (no frequency read at E, E2 or B) is no figure: the bench stops with an error.
-  start (design review R21; one per ILFD code undriven, one per code driven), each from a SMALL kick on the ILFD
+  start (design review R21; one per ILFD code undriven, one per code driven), from the DC operating point (no
+        settle run: the start-up from rest is what they test), each from a SMALL kick on the ILFD
         tank (0.2 mA for 20 ps, ~6 mV: both modes start small-signal; the kick of the runs above, ~0.24 V, sits
         near the final swing), vint at vdd - 0.3 V (the tank highest: rising vint lowers the varactor's
         capacitance). Undriven: the VCO disabled, as the free runs, SU_FREE_STOP long. Driven: the VCO from its own
@@ -81,6 +94,27 @@ row_source which one), and ilfd_mode.csv (one row a start-up run), and exits non
 oscillate free, a margin can't be formed, or a start-up run does not start, still grows into its late window or
 can't be read (the mode_* figures are then not printed).
 
+Time (design review R31). With the bias cell and the converters in the deck (R28) and the windows before the cuts,
+the development run build/sim-ilfd-1-tt (two decks at once) spent per run: free 15.2 s (16 ns), edge 31.2 s (30.1 ns),
+start-up 4.4 s undriven and 10.1 s driven: 486 + 997 + 231 = 1714 s one after another (28.6 min on a quiet machine;
+a session's lost run of the same bench took 71 min at tt on a loaded one): the edge runs 58 %, the free runs 28 %,
+the start-up runs 13 %. The cuts, and what each changed at tt (build/sim-ilfd-1-tt before, build/sim-ilfd-3-tt after):
+  - a settled start: four 40 ns settle runs (~170 s) hand their slow nodes' voltages to every free and edge run
+    (.ic), which no longer grow them over their first 7..12 ns: the free runs read 4..7 ns (were 12..16 ns, 16 ns
+    a run: now 7 ns), the edge runs' step A reads from 4 ns (was 7 ns);
+  - shorter windows: WIN 3 -> 2 ns (~13 VCO cycles, ~6 ILFD cycles: the frequencies to ~0.1 MHz and the lock
+    test's >= 4 ILFD crossings at 2.8 GHz), SETTLE 3.5 -> 2.5 ns after each step (the pull-in's time constant at
+    these lock ranges is ~1 ns): an edge run 20.1 ns (was 30.1 ns);
+  - the start-up runs (R21) and the 32 free runs (make_table.py reads every code's) stay as they were.
+  At tt, before against after: margin_mhz 43.801 (band 0 low edge, direct) against 45.373 (band 0 high edge,
+  direct): with the settled start the VCO no longer drifts down ~10 MHz between E and E2, which the edge's figure
+  took as min/max(E, E2); law_margin_mhz 404.842 against 425.005 (band 15 high edge both); fit_rms_deg_max 0.414
+  against 0.191; inj_gate_v 0.2867..0.2948 against 0.2824..0.2929 V; ilfd_power_mw 2.5475 against 2.5498; the free
+  runs' f_free within 1 MHz of before at every code; mode_wrong 0 and mode_second_db_max -64.78 dB both (the
+  start-up runs unchanged). Per run after: settle 48.5 s, free 8.2 s, edge 22.7 s, start-up 4.4 / 10.1 s: wall_s
+  1418.5 (23.6 min, one ngspice at a time beside the other two corners; ss_hot 1414.5, ff_cold 1453.6). No window
+  caps a figure. The settle runs' bank nodes are left out: handed on from code 7, they held bank bit 3 off at codes
+  8..15 (code 15 read 3.107 GHz free, against 2.805).
 Run by signoff (`signoff sim signoff/mystrobe.toml ilfd --corner tt`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_COIL_L. --jobs N runs N decks at once
 (development; sign-off uses one); --bands and --codes take subsets (development; --codes also the start-up runs').
@@ -102,7 +136,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice  # noqa: E402
+from spice import SimFailed, bias_cell, run_ngspice  # noqa: E402
+from stress import CELL_LOAD_CK, port_nets, read_subckts  # noqa: E402  (the stress bench's port mapper and divider clock load)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1 / (6.4e9 * 50)             # 50 steps a 6.4 GHz cycle
@@ -110,12 +145,19 @@ VEDGE = 0.3                         # band edges at vint 0.3 V and vdd - 0.3 V
 DV_IN = 0.3                         # vprop step toward the band's inside (step A)
 BEYOND = 50e6                       # step B: the VCO this far beyond the edge (>= 40 MHz at every corner, printed)
 LDIFF = 1e-9                        # coil_vco's differential inductance before coil_l: sizes step B's capacitor
-T_START = 7e-9                      # VCO grown from its kick and the ILFD pulled in
-SETTLE = 3.5e-9                     # after each step
-WIN = 3e-9                          # read window: ~19 VCO cycles
+T_START = 4e-9                      # VCO grown from its kick and the ILFD pulled in (was 7 ns before the settled start)
+SETTLE = 2.5e-9                     # after each step (was 3.5 ns)
+WIN = 2e-9                          # read window: ~13 VCO cycles, ~6 ILFD cycles (was 3 ns)
 RAMP = 0.2e-9
-FREE_START, FREE_WIN = 12e-9, 4e-9  # free-running: read where the edge runs' E steps are (~15..30 ns), ~13 cycles
-CLOAD = "15f"                       # the two converters' AC-coupled inputs, a side
+FREE_START, FREE_WIN = 4e-9, 3e-9   # free-running, from the settled start: ~10 cycles (was 12 + 4 ns)
+SETTLE_STOP = 40e-9                 # a settle run: 40 ns from the DC operating point, its slow nodes' voltages
+SETTLE_AVG = 4e-9                   # taken as their mean over whole ILFD periods in its last 4 ns
+SETTLE_CELLS = {"Xv": "vco", "Xb": "vco_buf", "Xd": "ilfd", "Xco": "c2c", "Xcd": "c2c"}
+BANK_NODE = re.compile(r"(a|b|c|bb)\d")    # the MIM banks' bottom plates and bias: they follow the run's own code
+                                    # (a settle run's, at another code, started code 15 free 300 MHz off at tt)
+SETTLE_BAND = 7                     # the settle runs' band (mid-range), its table code
+SETTLE_TOP = ("ct", "ibv", "ibb", "ibi")   # the VCO's centre tap and the three mirror gates, as the deck names them
+PHY_LOAD = "100f"                   # the output converter's load, a side (the PHY's, as the stress bench has it)
 LOCK_TOL = 5e-4                     # 2 f_ilfd = f_vco within 1.6 MHz (the bias networks still settle: see step E2)
 PHASE_SPAN = math.radians(20)       # and the phase within a window spans less than this
 KICK_STRONG = "PULSE(0 4m 20p 10p 10p 60p 1)"   # free and edge runs: ~0.24 V on the ILFD tank, near its swing
@@ -174,7 +216,7 @@ def bits(code):
 
 
 def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx_pwl="0 0 1 0",
-         ilfd_kick=KICK_STRONG, step=STEP):
+         ilfd_kick=KICK_STRONG, step=STEP, ic=None, save=None, t_save=0.0):
     vdd = args.vdd
     lvl = lambda b: f"{vdd if b else 0}"
     b, c, k = bits(band), bits(code), [(inj >> i) & 1 for i in range(2)]
@@ -187,7 +229,10 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
     lines = [f"* ilfd bench: {name}",
              f'.include "{args.header}"', f'.include "{args.netlist}"',
              "Vdd vdd 0 {vdd}", "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", f"Venv env 0 {lvl(vco_on)}",
-             "Iibv vdd ibv 50u", "Iibb vdd ibb 50u", "Iibi vddi ibi 50u",
+             # the bias cell at the corner, wired as the top wires it: ib_vco, ib_buf and ib_ilfd into the three
+             # ib pins through the ammeters Vmiv, Vmib, Vmii (the ILFD's power counts i(Vmii) with its own supply)
+             bias_cell({"bias": (ports["bias"], [])}, port_nets, {"ib_vco": "ibv", "ib_buf": "ibb", "ib_ilfd": "ibi"}
+                       ).rstrip("\n"),
              f"Vint vint 0 {vint:.5f}", f"Vprop vprop 0 PWL({vprop_pwl})"]
     lines += [f"Vb{i} b{i} 0 {lvl(b[i])}" for i in range(4)]
     lines += [f"Vc{i} c{i} 0 {lvl(c[i])}" for i in range(4)]
@@ -199,7 +244,14 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
               instance("Xd", "ilfd", ports["ilfd"], ilfd_nets),
               instance("Xl", "coil_ilfd", ports["coil_ilfd"], {"l1p": "op", "l1n": "on", "l2p": "l2p", "l2n": "l2n",
                                                                "ljp": "ljp", "ljn": "ljn"}),
-              f"Clp op 0 {CLOAD}", f"Cln on 0 {CLOAD}",
+              # the two converters on the tank, as the top has them: the PHY's into its 100 fF a side, the
+              # divider's into the toggle flop's clock load on ck and its matched dummy on ckb (the stress bench's)
+              instance("Xco", "c2c", ports["c2c"], {"inp": "op", "inn": "on", "outp": "outp", "outn": "outn",
+                                                    "en": "en", "vdd": "vdd", "vss": "0"}),
+              instance("Xcd", "c2c", ports["c2c"], {"inp": "op", "inn": "on", "outp": "ck", "outn": "ckb",
+                                                    "en": "en", "vdd": "vdd", "vss": "0"}),
+              f"Coutp outp 0 {PHY_LOAD}", f"Coutn outn 0 {PHY_LOAD}",
+              f"Cck ck 0 {CELL_LOAD_CK}", f"Cckb ckb 0 {CELL_LOAD_CK}",
               # kicks: a short current pulse across each tank starts it (no .ic: the tank DC is the cell's own)
               "Ikv tn tp PULSE(0 2m 20p 10p 10p 40p 1)",
               *([f"Iki on op {ilfd_kick}"] if ilfd_kick else []),
@@ -207,10 +259,14 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
               f"Vcx cx 0 PWL({cx_pwl})",
               "Bcx tp tn I = v(cx)*1e-15*ddt(v(tp)-v(tn))",
               ".options method=trap",
-              f".tran {step:.4e} {t_stop:.4e} 0 {step:.4e}",
+              # a settled start (design review R31): the slow nodes given the voltages a settle run ends at
+              *([".ic " + " ".join(f"v({n})={v:.5f}" for n, v in sorted(ic.items()))] if ic else []),
+              f".tran {step:.4e} {t_stop:.4e} {t_save:.4e} {step:.4e}",
               ".control", "run",
               "let dv = v(tp)-v(tn)", "let di = v(op)-v(on)", "let cm = (v(op)+v(on))/2",
-              f"wrdata {name}.dat dv di cm v(xd.gp) v(xd.gpb) v(xd.cmx) i(vddi)",
+              "let ii = i(vddi)-i(vmii)",           # the ILFD's supply current with its ib (negative: drawn)
+              f"wrdata {name}.dat dv di cm v(xd.gp) v(xd.gpb) v(xd.cmx) ii",
+              *([f"wrdata {name}_nodes.dat di " + " ".join(f"v({n})" for n in save)] if save else []),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -432,11 +488,61 @@ def fit_law(points):
 
 # ---------------------------------------------------------------- runs
 
-def free_run(args, ports, code, inj, vint, tag):
+def slow_nodes(netlist_text):
+    """The nodes a settle run hands on: every internal node of the VCO, its buffer, the ILFD and the two
+    converters (the AC-coupled gates, the bias and mirror nodes; ngspice's names, e.g. xd.gp), and the deck's
+    nets SETTLE_TOP. Left out: an extraction's floating wiring nets (net_*) and the banks' bottom plates and their
+    bias (BANK_NODE: a0..a3, b0..b3, c0..c3, bb0..bb3 of the VCO and the ILFD), whose DC follows each run's own
+    band or code, not the settle run's."""
+    subckts = read_subckts(netlist_text)
+    out = list(SETTLE_TOP)
+    for inst, cell in SETTLE_CELLS.items():
+        if cell not in subckts:
+            raise BenchError(f"cell {cell} is not in the netlist")
+        ports, devices = subckts[cell]
+        inner = sorted({n for _, nodes, _ in devices for n in nodes} - set(ports) - {"0", "gnd"})
+        out += [f"{inst.lower()}.{n}" for n in inner if not n.startswith("net_") and not BANK_NODE.fullmatch(n)]
+    return out
+
+
+def settle_run(args, ports, nodes, driven, band, code, inj, vint, tag):
+    """One settle run (design review R31): the chain from its DC operating point for SETTLE_STOP, undriven (the
+    VCO off, as the free runs) or driven (the VCO on band BAND at vprop = vcm, as an edge run at its edge), ILFD
+    code CODE, vint VINT. Returned: {node: voltage}, each node's mean over the whole ILFD periods of the last
+    SETTLE_AVG, what the slow networks settle to with the tanks at full swing; the free and edge runs at that
+    vint start from them (.ic). Raises BenchError when the ILFD does not oscillate there or a node is missing."""
+    name = f"settle_{'drive' if driven else 'free'}_{tag}"
+    vcm = args.vdd / 2
+    text = deck(args, ports, name, band, code, inj, vint, driven, f"0 {vcm:.4f} 1 {vcm:.4f}", SETTLE_STOP,
+                save=nodes, t_save=SETTLE_STOP - SETTLE_AVG - 0.2e-9)
+    run_deck(args, name, text)
+    data = Path(args.dir) / f"{name}_nodes.dat"
+    if not data.exists():
+        raise BenchError(f"{name}: no node voltages written")
+    rows = [[float(w) for w in line.split()] for line in data.read_text().split("\n") if line.strip()]
+    if len(rows) < 100 or any(len(r) != 2 * (len(nodes) + 1) for r in rows):
+        raise BenchError(f"{name}: node voltages unreadable ({len(rows)} rows)")
+    t = [r[0] for r in rows]
+    edges = [x for x in rising(t, [r[1] for r in rows]) if x >= SETTLE_STOP - SETTLE_AVG]
+    if len(edges) < 5:
+        raise BenchError(f"{name}: the ILFD does not oscillate over the settle run's last {SETTLE_AVG * 1e9:g} ns")
+    out = {}
+    for j, n in enumerate(nodes):
+        v = mean_over(t, [r[2 * j + 3] for r in rows], edges[0], edges[-1])
+        if not math.isfinite(v):
+            raise BenchError(f"{name}: node {n} has no finite mean")
+        out[n] = v
+    print(f"  settle {'driven band ' + str(band) if driven else 'undriven'} code {code} vint {vint:.3f} V: "
+          f"{len(nodes)} nodes over {(edges[-1] - edges[0]) * 1e9:.2f} ns, ILFD {freq(edges) / 1e9:.5f} GHz, "
+          f"injector gate {out.get('xd.gp', float('nan')):.4f} V", flush=True)
+    return out
+
+
+def free_run(args, ports, code, inj, vint, tag, ic=None):
     name = f"free_c{code}_{tag}"
     t_stop = FREE_START + FREE_WIN
     cols = run_deck(args, name, deck(args, ports, name, 0, code, inj, vint, False,
-                                     f"0 {args.vdd / 2:.4f} 1 {args.vdd / 2:.4f}", t_stop))
+                                     f"0 {args.vdd / 2:.4f} 1 {args.vdd / 2:.4f}", t_stop, ic=ic))
     ti = [x for x in rising(cols[0], cols[2]) if x >= FREE_START]
     half = FREE_START + FREE_WIN / 2
     fa, fb = freq([x for x in ti if x < half]), freq([x for x in ti if x >= half])
@@ -446,7 +552,7 @@ def free_run(args, ports, code, inj, vint, tag):
     return {"code": code, "vint": vint, "f_free": f, "drift": fb - fa}
 
 
-def edge_run(args, ports, band, code, inj, edge, f_est):
+def edge_run(args, ports, band, code, inj, edge, f_est, ic=None):
     vdd = args.vdd
     vint = VEDGE if edge == "lo" else vdd - VEDGE
     vcm = vdd / 2
@@ -463,7 +569,7 @@ def edge_run(args, ports, band, code, inj, edge, f_est):
     cx = inside * 2 * BEYOND / ((2 * math.pi) ** 2 * f_est ** 3 * LDIFF * args.coil_l) * 1e15
     cx_pwl = f"0 0 {t2:.4e} 0 {t2 + RAMP:.4e} {cx:.4f} {t3:.4e} {cx:.4f} {t3 + RAMP:.4e} 0 1 0"
     name = f"edge_b{band}_{edge}"
-    cols = run_deck(args, name, deck(args, ports, name, band, code, inj, vint, True, pwl, t4, cx_pwl))
+    cols = run_deck(args, name, deck(args, ports, name, band, code, inj, vint, True, pwl, t4, cx_pwl, ic=ic))
     steps = [step_read(cols, t - WIN, t) for t in (t1, t2, t3, t4)]
     for s, t in zip(steps, (t1, t2, t3, t4)):
         s["tau"] = t - t2
@@ -731,7 +837,8 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs))
     try:
         text = Path(args.netlist).read_text()
-        ports = {c: subckt_ports(text, c) for c in ("vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd")}
+        ports = {c: subckt_ports(text, c) for c in ("bias", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd",
+                                                    "c2c")}
         has_inj = "k0" in ports["ilfd"]
         table, source = table_codes(args.auto_codes, None, None)
         table_all = dict(table) if table else None            # every band: the start-up runs' bands (R21)
@@ -750,11 +857,22 @@ def main():
                 raise BenchError("model/table.csv sets inj_bias but the ilfd cell has no k0 k1 ports")
         else:
             inj_of = {b: 0 for b in bands}
+        inj_code = max(inj_of.values()) if inj_of else 0
+        # settle runs (design review R31): at each vint end, undriven (code SETTLE_BAND's, as the free runs) and
+        # driven (band SETTLE_BAND, as the edge runs); every free and edge run at that end starts from its nodes
+        nodes = slow_nodes(text)
+        sb = SETTLE_BAND if table is None or SETTLE_BAND in table else min(table)
+        s_code = table[sb][0] if table else 7
+        s_inj = (table[sb][1] if has_inj else 0) if table else 0
+        jobs = [(d, v, tag) for d in (False, True) for v, tag in ((VEDGE, "lo"), (vhi, "hi"))]
+        settled = {(d, tag): r for (d, v, tag), r in
+                   zip(jobs, pool.map(lambda j: settle_run(args, ports, nodes, j[0], sb, s_code,
+                                                           s_inj if j[0] else inj_code, j[1], j[2]), jobs))}
         # free-running runs: every code at both vint ends
         jobs = [(c, v, tag) for c in codes for v, tag in ((VEDGE, "lo"), (vhi, "hi"))]
-        inj_code = max(inj_of.values()) if inj_of else 0
         free = {}
-        for (c, v, tag), res in zip(jobs, pool.map(lambda j: free_run(args, ports, j[0], inj_code, j[1], j[2]), jobs)):
+        for (c, v, tag), res in zip(jobs, pool.map(lambda j: free_run(args, ports, j[0], inj_code, j[1], j[2],
+                                                                      settled[(False, j[2])]), jobs)):
             free[(c, tag)] = res
             print(f"  free code {c:2d} vint {v:.3f} V: f_free {res['f_free'] / 1e9:.5f} GHz "
                   f"(drift {res['drift'] / 1e6:+.2f} MHz between halves)", flush=True)
@@ -767,7 +885,7 @@ def main():
         f_est = {(b, e): table[b][2 if e == "lo" else 3] for b in bands for e in ("lo", "hi")}
         jobs = [(b, e) for b in bands for e in ("lo", "hi")]
         runs = list(pool.map(lambda j: edge_run(args, ports, j[0], table[j[0]][0], inj_of[j[0]], j[1],
-                                                f_est[(j[0], j[1])]), jobs))
+                                                f_est[(j[0], j[1])], settled[(True, j[1])]), jobs))
     except BenchError as error:
         print(f"Error: {error}")
         return 1

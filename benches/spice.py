@@ -46,6 +46,33 @@ def measured(text, name):
     return float(match[1])
 
 
+# the bias cell's block currents, each with the ammeter that feeds it into a block's ib pin, or the 10 kohm load
+# (about the 0.5 V of a block's NMOS diode) that takes it where the deck has no such block
+BIAS_FEEDS = (("ib_vco", "Vmiv", "Rliv"), ("ib_buf", "Vmib", "Rlib"), ("ib_ilfd", "Vmii", "Rlil"),
+              ("ib_cpi", "Vmci", "Rlci"), ("ib_cpp", "Vmcp", "Rlcp"))
+
+
+def bias_cell(subckts, port_nets, feeds, en="en"):
+    """The bias cell's deck lines, wired as blocks/mystrobe_top.sp wires it (on vdd, 0 and the enable EN, its taps
+    vmid, vcm, vlo, vhi, vcas on nets of those names and otherwise open): FEEDS maps each block current the deck
+    uses (ib_vco, ib_buf, ib_ilfd, ib_cpi, ib_cpp) to the net of the block's ib pin, reached through an ammeter
+    (Vmiv, Vmib, Vmii, Vmci, Vmcp: i(Vm..) is the current the cell delivers); every other block current loads 10
+    kohm. The vco_chain decks (div, vco_drift) and the ilfd bench take it from here."""
+    if "bias" not in subckts:
+        raise SimFailed("cell bias is not in $SIGNOFF_NETLIST")
+    bias = port_nets("bias", subckts["bias"][0], {"en": en, "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco",
+                                                  "ib_buf": "ib_buf", "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi",
+                                                  "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm", "vlo": "vlo",
+                                                  "vhi": "vhi", "vcas": "vcas"}, set())
+    unknown = set(feeds) - {out for out, _, _ in BIAS_FEEDS}
+    if unknown:
+        raise SimFailed(f"the bias cell has no block current {', '.join(sorted(unknown))}")
+    lines = [f"Xbias {' '.join(bias)} bias"]
+    lines += [f"{meter} {out} {feeds[out]} 0" for out, meter, _ in BIAS_FEEDS if out in feeds]
+    lines += [f"{load} {out} 0 10k" for out, _, load in BIAS_FEEDS if out not in feeds]
+    return "\n".join(lines) + "\n"
+
+
 def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
     """The deck's first lines for the VCO with its coil and buffer, as the div and vco_drift benches run them:
     the bias cell, enable, vprop, the three cells (their band bits on b0..b3, vint on net vint, for the caller to
@@ -58,10 +85,6 @@ def vco_chain(header, netlist, subckts, port_nets, vdd, vprop):
     for cell in ("bias", "vco", "coil_vco", "vco_buf"):
         if cell not in subckts:
             raise SimFailed(f"cell {cell} is not in $SIGNOFF_NETLIST")
-    bias = port_nets("bias", subckts["bias"][0], {"en": "en", "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco",
-                                                  "ib_buf": "ib_buf", "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi",
-                                                  "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm", "vlo": "vlo",
-                                                  "vhi": "vhi", "vcas": "vcas"}, set())
     vco = port_nets("vco", subckts["vco"][0], {"vdd": "vdd", "vss": "0", "en": "en", "vint": "vint", "tp": "tp",
                                                "tn": "tn", "ct": "ct", "vprop": "vprop", "b0": "b0", "b1": "b1",
                                                "b2": "b2", "b3": "b3", "ib": "ibv"}, set())
@@ -75,13 +98,7 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vprop vprop 0 {vprop}
 * the bias cell feeds the VCO and the buffer, as in the top; 10 kohm on the outputs this chain does not use
-Xbias {' '.join(bias)} bias
-Vmiv ib_vco ibv 0
-Vmib ib_buf ibb 0
-Rlil ib_ilfd 0 10k
-Rlci ib_cpi 0 10k
-Rlcp ib_cpp 0 10k
-Xv {' '.join(vco)} vco
+{bias_cell(subckts, port_nets, {"ib_vco": "ibv", "ib_buf": "ibb"})}Xv {' '.join(vco)} vco
 Xl {' '.join(coil)} coil_vco
 Xb {' '.join(buf)} vco_buf
 Cl1 op 0 40f

@@ -146,7 +146,7 @@ def swing_deck(header, netlist, vdd, subckts, band, code, t_stop, t_read):
     ilfd = port_nets("ilfd", subckts["ilfd"][0], {"op": "op", "on": "on", "injp": "injp", "injn": "injn",
                                                   "ljp": "ljp", "ljn": "ljn", "l2p": "l2p", "l2n": "l2n",
                                                   **{f"c{i}": f"c{i}" for i in range(4)}, "vint": "vint",
-                                                  "ib": "ib_ilfd", "en": "en", "vdd": "vdd", "vss": "0"}, set())
+                                                  "ib": "ibi", "en": "en", "vdd": "vdd", "vss": "0"}, set())
     coil = port_nets("coil_ilfd", subckts["coil_ilfd"][0], {"l1p": "op", "l1n": "on", "l2p": "l2p", "l2n": "l2n",
                                                             "ljp": "ljp", "ljn": "ljn"}, set())
     conv = {"vdd": "vdd", "vss": "0", "en": "en", "inp": "op", "inn": "on"}

@@ -445,3 +445,12 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   ff), and the VCO's frequency falls about 2.3 MHz per uA of tail bias. Not fixed here: the row stands on
   signoff/pending; the repair (a VCO tail bias with a smaller temperature coefficient, or a VCO less sensitive to its
   tail current, with R22's re-centring) is the RF chain's issue.
+- **A settled hand-over that carried one code's bank into every code (ilfd bench, design review R31).** Seen: with
+  the free runs started from the node voltages of a settle run at code 7, code 15 ran free at 3.107 GHz against
+  2.805 GHz (a development run, stopped: build/sim-ilfd-2-*). Cause: the hand-over included the L2 bank's
+  bottom-plate nodes, which held bank bit 3 off at codes 8 to 15. Fix: those nodes are left out of the hand-over
+  and follow each run's own code (build/sim-ilfd-3-tt: every free frequency within 1 MHz of the unsettled runs').
+- **An .ic of every node's settled mean stops ngspice (div bench's swing runs, design review R31).** Seen: the swing
+  runs started with every node at its mean from a long run stopped at the first time step ("Timestep too small").
+  Not fixed: the swing runs grow their bias from the cells' operating point over 30 ns and read the last 2 ns,
+  about 4 % under the settled swing (the converter is tested at the smaller swing); listed under r31-settled-starts.

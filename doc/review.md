@@ -54,10 +54,10 @@ its bench lists them in `as_printed`.
 | R25 | Power-down still draws 1-2 mA | a project row off_current on the whole top with every enable low | Open: the next issue's |
 | R26 | Supply pushing through the varactor biases | vco bench pushing, project row | Open: the next issue's |
 | R27 | The undrawn blocks' wire estimates rest on nothing | vco bench with recomputed estimates | Open: the next issue's |
-| R28 | Benches feed the chain ideal currents and idealised loads | vco, vco_drift, stress, pump, ilfd and div benches with the bias cell in the deck; ilfd loaded by both converters; div at the least swing | In part. Shown: the bias cell feeds the RF chain in the vco, vco_drift, stress, pump and div benches (its ib 50.1 / 54.8 / 48.0 uA at tt / ss_hot / ff_cold, 39.0 to 66.2 uA from -40 to 105 C at tt); fmin, fmax, overlap, worst_v, ref_spur, static_phase and div_margin move by under 1 % and stay met (build/sim-R28-vco-*, -stress-*, -pump-*, build/sim-div6-ss_hot: 33.18 %), but vco_drift_room fails at every corner, -47.9 / -27.0 / -54.8 MHz (build/sim-R28-vco_drift-*): the bias current's rise with temperature moves the VCO about 2.3 MHz/uA, and the row stands on signoff/pending. Not done: the ilfd bench fed by the bias cell and loaded by both converters runs (margin 43.801 MHz at tt, build/dev-R28-ilfd-tt) but 2.5 times as long, so it waits for R31; the div bench at the least swing is in development; the joint table is not made again yet (signoff/pending keys r28-*) |
+| R28 | Benches feed the chain ideal currents and idealised loads | vco, vco_drift, stress, pump, ilfd and div benches with the bias cell in the deck; ilfd loaded by both converters; div at the least swing; the joint table made again | Shown: the bias cell feeds the RF chain in every RF bench (its ib 50.1 / 54.8 / 48.0 uA at tt / ss_hot / ff_cold, 39.0 to 66.2 uA from -40 to 105 C at tt); fmin, fmax, overlap, worst_v, ref_spur, static_phase move by under 1 % and stay met (build/sim-R28-vco-*, -stress-*, -pump-*), but vco_drift_room fails at every corner, -47.9 / -27.0 / -54.8 MHz (build/sim-R28-vco_drift-*): the bias current's rise with temperature moves the VCO about 2.3 MHz/uA, and the row stands on signoff/pending (the RF chain's issue). The ilfd bench takes the bias cell's currents and loads the ILFD with both converters (the PHY's with its load, the divider's with the stress bench's 25 fF a side for the divider's clock input): ilfd_margin 45.373 / 42.900 / 48.044 MHz, each set by band 0's high edge, direct (the law's least 425.0 / 250.7 / 634.7), ilfd_start_mode 0 / 0 / 0 (development runs build/sim-ilfd-3-tt, -ss_hot, -ff_cold; 43.801 at tt before its settled starts, build/sim-ilfd-1-tt). The div bench measures the least ILFD swing on the drawn core with both converters (bands 0, 7 and 15 with their table codes, vint 0.3 V; band 15 the least at every corner): 0.2906 / 0.2933 / 0.2769 V a side, and drives the converter there: div_margin >= 40 / 35.02 / >= 40 %, div_margin_mismatch 29.39 to 40 % over 30 samples at ss_hot, none below 15 (build/sim-div-2-tt, build/sim-divmm-2, build/sim-div-2-ff_cold; bands 1 to 6 and 8 to 14 are not run, the docstring says so). The joint table made again from the ilfd run build/sim-ilfd-3-tt and the vco run build/sim-vcotab-tt: every ILFD code, ip_adj and TRIM code stands, the band edges move by under 0.5 MHz, so the logic's reset values are unchanged |
 | R29 | A dead vco run passed vco_fmin | vco bench: a point with no 20th, 50th or 60th crossing, a tank swing under 0.1 V at the end, or a frequency that is not a number is dead, withholds every figure that rests on it, and counts in the project row vco_dead_points (max 0); tests/test_vco_bench.py (stand-in bands alive, latched, dying, too faint) | Shown: the four test cases pass; the bench at tt, every point alive, gives the figures it gave before (fmin 5.785, fmax 7.034 GHz, overlap 49.4 %, 0 dead points, least end-of-run tank swing 0.673 V; build/sim-vcoR29-tt) |
 | R30 | The drawn core's neighbours and its spare mode | stress and lock benches with the top's wires; ilfd start-up runs | Open: the next issue's |
-| R31 | CI has no room for the benches still to come | the README's profile from CI's run | Open in part: CI ran 85.7 minutes on 8 cores in CI's run of c6b6795 (within 100); the settled starts and shorter windows are not done, and the whole loop still walks vint 9 to 23 mV after its 50 ns warm-up (the lock bench's runs above) |
+| R31 | CI has no room for the benches still to come | the README's profile from CI's run | Open in part: the ilfd bench's free and edge runs start from the node voltages of four 40 ns settle runs and read 2 ns windows (28.6 to 23.6 minutes at tt on an idle core with the real converters, build/sim-ilfd-1-tt against build/sim-ilfd-3-tt; the figures within 2 MHz, the margin's E-to-E2 drift gone); the vco bench's time-out states its time (45 minutes). Not done: settled starts in the div swing runs, the other RF benches and the lock and loop decks (the whole loop still walks vint 9 to 23 mV after its 50 ns warm-up); CI's time is in the README's profile |
 
 ## Ports changed from the plan
 

@@ -74,7 +74,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
-from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
+from stress import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_RF = 1 / (6.4e9 * 50)  # the swing runs: 50 steps a 6.4 GHz cycle
@@ -169,8 +169,8 @@ Xco {' '.join(c2co)} c2c
 Xcd {' '.join(c2cd)} c2c
 Cop outp 0 100f
 Con outn 0 100f
-Cck ck 0 25f
-Cckb ckb 0 25f
+Cck ck 0 {CELL_LOAD_CK}
+Cckb ckb 0 {CELL_LOAD_CK}
 {start}
 .options method=trap
 .control

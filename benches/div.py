@@ -56,7 +56,9 @@ failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
     3 a j state moving back or by more than 2, 4 fb stopped, 5 the j state standing still twice running),
     first_fb_cycles (input cycles from the release to the first fb rise: 15 plus the delay, the divider's
     reset state reading as state 1), fb_periods_checked,
-    words_checked, clk_to_fb_ps (clk's rising edge to fb's, at the chirp's start), div_power_mw, c2c_power_mw
+    words_checked, clk_to_fb_ps (fb's second rising edge less the last rising edge of clk before it, at f_see: the
+    divider's delay modulo one clk period, since that delay, 252 to 467 ps over the corners, spans one to two
+    periods; 67.2 / 184.8 / 253.6 ps at tt / ss_hot / ff_cold in CI's run of d0b5107), div_power_mw, c2c_power_mw
     (at f_see, before the chirp), wall_s (the whole bench)
 It exits non-zero when ngspice fails, a waveform is missing or short, the joint table can't be read, the ILFD
 does not divide by 2 in a swing run's window, the VCO does not oscillate, or the divider gives no fb edge at all.

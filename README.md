@@ -40,58 +40,58 @@ flow, the noise budget, the output's duty cycle and the datasheet are not built 
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
 runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of c6b6795 (`bash .ci/run`, an empty HOME, CI=true) ended SIGNOFF OPEN for
-signoff/mystrobe.toml, exit 0 (22 of 28 rows met; every failing row is on signoff/pending; the four planted faults
-were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone); the project's 127 tests passed. The whole
-run took 85.7 minutes of wall time on this 8-core machine (00:15:40 to 01:41:21 UTC): the set-up, `make layout` and
-the tests 3.0 minutes (pytest 2.6), the main run's benches 71.1 minutes (the three loop benches, the lock bench and the three ilfd
-benches started first, side by side), the faults' reruns 11.7 minutes; signoff/ilfd.toml ran beside it. The pump,
-model, loop and lock benches (the new PFD and cp_prop) gave the figures of their development runs to the printed
-digit; the vco, stress, ilfd, div, vco_drift and logic benches, whose cells did not change, gave those of CI's run of
-ce7f7a0 (fmin, fmax, overlap, worst_v, margin_mhz, mode_wrong, margin_pct, drift_room_mhz, failures and cases
-compared). Limits are the specification's.
+committed). CI's run on a clean clone of d0b5107 (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
+machine) ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (25 of 31 rows met; every failing row is on
+signoff/pending; the four planted faults were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone);
+the project's tests gave 151 passed and 1 listed miss (xfail). The whole run took 60.9 minutes of wall time on this
+8-core machine (20:16:01 to 21:16:54 UTC): the set-up, `make layout` and the tests about 2.3 minutes (pytest 1.9), the
+main run's benches 51.6 minutes (3098 s), the faults' reruns 7.2 minutes (430 s); signoff/ilfd.toml ran beside it.
+Every figure below with no other run named comes from that run. Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.49, closed at the worst ILFD phase 118.7 ps late (71.99 in CI's run of c6b6795, before the divider's preset, closed 448 ps late at its phase) | lock bench, development run build/sim-lock5-tt, on the drawn ILFD core | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 29.3 | same run | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 40.63, closed at the worst ILFD phase 120.2 ps late (40.49 in the development run build/sim-lock5-tt; 71.99 in CI's run of c6b6795, before the divider's preset, closed 448 ps late at its phase) | lock bench in CI's run of d0b5107, on the drawn ILFD core | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 29.33 | same run | met |
 | power (lock.power_mw) | ≤ 36 mW at tt | 17.08 | same run (629 devices) | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.543 / 6.028 | vco bench in CI's run of ce7f7a0 (build/sim-rfvco-15, -16, -17 gave the same) | met on the schematic |
-| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.809 / 7.257 | same runs | met on the schematic |
-| vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 37.4 / 59.1 | same runs | met on the schematic |
-| vco_dead_points (project row, design review R29) | 0 points | 0 at tt (every one of 80 points measured; the least end-of-run tank swing 0.673 V) | vco bench, development run build/sim-vcoR29-tt; with the bias cell in the deck 0 / 0 / 0 (build/sim-R28-vco-tt, -ss_hot, -ff_cold) | met |
-| device_stress (stress.worst_v) | ≤ 1.6 V | 1.402 / 1.345 / 1.478 | stress bench in CI's run of ce7f7a0, the drawn ILFD core and the new converter in it | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 43.807 at tt: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set by band 0's low edge, direct (the law's least 423.2, band 15 high; every step beyond locked, 43.8 to 49.3 MHz past its edge); the law alone gave 423.2 / 247.9 / 625.0 in CI's run of ce7f7a0 | ilfd bench, development run build/sim-ilfdR24-tt, on the drawn core's extraction | met at tt, with a few MHz of room by construction (the direct step is about 50 MHz nominal) |
-| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 (largest second-mode part -64.8 / -70.7 / -64.5 dB, build/sim-r21-3, -2, -1) | ilfd bench's start-up runs in CI's run of ce7f7a0, on the drawn core | met |
-| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of ce7f7a0: SIGNOFF PASS (DRC clean, LVS 66 devices and 17 ports matched, 1457.9 fF of wiring, 85668 µm²) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -77.0 / -59.8 | pump bench in CI's run of c6b6795 (development runs build/sim-pump3-tt, -ss_hot, -ff_cold gave the same; -66.9 / -71.8 / -58.8 in CI's run of ce7f7a0, the PFD before) | met |
-| static_phase (pump.static_phase_ps) | ≤ 40 ps | 11.09 / 9.32 / 13.74 (2.96 / 1.79 / 3.28 with the PFD before: cp_int's net charge at zero offset with the new PFD's slower edges) | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.901 / 4.758 / 6.139 (worst of the 6.24, 6.40, 6.56 GHz bands; at tt 5.85 / 5.60 / 5.90), with the PFD's measured gain near lock 1.05 / 0.96 / 1.03 (proportional); 10.669 / 10.034 / 12.132 in CI's run of ce7f7a0 with the PFD before (gain 1.7 to 2.0) | model bench in CI's run of c6b6795 (development runs build/sim-model3-tt, -ss_hot, -ff_cold gave the same) | met (thin at ff_cold: see doc/review.md) |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.785 / 5.545 / 6.030 | vco bench in CI's run of d0b5107, the bias cell in the deck | met on the schematic |
+| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.034 / 6.802 / 7.264 | same runs | met on the schematic |
+| vco_overlap (vco.overlap_pct) | ≥ 30 % | 49.4 / 36.6 / 59.2 | same runs | met on the schematic |
+| vco_dead_points (project row, design review R29) | 0 points | 0 / 0 / 0 (every one of the 80 points measured) | same runs | met |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.403 / 1.354 / 1.468 | stress bench in CI's run of d0b5107, the drawn ILFD core and both converters in it | met |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.38 / 42.91 / 48.05: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.7 / 634.7, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of d0b5107, on the drawn core's extraction | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 2.9 MHz at ss_hot |
+| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of d0b5107, on the drawn core, the bias cell and both converters | met |
+| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of d0b5107: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.6 / -76.5 / -59.8 | pump bench in CI's run of d0b5107 | met |
+| static_phase (pump.static_phase_ps) | ≤ 40 ps | 11.08 / 9.34 / 13.75 (2.96 / 1.79 / 3.28 with the PFD before c6b6795: cp_int's net charge at zero offset with the new PFD's slower edges) | same runs | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.901 / 4.758 / 6.139 (worst of the 6.24, 6.40, 6.56 GHz bands), with the PFD's measured gain near lock (proportional 1.05 / 0.96 / 1.03); 10.669 / 10.034 / 12.132 in CI's run of ce7f7a0 with the PFD before (gain 1.7 to 2.0) | model bench in CI's run of d0b5107 | met (thin at ff_cold: see doc/review.md) |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.968 / 0.890 / 1.309 | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.314 / 6.314 / 6.314 (worst of 195, 200, 205 MHz × 8 closing phases) | model bench in CI's run of c6b6795 (and the development runs build/sim-model3-*) | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3145 / 6.3145 / 6.3145 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 33.3 / ≥ 40 (40: the chirp's top) | div bench in CI's run of ce7f7a0 | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 23.7 to 35.15 (the first converter: 6.55 to 40, 6 samples below 15) | div bench in CI's run of ce7f7a0 (build/sim-c2c-1, a development run on a copy, gave the same) | met |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 40 | logic bench in CI's run of ce7f7a0 | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -47.9 / -27.0 / -54.8 with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); 7.5 / 2.4 / 16.0 with ideal 50 uA in CI's run of ce7f7a0 | vco_drift bench, development runs build/sim-R28-vco_drift-tt, -ss_hot, -ff_cold | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 35.02 / ≥ 40 (40: the chirp's top), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters, 0.291 / 0.293 / 0.277 V a side (band 15, ILFD code 13, at every corner; design review R28) | div bench in CI's run of d0b5107 | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 29.39 to 40, none below 15, each sample at its own least swing (0.283 to 0.308 V, development run build/sim-divmm-2) | div bench in CI's run of d0b5107 | met |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of d0b5107 | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -47.92 / -27.03 / -54.75 with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -80.93 / -55.88 / -86.61; 7.5 / 2.4 / 16.0 with ideal 50 uA in CI's run of ce7f7a0 | vco_drift bench in CI's run of d0b5107 | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 7.594 / 3.238 / 11.272 (10.868 / 8.492 / 4.695 in CI's run of ce7f7a0 with the PFD before; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of c6b6795 (development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold gave the same) | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 8.157 / 2.859 / 9.931 (26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of d0b5107 | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 24.95 / 39.44 / 14.68: the whole transistor loop from a settled start, without the step, mean magnitude over its last 8 cycles | same runs | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 42.6 / 27.3 / 80.9 | same runs | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the development run build/sim-lock5-tt (`signoff sim signoff/mystrobe.toml lock --corner tt`):
+The lock run named above is the lock bench in CI's run of d0b5107 (`make lock` runs the same bench alone):
 the drawn ILFD core's extraction, the joint table measured on it. Its band search chose band 7 (ILFD code 7 and ip
 code 5 from the joint table), its settled runs vint 0.7298 V; the loop closed after 10 reference cycles of warm-up on
-one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 3111 s of wall
-time (one core, on a loaded machine). The divider leaves reset in Johnson state 1 (design review R23: its pins read the
+one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances, 1706 s of wall
+time (one core, beside the other benches). The divider leaves reset in Johnson state 1 (design review R23: its pins read the
 ring one state ahead), so its first fb edge follows the 15th clock edge after release by 339 ps at tt (467 at ss_hot,
 252 at ff_cold: the divider alone with its converter, its release swept over one ILFD period, a development study outside the tree), not the 16th by 480 ps. The bench closes at its
 worst ILFD phase at release, the one that gives the latest first fb edge: the divider ignores a clock edge that comes
 within its reset's recovery (71.9 ps after release at tt, 100.0 at ss_hot, 54.7 at ff_cold, found by bisection on
 the converter and divider alone), so the bench shifts the reference until a clock edge falls 15 ps inside that window
-(benches/lock.py says how). At tt the loop then closed 118.7 ps late and stood at -40.9 ps at cycle 40: first_lock
-40.49 ps, first_lock_period 29.3 ppm, power 17.08 mW. The same bench at ss_hot and ff_cold, each from its worst phase
+(benches/lock.py says how; in this run the window was 73.4 ps and the reference shifted 208.5 ps). At tt the loop then
+closed 120.2 ps late: first_lock 40.63 ps, first_lock_period 29.33 ppm, power 17.08 mW (the development run
+build/sim-lock5-tt: 118.7 ps late, -40.9 ps at cycle 40, 40.49 ps). The same bench at ss_hot and ff_cold, each from its worst phase
 (development runs build/sim-lock5-ss_hot and build/sim-lock5-ff_cold; first_lock is judged at tt only):
 
 | Corner | Band | Closing error (worst phase) | Phase error at cycle 40 | Mean over the last 8 | Period error | Power |
@@ -107,7 +107,7 @@ corners, so ss_hot closes up to 282 ps late and ff_cold up to 241 ps early. ss_h
 ps at cycle 40, outside the 50 ps that design review R23 asks of that run (doc/review.md). The tail is not the closing
 alone: ff_cold closes 14 ps late and still ends at -28.3 ps, because vint has to walk 9 to 23 mV from the settled
 runs' value during the run (the RF chain's bias networks still settle after the 50 ns warm-up, design review R31).
-doc/plots/lock_tt.png shows the phase error and vint per reference cycle of the run, drawn by benches/plot_lock.py from
+doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of d0b5107, drawn by benches/plot_lock.py from
 its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
@@ -116,22 +116,21 @@ The loop bench (benches/loop.py, row model_match) fits the model at its corner (
 vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
 that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
-shift over the 20 edges from the step on. CI's run of c6b6795 (the three corners side by side, beside the lock bench
-and the three ilfd benches; the development runs build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold
-gave the same figures):
+shift over the 20 edges from the step on. CI's run of d0b5107 (the three corners side by side, beside the lock bench
+and the three ilfd benches):
 
-| Corner | Band, ILFD code, ip code | vint (loop / model) | Closing error | Phase error, last 8 cycles without the step | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 4.7 ps | 20.87 ps | 39.5 ppm | 17.07 mW | 1.28 / 1.05 | 7.59 % | 55.2 min (the two decks 30.6 min side by side) |
-| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 6.0 ps | 34.31 ps | 22.5 ppm | 15.26 mW | 1.16 / 0.96 | 3.24 % | 54.3 min (30.0) |
-| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 3.2 ps | 10.53 ps | 76.7 ppm | 19.01 mW | 1.05 / 1.03 | 11.27 % | 58.5 min (33.1) |
+| Corner | Band, ILFD code, ip code | vint (loop / model) | Phase error, last 8 cycles without the step (lock_corners) | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 7, 5 | 0.7266 / 0.7266 V | 24.95 ps | 42.6 ppm | 17.07 mW | 1.28 / 1.05 | 8.16 % | 25.5 min (the two decks 13.6 min side by side) |
+| ss_hot | 4, 4, 6 | 0.7083 / 0.7083 V | 39.44 ps | 27.3 ppm | 15.26 mW | 1.16 / 0.96 | 2.86 % | 25.2 min (13.4) |
+| ff_cold | 10, 9, 4 | 0.6107 / 0.6107 V | 14.68 ps | 80.9 ppm | 19.01 mW | 1.05 / 1.03 | 9.93 % | 27.0 min (14.4) |
 
 (CI's run of ce7f7a0, on the PFD before this one, gave 10.87 / 8.49 / 4.70 % with gains near lock of 1.85 / 1.74,
 1.91 / 1.78 and 1.98 / 1.83.)
 
 The whole transistor loop locks from near lock at every corner; the phase error over the last cycles is the tail of
-the settled start (vint still moving towards its own lock point) plus the static phase (the pump bench's: 11.09 /
-9.32 / 13.74 ps), not a loss of lock. The two decks of a corner agree to 0.0000 ps at every fb edge before the step
+the settled start (vint still moving towards its own lock point) plus the static phase (the pump bench's: 11.08 /
+9.34 / 13.75 ps), not a loss of lock. The two decks of a corner agree to 0.0000 ps at every fb edge before the step
 (pre_step_shift_ps).
 
 The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
@@ -147,8 +146,7 @@ is 0.96 to 1.05 on the proportional path, the bandwidth back inside its row, at 
 
 ![loop bench: step responses](doc/plots/loop_step.png)
 
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of the development runs named above
-(build/sim-loop3-tt, build/sim-loop4-ss_hot, build/sim-loop3-ff_cold; `make plot-loop` draws it from a `make test` run in the tree).
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of d0b5107 (`make plot-loop` draws it from a `make test` run in the tree).
 
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
@@ -157,32 +155,36 @@ outside, at its pins.
 
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of c6b6795 on a clean clone, all benches side by side on 8 cores)
+### CI's profile (CI's run of d0b5107 on a clean clone, all benches side by side on 8 cores)
 
-Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches); core-minutes
-count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
+Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches and for the loop
+bench's decks); core-minutes count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
+Every bench ran faster here than in CI's run of c6b6795, whose figures stood in this table before (the lock bench 28.4
+minutes against 41.7 on the same deck, the loop bench's decks 13.4 to 14.4 against 30.0 to 33.1): the machines differ,
+and of design review R31's cuts only the ilfd bench's are made.
 
 | Bench | What it runs | Wall time a corner | Core-minutes, all corners |
 |---|---|---|---|
-| lock | bias and RF chain band search, settled vint refinement, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 41.7 minutes | 41.7 |
-| loop | the model's fit (every block, the settled bands, the PFD's gain: about 20 minutes), vint from settled runs, a 37.5 ns start run, then two decks of the whole loop side by side (182 ns each) and the model's two step runs | 54.3 to 58.5 minutes (the two decks 30.0 to 33.1 of them) | about 265 |
-| ilfd | 32 free-running runs, 32 four-step edge runs and 32 start-up runs (R21), on the drawn core | 34.8 to 37.6 minutes | 109 |
-| model | measure and fit (about 83 ngspice runs, the settled bands' and the PFD's gain among them), then 30 co-simulated cases from reset | 32.0 to 32.5 minutes | 97 |
-| vco | 16 bands × 5 control points | 9.1 to 10.7 minutes (the files' times) | 30 |
-| vco_drift | 16 bands at -40 and 105 °C | 8.2 to 9.7 minutes | 26 |
-| pump | VCO gain runs, then three closed-loop runs | 8.9 to 9.5 minutes | 28 |
-| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 2.8 to 3.1 minutes | 9 |
-| div | the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 1.7 to 2.3 minutes a corner run (the samples' runs not re-read here) | 67 in CI's run of ce7f7a0 |
-| logic | Verilator build and 40 cases | under a minute (CI's run of ce7f7a0; not re-read here) | 1 |
-| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | the three corners side by side in 3.9 minutes (232 s), beside the main run | about 11 |
-| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 127 tests | 3.0 minutes (pytest 2.6) | |
-| faults | stress and pump faults at every corner, two logic faults | 11.7 minutes in all, after the benches | |
+| lock | bias and RF chain band search, settled vint refinement, the divider's recovery window and a probe, then the whole transistor loop: 10 cycles of warm-up and 40 reference cycles (tt only) | 28.4 minutes | 28 |
+| loop | the model's fit (every block, the settled bands, the PFD's gain), vint from settled runs, a start run (about 12 minutes in all), then two decks of the whole loop side by side and the model's two step runs | 25.2 to 27.0 minutes (the two decks 13.4 to 14.4 of them) | about 118 |
+| ilfd | four 40 ns settle runs, 32 free-running runs and 32 four-step edge runs from their settled state, and 32 start-up runs (R21) from rest, on the drawn core with the bias cell and both converters | 29.4 to 30.6 minutes (the start-up runs 4.3 to 5.0 of them) | 90 |
+| model | measure and fit, then 30 co-simulated cases from reset | 13.0 to 13.8 minutes | 40 |
+| vco | 16 bands × 5 control points, the bias cell in the deck | 8.0 / 10.0 / 9.6 minutes at tt / ss_hot / ff_cold (the files' times) | 28 |
+| vco_drift | 16 bands at -40 and 105 °C | 7.2 to 8.0 minutes | 23 |
+| pump | VCO gain runs, then three closed-loop runs | 3.5 to 3.6 minutes | 11 |
+| stress | bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, RF chain with both converters | 1.1 to 1.2 minutes | 3.5 |
+| div | the least ILFD swing (bands 0, 7 and 15 with the drawn core and both converters, 30 ns each), the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.5 to 2.9 minutes a corner run; 2.3 to 3.0 a sample (build/sim-divmm-2, a development run) | about 90 |
+| logic | Verilator build and 41 cases | under a minute | 1 |
+| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | its spec rows 85 s, beside the main run | about 4 |
+| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 151 tests and 1 listed miss | about 2.3 minutes (pytest 1.9) | |
+| faults | stress and pump faults at every corner, two logic faults | 7.2 minutes in all, after the benches | |
 
-The main run's benches took 71.1 minutes for about 675 core-minutes: the longest (the three loop benches, the lock
-bench and the three ilfd benches) start first and set the first 58 minutes, the model and div benches the rest. With
-the faults and the set-up, 85.7 of CI's 120 minutes, within the 100 the project keeps to; the noise, outbuf and flow
-benches still to come need the cuts of design review R31 (every RF run from a settled state, the ilfd bench's runs
-only where a row needs them).
+The main run's benches took 51.6 minutes for about 435 core-minutes: the longest (the lock bench, the three loop
+benches and the three ilfd benches) start first and set the first 35 minutes, the model, div and vco_drift benches and
+the div bench's 30 samples the rest. With the faults and the set-up, 60.9 of CI's 120 minutes, within the 100 the
+project keeps to. CI's run of c6b6795 (before the ilfd bench's real loads and settled starts) took 85.7 minutes on the
+machine of that day, so the room rests partly on the machine; the noise, outbuf and flow benches still to come need the rest of design review R31's
+cuts (settled starts in the div swing runs, the other RF benches and the lock and loop decks).
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 

@@ -106,4 +106,4 @@ its bench lists them in `as_printed`.
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
-| CI | 86.1 minutes of CI's 120 on a clean clone of ce7f7a0, with the loop bench at every corner (80.5 for 5b07172 without it); the main run's benches 70.9 minutes for about 645 core-minutes, the faults 12.5. The noise, outbuf and flow benches still to come need design review R31's cuts to stay within 100 | CI's runs of 5b07172 and ce7f7a0; the README's profile |
+| CI | 60.9 minutes of CI's 120 on a clean clone of d0b5107 with every bench in the tree, the ilfd bench on the bias cell and both converters (86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 51.6 minutes for about 435 core-minutes, the faults 7.2. The noise, outbuf and flow benches still to come need the rest of design review R31's cuts to stay within 100 on a slower machine | CI's runs of 5b07172, ce7f7a0, c6b6795 and d0b5107; the README's profile |

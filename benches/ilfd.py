@@ -136,7 +136,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, bias_cell, run_ngspice  # noqa: E402
+from spice import SimFailed, bias_cell, ic_card, inner_nodes, run_ngspice  # noqa: E402
+from spice import mean_over as _mean_over  # noqa: E402
 from stress import CELL_LOAD_CK, port_nets, read_subckts  # noqa: E402  (the stress bench's port mapper and divider clock load)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,7 +154,6 @@ FREE_START, FREE_WIN = 4e-9, 3e-9   # free-running, from the settled start: ~10 
 SETTLE_STOP = 40e-9                 # a settle run: 40 ns from the DC operating point, its slow nodes' voltages
 SETTLE_AVG = 4e-9                   # taken as their mean over whole ILFD periods in its last 4 ns
 SETTLE_CELLS = {"Xv": "vco", "Xb": "vco_buf", "Xd": "ilfd", "Xco": "c2c", "Xcd": "c2c"}
-BANK_NODE = re.compile(r"(a|b|c|bb)\d")    # the MIM banks' bottom plates and bias: they follow the run's own code
                                     # (a settle run's, at another code, started code 15 free 300 MHz off at tt)
 SETTLE_BAND = 7                     # the settle runs' band (mid-range), its table code
 SETTLE_TOP = ("ct", "ibv", "ibb", "ibi")   # the VCO's centre tap and the three mirror gates, as the deck names them
@@ -260,7 +260,7 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
               "Bcx tp tn I = v(cx)*1e-15*ddt(v(tp)-v(tn))",
               ".options method=trap",
               # a settled start (design review R31): the slow nodes given the voltages a settle run ends at
-              *([".ic " + " ".join(f"v({n})={v:.5f}" for n, v in sorted(ic.items()))] if ic else []),
+              *([ic_card(ic).rstrip()] if ic else []),
               f".tran {step:.4e} {t_stop:.4e} {t_save:.4e} {step:.4e}",
               ".control", "run",
               "let dv = v(tp)-v(tn)", "let di = v(op)-v(on)", "let cm = (v(op)+v(on))/2",
@@ -303,15 +303,10 @@ def rising(t, v):
 
 
 def mean_over(t, v, t0, t1):
-    area = span = 0.0
-    for i in range(1, len(t)):
-        a, b = max(t[i - 1], t0), min(t[i], t1)
-        if b > a:
-            area += 0.5 * (v[i - 1] + v[i]) * (b - a)
-            span += b - a
-    if span <= 0:
-        raise BenchError("empty averaging window")
-    return area / span
+    try:
+        return _mean_over(t, v, t0, t1)
+    except SimFailed as error:
+        raise BenchError(str(error)) from None
 
 
 def freq(edges):
@@ -494,15 +489,10 @@ def slow_nodes(netlist_text):
     nets SETTLE_TOP. Left out: an extraction's floating wiring nets (net_*) and the banks' bottom plates and their
     bias (BANK_NODE: a0..a3, b0..b3, c0..c3, bb0..bb3 of the VCO and the ILFD), whose DC follows each run's own
     band or code, not the settle run's."""
-    subckts = read_subckts(netlist_text)
-    out = list(SETTLE_TOP)
-    for inst, cell in SETTLE_CELLS.items():
-        if cell not in subckts:
-            raise BenchError(f"cell {cell} is not in the netlist")
-        ports, devices = subckts[cell]
-        inner = sorted({n for _, nodes, _ in devices for n in nodes} - set(ports) - {"0", "gnd"})
-        out += [f"{inst.lower()}.{n}" for n in inner if not n.startswith("net_") and not BANK_NODE.fullmatch(n)]
-    return out
+    try:
+        return list(SETTLE_TOP) + inner_nodes(read_subckts(netlist_text), SETTLE_CELLS)
+    except SimFailed as error:
+        raise BenchError(str(error)) from None
 
 
 def settle_run(args, ports, nodes, driven, band, code, inj, vint, tag):

@@ -112,6 +112,45 @@ Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 """
 
 
+# ---------------------------------------------------------------- settled starts (design review R31)
+# An RF run starts settled when the slow nodes (the AC-coupled gates, bias and mirror nodes, centre taps) are given
+# the voltages that a settle run of the same chain ends at (.ic), instead of growing them from the operating point
+# over tens of ns. The banks' bottom plates and their bias follow each run's own band or code, so they are left out.
+BANK_NODE = re.compile(r"(a|b|c|bb)\d")
+
+
+def inner_nodes(subckts, cells, skip=BANK_NODE):
+    """ngspice's names (inst.node, lower case) of every internal node of the instances CELLS ({instance: cell}),
+    from the netlist reader's SUBCKTS ({cell: (ports, devices)}, devices as (name, nodes, rest)); an extraction's
+    floating wiring nets (net_*) and the nodes that SKIP matches in full are left out. SimFailed on a missing cell."""
+    out = []
+    for inst, cell in cells.items():
+        if cell not in subckts:
+            raise SimFailed(f"cell {cell} is not in the netlist")
+        ports, devices = subckts[cell]
+        inner = sorted({n for _, nodes, _ in devices for n in nodes} - set(ports) - {"0", "gnd"})
+        out += [f"{inst.lower()}.{n}" for n in inner if not n.startswith("net_") and not (skip and skip.fullmatch(n))]
+    return out
+
+
+def mean_over(t, v, t0, t1):
+    """The time average of the piecewise-linear waveform (t, v) over [t0, t1]; SimFailed on an empty window."""
+    area = span = 0.0
+    for i in range(1, len(t)):
+        a, b = max(t[i - 1], t0), min(t[i], t1)
+        if b > a:
+            area += 0.5 * (v[i - 1] + v[i]) * (b - a)
+            span += b - a
+    if span <= 0:
+        raise SimFailed("empty averaging window")
+    return area / span
+
+
+def ic_card(values):
+    """The .ic line that starts a run from VALUES ({node: volts}); empty when there are none."""
+    return (".ic " + " ".join(f"v({n})={v:.5f}" for n, v in sorted(values.items())) + "\n") if values else ""
+
+
 def signoff_env(bench):
     """($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR as a Path, $SIGNOFF_VDD as a float); exits 2 without them."""
     header = os.environ.get("SIGNOFF_HEADER")

@@ -11,6 +11,35 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
    that band, at each vint point v_k, f at (v_k -+ 0.05 V, vdd/2) for Kvi and at (v_k, vdd/2 -+ 0.08 V)
    for Kvp and its curvature. The vco's port list is read from its .subckt line in $SIGNOFF_NETLIST, so
    a tank centre-tap port `ct` (a PMOS tail into the coil's centre tap) is wired to the coil's ct.
+   Settled start (design review R31, R40). One settle run a corner (band SETTLE_BAND = 7, vint = vprop = vdd/2,
+   SETTLE_STOP = 40 ns from the DC operating point and a 1 mA kick) hands its slow nodes (the centre tap, both
+   mirror gates, the varactors' AC-coupled gates and their bias ladder, the buffer's AC-coupled gates and tail:
+   spice.inner_nodes without the bank's bottom plates and their bias, which follow each run's band), each one's
+   mean over the whole VCO periods of its last SETTLE_AVG = 4 ns, to every gain run (.ic). A gain run starts its
+   tank from a 4 mA kick of 40 ps and reads f over the 16 cycles from its 8th rising crossing (about 1.3 to 3.8
+   ns), VCO_STOP = 5 ns. Before: the tank started at vdd (.ic), 9 ns, f over crossings 20 to 52 (about 3 to 8 ns),
+   while the varactors' gate bias was still pulled down by the start (at tt vga 0.84 to 0.86 V over 6 to 10 ns
+   against 1.044 V at the settle run's end; its DC 1.054 V). Measured at tt (development runs of this deck, build/dev; the bench's runs build/sim-ssp-pump2-tt
+   after, CI's run of d0b5107 before):
+     - one settle run serves every run of the bench: band 11 from band 7's nodes reads within 0.26 MHz of band 11
+       from its own settle run, band 7 at vint 0.3 and 0.9 V from vint 0.6 V's within 0.4 and 0.1 MHz (their
+       nodes differ by 7 mV at most, the bank's off level vgb);
+     - the centre tap must be handed on (without it a gain run reads 30 MHz high); a gain run still reads about
+       5 MHz above the settle run's own end (the tank's growth from the kick displaces the AC-coupled gates
+       again) and drifts down about 0.35 MHz/ns, alike at every point, so Kvi and Kvp (differences) keep little of
+       it; absolute frequencies (the band search) lie within about 5 to 10 MHz of the settled chain's;
+     - figures, before -> after: band 7 both, at vint 0.6 V 6.432 -> 6.374 GHz; Kvi 279.0 / 117.9 / 21.8 ->
+       296.7 / 303.4 / 79.6 MHz/V and Kvp 59.4 / 64.1 / 69.8 -> 129.1 / 138.5 / 146.9 MHz/V at vint 0.3 / 0.6 /
+       0.9 V (design review R40's 72 ns runs: 293 / 280 / 79 and 128 to 145); ip_code 15 -> 5 (the lock bench's
+       5), kp_per_s 1.804e7 -> 2.338e7; static_phase_ps 11.084 -> 10.796; spur_dbc -67.56 -> -63.74 (the
+       doubled Kvp carries vprop's ripple).
+     - at ss_hot / ff_cold (build/sim-ssp-pump2-ss_hot, -ff_cold; before CI's run of d0b5107): band 4 -> 4 and
+       11 -> 10 (the loop and lock benches' bands); ip_code 15 -> 5 and 15 -> 3; Kvp at vdd/2 on the mid point 60.1
+       -> 137.4 and 73.0 -> 142.5 MHz/V; static_phase_ps 9.340 -> 9.179 and 13.751 -> 13.083; spur_dbc -76.53 ->
+       -67.26 and -59.77 -> -60.95.
+   Simulated in VCO runs: 40 + 16 x 5 = 120 ns (was 16 x 9 = 144 ns). Wall time 257 / 187 / 200 s at tt / ss_hot /
+   ff_cold on a machine loaded by other runs (CI's run of d0b5107: 213 / 211 / 214 s); the six loop runs, not RF
+   runs and not changed here, take most of it.
 2. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
    Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO and divider: the excess
    phase a(t) (seconds of fb advance) integrates (f - 32 fref)/(32 fref) with
@@ -51,7 +80,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, measured, run_ngspice  # noqa: E402  (the command benches' shared runner)
+from spice import SimFailed, ic_card, inner_nodes, mean_over, measured, run_ngspice  # noqa: E402  (the shared runner)
+from stress import BenchError, read_columns, read_subckts  # noqa: E402  (the stress bench's netlist and data readers)
 
 FREF = 200e6
 TREF = 1 / FREF
@@ -59,6 +89,12 @@ N = 32
 FTARGET = N * FREF
 KP_TARGET = 2.27e7                 # 1/s: the plan's proportional gain Ip Rp Kvp / N (Kvp in Hz/V)
 STEP_VCO = 1 / (FTARGET * 50)      # 50 steps a VCO cycle in the VCO runs
+SETTLE_BAND = 7                    # the settle run's band (mid-range; the band search's first) at vint = vprop = vdd/2
+SETTLE_STOP = 40e-9                # the settle run: 40 ns from the DC operating point (as the ilfd bench's)
+SETTLE_AVG = 4e-9                  # its slow nodes' means over the whole VCO periods of its last 4 ns
+SLOW_TOP = ("ct", "ib_vco", "ib_buf")   # the deck's nets among the slow nodes: centre tap, the two mirror gates
+VCO_STOP = 5e-9                    # a gain run from the settled start (was 9 ns from a tank at vdd)
+RISE_A, RISE_B = 8, 24             # f over 16 cycles from the 8th rising crossing, ~1.3 to ~3.8 ns (was 20 to 52)
 DV_INT = 0.05                      # V: half-step of vint for Kvi
 DV_PROP = 0.08                     # V: step of vprop about vdd/2 for Kvp and its curvature
 CYCLES = 24                        # reference cycles of each closed-loop run
@@ -92,7 +128,11 @@ def header(args):
 
 # ---------------------------------------------------------------- VCO gain
 
-def vco_deck(args, band, vint, vprop):
+def vco_deck(args, band, vint, vprop, ic=None):
+    """The VCO with its coil and buffer at (band, vint, vprop). ic None: a settle run, from the DC operating point
+    and a 1 mA kick for SETTLE_STOP, writing the tank and the slow nodes over its last SETTLE_AVG; else a gain run,
+    its slow nodes started at IC ({node: V}, design review R31) and its tank from a 4 mA kick, f read from
+    crossings RISE_A to RISE_B."""
     vdd = args.vdd
     bits = [(band >> i) & 1 for i in range(4)]
     vports = subckt_ports(args.netlist, "vco")
@@ -108,7 +148,29 @@ def vco_deck(args, band, vint, vprop):
                     {"en": "en", "vdd": "vdd", "vss": "0", "ib_vco": "ib_vco", "ib_buf": "ib_buf",
                      "ib_ilfd": "ib_ilfd", "ib_cpi": "ib_cpi", "ib_cpp": "ib_cpp", "vmid": "vmid", "vcm": "vcm",
                      "vlo": "vlo", "vhi": "vhi", "vcas": "vcas"})
-    return f"""* pump bench: VCO gain, band {band}, vint {vint:.4f} V, vprop {vprop:.4f} V
+    if ic is None:
+        nodes = " ".join(f"v({n})" for n in slow_nodes(args))
+        run = f"""* a settle run: from the DC operating point and a 1 mA kick (the tank grows from its own DC)
+Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(tp) v(tn) {nodes}
+tran {STEP_VCO:.4e} {SETTLE_STOP:.4e} {SETTLE_STOP - SETTLE_AVG - 0.2e-9:.4e} {STEP_VCO:.4e}
+wrdata settle_b{band}.dat v(tp)-v(tn) {nodes}
+.endc
+"""
+    else:
+        run = f"""* a settled start (design review R31): the slow nodes at a settle run's means, the tank from a 4 mA kick
+Ikick tp tn PULSE(0 4m 5p 5p 5p 30p 1)
+{ic_card(ic)}.options method=trap
+.tran {STEP_VCO:.4e} {VCO_STOP:.4e} 0 {STEP_VCO:.4e}
+.meas tran ta when v(tp)=v(tn) rise={RISE_A}
+.meas tran tb when v(tp)=v(tn) rise={RISE_B}
+"""
+    return f"""* pump bench: VCO {'settle run' if ic is None else 'gain'}, band {band}, vint {vint:.4f} V, vprop {vprop:.4f} V
 {header(args)}
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
@@ -126,23 +188,55 @@ Rlcp ib_cpp 0 10k
 * the ILFD's injection gates and their wires, about 40 fF a side
 Cinjp injp 0 40f
 Cinjn injn 0 40f
-.ic v(tp)={vdd + 0.005} v(tn)={vdd - 0.005}
-.options method=trap
-.tran {STEP_VCO:.4e} 9n 0 {STEP_VCO:.4e}
-.meas tran ta when v(tp)=v(tn) rise=20
-.meas tran tb when v(tp)=v(tn) rise=52
-.end
+{run}.end
 """
+
+
+def slow_nodes(args):
+    """The nodes a settle run hands on: SLOW_TOP (ct only where the vco has that port) and the VCO's and the
+    buffer's internal nodes (ngspice's names: the AC-coupled varactor and buffer gates, the varactors' bias ladder,
+    the mirror gates; spice.inner_nodes, without the bank's bottom plates and their bias, which follow each run's
+    own band)."""
+    has_ct = "ct" in [p.lower() for p in subckt_ports(args.netlist, "vco")]
+    return ([n for n in SLOW_TOP if has_ct or n != "ct"]
+            + inner_nodes(read_subckts(Path(args.netlist).read_text()), {"xvco": "vco", "xbuf": "vco_buf"}))
+
+
+def settle_run(args, folder, band, log):
+    """The settle run (design review R31) at band BAND, vint = vprop = vdd/2: {node: V}, each slow node's mean over
+    the whole VCO periods of the run's last SETTLE_AVG. Every gain run of the bench starts from it."""
+    vmid = args.vdd / 2
+    nodes = slow_nodes(args)
+    run_ngspice(vco_deck(args, band, vmid, vmid), f"settle_b{band}", folder)
+    data = folder / f"settle_b{band}.dat"
+    if not data.exists():
+        raise SimFailed(f"settle_b{band}: no node voltages written")
+    try:
+        t, cols = read_columns(data, ["dd"] + [f"v({n})" for n in nodes])
+    except BenchError as error:
+        raise SimFailed(str(error)) from None
+    edges = crossings(t, cols["dd"], 0.0)
+    if len(edges) < 10:
+        raise SimFailed(f"settle_b{band}: the VCO does not oscillate over the run's last {SETTLE_AVG * 1e9:g} ns")
+    out = {n: mean_over(t, cols[f"v({n})"], edges[0], edges[-1]) for n in nodes}
+    if not all(math.isfinite(v) for v in out.values()):
+        raise SimFailed(f"settle_b{band}: a node has no finite mean")
+    f = (len(edges) - 1) / (edges[-1] - edges[0])
+    log(f"  settle run: band {band}, vint = vprop = {vmid:.3f} V, {SETTLE_STOP * 1e9:g} ns: f {f / 1e9:.5f} GHz over "
+        f"its last {SETTLE_AVG * 1e9:g} ns; {len(nodes)} nodes handed on (ct {out.get('ct', float('nan')):.4f} V, vga "
+        f"{out.get('xvco.vga', float('nan')):.4f} V, vgb {out.get('xvco.vgb', float('nan')):.4f} V)")
+    return out
 
 
 def vco_frequency(args, folder, band, vint, vprop, log, seen):
     key = (band, round(vint, 5), round(vprop, 5))
     if key not in seen:
-        text = run_ngspice(vco_deck(args, band, vint, vprop), f"vco_b{band}_i{vint:.3f}_p{vprop:.3f}", folder)
+        text = run_ngspice(vco_deck(args, band, vint, vprop, seen["settled"]),
+                           f"vco_b{band}_i{vint:.3f}_p{vprop:.3f}", folder)
         ta, tb = measured(text, "ta"), measured(text, "tb")
         if ta is None or tb is None or tb <= ta:
             raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V, vprop {vprop:.3f} V")
-        seen[key] = 32 / (tb - ta)
+        seen[key] = (RISE_B - RISE_A) / (tb - ta)
         log(f"  vco band {band:2d}  vint {vint:.4f} V  vprop {vprop:.4f} V  f = {seen[key] / 1e9:.5f} GHz")
     return seen[key]
 
@@ -360,6 +454,7 @@ def main():
     seen = {}
     results = []
     try:
+        seen["settled"] = settle_run(args, folder, SETTLE_BAND, log)
         band = args.band if args.band is not None else find_band(args, folder, log, seen)
         log(f"band {band}")
         gains = [vco_gain(args, folder, band, vk, log, seen) for vk in points]

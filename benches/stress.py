@@ -10,8 +10,42 @@ vprop = vdd/2.
 
 Four transient runs at the corner (from $SIGNOFF_HEADER): VCO bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, the
 ILFD's code (and injection bias, where its cell has that port) from the joint table model/table.csv when it
-exists, else from the lock bench's mapping (benches/lock.py ILFD_CODE). Each run starts from a kicked tank and
-is read over WINDOW after START, 50 steps a VCO cycle.
+exists, else from the lock bench's mapping (benches/lock.py ILFD_CODE), 50 steps a VCO cycle. The runs read the
+oscillation, not its start-up (before and now): row device_stress is about the running chain, so no run keeps the
+start from rest for its own sake.
+
+Settled starts (design review R31). Each band's run at vint vdd - 0.3 V is that band's settle run: from the DC
+operating point and the kicks (1 mA for 40 ps across the VCO tank, the ILFD tank from a 40 mV offset) for
+SETTLE_STOP = 40 ns, read over its last WINDOW = 2 ns (~13 VCO cycles, ~6 ILFD cycles). It hands on (.ic) its slow
+nodes' means over the whole ILFD periods of its last SETTLE_AVG = 4 ns (slow_nodes: the VCO's centre tap, the three
+mirror gates, every internal node of the VCO, buffer, ILFD and both converters, with the banks' bottom plates, since
+the receiving run has the same band and ILFD code) to the band's run at vint 0.3 V, which starts its tanks from 4 mA
+kicks of 40 ps and is read over WINDOW after START = 3 ns. Before: every run from the kicks at the DC operating
+point, read over 8 to 14 ns, while the VCO's varactor bias and the ILFD's injector gate still recovered from the
+start. What was measured at tt (development runs build/sim-ssp-stress1..6-tt; before: CI's run of d0b5107):
+  - figures, before -> after: b0 at 0.3 V 1.3567 -> 1.3441, b0 at 0.9 V 1.4025 -> 1.4225, b15 at 0.3 V 1.3435 ->
+    1.3506, b15 at 0.9 V 1.3862 -> 1.3636; worst_v 1.4025 (xilfd.x3 vgb) -> 1.4225 (xvco.xvp1 vgb); per cell vco
+    1.4018 -> 1.4225, vco_buf 1.3096 -> 1.3267, ilfd 1.4025 -> 1.3676, c2c 1.2893 -> 1.2910; ILFD swing at b0 0.9 V
+    0.594 -> 0.654 V. Settled, the VCO's varactor gates sit higher (xvco.ga1 1.011 -> 1.041 V, mean over the read
+    window of that run) and set the worst; the ILFD's injector gate sits higher too (xilfd.gp 0.247 -> 0.316 V),
+    which lowers the ILFD's gate-to-bulk figure.
+  - one settle run a band, not a corner: band 0's nodes handed to band 15's runs (ILFD code 2 to 13) read them 5 to
+    7 mV lower than their own settle runs' (the VCO bank's off level vgb sits 20 to 22 mV apart between the bands, the
+    ILFD's tail node 12 mV); within a band the two vint ends' nodes differ by 8 mV at most.
+  - the hand-over does not carry the AC-coupled gates through the tanks' growth from the kicks, which displaces them
+    again: in the vint 0.3 V runs the ILFD's injector gate sits at 0.24 to 0.26 V over 3 to 9 ns against 0.316 V at
+    the settle run's end, the ILFD swing 0.587 against 0.646 V (band 0), and against each run as its own 40 ns
+    settle run read at its end (STRESS_SETTLE_EACH=1, build/sim-ssp-stress6-tt) the vint 0.3 V runs read 5 mV
+    (band 0) and 9 mV (band 15) low. That is why the vint vdd - 0.3 V runs, which set the worst at every corner
+    (CI's runs and these), are read at their own settle run's end and not handed on; the 0.3 V runs sit 60 mV or
+    more under the worst at tt.
+  - the window caps the figure: at 40 ns the chain still creeps (band 0 at 0.9 V: 1.4215, 1.4219, 1.4223, 1.4225 V
+    over 36..37 to 39..40 ns; vga 14 mV under the ladder's DC, where it ends), so worst_v may lie some 10 to 15 mV
+    under the fully settled chain's.
+  At ss_hot and ff_cold (build/sim-ssp-stress5-*; before CI's run of d0b5107): worst_v 1.3540 -> 1.3540 (xilfd.x3
+  vgb -> xvco.xvp1 vgb) and 1.4684 -> 1.4854 (xvco.xvp1 vgb both), the vdd - 0.3 V runs the worst at each corner.
+  Simulated: 2 x 40 ns + 2 x 5 ns (was 4 x 14 ns); the settle runs write only their last 4.2 ns. Wall time 91 / 113
+  / 126 s at tt / ss_hot / ff_cold on a machine loaded by other runs (CI's run of d0b5107: 75 / 69 / 65 s).
 
 Every MOS instance (sg13_lv_nmos and sg13_lv_pmos, varactors included) is found by walking the subcircuits of
 the netlist from the instances of the deck; its drain, gate, source and bulk nets are taken as written on its
@@ -31,20 +65,26 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
 import csv
+import os
 import re
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
+from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
 FVCO = 6.4e9
 STEP = 1 / (FVCO * 50)              # 50 steps a VCO cycle
-START = 8e-9                        # VCO settled, ILFD pulled in (from a kicked tank)
-WINDOW = 6e-9                       # ~38 VCO cycles, ~19 ILFD cycles
+START = 3e-9                        # from the settled start: VCO grown from its kick, ILFD pulled in (was 8 ns)
+WINDOW = 2e-9                       # ~13 VCO cycles, ~6 ILFD cycles (was 6 ns)
+SETTLE_STOP = 40e-9                 # the settle run: 40 ns from the DC operating point (as the ilfd and pump benches')
+SETTLE_AVG = 4e-9                   # its slow nodes' means over the whole ILFD periods of its last 4 ns
+SETTLE_END = "hi"                   # each band's settle run at vint vdd - 0.3 V serves both of that band's runs
+SETTLE_CELLS = {"xvco": "vco", "xbuf": "vco_buf", "xilfd": "ilfd", "xc2co": "c2c", "xc2cd": "c2c"}
+SETTLE_TOP = ("ct", "ib_vco", "ib_buf", "ib_ilfd")   # the deck's nets among the slow nodes: centre tap, mirror gates
 BANDS = (0, 15)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2), ("db", 0, 3), ("sb", 2, 3))
@@ -258,26 +298,53 @@ def rising(times, values):
     return found
 
 
-def run_one(folder, tag, subckts, header, netlist, band, vint, vdd):
+def slow_nodes(subckts):
+    """The nodes a settle run hands on (design review R31): SETTLE_TOP and every internal node of the VCO, the
+    buffer, the ILFD and the two converters (spice.inner_nodes, without an extraction's floating wiring nets). The
+    banks' bottom plates and their bias are handed on too: a band's settle run serves only that band's runs, on the
+    same VCO band and ILFD code (handed across codes they held the wrong bank bits, doc/failures.md)."""
+    try:
+        return list(SETTLE_TOP) + inner_nodes(subckts, SETTLE_CELLS, skip=None)
+    except SimFailed as err:
+        raise BenchError(str(err)) from None
+
+
+def run_one(folder, tag, subckts, header, netlist, band, vint, vdd, ic=None):
+    """One run at BAND and VINT. IC None: a settle run, from the DC operating point and the kicks, SETTLE_STOP long,
+    read over its last WINDOW, which also returns its slow nodes' means over the whole ILFD periods of its last
+    SETTLE_AVG; else a run from the settled start IC ({node: V}), read over WINDOW after START."""
     ilfd_code, inj_bias, source = table_row(band)
-    deck, insts, tstop = build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias)
+    deck, insts, _ = build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias)
     devices = []
     for inst, (cell, nets) in insts.items():
         netmap = dict(zip(subckts[cell][0], nets))
         devices += [(cell, path, nodes) for path, nodes in mos_of(subckts, cell, inst, netmap, inst)]
     nodes = sorted({n for _, _, ns in devices for n in ns if n != "0"} | {"tp", "tn", "op", "on", "outp", "ck"})
+    slow = slow_nodes(subckts) if ic is None else []
+    nodes += [n for n in slow if n not in nodes]
     data = folder / f"{tag}.dat"
     vecs = " ".join(f"v({n})" for n in nodes)
-    deck += f"""* kicks: 1 mA for 40 ps across the VCO tank; the ILFD tank from a 40 mV offset
+    if ic is None:
+        t_read, tstop, t_save = SETTLE_STOP - WINDOW, SETTLE_STOP, SETTLE_STOP - SETTLE_AVG - 0.2e-9
+        deck += f"""* a settle run: from the DC operating point; kicks: 1 mA for 40 ps across the VCO tank, the ILFD tank
+* from a 40 mV offset
 Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
 .ic v(op)={vdd / 2 + 0.02:.3f} v(on)={vdd / 2 - 0.02:.3f}
-.control
+"""
+    else:
+        t_read, tstop, t_save = START, START + WINDOW, START
+        deck += f"""* a settled start (design review R31): the slow nodes at the band's settle run's means; kicks: 4 mA for
+* 40 ps across each tank (the tanks grow from their own DC)
+Ikick tp tn PULSE(0 4m 5p 5p 5p 30p 1)
+Ikicki on op PULSE(0 4m 5p 5p 5p 30p 1)
+{ic_card(ic)}"""
+    deck += f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=6
 save {vecs}
-tran {STEP:.4e} {tstop:.4e} {START:.4e} {STEP:.4e}
+tran {STEP:.4e} {tstop:.4e} {t_save:.4e} {STEP:.4e}
 wrdata {data} {vecs}
 .endc
 .end
@@ -291,6 +358,18 @@ wrdata {data} {vecs}
     if not data.exists():
         raise BenchError(f"{tag}: no waveform written; see {folder / (tag + '.log')}")
     times, cols = read_columns(data, nodes)
+    handed = {}
+    if ic is None:
+        edges = rising(times, [x - y for x, y in zip(cols["op"], cols["on"])])
+        if len(edges) < 5:
+            raise BenchError(f"{tag}: the ILFD does not oscillate over the run's last {SETTLE_AVG * 1e9:g} ns")
+        try:
+            handed = {n: mean_over(times, cols[n], edges[0], edges[-1]) for n in slow}
+        except SimFailed as err:
+            raise BenchError(f"{tag}: {err}") from None
+    keep = [i for i, x in enumerate(times) if x >= t_read - 1e-15]
+    times = [times[i] for i in keep]
+    cols = {n: [c[i] for i in keep] for n, c in cols.items()}
     v = lambda n: cols[n] if n != "0" else None
     # oscillation checks
     diff = [a - b for a, b in zip(cols["tp"], cols["tn"])]
@@ -322,22 +401,31 @@ wrdata {data} {vecs}
             else:
                 peak = max(abs(x - y) for x, y in zip(a, b))
             results.append((peak, cell, name, "v" + pair, tag))
-    return results, vco_amp, ilfd_amp, ratio, ilfd_code, inj_bias, source, problems, len(devices)
+    return results, vco_amp, ilfd_amp, ratio, ilfd_code, inj_bias, source, problems, len(devices), handed
 
 
 def main():
     header, netlist, folder, vdd = signoff_env("stress.py")
+    # development only (STRESS_SETTLE_EACH=1): every run a settle run read at its end, the reference for the hand-over
+    settle_each = os.environ.get("STRESS_SETTLE_EACH") == "1"
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     failed = []
     try:
         subckts = read_subckts(Path(netlist).read_text())
+        ends = {"lo": 0.3, "hi": vdd - 0.3}
         everything = []
         for band in BANDS:
-            for vint in (0.3, vdd - 0.3):
+            settled = None                  # the band's settle run comes first (SETTLE_END first in the order)
+            for end in sorted(ends, key=lambda e: e != SETTLE_END):
+                vint = ends[end]
                 tag = f"b{band}_vint{vint:.2f}".replace(".", "p")
-                res, amp, iamp, ratio, code, inj, source, problems, ndev = run_one(
-                    folder, tag, subckts, header, netlist, band, vint, vdd)
+                res, amp, iamp, ratio, code, inj, source, problems, ndev, handed = run_one(
+                    folder, tag, subckts, header, netlist, band, vint, vdd, None if settle_each else settled)
+                if settled is None:
+                    settled = handed
+                    print(f"{tag}: the settle run ({SETTLE_STOP * 1e9:g} ns from the DC operating point, read over its "
+                          f"last {WINDOW * 1e9:g} ns); {len(handed)} slow nodes handed on to band {band}'s other run")
                 everything += res
                 print(f"{tag}_vco_amp_v = {amp:.4f}")
                 print(f"{tag}_ilfd_amp_v = {iamp:.4f}")

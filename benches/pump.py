@@ -28,6 +28,9 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
        5 MHz above the settle run's own end (the tank's growth from the kick displaces the AC-coupled gates
        again) and drifts down about 0.35 MHz/ns, alike at every point, so Kvi and Kvp (differences) keep little of
        it; absolute frequencies (the band search) lie within about 5 to 10 MHz of the settled chain's;
+     - the window: band 7 at vint 0.6 V from the settled start gives Kvi 303.4 / 303.9 / 304.9 MHz/V and Kvp
+       138.5 / 138.1 / 137.7 MHz/V over crossings 8 to 24 (this bench), 8 to 40 and 20 to 52 (build/dev/dev4):
+       within 0.5 %, so the 16 cycles cap no figure;
      - figures, before -> after: band 7 both, at vint 0.6 V 6.432 -> 6.374 GHz; Kvi 279.0 / 117.9 / 21.8 ->
        296.7 / 303.4 / 79.6 MHz/V and Kvp 59.4 / 64.1 / 69.8 -> 129.1 / 138.5 / 146.9 MHz/V at vint 0.3 / 0.6 /
        0.9 V (design review R40's 72 ns runs: 293 / 280 / 79 and 128 to 145); ip_code 15 -> 5 (the lock bench's

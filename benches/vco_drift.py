@@ -15,14 +15,35 @@ process, vdd and passives. Printed (MHz):
     drift_max_mhz        largest drift_b; drift_bN_mhz, room_bN_mhz per band; worst_band
     ib_vco_ua, ib_buf_ua the bias cell's currents into the VCO's and the buffer's ib pins, mean over the points at
                          the corner's temperature; ib_vco_m40_ua, ib_buf_m40_ua, ib_vco_p105_ua, ib_buf_p105_ua
-                         the same at -40 and 105 C (each mean over 7 to 11.2 ns of a run)
+                         the same at -40 and 105 C (each mean over a point's window)
 The circuit is the vco bench's (benches/vco_tune.sp): the bias cell (its ib_vco and ib_buf into the VCO and the
 buffer, as the top wires it, its other current outputs into 10 kohm), the VCO, its coil and the CML buffer into
 40 fF a side, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V, vdd/2, vdd - 0.3 V),
--40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO; each point is a kicked
-11.2 ns run, frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn). The temperature is set by
+-40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO. The temperature is set by
 rewriting the .temp line of $SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice
-fails or any frequency or bias current is missing.
+fails, the settle run does not oscillate, or any frequency or bias current is missing.
+
+Settled start (design review R31): each deck starts every point from the settle run of its own temperature
+(settle: band 7 at vmid; its operating point, 4 ns from it, and one 7 ns run; about 11 ns of simulation a deck).
+It hands over, by .ic, every internal node of the VCO and its buffer but the banks' bottom plates and their bias
+(the AC-coupled varactor and buffer gates, their ladders, the mirror and tail nodes) and the centre tap and ib
+nets; not the tank, the coil or the bias cell. The AC-coupled gates start raised by the shortfall that the grown
+swing's rectified charge gives their mean over a window (settle's docstring), so that a point reads the state
+the chain settles in, where a run grown from the operating point reads the ladders about 50 mV low, recovering over
+tens of ns. Measured at tt (band 7, vmid, development runs outside the tree): from the operating point, 6.391 GHz
+at 3 to 9 ns, 6.367 at 52 to 58 ns, still falling; from this hand-over 6.3656 at 2 to 5 ns and 6.3650 at 16 to
+19 ns. One settle run serves every band: bands 0 and 15 at vint 0.3 V and vdd - 0.3 V from band 7's hand-over
+move under 0.5 MHz between their 5 ns and 16 ns windows (1.4 MHz from 2 ns at band 15, 0.3 V).
+Each point is a kicked 7 ns run (it was 11.2 ns): frequency over 24 cycles from the 12th to the 36th rising
+zero crossing of v(tp) - v(tn) (it was 40 cycles from the 20th), the bias currents over the same window (they were
+over 7 to 11.2 ns). 80 x 11.2 = 896 ns of simulation before, 3 x 11 + 80 x 7 = 593 ns now.
+The window caps the lowest frequency a point can show: below about 5.15 GHz there is no 36th crossing in 7 ns,
+and the bench stops with the point's frequency missing.
+What it changed at tt (CI's run of d0b5107 before, build/sim-svd1-tt after, a development run): drift_room_mhz
+-47.92 -> -32.51, drift_room_side_mhz -80.93 -> -58.61, band 0's drift (the largest) 95.5 -> 89.0 MHz: the runs
+from the operating point read each band high by an amount that itself moved with temperature; the bias cell's
+currents as before (50.15, 39.03 and 66.20 uA into the VCO at 27, -40 and 105 C); wall time 5.7 minutes at tt (7.2 to 8.0
+a corner in CI's run of d0b5107).
 
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """
@@ -33,15 +54,23 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
+from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 TEMPS = (-40, 105)
 BANDS = range(16)
+STOP = "7n"            # a point's run: its window is the 12th to the 36th rising crossing (24 cycles)
+RISE = (12, 36)
+SETTLE_BAND = 7        # the settle run's band (about mid-range at every corner), at vmid
+STAGE1 = (2.5e-9, 4e-9)  # settle stage 1 runs 4 ns from the operating point; the fast nodes' means over this span
+# the AC-coupled gates and their ladders (VCO varactors A, P and B; the buffer's inputs): they settle at their
+# operating point, and start at it raised by the shortfall of their mean over the settle run's window
+GATES = ("xv.ga1", "xv.ga2", "xv.gb1", "xv.gb2", "xv.vga", "xv.vgb", "xb.gp", "xb.gn", "xb.vb")
 
 
-def deck_text(header, netlist, vdd, points, subckts):
-    lines = [f"""* vco_drift: {len(points)} points
+def chain_text(header, netlist, subckts, title):
+    """The deck's lines before .control: the chain with its band bits and vint on parameters."""
+    return f"""* vco_drift: {title}
 {vco_chain(header, netlist, subckts, port_nets, "{vdd}", "{vdd/2}")}* run settings, changed by alterparam and a reset before each run: every run solves its own operating
 * point from scratch (alter alone let ngspice start from the last run's state and find a false one)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pvi=0.6
@@ -51,19 +80,31 @@ Vs1 b1 0 {{pb1}}
 Vs2 b2 0 {{pb2}}
 Vs3 b3 0 {{pb3}}
 .options method=trap
-.save v(dd) i(Vmiv) i(Vmib)
+"""
+
+
+def band_params(vdd, band, vint):
+    return (f"alterparam pb0 = {vdd * (band & 1)}\nalterparam pb1 = {vdd * ((band >> 1) & 1)}\n"
+            f"alterparam pb2 = {vdd * ((band >> 2) & 1)}\nalterparam pb3 = {vdd * ((band >> 3) & 1)}\n"
+            f"alterparam pvi = {vint:.4f}\n")
+
+
+def deck_text(header, netlist, vdd, points, subckts, ic):
+    """The points' deck: each point a reset and a 7 ns run from the settled hand-over IC ({node: volts})."""
+    r1, r2 = RISE
+    lines = [chain_text(header, netlist, subckts, f"{len(points)} points, settled start") + ic_card(ic)
+             + """.save v(dd) i(Vmiv) i(Vmib)
 .control
 set num_threads=1
 """]
     for name, band, vint in points:
-        lines.append(f"alterparam pb0 = {vdd * (band & 1)}\nalterparam pb1 = {vdd * ((band >> 1) & 1)}\n"
-                     f"alterparam pb2 = {vdd * ((band >> 2) & 1)}\nalterparam pb3 = {vdd * ((band >> 3) & 1)}\n"
-                     f"alterparam pvi = {vint:.4f}\nreset\ntran 3p 11.2n 0 3p\nlet t1 = 0\nlet t2 = 0\n"
-                     f"meas tran t1 when v(dd)=0 rise=20\nmeas tran t2 when v(dd)=0 rise=60\n"
-                     f"if t2 > t1\n  let fq = 40/(t2 - t1)/1e6\nelse\n  let fq = 0\nend\n"
+        lines.append(band_params(vdd, band, vint)
+                     + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet ivu = 0\nlet ibuu = 0\n"
+                     f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t2 when v(dd)=0 rise={r2}\n"
+                     f"if (t2 > t1) & (t1 > 0)\n  let fq = {r2 - r1}/(t2 - t1)/1e6\n"
+                     f"  meas tran iv avg i(Vmiv) from=$&t1 to=$&t2\n  meas tran ibu avg i(Vmib) from=$&t1 to=$&t2\n"
+                     f"  let ivu = iv*1e6\n  let ibuu = ibu*1e6\nelse\n  let fq = 0\nend\n"
                      f"echo \"{name} = $&fq\"\n"
-                     f"meas tran iv avg i(Vmiv) from=7n to=11.2n\nmeas tran ibu avg i(Vmib) from=7n to=11.2n\n"
-                     f"let ivu = iv*1e6\nlet ibuu = ibu*1e6\n"
                      f"echo \"i{name[1:]}_vco = $&ivu\"\necho \"i{name[1:]}_buf = $&ibuu\"\ndestroy all\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -72,6 +113,74 @@ set num_threads=1
 def run(folder, tag, text):
     out = run_ngspice(text, tag, folder)
     return {k: float(v) for k, v in re.findall(r"(?m)^([fi]_\w+) = ([-+0-9.eE]+)\s*$", out)}
+
+
+def slow_nodes(subckts):
+    """The nodes a settle run hands on: every internal node of the VCO and its buffer (the AC-coupled gates, their
+    ladders, the mirror and tail nodes, the enables) and the chain's centre tap and ib nets; not the banks' bottom
+    plates and their bias (spice.BANK_NODE), which follow each point's own band, nor the bias cell's nodes (its PMOS mirror
+    gate held its operating point within 0.01 mV over a 60 ns run at tt), nor the coil's or the tank's."""
+    return inner_nodes(subckts, {"xv": "vco", "xb": "vco_buf"}) + ["ct", "ibv", "ibb"]
+
+
+def node_rows(folder, name, count):
+    """wrdata's columns (t, v(dd), then each node) of NAME_nodes.dat, as lists; BenchError when unreadable."""
+    data = Path(folder) / f"{name}_nodes.dat"
+    rows = [[float(w) for w in line.split()] for line in data.read_text().split("\n") if line.strip()] \
+        if data.exists() else []
+    if len(rows) < 100 or any(len(r) != 2 * (count + 1) for r in rows):
+        raise BenchError(f"{name}: node voltages unreadable ({len(rows)} rows)")
+    return [r[0] for r in rows], [[r[2 * j + 3] for r in rows] for j in range(count)]
+
+
+def settle(folder, tag, header, netlist, vdd, subckts):
+    """The settled start of one deck (design review R31): {node: volts} for .ic, from a settle run on band
+    SETTLE_BAND at vint = vdd/2. Stage 1: the operating point, then 4 ns from it; the nodes outside GATES (centre tap,
+    mirrors, tails; they follow the swing within a ns) take their means over STAGE1. Stage 2: a point's own 7 ns run
+    from the gates' operating point and stage 1's other nodes; every node's mean over the point's window (12th to
+    36th rising crossing). The gates settle at their operating point (their bias resistors carry no mean current),
+    but the rectified charge of the grown swing holds their mean below it over the window until the ladders
+    recover (tens of ns): each starts at 2 op - mean, so that its mean over a point's window sits at its settled
+    value. The other nodes start at their stage-2 means."""
+    nodes = slow_nodes(subckts)
+    saves = " ".join(f"v({n})" for n in nodes)
+    name = f"settle1_{tag}"
+    ops = "".join(f"let x = v({n})\necho \"op {n} = $&x\"\n" for n in nodes)
+    text = (chain_text(header, netlist, subckts, f"settle stage 1, band {SETTLE_BAND} at vmid")
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, SETTLE_BAND, vdd / 2)
+            + f"reset\nop\n{ops}destroy all\nreset\ntran 3p 4n 0 3p\nwrdata {name}_nodes.dat v(dd) {saves}\n"
+            + ".endc\n.end\n")
+    out = run_ngspice(text, name, folder)
+    op = {n: float(v) for n, v in re.findall(r"(?m)^op (\S+) = ([-+0-9.eE]+)\s*$", out)}
+    if set(op) != set(nodes):
+        raise BenchError(f"{name}: no operating point for {', '.join(sorted(set(nodes) - set(op)))}")
+    t, cols = node_rows(folder, name, len(nodes))
+    ic = {n: op[n] if n in GATES else mean_over(t, cols[j], *STAGE1) for j, n in enumerate(nodes)}
+    name = f"settle2_{tag}"
+    r1, r2 = RISE
+    text = (chain_text(header, netlist, subckts, f"settle stage 2, band {SETTLE_BAND} at vmid") + ic_card(ic)
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, SETTLE_BAND, vdd / 2)
+            + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet t3 = 0\nlet sw = 0\n"
+            f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t3 when v(dd)=0 rise={r2 - 8}\n"
+            f"meas tran t2 when v(dd)=0 rise={r2}\nif (t2 > t3) & (t3 > t1) & (t1 > 0)\n"
+            f"  meas tran dmax max v(dd) from=$&t3 to=$&t2\n  meas tran dmin min v(dd) from=$&t3 to=$&t2\n"
+            f"  let sw = (dmax - dmin)/2\nend\necho \"window $&t1 $&t2 $&sw\"\n"
+            f"wrdata {name}_nodes.dat v(dd) {saves}\n.endc\n.end\n")
+    out = run_ngspice(text, name, folder)
+    win = re.search(r"(?m)^window (\S+) (\S+) (\S+)\s*$", out)
+    t1, t2, swing = (float(x) for x in win.groups()) if win else (0.0, 0.0, 0.0)
+    if not (t2 > t1 > 0 and swing >= 0.1):
+        raise BenchError(f"{name}: band {SETTLE_BAND} does not oscillate over the settle run's window "
+                         f"(crossings at {t1:.4g} and {t2:.4g} s, swing {swing:.3g} V)")
+    t, cols = node_rows(folder, name, len(nodes))
+    hand = {}
+    for j, n in enumerate(nodes):
+        m = mean_over(t, cols[j], t1, t2)
+        hand[n] = 2 * op[n] - m if n in GATES else m
+    print(f"settle {tag}: band {SETTLE_BAND} at vmid {(r2 - r1) / (t2 - t1) / 1e6:.2f} MHz over its window; "
+          + ", ".join(f"{n} {op[n]:.4f}/{hand[n]:.4f}" for n in ("xv.vga", "xv.ga1", "xv.vgb", "xb.vb", "ct"))
+          + " V (operating point / start)", flush=True)
+    return hand
 
 
 def main():
@@ -87,13 +196,15 @@ def main():
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         f = {}
         corner_pts = [(f"f_c_b{b}_v{i}", b, v) for b in BANDS for i, v in enumerate((0.3, vdd / 2, vdd - 0.3))]
-        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts)))
+        ic = settle(folder, "c", header, netlist, vdd, subckts)
+        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts, ic)))
         for temp in TEMPS:
             hfile = folder / f"header_{temp}.spice"
             hfile.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", head))
             tag = "m40" if temp < 0 else f"p{temp}"
             pts = [(f"f_{tag}_b{b}", b, vdd / 2) for b in BANDS]
-            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts)))
+            ic = settle(folder, tag, hfile, netlist, vdd, subckts)
+            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts, ic)))
         need = [p[0] for p in corner_pts] + [f"f_{t}_b{b}" for t in ("m40", "p105") for b in BANDS]
         need += [f"i{n[1:]}_{c}" for n in need for c in ("vco", "buf")]
         missing = [n for n in need if f.get(n, 0) <= 0]

@@ -2,8 +2,47 @@
 * For each band code (b3..b0, 1 = capacitor in) the oscillation frequency at
 * (vint, vprop) = (0.3, vcm) (vmid, vcm) (vdd - 0.3, vcm) (vmid, vcm - 0.1) (vmid, vcm + 0.1), with
 * vmid = vcm = vdd/2 of the corner: vint's usable range is 0.3 V to vdd - 0.3 V (design review R1, R3).
-* Frequency = 40 cycles / time between the 20th and 60th rising zero crossings of
-* v(tp)-v(tn), after a current kick across the tank; the supplies and swings at (vmid, vcm).
+* Frequency = 24 cycles / time between the 12th and 36th rising zero crossings of v(tp)-v(tn) in a 7 ns run from
+* a settled start, after a current kick across the tank; the supplies, currents and swings at (vmid, vcm) over
+* the same window (about 1.9 to 5.6 ns at 6.4 GHz).
+* Settled start (design review R31): a settle run, once for all 80 points, on band 7 (about mid-range at every
+* corner) at (vmid, vcm): its operating point, 4 ns from it, then one 7 ns run as a point's. Every point then
+* starts (.ic) with the slow nodes (the VCO's AC-coupled varactor gates ga1, ga2, gb1, gb2 and their ladder vga,
+* vgb, its tail mirror's gate pg, the buffer's AC-coupled gates gp, gn and their bias vb, its tail node tl, the
+* centre tap ct, the two ib pins) where the chain settles with the tank at full swing; the tank, the coil, the
+* banks' bottom plates and their bias (which follow each point's own band) and the bias cell are not given.
+* The gates and ladders settle at their operating point (their bias resistors carry no mean current), but the
+* swing's rectified charge holds their mean below it until the ladders recover, over tens of ns: each starts at
+* its operating point raised by the shortfall of its mean over the settle run's window (2 op - mean), so that its
+* mean over a point's window sits at its settled value; the other slow nodes (they follow the swing within a ns)
+* start at their means over the settle run's window. The settle run's figures are printed as 'settle' lines.
+* Measured at tt (development runs outside the tree, this deck's circuit): band 7 at (vmid, vcm) from its
+* operating point read 6.391 GHz at 3 to 9 ns and 6.367 GHz at 52 to 58 ns, still falling (vga 1.007 V at 3 to 9 ns,
+* 1.049 V at 52 ns, its operating point 1.054 V); from this hand-over it reads 6.3656 GHz at 2 to 5 ns and 6.3650
+* at 16 to 19 ns. One settle run serves every band and vint: from band 7's hand-over, bands 0 and 15 at vint 0.3 V
+* and vdd - 0.3 V move under 0.5 MHz between their 5 ns and their 16 ns windows (1.4 MHz from 2 ns at band 15,
+* vint 0.3 V), where from the operating point they read 10 to 30 MHz high. Against 100 ns runs from the operating
+* point (tt, read over 94 to 98 ns, the ladders within 2 mV of their operating point): band 7 at vmid 6.3652 GHz
+* (this bench 6.3654, before 6.3907), band 15 at vint 0.3 V (fmin) 5.7633 (5.7620, before 5.7850), band 0 at
+* vdd - 0.3 V (fmax) 7.0217 (7.0188, before 7.0336): within +0.2 / -1.3 / -2.9 MHz, where the runs from the
+* operating point read +25.5 / +21.7 / +11.9 MHz high. A settle run at the point's own vint took the fmax point
+* to -1.0 MHz (a development run); not taken: three settle runs for under 2 MHz. ngspice 45 applies the .ic's
+* parameters as alterparam last set them before the reset (checked: v(ct) at t = 0 is the value set).
+* Windows, before and after this settled start: each point ran 11.2 ns and read 40 cycles from the 20th rising
+* crossing, its swing from the 50th to the 60th, its supplies over 7 to 10.5 ns; now 7 ns, 24 cycles from the
+* 12th, the swing from the 28th to the 36th, the supplies over the 12th to the 36th; the settle run adds 11 ns
+* (80 x 11.2 = 896 ns of simulation before, 11 + 80 x 7 = 571 ns now). The window caps the lowest frequency a point
+* can show: a band below about 5.15 GHz has no 36th crossing in 7 ns and counts as a dead point (it fails
+* vco_dead_points, it cannot pass a row); the lowest point reads 5.762 GHz at tt.
+* What it changed at tt (build/sim-vcotab-tt before, build/sim-svco2-tt after; development runs of
+* `signoff sim ... vco --corner tt`): every band 22 to 32 MHz lower at vint 0.3 V and vmid, 11 to 15 MHz lower at
+* vdd - 0.3 V; fmin 5.785 -> 5.762 GHz, fmax 7.034 -> 7.019 GHz, overlap 49.4 -> 53.8 %; the 6.4 GHz band stays 7,
+* vint_6g4_v 0.639 -> 0.746 V, Kvi 251 -> 274 MHz/V (below vmid 346 -> 350, above 156 -> 199), Kvp 130.3 -> 137.5
+* MHz/V; buffer swing 0.402 -> 0.395 V, least 0.398 -> 0.391 V; tank swing 0.403 -> 0.399 V; powers within 0.04 mW;
+* the off-state figures unchanged. At ss_hot and ff_cold (CI's run of d0b5107 before, build/sim-svco2-ss_hot and
+* -ff_cold after): fmin 5.545 -> 5.516 and 6.030 -> 6.012 GHz, fmax 6.802 -> 6.788 and 7.264 -> 7.250 GHz, overlap
+* 36.6 -> 43.4 and 59.2 -> 61.5 %; no dead point at any corner. Wall time 5.4 / 6.0 / 5.9 minutes at tt / ss_hot /
+* ff_cold on a machine loaded with other runs (7.0 at tt and 7.1 at ff_cold before, on a quieter machine).
 * The bias cell feeds the VCO's and the buffer's ib pins as the top wires it, at the corner's process, supply and
 * temperature, on its own supply ammeter and enable (en_bias of the top, held high); its other current outputs
 * into 10 kohm (about a block's NMOS diode), its taps open. vco_power_mw and buf_power_mw are the VCO's and the
@@ -11,18 +50,24 @@
 * Per band: f03_bandN, f06_bandN, f09_bandN (GHz at vint 0.3, vmid, vdd - 0.3), kvi_bandN, kvp_bandN
 * (MHz/V), swing_bandN (buffer, V peak a side), tank_bandN (tank, V peak a side). On the 6.4 GHz band, at
 * (vmid, vcm): ib_vco_ua and ib_buf_ua, the bias cell's currents into the two ib pins, and bias_power_mw.
-* A dead point (design review R29): no 20th, 50th or 60th rising zero crossing of v(tp)-v(tn) in the window (the
+* A dead point (design review R29): no 12th, 28th or 36th rising zero crossing of v(tp)-v(tn) in the window (the
 * oscillation never started, or the run stopped), a tank swing of v(tp)-v(tn) below 0.1 V (half its peak to peak,
-* the stress bench's bar) from the 50th to the 60th crossing (an oscillation that died: a decaying tank still
+* the stress bench's bar) from the 28th to the 36th crossing (an oscillation that died: a decaying tank still
 * crosses zero), or a frequency that is not a finite positive number. A dead point prints a 'dead point' line and
 * counts in meas_failures; no figure that rests on it is printed: the band's figures that use that point, and all
 * summary figures but off_swing_v, off_current_ua and meas_failures (the band search reads every band), so the rows
-* on them fail as missing. osc_swing_min_v: the least of those end swings over the 80 points.
+* on them fail as missing. osc_swing_min_v: the least of those end swings over the 80 points. The settled start
+* gives only the slow nodes, never the tank: a tank that cannot start or hold its swing still dies from the same
+* kick. A settle run that does not oscillate (the same swing test), or a handed-over node that the operating point
+* does not give (it would leave that .ic ignored), withholds every summary figure.
 .options method=trap
 * run settings, changed by alterparam and a reset before each run, so every run solves its own
 * operating point from scratch (with alter alone, ngspice started a run from the last run's state and
 * at ff_cold found a false operating point with the tank at -0.9 V in a few runs)
 .param ps0=0 ps1=0 ps2=0 ps3=0 pfi=0.5 pdp=0 pen=1
+* the settled start's hand-over (.ic below), set by alterparam from the settle run before each reset
+.param ic_ga1=0 ic_ga2=0 ic_gb1=0 ic_gb2=0 ic_vga=0 ic_vgb=0 ic_pg=0 ic_gp=0 ic_gn=0 ic_vb=0 ic_tl=0
++ ic_ct=0 ic_ibv=0 ic_ibb=0
 Vdd vdd 0 {vdd}
 * the buffer's and the bias cell's supplies through ammeters, so the three powers are told apart
 Vmb vdd vddb 0
@@ -57,12 +102,130 @@ Xb tp tn op on ibb en vddb 0 vco_buf
 Cl1 op 0 40f
 Cl2 on 0 40f
 Ed dd 0 tp tn 1
-* a small kick: 1 mA for 40 ps across the tank (~70 mV), and the core grows it; the tank starts from
-* its own operating point (an .ic there made some runs stop with 'timestep too small')
+* a small kick: 1 mA for 40 ps across the tank (~70 mV), and the core grows it; the tank itself is given no .ic
+* (an .ic there made some runs stop with 'timestep too small'): only the slow nodes below are
 Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
-.save v(dd) v(tp) v(op) v(on) v(vdd) i(Vdd) i(Vmb) i(Vmbi) i(Vmiv) i(Vmib)
+* the slow nodes, each started at the settle run's hand-over: the VCO's AC-coupled varactor gates (ga1, ga2 for A
+* and P, gb1, gb2 for B) and their ladder (vga, vgb), its tail mirror's gate pg, the buffer's AC-coupled gates
+* (gp, gn) and their bias vb, its tail node tl, the centre tap ct and the two ib pins; not the banks' bottom
+* plates and their bias (a0..a3, c0..c3, bb0..bb3), which follow each point's own band, nor the bias cell's
+* nodes (its PMOS mirror gate pb held its operating point within 0.01 mV over a 60 ns run at tt, a development
+* run: the oscillation does not reach it)
+.ic v(xv.ga1)={ic_ga1} v(xv.ga2)={ic_ga2} v(xv.gb1)={ic_gb1} v(xv.gb2)={ic_gb2} v(xv.vga)={ic_vga}
++ v(xv.vgb)={ic_vgb} v(xv.pg)={ic_pg} v(xb.gp)={ic_gp} v(xb.gn)={ic_gn} v(xb.vb)={ic_vb} v(xb.tl)={ic_tl}
++ v(ct)={ic_ct} v(ibv)={ic_ibv} v(ibb)={ic_ibb}
+.save v(dd) v(tp) v(op) v(on) v(vdd) i(Vdd) i(Vmb) i(Vmbi) i(Vmiv) i(Vmib) v(xv.ga1) v(xv.ga2) v(xv.gb1) v(xv.gb2)
++ v(xv.vga) v(xv.vgb) v(xv.pg) v(xb.gp) v(xb.gn) v(xb.vb) v(xb.tl) v(ct) v(ibv) v(ibb)
 .control
 setplot const
+* --- the settle run's vectors: g_ the operating point, m_ the means over the settle run's window
+foreach n ga1 ga2 gb1 gb2 vga vgb pg gp gn vb tl ct ibv ibb
+  let g_$n = 0
+  let m_$n = 0
+end
+let settled = 0
+* --- settle run, once for every point: band 7 (about mid-range at every corner) at (vmid, vcm)
+alterparam ps0 = 1
+alterparam ps1 = 1
+alterparam ps2 = 1
+alterparam ps3 = 0
+alterparam pfi = 0.5
+alterparam pdp = 0
+reset
+op
+foreach n ga1 ga2 gb1 gb2 vga vgb pg
+  let g_$n = v(xv.$n)
+end
+foreach n gp gn vb tl
+  let g_$n = v(xb.$n)
+end
+foreach n ct ibv ibb
+  let g_$n = v($n)
+end
+* stage 1, 4 ns from the operating point (every .ic at its operating-point value): the fast slow nodes (the
+* centre tap, the mirrors, the buffer's tail) over 2.5 to 4 ns, where the swing has grown
+foreach n ga1 ga2 gb1 gb2 vga vgb pg gp gn vb tl ct ibv ibb
+  let x = g_$n
+  alterparam ic_$n = $&x
+end
+destroy all
+reset
+tran 3p 4n 0 3p
+foreach n pg
+  meas tran mm avg v(xv.$n) from=2.5n to=4n
+  alterparam ic_$n = $&mm
+end
+foreach n tl
+  meas tran mm avg v(xb.$n) from=2.5n to=4n
+  alterparam ic_$n = $&mm
+end
+foreach n ct ibv ibb
+  meas tran mm avg v($n) from=2.5n to=4n
+  alterparam ic_$n = $&mm
+end
+destroy all
+* stage 2, a point's own run (7 ns) from the gates' operating point and stage 1's fast nodes: every node's mean over
+* the point's window (12th to 36th rising crossing). An AC-coupled gate and its ladder settle at their operating
+* point (their bias resistors carry no mean current in steady state), but the swing's rectified charge holds
+* their mean below it over the window until the ladder recovers (tens of ns): each gate starts at 2 g - m, its
+* operating point raised by that shortfall, so that its mean over a point's window sits at its settled value;
+* the other nodes start at their window mean
+reset
+tran 3p 7n 0 3p
+let t1 = 0
+let t50 = 0
+let t2 = 0
+meas tran t1 when v(dd)=0 rise=12
+meas tran t50 when v(dd)=0 rise=28
+meas tran t2 when v(dd)=0 rise=36
+let sa = 0
+if (t2 > t50) & (t50 > t1) & (t1 > 0)
+  meas tran ddmax max v(dd) from=$&t50 to=$&t2
+  meas tran ddmin min v(dd) from=$&t50 to=$&t2
+  let sa = (ddmax - ddmin)/2
+end
+* every handed-over node must have been read at its operating point (a node the cells no longer have would leave
+* its .ic ignored, with a warning only): each sits well above 0 V when the chain is on
+let found = 1
+foreach n ga1 ga2 gb1 gb2 vga vgb pg gp gn vb tl ct ibv ibb
+  if g_$n < 0.05
+    let found = 0
+    echo "settle run: node $n not read at its operating point"
+  end
+end
+if (sa >= 0.1) & (found > 0.5)
+  let settled = 1
+  let fs = 24/(t2-t1)/1e9
+  foreach n ga1 ga2 gb1 gb2 vga vgb pg
+    meas tran mm avg v(xv.$n) from=$&t1 to=$&t2
+    let m_$n = mm
+  end
+  foreach n gp gn vb tl
+    meas tran mm avg v(xb.$n) from=$&t1 to=$&t2
+    let m_$n = mm
+  end
+  foreach n ct ibv ibb
+    meas tran mm avg v($n) from=$&t1 to=$&t2
+    let m_$n = mm
+  end
+  echo "settle run, band 7 at (vmid, vcm): $&fs GHz over its window; node: operating point, window mean, start (V)"
+  foreach n ga1 ga2 gb1 gb2 vga vgb gp gn vb
+    let a = g_$n
+    let b = m_$n
+    let x = 2*a - b
+    alterparam ic_$n = $&x
+    echo "  settle $n: $&a $&b $&x"
+  end
+  foreach n pg tl ct ibv ibb
+    let a = g_$n
+    let x = m_$n
+    alterparam ic_$n = $&x
+    echo "  settle $n: $&a $&x $&x"
+  end
+else
+  echo "settle run: band 7 at (vmid, vcm) does not oscillate (tank swing $&sa V over its window) or a node was not read: no summary figure"
+end
+destroy all
 let vis = vector(5)
 let vps = vector(5)
 let vis[0] = 0
@@ -108,13 +271,13 @@ while code < 16
     let vv = vps[k]
     alterparam pdp = $&vv
     reset
-    tran 3p 11.2n 0 3p
+    tran 3p 7n 0 3p
     let t1 = 0
     let t50 = 0
     let t2 = 0
-    meas tran t1 when v(dd)=0 rise=20
-    meas tran t50 when v(dd)=0 rise=50
-    meas tran t2 when v(dd)=0 rise=60
+    meas tran t1 when v(dd)=0 rise=12
+    meas tran t50 when v(dd)=0 rise=28
+    meas tran t2 when v(dd)=0 rise=36
     let idx = 5*code + k
     let fr[idx] = 0
     let live = 0
@@ -125,7 +288,7 @@ while code < 16
       meas tran ddmin min v(dd) from=$&t50 to=$&t2
       let oa = (ddmax - ddmin)/2
       let oamp[idx] = oa
-      let fp = 40/(t2-t1)/1e9
+      let fp = 24/(t2-t1)/1e9
       if oa >= 0.1
         if (fp > 0) & (fp < 1000)
           let live = 1
@@ -133,10 +296,10 @@ while code < 16
           echo "dead point: band $&code, control point $&k (vint fraction $&fi, vprop vdd/2 + $&dp V): frequency $&fp GHz is not a finite positive number"
         end
       else
-        echo "dead point: band $&code, control point $&k (vint fraction $&fi, vprop vdd/2 + $&dp V): tank swing $&oa V from the 50th to the 60th crossing, under 0.1 V"
+        echo "dead point: band $&code, control point $&k (vint fraction $&fi, vprop vdd/2 + $&dp V): tank swing $&oa V from the 28th to the 36th crossing, under 0.1 V"
       end
     else
-      echo "dead point: band $&code, control point $&k (vint fraction $&fi, vprop vdd/2 + $&dp V): no 20th, 50th or 60th rising zero crossing of v(tp)-v(tn) in 11.2 ns"
+      echo "dead point: band $&code, control point $&k (vint fraction $&fi, vprop vdd/2 + $&dp V): no 12th, 28th or 36th rising zero crossing of v(tp)-v(tn) in 7 ns"
     end
     if live > 0.5
       let fr[idx] = fp
@@ -145,16 +308,16 @@ while code < 16
       let nfail = nfail + 1
     end
     if (k = 1) & (live > 0.5)
-      meas tran tmax max v(tp) from=7n to=10.5n
-      meas tran tmin min v(tp) from=7n to=10.5n
-      meas tran opmax max v(op) from=7n to=10.5n
-      meas tran opmin min v(op) from=7n to=10.5n
-      meas tran ion avg i(Vdd) from=7n to=10.5n
-      meas tran ibf avg i(Vmb) from=7n to=10.5n
-      meas tran ibi avg i(Vmbi) from=7n to=10.5n
-      meas tran iibv avg i(Vmiv) from=7n to=10.5n
-      meas tran iibb avg i(Vmib) from=7n to=10.5n
-      meas tran vsup avg v(vdd) from=7n to=10.5n
+      meas tran tmax max v(tp) from=$&t1 to=$&t2
+      meas tran tmin min v(tp) from=$&t1 to=$&t2
+      meas tran opmax max v(op) from=$&t1 to=$&t2
+      meas tran opmin min v(op) from=$&t1 to=$&t2
+      meas tran ion avg i(Vdd) from=$&t1 to=$&t2
+      meas tran ibf avg i(Vmb) from=$&t1 to=$&t2
+      meas tran ibi avg i(Vmbi) from=$&t1 to=$&t2
+      meas tran iibv avg i(Vmiv) from=$&t1 to=$&t2
+      meas tran iibb avg i(Vmib) from=$&t1 to=$&t2
+      meas tran vsup avg v(vdd) from=$&t1 to=$&t2
       let amptank[code] = (tmax - tmin)/2
       let swing[code] = (opmax - opmin)/2
       let pv[code] = (-ion - ibf - ibi)*vsup*1000
@@ -203,7 +366,7 @@ while code < 16
 end
 * --- summary: with any dead point none of it is formed or printed, so its rows fail as missing (meas_failures
 * gives the count, the 'dead point' lines the points)
-if nfail = 0
+if (nfail = 0) & (settled > 0.5)
   let fmin = fr[75]
   let fmax = fr[2]
   let ovl = 100
@@ -292,13 +455,30 @@ if nfail = 0
   echo "ib_vco_ua = $&ibvb"
   echo "ib_buf_ua = $&ibbb"
 else
-  echo "summary figures withheld: $&nfail dead point(s)"
+  echo "summary figures withheld: $&nfail dead point(s), settle run oscillating: $&settled"
 end
 * --- en low: the core must stop (band 15, mid control); the bias cell stays on, and its own current is not
 * counted in off_current_ua (the VCO's and the buffer's supplies only)
+* the settled hand-over is an oscillating core's: this run starts every .ic node at its own operating point with
+* en low (op ignores .ic)
 alterparam pen = 0
 alterparam pfi = 0.5
 alterparam pdp = 0
+reset
+op
+foreach n ga1 ga2 gb1 gb2 vga vgb pg
+  let x = v(xv.$n)
+  alterparam ic_$n = $&x
+end
+foreach n gp gn vb tl
+  let x = v(xb.$n)
+  alterparam ic_$n = $&x
+end
+foreach n ct ibv ibb
+  let x = v($n)
+  alterparam ic_$n = $&x
+end
+destroy all
 reset
 tran 3p 4n 0 3p
 meas tran offmax max v(dd) from=2n to=4n

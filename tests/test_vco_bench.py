@@ -2,7 +2,7 @@
 signoff runs a deck (its title replaced by a header with vdd), with behavioural stand-ins for the vco, coil_vco and
 vco_buf cells (tests/cases/vco_standin_bands.sp, a deliberate test case) in place of the transistor cells. A run with
 every point alive gives the stand-in's figures; a run with a dead point prints meas_failures >= 1, a 'dead point'
-line, and none of the figures that rest on that point. Each run is 81 short transients (about 10 s)."""
+line, and none of the figures that rest on that point. Each run is 83 short transients and two operating points (about 10 s)."""
 
 import math
 import re
@@ -72,7 +72,7 @@ def test_one_latched_point_withholds_what_rests_on_it(tmp_path):
     """Band 0 at vint vdd - 0.3 V (the point fmax rests on) latches: no zero crossing at all."""
     text, figures = run_bench(tmp_path, dead_code=0, dead_vint=0.85, dead_kind=0)
     assert value(figures, "meas_failures") == 1
-    assert re.search(r"dead point: band 0, control point 2 .*no 20th, 50th or 60th rising zero crossing", text)
+    assert re.search(r"dead point: band 0, control point 2 .*no 12th, 28th or 36th rising zero crossing", text)
     assert text.count("dead point:") == 1
     assert band_figures(figures, 0) == {"f03", "f06", "kvp", "swing", "tank"}
     for band in range(1, 16):
@@ -83,8 +83,8 @@ def test_one_latched_point_withholds_what_rests_on_it(tmp_path):
 
 
 def test_a_band_that_dies_away_is_dead_though_it_crosses_zero(tmp_path):
-    """Band 15 (the one fmin rests on) rings down from the kick: the tank still crosses zero 60 times, ever more
-    faintly, so only the swing over its last 10 cycles tells it dead."""
+    """Band 15 (the one fmin rests on) rings down from the kick: the tank still crosses zero 36 times, ever more
+    faintly, so only the swing over its last 8 cycles tells it dead."""
     text, figures = run_bench(tmp_path, dead_code=15, dead_kind=1)
     assert value(figures, "meas_failures") == 5
     assert len(re.findall(r"dead point: band 15, control point \d .*tank swing .* under 0.1 V", text)) == 5

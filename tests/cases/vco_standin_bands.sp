@@ -29,6 +29,14 @@ Rvi vint vss 1meg
 Rvp vprop vss 1meg
 Ren en vss 1meg
 Rct ct vss 1meg
+* the slow nodes that the bench's settled start hands over (.ic): resistors to vdd, modelling nothing
+Rga1 ga1 vdd 1meg
+Rga2 ga2 vdd 1meg
+Rgb1 gb1 vdd 1meg
+Rgb2 gb2 vdd 1meg
+Rvga vga vdd 1meg
+Rvgb vgb vdd 1meg
+Rpg pg vdd 1meg
 .ends vco
 .subckt coil_vco p n ct
 R1 p ct 1meg
@@ -40,6 +48,11 @@ En outn vss inn vss 0.6
 Rsup vdd vss 600
 Rib ib vss 10k
 Ren en vss 1meg
+* the slow nodes that the bench's settled start hands over: resistors to vdd, modelling nothing
+Rgp gp vdd 1meg
+Rgn gn vdd 1meg
+Rvb vb vdd 1meg
+Rtl tl vdd 1meg
 .ends vco_buf
 .subckt bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas
 Ivco vdd ib_vco 50u

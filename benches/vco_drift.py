@@ -21,29 +21,38 @@ buffer, as the top wires it, its other current outputs into 10 kohm), the VCO, i
 40 fF a side, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V, vdd/2, vdd - 0.3 V),
 -40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO. The temperature is set by
 rewriting the .temp line of $SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice
-fails, the settle run does not oscillate, or any frequency or bias current is missing.
+fails, a settle run does not oscillate, or any frequency or bias current is missing.
 
-Settled start (design review R31): each deck starts every point from the settle run of its own temperature
-(settle: band 7 at vmid; its operating point, 4 ns from it, and one 7 ns run; about 11 ns of simulation a deck).
+Settled start (design review R31): each deck starts every point from the settle runs of its own temperature
+(settle: bands 0 and 15 at vmid; each its operating point, 4 ns from it, and one 7 ns run; about 22 ns of
+simulation a deck); a band between them takes the straight line in band code between their hand-overs (hand_over).
 It hands over, by .ic, every internal node of the VCO and its buffer but the banks' bottom plates and their bias
-(the AC-coupled varactor and buffer gates, their ladders, the mirror and tail nodes) and the centre tap and ib
-nets; not the tank, the coil or the bias cell. The AC-coupled gates start raised by the shortfall that the grown
-swing's rectified charge gives their mean over a window (settle's docstring), so that a point reads the state
-the chain settles in, where a run grown from the operating point reads the ladders about 50 mV low, recovering over
-tens of ns. Measured at tt (band 7, vmid, development runs outside the tree): from the operating point, 6.391 GHz
-at 3 to 9 ns, 6.367 at 52 to 58 ns, still falling; from this hand-over 6.3656 at 2 to 5 ns and 6.3650 at 16 to
-19 ns. One settle run serves every band: bands 0 and 15 at vint 0.3 V and vdd - 0.3 V from band 7's hand-over
-move under 0.5 MHz between their 5 ns and 16 ns windows (1.4 MHz from 2 ns at band 15, 0.3 V).
+(the AC-coupled varactor and buffer gates, their ladders, the mirror and tail nodes, the enables) and the centre
+tap and ib nets; not the tank, the coil or the bias cell. The AC-coupled gates start raised by the shortfall that
+the grown swing's rectified charge gives their mean over a window (settle's docstring), so that a point reads the
+state the chain settles in, where a run grown from the operating point reads the ladders about 50 mV low,
+recovering over tens of ns. Measured at tt (development runs outside the tree): band 7 at vmid from the operating
+point 6.391 GHz at 3 to 9 ns, 6.367 at 52 to 58 ns, 6.3652 at 94 to 98 ns; from band 7's own hand-over 6.3656 at
+2 to 5 ns and 6.3650 at 16 to 19 ns. Why two settle runs, not one (the vco bench's single run on band 7 reads
+within 3 MHz at tt): at -40 and 105 C band 7's hand-over left the end bands 3 to 5 MHz off, of opposite sign at
+the two temperatures, and a drift is their difference. Against 100 ns runs from the operating point at tt's
+process (read over 94 to 98 ns, the ladders within 2.5 mV of their operating point), band 0 at vmid reads 6977.0
+MHz at -40 C and 6894.4 at 105 C (drift 82.7 MHz), band 15 5858.7 and 5823.9 (34.7): with band 7's hand-over the
+bench read 6980.2 / 6891.2 (drift 89.0) and 5853.9 / 5825.3 (28.6); with the two settle runs 6976.4 / 6893.7 (82.7)
+and 5861.6 / 5824.4 (37.2, band 15 at -40 C still 3 MHz high); from the operating point (CI's run of d0b5107)
+band 0 drifted 95.5 MHz.
 Each point is a kicked 7 ns run (it was 11.2 ns): frequency over 24 cycles from the 12th to the 36th rising
 zero crossing of v(tp) - v(tn) (it was 40 cycles from the 20th), the bias currents over the same window (they were
-over 7 to 11.2 ns). 80 x 11.2 = 896 ns of simulation before, 3 x 11 + 80 x 7 = 593 ns now.
+over 7 to 11.2 ns). 80 x 11.2 = 896 ns of simulation before, 6 x 11 + 80 x 7 = 626 ns now.
 The window caps the lowest frequency a point can show: below about 5.15 GHz there is no 36th crossing in 7 ns,
 and the bench stops with the point's frequency missing.
-What it changed at tt (CI's run of d0b5107 before, build/sim-svd1-tt after, a development run): drift_room_mhz
--47.92 -> -32.51, drift_room_side_mhz -80.93 -> -58.61, band 0's drift (the largest) 95.5 -> 89.0 MHz: the runs
-from the operating point read each band high by an amount that itself moved with temperature; the bias cell's
-currents as before (50.15, 39.03 and 66.20 uA into the VCO at 27, -40 and 105 C); wall time 5.7 minutes at tt (7.2 to 8.0
-a corner in CI's run of d0b5107).
+What it changed (CI's run of d0b5107 before; build/sim-svd2-tt, -ss_hot, -ff_cold after, development runs): at tt
+drift_room_mhz -47.92 -> -26.57, drift_room_side_mhz -80.93 -> -52.57, drift_max_mhz 95.5 -> 82.7 (band 0), the
+worst band 0 -> 1; at ss_hot -27.03 -> -19.07 and -55.88 -> -44.22; at ff_cold -54.75 -> -30.00 and -86.61 ->
+-52.10. The runs from the operating point read each band high by an amount that itself moved with temperature.
+The bias cell's currents as before (50.15, 39.03 and 66.20 uA into the VCO at 27, -40 and 105 C at tt). Wall time
+6.7 / 5.3 / 6.1 minutes at tt / ss_hot / ff_cold on a machine loaded with other runs (7.2 to 8.0 a corner in CI's
+run of d0b5107).
 
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """
@@ -61,7 +70,7 @@ TEMPS = (-40, 105)
 BANDS = range(16)
 STOP = "7n"            # a point's run: its window is the 12th to the 36th rising crossing (24 cycles)
 RISE = (12, 36)
-SETTLE_BAND = 7        # the settle run's band (about mid-range at every corner), at vmid
+SETTLE_BANDS = (0, 15)  # the settle runs' bands (the ends), at vmid; a band between them takes the straight line
 STAGE1 = (2.5e-9, 4e-9)  # settle stage 1 runs 4 ns from the operating point; the fast nodes' means over this span
 # the AC-coupled gates and their ladders (VCO varactors A, P and B; the buffer's inputs): they settle at their
 # operating point, and start at it raised by the shortfall of their mean over the settle run's window
@@ -89,16 +98,31 @@ def band_params(vdd, band, vint):
             f"alterparam pvi = {vint:.4f}\n")
 
 
-def deck_text(header, netlist, vdd, points, subckts, ic):
-    """The points' deck: each point a reset and a 7 ns run from the settled hand-over IC ({node: volts})."""
+def hand_over(ends, band):
+    """{node: volts} for BAND from the settle runs' hand-overs ENDS ({settle band: {node: volts}}): the straight
+    line in band code between the two settle bands."""
+    (b0, h0), (b1, h1) = sorted(ends.items())
+    return {n: h0[n] + (h1[n] - h0[n]) * (band - b0) / (b1 - b0) for n in h0}
+
+
+def deck_text(header, netlist, vdd, points, subckts, ends):
+    """The points' deck: each point a reset and a 7 ns run from its band's settled hand-over (hand_over of ENDS),
+    given by an .ic whose values are parameters, set by alterparam before each reset."""
     r1, r2 = RISE
-    lines = [chain_text(header, netlist, subckts, f"{len(points)} points, settled start") + ic_card(ic)
+    nodes = sorted(next(iter(ends.values())))
+    card = ic_card({n: 0.0 for n in nodes})
+    for j, n in enumerate(nodes):
+        card = card.replace(f"v({n})=0.00000", f"v({n})={{ic{j}}}", 1)
+    lines = [chain_text(header, netlist, subckts, f"{len(points)} points, settled start")
+             + ".param " + " ".join(f"ic{j}=0" for j in range(len(nodes))) + "\n" + card
              + """.save v(dd) i(Vmiv) i(Vmib)
 .control
 set num_threads=1
 """]
     for name, band, vint in points:
+        ic = hand_over(ends, band)
         lines.append(band_params(vdd, band, vint)
+                     + "".join(f"alterparam ic{j} = {ic[n]:.5f}\n" for j, n in enumerate(nodes))
                      + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet ivu = 0\nlet ibuu = 0\n"
                      f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t2 when v(dd)=0 rise={r2}\n"
                      f"if (t2 > t1) & (t1 > 0)\n  let fq = {r2 - r1}/(t2 - t1)/1e6\n"
@@ -133,9 +157,9 @@ def node_rows(folder, name, count):
     return [r[0] for r in rows], [[r[2 * j + 3] for r in rows] for j in range(count)]
 
 
-def settle(folder, tag, header, netlist, vdd, subckts):
+def settle(folder, tag, header, netlist, vdd, subckts, band):
     """The settled start of one deck (design review R31): {node: volts} for .ic, from a settle run on band
-    SETTLE_BAND at vint = vdd/2. Stage 1: the operating point, then 4 ns from it; the nodes outside GATES (centre tap,
+    BAND at vint = vdd/2. Stage 1: the operating point, then 4 ns from it; the nodes outside GATES (centre tap,
     mirrors, tails; they follow the swing within a ns) take their means over STAGE1. Stage 2: a point's own 7 ns run
     from the gates' operating point and stage 1's other nodes; every node's mean over the point's window (12th to
     36th rising crossing). The gates settle at their operating point (their bias resistors carry no mean current),
@@ -144,10 +168,11 @@ def settle(folder, tag, header, netlist, vdd, subckts):
     value. The other nodes start at their stage-2 means."""
     nodes = slow_nodes(subckts)
     saves = " ".join(f"v({n})" for n in nodes)
+    tag = f"{tag}_b{band}"
     name = f"settle1_{tag}"
     ops = "".join(f"let x = v({n})\necho \"op {n} = $&x\"\n" for n in nodes)
-    text = (chain_text(header, netlist, subckts, f"settle stage 1, band {SETTLE_BAND} at vmid")
-            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, SETTLE_BAND, vdd / 2)
+    text = (chain_text(header, netlist, subckts, f"settle stage 1, band {band} at vmid")
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, band, vdd / 2)
             + f"reset\nop\n{ops}destroy all\nreset\ntran 3p 4n 0 3p\nwrdata {name}_nodes.dat v(dd) {saves}\n"
             + ".endc\n.end\n")
     out = run_ngspice(text, name, folder)
@@ -158,8 +183,8 @@ def settle(folder, tag, header, netlist, vdd, subckts):
     ic = {n: op[n] if n in GATES else mean_over(t, cols[j], *STAGE1) for j, n in enumerate(nodes)}
     name = f"settle2_{tag}"
     r1, r2 = RISE
-    text = (chain_text(header, netlist, subckts, f"settle stage 2, band {SETTLE_BAND} at vmid") + ic_card(ic)
-            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, SETTLE_BAND, vdd / 2)
+    text = (chain_text(header, netlist, subckts, f"settle stage 2, band {band} at vmid") + ic_card(ic)
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, band, vdd / 2)
             + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet t3 = 0\nlet sw = 0\n"
             f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t3 when v(dd)=0 rise={r2 - 8}\n"
             f"meas tran t2 when v(dd)=0 rise={r2}\nif (t2 > t3) & (t3 > t1) & (t1 > 0)\n"
@@ -170,14 +195,14 @@ def settle(folder, tag, header, netlist, vdd, subckts):
     win = re.search(r"(?m)^window (\S+) (\S+) (\S+)\s*$", out)
     t1, t2, swing = (float(x) for x in win.groups()) if win else (0.0, 0.0, 0.0)
     if not (t2 > t1 > 0 and swing >= 0.1):
-        raise BenchError(f"{name}: band {SETTLE_BAND} does not oscillate over the settle run's window "
+        raise BenchError(f"{name}: band {band} does not oscillate over the settle run's window "
                          f"(crossings at {t1:.4g} and {t2:.4g} s, swing {swing:.3g} V)")
     t, cols = node_rows(folder, name, len(nodes))
     hand = {}
     for j, n in enumerate(nodes):
         m = mean_over(t, cols[j], t1, t2)
         hand[n] = 2 * op[n] - m if n in GATES else m
-    print(f"settle {tag}: band {SETTLE_BAND} at vmid {(r2 - r1) / (t2 - t1) / 1e6:.2f} MHz over its window; "
+    print(f"settle {tag}: band {band} at vmid {(r2 - r1) / (t2 - t1) / 1e6:.2f} MHz over its window; "
           + ", ".join(f"{n} {op[n]:.4f}/{hand[n]:.4f}" for n in ("xv.vga", "xv.ga1", "xv.vgb", "xb.vb", "ct"))
           + " V (operating point / start)", flush=True)
     return hand
@@ -196,15 +221,15 @@ def main():
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         f = {}
         corner_pts = [(f"f_c_b{b}_v{i}", b, v) for b in BANDS for i, v in enumerate((0.3, vdd / 2, vdd - 0.3))]
-        ic = settle(folder, "c", header, netlist, vdd, subckts)
-        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts, ic)))
+        ends = {b: settle(folder, "c", header, netlist, vdd, subckts, b) for b in SETTLE_BANDS}
+        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts, ends)))
         for temp in TEMPS:
             hfile = folder / f"header_{temp}.spice"
             hfile.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", head))
             tag = "m40" if temp < 0 else f"p{temp}"
             pts = [(f"f_{tag}_b{b}", b, vdd / 2) for b in BANDS]
-            ic = settle(folder, tag, hfile, netlist, vdd, subckts)
-            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts, ic)))
+            ends = {b: settle(folder, tag, hfile, netlist, vdd, subckts, b) for b in SETTLE_BANDS}
+            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts, ends)))
         need = [p[0] for p in corner_pts] + [f"f_{t}_b{b}" for t in ("m40", "p105") for b in BANDS]
         need += [f"i{n[1:]}_{c}" for n in need for c in ("vco", "buf")]
         missing = [n for n in need if f.get(n, 0) <= 0]

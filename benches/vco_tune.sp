@@ -26,7 +26,11 @@
 * (this bench 6.3654, before 6.3907), band 15 at vint 0.3 V (fmin) 5.7633 (5.7620, before 5.7850), band 0 at
 * vdd - 0.3 V (fmax) 7.0217 (7.0188, before 7.0336): within +0.2 / -1.3 / -2.9 MHz, where the runs from the
 * operating point read +25.5 / +21.7 / +11.9 MHz high. A settle run at the point's own vint took the fmax point
-* to -1.0 MHz (a development run); not taken: three settle runs for under 2 MHz. ngspice 45 applies the .ic's
+* to -1.0 MHz (a development run); not taken: three settle runs for under 2 MHz. Nor two on bands 0 and 15 with
+* the straight line between them, which the vco_drift bench takes (there a drift is the difference of two
+* temperatures' residuals, of opposite sign with band 7's hand-over): at tt its corner deck read band 7 at vmid
+* +1.4 MHz (against +0.2 here), band 15 at 0.3 V +0.3 (-1.3), band 0 at vdd - 0.3 V -2.5 (-2.9): no gain on the
+* rows (build/sim-svd2-tt). ngspice 45 applies the .ic's
 * parameters as alterparam last set them before the reset (checked: v(ct) at t = 0 is the value set).
 * Windows, before and after this settled start: each point ran 11.2 ns and read 40 cycles from the 20th rising
 * crossing, its swing from the 50th to the 60th, its supplies over 7 to 10.5 ns; now 7 ns, 24 cycles from the

@@ -64,6 +64,10 @@
 * gives only the slow nodes, never the tank: a tank that cannot start or hold its swing still dies from the same
 * kick. A settle run that does not oscillate (the same swing test), or a handed-over node that the operating point
 * does not give (it would leave that .ic ignored), withholds every summary figure.
+* Checked at tt on the transistor cells (development runs of this deck outside the tree, bands 14 and 15 only, band
+* 15 given 20, 9 or 6 mS of extra loss across its tank): from the settled start all five band-15 points read dead,
+* with no 12th crossing at 20 and 9 mS and a ring-down to a few uV by the 28th crossing at 6 mS; band 14 measured
+* as in the full run; the summary was withheld.
 .options method=trap
 * run settings, changed by alterparam and a reset before each run, so every run solves its own
 * operating point from scratch (with alter alone, ngspice started a run from the last run's state and

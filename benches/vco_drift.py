@@ -15,14 +15,44 @@ process, vdd and passives. Printed (MHz):
     drift_max_mhz        largest drift_b; drift_bN_mhz, room_bN_mhz per band; worst_band
     ib_vco_ua, ib_buf_ua the bias cell's currents into the VCO's and the buffer's ib pins, mean over the points at
                          the corner's temperature; ib_vco_m40_ua, ib_buf_m40_ua, ib_vco_p105_ua, ib_buf_p105_ua
-                         the same at -40 and 105 C (each mean over 7 to 11.2 ns of a run)
+                         the same at -40 and 105 C (each mean over a point's window)
 The circuit is the vco bench's (benches/vco_tune.sp): the bias cell (its ib_vco and ib_buf into the VCO and the
 buffer, as the top wires it, its other current outputs into 10 kohm), the VCO, its coil and the CML buffer into
 40 fF a side, vprop = vdd/2. Three decks: the corner's temperature (16 bands x vint 0.3 V, vdd/2, vdd - 0.3 V),
--40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO; each point is a kicked
-11.2 ns run, frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn). The temperature is set by
+-40 C and 105 C (16 bands at vdd/2), the bias cell at the same temperature as the VCO. The temperature is set by
 rewriting the .temp line of $SIGNOFF_HEADER; nothing else of the corner changes. It exits non-zero when ngspice
-fails or any frequency or bias current is missing.
+fails, a settle run does not oscillate, or any frequency or bias current is missing.
+
+Settled start (design review R31): each deck starts every point from the settle runs of its own temperature
+(settle: bands 0 and 15 at vmid; each its operating point, 4 ns from it, and one 7 ns run; about 22 ns of
+simulation a deck); a band between them takes the straight line in band code between their hand-overs (hand_over).
+It hands over, by .ic, every internal node of the VCO and its buffer but the banks' bottom plates and their bias
+(the AC-coupled varactor and buffer gates, their ladders, the mirror and tail nodes, the enables) and the centre
+tap and ib nets; not the tank, the coil or the bias cell. The AC-coupled gates start raised by the shortfall that
+the grown swing's rectified charge gives their mean over a window (settle's docstring), so that a point reads the
+state the chain settles in, where a run grown from the operating point reads the ladders about 50 mV low,
+recovering over tens of ns. Measured at tt (development runs outside the tree): band 7 at vmid from the operating
+point 6.391 GHz at 3 to 9 ns, 6.367 at 52 to 58 ns, 6.3652 at 94 to 98 ns; from band 7's own hand-over 6.3656 at
+2 to 5 ns and 6.3650 at 16 to 19 ns. Why two settle runs, not one (the vco bench's single run on band 7 reads
+within 3 MHz at tt): at -40 and 105 C band 7's hand-over left the end bands 3 to 5 MHz off, of opposite sign at
+the two temperatures, and a drift is their difference. Against 100 ns runs from the operating point at tt's
+process (read over 94 to 98 ns, the ladders within 2.5 mV of their operating point), band 0 at vmid reads 6977.0
+MHz at -40 C and 6894.4 at 105 C (drift 82.7 MHz), band 15 5858.7 and 5823.9 (34.7): with band 7's hand-over the
+bench read 6980.2 / 6891.2 (drift 89.0) and 5853.9 / 5825.3 (28.6); with the two settle runs 6976.4 / 6893.7 (82.7)
+and 5861.6 / 5824.4 (37.2, band 15 at -40 C still 3 MHz high); from the operating point (CI's run of d0b5107)
+band 0 drifted 95.5 MHz.
+Each point is a kicked 7 ns run (it was 11.2 ns): frequency over 24 cycles from the 12th to the 36th rising
+zero crossing of v(tp) - v(tn) (it was 40 cycles from the 20th), the bias currents over the same window (they were
+over 7 to 11.2 ns). 80 x 11.2 = 896 ns of simulation before, 6 x 11 + 80 x 7 = 626 ns now.
+The window caps the lowest frequency a point can show: below about 5.15 GHz there is no 36th crossing in 7 ns,
+and the bench stops with the point's frequency missing.
+What it changed (CI's run of d0b5107 before; build/sim-svd2-tt, -ss_hot, -ff_cold after, development runs): at tt
+drift_room_mhz -47.92 -> -26.57, drift_room_side_mhz -80.93 -> -52.57, drift_max_mhz 95.5 -> 82.7 (band 0), the
+worst band 0 -> 1; at ss_hot -27.03 -> -19.07 and -55.88 -> -44.22; at ff_cold -54.75 -> -30.00 and -86.61 ->
+-52.10. The runs from the operating point read each band high by an amount that itself moved with temperature.
+The bias cell's currents as before (50.15, 39.03 and 66.20 uA into the VCO at 27, -40 and 105 C at tt). Wall time
+6.7 / 5.3 / 6.1 minutes at tt / ss_hot / ff_cold on a machine loaded with other runs (7.2 to 8.0 a corner in CI's
+run of d0b5107).
 
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """
@@ -33,15 +63,23 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
+from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 TEMPS = (-40, 105)
 BANDS = range(16)
+STOP = "7n"            # a point's run: its window is the 12th to the 36th rising crossing (24 cycles)
+RISE = (12, 36)
+SETTLE_BANDS = (0, 15)  # the settle runs' bands (the ends), at vmid; a band between them takes the straight line
+STAGE1 = (2.5e-9, 4e-9)  # settle stage 1 runs 4 ns from the operating point; the fast nodes' means over this span
+# the AC-coupled gates and their ladders (VCO varactors A, P and B; the buffer's inputs): they settle at their
+# operating point, and start at it raised by the shortfall of their mean over the settle run's window
+GATES = ("xv.ga1", "xv.ga2", "xv.gb1", "xv.gb2", "xv.vga", "xv.vgb", "xb.gp", "xb.gn", "xb.vb")
 
 
-def deck_text(header, netlist, vdd, points, subckts):
-    lines = [f"""* vco_drift: {len(points)} points
+def chain_text(header, netlist, subckts, title):
+    """The deck's lines before .control: the chain with its band bits and vint on parameters."""
+    return f"""* vco_drift: {title}
 {vco_chain(header, netlist, subckts, port_nets, "{vdd}", "{vdd/2}")}* run settings, changed by alterparam and a reset before each run: every run solves its own operating
 * point from scratch (alter alone let ngspice start from the last run's state and find a false one)
 .param pb0=0 pb1=0 pb2=0 pb3=0 pvi=0.6
@@ -51,19 +89,46 @@ Vs1 b1 0 {{pb1}}
 Vs2 b2 0 {{pb2}}
 Vs3 b3 0 {{pb3}}
 .options method=trap
-.save v(dd) i(Vmiv) i(Vmib)
+"""
+
+
+def band_params(vdd, band, vint):
+    return (f"alterparam pb0 = {vdd * (band & 1)}\nalterparam pb1 = {vdd * ((band >> 1) & 1)}\n"
+            f"alterparam pb2 = {vdd * ((band >> 2) & 1)}\nalterparam pb3 = {vdd * ((band >> 3) & 1)}\n"
+            f"alterparam pvi = {vint:.4f}\n")
+
+
+def hand_over(ends, band):
+    """{node: volts} for BAND from the settle runs' hand-overs ENDS ({settle band: {node: volts}}): the straight
+    line in band code between the two settle bands."""
+    (b0, h0), (b1, h1) = sorted(ends.items())
+    return {n: h0[n] + (h1[n] - h0[n]) * (band - b0) / (b1 - b0) for n in h0}
+
+
+def deck_text(header, netlist, vdd, points, subckts, ends):
+    """The points' deck: each point a reset and a 7 ns run from its band's settled hand-over (hand_over of ENDS),
+    given by an .ic whose values are parameters, set by alterparam before each reset."""
+    r1, r2 = RISE
+    nodes = sorted(next(iter(ends.values())))
+    card = ic_card({n: 0.0 for n in nodes})
+    for j, n in enumerate(nodes):
+        card = card.replace(f"v({n})=0.00000", f"v({n})={{ic{j}}}", 1)
+    lines = [chain_text(header, netlist, subckts, f"{len(points)} points, settled start")
+             + ".param " + " ".join(f"ic{j}=0" for j in range(len(nodes))) + "\n" + card
+             + """.save v(dd) i(Vmiv) i(Vmib)
 .control
 set num_threads=1
 """]
     for name, band, vint in points:
-        lines.append(f"alterparam pb0 = {vdd * (band & 1)}\nalterparam pb1 = {vdd * ((band >> 1) & 1)}\n"
-                     f"alterparam pb2 = {vdd * ((band >> 2) & 1)}\nalterparam pb3 = {vdd * ((band >> 3) & 1)}\n"
-                     f"alterparam pvi = {vint:.4f}\nreset\ntran 3p 11.2n 0 3p\nlet t1 = 0\nlet t2 = 0\n"
-                     f"meas tran t1 when v(dd)=0 rise=20\nmeas tran t2 when v(dd)=0 rise=60\n"
-                     f"if t2 > t1\n  let fq = 40/(t2 - t1)/1e6\nelse\n  let fq = 0\nend\n"
+        ic = hand_over(ends, band)
+        lines.append(band_params(vdd, band, vint)
+                     + "".join(f"alterparam ic{j} = {ic[n]:.5f}\n" for j, n in enumerate(nodes))
+                     + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet ivu = 0\nlet ibuu = 0\n"
+                     f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t2 when v(dd)=0 rise={r2}\n"
+                     f"if (t2 > t1) & (t1 > 0)\n  let fq = {r2 - r1}/(t2 - t1)/1e6\n"
+                     f"  meas tran iv avg i(Vmiv) from=$&t1 to=$&t2\n  meas tran ibu avg i(Vmib) from=$&t1 to=$&t2\n"
+                     f"  let ivu = iv*1e6\n  let ibuu = ibu*1e6\nelse\n  let fq = 0\nend\n"
                      f"echo \"{name} = $&fq\"\n"
-                     f"meas tran iv avg i(Vmiv) from=7n to=11.2n\nmeas tran ibu avg i(Vmib) from=7n to=11.2n\n"
-                     f"let ivu = iv*1e6\nlet ibuu = ibu*1e6\n"
                      f"echo \"i{name[1:]}_vco = $&ivu\"\necho \"i{name[1:]}_buf = $&ibuu\"\ndestroy all\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
@@ -72,6 +137,75 @@ set num_threads=1
 def run(folder, tag, text):
     out = run_ngspice(text, tag, folder)
     return {k: float(v) for k, v in re.findall(r"(?m)^([fi]_\w+) = ([-+0-9.eE]+)\s*$", out)}
+
+
+def slow_nodes(subckts):
+    """The nodes a settle run hands on: every internal node of the VCO and its buffer (the AC-coupled gates, their
+    ladders, the mirror and tail nodes, the enables) and the chain's centre tap and ib nets; not the banks' bottom
+    plates and their bias (spice.BANK_NODE), which follow each point's own band, nor the bias cell's nodes (its PMOS mirror
+    gate held its operating point within 0.01 mV over a 60 ns run at tt), nor the coil's or the tank's."""
+    return inner_nodes(subckts, {"xv": "vco", "xb": "vco_buf"}) + ["ct", "ibv", "ibb"]
+
+
+def node_rows(folder, name, count):
+    """wrdata's columns (t, v(dd), then each node) of NAME_nodes.dat, as lists; BenchError when unreadable."""
+    data = Path(folder) / f"{name}_nodes.dat"
+    rows = [[float(w) for w in line.split()] for line in data.read_text().split("\n") if line.strip()] \
+        if data.exists() else []
+    if len(rows) < 100 or any(len(r) != 2 * (count + 1) for r in rows):
+        raise BenchError(f"{name}: node voltages unreadable ({len(rows)} rows)")
+    return [r[0] for r in rows], [[r[2 * j + 3] for r in rows] for j in range(count)]
+
+
+def settle(folder, tag, header, netlist, vdd, subckts, band):
+    """The settled start of one deck (design review R31): {node: volts} for .ic, from a settle run on band
+    BAND at vint = vdd/2. Stage 1: the operating point, then 4 ns from it; the nodes outside GATES (centre tap,
+    mirrors, tails; they follow the swing within a ns) take their means over STAGE1. Stage 2: a point's own 7 ns run
+    from the gates' operating point and stage 1's other nodes; every node's mean over the point's window (12th to
+    36th rising crossing). The gates settle at their operating point (their bias resistors carry no mean current),
+    but the rectified charge of the grown swing holds their mean below it over the window until the ladders
+    recover (tens of ns): each starts at 2 op - mean, so that its mean over a point's window sits at its settled
+    value. The other nodes start at their stage-2 means."""
+    nodes = slow_nodes(subckts)
+    saves = " ".join(f"v({n})" for n in nodes)
+    tag = f"{tag}_b{band}"
+    name = f"settle1_{tag}"
+    ops = "".join(f"let x = v({n})\necho \"op {n} = $&x\"\n" for n in nodes)
+    text = (chain_text(header, netlist, subckts, f"settle stage 1, band {band} at vmid")
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, band, vdd / 2)
+            + f"reset\nop\n{ops}destroy all\nreset\ntran 3p 4n 0 3p\nwrdata {name}_nodes.dat v(dd) {saves}\n"
+            + ".endc\n.end\n")
+    out = run_ngspice(text, name, folder)
+    op = {n: float(v) for n, v in re.findall(r"(?m)^op (\S+) = ([-+0-9.eE]+)\s*$", out)}
+    if set(op) != set(nodes):
+        raise BenchError(f"{name}: no operating point for {', '.join(sorted(set(nodes) - set(op)))}")
+    t, cols = node_rows(folder, name, len(nodes))
+    ic = {n: op[n] if n in GATES else mean_over(t, cols[j], *STAGE1) for j, n in enumerate(nodes)}
+    name = f"settle2_{tag}"
+    r1, r2 = RISE
+    text = (chain_text(header, netlist, subckts, f"settle stage 2, band {band} at vmid") + ic_card(ic)
+            + f".save v(dd) {saves}\n.control\nset num_threads=1\n" + band_params(vdd, band, vdd / 2)
+            + f"reset\ntran 3p {STOP} 0 3p\nlet t1 = 0\nlet t2 = 0\nlet t3 = 0\nlet sw = 0\n"
+            f"meas tran t1 when v(dd)=0 rise={r1}\nmeas tran t3 when v(dd)=0 rise={r2 - 8}\n"
+            f"meas tran t2 when v(dd)=0 rise={r2}\nif (t2 > t3) & (t3 > t1) & (t1 > 0)\n"
+            f"  meas tran dmax max v(dd) from=$&t3 to=$&t2\n  meas tran dmin min v(dd) from=$&t3 to=$&t2\n"
+            f"  let sw = (dmax - dmin)/2\nend\necho \"window $&t1 $&t2 $&sw\"\n"
+            f"wrdata {name}_nodes.dat v(dd) {saves}\n.endc\n.end\n")
+    out = run_ngspice(text, name, folder)
+    win = re.search(r"(?m)^window (\S+) (\S+) (\S+)\s*$", out)
+    t1, t2, swing = (float(x) for x in win.groups()) if win else (0.0, 0.0, 0.0)
+    if not (t2 > t1 > 0 and swing >= 0.1):
+        raise BenchError(f"{name}: band {band} does not oscillate over the settle run's window "
+                         f"(crossings at {t1:.4g} and {t2:.4g} s, swing {swing:.3g} V)")
+    t, cols = node_rows(folder, name, len(nodes))
+    hand = {}
+    for j, n in enumerate(nodes):
+        m = mean_over(t, cols[j], t1, t2)
+        hand[n] = 2 * op[n] - m if n in GATES else m
+    print(f"settle {tag}: band {band} at vmid {(r2 - r1) / (t2 - t1) / 1e6:.2f} MHz over its window; "
+          + ", ".join(f"{n} {op[n]:.4f}/{hand[n]:.4f}" for n in ("xv.vga", "xv.ga1", "xv.vgb", "xb.vb", "ct"))
+          + " V (operating point / start)", flush=True)
+    return hand
 
 
 def main():
@@ -87,13 +221,15 @@ def main():
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         f = {}
         corner_pts = [(f"f_c_b{b}_v{i}", b, v) for b in BANDS for i, v in enumerate((0.3, vdd / 2, vdd - 0.3))]
-        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts)))
+        ends = {b: settle(folder, "c", header, netlist, vdd, subckts, b) for b in SETTLE_BANDS}
+        f.update(run(folder, "corner_temp", deck_text(header, netlist, vdd, corner_pts, subckts, ends)))
         for temp in TEMPS:
             hfile = folder / f"header_{temp}.spice"
             hfile.write_text(re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", head))
             tag = "m40" if temp < 0 else f"p{temp}"
             pts = [(f"f_{tag}_b{b}", b, vdd / 2) for b in BANDS]
-            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts)))
+            ends = {b: settle(folder, tag, hfile, netlist, vdd, subckts, b) for b in SETTLE_BANDS}
+            f.update(run(folder, f"temp_{tag}", deck_text(hfile, netlist, vdd, pts, subckts, ends)))
         need = [p[0] for p in corner_pts] + [f"f_{t}_b{b}" for t in ("m40", "p105") for b in BANDS]
         need += [f"i{n[1:]}_{c}" for n in need for c in ("vco", "buf")]
         missing = [n for n in need if f.get(n, 0) <= 0]

@@ -11,12 +11,12 @@ The least ILFD swing (design review R28) is measured here at the corner, before 
 coil, buffer, wired by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for
 cell ilfd) with coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the
 divider's into the toggle flop's clock load, 25 fF, and its dummy), vint at VINT_SWING = 0.3 V on VCO and ILFD
-alike, vprop at vdd/2, the ILFD's bias from the bias cell's ib_ilfd. One run a candidate band, with its ILFD code
-from the joint table model/table.csv, 30 ns at 50 steps a 6.4 GHz cycle from the cells' own operating point (the
-AC-coupled gates at their DC; the VCO from a kick, the ILFD's tank 40 mV apart), read over its last 2 ns (4 to 6
-whole ILFD cycles): the run must divide by 2 there (every ILFD cycle holds two VCO cycles, f_vco / f_ilfd within 0.1 %
-of 2), and the band's swing a side is the least over those cycles and both sides of half the peak to peak of
-v(op) and of v(on). The converter is then driven at the least of them over the candidates.
+alike, vprop at vdd/2, the ILFD's bias from the bias cell's ib_ilfd. Each candidate band runs with its ILFD code
+from the joint table model/table.csv, 50 steps a 6.4 GHz cycle, from the settled start below (the VCO from a kick,
+the ILFD's tank 40 mV apart about vdd/2), and is read over its last WIN_NS = 2 ns (4 to 6 whole ILFD cycles): the
+run must divide by 2 there (every ILFD cycle holds two VCO cycles, f_vco / f_ilfd within 0.1 % of 2), and the band's
+swing a side is the least over those cycles and both sides of half the peak to peak of v(op) and of v(on). The
+converter is then driven at the least of them over the candidates.
     Candidates: bands 0, 7 and 15 (the top, the middle and the bottom of the range), not all 16, to keep the bench
 short: at tt the swing falls steadily from the top band to the bottom (0.32 / 0.31 / 0.30 V a side on bands 0, 7,
 15 after 37 ns in development runs at vint 0.3 V), falling with the band's frequency and ILFD code, so the
@@ -25,14 +25,33 @@ bottom band sets it and the other two show the trend at each corner. The bench's
 ff_cold (build/sim-div-2-tt, build/sim-divmm-2 (its nominal), build/sim-div-2-ff_cold). Bands 1 to 6 and 8 to 14
 are not run: a corner whose least swing lay on one of them would not be seen. vint 0.3 V: at band 7 it gave the least
 swing of 0.3 / 0.6 / 0.9 V (0.304 / 0.311 / 0.309 V after 28 ns, development runs at tt).
-    Window: the ILFD's bias networks (the varactor gates' 21 kohm and 600 fF, about 13 ns; the tank's common-mode
-sense and the injector's gate) are not settled at 30 ns: the swing still grows by about 1 mV a ns there (band 7 at
-tt: 0.27 V at 4 ns, 0.30 V at 30 ns, 0.317 V from 70 to 80 ns in an 80 ns development run), so the reading lies
-about 4 % under the settled swing, on the converter's hard side. A start nearer the settled state, every node's mean over a settled run's last cycles given
-by .ic, did not start (time step too small at the first time point), so each run grows its own bias: about 30 s
-of a run at tt. Printed: ilfd_swing_min_v, ilfd_swing_band, ilfd_swing_code, ilfd_swing_max_v (the largest of the
-candidates' least swings), ilfd_swing_drift_mv (the largest change of a band's least swing between the window's
-halves), swing_wall_s, and a line a band.
+    Settled start (design review R31). The slow nodes (slow_nodes: the deck's ct, ibv, ibb, ibi and every internal
+node of the VCO, buffer, ILFD and both converters, the AC-coupled gates, bias and mirror nodes and centre taps; not
+the tanks, the outputs or the banks' bottom plates and their bias, which follow each run's own band or code) start
+from voltages handed over by .ic, in three steps:
+    settle  band SETTLE_BAND (15, the band that sets the least swing at every corner so far) and its code from the
+            cells' operating point, SETTLE_NS = 60 ns; S = each slow node's mean over the whole ILFD cycles of its
+            last 4 ns;
+    probes  the same band, RUN_NS = 6 ns, first from S; M = each slow node's mean over the whole ILFD cycles of
+            its read window (4 to 6 ns). M - S is the start's own offset: the tanks start from rest, and as they
+            grow the common modes of the tanks and of the buffer's outputs move and carry the AC-coupled gates with
+            them through their capacitors (the ILFD's varactor gates rose about 100 mV, its injector gate fell
+            25 mV). The next start is the last one less that offset (ic + S - M); PROBES = 2 such runs;
+    bands   each candidate band from the start that the last probe gave, RUN_NS = 6 ns, read over 4 to 6 ns.
+    What it changed, at tt (development runs outside the tree, one ngspice at a time, build/dev): 100 ns runs from
+the operating point settle at 0.3048 V a side on band 15 and 0.3297 on band 0 (the last 2 ns; each moved 0.5 mV over the
+last 20 ns), where the 30 ns runs that the bench made before read 0.2906 and 0.3155 (4.7 % and 4.3 % under);
+the 60 ns settle run's own last 2 ns read 0.3026 on band 15. Handed over without the probe's correction, S from the
+100 ns run's last 4 ns, band 15 read 0.2959 V at 4 to 8 ns and 0.2967 at 10 to 12 ns (the start's offset: 9 mV
+under the settled swing); with it (M over 6 to 8 ns), 0.3054 at 4 to 6 ns, 0.3045 at 6 to 8, 0.3042 at 8 to 10. Starting the ILFD's tank about its settled common mode
+(0.776 V) in place of vdd/2 read lower still, 0.2919 (the tank falls to its resting common mode first), so the
+kick stays at vdd/2. The bench's own figures before and after are in the module's last paragraph.
+    The start of R31's first attempt, every node's mean by .ic (the tanks and outputs among them), stopped ngspice
+at its first time step; the tanks keep their kick here. Printed: ilfd_swing_min_v, ilfd_swing_band,
+ilfd_swing_code, ilfd_swing_max_v (the largest of the candidates' least swings), ilfd_swing_drift_mv (the largest
+change of a band's least swing between the window's halves), settle_swing_v, probe1_swing_v and probe2_swing_v
+(the settle run's and the probe runs' least swings over their last 2 ns), ilfd_swing_handover_mv (band SETTLE_BAND's least swing from
+the settled start less the settle run's: what the hand-over moved it by), swing_wall_s, and a line a run.
 Then the divider's converter (c2c, the cell that the top instantiates as xc2cd) is driven by an ideal
 differential sine of that least swing a side, common mode 0.6 V (the converter's input is AC-coupled). At 150 mV
 a side, the converter's design minimum, it has no room left under mismatch at ss_hot (3 of 20 samples below 15 %,
@@ -47,8 +66,10 @@ so every check counts input cycles exactly:
       standing still at two crossings running;
     - fb keeps rising to the chirp's end (no more than 19 input cycles after its last rise);
 The chirp's window: 2 ns in reset, 2 ns at f_see (the supply currents), then 76 ns of chirp, about 19 fb periods
-of about 2 % of f_see each, 50 steps a cycle at its top (it needs no settled start: the converter's input
-high-pass settles within a nanosecond, the divider is a logic ring released from reset).
+of about 2 % of f_see each, 50 steps a cycle at its top. It needs no settled start: the sine starts at its
+common mode and the converter's AC-coupled gates (ap, an, cp3, cn3) settle within 1 mV of their means by 4.5 to
+5.7 ns (their high-pass is about 0.3 GHz), before the first fb rise (about 6.5 ns) that starts the checks (a 20 ns development
+run at tt, 0.3048 V a side, each gate's mean over 4 input cycles); the divider is a logic ring released from reset.
 The divider holds up to f_ok, the input frequency at the start of the fb period in which the first check
 failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
     margin_pct       100 (f_ok / f_see - 1)     (project rows div_margin, div_margin_mismatch: min 15)
@@ -75,14 +96,20 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, run_ngspice, signoff_env, vco_chain  # noqa: E402
+from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env, vco_chain  # noqa: E402
 from stress import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_RF = 1 / (6.4e9 * 50)  # the swing runs: 50 steps a 6.4 GHz cycle
 VINT_SWING = 0.3            # V: the swing runs' vint (see above)
 SWING_BANDS = (0, 7, 15)    # the candidate bands: the top, middle and bottom of the range (see above)
-RUN_NS = 30.0               # each swing run (ns) ...
+SETTLE_BAND = 15            # the settle and probe runs' band, with its table code: one of SWING_BANDS (see above)
+SETTLE_NS = 60.0            # the settle run (ns) ...
+SETTLE_AVG_NS = 4.0         # ... its slow nodes' means over the whole ILFD cycles of its last SETTLE_AVG_NS
+SETTLE_CELLS = {"Xv": "vco", "Xb": "vco_buf", "Xi": "ilfd", "Xco": "c2c", "Xcd": "c2c"}
+SETTLE_TOP = ("ct", "ibv", "ibb", "ibi")   # the VCO's centre tap and the three mirror gates, as vco_chain names them
+PROBES = 2                  # probe runs, each correcting the hand-over once (see above)
+RUN_NS = 6.0                # the probe runs and each band's run from the settled start (ns) ...
 WIN_NS = 2.0                # ... read over its last WIN_NS (4 to 6 whole ILFD cycles)
 CM = 0.6                    # V
 T_REL = 2.0e-9              # rstb rises
@@ -140,11 +167,12 @@ def read_table():
     return codes
 
 
-def swing_deck(header, netlist, vdd, subckts, band, code, t_stop, t_read):
+def swing_deck(header, netlist, vdd, subckts, band, code, t_stop, t_read, name, ic=None, nodes=()):
     """The VCO (bias cell, coil, buffer, as vco_chain wires them) injecting the drawn ILFD core with its coil,
     both converters on the ILFD's tank as in the top, vint at VINT_SWING, vprop at vdd/2. v(op), v(on) and
-    v(dd) are written from t_read (swing_bN.dat). The run starts from the cells' own operating point (the
-    AC-coupled gates at their DC), the VCO from vco_chain's kick, the ILFD's tank 40 mV apart (as the lock bench)."""
+    v(dd) are written from t_read (NAME.dat), and with NODES those nodes with v(op) - v(on) first (NAME_nodes.dat).
+    The run starts from the cells' own operating point, or with IC ({node: volts}) from those voltages (.ic, the
+    settled start); the VCO from vco_chain's kick, the ILFD's tank 40 mV apart about vdd/2 (as the lock bench)."""
     ilfd = port_nets("ilfd", subckts["ilfd"][0], {"op": "op", "on": "on", "injp": "injp", "injn": "injn",
                                                   "ljp": "ljp", "ljn": "ljn", "l2p": "l2p", "l2n": "l2n",
                                                   **{f"c{i}": f"c{i}" for i in range(4)}, "vint": "vint",
@@ -157,8 +185,11 @@ def swing_deck(header, netlist, vdd, subckts, band, code, t_stop, t_read):
     lvl = lambda x: f"{vdd if x else 0}"
     bb = "\n".join(f"Vs{i} b{i} 0 {lvl((band >> i) & 1)}" for i in range(4))
     cc = "\n".join(f"Vc{i} c{i} 0 {lvl((code >> i) & 1)}" for i in range(4))
-    start = f".ic v(op)={vdd / 2 + 0.02:.4f} v(on)={vdd / 2 - 0.02:.4f}"
-    save = f"save v(op) v(on) v(dd)\ntran {STEP_RF:.4e} {t_stop:.4e} {t_read:.4e} {STEP_RF:.4e}"
+    start = ic_card({**(ic or {}), "op": vdd / 2 + 0.02, "on": vdd / 2 - 0.02}).rstrip()
+    vecs = " ".join(f"v({n})" for n in nodes)
+    save = f"save v(op) v(on) v(dd) {vecs}\ntran {STEP_RF:.4e} {t_stop:.4e} {t_read:.4e} {STEP_RF:.4e}"
+    if nodes:
+        save += f"\nlet di = v(op) - v(on)\nwrdata {name}_nodes.dat di {vecs}"
     return f"""* div: ILFD swing, VCO band {band}, ILFD code {code}, vint {VINT_SWING} V
 {vco_chain(header, netlist, subckts, port_nets, vdd, f"{vdd / 2:.4f}", ilfd=True)}Vi vint 0 {VINT_SWING}
 {bb}
@@ -181,7 +212,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 {save}
-wrdata swing_b{band}.dat v(op) v(on) v(dd)
+wrdata {name}.dat v(op) v(on) v(dd)
 .endc
 .end
 """
@@ -224,19 +255,72 @@ def swing_read(path, t0, band):
                 second=min(x for a, x in amps if a >= mid), f_vco=fv, f_ilfd=fi, cycles=len(amps))
 
 
+def slow_nodes(subckts):
+    """The nodes the settle run hands on (ngspice's names): SETTLE_TOP and every internal node of the VCO, the
+    buffer, the ILFD and the two converters but the banks' bottom plates and their bias and an extraction's
+    floating wiring nets (spice.inner_nodes, as the ilfd bench's slow_nodes)."""
+    try:
+        return list(SETTLE_TOP) + inner_nodes(subckts, SETTLE_CELLS)
+    except SimFailed as err:
+        raise BenchError(str(err)) from None
+
+
+def node_means(path, nodes, t0):
+    """{node: its mean over the whole ILFD cycles from t0 to the run's end} from a run's NAME_nodes.dat (time,
+    v(op) - v(on), then the nodes); BenchError when the file is missing or short, a node's mean is not finite, or
+    the ILFD does not oscillate there."""
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    t, cols = read_wrdata(path, len(nodes) + 1, least=50)
+    edges = [x for x in crossings(t, cols[0], 0.0) if x >= t0]
+    if len(edges) < 4:
+        raise BenchError(f"the ILFD does not oscillate from {t0 * 1e9:g} ns ({path.name})")
+    out = {}
+    for n, v in zip(nodes, cols[1:]):
+        out[n] = mean_over(t, v, edges[0], edges[-1])
+        if not math.isfinite(out[n]):
+            raise BenchError(f"node {n} has no finite mean ({path.name})")
+    return out
+
+
+def swing_run(folder, header, netlist, vdd, subckts, band, code, name, stop_ns, ic=None, nodes=()):
+    """One swing run of STOP_NS (from the operating point, or from IC by .ic), read over its last WIN_NS: the
+    swing_read reading, and with NODES those nodes' means over the whole ILFD cycles of its last AVG."""
+    for f in (f"{name}.dat", f"{name}_nodes.dat"):
+        if (folder / f).exists():
+            (folder / f).unlink()
+    avg = SETTLE_AVG_NS if ic is None else WIN_NS
+    t_read = stop_ns - max(avg, WIN_NS) - 0.2
+    run_ngspice(swing_deck(header, netlist, vdd, subckts, band, code, stop_ns * 1e-9, t_read * 1e-9, name, ic=ic,
+                           nodes=nodes), name, folder)
+    reading = swing_read(folder / f"{name}.dat", (stop_ns - WIN_NS) * 1e-9, band)
+    if nodes:
+        reading["nodes"] = node_means(folder / f"{name}_nodes.dat", nodes, (stop_ns - avg) * 1e-9)
+    return reading
+
+
 def find_least_swing(folder, header, netlist, vdd, subckts, log):
-    """One run a candidate band (SWING_BANDS, with its joint-table ILFD code): {band: reading}, and the codes."""
+    """The settled start (see the module's text): the settle run, the probe runs, then one run a candidate band
+    (SWING_BANDS, each with its joint-table ILFD code) from the handed-over voltages. Returns {band: reading},
+    the codes, and the settle and probe runs' readings."""
     codes = read_table()
+    nodes = slow_nodes(subckts)
+    sb, sc = SETTLE_BAND, codes[SETTLE_BAND]
+    settle = swing_run(folder, header, netlist, vdd, subckts, sb, sc, "settle", SETTLE_NS, nodes=nodes)
+    log("settle", sb, sc, settle)
+    target = settle["nodes"]
+    ic, probes = dict(target), []
+    for k in range(1, PROBES + 1):
+        probe = swing_run(folder, header, netlist, vdd, subckts, sb, sc, f"probe{k}", RUN_NS, ic=ic, nodes=nodes)
+        log(f"probe{k}", sb, sc, probe)
+        probes.append(probe)
+        ic = {n: ic[n] + target[n] - probe["nodes"][n] for n in nodes}
     res = {}
     for band in SWING_BANDS:
-        data = folder / f"swing_b{band}.dat"
-        if data.exists():
-            data.unlink()
-        text = swing_deck(header, netlist, vdd, subckts, band, codes[band], RUN_NS * 1e-9, (RUN_NS - WIN_NS) * 1e-9)
-        run_ngspice(text, f"swing_b{band}", folder)
-        res[band] = swing_read(data, (RUN_NS - WIN_NS) * 1e-9, band)
-        log(band, codes[band], res[band])
-    return res, codes
+        res[band] = swing_run(folder, header, netlist, vdd, subckts, band, codes[band], f"swing_b{band}", RUN_NS,
+                              ic=ic)
+        log("swing", band, codes[band], res[band])
+    return res, codes, settle, probes
 
 
 def chirp_deck(folder, header, netlist, vdd, subckts, f_see, amp):
@@ -415,12 +499,12 @@ def main():
             if cell not in subckts:
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
 
-        def log(band, code, r):
-            print(f"swing: band {band:2d}, ILFD code {code:2d}: least {r['swing']:.4f} V a side "
+        def log(kind, band, code, r):
+            print(f"{kind}: band {band:2d}, ILFD code {code:2d}: least {r['swing']:.4f} V a side "
                   f"(first half {r['first']:.4f}, second {r['second']:.4f}), f_vco {r['f_vco'] / 1e9:.4f} GHz, "
                   f"f_ilfd {r['f_ilfd'] / 1e9:.4f} GHz, {r['cycles']} cycles, at {time.time() - start:.0f} s")
 
-        swings, codes = find_least_swing(folder, header, netlist, vdd, subckts, log)
+        swings, codes, settle, probes = find_least_swing(folder, header, netlist, vdd, subckts, log)
         band = min(swings, key=lambda b: swings[b]["swing"])
         amp = swings[band]["swing"]
         if not 0.05 < amp < vdd:
@@ -456,6 +540,10 @@ def main():
     print(f"ilfd_swing_code = {codes[band]}")
     print(f"ilfd_swing_max_v = {max(r['swing'] for r in swings.values()):.4f}")
     print(f"ilfd_swing_drift_mv = {1e3 * max(abs(r['second'] - r['first']) for r in swings.values()):.2f}")
+    print(f"settle_swing_v = {settle['swing']:.4f}")
+    for k, probe in enumerate(probes, 1):
+        print(f"probe{k}_swing_v = {probe['swing']:.4f}")
+    print(f"ilfd_swing_handover_mv = {1e3 * (swings[SETTLE_BAND]['swing'] - settle['swing']):.2f}")
     print(f"swing_wall_s = {t_swing:.1f}")
     print(f"f_vco_top_ghz = {f_top / 1e9:.4f}")
     print(f"f_see_ghz = {f_see / 1e9:.4f}")

@@ -139,3 +139,34 @@ def test_the_joint_table_gives_every_band_a_code():
     assert sorted(codes) == list(range(16))
     assert all(0 <= c <= 15 for c in codes.values())
     assert all(b in codes for b in div.SWING_BANDS)
+
+
+def nodes_file(path, f_i=3.2e9, osc=0.3, stop=4e-9, step=3e-12):
+    """NAME_nodes.dat as the settled start writes it: time, v(op) - v(on), then two nodes: xi.gv1, a mean of
+    1.05 V with a ripple at f_i and 2 f_i (the tank's, through its coupling), and ct, 0.62 V."""
+    lines = ["time di v(xi.gv1) v(ct)"]
+    for i in range(int(stop / step) + 1):
+        x = i * step
+        w = 2 * math.pi * f_i * x
+        lines.append(f"{x:.6e} {osc * math.sin(w):.6e} {1.05 + 0.2 * math.sin(w) + 0.05 * math.cos(2 * w):.6e} "
+                     f"{0.62:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_node_means_average_whole_ilfd_cycles(tmp_path):
+    m = div.node_means(nodes_file(tmp_path / "settle_nodes.dat"), ["xi.gv1", "ct"], 2e-9)
+    assert m["xi.gv1"] == pytest.approx(1.05, abs=1e-3)
+    assert m["ct"] == pytest.approx(0.62, abs=1e-6)
+
+
+def test_node_means_refuse_a_quiet_tank_or_a_missing_file(tmp_path):
+    with pytest.raises(div.BenchError, match="does not oscillate"):
+        div.node_means(nodes_file(tmp_path / "probe_nodes.dat", osc=0.0), ["xi.gv1", "ct"], 2e-9)
+    with pytest.raises(div.BenchError):
+        div.node_means(tmp_path / "settle_nodes.dat", ["xi.gv1", "ct"], 2e-9)
+
+
+def test_the_settle_band_is_a_candidate():
+    assert div.SETTLE_BAND in div.SWING_BANDS
+    assert div.RUN_NS > div.WIN_NS

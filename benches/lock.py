@@ -2,14 +2,59 @@
 """Bench lock: the whole transistor loop at one corner, 40 reference cycles from near lock.
 
 1. Short VCO runs of its own (bias cell, VCO, coil, buffer and the ILFD as the buffer's load, vint and vprop
-   from ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then the vint that gives
-   6.4 GHz on it. Each band runs with its ILFD code from the joint table (model/table.csv, design review R20),
-   the one table that the logic's reset values and the model read too.
-2. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset, vprop at vcm, the PFD held in
-   reset and the divider held in reset for 10 reference cycles while the VCO and the ILFD start and settle;
-   both are released on one reference edge (design review R8), then 40 reference cycles at trap, 50 steps a
-   VCO cycle. The four enables (R18) are on from the start; the proportional pump's code is the table's,
-   TRIM[200 MHz] + the band's ip_adj.
+   from ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then a first guess of the
+   vint that gives 6.4 GHz on it. Each band runs with its ILFD code from the joint table (model/table.csv, design
+   review R20), the one table that the logic's reset values and the model read too.
+2. The settled start (design review R31). A settle run: the VCO deck (the bias cell, VCO, buffer and ILFD) on that
+   band at the guess, from the cells' operating point for SETTLE_NS = 150 ns; each slow node's voltage is its mean
+   over whole ILFD periods of the last 4 ns. The slow nodes (HANDOVER_CELLS, HANDOVER_NETS: 29 on the drawn ILFD
+   core's netlist): the internal nodes of the VCO, its buffer and the ILFD (the AC-coupled varactor and injection
+   gates, their ladders, the bias and mirror nodes; not the banks' bottom plates and their bias, which follow each
+   run's code, nor an extraction's floating wiring nets), the three mirror gates, and the two tanks' common modes:
+   the VCO's centre tap (the coil holds tp and tn to it at DC; tp and tn themselves are never given) and the ILFD's
+   op and on (ILFD_KICK either side of their mean, the ILFD's start as before). The tanks' common modes are what
+   matters: the VCO's falls about 120 mV and the ILFD's rises about 170 mV from the operating point once they
+   oscillate (tt), the coupling capacitors carry that step onto the varactor gates, and the gates' bias resistors and
+   ladders take 20 to 30 ns to bring them back. From the settled start the tank gets a strong kick (KICK_SETTLED)
+   that leaves it near its full swing in its first cycle, so its common mode holds. Left at their operating point:
+   the bias cell and the pumps (nothing in them swings, so their DC is their settled state) and the converters
+   (self-biased inverters behind 96 fF, settled within a nanosecond).
+   The refinement's runs (the secant on vint, to 1 MHz) start from that state, each SETTLED_NS = 25 ns long and
+   read over 32 cycles ending 1 ns before its end, past most of the start's own transient (at the settle run's vint
+   they read +1.0 / -0.5 / +0.6 MHz from its 150 ns frequency at tt / ss_hot / ff_cold, about 2 to 5 mV of vint);
+   the last of them, at the vint the loop is preset to, writes its own state, and the loop's probe and run start
+   from it (.ic).
+   Why a run of the VCO deck and not of the whole loop with the PFD and divider held: the deck is the refinement's
+   own, 214 of the loop's 629 devices and about 0.9 s a simulated ns against about 3.7 for the loop, and
+   what the loop adds (PFD, pumps, the divider's logic, the converters) holds no slow node. With the converters
+   and the divider held in reset in it, the deck ran 2.6 s a simulated ns and read the same frequency (a
+   development run at tt). Costs, in the runs named below against CI's run of d0b5107 at tt: the settle run 101 to
+   129 s (new); the refinement's runs 50.5 to 25.5 ns each (33 to 37 s to 19 to 32 s); the loop's warm-up 50 to 15 ns,
+   in the probe (153 s to 59 to 64 s) and in the run (about 930 s to 708 to 857 s).
+   Measured at tt on band 7 at vint 0.7298 V (development runs on CI's netlist of d0b5107): from the operating point
+   the chain reads 6.4085 GHz at 10 to 20 ns, 6.3998 at 40 to 50 ns (where the runs before the settled start read
+   it) and 6.3974 from 110 ns on; from the settled start with the strong kick, 6.4014 at 1 to 2.4 ns, 6.3982 at 15
+   ns and 6.3977 to 6.3974 from 20 ns on.
+   What the settled start changed (development runs build/sim-sloop1-lock-tt, -ss_hot, -ff_cold, against the
+   README's runs before it: CI's run of d0b5107 at tt, build/sim-lock5-ss_hot and -ff_cold):
+     corner   vint preset       closing           cycle 40        first_lock      vint, 1 to 40    wall time
+     tt       0.7375 (0.7298)   +119.4 (+120.2)   -48.5 (-41.1)   48.32 (40.63)   12.1 mV (13.9)   1422 s (1706)
+     ss_hot   0.7195            +280.0 (+276.0)   -71.7 (-62.5)   70.96 (61.63)   21.1 mV          1267 s
+     ff_cold  0.6199            +15.0 (+14.3)     -33.1 (-28.3)   33.20 (27.86)   3.7 mV           1338 s
+   (ps but for vint; wall times on a machine loaded with other runs). vint no longer walks for the chain's settling:
+   what is left is the closing error's integral (6.0 / 18.7 / 0.3 mV of pump charge from the late cycles) and the
+   proportional path's answer to the loop's static phase (its mean vprop 12.0 / 17.3 / 8.7 mV below vcm at lock,
+   which vint makes up). The tail at cycle 40 is that static phase: vint moves under 0.5 mV and the phase under
+   6 ps over the last 10 cycles at every corner. Before, the chain's frequency was still falling during the run,
+   which moved fb late and hid 5 to 9 ps of it (7 at tt); first_lock at tt rises to 48.32 ps against the row's 50.
+3. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset to the refinement's value (the chain's
+   settled one), vprop at vcm, the PFD held in reset and the divider held in reset for WARMUP_CYCLES = 3 reference
+   cycles (15 ns; 10 cycles from the operating point before the settled start) while the VCO takes its swing and the
+   ILFD locks; both are released on one reference edge (design review R8), then 40 reference cycles at trap, 50 steps
+   a VCO cycle. Three cycles hold the start's transient (the chain is within 1 MHz of its settled frequency by 15 ns,
+   under 2 ps of phase over the next 10 ns) and the probe's 3 ns window of the ILFD's swing before the closing edge.
+   The four enables (R18) are on from the start; the proportional pump's code is the table's, TRIM[200 MHz] + the
+   band's ip_adj.
    The loop closes at its worst ILFD phase at release (design review R23): the one that gives the latest
    first fb edge. The divider's toggle flop counts the first rising clock edge after release only when it
    comes more than a recovery time o_miss after the release (its reset must have let go); an edge just
@@ -27,11 +72,12 @@
         too (the probe and the run differ by the reference's breakpoints, well under a picosecond of
         phase); the first counted edge then follows about one ILFD period minus 15 ps after release.
    --shift-ps sets phi by hand instead (development runs only).
-3. It prints, over the last 8 reference cycles:
+4. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
      power_mw        mean supply power of the loop (vdd times the mean supply current)
-   and band, vint_v, ilfd_code, ip_code, devices, wall_s; and the closing: close_err_ps (the first fb edge
+   and band, vint_v, ilfd_code, ip_code, devices, settled_nodes (the values handed over), vint_walk_mv (vint at
+   cycle 40 less vint at cycle 1, lock_cycles.csv's), wall_s; and the closing: close_err_ps (the first fb edge
    against its reference edge, + = fb late), shift_ps (phi), miss_window_ps (o_miss), edge_after_release_ps
    (the lost clock edge's time after release, from the probe). It writes lock_cycles.csv (one row a reference
    cycle) in its run folder for the plot, and exits non-zero when any simulation fails.
@@ -52,7 +98,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, measured, run_ngspice  # noqa: E402  (the command benches' shared runner)
+from spice import SimFailed, ic_card, inner_nodes, mean_over, measured, run_ngspice  # noqa: E402  (the command
+# benches' shared runner and the settled start's parts)
+from stress import read_subckts  # noqa: E402  (the stress bench's netlist reader)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 200e6
@@ -63,13 +111,38 @@ STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
 CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"]
 TABLE = ROOT / "model/table.csv"    # the joint table (design review R20), written by model/make_table.py
 REF_CODE = 2                       # the reference's code in the table's TRIM rows: 200 MHz
-WARMUP_CYCLES = 10                 # reference cycles for the VCO and ILFD to start and settle before loop close
-# The RF chain started from its operating point settles slowly: at tt its frequency falls about 14 MHz from
-# 3 to 23 ns and 3 MHz more by 63 ns (the AC-coupled varactor gates and the ILFD's bias nodes take their
-# DC with the oscillation). The band search's short runs read the early frequency; vint is then refined in
-# runs as long as the loop's warm-up, read where the loop closes.
+WARMUP_CYCLES = 3                  # reference cycles from the settled start to loop close (10 from the cells'
+                                   # operating point before it): the start's transient and the probe's 3 ns of swing
+# The RF chain started from its operating point settles slowly: the tanks' common modes move once they oscillate
+# and the AC-coupled varactor and injection gates follow them back over tens of ns. So every run that the loop's
+# figures rest on starts settled (design review R31): one settle run of the chain from its operating point,
+# SETTLE_NS long, hands its slow nodes' voltages to the refinement's runs, and the refinement's last run (at the vint
+# the loop is preset to) hands its own to the loop (.ic). The band search's short runs read the early frequency,
+# which only ranks the bands.
 SHORT_NS = 9                       # band search: 32 cycles from the 20th rising crossing
-SETTLED_NS = WARMUP_CYCLES * TREF * 1e9   # vint refinement: 32 cycles ending near the loop's closing edge
+SETTLE_NS = 150                    # the settle run, from the operating point (tt band 7: no change from 110 ns on)
+SETTLE_AVG_NS = 4                  # a settled run's node voltages: means over whole ILFD periods of its last 4 ns
+SETTLED_NS = 25                    # vint refinement from the settled start: 32 cycles ending 1 ns before 25 ns, past
+                                   # most of the start's own transient: +1.0 / -0.5 / +0.6 MHz from the settle run's
+                                   # 150 ns frequency at its own vint at tt / ss_hot / ff_cold (build/sim-sloop1-lock-*)
+KICK_SEARCH = "PULSE(0 1m 5p 5p 5p 30p 1)"    # the band search's start: the tank grows from 1 mA for 30 ps
+KICK_SETTLED = "PULSE(0 16m 5p 5p 5p 30p 1)"  # a settled start's: 16 mA for 30 ps leaves the tank near its full swing
+                                   # (0.42 V a side against 0.40 V settled at tt) in its first cycle, so its common
+                                   # mode, and with it the varactor gates, keep their settled values
+# The hand-over: every internal node of the VCO, its buffer and the ILFD (the AC-coupled gates, bias and mirror
+# nodes; not the banks' bottom plates and their bias, which follow each run's band or code, nor an extraction's
+# floating wiring nets), and the nets between cells that are slow (the three mirror gates, the VCO's centre tap and
+# the ILFD's tank), each with the cell that makes it slow. The bias cell, the pumps and the converters are left at
+# their operating point: nothing in the first two swings, and the converters' self-biased inputs settle within a
+# nanosecond. Named as the top names them (xtop.<name> in the loop).
+HANDOVER_CELLS = {"xvco": "vco", "xbuf": "vco_buf", "xilfd": "ilfd"}
+HANDOVER_NETS = {"ct": "vco", "ib_vco": "vco", "ib_buf": "vco_buf", "ib_ilfd": "ilfd", "op": "ilfd", "on": "ilfd"}
+# The tanks' common modes matter most: the VCO's falls about 120 mV and the ILFD's rises about 170 mV from the
+# operating point once they oscillate (tt), and the coupling capacitors carry that step onto the varactor gates,
+# which then take 20 to 30 ns to return (the varactors' bias resistors and ladders). The VCO's is handed over on its
+# centre tap (the coil holds tp and tn to it at DC; an .ic on tp and tn would fight the coil), the ILFD's on op and
+# on, ILFD_KICK either side of their mean.
+ILFD_KICK = 0.02                   # V either side: the ILFD tank's start, as before the settled start
 LAST = 8                           # cycles measured at the end
 
 
@@ -134,14 +207,16 @@ def head(args, folder, bhv):
     return "\n".join(lines)
 
 
-def vco_deck(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS):
-    """The bias cell and the RF chain: frequency of the tank over 32 cycles after start-up."""
+def vco_deck(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS, ic=None, nodes=(), name=""):
+    """The bias cell and the RF chain (the ILFD as the buffer's load): frequency of the tank over 32 cycles after
+    start-up. A settled run (the settle run, the refinement's runs) starts from IC ({node: volts}, the deck's names:
+    the top's) and writes the differential ILFD output and NODES over its last SETTLE_AVG_NS to NAME_nodes.dat."""
     inst = lambda cell: ("bhv_" + cell) if cell in bhv else cell
     b = bits(band)
     c = bits(ilfd_code(table, band))
     vdd = args.vdd
     code = lambda v: f"{vdd if v else 0}"
-    return f"""* lock bench: VCO band search, band {band}, vint {vint:.4f}
+    return f"""* lock bench: VCO {'settled run' if settled else 'band search'}, band {band}, vint {vint:.4f}
 {head(args, folder, bhv)}
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
@@ -165,38 +240,90 @@ xlvco tp tn ct {inst('coil_vco')}
 xbuf tp tn injp injn ib_buf en vdd 0 {inst('vco_buf')}
 xilfd op on injp injn ljp ljn l2p l2n c0 c1 c2 c3 vint ib_ilfd en vdd 0 {inst('ilfd')}
 xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
-* a small kick across the tank (1 mA for 30 ps), which the core grows; the tank starts from its own
-* operating point (its centre tap sits below vdd, fed by the VCO's PMOS tail)
-Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
-.ic v(op)={vdd / 2 + 0.02} v(on)={vdd / 2 - 0.02}
-.options method=trap
-{measure(settled, settled_ns)}
+* a kick across the tank: a small one (band search), which the core grows from the tank's operating point; a
+* strong one from a settled start, which leaves the tank near its full swing about its settled centre tap
+Ikick tp tn {KICK_SETTLED if ic else KICK_SEARCH}
+{ic_card(start_ic(vdd, ic))}.options method=trap
+{measure(settled, settled_ns, folder / f"{name}_nodes.dat", nodes)}
 .end
 """
 
 
-def measure(settled, settled_ns=SETTLED_NS):
-    """The VCO deck's run length and its two crossings, 32 cycles apart (the settled ones ending near
-    settled_ns)."""
+def measure(settled, settled_ns=SETTLED_NS, nodes_file=None, nodes=()):
+    """The VCO deck's run length and its two crossings, 32 cycles apart (the settled ones ending near settled_ns,
+    which also write the ILFD's differential output and NODES over the last SETTLE_AVG_NS to NODES_FILE)."""
     if not settled:
         return (f".tran {STEP:.4e} {SHORT_NS}n 0 {STEP:.4e}\n"
                 ".meas tran ta when v(tp)=v(tn) rise=20\n.meas tran tb when v(tp)=v(tn) rise=52")
     start = settled_ns - 6.0
-    return (f".tran {STEP:.4e} {settled_ns + 0.5:.3f}n 0 {STEP:.4e}\n"
+    end = settled_ns + 0.5
+    return (f".tran {STEP:.4e} {end:.3f}n {start - 0.2:.3f}n {STEP:.4e}\n"
             f".meas tran ta when v(tp)=v(tn) rise=1 td={start:.3f}n\n"
-            f".meas tran tb when v(tp)=v(tn) rise=33 td={start:.3f}n")
+            f".meas tran tb when v(tp)=v(tn) rise=33 td={start:.3f}n\n"
+            ".control\nrun\n"
+            f"wrdata {nodes_file} v(op)-v(on) {' '.join(f'v({n})' for n in nodes)}\n"
+            "* quit: with a .meas line in the deck, ngspice -b runs the whole transient again after the control block\n"
+            "quit\n.endc")
 
 
-def vco_frequency(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS):
-    name = f"vco_b{band}_v{vint:.4f}" + ("_settled" if settled else "")
-    text = run_ngspice(vco_deck(args, folder, bhv, band, vint, table, settled, settled_ns), name, folder)
+def start_ic(vdd, state, prefix=""):
+    """The .ic values a run starts from: STATE ({node: volts}, the settled runs' names; None: the cells' operating
+    point) with the ILFD's tank ILFD_KICK either side of its settled mean (of vdd/2 without a state), each node
+    named PREFIX + node."""
+    state = dict(state or {})
+    cm = (state.pop("op", vdd / 2) + state.pop("on", vdd / 2)) / 2
+    state.update(op=cm + ILFD_KICK, on=cm - ILFD_KICK)
+    return {prefix + n: v for n, v in state.items()}
+
+
+def handover_nodes(args, bhv):
+    """The settled start's nodes (HANDOVER_CELLS' internal nodes and HANDOVER_NETS, as the settled runs name them),
+    of the cells that are transistors in this run (a stand-in's nodes are its own)."""
+    cells = {inst: cell for inst, cell in HANDOVER_CELLS.items() if cell not in bhv}
+    nets = [net for net, cell in HANDOVER_NETS.items() if cell not in bhv]
+    return nets + inner_nodes(read_subckts(Path(args.netlist).read_text().lower()), cells)
+
+
+def read_state(path, nodes, settled_ns):
+    """{node: mean voltage over whole ILFD periods of the last SETTLE_AVG_NS} from a settled run's NAME_nodes.dat."""
+    if not path.exists():
+        raise SimFailed(f"{path.name} was not written")
+    t, cols = read_cols(path, len(nodes) + 1)
+    edges = [x for x in crossings(t, cols[0], 0.0) if x >= (settled_ns - SETTLE_AVG_NS) * 1e-9]
+    if len(edges) < 5:
+        raise SimFailed(f"{path.name}: the ILFD does not oscillate over the run's last {SETTLE_AVG_NS} ns")
+    state = {n: mean_over(t, cols[j + 1], edges[0], edges[-1]) for j, n in enumerate(nodes)}
+    if not all(math.isfinite(v) for v in state.values()):
+        raise SimFailed(f"{path.name}: a node has no finite mean")
+    return state
+
+
+def vco_frequency(args, folder, bhv, band, vint, table, settled=False, settled_ns=SETTLED_NS, ic=None, nodes=()):
+    """The VCO deck's frequency; a settled run's node means too (as (f, state))."""
+    name = f"vco_b{band}_v{vint:.4f}" + (f"_settled{settled_ns:.0f}" if settled else "")
+    text = run_ngspice(vco_deck(args, folder, bhv, band, vint, table, settled, settled_ns, ic, nodes, name), name,
+                       folder)
     ta, tb = measured(text, "ta"), measured(text, "tb")
     if ta is None or tb is None or tb <= ta:
         raise SimFailed(f"the VCO did not oscillate at band {band}, vint {vint:.3f} V; see {folder}")
-    return 32 / (tb - ta)
+    if not settled:
+        return 32 / (tb - ta)
+    return 32 / (tb - ta), read_state(folder / f"{name}_nodes.dat", nodes, settled_ns)
+
+
+def settle_run(args, folder, bhv, band, vint, table, log):
+    """The settle run: the RF chain (vco_deck, settled) on BAND at VINT from its operating point for SETTLE_NS.
+    Returns its node means (the settled start of the refinement's runs). At tt on band 7 (a development run of 300 ns,
+    frequency read every 10 ns) the chain's frequency stops moving from about 110 ns on."""
+    nodes = handover_nodes(args, bhv)
+    f, state = vco_frequency(args, folder, bhv, band, vint, table, True, SETTLE_NS, None, nodes)
+    log(f"  settle run: band {band}  vint {vint:.4f} V  f = {f / 1e9:.5f} GHz at {SETTLE_NS} ns; {len(nodes)} nodes "
+        f"handed over")
+    return state
 
 
 def find_band_and_vint(args, folder, bhv, log, table):
+    """The band search, the settle run and the refinement: (band, vint, settled frequency there, settled state)."""
     vmid = args.vdd / 2
     f_at = frequency_reader(args, folder, bhv, log, table)
     # Binary search at vmid: a higher code switches more capacitance in, so the frequency falls with code.
@@ -212,22 +339,39 @@ def find_band_and_vint(args, folder, bhv, log, table):
     # vint on that band by the secant method: two short runs at vmid -+ 0.15 V give the slope and a first guess
     f0, f1 = f_at(band, vmid - 0.15), f_at(band, vmid + 0.15)
     guess = vmid if f1 == f0 else vmid + 0.15 + (FTARGET - f1) * 0.3 / (f1 - f0)
-    vint, fv = refine_vint(args, f_at, band, guess)
-    return band, vint, fv
+    return (band, *settle_and_refine(args, folder, bhv, log, table, band, guess))
 
 
-def frequency_reader(args, folder, bhv, log, table, settled_ns=SETTLED_NS):
-    """f_at(band, vint=vmid, settled=False): the VCO deck's frequency, each point run once."""
-    seen = {}
+def settle_and_refine(args, folder, bhv, log, table, band, guess, settled_ns=SETTLED_NS, refine=True):
+    """The settle run at GUESS (clamped as refine_vint clamps it), then the refinement's settled runs from its state,
+    each SETTLED_NS long (with refine=False, one settled run at GUESS): (vint, settled frequency there, the state
+    that run hands over)."""
+    v0 = min(max(guess, 0.25), args.vdd - 0.25) if refine else guess
+    state = settle_run(args, folder, bhv, band, v0, table, log)
+    f_at = frequency_reader(args, folder, bhv, log, table, settled_ns, state)
+    vint, fv = refine_vint(args, f_at, band, guess) if refine else (guess, f_at(band, guess, True))
+    return vint, fv, f_at.states[(band, round(vint, 5))]
+
+
+def frequency_reader(args, folder, bhv, log, table, settled_ns=SETTLED_NS, ic=None):
+    """f_at(band, vint=vmid, settled=False): the VCO deck's frequency, each point run once; the settled runs start
+    from IC (the settle run's state) and leave their own state in f_at.states[(band, round(vint, 5))]."""
+    seen, states = {}, {}
+    nodes = handover_nodes(args, bhv) if ic is not None else ()
 
     def f_at(band, vint=args.vdd / 2, settled=False):
         key = (band, round(vint, 5), settled)
         if key not in seen:
-            seen[key] = vco_frequency(args, folder, bhv, band, vint, table, settled, settled_ns)
+            if settled:
+                seen[key], states[key[:2]] = vco_frequency(args, folder, bhv, band, vint, table, True, settled_ns,
+                                                           ic, nodes)
+            else:
+                seen[key] = vco_frequency(args, folder, bhv, band, vint, table)
             log(f"  band {band:2d}  vint {vint:.4f} V  f = {seen[key] / 1e9:.5f} GHz"
-                + (f" (settled, at {settled_ns:.0f} ns)" if settled else ""))
+                + (f" (settled, at {settled_ns:.0f} ns from the settled start)" if settled else ""))
         return seen[key]
 
+    f_at.states = states
     return f_at
 
 
@@ -277,10 +421,10 @@ xtop ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 
 * the PHY's load on the output converter
 Cloadp outp 0 100f
 Cloadn outn 0 100f
-* the VCO tank starts from its own operating point with a small kick across it (1 mA for 30 ps)
-Ikick xtop.tp xtop.tn PULSE(0 1m 5p 5p 5p 30p 1)
-.ic v(vint)={vint:.5f} v(vprop)={vdd / 2} v(xtop.op)={vdd / 2 + 0.02} v(xtop.on)={vdd / 2 - 0.02}
-"""
+* the VCO tank starts from its settled centre tap with a strong kick across it (from its operating point, a small one)
+Ikick xtop.tp xtop.tn {KICK_SETTLED if getattr(args, "settled", None) else KICK_SEARCH}
+* the settled start (design review R31): vint and vprop preset, the RF chain's slow nodes as the settled runs left them
+{ic_card({"vint": vint, "vprop": vdd / 2, **start_ic(vdd, getattr(args, "settled", None), "xtop.")})}"""
 
 
 RELEASE_AFTER = 30e-12               # the PFD's and the divider's release after the closing reference edge
@@ -536,11 +680,13 @@ def main():
     try:
         log(f"stand-ins: {', '.join(bhv) or 'none (whole transistor loop)'}")
         if args.band is not None and args.vint is not None:
-            band, vint = args.band, args.vint
-            fvco = float("nan")
+            band = args.band
+            vint, fvco, state = settle_and_refine(args, folder, bhv, log, table, band, args.vint, refine=False)
         else:
-            band, vint, fvco = find_band_and_vint(args, folder, bhv, log, table)
-        log(f"chosen: band {band}, vint {vint:.4f} V, VCO alone at {fvco / 1e9:.5f} GHz")
+            band, vint, fvco, state = find_band_and_vint(args, folder, bhv, log, table)
+        log(f"chosen: band {band}, vint {vint:.4f} V, VCO alone at {fvco / 1e9:.5f} GHz; the loop starts from the "
+            f"state of that run ({len(state)} nodes)")
+        args.settled = state           # loop_body's settled start (the probe's and the run's)
         if args.shift_ps is not None:
             shift, o_miss, edge_after = args.shift_ps * 1e-12, float("nan"), float("nan")
         else:
@@ -587,6 +733,8 @@ def main():
     print(f"ilfd_code = {ilfd_code(table, band)}")
     print(f"ip_code = {ip_code(table, band)}")
     print(f"devices = {count_devices(args.netlist, (folder / 'top.sp').read_text())}")
+    print(f"settled_nodes = {len(state)}")
+    print(f"vint_walk_mv = {(rows[-1][4] - rows[0][4]) * 1e3:.3f}")
     print(f"phase_err_ps = {phase_err * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
     print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")

@@ -5,13 +5,29 @@
    $SIGNOFF_NETLIST, the chosen bands' curves moved to the RF chain's settled state and the PFD's gain near zero
    offset measured with the real pumps): the band that the logic picks for 6.40 GHz, its ILFD code and the ip code
    that the logic applies at 200 MHz (TRIM[200 MHz] + the band's ip_adj, the joint table's).
-2. On that band, vint for 6.40 GHz from settled runs of the bias cell and RF chain as long as the loop's warm-up
-   (the lock bench's secant), from the fit's vint.
-3. A settled start: the whole loop (blocks/mystrobe_top.sp, the drawn ILFD core's extraction) runs with the PFD
-   and the divider held in reset for WARMUP_NS while the VCO and the ILFD start; the divider is released first.
-   A first run to a little past the divider's second fb edge gives that edge's time; the reference is then
-   placed on it, so that the loop closes on a zero phase error with vint preset where the band gives 6.40 GHz.
-   The PFD is released half a reference period before that edge.
+2. On that band, vint for 6.40 GHz from the lock bench's settled runs (design review R31; lock.settle_and_refine): a
+   150 ns settle run of the bias cell and RF chain from its operating point at the fit's vint, then the secant on
+   runs of 25 ns from its slow nodes' voltages, each read past its start's transient; the last of them, at the vint
+   the loop is preset to, hands its slow nodes (29 on the drawn ILFD core's netlist: the internal nodes of the VCO,
+   its buffer and the ILFD, the mirror gates, the VCO's centre tap and the ILFD's tank; the lock bench's docstring
+   says which and why) to the loop decks (.ic), which kick the VCO tank to near its full swing.
+3. The settled start: the whole loop (blocks/mystrobe_top.sp, the drawn ILFD core's extraction) starts from that
+   state with the PFD and the divider held in reset; the divider is released WARMUP_NS = 5 ns later (30 ns from the
+   cells' operating point before the settled start: the chain is within about 1 MHz of its settled frequency after
+   the start's first 15 ns, so the closing edge, about 15 ns in, sees it near its settled state), the PFD half a
+   reference period before the closing edge.
+   A first run to a little past the divider's first fb edge gives that edge's time; the reference is then placed
+   one reference period after it, so that the loop closes on a zero phase error with vint preset where the band
+   gives 6.40 GHz in the chain's settled state. Cut by the settled start: 25 ns of the whole loop in each of the
+   three decks, and the refinement's runs from 40 to 25 ns each.
+   What it changed, at tt (development run build/sim-sloop1-loop-tt against CI's run of d0b5107): vint 0.7388 V
+   (0.7266: the fit's guess, which the unsettled 40 ns runs had taken within 1 MHz), closing error 4.6 ps (5.4),
+   pre_step_err_ps -17.0 (-11.3), model_match 8.34 % (8.16), phase_err_ps 38.57 (24.95), period_err_ppm 49.5
+   (42.6), power 17.07 mW (17.07); the two step decks 494 s side by side, the whole bench 1337 s (1472). vint
+   walks 4.6 mV over the 28 cycles from the closing edge, and the phase error is still moving to the loop's static
+   phase (-39.2 ps at cycle 27): the lock bench finds -48.5 ps at tt after 40 cycles, with vint flat. The run from
+   the operating point hid part of it while the chain's frequency fell; phase_err_ps (row lock_corners, 50 ps at
+   every corner) is not run here at ss_hot or ff_cold, where the lock bench ends at -71.7 and -33.1 ps.
 4. Two decks of the whole loop, the same to the letter but for the reference's selector: from SETTLE_CYCLES
    reference cycles after the closing edge on, every reference edge of the second comes STEP_PS later. They run
    side by side (two ngspice, one thread each). The transistor response is each fb edge's shift between them.
@@ -51,7 +67,7 @@ from spice import SimFailed, measured, run_ngspice  # noqa: E402
 TREF = lock.TREF
 STEP = lock.STEP                  # 50 steps a VCO cycle
 STEP_PS = 50.0                    # the reference phase step
-WARMUP_NS = 30.0                  # the RF chain starts and settles with the PFD and the divider held
+WARMUP_NS = 5.0                   # from the settled start to the divider's release, the PFD held (30 before it)
 SETTLE_CYCLES = 8                 # reference cycles from the closing edge to the step
 AFTER_CYCLES = 20                 # fb edges compared from the step on
 LAST = 8                          # cycles of the run without the step for its phase error, period and power
@@ -200,11 +216,10 @@ def main():
                             f"bench's (ILFD {lock.ilfd_code(table, band)}, ip {lock.ip_code(table, band)})")
         log(f"fitted in {time.time() - started:.0f} s: band {band}, ILFD code {row['ilfd_code']}, ip code {code}, "
             f"the model's vint {vint_model:.4f} V")
-        # 2. vint on that band from settled runs
-        warm = timeline()["t_close"] * 1e9
-        f_at = lock.frequency_reader(args, folder, [], log, table, settled_ns=warm)
-        vint, fv = lock.refine_vint(args, f_at, band, vint_model)
-        log(f"vint {vint:.4f} V: the RF chain alone at {fv / 1e9:.5f} GHz near {warm:.0f} ns")
+        # 2. vint on that band from settled runs: the lock bench's settle run at the fit's vint, then its secant
+        vint, fv, args.settled = lock.settle_and_refine(args, folder, [], log, table, band, vint_model)
+        log(f"vint {vint:.4f} V: the RF chain alone at {fv / 1e9:.5f} GHz, {lock.SETTLED_NS} ns from the settled "
+            f"start; the loop starts from that run's state ({len(args.settled)} nodes)")
         # 3, 4. the transistor loop
         tl, runs, ivdd = transistor_step(args, folder, band, vint, table)
         # 5. the model
@@ -263,6 +278,7 @@ def main():
     print(f"ip_code = {code}")
     print(f"vint_v = {vint:.5f}")
     print(f"vint_model_v = {vint_model:.5f}")
+    print(f"settled_nodes = {len(args.settled)}")
     g = bench.m["pfd_gain"]
     print(f"pfd_gain_int = {1 + g['xi'] / g['x0']:.4f}")
     print(f"pfd_gain_prop = {1 + g['xp'] / g['x0']:.4f}")

@@ -26,8 +26,11 @@
    (42.6), power 17.07 mW (17.07); the two step decks 494 s side by side, the whole bench 1337 s (1472). vint
    walks 4.6 mV over the 28 cycles from the closing edge, and the phase error is still moving to the loop's static
    phase (-39.2 ps at cycle 27): the lock bench finds -48.5 ps at tt after 40 cycles, with vint flat. The run from
-   the operating point hid part of it while the chain's frequency fell; phase_err_ps (row lock_corners, 50 ps at
-   every corner) is not run here at ss_hot or ff_cold, where the lock bench ends at -71.7 and -33.1 ps.
+   the operating point hid part of it while the chain's frequency fell. At ss_hot (build/sim-sloop1-loop-ss_hot
+   against CI's run): vint 0.7209 V (0.7083), closing error 6.3 ps, pre_step_err_ps -22.1, model_match 2.75 %
+   (2.86), phase_err_ps 52.16 (39.44), over row lock_corners' 50 ps: the static phase again (-53.0 ps at cycle 28
+   and still moving; the lock bench ends at -71.7 ps there after 40 cycles), period_err_ppm 57.4 (27.3), power
+   15.27 mW; the two step decks 450 s, the whole bench 1109 s. Not run at ff_cold (the lock bench: -33.1 ps).
 4. Two decks of the whole loop, the same to the letter but for the reference's selector: from SETTLE_CYCLES
    reference cycles after the closing edge on, every reference edge of the second comes STEP_PS later. They run
    side by side (two ngspice, one thread each). The transistor response is each fb edge's shift between them.

@@ -38,14 +38,21 @@ from voltages handed over by .ic, in three steps:
             them through their capacitors (the ILFD's varactor gates rose about 100 mV, its injector gate fell
             25 mV). The next start is the last one less that offset (ic + S - M); PROBES = 2 such runs;
     bands   each candidate band from the start that the last probe gave, RUN_NS = 6 ns, read over 4 to 6 ns.
-    What it changed, at tt (development runs outside the tree, one ngspice at a time, build/dev): 100 ns runs from
-the operating point settle at 0.3048 V a side on band 15 and 0.3297 on band 0 (the last 2 ns; each moved 0.5 mV over the
-last 20 ns), where the 30 ns runs that the bench made before read 0.2906 and 0.3155 (4.7 % and 4.3 % under);
-the 60 ns settle run's own last 2 ns read 0.3026 on band 15. Handed over without the probe's correction, S from the
-100 ns run's last 4 ns, band 15 read 0.2959 V at 4 to 8 ns and 0.2967 at 10 to 12 ns (the start's offset: 9 mV
-under the settled swing); with it (M over 6 to 8 ns), 0.3054 at 4 to 6 ns, 0.3045 at 6 to 8, 0.3042 at 8 to 10. Starting the ILFD's tank about its settled common mode
-(0.776 V) in place of vdd/2 read lower still, 0.2919 (the tank falls to its resting common mode first), so the
-kick stays at vdd/2. The bench's own figures before and after are in the module's last paragraph.
+    What it changed. Development runs (build/dev, outside the tree, one ngspice at a time): 100 ns runs from the
+operating point, read over their last 2 ns, give band 15 0.3048 / 0.3074 / 0.2898 V a side at tt / ss_hot /
+ff_cold and band 0 0.3297 at tt (each moving 0.5 mV or less over its last 20 ns but ss_hot's, 0.8 mV, still
+rising about 0.1 mV a 2 ns), where the 30 ns runs that the bench made before read 0.2906 / 0.2933 / 0.2769 and 0.3155 (4.3 to 4.7 %
+under); the 60 ns settle run's own last 2 ns read 0.3026 / 0.3043 / 0.2884 on band 15. Handed over with no
+correction (S from the 100 ns run's last 4 ns, tt), band 15 read 0.2959 V at 4 to 8 ns and 0.2967 at 10 to 12 ns:
+the start's offset, 9 mV under. The bench with one probe (build/sim-sdiv2-tt, build/sim-sdiv2-ff_cold; its probe2
+at ss_hot in build/sim-sdiv3) read band 15 at 0.3050 / 0.3098 / 0.2860 and band 0 at 0.3269 at tt; with two, as
+now (build/sim-sdiv3), 0.3060 / 0.3090 / 0.2894 and 0.3281: within 1.6 mV (0.5 %) of the 100 ns runs at every
+corner and band compared, high by 1.2 and 1.6 mV at tt and ss_hot, low by 0.4 mV at ff_cold and by 1.6 mV on band
+0 at tt (handed over from band 15's settle run, with its code's bank nodes left to that run's operating point).
+One settle run a corner serves the three bands: the band that sets the least swing (15) has its own settle run,
+and the other two lie 6 to 33 mV above it. Starting the ILFD's tank about its settled common mode (0.776 V) in
+place of vdd/2 read lower still with no correction (0.2919 at 4 to 6 ns: the tank falls to its resting common mode
+first), so the kick stays at vdd/2. The bench's figures before and after are in the module's last paragraph.
     The start of R31's first attempt, every node's mean by .ic (the tanks and outputs among them), stopped ngspice
 at its first time step; the tanks keep their kick here. Printed: ilfd_swing_min_v, ilfd_swing_band,
 ilfd_swing_code, ilfd_swing_max_v (the largest of the candidates' least swings), ilfd_swing_drift_mv (the largest
@@ -86,6 +93,17 @@ does not divide by 2 in a swing run's window, the VCO does not oscillate, or the
 
 Run by signoff (`signoff sim signoff/mystrobe.toml div --corner tt`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD (and a sample's mismatch in the header for the mismatch row).
+
+Before and after the settled start (design review R31), at tt / ss_hot / ff_cold: before, CI's run of d0b5107
+(the mismatch row: development run build/sim-divmm-2); after, build/sim-sdiv3 (`signoff sim -j 1 ... --corner
+tt,ss_hot,ff_cold --samples 0`, one ngspice at a time beside other runs on the machine) and the mismatch run
+build/sim-sdivmm. The least swing 0.2906 / 0.293 / 0.277 -> 0.3060 / 0.3090 / 0.2894 V a side (band 15, ILFD code
+13, at every corner); ilfd_swing_max_v (band 0) 0.3155 at tt (build/sim-sdiv0-tt) -> 0.3281 / 0.3418 / 0.3063; margin_pct 40 / 35.02 /
+40 -> 40 / 35.02 / 40 (the chirp's top at tt and ff_cold; at ss_hot the first failing fb period is the same, from
+70.53 ns, so f_ok stays 4.608 GHz); div_margin_mismatch at ss_hot least 29.39 % (sample 19) of 30, none under 15 %, before and after, sample by sample the same margins at swings of 0.2971 to 0.3232 V (build/sim-sdivmm). The swing runs simulate 60 + 5 x 6 = 90 ns a corner, as
+the 3 x 30 ns before: swing_wall_s 115.4 / 110.9 / 113.0 s and wall_s 179.9 / 177.4 / 223.1 s in build/sim-sdiv3
+(the settle run 66 to 75 s of it), against swing_wall_s 90.6 and wall_s 148.9 s at tt in the development run
+build/sim-divmerge-tt before (the machine's load then not known).
 """
 
 import csv

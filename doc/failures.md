@@ -452,5 +452,65 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   and follow each run's own code (build/sim-ilfd-3-tt: every free frequency within 1 MHz of the unsettled runs').
 - **An .ic of every node's settled mean stops ngspice (div bench's swing runs, design review R31).** Seen: the swing
   runs started with every node at its mean from a long run stopped at the first time step ("Timestep too small").
-  Not fixed: the swing runs grow their bias from the cells' operating point over 30 ns and read the last 2 ns,
-  about 4 % under the settled swing (the converter is tested at the smaller swing); listed under r31-settled-starts.
+  Cause: the tank nodes cannot be set across the coils. Fix (benches/div.py): only the slow nodes are handed over,
+  from a 60 ns settle run on band 15, with two 6 ns probe runs that take out the start's own offset; each band then
+  runs 6 ns from that start (was 30 ns from the operating point): least swing 0.2894 V at tt (build/sim-sdiv3),
+  div_margin and div_margin_mismatch unchanged (35.02 % and 29.39 % at ss_hot, build/sim-sdivmm).
+
+## Settled starts in the other RF benches (design review R31) and the second try at R23
+
+- **Handing the slow nodes over does not carry the AC-coupled gates through a tank's regrowth (stress bench).** Seen:
+  runs started from a settle run's node voltages read 5 to 9 mV low, the ILFD's injector gate at 0.24 to 0.26 V
+  against 0.316 V at the settle run's end. Cause: the tanks cannot be set by .ic across the coils and regrow from a
+  kick, which moves the AC-coupled gates again for more than 10 ns. Fix (benches/stress.py): the runs that set the
+  worst figure (vint vdd - 0.3 V) are each band's 40 ns settle run, read at its end; one settle run a band (band
+  0's hand-over read band 15 5 to 7 mV low: the bank's off-level bias differs by 20 mV). worst_v 1.4225 / 1.3540 /
+  1.4854 V (build/sim-ssp-stress5-*; was 1.4025 / 1.3540 / 1.4684); still creeping about 0.35 mV/ns at 40 ns.
+- **The pump bench's Kvp read half its settled value (design review R40).** Seen: 59 to 70 MHz/V against 129 to 147,
+  which drove the bench's ip_code to its top, 15. Cause: 9 ns runs from a tank started at vdd, read while the
+  varactors' bias was still recovering. Fix (benches/pump.py): one 40 ns settle run a corner hands 16 slow nodes
+  (the centre tap and bias lines included: left out, the centre tap's fall from 0.60 to 0.49 V pulled the varactor
+  gates down and put the VCO 30 MHz high) to every gain run (5 ns, a 4 mA kick; an .ic on the tank as well stopped
+  ngspice). ip_code 5 / 5 / 3, static phase 10.80 / 9.18 / 13.08 ps, spur -63.74 / -67.26 / -60.95 dBc
+  (build/sim-ssp-pump2-*; spur 4 to 9 dB worse with the true Kvp, within -40).
+- **A settled start from the gates' mean voltages still read 4 to 5 MHz high (vco bench).** Seen: band 7 at tt read
+  6.3695 to 6.3707 GHz at 1 to 5 ns against 6.3652 GHz settled (100 ns). Cause: the gates hold charge, not voltage:
+  the varactors' rectification moves their mean down as the swing grows, and the ladders recover over about 15 ns.
+  Fix (benches/vco_tune.sp): each gate and ladder node starts at 2 op - (its mean over a short settle run's window),
+  a parameterised .ic set by alterparam before each reset; band 7 then reads 6.3656 GHz at 2 to 5 ns.
+- **One settle band misread the drift's end bands (vco_drift bench).** Seen: from band 7's hand-over, band 0's drift
+  read 89.0 MHz against 82.7 from 100 ns runs. Cause: the rectified-charge shortfall varies with band, most at the
+  temperature extremes, and a drift is the difference of two such errors. Fix (benches/vco_drift.py): settle runs
+  on bands 0 and 15 and the straight line in band code between their hand-overs (82.7 MHz).
+- **The slow nodes alone did not start the whole loop settled (lock and loop benches).** Seen: from a settle run's
+  node means the chain read 1.5 MHz high at 15 ns (tt, band 7). Cause: the tank's common mode falls 120 mV once it
+  oscillates, and with a 1 mA kick the tank stayed near its resting DC for about 2 ns, which the coupling capacitors
+  carried onto the gates. Fix (benches/lock.py): a 150 ns settle run of the lock bench's VCO deck hands 29 nodes,
+  the VCO's centre tap and the ILFD's outputs included, to the refinement and the loop; a 16 mA kick; warm-up 3
+  reference cycles (was 10), the loop bench's 5 ns (was 30).
+- **From the settled start the lock bench's tail no longer comes from vint's walk (not fixed).** Seen: vint stays
+  within 0.5 mV over the last 10 cycles, yet the phase error at cycle 40 is -49.7 / -72.5 / -33.9 ps at tt / ss_hot /
+  ff_cold (build/sim-lock6-*, the merged tree: first_lock 49.31 ps at tt, 0.7 ps inside its limit) and the loop bench
+  ends 51.33 ps off at ss_hot (build/sim-loop6-ss_hot, lock_corners missed), against the pump bench's static phase
+  of about 10 ps. The unsettled chain's falling frequency had hidden 5 to 9 ps of it. Cause open: a static offset of
+  the whole loop (the divider's real fb edge against the reference's 20 ps edge, or cp_int's mismatch at the lock
+  vint) or the slow tail of the closing (the loop's zero, about 70 reference cycles, decays little over 10 cycles);
+  with the retiming flop below, which closes about 25 ps sooner at tt and 136 ps sooner at ss_hot, the tails were
+  -22 to -31 ps, which points at the closing. Design review R32's explanation of the loop bench's offset is the
+  corners' issue. lock_corners is listed on signoff/pending.
+- **Second try at R23: a full-rate retiming flop costs the divider its speed at ss_hot (not merged).** Tried on a
+  branch (h-r23, eb29723): a release synchroniser (a TSPC flop on clk samples rstb, so the toggle flop's recovery
+  window is about 0 ps) and fb from a full-rate TSPC flop that takes the ring's e3 two clk periods after the ring
+  moves (clk-to-fb 58 / 78 / 127 ps at ff_cold / tt / ss_hot, was 252 / 339 / 467). The closing window over every
+  ILFD phase became -222..+89, -205..+106 and -156..+155 ps (was -241..+9, -179..+125, -23..+282), and the lock bench
+  from its worst phase ended at -24.3 / -22.4 / -31.4 ps at cycle 40 (build/sim-lock-r23-* on that branch). But
+  div_margin at ss_hot fell to 1.38 % (f_ok 3.46 GHz): the ring's x3 (about 400 ps after its clk edge), its
+  inverter, the mux and the retiming flop's first stage take about 550 ps, and the flop has only two clk periods.
+  The divider's clock load also rose from 14 to 27.75 um of clocked gate (about 46 fF a side against the benches'
+  25 fF). Not merged, since a row met before would fail; the fix path is a faster ring-to-retime path (about 100 ps
+  at ss_hot) or a capture enable with a longer fixed distance from the ring's own state. On the way, on that branch:
+  a static AOI22 mux fed from the ring's slow x3 node held the flop's input too long (fb after edge 17 at ss_hot;
+  fixed by x3's inverter and a transmission-gate mux); a release through a NOR with a stacked pull-up let go 250 ps
+  after the first edge at ss_hot (fixed: the synchroniser's output is the reset, through two inverters); an output
+  stage too heavy for the flop's second stage glitched fb (a 2.27 ns period; fixed by smaller stages); an RC ahead
+  of the synchroniser to centre the window widened the corner spread from about 70 to 90 ps (removed).

@@ -57,7 +57,7 @@ its bench lists them in `as_printed`.
 | R28 | Benches feed the chain ideal currents and idealised loads | vco, vco_drift, stress, pump, ilfd and div benches with the bias cell in the deck; ilfd loaded by both converters; div at the least swing; the joint table made again | Shown: the bias cell feeds the RF chain in every RF bench (its ib 50.1 / 54.8 / 48.0 uA at tt / ss_hot / ff_cold, 39.0 to 66.2 uA from -40 to 105 C at tt); fmin, fmax, overlap, worst_v, ref_spur, static_phase move by under 1 % and stay met (build/sim-R28-vco-*, -stress-*, -pump-*), but vco_drift_room fails at every corner, -47.9 / -27.0 / -54.8 MHz (build/sim-R28-vco_drift-*): the bias current's rise with temperature moves the VCO about 2.3 MHz/uA, and the row stands on signoff/pending (the RF chain's issue). The ilfd bench takes the bias cell's currents and loads the ILFD with both converters (the PHY's with its load, the divider's with the stress bench's 25 fF a side for the divider's clock input): ilfd_margin 45.373 / 42.900 / 48.044 MHz, each set by band 0's high edge, direct (the law's least 425.0 / 250.7 / 634.7), ilfd_start_mode 0 / 0 / 0 (development runs build/sim-ilfd-3-tt, -ss_hot, -ff_cold; 43.801 at tt before its settled starts, build/sim-ilfd-1-tt). The div bench measures the least ILFD swing on the drawn core with both converters (bands 0, 7 and 15 with their table codes, vint 0.3 V; band 15 the least at every corner): 0.2906 / 0.2933 / 0.2769 V a side, and drives the converter there: div_margin >= 40 / 35.02 / >= 40 %, div_margin_mismatch 29.39 to 40 % over 30 samples at ss_hot, none below 15 (build/sim-div-2-tt, build/sim-divmm-2, build/sim-div-2-ff_cold; bands 1 to 6 and 8 to 14 are not run, the docstring says so). The joint table made again from the ilfd run build/sim-ilfd-3-tt and the vco run build/sim-vcotab-tt: every ILFD code, ip_adj and TRIM code stands, the band edges move by under 0.5 MHz, so the logic's reset values are unchanged |
 | R29 | A dead vco run passed vco_fmin | vco bench: a point with no 20th, 50th or 60th crossing, a tank swing under 0.1 V at the end, or a frequency that is not a number is dead, withholds every figure that rests on it, and counts in the project row vco_dead_points (max 0); tests/test_vco_bench.py (stand-in bands alive, latched, dying, too faint) | Shown: the four test cases pass; the bench at tt, every point alive, gives the figures it gave before (fmin 5.785, fmax 7.034 GHz, overlap 49.4 %, 0 dead points, least end-of-run tank swing 0.673 V; build/sim-vcoR29-tt) |
 | R30 | The drawn core's neighbours and its spare mode | stress and lock benches with the top's wires; ilfd start-up runs | Open: the next issue's |
-| R31 | CI has no room for the benches still to come | the README's profile from CI's run | Open in part: the ilfd bench's free and edge runs start from the node voltages of four 40 ns settle runs and read 2 ns windows (28.6 to 23.6 minutes at tt on an idle core with the real converters, build/sim-ilfd-1-tt against build/sim-ilfd-3-tt; the figures within 2 MHz, the margin's E-to-E2 drift gone); the vco bench's time-out states its time (45 minutes). Not done: settled starts in the div swing runs, the other RF benches and the lock and loop decks (the whole loop still walks vint 9 to 23 mV after its 50 ns warm-up); CI's time is in the README's profile |
+| R31 | CI has no room for the benches still to come | the README's profile from CI's run; every RF bench's settled start (benches/spice.py inner_nodes, mean_over, ic_card) | Shown in part. Settled starts: the ilfd bench (four 40 ns settle runs, 2 ns windows, build/sim-ilfd-3-tt); the div bench's swing runs (a 60 ns settle run and two probe runs, 6 ns runs, build/sim-sdiv3, margins unchanged); the vco bench (one settle run a corner, each gate started at 2 op - its settled mean, 7 ns points: band 7 within 0.2 MHz of a 100 ns run, fmin 5.762 / 5.516 / 6.012 and fmax 7.019 / 6.788 / 7.250 GHz, 20 to 30 MHz below the unsettled reading, build/sim-svco2-*); vco_drift (two settle runs a temperature, vco_drift_room -26.57 / -19.07 / -30.00 MHz, build/sim-svd2-*); the stress bench (the worst runs are each band's 40 ns settle run, worst_v 1.4225 / 1.3540 / 1.4854 V, build/sim-ssp-stress5-*); the pump bench (one settle run a corner, Kvp 129 to 147 MHz/V where the unsettled runs read 59 to 70, build/sim-ssp-pump2-*); the lock and loop decks (a 150 ns settle run of the VCO deck hands 29 nodes to the refinement and the loop, warm-up 3 reference cycles and 5 ns, vint flat within 0.5 mV over the last 10 cycles, build/sim-sloop1-*). The joint table made again from the settled vco run (build/sim-vcotab2-tt: ILFD codes and ip_adj stand, TRIM one code lower). Not done: the model bench's own VCO runs (model/fit.py's 6 ns runs, moved by two 41 ns runs a chosen band). The settled start showed the whole loop's static phase, which the unsettled chain's drift had hidden: lock_corners is unmet at ss_hot (signoff/pending). CI's time is in the README's profile |
 
 ## Ports changed from the plan
 

@@ -49,7 +49,7 @@ its bench lists them in `as_printed`.
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
 | R22 | The loop cannot hold lock over temperature after its band search (the lopsided tuning curve) | vco_drift bench: project row vco_drift_room on the shorter side; pump_dc's compliance | Open: the next issue's (the RF chain's repairs) |
-| R23 | The loop closes late, so first_lock rested on a favourable closing phase | lock bench closing at its worst ILFD phase (benches/lock.py: the divider's recovery window by bisection on the converter and divider alone, a probe of the loop for the clock's phase, the reference shifted so that an edge falls 15 ps inside the window); logic bench case preset_r23; the model's ring with the preset (model/vco.va npre, fit.py's dff against 15 edges; tests/test_model_fit.py) | Shown at tt: tspc_div16's pins read the ring one state ahead, so it leaves reset in state 1 and fb follows the 15th clock edge by 339 ps (div_tr, build/sim-div_tr5-tt; was the 16th by 479 ps); from its worst phase the loop closes 118.7 ps late and first_lock is 40.49 ps, first_lock_period 29.3 ppm (build/sim-lock5-tt); the logic case sees fb after 15 clk edges, 265 ps before the next ref edge at a release 0.9 ps before a clk edge (41 cases, 0 failures); the model's 8 closing phases carry dff 1.054 cycles measured at tt, lock_us 6.3145 µs (build/sim-model5-tt). Not met in full: over every phase the closing error spans -179 to +125 ps at tt but -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold (the divider's delay moves 215 ps over the corners), and ss_hot from its worst phase ends at -62.5 ps at cycle 40 against the 50 ps asked (build/sim-lock5-ss_hot; ff_cold -28.3 ps, build/sim-lock5-ff_cold). Below as a weakness |
+| R23 | The loop closes late, so first_lock rested on a favourable closing phase | lock bench closing at its worst ILFD phase (benches/lock.py: the divider's recovery window by bisection on the converter and divider alone, a probe of the loop for the clock's phase, the reference shifted so that an edge falls 15 ps inside the window); logic bench case preset_r23; the model's ring with the preset (model/vco.va npre, fit.py's dff against 15 edges; tests/test_model_fit.py) | Shown at tt: tspc_div16's pins read the ring one state ahead, so it leaves reset in state 1 and fb follows the 15th clock edge by 339 ps (div_tr, build/sim-div_tr5-tt; was the 16th by 479 ps); from its worst phase the loop closes 118.7 ps late and first_lock is 40.49 ps, first_lock_period 29.3 ppm (build/sim-lock5-tt); the logic case sees fb after 15 clk edges, 265 ps before the next ref edge at a release 0.9 ps before a clk edge (41 cases, 0 failures); the model's 8 closing phases carry dff 1.054 cycles measured at tt, lock_us 6.3145 µs (build/sim-model5-tt). Not met in full: over every phase the closing error spans -179 to +125 ps at tt but -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold (the divider's delay moves 215 ps over the corners), and ss_hot from its worst phase ends at -62.5 ps at cycle 40 against the 50 ps asked (build/sim-lock5-ss_hot; ff_cold -28.3 ps, build/sim-lock5-ff_cold). From the settled start of design review R31 the same runs end at -49.7 / -72.5 / -33.9 ps at tt / ss_hot / ff_cold, first_lock 49.31 ps at tt (build/sim-lock6-*: the unsettled chain's drift had hidden part of the tail). A second try, a release synchroniser and a full-rate retiming flop for fb (branch h-r23, not merged; doc/failures.md), gave windows -205..+106 / -156..+155 / -222..+89 ps and tails -22.4 / -31.4 / -24.3 ps, but div_margin 1.38 % at ss_hot. Below as a weakness; signoff/pending r23-corners |
 | R24 | ilfd_margin could pass when the direct test failed | ilfd bench: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (0 when it did not lock at the edge and beyond); tests/test_ilfd_margin.py (16 cases) | Shown at tt: margin_mhz 43.807 MHz, set by the direct step at band 0's low edge (law's least 423.2 MHz, band 15 high); every step beyond locked, 43.8 to 49.3 MHz past its edge (build/sim-ilfdR24-tt). The row now rests on a step of about 50 MHz nominal, so its room is a few MHz by construction |
 | R25 | Power-down still draws 1-2 mA | a project row off_current on the whole top with every enable low | Open: the next issue's |
 | R26 | Supply pushing through the varactor biases | vco bench pushing, project row | Open: the next issue's |
@@ -106,4 +106,4 @@ its bench lists them in `as_printed`.
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
-| CI | 60.9 minutes of CI's 120 on a clean clone of d0b5107 with every bench in the tree, the ilfd bench on the bias cell and both converters (86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 51.6 minutes for about 435 core-minutes, the faults 7.2. The noise, outbuf and flow benches still to come need the rest of design review R31's cuts to stay within 100 on a slower machine | CI's runs of 5b07172, ce7f7a0, c6b6795 and d0b5107; the README's profile |
+| CI | 58.9 minutes of CI's 120 on a clean clone of daa8770 with every bench in the tree and the settled starts of design review R31 in every RF bench but the model bench's own VCO runs (60.9 for d0b5107, 86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 48.6 minutes for about 405 core-minutes, the faults 8.5. The noise, outbuf and flow benches are still to come | CI's runs of 5b07172, ce7f7a0, c6b6795, d0b5107 and daa8770; the README's profile |

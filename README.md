@@ -46,6 +46,9 @@ signoff/pending; the four planted faults were caught), and SIGNOFF PASS for sign
 the project's tests gave 154 passed and 1 listed miss (xfail). The whole run took 58.9 minutes of wall time on this
 8-core machine (02:56:12 to 03:55:07 UTC): the set-up, `make layout` and the tests about 2.3 minutes, the main run's
 benches 48.6 minutes (2914 s), the faults' reruns 8.5 minutes (510 s); signoff/ilfd.toml ran beside it.
+The development runs named build/sim-svd2-*, build/sim-sdiv*, build/sim-ssp-* and build/sim-sloop1-* were made in
+helpers' git worktrees of this tree during the session of daa8770; those worktrees and their run folders were removed
+after the merge, so their figures stand as the runs printed them and cannot be reopened here.
 Every figure below with no other run named comes from that run. Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |

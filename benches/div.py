@@ -4,10 +4,36 @@
 The highest frequency that the divider can see at a corner is half the top of that corner's VCO range. The top
 is measured here at the corner: the VCO with its coil and CML buffer (biased by the bias cell, design review R28) on band 0,
 the fastest, with vint on the rail (vdd, beyond the 0.3 ... vdd - 0.3 V that the loop uses and the vint tie of the
-end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range); a kicked 11.2 ns run
-(the window: 20 cycles of growth, then 40 cycles read, a frequency to about 0.1 %), frequency from the 20th to the 60th rising zero crossing of v(tp) - v(tn):
+end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range), from a settled start
+(design review R31, below): a kicked TOP_NS = 5.5 ns run, its frequency from the 12th to the 36th rising zero crossing
+of v(tp) - v(tn) (about 1.7 to 5.1 ns, 24 cycles, as the vco bench reads its points):
     f_see = f_vco_top / 2
-The least ILFD swing (design review R28) is measured here at the corner, before the VCO's top: the VCO (bias cell,
+    The VCO's top from a settled start (design review R31; the shared parts of benches/spice.py, as model/fit.py's
+RF runs): the same deck from its operating point for TOP_SETTLE_NS = 10 ns (the settle run), then TOP_PROBES = 1
+probe of TOP_NS, then the point. The slow nodes (TOP_SLOW: the centre tap and both mirror gates, and the VCO's and
+the buffer's internal nodes but the bank's bottom plates and their bias: spice.inner_nodes) are read over the
+settle run's last 24 cycles: each one's mean there is its target, but the resistor-biased gates and ladders
+(spice.bias_gates: ga1, ga2, gb1, gb2, vga, vgb of the VCO, gp, gn, vb of the buffer) settle at their operating
+point, which is theirs; the probe starts from the targets and the point from the targets less each node's
+shortfall over the probe's window (spice.settled_start: 2 op - mean for a gate). Printed beside f_vco_top_ghz:
+top_settle_ghz (the settle run's own reading over crossings 12 to 36, from the operating point) and top_probe1_ghz.
+Development runs (build/dev, outside the tree, this deck at each corner's header and netlist) against 100 ns runs
+from the operating point read over their last 6 ns (7.05523 / 6.81785 / 7.29223 GHz at tt / ss_hot / ff_cold, each
+within 0.5 MHz of its reading over 35 to 41 ns): the 11.2 ns run that the bench made before read 7.06133 / 6.82582 /
+7.29675 (+6.1 / +8.0 / +4.5 MHz), the settled start 7.05413 / 6.81712 / 7.29120 (-1.1 / -0.7 / -1.0 MHz). Tried at
+tt: no probe after a 5.5 ns settle run, 7.04649 (-8.7 MHz); one probe after it, every node but the gates handed on
+at its last mean, 7.05266 (-2.6); two probes after a 20 ns settle run, 7.05498 (-0.3, but 36.5 ns of simulation).
+The figure needs about 0.1 % (7 MHz: at ss_hot f_ok moves with f_see within one fb period of the chirp), so the settle
+run is 10 ns: 10 + 2 x 5.5 = 21 ns simulated where the run before simulated 11.2, about 5 s more a run; the window
+itself is 5.5 ns, not 11.2. What it changed, the bench at every corner (build/sim-r31d1-tt, -ss_hot, -ff_cold:
+`signoff sim ... div --corner C -j 1 --samples 0`, the three corners side by side beside other runs): f_vco_top_ghz
+7.0613 / 6.8258 / 7.2968 (the development runs above) -> 7.0541 / 6.8171 / 7.2912; margin_pct 40 / 35.02 / 40 (CI's
+run of daa8770) -> 40 / 35.06 / 40 (at ss_hot the first failing fb period is the same one, from 70.607
+ns where it was from 70.53, f_ok 4.608 -> 4.6035 GHz against f_see 3.4129 -> 3.4086 GHz); the least swing 0.3060 /
+0.3090 / 0.2894 V a side, unchanged; wall_s 171.6 / 161.2 / 203.9 s (179.9 / 177.4 / 223.1 in build/sim-sdiv3, on a
+machine loaded differently). The mismatch row's 30 samples were not run again (each sample's f_see moves as the
+nominal's, by about 0.1 %).
+    The least ILFD swing (design review R28) is measured here at the corner, before the VCO's top: the VCO (bias cell,
 coil, buffer, wired by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for
 cell ilfd) with coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the
 divider's into the toggle flop's clock load, 25 fF, and its dummy), vint at VINT_SWING = 0.3 V on VCO and ILFD
@@ -114,7 +140,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env, vco_chain  # noqa: E402
+from spice import SimFailed, bias_gates, ic_card, inner_nodes, mean_over, run_ngspice  # noqa: E402
+from spice import settled_start, signoff_env, vco_chain  # noqa: E402
 from stress import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,36 +163,89 @@ CHIRP_NS = 80.0             # ... and ends (ns)
 F_START = 1.0               # x f_see, before the chirp
 CHIRP_TOP = 1.4             # x f_see, at the chirp's end
 STEPS = 50                  # time steps a cycle at the chirp's top
+TOP_NS = 5.5                # each run of the VCO's top (ns) ...
+TOP_RISE = (12, 36)         # ... read from its 12th to its 36th rising crossing (about 1.7 to 5.1 ns at 7 GHz)
+TOP_SETTLE_NS = 10.0        # the VCO's top: the settle run from the operating point (ns), then ...
+TOP_PROBES = 1              # ... probe runs of TOP_NS before the point (see above)
+TOP_CELLS = {"Xv": "vco", "Xb": "vco_buf"}
+TOP_SLOW = ("ct", "ibv", "ibb")   # the VCO's centre tap and the two mirror gates, as vco_chain names them
 
 
-def vco_top(folder, header, netlist, vdd, subckts):
-    text = f"""* div: the top of the VCO's range at this corner (band 0, vint at vdd, vprop at vdd/2 + 0.1 V)
+def top_deck(header, netlist, vdd, subckts, t_stop, name, ic=None, nodes=()):
+    """The VCO chain at the top of its range (band 0, vint at vdd, vprop at vdd/2 + 0.1 V; vco_chain's deck, its
+    kick across the tank) for T_STOP from the operating point, or with IC ({node: volts}) from those voltages
+    (.ic, the settled start); the crossings TOP_RISE of v(dd) measured, and with NODES v(dd) and those nodes
+    written (NAME_nodes.dat)."""
+    vecs = " ".join(f"v({n})" for n in nodes)
+    keep = f"wrdata {name}_nodes.dat v(dd) {vecs}\n" if nodes else ""
+    return f"""* div: the top of the VCO's range at this corner (band 0, vint at vdd, vprop at vdd/2 + 0.1 V)
 {vco_chain(header, netlist, subckts, port_nets, vdd, f"{vdd / 2 + 0.1:.4f}")}Vi vint 0 {vdd}
 Vs0 b0 0 0
 Vs1 b1 0 0
 Vs2 b2 0 0
 Vs3 b3 0 0
-.options method=trap
-.save v(dd)
+{ic_card(ic or {})}.options method=trap
+.save v(dd) {vecs}
 .control
 set num_threads=1
-tran 3p 11.2n 0 3p
-meas tran t1 when v(dd)=0 rise=20
-meas tran t2 when v(dd)=0 rise=60
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 3p {t_stop:.4e} 0 3p
+meas tran t1 when v(dd)=0 rise={TOP_RISE[0]}
+meas tran t2 when v(dd)=0 rise={TOP_RISE[1]}
 if t2 > t1
-  let fq = 40/(t2 - t1)
+  let fq = {TOP_RISE[1] - TOP_RISE[0]}/(t2 - t1)
 else
   let fq = 0
 end
 echo "f_vco_top = $&fq"
-.endc
+{keep}.endc
 .end
 """
-    out = run_ngspice(text, "vco_top", folder)
+
+
+def top_frequency(out, name):
     m = re.search(r"(?m)^f_vco_top = ([-+0-9.eE]+)\s*$", out)
     if not m or float(m[1]) <= 1e9:
-        raise BenchError("the VCO gave no frequency at the top of its range (vco_top.log)")
+        raise BenchError(f"the VCO gave no frequency at the top of its range ({name}.log)")
     return float(m[1])
+
+
+def vco_top(folder, header, netlist, vdd, subckts):
+    """The top of the VCO's range from a settled start (design review R31; the module's text): the settle run
+    from the operating point, TOP_PROBES probes, then the point, each TOP_NS long and read between the crossings
+    TOP_RISE. Returns the point's frequency and the settle run's and probes' frequencies."""
+    nodes = list(TOP_SLOW) + inner_nodes(subckts, TOP_CELLS)
+    gates = set(bias_gates(subckts, TOP_CELLS))
+    seen = []
+
+    def run(k, start):
+        name = "top_settle" if k == 0 else f"top_probe{k}"
+        if (folder / f"{name}_nodes.dat").exists():
+            (folder / f"{name}_nodes.dat").unlink()
+        t_stop = TOP_SETTLE_NS if k == 0 else TOP_NS
+        out = run_ngspice(top_deck(header, netlist, vdd, subckts, t_stop * 1e-9, name, start, nodes), name, folder)
+        seen.append(top_frequency(out, name))
+        path = folder / f"{name}_nodes.dat"
+        if not path.exists():
+            raise BenchError(f"{path.name} was not written")
+        t, cols = read_wrdata(path, len(nodes) + 1, least=50)
+        edges = crossings(t, cols[0], 0.0)
+        if len(edges) < TOP_RISE[1]:
+            raise BenchError(f"{name}: {len(edges)} VCO cycles, {TOP_RISE[1]} needed")
+        # the read window's cycles: a probe's TOP_RISE, the settle run's last as many
+        last = len(edges) if k == 0 else TOP_RISE[1]
+        a, b = edges[last - 1 - (TOP_RISE[1] - TOP_RISE[0])], edges[last - 1]
+        return ({n: v[0] for n, v in zip(nodes, cols[1:])},     # t = 0: the operating point
+                {n: mean_over(t, v, a, b) for n, v in zip(nodes, cols[1:])})
+
+    try:
+        start, _ = settled_start(run, gates, TOP_PROBES, settle=True)
+    except SimFailed as err:
+        raise BenchError(str(err)) from None
+    out = run_ngspice(top_deck(header, netlist, vdd, subckts, TOP_NS * 1e-9, "vco_top", start), "vco_top", folder)
+    return top_frequency(out, "vco_top"), seen
 
 
 def read_table():
@@ -528,7 +608,7 @@ def main():
         if not 0.05 < amp < vdd:
             raise BenchError(f"the least ILFD swing {amp:.4f} V a side is no swing to drive the converter with")
         t_swing = time.time() - start
-        f_top = vco_top(folder, header, netlist, vdd, subckts)
+        f_top, f_settle = vco_top(folder, header, netlist, vdd, subckts)
         f_see = f_top / 2
         text, f0, kr = chirp_deck(folder, header, netlist, vdd, subckts, f_see, amp)
         data = folder / "chirp.dat"
@@ -564,6 +644,9 @@ def main():
     print(f"ilfd_swing_handover_mv = {1e3 * (swings[SETTLE_BAND]['swing'] - settle['swing']):.2f}")
     print(f"swing_wall_s = {t_swing:.1f}")
     print(f"f_vco_top_ghz = {f_top / 1e9:.4f}")
+    print(f"top_settle_ghz = {f_settle[0] / 1e9:.4f}")
+    for k, f in enumerate(f_settle[1:], 1):
+        print(f"top_probe{k}_ghz = {f / 1e9:.4f}")
     print(f"f_see_ghz = {f_see / 1e9:.4f}")
     print(f"chirp_top_ghz = {res['f_end'] / 1e9:.4f}")
     print(f"f_ok_ghz = {f_ok / 1e9:.4f}")

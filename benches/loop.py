@@ -2,7 +2,8 @@
 """Bench loop: the whole transistor loop against the model fitted at the corner, on a 50 ps reference phase step.
 
 1. The model's fit at this corner (model/fit.py's steps 1 and 2, every block measured through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST, the chosen bands' curves moved to the RF chain's settled state and the PFD's gain near zero
+   $SIGNOFF_NETLIST, every RF run from the RF chain's settled start (design review R31, fit.py's settle_start), the
+   chosen bands' curves refined by two settled points and the PFD's gain near zero
    offset measured with the real pumps): the band that the logic picks for 6.40 GHz, its ILFD code and the ip code
    that the logic applies at 200 MHz (TRIM[200 MHz] + the band's ip_adj, the joint table's).
 2. On that band, vint for 6.40 GHz from the lock bench's settled runs (design review R31; lock.settle_and_refine): a

@@ -164,3 +164,95 @@ def signoff_env(bench):
         print(f"{bench}: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD", file=sys.stderr)
         sys.exit(2)
     return header, netlist, Path(folder), vdd
+
+
+# ---------------------------------------------------------------- R31's model runs (model/fit.py's RF chain;
+# the div bench's vco_top uses them too)
+# The vco bench's settled start, shared: an AC-coupled gate and the resistor ladder that biases it carry no mean
+# current once settled, so they settle at their operating point; the swing's rectified charge holds their mean
+# below it for tens of ns, so a run starts each of them raised by that shortfall (2 op - mean after a run from the
+# operating point); every other slow node follows the swing within a ns and starts at its mean.
+MOS_PREFIX = ("sg13_lv_", "sg13_hv_")
+RES_MODELS = ("rppd", "rsil", "rhigh")
+CAP_MODELS = ("cap_cmim",)
+
+
+def bias_gates(subckts, cells, supplies=("vdd", "vss", "0", "gnd")):
+    """ngspice's names (inst.node) of the resistor-biased gate nodes of the instances CELLS ({instance: cell}):
+    internal nodes that touch only capacitors, resistors, MOS gates and a static gate's supply (a MOS whose
+    source and bulk are both on the node), with at least one resistor, and whose resistors lead only to the
+    supplies or to other such nodes (the AC-coupled varactor and buffer gates and their ladders). A node with a
+    MOS drain on it, or a resistor to one, carries or follows a DC current and is left out. SimFailed on a
+    missing cell."""
+    out = []
+    for inst, cell in cells.items():
+        if cell not in subckts:
+            raise SimFailed(f"cell {cell} is not in the netlist")
+        ports, devices = subckts[cell]
+        fixed = set(ports) & set(supplies) | {"0", "gnd"}
+        ok, links, resistive = {}, {}, set()
+        for _, nodes, model in devices:
+            if model.startswith(MOS_PREFIX) and len(nodes) == 4:
+                d, g, s, b = nodes
+                allowed = {g} | ({s} if s == b else set())
+                for n in (d, s, b):
+                    if n not in allowed:
+                        ok[n] = False
+                ok.setdefault(g, True)
+            elif model in RES_MODELS and len(nodes) >= 2:
+                a, b = nodes[:2]
+                links.setdefault(a, set()).add(b)
+                links.setdefault(b, set()).add(a)
+                resistive |= {a, b}
+                for n in nodes[:2]:
+                    ok.setdefault(n, True)
+            elif model in CAP_MODELS:
+                for n in nodes:
+                    ok.setdefault(n, True)
+            else:
+                for n in nodes:
+                    ok[n] = False
+        keep = {n for n, good in ok.items() if good and n in resistive and n not in ports and n not in fixed}
+        while True:
+            drop = {n for n in keep if any(m not in keep and m not in fixed for m in links[n])}
+            if not drop:
+                break
+            keep -= drop
+        out += [f"{inst.lower()}.{n}" for n in sorted(keep) if not n.startswith("net_")]
+    return out
+
+
+def handover(start, op, means, gates, target=None):
+    """The next start ({node: volts}) from a run that started at START (a node missing: its operating point) and
+    whose read window gave MEANS: each of GATES moved by its mean's shortfall from its operating point OP (start +
+    op - mean: 2 op - mean after a run from the operating point); every other node at its mean, or, with TARGET
+    ({node: volts}, a settle run's means), moved by its mean's shortfall from its target as a gate is."""
+    return {n: start.get(n, op[n]) + (op[n] if n in gates else target[n]) - m if n in gates or target else m
+            for n, m in means.items()}
+
+
+def settled_start(run, gates, probes, settle=False):
+    """The hand-over of a settled start, run by RUN(k, start) -> (the slow nodes at t = 0, their means over the
+    read window) for k = 0 .. PROBES: run 0 from the operating point (start {}), each later one from the last
+    hand-over. With SETTLE, run 0 is a long settle run: every slow node but GATES starts at its mean there (its
+    target) and the gates at their operating point (theirs), and each probe moves every node by its window mean's
+    shortfall from its target (a slow bias node that is not a gate, such as the ILFD's injector bias, is pulled
+    off its settled value over a short run's start-up as the gates are); without, run 0 is a run of a point's own
+    length and every run hands over as spice.handover does without a target (a gate by its shortfall, 2 op - mean,
+    another node at its mean). Returns the last start and, per run, the largest distance of a node's window mean
+    from its target (V; with SETTLE, run 0's over the gates only)."""
+    op, means = run(0, {})
+    if settle:
+        target = {n: op[n] if n in gates else m for n, m in means.items()}
+        start = dict(target)
+        offs = [max((abs(means[n] - op[n]) for n in gates), default=0.0)]
+    else:
+        target = None
+        start = handover({}, op, means, gates)
+        offs = [max(abs(m - op[n]) for n, m in means.items())]
+    for k in range(1, probes + 1):
+        _, means = run(k, start)
+        offs.append(max(abs(m - (target[n] if target else op[n] if n in gates else start[n]))
+                        for n, m in means.items()))
+        start = handover(start, op, means, gates, target)
+    return start, offs

@@ -14,12 +14,16 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           per cycle of both pumps against the ref-to-fb offset (0, +-10 .. +-300 ps; vint at the 6.40 GHz band's
           lock vint, vprop at vcm): Q = I D + X tanh(D/x0), X of either sign, a gain of 1 + X/(I x0) near lock
           (about 1.8 with the first PFD, whose later pulse ended early when the edges were close).
-   vco    VCO + coil + buffer + ILFD + coil + both converters (the bias cell feeding them): every table band
-          at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the two end bands at vint 0.1 V and vdd - 0.1 V;
-          on the bands chosen for 6.24, 6.40 and 6.56 GHz: two settled runs (41 ns) that move the band's
-          curve to the RF chain's settled state and the vint where each locks; there vprop = vcm +- 0.1 V
-          (Kvp) and the ILFD at its code +- 2 (locked phases), and the ILFD free-running (VCO off) at the
-          code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
+   vco    VCO + coil + buffer + ILFD + coil (rf_deck: the bias cell's currents as the dc deck measures them,
+          the two converters' AC-coupled inputs as 30 fF a side), every run from the settled start of design
+          review R31 (settle_start, below): every table band at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the
+          two end bands at vint 0.1 V and vdd - 0.1 V; on the bands chosen for 6.24, 6.40 and 6.56 GHz, two
+          points that refine the band's curve and the vint where each locks (refine_bands); there vprop = vcm
+          +- 0.1 V (Kvp) and the ILFD at its code +- 2 (locked phases), and the ILFD free-running (VCO off) at
+          the code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
+          Windows: a locked run RF_STOP = 6 ns read from RF_FROM = 3 ns (the band points, the rail points, the
+          refining points, Kvp and the ILFD at its own code); the ILFD at its code +- 2 LOCK_STOP = 8 ns read
+          from 5 ns; a free run FREE_STOP = 6 ns read from 3 ns (8 ns read from 3 ns before).
    div    c2c + tspc_div16 from a sine at the ILFD's measured swing, 27 ns: converter delay, ring delay to
           the first fb edge after release, and the ring's steady division (clock edges between the last two
           fb rises); a ring that does not divide by 16 ends the bench with an error (the model divides by 16).
@@ -36,6 +40,61 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
 5. The co-simulation (model/harness.py, the harness helper's): lock_us, oob_cases, oob_false_locks,
    oob_missed_flags and the stopped-reference case. Until it exists this bench says so and exits non-zero.
 Any simulation failure, a missing figure or a failed fit exits non-zero.
+
+The settled start (design review R31, issue 13). Until it, every RF run started from the cells' operating point
+with a kick and read 3 to 6 ns (free runs 3 to 8 ns), while the varactors' AC-coupled gates and their ladder still
+recovered from the charge the growing swing pulled through them, and the chosen bands' curves were then moved by
+two 41 ns runs each (settle_bands). Now one settle run (SETTLE_S = 40 ns) and SETTLE_PROBES = 3 probes a state,
+the VCO on and the VCO off, hand the slow nodes over (.ic) to every run of that state: see settle_start. Checked in
+development runs (build/dev, outside the tree: this module's decks at each corner's header and netlist) on the
+6.40 GHz band at the lock vint of CI's run of daa8770 (band 7 at 0.7266 V, band 4 at 0.7083 V, band 10 at 0.6107 V
+at tt / ss_hot / ff_cold), against runs of 150 ns from the operating point read over 144 to 150 ns:
+    VCO (MHz, against 6396.80 / 6396.58 / 6396.20): a point from the settled start -0.03 / +0.78 / +0.76; a 6 ns
+        run from the operating point as before +21.2 / +21.0 / +27.7; settle_bands' 41 ns runs +3.2 / +3.4 / +3.8;
+        a 41 ns run from the settled start moves the point by -0.06 / -0.77 / -0.68 MHz.
+    ILFD free-running at the band's code (MHz, against 3174.35 / 3181.55 / 3194.24): +0.34 / -0.41 / +0.35 from
+        the settled start, -2.54 / -3.82 / -5.75 from the operating point (3 to 8 ns).
+    ILFD's locked phase psi at the band's code (cycles, against 0.3348 / 0.3467 / 0.3050): 0.3332 / 0.3450 /
+        0.3041 from the settled start, 0.3266 / 0.3514 / 0.2993 from the operating point.
+The settle_bands runs no longer move the curve by more than about 2 MHz (their 41 ns from the settled start read
+within 0.8 MHz of the 6 ns point), so they are replaced by two points of the settled start (refine_bands), which
+keep the secant's correction of the quadratic curve between its points. Windows, tried from the settled start at the
+three corners: the VCO over 2 to 5 ns reads within 0.2 MHz of 3 to 6 ns, but the ILFD at its code + 2 still pulls
+in at 3 ns at ss_hot (3200.59 MHz over 3 to 6 ns for a locked 3198.7, psi 0.4285 against 0.4260 over 6 to 10 ns),
+so locked runs keep 3 to 6 ns and the runs off the band's code read 5 to 8 ns; a free run reads 3 to 6 ns within
+0.15 MHz of 3 to 8 ns. Tried and left: the non-gate slow nodes handed over at their last mean (no target) walked
+the ILFD's injector bias gpb from 0.329 V to 0.263 V in three probes at tt (0.338 settled; psi 0.3139 / 0.3371 /
+0.2835); held at the settle run's mean, psi 0.3256 / 0.3430 / 0.2940, and with a settle run of 80 ns in place of
+40, 0.3271 at tt; a secant step a node (each node's mean against its start over two probes) diverged, the nodes
+being coupled (gpb to 1.0 V).
+
+What it changed (build/sim-r31m1-tt, -ss_hot, -ff_cold: `signoff sim signoff/mystrobe.toml model --corner C`, the
+three corners side by side beside other runs on the machine; before: CI's run of daa8770, whose loop figures the
+unchanged module gives again in development runs on the same headers and netlists, build/dev, outside the tree):
+    simulated in RF runs a corner 718 -> 614 ns (81 -> 89 runs: the settle runs and probes 116 ns, the refining
+        points 36 ns where settle_bands took 246); the RF runs' own time at tt 380 -> 312 s.
+    Kvp on the chosen bands 3 to 10 % higher (tt 125.4 / 130.4 / 137.5 -> 136.0 / 141.5 / 148.7 MHz/V for 6.24 /
+        6.40 / 6.56 GHz; ss_hot 123.6 / 128.0 / 131.0 -> 136.6 / 141.3 / 144.5; ff_cold 128.8 / 136.4 / 143.3 ->
+        133.2 / 140.6 / 149.4), as the vco bench found when it was settled (130.5 -> 137.5 on band 7 at tt).
+    The 6.40 GHz band's lock vint 0.7266 / 0.7083 / 0.6107 -> 0.7425 / 0.7226 / 0.6193 V (the loop bench's own
+        settled refinement in CI's run of daa8770: 0.7388 / 0.7209 / 0.6206 V).
+    Every band's curve is now from the settled chain, not only the chosen bands': at tt the 6.56 GHz target moves
+        from band 5 (vint 0.7572 V, Kvi 197.6 MHz/V) to band 4 (0.5138 V, 413.9 MHz/V), band 4 now nearer at vdd/2
+        (6.5937 GHz, 33.7 MHz away, against band 5's 6.5143, 45.7; the short curves read band 4 at 6.6234 and band
+        5 at about 6.541, the band search's figures before settle_bands moved band 5).
+    bw_mhz 5.503 / 4.419 / 5.738 -> 6.447 / 4.881 / 5.957 (tt: the 6.56 GHz band 4, Ki about twice band 5's, over
+        the row's 6.25 MHz; the 6.24 and 6.40 GHz bands 5.990 and 5.698); peaking_db 1.064 / 1.005 / 1.457 -> 1.390
+        / 0.912 / 1.416; step_agree_pct 7.648 / 7.853 / 10.657 -> 7.567 / 7.683 / 10.978; lock_us 6.3145 -> 6.3145
+        at ff_cold, and the harness's 30 cases there as before (oob 5, 0, 0).
+    At tt and ss_hot the co-simulation stops (HarnessError: the closing phases at 200 MHz, at 195 MHz, do not cover
+        the ILFD cycle), so those corners' model rows are not measured: the settled curves put the target nearly
+        midway between two bands (tt: bands 6 and 7 at vdd/2 37.1 and 33.4 MHz from 6.40 GHz; ss_hot: bands 5 and 6
+        41.0 and 36.9 MHz from 6.24 GHz; the vco bench's settled run at tt reads bands 6 and 7 39.4 and 34.6 MHz
+        from 6.40 GHz), and the logic's band search chose by the closing phase (at tt phases 2 and 3 locked on band
+        6 at vint 0.484 V, the rest on band 7; at ss_hot phase 3 on band 5 at 0.441 V), each case locking.
+    Wall time 766 / 744 / 811 s (tt and ss_hot stopped in the co-simulation; CI's 13.2 to 13.8 minutes); measured
+        and fitted in 451 / 442 / 473 s (518 / 545 / 594 in the development runs of the module before, on the machine
+        loaded otherwise).
 """
 
 import argparse
@@ -53,8 +112,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model" / "lib"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import loopfit as lf  # noqa: E402
 from loopfit import FitError  # noqa: E402
+import spice  # noqa: E402  (the settled start: inner_nodes, mean_over, ic_card, bias_gates, settled_start)
+from stress import read_subckts  # noqa: E402  (the benches' netlist reader)
 
 N = 32
 TARGETS = [(6.24e9, 0), (6.40e9, 2), (6.56e9, 4)]   # (VCO target, ref_code): 195, 200, 205 MHz
@@ -64,7 +126,16 @@ RC_FB = 100 * 100e-15                                 # loop.sp's fb RC (s)
 DIV_PRESET = 1       # tspc_div16's reset state reads as Johnson state 1 (design review R23): fb after 15 edges
 RAIL = 0.1                                            # vint of the end bands' runs beyond 0.3 .. vdd - 0.3
 STEP_PS = 50.0                                        # reference step of the model's step run
-SETTLED_S = 41e-9                                     # settled RF runs: the loop's warm-up and closing
+SETTLE_BAND = 7       # the settle runs' table band (its VCO and ILFD codes), about mid-range at every corner
+SETTLE_S = 40e-9      # the settle run a state, from the operating point (R31) ...
+SETTLE_PROBES = 3     # ... and the probe runs of a point's length that move the gates to their settled mean
+SLOW_TOP = ("ct", "ib_vco", "ib_buf", "ib_ilfd")      # the VCO's centre tap and the three mirror gates of rf_deck
+SLOW_CELLS = {"xvco": "vco", "xbuf": "vco_buf", "xilfd": "ilfd"}
+RF_STOP = 6e-9        # a locked RF run from the settled start ...
+RF_FROM = 3e-9        # ... read from here to its end
+FREE_STOP = 6e-9      # a free-running ILFD run (VCO off), read from RF_FROM
+LOCK_STOP = 8e-9      # the ILFD locked at its code +- 2 (Adler's points off the band's code) ...
+LOCK_FROM = 5e-9      # ... read from here: at ss_hot code + 2 still pulls in at 3 ns
 
 
 class SimFailed(Exception):
@@ -564,8 +635,10 @@ wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
         nodes = dict(Vb0="b0", Vb1="b1", Vb2="b2", Vb3="b3", Vc0="c0", Vc1="c1", Vc2="c2", Vc3="c3", Vint="vint",
                      Vprop="vprop", Venv="env")
         src = "\n".join(f"{k} {node} 0 {values[k]:.6g}" for k, node in nodes.items())
-        tstop = values.get("_tstop", 6e-9)
+        tstop = values.get("_tstop", RF_STOP)
         step = values.get("_step", VCO_STEP)
+        nodes = " ".join(f"v({n})" for n in values.get("_nodes", ()))
+        keep = f"wrdata {self.dir}/{name}_nodes.dat v(tp)-v(tn) v(op)-v(on) {nodes}\n" if nodes else ""
         m = self.m
         return self.head(title) + f"""
 Vdd vdd 0 {v}
@@ -586,11 +659,11 @@ Cln on 0 30f
 * kicks that start the VCO tank and the ILFD tank
 Ikv tp tn PWL(0 0 10p 2m 30p 2m 40p 0)
 Iki op on PWL(0 0 10p 1m 30p 1m 40p 0)
-.options method=trap
+{spice.ic_card(values.get("_ic") or {})}.options method=trap
 .control
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
-.endc
+{keep}.endc
 .end
 """
 
@@ -603,8 +676,8 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
                 # (seen once at ss_hot) depends on the kick, not on the circuit; a second failure ends the bench
                 log(f"  {name} failed ({error}); run again with half the start-up kicks")
                 text = self.rf_deck(f"{title}: {name} (kicks halved)", values, name)
-                text = text.replace("10p 2m 30p 2m", "10p 1m 30p 1m").replace("10p 1m 30p 1m 40p 0)\n.options",
-                                                                                   "10p 0.5m 30p 0.5m 40p 0)\n.options")
+                text = text.replace("Iki op on PWL(0 0 10p 1m 30p 1m", "Iki op on PWL(0 0 10p 0.5m 30p 0.5m")
+                text = text.replace("Ikv tp tn PWL(0 0 10p 2m 30p 2m", "Ikv tp tn PWL(0 0 10p 1m 30p 1m")
                 self.sim(text, name)
 
     def code_values(self, vco_code, ilfd_code, vint, vprop, vco_on=True, **extra):
@@ -612,10 +685,14 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
         vals = {f"Vb{k}": v * ((vco_code >> k) & 1) for k in range(4)}
         vals.update({f"Vc{k}": v * ((ilfd_code >> k) & 1) for k in range(4)})
         vals.update(Vint=vint, Vprop=vprop, Venv=v if vco_on else 0)
+        # the settled start of the VCO's state (on: the driven chain; off: the ILFD alone), once settle_start ran
+        vals["_ic"] = getattr(self, "start", {}).get("on" if vco_on else "off", {})
+        if not vco_on:
+            vals.update(_tstop=FREE_STOP, _step=ILFD_STEP)
         vals.update(extra)
         return vals
 
-    def analyse_rf(self, name, locked=True, t_from=3e-9):
+    def analyse_rf(self, name, locked=True, t_from=RF_FROM):
         """Frequencies of the VCO and the ILFD, the ILFD's locked phase psi = (theta - 2 thetai) mod 1 at its
         rising crossings, and its swing, from a run's waveforms."""
         t, (dv, di, op) = read_columns(self.dir / f"{name}.dat", 3)
@@ -645,6 +722,67 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             res["psi_spread"] = float(np.abs(np.exp(2j * np.pi * np.array(psis)) - np.exp(1j * ang)).max()
                                       / (2 * np.pi))
         return res
+
+    def settle_start(self):
+        """The settled start of every RF run (design review R31, the vco bench's hand-over; the shared parts in
+        benches/spice.py). Per state of the chain, the VCO on (band SETTLE_BAND with its ILFD code, vint vdd/2,
+        vprop vcm: the start of every locked run) and the VCO off (the ILFD free-running at that code and vint: the
+        start of every free run):
+          settle  one run of SETTLE_S from the operating point; the slow nodes (SLOW_TOP and the internal nodes of
+                  the VCO, buffer and ILFD but the banks' bottom plates and their bias, which follow each run's own
+                  band or code: spice.inner_nodes) read over the whole cycles of its last RF_STOP - RF_FROM. A
+                  node's target is that mean, but for the resistor-biased gates and ladders (spice.bias_gates: the
+                  VCO's varactor gates ga1, ga2, gb1, gb2 and vga, vgb, the buffer's gp, gn and vb, the ILFD's
+                  varactor gates gv1, gv2 and vgv), which settle at their operating point (no mean current in their
+                  resistors): their target is the operating point. The first start is the targets.
+          probes  SETTLE_PROBES runs of a point's own length (RF_STOP, FREE_STOP with the VCO off) from the last
+                  start, each moving every node by its window mean's shortfall from its target (spice.handover):
+                  the tank's growth from its kick pulls the gates' mean below their operating point (2 op - mean
+                  after a run from it, as the vco bench starts them) and the ILFD's injector bias (gp, gd, gpb,
+                  cmx) 30 to 40 mV below its settled value over a point's window.
+        Every RF run of the state then starts from the last start (.ic); the tanks are never given, only kicked.
+        m["settle_start"] records, per run, the frequency read and the largest distance of a slow node's window
+        mean from its target (the settle run's over the gates only)."""
+        m, v = self.m, self.vdd
+        row = self.rows[SETTLE_BAND]
+        try:
+            subckts = read_subckts(Path(self.args.netlist).read_text())
+            nodes = [n for n in SLOW_TOP if n != "ct" or "ct" in self.ports["vco"]] + spice.inner_nodes(subckts,
+                                                                                                       SLOW_CELLS)
+            gates = set(spice.bias_gates(subckts, SLOW_CELLS))
+        except spice.SimFailed as error:
+            raise SimFailed(str(error)) from None
+        self.start, m["settle_start"] = {}, {}
+        for key, on in (("on", True), ("off", False)):
+            stop = RF_STOP if on else FREE_STOP
+            record = []
+
+            def run(k, start):
+                name = f"settle_{key}" if k == 0 else f"probe_{key}{k}"
+                t_end = SETTLE_S if k == 0 else stop
+                values = self.code_values(row["vco_code"], row["ilfd_code"], v / 2, m["vcm"], vco_on=on, _ic=start,
+                                          _nodes=nodes, _tstop=t_end)
+                self.run_rf(f"fit {name}: the VCO {key}, band {SETTLE_BAND} (corner {self.corner})", [(name, values)])
+                t0 = t_end - (stop - RF_FROM)
+                f = self.analyse_rf(name, locked=on, t_from=t0)["fv" if on else "fi"]
+                t, cols = read_columns(self.dir / f"{name}_nodes.dat", len(nodes) + 2)
+                edges = rising(t, cols[0 if on else 1])
+                edges = edges[edges >= t0]
+                if len(edges) < 6:
+                    raise FitError(f"{name}: {len(edges)} cycles in the read window; no settled start")
+                means = {n: spice.mean_over(t, cols[j + 2], edges[0], edges[-1]) for j, n in enumerate(nodes)}
+                if not all(math.isfinite(x) for x in means.values()):
+                    raise FitError(f"{name}: a slow node has no finite mean")
+                record.append(dict(run=name, f=f))
+                log(f"  {name}: {f / 1e9:.5f} GHz over its last {(stop - RF_FROM) * 1e9:g} ns")
+                return {n: float(cols[j + 2][0]) for j, n in enumerate(nodes)}, means   # t = 0: the operating point
+
+            self.start[key], offs = spice.settled_start(run, gates, SETTLE_PROBES, settle=True)
+            for r, off in zip(record, offs):
+                r["off_mv"] = off * 1e3
+            log(f"  the VCO {key}: the slow nodes' window means within {', '.join(f'{x * 1e3:.2f}' for x in offs)} mV "
+                f"of their targets, run by run")
+            m["settle_start"][key] = dict(runs=record, start=dict(self.start[key]), gates=sorted(gates))
 
     def measure_vco(self):
         m, v = self.m, self.vdd
@@ -714,43 +852,49 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             chosen[ft] = (band, vint, ref_code)
         m["chosen"] = chosen
 
-    def settle_bands(self):
-        """The chosen bands' curves moved to the RF chain's settled state. The short runs read the VCO about 3 to 6 ns
-        after start-up, while the varactors' bias ladder (vga, vgb) is still recovering from the charge that the
-        growing oscillation pulled through the AC-coupled gates: at tt band 7 runs about 20 MHz higher there than
-        at 40 ns, with another slope, so the loop locks about 90 mV of vint away from where the short curve says.
-        Per chosen band, two runs of SETTLED_S (as long as the loop bench's warm-up and closing) read the frequency
-        over their last 5.5 ns: at the short curve's vint and one secant step towards the target from it. The
-        band's three points then move by the straight line through both differences, and vint is solved again."""
+    def refine_bands(self):
+        """The chosen bands' lock vint refined by two settled points each (design review R31). The band's curve is a
+        quadratic through three points (vint 0.3 V, vdd/2, vdd - 0.3 V); per chosen band one run at the vint that
+        the curve gives for the target and one a secant step towards the target from it (30 to 150 mV), both points
+        of RF_STOP from the settled start read from RF_FROM, as measure_vco's. The band's three points then move by
+        the straight line through both differences (the curve's error between its points), and vint is solved
+        again. Until the settled start these were two runs of 41 ns from the operating point, read over their last
+        5.5 ns, which moved the curve by about 20 MHz (the short runs read high while the varactors' bias ladder
+        recovered); from the settled start a 41 ns run reads within 0.8 MHz of the 6 ns point at the same vint
+        (development runs at the three corners, the docstring of the module), so the points are short. They still
+        move the curve: in the model runs of the module's docstring the quadratic was off by -6.5 to +5.2 MHz at the
+        refining points (band 4 at tt, band 8 at ff_cold; 1.1 to 1.4 MHz at ss_hot)."""
         m, v = self.m, self.vdd
         vcm = m["vcm"]
-        m["settle"] = {}
+        m["refine"] = {}
         for ft, (band, vint, ref_code) in sorted(m["chosen"].items()):
             row = self.rows[band]
             c, ic = row["vco_code"], row["ilfd_code"]
             pts = m["vco_points"][c]
 
-            def settled(x, tag):
-                name = f"settle_b{band}_{tag}"
-                self.run_rf(f"fit settle: band {band} at vint {x:.4f} V (corner {self.corner})",
-                            [(name, self.code_values(c, ic, x, vcm, _tstop=SETTLED_S))])
-                return self.analyse_rf(name, t_from=SETTLED_S - 5.5e-9)["fv"]
+            def point(x, tag):
+                name = f"refine_b{band}_{tag}"
+                self.run_rf(f"fit refine: band {band} at vint {x:.4f} V (corner {self.corner})",
+                            [(name, self.code_values(c, ic, x, vcm))])
+                return self.analyse_rf(name)["fv"]
 
-            f1 = settled(vint, "a")
+            f1 = point(vint, "a")
             step = (ft - f1) / lf.lagrange_slope(pts, vint)
             step = math.copysign(min(max(abs(step), 0.03), 0.15), step)
             v2 = min(max(vint + step, 0.15), v - 0.15)
-            f2 = settled(v2, "b")
+            f2 = point(v2, "b")
             a = f1 - self.curve(c, vint)
             b = ((f2 - self.curve(c, v2)) - a) / (v2 - vint)
             m["vco_points"][c] = tuple((x, fx + a + b * (x - vint)) for x, fx in pts)
             new = lf.solve_vint(m["vco_points"][c], m["kout_lo"], m["kout_hi"], ft, min(m["tie_lo"], 0.3),
                                 max(m["tie_hi"], v - 0.3))
             if new is None:
-                raise FitError(f"target {ft / 1e9:.2f} GHz: band {band}'s settled curve cannot reach it within its ties")
-            m["settle"][band] = dict(v1=vint, f1=f1, v2=v2, f2=f2, shift=a, tilt=b, vint=new)
-            log(f"  band {band}: settled {f1 / 1e9:.5f} GHz at {vint:.4f} V, {f2 / 1e9:.5f} GHz at {v2:.4f} V "
-                f"(short curve {a / 1e6:+.1f} MHz off); vint {vint:.4f} -> {new:.4f} V")
+                raise FitError(f"target {ft / 1e9:.2f} GHz: band {band}'s refined curve cannot reach it within its "
+                               "ties")
+            m["refine"][band] = dict(v1=vint, f1=f1, v2=v2, f2=f2, shift=a, shift2=a + b * (v2 - vint), tilt=b,
+                                     vint=new)
+            log(f"  band {band}: {f1 / 1e9:.5f} GHz at {vint:.4f} V, {f2 / 1e9:.5f} GHz at {v2:.4f} V (the curve "
+                f"{a / 1e6:+.2f} and {(a + b * (v2 - vint)) / 1e6:+.2f} MHz off there); vint {vint:.4f} -> {new:.4f} V")
             m["chosen"][ft] = (band, new, ref_code)
 
     def measure_ilfd(self):
@@ -771,15 +915,13 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             runs.append((f"kvp_{tag}_p", self.code_values(c, ic, vint, vcm + 0.1)))
             for k in icodes:
                 if k != ic:
-                    runs.append((f"lk_{tag}_i{k}", self.code_values(c, k, vint, vcm)))
-                runs.append((f"free_{tag}_i{k}", self.code_values(c, k, vint, vcm, vco_on=False,
-                                                                    _tstop=8e-9, _step=ILFD_STEP)))
+                    runs.append((f"lk_{tag}_i{k}", self.code_values(c, k, vint, vcm, _tstop=LOCK_STOP)))
+                runs.append((f"free_{tag}_i{k}", self.code_values(c, k, vint, vcm, vco_on=False)))
             plan.append((ft, band, vint, c, ic, icodes))
         # the ILFD's free-running slope on vint, at the middle band's code
         _, band_m, vint_m, c_m, ic_m, _ = plan[1]
         for tag, x in (("lo", 0.3), ("hi", v - 0.3)):
-            runs.append((f"free_slope_{tag}", self.code_values(c_m, ic_m, x, vcm, vco_on=False,
-                                                              _tstop=8e-9, _step=ILFD_STEP)))
+            runs.append((f"free_slope_{tag}", self.code_values(c_m, ic_m, x, vcm, vco_on=False)))
         self.run_rf(f"fit ilfd: Kvp and Adler's law on the chosen bands (corner {self.corner})", runs)
         free_at = {}
         per_band = {}
@@ -793,7 +935,7 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             for k in icodes:
                 fr = self.analyse_rf(f"free_{tag}_i{k}", locked=False)["fi"]
                 free_at[(k, round(vint, 4))] = fr
-                locked = [rm, rp_] if k == ic else [self.analyse_rf(f"lk_{tag}_i{k}")]
+                locked = [rm, rp_] if k == ic else [self.analyse_rf(f"lk_{tag}_i{k}", t_from=LOCK_FROM)]
                 for r in locked:
                     swings.append((r["swing"], r["cm"]))
                     if r["divides"]:
@@ -1120,9 +1262,10 @@ def fit_corner(bench):
     bench.measure_dc()
     bench.fit_pumps()
     bench.measure_pfd()
+    bench.settle_start()
     bench.measure_vco()
     bench.choose_bands()
-    bench.settle_bands()
+    bench.refine_bands()
     bench.measure_pfd_gain()
     bench.measure_ilfd()
     bench.measure_div()

@@ -25,7 +25,9 @@ tt: no probe after a 5.5 ns settle run, 7.04649 (-8.7 MHz); one probe after it, 
 at its last mean, 7.05266 (-2.6); two probes after a 20 ns settle run, 7.05498 (-0.3, but 36.5 ns of simulation).
 The figure needs about 0.1 % (7 MHz: at ss_hot f_ok moves with f_see within one fb period of the chirp), so the settle
 run is 10 ns: 10 + 2 x 5.5 = 21 ns simulated where the run before simulated 11.2, about 5 s more a run; the window
-itself is 5.5 ns, not 11.2. What it changed, the bench at every corner (build/sim-r31d1-tt, -ss_hot, -ff_cold:
+itself is 5.5 ns, not 11.2. The window caps the figure: a top below about 6.6 GHz has no 36th crossing in 5.5 ns
+and the bench stops with an error (no figure, never a pass); the lowest top read is 6.8171 GHz at ss_hot. What it
+changed, the bench at every corner (build/sim-r31d1-tt, -ss_hot, -ff_cold:
 `signoff sim ... div --corner C -j 1 --samples 0`, the three corners side by side beside other runs): f_vco_top_ghz
 7.0613 / 6.8258 / 7.2968 (the development runs above) -> 7.0541 / 6.8171 / 7.2912; margin_pct 40 / 35.02 / 40 (CI's
 run of daa8770) -> 40 / 35.06 / 40 (at ss_hot the first failing fb period is the same one, from 70.607

@@ -267,7 +267,7 @@ def analyse(case, w, vdd):
     td = ref_delay(case)
     t_end = t[-1]
     res = {"name": case["name"], "kind": case["kind"], "fref_mhz": fref / 1e6, "told_khz": case["told_khz"],
-           "t_end_us": t_end * 1e6}
+           "phase": case["phase"], "t_end_us": t_end * 1e6}
 
     # the reference's rising edges (mid-swing), from the source's definition; cut while the gate is low
     def running(x):
@@ -546,11 +546,15 @@ RC_NUM = {v: k for k, v in RC.items()}
 
 def _check_phase_step(case, res, results):
     """Early check: the second closing phase of a reference must sit about 1/N_PHASES of a cycle from the
-    first, or the start phases did not reach the model (HarnessError at once, not after every case)."""
+    first, or the start phases did not reach the model (HarnessError at once, not after every case). Judged
+    only where both cases ended on one band: the band search's frequency counts can fall either side of a
+    near-tie with the start phase, and another band closes at another ILFD phase (see _closing_phases)."""
     if case["kind"] != "lock" or case["phase"] != 1:
         return
     first = next((r for r in results if r["name"] == lock_case(case["fref"], 0)["name"]), None)
     if first is None or "close_phase_ilfd_cycles" not in first or "close_phase_ilfd_cycles" not in res:
+        return
+    if first.get("band_end") != res.get("band_end"):
         return
     step = (res["close_phase_ilfd_cycles"] - first["close_phase_ilfd_cycles"]) % 1.0
     if not 0.5 / N_PHASES < step < 1.5 / N_PHASES:
@@ -560,22 +564,34 @@ def _check_phase_step(case, res, results):
 
 
 def _closing_phases(locks, corner, log):
-    """The ILFD's phase at the loop-close edge in each reference's cases. With all N_PHASES cases of a
-    reference run, they must cover the cycle (no gap over 2/N_PHASES), or the worst of them says little:
-    HarnessError."""
+    """The ILFD's phase at the loop-close edge in each reference's cases. The start phases step the ILFD's phase
+    by 1/N_PHASES of a cycle, so among the cases that ended on one band each start phase's closing phase must lie
+    (k_j - k_i)/N_PHASES of a cycle from the others' (within half a step), or the start phases did not reach the
+    model: HarnessError. With all N_PHASES cases on one band that is the cases' even cover of the cycle. Where the
+    band search's frequency counts fall either side of a near-tie with the start phase (two bands about equally
+    far from the target at vdd/2, apart by less than one count), the cases split between two bands, each band's
+    search path ends at its own ILFD phase, and the cover is judged band by band (before the settled VCO curves
+    of design review R31 no reference's cases split; at tt 200 MHz they now end on bands 6 and 7)."""
     out = {}
     for f in sorted({r["fref_mhz"] for r in locks}):
-        ph = [r.get("close_phase_ilfd_cycles") for r in locks if r["fref_mhz"] == f]
-        got = sorted(p for p in ph if p is not None)
+        cases = [r for r in locks if r["fref_mhz"] == f]
+        ph = [r.get("close_phase_ilfd_cycles") for r in cases]
         out[f"{f:g}"] = [None if p is None else round(p, 3) for p in ph]
         log(f"harness[{corner}]: closing phases at {f:g} MHz (ILFD cycles): " +
-            " ".join("-" if p is None else f"{p:.3f}" for p in ph) + "; lock times (us): " +
-            " ".join(f"{r['lock_us']:.3f}" for r in locks if r["fref_mhz"] == f))
-        if len(ph) == N_PHASES and len(got) == N_PHASES:
-            gaps = [b - a for a, b in zip(got, got[1:])] + [got[0] + 1 - got[-1]]
-            if max(gaps) > 2.0 / N_PHASES:
-                raise HarnessError(f"the closing phases at {f:g} MHz do not cover the ILFD cycle (largest gap "
-                                   f"{max(gaps):.3f} cycle): the start phases did not reach the model")
+            " ".join("-" if p is None else f"{p:.3f}" for p in ph) + "; bands: " +
+            " ".join(str(r.get("band_end", "-")) for r in cases) + "; lock times (us): " +
+            " ".join(f"{r['lock_us']:.3f}" for r in cases))
+        if len(cases) != N_PHASES or any(p is None for p in ph):
+            continue
+        for band in sorted({r.get("band_end") for r in cases}, key=str):
+            group = sorted((r["phase"], r["close_phase_ilfd_cycles"]) for r in cases if r.get("band_end") == band)
+            k0, p0 = group[0]
+            for k, p in group[1:]:
+                off = (p - p0 - (k - k0) / N_PHASES + 0.5) % 1.0 - 0.5
+                if abs(off) > 0.5 / N_PHASES:
+                    raise HarnessError(f"the closing phases at {f:g} MHz on band {band} do not step with the start "
+                                       f"phase (start phase {k}: {p:.3f} cycle, {off:+.3f} from {k - k0}/{N_PHASES} "
+                                       f"after start phase {k0}'s {p0:.3f}): the start phases did not reach the model")
     return out
 
 

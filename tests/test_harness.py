@@ -144,3 +144,23 @@ def test_records_take_numpy_like_scalars():
             return self.v
     assert json.loads(json.dumps({"a": Scalar(True), "b": Scalar(1.5)}, default=harness._plain)) == {"a": True,
                                                                                                      "b": 1.5}
+
+
+def _locks(phases, bands, fref_mhz=200.0):
+    return [dict(fref_mhz=fref_mhz, phase=k, lock_us=6.2, band_end=b, close_phase_ilfd_cycles=p)
+            for k, (p, b) in enumerate(zip(phases, bands))]
+
+
+def test_closing_phases_split_between_two_bands_pass():
+    """The cases of tt 200 MHz from the settled curves (a model run of the settled start, design review R31): start
+    phases 2 and 3 ended on band 6, the rest on band 7; each band's closing phases step 1/8 with the start phase."""
+    locks = _locks([0.641, 0.768, 0.117, 0.242, 0.132, 0.266, 0.391, 0.516], [7, 7, 6, 6, 7, 7, 7, 7])
+    out = harness._closing_phases(locks, "tt", lambda line: None)
+    assert out["200"][2] == 0.117
+
+
+def test_closing_phases_that_do_not_step_fail():
+    """Start phases that did not reach the model (every case closing at one phase) fail, on one band or on two."""
+    for bands in ([7] * 8, [7, 7, 6, 6, 7, 7, 7, 7]):
+        with pytest.raises(harness.HarnessError, match="did not reach the model"):
+            harness._closing_phases(_locks([0.3] * 8, bands), "tt", lambda line: None)

@@ -68,9 +68,10 @@ CDj6 jd6 0 5f
 CDj7 jd7 0 5f
 CDfb fbd 0 10f
 * ring x0 = e0, x1 = not e1, x2 = not e2, x3 = e3; shadows s0 = not e0, s1 = e1, s2 = e2, s3 = not e3
-* (see blocks/tspc_div16.sp); xt low
+* (see blocks/tspc_div16.sp); xt low; the release synchroniser's x (rst_s before its buffers) low, so the
+* flops start out of reset (else its undetermined start could reset the ring before it is ever illegal)
 .ic v(xdd.x0)={vdd} v(xdd.x1)=0 v(xdd.x2)={vdd} v(xdd.x3)={vdd}
-+ v(xdd.s0)=0 v(xdd.s1)=0 v(xdd.s2)={vdd} v(xdd.s3)={vdd} v(xdd.xt)=0
++ v(xdd.s0)=0 v(xdd.s1)=0 v(xdd.s2)={vdd} v(xdd.s3)={vdd} v(xdd.xt)=0 v(xdd.xs)=0
 
 * --- E: divider at 4.0 GHz
 VsEp sep 0 sin(0.6 0.15 4.0G 0 0 0)
@@ -139,7 +140,8 @@ foreach part a b
   echo "c2c_{$part}_skew_ps = $&skew"
   echo "c2c_{$part}_power_mw = $&pw"
 end
-* ---- divider at 3.2 GHz: first fb rise after rstb, the 15th clk rise after rstb (the preset state 1), period
+* ---- divider at 3.2 GHz: first fb rise after rstb, the 16th clk rise after rstb (release synchroniser, preset
+* state 3 and fb's retiming flop, design review R23), period
 meas tran trel when v(rstb)=$&vh rise=1
 meas tran tfb1 when v(fbc)=$&vh rise=1 td=$&trel
 meas tran tck1 when v(clkc)=$&vh rise=1 td=$&trel
@@ -149,9 +151,9 @@ meas tran tfbf when v(fbc)=$&vh fall=3 td=$&trel
 let fbper = (tfb4 - tfb2)/2*1e9
 let fbduty = 100*(tfbf - tfb2)/(tfb4 - tfb2)*2
 let tfirst = (tfb1 - trel)*1e9
-* clk to fb under the contract (fb rises D after the 15th clk rise after release, and every 16 after):
-* the second fb rise follows the 31st; D is about one clk period here (the ring's x3 through one inverter)
-let ck2fb = (tfb2 - tck1 - 30*312.5e-12)*1e12
+* clk to fb under the contract (fb rises D after the 16th clk rise after release, and every 16 after):
+* the second fb rise follows the 32nd; D is the retiming flop's output stage and fb's inverter
+let ck2fb = (tfb2 - tck1 - 31*312.5e-12)*1e12
 let rel2ck = (tck1 - trel)*1e12
 meas tran iavd avg i(vmcd) from=$&tfb2 to=$&tfb4
 meas tran iavc avg i(vmcc) from=$&tfb2 to=$&tfb4

@@ -11,21 +11,25 @@
    VCO cycle. The four enables (R18) are on from the start; the proportional pump's code is the table's,
    TRIM[200 MHz] + the band's ip_adj.
    The loop closes at its worst ILFD phase at release (design review R23): the one that gives the latest
-   first fb edge. The divider's toggle flop counts the first rising clock edge after release only when it
-   comes more than a recovery time o_miss after the release (its reset must have let go); an edge just
-   inside that window is lost and the first counted edge comes almost a whole ILFD period later, so fb's
-   first edge is the latest when a clock edge falls just inside the window. The bench finds it in three steps:
+   first fb edge. The divider's release synchroniser (tspc_div16's flop S, which samples rstb on the clock)
+   counts a rising clock edge only when it comes more than o_miss after the release (S's aperture: rstb's
+   rise must reach S's first stage about as the edge comes; within a few ps of zero, of either sign, where
+   the toggle flop's own reset took 55 to 100 ps before S); an edge just inside that window is lost and the
+   first counted edge comes almost a whole ILFD period later, so fb's first edge is the latest when a clock
+   edge falls just inside the window. The bench finds it in three steps:
      a. o_miss at the corner: the converter and divider alone (c2c, tspc_div16), driven by a sine at the
         ILFD's swing and common mode as the probe (b) saw them, released at a bisected offset before a clock
         edge; o_miss is the largest offset at which the divider ignores that edge (to 2 ps), seen as its first
-        fb edge coming one clock period later than after a release 200 ps before the edge;
+        fb edge coming one clock period later than after a release 200 ps before the edge (the same whatever
+        the divider counts from that edge: fb follows the 16th counted edge since S and the retiming flop);
      b. a probe: the loop deck itself up to 0.7 ns after the closing edge, which gives the divider's clock
         edges there (the RF chain runs free while the PFD and the divider are held, so they do not depend on
         the reference's timing);
      c. the reference, and with it the release, shifted by phi (0 .. one ILFD period) so that a clock edge
-        comes o_miss - 15 ps after the release: 15 ps inside the window, so the edge is lost in the run
-        too (the probe and the run differ by the reference's breakpoints, well under a picosecond of
-        phase); the first counted edge then follows about one ILFD period minus 15 ps after release.
+        comes o_miss - 15 ps after the release (before it, as o_miss is under 15 ps): 15 ps inside the
+        window, so the edge is lost in the run too (the probe and the run differ by the reference's
+        breakpoints, well under a picosecond of phase); the first counted edge then follows about one ILFD
+        period minus 15 ps after release.
    --shift-ps sets phi by hand instead (development runs only).
 3. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
@@ -287,7 +291,7 @@ RELEASE_AFTER = 30e-12               # the PFD's and the divider's release after
 RISE = 20e-12                        # the reference's and the releases' edges
 TCLK = 2 / FTARGET                   # the divider's clock period in lock (the ILFD's), 312.5 ps
 PROBE_AFTER = 0.7e-9                 # the probe runs this far past the closing edge
-INSIDE = 15e-12                      # the lost edge's place inside the toggle flop's recovery window
+INSIDE = 15e-12                      # the lost edge's place inside the release synchroniser's window
 
 
 def loop_deck(args, folder, bhv, band, vint, cycles, table, shift=0.0, probe=False):
@@ -374,7 +378,10 @@ def miss_window(args, folder, bhv, amp, cm, log):
     """o_miss: the largest time from the release to a rising clock edge (ck - ckb through 0) at which the
     divider still ignores that edge, by bisection to 2 ps. The clock edges do not depend on the release, so the
     first fb edge moves by a whole clock period when the edge is lost: a release 200 ps before the edge (counted)
-    is the yardstick, and a run whose first fb edge comes more than half a period after the yardstick's lost it."""
+    is the yardstick, and a run whose first fb edge comes more than half a period after the yardstick's lost it.
+    o_miss may be negative: tspc_div16's release synchroniser takes rstb's rise through its first stage's NMOS
+    also while the clock is high, so an edge a few ps before the release's ramp starts can still count (the
+    divider alone gave -0.6 / -0.6 / +1.3 ps at tt / ss_hot / ff_cold); the bisection starts 100 ps before."""
     t0 = 2e-9
 
     def run(t_rel, name):
@@ -395,9 +402,9 @@ def miss_window(args, folder, bhv, amp, cm, log):
         _, fb_first = run(edge - offset, f"window_{k}")
         return fb_first > fb_counted + TCLK / 2
 
-    lo, hi = 0.0, 200e-12
+    lo, hi = -100e-12, 200e-12
     if not lost(lo, 2):
-        raise SimFailed(f"the divider does not lose a clock edge that comes with its release; see {folder}")
+        raise SimFailed(f"the divider does not lose a clock edge that comes 100 ps before its release; see {folder}")
     k = 3
     while hi - lo > 2e-12:
         mid = (lo + hi) / 2
@@ -412,7 +419,7 @@ def miss_window(args, folder, bhv, amp, cm, log):
 
 def worst_shift(args, folder, bhv, band, vint, cycles, table, log):
     """phi: the shift of the reference (and of the release) that puts a divider clock edge INSIDE ps inside the
-    toggle flop's recovery window; returns (phi, o_miss, the edge's time after release)."""
+    release synchroniser's window; returns (phi, o_miss, the edge's time after release)."""
     run_ngspice(loop_deck(args, folder, bhv, band, vint, cycles, table, probe=True), "probe", folder)
     t, (ck, op, on) = read_cols(folder / "probe.dat", 3)
     t_close = WARMUP_CYCLES * TREF

@@ -1,29 +1,56 @@
 * tspc_div16: divide-by-16 from a TSPC toggle flop at the full clock rate and a self-correcting
 * Johnson ring of 4 TSPC flip-flops at half rate, with 4 shadow flops on the other half-rate edge
 * that give the logic all 16 phases (design review R16: the first cut's 8-flop ring clocked at
-* 3.2 GHz divided by 17 at ss_hot with its wire loads).
+* 3.2 GHz divided by 17 at ss_hot with its wire loads), a release synchroniser S and a full-rate
+* retiming flop R for fb (design review R23: the loop's closing error at every corner).
+* Why S and R: the closing error is the release's latency, o_miss (how long after rstb rises a clk edge
+* must come to be counted) plus the delay from the counting clk edge to fb, against a fixed 312.5 ps
+* clk period. Through the toggle flop, ckr's inverters, the ring's flop and fb's inverter that was
+* 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and o_miss (the toggle flop's own reset) 55 / 72 / 100 ps:
+* the window of closing errors over the ILFD's phase moved by 260 ps over the corners. Now:
+*  - S samples rstb on clk (a TSPC flop whose stage-1 NMOS takes rstb's rise directly), so o_miss is S's
+*    setup time, a few ps; S's output rst_s holds the rest of the divider in reset (asynchronously
+*    when rstb falls) and lets it go just after the first clk edge that saw rstb high (E1). The toggle
+*    flop then has the next clk period to recover (at ss_hot S's output, two inverters and the flop's
+*    own recovery, about 175 ps of the 312.5).
+*  - R samples e3 (as x3b, one inverter on the ring's node x3) on clk, but only at the clk edges where the
+*    ring moves, two clk periods after the move that it takes: a transmission-gate 2:1 mux ahead of R
+*    passes x3b while xt is low (holdb = xts) and R's own state (fb) while xt is high (hold = xtt). The
+*    ring's x3 moves ~220 / 300 / 400 ps after its clk edge at ff_cold / tt / ss_hot and x3b ~40 ps later;
+*    R's first stage wants d ~60 ps before its edge at ss_hot, and the mux takes its share (see below).
+*    Hold room: R's sampling edge is also the ring's next move, which reaches x3b no sooner than ~250 ps
+*    later (ff_cold), and the mux's selects change ~60 ps (ff_cold) after each edge, against R's ~20 ps.
+*    fb is R's x through one inverter: fb's rise comes from R's output stage alone (y is precharged, x
+*    falls on the clk edge). clk-to-fb 58 / 78 / 127 ps at ff_cold / tt / ss_hot (the divider with its
+*    converter from a sine at the ILFD's swing, a development study).
+*  The closing window over the ILFD's phase (that study, with the lock bench's 30 ps release): -222 .. +89 /
+*  -205 .. +106 / -156 .. +155 ps at ff_cold / tt / ss_hot (before S and R: -241 .. +9 / -179 .. +125 /
+*  -23 .. +282 ps). Open: R's two-period setup room is not enough above ~3.46 GHz at ss_hot (the ring's x3,
+*  x3b, the mux and R's first stage take ~550 ps there); the div bench's margin at ss_hot is 1.38 % against
+*  the 15 % asked (R then takes the ring two edges later: one fb period of 18 clk cycles).
 * Toggle flop T (d = its own x: the flop inverts) halves the clock: xt toggles on every rising clk
-* edge. ckr = xt through two inverters clocks the ring on xt's rise; ckh = not xt through five
-* inverters clocks the shadows on xt's fall, one clk period (and three inverters) later. Only T runs at the full rate;
-* every other link has a whole clk period (ring: two) to settle.
-* Ring (even phases e0..e3 = j0, j2, j4, j6): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
+* edge from E2 on. ckr = xt through two inverters clocks the ring on xt's rise (E2, E4, ...); ckh =
+* not xt through five inverters clocks the shadows on xt's fall (E3, E5, ...), one clk period (and
+* three inverters) later. T, S and R run at the full rate; every other link has a whole clk period
+* (ring: two) to settle.
+* Ring (even phases e0..e3 = j1, j3, j5, j7): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
 * input is MAJ(e0, e1, e2): on the 8 legal states it equals e1; from any of the 8 illegal states the
 * ring is back on the legal sequence within 3 half-rate clocks (exhaustive check of all 16).
 * Shadows: s(m) <= the ring's e(m) one clk period after the ring moved, so the ring and its shadows step as
 * one 8-bit Johnson ring at the clk rate, one bit each clk edge: e0, s0, e1, s1, e2, s2, e3, s3.
-* Pins, read one step ahead (design review R23): j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3, fb = not e3.
-* So the pins show the ring's next state (j(i) <= j(i-1), j0 <= not j7 as before), the reset state reads
-* as state 1 (j0 = 1, fb high) and fb = not j7 rises at the 15th rising clk edge after release, straight
-* from the ring's node x3 through one inverter: one ILFD period (312.5 ps) sooner than a reset state 0 and
-* about 90 ps sooner again than fb through the shadows. The loop then closes within about one ILFD period
-* of the reference edge instead of 170 to 510 ps late at tt.
+* Pins: j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3: j(i) <= j(i-1), j0 <= not j7 at each clk edge.
+* Preset (design review R23): the ring resets to e = 1000 and the shadows to its copy, so the pins read
+* Johnson state 3 in reset (j0, j1, j2 high, fb high); E1 (S's edge) moves nothing, E2 moves the ring
+* (state 4), and from then on state n + 2 at edge En: j7 = e3 falls at E14 (the ring's 7th move) and R
+* takes it at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
+* plus R's clk-to-fb delay, then every 16.
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
 * inversion. Shadow m samples the ring's x(m) directly (the pin buffers would eat its setup time).
-* rstb low (asynchronous) sets xt low (ckr low, ckh high), the ring and shadows to 0, so the pins read
-* j0 = 1, j1..j7 = 0 (state 1); after rstb rises, the first rising clk edge moves j1, and fb = not j7
-* rises at the 15th rising clk edge plus the clk-to-fb delay, then every 16; fb is high while rstb is low.
+* rstb low (asynchronous, through S's reset PMOS and rst_s) sets xt low (ckr low, ckh high), the ring to 1000,
+* the shadows to its copy (s0 low, s3 high), R's x low (fb high); rst_s holds them until just after
+* E1. j7 and fb come from separate buffers: j7 = e3 at once (the logic's phase), fb two clk edges later.
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson); reset forces x high.
 .subckt tspc_div16_ffh d ck rst rstb x vdd vss wc=2u wa=2u
@@ -48,16 +75,16 @@ XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: holds x 
 
 * The same flip-flop with reset forcing x low: xa pulled low (stage 2 cannot evaluate), y held
 * high (stage 3 pull-up off), x pulled low. No reset device sits in series with the signal path.
-.subckt tspc_div16_ffl d ck rst rstb x vdd vss wc=2u wa=2u
+.subckt tspc_div16_ffl d ck rst rstb x vdd vss wc=2u wa=2u wn=1.5u wb=1.5u
 XMa1 na d vdd vdd sg13_lv_pmos w={wa} l=0.13u ng=1 m=1      $ as in tspc_div16_ffh
 XMa2 xa ck na vdd sg13_lv_pmos w={wa} l=0.13u ng=1 m=1      $ as in tspc_div16_ffh
 XMa3 xa d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1    $ as in tspc_div16_ffh
 XMb2 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1      $ as in tspc_div16_ffh
-XMb3 y xa nc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1     $ as in tspc_div16_ffh
-XMb4 nc ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ as in tspc_div16_ffh
+XMb3 y xa nc vss sg13_lv_nmos w={wb} l=0.13u ng=1 m=1     $ as in tspc_div16_ffh (wb: R's heavier stage 3)
+XMb4 nc ck vss vss sg13_lv_nmos w={wb} l=0.13u ng=1 m=1   $ as in tspc_div16_ffh
 XMc1 x y vdd vdd sg13_lv_pmos w={wc} l=0.13u ng=1 m=1     $ as in tspc_div16_ffh
-XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1      $ as in tspc_div16_ffh
-XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ as in tspc_div16_ffh
+XMc3 x y nd vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1      $ as in tspc_div16_ffh (wn: R's faster fall)
+XMc2 nd ck vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1   $ as in tspc_div16_ffh
 XMr1 xa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1    $ beats stage 1's two-stack pull-up (ratioed, reset only)
 XMr2 y rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: holds y high
 XMr3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: pulls x low
@@ -81,19 +108,63 @@ XMr2 y rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1    $ reset only: holds 
 XMr3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     $ reset only: pulls x low
 .ends tspc_div16_tff
 
+* Release synchroniser S: the TSPC flip-flop sampling rstb (d), x = not rstb as it was at the last rising
+* ck edge, so x = rst_s: high in reset, falling on the first ck edge that sees rstb high (stage 3 alone:
+* y stays precharged). rstb's rise pulls xa low through the single stage-1 NMOS, also while ck is high, so
+* the aperture sits at the clk edge. Its one reset device, a PMOS on x gated by d = rstb itself, holds x
+* high with the clock stopped; with the clock running x is high in reset anyway (d low: y discharges each
+* ck high), so nothing fights, and the PMOS lets go as rstb rises, with no inverter in between.
+.subckt tspc_div16_sync d ck x vdd vss
+XMa1 na d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ series pair: xa up within the low half cycle (rstb's fall, untimed)
+XMa2 xa ck na vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as XMa1: 1 um of clocked gate
+XMa3 xa d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ the aperture: xa falls ~10 ps after rstb's mid-point
+XMb2 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ precharge of ~4 fF within the low half cycle
+XMb3 y xa nc vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ evaluate (reset held: y low, x high)
+XMb4 nc ck vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1   $ clocked foot
+XMc1 x y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1      $ x rise (rstb's fall, untimed)
+XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1       $ x fall at E1: one stage into rstb_s's inverter (~4 fF)
+XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ clocked foot, as XMc3
+XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ reset with the clock stopped: x high while rstb is low
+.ends tspc_div16_sync
+
+* Retiming flop R: tspc_div16_ffl behind a transmission-gate 2:1 mux, d = holdb ? datb : xb (hold = not holdb), where datb is the
+* data inverted (x takes dat at the edge) and xb = not x is fb itself (x holds). Its fast output edge is x's
+* fall (stage 3 alone), which is fb's rise through fb's inverter. A static AOI22 in the mux's place, fed by
+* the ring's slow node, was ratioed while its inputs were mid-rail and held d too long (doc/failures.md).
+.subckt tspc_div16_rtf datb xb hold holdb ck rst rstb x vdd vss
+XMt1 datb holdb d vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ data gate: passes datb's fall (e3's rise) from holdb's rise
+XMt2 datb hold d vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1      $ data gate: passes datb's rise (fb's timed rise) from hold's fall
+XMt3 xb hold d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ hold gate, a third of the data gate: while hold lags holdb
+XMt4 xb holdb d vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ (one inverter) both gates conduct and the data gate must win
+XR d ck rst rstb x vdd vss tspc_div16_ffl wn=2.5u wc=2.5u wb=2u wa=3u   $ stage 1 3 um: xa up inside ck's low half at ss_hot; output stack 2.5 um: x's fall (fb's rise) into fb's driver (~9 fF) in ~30 ps at tt; stage 2 2 um: y (stage 3's ~8 fF of gate) down inside ck's high half at ss_hot, else x's rise stalls there (doc/failures.md)
+.ends tspc_div16_rtf
+
 .subckt tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss ktff=2
-* clkb: the divider's converter drives clk into the toggle flop and clkb here. The divider does not
-* use clkb; the dummy loads it as T loads clk (2 PMOS of 2u k, 2 NMOS of 1.5u k), so the converter's
-* two sides see one load (design review).
+* clkb: the divider's converter drives clk into T, S and R and clkb here. The divider does not
+* use clkb; the dummy loads it as T, S and R load clk (T: 2 PMOS of 2u k, 2 NMOS of 1.5u k; S: 2 PMOS of
+* 1u, NMOS of 0.75u and 1.5u; R: PMOS of 3u and 2u, NMOS of 2u and 2.5u), so the converter's two sides see
+* one load (design review). Gate on clk: 8 + 2 + 5 = 15 um PMOS, 6 + 2.25 + 4.5 = 12.75 um NMOS: 27.75 um in
+* all against 14 um before S and R (T alone).
 XDCP vdd clkb vdd vdd sg13_lv_pmos w={2u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked PMOS, S/D at vdd
 XDCN vss clkb vss vss sg13_lv_nmos w={1.5u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked NMOS, S/D at vss
+XDSP vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S's 2 clocked PMOS of 1 um
+XDRP vdd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ dummy: R's precharge PMOS
+XDRP1 vdd clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ dummy: R's stage-1 clocked PMOS
+XDSN vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S's stage-2 foot
+XDRN vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ dummy: S's stage-3 foot
+XDRN2 vss clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ dummy: R's stage-2 foot
+XDRN3 vss clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 $ dummy: R's stage-3 foot
 * --- estimated wire loads (design review R19); a drawn divider drops them
-Cw_clk clk vss 4f $ wire: clk from the converter's pin to the toggle flop beside it (~40 um, M2)
-Cw_clkb clkb vss 4f $ wire: clkb to the dummy beside the toggle flop (matched to Cw_clk)
+Cw_clk clk vss 5f $ wire: clk from the converter's pin to the toggle flop, S and R beside it (~50 um, M2)
+Cw_clkb clkb vss 5f $ wire: clkb to the dummies beside the toggle flop (matched to Cw_clk)
 Cw_xt xt vss 1f $ wire: T's output to its own input and the clock buffer (~10 um)
 Cw_ckr ckr vss 8f $ wire: ckr along the 4 ring flops (~80 um, M2/M3)
 Cw_ckh ckh vss 8f $ wire: ckh along the 4 shadow flops (~80 um, beside ckr)
-Cw_fb fb vss 8f $ wire: fb from the ring's end to the PFD's fb input (~80 um)
+Cw_fb fb vss 8f $ wire: fb from R to the PFD's fb input (~80 um)
+Cw_xr xr vss 0.5f $ wire: R's x to fb's inverter (abutted)
+Cw_xs xs vss 0.5f $ wire: S to rstb_s's inverter (abutted)
+Cw_rsts rst_s vss 4f $ wire: rst_s to the 10 flops (~50 um), as Cw_rst was
+Cw_rstbs rstb_s vss 4f $ wire: rstb_s to the 10 flops
 Cw_x0 x0 vss 0.5f $ wire: ring link flop 0 -> flop 1 (abutted flops, ~5 um)
 Cw_x1 x1 vss 1f $ wire: ring link flop 1 -> majority gate (~10 um)
 Cw_d2 d2 vss 0.5f $ wire: majority gate -> flop 2
@@ -102,14 +173,23 @@ Cw_x3 x3 vss 1f $ wire: flop 3 -> flop 0 (ring closure, ~10 um)
 Cw_x0s x0 vss 1f $ wire: ring node x0 also to shadow 0 across the row (~10 um); likewise x2, x3 (x1's is Cw_x1)
 Cw_x2s x2 vss 1f $ wire: as Cw_x0s
 Cw_x3s x3 vss 1f $ wire: as Cw_x0s
-Cw_rst rst vss 4f $ wire: rst to the 9 flops (~50 um)
-Cw_rstb rstb vss 3f $ wire: rstb from the logic's pin to the flops
-* reset inverter: rst drives the 9 flops' reset NMOS (~12 fF)
-XMr1 rst rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   $ reset edges are not timed: ~30 ps is plenty
-XMr2 rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1   $ ratio 2
+Cw_rstb rstb vss 1f $ wire: rstb from the logic's pin to S (~10 um)
+* reset, asserted at once and released on a clk edge: rst_s = S's x (high until just after the first clk
+* edge that saw rstb high, E1), through two inverters to the 10 flops: rstb_s drives their reset PMOS and
+* rst_s their reset NMOS. Only S's aperture is timed (o_miss). rst_s's fall after E1 and T's own recovery
+* (xa up through stage 1's PMOS pair) must fit in the clk period before E2: about 175 ps of the 312.5 at
+* ss_hot (a NOR with a PMOS pair in its place took ~250 ps and T missed E2 at ss_hot: doc/failures.md).
+XS rstb clk xs vdd vss tspc_div16_sync                     $ S: xs = not rstb at the last clk edge = rst_s, before buffering
+* No delay ahead of S: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
+* corners' middle) moved it 41 / 49 / 64 ps at ff_cold / tt / ss_hot (S's threshold on a slow ramp follows
+* the MOS corner), widening the corner spread of the latency from ~70 to ~90 ps (doc/failures.md).
+XMn1 rstb_s xs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ rstb_s's rise is timed: ~4 fF on S's x
+XMn3 rstb_s xs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ pull-up 3x: 10 reset PMOS, rst_s's inverter and wire (~12 fF) in ~40 ps at ss_hot
+XMs1 rst_s rstb_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 10 flops' reset NMOS (~16 fF with wire) in ~30 ps at ss_hot
+XMs2 rst_s rstb_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rst_s's rise (reset entry) is not timed
 * --- toggle flop at the clk rate: the one full-rate stage, its devices twice the ring flop's (k = 2:
 * 21.6 % of margin at ss_hot against 19.0 % at k = 1.5, div bench runs of an earlier step of this design)
-XT clk rst rstb xt vdd vss tspc_div16_tff k={ktff}   $ xt low in reset: the first clk rise after release raises ckr
+XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt low in reset: E2 raises ckr (E1 is S's)
 * --- half-rate clocks: ckr = xt (two inverters), ckh = not xt (five inverters, three stages later than
 * ckr). xt's high phase is the shorter (T's x rises in two stages, y then x, and falls in one), so ckh's
 * low phase, in which a shadow's stage 1 must settle, is short: its delay stages are kept few, since each
@@ -127,10 +207,24 @@ XMb5p xte xtd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1   $ ratio 2
 XMb6n ckh xte vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1   $ 4 shadow flops' clocks, as XMb2n
 XMb6p ckh xte vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1   $ ratio 2
 * --- ring at half rate: x straight from flop to flop; flop 2 takes the majority gate's output d2
-XF0 x3 ckr rst rstb x0 vdd vss tspc_div16_ffl   $ x0 = e0 = j0
-XF1 x0 ckr rst rstb x1 vdd vss tspc_div16_ffh   $ x1 = not e1
-XF2 d2 ckr rst rstb x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(not e0, x1, not e2): self-correction
-XF3 x2 ckr rst rstb x3 vdd vss tspc_div16_ffl   $ x3 = e3
+XF0 x3 ckr rst_s rstb_s x0 vdd vss tspc_div16_ffh   $ x0 = e0 = j1: high in reset (the preset e = 1000)
+XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffh   $ x1 = not e1
+XF2 d2 ckr rst_s rstb_s x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(not e0, x1, not e2): self-correction
+XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u   $ x3 = e3; x's pull-up 3 um: x3 carries x3b's larger inverter (R's data path)
+* --- R: fb retimed on clk at the ring's own edges (xt low before them: holdb = xts high, hold = xtt low),
+* two clk periods after the ring moved; xr = e3 as R took it, fb = not xr (see the header). Both selects
+* come from their own light inverters on xt, about 0.4 and 0.5 clk period after each edge at ss_hot: taken
+* from xtb and ckr (which drive the ring's clock) they came up to 0.8 period late there, and R's stage 1
+* missed the edge (doc/failures.md).
+* R's data is x3b = not e3 (one inverter on the ring's node x3; R's x = e3 as taken, fb = not x). At ss_hot x3
+* moves ~400 ps after its clk edge and x3b ~40 ps later; with the mux and R's first stage that leaves little
+* room in R's two clk periods at 3.2 GHz, and none above ~3.46 GHz (the header's open point).
+XRT x3b fb xtt xts clk rst_s rstb_s xr vdd vss tspc_div16_rtf   $ xr low in reset: fb high
+Cw_x3b x3b vss 2f $ wire: x3b from the ring's end to R beside the toggle flop (~20 um)
+XMh1n xts xt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ ~1.5 fF on xt; drives two mux gates and xtt's inverter (~6 fF) in ~25 ps
+XMh1p xts xt vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1    $ ratio 2
+XMh2n xtt xts vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ hold = xt again, light: two mux gates (~4 fF)
+XMh2p xtt xts vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ ratio 2
 * mirror majority gate d2 = not MAJ(x0b, x1, e2b) (= e1 on the legal states, so x2 = not e1)
 XMm1 d2 x1 m1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1    $ x1.x0b branch: 2-stack into flop 2's d (~5 fF)
 XMm2 m1 x0b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1  $ as XMm1
@@ -143,8 +237,7 @@ XMm8 d2 e2b k2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm9 k2 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm10 k2 x0b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 $ as XMm6
 * ring pins, 5 fF each: j1 = e0 (x0 through two inverters), j3 = e1 and j5 = e2 (one inverter),
-* j7 = e3 (x3 through fb's inverter and one more); fb = not e3 comes from x3 through one inverter;
-* e2b = not j5 for the majority gate
+* j7 = e3 (x3 through two inverters); fb = not xr through one inverter; e2b = not j5 for the majority gate
 XMk0n x0b x0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ first inverter light: ~2 fF on the ring node
 XMk0p x0b x0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ ratio 2
 XMj1n j1 x0b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ 5 fF pin in ~30 ps
@@ -155,17 +248,19 @@ XMj5n j5 x2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ 5 fF pin and e2b's g
 XMj5p j5 x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ as j1
 XMe2n e2b j5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ the majority's side input (~4 fF)
 XMe2p e2b j5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
-XMf1 fb x3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1   $ fb = not e3: 10 fF + wire + j7's gate in ~40 ps, ~3.6 fF on x3
-XMf2 fb x3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ ratio 2
-XMj7n j7 fb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1  $ as j1
-XMj7p j7 fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1  $ as j1
+XMf1 fb xr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ fb = not xr: the PFD's 10 fF, 8 fF of wire and R's hold gate (~21 fF) in ~35 ps at tt; ~9 fF on xr
+XMf2 fb xr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1     $ ratio 2: fb's rise is the timed edge (at 1.6u/3.2u it took 47 / 86 ps at tt / ss_hot)
+XMk3n x3b x3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   $ R's data and j7's inverter (~10 fF with wire) in ~40 ps at ss_hot; ~4 fF on x3
+XMk3p x3b x3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1   $ ratio 2
+XMj7n j7 x3b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j1
+XMj7p j7 x3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j1
 * --- shadows on ckh take the ring's x nodes (no pin buffer in the setup path): s0 = not e0, s1 = e1,
-* s2 = e2, s3 = not e3 of the previous half-rate cycle; in reset j2, j4, j6 are 0 and j0 is 1. Stage 1's series PMOS
+* s2 = e2, s3 = not e3 of the previous half-rate cycle; in reset j2 and j0 are 1, j4 and j6 0. Stage 1's series PMOS
 * doubled (wa = 4u): a falling d must pull xa up within ckh's short low phase (the ss_hot limit).
-XS0 x0 ckh rst rstb s0 vdd vss tspc_div16_ffh wa=4u   $ s0 = not j2: high in reset
-XS1 x1 ckh rst rstb s1 vdd vss tspc_div16_ffl wa=4u   $ s1 = j4: low in reset
-XS2 x2 ckh rst rstb s2 vdd vss tspc_div16_ffl wa=4u   $ s2 = j6: low in reset
-XS3 x3 ckh rst rstb s3 vdd vss tspc_div16_ffh wa=4u   $ s3 = j0: high in reset (the preset)
+XS0 x0 ckh rst_s rstb_s s0 vdd vss tspc_div16_ffl wa=4u   $ s0 = not j2: low in reset (the copy of e0 = 1)
+XS1 x1 ckh rst_s rstb_s s1 vdd vss tspc_div16_ffl wa=4u   $ s1 = j4: low in reset
+XS2 x2 ckh rst_s rstb_s s2 vdd vss tspc_div16_ffl wa=4u   $ s2 = j6: low in reset
+XS3 x3 ckh rst_s rstb_s s3 vdd vss tspc_div16_ffh wa=4u   $ s3 = j0: high in reset
 Cw_s0 s0 vss 0.5f $ wire: shadow 0 -> its pin buffer (abutted)
 Cw_s3 s3 vss 0.5f $ wire: shadow 3 -> the j0 inverters
 * shadow pins: j2 = not s0 (one inverter), j4 = s1, j6 = s2 and j0 = s3 (two inverters)

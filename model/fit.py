@@ -61,7 +61,8 @@ TARGETS = [(6.24e9, 0), (6.40e9, 2), (6.56e9, 4)]   # (VCO target, ref_code): 19
 VCO_STEP = 1 / (6.4e9 * 50)                           # 50 steps a VCO cycle
 ILFD_STEP = 1 / (3.2e9 * 50)
 RC_FB = 100 * 100e-15                                 # loop.sp's fb RC (s)
-DIV_PRESET = 1       # tspc_div16's reset state reads as Johnson state 1 (design review R23): fb after 15 edges
+DIV_PRESET = 2       # tspc_div16's pins run 2 states ahead of the clock edges counted after release (design review R23)
+DIV_FB_LAG = 2       # and fb follows j7 two clock edges later (its retiming flop): fb after the 16th edge
 RAIL = 0.1                                            # vint of the end bands' runs beyond 0.3 .. vdd - 0.3
 STEP_PS = 50.0                                        # reference step of the model's step run
 SETTLED_S = 41e-9                                     # settled RF runs: the loop's warm-up and closing
@@ -837,12 +838,12 @@ Cfb fb 0 10f
 .options method=trap
 .control
 tran {ILFD_STEP:.4e} 27n 0 {ILFD_STEP:.4e}
-wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
+wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
 .endc
 .end
 """
         self.sim(deck, "fit_div")
-        t, (vi, vc, fb) = read_columns(d / "div.dat", 3)
+        t, (vi, vc, fb, j0) = read_columns(d / "div.dat", 4)
         ti = rising(t, vi)
         tc = rising(t, vc)
         tf = rising(t, fb, v / 2)
@@ -858,14 +859,22 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
                 dck.append((x - ti[k]) * f)
         dck = float(np.median(dck))
         # ring: the first fb rise after release follows the k-th clock edge after release; the divider's
-        # preset state makes that the (16 - DIV_PRESET)-th when no edge is lost to the reset's release, and dff
-        # (the model's delay from that edge to fb, in ILFD cycles) carries the rest
+        # preset and fb's retiming make that the (16 - DIV_PRESET + DIV_FB_LAG)-th when no edge is lost to the
+        # release synchroniser's aperture, and dff (the model's delay from that edge to fb, in ILFD cycles)
+        # carries the rest: the latency that the model's 8 closing phases carry
         k = int(np.searchsorted(tc_after, tf[0]))
         last_ck = tc_after[k - 1]
-        dff = (k - (16 - DIV_PRESET)) + (tf[0] - last_ck) * f - RC_FB * f
+        dff = (k - (16 - DIV_PRESET + DIV_FB_LAG)) + (tf[0] - last_ck) * f - RC_FB * f
+        # the pins' delay dj: j0 (a shadow pin, the later kind) first falls at state 9, which the preset makes
+        # the (9 - DIV_PRESET)-th clock edge after release; at lock the logic samples the pins at fb's rise
+        j0f = rising(t, -j0, -v / 2)
+        j0f = j0f[j0f > t_rel]
+        if len(j0f) < 1:
+            raise SimFailed("div: j0 never fell after the divider's release")
+        dj = (j0f[0] - tc_after[9 - DIV_PRESET - 1]) * f
         # the ring's division: clock edges between its last two fb rises (16 when it divides as designed)
         ratio = int(np.sum((tc_after > tf[-2]) & (tc_after <= tf[-1])))
-        self.m.update(dck=dck, dff=float(dff), div_k=k, div_period=tf[-1] - tf[-2], div_ratio=ratio,
+        self.m.update(dck=dck, dff=float(dff), dj=float(dj), div_k=k, div_period=tf[-1] - tf[-2], div_ratio=ratio,
                       div_first_period=tf[1] - tf[0], div_delay_ps=(tf[0] - last_ck) * 1e12)
 
     # --- fit and write the model --------------------------------------------------------------------------
@@ -905,7 +914,7 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb)
             vco[f"wl_{k}"] = float(np.interp(k, wl_codes, wl_vals))
         ang = np.angle(np.mean([np.exp(2j * np.pi * r["psi0"]) for r in ad]))
         vco["psi0"] = float((ang / (2 * np.pi)) % 1.0)
-        vco["dck"], vco["dff"], vco["npre"] = m["dck"], m["dff"], DIV_PRESET
+        vco["dck"], vco["dff"], vco["dj"], vco["npre"], vco["nfb"] = m["dck"], m["dff"], m["dj"], DIV_PRESET, DIV_FB_LAG
         m["wfree"] = wfree
         iu, idn = m["ii_fit"]["up"], m["ii_fit"]["dn"]
         flt = dict(ii_up=iu[0], ii_sup=iu[1], vk_up=iu[2], ii_dn=idn[0], ii_sdn=idn[1], vk_dn=idn[2],
@@ -1191,6 +1200,7 @@ def main():
         print(f"ilfd_swing_v = {m['ilfd_swing']:.4f}")
         print(f"dck_cycles = {m['dck']:.4f}")
         print(f"dff_cycles = {m['dff']:.4f}")
+        print(f"dj_cycles = {m['dj']:.4f}")
         print(f"div_first_edge = {m['div_k']}")
         print(f"div_period_ns = {m['div_period'] * 1e9:.4f}")
         print(f"div_first_period_ns = {m['div_first_period'] * 1e9:.4f}")

@@ -124,25 +124,31 @@ Bp outp vss V = V(vdd,vss)*0.5*(1 + tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss)
 Bn outn vss V = V(vdd,vss)*0.5*(1 - tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss))
 .ends bhv_c2c
 
-* Johnson ring of 8 flip-flops, D0 = not Q7, fb = not Q7, reset to state 1 (Q0 set) as tspc_div16 reads in
-* reset (design review R23): after rstb rises, fb rises at the 15th clk edge.
+* Johnson ring of 8 flip-flops, D0 = not Q7, held in state 3 (Q0..Q2 set) as tspc_div16 reads in reset, with its
+* release synchroniser (the first clk edge after rstb rises moves nothing) and its retiming flop (fb = not Q7
+* two clk edges later): after rstb rises, fb rises at the 16th clk edge (design review R23).
 .subckt bhv_tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss
 Rclkb clkb vss 1meg
 Aadc [clk rstb] [dclk drstb] bhv_dadc
 Ainv drstb drst bhv_inv
 Alo nos bhv_dzero
-Af0 q7b dclk drst nos q0 q0b bhv_dff
-Af1 q0 dclk nos drst q1 q1b bhv_dff
-Af2 q1 dclk nos drst q2 q2b bhv_dff
-Af3 q2 dclk nos drst q3 q3b bhv_dff
-Af4 q3 dclk nos drst q4 q4b bhv_dff
-Af5 q4 dclk nos drst q5 q5b bhv_dff
-Af6 q5 dclk nos drst q6 q6b bhv_dff
-Af7 q6 dclk nos drst q7 q7b bhv_dff
-Adac [q0 q1 q2 q3 q4 q5 q6 q7 q7b] [j0 j1 j2 j3 j4 j5 j6 j7 fb] bhv_ddac
+Ahi one bhv_done
+Ago one dclk nos drst go gob bhv_dff
+Af0 q7b dclk gob nos q0 q0b bhv_dff
+Af1 q0 dclk gob nos q1 q1b bhv_dff
+Af2 q1 dclk gob nos q2 q2b bhv_dff
+Af3 q2 dclk nos gob q3 q3b bhv_dff
+Af4 q3 dclk nos gob q4 q4b bhv_dff
+Af5 q4 dclk nos gob q5 q5b bhv_dff
+Af6 q5 dclk nos gob q6 q6b bhv_dff
+Af7 q6 dclk nos gob q7 q7b bhv_dff
+Ar1 q7b dclk gob nos r1 r1b bhv_dff
+Ar2 r1 dclk gob nos r2 r2b bhv_dff
+Adac [q0 q1 q2 q3 q4 q5 q6 q7 r2] [j0 j1 j2 j3 j4 j5 j6 j7 fb] bhv_ddac
 .model bhv_dadc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1e-12 fall_delay=1e-12)
 .model bhv_ddac dac_bridge(out_low=0 out_high={vdd} out_undef=0.6 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 .model bhv_dff d_dff(clk_delay=40e-12 set_delay=40e-12 reset_delay=40e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model bhv_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model bhv_dzero d_pulldown(load=1e-15)
+.model bhv_done d_pullup(load=1e-15)
 .ends bhv_tspc_div16

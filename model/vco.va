@@ -10,10 +10,15 @@
 //   ring   the divider's clock rises at thetai = m + dck (m integer; dck: the converter's delay in ILFD
 //          cycles); n = thetai - dck - ceil(thetai_rel - dck) + 1 - dff, so the n-th clock edge after the
 //          release (thetai_rel: thetai at release) clocks the ring's n-th state after dff more cycles
-//          (the flops' clock-to-output delay); the pins read npre states ahead (the divider's preset,
-//          design review R23: its reset state reads as state npre), s = n + npre:
-//          j_k high for (s - k - 1) mod 16 in [0, 8); fb = not j7 (first fb rise at n = 16 - npre).
-//          div_rstb low with en_div high: the preset state npre (j_k high for k < npre), fb high;
+//          (fb's delay after its clock edge); the pins move dj cycles after their clock edge instead of dff
+//          (nj = n + dff - dj) and read npre states ahead (the divider's preset, design review R23),
+//          s = max(nj, 1.5) + npre: j_k high for (s - k - 1) mod 16 in [0, 8). The
+//          first edge after release is the release synchroniser's and moves nothing, so the reset state
+//          reads as state npre + 1 and holds until n = 2. fb = not j7 nfb clock edges later (the
+//          retiming flop): first fb rise at n = 16 - npre + nfb (tspc_div16: npre = 2, nfb = 2, n = 16),
+//          from max(n, 1.5) + npre; so at fb's rise the pins read state 16 + dff - dj (mod 16), as the
+//          divider's do (state 0 at tt, 1 at ff_cold: what the logic's phase sampler sees at lock).
+//          div_rstb low with en_div high: the preset state npre + 1 (j_k high for k <= npre), fb high;
 //          en_div low: j = 0, fb high. In both the release phase tracks thetai.
 // The RF chain runs while en_bias and en_rf are both high.
 // b3..b0 (VCO bank), c3..c0 (ILFD bank), en_bias, en_rf, en_div, div_rstb are CMOS levels of vdd.
@@ -69,8 +74,13 @@ parameter real wf_14 = 3.2e9, kwf_14 = 0, wl_14 = 200e6;
 parameter real wf_15 = 3.2e9, kwf_15 = 0, wl_15 = 200e6;
 // ILFD locking phase offset (VCO cycles); converter delay and ring delay (ILFD cycles)
 parameter real psi0 = 0, dck = 0.8, dff = 0.3;
-// the divider's state at release (tspc_div16 reads as state 1 in reset)
-parameter integer npre = 1 from [0:7];
+// the pins' delay after the clock edge that moves them (ILFD cycles; tspc_div16's shadow pins, the later ones:
+// 1.38 at tt in a development study of the divider alone; model/fit.py measures it at its corner)
+parameter real dj = 1.4;
+// the divider's preset (the pins run npre states ahead of the edge count; tspc_div16 reads as state 3 in
+// reset) and fb's lag behind j7 in clock edges (tspc_div16's retiming flop: 2)
+parameter integer npre = 2 from [0:6];
+parameter integer nfb = 2 from [0:4];
 // start phases (instance parameters): the VCO's and the ILFD's phase at t = 0 (cycles), so a run can start the
 // oscillators at any phase, as silicon does. They are added outside idt: OpenVAF's idt takes its initial
 // condition at the operating point only and integrates from 0 in the transient.
@@ -79,7 +89,7 @@ parameter integer npre = 1 from [0:7];
 // edge steepness of fb and j (tanh gain on the sine of the ring phase), release tracking rate (1/s)
 parameter real afb = 150, aj = 60, grel = 1e12;
 
-real vd, vth, fl, fm, fh, kp, wf, kwf, wl, x, fq, sa, sb, fv, fi, en, r, n, nc, u, ed, ps;
+real vd, vth, fl, fm, fh, kp, wf, kwf, wl, x, fq, sa, sb, fv, fi, en, r, n, nc, ncj, u, ed, ps;
 integer bc, cc;
 
 analog begin
@@ -156,15 +166,16 @@ analog begin
     ps = ed - (1 - r);                 // held in reset with the divider on: the preset state shows
     V(rel, vss) <+ thi0 + idt(grel*r*(V(thetai, vss) - V(rel, vss)), 0);
     n = V(thetai, vss) - dck + floor(dck - V(rel, vss)) + 1 - dff;
-    nc = max(n, 0.5) + npre;
-    V(fb, vss) <+ vd*(1 - (1 - r)*0.5*(1 + tanh(afb*sin(`M_TWO_PI*(nc - 8)/16))));
-    V(j0, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 1)/16))) + ps*(npre > 0));
-    V(j1, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 2)/16))) + ps*(npre > 1));
-    V(j2, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 3)/16))) + ps*(npre > 2));
-    V(j3, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 4)/16))) + ps*(npre > 3));
-    V(j4, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 5)/16))) + ps*(npre > 4));
-    V(j5, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 6)/16))) + ps*(npre > 5));
-    V(j6, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 7)/16))) + ps*(npre > 6));
-    V(j7, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(nc - 8)/16))) + ps*(npre > 7));
+    nc = max(n, 1.5) + npre;
+    ncj = max(n + dff - dj, 1.5) + npre;
+    V(fb, vss) <+ vd*(1 - (1 - r)*0.5*(1 + tanh(afb*sin(`M_TWO_PI*(nc - nfb - 8)/16))));
+    V(j0, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 1)/16))) + ps*(npre >= 0));
+    V(j1, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 2)/16))) + ps*(npre >= 1));
+    V(j2, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 3)/16))) + ps*(npre >= 2));
+    V(j3, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 4)/16))) + ps*(npre >= 3));
+    V(j4, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 5)/16))) + ps*(npre >= 4));
+    V(j5, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 6)/16))) + ps*(npre >= 5));
+    V(j6, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 7)/16))) + ps*(npre >= 6));
+    V(j7, vss) <+ vd*((1 - r)*0.5*(1 + tanh(aj*sin(`M_TWO_PI*(ncj - 8)/16))) + ps*(npre >= 7));
 end
 endmodule

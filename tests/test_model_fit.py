@@ -210,25 +210,27 @@ def test_model_locks_at_32_times_the_reference(tmp_path):
     assert 0.2 < vint[-1] < 0.35
 
 
-def test_ring_is_held_in_its_preset_state_and_released_on_the_15th_clock(tmp_path):
+def test_ring_is_held_in_its_preset_state_and_gives_fb_on_the_16th_clock(tmp_path):
     osdi = compile_model(tmp_path)
     t, (fb, ref, vint, j0, j7, theta, thetai) = model_deck(tmp_path, osdi, LOOP, "60n", max_step="10p")
     held = t < 19.9e-9
-    # in reset the pins read the divider's preset state 1 (design review R23): j0 high, j7 low, fb high
+    # in reset the pins read the divider's preset state 3 (design review R23): j0 high, j7 low, fb high
     assert fb[held].min() > 1.19 and j0[held].min() > 1.19 and j7[held].max() < 0.01
-    # the first fb rise: the 15th divider clock edge after release (clock at thetai = m + dck), plus dff
-    dck, dff = 0.8, 0.3
+    # the first fb rise: the 16th divider clock edge after release (clock at thetai = m + dck), plus dff: the
+    # first edge is the release synchroniser's, and fb follows j7 two edges later (the retiming flop)
+    dck, dff, dj = 0.8, 0.3, 1.4          # dj: vco.va's default (the test parameters leave it)
     th_rel = np.interp(20.01e-9, t, thetai)
     m_first = math.ceil(th_rel - dck)
-    th_fb = m_first + dck + 14 + dff
+    th_fb = m_first + dck + 15 + dff
     t_expect = np.interp(th_fb, thetai, t) + 100 * 100e-15 * 0.7   # the 10 ps RC to its half point
     first = rising(t, fb, 0.6)
     first = first[first > 20e-9][0]
     assert abs(first - t_expect) < 5e-12
-    # j0 stays high through the release and falls at state 9, the 8th clock edge after release
+    # j0 stays high through the release and falls at state 9, the 7th clock edge after release (the pins run
+    # two states ahead of the edges counted), plus the pins' own delay dj
     j0f = rising(t, -j0, -0.6)
-    assert abs(j0f[j0f > 20e-9][0] - np.interp(m_first + dck + 7 + dff, thetai, t)) < 10e-12
-    assert j0[(t > 20.05e-9) & (t < np.interp(m_first + dck + 6.5 + dff, thetai, t))].min() > 1.1
+    assert abs(j0f[j0f > 20e-9][0] - np.interp(m_first + dck + 6 + dj, thetai, t)) < 10e-12
+    assert j0[(t > 20.05e-9) & (t < np.interp(m_first + dck + 5.5 + dj, thetai, t))].min() > 1.1
 
 
 def test_mistuned_ilfd_free_runs(tmp_path):

@@ -6,9 +6,14 @@
 //    model with an integral and a proportional path when the loop is closed; with the loop closed and no
 //    reference, the pumps pull vint down at Ii/Ci (the failure of design review R9);
 //  - the ILFD's 3.2 GHz clock (f_vco / 2) driving a Johnson divide-by-16 (j(i) <= j(i-1), j0 <= ~j7,
-//    fb = ~j7), held by div_rstb in its preset state 1 (j0 = 1, as tspc_div16 reads in reset: fb rises at
-//    the 15th clk edge after release, design review R23), with j 100 ps and fb fb_dly (250 ps unless a case sets it) after the
-//    clk edge (TSPC clock-to-q and fb's buffers); where a case sets jit_ps, a seeded jitter on every half
+//    fb = ~j7), held by div_rstb in its preset state 3 (j0..j2 = 1, as tspc_div16 reads in reset; the first
+//    clk edge after release is its release synchroniser's and moves nothing, design review R23), with j
+//    j_dly (430 ps unless a case sets it: tspc_div16's later pins at tt, the shadows through two inverters)
+//    and fb fb_dly (703 ps unless a case sets it) after the clk edge that moves the ring's j7: tspc_div16's
+//    retiming flop takes j7 two clk periods later and fb follows its edge by 78 ps at tt, so fb rises at the
+//    16th clk edge after release (the bench carries the two periods as a delay: 625 ps at 3.2 GHz); at lock
+//    the pins then read state 0 at fb's rise, as the divider alone does at tt (1 at ff_cold); where a case
+//    sets jit_ps, a seeded jitter on every half
 //    period, and where it sets meta_ps, a j or fb change that lands that close before a ref_clk edge
 //    reaches the sampling flops before or after the edge at random (the outcome of metastability);
 //  - the register bus driven as the C bring-up does (tasks wr, rd).
@@ -37,7 +42,7 @@ module tb_logic;
   real   f_top;            // band 0 at vmid, Hz
   real   f_step;           // band step, Hz
   real   kvi;              // Hz/V
-  real   fb_dly_ps;        // fb after its clk edge
+  real   fb_dly_ps;        // fb after the clk edge that moves j7 (tspc_div16: two clk periods and its retiming flop)
   real   j_dly_ps;         // j after the clk edge
   real   f_override;       // > 0: the VCO runs at this frequency whatever the codes
   bit    vco_alive;        // 0: the VCO does not oscillate
@@ -155,9 +160,15 @@ module tb_logic;
     end
   end
   wire div_on = en_div && div_rstb;
+  logic div_go = 1'b0;                           // the release synchroniser has seen rstb high
   always @(posedge dclk or negedge div_on) begin
-    if (!div_on) jq <= en_div ? 8'h01 : 8'h00;   // held: the preset state 1; powered off: 0
-    else         jq <= {jq[6:0], ~jq[7]};
+    if (!div_on) begin
+      jq <= en_div ? 8'h07 : 8'h00;              // held: the preset state 3; powered off: 0
+      div_go <= 1'b0;
+    end else begin
+      div_go <= 1'b1;
+      if (div_go) jq <= {jq[6:0], ~jq[7]};       // the first edge after release moves nothing
+    end
   end
   // the divider's release (case preset_r23): the clk edges after div_rstb rises and the first fb rise
   real t_clk_rel [$];
@@ -318,7 +329,7 @@ module tb_logic;
   // defaults: the tt-like VCO (band 7 holds 6.4 GHz at vmid, 76 MHz steps, 280 MHz/V)
   task automatic defaults();
     tref_ps = 5000.0; ref_skew_ps = 20.0; f_step = 76e6; f_top = 6.4e9 + 7.0 * 76e6; kvi = 280e6;
-    fb_dly_ps = 250.0; j_dly_ps = 100.0; f_override = 0.0; vco_alive = 1; loop_ok = 1; ref_run = 1;
+    fb_dly_ps = 703.0; j_dly_ps = 430.0; f_override = 0.0; vco_alive = 1; loop_ok = 1; ref_run = 1;
     ph_check_on = 0; jit_ps = 0.0; meta_ps = 0.0;
   endtask
 

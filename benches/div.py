@@ -10,7 +10,7 @@ end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vpr
 The least ILFD swing (design review R28) is measured here at the corner, before the VCO's top: the VCO (bias cell,
 coil, buffer, wired by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for
 cell ilfd) with coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the
-divider's into the toggle flop's clock load, 25 fF, and its dummy), vint at VINT_SWING = 0.3 V on VCO and ILFD
+divider's into its clock load, the stress bench's CELL_LOAD_CK of 48 fF, and its dummy's), vint at VINT_SWING = 0.3 V on VCO and ILFD
 alike, vprop at vdd/2, the ILFD's bias from the bias cell's ib_ilfd. Each candidate band runs with its ILFD code
 from the joint table model/table.csv, 50 steps a 6.4 GHz cycle, from the settled start below (the VCO from a kick,
 the ILFD's tank 40 mV apart about vdd/2), and is read over its last WIN_NS = 2 ns (4 to 6 whole ILFD cycles): the
@@ -104,6 +104,12 @@ build/sim-sdivmm. The least swing 0.2906 / 0.293 / 0.277 -> 0.3060 / 0.3090 / 0.
 the 3 x 30 ns before: swing_wall_s 115.4 / 110.9 / 113.0 s and wall_s 179.9 / 177.4 / 223.1 s in build/sim-sdiv3
 (the settle run 66 to 75 s of it), against swing_wall_s 90.6 and wall_s 148.9 s at tt in the development run
 build/sim-divmerge-tt before (the machine's load then not known).
+    Design review R23's third try at tspc_div16 (the retiming flop takes the ring's node x3 through a mux merged
+into its first stage, fb is its output stage) and CELL_LOAD_CK 25 -> 48 fF (its real clock load): margin_pct 40 /
+21.33 / 40 at tt / ss_hot / ff_cold (f_ok 4.1409 GHz at ss_hot; the second try, a transmission-gate mux behind an
+inverter on x3, 40 / 1.38 / 40), clk_to_fb_ps 73.2 / 103.3 / 54.1, the least swing unchanged (0.3060 / 0.3090 /
+0.2894 V a side) (build/sim-div-r23c2-tt, -ss_hot, -ff_cold, `-j 1 --samples 0`); div_margin_mismatch at ss_hot
+19.26 to 23.36 % over the 30 samples, the least sample 1 (build/sim-divmm-r23c).
 """
 
 import csv

@@ -5,8 +5,8 @@ The chain is built from the leaf cells in $SIGNOFF_NETLIST: vco + coil_vco -> vc
 cell's ports read from its .subckt line), fed by the bias cell at the corner as blocks/mystrobe_top.sp wires it
 (spice.bias_cell, as the div and vco_drift benches: ib_vco, ib_buf, ib_ilfd into the three ib pins through ammeters,
 the pump currents into 10 kohm; design review R28), and the ILFD's tank loaded by the two real converters (c2c) as
-the top has them: the PHY's into its 100 fF a side, the divider's into the toggle flop's clock load and its matched
-dummy (the stress bench's CELL_LOAD_CK, 25 fF a side: tspc_div16's clock gates and wire) in place of the divider
+the top has them: the PHY's into its 100 fF a side, the divider's into its clock load and its matched
+dummy (the stress bench's CELL_LOAD_CK, 48 fF a side: tspc_div16's clock gates and wire) in place of the divider
 itself. Before R28 the bench fed ideal 50 uA and loaded the tank with 15 fF a side. One vint node reaches the VCO and the ILFD (the ILFD's
 varactor tracks the VCO within a band, design review R5). Each band b runs with its joint-table row from
 model/table.csv (vco_code = b: ilfd_code, inj_bias); with --auto-codes (development only, to bootstrap the table)

@@ -66,7 +66,9 @@
         ILFD's swing and common mode as the probe (b) saw them, released at a bisected offset before a clock
         edge; o_miss is the largest offset at which the divider ignores that edge (to 2 ps), seen as its first
         fb edge coming one clock period later than after a release 200 ps before the edge (the same whatever
-        the divider counts from that edge: fb follows the 16th counted edge since S and the retiming flop);
+        the divider counts from that edge: fb follows the 16th counted edge since S and the retiming flop R,
+        which takes the ring's move two clk periods later at every corner, so the edge lost is the only thing
+        that moves fb by a whole period);
      b. a probe: the loop deck itself up to 0.7 ns after the closing edge, which gives the divider's clock
         edges there (the RF chain runs free while the PFD and the divider are held, so they do not depend on
         the reference's timing);
@@ -76,6 +78,11 @@
         breakpoints, well under a picosecond of phase); the first counted edge then follows about one ILFD
         period minus 15 ps after release.
    --shift-ps sets phi by hand instead (development runs only).
+   With design review R23's third try at tspc_div16 (fb from the retiming flop's own output stage, its data the
+   ring's node x3), the bench's close from its worst phase lands 15 ps inside the late end of the divider's
+   window as the divider alone gives it (+98.9 / +126.6 / +82.4 ps at tt / ss_hot / ff_cold, a development
+   study): close_err_ps +85.6 / +112.9 / +68.1, phase error at cycle 40 -28.8 / -34.7 / -28.1 ps, phase_err_ps
+   28.34 / 34.23 / 28.60 (development runs build/sim-lock-r23c-tt, -ss_hot, -ff_cold).
 4. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
@@ -525,7 +532,8 @@ def miss_window(args, folder, bhv, amp, cm, log):
     is the yardstick, and a run whose first fb edge comes more than half a period after the yardstick's lost it.
     o_miss may be negative: tspc_div16's release synchroniser takes rstb's rise through its first stage's NMOS
     also while the clock is high, so an edge a few ps before the release's ramp starts can still count (the
-    divider alone gave -0.6 / -0.6 / +1.3 ps at tt / ss_hot / ff_cold); the bisection starts 100 ps before."""
+    divider alone gave -1.9 / -1.2 / 0.0 ps at tt / ss_hot / ff_cold with design review R23's third try, -0.6 / -0.6 /
+    +1.3 with the second); the bisection starts 100 ps before."""
     t0 = 2e-9
 
     def run(t_rel, name):

@@ -88,7 +88,12 @@ SETTLE_TOP = ("ct", "ib_vco", "ib_buf", "ib_ilfd")   # the deck's nets among the
 BANDS = (0, 15)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2), ("db", 0, 3), ("sb", 2, 3))
-CELL_LOAD_CK = "25f"                # tspc_div16 on ck (its toggle flop: 8 um PMOS + 6 um NMOS of gate, 4 fF wire), and its dummy on ckb
+# tspc_div16's clock load on ck, and its dummy's on ckb (design review R23's third try): 27.75 um of clocked gate a
+# side (the toggle flop 14, the release synchroniser 4.25, the retiming flop 9.5 um) and 5 fF of wire. Counted as
+# the charge the divider draws from an ideal 3.2 GHz clock pair over one edge, divided by vdd (a development run of
+# the divider alone): 42 / 49 fF on clk's rise / fall and 48 fF on clkb at tt, 46 / 50 fF on clkb at ss_hot /
+# ff_cold (clk 40 / 45 and 44 / 54 fF). Was 25 fF (the toggle flop alone, before the synchroniser and the retiming flop).
+CELL_LOAD_CK = "48f"
 
 
 class BenchError(Exception):

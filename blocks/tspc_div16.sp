@@ -13,21 +13,41 @@
 *    when rstb falls) and lets it go just after the first clk edge that saw rstb high (E1). The toggle
 *    flop then has the next clk period to recover (at ss_hot S's output, two inverters and the flop's
 *    own recovery, about 175 ps of the 312.5).
-*  - R samples e3 (as x3b, one inverter on the ring's node x3) on clk, but only at the clk edges where the
-*    ring moves, two clk periods after the move that it takes: a transmission-gate 2:1 mux ahead of R
-*    passes x3b while xt is low (holdb = xts) and R's own state (fb) while xt is high (hold = xtt). The
-*    ring's x3 moves ~220 / 300 / 400 ps after its clk edge at ff_cold / tt / ss_hot and x3b ~40 ps later;
-*    R's first stage wants d ~60 ps before its edge at ss_hot, and the mux takes its share (see below).
-*    Hold room: R's sampling edge is also the ring's next move, which reaches x3b no sooner than ~250 ps
-*    later (ff_cold), and the mux's selects change ~60 ps (ff_cold) after each edge, against R's ~20 ps.
-*    fb is R's x through one inverter: fb's rise comes from R's output stage alone (y is precharged, x
-*    falls on the clk edge). clk-to-fb 58 / 78 / 127 ps at ff_cold / tt / ss_hot (the divider with its
-*    converter from a sine at the ILFD's swing, a development study).
-*  The closing window over the ILFD's phase (that study, with the lock bench's 30 ps release): -222 .. +89 /
-*  -205 .. +106 / -156 .. +155 ps at ff_cold / tt / ss_hot (before S and R: -241 .. +9 / -179 .. +125 /
-*  -23 .. +282 ps). Open: R's two-period setup room is not enough above ~3.46 GHz at ss_hot (the ring's x3,
-*  x3b, the mux and R's first stage take ~550 ps there); the div bench's margin at ss_hot is 1.38 % against
-*  the 15 % asked (R then takes the ring two edges later: one fb period of 18 clk cycles).
+*  - R takes the ring's node x3 (= e3) on clk, but only at the clk edges where the ring moves, two clk
+*    periods after the move that it takes, and holds at the edges between. x3 goes straight to gates of R's
+*    first stage (a TSPC output floats while its clock is low, so it may not feed a pass gate), and the 2:1
+*    mux is merged into that stage: while xt is low (the ring's next edge is a data edge) stage 1 is the
+*    flop's p-latch on x3, through a third series PMOS (sh = xt) and a second series NMOS (sd = xts = not xt);
+*    while xt is high both are cut and xa keeps the value taken at the data edge, so the edge between
+*    re-evaluates the same value (no hold input, no loop through fb). R inverts, x = not e3, which is fb's own
+*    polarity: fb is R's output stage, with no inverter after it.
+*    Timed edges. fb's rise (the PFD's edge, e3's fall): x3 falls (F3's one-stage edge, ~340 ps after the
+*    ring's clk edge at ss_hot, in R's first clk period), xa rises through the three PMOS in ck's low half
+*    before R's edge, then at the edge y falls and fb rises (two stages, as x's fall and fb's inverter were).
+*    fb's fall (e3's rise, not timed by the PFD): x3 rises (F3's two-stage edge, ~410 ps), xa falls through
+*    the NMOS pair (no clock in it, so it may come late in ck's low half), and fb falls at the edge.
+*    Setup room at ss_hot, 3.90 GHz (256 ps clk period, the corner's VCO top halved + 15 %; the divider with its
+*    converter driven as in the div bench, a development run): x3 falls 334 ps and rises 410 ps after the ring's
+*    clk edge, and xa crosses mid-rail 43 ps (fb's rise: up, 85 ps after ck's fall) and 46 ps (fb's fall: down,
+*    57 ps after x3) before R's edge, two periods (513 ps) after the ring's; the div bench's chirp holds to 4.14 GHz
+*    there (21.3 %). Hold room at ff_cold, 3.2 GHz: at a data edge x3 moves (the ring's move from that same edge)
+*    188 ps (fall) and 225 ps (rise) after it, while xt rises 55 ps and xts falls 79 ps after it, cutting stage 1:
+*    133 and 146 ps of room. At the edge between, y (where it falls) is down 21 ps after it and xts rises 59 ps
+*    after it (38 ps of room; 69 ps at ss_hot), so the NMOS pair, which may then pull xa down with the ring's
+*    new x3, acts after that edge's evaluation.
+*    fb's own edges: its fall, not timed, ends in the clk period after (the first high half of ck takes it to
+*    0.19 / 0.34 / 0.12 V at tt / ss_hot / ff_cold at the div bench's f_see, 0.46 V at ss_hot near 4 GHz), and a
+*    held-high fb dips 0.12 V at each clk edge (the n-latch's foot conducts until y falls); the PFD takes fb's
+*    rises only.
+*    clk-to-fb 52 / 71 / 98 ps at ff_cold / tt / ss_hot (the divider with its converter from a sine at the ILFD's
+*    swing, a development study; 54.1 / 73.2 / 103.3 ps in the div bench at f_see).
+*  The closing window over the ILFD's phase (that study, with the lock bench's 30 ps release): -230 .. +82 /
+*  -214 .. +99 / -186 .. +127 ps at ff_cold / tt / ss_hot, o_miss 0.0 / -1.9 / -1.2 ps
+*  (before S and R: -241 .. +9 / -179 .. +125 / -23 .. +282 ps; the second try, R behind a transmission-gate
+*  mux on x3's inverter and fb through an inverter: -222 .. +89 / -205 .. +106 / -156 .. +155 ps, but 1.38 %
+*  of speed margin at ss_hot). The window is one clk period wide at every corner and moves only with
+*  clk-to-fb (a 46 ps spread): the preset moves it in whole clk periods only, and this position (upper ends
+*  +82 to +127 ps; one period later they would be +395 to +439 ps) is the nearer to centred.
 * Toggle flop T (d = its own x: the flop inverts) halves the clock: xt toggles on every rising clk
 * edge from E2 on. ckr = xt through two inverters clocks the ring on xt's rise (E2, E4, ...); ckh =
 * not xt through five inverters clocks the shadows on xt's fall (E3, E5, ...), one clk period (and
@@ -42,15 +62,16 @@
 * Preset (design review R23): the ring resets to e = 1000 and the shadows to its copy, so the pins read
 * Johnson state 3 in reset (j0, j1, j2 high, fb high); E1 (S's edge) moves nothing, E2 moves the ring
 * (state 4), and from then on state n + 2 at edge En: j7 = e3 falls at E14 (the ring's 7th move) and R
-* takes it at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
-* plus R's clk-to-fb delay, then every 16.
+* takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
+* plus R's clk-to-fb delay, then every 16 (unchanged by the third try: the same edge, the same preset).
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
 * inversion. Shadow m samples the ring's x(m) directly (the pin buffers would eat its setup time).
 * rstb low (asynchronous, through S's reset PMOS and rst_s) sets xt low (ckr low, ckh high), the ring to 1000,
-* the shadows to its copy (s0 low, s3 high), R's x low (fb high); rst_s holds them until just after
-* E1. j7 and fb come from separate buffers: j7 = e3 at once (the logic's phase), fb two clk edges later.
+* the shadows to its copy (s0 low, s3 high), R's x = fb high; rst_s holds them until just after
+* E1. j7 and fb come from separate stages: j7 = e3 through two inverters (the logic's phase), fb from R two clk
+* edges after the ring's move.
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson); reset forces x high.
 .subckt tspc_div16_ffh d ck rst rstb x vdd vss wc=2u wa=2u
@@ -127,33 +148,45 @@ XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ clocked foot, as XM
 XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ reset with the clock stopped: x high while rstb is low
 .ends tspc_div16_sync
 
-* Retiming flop R: tspc_div16_ffl behind a transmission-gate 2:1 mux, d = holdb ? datb : xb (hold = not holdb), where datb is the
-* data inverted (x takes dat at the edge) and xb = not x is fb itself (x holds). Its fast output edge is x's
-* fall (stage 3 alone), which is fb's rise through fb's inverter. A static AOI22 in the mux's place, fed by
-* the ring's slow node, was ratioed while its inputs were mid-rail and held d too long (doc/failures.md).
-.subckt tspc_div16_rtf datb xb hold holdb ck rst rstb x vdd vss
-XMt1 datb holdb d vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ data gate: passes datb's fall (e3's rise) from holdb's rise
-XMt2 datb hold d vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1      $ data gate: passes datb's rise (fb's timed rise) from hold's fall
-XMt3 xb hold d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ hold gate, a third of the data gate: while hold lags holdb
-XMt4 xb holdb d vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ (one inverter) both gates conduct and the data gate must win
-XR d ck rst rstb x vdd vss tspc_div16_ffl wn=2.5u wc=2.5u wb=2u wa=3u   $ stage 1 3 um: xa up inside ck's low half at ss_hot; output stack 2.5 um: x's fall (fb's rise) into fb's driver (~9 fF) in ~30 ps at tt; stage 2 2 um: y (stage 3's ~8 fF of gate) down inside ck's high half at ss_hot, else x's rise stalls there (doc/failures.md)
+* Retiming flop R: a positive-edge TSPC flip-flop whose first stage is the 2:1 mux. sd = xts and sh = xt:
+* while xt is low (sd high, sh low) stage 1 is the p-latch xa = not dat while ck is low; while xt is high both
+* its pull-up (sh) and pull-down (sd) are cut and xa holds, so the edge in between takes the same value again.
+* x = fb: reset forces it high. dat (the ring's x3) reaches gates only: it floats while the ring's clock is low.
+.subckt tspc_div16_rtf dat sd sh ck rst rstb x vdd vss
+* stage 1: pull-down dat.sd (fb's fall: x3's late two-stage rise, so no clock in series), pull-up ck.dat.sh
+XMn1 xa dat n1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ the late input on top; 2 um: xa down ~57 ps after x3's mid-rail at ss_hot
+XMn2 n1 sd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ data select (xts), as XMn1
+XMp1 xa ck p1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1      $ clocked, next to xa: p1 and p2 are charged when ck falls
+XMp2 p1 dat p2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1     $ 3 um: x3 carries 5 um of R's gate beside F0's and S3's
+XMp5 p2 sh vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1     $ hold select (xt); three in series take xa to mid-rail ~85 ps after ck's fall at ss_hot, inside its low half to ~4.1 GHz
+* stage 2, precharged n-stage: y = not xa while ck is high
+XMb2 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1      $ precharge of y (~9 fF) within ck's low half
+XMb3 y xa nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1       $ y down ~47 ps after the edge at ss_hot: fb's rise is y's fall then x's rise
+XMb4 nc ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ clocked foot, as XMb3
+* stage 3, n-latch on fb: x's rise (fb's timed edge) from the PMOS, its fall untimed
+XMc1 x y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1       $ fb's rise: the PFD's 10 fF and 8 fF of wire, ~58 ps after y's fall at ss_hot
+XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1      $ 1.5 um: fb falls to ~0.3 V in ck's first high half at ss_hot and the rest in the next;
+XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ wider dips a held-high fb deeper at each clk edge (foot on before y falls): 0.12 V at 1.5 um, 0.24 V at 2 um (a trial), at ss_hot
+XMr1 y rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: y low (stage 3's pull-down off)
+XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: fb held high
 .ends tspc_div16_rtf
 
 .subckt tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss ktff=2
 * clkb: the divider's converter drives clk into T, S and R and clkb here. The divider does not
 * use clkb; the dummy loads it as T, S and R load clk (T: 2 PMOS of 2u k, 2 NMOS of 1.5u k; S: 2 PMOS of
-* 1u, NMOS of 0.75u and 1.5u; R: PMOS of 3u and 2u, NMOS of 2u and 2.5u), so the converter's two sides see
-* one load (design review). Gate on clk: 8 + 2 + 5 = 15 um PMOS, 6 + 2.25 + 4.5 = 12.75 um NMOS: 27.75 um in
-* all against 14 um before S and R (T alone).
+* 1u, NMOS of 0.75u and 1.5u; R: PMOS of 4u and 2u, NMOS of 2u and 1.5u), so the converter's two sides see
+* one load (design review). Gate on clk: 8 + 2 + 6 = 16 um PMOS, 6 + 2.25 + 3.5 = 11.75 um NMOS: 27.75 um in
+* all against 14 um before S and R (T alone): about 48 fF a side with the wire (the charge drawn over a clk
+* edge at tt, a development run; benches/stress.py's CELL_LOAD_CK carries it into the RF benches).
 XDCP vdd clkb vdd vdd sg13_lv_pmos w={2u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked PMOS, S/D at vdd
 XDCN vss clkb vss vss sg13_lv_nmos w={1.5u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked NMOS, S/D at vss
 XDSP vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S's 2 clocked PMOS of 1 um
 XDRP vdd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ dummy: R's precharge PMOS
-XDRP1 vdd clkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 $ dummy: R's stage-1 clocked PMOS
+XDRP1 vdd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ dummy: R's stage-1 clocked PMOS
 XDSN vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S's stage-2 foot
 XDRN vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ dummy: S's stage-3 foot
 XDRN2 vss clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ dummy: R's stage-2 foot
-XDRN3 vss clkb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 $ dummy: R's stage-3 foot
+XDRN3 vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ dummy: R's stage-3 foot
 * --- estimated wire loads (design review R19); a drawn divider drops them
 Cw_clk clk vss 5f $ wire: clk from the converter's pin to the toggle flop, S and R beside it (~50 um, M2)
 Cw_clkb clkb vss 5f $ wire: clkb to the dummies beside the toggle flop (matched to Cw_clk)
@@ -161,7 +194,6 @@ Cw_xt xt vss 1f $ wire: T's output to its own input and the clock buffer (~10 um
 Cw_ckr ckr vss 8f $ wire: ckr along the 4 ring flops (~80 um, M2/M3)
 Cw_ckh ckh vss 8f $ wire: ckh along the 4 shadow flops (~80 um, beside ckr)
 Cw_fb fb vss 8f $ wire: fb from R to the PFD's fb input (~80 um)
-Cw_xr xr vss 0.5f $ wire: R's x to fb's inverter (abutted)
 Cw_xs xs vss 0.5f $ wire: S to rstb_s's inverter (abutted)
 Cw_rsts rst_s vss 4f $ wire: rst_s to the 10 flops (~50 um), as Cw_rst was
 Cw_rstbs rstb_s vss 4f $ wire: rstb_s to the 10 flops
@@ -210,21 +242,18 @@ XMb6p ckh xte vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1   $ ratio 2
 XF0 x3 ckr rst_s rstb_s x0 vdd vss tspc_div16_ffh   $ x0 = e0 = j1: high in reset (the preset e = 1000)
 XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffh   $ x1 = not e1
 XF2 d2 ckr rst_s rstb_s x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(not e0, x1, not e2): self-correction
-XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u   $ x3 = e3; x's pull-up 3 um: x3 carries x3b's larger inverter (R's data path)
-* --- R: fb retimed on clk at the ring's own edges (xt low before them: holdb = xts high, hold = xtt low),
-* two clk periods after the ring moved; xr = e3 as R took it, fb = not xr (see the header). Both selects
-* come from their own light inverters on xt, about 0.4 and 0.5 clk period after each edge at ss_hot: taken
-* from xtb and ckr (which drive the ring's clock) they came up to 0.8 period late there, and R's stage 1
-* missed the edge (doc/failures.md).
-* R's data is x3b = not e3 (one inverter on the ring's node x3; R's x = e3 as taken, fb = not x). At ss_hot x3
-* moves ~400 ps after its clk edge and x3b ~40 ps later; with the mux and R's first stage that leaves little
-* room in R's two clk periods at 3.2 GHz, and none above ~3.46 GHz (the header's open point).
-XRT x3b fb xtt xts clk rst_s rstb_s xr vdd vss tspc_div16_rtf   $ xr low in reset: fb high
-Cw_x3b x3b vss 2f $ wire: x3b from the ring's end to R beside the toggle flop (~20 um)
-XMh1n xts xt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ ~1.5 fF on xt; drives two mux gates and xtt's inverter (~6 fF) in ~25 ps
-XMh1p xts xt vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1    $ ratio 2
-XMh2n xtt xts vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ hold = xt again, light: two mux gates (~4 fF)
-XMh2p xtt xts vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ ratio 2
+XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u wn=3u wb=2u   $ x3 = e3; x3 carries F0, S3, j7's inverter and R's stage 1 (~20 fF): pull-up 3 um, pull-down pair 3 um (x3's fall, fb's rise, must reach ~0 before ckr falls and x3 floats: at 1.5 um it stalled at 0.25 to 0.33 V at ss_hot), stage 2 2 um
+* --- R: fb retimed on clk at the ring's own edges, two clk periods after the ring moved (see the header). Its data
+* is the ring's node x3 itself, its selects xt (in the pull-up, low about 0.8 clk period before each data edge at
+* ss_hot) and xts from one light inverter on xt (in the pull-down). Before: x3 through an inverter and a
+* transmission-gate mux whose selects came an inverter later (x3b fell ~80 ps after x3 at ss_hot, xa then rose in
+* ck's low half through a PMOS pair), 1.38 % of margin; R's data straight from x3 through the pass gate
+* let x3's floating low share charge with R's input (x2 rose back from 0.28 to 0.40 V in a trial); a hold branch
+* from fb's complement made a loop through fb's slow fall (doc/failures.md).
+XRT x3 xts xt clk rst_s rstb_s fb vdd vss tspc_div16_rtf   $ fb high in reset
+Cw_x3r x3 vss 2f $ wire: x3 from the ring's end to R beside the toggle flop (~20 um)
+XMh1n xts xt vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ ~2.4 um on xt; xts drives R's 2 um data-select NMOS and wire (~5 fF), ~50 ps after xt at ss_hot
+XMh1p xts xt vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ ratio 2
 * mirror majority gate d2 = not MAJ(x0b, x1, e2b) (= e1 on the legal states, so x2 = not e1)
 XMm1 d2 x1 m1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1    $ x1.x0b branch: 2-stack into flop 2's d (~5 fF)
 XMm2 m1 x0b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1  $ as XMm1
@@ -237,7 +266,7 @@ XMm8 d2 e2b k2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm9 k2 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1   $ as XMm6
 XMm10 k2 x0b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 $ as XMm6
 * ring pins, 5 fF each: j1 = e0 (x0 through two inverters), j3 = e1 and j5 = e2 (one inverter),
-* j7 = e3 (x3 through two inverters); fb = not xr through one inverter; e2b = not j5 for the majority gate
+* j7 = e3 (x3 through two inverters); e2b = not j5 for the majority gate (fb is R's own output stage)
 XMk0n x0b x0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 $ first inverter light: ~2 fF on the ring node
 XMk0p x0b x0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ ratio 2
 XMj1n j1 x0b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ 5 fF pin in ~30 ps
@@ -248,10 +277,8 @@ XMj5n j5 x2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ 5 fF pin and e2b's g
 XMj5p j5 x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1  $ as j1
 XMe2n e2b j5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ the majority's side input (~4 fF)
 XMe2p e2b j5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ ratio 2
-XMf1 fb xr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ fb = not xr: the PFD's 10 fF, 8 fF of wire and R's hold gate (~21 fF) in ~35 ps at tt; ~9 fF on xr
-XMf2 fb xr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1     $ ratio 2: fb's rise is the timed edge (at 1.6u/3.2u it took 47 / 86 ps at tt / ss_hot)
-XMk3n x3b x3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   $ R's data and j7's inverter (~10 fF with wire) in ~40 ps at ss_hot; ~4 fF on x3
-XMk3p x3b x3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1   $ ratio 2
+XMk3n x3b x3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1   $ first inverter light: ~2 fF on the ring node (j7 only; R takes x3 itself)
+XMk3p x3b x3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1   $ ratio 2
 XMj7n j7 x3b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 $ as j1
 XMj7p j7 x3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ as j1
 * --- shadows on ckh take the ring's x nodes (no pin buffer in the setup path): s0 = not e0, s1 = e1,

@@ -669,17 +669,17 @@ endtask
 // Design review R23: the divider's preset. At the close the PFD and the divider leave reset on one ref edge
 // (R8); the divider, held in state 3, moves nothing at the first clk edge after release (its release
 // synchroniser's) and gives its first fb rise at the 16th clk edge after release, through its retiming flop,
-// so with tspc_div16's delay from that edge to fb (78 ps at tt, the divider alone from a sine at the ILFD's
-// swing; it was 339 ps after the 15th through the ring before the retiming flop) the first fb edge lands
+// so with tspc_div16's delay from that edge to fb (71 ps at tt, the divider alone from a sine at the ILFD's
+// swing; 78 ps with the second try's retiming flop, 339 ps after the 15th through the ring before it) the first fb edge lands
 // within one ILFD period of the ref edge 16 clk periods after release. The bench carries fb as j7's edge
-// (the 14th) plus fb_dly = two clk periods and the 78 ps.
+// (the 14th) plus fb_dly = two clk periods and the 71 ps.
 task automatic c_preset_r23();
   bit ok = 1, got;
   string why = "";
   real t, tclk, delta, t_src, e, e_exp;
   int n;
   defaults();
-  fb_dly_ps = 2.0 * 312.5 + 78.0;
+  fb_dly_ps = 2.0 * 312.5 + 71.0;
   por();
   wait_state(ST_LOCKDET, 20000.0, got);             // the close: pfd_rst falls, div_rstb rises (R8)
   if (!got) begin
@@ -694,12 +694,12 @@ task automatic c_preset_r23();
   end
   tclk = t_clk_rel[1] - t_clk_rel[0];
   delta = t_clk_rel[0] - t_div_rel;
-  // the clk edge that fb's rise follows: the last one at least the retiming flop's 78 ps before it
+  // the clk edge that fb's rise follows: the last one at least the retiming flop's 71 ps before it
   n = 0;
-  for (int i = 0; i < t_clk_rel.size(); i++) if (t_clk_rel[i] <= t_fb_first - 78.0 + 1.0) n = i + 1;
+  for (int i = 0; i < t_clk_rel.size(); i++) if (t_clk_rel[i] <= t_fb_first - 71.0 + 1.0) n = i + 1;
   t_src = t_ref_at_rel;                             // the ref edge (at the PFD) of the release
   e = t_fb_first - (t_src + tref_ps);               // against the next ref edge at the PFD (+ = fb late)
-  e_exp = t_div_rel + delta + 15.0 * tclk + 78.0 - (t_src + tref_ps);
+  e_exp = t_div_rel + delta + 15.0 * tclk + 71.0 - (t_src + tref_ps);
   if (!(pfd_rst == 1'b0 && div_rstb == 1'b1)) begin ok = 0; why = {why, " not-closed"}; end
   if (n != 16) begin ok = 0; why = {why, $sformatf(" fb-after-%0d-edges", n)}; end
   if (e > tclk || e < -tclk) begin ok = 0; why = {why, " beyond-one-ilfd-period"}; end

@@ -9,8 +9,9 @@
 //    fb = ~j7), held by div_rstb in its preset state 3 (j0..j2 = 1, as tspc_div16 reads in reset; the first
 //    clk edge after release is its release synchroniser's and moves nothing, design review R23), with j
 //    j_dly (430 ps unless a case sets it: tspc_div16's later pins at tt, the shadows through two inverters)
-//    and fb fb_dly (703 ps unless a case sets it) after the clk edge that moves the ring's j7: tspc_div16's
-//    retiming flop takes j7 two clk periods later and fb follows its edge by 78 ps at tt, so fb rises at the
+//    and fb fb_dly (696 ps unless a case sets it) after the clk edge that moves the ring's j7: tspc_div16's
+//    retiming flop takes j7's node two clk periods later and fb (its output stage) follows that edge by 71 ps at
+//    tt (the divider with its converter, a development study of design review R23's third try), so fb rises at the
 //    16th clk edge after release (the bench carries the two periods as a delay: 625 ps at 3.2 GHz); at lock
 //    the pins then read state 0 at fb's rise, as the divider alone does at tt (1 at ff_cold); where a case
 //    sets jit_ps, a seeded jitter on every half
@@ -329,7 +330,7 @@ module tb_logic;
   // defaults: the tt-like VCO (band 7 holds 6.4 GHz at vmid, 76 MHz steps, 280 MHz/V)
   task automatic defaults();
     tref_ps = 5000.0; ref_skew_ps = 20.0; f_step = 76e6; f_top = 6.4e9 + 7.0 * 76e6; kvi = 280e6;
-    fb_dly_ps = 703.0; j_dly_ps = 430.0; f_override = 0.0; vco_alive = 1; loop_ok = 1; ref_run = 1;
+    fb_dly_ps = 696.0; j_dly_ps = 430.0; f_override = 0.0; vco_alive = 1; loop_ok = 1; ref_run = 1;
     ph_check_on = 0; jit_ps = 0.0; meta_ps = 0.0;
   endtask
 

@@ -82,7 +82,8 @@
    ring's node x3), the bench's close from its worst phase lands 15 ps inside the late end of the divider's
    window as the divider alone gives it (+98.9 / +126.6 / +82.4 ps at tt / ss_hot / ff_cold, a development
    study): close_err_ps +85.6 / +112.9 / +68.1, phase error at cycle 40 -28.8 / -34.7 / -28.1 ps, phase_err_ps
-   28.34 / 34.23 / 28.60 (development runs build/sim-lock-r23c-tt, -ss_hot, -ff_cold).
+   28.34 / 34.23 / 28.60 (development runs build/sim-lock-r23c-tt, -ss_hot, -ff_cold). The loop bench on the same
+   tree at ss_hot: phase_err_ps (lock_corners) 27.42 ps, 51.33 before; model_match 5.06 % (build/sim-loop-r23c-ss_hot).
 4. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns

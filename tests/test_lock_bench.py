@@ -112,12 +112,11 @@ def run_lock(tmp_path, netlist, *more):
     return subprocess.run([sys.executable, str(ROOT / "benches/lock.py"), *more], env=env, capture_output=True, text=True)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: since the bench closes at its worst ILFD phase (design review "
-                   "R23), the stand-in divider (no transistor latency) closes 236 ps early and the stand-in loop "
-                   "stands at 12.1 ps over the last 8 of 24 cycles (14.7 ps over the last 8 of 40): its settling, "
-                   "not the bench's readout, misses 10 ps")
 def test_standin_loop_locks(tmp_path):
-    """The behavioural loop, all stand-ins, closes from the band search's state within 24 cycles."""
+    """The behavioural loop, all stand-ins, closes from the band search's state within 24 cycles. A listed miss
+    (xfail) from the worst-phase close of design review R23 until its third try (the divider's retiming flop, with
+    the stand-ins' latency to match): the stand-in loop now stands at 3.79 ps over the last 8 of 24 cycles (a run of
+    this test on the merged tree), where it stood at 12.1 ps."""
     done = run_lock(tmp_path, CASES / "no_cells.spice", "--bhv", ALL, "--cycles", "24")
     assert done.returncode == 0, done.stdout + done.stderr
     figures = dict(re.findall(r"(?m)^(\w+) = ([-0-9.e+]+)$", done.stdout))

@@ -514,3 +514,56 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   after the first edge at ss_hot (fixed: the synchroniser's output is the reset, through two inverters); an output
   stage too heavy for the flop's second stage glitched fb (a 2.27 ns period; fixed by smaller stages); an RC ahead
   of the synchroniser to centre the window widened the corner spread from about 70 to 90 ps (removed).
+
+## The model bench's settled start (design review R31) and the third try at R23
+
+- **Slow nodes handed over at their last mean walk away (model bench, model/fit.py).** Seen: handing each non-gate
+  slow node its mean from the previous short run walked the ILFD's injector bias gpb from 0.329 to 0.263 V in three
+  probes at tt (0.338 V settled), and the ILFD's locked phase read 0.314 against 0.335. Cause: the ILFD tank's
+  growth from its kick pulls that bias 30 to 40 mV low in every short run, and the mean hand-over adds it up. Fix
+  (benches/spice.py settled_start): every node has a target (a resistor-biased gate its operating point, any other
+  node the 40 ns settle run's mean), and each probe moves it by its shortfall. A secant step a node diverged (gpb to
+  1.0 V: the nodes are coupled) and was dropped for the plain shortfall step.
+- **The settled curves split a reference's cases between two bands, and the harness stopped (model bench).** Seen:
+  with every band's curve from the settled start (bands read 20 to 30 MHz lower than from the operating point) the
+  co-simulation stopped at tt and ss_hot with "the closing phases at 200 MHz do not cover the ILFD cycle (largest gap
+  0.349 cycle)" (build/sim-r31m1-tt, -ss_hot), so every model row there went unmeasured. Cause: at tt bands 6 and 7 lie
+  37.1 and 33.4 MHz from 6.40 GHz at vdd/2 (ss_hot: bands 5 and 6, 41.0 and 36.9 MHz from 6.24 GHz), closer to a tie
+  than one count of the logic's frequency measurement (6.25 MHz at W = 64), so start phases 2 and 3 ended on band 6 at
+  vint 0.484 V and the rest on band 7 at 0.738 V; each band's search closes at its own ILFD phase, and the check took
+  the split for start phases that had not reached the model. Every case locked. Fix (model/harness.py): the closing
+  phases are judged band by band, each band's stepping 1/8 cycle with the start phase (a case where they do not still
+  fails: tests/test_harness.py); build/sim-r31m2-tt and -ss_hot ran through. The near-tie itself (which band the
+  search takes depends on the phase) is the band search's, design review R33's repair in the corners' issue.
+- **bandwidth missed at tt from the settled curves (not fixed).** Seen: model.bw_mhz 6.447 MHz at tt against 6.25
+  (build/sim-r31m2-tt; 5.503 in CI's run of daa8770), ss_hot 4.881, ff_cold 5.957 (build/sim-r31m1-ff_cold).
+  Cause: with the settled curves band 4 is the nearer band to 6.56 GHz at vdd/2 (33.7 MHz, against band 5's 45.7),
+  and band 4 locks at vint 0.514 V where its Kvi is 414 MHz/V; band 5 locked at 0.757 V with 198 MHz/V. Ki about
+  doubles. The unsettled curves of the bands not chosen had hidden it. The repair (the varactors' C-V step centred,
+  design review R22, and a band choice that weighs the lock vint, R33) is the RF chain's and the corners' issues';
+  bandwidth is listed on signoff/pending.
+- **Third try at R23: the retiming flop's data through a pass gate, and other steps on the way (blocks/tspc_div16.sp,
+  merged).** The second try's miss (div_margin 1.38 % at ss_hot) came from both of R's data paths being slow: x3's
+  slow rise, then x3b (84 ps), then the pass gate put R's input 509 ps after the ring's clk edge at 3.41 GHz (found
+  with a copy of the div bench's chirp deck), and the mux's data PMOS opened one inverter after xt. Met on the way:
+  - R's data from a ring node through a pass gate: in a trial with x2 through the pass-gate mux, x2 stalled at 0.28 V
+    and rose back to 0.40 V, and fb's periods were 6.2 and 9.8 clk cycles at 3.9 GHz at ss_hot. Cause: a TSPC
+    output floats while its clock is low and shares charge through the pass gate. Fix: the data reaches gates only;
+    the mux is built into R's first stage (pull-up ck.x3.xt, pull-down x3.xts), cut off both ways while xt is high.
+  - A hold branch fed from fb's complement, fb from R's output stage: fb stuck at 0.5 to 0.7 V and periods of 1.7
+    cycles near 4 GHz at ss_hot; the hold loop ran through fb's slow fall. Fix: no hold input (the cut-off first
+    stage keeps the value taken at the ring's edge).
+  - fb through two inverters after R: clean, but clk-to-fb 99 / 135 / 191 ps at ff_cold / tt / ss_hot (a 92 ps
+    spread: four stages from clk). Fix: fb is R's own output stage, 52 / 71 / 98 ps.
+  - x3's fall stalled with R's gates on it (0.23 to 0.33 V when ckr fell at ss_hot, margin 3.8 %): F3's 1.5 um
+    pull-down pair against the added load. Fix: a 3 um pull-down pair and a 2 um stage 2 in F3 (15.1 %, then
+    21.3 % without the hold branch).
+  - A weak keeper on fb held its fall near mid-rail (margin 15.0 % and 1.3 % in two sizings): removed.
+  Result (branch h-r23, fd37d8d, merged): div_margin 40 / 21.33 / 40 % (build/sim-div-r23c2-*), 19.26 % least of 30
+  mismatch samples at ss_hot (build/sim-divmm-r23c); from the worst phase the lock bench ends at -28.8 / -34.7 /
+  -28.1 ps at cycle 40 at tt / ss_hot / ff_cold (build/sim-lock-r23c-*), and the loop bench at ss_hot at 27.42 ps
+  (build/sim-loop-r23c-ss_hot; lock_corners met again). Left as weaknesses: the closing window over every ILFD phase
+  is -214..+99 / -186..+127 / -230..+82 ps, beyond +-160 ps at the early end at every corner (the clock period
+  sets its width, and the corner spread of clk-to-fb, 46 ps, its position; the preset moves it only by whole clk
+  periods); a held-high fb dips 0.12 V at each clk edge and its untimed fall takes two clk half-periods; the
+  divider's clock load is 48 fF a side (27.75 um of clocked gate), which stress.CELL_LOAD_CK now carries (was 25 fF).

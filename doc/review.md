@@ -49,7 +49,7 @@ its bench lists them in `as_printed`.
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
 | R22 | The loop cannot hold lock over temperature after its band search (the lopsided tuning curve) | vco_drift bench: project row vco_drift_room on the shorter side; pump_dc's compliance | Open: the next issue's (the RF chain's repairs) |
-| R23 | The loop closes late, so first_lock rested on a favourable closing phase | lock bench closing at its worst ILFD phase (benches/lock.py: the divider's recovery window by bisection on the converter and divider alone, a probe of the loop for the clock's phase, the reference shifted so that an edge falls 15 ps inside the window); logic bench case preset_r23; the model's ring with the preset (model/vco.va npre, fit.py's dff against 15 edges; tests/test_model_fit.py) | Shown at tt: tspc_div16's pins read the ring one state ahead, so it leaves reset in state 1 and fb follows the 15th clock edge by 339 ps (div_tr, build/sim-div_tr5-tt; was the 16th by 479 ps); from its worst phase the loop closes 118.7 ps late and first_lock is 40.49 ps, first_lock_period 29.3 ppm (build/sim-lock5-tt); the logic case sees fb after 15 clk edges, 265 ps before the next ref edge at a release 0.9 ps before a clk edge (41 cases, 0 failures); the model's 8 closing phases carry dff 1.054 cycles measured at tt, lock_us 6.3145 µs (build/sim-model5-tt). Not met in full: over every phase the closing error spans -179 to +125 ps at tt but -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold (the divider's delay moves 215 ps over the corners), and ss_hot from its worst phase ends at -62.5 ps at cycle 40 against the 50 ps asked (build/sim-lock5-ss_hot; ff_cold -28.3 ps, build/sim-lock5-ff_cold). From the settled start of design review R31 the same runs end at -49.7 / -72.5 / -33.9 ps at tt / ss_hot / ff_cold, first_lock 49.31 ps at tt (build/sim-lock6-*: the unsettled chain's drift had hidden part of the tail). A second try, a release synchroniser and a full-rate retiming flop for fb (branch h-r23, not merged; doc/failures.md), gave windows -205..+106 / -156..+155 / -222..+89 ps and tails -22.4 / -31.4 / -24.3 ps, but div_margin 1.38 % at ss_hot. Below as a weakness; signoff/pending r23-corners |
+| R23 | The loop closes late, so first_lock rested on a favourable closing phase | lock bench closing at its worst ILFD phase (benches/lock.py: the divider's recovery window by bisection on the converter and divider alone, a probe of the loop for the clock's phase, the reference shifted so that an edge falls 15 ps inside the window) at tt in CI and at ss_hot and ff_cold as development runs; the div bench (div_margin, div_margin_mismatch) for the retiming flop's speed; logic bench case preset_r23; the model's ring with the preset (model/vco.va npre, fit.py's dff; tests/test_model_fit.py) | Shown, with one weakness. tspc_div16 now has a release synchroniser S (a TSPC flop on clk samples rstb, so the toggle flop's recovery window is about 0 ps) and a full-rate retiming flop R that takes the ring's x3 at the clk edge two periods after the ring moves, the mux built into its first stage and fb its own output stage (third try; doc/failures.md has the first two): clk-to-fb 52 / 71 / 98 ps at ff_cold / tt / ss_hot (was 252 / 339 / 467). From the worst phase the lock bench ends at -28.8 / -34.7 / -28.1 ps at cycle 40 at tt / ss_hot / ff_cold, first_lock 28.34 ps at tt (build/sim-lock-r23c-*; CI's run of tt in the README), and the loop bench at ss_hot at 27.42 ps (build/sim-loop-r23c-ss_hot; lock_corners met again); div_margin 40 / 21.33 / 40 % (build/sim-div-r23c2-*), 19.26 % least of 30 samples at ss_hot (build/sim-divmm-r23c); logic 41 cases, 0 failures (build/sim-logic-r23c); model dff -0.806 cycle, lock_us 6.3145 us at tt (build/sim-model-r23c-tt). Weakness: the closing window over every ILFD phase is -214..+99 / -186..+127 / -230..+82 ps at tt / ss_hot / ff_cold (a development study of the converter and divider alone), so its early end lies beyond the +-160 ps asked at every corner: its width is one clk period and the corner spread of clk-to-fb (46 ps) sets where it lies, and the preset moves it only by whole clk periods; the tails at cycle 40 are within the 50 ps asked. The divider's clock load is 48 fF a side (stress.CELL_LOAD_CK, was 25 fF) |
 | R24 | ilfd_margin could pass when the direct test failed | ilfd bench: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (0 when it did not lock at the edge and beyond); tests/test_ilfd_margin.py (16 cases) | Shown at tt: margin_mhz 43.807 MHz, set by the direct step at band 0's low edge (law's least 423.2 MHz, band 15 high); every step beyond locked, 43.8 to 49.3 MHz past its edge (build/sim-ilfdR24-tt). The row now rests on a step of about 50 MHz nominal, so its room is a few MHz by construction |
 | R25 | Power-down still draws 1-2 mA | a project row off_current on the whole top with every enable low | Open: the next issue's |
 | R26 | Supply pushing through the varactor biases | vco bench pushing, project row | Open: the next issue's |
@@ -57,7 +57,7 @@ its bench lists them in `as_printed`.
 | R28 | Benches feed the chain ideal currents and idealised loads | vco, vco_drift, stress, pump, ilfd and div benches with the bias cell in the deck; ilfd loaded by both converters; div at the least swing; the joint table made again | Shown: the bias cell feeds the RF chain in every RF bench (its ib 50.1 / 54.8 / 48.0 uA at tt / ss_hot / ff_cold, 39.0 to 66.2 uA from -40 to 105 C at tt); fmin, fmax, overlap, worst_v, ref_spur, static_phase move by under 1 % and stay met (build/sim-R28-vco-*, -stress-*, -pump-*), but vco_drift_room fails at every corner, -47.9 / -27.0 / -54.8 MHz (build/sim-R28-vco_drift-*): the bias current's rise with temperature moves the VCO about 2.3 MHz/uA, and the row stands on signoff/pending (the RF chain's issue). The ilfd bench takes the bias cell's currents and loads the ILFD with both converters (the PHY's with its load, the divider's with the stress bench's 25 fF a side for the divider's clock input): ilfd_margin 45.373 / 42.900 / 48.044 MHz, each set by band 0's high edge, direct (the law's least 425.0 / 250.7 / 634.7), ilfd_start_mode 0 / 0 / 0 (development runs build/sim-ilfd-3-tt, -ss_hot, -ff_cold; 43.801 at tt before its settled starts, build/sim-ilfd-1-tt). The div bench measures the least ILFD swing on the drawn core with both converters (bands 0, 7 and 15 with their table codes, vint 0.3 V; band 15 the least at every corner): 0.2906 / 0.2933 / 0.2769 V a side, and drives the converter there: div_margin >= 40 / 35.02 / >= 40 %, div_margin_mismatch 29.39 to 40 % over 30 samples at ss_hot, none below 15 (build/sim-div-2-tt, build/sim-divmm-2, build/sim-div-2-ff_cold; bands 1 to 6 and 8 to 14 are not run, the docstring says so). The joint table made again from the ilfd run build/sim-ilfd-3-tt and the vco run build/sim-vcotab-tt: every ILFD code, ip_adj and TRIM code stands, the band edges move by under 0.5 MHz, so the logic's reset values are unchanged |
 | R29 | A dead vco run passed vco_fmin | vco bench: a point with no 20th, 50th or 60th crossing, a tank swing under 0.1 V at the end, or a frequency that is not a number is dead, withholds every figure that rests on it, and counts in the project row vco_dead_points (max 0); tests/test_vco_bench.py (stand-in bands alive, latched, dying, too faint) | Shown: the four test cases pass; the bench at tt, every point alive, gives the figures it gave before (fmin 5.785, fmax 7.034 GHz, overlap 49.4 %, 0 dead points, least end-of-run tank swing 0.673 V; build/sim-vcoR29-tt) |
 | R30 | The drawn core's neighbours and its spare mode | stress and lock benches with the top's wires; ilfd start-up runs | Open: the next issue's |
-| R31 | CI has no room for the benches still to come | the README's profile from CI's run; every RF bench's settled start (benches/spice.py inner_nodes, mean_over, ic_card) | Shown in part. Settled starts: the ilfd bench (four 40 ns settle runs, 2 ns windows, build/sim-ilfd-3-tt); the div bench's swing runs (a 60 ns settle run and two probe runs, 6 ns runs, build/sim-sdiv3, margins unchanged); the vco bench (one settle run a corner, each gate started at 2 op - its settled mean, 7 ns points: band 7 within 0.2 MHz of a 100 ns run, fmin 5.762 / 5.516 / 6.012 and fmax 7.019 / 6.788 / 7.250 GHz, 20 to 30 MHz below the unsettled reading, build/sim-svco2-*); vco_drift (two settle runs a temperature, vco_drift_room -26.57 / -19.07 / -30.00 MHz, build/sim-svd2-*); the stress bench (the worst runs are each band's 40 ns settle run, worst_v 1.4225 / 1.3540 / 1.4854 V, build/sim-ssp-stress5-*); the pump bench (one settle run a corner, Kvp 129 to 147 MHz/V where the unsettled runs read 59 to 70, build/sim-ssp-pump2-*); the lock and loop decks (a 150 ns settle run of the VCO deck hands 29 nodes to the refinement and the loop, warm-up 3 reference cycles and 5 ns, vint flat within 0.5 mV over the last 10 cycles, build/sim-sloop1-*). The joint table made again from the settled vco run (build/sim-vcotab2-tt: ILFD codes and ip_adj stand, TRIM one code lower). Not done: the model bench's own VCO runs (model/fit.py's 6 ns runs, moved by two 41 ns runs a chosen band). The settled start showed the whole loop's static phase, which the unsettled chain's drift had hidden: lock_corners is unmet at ss_hot (signoff/pending). CI's time is in the README's profile |
+| R31 | CI has no room for the benches still to come | the README's profile from CI's run; every RF bench's settled start (benches/spice.py inner_nodes, mean_over, ic_card) | Shown. Settled starts: the ilfd bench (four 40 ns settle runs, 2 ns windows, build/sim-ilfd-3-tt); the div bench's swing runs (a 60 ns settle run and two probe runs, 6 ns runs, build/sim-sdiv3, margins unchanged); the vco bench (one settle run a corner, each gate started at 2 op - its settled mean, 7 ns points: band 7 within 0.2 MHz of a 100 ns run, fmin 5.762 / 5.516 / 6.012 and fmax 7.019 / 6.788 / 7.250 GHz, 20 to 30 MHz below the unsettled reading, build/sim-svco2-*); vco_drift (two settle runs a temperature, vco_drift_room -26.57 / -19.07 / -30.00 MHz, build/sim-svd2-*); the stress bench (the worst runs are each band's 40 ns settle run, worst_v 1.4225 / 1.3540 / 1.4854 V, build/sim-ssp-stress5-*); the pump bench (one settle run a corner, Kvp 129 to 147 MHz/V where the unsettled runs read 59 to 70, build/sim-ssp-pump2-*); the lock and loop decks (a 150 ns settle run of the VCO deck hands 29 nodes to the refinement and the loop, warm-up 3 reference cycles and 5 ns, vint flat within 0.5 mV over the last 10 cycles, build/sim-sloop1-*). The joint table made again from the settled vco run (build/sim-vcotab2-tt: ILFD codes and ip_adj stand, TRIM one code lower). The model bench's RF runs and the div bench's vco_top run (benches/spice.py settled_start: one 40 ns settle run a state, VCO on and off, and three probes that move each slow node by its shortfall; the chosen bands' two 41 ns runs replaced by two settled 6 ns points; 718 to 614 ns of RF simulation a corner): a settled point within -0.03 / +0.78 / +0.76 MHz of a 150 ns run at tt / ss_hot / ff_cold, where the 6 ns point was 21 to 28 MHz high; the VCO's top within 1.1 MHz of a 100 ns run (build/sim-r31m1-*, build/sim-r31d1-*). The settled curves of the bands not chosen showed two near-ties in the band search (the harness now judges the closing phases band by band) and a bandwidth of 6.447 MHz at tt against 6.25 (band 4 at vint 0.514 V for 6.56 GHz; build/sim-r31m2-tt): bandwidth is on signoff/pending. The settled start showed the whole loop's static phase, which the unsettled chain's drift had hidden: lock_corners is unmet at ss_hot (signoff/pending). CI's time is in the README's profile |
 
 ## Ports changed from the plan
 

@@ -40,82 +40,85 @@ flow, the noise budget, the output's duty cycle and the datasheet are not built 
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
 runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of daa8770 (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
+committed). CI's run on a clean clone of a9aeb5f (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
 machine) ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (24 of 31 rows met; every failing row is on
 signoff/pending; the four planted faults were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone);
-the project's tests gave 154 passed and 1 listed miss (xfail). The whole run took 58.9 minutes of wall time on this
-8-core machine (02:56:12 to 03:55:07 UTC): the set-up, `make layout` and the tests about 2.3 minutes, the main run's
-benches 48.6 minutes (2914 s), the faults' reruns 8.5 minutes (510 s); signoff/ilfd.toml ran beside it.
-The development runs named build/sim-svd2-*, build/sim-sdiv*, build/sim-ssp-* and build/sim-sloop1-* were made in
-helpers' git worktrees of this tree during the session of daa8770; those worktrees and their run folders were removed
-after the merge, so their figures stand as the runs printed them and cannot be reopened here.
+the project's tests gave 164 passed (the stand-in loop's test, a listed miss before, now passes). The whole run took
+50.6 minutes of wall time on this 8-core machine (08:04:09 to 08:54:45 UTC): the set-up, `make layout` and the tests
+about 2.3 minutes, the main run's benches 42.2 minutes (2534 s), the faults' reruns 6.6 minutes (397 s);
+signoff/ilfd.toml ran beside it. The development runs named build/sim-svd2-*, build/sim-sdiv*, build/sim-ssp-* and
+build/sim-sloop1-* were made in helpers' git worktrees of this tree during the session of daa8770; those worktrees and
+their run folders were removed after the merge, so their figures stand as the runs printed them and cannot be
+reopened here. The runs of the session of a9aeb5f named below (build/sim-lock-r23c-*, build/sim-div-r23c2-*,
+build/sim-divmm-r23c, build/sim-loop-r23c-ss_hot, build/sim-r31m*-*, build/sim-r31d1-*) were copied into this tree's
+build/ before their worktrees were removed.
 Every figure below with no other run named comes from that run. Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 49.31, closed at the worst ILFD phase 119.4 ps late, the whole loop started from the RF chain's settled state (design review R31; 40.63 in CI's run of d0b5107, when the unsettled chain's falling frequency hid part of the tail) | lock bench in CI's run of daa8770, on the drawn ILFD core | met, with 0.7 ps of room |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 29.38 | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 17.03 | same run (629 devices) | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012, every point from a settled start (R31; 5.785 / 5.545 / 6.030 unsettled, in CI's run of d0b5107) | vco bench in CI's run of daa8770, the bias cell in the deck | met on the schematic |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 28.34, closed at the worst ILFD phase 85.6 ps late, the whole loop started from the RF chain's settled state (R31), the divider with its release synchroniser and retiming flop (design review R23, third try; 49.31 in CI's run of daa8770, closed 119.4 ps late) | lock bench in CI's run of a9aeb5f, on the drawn ILFD core | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 30.22 | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 17.34 | same run (663 devices) | met |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012, every point from a settled start (R31; 5.785 / 5.545 / 6.030 unsettled, in CI's run of d0b5107) | vco bench in CI's run of a9aeb5f, the bias cell in the deck | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 (7.034 / 6.802 / 7.264 unsettled) | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 53.8 / 43.4 / 61.5 (49.4 / 36.6 / 59.2 unsettled) | same runs | met on the schematic |
 | vco_dead_points (project row, design review R29) | 0 points | 0 / 0 / 0 (every one of the 80 points measured) | same runs | met |
-| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854, the worst runs read at the end of each band's 40 ns settle run (R31; 1.403 / 1.354 / 1.468 from 14 ns runs before) | stress bench in CI's run of daa8770, the drawn ILFD core and both converters in it | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.6 / 634.6, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of daa8770, on the drawn core's extraction | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 3.2 MHz at ss_hot |
-| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of daa8770, on the drawn core, the bias cell and both converters | met |
-| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of daa8770: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -63.74 / -67.26 / -60.95, with the VCO's gains from a settled start (Kvp 129 to 147 MHz/V; the unsettled runs read 59 to 70 and gave -67.6 / -76.5 / -59.8) | pump bench in CI's run of daa8770 | met |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854, the worst runs read at the end of each band's 40 ns settle run (R31; 1.403 / 1.354 / 1.468 from 14 ns runs before) | stress bench in CI's run of a9aeb5f, the drawn ILFD core, both converters and the divider's clock load of 48 fF a side in it (25 fF before R23's third try; the figures did not move) | met |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.6 / 634.6, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of a9aeb5f, on the drawn core's extraction (the converters loaded with the divider's 48 fF a side; the figures did not move) | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 3.2 MHz at ss_hot |
+| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of a9aeb5f, on the drawn core, the bias cell and both converters | met |
+| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of a9aeb5f: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -63.74 / -67.26 / -60.95, with the VCO's gains from a settled start (Kvp 129 to 147 MHz/V; the unsettled runs read 59 to 70 and gave -67.6 / -76.5 / -59.8) | pump bench in CI's run of a9aeb5f | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 10.80 / 9.18 / 13.08 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.503 / 4.419 / 5.738 (worst of the 6.24, 6.40, 6.56 GHz bands), with the PFD's measured gain near lock and the joint table's TRIM from the settled vco run (one code lower); 5.901 / 4.758 / 6.139 in CI's run of d0b5107 | model bench in CI's run of daa8770 | met |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 1.064 / 1.005 / 1.457 (0.968 / 0.890 / 1.309 in CI's run of d0b5107, one TRIM code higher) | same runs | met, thin at ff_cold (0.04 dB) |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3145 / 6.3145 / 6.3145 (worst of 195, 200, 205 MHz × 8 closing phases) | same runs | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 6.447 / 4.881 / 5.957 (worst of the 6.24, 6.40, 6.56 GHz bands), every band's curve from a settled start (R31): at tt the 6.56 GHz target now takes band 4 at vint 0.514 V, where Kvi is 414 MHz/V (band 5 at 0.757 V before, 198 MHz/V); 5.503 / 4.419 / 5.738 in CI's run of daa8770 from the unsettled curves | model bench in CI's run of a9aeb5f | **not met** at tt (pending: the varactors' C-V step, design review R22, and a band choice that weighs the lock vint, R33) |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 1.390 / 0.912 / 1.416 (1.064 / 1.005 / 1.457 in CI's run of daa8770) | same runs | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3145 / 6.3145 / 6.3145 (worst of 195, 200, 205 MHz × 8 closing phases; at tt the 200 MHz cases end on band 6 or 7 with the start phase, at ss_hot the 195 MHz cases on band 5 or 6: near-ties of the band search, the harness judging the closing phases band by band) | same runs | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 35.02 / ≥ 40 (40: the chirp's top), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters from a settled start (R31), 0.306 / 0.309 / 0.289 V a side (band 15, ILFD code 13, at every corner; 0.291 / 0.293 / 0.277 from the unsettled runs before) | div bench in CI's run of daa8770 | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 29.39 to 40, none below 15, each sample at its own least swing (0.297 to 0.323 V, development run build/sim-sdivmm) | div bench in CI's run of daa8770 | met |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of daa8770 | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 from settled starts (two settle runs a temperature, R31; -47.92 / -27.03 / -54.75 unsettled in CI's run of d0b5107) with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -52.57 / -44.22 / -52.10 (development runs build/sim-svd2-*) | vco_drift bench in CI's run of daa8770 | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), with the release synchroniser and the retiming flop of R23's third try (35.02 at ss_hot before it), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters from a settled start (R31), 0.306 / 0.309 / 0.289 V a side (band 15, ILFD code 13) | div bench in CI's run of a9aeb5f | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39, none below 15, each sample at its own least swing (29.39 to 40 before R23's third try) | div bench in CI's run of a9aeb5f | met |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of a9aeb5f | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 from settled starts (two settle runs a temperature, R31; -47.92 / -27.03 / -54.75 unsettled in CI's run of d0b5107) with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -52.57 / -44.22 / -52.10 (development runs build/sim-svd2-*) | vco_drift bench in CI's run of a9aeb5f | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
 | jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.414 / 2.220 / 9.476 (8.157 / 2.859 / 9.931 in CI's run of d0b5107; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of daa8770 | met |
-| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 38.44 / 51.33 / 32.21: the whole transistor loop from the RF chain's settled state, without the step, mean magnitude over its last 8 cycles (24.95 / 39.44 / 14.68 in CI's run of d0b5107, when the unsettled chain's falling frequency hid part of the offset) | same runs | **not met** at ss_hot (pending: a static offset or the slow tail of the closing, design review R32's, the corners' issue) |
-| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 62.1 / 72.8 / 41.6 | same runs | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.373 / 4.080 / 8.586 (4.414 / 2.220 / 9.476 in CI's run of daa8770; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of a9aeb5f | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 25.46 / 29.42 / 15.69: the whole transistor loop from the RF chain's settled state, without the step, mean magnitude over its last 8 cycles, with R23's retiming flop (38.44 / 51.33 / 32.21 in CI's run of daa8770) | same runs | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 32.6 / 37.5 / 26.3 | same runs | met |
 | duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
 
 | flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
 
-The lock run named above is the lock bench in CI's run of daa8770 (`make lock` runs the same bench alone):
+The lock run named above is the lock bench in CI's run of a9aeb5f (`make lock` runs the same bench alone):
 the drawn ILFD core's extraction, the joint table measured on it. A 150 ns settle run of the bench's VCO deck (the
 bias cell, VCO, buffer and ILFD) hands 29 slow nodes (the AC-coupled gates, bias and mirror nodes, the VCO's centre
 tap and the ILFD's outputs) to the settled vint refinement (25 ns runs) and to the whole loop (design review R31).
-The band search chose band 7 (ILFD code 7 from the joint table, ip code 4: TRIM[200 MHz] is one code lower since the
-table was made again from the settled vco run), vint 0.7375 V; the loop closed after 3 reference cycles of warm-up
-(was 10) on one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle: 629 device instances,
-1356 s of wall time (one core, beside the other benches). The divider leaves reset in Johnson state 1 (design review
-R23: its pins read the ring one state ahead), so its first fb edge follows the 15th clock edge after release by 339 ps
-at tt (467 at ss_hot, 252 at ff_cold: the divider alone with its converter, its release swept over one ILFD period,
-a development study outside the tree), not the 16th by 480 ps. The bench closes at its worst ILFD phase at release,
-the one that gives the latest first fb edge: the divider ignores a clock edge that comes within its reset's recovery
-(73.4 ps after release at tt in this run), so the bench shifts the reference until a clock edge falls 15 ps inside
-that window (benches/lock.py says how; here the reference shifted 245.5 ps). At tt the loop closed 119.4 ps late:
-first_lock 49.31 ps, first_lock_period 29.38 ppm, power 17.03 mW. The same bench at ss_hot and ff_cold, each from its
-worst phase (development runs build/sim-lock6-ss_hot and build/sim-lock6-ff_cold of the same tree; first_lock is
+The band search chose band 7 (ILFD code 7 from the joint table, ip code 4), vint 0.7375 V; the loop closed after 3
+reference cycles of warm-up on one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle:
+663 device instances, 1358 s of wall time (one core, beside the other benches). The divider (design review R23, third
+try) leaves reset in Johnson state 1 behind a release synchroniser S, a TSPC flop on clk that samples rstb, so a
+clock edge is counted from about 0 ps after release (73 ps through the toggle flop's own reset before); fb comes from a
+full-rate retiming flop R that takes the ring's last node at the clk edge two periods after the ring moves, its
+first stage the mux and its output stage fb itself: fb follows the 16th clock edge after release by 71 ps at tt
+(98 at ss_hot, 52 at ff_cold: the divider alone with its converter, a development study outside the tree), where it
+followed the 15th by 339 / 467 / 252 ps. The bench closes at its worst ILFD phase at release, the one that gives the
+latest first fb edge: it shifts the reference until a clock edge falls 15 ps inside the divider's recovery window
+(benches/lock.py says how; here the reference shifted 13.7 ps). At tt the loop closed 85.6 ps late: first_lock
+28.34 ps, first_lock_period 30.22 ppm, power 17.34 mW. The same bench at ss_hot and ff_cold, each from its worst phase
+(development runs build/sim-lock-r23c-ss_hot and build/sim-lock-r23c-ff_cold of the merged divider; first_lock is
 judged at tt only):
 
 | Corner | Band, ip code | Closing error (worst phase) | Phase error at cycle 40 | Mean over the last 8 | Period error | Power |
 |---|---|---|---|---|---|---|
-| tt | 7, 4 | +119.4 ps | -49.7 ps | 49.31 ps | 29.4 ppm | 17.03 mW |
-| ss_hot | 4, 5 | +280.0 ps | -72.5 ps | 71.27 ps | 95.4 ppm | 15.23 mW |
-| ff_cold | 10, 3 | +15.0 ps | -33.9 ps | 34.03 ps | 1.6 ppm | 18.95 mW |
+| tt | 7, 4 | +85.6 ps | -28.8 ps | 28.34 ps | 30.2 ppm | 17.34 mW |
+| ss_hot | 4, 5 | +112.9 ps | -34.7 ps | 34.23 ps | 30.3 ppm | 15.49 mW |
+| ff_cold | 10, 3 | +68.1 ps | -28.1 ps | 28.60 ps | 23.5 ppm | 19.32 mW |
 
-Over every phase at release the closing error spans -179 to +125 ps at tt, -23 to +282 ps at ss_hot and -241 to
-+9 ps at ff_cold (the divider alone, its release swept over one ILFD period in 7.8 ps steps, plus the bench's 30 ps
-release after the reference edge): within about ±160 ps at tt, but the divider's delay moves by 215 ps over the
-corners. From the settled start vint stays within 0.5 mV over the last 10 cycles, so the tails above are no longer
-vint's walk (the runs before the settled start, build/sim-lock5-*, ended at -40.9 / -62.5 / -28.3 ps while the chain's
-frequency still fell); they are a static offset of the loop or the slow tail of the closing, and ss_hot ends outside
-the 50 ps that design review R23 asks of that run (signoff/pending r23-corners). A second try at R23 (a release
-synchroniser and a full-rate retiming flop for fb, branch h-r23, not merged) ended at -22.4 / -31.4 / -24.3 ps but
-cost the divider its speed at ss_hot (div_margin 1.38 %); doc/failures.md has it.
-doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of daa8770, drawn by benches/plot_lock.py from
+Every corner ends within the 50 ps that design review R23 asks of these runs (from the settled start before the third
+try: -49.7 / -72.5 / -33.9 ps at cycle 40, build/sim-lock6-*). Over every phase at release the closing error spans
+-214 to +99 ps at tt, -186 to +127 ps at ss_hot and -230 to +82 ps at ff_cold (the divider alone, its release swept
+over one ILFD period, plus the bench's 30 ps release after the reference edge; -179..+125, -23..+282 and -241..+9
+before): the window is one clk period wide, and the corner spread of clk-to-fb (46 ps, was 215) sets where it lies,
+so its early end stays beyond the ±160 ps of R23 at every corner (the preset moves it only by whole clk periods). The
+retiming flop costs the divider's speed (div_margin 21.36 % at ss_hot, was 35.02) and clock load (48 fF a side, was
+25); doc/failures.md has the three tries.
+doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of a9aeb5f, drawn by benches/plot_lock.py from
 its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
@@ -125,23 +128,24 @@ vint on the 6.40 GHz band from settled runs, releases the divider first and plac
 that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
 shift over the 20 edges from the step on. Both decks start from the RF chain's settled state (the lock bench's settle
-run and hand-over, design review R31) after 5 ns of warm-up (was 30). CI's run of daa8770 (the three corners side by
+run and hand-over, design review R31) after 5 ns of warm-up (was 30). CI's run of a9aeb5f (the three corners side by
 side, beside the lock bench and the three ilfd benches):
 
 | Corner | Band, ILFD code, ip code | vint (loop / model) | Phase error, last 8 cycles without the step (lock_corners) | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 4 | 0.7388 / 0.7266 V | 38.44 ps | 62.1 ppm | 17.03 mW | 1.28 / 1.05 | 4.41 % | 23.7 min (the two decks 11.4 min side by side) |
-| ss_hot | 4, 4, 5 | 0.7209 / 0.7083 V | 51.33 ps | 72.8 ppm | 15.23 mW | 1.16 / 0.96 | 2.22 % | 23.4 min (11.8) |
-| ff_cold | 10, 9, 3 | 0.6206 / 0.6107 V | 32.21 ps | 41.6 ppm | 18.95 mW | 1.05 / 1.03 | 9.48 % | 24.9 min (12.2) |
+| tt | 7, 7, 4 | 0.7425 / 0.7425 V | 25.46 ps | 32.6 ppm | 17.34 mW | 1.30 / 1.05 | 4.37 % | 20.9 min (the two decks 11.1 min side by side) |
+| ss_hot | 4, 4, 5 | 0.7226 / 0.7226 V | 29.42 ps | 37.5 ppm | 15.49 mW | 1.21 / 0.95 | 4.08 % | 20.6 min (11.1) |
+| ff_cold | 10, 9, 3 | 0.6193 / 0.6193 V | 15.69 ps | 26.3 ppm | 19.32 mW | 1.05 / 1.03 | 8.59 % | 21.6 min (11.4) |
 
+The model's vint is now the loop's: fit.py's chosen bands come from settled points (R31), and the loop bench's own
+settled run confirms it within 0.6 MHz.
 (CI's run of ce7f7a0, on the PFD before this one, gave 10.87 / 8.49 / 4.70 % with gains near lock of 1.85 / 1.74,
 1.91 / 1.78 and 1.98 / 1.83.)
 
-The whole transistor loop locks from near lock at every corner, but from the settled start its phase error over the
-last cycles is 32 to 51 ps, above the pump bench's static phase (10.80 / 9.18 / 13.08 ps): the unsettled chain's
-falling frequency had hidden part of it (24.95 / 39.44 / 14.68 ps in CI's run of d0b5107). lock_corners misses at
-ss_hot by 1.3 ps and stands on signoff/pending; design review R32 asks for this offset's explanation in the corners'
-issue. The two decks of a corner agree to 0.0000 ps at every fb edge before the step (pre_step_shift_ps).
+The whole transistor loop locks from near lock at every corner: from the settled start and with R23's retiming flop
+its phase error over the last cycles is 16 to 29 ps (32 to 51 ps in CI's run of daa8770, before the flop, when
+lock_corners missed at ss_hot), against the pump bench's static phase of 10.80 / 9.18 / 13.08 ps; design review R32
+asks for the rest of this offset's explanation in the corners' issue. The two decks of a corner agree to 0.0000 ps at every fb edge before the step (pre_step_shift_ps).
 
 The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
 1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the first PFD (a
@@ -156,7 +160,7 @@ is 0.96 to 1.05 on the proportional path, the bandwidth back inside its row, at 
 
 ![loop bench: step responses](doc/plots/loop_step.png)
 
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of daa8770 (`make plot-loop` draws it from a `make test` run in the tree).
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of a9aeb5f (`make plot-loop` draws it from a `make test` run in the tree).
 
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
@@ -165,33 +169,33 @@ outside, at its pins.
 
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of daa8770 on a clean clone, all benches side by side on 8 cores)
+### CI's profile (CI's run of a9aeb5f on a clean clone, all benches side by side on 8 cores)
 
 Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches and for the loop
 bench's decks); core-minutes count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
-Design review R31's settled starts are now in every RF bench but the model bench's own VCO runs (signoff/pending
-r31-settled-starts); each bench's docstring or header says its windows and what the cut changed.
+Design review R31's settled starts are now in every RF bench, the model bench's own RF runs and the div bench's run
+for the VCO's top included; each bench's docstring or header says its windows and what the cut changed.
 
 | Bench | What it runs | Wall time a corner | Core-minutes, all corners |
 |---|---|---|---|
-| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement (25 ns runs), the divider's recovery window and a probe, then the whole transistor loop from the settled state: 3 cycles of warm-up and 40 reference cycles (tt only) | 22.6 minutes (28.4 in CI's run of d0b5107) | 23 |
-| loop | the model's fit (every block, the settled bands, the PFD's gain), the settle run and vint from settled runs, a start run, then two decks of the whole loop side by side (5 ns of warm-up) and the model's two step runs | 23.4 to 24.9 minutes (the two decks 11.4 to 12.2 of them; 25.2 to 27.0 and 13.4 to 14.4 before) | about 107 |
-| ilfd | four 40 ns settle runs, 32 free-running runs and 32 four-step edge runs from their settled state, and 32 start-up runs (R21) from rest, on the drawn core with the bias cell and both converters | 27.4 to 28.7 minutes | 84 |
-| model | measure and fit, then 30 co-simulated cases from reset | 13.2 to 13.8 minutes | 40 |
-| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns from the settled start, the bias cell in the deck | 5.1 / 4.7 / 6.6 minutes at tt / ss_hot / ff_cold (the files' times; 8.0 / 10.0 / 9.6 before) | 16 |
-| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C from the settled start | 5.6 to 5.8 minutes (7.2 to 8.0 before) | 17 |
-| pump | one 40 ns settle run, the VCO gain runs (5 ns) from it, then three closed-loop runs | 3.2 to 3.8 minutes | 10.5 |
-| stress | bands 0 and 15: a 40 ns settle run at vint vdd - 0.3 V read at its end, then 5 ns at 0.3 V from its state; RF chain with both converters | 2.3 to 2.6 minutes (1.1 to 1.2 before, 14 ns runs) | 7.3 |
-| div | the least ILFD swing (a 60 ns settle run, two 6 ns probe runs, bands 0, 7 and 15 for 6 ns each from the settled start, with the drawn core and both converters), the VCO's top (one 11 ns run), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.5 to 3.2 minutes a corner run; 2.6 to 3.5 a sample | about 99 |
-| logic | Verilator build and 41 cases | under a minute | 0.4 |
+| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement (25 ns runs), the divider's recovery window and a probe, then the whole transistor loop from the settled state: 3 cycles of warm-up and 40 reference cycles (tt only) | 22.6 minutes (22.6 in CI's run of daa8770) | 23 |
+| loop | the model's fit (every block from settled starts, the PFD's gain), vint checked by a settled run, a start run, then two decks of the whole loop side by side (5 ns of warm-up) and the model's two step runs | 20.6 to 21.6 minutes (the two decks 11.1 to 11.4 of them; 23.4 to 24.9 and 11.4 to 12.2 before) | about 97 |
+| ilfd | four 40 ns settle runs, 32 free-running runs and 32 four-step edge runs from their settled state, and 32 start-up runs (R21) from rest, on the drawn core with the bias cell and both converters | 25.2 to 25.9 minutes (27.4 to 28.7 before) | 77 |
+| model | measure and fit from settled starts (two 40 ns settle runs and their probes a corner, R31), then 30 co-simulated cases from reset | 11.0 to 11.3 minutes (13.2 to 13.8 before) | 34 |
+| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns from the settled start, the bias cell in the deck | 4.6 / 4.6 / 6.4 minutes at tt / ss_hot / ff_cold (the files' times) | 16 |
+| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C from the settled start | 4.8 to 5.2 minutes (5.6 to 5.8 before) | 15 |
+| pump | one 40 ns settle run, the VCO gain runs (5 ns) from it, then three closed-loop runs | 2.9 to 3.0 minutes | 9 |
+| stress | bands 0 and 15: a 40 ns settle run at vint vdd - 0.3 V read at its end, then 5 ns at 0.3 V from its state; RF chain with both converters | 1.7 to 2.4 minutes | 6 |
+| div | the least ILFD swing (a 60 ns settle run, two 6 ns probe runs, bands 0, 7 and 15 for 6 ns each from the settled start, with the drawn core and both converters), the VCO's top (a 10 ns settle run, a probe and a 5.5 ns point), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.6 to 2.9 minutes a corner run; 2.5 to 2.9 a sample | about 90 |
+| logic | Verilator build and 41 cases | under a minute | 0.3 |
 | ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | beside the main run | about 4 |
-| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 154 tests and 1 listed miss | about 2.3 minutes (pytest 1.7) | |
-| faults | stress and pump faults at every corner, two logic faults | 8.5 minutes in all, after the benches | |
+| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 164 tests | about 2.3 minutes (pytest 1.5) | |
+| faults | stress and pump faults at every corner, two logic faults | 6.6 minutes in all, after the benches | |
 
-The main run's benches took 48.6 minutes (2914 s, 51.6 in CI's run of d0b5107) for about 405 core-minutes: the
-longest (the three ilfd benches, the lock bench and the three loop benches) start first and set the first 29
+The main run's benches took 42.2 minutes (2534 s; 48.6 in CI's run of daa8770) for about 370 core-minutes: the
+longest (the three ilfd benches, the lock bench and the three loop benches) start first and set the first 26
 minutes, the model, div and vco_drift benches and the div bench's 30 samples the rest. With the faults and the
-set-up, 58.9 of CI's 120 minutes, within the 100 the project keeps to. CI's run of c6b6795 (before the settled
+set-up, 50.6 of CI's 120 minutes, within the 100 the project keeps to. CI's run of c6b6795 (before the settled
 starts and the ilfd bench's real loads) took 85.7 minutes on the machine of that day, so part of the room rests on
 the machine; the noise, outbuf and flow benches are still to come.
 
@@ -204,7 +208,7 @@ the machine; the noise, outbuf and flow benches are still to come.
 | cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 87 / 511 / 27 nA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 1.07 / 0.99 / 1.17 mW (development runs build/sim-pump_dc-3-*, build/sim-pump_tr-3-*) |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 274 / 283 / 268 MHz/V and Kvp 137.5 / 137.4 / 139.7 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V), from the settled start (251 / 259 / 252 and 130.5 / 135.0 / 134.0 unsettled); VCO 3.86 / 3.76 / 4.13 mW, buffer 3.47 / 3.06 / 3.71 mW; least buffer swing 0.391 / 0.359 / 0.386 V a side (CI's run of daa8770) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
-| c2c, tspc_div16 | div_tr at tt (build/sim-div_tr5-tt, a development run); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read one state ahead so that it leaves reset in state 1, design review R23): fb period 5.000 ns, duty 50.3 %, fb 341 ps after the 15th clk rise after release (479 ps after the 16th before the preset, build/sim-c2c-7), 0.88 mW; from the slowest illegal state legal within 7 clocks; at 4 GHz fb period 4.000 ns. Margin above the highest clock it can see: see div_margin above |
+| c2c, tspc_div16 | div_tr at tt (build/sim-div_tr-r23c-tt, a development run of a9aeb5f's divider); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read one state ahead so that it leaves reset in state 1, a release synchroniser and a full-rate retiming flop for fb, design review R23): fb period 5.000 ns, duty 50.0 %, 73 ps after the 16th clk rise after release (341 ps after the 15th before the retiming flop, build/sim-div_tr5-tt; 479 ps after the 16th before the preset, build/sim-c2c-7), 0.98 mW (0.88 before); from the slowest illegal state legal within 7 clocks. Clock load 27.75 um of clocked gate, about 48 fF a side (14 um before). Margin above the highest clock it can see: see div_margin above |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
 the design reviews (R1 to R21) and each case of the second review to its test or run.

@@ -106,4 +106,4 @@ its bench lists them in `as_printed`.
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
 | model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
-| CI | 58.9 minutes of CI's 120 on a clean clone of daa8770 with every bench in the tree and the settled starts of design review R31 in every RF bench but the model bench's own VCO runs (60.9 for d0b5107, 86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 48.6 minutes for about 405 core-minutes, the faults 8.5. The noise, outbuf and flow benches are still to come | CI's runs of 5b07172, ce7f7a0, c6b6795, d0b5107 and daa8770; the README's profile |
+| CI | 50.6 minutes of CI's 120 on a clean clone of a9aeb5f with every bench in the tree and the settled starts of design review R31 in every RF bench, the model bench's own RF runs included (58.9 for daa8770, 60.9 for d0b5107, 86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 42.2 minutes for about 370 core-minutes, the faults 6.6. The noise, outbuf and flow benches are still to come | CI's runs of 5b07172, ce7f7a0, c6b6795, d0b5107, daa8770 and a9aeb5f; the README's profile |

@@ -73,6 +73,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env  # noqa: E402
+from spice import clean_lines, read_subckts  # noqa: E402,F401  (the netlist reader, kept importable from here)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
@@ -102,38 +103,6 @@ class BenchError(Exception):
 
 def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
-
-
-def clean_lines(text):
-    """Netlist lines with comments dropped and continuations joined, lower case."""
-    out = []
-    for line in text.split("\n"):
-        line = re.sub(r"\s\$.*|;.*", "", line).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return [line.lower() for line in out]
-
-
-def read_subckts(netlist_text):
-    """{name: (ports, [(inst, nodes, model)])} for every .subckt of the netlist."""
-    subckts, current = {}, None
-    for line in clean_lines(netlist_text):
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            current = words[1]
-            subckts[current] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0][0] == "x":
-            plain = [w for w in words[1:] if "=" not in w]
-            if plain:
-                subckts[current][1].append((words[0], plain[:-1], plain[-1]))
-    return subckts
 
 
 def mos_of(subckts, cell, inst, netmap, prefix):

@@ -4,8 +4,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/mystrobe.toml
 LOCKRUN := build/signoff/mystrobe.sim.lock/spec/lock/tt
 LOOPRUN := build/signoff/mystrobe.sim.loop/spec/loop
+NOISERUN ?= build/signoff/mystrobe.sim.noise/spec/noise/tt
 
-.PHONY: all lock plot plot-loop test pytest signoff-run pending clean layout
+.PHONY: all lock plot plot-loop plot-noise test pytest signoff-run pending clean layout
 
 all: lock plot
 
@@ -27,6 +28,12 @@ plot:
 plot-loop:
 	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_loop.py doc/plots/loop_step.png \
 	  "loop bench in signoff run: 50 ps reference step" tt=$(LOOPRUN)/tt ss_hot=$(LOOPRUN)/ss_hot ff_cold=$(LOOPRUN)/ff_cold
+
+# doc/plots/phase_noise_tt.png: phase noise at the 3.2 GHz output by source, from a noise bench run
+# (`signoff sim signoff/mystrobe.toml noise --corner tt`; NOISERUN=its folder for a run made with --out).
+plot-noise:
+	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_noise.py $(NOISERUN) doc/plots/phase_noise_tt.png \
+	  "noise bench at tt: phase noise by source (estimate)"
 
 # The drawn ILFD core: build/layout/ilfd.gds (layout/ilfd.py, the kit's PCells), Magic's extraction of it through
 # signoff (with signoff/ilfd.toml's own extracted netlist emptied), that netlist with each device's fingers merged

@@ -27,9 +27,11 @@ def main():
         sys.exit(f"plot_noise.py: {table} holds no rows")
     freqs = [float(row["f_hz"]) for row in rows]
     names = [k for k in rows[0] if k not in ("f_hz", "total")]
-    figure, axes = plt.subplots(figsize=(7, 4.4), dpi=100)
-    for name in names:
-        axes.semilogx(freqs, [float(row[name]) for row in rows], linewidth=1, label=name)
+    figure, axes = plt.subplots(figsize=(7, 4.4), dpi=90)
+    colours = plt.get_cmap("tab20").colors
+    for k, name in enumerate(names):
+        axes.semilogx(freqs, [float(row[name]) for row in rows], linewidth=1.2, color=colours[(2 * k) % 20 + k // 10],
+                      linestyle="-" if k % 2 == 0 else "--", label=name)
     axes.semilogx(freqs, [float(row["total"]) for row in rows], "k", linewidth=2, label="total")
     axes.set_xlim(freqs[0], freqs[-1])
     top = max(float(row["total"]) for row in rows)

@@ -8,50 +8,58 @@ arithmetic is model/lib/noisecalc.py's. Every noise figure here is an estimate.
 Stated inputs (not made by the IP; the datasheet names them):
     Reference: a 200 MHz crystal oscillator of -140 dBc/Hz at 10 kHz, -155 dBc/Hz at 100 kHz and a floor of
         -160 dBc/Hz from 1 MHz (straight on log frequency between the points), XO below.
-    Supply: 20 nV/sqrt(Hz), white from 10 kHz to 100 MHz, on the VCO's, buffer's and ILFD's vdd: the supply the PHY
-        must provide (SUPPLY_NV below). The bench prints supply_limit_nv, the density at which the supply term
-        alone would take the whole 1.5 ps.
+    Supply: 20 nV/sqrt(Hz), white from 10 kHz to 100 MHz, on the whole macro's vdd: the supply the PHY must provide
+        (SUPPLY_NV below). The bench prints supply_limit_nv and supply_stretch_nv, the densities at which the total
+        would reach 1.5 ps and 1.2 ps with every other source unchanged.
 
 What it runs (the bias cell's currents feed the RF runs as ideal sources at their measured values):
-1. pumps: the bias cell and both pumps (DC, AC, .noise): Ii at the lock vint, Ip at the logic's code for the
-   6.40 GHz band (TRIM[2] + ip_adj), Ci, Rp and Cp by an AC probe; the pumps' output current noise into vint and
-   vprop (held) idle and with up and dn both on; the bias cell's ib_vco current noise and vcm's voltage noise.
-2. pfd: the PFD driving both pumps (the bias cell feeding them), offsets 0, +-10, +-25 ps: the charge per cycle's
-   slope near lock (the loop's gain near lock, as model/fit.py measures it) and the overlap of up and dn at zero
-   offset (the pumps' on time, which gates their on-state noise).
-3. vco: VCO, coil and buffer on the 6.40 GHz band of the joint table (the band nearest 6.40 GHz at vmid), from a
+1. pumps: the bias cell and both pumps (DC, AC, .noise): Ii near the lock vint (the table's curve), Ip at the
+   logic's code for the 6.40 GHz band (TRIM[2] + ip_adj), Ci, Rp and Cp by an AC probe; the pumps' output current
+   noise into vint and vprop (held), idle and with up and dn both on, to 100 GHz; the bias cell's ib_vco current
+   noise and vcm's voltage noise; vcm and ib_vco against vdd by an AC run (the supply's path through the bias cell).
+2. vco: VCO, coil and buffer on the 6.40 GHz band of the joint table (the band nearest 6.40 GHz at vmid), from a
    settled start (design review R31: a 40 ns settle run and one probe hand the slow nodes over by .ic): the lock
    vint by a secant of two 6 ns points; at the lock vint, 6 ns points (read over 3 to 6 ns) for Kvi, Kvp (vcm +-
    0.1 V), the supply pushing (vdd +- 30 mV on the VCO and its buffer, ideal bias currents), the sensitivities to
    a DC current into the centre tap ct and into ib_vco, and to the varactor gates' bias (a DC current into the
    ladder taps vga and vgb, against the mean shift of the gates ga1/ga2 and gb1/gb2).
-   The impulse sensitivity function: two identical 200-steps-a-cycle transients, one with KICKS charge kicks of
-   KICK_Q into tp, KICK_GAP cycles apart and spread over the cycle, the other with the same source at zero; each
-   kick's phase step against the twin gives h(x) (rad/C), fitted by a Fourier series of ISF_HARM harmonics;
+3. pfd: the PFD driving both pumps (the bias cell feeding them, vint at the lock vint), offsets 0, +-10, +-25 ps:
+   the charge per cycle's slope near lock (the loop's gain near lock, as model/fit.py measures it) and the overlap
+   of up and dn at zero offset (the window in which the pumps' on-state noise flows).
+4. The VCO's impulse sensitivity function: two identical 200-steps-a-cycle transients, one with KICKS charge kicks
+   of KICK_Q into tp, KICK_GAP cycles apart and spread over the cycle, the other with the same source at zero;
+   each kick's phase step against the twin gives h(x) (rad/C), fitted by a Fourier series of ISF_HARM harmonics;
    tn's is tp's half a cycle later.
    .noise at POINTS bias points of the cycle (tp and tn held at the twin's voltages, ct free through the coil;
    the AC-coupled varactor and bank nodes at their DC): the current densities into tp and tn and their cross
    density at f0 give the white frequency noise <sum h h' S>; the cross-coupled pair alone at the same points
    over 10 kHz to 100 MHz gives its flicker, <h sqrt(S_fl)>^2 for each of the two; the tail's current noise
    into ct (tp, tn, ct held at their means) and the averaged varactor gates' voltage noise, times the measured
-   sensitivities, give the rest. The VCO's phase noise at 6.4 GHz is then divided by 2 and high-passed by 1 - H.
-4. ilfd: VCO, coil, buffer, the drawn ILFD core's extraction with its coil and the two converters' inputs (30 fF a
+   sensitivities, give the rest (the tail's low-frequency noise acts through the amplitude: its sensitivity is
+   the DC one). The VCO's phase noise at 6.4 GHz is then divided by 2 and high-passed by 1 - H.
+5. ilfd: VCO, coil, buffer, the drawn ILFD core's extraction with its coil and the two converters' inputs (30 fF a
    side), the ILFD on its own supply: driven at vdd and vdd + 50 mV (its locked phase psi moves: the ILFD's supply
    pushing as phase, below its tracking corner), free-running (VCO off) at both (its free frequency moves); the
    tracking corner f_L = dw_free/(pi dpsi) of Adler's law (model/lib/loopfit.py). The ILFD's own device noise is
-   modelled as a free-running oscillator's of the VCO's measured level (no -6 dB for the halved frequency: a
+   modelled as a free-running oscillator's of the VCO's whole measured level (no -6 dB for the halved frequency: a
    margin) kept above f_L only (|j f/(f_L + j f)|^2), since it tracks its input inside its lock range.
-5. c2c: the converter driven at the ILFD's measured swing at 3.2 GHz (100 fF a side): the slope at its first
-   stage's output; .noise at its operating point: that stage's integrated output noise over its slope is its edge
-   jitter (white at the edge rate), and its input-referred noise over the input's slope its slow timing noise. The
-   divider's own converter and its retiming flop, and the PFD, are taken as that converter's edge jitter for each
-   (the divider: the converter and a flop, 2 x; the PFD: its ref and fb paths, 2 x), at the 200 MHz edges.
+6. c2c: the converter driven at the ILFD's measured swing at 3.2 GHz (100 fF a side): the slope at its first
+   stage's output; .noise at its operating point, at that output: below 1.6 GHz over the slope as the edges'
+   timing noise at its own offset, above it folded onto the band as white edge jitter. The divider's own converter
+   and its retiming flop, and the PFD's ref and fb paths, are each taken as that converter's whole edge jitter
+   (2 x for the divider, 2 x for the PFD), white at the 200 MHz edges: an estimate on the high side, since the
+   PFD's and the flop's inputs are sharp edges, not the ILFD's sine.
 Loop: Kp = Ip Rp Kvp/N and Ki = Ii Kvi/(N Ci), each with the PFD's measured gain near lock, wp = 1/(Rp Cp),
 T = 5 ns: H = G/(1 + G) (model/lib/loopfit.py's G). Input-side timing noise (reference, PFD, divider) through H;
-each pump's current noise, with its duty, at its own gain, through Gp/(1 + G) or Gi/(1 + G) (Rp's 4kT/Rp apart
-from cp_prop's own); the VCO-side sources (the VCO, its bias, vcm through vprop, the supply's pushing) through
-1 - H; the converter, the ILFD's residual and its supply pushing at the output. Jitter over 10 kHz to 100 MHz at
-3.2 GHz: sigma = sqrt(2 integral L df)/(2 pi 3.2e9).
+each pump's current noise at its own gain through Gp/(1 + G) or Gi/(1 + G): its on-state density gated by the
+overlap window (noisecalc.gated: d^2 for slow noise, d for white, the harmonics folded), its idle density the rest
+of the cycle, Rp's 4kT/Rp all the time and a source of its own; the VCO-side sources (the VCO; the bias cell's
+ib_vco and its vcm through Rp and Cp onto vprop; the supply's pushing) through 1 - H; the converter, the ILFD's
+residual and its supply pushing at the output. The supply term adds in step (as amplitudes, with their phases)
+the VCO's own pushing, vcm's and ib_vco's response to vdd, and the ILFD's phase pushing. Jitter over 10 kHz to
+100 MHz at 3.2 GHz: sigma = sqrt(2 integral L df)/(2 pi 3.2e9).
+Not modelled: the ILFD's and the buffer's bias currents' noise (the ILFD tracks its input; the buffer is driven
+hard), the pumps' switching transients beyond the DC on-state noise, the loop's ripple (the pump bench's spur row).
 
 Prints jitter_ps (rows jitter and jitter_stretch), jitter_SOURCE_ps and share_SOURCE_pct for every source, and
 writes $SIGNOFF_DIR/phase_noise_tt.csv (benches/plot_noise.py draws doc/plots/phase_noise_tt.png from it).
@@ -98,7 +106,7 @@ DVINT, DVPROP, DVDD, DVDD_ILFD = 0.05, 0.1, 0.03, 0.05
 I_CT = 50e-6                       # DC into ct (1.6 % of the tail)
 I_LADDER = 5e-6                    # DC into vga, vgb (tens of mV on the taps)
 IB_STEP = 0.05                     # ib_vco +5 %
-SIDES = ((1e4, 1e8, 10),)          # .noise grid: decade points
+PUMP_F_TOP = 1e11                  # the pumps' .noise reaches past the overlap window's nulls (gated noise)
 
 
 class BenchError(Exception):
@@ -212,10 +220,10 @@ class Bench:
         for k, (tag, node) in enumerate(outs):
             if tag == "int_on":
                 lines += [f"alter Vup dc = {v}", "alter Vupb dc = 0", f"alter Vdn dc = {v}", "alter Vdnb dc = 0"]
-            lines.append(f"noise v({node}) Vdum dec 10 {F_LO:g} {F_HI:g}")
+            lines.append(f"noise v({node}) Vdum dec 10 {F_LO:g} {PUMP_F_TOP:g}")
             lines += ["setplot previous", f"wrdata {d}/pn_{tag}.dat onoise_spectrum"]
         deck = self.head("noise: bias cell and pumps, DC, AC and .noise") + f"""
-Vdd vdd 0 {v}
+Vdd vdd 0 dc {v} ac 0
 Vpv pv 0 0.6
 Vpb pb 0 0.6
 Vpi pi 0 0.6
@@ -291,6 +299,15 @@ let a = real(yp)
 echo "yp_re = $&a"
 alter Vsi ac = 0
 alter Vsp ac = 0
+* the supply's path through the bias cell: vcm (Rp's reference, so vprop's) and ib_vco against vdd
+alter Vdd ac = 1
+ac dec 10 {F_LO:g} {F_HI:g}
+let sr = real(v(vcm))
+let si = imag(v(vcm))
+let br = real(i(vpv))
+let bi = imag(i(vpv))
+wrdata {d}/psup.dat sr si br bi
+alter Vdd ac = 0
 {chr(10).join(lines)}
 .endc
 .end
@@ -314,6 +331,11 @@ alter Vsp ac = 0
             data = read_cols(d / f"pn_{tag}.dat")
             spectra[tag] = (data[:, 0], data[:, 1] ** 2)
         m["pn"] = spectra
+        data = read_cols(d / "psup.dat")
+        m["sup_f"] = data[:, 0]
+        m["sup_vcm"] = data[:, 1] + 1j * data[:, 3]
+        m["sup_ib"] = data[:, 5] + 1j * data[:, 7]
+        log(f"  from vdd at {F_LO:g} Hz: vcm {abs(m['sup_vcm'][0]):.3f} V/V, ib_vco {abs(m['sup_ib'][0]) * 1e6:.2f} uA/V")
         log(f"  Ii {m['ii'] * 1e6:.2f} uA, Ip {m['ip'] * 1e6:.1f} uA (code {code}), Ci {m['ci'] * 1e12:.3f} pF, "
             f"Rp {m['rp'] / 1e3:.3f} kohm, Cp {m['cp'] * 1e12:.3f} pF; ib_vco {m['ib_vco'] * 1e6:.2f} uA")
 
@@ -352,7 +374,7 @@ Vrst rst 0 PWL(0 {v} {t0 - period / 2:.5e} {v} {t0 - period / 2 + 20e-12:.5e} 0)
 {pfd}
 {cpi}
 {cpp}
-Vvi vint 0 {m['vint_guess']:.5f}
+Vvi vint 0 {m['vint']:.5f}
 Vvp vprop 0 {m['vcm']:.5f}
 .options method=trap
 .control
@@ -541,10 +563,16 @@ wrdata {self.dir}/{name}.dat {rec}
         if not kvi > 0:
             raise BenchError(f"Kvi {kvi:.4g} Hz/V is not positive")
         vlock = min(max(base["vint"] + (F_VCO - a["f"]) / kvi, 0.3), v - 0.3)
-        m["vint"], m["kvi"] = vlock, kvi
         at = dict(base, vint=vlock)
         m["rf_at"] = at
         r0 = self.point("vco_lock", at)
+        # Kvi at the lock vint itself (the band's curve bends: the secant above is only for finding it)
+        klo = self.point("vco_kvi_lo", dict(at, vint=vlock - DVINT / 2))
+        khi = self.point("vco_kvi_hi", dict(at, vint=vlock + DVINT / 2))
+        m["vint"], m["kvi"], m["kvi_secant"] = vlock, (khi["f"] - klo["f"]) / DVINT, kvi
+        kvi = m["kvi"]
+        if not kvi > 0:
+            raise BenchError(f"Kvi {kvi:.4g} Hz/V at the lock vint is not positive")
         pts = dict(
             vp_hi=self.point("vco_vprop_hi", dict(at, vprop=at["vprop"] + DVPROP)),
             vp_lo=self.point("vco_vprop_lo", dict(at, vprop=at["vprop"] - DVPROP)),
@@ -869,16 +897,21 @@ wrdata {d}/c2c_out.dat onoise_spectrum inoise_spectrum
         src["vco"] = out_of_vco(s_vco)
         # the bias cell: ib_vco's current noise and vcm through Rp onto vprop
         pn = m["pn"]
+        # (vcm reaches vprop through Rp against Cp to vss: low-passed at the ripple pole)
+        to_vprop = 1 / (1 + 2j * math.pi * f / wp)
         bias_parts = dict(ib_vco=nc.phase_from_hz(f, m["k_ib"] ** 2 * interp(*pn["ibvco"])),
-                          vcm=nc.phase_from_hz(f, m["kvp"] ** 2 * interp(*pn["vcm"])))
+                          vcm=nc.phase_from_hz(f, m["kvp"] ** 2 * interp(*pn["vcm"]) * np.abs(to_vprop) ** 2))
         m["bias_parts_ps"] = {k: nc.jitter(f, out_of_vco(x), F_OUT) * 1e12 for k, x in bias_parts.items()}
         src["bias"] = out_of_vco(sum(bias_parts.values()))
-        # the pumps: on-state noise for the overlap, idle the rest of the cycle; Rp's 4kT/Rp apart
+        # the pumps: the on-state noise gated by the PFD's overlap (folded from the reference's harmonics), the
+        # idle noise the rest of the cycle; Rp's 4kT/Rp flows all the time and is its own source
         duty = m["t_on"] * F_REF
-        s_int = duty * interp(*pn["int_on"]) + (1 - duty) * interp(*pn["int_idle"])
-        s_prop_all = duty * interp(*pn["prop_on"]) + (1 - duty) * interp(*pn["prop_idle"])
-        s_rp = 4 * KT / m["rp"] * np.ones_like(f)
-        s_prop = np.maximum(s_prop_all - s_rp, 0.0)
+        s_rp_all = 4 * KT / m["rp"]
+        gate = lambda tag, minus=0.0: nc.gated(f, pn[tag][0], np.maximum(pn[tag][1] - minus, 0.0), duty, F_REF)
+        idle = lambda tag, minus=0.0: (1 - duty) * np.maximum(interp(*pn[tag]) - minus, 0.0)
+        s_int = gate("int_on") + idle("int_idle")
+        s_prop = gate("prop_on", s_rp_all) + idle("prop_idle", s_rp_all)
+        s_rp = s_rp_all * np.ones_like(f)
         src["cp_int"] = out_of_x(s_int / (m["ii_eff"] * F_REF) ** 2, tr["int"])
         src["cp_prop"] = out_of_x(s_prop / (m["ip_eff"] * F_REF) ** 2, tr["prop"])
         src["rp"] = out_of_x(s_rp / (m["ip_eff"] * F_REF) ** 2, tr["prop"])
@@ -893,7 +926,11 @@ wrdata {d}/c2c_out.dat onoise_spectrum inoise_spectrum
         src["ilfd"] = m["vco_free_l"] * nc.injection_residual(f, m["f_lock_ilfd"])
         # the supply: the VCO's pushing (through 1 - H) and the ILFD's (as phase, below its corner), in step
         sv = (SUPPLY_NV * 1e-9) ** 2
-        l_push_vco = out_of_vco(nc.phase_from_hz(f, m["push_vco"] ** 2 * sv * np.ones_like(f)))
+        # the VCO's own pushing (ideal bias currents), vcm through vprop and ib_vco, in step (complex)
+        cplx = lambda y: np.interp(f, m["sup_f"], y.real) + 1j * np.interp(f, m["sup_f"], y.imag)
+        k_sup = m["push_vco"] + m["kvp"] * cplx(m["sup_vcm"]) * to_vprop + m["k_ib"] * cplx(m["sup_ib"])
+        m["push_total_10k"] = float(abs(k_sup[0]))
+        l_push_vco = out_of_vco(nc.phase_from_hz(f, np.abs(k_sup) ** 2 * sv))
         l_push_ilfd = m["ilfd_push_rad"] ** 2 * sv / 2 / (1 + (f / m["f_lock_ilfd"]) ** 2)
         src["supply"] = (np.sqrt(l_push_vco) + np.sqrt(l_push_ilfd)) ** 2
         total = sum(src.values())
@@ -901,7 +938,10 @@ wrdata {d}/c2c_out.dat onoise_spectrum inoise_spectrum
             finite(f"L of {name}", l_out)
         sig = {name: nc.jitter(f, l_out, F_OUT) for name, l_out in src.items()}
         sig_tot = nc.jitter(f, total, F_OUT)
-        m["supply_limit_nv"] = SUPPLY_NV * 1.5e-12 / nc.jitter(f, src["supply"], F_OUT)
+        # the supply density at which the total meets each row, the rest unchanged (the supply term scales with it)
+        rest = sig_tot ** 2 - sig["supply"] ** 2
+        for key, row in (("supply_limit_nv", 1.5e-12), ("supply_stretch_nv", 1.2e-12)):
+            m[key] = SUPPLY_NV * math.sqrt(max(row ** 2 - rest, 0.0)) / sig["supply"]
         self.f, self.src, self.total, self.sig, self.sig_tot = f, src, total, sig, sig_tot
 
     def save_record(self):
@@ -913,8 +953,12 @@ wrdata {d}/c2c_out.dat onoise_spectrum inoise_spectrum
                 return {str(k): plain(v) for k, v in x.items()}
             if isinstance(x, (list, tuple)):
                 return [plain(v) for v in x]
+            if isinstance(x, np.ndarray) and np.iscomplexobj(x):
+                return dict(re=x.real.tolist(), im=x.imag.tolist())
             if isinstance(x, np.ndarray):
                 return x.tolist()
+            if isinstance(x, (complex, np.complexfloating)):
+                return dict(re=float(x.real), im=float(x.imag))
             if isinstance(x, (np.floating, np.integer, np.bool_)):
                 return x.item()
             return x
@@ -941,15 +985,16 @@ def main():
         bench.choose_band()
         log("1. bias cell and pumps")
         bench.pumps()
-        log("2. PFD with both pumps")
-        bench.pfd()
-        log("3. VCO")
+        log("2. VCO")
         bench.vco()
+        log("3. PFD with both pumps at the lock vint")
+        bench.pfd()
+        log("4. the VCO's ISF and noise")
         bench.isf()
         bench.vco_noise()
-        log("4. ILFD")
+        log("5. ILFD")
         bench.ilfd()
-        log("5. converter")
+        log("6. converter")
         bench.c2c()
         bench.budget()
     except (BenchError, spice.SimFailed, lf.FitError, ValueError) as error:
@@ -974,10 +1019,12 @@ def main():
         figures[f"share_{name}_pct"] = 100 * s ** 2 / bench.sig_tot ** 2
     figures.update(
         kvi_mhz_v=m["kvi"] / 1e6, kvp_mhz_v=m["kvp"] / 1e6, pushing_vco_mhz_v=m["push_vco"] / 1e6,
+        pushing_all_mhz_v=m["push_total_10k"] / 1e6,
         pushing_ilfd_mrad_v=m["ilfd_push_rad"] * 1e3, ilfd_track_mhz=m["f_lock_ilfd"] / 1e6,
         loop_bw_mhz=lp["bw"] / 1e6, supply_nv=SUPPLY_NV, supply_limit_nv=m["supply_limit_nv"],
+        supply_stretch_nv=m["supply_stretch_nv"], pump_duty_pct=100 * m["t_on"] * F_REF,
         vco_l_1mhz_dbc=float(10 * np.log10(np.interp(1e6, bench.f, m["vco_free_l"]))),
-        minutes=(time.time() - started) / 60)
+        bench_minutes=(time.time() - started) / 60)
     for name, x in figures.items():
         if not math.isfinite(x):
             print(f"noise: FAILED: {name} is not finite", file=sys.stderr)

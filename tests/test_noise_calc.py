@@ -107,6 +107,18 @@ def test_transfers_split_and_limits():
     assert math.sqrt(tr["h"][1]) == pytest.approx(lf.closed_loop(1e5, kp, ki, wp, t), rel=1e-9)
 
 
+def test_gated_noise_white_and_slow():
+    # a pump on for 3 % of a 200 MHz cycle: white on-state noise averages to d S, slow noise to d^2 S
+    d, fref = 0.03, 200e6
+    fs = nc.grid(1e3, 1e12, 20)
+    white = nc.gated([1e5, 1e7], fs, np.full(len(fs), 1e-22), d, fref)
+    assert white == pytest.approx([d * 1e-22] * 2, rel=0.03)
+    slow = np.where(fs < 1e8, 1e-22, 1e-40)
+    assert nc.gated([1e5], fs, slow, d, fref)[0] == pytest.approx(d * d * 1e-22, rel=1e-3)
+    with pytest.raises(ValueError):
+        nc.gated([1e5], nc.grid(1e3, 1e9, 20), np.full(121, 1e-22), d, fref)
+
+
 def test_injection_residual():
     assert nc.injection_residual([1e6], 1e8)[0] == pytest.approx(1e-4, rel=1e-3)
     assert nc.injection_residual([1e8], 1e8)[0] == pytest.approx(0.5)

@@ -139,6 +139,27 @@ def transfers(f, kp, ki, wp, t_ref):
 
 # --- sources ---------------------------------------------------------------------------------------
 
+def gated(f, f_spec, s_spec, duty, f_ref):
+    """Average density (A^2/Hz) at the offsets f of a current noise that flows only in a window of `duty` of each
+    reference cycle (a pump in the PFD's overlap): the window's Fourier coefficients d sinc(k d) fold the on-state
+    density S_on (given on the grid f_spec, which must reach well above f_ref/duty) from about each harmonic k f_ref
+    onto f: d^2 [S(f) + sum_k sinc^2(k d) (S(k f_ref - f) + S(k f_ref + f))]. A white S_on gives d S_on; a slow
+    one (below f_ref) d^2 S_on."""
+    f = np.asarray(f, float)
+    fx = np.log(np.asarray(f_spec, float))
+    ly = np.log(np.maximum(np.asarray(s_spec, float), 1e-300))
+    dens = lambda x: np.exp(np.interp(np.log(x), fx, ly))
+    total = dens(f)
+    k = 1
+    while k * f_ref - f.max() <= f_spec[-1] and k * duty <= 40:
+        w = np.sinc(k * duty) ** 2
+        total = total + w * (dens(k * f_ref - f) + dens(k * f_ref + f))
+        k += 1
+    if k * duty < 3:
+        raise ValueError(f"the density's grid ends at {f_spec[-1]:.3g} Hz, before the window's third null")
+    return duty ** 2 * total
+
+
 def log_interp(f, points):
     """dBc/Hz at f from (frequency, dBc/Hz) points, straight on log frequency, held beyond the ends."""
     fx = np.log10([p[0] for p in points])

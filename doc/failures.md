@@ -567,3 +567,23 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   sets its width, and the corner spread of clk-to-fb, 46 ps, its position; the preset moves it only by whole clk
   periods); a held-high fb dips 0.12 V at each clk edge and its untimed fall takes two clk half-periods; the
   divider's clock load is 48 fF a side (27.75 um of clocked gate), which stress.CELL_LOAD_CK now carries (was 25 fF).
+
+## The noise budget (issue 8, part 2; model/noise.py, model/lib/noisecalc.py)
+No row failed: jitter at tt met both rows in every run. The failures were of the bench's method.
+- **The converter's noise referred through its AC coupling.** Seen: jitter_c2c_ps 14.54 of a 14.55 ps total
+  (build/sim-noise1-tt). Cause: the converter's input-referred density (ngspice's inoise) is its first stage's
+  output noise over a gain that vanishes below the coupling capacitor's corner: 2.7 mV/sqrt(Hz) at 10 kHz. The
+  self-biased stage holds a slow noise as its input's mean, so it moves no edge. Fix: the first stage's own output
+  noise over its slope at the crossing, folded above 1.6 GHz: 0.014 ps (build/sim-noise2-tt).
+- **The pumps' slow noise scaled by the duty.** Seen: jitter_cp_int_ps 0.232 and jitter_cp_prop_ps 0.269, total
+  0.434 ps (build/sim-noise2-tt). Cause: the on-state density taken times the overlap's duty d (143 ps of 5 ns) at
+  every offset; that holds for white noise only: a slow (flicker) current gated by the window averages to d times
+  itself, so its density to d^2. Fix: noisecalc.gated folds the on-state density (.noise to 100 GHz) from every
+  reference harmonic through the window's coefficients d sinc(k d): 0.127 and 0.084 ps, total 0.292 ps
+  (build/sim-noise3-tt).
+- **vcm onto vprop unfiltered** (found in reading cp_prop before a run with it): Rp ties vprop to vcm and Cp goes to
+  vss, so vcm's noise, and the supply's path through vcm (0.5 V/V), reach vprop low-passed at the ripple pole
+  (19 MHz), not whole. Fix: both taken through 1/(1 + s Rp Cp).
+- **ngspice's plot names.** Seen: `Error: no such vector noise1.onoise_spectrum` after six .noise runs in one deck.
+  Cause: ngspice numbers its plots with one counter across op, ac and noise (op1..op4, ac4..ac6, noise6...). Fix:
+  `setplot previous` after each noise command (the current plot is then the integrated one's spectrum).

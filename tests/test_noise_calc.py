@@ -173,3 +173,16 @@ def test_bench_needs_signoff_environment():
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stdout
     assert "jitter_ps" not in done.stdout
+
+
+def test_bench_fails_on_a_netlist_without_its_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas\n.ends bias\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_VDD="1.2")
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py")], env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    assert done.returncode != 0
+    assert "jitter_ps" not in done.stdout

@@ -69,7 +69,6 @@ Any failed simulation, missing measure or non-finite figure exits non-zero.
 """
 
 import math
-import os
 import re
 import sys
 import time
@@ -337,7 +336,8 @@ alter Vdd ac = 0
         m["sup_f"] = data[:, 0]
         m["sup_vcm"] = data[:, 1] + 1j * data[:, 3]
         m["sup_ib"] = data[:, 5] + 1j * data[:, 7]
-        log(f"  from vdd at {F_LO:g} Hz: vcm {abs(m['sup_vcm'][0]):.3f} V/V, ib_vco {abs(m['sup_ib'][0]) * 1e6:.2f} uA/V")
+        log(f"  from vdd at {F_LO:g} Hz: vcm {abs(m['sup_vcm'][0]):.3f} V/V, "
+            f"ib_vco {abs(m['sup_ib'][0]) * 1e6:.2f} uA/V")
         log(f"  Ii {m['ii'] * 1e6:.2f} uA, Ip {m['ip'] * 1e6:.1f} uA (code {code}), Ci {m['ci'] * 1e12:.3f} pF, "
             f"Rp {m['rp'] / 1e3:.3f} kohm, Cp {m['cp'] * 1e12:.3f} pF; ib_vco {m['ib_vco'] * 1e6:.2f} uA")
 
@@ -717,7 +717,6 @@ Ho3b o3m 0 Vtn 1
             if gate is None:
                 raise BenchError(f"the pair device {w[0]} has its gate on {w[2]}, not tn")
             devs.append(f"Xp{j} d g 0 0 {' '.join(w[5:])}")
-        grid = [F_LO * 10 ** (k / 10) for k in range(41)]
         lines = []
         for k in range(POINTS):
             lines += [f"alter Vd dc = {self.bias_pts['tp'][k]:.6f}", f"alter Vg dc = {self.bias_pts['tn'][k]:.6f}"]
@@ -745,8 +744,6 @@ Rdum dum 0 1k
             w = read_cols(d / f"pairw_{k}.dat")[0, 1] ** 2
             fl.append(np.maximum(a[:, 1] ** 2 - w, 0.0))
         fgrid = a[:, 0]
-        if len(fgrid) != len(grid):
-            log(f"  (the pair's grid has {len(fgrid)} points)")
         fl = np.array(fl)
         # the pair's two sides are independent and tn's ISF is tp's half a cycle on
         m["pair_f"] = fgrid

@@ -18,7 +18,6 @@ a current noise in one pump, as a timing noise at that pump's gain, as Gp/(1 + G
 noise as 1 - H = 1/(1 + G).
 """
 
-import cmath
 import math
 
 import numpy as np

@@ -11,29 +11,29 @@ those of CI's `signoff run` (the README's table names them).
 
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
-| R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12): fmin 5.785 / 5.543 / 6.028 GHz, fmax 7.034 / 6.809 / 7.257 GHz at tt / ss_hot / ff_cold (vco bench, build/sim-rfvco-15, -16, -17): 212 MHz to spare at ff_cold's bottom, 249 MHz at ss_hot's top. lock_time at 195 and 205 MHz: the model bench (below) |
-| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown for the row, not for the reset target: static_phase 11.09 / 9.32 / 13.74 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (development runs build/sim-pump3-tt, -ss_hot, -ff_cold); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc, build/sim-pump_dc-3-*); up/dn skew at most 0.68 ps rise, 2.38 ps fall (pfd_tr, build/sim-pfd_tr-3-*). The reset pulse is 143 / 198 / 106 ps, above this finding's 100 ps at tt and 150 ps at ss_hot: the PFD whose reset waits for both driven outputs is the shortest one found that is linear near lock (the three-gate loop of 88 / 121 / 65 ps gave the loop 1.8 times its gain there; doc/failures.md). The static phase rose from 2.96 / 1.79 / 3.28 ps with it, mostly from cp_int's net charge at zero offset (+10.2 / +9.7 / +8.6 ps of Ii with the slower edges). Skew under mismatch was not rerun on this PFD |
-| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | Shown at tt: Ip·Rp 6.015 / 5.710 / 6.316 V (bias_dc, 5·vdd within 0.25 %); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py, worst Kp error 5.6 % on the tt vco run) gives at tt Kp 2.285e7 / 2.245e7 / 2.365e7 1/s and 5.26 / 5.08 / 5.35 MHz for the three targets (model bench, build/sim-fit-6). ss_hot and ff_cold: see the model rows in the README. With the model holding the PFD's measured gain near lock, the first PFD (gain 1.7 to 2.0) put the bandwidth at 10.669 / 10.034 / 12.132 MHz (CI's run of ce7f7a0); with the PFD that takes its reset from the driven outputs and cp_prop's servoed sink (gain 1.05 / 0.96 / 1.03 on the proportional path) it is 5.901 / 4.758 / 6.139 MHz, peaking 0.968 / 0.890 / 1.309 dB, at tt / ss_hot / ff_cold (worst of the three targets; model bench, development runs build/sim-model3-tt, -ss_hot, -ff_cold): met, thin at ff_cold |
-| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); the ±0.1 V bias and ±3 dB drive sweeps were not run |
-| R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands (ilfd_margin, README); the ILFD's varactor and the VCO's share the one vint node |
-| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6); Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
+| R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12), every point from a settled start (R31): fmin 5.762 / 5.516 / 6.012 GHz, fmax 7.019 / 6.788 / 7.250 GHz at tt / ss_hot / ff_cold (vco bench in CI's run of a9aeb5f; the development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold give the same, doc/plots/vco_tuning.png): 228 MHz to spare at ff_cold's bottom, 228 MHz at ss_hot's top. lock_time at 195 and 205 MHz at every corner: the model bench, 6.3145 µs worst of 195, 200 and 205 MHz × 8 closing phases at each corner (CI's run of a9aeb5f) |
+| R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown for the row, not for the reset target: static_phase 10.80 / 9.18 / 13.08 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (pump bench in CI's run of a9aeb5f; design review R46 finds the whole loop holding 46.7 ps at slow-cold, outside CI, where this bench drives ideal edges: open); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc, build/sim-pump_dc-3-*); up/dn skew at most 0.68 ps rise, 2.38 ps fall (pfd_tr, build/sim-pfd_tr-3-*). The reset pulse is 143 / 198 / 106 ps, above this finding's 100 ps at tt and 150 ps at ss_hot: the PFD whose reset waits for both driven outputs is the shortest one found that is linear near lock (the three-gate loop of 88 / 121 / 65 ps gave the loop 1.8 times its gain there; doc/failures.md). The static phase rose from 2.96 / 1.79 / 3.28 ps with it, mostly from cp_int's net charge at zero offset (+10.2 / +9.7 / +8.6 ps of Ii with the slower edges). Skew under mismatch was not rerun on this PFD |
+| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | The V/R leg and the trim are shown; the bandwidth row is not met. Ip·Rp 6.015 / 5.710 / 6.316 V at tt / ss_hot / ff_cold (bias_dc, 5·vdd within 0.25 %, build/sim-pump-33-*); Kvp 137.5 / 137.4 / 139.7 MHz/V on the 6.4 GHz band (vco bench, build/sim-vco-sheet-*); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py) holds Kp within 5.3 % over the bands on the tt vco run (model/table.csv's header). bw_mhz 6.447 / 4.881 / 5.957 MHz, peaking 1.390 / 0.912 / 1.416 dB (model bench in CI's run of a9aeb5f, worst of the three targets): over the row's 6.25 MHz at tt, where with every band's curve from a settled start the 6.56 GHz target takes band 4 at vint 0.514 V and Kvi about 414 MHz/V; the trim corrects Kp only, so Ki's spread over the bands is not held. Open on signoff/pending (design review R22, R41); the history of the PFD's gain is in doc/failures.md |
+| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); on the drawn core injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V (the README's block figures). Not shown: the ±0.1 V bias and ±3 dB drive sweeps that the finding asks; no test or run of this project makes them |
+| R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands, with the ILFD's table codes and the real VCO and buffer, on the drawn core: ilfd_margin 45.68 / 43.18 / 48.37 MHz at tt / ss_hot / ff_cold (CI's run of a9aeb5f), every edge set against the budget directly; the ILFD's varactor and the VCO's share the one vint node; the drawn core alone locks over 828.6 / 473.9 / 1114 MHz at its middle code (ilfd_core_range, signoff/ilfd.toml in the same run). Not shown: η at tt as a figure of its own; the ilfd bench fits the law's locking strength w_L per band instead (its ilfd_wl lines) |
+| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6), 6.3145 µs at every corner in CI's run of a9aeb5f; Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
 | R7 | End bands rejected in-spec references: vint tie to vmid, vlo or vhi | logic bench cases r7_end_band15_at_vlo, r7_end_band0_at_vhi, r7_beyond_reach_band_err | Shown in the logic bench (all three pass). On the fitted models the 195 MHz and 205 MHz cases land on inner bands (13 and 2 at ff_cold and ss_hot), so the end-band path is shown by the logic bench only |
 | R8 | Closing phase: PFD reset and divider release on one reference edge | logic bench sequence_r18_r8; model lock runs from 8 closing phases; the lock bench's close | Shown: pfd_rst falls, div_rstb and hold fall/rise on one ref edge (logic bench); the model's 8 closing phases step by 1/8 ILFD cycle and all lock (model bench); the lock bench closes the transistor loop this way |
 | R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench r9_ref_stopped_after_lock, r9_ref_stopped_in_search; model case with ref stopped 2 µs | Shown: lock falls 19 fb cycles after the last ref edge with no ref edge needed (logic bench); in the model bench at tt lock falls 88.7 ns after the stop, the bring-up reads REF_LOST 18.9 ns after ref returns, the loop re-locks 5.64 µs later (build/sim-fit-6). A planted fault (tests/faults/logic_watchdog_on_ref.patch) makes both R9 cases fail |
-| R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass |
+| R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass; oob_cases 5, oob_false_locks 0, oob_missed_flags 0 at every corner (model bench in CI's run of a9aeb5f). The lockable range per corner that the fix asks the datasheet to state: doc/datasheet.md, section 6, from the model bench's reach_lo_ghz and reach_hi_ghz of CI's final run |
 | R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine (35 to 37 minutes of one core on the drawn core with the 32 start-up runs of R21), not the plan's 10. The loop bench (benches/loop.py) runs the model's fit, a settled start (the reference placed on the divider's fb edge) and two decks of the whole loop side by side from identical states; the two decks agree to 0.0000 ps before the step, so the tolerance problem the finding names is gone. model_match 10.87 / 8.49 / 4.70 % in CI's run of ce7f7a0 (development runs build/sim-loop2-*: 8.24 / 8.54 / 4.69 %), 51.8 to 55.3 minutes a corner there (the two decks 27.6 to 29.8 minutes side by side, the fit about 19). Wall times in the README |
 
 ## The review of the first transistor loop (R12 to R21)
 
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
-| R12 | Devices over the kit's 1.6 V limits (VCO tank at vdd, off plates, ILFD injector gate) | stress bench (row device_stress), every corner | Shown: the VCO's tank now sits at ~0.5 V (a PMOS tail into the coil's centre tap), every varactor gate is AC-coupled from a ladder, off plates at 0.6·vdd; the ILFD's NMOS injector is gone and its varactor gate sits at 0.88·vdd. worst_v 1.412 / 1.357 / 1.478 V at tt / ss_hot / ff_cold (limit 1.6; build/sim-rfvco-19, -20, -18). The planted fault tests/faults/stress_tank_at_vdd.patch gives 1.91 / 1.73 / 2.17 V |
+| R12 | Devices over the kit's 1.6 V limits (VCO tank at vdd, off plates, ILFD injector gate) | stress bench (row device_stress), every corner | Shown: the VCO's tank now sits at ~0.5 V (a PMOS tail into the coil's centre tap), every varactor gate is AC-coupled from a ladder, off plates at 0.6·vdd; the ILFD's NMOS injector is gone and its varactor gate sits at 0.88·vdd. worst_v 1.4225 / 1.3540 / 1.4854 V at tt / ss_hot / ff_cold (limit 1.6; stress bench in CI's run of a9aeb5f, the drawn ILFD core and both converters in it). The planted fault tests/faults/stress_tank_at_vdd.patch gives 1.91 / 1.73 / 2.17 V |
 | R13 | PFD benched into 20 fF, drives 45-85 fF | pfd_tr loaded by the real pumps (swing at their gates), pump bench | Shown: 24u/12u drivers, matched dummy gates on dn/dnb (18u) and on upb/dnb for the reset stacks (24u); swing at the pumps' gates 103.1 / 103.3 / 103.0 % of vdd, rise 41 / 55 / 30 ps (up), cp_int's net charge at zero offset +10.2 / +9.7 / +8.6 ps of Ii (the first cut at tt: 86.7 % and -36.5 ps; the PFD before the reset from the driven outputs: +0.07 / -0.42 / -2.28 ps) (pfd_tr, development runs build/sim-pfd_tr-3-tt, -ss_hot, -ff_cold) |
 | R14 | vcm does three jobs | pump bench (vcm shift, vprop settled); model bench's Kp at that vprop | Shown: cp_prop steers its off current into a node buffered to vprop, vcm comes from a buffer (107 / 154 / 77 Ω), the cascodes from their own tap vcas; in lock vcm moves +1.5 / +1.9 / +0.7 mV (first cut -23 / +20 / -75 mV) and vprop settles within 24 mV of vcm (pump bench); the model's settled vprop 0.6002 V against vcm 0.6015 V at tt (model bench) |
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
-| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); CI's figures are in the README. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
+| R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); with R23's retiming flop, CI's run of a9aeb5f gives div_margin >= 40 / 21.36 / >= 40 % and div_margin_mismatch 19.28 to 23.39 % over the 30 samples at ss_hot, the converter driven at the least ILFD swing the bench measures on the drawn core. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
-| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). A transistor start-up run from reset was not made |
+| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). Not shown: the transistor start-up run from reset that the finding asks; no test or run of this project makes it (the lock and loop benches start from near lock with every enable high, and the whole top with every enable low is design review R25's, open) |
 | R19 | No wire loads | the blocks; the drawn ILFD core's extraction | Done as estimates in every block but the ILFD, each capacitor commented with the wire it stands for. The ILFD core is drawn (layout/ilfd.py) and every bench that uses it simulates its capacitance-only extraction (1457.9 fF of wiring, about 125 fF a side on the tank against the 12 fF estimate; signoff run signoff/ilfd.toml, pex); its estimates left blocks/ilfd.sp. The wires between the core and its neighbours that those estimates also stood for (injp/injn from the buffer, vint, ib) are estimated nowhere now: listed below |
 | R20 | Band table and ILFD drive not from the built blocks | ilfd bench; model/make_table.py | Shown: model/make_table.py writes model/table.csv and rtl/mystrobe_table.svh from the ilfd bench's tt run and the vco bench's tt run (both named in the files' headers); the logic's reset values, the model (fit.py), the stress bench and the lock bench read it; every ILFD run is driven by the real VCO and buffer (benches/ilfd_lock.sp, which drove ideal sines, is retired) |
 | R21 | ILFD second mode at start-up | ilfd bench (benches/ilfd.py): 32 start-up runs a corner, every code undriven and driven, each from a 6 mV kick; project row ilfd_start_mode (runs not ending in the ~3.2 GHz mode, max 0) | Shown; the mode did not need moving. Every start lands in the intended mode: mode_wrong 0 at tt / ss_hot / ff_cold on the schematic (largest second-mode part -66.8 / -71.4 / -64.8 dB; build/sim-r21-10, -12, -11) and on the drawn core (-64.8 / -70.7 / -64.5 dB; build/sim-r21-3, -2, -1; --startup-only development runs on copies of the bench). The risky case the review names, ff_cold, band 0 at vint vdd - 0.3 V (7.29 GHz in) with codes 0 to 2, divides. A small-signal AC run puts the L1-L2 mode at 17.3 GHz (code 0) down to 6.4 GHz (code 15), following the bank, so the reader looks at 5.5 to 18 GHz. On the drawn core at ff_cold that mode is no longer damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz, against -107 ohm for the main mode) and barely at code 14; the table uses neither (band 15 takes code 13), and every start there still ends in the main mode. Listed below as a weakness |
@@ -85,7 +85,7 @@ its bench lists them in `as_printed`.
 | Case | What it says | What was done here | Status |
 |---|---|---|---|
 | 1 | The Gray fb count and the sampled Johnson state change at different times, so one sample can read a whole fb cycle wrong | The Gray count is kept on both fb edges and the sampled Johnson state selects the count that is not changing (rtl/mystrobe_phase.sv). Logic bench cases rev2_case1_fb250ps_fast, _fb600ps_fast, _fb120ps_slow, _fb1100ps_fast: the sampled phase equals the ideal one at every one of 2030 to 2116 ref cycles with j 80 to 150 ps and fb 120 to 1100 ps after the clock edge and about 300 samples a case resolving either way | Shown; the planted fault tests/faults/logic_single_edge_gray.patch makes all four fail |
-| 2 | One band chosen at -40 C may run out of vint when the chip warms to 105 C | The vco_drift bench (benches/vco_drift.py) runs all 16 bands at -40 and 105 C at each corner's process and prints drift_room_mhz: half the band's width less half the step, less the drift; the project's row vco_drift_room (min 0) | Met: 7.5 / 2.4 / 16.0 MHz at tt / ss_hot / ff_cold (build/sim-rfvco-21, -22, -23). Thin at ss_hot, and the stricter reading (the band's shorter side about its vmid frequency, drift_room_side_mhz) is negative at every corner (-18.6 / -23.8 / -7.1 MHz): the tuning curve's upper side is short. Listed as a weakness below |
+| 2 | One band chosen at -40 C may run out of vint when the chip warms to 105 C | The vco_drift bench (benches/vco_drift.py) runs all 16 bands at -40 and 105 C at each corner's process and prints drift_room_mhz: half the band's width less half the step, less the drift; the project's row vco_drift_room (min 0) | Not met: vco_drift_room -26.57 / -19.07 / -30.00 MHz at tt / ss_hot / ff_cold (vco_drift bench in CI's run of a9aeb5f, two settle runs a temperature, the bias cell's own currents in the bench since design review R28: they rise about 1.7 times from -40 to 105 C). The row is on signoff/pending; its repair is design review R22's (the RF chain's issue) |
 | 3 | The lock detector's ±1 count window ignores the ref clock tree's delay | j[] is sampled in the first flops of the logic, which stand beside the divider on the PFD's own ref node; LOCKCFG's centre takes any remaining delay; the model fits the divider's clock and ring delays at each corner | Shown: logic bench rev2_case3_pfd_node_lock (locks), rev2_case3_tree_0p8ns_centre0 (behind a 0.8 ns tree: no lock, LOCK_ERR, as the case predicts), rev2_case3_tree_0p8ns_centre3 (locks) |
 | 4 | The plan's ILFD law sin(theta/2 - theta_i) is not a divide-by-2 law | vco.va integrates d(theta_i)/dt = w_free + w_L sin(theta - 2 theta_i - psi0); fit.py and the ilfd bench fit the same law | Shown: tests/test_model_fit.py (a mistuned ILFD free-runs; a planted case dropping the factor 2 is caught); the ilfd bench's fit residual 0.33 / 0.52 deg rms at tt / ff_cold |
 

@@ -159,8 +159,10 @@ ideal one with fb 120 to 1100 ps after its clk edge and changes within 40 ps of 
 either way (second review, case 1), sampling at the PFD's node
 and behind a 0.8 ns tree (case 3), the reference stopped after lock and during the search (R9), START
 re-run and START while busy, LOL after lock, NOFB_ERR, the bad writes, W1C, STOP, the trim and the
-joint table's rows, and the lock held with a jittery 3.2 GHz clock. It prints `failures = N` and
-`cases = N` (39 cases, 0 failures in `signoff sim` of the bench at tt, 2026-12-20). Two planted faults must make it
+joint table's rows, the divider's preset at the close (preset_r23, design review R23), and the lock held
+with a jittery 3.2 GHz clock. It prints `failures = N` and
+`cases = N` (41 cases, 0 failures in CI's run of a9aeb5f, and again in a `signoff run` of the bench on this
+tree, build/signoff-sheet-scratch, 2026-12-23). Two planted faults must make it
 fail: tests/faults/logic_single_edge_gray.patch (the fb cycle count from the rising-edge Gray count
 only: the case-1 cases fail) and tests/faults/logic_watchdog_on_ref.patch (the watchdog clocked by ref:
 the R9 cases fail).

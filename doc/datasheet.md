@@ -1,0 +1,388 @@
+# mystrobe datasheet
+
+mystrobe is a 6.4 GHz LC integer-N dual-path charge-pump PLL on IHP SG13G2 1.2 V that gives a DRAM PHY its
+differential 3.2 GHz clock from a 200 MHz reference. This sheet is what a PHY team integrates from: the macro's
+pins and levels, the figures of the specification's check with the run behind each, the power by block, the
+reference range, the start-up sequence, the logic's register map and the C bring-up.
+
+**Status.** The design is not signed off: `signoff run signoff/mystrobe.toml` ends SIGNOFF OPEN (every failing
+row is on the project's pending list, signoff/pending), not SIGNOFF PASS. One row of the specification is not
+met (bandwidth, at tt) and one of the project's own rows (vco_drift_room, at every corner); the benches of jitter,
+the logic's flow and the output's duty cycle are being built (section 4). The figures are those of CI's run of
+a9aeb5f unless another run is named. Every figure below names its run; a figure said to be an estimate is one.
+
+Documents cited: the specification (its section "The specification, as written" and its check), the
+architecture plan (sections 1 to 6), the design review (findings R1 to R46 and the second review's cases), the
+project's review table (doc/review.md) and its design failures (doc/failures.md).
+
+## 1. Features
+
+- Output: differential 3.2 GHz, rail-to-rail CMOS (outp, outn), from a divide-by-2 injection-locked divider
+  (ILFD) after a 6.4 GHz LC VCO; each side benched into 100 fF (the PHY's load).
+- Reference: 200 MHz nominal; the logic's trim is set for 195 to 205 MHz in five steps (REF register); N = 32
+  (ILFD ÷2, then a TSPC ÷16), integer-N, fixed.
+- Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 10 pF) and proportional pump (0.5 mA × trim
+  into Rp = 12 kΩ, Cp = 0.5 pF), each steering its own varactor in the VCO; 5 MHz bandwidth by design (specified
+  3.75 to 6.25 MHz after trim).
+- VCO: NMOS cross-coupled LC with a 4-bit MIM bank (16 bands, at least 30 % overlap at every corner); the ILFD's
+  L2 bank follows it from one joint table, so the ILFD divides in every band the search visits.
+- Calibration in logic, no measured trim at start-up: a joint band search (VCO and ILFD banks together, the end
+  bands accepted only within their reach) and a proportional-pump trim by reference code and band.
+- Flags: lock, loss of lock (LOL), BAND_ERR, LOCK_ERR, NOFB_ERR, REF_LOST (an fb-clocked watchdog that acts with
+  no reference edge), REG_ERR; two pins (lock, err) that need no bus.
+- Register bus in the reference's clock domain: 6-bit address, 16-bit data; a C bring-up written against two
+  calls (`mystrobe_rd`, `mystrobe_wr`).
+- Four enables (bias; RF chain; converters; pumps), driven in order by the logic's sequencer.
+- Supply 1.2 V ± 5 %, -40 to 105 °C; corners tt (27 °C, 1.20 V), ss_hot (105 °C, 1.14 V, worst-case passives,
+  coil Q 10, L +2 %), ff_cold (-40 °C, 1.26 V, best-case passives, coil Q 12, L -2 %), as the specification's
+  check defines them.
+- Every analog block hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd; the ILFD core is drawn
+  (589 × 145 µm) and every bench that uses it simulates its extraction; the coils are the project's coupled pi
+  models (no coil is drawn).
+
+## 2. Block diagram
+
+```
+              +-----+ up/dn +---------+ vint ----------------------------------------+
+ ref -------->| PFD |--+--->| cp_int  |------+                                      | (ILFD tracks)
+ 200 MHz  +-->+-----+  |    +---------+      v                                      v
+          |            |    +---------+vprop+---------+ 6.4 GHz +-------+ AC  +----------+ 3.2 GHz +-----+
+          |            +--->| cp_prop |---->|   vco   |-------->|vco_buf|---->|   ilfd   |---+---->| c2c |--> outp/outn
+          |                 +---------+     | 4b MIM  |         +-------+ inj +----------+   |     +-----+    (PHY)
+          |                                 +---------+ coil_vco              coil_ilfd      |     +-----+   +------------+
+          | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
+          +--------------------------------------------------------------------------------------------------|  Johnson   |
+                                                                                                               +------------+
+ bias: beta multiplier (VCO, buffer, ILFD currents) + V/R leg (pump currents) + taps vmid, vcm (buffered), vlo, vhi, vcas
+ logic (rtl/, mystrobe_logic): sequencer, band search from the joint table, trim, lock/LOL/errors, registers
+ bring-up (fw/, C): mystrobe_bringup() over mystrobe_rd() / mystrobe_wr()
+```
+
+The IP is two parts that the integrator places side by side: the transistor macro `mystrobe_top`
+(blocks/mystrobe_top.sp, the leaf cells of blocks/) and the synthesisable logic `mystrobe_logic` (rtl/). The
+logic's outputs drive the macro's control ports; the macro's fb and j[7:0] clock and feed the logic.
+
+## 3. Pins and levels
+
+### The transistor macro, mystrobe_top (blocks/mystrobe_top.sp)
+
+| Pin | Dir | Level | Connect to |
+|---|---|---|---|
+| vdd, vss | supply | 1.2 V ± 5 % (1.14 to 1.26 V) | the PHY's analog supply; one supply for every block |
+| ref | in | CMOS, 0 to vdd; 195 to 205 MHz | the reference; benched from an ideal source with 20 ps edges (no reference driver is benched yet: design review R34 is open) |
+| outp, outn | out | CMOS, 0 to vdd, differential 3.2 GHz | the PHY; benched into 100 fF a side; duty cycle under mismatch: TBD(outbuf) |
+| fb | out | CMOS, 200 MHz at lock | the logic's fb_clk (and the PFD inside the macro) |
+| j0 .. j7 | out | CMOS, the divider's Johnson state | the logic's j[7:0] |
+| rst | in | CMOS, 1 holds the PFD in reset | the logic's pfd_rst |
+| rstb | in | CMOS, 0 holds the divider in reset | the logic's div_rstb |
+| hold | in | CMOS, 1: pumps off, vint tied by tsel, vprop tied to vcm | the logic's hold |
+| tsel1, tsel0 | in | CMOS; vint tie 00 vmid, 01 vlo, 10 vhi | the logic's tsel[1:0] |
+| b3 .. b0 | in | CMOS; VCO bank code (higher code, lower frequency) | the logic's vco_code[3:0] |
+| c3 .. c0 | in | CMOS; ILFD L2 bank code | the logic's ilfd_code[3:0] |
+| t3 .. t0 | in | CMOS; proportional pump Ip = 0.5 mA × (0.6 + 0.06 code) | the logic's ip_code[3:0] |
+| en_bias, en_rf, en_div, en_cp | in | CMOS, 1 on | the logic's enables of the same names |
+| vint, vprop | analog | the two control voltages (0.3 V to vdd - 0.3 V is vint's usable range) | nothing: brought out for the benches; no load was benched on them |
+
+The logic's output inj_bias[1:0] has no pin on the macro: the ILFD's injector bias comes from its own replica
+(design review R15), and the joint table's field is 0.
+
+### The logic, mystrobe_logic (rtl/)
+
+| Pin | Dir | Clock domain | Meaning |
+|---|---|---|---|
+| ref_clk | in | - | the reference, taken at the PFD's own ref node |
+| fb_clk | in | - | the macro's fb |
+| rst_n | in | asynchronous | power-on reset, active low; the ref domain leaves reset on the second ref_clk edge after it rises |
+| j[7:0] | in | fb (sampled by ref) | the macro's j7 .. j0 |
+| addr[5:0], wdata[15:0], we, re | in | ref_clk | register bus (section 9) |
+| rdata[15:0] | out | ref_clk | register bus read data |
+| lock | out | ref_clk (cleared asynchronously by the watchdog) | lock flag |
+| err | out | - | any sticky error flag, or the watchdog's own lost flag (so err rises with no reference) |
+| pfd_rst, div_rstb, hold, tsel[1:0], vco_code[3:0], ilfd_code[3:0], inj_bias[1:0], ip_code[3:0], en_bias, en_rf, en_div, en_cp | out | ref_clk | to the macro (above) |
+
+Nothing in the logic moves without the reference except the watchdog and the fb Gray counts: the register bus
+needs ref; the pins lock and err do not need the bus.
+
+## 4. The specification's check: every row, at every corner
+
+The table below is written by `benches/datasheet_rows.py` from the reports that `signoff run` leaves
+(build/signoff/mystrobe and build/signoff/ilfd, each with its report.json and spec/values.csv), and names the run
+it came from; it is made again after each CI run (`python3 benches/datasheet_rows.py --label "CI's run of
+COMMIT"`, which also writes the reference range of section 6). Limits are the specification's; "-" marks a corner
+at which the specification's check does not judge the row. Status: met ("on the schematic" where signoff
+simulated a block's schematic because the block is not drawn: only the ILFD core is); **not met** (pending: on
+signoff/pending); stretch (a stretch row, printed, gates nothing); pending (no figure: its bench is not built
+yet). The div bench's chirp stops 40 % above the highest clock the divider can see, so div_margin's 40 is a lower
+bound.
+
+<!-- datasheet_rows: begin -->
+Transcribed by hand from the README's Results table (CI's run of a9aeb5f), in the generator's form; not generated: benches/datasheet_rows.py replaces everything between these markers from the final CI run's reports. TBD(noise), TBD(outbuf) and TBD(flow): their benches are being built beside this one.
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold | Bench and run | Status |
+|---|---|---|---|---|---|---|---|
+| first_lock | lock.phase_err_ps | ≤ 50 ps | 28.34 | - | - | lock bench, CI's run of a9aeb5f | met |
+| first_lock_period | lock.period_err_ppm | ≤ 500 ppm | 30.22 | - | - | lock bench, CI's run of a9aeb5f | met |
+| lock_corners | loop.phase_err_ps | ≤ 50 ps | 25.46 | 29.42 | 15.69 | loop bench, CI's run of a9aeb5f | met |
+| lock_corners_period | loop.period_err_ppm | ≤ 500 ppm | 32.6 | 37.5 | 26.3 | loop bench, CI's run of a9aeb5f | met |
+| power | lock.power_mw | ≤ 36 mW | 17.34 | - | - | lock bench, CI's run of a9aeb5f | met |
+| model_match | loop.step_mismatch_pct | ≤ 20 % | 4.373 | 4.08 | 8.586 | loop bench, CI's run of a9aeb5f | met |
+| ilfd_margin | ilfd.margin_mhz | ≥ 40 MHz | 45.68 | 43.18 | 48.37 | ilfd bench, CI's run of a9aeb5f | met |
+| vco_fmin | vco.fmin_ghz | ≤ 6.24 GHz | 5.762 | 5.516 | 6.012 | vco bench, CI's run of a9aeb5f | met on the schematic |
+| vco_fmax | vco.fmax_ghz | ≥ 6.56 GHz | 7.019 | 6.788 | 7.25 | vco bench, CI's run of a9aeb5f | met on the schematic |
+| vco_overlap | vco.overlap_pct | ≥ 30 % | 53.8 | 43.4 | 61.5 | vco bench, CI's run of a9aeb5f | met on the schematic |
+| device_stress | stress.worst_v | ≤ 1.6 V | 1.4225 | 1.354 | 1.4854 | stress bench, CI's run of a9aeb5f | met |
+| bandwidth | model.bw_mhz | 3.75 to 6.25 MHz | 6.447 | 4.881 | 5.957 | model bench, CI's run of a9aeb5f | **not met** (pending) |
+| peaking | model.peaking_db | ≤ 1.5 dB | 1.39 | 0.912 | 1.416 | model bench, CI's run of a9aeb5f | met |
+| jitter | noise.jitter_ps | ≤ 1.5 ps | TBD(noise) | - | - | noise bench | pending (not built) |
+| jitter_stretch | noise.jitter_ps | ≤ 1.2 ps | TBD(noise) | - | - | noise bench | stretch, not measured |
+| ref_spur | pump.spur_dbc | ≤ -40 dBc | -63.74 | -67.26 | -60.95 | pump bench, CI's run of a9aeb5f | met |
+| static_phase | pump.static_phase_ps | ≤ 40 ps | 10.8 | 9.18 | 13.08 | pump bench, CI's run of a9aeb5f | met |
+| lock_time | model.lock_us | ≤ 10 us | 6.3145 | 6.3145 | 6.3145 | model bench, CI's run of a9aeb5f | met |
+| oob_cases | model.oob_cases | ≥ 5 | 5 | 5 | 5 | model bench, CI's run of a9aeb5f | met |
+| oob_false_locks | model.oob_false_locks | ≤ 0 | 0 | 0 | 0 | model bench, CI's run of a9aeb5f | met |
+| oob_missed_flags | model.oob_missed_flags | ≤ 0 | 0 | 0 | 0 | model bench, CI's run of a9aeb5f | met |
+| duty | outbuf.duty_pct | 48 to 52 %, 30 samples | TBD(outbuf) | - | - | outbuf bench | stretch, not measured |
+| logic_failures | logic.failures | ≤ 0 | 0 | - | - | logic bench, CI's run of a9aeb5f | met |
+| logic_cases | logic.cases | ≥ 20 | 41 | - | - | logic bench, CI's run of a9aeb5f | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | TBD(flow) | - | - | flow bench | pending (not built) |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | TBD(flow) | - | - | flow bench | pending (not built) |
+| flow_drc | flow.drc_errors | ≤ 0 | TBD(flow) | - | - | flow bench | pending (not built) |
+| flow_lvs | flow.lvs_errors | ≤ 0 | TBD(flow) | - | - | flow bench | pending (not built) |
+| vco_dead_points | vco.meas_failures | ≤ 0 points | 0 | 0 | 0 | vco bench, CI's run of a9aeb5f | met on the schematic |
+| vco_drift_room | vco_drift.drift_room_mhz | ≥ 0 MHz | -26.57 | -19.07 | -30 | vco_drift bench, CI's run of a9aeb5f | **not met** (pending) |
+| div_margin | div.margin_pct | ≥ 15 % | 40 | 21.36 | 40 | div bench, CI's run of a9aeb5f | met |
+| div_margin_mismatch | div.margin_pct | ≥ 15 %, 30 samples | - | 19.28 to 23.39 (30 samples) | - | div bench, CI's run of a9aeb5f | met |
+| ilfd_start_mode | ilfd.mode_wrong | ≤ 0 | 0 | 0 | 0 | ilfd bench, CI's run of a9aeb5f | met |
+| ilfd_core_range | ilfd_core.range_mhz | ≥ 300 MHz | 828.6 | 473.9 | 1114 | ilfd_core bench, CI's run of a9aeb5f (ilfd.toml) | met |
+<!-- datasheet_rows: end -->
+
+Rows not met, said plainly:
+
+- **bandwidth** (model.bw_mhz, 3.75 to 6.25 MHz): over the limit at tt (6.447 MHz in CI's run of a9aeb5f). With
+  every band's curve from a settled start, the band search takes band 4 for 6.56 GHz at vint 0.514 V, where the
+  integral gain Kvi is about 414 MHz/V (twice that near 0.75 V), and the trim corrects the proportional path only.
+  The repair (the varactors' C-V step centred, design review R22; a bandwidth that does not hang on which of two
+  tied bands the search takes, R41) is open.
+- **vco_drift_room** (the project's own row, the second review's case 2): negative at every corner (-26.57 /
+  -19.07 / -30.00 MHz in CI's run of a9aeb5f): a band chosen at -40 °C does not hold the target with vint alone
+  when the chip warms to 105 °C. The VCO's tail bias follows the bias cell's temperature coefficient (about 1.7
+  times from -40 to 105 °C). Until the repair (design review R22), a PHY that sees a large temperature swing after
+  lock must expect LOL and re-run the bring-up.
+- **jitter**, **jitter_stretch** (the noise bench): TBD(noise).
+- **flow_setup**, **flow_hold**, **flow_drc**, **flow_lvs** (the logic's OpenROAD flow): TBD(flow).
+- **duty** (stretch, the outbuf bench): TBD(outbuf).
+
+Figures near their limit: ilfd_margin holds 43 to 48 MHz against 40 MHz, but the bench's direct step lies about
+50 MHz beyond each band edge, so the row cannot show more than about 50 MHz whatever the real margin (design
+review, smaller findings of R32-R40); first_lock is the lock bench closing at its worst ILFD phase (design review
+R23).
+
+Also known, from the design review and not yet a row: the whole loop's static phase at slow-cold (ss, 1.14 V,
+-40 °C) read 46.7 ps outside CI, against the 40 ps that the specification asks at every corner (R46); at slow-cold
+the divider's converter does not toggle at the ILFD's least swing (R43). The specification's corners (tt, ss_hot,
+ff_cold) are what the table judges; the crossings are the design review's (R33).
+
+## 5. Power by block
+
+The whole transistor loop in lock at tt: **17.34 mW** (row power, limit 36 mW; the lock bench in CI's run of
+a9aeb5f, 40 reference cycles from near lock, the PHY's 100 fF a side on the outputs). The split by block comes
+from the power_split bench (benches/power_split.py: blocks/mystrobe_top.sp with each block's vdd behind its own
+ammeter, the loop released near lock on the joint table's band 7, ILFD code 7, ip code 4, averaged over 4
+reference cycles), run by hand at tt (`signoff sim signoff/mystrobe.toml power_split --corner tt`, run folder
+build/sim-power-sheet-tt, 94 s of one core): its total, 17.256 mW, is within 0.5 % of the lock bench's.
+
+| Block | Cell | tt (mW), power_split | Note |
+|---|---|---|---|
+| Bias | bias | 0.784 | includes every reference current it delivers into the other blocks' ib pins (VCO, buffer, ILFD 50 µA each; pumps) |
+| PFD | pfd | 0.300 | switching at 200 MHz near lock |
+| Integral pump | cp_int | 0.164 | |
+| Proportional pump | cp_prop | 0.889 | code 4 |
+| VCO | vco | 3.804 | its tail and the bank's bias |
+| VCO buffer | vco_buf | 3.469 | CML into the ILFD's injection gates |
+| ILFD | ilfd | 2.494 | the drawn core's extraction |
+| Output converter | c2c (PHY) | 2.442 | 3.2 GHz rail to rail into 100 fF a side |
+| Divider's converter | c2c (divider) | 1.949 | into tspc_div16's clock (about 48 fF a side) |
+| Divider | tspc_div16 | 0.962 | |
+| **Total** | | **17.256** | the lock bench, the row: 17.34 mW |
+
+ss_hot and ff_cold were not run with this bench. The block benches give the RF chain at every corner (tt /
+ss_hot / ff_cold): VCO 3.862 / 3.759 / 4.128 mW, buffer 3.471 / 3.055 / 3.715 mW, bias cell 0.785 / 0.695 /
+0.892 mW (vco bench, development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold, the bias cell feeding only the
+VCO and buffer, its other outputs into 10 kΩ); the ILFD 2.52 / 2.20 / 2.84 mW (ilfd bench, the README's block
+figures). With every enable low the whole top is not yet benched; design review R25 measured 1.45 / 1.04 /
+2.03 mA at tt / ss_hot / ff_cold on an earlier top, and its repair is open, so power-down is not a feature of
+this release.
+
+## 6. Reference range that locks, per corner
+
+The band search accepts a reference when 32·fref lies within the VCO's reach: from band 15 with vint tied to vlo
+to band 0 with vint tied to vhi (architecture plan, section 3; design review R7, R10). The model bench
+(model/fit.py) prints that reach at each corner from the transistor blocks' fit, reach_lo_ghz and reach_hi_ghz;
+the lockable reference range is that reach divided by 32. The table is written by benches/datasheet_rows.py
+from the model bench's run folders of CI's run (section 4); no CI run of this tree has been read yet.
+
+<!-- datasheet_reach: begin -->
+| Corner | VCO reach (GHz) | Reference that locks (MHz) | Run |
+|---|---|---|---|
+| tt | TBD(ci) | TBD(ci) | model bench in CI's final run |
+| ss_hot | TBD(ci) | TBD(ci) | same |
+| ff_cold | TBD(ci) | TBD(ci) | same |
+<!-- datasheet_reach: end -->
+
+The specified range is 195 to 205 MHz: the proportional-pump trim (TRIMTAB) is made for five codes there, and
+`mystrobe_bringup()` refuses any other reference (MYSTROBE_BAD_REF). A reference outside the reach ends in
+BAND_ERR with the loop open, not in a false lock: the model bench runs 100, 160 and 250 MHz and 1.5 % beyond the
+reach at each end at every corner (rows oob_cases, oob_false_locks, oob_missed_flags).
+
+## 7. Start-up sequence and lock time
+
+The sequencer (rtl/mystrobe_logic.sv; rtl/README.md, "Sequencer") starts by itself after reset, clocked by the
+reference. Cycles below are reference cycles at 200 MHz (5 ns).
+
+| # | State | What happens | Leaves after |
+|---|---|---|---|
+| 0 | IDLE | every enable 0, hold 1, PFD in reset, divider held | auto-start after reset, or CTRL.START |
+| 1 | BIAS | en_bias 1 | 60 cycles |
+| 2 | RF | en_rf 1 (VCO, buffer, ILFD), en_div 1 (converters), divider held | 40 cycles |
+| 3 | SEARCH | divider free, loop open (hold 1, vint tied to vmid); binary search over the joint table, one measurement of 20 settle + 64 counted cycles a trial; both bracketing bands measured, the nearer kept; an end band measured at vlo or vhi for its reach | about 350 cycles (4 trials); one or two more measurements (87 cycles each) for an end band |
+| 4 | CLOSE | the chosen row applied at vmid, ip_code = TRIMTAB[REF] + the band's ip_adj, en_cp 1, divider held | 8 cycles; then on one reference edge: PFD out of reset, divider released, hold 0 |
+| 5 | LOCKDET | loop closed; 256-cycle windows: phase within ±1 count (1/16 fb cycle) and drift within ±1 count (1.56 MHz at the VCO) | two good windows in a row: LOCKED; none within LOCKCFG.maxwin windows (4): LOCK_ERR |
+| 6 | LOCKED | lock 1 | a window failing: LOL (sticky), back to LOCKDET |
+| 7 | ERROR | loop open, hold 1 | CTRL.START or CTRL.STOP |
+
+Timing from rst_n high (rtl/README.md, "Time to lock"): the close comes at reference cycle 460 (2.30 µs; the
+logic bench's sequence_r18_r8 case sees it there); the earliest lock the detector can give is at 972 cycles
+(4.86 µs), the latest before LOCK_ERR at 1484 cycles (7.42 µs), or 1658 cycles (8.29 µs) with both end-band
+measurements.
+
+**Lock time of the whole PLL** (row lock_time, limit 10 µs, from reset with the band search, worst of 195, 200
+and 205 MHz and 8 closing phases, the logic co-simulated and the C bring-up driving its bus): 6.3145 µs at every
+corner in CI's run of a9aeb5f (the model bench; an estimate on the behavioural loop fitted to the transistor
+blocks at each corner). The whole transistor loop's first lock (row first_lock) is run from near lock, not from
+reset: the lock bench closes the loop at its worst ILFD phase and runs 40 reference cycles (section 4).
+
+With no reference the sequencer does not run; a reference that stops after lock is caught by the fb-clocked
+watchdog within 21 fb cycles (the logic bench saw 19, 97 ns): lock falls, hold and the PFD reset are forced, err
+rises, and when the reference returns REF_LOST is set and the band search restarts (design review R9; the model
+bench's stopped-reference case at every corner).
+
+## 8. Loop figures on the chosen bands
+
+The trim holds the proportional path's gain Kp = Ip·Rp·Kvp/N within ±15 % over the bands (worst Kp error 5.3 % in
+the joint table, model/table.csv, from the tt runs). TRIMTAB's reset values: 5, 5, 4, 4, 3 for 195, 197.5, 200,
+202.5, 205 MHz; ip_adj per band +1 (bands 0 to 5), 0 (6 to 9), -1 (10 to 13), -2 (14, 15). The VCO's gains on the
+6.4 GHz band (vco bench, development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold): band 7 / 4 / 10 at tt /
+ss_hot / ff_cold, reaching 6.4 GHz at vint 0.746 / 0.713 / 0.610 V; Kvi 274 / 283 / 268 MHz/V as the mean slope
+from vint 0.3 V to vdd - 0.3 V, 350 / 373 / 325 MHz/V below vdd/2 and 199 / 194 / 211 MHz/V above it; Kvp 137.5 /
+137.4 / 139.7 MHz/V at vprop = vcm ± 0.1 V. The loop's own bandwidth and peaking per chosen band are the model
+bench's (rows bandwidth, peaking).
+
+## 9. Register map and bit fields
+
+Bus (ref_clk domain): `addr`, `wdata`, `we` sampled on a ref_clk rising edge; with `we = 1` the register takes
+the value at that edge. With `re = 1` sampled at an edge, `rdata` takes the register's value (as it was just
+before that edge) at that edge and holds it until the next edge at which `re = 1` is sampled; `rdata` is 0 after
+reset. `we` and `re` together: the read returns the value before the write. The bus takes accesses from the third
+ref_clk edge after rst_n rises. fw/mystrobe_regs.h holds the same map as C defines.
+
+| Addr | Name | Access | Fields (reset) |
+|---|---|---|---|
+| 0x00 | ID | RO | 0x6D01 ('m', revision 1) |
+| 0x01 | CTRL | WO, reads 0 | [0] START: re-run the sequencer; [1] STOP: everything off, loop open, divider held, state IDLE |
+| 0x02 | STATUS | RO / W1C | [0] LOCK (live, the pin); [1] LOL; [2] BAND_ERR; [3] LOCK_ERR; [4] NOFB_ERR; [5] REF_LOST; [6] REG_ERR (sticky: write 1 to clear); [7] BUSY (live); [11:8] STATE (live, section 7); [15:12] 0 |
+| 0x03 | REF | RW | [2:0] ref_code 0..4 = 195, 197.5, 200, 202.5, 205 MHz (2) |
+| 0x04 | BAND | RO | [3:0] the band whose row drives the macro; after the search, the chosen band |
+| 0x05 | TRIM | RO | [3:0] the applied ip_code |
+| 0x06 | SEARCH | RW | [7:0] settle cycles before each window, 4..255 (20); [9:8] wsel, W = 32 << wsel (1: W = 64) |
+| 0x07 | LOCKCFG | RW | [3:0] centre: the sampled Johnson state expected at lock (0); [5:4] phase tolerance (1); [7:6] drift tolerance (1); [10:8] windows from loop close to LOCK_ERR, 2..7 (4) |
+| 0x08 | MEAS | RO | the last measurement, signed: sum of the fb advance over W reference cycles minus 16 W, in 1/16 fb cycles (> 0: VCO fast); one count is 400 MHz / W at the VCO (6.25 MHz at W = 64) |
+| 0x09 | PHASE | RO | [6:0] the sampled fb phase {n: fb cycles modulo 8 in [6:4], Johnson state in [3:0]} |
+| 0x10..0x14 | TRIMTAB[r] | RW | [3:0] base ip code for ref_code r (5, 5, 4, 4, 3) |
+| 0x20..0x2F | TABLE[b] | RW | joint row of band b: [3:0] vco_code, [7:4] ilfd_code, [9:8] inj_bias, [13:10] ip_adj (signed), [15:14] 0 (reset values: model/table.csv) |
+
+Any other address reads 0xFFFF (0x15 to 0x17 included) with no other effect.
+
+**Refused writes.** Each is ignored as a whole (nothing else changes) and sets the sticky REG_ERR: an address
+that does not exist; a read-only register (ID, BAND, TRIM, MEAS, PHASE); a reserved bit set (CTRL [15:2], STATUS
+[0] and [15:7], REF [15:3], SEARCH [15:10], LOCKCFG [15:11], TRIMTAB [15:4], TABLE [15:14]); a code out of range
+(REF > 4, SEARCH settle < 4, LOCKCFG windows < 2); CTRL with START and STOP together; CTRL.START while busy; a
+write to REF, SEARCH, LOCKCFG, TRIMTAB or TABLE while busy. In IDLE, LOCKED and ERROR those registers are written;
+REF, SEARCH, TRIMTAB and TABLE take effect from the next START; LOCKCFG written in LOCKED applies from the next
+window.
+
+**Flags.** Sticky flags clear only by writing 1 to their bit of STATUS; a flag set in the same cycle as its clear
+stays set; CTRL.START does not clear them. err = LOL | BAND_ERR | LOCK_ERR | NOFB_ERR | REF_LOST | REG_ERR | the
+watchdog's lost flag. NOFB_ERR: no fb edge for 32 reference cycles while the divider runs (SEARCH, LOCKDET,
+LOCKED). LOL is flagged up to 256 reference cycles after the phase leaves the tolerance (a window is judged at its
+end).
+
+## 10. C bring-up (fw/)
+
+fw/mystrobe.c, fw/mystrobe.h and fw/mystrobe_regs.h, C11, written against two calls that the integrator
+supplies (a bus bridge on chip):
+
+```c
+uint16_t mystrobe_rd(uint8_t a);              /* read register a (6-bit address) */
+void     mystrobe_wr(uint8_t a, uint16_t d);  /* write d to register a */
+
+int  mystrobe_bringup(uint32_t ref_khz);      /* bring the PLL up for a reference of ref_khz kHz */
+int  mystrobe_status(void);                   /* one STATUS read, as a code */
+void mystrobe_clear(void);                    /* clear the sticky flags */
+```
+
+`mystrobe_bringup(ref_khz)`: refuses a reference outside 195000 to 205000 kHz before any register access; waits
+until ID reads 0x6D01 (the logic is out of reset); writes CTRL.STOP (the sequencer started by itself at reset and
+takes no REF write while busy); loads REF with the nearest of its five steps (a tie goes up); clears the sticky
+flags; writes CTRL.START; then polls STATUS up to MYSTROBE_POLL_MAX (8192) times, one reference cycle a read,
+about four times the slowest path that ends in a flag. It does not load TRIMTAB or TABLE: the logic's reset
+values (the joint table made from the tt benches) stand.
+
+| Code | Name | Returned when |
+|---|---|---|
+| 0 | MYSTROBE_OK | locked, no error flag |
+| 1 | MYSTROBE_BAND_ERR | the band search found no band that reaches 32·fref: the loop is left open |
+| 2 | MYSTROBE_LOCK_ERR | no lock within the lock detector's windows after the close (or, from mystrobe_status(), lock lost: LOL) |
+| 3 | MYSTROBE_NOFB_ERR | no edges from the divider |
+| 4 | MYSTROBE_REF_LOST | the reference stopped (the fb-clocked watchdog) |
+| 5 | MYSTROBE_TIMEOUT | neither lock nor an error flag within MYSTROBE_POLL_MAX status reads, or ID never read right |
+| 6 | MYSTROBE_BAD_REF | ref_khz outside 195000..205000: refused, no register touched |
+| 7 | MYSTROBE_BUSY | mystrobe_status() only: the sequencer is running, no lock and no error yet |
+
+When several flags are set the first of REF_LOST, NOFB_ERR, BAND_ERR, LOCK_ERR is returned (a stopped reference
+explains every other flag). Each code is shown by tests/test_fw.py against a fake register file (`make -C fw
+test`), and the routine runs compiled into the model bench's co-simulation at every corner: every lock case
+returns OK, every out-of-band case an error (rows oob_missed_flags, oob_false_locks).
+
+## 11. Plots
+
+Each PNG is drawn by a committed script from a named run.
+
+**VCO tuning curves at the three corners** (doc/plots/vco_tuning.png; benches/plot_vco.py from the vco bench's
+development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold of this tree, 5.1 / 4.6 / 4.6 minutes of one core,
+whose fmin, fmax and overlap equal CI's run of a9aeb5f): frequency against vint for the 16 bands at vint 0.3 V,
+vdd/2 and vdd - 0.3 V, vprop at vcm, every point 7 ns from a settled start; shaded, the specification's 6.24 to
+6.56 GHz. Each band's curve is steep below vdd/2 and flat above it (the lopsided curve of design review R22).
+
+![VCO tuning curves](plots/vco_tuning.png)
+
+**Lock transient at tt** (doc/plots/lock_tt.png; benches/plot_lock.py from the lock bench in CI's run of
+a9aeb5f): phase error and vint per reference cycle after the close, the whole transistor loop closed at its worst
+ILFD phase (85.6 ps late), the last 8 cycles shaded (first_lock 28.34 ps).
+
+![lock at tt](plots/lock_tt.png)
+
+**Phase noise by source at tt** (doc/plots/phase_noise_tt.png, from the noise bench): TBD(noise).
+
+![phase noise by source at tt](plots/phase_noise_tt.png)
+
+**The drawn ILFD core** (doc/plots/ilfd_layout.png; layout/plot.py from build/layout/ilfd.gds in `make
+layout`): 589 × 145 µm, the bias left, the core mirrored about x = 0, the L2 bank right; the coils stay pi models
+outside, at its pins.
+
+![drawn ILFD core](plots/ilfd_layout.png)
+
+**Model against transistors** (doc/plots/loop_step.png; benches/plot_loop.py from the loop bench in CI's run of
+a9aeb5f): the whole transistor loop's and the fitted model's answers to a 50 ps reference step at each corner
+(row model_match).
+
+![loop bench: step responses](plots/loop_step.png)

@@ -5,7 +5,7 @@ CONFIG  := signoff/mystrobe.toml
 LOCKRUN := build/signoff/mystrobe.sim.lock/spec/lock/tt
 LOOPRUN := build/signoff/mystrobe.sim.loop/spec/loop
 
-.PHONY: all lock plot plot-loop test pytest signoff-run pending clean layout
+.PHONY: all lock plot plot-loop plot-vco datasheet test pytest signoff-run pending clean layout
 
 all: lock plot
 
@@ -27,6 +27,21 @@ plot:
 plot-loop:
 	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_loop.py doc/plots/loop_step.png \
 	  "loop bench in signoff run: 50 ps reference step" tt=$(LOOPRUN)/tt ss_hot=$(LOOPRUN)/ss_hot ff_cold=$(LOOPRUN)/ff_cold
+
+# doc/plots/vco_tuning.png: the VCO's 16 tuning curves at the three corners, from three runs of the vco bench one
+# after another (about 5 minutes each on one core).
+VCORUN := build/sim-vco
+plot-vco:
+	for c in tt ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) vco --corner $$c --out $(VCORUN)-$$c || exit 1; done
+	MPLCONFIGDIR=$${TMPDIR:-/tmp}/mystrobe-mpl $(PYTHON) benches/plot_vco.py doc/plots/vco_tuning.png \
+	  "vco bench (benches/vco_tune.sp): $(VCORUN)-tt, -ss_hot, -ff_cold" \
+	  tt=$(VCORUN)-tt ss_hot=$(VCORUN)-ss_hot ff_cold=$(VCORUN)-ff_cold
+
+# doc/datasheet.md's rows table and reference range from the reports of a `make test` in this tree
+# (build/signoff/mystrobe, build/signoff/ilfd): make datasheet LABEL="CI's run of COMMIT"
+datasheet:
+	@test -n "$(LABEL)" || { echo 'make datasheet: name the run, LABEL="CI'"'"'s run of COMMIT"' >&2; exit 1; }
+	$(PYTHON) benches/datasheet_rows.py --label "$(LABEL)"
 
 # The drawn ILFD core: build/layout/ilfd.gds (layout/ilfd.py, the kit's PCells), Magic's extraction of it through
 # signoff (with signoff/ilfd.toml's own extracted netlist emptied), that netlist with each device's fingers merged

@@ -78,7 +78,7 @@ def main():
             runs.append((corner, folder, *read_run(folder, corner)))
         except PlotError as error:
             sys.exit(f"plot_vco.py: {error}")
-    figure, panels = plt.subplots(1, len(runs), sharey=True, figsize=(3.2 * len(runs), 4.2), dpi=100,
+    figure, panels = plt.subplots(1, len(runs), sharey=True, figsize=(3.2 * len(runs), 4.2), dpi=80,
                                   squeeze=False)
     colours = plt.get_cmap("viridis")
     for panel, (corner, folder, vdd, curves, figures) in zip(panels[0], runs):

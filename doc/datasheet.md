@@ -107,8 +107,8 @@ needs ref; the pins lock and err do not need the bus.
 
 The table below is written by `benches/datasheet_rows.py` from the reports that `signoff run` leaves
 (build/signoff/mystrobe and build/signoff/ilfd, each with its report.json and spec/values.csv), and names the run
-it came from; it is made again after each CI run (`python3 benches/datasheet_rows.py --label "CI's run of
-COMMIT"`, which also writes the reference range of section 6). Limits are the specification's; "-" marks a corner
+it came from; it is made again after each CI run (`make datasheet LABEL="CI's run of COMMIT"`, which also
+writes the reference range of section 6). Limits are the specification's; "-" marks a corner
 at which the specification's check does not judge the row. Status: met ("on the schematic" where signoff
 simulated a block's schematic because the block is not drawn: only the ILFD core is); **not met** (pending: on
 signoff/pending); stretch (a stretch row, printed, gates nothing); pending (no figure: its bench is not built
@@ -357,9 +357,9 @@ returns OK, every out-of-band case an error (rows oob_missed_flags, oob_false_lo
 
 Each PNG is drawn by a committed script from a named run.
 
-**VCO tuning curves at the three corners** (doc/plots/vco_tuning.png; benches/plot_vco.py from the vco bench's
-development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold of this tree, 5.1 / 4.6 / 4.6 minutes of one core,
-whose fmin, fmax and overlap equal CI's run of a9aeb5f): frequency against vint for the 16 bands at vint 0.3 V,
+**VCO tuning curves at the three corners** (doc/plots/vco_tuning.png; benches/plot_vco.py, `make plot-vco`,
+from the vco bench's development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold of this tree, 5.1 / 4.6 / 4.6
+minutes of one core, whose fmin, fmax and overlap equal CI's run of a9aeb5f): frequency against vint for the 16 bands at vint 0.3 V,
 vdd/2 and vdd - 0.3 V, vprop at vcm, every point 7 ns from a settled start; shaded, the specification's 6.24 to
 6.56 GHz. Each band's curve is steep below vdd/2 and flat above it (the lopsided curve of design review R22).
 

@@ -16,12 +16,12 @@ those of CI's `signoff run` (the README's table names them).
 | R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | The V/R leg and the trim are shown; the bandwidth row is not met. Ip·Rp 6.015 / 5.710 / 6.316 V at tt / ss_hot / ff_cold (bias_dc, 5·vdd within 0.25 %, build/sim-pump-33-*); Kvp 137.5 / 137.4 / 139.7 MHz/V on the 6.4 GHz band (vco bench, build/sim-vco-sheet-*); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py) holds Kp within 5.3 % over the bands on the tt vco run (model/table.csv's header). bw_mhz 6.447 / 4.881 / 5.957 MHz, peaking 1.390 / 0.912 / 1.416 dB (model bench in CI's run of a9aeb5f, worst of the three targets): over the row's 6.25 MHz at tt, where with every band's curve from a settled start the 6.56 GHz target takes band 4 at vint 0.514 V and Kvi about 414 MHz/V; the trim corrects Kp only, so Ki's spread over the bands is not held. Open on signoff/pending (design review R22, R41); the history of the PFD's gain is in doc/failures.md |
 | R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); on the drawn core injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V (the README's block figures). Not shown: the ±0.1 V bias and ±3 dB drive sweeps that the finding asks; no test or run of this project makes them |
 | R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands, with the ILFD's table codes and the real VCO and buffer, on the drawn core: ilfd_margin 45.68 / 43.18 / 48.37 MHz at tt / ss_hot / ff_cold (CI's run of a9aeb5f), every edge set against the budget directly; the ILFD's varactor and the VCO's share the one vint node; the drawn core alone locks over 828.6 / 473.9 / 1114 MHz at its middle code (ilfd_core_range, signoff/ilfd.toml in the same run). Not shown: η at tt as a figure of its own; the ilfd bench fits the law's locking strength w_L per band instead (its ilfd_wl lines) |
-| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 39 cases); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6), 6.3145 µs at every corner in CI's run of a9aeb5f; Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
+| R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 41 cases, 0 failures in CI's run of a9aeb5f); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6), 6.3145 µs at every corner in CI's run of a9aeb5f; Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
 | R7 | End bands rejected in-spec references: vint tie to vmid, vlo or vhi | logic bench cases r7_end_band15_at_vlo, r7_end_band0_at_vhi, r7_beyond_reach_band_err | Shown in the logic bench (all three pass). On the fitted models the 195 MHz and 205 MHz cases land on inner bands (13 and 2 at ff_cold and ss_hot), so the end-band path is shown by the logic bench only |
 | R8 | Closing phase: PFD reset and divider release on one reference edge | logic bench sequence_r18_r8; model lock runs from 8 closing phases; the lock bench's close | Shown: pfd_rst falls, div_rstb and hold fall/rise on one ref edge (logic bench); the model's 8 closing phases step by 1/8 ILFD cycle and all lock (model bench); the lock bench closes the transistor loop this way |
 | R9 | A stopped reference left lock high: fb-clocked watchdog | logic bench r9_ref_stopped_after_lock, r9_ref_stopped_in_search; model case with ref stopped 2 µs | Shown: lock falls 19 fb cycles after the last ref edge with no ref edge needed (logic bench); in the model bench at tt lock falls 88.7 ns after the stop, the bring-up reads REF_LOST 18.9 ns after ref returns, the loop re-locks 5.64 µs later (build/sim-fit-6). A planted fault (tests/faults/logic_watchdog_on_ref.patch) makes both R9 cases fail |
 | R10 | Out-of-band references could alias or end unflagged | model bench oob rows at every corner; logic bench r10_* cases | Shown: at tt 5 cases, 0 false locks, 0 missed flags, every case ending in BAND_ERR with the err pin (100 MHz included) (model bench, build/sim-fit-6); logic bench r10_ref_100mhz_alias, r10_ref_160mhz, r10_ref_250mhz, r10_lock_err_no_lock pass; oob_cases 5, oob_false_locks 0, oob_missed_flags 0 at every corner (model bench in CI's run of a9aeb5f). The lockable range per corner that the fix asks the datasheet to state: doc/datasheet.md, section 6, from the model bench's reach_lo_ghz and reach_hi_ghz of CI's final run |
-| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection) but takes 33 to 35 minutes a corner on a loaded machine (35 to 37 minutes of one core on the drawn core with the 32 start-up runs of R21), not the plan's 10. The loop bench (benches/loop.py) runs the model's fit, a settled start (the reference placed on the divider's fb edge) and two decks of the whole loop side by side from identical states; the two decks agree to 0.0000 ps before the step, so the tolerance problem the finding names is gone. model_match 10.87 / 8.49 / 4.70 % in CI's run of ce7f7a0 (development runs build/sim-loop2-*: 8.24 / 8.54 / 4.69 %), 51.8 to 55.3 minutes a corner there (the two decks 27.6 to 29.8 minutes side by side, the fit about 19). Wall times in the README |
+| R11 | Two benches could not run in budget | each bench's wall time; margin from Adler's phase | The ilfd bench takes margin from the phase of locked runs through the law (no bisection), with the direct step beyond each edge (R24), and its free and edge runs from settled starts (R31), but still takes more than the plan's 10 minutes a corner (below). The loop bench (benches/loop.py) runs the model's fit, a settled start (the reference placed on the divider's fb edge) and two decks of the whole loop side by side from identical states; the two decks agree to 0.0000 ps before the step (pre_step_shift_ps), so the tolerance problem the finding names is gone. In CI's run of a9aeb5f: model_match 4.373 / 4.080 / 8.586 %, the loop bench 20.6 to 21.6 minutes a corner (the two decks 11.1 to 11.4 side by side), the ilfd bench 25.2 to 25.9 minutes a corner (the README's profile, from the run folders' wall_s) |
 
 ## The review of the first transistor loop (R12 to R21)
 

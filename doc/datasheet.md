@@ -94,7 +94,7 @@ The logic's output inj_bias[1:0] has no pin on the macro: the ILFD's injector bi
 | fb_clk | in | - | the macro's fb |
 | rst_n | in | asynchronous | power-on reset, active low; the ref domain leaves reset on the second ref_clk edge after it rises |
 | j[7:0] | in | fb (sampled by ref) | the macro's j7 .. j0 |
-| addr[5:0], wdata[15:0], we, re | in | ref_clk | register bus (section 9) |
+| addr[5:0], wdata[15:0], we, re | in | ref_clk | register bus (section 11) |
 | rdata[15:0] | out | ref_clk | register bus read data |
 | lock | out | ref_clk (cleared asynchronously by the watchdog) | lock flag |
 | err | out | - | any sticky error flag, or the watchdog's own lost flag (so err rises with no reference) |
@@ -108,7 +108,7 @@ needs ref; the pins lock and err do not need the bus.
 The table below is written by `benches/datasheet_rows.py` from the reports that `signoff run` leaves
 (build/signoff/mystrobe and build/signoff/ilfd, each with its report.json and spec/values.csv), and names the run
 it came from; it is made again after each CI run (`make datasheet LABEL="CI's run of COMMIT"`, which also
-writes the reference range of section 6). Limits are the specification's; "-" marks a corner
+writes the reference range of section 8). Limits are the specification's; "-" marks a corner
 at which the specification's check does not judge the row. Status: met ("on the schematic" where signoff
 simulated a block's schematic because the block is not drawn: only the ILFD core is); **not met** (pending: on
 signoff/pending); stretch (a stretch row, printed, gates nothing); pending (no figure: its bench is not built
@@ -177,12 +177,29 @@ Figures near their limit: ilfd_margin holds 43 to 48 MHz against 40 MHz, but the
 review, smaller findings of R32-R40); first_lock is the lock bench closing at its worst ILFD phase (design review
 R23).
 
-Also known, from the design review and not yet a row: the whole loop's static phase at slow-cold (ss, 1.14 V,
--40 °C) read 46.7 ps outside CI, against the 40 ps that the specification asks at every corner (R46); at slow-cold
-the divider's converter does not toggle at the ILFD's least swing (R43). The specification's corners (tt, ss_hot,
-ff_cold) are what the table judges; the crossings are the design review's (R33).
+Also known, from the design review and not yet a row (its findings, open): the whole loop's static phase at
+slow-cold (ss, 1.14 V, -40 °C) read 46.7 ps outside CI, against the 40 ps that the specification asks at every
+corner (R46); at slow-cold the divider's converter does not toggle at the ILFD's least swing (R43); the benches
+drive ref and the control lines from ideal sources (R34); the pumps wake 8 reference cycles before the close, which
+no bench sees (R35); the close's release delay is assumed (R36); the lock detector's first window fails by
+construction (R38, section 9); the band search's near-ties decide the lock vint, and with it the bandwidth (R41).
+The specification's corners (tt, ss_hot, ff_cold) are what the table judges; the crossings are the design
+review's (R33).
 
-## 5. Power by block
+## 5. The logic's implementation
+
+The logic (mystrobe_logic) is laid out by the project's OpenROAD flow on the kit's standard cells; its rows
+(flow_setup, flow_hold, flow_drc, flow_lvs) are in the table of section 4.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area | TBD(flow) | the logic's flow |
+| Cells | TBD(flow) | the logic's flow |
+| Power | TBD(flow) | the logic's flow |
+| Worst setup slack (slow corner), worst hold slack (fast corner) | TBD(flow) | rows flow_setup, flow_hold |
+| DRC errors, LVS mismatches | TBD(flow) | rows flow_drc, flow_lvs |
+
+## 6. Power by block
 
 The whole transistor loop in lock at tt: **17.34 mW** (row power, limit 36 mW; the lock bench in CI's run of
 a9aeb5f, 40 reference cycles from near lock, the PHY's 100 fF a side on the outputs). The split by block comes
@@ -204,6 +221,7 @@ build/sim-power-sheet-tt, 94 s of one core): its total, 17.256 mW, is within 0.5
 | Divider's converter | c2c (divider) | 1.949 | into tspc_div16's clock (about 48 fF a side) |
 | Divider | tspc_div16 | 0.962 | |
 | **Total** | | **17.256** | the lock bench, the row: 17.34 mW |
+| Logic | mystrobe_logic (synthesised) | TBD(flow) | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
 
 ss_hot and ff_cold were not run with this bench. The block benches give the RF chain at every corner (tt /
 ss_hot / ff_cold): VCO 3.862 / 3.759 / 4.128 mW, buffer 3.471 / 3.055 / 3.715 mW, bias cell 0.785 / 0.695 /
@@ -213,7 +231,20 @@ figures). With every enable low the whole top is not yet benched; design review 
 2.03 mA at tt / ss_hot / ff_cold on an earlier top, and its repair is open, so power-down is not a feature of
 this release.
 
-## 6. Reference range that locks, per corner
+## 7. Jitter, phase noise and the output clock
+
+| Figure | Value | Source |
+|---|---|---|
+| Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | TBD(noise) | noise bench (row jitter, limit 1.5 ps; stretch 1.2 ps) |
+| Reference (crystal oscillator) phase-noise profile assumed | TBD(noise) | noise bench |
+| Supply-noise density assumed | TBD(noise) | noise bench |
+| Output duty cycle under 30 mismatch samples (stretch, 48 to 52 %) | TBD(outbuf) | outbuf bench |
+
+The phase noise by source is plotted in section 13. The reference spur at the VCO is in the row table (ref_spur:
+-63.74 / -67.26 / -60.95 dBc in CI's run of a9aeb5f, limit -40 dBc, from the PFD and pump bench with the VCO's
+settled gains).
+
+## 8. Reference range that locks, per corner
 
 The band search accepts a reference when 32·fref lies within the VCO's reach: from band 15 with vint tied to vlo
 to band 0 with vint tied to vhi (architecture plan, section 3; design review R7, R10). The model bench
@@ -234,7 +265,7 @@ The specified range is 195 to 205 MHz: the proportional-pump trim (TRIMTAB) is m
 BAND_ERR with the loop open, not in a false lock: the model bench runs 100, 160 and 250 MHz and 1.5 % beyond the
 reach at each end at every corner (rows oob_cases, oob_false_locks, oob_missed_flags).
 
-## 7. Start-up sequence and lock time
+## 9. Start-up sequence and lock time
 
 The sequencer (rtl/mystrobe_logic.sv; rtl/README.md, "Sequencer") starts by itself after reset, clocked by the
 reference. Cycles below are reference cycles at 200 MHz (5 ns).
@@ -251,9 +282,12 @@ reference. Cycles below are reference cycles at 200 MHz (5 ns).
 | 7 | ERROR | loop open, hold 1 | CTRL.START or CTRL.STOP |
 
 Timing from rst_n high (rtl/README.md, "Time to lock"): the close comes at reference cycle 460 (2.30 µs; the
-logic bench's sequence_r18_r8 case sees it there); the earliest lock the detector can give is at 972 cycles
-(4.86 µs), the latest before LOCK_ERR at 1484 cycles (7.42 µs), or 1658 cycles (8.29 µs) with both end-band
-measurements.
+logic bench's sequence_r18_r8 case sees it there); the latest lock before LOCK_ERR is at 1484 cycles (7.42 µs), or
+1658 cycles (8.29 µs) with both end-band measurements. The first window after the close cannot pass: the phase
+sampler's three flop stages hand it samples of the held divider (design review R38, open), so the earliest lock is
+at 1228 cycles (6.14 µs; the logic bench's lock_200mhz case locks there), not the 972 cycles (4.86 µs) of two
+windows, and **LOCKCFG windows must stay at 3 or more** (reset 4): with 2, which the register accepts, every
+start ends in LOCK_ERR with the loop open.
 
 **Lock time of the whole PLL** (row lock_time, limit 10 µs, from reset with the band search, worst of 195, 200
 and 205 MHz and 8 closing phases, the logic co-simulated and the C bring-up driving its bus): 6.3145 µs at every
@@ -262,11 +296,11 @@ blocks at each corner). The whole transistor loop's first lock (row first_lock) 
 reset: the lock bench closes the loop at its worst ILFD phase and runs 40 reference cycles (section 4).
 
 With no reference the sequencer does not run; a reference that stops after lock is caught by the fb-clocked
-watchdog within 21 fb cycles (the logic bench saw 19, 97 ns): lock falls, hold and the PFD reset are forced, err
+watchdog within 21 fb cycles (the logic bench saw 19 fb cycles, 97 ns): lock falls, hold and the PFD reset are forced, err
 rises, and when the reference returns REF_LOST is set and the band search restarts (design review R9; the model
 bench's stopped-reference case at every corner).
 
-## 8. Loop figures on the chosen bands
+## 10. Loop figures on the chosen bands
 
 The trim holds the proportional path's gain Kp = Ip·Rp·Kvp/N within ±15 % over the bands (worst Kp error 5.3 % in
 the joint table, model/table.csv, from the tt runs). TRIMTAB's reset values: 5, 5, 4, 4, 3 for 195, 197.5, 200,
@@ -277,7 +311,7 @@ from vint 0.3 V to vdd - 0.3 V, 350 / 373 / 325 MHz/V below vdd/2 and 199 / 194 
 137.4 / 139.7 MHz/V at vprop = vcm ± 0.1 V. The loop's own bandwidth and peaking per chosen band are the model
 bench's (rows bandwidth, peaking).
 
-## 9. Register map and bit fields
+## 11. Register map and bit fields
 
 Bus (ref_clk domain): `addr`, `wdata`, `we` sampled on a ref_clk rising edge; with `we = 1` the register takes
 the value at that edge. With `re = 1` sampled at an edge, `rdata` takes the register's value (as it was just
@@ -289,12 +323,12 @@ ref_clk edge after rst_n rises. fw/mystrobe_regs.h holds the same map as C defin
 |---|---|---|---|
 | 0x00 | ID | RO | 0x6D01 ('m', revision 1) |
 | 0x01 | CTRL | WO, reads 0 | [0] START: re-run the sequencer; [1] STOP: everything off, loop open, divider held, state IDLE |
-| 0x02 | STATUS | RO / W1C | [0] LOCK (live, the pin); [1] LOL; [2] BAND_ERR; [3] LOCK_ERR; [4] NOFB_ERR; [5] REF_LOST; [6] REG_ERR (sticky: write 1 to clear); [7] BUSY (live); [11:8] STATE (live, section 7); [15:12] 0 |
+| 0x02 | STATUS | RO / W1C | [0] LOCK (live, the pin); [1] LOL; [2] BAND_ERR; [3] LOCK_ERR; [4] NOFB_ERR; [5] REF_LOST; [6] REG_ERR (sticky: write 1 to clear); [7] BUSY (live); [11:8] STATE (live, section 9); [15:12] 0 |
 | 0x03 | REF | RW | [2:0] ref_code 0..4 = 195, 197.5, 200, 202.5, 205 MHz (2) |
 | 0x04 | BAND | RO | [3:0] the band whose row drives the macro; after the search, the chosen band |
 | 0x05 | TRIM | RO | [3:0] the applied ip_code |
 | 0x06 | SEARCH | RW | [7:0] settle cycles before each window, 4..255 (20); [9:8] wsel, W = 32 << wsel (1: W = 64) |
-| 0x07 | LOCKCFG | RW | [3:0] centre: the sampled Johnson state expected at lock (0); [5:4] phase tolerance (1); [7:6] drift tolerance (1); [10:8] windows from loop close to LOCK_ERR, 2..7 (4) |
+| 0x07 | LOCKCFG | RW | [3:0] centre: the sampled Johnson state expected at lock (0); [5:4] phase tolerance (1); [7:6] drift tolerance (1); [10:8] windows from loop close to LOCK_ERR, 2..7 (4); keep it at 3 or more (section 9) |
 | 0x08 | MEAS | RO | the last measurement, signed: sum of the fb advance over W reference cycles minus 16 W, in 1/16 fb cycles (> 0: VCO fast); one count is 400 MHz / W at the VCO (6.25 MHz at W = 64) |
 | 0x09 | PHASE | RO | [6:0] the sampled fb phase {n: fb cycles modulo 8 in [6:4], Johnson state in [3:0]} |
 | 0x10..0x14 | TRIMTAB[r] | RW | [3:0] base ip code for ref_code r (5, 5, 4, 4, 3) |
@@ -316,7 +350,7 @@ watchdog's lost flag. NOFB_ERR: no fb edge for 32 reference cycles while the div
 LOCKED). LOL is flagged up to 256 reference cycles after the phase leaves the tolerance (a window is judged at its
 end).
 
-## 10. C bring-up (fw/)
+## 12. C bring-up (fw/)
 
 fw/mystrobe.c, fw/mystrobe.h and fw/mystrobe_regs.h, C11, written against two calls that the integrator
 supplies (a bus bridge on chip):
@@ -353,7 +387,7 @@ explains every other flag). Each code is shown by tests/test_fw.py against a fak
 test`), and the routine runs compiled into the model bench's co-simulation at every corner: every lock case
 returns OK, every out-of-band case an error (rows oob_missed_flags, oob_false_locks).
 
-## 11. Plots
+## 13. Plots
 
 Each PNG is drawn by a committed script from a named run.
 

@@ -141,6 +141,9 @@ is good when every sample lies within ± ptol (1 count) and the window's summed 
 first window. An end band adds one or two measurements (87 each); each window the loop needs beyond
 that adds 256 cycles (1.28 µs). The latest lock the detector allows (good windows 3 and 4) is at 1484
 cycles, 7.42 µs, or 1658 cycles (8.29 µs) with both extra end-band measurements; then LOCK_ERR.
+The first window cannot pass (design review R38, open): at the close the sampler's three flop stages still hold
+samples of the held divider, so the earliest lock is at 1228 cycles (6.14 µs), not 972, and LOCKCFG windows = 2,
+which the register accepts, ends every start in LOCK_ERR: keep windows at 3 or more.
 
 Figures from the logic bench (`python3 benches/logic/run.py`, its behavioural loop: 280 MHz/V, a
 proportional path worth 15 MHz per 100 ps): the close at ref edge 460 (sequence_r18_r8); lock at 1228

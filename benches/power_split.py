@@ -9,14 +9,15 @@ cell delivers into a block's ib pin is the bias cell's supply current, not the b
 PHY's load (100 fF a side), as in the lock bench.
 
 Operating point: the four enables on, the band of the joint table (model/table.csv) whose frequency at vmid is
-nearest 6.4 GHz, its ILFD code, ip code TRIM[200 MHz] plus the band's ip_adj, a 200 MHz reference rail to rail
+nearest 6.4 GHz (the table is the tt runs'; POWER_SPLIT_BAND=N in the environment takes band N instead, the band
+the search takes at another corner), its ILFD code, ip code TRIM[200 MHz] plus the band's ip_adj, a 200 MHz reference rail to rail
 with 20 ps edges, vint started at VINT_FRAC * vdd (near the lock bench's lock vint at tt) and vprop at vcm. The RF
 chain starts from its operating point with a small kick across the VCO tank; the PFD and the divider are held in
 reset for WARM_NS while the VCO takes its swing and the ILFD divides, then released on one reference edge, and the
 closed loop runs WINDOW_CYCLES reference cycles, over which every ammeter is averaged. The loop is near lock but
-not settled (it closes on whatever phase the divider has): the pumps' and the PFD's pulses are wider than in
-lock, which moves their share by a few tens of microwatts; the RF chain's frequency is some 20 MHz above its
-settled value (the settled start of design review R31 is the lock bench's, not repeated here).
+not settled (it closes on whatever phase the divider has): the pumps' and the PFD's pulses are those of a loop
+pulling in, not of one held in lock; the RF chain starts from its operating point, not from the settled start of
+design review R31 (the lock bench's, not repeated here).
 
 It prints, in mW over the window: p_bias_mw, p_pfd_mw, p_cp_int_mw, p_cp_prop_mw, p_vco_mw, p_vco_buf_mw,
 p_ilfd_mw, p_c2c_out_mw, p_c2c_div_mw, p_div_mw, p_sum_mw (their sum) and p_total_mw (vdd times the supply
@@ -30,6 +31,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
 """
 
 import csv
+import os
 import re
 import sys
 import time
@@ -95,22 +97,28 @@ def split_supplies(instances):
     return out, meters
 
 
-def table_choice():
-    """The band nearest 6.4 GHz at vmid, its ILFD code and ip code (TRIM[200 MHz] + ip_adj), from the joint table."""
+def table_choice(band=None):
+    """The band nearest 6.4 GHz at vmid in the joint table (or BAND), its ILFD code and ip code (TRIM[200 MHz] +
+    ip_adj), all from the joint table's rows."""
     rows = [r for r in csv.DictReader(line for line in TABLE.open() if not line.startswith("#"))]
     bands = [r for r in rows if r["band"].isdigit()]
     trim = {r["fref_mhz"]: int(r["ip_code"]) for r in rows if r["band"].startswith("trim")}
     if len(bands) != 16 or "200" not in trim:
         raise SimFailed(f"{TABLE}: 16 band rows and the 200 MHz trim row expected")
-    best = min(bands, key=lambda r: abs(float(r["f_mid_ghz"]) - 6.4))
+    if band is None:
+        best = min(bands, key=lambda r: abs(float(r["f_mid_ghz"]) - 6.4))
+    else:
+        best = next((r for r in bands if int(r["band"]) == band), None)
+        if best is None:
+            raise SimFailed(f"{TABLE}: no band {band}")
     ip = min(15, max(0, trim["200"] + int(best["ip_adj"])))
     return int(best["band"]), int(best["vco_code"]), int(best["ilfd_code"]), ip
 
 
-def deck(header, netlist, vdd, folder):
+def deck(header, netlist, vdd, folder, band=None):
     ports, instances = top_body()
     lines, meters = split_supplies(instances)
-    band, vco_code, ilfd_code, ip = table_choice()
+    band, vco_code, ilfd_code, ip = table_choice(band)
     bit = lambda code, k: f"{vdd if (code >> k) & 1 else 0}"
     t_close = WARM_NS * 1e-9
     t_end = t_close + WINDOW_CYCLES * TREF
@@ -170,7 +178,10 @@ def main():
     started = time.time()
     header, netlist, folder, vdd = signoff_env("power_split")
     try:
-        band, ilfd_code, ip, text = deck(header, netlist, vdd, folder)
+        want = os.environ.get("POWER_SPLIT_BAND")
+        if want is not None and not want.isdigit():
+            raise SimFailed(f"POWER_SPLIT_BAND={want!r} is not a band number")
+        band, ilfd_code, ip, text = deck(header, netlist, vdd, folder, int(want) if want is not None else None)
         out = run_ngspice(text, "power_split", folder)
         amps = {b: value(out, f"a_{n}") for n, b in BLOCKS.items()}
         total = value(out, "a_total")

@@ -204,32 +204,33 @@ The logic (mystrobe_logic) is laid out by the project's OpenROAD flow on the kit
 The whole transistor loop in lock at tt: **17.34 mW** (row power, limit 36 mW; the lock bench in CI's run of
 a9aeb5f, 40 reference cycles from near lock, the PHY's 100 fF a side on the outputs). The split by block comes
 from the power_split bench (benches/power_split.py: blocks/mystrobe_top.sp with each block's vdd behind its own
-ammeter, the loop released near lock on the joint table's band 7, ILFD code 7, ip code 4, averaged over 4
-reference cycles), run by hand at tt (`signoff sim signoff/mystrobe.toml power_split --corner tt`, run folder
-build/sim-power-sheet-tt, 94 s of one core): its total, 17.256 mW, is within 0.5 % of the lock bench's.
+ammeter, the loop released near lock on the band that the lock bench's search takes at the corner, with its joint
+table row and trim, averaged over 4 reference cycles), run by hand at each corner (`signoff sim
+signoff/mystrobe.toml power_split --corner C`, POWER_SPLIT_BAND=4 at ss_hot and 10 at ff_cold; run folders
+build/sim-power-sheet-tt, -ss_hot, -ff_cold, 94 to 101 s of one core each). Its totals are within 0.9 % of the lock
+bench's whole-loop power at each corner (17.34 mW at tt in CI; 15.49 and 19.32 mW at ss_hot and ff_cold in the
+development runs build/sim-lock-r23c-ss_hot and -ff_cold that the README names).
 
-| Block | Cell | tt (mW), power_split | Note |
-|---|---|---|---|
-| Bias | bias | 0.784 | includes every reference current it delivers into the other blocks' ib pins (VCO, buffer, ILFD 50 µA each; pumps) |
-| PFD | pfd | 0.300 | switching at 200 MHz near lock |
-| Integral pump | cp_int | 0.164 | |
-| Proportional pump | cp_prop | 0.889 | code 4 |
-| VCO | vco | 3.804 | its tail and the bank's bias |
-| VCO buffer | vco_buf | 3.469 | CML into the ILFD's injection gates |
-| ILFD | ilfd | 2.494 | the drawn core's extraction |
-| Output converter | c2c (PHY) | 2.442 | 3.2 GHz rail to rail into 100 fF a side |
-| Divider's converter | c2c (divider) | 1.949 | into tspc_div16's clock (about 48 fF a side) |
-| Divider | tspc_div16 | 0.962 | |
-| **Total** | | **17.256** | the lock bench, the row: 17.34 mW |
-| Logic | mystrobe_logic (synthesised) | TBD(flow) | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
+| Block | Cell | tt (mW) | ss_hot (mW) | ff_cold (mW) | Note |
+|---|---|---|---|---|---|
+| Bias | bias | 0.784 | 0.696 | 0.897 | includes every reference current it delivers into the other blocks' ib pins (VCO, buffer, ILFD about 50 µA each; pumps) |
+| PFD | pfd | 0.300 | 0.265 | 0.369 | switching at 200 MHz near lock |
+| Integral pump | cp_int | 0.164 | 0.128 | 0.207 | |
+| Proportional pump | cp_prop | 0.889 | 0.740 | 1.067 | ip code 4 / 5 / 3 |
+| VCO | vco | 3.804 | 3.701 | 4.070 | its tail and the bank's bias |
+| VCO buffer | vco_buf | 3.469 | 3.028 | 3.713 | CML into the ILFD's injection gates |
+| ILFD | ilfd | 2.494 | 2.349 | 2.689 | the drawn core's extraction |
+| Output converter | c2c (PHY) | 2.442 | 2.010 | 2.843 | 3.2 GHz rail to rail into 100 fF a side |
+| Divider's converter | c2c (divider) | 1.949 | 1.604 | 2.314 | into tspc_div16's clock (about 48 fF a side) |
+| Divider | tspc_div16 | 0.962 | 0.835 | 1.119 | |
+| **Total** | | **17.256** | **15.354** | **19.288** | band 7 / 4 / 10, fb 200.48 / 200.02 / 201.44 MHz over the window |
+| Logic | mystrobe_logic (synthesised) | TBD(flow) | | | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
 
-ss_hot and ff_cold were not run with this bench. The block benches give the RF chain at every corner (tt /
-ss_hot / ff_cold): VCO 3.862 / 3.759 / 4.128 mW, buffer 3.471 / 3.055 / 3.715 mW, bias cell 0.785 / 0.695 /
-0.892 mW (vco bench, development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold, the bias cell feeding only the
-VCO and buffer, its other outputs into 10 kΩ); the ILFD 2.52 / 2.20 / 2.84 mW (ilfd bench, the README's block
-figures). With every enable low the whole top is not yet benched; design review R25 measured 1.45 / 1.04 /
-2.03 mA at tt / ss_hot / ff_cold on an earlier top, and its repair is open, so power-down is not a feature of
-this release.
+The loop is released near lock but not settled in these runs (the RF chain starts from its operating point, not
+the lock bench's settled start): the pumps' and the PFD's share is that of a loop pulling in, not of one held
+in lock. With every enable low the whole top is not yet benched; design review R25 measured 1.45 / 1.04 /
+2.03 mA at tt / ss_hot / ff_cold on an earlier top, and its repair is open, so power-down is not a feature of this
+release.
 
 ## 7. Jitter, phase noise and the output clock
 

@@ -129,8 +129,8 @@ def limit_text(row):
 
 
 def corner_cells(name, row, values, corners):
-    """The figure cell of each of CORNERS: the value, or least to greatest over samples; '-' where the row is not
-    judged; 'no figure' where it is and the report has none."""
+    """The figure cell of each of CORNERS: the value, or least to greatest over samples (wherever the report has
+    one); '-' where the row is not judged and has none; 'no figure' where it is judged and the report has none."""
     # a row with mismatch samples and no corners is judged at the typical corner (signoff help spec)
     judged_at = row.get("corners", ["tt"] if row.get("samples") else corners)
     at = {}
@@ -143,10 +143,8 @@ def corner_cells(name, row, values, corners):
         at.setdefault(corner, []).append(value)
     cells = []
     for c in CORNERS:
-        if c not in corners or c not in judged_at:
-            cells.append("-")
-        elif c not in at:
-            cells.append("no figure")
+        if c not in at:
+            cells.append("-" if c not in corners or c not in judged_at else "no figure")
         elif len(at[c]) == 1:
             cells.append(fmt(at[c][0]))
         else:

@@ -155,3 +155,13 @@ def test_second_configuration_named(work):
     assert lines[-1] == ("| ilfd_core_range | ilfd_core.range_mhz | ≥ 300 MHz | 828.6 | 473.9 | 1114 | "
                          "ilfd_core bench, test run (mini_core.toml) | met |")
     assert lines[0].startswith("| first_lock |") and "verdict PASS" in rows and "verdict OPEN" in rows
+
+
+def test_failed_row_not_on_the_pending_list_said_plainly(work):
+    """A row that fails and is not on signoff/pending (a SIGNOFF FAIL) reads **not met**, with no 'pending'."""
+    path = work / "report" / "report.json"
+    path.write_text(path.read_text().replace('"pending": "a test case\'s pending reason"', '"extra": "none"'))
+    assert run(work) == 0
+    rows = block((work / "sheet.md").read_text(), "datasheet_rows")
+    assert ("| bandwidth | model.bw_mhz | 3.75 to 6.25 MHz | 6.447 | 4.881 | 5.957 | model bench, test run | "
+            "**not met** |") in rows

@@ -141,6 +141,9 @@ is good when every sample lies within ± ptol (1 count) and the window's summed 
 first window. An end band adds one or two measurements (87 each); each window the loop needs beyond
 that adds 256 cycles (1.28 µs). The latest lock the detector allows (good windows 3 and 4) is at 1484
 cycles, 7.42 µs, or 1658 cycles (8.29 µs) with both extra end-band measurements; then LOCK_ERR.
+The first window cannot pass (design review R38, open): at the close the sampler's three flop stages still hold
+samples of the held divider, so the earliest lock is at 1228 cycles (6.14 µs), not 972, and LOCKCFG windows = 2,
+which the register accepts, ends every start in LOCK_ERR: keep windows at 3 or more.
 
 Figures from the logic bench (`python3 benches/logic/run.py`, its behavioural loop: 280 MHz/V, a
 proportional path worth 15 MHz per 100 ps): the close at ref edge 460 (sequence_r18_r8); lock at 1228
@@ -159,8 +162,10 @@ ideal one with fb 120 to 1100 ps after its clk edge and changes within 40 ps of 
 either way (second review, case 1), sampling at the PFD's node
 and behind a 0.8 ns tree (case 3), the reference stopped after lock and during the search (R9), START
 re-run and START while busy, LOL after lock, NOFB_ERR, the bad writes, W1C, STOP, the trim and the
-joint table's rows, and the lock held with a jittery 3.2 GHz clock. It prints `failures = N` and
-`cases = N` (39 cases, 0 failures in `signoff sim` of the bench at tt, 2026-12-20). Two planted faults must make it
+joint table's rows, the divider's preset at the close (preset_r23, design review R23), and the lock held
+with a jittery 3.2 GHz clock. It prints `failures = N` and
+`cases = N` (41 cases, 0 failures in CI's run of a9aeb5f, and again in a `signoff run` of the bench on this
+tree, build/signoff-sheet-scratch, 2026-12-23). Two planted faults must make it
 fail: tests/faults/logic_single_edge_gray.patch (the fb cycle count from the rising-edge Gray count
 only: the case-1 cases fail) and tests/faults/logic_watchdog_on_ref.patch (the watchdog clocked by ref:
 the R9 cases fail).

@@ -168,7 +168,6 @@ Rows not met, said plainly:
   when the chip warms to 105 °C. The VCO's tail bias follows the bias cell's temperature coefficient (about 1.7
   times from -40 to 105 °C). Until the repair (design review R22), a PHY that sees a large temperature swing after
   lock must expect LOL and re-run the bring-up.
-- **jitter**, **jitter_stretch** (the noise bench): TBD(noise).
 - **flow_setup**, **flow_hold**, **flow_drc**, **flow_lvs** (the logic's OpenROAD flow): TBD(flow).
 - **duty** (stretch, the outbuf bench): TBD(outbuf).
 
@@ -236,9 +235,9 @@ release.
 
 | Figure | Value | Source |
 |---|---|---|
-| Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | TBD(noise) | noise bench (row jitter, limit 1.5 ps; stretch 1.2 ps) |
-| Reference (crystal oscillator) phase-noise profile assumed | TBD(noise) | noise bench |
-| Supply-noise density assumed | TBD(noise) | noise bench |
+| Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | 0.291 ps rms: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090, cp_prop 0.084, Rp 0.034, reference 0.033, PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps | noise bench, development run build/sim-noise8-tt (row jitter, limit 1.5 ps; stretch 1.2 ps) |
+| Reference (crystal oscillator) phase-noise profile assumed | a 200 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, -155 dBc/Hz at 100 kHz, a -160 dBc/Hz floor from 1 MHz | noise bench (model/noise.py's docstring) |
+| Supply-noise density assumed | 20 nV/√Hz, white from 10 kHz to 100 MHz, on vdd (0.090 ps of the total). The supply the PHY provides must hold it: at 328 nV/√Hz the total reaches 1.5 ps, at 260 nV/√Hz 1.2 ps. Pushing at tt: the VCO -271.6 MHz/V with ideal biases, 213 MHz/V at 10 kHz with vcm and ib_vco following vdd; the ILFD 0.50 rad/V of output phase | noise bench, build/sim-noise8-tt |
 | Output duty cycle under 30 mismatch samples (stretch, 48 to 52 %) | TBD(outbuf) | outbuf bench |
 
 The phase noise by source is plotted in section 13. The reference spur at the VCO is in the row table (ref_spur:
@@ -406,7 +405,7 @@ ILFD phase (85.6 ps late), the last 8 cycles shaded (first_lock 28.34 ps).
 
 ![lock at tt](plots/lock_tt.png)
 
-**Phase noise by source at tt** (doc/plots/phase_noise_tt.png, from the noise bench): TBD(noise).
+**Phase noise by source at tt** (doc/plots/phase_noise_tt.png; benches/plot_noise.py, `make plot-noise`, from the noise bench's development run build/sim-noise8-tt): each source's phase noise at the 3.2 GHz output, shaped by the loop fitted in the same run (bandwidth 5.26 MHz, peaking 0.72 dB on band 7 at tt), and their total. Every noise figure is an estimate: the VCO through its impulse sensitivity function (40 charge kicks) and .noise at 32 bias points of its cycle, the pumps from their on-state .noise gated by the PFD's overlap, the ILFD's own noise taken above its 110 MHz tracking corner; what the bench does not model is listed in model/noise.py's docstring.
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 

@@ -46,11 +46,12 @@ from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
 from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the stress bench's netlist reader)
 
 F_LO, F_HI = 3.12e9, 3.28e9   # Hz: the output's range (the architecture plan, section 1)
-T_SW = 12e-9                  # s: the drive steps from F_LO to F_HI here, phase-continuous ...
-T_STOP = 24e-9                # s: ... and the run ends here
+T_SW = 24e-9                  # s: the drive steps from F_LO to F_HI here, phase-continuous ...
+T_STOP = 40e-9                # s: ... and the run ends here
 STEPS = 100                   # time steps a cycle at F_HI
-READ = ((6e-9, 12e-9, F_LO), (16e-9, 24e-9, F_HI))   # read windows (s) and the drive's frequency in each
+READ = ((14e-9, 24e-9, F_LO), (30e-9, 40e-9, F_HI))   # read windows (s) and the drive's frequency in each
 LOAD = "100f"                 # each output side: the PHY's load (the architecture plan, section 1)
+VC_START = 0.62               # V: the driver's loop controls start here (.ic), near their operating point
 
 # The tank at each corner (see the module's text): the common mode (V) and, for side p and side n, the harmonics
 # (k, amplitude in V, phase in degrees) of CM + sum a_k sin(k theta + p_k), theta the drive's phase.
@@ -113,32 +114,43 @@ def source(name, node, cm, side, ph):
 
 
 def deck(header, netlist, vdd, subckts, tank):
-    """The output converter as the top wires it (xc2co on the tank's op, on; outp, outn into the PHY's load),
-    driven by TANK's waveform at F_LO and then F_HI, its supply through the ammeter Vmc."""
+    """The output converter and the output driver as the top wires them (xc2co on the tank's op, on; its outputs
+    ob_p, ob_n into xoutdrv; outp, outn into the PHY's load), driven by TANK's waveform at F_LO and then F_HI, each
+    cell's supply through its own ammeter (Vmc, Vmo); the driver's loop starts from VC_START and vdd/2 (.ic)."""
     c2c = port_nets("c2c", subckts["c2c"][0], {"vdd": "vddc", "vss": "0", "en": "en", "inp": "op", "inn": "on",
-                                               "outp": "outp", "outn": "outn"}, set())
+                                               "outp": "ob_p", "outn": "ob_n"}, set())
+    drv = port_nets("outdrv", subckts["outdrv"][0], {"vdd": "vddo", "vss": "0", "en": "en", "inp": "ob_p",
+                                                     "inn": "ob_n", "outp": "outp", "outn": "outn"}, set())
     cm, side_p, side_n = tank
     ph = f"({F_LO:.6e}*time + {F_HI - F_LO:.6e}*max(time - {T_SW:.4e}, 0))"
     step = 1 / (F_HI * STEPS)
-    means = "\n".join(f"meas tran ic{i} avg i(vmc) from={a:.4e} to={b:.4e}" for i, (a, b, _) in enumerate(READ))
-    return f"""* outbuf: the output converter on the ILFD tank's waveform, {F_LO / 1e9:g} then {F_HI / 1e9:g} GHz
+    means = "\n".join(f"meas tran ic{i} avg i(vmc) from={a:.4e} to={b:.4e}\n"
+                      f"meas tran io{i} avg i(vmo) from={a:.4e} to={b:.4e}\n"
+                      f"meas tran vcp{i} avg v(xo.vcp) from={a:.4e} to={b:.4e}\n"
+                      f"meas tran vcn{i} avg v(xo.vcn) from={a:.4e} to={b:.4e}" for i, (a, b, _) in enumerate(READ))
+    start = " ".join(f"v(xo.{n})={v:.4f}" for n, v in (("vcp", VC_START), ("vcn", VC_START), ("mp", vdd / 2),
+                                                          ("mn", vdd / 2)))
+    return f"""* outbuf: the output converter and driver on the ILFD tank's waveform, {F_LO / 1e9:g} then {F_HI / 1e9:g} GHz
 .include "{header}"
 .include "{netlist}"
 Vdd vdd 0 {vdd}
 Vmc vdd vddc 0
+Vmo vdd vddo 0
 Ven en 0 {vdd}
 {source("p", "op", cm, side_p, ph)}
 {source("n", "on", cm, side_n, ph)}
 Xc {' '.join(c2c)} c2c
+Xo {' '.join(drv)} outdrv
 Clp outp 0 {LOAD}
 Cln outn 0 {LOAD}
+.ic {start}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(outp) v(outn) i(vmc)
+save v(outp) v(outn) i(vmc) i(vmo) v(xo.vcp) v(xo.vcn)
 tran {step:.4e} {T_STOP:.4e} 0 {step:.4e}
 {means}
 wrdata outbuf.dat v(outp) v(outn)
@@ -192,13 +204,14 @@ def main():
         if corner not in TANK:
             raise BenchError(f"no tank waveform for corner {corner!r} (TANK has {', '.join(TANK)})")
         subckts = read_subckts(Path(netlist).read_text())
-        if "c2c" not in subckts:
-            raise BenchError("cell c2c is not in $SIGNOFF_NETLIST")
+        for cell in ("c2c", "outdrv"):
+            if cell not in subckts:
+                raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         data = folder / "outbuf.dat"
         if data.exists():
             data.unlink()
         out = run_ngspice(deck(header, netlist, vdd, subckts, TANK[corner]), "outbuf", folder)
-        meas = measures(out, [f"ic{i}" for i in range(len(READ))])
+        meas = measures(out, [f"{x}{i}" for i in range(len(READ)) for x in ("ic", "io", "vcp", "vcn")])
         t, (vp, vn) = read_wrdata(data, 2)
         diff = [x - y for x, y in zip(vp, vn)]
         figs, drift = {}, 0.0
@@ -213,7 +226,10 @@ def main():
         print(f"duty_{name}_pct = {value:.3f}")
     print(f"settle_drift_pct = {drift:.3f}")
     for i, tag in enumerate(("lo", "hi")):
-        print(f"power_{tag}_mw = {meas[f'ic{i}'] * vdd * 1e3:.4f}")
+        print(f"vc_p_{tag}_v = {meas[f'vcp{i}']:.4f}")
+        print(f"vc_n_{tag}_v = {meas[f'vcn{i}']:.4f}")
+        print(f"power_c2c_{tag}_mw = {meas[f'ic{i}'] * vdd * 1e3:.4f}")
+        print(f"power_outdrv_{tag}_mw = {meas[f'io{i}'] * vdd * 1e3:.4f}")
     print(f"wall_s = {time.time() - start:.1f}")
     print(f"duty_pct = {max(figs.values(), key=lambda x: abs(x - 50)):.3f}")
     return 0

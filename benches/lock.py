@@ -120,7 +120,8 @@ TREF = 1 / FREF
 N = 32
 FTARGET = N * FREF
 STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
-CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "tspc_div16"]
+CELLS = ["bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c", "outdrv",
+         "tspc_div16"]
 TABLE = ROOT / "model/table.csv"    # the joint table (design review R20), written by model/make_table.py
 REF_CODE = 2                       # the reference's code in the table's TRIM rows: 200 MHz
 WARMUP_CYCLES = 3                  # reference cycles from the settled start to loop close (10 from the cells'

@@ -2,8 +2,9 @@
 """Bench outbuf: the output's duty cycle (row duty, stretch: 48 to 52 % at every corner under 30 mismatch samples).
 
 The output path as blocks/mystrobe_top.sp wires it: the output converter (c2c, instance xc2co) on the ILFD's tank,
-its outputs into the PHY's load of 100 fF a side (the architecture plan, section 1). One ngspice run a corner and
-sample, every device of the converter under the sample's mismatch; nothing else of the loop is in the deck.
+its outputs into the output driver with duty-cycle correction (outdrv, instance xoutdrv), whose outputs carry the
+PHY's load of 100 fF a side (the architecture plan, section 1). One ngspice run a corner and sample, every device of
+both cells under the sample's mismatch; nothing else of the loop is in the deck.
     The drive is the ILFD tank's own waveform, not a plain sine, but as stated constants (TANK), not a measurement
 made in the bench: each side of the tank as its mean and first four harmonics, read (a Fourier series over the whole
 ILFD cycles of the read window) from the div bench's band-15 swing run at the corner, the band with the least swing
@@ -12,26 +13,30 @@ ILFD cycles of the read window) from the div bench's band-15 swing run at the co
 duty cycle (the second harmonic, 6 to 8 % of the fundamental, is common to both sides and sits near -160 degrees:
 each side of the tank alone is high about 0.4 % under half the period about its mean at tt), and its differential
 imbalance (side n 0.5 % smaller and 0.5 degree off opposition). What the bench does not see: the tank's own
-mismatch (the VCO, buffer and ILFD are not in the deck, so a sample moves the converter only), and the tank's shape
-in the output's band: band 15 runs at 2.76 to 3.00 GHz at vint 0.3 V, below the output's 3.12-3.28 GHz, where the
-swing is a few percent larger and the harmonics a little smaller (band 7 at tt: 3.13 GHz, 0.314 V, second harmonic
-6.3 % of the fundamental against 7.4 % on band 15). The same waveform is played at 3.12 GHz and at 3.28 GHz, the
-ends of the output's range. A corner not in TANK (a crossing run under another corner's name is still under that
-name) stops the bench with an error.
+mismatch (the VCO, buffer and ILFD are not in the deck, so a sample moves the converter and the driver only; the
+driver's loop takes out any skew that reaches its input within its range, vc about 0.57 to 0.71 V over the samples
+run), and the tank's shape in the output's band: band 15 runs at 2.76 to 3.00 GHz at vint 0.3 V, below the
+output's 3.12-3.28 GHz, where the swing is a few percent larger and the harmonics a little smaller (band 7 at tt:
+3.13 GHz, 0.314 V, second harmonic 6.3 % of the fundamental against 7.4 % on band 15). The same waveform is played
+at 3.12 GHz and at 3.28 GHz, the ends of the output's range. A corner not in TANK (a crossing run under another
+corner's name is still under that name) stops the bench with an error.
     The run: the drive at F_LO from 0 to T_SW, then, phase-continuous, at F_HI to T_STOP, 100 steps a cycle at
-F_HI, from the converter's operating point (its AC-coupled gates settle within about 6 ns: a development run of the
-converter alone at tt read each side's duty within 0.01 % of its final value from 6 ns). Read windows: READ (6 to
-12 ns at F_LO, 16 to 24 ns at F_HI). Each side's duty is its time above vdd/2 over the whole cycles of a window
-(from the first rising crossing to the last, every cycle holding exactly one falling crossing and a period within
-10 % of the drive's); the differential duty is the time that outp - outn spends above 0. Printed, in %:
-duty_{p,n,diff}_{lo,hi}_pct, settle_drift_pct (the largest change of any of them between its window's halves),
-and duty_pct, the one farthest from 50 % (row duty); power_{lo,hi}_mw (the converter, from its supply), wall_s.
-It exits non-zero when ngspice fails or prints an error, a waveform is missing or short, a measure is missing, or
-a window holds fewer than 4 whole cycles or a cycle without exactly one falling crossing or of a wrong period.
+F_HI. The converter's AC-coupled gates start from their operating point (they settle within about 6 ns); the
+driver's loop controls start at VC_START and its sense nodes at vdd/2 (.ic), near where the loop settles (0.60 /
+0.63 / 0.65 V at ss_hot / tt / ff_cold, nominal), and settle within 10 to 15 ns. Read windows: READ (14 to 24 ns at
+F_LO, 30 to 40 ns at F_HI). Each side's duty is its time above vdd/2 over the whole cycles of a window (from the
+first rising crossing to the last, every cycle holding exactly one falling crossing and a period within 10 % of the
+drive's); the differential duty is the time that outp - outn spends above 0. Printed, in %:
+duty_{p,n,diff}_{lo,hi}_pct, settle_drift_pct (the largest change of any of them between its window's halves: a
+loop still settling shows here), and duty_pct, the one farthest from 50 % (row duty); vc_{p,n}_{lo,hi}_v (the
+loop's controls, mean over each window), power_c2c_{lo,hi}_mw and power_outdrv_{lo,hi}_mw (each cell from its own
+supply), wall_s. It exits non-zero when ngspice fails or prints an error, a waveform is missing or short, a measure
+is missing, or a window holds fewer than 4 whole cycles or a cycle without exactly one falling crossing or of a
+wrong period.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml outbuf --corner tt`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER (and a sample's mismatch in the header). About 4 to 7 s a run on one
-core (build/sim-obmm: 31 runs a corner).
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER (and a sample's mismatch in the header). About 14 to 21 s a run on one
+core beside one other run (build/sim-obmm3: `signoff sim ... outbuf --corner tt,ss_hot,ff_cold -j 2`, 93 runs in about 12 minutes).
 """
 
 import math

@@ -3,11 +3,11 @@
 * outputs (rst = pfd_rst, rstb = div_rstb, hold, tsel, band codes b and c, trim t, the four enables) are ports
 * that a bench drives.
 *
-*  ref -> pfd -> cp_int  -> vint  -> vco (+ coil_vco) -> vco_buf -> ilfd (+ coil_ilfd) -> c2c -> outp/outn
+*  ref -> pfd -> cp_int  -> vint  -> vco (+ coil_vco) -> vco_buf -> ilfd (+ coil_ilfd) -> c2c -> outdrv -> outp/outn
 *             -> cp_prop -> vprop -^                                                   -> c2c -> tspc_div16 -> fb
 *
 * Separate enables (design review R18): en_bias the bias cell; en_rf the VCO, its buffer and the ILFD;
-* en_div both converters (the divider itself is held by rstb); en_cp both pumps.
+* en_div both converters and the output driver (the divider itself is held by rstb); en_cp both pumps.
 .subckt mystrobe_top ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
 + outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd vss
 * bias: beta multiplier for the RF blocks, V/R leg for the pumps, taps vmid, vcm (buffered), vlo, vhi, and
@@ -26,8 +26,10 @@ xbuf tp tn injp injn ib_buf en_rf vdd vss vco_buf
 * divide-by-2 ILFD with modified inductive peaking; L1 (tank), L2 (bank), L_inj (peaking) in coil_ilfd
 xilfd op on injp injn ljp ljn l2p l2n c0 c1 c2 c3 vint ib_ilfd en_rf vdd vss ilfd
 xlilfd op on l2p l2n ljp ljn coil_ilfd
-* two converters off the 3.2 GHz tank: the output (PHY) and the divider's clock
-xc2co op on outp outn en_div vdd vss c2c
+* two converters off the 3.2 GHz tank: the output (PHY) and the divider's clock; the output converter drives
+* the output driver, whose loop holds each side's duty cycle (the PHY's 100 fF a side is on outp, outn)
+xc2co op on ob_p ob_n en_div vdd vss c2c
+xoutdrv ob_p ob_n outp outn en_div vdd vss outdrv
 xc2cd op on ck ckb en_div vdd vss c2c
 * divide-by-16 Johnson ring: fb = 200 MHz; ckb drives the ring's matched dummy clock load
 xdiv ck ckb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss tspc_div16

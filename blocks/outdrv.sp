@@ -27,8 +27,8 @@ XRb vdb vbt vss rppd w=0.5u l=60u b=0     $ ~31 kohm: ~20 uA at tt; its spread m
 XMb vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1         $ diode; long L for the mirrors' accuracy
 * --- vdd/2 reference: a matched rppd divider between two switches of equal drop (~1 mV each), filtered
 XMsr vdr enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1     $ top switch, ~12 uA
-XRr1 vdr vref vss rppd w=1u l=200u b=0    $ ~52 kohm; wide and long so that the ratio matches well
-XRr2 vref vbr vss rppd w=1u l=200u b=0    $ matched to XRr1
+XRr1 vdr vref vss rppd w=1u l=199u b=0    $ ~52 kohm; wide and long so that the ratio matches well
+XRr2 vref vbr vss rppd w=1u l=201u b=0    $ 1 % longer than XRr1: vref = 0.5025 vdd, against the sense copy's -0.25 %
 XMsn vbr en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1      $ bottom switch, the top one's drop
 XCr vref vss cap_cmim w=10u l=10u         $ 150 fF: with 26 kohm, a 40 MHz corner against supply noise
 * ================= side p: inn -> A -> ap -> B -> bp -> C -> outp

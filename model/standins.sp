@@ -124,6 +124,12 @@ Bp outp vss V = V(vdd,vss)*0.5*(1 + tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss)
 Bn outn vss V = V(vdd,vss)*0.5*(1 - tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss))
 .ends bhv_c2c
 
+* output driver: its corrected outputs, a clean restatement of its inputs (50 % duty by its own loop)
+.subckt bhv_outdrv inp inn outp outn en vdd vss
+Bp outp vss V = V(vdd,vss)*0.5*(1 + tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss))
+Bn outn vss V = V(vdd,vss)*0.5*(1 - tanh(30*V(inp,inn)))*sl(V(en,vss),V(vdd,vss))
+.ends bhv_outdrv
+
 * Johnson ring of 8 flip-flops, D0 = not Q7, held in state 3 (Q0..Q2 set) as tspc_div16 reads in reset, with its
 * release synchroniser (the first clk edge after rstb rises moves nothing) and its retiming flop (fb = not Q7
 * two clk edges later): after rstb rises, fb rises at the 16th clk edge (design review R23).

@@ -567,3 +567,45 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   sets its width, and the corner spread of clk-to-fb, 46 ps, its position; the preset moves it only by whole clk
   periods); a held-high fb dips 0.12 V at each clk edge and its untimed fall takes two clk half-periods; the
   divider's clock load is 48 fF a side (27.75 um of clocked gate), which stress.CELL_LOAD_CK now carries (was 25 fF).
+
+## The output's duty cycle (issue 8, part 3; benches/outbuf.py, blocks/outdrv.sp)
+
+- **The output converter alone misses 48-52 % under mismatch.** Seen: with the output c2c into 100 fF a side, driven
+  by the ILFD tank's waveform (benches/outbuf.py as first committed, d49cb2f), 30 samples a corner gave duty_pct
+  50.59..52.14 / 49.61..53.21 / 50.07..51.35 % at tt / ss_hot / ff_cold, 7 of 90 outside (build/sim-obmm); the
+  nominal sides are high 50.6 to 50.9 % at every corner (both sides at once: the driver's rise reaches vdd/2 sooner
+  than its fall), and a side's sigma is 0.45-0.51 / 0.74-0.90 / 0.34-0.39 % (the differential duty's 0.35-0.38 / 0.63-0.72 / 0.28-0.29 %). Cause: a
+  systematic skew plus mismatch spread over the whole chain, not one stage: development runs with the kit's MOS
+  mismatch switched off by device (mm_ok = 0, 12 seeds at tt) left a side's sigma 0.22 to 0.34 % with the driver
+  alone mismatched and 0.45 % with all but the driver. Fix: a corrector after the converter (outdrv, below), with the
+  converter left as it is, so the divider's path is untouched.
+- **Corrector, first cut: the output's mean is not its duty cycle.** A starved-fall inverter chain with an OTA
+  integrating the low-passed output against vdd/2 settled at 52 % (a development run at tt, vc forced: 50.5 % duty
+  read as a mean of 0.5565 V, not 0.606). Cause: the driver's rise approaches vdd slowly (an RC tail), so the
+  waveform's mean sits up to 4 % of duty below its vdd/2 crossings. Fix: the loop senses a sharp rail-to-rail copy of
+  the output (two small inverters slicing it near vdd/2) through a resistor large against their on-resistance.
+- **The sense copy collapsed at ss_hot.** A 0.5 um slicer into a fanout of 4 gave a copy of 0.43..1.17 V and then
+  0..0.39 V; with the 20 kohm first drawn (counted at 131 ohm a square, the kit's rppd is ~262: 40 kohm) the mean
+  was also still settling. Fix: slicer 3 um, copy 2 um, 50 kohm (190 squares).
+- **A one-stage OTA left a 10 to 12 mV offset (about 1 % of duty).** Its gain is ~22 with these short devices and
+  the control vc (~0.8 V) sat far from the mirror's diode (~0.5 V): offset = (vc - diode) / gain. Longer devices
+  (pair 2 um, load 4 um) did not raise the gain and moved the diode further. Fix: a two-stage Miller integrator whose
+  second stage is sized so that its input sits at the diode's voltage (DC runs: within -3.2 .. +4.6 mV over the
+  corners at vc = 0.62 V).
+- **Loop limit cycles.** A PI loop with a 4.5 ns sense pole rang at ss_hot (settle_drift_pct 3.47, duty 53 %,
+  build/sim-ob6-ss_hot); a second topology (an RC triangle AC-coupled onto a slicer whose DC is the control) gave
+  the slicer too little swing at 3.12 GHz (0.52 V peak to peak: the outputs stuck) and its loop limit-cycled with
+  200 mV on the sense node; the Miller integrator at 1.5 pF slewed (4 to 7 mV/ns) and at 0.8 pF with a 2 um second
+  stage overshot. Fix: a 2 ns sense pole (50 kohm into the OTA's gate), a 0.38 pF Miller cap with a 10 kohm
+  nulling resistor, an 8 um second stage: settled within 10 to 15 ns at every corner from vc = 0.62 V.
+- **Result, first drawing of outdrv (af6fd5e):** 30 samples a corner, 48.38..50.85 % over 90 (tt 48.56..50.60,
+  ss_hot 48.38..50.67, ff_cold 49.14..50.85), every sample inside 48-52 % but the means low (49.72 / 49.63 / 50.09
+  %): the sense copy's own skew (its second inverter stretches the high time ~0.3 %) and the OTA's residual offset
+  (build/sim-obmm2). A side's sigma 0.4 / 0.46 / 0.35 %: the OTA's pair and the sense inverters' mismatch, about
+  0.25 % each (development runs with the rest of outdrv's mismatch switched off, 8 seeds at tt). Fix: the vdd/2
+  divider drawn 1 % off (vref 0.5025 vdd), shifting every corner +0.25 %; a larger OTA pair (6 um x 1.5 um) halved
+  the pair's share but slowed the sense pole and let ss_hot wander (not taken). With the divider so (this tree):
+  48.58..51.10 % over the 90 samples, every one inside (tt 48.80..50.84, ss_hot 48.58..50.87, ff_cold 49.38..51.10;
+  means 49.88 / 49.73 / 50.50 % for the worst figure, the differential duty 49.43..50.61 %), settle_drift_pct at
+  most 0.20 (build/sim-obmm3). Left: 0.58 % of room at ss_hot's worst sample (27); the sigma is the sense inverters'
+  and the OTA pair's, which a larger pair (with a faster sense resistor) or longer sense devices would cut.

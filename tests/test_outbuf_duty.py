@@ -83,3 +83,20 @@ def test_unparsed_file_fails(tmp_path):
         outbuf.read_wrdata(bad, 2, least=1)
     with pytest.raises(BenchError, match="not written"):
         outbuf.read_wrdata(tmp_path / "none.dat", 2)
+
+
+def test_tank_covers_the_locked_corners():
+    text = (ROOT / "signoff/mystrobe.limits.toml").read_text()
+    corners = set(__import__("re").findall(r'(?m)^\[\[corner\]\]\s*\nname = "(\w+)"', text))
+    assert corners and corners <= set(outbuf.TANK)
+    for cm, side_p, side_n in outbuf.TANK.values():
+        assert 0.3 < cm < 1.0
+        assert [k for k, _, _ in side_p] == [1, 2, 3, 4] == [k for k, _, _ in side_n]
+
+
+def test_unknown_corner_fails(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "nokit_corner")):
+        monkeypatch.setenv(name, value)
+    assert outbuf.main() == 1
+    assert "no tank waveform" in capsys.readouterr().err

@@ -4,17 +4,17 @@
 * Each side is its own loop (outp's side starts from inn, outn's from inp: three inversions):
 *   A, an inverter whose fall runs through a starving NMOS on vc -> B -> C, the driver into 100 fF.
 *   Sense: two small inverters slice the output at its trip point (near vdd/2) and give a sharp rail-to-rail copy
-*   of its duty cycle, averaged by 50 kohm into the OTA's gate (~2 ns, ~60 mV of ripple at the clock's rate,
+*   of its duty cycle, averaged by 50 kohm into the OTA's gate (~2 ns, some 40 mV of ripple at the clock's rate,
 *   which a symmetric pair does not rectify).
-*   A two-stage OTA compares that mean with vdd/2 from a matched divider and integrates the difference on vc
+*   A two-stage OTA compares that mean with 0.5025 vdd (an rppd divider) and integrates the difference on vc
 *   (Miller cap, nulling resistor): a side high over half the period raises vc, speeds A's fall and ends the
 *   high time sooner. Everything from the ILFD tank to the output pin is inside the loop: the converter's
 *   systematic skew and both cells' mismatch; left outside are the sense inverters, the OTA's offset and the
 *   divider's ratio.
-* Timing budget: about 80 ps from inp/inn to the outputs (no loop of the PLL sees it); the correction settles
+* Timing budget: about 140 ps from inp/inn to the outputs at tt (no loop of the PLL sees it); the correction settles
 * in about 10 to 15 ns from a start near its operating point; vc's ripple is at the clock's own rate (a fixed
-* edge shift each cycle, not jitter). Power: about 0.25 mW of bias (OTAs, divider, bias leg) beside the two
-* drivers' 100 fF.
+* edge shift each cycle, not jitter). Power: 2.2 mW at tt and 3.12 GHz with 100 fF a side, of which about
+* 0.25 mW is the OTAs', the divider's and the bias leg's; 15 nA with en low.
 * en low: the bias leg and the vdd/2 divider are cut from the rails (no resistor across them, design review
 * R25), so the OTAs carry no current; the outputs follow the stopped converter (outp low, outn high).
 .subckt outdrv inp inn outp outn en vdd vss

@@ -20,7 +20,7 @@ pulling in, not of one held in lock; the RF chain starts from its operating poin
 design review R31 (the lock bench's, not repeated here).
 
 It prints, in mW over the window: p_bias_mw, p_pfd_mw, p_cp_int_mw, p_cp_prop_mw, p_vco_mw, p_vco_buf_mw,
-p_ilfd_mw, p_c2c_out_mw, p_c2c_div_mw, p_div_mw, p_sum_mw (their sum) and p_total_mw (vdd times the supply
+p_ilfd_mw, p_c2c_out_mw, p_outdrv_mw, p_c2c_div_mw, p_div_mw, p_sum_mw (their sum) and p_total_mw (vdd times the supply
 source's own current, which must agree with the sum within 1 %), and fb_mhz (the divider's mean output frequency
 over the window), band, ilfd_code, ip_code, wall_s. A run whose divider gives fewer than WINDOW_CYCLES - 1 fb
 rising edges in the window, a sum that disagrees with the total, or any ngspice failure exits non-zero with no
@@ -53,7 +53,8 @@ VINT_FRAC = 0.62                   # vint's start, a share of vdd (0.744 V at tt
 KICK = "PULSE(0 1m 5p 5p 5p 30p 1)"  # the lock bench's band-search kick across the VCO tank
 # the top's instances and the figure each one's supply current gives
 BLOCKS = {"xbias": "bias", "xpfd": "pfd", "xcpi": "cp_int", "xcpp": "cp_prop", "xvco": "vco", "xbuf": "vco_buf",
-          "xilfd": "ilfd", "xc2co": "c2c_out", "xc2cd": "c2c_div", "xdiv": "div"}
+          "xilfd": "ilfd", "xc2co": "c2c_out", "xoutdrv": "outdrv", "xc2cd": "c2c_div",
+          "xdiv": "div"}
 PASSIVE = {"xlvco", "xlilfd"}      # the coils: no supply pin
 
 

@@ -70,7 +70,7 @@ logic's outputs drive the macro's control ports; the macro's fb and j[7:0] clock
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V ± 5 % (1.14 to 1.26 V) | the PHY's analog supply; one supply for every block |
 | ref | in | CMOS, 0 to vdd; 195 to 205 MHz | the reference; benched from an ideal source with 20 ps edges (no reference driver is benched yet: design review R34 is open) |
-| outp, outn | out | CMOS, 0 to vdd, differential 3.2 GHz | the PHY; benched into 100 fF a side; duty cycle under mismatch: TBD(outbuf) |
+| outp, outn | out | CMOS, 0 to vdd, differential 3.2 GHz | the PHY; through the output driver (outdrv, a duty-cycle loop a side), benched into 100 fF a side; duty cycle 48.58 to 51.10 % over 30 mismatch samples at each corner, 3.12 and 3.28 GHz (outbuf bench, development run build/sim-obmm3); about 140 ps from the converter to the pin at tt; the duty loop settles within about 45 ns of en_div at ss_hot, before which the output may hold high |
 | fb | out | CMOS, 200 MHz at lock | the logic's fb_clk (and the PFD inside the macro) |
 | j0 .. j7 | out | CMOS, the divider's Johnson state | the logic's j[7:0] |
 | rst | in | CMOS, 1 holds the PFD in reset | the logic's pfd_rst |
@@ -169,7 +169,6 @@ Rows not met, said plainly:
   times from -40 to 105 °C). Until the repair (design review R22), a PHY that sees a large temperature swing after
   lock must expect LOL and re-run the bring-up.
 - **flow_setup**, **flow_hold**, **flow_drc**, **flow_lvs** (the logic's OpenROAD flow): TBD(flow).
-- **duty** (stretch, the outbuf bench): TBD(outbuf).
 
 Figures near their limit: ilfd_margin holds 43 to 48 MHz against 40 MHz, but the bench's direct step lies about
 50 MHz beyond each band edge, so the row cannot show more than about 50 MHz whatever the real margin (design
@@ -200,15 +199,16 @@ The logic (mystrobe_logic) is laid out by the project's OpenROAD flow on the kit
 
 ## 6. Power by block
 
-The whole transistor loop in lock at tt: **17.34 mW** (row power, limit 36 mW; the lock bench in CI's run of
-a9aeb5f, 40 reference cycles from near lock, the PHY's 100 fF a side on the outputs). The split by block comes
-from the power_split bench (benches/power_split.py: blocks/mystrobe_top.sp with each block's vdd behind its own
-ammeter, the loop released near lock on the band that the lock bench's search takes at the corner, with its joint
-table row and trim, averaged over 4 reference cycles), run by hand at each corner (`signoff sim
-signoff/mystrobe.toml power_split --corner C`, POWER_SPLIT_BAND=4 at ss_hot and 10 at ff_cold; run folders
-build/sim-power-sheet-tt, -ss_hot, -ff_cold, 94 to 101 s of one core each). Its totals are within 0.9 % of the lock
-bench's whole-loop power at each corner (17.34 mW at tt in CI; 15.49 and 19.32 mW at ss_hot and ff_cold in the
-development runs build/sim-lock-r23c-ss_hot and -ff_cold that the README names).
+The whole transistor loop in lock at tt: **18.75 mW** with the output driver (row power, limit 36 mW; the lock
+bench's development run build/sim-lockob-tt on this tree, 40 reference cycles from near lock, the PHY's 100 fF a
+side on the outputs; 17.34 mW in CI's run of a9aeb5f, before the output driver; the final CI run's figure is in the
+row table above). The split by block comes from the power_split bench (benches/power_split.py:
+blocks/mystrobe_top.sp with each block's vdd behind its own ammeter, the loop released near lock on the band that
+the lock bench's search takes at the corner, with its joint table row and trim, averaged over 4 reference cycles
+after 10 ns of warm-up), run by hand at each corner (`signoff sim signoff/mystrobe.toml power_split --corner C`,
+POWER_SPLIT_BAND=4 at ss_hot and 10 at ff_cold; run folders build/sim-power-od-tt, -ss_hot, -ff_cold, 130 to 142 s
+of one core each). Without the output driver (the same bench on the tree before it, build/sim-power-sheet-*) its
+totals were within 0.9 % of the lock bench's whole-loop power at each corner.
 
 | Block | Cell | tt (mW) | ss_hot (mW) | ff_cold (mW) | Note |
 |---|---|---|---|---|---|
@@ -219,10 +219,11 @@ development runs build/sim-lock-r23c-ss_hot and -ff_cold that the README names).
 | VCO | vco | 3.804 | 3.701 | 4.070 | its tail and the bank's bias |
 | VCO buffer | vco_buf | 3.469 | 3.028 | 3.713 | CML into the ILFD's injection gates |
 | ILFD | ilfd | 2.494 | 2.349 | 2.689 | the drawn core's extraction |
-| Output converter | c2c (PHY) | 2.442 | 2.010 | 2.843 | 3.2 GHz rail to rail into 100 fF a side |
+| Output converter | c2c (PHY) | 1.567 | 1.282 | 1.875 | 3.2 GHz rail to rail into the output driver's input |
+| Output driver | outdrv | 1.928 | 0.477 | 2.603 | its duty-cycle loop had not settled in this run's window (it starts from the operating point; at ss_hot its output toggles only from about 30 ns after the start, a start-up run of the outbuf deck outside the tree); settled, the outbuf bench reads 2.230 / 1.742 / 2.640 mW at 3.12 GHz into 100 fF a side (development runs build/sim-obnom-tt, -ss_hot, -ff_cold) |
 | Divider's converter | c2c (divider) | 1.949 | 1.604 | 2.314 | into tspc_div16's clock (about 48 fF a side) |
 | Divider | tspc_div16 | 0.962 | 0.835 | 1.119 | |
-| **Total** | | **17.256** | **15.354** | **19.288** | band 7 / 4 / 10, fb 200.48 / 200.02 / 201.44 MHz over the window |
+| **Total** | | **18.308** | **15.104** | **20.922** | band 7 / 4 / 10, fb 200.48 / 200.02 / 201.44 MHz over the window; with the output driver settled about 18.6 / 16.4 / 21.0 mW |
 | Logic | mystrobe_logic (synthesised) | TBD(flow) | | | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
 
 The loop is released near lock but not settled in these runs (the RF chain starts from its operating point, not
@@ -238,7 +239,7 @@ release.
 | Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | 0.291 ps rms: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090, cp_prop 0.084, Rp 0.034, reference 0.033, PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps | noise bench, development run build/sim-noise8-tt (row jitter, limit 1.5 ps; stretch 1.2 ps) |
 | Reference (crystal oscillator) phase-noise profile assumed | a 200 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, -155 dBc/Hz at 100 kHz, a -160 dBc/Hz floor from 1 MHz | noise bench (model/noise.py's docstring) |
 | Supply-noise density assumed | 20 nV/√Hz, white from 10 kHz to 100 MHz, on vdd (0.090 ps of the total). The supply the PHY provides must hold it: at 328 nV/√Hz the total reaches 1.5 ps, at 260 nV/√Hz 1.2 ps. Pushing at tt: the VCO -271.6 MHz/V with ideal biases, 213 MHz/V at 10 kHz with vcm and ib_vco following vdd; the ILFD 0.50 rad/V of output phase | noise bench, build/sim-noise8-tt |
-| Output duty cycle under 30 mismatch samples (stretch, 48 to 52 %) | TBD(outbuf) | outbuf bench |
+| Output duty cycle under 30 mismatch samples (stretch, 48 to 52 %) | 48.80 to 50.84 % at tt, 48.58 to 50.87 % at ss_hot, 49.38 to 51.10 % at ff_cold, each side's time above vdd/2 and the differential, at 3.12 and 3.28 GHz into 100 fF a side; nominal 49.92 / 49.80 / 50.31 %. The drive is the ILFD tank's waveform at its least swing (the bench's stated constants from the div bench's band-15 runs); the tank's own mismatch is not in the samples | outbuf bench, development run build/sim-obmm3 (nominal: build/sim-obnom-tt, -ss_hot, -ff_cold) |
 
 The phase noise by source is plotted in section 13. The reference spur at the VCO is in the row table (ref_spur:
 -63.74 / -67.26 / -60.95 dBc in CI's run of a9aeb5f, limit -40 dBc, from the PFD and pump bench with the VCO's

@@ -18,7 +18,8 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
 ## 1. Features
 
 - Output: differential 3.2 GHz, rail-to-rail CMOS (outp, outn), from a divide-by-2 injection-locked divider
-  (ILFD) after a 6.4 GHz LC VCO; each side benched into 100 fF (the PHY's load).
+  (ILFD) after a 6.4 GHz LC VCO, through a CML-to-CMOS converter and an output driver whose duty-cycle loop holds
+  each side at 50 %; each side benched into 100 fF (the PHY's load).
 - Reference: 200 MHz nominal; the logic's trim is set for 195 to 205 MHz in five steps (REF register); N = 32
   (ILFD ÷2, then a TSPC ÷16), integer-N, fixed.
 - Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 10 pF) and proportional pump (0.5 mA × trim
@@ -47,8 +48,8 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
  ref -------->| PFD |--+--->| cp_int  |------+                                      | (ILFD tracks)
  200 MHz  +-->+-----+  |    +---------+      v                                      v
           |            |    +---------+vprop+---------+ 6.4 GHz +-------+ AC  +----------+ 3.2 GHz +-----+
-          |            +--->| cp_prop |---->|   vco   |-------->|vco_buf|---->|   ilfd   |---+---->| c2c |--> outp/outn
-          |                 +---------+     | 4b MIM  |         +-------+ inj +----------+   |     +-----+    (PHY)
+          |            +--->| cp_prop |---->|   vco   |-------->|vco_buf|---->|   ilfd   |---+---->| c2c |--> outdrv --> outp/outn
+          |                 +---------+     | 4b MIM  |         +-------+ inj +----------+   |     +-----+  (duty loop)  (PHY)
           |                                 +---------+ coil_vco              coil_ilfd      |     +-----+   +------------+
           | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
           +--------------------------------------------------------------------------------------------------|  Johnson   |
@@ -236,7 +237,7 @@ release.
 
 | Figure | Value | Source |
 |---|---|---|
-| Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | 0.291 ps rms: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090, cp_prop 0.084, Rp 0.034, reference 0.033, PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps | noise bench, development run build/sim-noise8-tt (row jitter, limit 1.5 ps; stretch 1.2 ps) |
+| Integrated random jitter of the 3.2 GHz output, 10 kHz to 100 MHz, tt (an estimate from the model) | 0.291 ps rms: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090, cp_prop 0.084, Rp 0.034, reference 0.033, PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps; the output driver's own noise (three inverters after the converter) is not in the budget | noise bench, development run build/sim-noise8-tt (row jitter, limit 1.5 ps; stretch 1.2 ps) |
 | Reference (crystal oscillator) phase-noise profile assumed | a 200 MHz crystal oscillator: -140 dBc/Hz at 10 kHz, -155 dBc/Hz at 100 kHz, a -160 dBc/Hz floor from 1 MHz | noise bench (model/noise.py's docstring) |
 | Supply-noise density assumed | 20 nV/√Hz, white from 10 kHz to 100 MHz, on vdd (0.090 ps of the total). The supply the PHY provides must hold it: at 328 nV/√Hz the total reaches 1.5 ps, at 260 nV/√Hz 1.2 ps. Pushing at tt: the VCO -271.6 MHz/V with ideal biases, 213 MHz/V at 10 kHz with vcm and ib_vco following vdd; the ILFD 0.50 rad/V of output phase | noise bench, build/sim-noise8-tt |
 | Output duty cycle under 30 mismatch samples (stretch, 48 to 52 %) | 48.80 to 50.84 % at tt, 48.58 to 50.87 % at ss_hot, 49.38 to 51.10 % at ff_cold, each side's time above vdd/2 and the differential, at 3.12 and 3.28 GHz into 100 fF a side; nominal 49.92 / 49.80 / 50.31 %. The drive is the ILFD tank's waveform at its least swing (the bench's stated constants from the div bench's band-15 runs); the tank's own mismatch is not in the samples | outbuf bench, development run build/sim-obmm3 (nominal: build/sim-obnom-tt, -ss_hot, -ff_cold) |

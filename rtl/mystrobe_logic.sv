@@ -105,7 +105,7 @@ module mystrobe_logic (
   logic       fb_moved;
   mystrobe_phase u_phase (
     .ref_clk(ref_clk), .rst_n(rst_ref_n), .j(j), .gr(gr), .gf(gf),
-    .state(ph_state), .p(ph_p), .dp(ph_dp), .moved(fb_moved)
+    .state(ph_state), .p_out(ph_p), .dp(ph_dp), .moved(fb_moved)
   );
 
   logic               m_start, m_abort, m_done;
@@ -519,8 +519,10 @@ module mystrobe_logic (
   end
 
   // ---------------------------------------------------------------- read port (registered)
+  // STATUS.LOCK is the pin's value as the ref domain sees it: the lock flop cleared by the synchronised
+  // lost, so no fb-domain flop reaches rdata unsynchronised (the pin itself clears with no ref edge)
   logic [15:0] status;
-  assign status = {4'd0, state, busy, f_reg, f_reflost, f_nofb, f_lockerr, f_band, f_lol, lock};
+  assign status = {4'd0, state, busy, f_reg, f_reflost, f_nofb, f_lockerr, f_band, f_lol, lock_q & ~wd_lost_s};
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) rdata <= '0;

@@ -1,5 +1,5 @@
 // mystrobe_meas: one frequency measurement. On start it waits `settle` ref cycles (the VCO, the vint
-// tie and the sampler's 3-cycle pipeline settle), then sums dp over W ref cycles. At the VCO's target
+// tie and the sampler's 4-cycle pipeline settle), then sums dp over W ref cycles. At the VCO's target
 // (fb = ref) the sum is 16 W; off = sum - 16 W is the offset in 1/16 fb steps: one count is
 // 2 fref / W at the VCO (400 MHz / W at 200 MHz; 6.25 MHz at W = 64), positive when the VCO is fast.
 module mystrobe_meas (

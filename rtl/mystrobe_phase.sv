@@ -6,6 +6,8 @@
 // ref node, so the sampling instant is the PFD's (case 3); only the stages after them see the logic's
 // clock tree. Stages 1 and 2: two-flop synchronisers. A Johnson ring moves one bit a state and a Gray
 // count one bit an edge, so a metastable first flop costs at most one count or the old count.
+// Stage 3: the phase decoded from stage 2 (p, below) and its step dp are registered, so the decode and
+// the step fit one ref cycle on their own and the measurement and the lock detector start from flops.
 //
 // Johnson state s (fb = not j7): s = popcount(j) for j7 = 0 (states 0..7, fb high) and
 // s = 16 - popcount(j) for j7 = 1 (states 8..15, fb low). fb rises at 15 -> 0, falls at 7 -> 8.
@@ -24,14 +26,15 @@ module mystrobe_phase (
   input  logic [7:0] j,
   input  logic [2:0] gr,          // fb domain, Gray
   input  logic [2:0] gf,          // fb domain, Gray
-  output logic [3:0] state,       // sampled Johnson state (3 ref cycles old)
-  output logic [6:0] p,           // phase {n, state}
-  output logic [6:0] dp,          // p - previous p, modulo 128
-  output logic       moved        // either Gray count changed since the previous ref cycle
+  output logic [3:0] state,       // sampled Johnson state (4 ref cycles old: stages 0 to 3)
+  output logic [6:0] p_out,       // phase {n, state}, as state
+  output logic [6:0] dp,          // p_out - the p_out before it, modulo 128
+  output logic       moved        // either Gray count changed between the two samples behind dp
 );
   logic [7:0] js0, js2;
   logic [2:0] grs0, gfs0, grs2, gfs2, grs3, gfs3;
-  logic [6:0] p_prev;
+  logic [3:0] s;                  // Johnson state decoded from stage 2
+  logic [6:0] p;                  // phase {n, s} decoded from stage 2 (3 ref cycles old)
 
   // Stage 0: the sampling flops (beside the divider in the chip).
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -60,24 +63,28 @@ module mystrobe_phase (
   always_comb begin
     ones = 4'd0;
     for (int i = 0; i < 8; i++) ones = ones + {3'd0, js2[i]};
-    state = js2[7] ? 4'(5'd16 - {1'b0, ones}) : ones;
-    if (state >= 4'd4 && state <= 4'd11) n = gray2bin(grs2);
-    else if (state <= 4'd3)               n = gray2bin(gfs2);
-    else                                  n = gray2bin(gfs2) - 3'd1;
-    p  = {n, state};
-    dp = p - p_prev;
+    s = js2[7] ? 4'(5'd16 - {1'b0, ones}) : ones;
+    if (s >= 4'd4 && s <= 4'd11) n = gray2bin(grs2);
+    else if (s <= 4'd3)          n = gray2bin(gfs2);
+    else                         n = gray2bin(gfs2) - 3'd1;
+    p = {n, s};
   end
 
+  // Stage 3.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      p_prev <= '0;
-      grs3   <= '0;
-      gfs3   <= '0;
+      p_out <= '0;
+      dp    <= '0;
+      grs3  <= '0;
+      gfs3  <= '0;
+      moved <= 1'b0;
     end else begin
-      p_prev <= p;
-      grs3   <= grs2;
-      gfs3   <= gfs2;
+      p_out <= p;
+      dp    <= p - p_out;
+      grs3  <= grs2;
+      gfs3  <= gfs2;
+      moved <= (grs3 != grs2) || (gfs3 != gfs2);
     end
   end
-  assign moved = (grs3 != grs2) || (gfs3 != gfs2);
+  assign state = p_out[3:0];
 endmodule

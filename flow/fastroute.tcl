@@ -1,0 +1,3 @@
+# Global routing: Metal2..Metal5 with a layer adjustment of 0.3 (signoff help closing, ihp-sg13g2).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

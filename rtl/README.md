@@ -41,7 +41,7 @@ model's d_cosim harness) by default and on Icarus with `--sim icarus`.
 |---|---|---|---|
 | 0x00 | ID | RO | 0x6D01 ('m', revision 1) |
 | 0x01 | CTRL | WO, reads 0 | [0] START: re-run the sequencer; [1] STOP: everything off, loop open, divider held, state IDLE |
-| 0x02 | STATUS | RO / W1C | [0] LOCK (live, the pin), [1] LOL, [2] BAND_ERR, [3] LOCK_ERR, [4] NOFB_ERR, [5] REF_LOST, [6] REG_ERR (sticky, write 1 to clear), [7] BUSY (live), [11:8] STATE (live), [15:12] 0 |
+| 0x02 | STATUS | RO / W1C | [0] LOCK (live: the pin as the ref domain sees it, the watchdog's lost through its synchroniser), [1] LOL, [2] BAND_ERR, [3] LOCK_ERR, [4] NOFB_ERR, [5] REF_LOST, [6] REG_ERR (sticky, write 1 to clear), [7] BUSY (live), [11:8] STATE (live), [15:12] 0 |
 | 0x03 | REF | RW | [2:0] ref_code 0..4 = 195, 197.5, 200, 202.5, 205 MHz (2) |
 | 0x04 | BAND | RO | [3:0] the band whose row drives the outputs; after the search, the chosen band |
 | 0x05 | TRIM | RO | [3:0] the applied ip_code |

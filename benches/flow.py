@@ -5,24 +5,28 @@
 Steps, each in its own folder under the run's work folder ($SIGNOFF_DIR, else build/flow/):
   orfs/   `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=orfs NUM_CORES=1 finish`: synthesis of
           the same rtl/*.sv files the logic bench builds (Yosys with its slang front end), floorplan,
-          placement, clock tree, timing repair at the slow and fast corners, routing, filler cells and
-          the platform's metal fill, RCX extraction (6_final.spef), 6_final.gds.
+          placement, clock tree, timing repair at the slow and fast corners, routing, filler cells, metal
+          fill (flow/fill.json), RCX extraction (6_final.spef), 6_final.gds.
   sta.log `openroad flow/final_sta.tcl` on 6_final.odb with 6_final.spef and the committed SDC read again
           with the tree built: worst setup slack at the slow corner (1.08 V, 125 C), worst hold slack at
-          the fast corner (1.32 V, -40 C), cell count, die area, power at slow; it writes the block's CDL.
-  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode on 6_final.gds with its main deck
-          as shipped (FEOL, BEOL, density, off-grid, angle, recommended and the extra rules) plus its
-          antenna rules: the whole deck that bears on a routed digital block. The deck's other switches
-          (--precheck_drc, --no_*) only leave rules out. Errors are the items of its .lyrdb.
-  lvs/    the kit's run_lvs.py (libs.tech/klayout/tech/lvs) in deep mode: 6_final.gds against the CDL of
-          the flow's own netlist (6_final.v with the kit's standard-cell CDL). ORFS's own `make lvs`
-          fails as installed. Errors are the unmatched nets, devices, pins and subcircuits of the .lvsdb
-          cross-reference, read with the klayout module; it must agree with the log's verdict.
+          the fast corner (1.32 V, -40 C), cell count, cell and die area, power at slow; it writes the
+          block's CDL. (The dummy fill is floating and not in the extraction.)
+  fill/   flow/kit_fill.py: the kit's own Activ and GatPoly fill script on 6_final.gds; the result,
+          mystrobe_logic.gds, is the flow's final GDS, the one DRC and LVS read.
+  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode with its main deck as shipped
+          (FEOL, BEOL, density, off-grid, angle, recommended rules), its extra rules (sg13g2_maximal) and
+          its antenna rules: the whole deck that bears on a routed digital block; its other switches
+          (--precheck_drc, --no_*) only leave rules out. Errors are the items of its merged report
+          (*_full.lyrdb); its exit code (1 for violations) must agree.
+  lvs/    the kit's run_lvs.py (libs.tech/klayout/tech/lvs) in deep mode: the final GDS against the CDL of
+          the flow's own netlist (OpenROAD's write_cdl with the kit's standard-cell CDL). ORFS's own `make
+          lvs` fails as installed. Errors are the unmatched nets, devices, pins and subcircuits of the
+          .lvsdb cross-reference, read with the klayout module; they must agree with the log's verdict.
 
 Prints `name = number`:
     setup_slack_ns   worst setup slack at slow (ns)          drc_errors   the kit's DRC items
     hold_slack_ns    worst hold slack at fast (ns)           lvs_errors   the kit's LVS mismatches
-    cells, cell_area_um2, die_area_um2, power_mw, drv_violations, lvs_matched_cells, and each step's wall time (*_s)
+    cells, cell_area_um2, die_area_um2, power_mw, drv_violations, lvs_matched_cells, each step's wall time (*_s)
 Exits non-zero when a step fails or a report is missing, empty or can't be read: never a zero by default.
 
   --threads N   ORFS and OpenROAD threads (default 1, as signoff counts a bench as one core)
@@ -201,17 +205,28 @@ def orfs(work, threads, keep):
 
 
 def sta(work, results, threads):
-    flow_home = os.environ["FLOW_HOME"]
+    kit_cells()
     env = dict(os.environ, RESULTS=str(results), MYSTROBE_SDC=str(FLOW / "mystrobe_logic.sdc"),
-               PLATFORM_DIR=str(Path(flow_home) / "platforms" / PLATFORM), CDL_OUT=str(work / f"{DESIGN}.cdl"))
+               CDL_OUT=str(work / f"{DESIGN}.cdl"))
     log = work / "sta.log"
     run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", str(threads), str(FLOW / "final_sta.tcl")],
         log, env=env)
     figs = parse_sta(log.read_text(errors="replace"))
-    cdl = work / f"{DESIGN}.cdl"
-    if not cdl.is_file() or not re.search(rf"^\.SUBCKT\s+{DESIGN}\b", cdl.read_text(errors="replace"), re.I | re.M):
-        raise BenchError(f"no CDL netlist of {DESIGN} ({cdl})")
+    block = work / f"{DESIGN}.cdl"
+    text = block.read_text(errors="replace") if block.is_file() else ""
+    if not re.search(rf"^\.SUBCKT\s+{DESIGN}\b", text, re.I | re.M):
+        raise BenchError(f"no CDL netlist of {DESIGN} ({block})")
+    # the block's netlist with the kit's standard cells (the GDS's cells are the kit's)
+    cdl = work / f"{DESIGN}_lvs.cdl"
+    cdl.write_text(text + "\n" + (kit_cells() / "cdl" / "sg13g2_stdcell.cdl").read_text())
     return figs, cdl
+
+
+def kit_cells():
+    cells = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+    if not os.environ.get("PDK_ROOT") or not (cells / "cdl" / "sg13g2_stdcell.cdl").is_file():
+        raise BenchError("the kit's standard cells are not under $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell")
+    return cells
 
 
 def kit_tech():
@@ -222,22 +237,70 @@ def kit_tech():
     return tech
 
 
+DRC_TABLES = ("Antenna", "Density", "Sg13g2_maximal")
+
+
+def drc_result(rundir, log_text, exit_code):
+    """The kit's DRC outcome: {rule: items} from its merged report (*_full.lyrdb). The run must have ended
+    (its 'Total DRC Run time' line), run the main deck and each table of DRC_TABLES, and its exit code (0
+    clean, 1 violations) must agree with the count."""
+    if "Total DRC Run time" not in log_text:
+        raise BenchError("the kit's DRC did not end (no 'Total DRC Run time' line)")
+    if "main checks" not in log_text:
+        raise BenchError("the kit's DRC did not run its main deck")
+    for t in DRC_TABLES:
+        if f"Completed running {t} checks" not in log_text:
+            raise BenchError(f"the kit's DRC did not complete its {t} checks")
+    dbs = sorted(Path(rundir).glob("*_full.lyrdb"))
+    if len(dbs) != 1:
+        raise BenchError(f"the kit's DRC left {len(dbs)} merged reports (*_full.lyrdb) in {rundir}")
+    counts = parse_lyrdb(dbs[0])
+    if exit_code not in (0, 1) or (exit_code == 1) != (sum(counts.values()) > 0):
+        raise BenchError(f"the kit's DRC exited {exit_code} with {sum(counts.values())} items in its report")
+    return counts, dbs[0].name
+
+
 def drc(work, gds, threads):
     tech = kit_tech()
     rundir = work / "drc"
     if rundir.exists():
         shutil.rmtree(rundir)
-    run([sys.executable, str(tech / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={DESIGN}",
-         f"--run_dir={rundir}", "--run_mode=deep", "--mp=1", f"--density_thr={threads}", "--antenna"],
-        work / "drc.log")
-    dbs = sorted(rundir.glob("*.lyrdb"))
-    if not dbs:
-        raise BenchError(f"the kit's DRC wrote no .lyrdb ({rundir})")
-    counts = {}
-    for db in dbs:
-        for cat, n in parse_lyrdb(db).items():
-            counts[cat] = counts.get(cat, 0) + n
-    return counts, [d.name for d in dbs]
+    log = work / "drc.log"
+    # exit 1 means violations: the report and the log decide
+    with open(log, "w") as out:
+        try:
+            r = subprocess.run([sys.executable, str(tech / "drc" / "run_drc.py"), f"--path={gds}",
+                                f"--topcell={DESIGN}", f"--run_dir={rundir}", "--run_mode=deep", "--mp=1",
+                                f"--density_thr={threads}", "--antenna"],
+                               stdout=out, stderr=subprocess.STDOUT, timeout=CHECK_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"the kit's DRC did not end within {CHECK_TIMEOUT_S} s")
+    return drc_result(rundir, log.read_text(errors="replace"), r.returncode)
+
+
+def fill(work, results):
+    """The flow's final GDS: ORFS's (metal fill in) with the kit's Activ and GatPoly fill merged."""
+    gds = work / f"{DESIGN}.gds"
+    run([sys.executable, str(FLOW / "kit_fill.py"), str(results / "6_final.gds"), str(gds), str(work / "fill")],
+        work / "fill.log")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise BenchError(f"the fill step left no {gds}")
+    return gds
+
+
+def lvs_result(rundir, stem):
+    """The kit's LVS outcome in rundir for layout STEM: (errors, matched cells, details). The database's
+    count must agree with the verdict of the layout's log (STEM.log); either missing or unread fails."""
+    rundir = Path(rundir)
+    log = rundir / f"{stem}.log"
+    if not log.is_file():
+        raise BenchError(f"the kit's LVS wrote no log {log}")
+    match = lvs_verdict(log.read_text(errors="replace"))
+    errors, matched, details = parse_lvsdb(rundir / f"{stem}.lvsdb")
+    if match != (errors == 0):
+        raise BenchError(f"the LVS log says {'match' if match else 'no match'} and the database counts "
+                         f"{errors} mismatches")
+    return errors, matched, details
 
 
 def lvs(work, gds, cdl):
@@ -245,28 +308,10 @@ def lvs(work, gds, cdl):
     rundir = work / "lvs"
     if rundir.exists():
         shutil.rmtree(rundir)
-    log = work / "lvs.log"
-    try:
-        run([sys.executable, str(tech / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
-             f"--topcell={DESIGN}", f"--run_dir={rundir}", "--run_mode=deep"], log)
-        exited = 0
-    except BenchError as e:
-        # the kit's script exits non-zero on a mismatch too: the database and the log decide
-        exited = str(e)
-    dbs = sorted(rundir.glob("*.lvsdb"))
-    logs = [p for p in rundir.glob("*.log") if "Netlists" in p.read_text(errors="replace")]
-    if not dbs:
-        raise BenchError(f"the kit's LVS wrote no .lvsdb ({rundir}){'; ' + exited if exited else ''}")
-    if len(logs) != 1:
-        raise BenchError(f"the kit's LVS log with its verdict was not found ({rundir})")
-    match = lvs_verdict(logs[0].read_text(errors="replace"))
-    errors, matched, details = parse_lvsdb(dbs[0])
-    if match != (errors == 0):
-        raise BenchError(f"the LVS log says {'match' if match else 'no match'} and the database counts "
-                         f"{errors} mismatches")
-    if exited and match:
-        raise BenchError(f"the kit's LVS exited with an error although it matched: {exited}")
-    return errors, matched, details
+    # the kit's script exits 0 on a mismatch too: its database and its log decide
+    run([sys.executable, str(tech / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+         f"--topcell={DESIGN}", f"--run_dir={rundir}", "--run_mode=deep"], work / "lvs.log")
+    return lvs_result(rundir, Path(gds).name.split(".")[0])
 
 
 def main():
@@ -283,22 +328,24 @@ def main():
         t1 = time.time()
         figs, cdl = sta(work, results, args.threads)
         t2 = time.time()
-        gds = results / "6_final.gds"
-        drc_counts, drc_dbs = drc(work, gds, args.threads)
+        gds = fill(work, results)
+        t2f = time.time()
+        drc_counts, drc_db = drc(work, gds, args.threads)
         t3 = time.time()
         lvs_errors, lvs_matched, lvs_details = lvs(work, gds, cdl)
         t4 = time.time()
     except BenchError as e:
         fail(str(e))
 
-    print(f"DRC reports: {', '.join(drc_dbs)}")
+    print(f"DRC report: {drc_db}")
     for cat, n in sorted(drc_counts.items()):
         print(f"  DRC {cat}: {n}")
     for d in lvs_details:
         print(f"  LVS {d}")
     print(f"orfs_s = {t1 - t0:.0f}")
     print(f"sta_s = {t2 - t1:.0f}")
-    print(f"drc_s = {t3 - t2:.0f}")
+    print(f"fill_s = {t2f - t2:.0f}")
+    print(f"drc_s = {t3 - t2f:.0f}")
     print(f"lvs_s = {t4 - t3:.0f}")
     print(f"cells = {figs['cells']:.0f}")
     print(f"cell_area_um2 = {figs['cell_area_um2']:.1f}")

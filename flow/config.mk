@@ -29,10 +29,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Floorplan: a square core at about 45 % cell area.
-export CORE_UTILIZATION = 45
+# Floorplan: a square core at 60 % cell area, dense enough that the cells' own Activ and Metal1 with the
+# fill reach the kit's minimum densities (35 %) over the block.
+export CORE_UTILIZATION = 60
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.70
 
 # The kit's tracks on the cells' grid (closing): pitches 0.48 x, 0.42 y on Metal1..Metal5, and a
 # global-routing layer adjustment of 0.3.
@@ -50,7 +51,13 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# Filler without decaps, placed before detailed routing (closing), then the platform's metal fill
-# (fill.json) on the routed block, so the kit's density rules hold on the final GDS.
+# Filler without decaps, placed before detailed routing (closing). Metal fill by ORFS's density_fill with
+# the project's flow/fill.json: the platform's shapes and spacings leave Metal2 and Metal3 near 17 %
+# against the kit's 35 % minimum, so Metal1..Metal3 take 1 to 5 um squares at 0.45 um (the kit's filler
+# rules: width 1..5 um, 0.42 um to fill and to metal), Metal4 and Metal5 at 1.0 to 1.2 um (their routing
+# already covers more; the maximum is 60 %). Activ and GatPoly are filled after the flow by the kit's own
+# script (flow/kit_fill.py): ORFS's technology has no Activ layer.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
+# the platform sets FILL_CONFIG after this file is read: override it
+override export FILL_CONFIG = $(FLOW_DIR)/fill.json

@@ -2,6 +2,7 @@
 tests/cases/flow/: each must give its figure from a good report and refuse a missing, garbled or empty one,
 so that the bench never prints a zero it did not read. The flow itself is not run here (bench `flow`)."""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -65,3 +66,69 @@ def test_lvsdb_refused(tmp_path):
     (tmp_path / "garbled.lvsdb").write_text("#%lvsdb-klayout\nJ(\n not a database\n")
     with pytest.raises(flow.BenchError):
         flow.parse_lvsdb(tmp_path / "garbled.lvsdb")
+
+
+# The two LVS cases are the kit's run_lvs.py on its own sg13g2_inv_1 (layout from the platform's GDS): against
+# that cell's CDL (a match), and against a CDL with its two transistors rewired (a mismatch). Each folder keeps
+# the database and the verdict line of the run's log.
+def test_lvs_match_case():
+    errors, matched, details = flow.lvs_result(CASES / "lvs_match", "inv")
+    assert errors == 0 and details == []
+
+
+def test_lvs_mismatch_case():
+    errors, _, details = flow.lvs_result(CASES / "lvs_mismatch", "inv")
+    assert errors > 0
+    assert any("Mismatch" in d or "NoMatch" in d for d in details)
+
+
+def test_lvs_log_and_database_must_agree(tmp_path):
+    shutil.copy(CASES / "lvs_mismatch" / "inv.lvsdb", tmp_path / "inv.lvsdb")
+    shutil.copy(CASES / "lvs_match" / "inv.log", tmp_path / "inv.log")
+    with pytest.raises(flow.BenchError):
+        flow.lvs_result(tmp_path, "inv")
+
+
+def test_lvs_without_log(tmp_path):
+    shutil.copy(CASES / "lvs_match" / "inv.lvsdb", tmp_path / "inv.lvsdb")
+    with pytest.raises(flow.BenchError):
+        flow.lvs_result(tmp_path, "inv")
+
+
+# The kit's DRC run: drc_violations.log holds the lines of a real run_drc.py log that the reader needs (a run
+# with six density violations), drc_clean.log the same without its error lines.
+def drc_folder(tmp_path, lyrdb):
+    shutil.copy(CASES / lyrdb, tmp_path / "6_final_mystrobe_logic_full.lyrdb")
+    return tmp_path
+
+
+def test_drc_result_clean(tmp_path):
+    counts, name = flow.drc_result(drc_folder(tmp_path, "drc_clean.lyrdb"),
+                                   (CASES / "drc_clean.log").read_text(), 0)
+    assert counts == {} and name.endswith("_full.lyrdb")
+
+
+def test_drc_result_violations(tmp_path):
+    counts, _ = flow.drc_result(drc_folder(tmp_path, "drc_two_items.lyrdb"),
+                                (CASES / "drc_violations.log").read_text(), 1)
+    assert sum(counts.values()) == 3
+
+
+@pytest.mark.parametrize("lyrdb,code", [("drc_two_items.lyrdb", 0), ("drc_clean.lyrdb", 1),
+                                        ("drc_clean.lyrdb", 2)])
+def test_drc_exit_code_must_agree(tmp_path, lyrdb, code):
+    with pytest.raises(flow.BenchError):
+        flow.drc_result(drc_folder(tmp_path, lyrdb), (CASES / "drc_clean.log").read_text(), code)
+
+
+@pytest.mark.parametrize("drop", ["Total DRC Run time", "main checks", "Completed running Antenna",
+                                  "Completed running Density", "Completed running Sg13g2_maximal"])
+def test_drc_incomplete_run(tmp_path, drop):
+    log = "\n".join(l for l in (CASES / "drc_clean.log").read_text().splitlines() if drop not in l)
+    with pytest.raises(flow.BenchError):
+        flow.drc_result(drc_folder(tmp_path, "drc_clean.lyrdb"), log, 0)
+
+
+def test_drc_without_report(tmp_path):
+    with pytest.raises(flow.BenchError):
+        flow.drc_result(tmp_path, (CASES / "drc_clean.log").read_text(), 0)

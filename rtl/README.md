@@ -103,7 +103,10 @@ flop is already low when lost falls. In IDLE, BIAS, RF and ERROR only REF_LOST i
 ## Frequency measurement (R10; second review, cases 1 and 3)
 
 j[7:0] and the two Gray counts are taken by the first flops of mystrobe_phase on ref_clk (beside the
-divider, on the PFD's ref node in the chip), then by two-flop synchronisers. The Johnson state s (0..15,
+divider, on the PFD's ref node in the chip), then by two-flop synchronisers; the phase decoded from the
+synchronisers' outputs and its step from one ref cycle to the next are registered once more (stage 3), so the
+state, the phase and the step that the measurement and the lock detector read are 4 ref cycles old. The
+Johnson state s (0..15,
 fb = not j7, fb rises at 15 -> 0 and falls at 7 -> 8) selects the Gray count that is not moving: the
 rising-edge count for s = 4..11, the falling-edge count for s = 0..3 (equal there) and for s = 12..15
 (minus one there). The phase p = {n, s} (7 bits) is differenced from one ref cycle to the next, modulo

@@ -22,18 +22,24 @@ export MYSTROBE_SDC = $(FLOW_DIR)/mystrobe_logic.sdc
 # yosys-abc's target: the faster clock (fb_clk, 4.5 ns)
 export ABC_CLOCK_PERIOD_IN_PS = 4500
 
-# Two corners, each repaired (closing): setup judged at slow, hold at fast.
+# Two corners, each repaired (closing): setup judged at slow, hold at fast, on the kit's own Liberty
+# (libs.ref/sg13g2_stdcell: a later revision than the platform's copy, and slower).
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES      = $(TYP_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Floorplan: a square core at 60 % cell area, dense enough that the cells' own Activ and Metal1 with the
-# fill reach the kit's minimum densities (35 %) over the block.
-export CORE_UTILIZATION = 60
+# Floorplan: a square core at 55 % cell area inside a 45 um margin. The kit's minimum densities (35 % of
+# Activ and of each of Metal1..Metal5) hold over the block only with the margin's fill: the rows' own
+# Activ is about 32 to 37 % and their Metal2 and Metal3 (routing and what fill fits between) 12 to 17 %.
+export CORE_UTILIZATION = 55
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.70
+export CORE_MARGIN = 45
+export PLACE_DENSITY = 0.65
 
 # The kit's tracks on the cells' grid (closing): pitches 0.48 x, 0.42 y on Metal1..Metal5, and a
 # global-routing layer adjustment of 0.3.

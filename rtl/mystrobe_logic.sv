@@ -126,9 +126,13 @@ module mystrobe_logic (
   logic [13:0] table_q [16];
 
   state_t state;
-  logic   busy;
-  assign busy = (state == ST_BIAS) || (state == ST_RF) || (state == ST_SEARCH) ||
-                (state == ST_CLOSE) || (state == ST_LOCKDET);
+  logic   seq_busy, busy;
+  logic   start_q, stop_q;     // a CTRL.START / CTRL.STOP accepted at the last ref edge, acted on at this one
+  assign seq_busy = (state == ST_BIAS) || (state == ST_RF) || (state == ST_SEARCH) ||
+                    (state == ST_CLOSE) || (state == ST_LOCKDET);
+  // busy as the bus sees it (STATUS.BUSY and the refusals): an accepted START counts as busy and an
+  // accepted STOP as idle from the edge that takes the write, one edge before the sequencer acts on them
+  assign busy = (seq_busy || start_q) && !stop_q;
 
   // sticky flags
   logic f_lol, f_band, f_lockerr, f_nofb, f_reflost, f_reg;
@@ -138,27 +142,32 @@ module mystrobe_logic (
   // A write is accepted (wr_ok) or refused (wr_bad: ignored, REG_ERR set); a refused write changes
   // nothing else. Refused: an address that does not exist, a read-only register, a reserved bit set,
   // a code out of range, CTRL.start (or start with stop) while busy, a configuration register
-  // (REF, SEARCH, LOCKCFG, TRIMTAB, TABLE) while busy.
+  // (REF, SEARCH, LOCKCFG, TRIMTAB, TABLE) while busy. Each register's strobe is decoded from its own
+  // address and value checks alone, so a write into one register does not wait on the others' checks
+  // (the bus's inputs arrive up to 1.0 ns into the ref cycle: flow/mystrobe_logic.sdc).
+  logic wr_ctrl, wr_status, wr_ref, wr_search, wr_lockcfg, wr_trim, wr_table;
   logic wr_ok, wr_bad;
   logic cmd_start, cmd_stop;
   always_comb begin
-    wr_ok  = 1'b0;
-    wr_bad = 1'b0;
-    if (we) begin
-      casez (addr)
-        A_CTRL:    wr_bad = (wdata[15:2] != '0) || (wdata[1] && wdata[0]) || (wdata[0] && busy);
-        A_STATUS:  wr_bad = (wdata[15:7] != '0) || wdata[0];
-        A_REF:     wr_bad = (wdata[15:3] != '0) || (wdata[2:0] > 3'd4) || busy;
-        A_SEARCH:  wr_bad = (wdata[15:10] != '0) || (wdata[7:0] < 8'd4) || busy;
-        A_LOCKCFG: wr_bad = (wdata[15:11] != '0) || (wdata[10:8] < 3'd2) || busy;
-        6'b01_0???: wr_bad = (addr[2:0] > 3'd4) || (wdata[15:4] != '0) || busy;   // TRIMTAB 0x10..0x14
-        6'b10_????: wr_bad = (wdata[15:14] != '0) || busy;                        // TABLE 0x20..0x2F
-        default:   wr_bad = 1'b1;   // read-only (ID, BAND, TRIM, MEAS, PHASE) or does not exist
-      endcase
-      wr_ok = !wr_bad;
-    end
-    cmd_start = wr_ok && (addr == A_CTRL) && wdata[0];
-    cmd_stop  = wr_ok && (addr == A_CTRL) && wdata[1];
+    wr_ctrl    = we && (addr == A_CTRL) && (wdata[15:2] == '0) && !(wdata[1] && wdata[0]) &&
+                 !(wdata[0] && busy);
+    wr_status  = we && (addr == A_STATUS) && (wdata[15:7] == '0) && !wdata[0];
+    wr_ref     = we && (addr == A_REF) && (wdata[15:3] == '0) && (wdata[2:0] <= 3'd4) && !busy;
+    wr_search  = we && (addr == A_SEARCH) && (wdata[15:10] == '0) && (wdata[7:0] >= 8'd4) && !busy;
+    wr_lockcfg = we && (addr == A_LOCKCFG) && (wdata[15:11] == '0) && (wdata[10:8] >= 3'd2) && !busy;
+    wr_trim    = we && (addr[5:3] == 3'b010) && (addr[2:0] <= 3'd4) && (wdata[15:4] == '0) && !busy;  // 0x10..0x14
+    wr_table   = we && (addr[5:4] == 2'b10) && (wdata[15:14] == '0) && !busy;                       // 0x20..0x2F
+    wr_ok      = wr_ctrl || wr_status || wr_ref || wr_search || wr_lockcfg || wr_trim || wr_table;
+    wr_bad     = we && !wr_ok;   // read-only (ID, BAND, TRIM, MEAS, PHASE), missing, or refused
+    cmd_start  = wr_ctrl && wdata[0];
+    cmd_stop   = wr_ctrl && wdata[1];
+  end
+
+  // CTRL's commands are registered: the sequencer acts on them at the ref edge after the one that takes
+  // the write, so the bus's decode and the sequencer's next state never share one ref cycle
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) {start_q, stop_q} <= 2'b00;
+    else            {start_q, stop_q} <= {cmd_start, cmd_stop};
   end
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -172,12 +181,12 @@ module mystrobe_logic (
       cfg_maxwin <= 3'd4;
       for (int i = 0; i < 5; i++)  trimtab[i] <= trim_reset(3'(i));
       for (int i = 0; i < 16; i++) table_q[i] <= 14'(table_reset(4'(i)));
-    end else if (wr_ok) begin
-      if (addr == A_REF)     cfg_ref <= wdata[2:0];
-      if (addr == A_SEARCH)  {cfg_wsel, cfg_settle} <= wdata[9:0];
-      if (addr == A_LOCKCFG) {cfg_maxwin, cfg_dtol, cfg_ptol, cfg_centre} <= wdata[10:0];
-      if (addr[5:4] == 2'b01) trimtab[addr[2:0]] <= wdata[3:0];
-      if (addr[5] == 1'b1)    table_q[addr[3:0]] <= wdata[13:0];
+    end else begin
+      if (wr_ref)     cfg_ref <= wdata[2:0];
+      if (wr_search)  {cfg_wsel, cfg_settle} <= wdata[9:0];
+      if (wr_lockcfg) {cfg_maxwin, cfg_dtol, cfg_ptol, cfg_centre} <= wdata[10:0];
+      if (wr_trim)    trimtab[addr[2:0]] <= wdata[3:0];
+      if (wr_table)   table_q[addr[3:0]] <= wdata[13:0];
     end
   end
 
@@ -187,7 +196,7 @@ module mystrobe_logic (
   logic [3:0]         band, code, trial;
   logic [1:0]         bitpos;
   logic               have_hi;
-  logic signed [15:0] hi_off, lo_off, meas_q;
+  logic signed [15:0] hi_off, lo_neg, meas_q;   // lo_neg: minus the last refused trial's offset
   logic [5:0]         nofb_cnt;
   logic [7:0]         win_cnt;
   logic [14:0]        win_sum;       // up to 256 x 127: no wrap, so no alias of a fast fb
@@ -243,7 +252,7 @@ module mystrobe_logic (
       bitpos    <= '0;
       have_hi   <= 1'b0;
       hi_off    <= '0;
-      lo_off    <= '0;
+      lo_neg    <= '0;
       meas_q    <= '0;
       nofb_cnt  <= '0;
       win_cnt   <= '0;
@@ -273,7 +282,7 @@ module mystrobe_logic (
 
       // sticky flags: a STATUS write clears those whose bit is 1 (W1C); a flag set below in the same
       // cycle stays set (the later assignment wins)
-      if (wr_ok && addr == A_STATUS) begin
+      if (wr_status) begin
         if (wdata[1]) f_lol     <= 1'b0;
         if (wdata[2]) f_band    <= 1'b0;
         if (wdata[3]) f_lockerr <= 1'b0;
@@ -294,7 +303,7 @@ module mystrobe_logic (
       else
         nofb_cnt <= '0;
 
-      if (cmd_stop) begin
+      if (stop_q) begin
         // CTRL.stop: everything off, loop open, divider held
         state     <= ST_IDLE;
         start_req <= 1'b0;
@@ -305,7 +314,7 @@ module mystrobe_logic (
         div_rstb_q <= 1'b0;
         tsel_q    <= 2'b00;
         {en_bias_q, en_rf_q, en_div_q, en_cp_q} <= '0;
-      end else if (cmd_start) begin
+      end else if (start_q) begin
         // CTRL.start (accepted only when not busy): re-run from the bias wait; enables already on stay on
         state     <= ST_BIAS;
         cnt       <= 7'(BIAS_CYCLES - 1);
@@ -389,7 +398,8 @@ module mystrobe_logic (
                     hi_off  <= m_off;
                     have_hi <= 1'b1;
                   end else begin
-                    lo_off  <= m_off;        // the last refused trial is code + 1
+                    lo_neg  <= -m_off;       // the last refused trial is code + 1 (negated here, so
+                                             // the choice below is one compare)
                   end
                   if (bitpos == 2'd0) sp <= SP_DECIDE;
                   else begin
@@ -417,7 +427,7 @@ module mystrobe_logic (
                   tsel_q  <= 2'b01;
                   m_start <= 1'b1;
                   sp      <= SP_R15_WAIT;
-                end else if (code == 4'd15 || hi_off <= -lo_off) begin
+                end else if (code == 4'd15 || hi_off <= lo_neg) begin
                   state <= ST_CLOSE;
                   band  <= code;
                 end else begin

@@ -28,6 +28,11 @@ model's d_cosim harness) by default and on Icarus with `--sim icarus`.
   register's value (as it was just before that edge) at that edge, so it is valid one clock-to-q after
   the first rising edge at which `re = 1` is sampled, and it holds until the next edge at which `re = 1` is
   sampled. `rdata` is 0 after reset. `we` and `re` together: the read returns the value before the write.
+- **CTRL**: START and STOP are accepted (or refused) at the edge that samples the write, like any write,
+  and the sequencer acts on them at the next ref_clk edge (a registered command, so the bus's decode and
+  the sequencer's next state never share one ref cycle). From the accepting edge on, STATUS.BUSY reads 1
+  after START and 0 after STOP, and the refusals of writes while busy follow that BUSY; STATUS.STATE
+  shows the new state from the edge after.
 - After reset: the ref domain leaves reset on the second ref_clk rising edge after `rst_n` rises (a
   reset synchroniser), so the bus takes accesses sampled from the third edge on.
 - Nothing moves without ref: the pins `lock` and `err` need no bus.

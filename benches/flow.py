@@ -11,8 +11,8 @@ Steps, each in its own folder under the run's work folder ($SIGNOFF_DIR, else bu
           with the tree built: worst setup slack at the slow corner (1.08 V, 125 C), worst hold slack at
           the fast corner (1.32 V, -40 C), cell count, cell and die area, power at slow; it writes the
           block's CDL. (The dummy fill is floating and not in the extraction.)
-  fill/   flow/kit_fill.py: the kit's own Activ and GatPoly fill script on 6_final.gds; the result,
-          mystrobe_logic.gds, is the flow's final GDS, the one DRC and LVS read.
+  fill/   flow/kit_fill.py: the kit's own fill scripts (Activ and GatPoly, Metal1..5, TopMetal1..2) on
+          6_final.gds; the result, mystrobe_logic.gds, is the flow's final GDS, the one DRC and LVS read.
   drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode with its main deck as shipped
           (FEOL, BEOL, density, off-grid, angle, recommended rules), its extra rules (sg13g2_maximal) and
           its antenna rules: the whole deck that bears on a routed digital block; its other switches
@@ -279,7 +279,7 @@ def drc(work, gds, threads):
 
 
 def fill(work, results):
-    """The flow's final GDS: ORFS's (metal fill in) with the kit's Activ and GatPoly fill merged."""
+    """The flow's final GDS: ORFS's (its metal fill in the core) with the kit's fill merged."""
     gds = work / f"{DESIGN}.gds"
     run([sys.executable, str(FLOW / "kit_fill.py"), str(results / "6_final.gds"), str(gds), str(work / "fill")],
         work / "fill.log")

@@ -33,12 +33,13 @@ export LIB_FILES      = $(TYP_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# Floorplan: a square core at 55 % cell area inside a 45 um margin. The kit's minimum densities (35 % of
-# Activ and of each of Metal1..Metal5) hold over the block only with the margin's fill: the rows' own
-# Activ is about 32 to 37 % and their Metal2 and Metal3 (routing and what fill fits between) 12 to 17 %.
+# Floorplan: a square core at 55 % cell area inside a 65 um margin. The kit's minimum densities (35 % of
+# Activ and of each of Metal1..Metal5 over the whole layout) hold for a block this small only with the
+# margin's fill: the rows with their own fill reach about 32 % Activ and 26 % Metal2, the margin with the
+# kit's fill about 46 % and 49 %. With a 45 um margin Metal2 read 34.9 %.
 export CORE_UTILIZATION = 55
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 45
+export CORE_MARGIN = 65
 export PLACE_DENSITY = 0.65
 
 # The kit's tracks on the cells' grid (closing): pitches 0.48 x, 0.42 y on Metal1..Metal5, and a
@@ -61,8 +62,9 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # the project's flow/fill.json: the platform's shapes and spacings leave Metal2 and Metal3 near 17 %
 # against the kit's 35 % minimum, so Metal1..Metal3 take 1 to 5 um squares at 0.45 um (the kit's filler
 # rules: width 1..5 um, 0.42 um to fill and to metal), Metal4 and Metal5 at 1.0 to 1.2 um (their routing
-# already covers more; the maximum is 60 %). Activ and GatPoly are filled after the flow by the kit's own
-# script (flow/kit_fill.py): ORFS's technology has no Activ layer.
+# already covers more; the maximum is 60 %). ORFS fills only the core; after the flow the kit's own fill
+# scripts (flow/kit_fill.py) fill Activ and GatPoly (ORFS's technology has no Activ layer) and the metals
+# wherever room is left, the margin above all.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 # the platform sets FILL_CONFIG after this file is read: override it

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""The kit's Activ and GatPoly fill on the routed block: the flow's last step before its final GDS.
+"""The kit's dummy fill on the routed block: the flow's last step before its final GDS.
 
-ORFS fills the metals (density_fill with flow/fill.json) but its technology has no Activ layer, so Activ and
-GatPoly are filled here by IHP's own script (libs.tech/klayout/tech/macros/sg13g2_filler_ActGatP.lym, one
-of those its scripts/filler.py runs). The kit's scripts fill the inside of the chip's seal ring
-(EdgeSeal.holes); a block has none, so each runs, as the kit wrote it, on a copy of the block framed by a
-temporary EdgeSeal ring whose inside is the block's outline. Only the fill it makes is merged into the
-block's GDS; the frame is not.
+ORFS fills the metals inside the core rows (density_fill with flow/fill.json); its technology has no Activ
+layer, and it leaves the core margin empty. IHP's own fill scripts (libs.tech/klayout/tech/macros/
+sg13g2_filler_{ActGatP,Metal,TopMetal}.lym, the ones its scripts/filler.py runs) then fill Activ and
+GatPoly, and the metals wherever ORFS's fill left room. The kit's scripts fill the inside of the chip's
+seal ring (EdgeSeal.holes); a block has none, so each runs, as the kit wrote it, on a copy of the block
+framed by a temporary EdgeSeal ring whose inside is the block's outline. Only the fill it makes is merged
+into the block's GDS; the frame is not.
 
     python3 flow/kit_fill.py IN.gds OUT.gds WORKDIR [--top mystrobe_logic] [--scripts ActGatP,Metal,TopMetal]
 
@@ -48,7 +49,7 @@ def main():
     ap.add_argument("gds_out")
     ap.add_argument("work")
     ap.add_argument("--top", default="mystrobe_logic")
-    ap.add_argument("--scripts", default="ActGatP", help="comma-separated, of " + ", ".join(SCRIPTS))
+    ap.add_argument("--scripts", default=",".join(SCRIPTS), help="comma-separated, of " + ", ".join(SCRIPTS))
     args = ap.parse_args()
     scripts = args.scripts.split(",")
     if not scripts or any(s not in SCRIPTS for s in scripts):

@@ -132,3 +132,30 @@ def test_drc_incomplete_run(tmp_path, drop):
 def test_drc_without_report(tmp_path):
     with pytest.raises(flow.BenchError):
         flow.drc_result(tmp_path, (CASES / "drc_clean.log").read_text(), 0)
+
+
+# flow/kit_fill.py refuses what it can't fill, rather than handing over an unfilled block.
+def kit_fill(tmp_path, *args):
+    import subprocess
+    return subprocess.run([sys.executable, str(ROOT / "flow" / "kit_fill.py"), *args], capture_output=True,
+                          text=True, cwd=tmp_path)
+
+
+def tiny_gds(path, cell):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    top = ly.create_cell(cell)
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 10000, 10000))
+    ly.write(str(path))
+
+
+def test_kit_fill_unknown_script(tmp_path):
+    tiny_gds(tmp_path / "in.gds", "mystrobe_logic")
+    r = kit_fill(tmp_path, "in.gds", "out.gds", "work", "--scripts", "nokit")
+    assert r.returncode != 0 and not (tmp_path / "out.gds").exists()
+
+
+def test_kit_fill_wrong_top(tmp_path):
+    tiny_gds(tmp_path / "in.gds", "other")
+    r = kit_fill(tmp_path, "in.gds", "out.gds", "work")
+    assert r.returncode != 0 and not (tmp_path / "out.gds").exists()

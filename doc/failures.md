@@ -567,3 +567,42 @@ difference of the two fb responses over the 20 fb edges from the step on, as a s
   sets its width, and the corner spread of clk-to-fb, 46 ps, its position; the preset moves it only by whole clk
   periods); a held-high fb dips 0.12 V at each clk edge and its untimed fall takes two clk half-periods; the
   divider's clock load is 48 fF a side (27.75 um of clocked gate), which stress.CELL_LOAD_CK now carries (was 25 fF).
+
+## The logic's OpenROAD flow (issue 8; flow/, benches/flow.py)
+Development runs of ORFS by hand in build/flowdev/ (w3 to w5: ORFS's own work folders), then `signoff sim` of
+the bench.
+- **The phase decode and its uses in one ref cycle.** Seen: about 5.5 ns from the synchroniser's output to the
+  measurement's sum at the slow corner after synthesis, against a 4.8 ns ref period (the first cut missed by
+  1.92 ns after routing). Cause: popcount of the Johnson word, the count selection, Gray to binary and the step
+  dp fed the window sums and the lock detector's compares combinationally. Fix: mystrobe_phase registers p and dp
+  (stage 3); the sampled state is 4 ref cycles old, which the settle cycles cover (the logic bench's lock times
+  are unchanged).
+- **The register bus's decode in the sequencer's cycle.** Seen: -0.18 ns at slow from wdata to the joint table's
+  flops (w4, on the kit's Liberty). Cause: the whole casez of refusals (reserved bits, ranges, busy) made wr_ok,
+  which enabled the 224 table flops and, through CTRL's start and stop, every sequencer flop, after a 1.0 ns input
+  budget. Fix: each register's strobe decoded from its own checks; CTRL's commands registered, the sequencer acting
+  one edge after the write, with BUSY and the refusals following the accepted command (rtl/README.md).
+- **The nearer-band choice negated and compared in one step.** Seen: 0.12 ns left at the clock tree from lo_off to
+  band (w5). Fix: the search keeps minus the refused offset, so the choice is one compare.
+- **STATUS.LOCK read the watchdog's lost unsynchronised** (found by the flow's crossing report: an fb-domain flop
+  into rdata's flop under the crossing bound). Fix: the STATUS bit is the lock flop cleared by the synchronised
+  lost; the pin still clears at once.
+- **Timing repair stalled on the fb counters' reset.** Seen: thousands of repair iterations at -0.51 ns on the Gray
+  counters' RESET_B (a first flow run, stopped). Cause: rst_n AND div_rstb's flop, a ref-to-fb crossing, held to the
+  2.0 ns crossing bound. Its edges come while fb is static (the divider held). Fix: a 4.0 ns bound for the fb
+  domain's asynchronous resets.
+- **The platform's Liberty is not the kit's.** ORFS's copy is revision 0.1.3, the kit's libs.ref is 0.1.4 and
+  slower: a block closed on the platform's at +0.22 ns read +0.10 ns on the kit's (w3), and at util 60 -0.18 ns
+  (w4). Fix: the flow on the kit's Liberty (flow/config.mk).
+- **Density errors: no fill where the kit judges.** Seen: the kit's DRC clean but for six global density rules
+  (Activ 26.6 %, Metal1..5 17 to 34 %, w3). Causes: ORFS's density_fill fills only the core, with the platform's
+  1.0 to 1.2 um spacings, and its technology has no Activ layer; the kit's fill scripts fill only inside a seal
+  ring (EdgeSeal.holes), so on a block they fill nothing; a block this small has too little of its own Activ and
+  Metal2 (about 32 % and 26 % in the rows). Fix: flow/fill.json (1 to 5 um squares at 0.45 um on Metal1..3), the
+  kit's scripts run on a copy framed by a temporary seal ring (flow/kit_fill.py), a 65 um margin that their fill
+  covers, 55 % utilisation. With a 45 um margin Metal2 read 34.9 % (w5).
+- **The LVS reference.** write_cdl writes only the block's subcircuit, and the platform's cell CDL differs from the
+  kit's, whose cells the GDS holds. Fix: the block's CDL with the kit's pin order and the kit's cell CDL appended.
+- **The kit's checks do not fail as they should.** run_drc.py exits 1 on violations and run_lvs.py exits 0 on a
+  mismatch. The bench reads the merged DRC report and the LVS database, checks each against the exit code or the
+  log's verdict, and fails on any disagreement (tests/test_flow_bench.py).

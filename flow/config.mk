@@ -62,7 +62,9 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # the project's flow/fill.json: the platform's shapes and spacings leave Metal2 and Metal3 near 17 %
 # against the kit's 35 % minimum, so Metal1..Metal3 take 1 to 5 um squares at 0.45 um (the kit's filler
 # rules: width 1..5 um, 0.42 um to fill and to metal), Metal4 and Metal5 at 1.0 to 1.2 um (their routing
-# already covers more; the maximum is 60 %). ORFS fills only the core; after the flow the kit's own fill
+# already covers more; the maximum is 60 %). TopMetal1 and TopMetal2 are left to the kit's script: both
+# fills on one layer broke TM1Fil.b (3 um between fill shapes). ORFS fills only the core; after the flow the
+# kit's own fill
 # scripts (flow/kit_fill.py) fill Activ and GatPoly (ORFS's technology has no Activ layer) and the metals
 # wherever room is left, the margin above all.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -20,6 +20,12 @@ tables as functions into its work folder and compiles with `-DMYSTROBE_TABLE_FUN
 only its "sorry" notes on always_comb sensitivity. The bench runs on Verilator (the simulator of the
 model's d_cosim harness) by default and on Icarus with `--sim icarus`.
 
+The same files go through the logic's OpenROAD flow (flow/config.mk on ORFS's ihp-sg13g2 platform with the
+kit's Liberty, flow/mystrobe_logic.sdc; bench `flow`, benches/flow.py): ref at 4.8 ns and fb at 4.5 ns as
+asynchronous clocks, each crossing bounded on its data path, the bus's inputs 1.0 ns and the outputs 1.0 ns
+from the mean clock arrival. Setup is judged at the slow corner (1.08 V, 125 C) and hold at the fast corner
+(1.32 V, -40 C), then the kit's DRC and LVS on the filled GDS.
+
 ## Register bus (ref_clk domain)
 
 - **Write**: `addr`, `wdata` and `we` are sampled on a ref_clk rising edge; with `we = 1` the register
@@ -168,7 +174,7 @@ either way (second review, case 1), sampling at the PFD's node
 and behind a 0.8 ns tree (case 3), the reference stopped after lock and during the search (R9), START
 re-run and START while busy, LOL after lock, NOFB_ERR, the bad writes, W1C, STOP, the trim and the
 joint table's rows, and the lock held with a jittery 3.2 GHz clock. It prints `failures = N` and
-`cases = N` (39 cases, 0 failures in `signoff sim` of the bench at tt, 2026-12-20). Two planted faults must make it
+`cases = N` (41 cases, 0 failures in `signoff sim` of the bench, build/sim-logic-f3, on the files as they stand). Two planted faults must make it
 fail: tests/faults/logic_single_edge_gray.patch (the fb cycle count from the rising-edge Gray count
 only: the case-1 cases fail) and tests/faults/logic_watchdog_on_ref.patch (the watchdog clocked by ref:
 the R9 cases fail).

@@ -606,3 +606,6 @@ the bench.
 - **The kit's checks do not fail as they should.** run_drc.py exits 1 on violations and run_lvs.py exits 0 on a
   mismatch. The bench reads the merged DRC report and the LVS database, checks each against the exit code or the
   log's verdict, and fails on any disagreement (tests/test_flow_bench.py).
+- **Two fills on the top metals.** Seen: 88 TM1Fil.b items (3 um between TopMetal1 fill shapes) with ORFS's and
+  the kit's fill both on TopMetal1 and TopMetal2 (build/sim-flow-1). Fix: flow/fill.json leaves the top metals to
+  the kit's script: 0 DRC items (build/sim-flow-2).

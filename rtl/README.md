@@ -20,6 +20,12 @@ tables as functions into its work folder and compiles with `-DMYSTROBE_TABLE_FUN
 only its "sorry" notes on always_comb sensitivity. The bench runs on Verilator (the simulator of the
 model's d_cosim harness) by default and on Icarus with `--sim icarus`.
 
+The same files go through the logic's OpenROAD flow (flow/config.mk on ORFS's ihp-sg13g2 platform with the
+kit's Liberty, flow/mystrobe_logic.sdc; bench `flow`, benches/flow.py): ref at 4.8 ns and fb at 4.5 ns as
+asynchronous clocks, each crossing bounded on its data path, the bus's inputs 1.0 ns and the outputs 1.0 ns
+from the mean clock arrival. Setup is judged at the slow corner (1.08 V, 125 C) and hold at the fast corner
+(1.32 V, -40 C), then the kit's DRC and LVS on the filled GDS.
+
 ## Register bus (ref_clk domain)
 
 - **Write**: `addr`, `wdata` and `we` are sampled on a ref_clk rising edge; with `we = 1` the register
@@ -28,6 +34,11 @@ model's d_cosim harness) by default and on Icarus with `--sim icarus`.
   register's value (as it was just before that edge) at that edge, so it is valid one clock-to-q after
   the first rising edge at which `re = 1` is sampled, and it holds until the next edge at which `re = 1` is
   sampled. `rdata` is 0 after reset. `we` and `re` together: the read returns the value before the write.
+- **CTRL**: START and STOP are accepted (or refused) at the edge that samples the write, like any write,
+  and the sequencer acts on them at the next ref_clk edge (a registered command, so the bus's decode and
+  the sequencer's next state never share one ref cycle). From the accepting edge on, STATUS.BUSY reads 1
+  after START and 0 after STOP, and the refusals of writes while busy follow that BUSY; STATUS.STATE
+  shows the new state from the edge after.
 - After reset: the ref domain leaves reset on the second ref_clk rising edge after `rst_n` rises (a
   reset synchroniser), so the bus takes accesses sampled from the third edge on.
 - Nothing moves without ref: the pins `lock` and `err` need no bus.
@@ -41,7 +52,7 @@ model's d_cosim harness) by default and on Icarus with `--sim icarus`.
 |---|---|---|---|
 | 0x00 | ID | RO | 0x6D01 ('m', revision 1) |
 | 0x01 | CTRL | WO, reads 0 | [0] START: re-run the sequencer; [1] STOP: everything off, loop open, divider held, state IDLE |
-| 0x02 | STATUS | RO / W1C | [0] LOCK (live, the pin), [1] LOL, [2] BAND_ERR, [3] LOCK_ERR, [4] NOFB_ERR, [5] REF_LOST, [6] REG_ERR (sticky, write 1 to clear), [7] BUSY (live), [11:8] STATE (live), [15:12] 0 |
+| 0x02 | STATUS | RO / W1C | [0] LOCK (live: the pin as the ref domain sees it, the watchdog's lost through its synchroniser), [1] LOL, [2] BAND_ERR, [3] LOCK_ERR, [4] NOFB_ERR, [5] REF_LOST, [6] REG_ERR (sticky, write 1 to clear), [7] BUSY (live), [11:8] STATE (live), [15:12] 0 |
 | 0x03 | REF | RW | [2:0] ref_code 0..4 = 195, 197.5, 200, 202.5, 205 MHz (2) |
 | 0x04 | BAND | RO | [3:0] the band whose row drives the outputs; after the search, the chosen band |
 | 0x05 | TRIM | RO | [3:0] the applied ip_code |
@@ -103,7 +114,10 @@ flop is already low when lost falls. In IDLE, BIAS, RF and ERROR only REF_LOST i
 ## Frequency measurement (R10; second review, cases 1 and 3)
 
 j[7:0] and the two Gray counts are taken by the first flops of mystrobe_phase on ref_clk (beside the
-divider, on the PFD's ref node in the chip), then by two-flop synchronisers. The Johnson state s (0..15,
+divider, on the PFD's ref node in the chip), then by two-flop synchronisers; the phase decoded from the
+synchronisers' outputs and its step from one ref cycle to the next are registered once more (stage 3), so the
+state, the phase and the step that the measurement and the lock detector read are 4 ref cycles old. The
+Johnson state s (0..15,
 fb = not j7, fb rises at 15 -> 0 and falls at 7 -> 8) selects the Gray count that is not moving: the
 rising-edge count for s = 4..11, the falling-edge count for s = 0..3 (equal there) and for s = 12..15
 (minus one there). The phase p = {n, s} (7 bits) is differenced from one ref cycle to the next, modulo
@@ -164,8 +178,8 @@ and behind a 0.8 ns tree (case 3), the reference stopped after lock and during t
 re-run and START while busy, LOL after lock, NOFB_ERR, the bad writes, W1C, STOP, the trim and the
 joint table's rows, the divider's preset at the close (preset_r23, design review R23), and the lock held
 with a jittery 3.2 GHz clock. It prints `failures = N` and
-`cases = N` (41 cases, 0 failures in CI's run of a9aeb5f, and again in a `signoff run` of the bench on this
-tree, build/signoff-sheet-scratch, 2026-12-23). Two planted faults must make it
+`cases = N` (41 cases, 0 failures in `signoff sim` of the bench on the files as they stand, with the flow's register
+stages, build/sim-logic-f3). Two planted faults must make it
 fail: tests/faults/logic_single_edge_gray.patch (the fb cycle count from the rising-edge Gray count
 only: the case-1 cases fail) and tests/faults/logic_watchdog_on_ref.patch (the watchdog clocked by ref:
 the R9 cases fail).

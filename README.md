@@ -17,16 +17,21 @@ OpenVAF, an XSPICE PFD, the logic through Verilator and d_cosim, the C bring-up 
 fitted to the transistor blocks at each corner. The ILFD core is drawn with the kit's PCells (layout/ilfd.py) and
 signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
 simulates its extraction. The loop bench runs the whole transistor loop against the model fitted at each corner on a
-50 ps reference step; the lock bench closes the whole transistor loop at its worst ILFD phase at release. The logic's
-flow, the noise budget, the output's duty cycle and the datasheet are not built yet (see the pending list).
+50 ps reference step; the lock bench closes the whole transistor loop at its worst ILFD phase at release. The
+PHY's converter drives an output driver (outdrv) whose duty-cycle loop holds each side at 50 % under mismatch (the
+outbuf bench, row duty). The logic goes through OpenROAD (flow/, ORFS on the kit's platform and Liberty) to a block
+that the kit's DRC and LVS judge clean (the flow bench). The noise budget (model/noise.py, the noise bench) estimates
+the jitter from each source's phase noise: the VCO through its impulse sensitivity function and .noise over its
+cycle, the pumps, bias, PFD, divider, ILFD, converter, a stated reference and a stated supply noise, each shaped by
+the loop measured in the same run. doc/datasheet.md is what a PHY team integrates from.
 
 ```
               +-----+ up/dn +---------+ vint ----------------------------------------+
  ref -------->| PFD |--+--->| cp_int  |------+                                      | (ILFD tracks)
  200 MHz  +-->+-----+  |    +---------+      v                                      v
           |            |    +---------+vprop+---------+ 6.4 GHz +-------+ AC  +----------+ 3.2 GHz +-----+
-          |            +--->| cp_prop |---->|   vco   |-------->|vco_buf|---->|   ilfd   |---+---->| c2c |--> outp/outn
-          |                 +---------+     | 4b MIM  |         +-------+ inj +----------+   |     +-----+    (PHY)
+          |            +--->| cp_prop |---->|   vco   |-------->|vco_buf|---->|   ilfd   |---+---->| c2c |--> outdrv --> outp/outn
+          |                 +---------+     | 4b MIM  |         +-------+ inj +----------+   |     +-----+  (duty loop)  (PHY)
           |                                 +---------+ coil_vco              coil_ilfd      |     +-----+   +------------+
           | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
           +--------------------------------------------------------------------------------------------------|  Johnson   |
@@ -209,6 +214,9 @@ the machine; the noise, outbuf and flow benches are still to come.
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 274 / 283 / 268 MHz/V and Kvp 137.5 / 137.4 / 139.7 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V), from the settled start (251 / 259 / 252 and 130.5 / 135.0 / 134.0 unsettled); VCO 3.86 / 3.76 / 4.13 mW, buffer 3.47 / 3.06 / 3.71 mW; least buffer swing 0.391 / 0.359 / 0.386 V a side (CI's run of daa8770) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
 | c2c, tspc_div16 | div_tr at tt (build/sim-div_tr-r23c-tt, a development run of a9aeb5f's divider); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read one state ahead so that it leaves reset in state 1, a release synchroniser and a full-rate retiming flop for fb, design review R23): fb period 5.000 ns, duty 50.0 %, 73 ps after the 16th clk rise after release (341 ps after the 15th before the retiming flop, build/sim-div_tr5-tt; 479 ps after the 16th before the preset, build/sim-c2c-7), 0.98 mW (0.88 before); from the slowest illegal state legal within 7 clocks. Clock load 27.75 um of clocked gate, about 48 fF a side (14 um before). Margin above the highest clock it can see: see div_margin above |
+| outdrv | outbuf at every corner (build/sim-obnom-tt, -ss_hot, -ff_cold; build/sim-obmm3 for the 30 samples a corner) | the output driver after the PHY's converter, a duty-cycle loop a side (a starved-fall inverter, a sharp sense copy averaged into a two-stage integrating OTA against 0.5025 vdd): nominal duty 49.92 / 49.80 / 50.31 %, about 140 ps from the converter to the pin at tt, 2.23 / 1.74 / 2.64 mW at 3.12 GHz into 100 fF a side (the output converter then 1.53 / 1.26 / 1.82 mW), 15 nA with en low; from the operating point its output holds high for about 30 ns at ss_hot and its duty settles by 45 ns (the bench deck of build/sim-ob-lead-ss_hot rerun by hand without its .ic for 150 ns) |
+| the logic | flow (build/sim-flow-2) | ORFS on the kit's Liberty, slow and fast corners: 3,396 cells (fillers aside), 64,085 µm² of cells on a 457 × 457 µm die that holds a 65 µm margin for the kit's fill (61 % utilisation inside it), 12.3 mW at the slow corner with OpenSTA's default activity (no simulated activity); worst setup path band[0] to inj_bias[1], worst hold path a synchroniser's stage |
+| the whole top, by block | power_split, by hand (build/sim-power-od-tt, -ss_hot, -ff_cold) | 18.31 / 15.10 / 20.92 mW in all over 4 reference cycles after 10 ns from the operating point, the loop near lock: doc/datasheet.md section 6 gives every block (the output driver's loop is not yet settled in that window) |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
 the design reviews (R1 to R21) and each case of the second review to its test or run.
@@ -231,6 +239,11 @@ The other commands:
                 # signoff/mystrobe.toml and, beside it, of signoff/ilfd.toml (the drawn core alone)
     python3 model/make_table.py --ilfd RUN --vco RUN   # the joint table from an ilfd and a vco run at tt
     make -C fw test                                    # the C bring-up against a fake register file
+    make plot-noise # doc/plots/phase_noise_tt.png from a noise bench run (NOISERUN=its folder)
+    make plot-vco   # three vco bench runs, then doc/plots/vco_tuning.png (about 15 minutes of one core)
+    make datasheet LABEL="CI's run of COMMIT"   # doc/datasheet.md's row and reach tables from a `make test`'s reports
+    signoff sim signoff/mystrobe.toml power_split --corner tt   # the top's power by block (about 2 minutes)
+    signoff sim signoff/mystrobe.toml flow --out build/sim-flow # the logic's flow, DRC and LVS (about 22 minutes)
 
 `make test` fails on SIGNOFF FAIL (or no verdict) in either configuration or a failed test and prints
 `signoff/pending`, the one list of rows not met and parts not built yet, and both verdicts.
@@ -243,16 +256,19 @@ means that everything that failed is on the pending list; SIGNOFF FAIL means tha
 failed. The project's own tests use pytest; the plots use matplotlib; the model's fit and the ilfd bench use
 numpy (`.ci/run` installs them, and gcc, g++ and patch). The logic bench and the co-simulation use Verilator
 (and ngspice's vlnggen), the model OpenVAF, `make layout` KLayout with the kit's PCells (its Python module draws
-the plot): they come with this machine's image, and CI stops if one is missing.
+the plot), the logic's flow OpenROAD and Yosys through ORFS in $FLOW_HOME with the kit's KLayout DRC and LVS
+(run_drc.py, run_lvs.py): they come with this machine's image, and CI stops if one is missing.
 
 ## Layout of the repository
 
 `blocks/` one leaf cell a file (`mystrobe_top.sp` wires them and is included by decks, never listed);
 `benches/` the plain decks and the command benches' scripts (lock, loop, stress, vco_drift, ilfd, ilfd_core, pump, div,
-the shared ngspice runner spice.py; `logic/` the logic's bench); `layout/` the ILFD core's klayout.db script
+outbuf, flow, power_split, the shared ngspice runner spice.py; `logic/` the logic's bench), and the scripts of the
+plots and of the datasheet's generated tables (plot_*.py, datasheet_rows.py); `flow/` the logic's ORFS set-up (config,
+SDC, post-CTS and final timing scripts, the kit's fill); `layout/` the ILFD core's klayout.db script
 (ilfd.py), the extraction's finger merge (pex.py) and the plot (plot.py); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
 table; `fw/` the C bring-up and its register header; `model/` the Verilog-A model, its fit (the model bench),
-the co-simulation harness (`cosim/`, `harness.py`), the table's generator and the table, and the behavioural
+the co-simulation harness (`cosim/`, `harness.py`), the noise budget (noise.py, its arithmetic in lib/noisecalc.py), the table's generator and the table, and the behavioural
 stand-ins the loop was first closed on; `signoff/` the configuration, the drawn core's own configuration (ilfd.toml), the copy of the locked
-limits, the pending list; `doc/` the review table, the design failures, plots; `tests/` the project's own tests, their
+limits, the pending list; `doc/` the datasheet, the review table, the design failures, plots; `tests/` the project's own tests, their
 cases and the planted faults (`tests/faults/`).

@@ -169,7 +169,6 @@ Rows not met, said plainly:
   when the chip warms to 105 °C. The VCO's tail bias follows the bias cell's temperature coefficient (about 1.7
   times from -40 to 105 °C). Until the repair (design review R22), a PHY that sees a large temperature swing after
   lock must expect LOL and re-run the bring-up.
-- **flow_setup**, **flow_hold**, **flow_drc**, **flow_lvs** (the logic's OpenROAD flow): TBD(flow).
 
 Figures near their limit: ilfd_margin holds 43 to 48 MHz against 40 MHz, but the bench's direct step lies about
 50 MHz beyond each band edge, so the row cannot show more than about 50 MHz whatever the real margin (design
@@ -192,11 +191,11 @@ The logic (mystrobe_logic) is laid out by the project's OpenROAD flow on the kit
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | TBD(flow) | the logic's flow |
-| Cells | TBD(flow) | the logic's flow |
-| Power | TBD(flow) | the logic's flow |
-| Worst setup slack (slow corner), worst hold slack (fast corner) | TBD(flow) | rows flow_setup, flow_hold |
-| DRC errors, LVS mismatches | TBD(flow) | rows flow_drc, flow_lvs |
+| Area | 64,085 µm² of cells (3,396 cells, fillers aside) on a 457 × 457 µm die (209,068 µm²) that holds a 65 µm margin for the kit's fill; 61 % utilisation inside it. In the chip the margin is area that the chip's own fill can take over: the block's own density (about 32 % Activ, 26 % Metal2) is below the kit's 35 % minimums without it | the flow bench, development run build/sim-flow-2 |
+| Cells | 3,396 of the kit's sg13g2 standard cells | same run |
+| Power | 12.3 mW at the slow corner with OpenSTA's default switching activity (no simulated activity loaded; sequential cells 48 %, clock 34 %, combinational 18 %): an upper estimate, not a measurement | same run |
+| Worst setup slack (slow corner), worst hold slack (fast corner) | +0.326 ns (ref at 4.8 ns, fb at 4.5 ns; path band[0] to inj_bias[1]), +0.0528 ns (a synchroniser's stage) on the kit's own Liberty with the flow's extracted parasitics | rows flow_setup, flow_hold; same run |
+| DRC errors, LVS mismatches | 0 (the kit's run_drc.py, deep, main deck with its extra and antenna rules, on the filled GDS), 0 (the kit's run_lvs.py, deep, 3,396 cells matched) | rows flow_drc, flow_lvs; same run |
 
 ## 6. Power by block
 
@@ -225,7 +224,7 @@ totals were within 0.9 % of the lock bench's whole-loop power at each corner.
 | Divider's converter | c2c (divider) | 1.949 | 1.604 | 2.314 | into tspc_div16's clock (about 48 fF a side) |
 | Divider | tspc_div16 | 0.962 | 0.835 | 1.119 | |
 | **Total** | | **18.308** | **15.104** | **20.922** | band 7 / 4 / 10, fb 200.48 / 200.02 / 201.44 MHz over the window; with the output driver settled about 18.6 / 16.4 / 21.0 mW |
-| Logic | mystrobe_logic (synthesised) | TBD(flow) | | | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
+| Logic | mystrobe_logic (synthesised) | 12.3 at the slow corner, default activity (build/sim-flow-2) | | | not in the transistor total; the architecture plan's budget is 2 mW (section 2) |
 
 The loop is released near lock but not settled in these runs (the RF chain starts from its operating point, not
 the lock bench's settled start): the pumps' and the PFD's share is that of a loop pulling in, not of one held

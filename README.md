@@ -45,52 +45,50 @@ the loop measured in the same run. doc/datasheet.md is what a PHY team integrate
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
 below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
 runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of a9aeb5f (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
-machine) ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (24 of 31 rows met; every failing row is on
-signoff/pending; the four planted faults were caught), and SIGNOFF PASS for signoff/ilfd.toml (the drawn core alone);
-the project's tests gave 164 passed (the stand-in loop's test, a listed miss before, now passes). The whole run took
-50.6 minutes of wall time on this 8-core machine (08:04:09 to 08:54:45 UTC): the set-up, `make layout` and the tests
-about 2.3 minutes, the main run's benches 42.2 minutes (2534 s), the faults' reruns 6.6 minutes (397 s);
-signoff/ilfd.toml ran beside it. The development runs named build/sim-svd2-*, build/sim-sdiv*, build/sim-ssp-* and
-build/sim-sloop1-* were made in helpers' git worktrees of this tree during the session of daa8770; those worktrees and
-their run folders were removed after the merge, so their figures stand as the runs printed them and cannot be
-reopened here. The runs of the session of a9aeb5f named below (build/sim-lock-r23c-*, build/sim-div-r23c2-*,
-build/sim-divmm-r23c, build/sim-loop-r23c-ss_hot, build/sim-r31m*-*, build/sim-r31d1-*) were copied into this tree's
-build/ before their worktrees were removed.
+committed). CI's run on a clean clone of eaaff5a (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
+machine; the clone had no copy of shared/ beside it, so signoff's lock check there read N/A, and `signoff lock` in this
+tree reads LOCK PASS) ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (29 of 31 rows met; the two failing rows,
+bandwidth and vco_drift_room, are on signoff/pending; the four planted faults were caught), and SIGNOFF PASS for
+signoff/ilfd.toml (the drawn core alone); the project's tests gave 239 passed. The whole run took 67.4 minutes of wall
+time on this 8-core machine (18:29:06 to 19:36:29 UTC): the set-up, `make layout` and the tests about 2.5 minutes,
+the main run's benches 57.2 minutes (3430 s), the faults' reruns 8.0 minutes (479 s); signoff/ilfd.toml ran beside
+it. The development runs named below of the session of eaaff5a (build/sim-noise8-tt, build/sim-obmm3,
+build/sim-obnom-*, build/sim-obtank-*, build/sim-lockob-tt, build/sim-flow-2, build/sim-logic-f3, build/sim-model-f2,
+build/sim-vco-sheet-*, build/sim-power-sheet-*, build/sim-power-od-*) were made in helpers' worktrees or in this tree
+and copied into this tree's build/; the older ones are named as their sessions printed them.
 Every figure below with no other run named comes from that run. Limits are the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 28.34, closed at the worst ILFD phase 85.6 ps late, the whole loop started from the RF chain's settled state (R31), the divider with its release synchroniser and retiming flop (design review R23, third try; 49.31 in CI's run of daa8770, closed 119.4 ps late) | lock bench in CI's run of a9aeb5f, on the drawn ILFD core | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 30.22 | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 17.34 | same run (663 devices) | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012, every point from a settled start (R31; 5.785 / 5.545 / 6.030 unsettled, in CI's run of d0b5107) | vco bench in CI's run of a9aeb5f, the bias cell in the deck | met on the schematic |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 28.34, closed at the worst ILFD phase 85.6 ps late, the whole loop started from the RF chain's settled state (R31), the divider with its release synchroniser and retiming flop (design review R23, third try; 49.31 in CI's run of daa8770, closed 119.4 ps late) | lock bench in CI's run of eaaff5a, on the drawn ILFD core (28.34 in CI's run of a9aeb5f) | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 30.19 (30.22 in CI's run of a9aeb5f) | same run | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 18.75 with the output driver (outdrv) in the top (17.34 without it, CI's run of a9aeb5f) | same run | met |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012, every point from a settled start (R31; 5.785 / 5.545 / 6.030 unsettled, in CI's run of d0b5107) | vco bench in CI's run of eaaff5a, the bias cell in the deck | met on the schematic |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 (7.034 / 6.802 / 7.264 unsettled) | same runs | met on the schematic |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 53.8 / 43.4 / 61.5 (49.4 / 36.6 / 59.2 unsettled) | same runs | met on the schematic |
 | vco_dead_points (project row, design review R29) | 0 points | 0 / 0 / 0 (every one of the 80 points measured) | same runs | met |
-| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854, the worst runs read at the end of each band's 40 ns settle run (R31; 1.403 / 1.354 / 1.468 from 14 ns runs before) | stress bench in CI's run of a9aeb5f, the drawn ILFD core, both converters and the divider's clock load of 48 fF a side in it (25 fF before R23's third try; the figures did not move) | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.6 / 634.6, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of a9aeb5f, on the drawn core's extraction (the converters loaded with the divider's 48 fF a side; the figures did not move) | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 3.2 MHz at ss_hot |
-| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of a9aeb5f, on the drawn core, the bias cell and both converters | met |
-| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of a9aeb5f: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -63.74 / -67.26 / -60.95, with the VCO's gains from a settled start (Kvp 129 to 147 MHz/V; the unsettled runs read 59 to 70 and gave -67.6 / -76.5 / -59.8) | pump bench in CI's run of a9aeb5f | met |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854, the worst runs read at the end of each band's 40 ns settle run (R31; 1.403 / 1.354 / 1.468 from 14 ns runs before) | stress bench in CI's run of eaaff5a, the drawn ILFD core, both converters and the divider's clock load of 48 fF a side in it (25 fF before R23's third try; the figures did not move) | met |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.6 / 634.6, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of eaaff5a, on the drawn core's extraction (the converters loaded with the divider's 48 fF a side; the figures did not move) | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 3.2 MHz at ss_hot |
+| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of eaaff5a, on the drawn core, the bias cell and both converters | met |
+| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of eaaff5a: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -63.74 / -67.26 / -60.95, with the VCO's gains from a settled start (Kvp 129 to 147 MHz/V; the unsettled runs read 59 to 70 and gave -67.6 / -76.5 / -59.8) | pump bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 10.80 / 9.18 / 13.08 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 6.447 / 4.881 / 5.957 (worst of the 6.24, 6.40, 6.56 GHz bands), every band's curve from a settled start (R31): at tt the 6.56 GHz target now takes band 4 at vint 0.514 V, where Kvi is 414 MHz/V (band 5 at 0.757 V before, 198 MHz/V); 5.503 / 4.419 / 5.738 in CI's run of daa8770 from the unsettled curves | model bench in CI's run of a9aeb5f | **not met** at tt (pending: the varactors' C-V step, design review R22, and a band choice that weighs the lock vint, R33) |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 6.447 / 4.881 / 5.957 (worst of the 6.24, 6.40, 6.56 GHz bands), every band's curve from a settled start (R31): at tt the 6.56 GHz target now takes band 4 at vint 0.514 V, where Kvi is 414 MHz/V (band 5 at 0.757 V before, 198 MHz/V); 5.503 / 4.419 / 5.738 in CI's run of daa8770 from the unsettled curves | model bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | **not met** at tt (pending: the varactors' C-V step, design review R22, and a band choice that weighs the lock vint, R33) |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 1.390 / 0.912 / 1.416 (1.064 / 1.005 / 1.457 in CI's run of daa8770) | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3145 / 6.3145 / 6.3145 (worst of 195, 200, 205 MHz × 8 closing phases; at tt the 200 MHz cases end on band 6 or 7 with the start phase, at ss_hot the 195 MHz cases on band 5 or 6: near-ties of the band search, the harness judging the closing phases band by band) | same runs | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196, the logic with the flow's register stages (6.3145 in CI's run of a9aeb5f; worst of 195, 200, 205 MHz × 8 closing phases; at tt the 200 MHz cases end on band 6 or 7 with the start phase, at ss_hot the 195 MHz cases on band 5 or 6: near-ties of the band search, the harness judging the closing phases band by band) | same runs | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), with the release synchroniser and the retiming flop of R23's third try (35.02 at ss_hot before it), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters from a settled start (R31), 0.306 / 0.309 / 0.289 V a side (band 15, ILFD code 13) | div bench in CI's run of a9aeb5f | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39, none below 15, each sample at its own least swing (29.39 to 40 before R23's third try) | div bench in CI's run of a9aeb5f | met |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of a9aeb5f | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 from settled starts (two settle runs a temperature, R31; -47.92 / -27.03 / -54.75 unsettled in CI's run of d0b5107) with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -52.57 / -44.22 / -52.10 (development runs build/sim-svd2-*) | vco_drift bench in CI's run of a9aeb5f | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
-| jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | not measured | the noise bench is the last issue's | pending |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.373 / 4.080 / 8.586 (4.414 / 2.220 / 9.476 in CI's run of daa8770; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of a9aeb5f | met |
-| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 25.46 / 29.42 / 15.69: the whole transistor loop from the RF chain's settled state, without the step, mean magnitude over its last 8 cycles, with R23's retiming flop (38.44 / 51.33 / 32.21 in CI's run of daa8770) | same runs | met |
-| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 32.6 / 37.5 / 26.3 | same runs | met |
-| duty (stretch) | 48–52 %, 30 samples | not measured | the outbuf bench is the last issue's | stretch, not built |
+| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), with the release synchroniser and the retiming flop of R23's third try (35.02 at ss_hot before it), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters from a settled start (R31), 0.306 / 0.309 / 0.289 V a side (band 15, ILFD code 13) | div bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39, none below 15, each sample at its own least swing (29.39 to 40 before R23's third try) | div bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
+| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 from settled starts (two settle runs a temperature, R31; -47.92 / -27.03 / -54.75 unsettled in CI's run of d0b5107) with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -52.57 / -44.22 / -52.10 (development runs build/sim-svd2-*) | vco_drift bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
+| jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2907, an estimate: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090 (at a stated 20 nV/√Hz), cp_prop 0.084, Rp 0.034, reference 0.033 (a stated crystal-oscillator profile), PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps (the sources' shares from the development run build/sim-noise8-tt, whose total is the same) | noise bench in CI's run of eaaff5a | met, and the stretch row met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.371 / 4.077 / 8.585 (4.373 / 4.080 / 8.586 in CI's run of a9aeb5f; 4.414 / 2.220 / 9.476 in CI's run of daa8770; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of eaaff5a | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 25.47 / 29.42 / 15.72: the whole transistor loop from the RF chain's settled state, without the step, mean magnitude over its last 8 cycles, with R23's retiming flop (38.44 / 51.33 / 32.21 in CI's run of daa8770) | same runs | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 32.6 / 37.5 / 26.4 | same runs | met |
+| duty (stretch) | 48–52 %, 30 samples | 48.80 to 50.84 over the 30 samples at tt, the output converter into the output driver (outdrv) with its duty-cycle loop, at 3.12 and 3.28 GHz into 100 fF a side, driven by the ILFD tank's waveform at its least swing; signoff runs a row's samples at the typical corner when the row names no corners; 30 samples at each corner in the development run build/sim-obmm3: 48.80..50.84 / 48.58..50.87 / 49.38..51.10 (the output converter alone, build/sim-obmm: 50.59..52.14 / 49.61..53.21 / 50.07..51.35, 7 of 90 outside) | outbuf bench in CI's run of eaaff5a | met (stretch) |
+| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | +0.326 ns at the slow corner (ref at 4.8 ns, fb at 4.5 ns), +0.0528 ns at the fast corner, 0 DRC items (the kit's run_drc.py, deep, on the filled GDS), 0 LVS mismatches (the kit's run_lvs.py, 3,396 cells) | flow bench in CI's run of eaaff5a | met |
 
-| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | not measured | the logic's flow is the last issue's | pending |
-
-The lock run named above is the lock bench in CI's run of a9aeb5f (`make lock` runs the same bench alone):
+The lock run named above is the lock bench in CI's run of eaaff5a (`make lock` runs the same bench alone; it chose the same band and vint, shifted the reference by the same 13.7 ps and printed the same phase error as CI's run of a9aeb5f, whose wall time and device count are below; the output driver now adds its devices):
 the drawn ILFD core's extraction, the joint table measured on it. A 150 ns settle run of the bench's VCO deck (the
 bias cell, VCO, buffer and ILFD) hands 29 slow nodes (the AC-coupled gates, bias and mirror nodes, the VCO's centre
 tap and the ILFD's outputs) to the settled vint refinement (25 ns runs) and to the whole loop (design review R31).
@@ -123,7 +121,7 @@ before): the window is one clk period wide, and the corner spread of clk-to-fb (
 so its early end stays beyond the ±160 ps of R23 at every corner (the preset moves it only by whole clk periods). The
 retiming flop costs the divider's speed (div_margin 21.36 % at ss_hot, was 35.02) and clock load (48 fF a side, was
 25); doc/failures.md has the three tries.
-doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of a9aeb5f, drawn by benches/plot_lock.py from
+doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of eaaff5a, drawn by benches/plot_lock.py from
 its run folder (`make plot` draws it from a `make lock` run).
 
 ![lock at tt](doc/plots/lock_tt.png)
@@ -134,7 +132,9 @@ that the whole transistor loop closes on a near-zero phase error; then it runs t
 decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
 shift over the 20 edges from the step on. Both decks start from the RF chain's settled state (the lock bench's settle
 run and hand-over, design review R31) after 5 ns of warm-up (was 30). CI's run of a9aeb5f (the three corners side by
-side, beside the lock bench and the three ilfd benches):
+side, beside the lock bench and the three ilfd benches; CI's run of eaaff5a, with the output driver in the top, gave
+lock_corners 25.47 / 29.42 / 15.72 ps, model_match 4.371 / 4.077 / 8.585 % and took 28.3 / 26.5 / 28.4 minutes a
+corner, the pool fuller with the new benches):
 
 | Corner | Band, ILFD code, ip code | vint (loop / model) | Phase error, last 8 cycles without the step (lock_corners) | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
 |---|---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ is 0.96 to 1.05 on the proportional path, the bandwidth back inside its row, at 
 
 ![loop bench: step responses](doc/plots/loop_step.png)
 
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of a9aeb5f (`make plot-loop` draws it from a `make test` run in the tree).
+doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of eaaff5a (`make plot-loop` draws it from a `make test` run in the tree).
 
 The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
 589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
@@ -174,35 +174,35 @@ outside, at its pins.
 
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of a9aeb5f on a clean clone, all benches side by side on 8 cores)
+### CI's profile (CI's run of eaaff5a on a clean clone, all benches side by side on 8 cores)
 
-Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches and for the loop
-bench's decks); core-minutes count a bench's own parallel ngspice runs (the loop bench runs two at once for its decks).
-Design review R31's settled starts are now in every RF bench, the model bench's own RF runs and the div bench's run
-for the VCO's top included; each bench's docstring or header says its windows and what the cut changed.
+Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches); core-minutes
+add a bench's runs (the loop bench also runs its two decks side by side, whose second deck's time is not read here:
+its figure is the walls plus the a9aeb5f share of 11 minutes a corner). Every RF bench starts settled (R31).
 
 | Bench | What it runs | Wall time a corner | Core-minutes, all corners |
 |---|---|---|---|
-| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement (25 ns runs), the divider's recovery window and a probe, then the whole transistor loop from the settled state: 3 cycles of warm-up and 40 reference cycles (tt only) | 22.6 minutes (22.6 in CI's run of daa8770) | 23 |
-| loop | the model's fit (every block from settled starts, the PFD's gain), vint checked by a settled run, a start run, then two decks of the whole loop side by side (5 ns of warm-up) and the model's two step runs | 20.6 to 21.6 minutes (the two decks 11.1 to 11.4 of them; 23.4 to 24.9 and 11.4 to 12.2 before) | about 97 |
-| ilfd | four 40 ns settle runs, 32 free-running runs and 32 four-step edge runs from their settled state, and 32 start-up runs (R21) from rest, on the drawn core with the bias cell and both converters | 25.2 to 25.9 minutes (27.4 to 28.7 before) | 77 |
-| model | measure and fit from settled starts (two 40 ns settle runs and their probes a corner, R31), then 30 co-simulated cases from reset | 11.0 to 11.3 minutes (13.2 to 13.8 before) | 34 |
-| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns from the settled start, the bias cell in the deck | 4.6 / 4.6 / 6.4 minutes at tt / ss_hot / ff_cold (the files' times) | 16 |
-| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C from the settled start | 4.8 to 5.2 minutes (5.6 to 5.8 before) | 15 |
-| pump | one 40 ns settle run, the VCO gain runs (5 ns) from it, then three closed-loop runs | 2.9 to 3.0 minutes | 9 |
-| stress | bands 0 and 15: a 40 ns settle run at vint vdd - 0.3 V read at its end, then 5 ns at 0.3 V from its state; RF chain with both converters | 1.7 to 2.4 minutes | 6 |
-| div | the least ILFD swing (a 60 ns settle run, two 6 ns probe runs, bands 0, 7 and 15 for 6 ns each from the settled start, with the drawn core and both converters), the VCO's top (a 10 ns settle run, a probe and a 5.5 ns point), then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 2.6 to 2.9 minutes a corner run; 2.5 to 2.9 a sample | about 90 |
+| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement (25 ns runs), the divider's recovery window and a probe, then the whole transistor loop from the settled state: 3 cycles of warm-up and 40 reference cycles (tt only) | 31.2 minutes (22.6 in CI's run of a9aeb5f) | 31 |
+| loop | the model's fit, vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 28.3 / 26.5 / 28.4 minutes | about 116 |
+| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs from their settled state, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 31.5 / 31.6 / 32.5 minutes | 96 |
+| model | measure and fit from settled starts, then 30 co-simulated cases from reset | 13.0 / 12.6 / 12.7 minutes | 38 |
+| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | about 6.1 / 5.2 / 8.1 minutes (the files' times) | 19 |
+| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C | 6.0 / 5.8 / 6.3 minutes | 18 |
+| pump | one 40 ns settle run, the VCO gain runs, three closed-loop runs | 3.3 / 3.2 / 3.3 minutes | 10 |
+| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 2.5 / 2.3 / 2.6 minutes | 7 |
+| div | the least ILFD swing, the VCO's top, then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 3.7 / 3.1 / 3.4 minutes a corner run; 3.1 a sample | about 103 |
+| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band (Kvi, Kvp, pushing), 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | about 3.5 minutes | 4 |
+| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt (the row's samples) | 16 s a sample | 8 |
+| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | 21.9 minutes (ORFS 738 s, DRC 451 s, LVS 90 s, fill 28 s) | 22 |
 | logic | Verilator build and 41 cases | under a minute | 0.3 |
 | ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | beside the main run | about 4 |
-| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 164 tests | about 2.3 minutes (pytest 1.5) | |
-| faults | stress and pump faults at every corner, two logic faults | 6.6 minutes in all, after the benches | |
+| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 239 tests | about 2.5 minutes (pytest 2.0) | |
+| faults | stress and pump faults at every corner, two logic faults | 8.0 minutes in all, after the benches | |
 
-The main run's benches took 42.2 minutes (2534 s; 48.6 in CI's run of daa8770) for about 370 core-minutes: the
-longest (the three ilfd benches, the lock bench and the three loop benches) start first and set the first 26
-minutes, the model, div and vco_drift benches and the div bench's 30 samples the rest. With the faults and the
-set-up, 50.6 of CI's 120 minutes, within the 100 the project keeps to. CI's run of c6b6795 (before the settled
-starts and the ilfd bench's real loads) took 85.7 minutes on the machine of that day, so part of the room rests on
-the machine; the noise, outbuf and flow benches are still to come.
+The main run's benches took 57.2 minutes (3430 s; 42.2 in CI's run of a9aeb5f) for about 475 core-minutes. The
+flow bench sets the end: its rows stand last in the locked file, so signoff starts it only when a core frees, about
+35 minutes in (19:06:38), and it ran 21.9 minutes to 19:28:29. With the faults and the set-up, 67.4 of CI's 120
+minutes, within the 100 the project keeps to.
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 
@@ -227,7 +227,7 @@ On a fresh machine with this image (ngspice, Verilator, OpenVAF, KLayout, `signo
 commands do all the set-up, in this order:
 
     bash .ci/run   # installs what the project imports (apt: make, python3, gcc, g++, patch; pip: pytest,
-                   # matplotlib, numpy) and runs `make test`, the tests and both sign-off runs (about 60 minutes)
+                   # matplotlib, numpy) and runs `make test`, the tests and both sign-off runs (about 70 minutes)
     make           # the main job: the drawn core when missing, the lock bench at tt and doc/plots/lock_tt.png
 
 The other commands:

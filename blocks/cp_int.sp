@@ -1,4 +1,4 @@
-* cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 10 pF (IHP SG13G2, 1.2 V)
+* cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 30 pF (IHP SG13G2, 1.2 V)
 *
 * Current-steering pump (design review R2). The PMOS source and NMOS sink run all the time; up/dn
 * (with upb/dnb, time-aligned) only steer them between the output po and a dummy node that
@@ -86,8 +86,14 @@ XMB10 bt2 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ 10 uA tail
 * the dummy moves 80 uA x 100 ps / 0.5 pF = 16 mV in a lone up or dn pulse
 XCB dum vss cap_cmim w=18.26u l=18.26u $ 0.5 pF on the dummy
 
-*** integrating capacitor
-XCI vint vss cap_cmim w=81.65u l=81.65u $ Ci = 10 pF (1.5 fF/um^2)
+*** integrating capacitor: Ci = 30 pF, three 10 pF units (1.5 fF/um^2). With 80 uA the integral path's zero
+* sits at Ki/Kp = 1.7 to 6e6 1/s (0.3 to 0.9 MHz) against the 5 MHz crossover, so the Kvi of the lock vint
+* (150 to 415 MHz/V over the bands and vints the search can leave) moves the bandwidth by 1.2 MHz where the
+* 10 pF of the first cut moved it by 1.6 MHz (design review R41; doc/failures.md). Ci, not Ii: the
+* integral pump's static offset is a charge balance and keeps its current's scale
+XCI1 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 1, 10 pF
+XCI2 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 2, 10 pF
+XCI3 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 3, 10 pF
 *** estimated wire loads (R19): plain capacitors until drawn
 CWI vint vss 30f $ wire: vint from the pump to the VCO's and the ILFD's varactors, ~300 um
 

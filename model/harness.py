@@ -12,6 +12,12 @@ model/cosim/bus_master.c. One ngspice run a case, all in the caller's run folder
             the phase measured there is printed, and a second case not about 1/8 cycle from the first stops
             the run. lock time = the lock pin's last rise - T_RST, band search included; the loop must be
             phase-locked from then to the end of the run.
+  forced    (design review R41) for each reference whose target has a tie (`ties`: the bands within one count of
+            the search of the nearer band at vdd/2, the nearer included, from model/fit.py), each band of the tie
+            through the same 8 closing phases with the band forced: the cosim wrapper (model/cosim/mystrobe_cosim.sv)
+            hands the model that band's row of the logic's own table and trim from the search's decision on, so
+            the search runs unchanged (as in the unforced case of the same start phase, whose band must lie in the
+            tie) and only the band it ends on is set. lock time counts every forced case too.
   oob       the model's reference is 100, 160, 250 MHz, and 1.5 % beyond the corner's fitted reach at each end;
             the bring-up is told 200 MHz. A false lock: the lock pin high at a reference edge where |phase
             error| > 100 ps. A missed flag: the bring-up returned OK or no error code, or never returned, or
@@ -73,11 +79,11 @@ ERROR_FLAG_RCS = {1, 2, 3, 4}
 # the model's subcircuit ports (model/loop.sp) and the d_cosim wrapper's vectors (MSB first)
 MODEL_PORTS = ("ref pfd_rst div_rstb hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 k0 k1 t0 t1 t2 t3 en_bias en_rf "
                "en_div en_cp fb j0 j1 j2 j3 j4 j5 j6 j7 theta thetai vint vprop vdd vss").split()
-VIN = "ref fb rstn j7 j6 j5 j4 j3 j2 j1 j0".split()
-VOUT = ("fw_done fw_rc2 fw_rc1 fw_rc0 err lock en_cp en_div en_rf en_bias t3 t2 t1 t0 k1 k0 c3 c2 c1 c0 "
+VIN = "frc_en frc_b3 frc_b2 frc_b1 frc_b0 frc_a3 frc_a2 frc_a1 frc_a0 ref fb rstn j7 j6 j5 j4 j3 j2 j1 j0".split()
+VOUT = ("frc_on fw_done fw_rc2 fw_rc1 fw_rc0 err lock en_cp en_div en_rf en_bias t3 t2 t1 t0 k1 k0 c3 c2 c1 c0 "
         "b3 b2 b1 b0 tsel1 tsel0 hold div_rstb pfd_rst").split()
 SAVED = ("theta thetai fb ref lock err fw_done fw_rc2 fw_rc1 fw_rc0 div_rstb hold pfd_rst vint vprop "
-         "b3 b2 b1 b0").split()
+         "b3 b2 b1 b0 frc_on").split()
 
 
 class HarnessError(RuntimeError):
@@ -85,9 +91,34 @@ class HarnessError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------------------ cases
-def lock_case(fref, k):
-    return {"name": f"lock_{fref / 1e6:g}MHz_ph{k}", "kind": "lock", "fref": fref, "told_khz": round(fref / 1e3),
-            "phase": k, "mode": "bringup"}
+def lock_case(fref, k, force=None, tie=None):
+    """A lock case at fref from start phase k; `force` a band to force once the search has decided on a band of
+    `tie` (the two bands of a tie), or None."""
+    band = "" if force is None else f"_b{force}"
+    return {"name": f"lock_{fref / 1e6:g}MHz{band}_ph{k}", "kind": "lock", "fref": fref,
+            "told_khz": round(fref / 1e3), "phase": k, "mode": "bringup", "force": force,
+            "tie": None if force is None else list(tie)}
+
+
+def forced_cases(ties):
+    """The forced lock cases (design review R41): for each reference of LOCK_REFS whose tie holds two bands, each
+    band of the tie through the N_PHASES start phases. ties: {fref (Hz): [bands]}; a reference not given, or with
+    one band, has none. A reference that is not one of LOCK_REFS, a band outside 0..15 or a tie of more than two
+    bands (the search compares the two bands that bracket the target) is an error."""
+    cases = []
+    for fref, bands in sorted((ties or {}).items()):
+        if not any(abs(fref - f) < 1.0 for f in LOCK_REFS):
+            raise HarnessError(f"a tie at {fref / 1e6:g} MHz, which is not a lock reference {LOCK_REFS}")
+        bands = sorted(set(int(b) for b in bands))
+        if any(not 0 <= b <= 15 for b in bands):
+            raise HarnessError(f"a tie at {fref / 1e6:g} MHz holds a band outside 0..15: {bands}")
+        if len(bands) > 2:
+            raise HarnessError(f"a tie at {fref / 1e6:g} MHz of more than two bands: {bands}")
+        if len(bands) < 2:
+            continue
+        f = next(f for f in LOCK_REFS if abs(fref - f) < 1.0)
+        cases += [lock_case(f, k, force=b, tie=bands) for b in bands for k in range(N_PHASES)]
+    return cases
 
 
 def oob_cases(reach_hz):
@@ -145,6 +176,12 @@ def deck(case, params, loop_sp, lib, vdd, raw):
                   "Bref ref 0 V = V(refp)*V(gate)"]
     else:
         lines.append(f"Vref ref 0 {pulse}")
+    # the band force's inputs to the logic's wrapper: levels held for the whole run (0 when not forced)
+    force = case.get("force")
+    alt = force if force is None else next((b for b in case["tie"] if b != force), force)
+    levels = ([force is not None] + [force is not None and (force >> b) & 1 for b in (3, 2, 1, 0)] +
+              [alt is not None and (alt >> b) & 1 for b in (3, 2, 1, 0)])
+    lines += [f"V{n} {n} 0 {_num(vdd if on else 0)}" for n, on in zip(VIN[:9], levels)]
     ports = ["vdd" if p == "vdd" else "0" if p == "vss" else p for p in MODEL_PORTS]
     # the VCO and the ILFD start k/4 and k/8 of a cycle on (theta = 2 thetai, as Adler's lock keeps it)
     lines.append("Xloop " + " ".join(ports) + " mystrobe_model" +
@@ -364,8 +401,11 @@ def analyse(case, w, vdd):
         thi = interp(t, w["thetai"], tr)
         res["close_us"] = (tr - T_RST) * 1e6
         res["close_phase_ilfd_cycles"] = thi - math.floor(thi)
-    # the band and vint where it ended
+    # the band and vint where it ended; with a forced band, whether and from when the force was applied
     res["band_end"] = sum((1 << b) for b in range(4) if w[f"b{b}"][-1] > half)
+    res["force"] = case.get("force")
+    on = [x for x, s in crossings(t, w["frc_on"], half) if s > 0]
+    res["force_from_us"] = (on[0] - T_RST) * 1e6 if on else None
     res["vint_end"] = w["vint"][-1]
     res["vprop_end"] = w["vprop"][-1]
     # the VCO's frequency over the last 200 ns, against 32 fref
@@ -452,8 +492,10 @@ def lock_time_us(res):
 
 
 def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "model" / "loop.sp",
-               only=None, keep_raw=False, log=None):
-    """Build the d_cosim library and run every case at one corner; returns the figures (see module doc)."""
+               only=None, keep_raw=False, log=None, ties=None):
+    """Build the d_cosim library and run every case at one corner; returns the figures (see module doc).
+    ties: {fref (Hz): [bands]}, the bands within one count of the nearer at each lock reference's target (the
+    nearer included); each reference with two or more runs them forced (forced_cases)."""
     if log is None:
         def log(line):
             print(line, flush=True)
@@ -480,7 +522,7 @@ def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "mod
     log(f"harness[{corner}]: d_cosim library built in {time.time() - t_start:.0f} s: {lib}")
     _spiceinit(workdir, osdi)
 
-    cases = [lock_case(f, k) for f in LOCK_REFS for k in range(N_PHASES)] + oob_cases(reach_hz)
+    cases = [lock_case(f, k) for f in LOCK_REFS for k in range(N_PHASES)] + forced_cases(ties) + oob_cases(reach_hz)
     if not model_has_start_phase(loop_sp):
         raise HarnessError(f"{loop_sp}: mystrobe_model takes no th0, thi0: the closing phases cannot be set")
     if only:
@@ -491,6 +533,7 @@ def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "mod
         results.append(r)
         log(_line(corner, r))
         _check_phase_step(c, r, results)
+        _check_force(c, r, results, ties)
 
     out = {"corner": corner, "cases": results}
     locks = [r for r in results if r["kind"] == "lock"]
@@ -504,6 +547,7 @@ def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "mod
             r["lock_us"] = lt if lt is not None else math.inf
             times.append(r["lock_us"])
         out["lock_us"] = max(times)
+        out["lock_cases_forced"] = sum(r.get("force") is not None for r in locks)
         out["closing_phases"] = _closing_phases(locks, corner, log)
         if math.isinf(out["lock_us"]):
             log(f"harness[{corner}]: no lock time: not locked in " +
@@ -544,6 +588,25 @@ def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "mod
 RC_NUM = {v: k for k, v in RC.items()}
 
 
+def _check_force(case, res, results, ties):
+    """A forced case must have had its band applied (the wrapper's frc_on rises only once its own search has decided
+    on a band of the tie) and must end on that band, and the unforced case of its start phase must have ended on a
+    band of the tie: else the tie that model/fit.py gave is not what the search does, and HarnessError."""
+    band = case.get("force")
+    if case["kind"] != "lock" or band is None:
+        return
+    if res.get("force_from_us") is None:
+        raise HarnessError(f"{case['name']}: the band force was never applied (frc_on stayed low): the search did "
+                           f"not end on a band of the tie {case.get('tie')}")
+    if res.get("band_end") != band:
+        raise HarnessError(f"{case['name']}: band {band} forced, the model ended on band {res.get('band_end')}")
+    twin = next((r for r in results if r["name"] == lock_case(case["fref"], case["phase"])["name"]), None)
+    tie = next((sorted(b) for f, b in (ties or {}).items() if abs(f - case["fref"]) < 1.0), [])
+    if twin is not None and twin.get("band_end") not in tie:
+        raise HarnessError(f"{case['name']}: the search of start phase {case['phase']} at {case['fref'] / 1e6:g} MHz "
+                           f"ended on band {twin.get('band_end')}, outside the tie {tie} that model/fit.py gave")
+
+
 def _check_phase_step(case, res, results):
     """Early check: the second closing phase of a reference must sit about 1/N_PHASES of a cycle from the
     first, or the start phases did not reach the model (HarnessError at once, not after every case). Judged
@@ -551,7 +614,7 @@ def _check_phase_step(case, res, results):
     near-tie with the start phase, and another band closes at another ILFD phase (see _closing_phases)."""
     if case["kind"] != "lock" or case["phase"] != 1:
         return
-    first = next((r for r in results if r["name"] == lock_case(case["fref"], 0)["name"]), None)
+    first = next((r for r in results if r["name"] == lock_case(case["fref"], 0, case.get("force"))["name"]), None)
     if first is None or "close_phase_ilfd_cycles" not in first or "close_phase_ilfd_cycles" not in res:
         return
     if first.get("band_end") != res.get("band_end"):
@@ -570,14 +633,16 @@ def _closing_phases(locks, corner, log):
     model: HarnessError. With all N_PHASES cases on one band that is the cases' even cover of the cycle. Where the
     band search's frequency counts fall either side of a near-tie with the start phase (two bands about equally
     far from the target at vdd/2, apart by less than one count), the cases split between two bands, each band's
-    search path ends at its own ILFD phase, and the cover is judged band by band (before the settled VCO curves
-    of design review R31 no reference's cases split; at tt 200 MHz they now end on bands 6 and 7)."""
+    search path ends at its own ILFD phase, and the cover is judged band by band. The forced cases of a band
+    (forced_cases) are a group of their own, all on that band: their closing phases must cover the cycle evenly."""
     out = {}
-    for f in sorted({r["fref_mhz"] for r in locks}):
-        cases = [r for r in locks if r["fref_mhz"] == f]
+    groups = sorted({(r["fref_mhz"], r.get("force")) for r in locks}, key=lambda g: (g[0], -1 if g[1] is None else g[1]))
+    for f, force in groups:
+        cases = [r for r in locks if r["fref_mhz"] == f and r.get("force") == force]
         ph = [r.get("close_phase_ilfd_cycles") for r in cases]
-        out[f"{f:g}"] = [None if p is None else round(p, 3) for p in ph]
-        log(f"harness[{corner}]: closing phases at {f:g} MHz (ILFD cycles): " +
+        key, what = (f"{f:g}", "") if force is None else (f"{f:g}_b{force}", f", band {force} forced")
+        out[key] = [None if p is None else round(p, 3) for p in ph]
+        log(f"harness[{corner}]: closing phases at {f:g} MHz{what} (ILFD cycles): " +
             " ".join("-" if p is None else f"{p:.3f}" for p in ph) + "; bands: " +
             " ".join(str(r.get("band_end", "-")) for r in cases) + "; lock times (us): " +
             " ".join(f"{r['lock_us']:.3f}" for r in cases))
@@ -624,6 +689,8 @@ def _line(corner, r):
              f"err rises {', '.join(_us(x) for x in r['err_rises_us']) or 'none'}",
              f"max |phase err| while locked {r['lock_max_phase_err_ps']:.1f} ps",
              f"band {r['band_end']}, vint {r['vint_end']:.3f} V"]
+    if r.get("force") is not None:
+        parts.append(f"band {r['force']} forced from {_us(r.get('force_from_us'))}")
     if "close_phase_ilfd_cycles" in r:
         parts.append(f"closed at {r['close_us']:.3f} us, ILFD phase {r['close_phase_ilfd_cycles']:.3f} cycle")
     if "fvco_end_ghz" in r:
@@ -647,14 +714,24 @@ def main(argv=None):
     ap.add_argument("--loop-sp", default=str(ROOT / "model" / "loop.sp"))
     ap.add_argument("--only", help="regular expression on case names (development)")
     ap.add_argument("--keep-raw", action="store_true")
+    ap.add_argument("--tie", action="append", default=[], metavar="FREF_MHZ:B,B",
+                    help="a reference's tie (the nearer band and those within one count), e.g. 200:6,7; repeatable")
     a = ap.parse_args(argv)
     try:
+        ties = {}
+        for item in a.tie:
+            f, _, bands = item.partition(":")
+            ties[float(f) * 1e6] = [int(b) for b in bands.split(",") if b.strip()]
+    except ValueError:
+        print(f"harness: --tie takes FREF_MHZ:B,B (got {a.tie})", file=sys.stderr)
+        return 2
+    try:
         out = run_corner(a.params, a.corner, a.vdd, tuple(a.reach), a.workdir, a.osdi, a.loop_sp, a.only,
-                         a.keep_raw)
+                         a.keep_raw, ties=ties)
     except HarnessError as e:
         print(f"harness: {e}", file=sys.stderr)
         return 2
-    for k in ("lock_us", "lock_cases_not_locked", "lock_false_locks", "oob_cases", "oob_false_locks",
+    for k in ("lock_us", "lock_cases_forced", "lock_cases_not_locked", "lock_false_locks", "oob_cases", "oob_false_locks",
               "oob_missed_flags", "wall_s"):
         if k in out:
             print(f"{k} = {out[k]}")

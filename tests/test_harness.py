@@ -36,7 +36,7 @@ def waves(fref=200e6, t_end=3e-6, dt=10e-12, vco_ratio=1.0, fb_offset=0.0, lock_
     w["thetai"] = [v / 2 for v in w["theta"]]
     w["lock"] = [VDD if x >= lock_from else 0.0 for x in t]
     w["fw_done"] = [VDD if x >= lock_from + 10e-9 else 0.0 for x in t]
-    for name in ("err", "fw_rc0", "fw_rc1", "fw_rc2", "hold", "pfd_rst", "b0", "b1", "b2", "b3"):
+    for name in ("err", "fw_rc0", "fw_rc1", "fw_rc2", "hold", "pfd_rst", "b0", "b1", "b2", "b3", "frc_on"):
         w[name] = [0.0] * n
     w["div_rstb"] = [VDD if x >= 0.5e-6 else 0.0 for x in t]
     w["vint"] = [0.6] * n

@@ -92,6 +92,48 @@ def step_response(kp, ki, wp, t_ref, times, dt=10e-12):
     return [results[t] for t in times]
 
 
+# --- the band search's ties (design review R41) ----------------------------------------------------
+
+SEARCH_W = 64        # the band search's window (reference cycles) at the logic's reset value (rtl/mystrobe_meas.sv)
+
+
+def count_hz(fref, w=SEARCH_W):
+    """One count of the band search at the VCO: the sum over W reference cycles of fb's phase steps in 1/16 of
+    its cycle (rtl/mystrobe_meas.sv) moves by one for 1/16 fb cycle in W/fref, i.e. fref/(16 W) at fb, or
+    32 fref/(16 W) = 2 fref/W at the VCO (6.25 MHz at 200 MHz, W = 64)."""
+    return 2 * fref / w
+
+
+def tied_bands(fmid, f_target, count):
+    """The bands the search can end on for f_target. fmid: {band: frequency at vmid}, falling as the band rises.
+    The search (rtl/mystrobe_logic.sv, R6) brackets the target at vmid and keeps the nearer of the two bracketing
+    bands by their measured offsets, each a whole number of counts that the start phase can move by one; so a band
+    whose distance from the target at vmid is less than one count more than the nearer's can be kept instead.
+    Returns (nearer, bands): the nearer band (the bracketing one nearer the target, as the logic's exact choice)
+    and every band within one count of it, the nearer first, the rest by distance."""
+    bands = sorted(fmid)
+    lo, hi = bands[0], bands[-1]
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if fmid[mid] > f_target:
+            lo = mid
+        else:
+            hi = mid
+    near = min((lo, hi), key=lambda b: abs(fmid[b] - f_target))
+    d0 = abs(fmid[near] - f_target)
+    others = sorted((b for b in bands if b != near and abs(fmid[b] - f_target) - d0 < count),
+                    key=lambda b: abs(fmid[b] - f_target))
+    return near, [near] + others
+
+
+def worst_bandwidth(values, lo, hi):
+    """The bandwidth of `values` with the least room to either limit of the row [lo, hi] (min(bw - lo, hi - bw)
+    smallest; a value outside has negative room)."""
+    if not values:
+        raise FitError("no bandwidth to judge")
+    return min(values, key=lambda bw: min(bw - lo, hi - bw))
+
+
 # --- VCO band curves -----------------------------------------------------------------------------
 
 def lagrange(points, x):

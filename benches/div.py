@@ -150,7 +150,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, bias_gates, ic_card, inner_nodes, mean_over, run_ngspice  # noqa: E402
 from spice import settled_start, signoff_env, vco_chain  # noqa: E402
-from stress import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
+from netlist import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_RF = 1 / (6.4e9 * 50)  # the swing runs: 50 steps a 6.4 GHz cycle

@@ -138,7 +138,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, bias_cell, ic_card, inner_nodes, run_ngspice  # noqa: E402
 from spice import mean_over as _mean_over  # noqa: E402
-from stress import CELL_LOAD_CK, port_nets, read_subckts  # noqa: E402  (the stress bench's port mapper and divider clock load)
+from netlist import CELL_LOAD_CK, BenchError, port_nets, read_subckts, subckt_ports  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 1 / (6.4e9 * 50)             # 50 steps a 6.4 GHz cycle
@@ -190,19 +190,7 @@ SU_RETRY = 4e-9                     # a run still growing, or not in the intende
                                     # once this much longer (the rerun's reading stands)
 
 
-class BenchError(Exception):
-    pass
-
-
 # ---------------------------------------------------------------- netlist and decks
-
-def subckt_ports(netlist_text, cell):
-    text = re.sub(r"\n\+", " ", netlist_text)
-    match = re.search(rf"(?mi)^\s*\.subckt\s+{cell}\s+([^\n]*)$", text)
-    if not match:
-        raise BenchError(f"no .subckt {cell} in the netlist")
-    return [w for w in match[1].split() if "=" not in w]
-
 
 def instance(name, cell, ports, nets):
     missing = [p for p in ports if p not in nets]

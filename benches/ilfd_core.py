@@ -36,7 +36,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402  (the command benches' shared runner)
-from ilfd import BenchError, subckt_ports  # noqa: E402  (the ilfd bench's netlist reader)
+from netlist import BenchError, subckt_ports  # noqa: E402
 
 STEP = 1 / (6.4e9 * 50)
 F_LO, F_HI = 5.3e9, 7.5e9         # input sweep: beyond both edges of the ~0.5-1.2 GHz range about 6.4 GHz at

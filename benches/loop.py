@@ -61,15 +61,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "model" / "lib"))
-import lock  # noqa: E402  (the lock bench: the joint table, the VCO decks, the loop's body)
-import fit  # noqa: E402  (the model bench: measure, fit, the behavioural step decks)
+import loopdeck  # noqa: E402  (the joint table, the VCO decks, the settled start, the loop's body)
+import measure  # noqa: E402  (the model's measurements, its fit, the behavioural step decks)
 import loopfit as lf  # noqa: E402
 from spice import SimFailed, measured, run_ngspice  # noqa: E402
 
-TREF = lock.TREF
-STEP = lock.STEP                  # 50 steps a VCO cycle
+TREF = loopdeck.TREF
+STEP = loopdeck.STEP              # 50 steps a VCO cycle
 STEP_PS = 50.0                    # the reference phase step
 WARMUP_NS = 5.0                   # from the settled start to the divider's release, the PFD held (30 before it)
 SETTLE_CYCLES = 8                 # reference cycles from the closing edge to the step
@@ -84,7 +83,7 @@ def log(text=""):
 
 
 def rising(t, v, level):
-    return fit.rising(np.asarray(t), np.asarray(v), level)
+    return measure.rising(np.asarray(t), np.asarray(v), level)
 
 
 def read_dat(path):
@@ -119,7 +118,7 @@ def step_deck(args, folder, band, vint, table, tl, switch, t_stop, name):
     if d0 < 0:
         d0 += TREF
     return f"""* loop bench: whole loop, band {band}, vint {vint:.4f} V, {'with' if switch else 'without'} a {STEP_PS:.0f} ps reference step
-{lock.head(args, folder, [])}
+{loopdeck.head(args, folder, [])}
 Vdd vdd 0 {{vdd}}
 Vr0 r0 0 PULSE(0 {{vdd}} {d0:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})
 Vr1 r1 0 PULSE(0 {{vdd}} {d0 + STEP_PS * 1e-12:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})
@@ -128,7 +127,7 @@ Bref ref 0 V = v(sel) > 0.5 ? v(r1) : v(r0)
 * the divider released first, the PFD half a reference period before the closing edge
 Vrstb rstb 0 PWL(0 0 {tl['t_rd']:.6e} 0 {tl['t_rd'] + RISE:.6e} {{vdd}})
 Vrst rst 0 PWL(0 {{vdd}} {tl['t_rst']:.6e} {{vdd}} {tl['t_rst'] + RISE:.6e} 0)
-{lock.loop_body(args, band, vint, table)}.options method=trap
+{loopdeck.loop_body(args, band, vint, table)}.options method=trap
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .control
 tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}
@@ -179,12 +178,12 @@ def model_step(bench, band, vint_model, code):
     for name, text in bench.step_decks(band, vint_model, code, 20e-9, MODEL_T_STEP, t_end, STEP_PS,
                                        tag="model_step").items():
         bench.sim(text, name)
-        tt, (fbm, _, _) = fit.read_columns(bench.dir / f"{name}.dat", 3)
+        tt, (fbm, _, _) = measure.read_columns(bench.dir / f"{name}.dat", 3)
         edges[name] = rising(tt, fbm, bench.vdd / 2)
-    a, shift = fit.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - TREF / 4, t_end)
+    a, shift = measure.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - TREF / 4, t_end)
     if len(a) < AFTER_CYCLES:
         raise SimFailed(f"the model gave {len(a)} fb edges after its step, not {AFTER_CYCLES}")
-    before, _ = fit.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - 20 * TREF,
+    before, _ = measure.paired_shift(edges["model_step_off"], edges["model_step_on"], MODEL_T_STEP - 20 * TREF,
                                  MODEL_T_STEP - TREF / 4)
     return a[:AFTER_CYCLES] - MODEL_T_STEP, shift[:AFTER_CYCLES], len(before)
 
@@ -203,42 +202,42 @@ def phase_errors(edges, t_first, count):
 
 
 def main():
-    args = fit.signoff_args(fit.signoff_parser(__doc__), "loop.py")
+    args = measure.signoff_args(measure.signoff_parser(__doc__), "loop.py")
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     try:
-        table = lock.read_table()
+        table = loopdeck.read_table()
         # 1. the model's fit at this corner
-        bench = fit.Bench(args)
-        fit.fit_corner(bench)
+        bench = measure.Bench(args)
+        measure.fit_corner(bench)
         band, vint_model, ref_code = bench.m["chosen"][6.40e9]
         row = bench.rows[band]
         code = lf.ip_code(bench.trim, ref_code, row["ip_adj"])
-        if (row["ilfd_code"], code) != (lock.ilfd_code(table, band), lock.ip_code(table, band)):
+        if (row["ilfd_code"], code) != (loopdeck.ilfd_code(table, band), loopdeck.ip_code(table, band)):
             raise SimFailed(f"band {band}: the model's codes (ILFD {row['ilfd_code']}, ip {code}) are not the lock "
-                            f"bench's (ILFD {lock.ilfd_code(table, band)}, ip {lock.ip_code(table, band)})")
+                            f"bench's (ILFD {loopdeck.ilfd_code(table, band)}, ip {loopdeck.ip_code(table, band)})")
         log(f"fitted in {time.time() - started:.0f} s: band {band}, ILFD code {row['ilfd_code']}, ip code {code}, "
             f"the model's vint {vint_model:.4f} V")
         # 2. vint on that band from settled runs: the lock bench's settle run at the fit's vint, then its secant
-        vint, fv, args.settled = lock.settle_and_refine(args, folder, [], log, table, band, vint_model)
-        log(f"vint {vint:.4f} V: the RF chain alone at {fv / 1e9:.5f} GHz, {lock.SETTLED_NS} ns from the settled "
+        vint, fv, args.settled = loopdeck.settle_and_refine(args, folder, [], log, table, band, vint_model)
+        log(f"vint {vint:.4f} V: the RF chain alone at {fv / 1e9:.5f} GHz, {loopdeck.SETTLED_NS} ns from the settled "
             f"start; the loop starts from that run's state ({len(args.settled)} nodes)")
         # 3, 4. the transistor loop
         tl, runs, ivdd = transistor_step(args, folder, band, vint, table)
         # 5. the model
         t_model, shift_model, model_before = model_step(bench, band, vint_model, code)
-    except (SimFailed, fit.SimFailed, fit.FitError, lock.BadTable) as error:
+    except (SimFailed, measure.SimFailed, measure.FitError, loopdeck.BadTable) as error:
         print(f"Error: {error}")
         print(f"wall_s = {time.time() - started:.1f}")
         return 1
 
     off, on = runs["loop_off"], runs["loop_on"]
     try:
-        before_a, before_shift = fit.paired_shift(off["edges"], on["edges"], tl["t_close"] - TREF / 4,
+        before_a, before_shift = measure.paired_shift(off["edges"], on["edges"], tl["t_close"] - TREF / 4,
                                                   tl["t_step"] - TREF / 4)
-        a, shift = fit.paired_shift(off["edges"], on["edges"], tl["t_step"] - TREF / 4, tl["t_end"])
-    except fit.SimFailed as error:
+        a, shift = measure.paired_shift(off["edges"], on["edges"], tl["t_step"] - TREF / 4, tl["t_end"])
+    except measure.SimFailed as error:
         print(f"Error: {error}")
         return 1
     if len(a) < AFTER_CYCLES:

@@ -48,7 +48,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, run_ngspice, signoff_env  # noqa: E402
-from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the stress bench's netlist reader)
+from netlist import BenchError, port_nets, read_subckts  # noqa: E402
 
 F_LO, F_HI = 3.12e9, 3.28e9   # Hz: the output's range (the architecture plan, section 1)
 T_SW = 24e-9                  # s: the drive steps from F_LO to F_HI here, phase-continuous ...

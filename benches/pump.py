@@ -84,7 +84,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, measured, run_ngspice  # noqa: E402  (the shared runner)
-from stress import BenchError, read_columns, read_subckts  # noqa: E402  (the stress bench's netlist and data readers)
+from netlist import BenchError, read_columns, read_subckts  # noqa: E402
 
 FREF = 200e6
 TREF = 1 / FREF

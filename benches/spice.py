@@ -46,40 +46,6 @@ def measured(text, name):
     return float(match[1])
 
 
-# ---------------------------------------------------------------- the benches' netlist reader (moved here from
-# benches/stress.py, which imports it back, so that model/noise.py can use it without importing a bench script)
-def clean_lines(text):
-    """Netlist lines with comments dropped and continuations joined, lower case."""
-    out = []
-    for line in text.split("\n"):
-        line = re.sub(r"\s\$.*|;.*", "", line).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return [line.lower() for line in out]
-
-
-def read_subckts(netlist_text):
-    """{name: (ports, [(inst, nodes, model)])} for every .subckt of the netlist."""
-    subckts, current = {}, None
-    for line in clean_lines(netlist_text):
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = [w for w in words[2:] if "=" not in w]
-            current = words[1]
-            subckts[current] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0][0] == "x":
-            plain = [w for w in words[1:] if "=" not in w]
-            if plain:
-                subckts[current][1].append((words[0], plain[:-1], plain[-1]))
-    return subckts
-
-
 # the bias cell's block currents, each with the ammeter that feeds it into a block's ib pin, or the 10 kohm load
 # (about the 0.5 V of a block's NMOS diode) that takes it where the deck has no such block
 BIAS_FEEDS = (("ib_vco", "Vmiv", "Rliv"), ("ib_buf", "Vmib", "Rlib"), ("ib_ilfd", "Vmii", "Rlil"),

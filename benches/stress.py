@@ -73,7 +73,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env  # noqa: E402
-from spice import clean_lines, read_subckts  # noqa: E402,F401  (the netlist reader, kept importable from here)
+from netlist import CELL_LOAD_CK, BenchError, port_nets, read_columns, read_subckts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
@@ -89,16 +89,6 @@ SETTLE_TOP = ("ct", "ib_vco", "ib_buf", "ib_ilfd")   # the deck's nets among the
 BANDS = (0, 15)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("gb", 1, 3), ("ds", 0, 2), ("db", 0, 3), ("sb", 2, 3))
-# tspc_div16's clock load on ck, and its dummy's on ckb (design review R23's third try): 27.75 um of clocked gate a
-# side (the toggle flop 14, the release synchroniser 4.25, the retiming flop 9.5 um) and 5 fF of wire. Counted as
-# the charge the divider draws from an ideal 3.2 GHz clock pair over one edge, divided by vdd (a development run of
-# the divider alone): 42 / 49 fF on clk's rise / fall and 48 fF on clkb at tt, 46 / 50 fF on clkb at ss_hot /
-# ff_cold (clk 40 / 45 and 44 / 54 fF). Was 25 fF (the toggle flop alone, before the synchroniser and the retiming flop).
-CELL_LOAD_CK = "48f"
-
-
-class BenchError(Exception):
-    pass
 
 
 def bits(code, width):
@@ -154,22 +144,6 @@ def table_row(vco_code):
     if len(codes) != 16:
         raise BenchError("benches/lock.py ILFD_CODE does not have 16 entries")
     return codes[vco_code], 0, "benches/lock.py ILFD_CODE (no model/table.csv)"
-
-
-def port_nets(cell, ports, fixed, inj_bits):
-    """Nets for a cell's ports by name; an unknown port is an error, never a guess."""
-    nets = []
-    for port in ports:
-        if port in fixed:
-            nets.append(fixed[port])
-            continue
-        match = re.fullmatch(r"(?:inj_?bias|inj|ibs)_?(\d)", port)
-        if match and cell == "ilfd":
-            nets.append(f"inj{match[1]}")
-            inj_bits.add(int(match[1]))
-            continue
-        raise BenchError(f"stress.py does not know how to wire port '{port}' of cell {cell}")
-    return nets
 
 
 def build_deck(subckts, header, netlist, band, vint, vdd, ilfd_code, inj_bias):
@@ -240,28 +214,6 @@ Cckb ckb 0 {CELL_LOAD_CK}
 .options method=trap
 """
     return deck, insts, tstop
-
-
-def read_columns(path, names):
-    """wrdata with wr_singlescale and wr_vecnames: a header line, then time and one column a vector."""
-    lines = path.read_text().split("\n")
-    if len(lines) < 3:
-        raise BenchError(f"{path.name}: no data")
-    head = lines[0].split()
-    if len(head) != len(names) + 1:
-        raise BenchError(f"{path.name}: {len(head)} columns for {len(names) + 1} expected")
-    cols = [[] for _ in head]
-    for line in lines[1:]:
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(head):
-            raise BenchError(f"{path.name}: a short line")
-        for i, w in enumerate(words):
-            cols[i].append(float(w))
-    if not cols[0]:
-        raise BenchError(f"{path.name}: no samples")
-    return cols[0], dict(zip(names, cols[1:]))
 
 
 def rising(times, values):

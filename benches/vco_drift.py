@@ -64,7 +64,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, run_ngspice, signoff_env, vco_chain  # noqa: E402
-from stress import BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
+from netlist import BenchError, port_nets, read_subckts  # noqa: E402
 
 TEMPS = (-40, 105)
 BANDS = range(16)

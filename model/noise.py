@@ -81,7 +81,8 @@ sys.path.insert(0, str(ROOT / "model" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
 import loopfit as lf  # noqa: E402
 import noisecalc as nc  # noqa: E402
-import spice  # noqa: E402  (the runner, the netlist reader and the settled start)
+import spice  # noqa: E402  (the runner and the settled start)
+import netlist  # noqa: E402  (the netlist reader)
 
 N = 32
 F_REF = 200e6
@@ -150,8 +151,8 @@ class Bench:
         self.header, self.netlist, self.dir, self.vdd = spice.signoff_env("noise")
         text = Path(self.netlist).read_text()
         self.ports = lf.subckt_ports(text)
-        self.subckts = spice.read_subckts(text)
-        self.lines = spice.clean_lines(text)
+        self.subckts = netlist.read_subckts(text)
+        self.lines = netlist.clean_lines(text)
         for cell in ("bias", "pfd", "cp_int", "cp_prop", "vco", "coil_vco", "vco_buf", "ilfd", "coil_ilfd", "c2c"):
             if cell not in self.ports:
                 raise BenchError(f"$SIGNOFF_NETLIST has no .subckt {cell}")

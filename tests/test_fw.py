@@ -40,8 +40,8 @@ def codes():
 
 
 def test_codes_match_the_harness():
-    sys.path.insert(0, str(ROOT / "model"))
-    import harness
+    sys.path.insert(0, str(ROOT / "model" / "lib"))
+    import cosimharness as harness
     c = codes()
     assert {v: k for k, v in c.items()} == harness.RC
     assert len(set(c.values())) == len(c) == 8

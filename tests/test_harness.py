@@ -1,4 +1,4 @@
-"""Tests of the co-simulation harness (model/harness.py): its raw-file reader and its phase-lock judgement
+"""Tests of the co-simulation harness (model/lib/cosimharness.py): its raw-file reader and its phase-lock judgement
 on made-up waveforms (fast), then one short co-simulation, built from the sources: the lock case at
 200 MHz and the 250 MHz out-of-band case, on model/loop.sp with the plan's first-cut numbers
 (tests/cases/fw_plan_params.inc, not a fit)."""
@@ -12,8 +12,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import harness  # noqa: E402
+sys.path.insert(0, str(ROOT / "model" / "lib"))
+import cosimharness as harness  # noqa: E402
 
 VDD = 1.2
 

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lock  # noqa: E402
+import loopdeck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 ALL = ",".join(lock.CELLS)
@@ -90,7 +91,7 @@ def test_standins_have_the_cells_ports():
 def test_crossings_interpolate_rising_edges():
     times = [0, 1, 2, 3, 4, 5, 6]
     values = [0, 0, 1, 1, 0, 0, 1]
-    assert lock.crossings(times, values, 0.5) == [1.5, 5.5]
+    assert loopdeck.crossings(times, values, 0.5) == [1.5, 5.5]
 
 
 def test_worst_phase_puts_a_clock_edge_inside_the_recovery_window():
@@ -98,7 +99,7 @@ def test_worst_phase_puts_a_clock_edge_inside_the_recovery_window():
     edges = [49.9e-9 + k * 312.5e-12 for k in range(8)]
     shift = lock.choose_shift(edges, 50e-9, 72e-12)
     assert 0 <= shift < 312.5e-12
-    release = 50e-9 + shift + lock.RELEASE_AFTER
+    release = 50e-9 + shift + loopdeck.RELEASE_AFTER
     lost = min(e - release for e in edges if e > release)
     assert abs(lost - (72e-12 - lock.INSIDE)) < 1e-15
     assert lock.choose_shift(edges[:1], 50e-9, 72e-12) is None
@@ -164,7 +165,7 @@ def test_table_with_a_band_missing_is_an_error(tmp_path):
 
 def test_ip_code_is_trim_plus_adjust_clamped():
     table = ({band: (band, 7, adj) for band, adj in zip(range(16), [-8] * 8 + [7] * 8)}, {r: 5 for r in range(5)})
-    assert lock.ip_code(table, 0) == 0
-    assert lock.ip_code(table, 15) == 12
-    table[1][lock.REF_CODE] = 12
-    assert lock.ip_code(table, 15) == 15
+    assert loopdeck.ip_code(table, 0) == 0
+    assert loopdeck.ip_code(table, 15) == 12
+    table[1][loopdeck.REF_CODE] = 12
+    assert loopdeck.ip_code(table, 15) == 15

@@ -13,9 +13,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "model" / "lib"))
 import loop  # noqa: E402
-import fit  # noqa: E402
+import loopdeck  # noqa: E402
+import measure  # noqa: E402
 
 TREF = loop.TREF
 
@@ -25,7 +26,7 @@ def args():
 
 
 def test_step_decks_differ_only_in_the_selector_level(tmp_path):
-    table = loop.lock.read_table()
+    table = loopdeck.read_table()
     tl = loop.timeline(36.0e-9)
     off = loop.step_deck(args(), tmp_path, 7, 0.72, table, tl, 0, tl["t_end"], "loop_off").splitlines()
     on = loop.step_deck(args(), tmp_path, 7, 0.72, table, tl, 1, tl["t_end"], "loop_on").splitlines()
@@ -39,7 +40,7 @@ def test_step_decks_differ_only_in_the_selector_level(tmp_path):
 
 
 def test_reference_edges_land_on_the_closing_edge(tmp_path):
-    table = loop.lock.read_table()
+    table = loopdeck.read_table()
     tl = loop.timeline(35.4452e-9)
     deck = loop.step_deck(args(), tmp_path, 7, 0.72, table, tl, 0, tl["t_end"], "loop_off")
     words = next(line for line in deck.splitlines() if line.startswith("Vr0")).split()
@@ -56,7 +57,7 @@ def test_reference_edges_land_on_the_closing_edge(tmp_path):
 def test_paired_shift_reads_each_edges_move():
     a = np.arange(20) * TREF + 1e-9
     b = a + np.linspace(0, 50e-12, 20)
-    edges, shift = fit.paired_shift(a, b, 0, 1)
+    edges, shift = measure.paired_shift(a, b, 0, 1)
     assert len(edges) == 20
     assert shift[-1] == pytest.approx(50e-12)
 
@@ -64,8 +65,8 @@ def test_paired_shift_reads_each_edges_move():
 def test_paired_shift_fails_on_an_edge_without_partner():
     a = np.arange(20) * TREF + 1e-9
     b = np.delete(a.copy(), 10)
-    with pytest.raises(fit.SimFailed):
-        fit.paired_shift(a, b, 0, 1)
+    with pytest.raises(measure.SimFailed):
+        measure.paired_shift(a, b, 0, 1)
 
 
 def test_phase_errors_mark_missing_edges():
@@ -109,8 +110,8 @@ def test_vint_refinement_stops_on_a_close_guess_and_follows_the_secant_otherwise
         return 6.4e9 + 250e6 * (vint - 0.70)
 
     a = types.SimpleNamespace(vdd=1.2)
-    vint, f = loop.lock.refine_vint(a, f_at, 7, 0.7002)
+    vint, f = loopdeck.refine_vint(a, f_at, 7, 0.7002)
     assert calls == [0.7002] and abs(f - 6.4e9) < 1e6
     calls.clear()
-    vint, f = loop.lock.refine_vint(a, f_at, 7, 0.60)
+    vint, f = loopdeck.refine_vint(a, f_at, 7, 0.60)
     assert vint == pytest.approx(0.70, abs=1e-6) and len(set(calls)) == 3

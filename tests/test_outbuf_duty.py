@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import outbuf  # noqa: E402
-from stress import BenchError  # noqa: E402
+from netlist import BenchError  # noqa: E402
 
 CASE = ROOT / "tests/cases/outbuf_trapezoid.dat"
 T = 312.5e-12

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import div  # noqa: E402
 import spice  # noqa: E402
-from stress import BenchError, read_subckts  # noqa: E402
+from netlist import BenchError, read_subckts  # noqa: E402
 
 CELL = """
 .subckt osc tp tn vint en vdd vss

@@ -9,13 +9,18 @@
 // Stage 3: the phase decoded from stage 2 (p, below) and its step dp are registered, so the decode and
 // the step fit one ref cycle on their own and the measurement and the lock detector start from flops.
 //
-// Johnson state s (fb = not j7): s = popcount(j) for j7 = 0 (states 0..7, fb high) and
-// s = 16 - popcount(j) for j7 = 1 (states 8..15, fb low). fb rises at 15 -> 0, falls at 7 -> 8.
-// Count selection (case 1): gr moves just after 15 -> 0, gf just after 7 -> 8 (the divider's and the
-// counters' delays, a few hundred ps). The sampled state picks the count that is a quarter fb cycle
-// (4 states, 1.25 ns at 200 MHz) or more away from its own edge:
-//   s = 4..11  -> n = gr                 (gf may be moving near s = 8)
-//   s = 0..3   -> n = gf                 (gr may be moving near s = 0; gf = gr there)
+// Johnson state s: s = popcount(j) for j7 = 0 (states 0..7) and s = 16 - popcount(j) for j7 = 1
+// (states 8..15); one state a divider clock period (312.5 ps in lock). fb is not j7 two states late
+// (blocks/tspc_div16.sp: its retiming flop takes the ring's last node two clock edges after the ring
+// moves): j7 falls at 15 -> 0 and rises at 7 -> 8, so fb rises at 1 -> 2 and falls at 9 -> 10, and is
+// high in states 2..9. The divider leaves reset in state 3 with fb high (its pins two states ahead of the
+// clock edges counted after release; rtl/mystrobe_fbcount.sv), and fb first rises 16 clock edges after
+// release.
+// Count selection (case 1): gr moves just after 1 -> 2, gf just after 9 -> 10 (the retiming flop's
+// clock-to-fb and the counters' delays, a few hundred ps). The sampled state picks the count whose own
+// edge lies at least two states (625 ps in lock, less those delays) before it and six states after it:
+//   s = 4..11  -> n = gr                 (gf may be moving near s = 10; gr = gf - 1 from there)
+//   s = 0..3   -> n = gf                 (gr may be moving near s = 2; gf = gr + 1 before it, gf = gr after)
 //   s = 12..15 -> n = gf - 1             (gf = gr + 1 there)
 // The phase p = {n, s} counts fb cycles modulo 8 in 1/16 steps; dp = p - p(previous ref cycle) modulo
 // 128 is the fb advance in one ref cycle, unambiguous for fb < 8 ref, so sums of dp over a window have

@@ -95,7 +95,7 @@ tap and the ILFD's outputs) to the settled vint refinement (25 ns runs) and to t
 The band search chose band 7 (ILFD code 7 from the joint table, ip code 4), vint 0.7375 V; the loop closed after 3
 reference cycles of warm-up on one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle:
 663 device instances, 1358 s of wall time (one core, beside the other benches). The divider (design review R23, third
-try) leaves reset in Johnson state 1 behind a release synchroniser S, a TSPC flop on clk that samples rstb, so a
+try) leaves reset in Johnson state 3 behind a release synchroniser S, a TSPC flop on clk that samples rstb, so a
 clock edge is counted from about 0 ps after release (73 ps through the toggle flop's own reset before); fb comes from a
 full-rate retiming flop R that takes the ring's last node at the clk edge two periods after the ring moves, its
 first stage the mux and its output stage fb itself: fb follows the 16th clock edge after release by 71 ps at tt
@@ -213,13 +213,13 @@ minutes, within the 100 the project keeps to.
 | cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 87 / 511 / 27 nA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 1.07 / 0.99 / 1.17 mW (development runs build/sim-pump_dc-3-*, build/sim-pump_tr-3-*) |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 274 / 283 / 268 MHz/V and Kvp 137.5 / 137.4 / 139.7 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V), from the settled start (251 / 259 / 252 and 130.5 / 135.0 / 134.0 unsettled); VCO 3.86 / 3.76 / 4.13 mW, buffer 3.47 / 3.06 / 3.71 mW; least buffer swing 0.391 / 0.359 / 0.386 V a side (CI's run of daa8770) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
-| c2c, tspc_div16 | div_tr at tt (build/sim-div_tr-r23c-tt, a development run of a9aeb5f's divider); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read one state ahead so that it leaves reset in state 1, a release synchroniser and a full-rate retiming flop for fb, design review R23): fb period 5.000 ns, duty 50.0 %, 73 ps after the 16th clk rise after release (341 ps after the 15th before the retiming flop, build/sim-div_tr5-tt; 479 ps after the 16th before the preset, build/sim-c2c-7), 0.98 mW (0.88 before); from the slowest illegal state legal within 7 clocks. Clock load 27.75 um of clocked gate, about 48 fF a side (14 um before). Margin above the highest clock it can see: see div_margin above |
+| c2c, tspc_div16 | div_tr at tt (build/sim-div_tr-r23c-tt, a development run of a9aeb5f's divider); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read two states ahead so that it leaves reset in state 3, a release synchroniser and a full-rate retiming flop for fb, design review R23): fb period 5.000 ns, duty 50.0 %, 73 ps after the 16th clk rise after release (341 ps after the 15th before the retiming flop, build/sim-div_tr5-tt; 479 ps after the 16th before the preset, build/sim-c2c-7), 0.98 mW (0.88 before); from the slowest illegal state legal within 7 clocks. Clock load 27.75 um of clocked gate, about 48 fF a side (14 um before). Margin above the highest clock it can see: see div_margin above |
 | outdrv | outbuf at every corner (build/sim-obnom-tt, -ss_hot, -ff_cold; build/sim-obmm3 for the 30 samples a corner) | the output driver after the PHY's converter, a duty-cycle loop a side (a starved-fall inverter, a sharp sense copy averaged into a two-stage integrating OTA against 0.5025 vdd): nominal duty 49.92 / 49.80 / 50.31 %, about 140 ps from the converter to the pin at tt, 2.23 / 1.74 / 2.64 mW at 3.12 GHz into 100 fF a side (the output converter then 1.53 / 1.26 / 1.82 mW), 15 nA with en low; from the operating point its output holds high for about 30 ns at ss_hot and its duty settles by 45 ns (the bench deck of build/sim-ob-lead-ss_hot rerun by hand without its .ic for 150 ns) |
 | the logic | flow (build/sim-flow-2) | ORFS on the kit's Liberty, slow and fast corners: 3,396 cells (fillers aside), 64,085 µm² of cells on a 457 × 457 µm die that holds a 65 µm margin for the kit's fill (61 % utilisation inside it), 12.3 mW at the slow corner with OpenSTA's default activity (no simulated activity); worst setup path band[0] to inj_bias[1], worst hold path a synchroniser's stage |
 | the whole top, by block | power_split, by hand (build/sim-power-od-tt, -ss_hot, -ff_cold) | 18.31 / 15.10 / 20.92 mW in all over 4 reference cycles after 10 ns from the operating point, the loop near lock: doc/datasheet.md section 6 gives every block (the output driver's loop is not yet settled in that window) |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
-the design reviews (R1 to R21) and each case of the second review to its test or run.
+the design reviews (R1 to R31) and each case of the second review to its test or run.
 
 ## Commands
 

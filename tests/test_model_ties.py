@@ -1,6 +1,6 @@
 """The band search's ties and the bandwidth's worst-of (design review R41), on small inputs (tests/cases/model_ties.json):
 model/lib/loopfit.py's count_hz, tied_bands and worst_bandwidth, which model/fit.py uses to pick the bands whose loop
-figures it judges, and model/harness.py's list of forced lock cases."""
+figures it judges, and the co-simulation's list of forced lock cases (model/lib/cosimharness.py)."""
 
 import json
 import sys
@@ -10,9 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model" / "lib"))
-sys.path.insert(0, str(ROOT / "model"))
 import loopfit as lf  # noqa: E402
-import harness  # noqa: E402
+import cosimharness as harness  # noqa: E402
 
 CASES = json.loads((ROOT / "tests" / "cases" / "model_ties.json").read_text())
 

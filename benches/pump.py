@@ -49,8 +49,9 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
    f - 32 fref = g(vprop) - g(vp_lock) + Kvi (vint - v_k),  g(v) = Kvp0 (v - vp0) + c2/2 (v - vp0)^2,
    vp0 = vdd/2, so the loop locks at vint = v_k; ref and fb are the same smooth square wave (tanh of a sine), fb
    shifted by a(t): an ideal divide-by-32 taken from the phase. First an open-loop run (a held at 0,
-   OPEN_CYCLES cycles) gives cp_int's charge a cycle q0 and vprop's mean; the closed-loop run then starts
-   near lock: a = q0 / 80 uA (the static phase to start from, held within +-100 ps), vprop at the open
+   OPEN_CYCLES cycles) gives cp_int's charge a cycle q0 (Ci from an AC probe of cp_int, cpi_probe) and vprop's
+   mean; the closed-loop run then starts near lock: a = q0 / Ii (Ii from the same probe; the static phase to start
+   from, held within +-100 ps), vprop at the open
    loop's mean plus the proportional pump's answer to that phase, vint = v_k, and the VCO law locked at
    that vprop; the PFD is held in reset for 0.5 ns; it runs CYCLES reference cycles. The curvature c2 is
    held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over +-0.08 V only).
@@ -334,6 +335,64 @@ wrdata {out} v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
 """
 
 
+def cpi_probe(args, folder):
+    """cp_int as the loop decks wire it (the bias cell's ib_cpi, pumps idle, out of hold): Ci from an AC probe of
+    vint at 1 MHz (vint held at vdd/2) and Ii, the mean of its up and dn currents into vint there. The open loop's
+    charge a cycle (q0 = Ci x vint's rise a cycle) and the static phase the closed loop starts from (q0 / Ii) are
+    taken from them, so that neither follows a first cut's 10 pF or 80 uA. Returns (ci in F, ii in A)."""
+    vdd = args.vdd
+    common = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
+              "hold": "0", "tsel1": "0", "tsel0": "0", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vcm": "vcm",
+              "vcas": "vcas", "vint": "vint"}
+    bias = instance("xbias", "bias", subckt_ports(args.netlist, "bias"),
+                    dict(common, ib_vco="pin", ib_buf="pin", ib_ilfd="pin", ib_cpi="ib_cpi", ib_cpp="ib_cpp"))
+    cpi = instance("xcpi", "cp_int", subckt_ports(args.netlist, "cp_int"), dict(common, ib="ib_cpi"))
+    text = run_ngspice(f"""* pump bench: cp_int's Ci and Ii as the loop decks wire it
+{header(args)}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vpin pin 0 0.6
+Rlcp ib_cpp 0 10k
+{bias}
+{cpi}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vsi vint 0 dc {vdd / 2:.5f} ac 1
+.control
+op
+let a = i(vsi)
+echo "cpi_idle = $&a"
+alter Vup dc = {vdd}
+alter Vupb dc = 0
+op
+let a = i(vsi)
+echo "cpi_up = $&a"
+alter Vup dc = 0
+alter Vupb dc = {vdd}
+alter Vdn dc = {vdd}
+alter Vdnb dc = 0
+op
+let a = i(vsi)
+echo "cpi_dn = $&a"
+alter Vdn dc = 0
+alter Vdnb dc = {vdd}
+ac lin 1 1e6 1e6
+let ci = -imag(i(vsi)) / (2 * pi * 1e6)
+echo "cpi_ci = $&ci"
+.endc
+.end
+""", "cpi_probe", folder)
+    ci = measured(text, "cpi_ci")
+    cur = [measured(text, f"cpi_{k}") for k in ("idle", "up", "dn")]
+    # a source's current flows in at its + node: the pump's up current into vint is up - idle, its dn current dn - idle
+    ii = None if None in cur else ((cur[1] - cur[0]) - (cur[2] - cur[0])) / 2
+    if ci is None or ii is None or not (1e-12 < ci < 1e-9 and 1e-6 < ii < 1e-3):
+        raise SimFailed(f"cp_int's probe: Ci {ci} F, Ii {ii} A (not measured, or not a pump's)")
+    return ci, ii
+
+
 def read_wrdata(path, columns):
     """wrdata writes a time column before each vector."""
     data = {name: [] for name in ["time"] + columns}
@@ -381,13 +440,13 @@ def fourier(times, values, t0, t1, freq):
     return 2 * acc / span
 
 
-def open_loop(args, data, cycles):
-    """fb at zero offset: cp_int's charge per cycle (Ci taken as 10 pF) and vprop's mean, cycles 3 to end."""
+def open_loop(args, data, cycles, ci):
+    """fb at zero offset: cp_int's charge per cycle (Ci from cpi_probe) and vprop's mean, cycles 3 to end."""
     t = data["time"]
     t1 = cycles * TREF + 0.25 * TREF
     t0 = 3 * TREF + 0.25 * TREF
     at = lambda name, when: min(zip(t, data[name]), key=lambda p: abs(p[0] - when))[1]
-    q0 = 10e-12 * (at("vint", t1) - at("vint", t0)) / (cycles - 3)
+    q0 = ci * (at("vint", t1) - at("vint", t0)) / (cycles - 3)
     return q0, window_mean(t, data["vprop"], t0, t1)
 
 
@@ -468,19 +527,22 @@ def main():
         code = min(max(code, 0), 15)
         kp = 0.3 * args.vdd * (10 + code) * kvp_mid / N
         log(f"ip_code {code}: Kp = {kp:.4g} 1/s at Kvp {kvp_mid / 1e6:.1f} MHz/V")
+        ci, ii = cpi_probe(args, folder)
+        log(f"cp_int: Ci {ci * 1e12:.3f} pF, Ii {ii * 1e6:.2f} uA at vint vdd/2")
         for vk, (kvi, kvp, c2) in zip(points, gains):
             log(f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
                 f"c2 {c2 / 1e6:.1f} MHz/V^2")
             t_run = time.time()
             # open loop (fb at zero offset): cp_int's net charge gives the static phase to start from,
-            # theta_s = q0 / Ii (Ii taken as 80 uA), and vprop's mean plus the proportional pump's answer
+            # theta_s = q0 / Ii (cpi_probe's), and vprop's mean plus the proportional pump's answer
             # to theta_s gives the vprop where the loop settles (Ip Rp = 0.3 vdd (10 + code))
             tag = f"open_v{vk:.3f}"
             out = folder / f"{tag}.dat"
             run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES), tag, folder)
-            q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES)
+            q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES,
+                                       ci)
             # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
-            theta0 = min(max(q0 / 80e-6, -100e-12), 100e-12)
+            theta0 = min(max(q0 / ii, -100e-12), 100e-12)
             vp_lock = vprop_open - 0.3 * args.vdd * (10 + code) * theta0 / TREF
             log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start at "
                 f"{theta0 * 1e12:+.2f} ps, vprop {vp_lock:.4f} V")

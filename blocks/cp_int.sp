@@ -112,8 +112,10 @@ XIH6 h hb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 XIT1 t1b tsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ tsel1 inverter
 XIT2 t1b tsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 
-*** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, 10 pF goes from
-* 0.9 V to within 5 mV of vmid in 33 ns (60 ns at ss_hot); off, all leak under 1.2 nA into vint
+*** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, Ci goes from 0.9 V
+* to within 5 mV of vmid in 98 ns (180 ns at ss_hot), from the bias cell's taps (2.1 kohm more) in 420 ns
+* (590 ns); the search's first measurement after a restart starts 100 ns in and only sorts bands 300 MHz or
+* more apart, its last at 1.3 us; off, all leak under 1.2 nA into vint
 XMT1 vint h tn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ hold transmission gate, NMOS
 XMT2 vint hb tn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ hold transmission gate, PMOS
 * vlo (0.3 V) passes through NMOS alone: on for tsel = 01 only

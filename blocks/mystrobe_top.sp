@@ -15,7 +15,7 @@
 xbias en_bias vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas bias
 * phase-frequency detector
 xpfd ref fb rst up upb dn dnb vdd vss pfd
-* integral path: 80 uA into Ci = 10 pF; proportional path: 0.5 mA x trim into Rp = 12 kohm, Cp = 0.5 pF
+* integral path: 80 uA into Ci = 30 pF; proportional path: 0.5 mA x trim into Rp = 12 kohm, Cp = 0.5 pF
 xcpi up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib_cpi vint en_cp vdd vss cp_int
 xcpp up upb dn dnb t0 t1 t2 t3 hold vcm vcas ib_cpp vprop en_cp vdd vss cp_prop
 * 6.4 GHz LC VCO: a PMOS tail feeds the tank coil's centre tap ct (tank below vdd, design review R12)

@@ -17,10 +17,12 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
    vco    VCO + coil + buffer + ILFD + coil (rf_deck: the bias cell's currents as the dc deck measures them,
           the two converters' AC-coupled inputs as 30 fF a side), every run from the settled start of design
           review R31 (settle_start, below): every table band at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the
-          two end bands at vint 0.1 V and vdd - 0.1 V; on the bands chosen for 6.24, 6.40 and 6.56 GHz, two
-          points that refine the band's curve and the vint where each locks (refine_bands); there vprop = vcm
-          +- 0.1 V (Kvp) and the ILFD at its code +- 2 (locked phases), and the ILFD free-running (VCO off) at
-          the code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
+          two end bands at vint 0.1 V and vdd - 0.1 V; on the bands judged for 6.24, 6.40 and 6.56 GHz (each
+          target's nearer band at vdd/2 and any band within one count of the search of it, design review R41:
+          choose_bands), two points that refine the band's curve and the vint where each locks (refine_bands),
+          and there vprop = vcm +- 0.1 V (Kvp); on the nearer bands the ILFD at its code +- 2 (locked phases), and
+          the ILFD free-running (VCO off) at the code and code +- 2: Adler's w_L and psi0 (design review R11),
+          w_free and its slope on vint.
           Windows: a locked run RF_STOP = 6 ns read from RF_FROM = 3 ns (the band points, the rail points, the
           refining points, Kvp and the ILFD at its own code); the ILFD at its code +- 2 LOCK_STOP = 8 ns read
           from 5 ns; a free run FREE_STOP = 6 ns read from 3 ns (8 ns read from 3 ns before).
@@ -29,16 +31,22 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           fb rises); a ring that does not divide by 16 ends the bench with an error (the model divides by 16).
 2. Fit: writes $SIGNOFF_DIR/model_CORNER.inc (.param values and the .model cards of vco.va, filter.va) and
    compiles model/vco.va and model/filter.va with OpenVAF into the run folder.
-3. Loop figures: per target (6.24, 6.40, 6.56 GHz at 195, 200, 205 MHz) the band the logic picks, the vint
-   where it locks, Kp = Ip Rp Kvp/N with Ip at the code the logic applies (TRIM[ref_code] + ip_adj[band]),
-   Ki = Ii Kvi/(N Ci), each times the PFD's gain near lock, and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2);
-   prints the worst: bw_mhz (farthest from 5 MHz) and peaking_db (largest).
+3. Loop figures: per target (6.24, 6.40, 6.56 GHz at 195, 200, 205 MHz) every band the search can end on: the
+   nearer band at vdd/2 and each band whose distance from the target there is within one count of the nearer's
+   (one count 2 fref/W at the VCO, W = 64: 6.25 MHz at 200 MHz; the counts' quantisation and the start phase
+   decide between them, design review R41). Each band at its own lock vint: Kp = Ip Rp Kvp/N with Ip at the
+   code the logic applies (TRIM[ref_code] + ip_adj[band]), Ki = Ii Kvi/(N Ci), each times the PFD's gain near
+   lock, and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2) (loop_report: the
+   nearer band under the target's names, every judged band under names with its band, bw_6g40_b6_mhz); prints
+   the worst over all judged bands: bw_mhz (least room to either limit of 3.75 .. 6.25 MHz) and peaking_db
+   (largest).
 4. The behavioural loop (model/loop.sp, logic replaced by fixed levels, closed near lock on the 6.40 GHz band)
    run twice from identical states, with and without a 50 ps reference step (10 ps maximum step); the
    difference of the fb edges against the formula's step response: step_agree_pct (largest difference, % of
    the step) and step_rms_pct.
-5. The co-simulation (model/harness.py, the harness helper's): lock_us, oob_cases, oob_false_locks,
-   oob_missed_flags and the stopped-reference case. Until it exists this bench says so and exits non-zero.
+5. The co-simulation (model/lib/cosimharness.py): lock_us, oob_cases, oob_false_locks, oob_missed_flags and the
+   stopped-reference case; each target's judged bands passed as its reference's tie, so that every band of a tie
+   runs the 8 closing phases forced (lock_cases_forced counts them) and lock_us is the worst of all lock cases.
 Any simulation failure, a missing figure or a failed fit exits non-zero.
 
 The settled start (design review R31, issue 13). Until it, every RF run started from the cells' operating point
@@ -105,7 +113,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model" / "lib"))
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import Bench, FitError, SimFailed, fit_corner, log, signoff_args, signoff_parser  # noqa: E402
+from measure import N, Bench, FitError, SimFailed, fit_corner, log, signoff_args, signoff_parser  # noqa: E402
+import loopfit as lf  # noqa: E402
 
 
 def main():
@@ -181,23 +190,8 @@ def main():
         f_hi = bench.curve(bench.rows[0]["vco_code"], m["tie_hi"])
         print(f"reach_lo_ghz = {f_lo / 1e9:.5f}")
         print(f"reach_hi_ghz = {f_hi / 1e9:.5f}")
-        worst_bw, worst_pk = None, None
-        for r in rows:
-            tag = f"{r['ft'] / 1e9:.2f}".replace(".", "g")
-            print(f"band_{tag} = {r['band']}")
-            print(f"vint_{tag}_v = {r['vint']:.4f}")
-            print(f"ip_code_{tag} = {r['code']}")
-            print(f"kvi_{tag}_mhz_v = {r['kvi'] / 1e6:.2f}")
-            print(f"kvp_{tag}_mhz_v = {r['kvp'] / 1e6:.2f}")
-            print(f"kp_{tag} = {r['kp']:.5g}")
-            print(f"ki_{tag} = {r['ki']:.5g}")
-            print(f"bw_{tag}_mhz = {r['bw'] / 1e6:.4f}")
-            print(f"peaking_{tag}_db = {r['pk']:.4f}")
-            if worst_bw is None or abs(r["bw"] - 5e6) > abs(worst_bw - 5e6):
-                worst_bw = r["bw"]
-            worst_pk = r["pk"] if worst_pk is None else max(worst_pk, r["pk"])
-        print(f"bw_mhz = {worst_bw / 1e6:.4f}")
-        print(f"peaking_db = {worst_pk:.4f}")
+        for line in loop_report(rows):
+            print(line)
         bench.step_run()
         s = m["step"]
         print(f"step_agree_pct = {s['agree_pct']:.3f}")
@@ -226,10 +220,47 @@ def main():
     return 1 if missing or faults else 0
 
 
+BW_LIMITS = (3.75e6, 6.25e6)    # the bandwidth row: 5 MHz +- 25 % (the specification's check)
+
+
+def loop_report(rows):
+    """The loop figures' lines (`name = number`) from loop_figures' rows. Per target (tag 6g24, 6g40, 6g56) the nearer
+    band under the target's own names (band_6g40, bw_6g40_mhz, ...), and every judged band, the nearer and each tied
+    one (model/lib/measure.py, choose_bands), under names with its band (bw_6g40_b6_mhz, peaking_6g40_b6_db, ...),
+    each at its own lock vint, Kvi, Kvp and proportional code; tie_6g40 counts the target's judged bands. Then
+    bw_mhz, the judged band whose bandwidth has least room to either limit of BW_LIMITS (a band outside has negative
+    room), with bw_worst_band and bw_worst_ghz naming it, and peaking_db, the largest over the same bands."""
+    lines = []
+    if not rows:
+        raise FitError("no loop figures to report")
+    for ft in sorted({r["ft"] for r in rows}):
+        tag = f"{ft / 1e9:.2f}".replace(".", "g")
+        group = [r for r in rows if r["ft"] == ft]
+        near = [r for r in group if r["near"]]
+        if len(near) != 1:
+            raise FitError(f"{ft / 1e9:.2f} GHz: {len(near)} nearer bands in the loop figures (need one)")
+        r = near[0]
+        lines += [f"band_{tag} = {r['band']}", f"vint_{tag}_v = {r['vint']:.4f}", f"ip_code_{tag} = {r['code']}",
+                  f"kvi_{tag}_mhz_v = {r['kvi'] / 1e6:.2f}", f"kvp_{tag}_mhz_v = {r['kvp'] / 1e6:.2f}",
+                  f"kp_{tag} = {r['kp']:.5g}", f"ki_{tag} = {r['ki']:.5g}", f"bw_{tag}_mhz = {r['bw'] / 1e6:.4f}",
+                  f"peaking_{tag}_db = {r['pk']:.4f}", f"tie_{tag} = {len(group)}"]
+        for r in near + [r for r in group if not r["near"]]:
+            bt = f"{tag}_b{r['band']}"
+            lines += [f"vint_{bt}_v = {r['vint']:.4f}", f"ip_code_{bt} = {r['code']}",
+                      f"kvi_{bt}_mhz_v = {r['kvi'] / 1e6:.2f}", f"kvp_{bt}_mhz_v = {r['kvp'] / 1e6:.2f}",
+                      f"kp_{bt} = {r['kp']:.5g}", f"ki_{bt} = {r['ki']:.5g}", f"bw_{bt}_mhz = {r['bw'] / 1e6:.4f}",
+                      f"peaking_{bt}_db = {r['pk']:.4f}"]
+    worst = lf.worst_bandwidth([r["bw"] for r in rows], *BW_LIMITS)
+    wr = next(r for r in rows if r["bw"] == worst)
+    lines += [f"bw_mhz = {worst / 1e6:.4f}", f"bw_worst_band = {wr['band']}", f"bw_worst_ghz = {wr['ft'] / 1e9:.2f}",
+              f"peaking_db = {max(r['pk'] for r in rows):.4f}"]
+    return lines
+
+
 def run_harness(bench, f_lo, f_hi):
     """Calls model/lib/cosimharness.py's run_corner (the interface in its docstring). Returns the row
     figures it could not produce."""
-    rows = ["lock_us", "oob_cases", "oob_false_locks", "oob_missed_flags"]
+    rows = ["lock_us", "lock_cases_forced", "oob_cases", "oob_false_locks", "oob_missed_flags"]
     if not (ROOT / "model" / "lib" / "cosimharness.py").exists():
         log("Error: model/lib/cosimharness.py does not exist yet: lock_us, oob_cases, oob_false_locks, "
             "oob_missed_flags and the stopped-reference case are not produced")
@@ -242,10 +273,13 @@ def run_harness(bench, f_lo, f_hi):
     work = bench.dir / "harness"
     work.mkdir(exist_ok=True)
     started = time.time()
+    # each reference's tie (design review R41): its target's nearer band and the bands within one count of it
+    ties = {ft / N: [band] + [b for b, _, _ in bench.m["tied"].get(ft, [])]
+            for ft, (band, _, _) in bench.m["chosen"].items()}
     try:
         res = harness.run_corner(params=str(bench.params), corner=bench.corner, vdd=bench.vdd,
                                  reach_hz=(f_lo, f_hi), workdir=str(work), osdi=[str(p) for p in bench.osdi],
-                                 loop_sp=str(ROOT / "model" / "loop.sp"))
+                                 loop_sp=str(ROOT / "model" / "loop.sp"), ties=ties)
     except Exception as error:            # the harness's own failures end the bench
         raise SimFailed(f"the co-simulation failed: {type(error).__name__}: {error}")
     log(f"co-simulation: {time.time() - started:.0f} s")

@@ -3,9 +3,10 @@
 
     python3 model/harness.py --params P.inc --corner tt --vdd 1.2 --reach FLO FHI --osdi a.osdi b.osdi --workdir D
 
---tie FREF_MHZ:B,B (repeatable) gives a reference's tie (model/fit.py's: the nearer band and the one within one count),
-whose bands then run forced through the eight start phases. Prints lock_us, the forced cases, the cases not locked, the false locks, the out-of-band cases and missed flags; exits 2 on a
-HarnessError (any build or simulation failure).
+--tie FREF_MHZ:B,B (repeatable) gives a reference's tie (model/fit.py's: the nearer band and the one within one
+count), whose bands then run forced through the eight start phases. Prints lock_us, the forced cases, the cases not
+locked, the false locks, the out-of-band cases and missed flags; exits 2 on a HarnessError (any build or
+simulation failure).
 """
 
 import argparse
@@ -45,8 +46,8 @@ def main(argv=None):
     except HarnessError as e:
         print(f"harness: {e}", file=sys.stderr)
         return 2
-    for k in ("lock_us", "lock_cases_forced", "lock_cases_not_locked", "lock_false_locks", "oob_cases", "oob_false_locks",
-              "oob_missed_flags", "wall_s"):
+    for k in ("lock_us", "lock_cases_forced", "lock_cases_not_locked", "lock_false_locks", "oob_cases",
+              "oob_false_locks", "oob_missed_flags", "wall_s"):
         if k in out:
             print(f"{k} = {out[k]}")
     return 0

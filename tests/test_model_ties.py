@@ -1,5 +1,5 @@
-"""The band search's ties and the bandwidth's worst-of (design review R41), on small inputs (tests/cases/model_ties.json):
-model/lib/loopfit.py's count_hz, tied_bands and worst_bandwidth, which model/fit.py uses to pick the bands whose loop
+"""The band search's ties and the bandwidth's worst-of (design review R41), on small inputs
+(tests/cases/model_ties.json): model/lib/loopfit.py's count_hz, tied_bands and worst_bandwidth, which model/fit.py uses to pick the bands whose loop
 figures it judges, and the co-simulation's list of forced lock cases (model/lib/cosimharness.py)."""
 
 import json
@@ -106,3 +106,28 @@ def test_force_check_refuses_a_search_outside_the_tie():
     harness._check_force(case, res, [twin, res], {200e6: [6, 7]})
     with pytest.raises(harness.HarnessError, match="never applied"):
         harness._check_force(case, dict(res, force_from_us=None), [twin], {200e6: [6, 7]})
+
+
+def test_loop_report_names_every_judged_band_and_the_worst():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    case = CASES["report"]
+    got = {}
+    for line in fit.loop_report(case["rows"]):
+        name, _, value = line.partition(" = ")
+        got[name] = float(value)
+    for name, value in case["expect"].items():
+        assert got[name] == pytest.approx(value, abs=1e-4), name
+    # the nearer band also under its own band's names; a tied band's under its own
+    assert got["bw_6g40_b7_mhz"] == pytest.approx(5.38) and "bw_6g24_b9_mhz" in got
+    assert "bw_6g40_b6_mhz" in got and "band_6g40_b6" not in got
+
+
+def test_loop_report_needs_one_nearer_band_a_target():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    rows = [dict(r, near=False) for r in CASES["report"]["rows"]]
+    with pytest.raises(lf.FitError, match="nearer"):
+        fit.loop_report(rows)
+    with pytest.raises(lf.FitError):
+        fit.loop_report([])

@@ -636,7 +636,8 @@ def _closing_phases(locks, corner, log):
     search path ends at its own ILFD phase, and the cover is judged band by band. The forced cases of a band
     (forced_cases) are a group of their own, all on that band: their closing phases must cover the cycle evenly."""
     out = {}
-    groups = sorted({(r["fref_mhz"], r.get("force")) for r in locks}, key=lambda g: (g[0], -1 if g[1] is None else g[1]))
+    groups = sorted({(r["fref_mhz"], r.get("force")) for r in locks},
+                    key=lambda g: (g[0], -1 if g[1] is None else g[1]))
     for f, force in groups:
         cases = [r for r in locks if r["fref_mhz"] == f and r.get("force") == force]
         ph = [r.get("close_phase_ilfd_cycles") for r in cases]

@@ -736,35 +736,52 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
         return lf.band_curve(self.m["vco_points"][code], self.m["kout_lo"], self.m["kout_hi"], x)
 
     def choose_bands(self):
-        """The band the logic picks for each target: binary search on the bands' frequencies at vmid, both
-        bracketing bands compared and the nearer kept (R6); an end band only if the target lies in its reach
-        at the vlo or vhi tie (R7). Returns {target: (band, vint_lock)}."""
+        """The bands the logic can end on for each target (design review R6, R7, R41): binary search on the bands'
+        frequencies at vmid, both bracketing bands compared and the nearer kept (lf.tied_bands); an end band only if
+        the target lies in its reach at the vlo or vhi tie. Each measurement of the search is a whole number of
+        counts (one count lf.count_hz(fref) = 2 fref/W at the VCO), so a band whose distance from the target at vmid
+        is within one count of the nearer's can be kept instead: it is tied, and its loop is judged too.
+        m["chosen"]: {target: (nearer band, vint_lock, ref_code)}; m["tied"]: {target: [(band, vint_lock,
+        ref_code)]} for the other bands within one count (mostly none)."""
         m = self.m
-        fmid = [self.curve(self.rows[b]["vco_code"], self.vdd / 2) for b in range(16)]
-        chosen = {}
+        fmid = {b: self.curve(self.rows[b]["vco_code"], self.vdd / 2) for b in range(16)}
+        chosen, tied = {}, {}
         for ft, ref_code in TARGETS:
-            lo, hi = 0, 15
-            while hi - lo > 1:
-                mid = (lo + hi) // 2
-                if fmid[mid] > ft:
-                    lo = mid
-                else:
-                    hi = mid
-            band = min((lo, hi), key=lambda b: abs(fmid[b] - ft))
-            code = self.rows[band]["vco_code"]
-            vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft, 0.3, self.vdd - 0.3)
-            if vint is None:
-                # the end bands are accepted within their reach at the ties
-                vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft,
-                                     min(m["tie_lo"], 0.3), max(m["tie_hi"], self.vdd - 0.3))
-            if vint is None:
-                raise FitError(f"target {ft / 1e9:.2f} GHz: band {band} (vco code {code}) cannot reach it within "
-                               f"its ties {m['tie_lo']:.3f} .. {m['tie_hi']:.3f} V: the VCO misses the range here")
-            chosen[ft] = (band, vint, ref_code)
-        m["chosen"] = chosen
+            near, bands = lf.tied_bands(fmid, ft, lf.count_hz(ft / N))
+            found = []
+            for band in bands:
+                code = self.rows[band]["vco_code"]
+                vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft, 0.3, self.vdd - 0.3)
+                if vint is None:
+                    # the end bands are accepted within their reach at the ties
+                    vint = lf.solve_vint(m["vco_points"][code], m["kout_lo"], m["kout_hi"], ft,
+                                         min(m["tie_lo"], 0.3), max(m["tie_hi"], self.vdd - 0.3))
+                if vint is None:
+                    what = "" if band == near else ", tied"
+                    raise FitError(f"target {ft / 1e9:.2f} GHz: band {band} (vco code {code}{what}) cannot reach it "
+                                   f"within its ties {m['tie_lo']:.3f} .. {m['tie_hi']:.3f} V: the VCO misses the "
+                                   "range here")
+                found.append((band, vint, ref_code))
+            chosen[ft] = found[0]
+            tied[ft] = found[1:]
+            log(f"  {ft / 1e9:.2f} GHz: band {near} nearer at vmid ({(fmid[near] - ft) / 1e6:+.2f} MHz)" +
+                "".join(f", band {b} tied ({(fmid[b] - ft) / 1e6:+.2f} MHz)" for b, _, _ in found[1:]) +
+                f"; one count {lf.count_hz(ft / N) / 1e6:.3f} MHz")
+        m["chosen"], m["tied"] = chosen, tied
+
+    def bands_judged(self):
+        """Every (target, band, vint, ref_code, nearer) whose loop is judged: the nearer band and its tied ones."""
+        m = self.m
+        out = []
+        for ft in sorted(m["chosen"]):
+            band, vint, ref_code = m["chosen"][ft]
+            out.append((ft, band, vint, ref_code, True))
+            out += [(ft, b, x, r, False) for b, x, r in m.get("tied", {}).get(ft, [])]
+        return out
 
     def refine_bands(self):
-        """The chosen bands' lock vint refined by two settled points each (design review R31). The band's curve is a
+        """The judged bands' lock vint (bands_judged: the nearer and the tied) refined by two settled points each
+        (design review R31). The band's curve is a
         quadratic through three points (vint 0.3 V, vdd/2, vdd - 0.3 V); per chosen band one run at the vint that
         the curve gives for the target and one a secant step towards the target from it (30 to 150 mV), both points
         of RF_STOP from the settled start read from RF_FROM, as measure_vco's. The band's three points then move by
@@ -778,10 +795,12 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
         m, v = self.m, self.vdd
         vcm = m["vcm"]
         m["refine"] = {}
-        for ft, (band, vint, ref_code) in sorted(m["chosen"].items()):
+        for ft, band, vint, ref_code, nearer in self.bands_judged():
             row = self.rows[band]
             c, ic = row["vco_code"], row["ilfd_code"]
             pts = m["vco_points"][c]
+            if band in m["refine"]:
+                raise FitError(f"band {band} is judged for two targets; its curve is refined about one lock vint only")
 
             def point(x, tag):
                 name = f"refine_b{band}_{tag}"
@@ -806,11 +825,15 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
                                      vint=new)
             log(f"  band {band}: {f1 / 1e9:.5f} GHz at {vint:.4f} V, {f2 / 1e9:.5f} GHz at {v2:.4f} V (the curve "
                 f"{a / 1e6:+.2f} and {(a + b * (v2 - vint)) / 1e6:+.2f} MHz off there); vint {vint:.4f} -> {new:.4f} V")
-            m["chosen"][ft] = (band, new, ref_code)
+            if nearer:
+                m["chosen"][ft] = (band, new, ref_code)
+            else:
+                m["tied"][ft] = [(b, new if b == band else x, r) for b, x, r in m["tied"][ft]]
 
     def measure_ilfd(self):
         """On each chosen band at its lock vint: Kvp (vprop = vcm +- 0.1 V) and the ILFD locked at its code
-        and code +- 2 (vprop = vcm), and free-running (VCO off) at those codes: Adler's w_L and psi0."""
+        and code +- 2 (vprop = vcm), and free-running (VCO off) at those codes: Adler's w_L and psi0. On each tied
+        band (choose_bands) at its own lock vint: Kvp alone."""
         m, v = self.m, self.vdd
         vcm = m["vcm"]
         runs, plan = [], []
@@ -829,6 +852,11 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
                     runs.append((f"lk_{tag}_i{k}", self.code_values(c, k, vint, vcm, _tstop=LOCK_STOP)))
                 runs.append((f"free_{tag}_i{k}", self.code_values(c, k, vint, vcm, vco_on=False)))
             plan.append((ft, band, vint, c, ic, icodes))
+        ties = [(band, vint) for ft, band, vint, _, nearer in self.bands_judged() if not nearer]
+        for band, vint in ties:
+            row = self.rows[band]
+            runs.append((f"kvp_b{band}_m", self.code_values(row["vco_code"], row["ilfd_code"], vint, vcm - 0.1)))
+            runs.append((f"kvp_b{band}_p", self.code_values(row["vco_code"], row["ilfd_code"], vint, vcm + 0.1)))
         # the ILFD's free-running slope on vint, at the middle band's code
         _, band_m, vint_m, c_m, ic_m, _ = plan[1]
         for tag, x in (("lo", 0.3), ("hi", v - 0.3)):
@@ -859,6 +887,9 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
             wl, psi0, res = lf.adler_fit(points)
             per_band[band] = dict(ft=ft, vint=vint, vco_code=c, ilfd_code=ic, wl=wl, psi0=psi0, res=res,
                                   points=points, free=free_at[(ic, round(vint, 4))])
+        for band, vint in ties:
+            rm, rp_ = self.analyse_rf(f"kvp_b{band}_m"), self.analyse_rf(f"kvp_b{band}_p")
+            kvp[self.rows[band]["vco_code"]] = (rp_["fv"] - rm["fv"]) / 0.2
         flo = self.analyse_rf("free_slope_lo", locked=False)["fi"]
         fhi = self.analyse_rf("free_slope_hi", locked=False)["fi"]
         m["kwf"] = (fhi - flo) / (v - 0.6)
@@ -1031,9 +1062,12 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
 
     # --- loop figures ---------------------------------------------------------------------------------
     def loop_figures(self):
+        """Kp, Ki, bandwidth and peaking of each judged band (bands_judged: the nearer band of each target and its
+        tied ones), each at its own lock vint, Kvi, Kvp and proportional code. Rows in m["loop"], `near` true for
+        the nearer band."""
         m = self.m
         rows = []
-        for ft, (band, vint, ref_code) in m["chosen"].items():
+        for ft, band, vint, ref_code, nearer in self.bands_judged():
             row = self.rows[band]
             c = row["vco_code"]
             code = lf.ip_code(self.trim, ref_code, row["ip_adj"])
@@ -1049,7 +1083,7 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
             wp = 1 / (m["rp"] * m["cp"])
             bw, pk = lf.bandwidth_peaking(kp, ki, wp, N / ft)
             rows.append(dict(ft=ft, band=band, vint=vint, code=code, ip=ip, kvi=kvi, kvp=kvp, ii=ii, kp=kp, ki=ki,
-                             wp=wp, bw=bw, pk=pk))
+                             wp=wp, bw=bw, pk=pk, near=nearer))
         m["loop"] = rows
         return rows
 
@@ -1124,7 +1158,7 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
         diff = diff * 1e12                          # ps: the fb edges' move caused by the step
         times = a - t_step
         after = times > 0
-        m_loop = [r for r in m["loop"] if r["ft"] == 6.40e9][0]
+        m_loop = [r for r in m["loop"] if r["ft"] == 6.40e9 and r["near"]][0]
         # the formula: fb moves by step x (unit step response of H) at each edge's time; its delay from the PFD
         # sample to the edge is inside the half-period of e^(-sT/2) and the run's own timing
         y = lf.step_response(m_loop["kp"], m_loop["ki"], m_loop["wp"], tref, list(times[after]))

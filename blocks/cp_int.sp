@@ -15,8 +15,8 @@
 * The PFD should be held in reset (up = dn = 0) while hold is high: a lone up or dn held for long
 * drives the dummy to a rail, which amplifier B then takes some 30 ns to recover.
 * ib takes 20 uA from the bias cell's V/R leg (vcm across an rppd matched to Rp).
-* 55 MOS devices, Ci, three small MIM caps, one rppd and a wire capacitor; 0.19 mW at tt (ib
-* included; pump_tr).
+* 55 MOS devices, Ci (three MIM units), three small MIM caps, one rppd and a wire capacitor; 0.19 mW at
+* tt (ib included; pump_tr).
 * The servo settles a 20 mV step of vint in 50 to 100 ns, well damped, at every corner.
 * en = 0 (design review R18): the ib input is opened and the NMOS gate line grounded, so the bias's
 * current, the mirrors, the replica and both amplifiers are off (the PMOS tails' gate line vbp is pulled
@@ -86,11 +86,12 @@ XMB10 bt2 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ 10 uA tail
 * the dummy moves 80 uA x 100 ps / 0.5 pF = 16 mV in a lone up or dn pulse
 XCB dum vss cap_cmim w=18.26u l=18.26u $ 0.5 pF on the dummy
 
-*** integrating capacitor: Ci = 30 pF, three 10 pF units (1.5 fF/um^2). With 80 uA the integral path's zero
-* sits at Ki/Kp = 1.7 to 6e6 1/s (0.3 to 0.9 MHz) against the 5 MHz crossover, so the Kvi of the lock vint
-* (150 to 415 MHz/V over the bands and vints the search can leave) moves the bandwidth by 1.2 MHz where the
-* 10 pF of the first cut moved it by 1.6 MHz (design review R41; doc/failures.md). Ci, not Ii: the
-* integral pump's static offset is a charge balance and keeps its current's scale
+*** integrating capacitor: Ci = 30 pF, three 10 pF units (1.5 fF/um^2). The VCO's Kvi falls about 2.7 : 1 over
+* the lock vints a band search can leave (150 to 415 MHz/V, 0.45 to 0.75 V), and the trim holds Kp only; with
+* 30 pF the integral path's zero Ki/(2 pi Kp) lies at 90 to 290 kHz, 17 to 54 times below the 5 MHz crossover,
+* so Kvi moves the bandwidth little: 4.68 to 5.87 MHz over every band the search can take at the three corners
+* (design review R41; doc/failures.md). Ci, not Ii, so that the pump's current, matching and switches (the
+* PFD's load) stay as they are; 40 pF would add 0.08 MHz of room for a third more area
 XCI1 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 1, 10 pF
 XCI2 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 2, 10 pF
 XCI3 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 3, 10 pF

@@ -131,3 +131,13 @@ def test_loop_report_needs_one_nearer_band_a_target():
         fit.loop_report(rows)
     with pytest.raises(lf.FitError):
         fit.loop_report([])
+
+
+def test_phase_step_check_of_a_forced_group():
+    """The early check of start phases 0 and 1 finds a forced case's partner by its own name."""
+    c0, c1 = (harness.lock_case(200e6, k, force=6, tie=[6, 7]) for k in (0, 1))
+    r0 = dict(name=c0["name"], band_end=6, close_phase_ilfd_cycles=0.130)
+    r1 = dict(name=c1["name"], band_end=6, close_phase_ilfd_cycles=0.255)
+    harness._check_phase_step(c1, r1, [r0, r1])
+    with pytest.raises(harness.HarnessError, match="did not reach the model"):
+        harness._check_phase_step(c1, dict(r1, close_phase_ilfd_cycles=0.131), [r0, r1])

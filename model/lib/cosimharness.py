@@ -97,7 +97,7 @@ def lock_case(fref, k, force=None, tie=None):
     band = "" if force is None else f"_b{force}"
     return {"name": f"lock_{fref / 1e6:g}MHz{band}_ph{k}", "kind": "lock", "fref": fref,
             "told_khz": round(fref / 1e3), "phase": k, "mode": "bringup", "force": force,
-            "tie": None if force is None else list(tie)}
+            "tie": None if tie is None else list(tie)}
 
 
 def forced_cases(ties):

@@ -671,3 +671,46 @@ the bench.
 - **Two fills on the top metals.** Seen: 88 TM1Fil.b items (3 um between TopMetal1 fill shapes) with ORFS's and
   the kit's fill both on TopMetal1 and TopMetal2 (build/sim-flow-1). Fix: flow/fill.json leaves the top metals to
   the kit's script: 0 DRC items (build/sim-flow-2).
+
+## Bandwidth that does not hang on a tie (issue 25, part 1; design review R41; blocks/cp_int.sp, model/, benches/pump.py)
+
+- **bandwidth missed at tt, and the band a tie's search can also take never judged (model bench).** Seen: bw_mhz
+  6.447 MHz at tt against 6.25 (CI's clean-clone run of eaaff5a), from band 4, the nearer band to 6.56 GHz, locking
+  at vint 0.514 V where its Kvi is 414 MHz/V; at tt and 200 MHz bands 6 and 7 lie within one count of the search
+  (2 fref/W = 6.25 MHz at the VCO) of a tie at vdd/2, start phases 2 and 3 locked on band 6 at 0.484 V and the rest
+  on band 7 at 0.74 V, and at ss_hot and 195 MHz phase 3 on band 5 at 0.441 V; the bench judged the nearer band
+  alone (band 7: 5.698 MHz), and the lock cases split between the bands by start phase, so neither band's lock
+  time covered the ILFD cycle. Cause: the VCO's Kvi falls about 2.7 : 1 from vint 0.45 to 0.75 V, the trim holds
+  Kp only, and with Ci = 10 pF the integral path's zero Ki/(2 pi Kp) sat at 0.28 to 0.88 MHz, near enough to the
+  5 MHz crossover that Ki moved the bandwidth over 4.88 to 6.45 MHz across the bands and corners, more than the
+  row's room. Fix: Ci = 30 pF (three 10 pF units in cp_int): the zero at 90 to 290 kHz, and the worst over every
+  band within one count of the nearer 5.869 / 4.682 / 5.453 MHz at tt / ss_hot / ff_cold, peaking 0.535 / 0.451 /
+  0.535 dB (build/sim-bwc30f-model-tt, -ss_hot, -ff_cold); the model bench judges each tied band at its own lock
+  vint, Kvi, Kvp and trim (model/lib/measure.py choose_bands, model/fit.py loop_report), and the harness runs each
+  band of a tie through the eight start phases with the band forced (model/lib/cosimharness.py forced_cases, the
+  force in model/cosim/mystrobe_cosim.sv). The choice, from the fit records of CI's run before any run (the
+  loop's equations of model/lib/loopfit.py on each band's lock vint and gains): Ki scaled by 1/2, 1/3 or 1/4
+  leaves 0.23, 0.38 or 0.46 MHz of room at the top of the row (tt, band 4) and 0.85 to 0.93 MHz at the bottom
+  (ss_hot, band 6), the rest of the spread being Kp's (2.11 to 2.55e7 1/s after trim); by Ci rather than Ii, so
+  that the pump's current, its up/down matching and its steering switches (the PFD's load) stay as they are, and
+  the static phase (a charge balance) with them. 40 pF (build/sim-bwc40-model-tt, -ss_hot, a scratch copy of the
+  tree: 5.790 / 4.645 MHz, lock_us 6.3196 at both) gave 0.08 MHz more room for a third more MIM and a slower
+  relock after a stopped reference (26.4 against 5.4 ps of phase error at the relock, tt). What the larger Ci
+  costs: 13,300 um^2 more MIM; the hold tie settles three times slower (from 0.9 V to within 5 mV of vmid in 98 /
+  180 ns at tt / ss_hot from ideal taps, 420 / 590 ns from the bias cell's taps, build/ana/tie development decks
+  outside the tree), so an end band's reach check at vlo or vhi (100 ns settle, then a 320 ns window) reads about
+  one count fast at ss_hot, toward BAND_ERR, 500 MHz and more outside the specified range.
+- **The pump bench took Ci as 10 pF and Ii as 80 uA (benches/pump.py).** Seen: with Ci = 30 pF its static phase read
+  4.015 ps at tt (build/sim-bwc30-pump-tt) where CI's run of eaaff5a read 10.796 with 10 pF, and the open loop's
+  charge a cycle a third of CI's. Cause: the open loop's charge was Ci x vint's rise with Ci written as 10 pF, so
+  the closed loop started from a third of the static phase, and its 24 cycles, three times slower with 30 pF, did
+  not reach the balance. Fix: cpi_probe measures Ci (an AC probe) and Ii (up and dn currents) of cp_int as the loop
+  decks wire it: 30.163 pF, 84.18 uA; static_phase 10.384 ps, spur -64.10 dBc at tt (build/sim-bwc30-pump2-tt).
+- **The band force at the search's decision edge came one cycle early (harness).** Seen: a forced case whose search
+  ended on the forced band closed at another ILFD phase than the unforced case of its start phase on that band
+  (0.424 against 0.249 cycle at tt, 200 MHz, start phase 3, on CI's fit of eaaff5a). Cause: the wrapper gave the
+  model the forced row on the edge at which the logic enters CLOSE, one reference cycle before the logic itself
+  applies the chosen row (a 5 ns band change of 70 MHz is 0.175 ILFD cycle). Fix: the force is registered, from
+  the next reference edge; the two cases then close at 0.249 alike. Seen on the way: whether start phase 2 ends
+  on band 6 or 7 at tt changes between runs of the same fit (a tie 0.24 MHz from even at vdd/2), which is why each
+  band of a tie is run forced rather than judged from the split.

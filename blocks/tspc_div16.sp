@@ -1,58 +1,56 @@
-* tspc_div16: divide-by-16 from a TSPC toggle flop at the full clock rate and a self-correcting
-* Johnson ring of 4 TSPC flip-flops at half rate, with 4 shadow flops on the other half-rate edge
-* that give the logic all 16 phases (design review R16: the first cut's 8-flop ring clocked at
-* 3.2 GHz divided by 17 at ss_hot with its wire loads), a release synchroniser S and a full-rate
-* retiming flop R for fb (design review R23: the loop's closing error at every corner).
-* Why S and R: the closing error is the release's latency, o_miss (how long after rstb rises a clk edge
-* must come to be counted) plus the delay from the counting clk edge to fb, against a fixed 312.5 ps
-* clk period. Through the toggle flop, ckr's inverters, the ring's flop and fb's inverter that was
-* 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and o_miss (the toggle flop's own reset) 55 / 72 / 100 ps:
-* the window of closing errors over the ILFD's phase moved by 260 ps over the corners. Now:
-*  - S samples rstb on clk (a TSPC flop whose stage-1 NMOS takes rstb's rise directly), so o_miss is S's
-*    setup time, a few ps; S's output rst_s holds the rest of the divider in reset (asynchronously
-*    when rstb falls) and lets it go just after the first clk edge that saw rstb high (E1). The toggle
-*    flop then has the next clk period to recover (at ss_hot S's output, two inverters and the flop's
-*    own recovery, about 175 ps of the 312.5).
-*  - R takes the ring's node x3 (= e3) on clk, but only at the clk edges where the ring moves, two clk
-*    periods after the move that it takes, and holds at the edges between. x3 goes straight to gates of R's
-*    first stage (a TSPC output floats while its clock is low, so it may not feed a pass gate), and the 2:1
-*    mux is merged into that stage: while xt is low (the ring's next edge is a data edge) stage 1 is the
-*    flop's p-latch on x3, through a third series PMOS (sh = xt) and a second series NMOS (sd = xts = not xt);
-*    while xt is high both are cut and xa keeps the value taken at the data edge, so the edge between
-*    re-evaluates the same value (no hold input, no loop through fb). R inverts, x = not e3, which is fb's own
-*    polarity: fb is R's output stage, with no inverter after it.
-*    Timed edges. fb's rise (the PFD's edge, e3's fall): x3 falls (F3's one-stage edge, ~340 ps after the
-*    ring's clk edge at ss_hot, in R's first clk period), xa rises through the three PMOS in ck's low half
-*    before R's edge, then at the edge y falls and fb rises (two stages, as x's fall and fb's inverter were).
-*    fb's fall (e3's rise, not timed by the PFD): x3 rises (F3's two-stage edge, ~410 ps), xa falls through
-*    the NMOS pair (no clock in it, so it may come late in ck's low half), and fb falls at the edge.
-*    Setup room at ss_hot, 3.90 GHz (256 ps clk period, the corner's VCO top halved + 15 %; the divider with its
-*    converter driven as in the div bench, a development run): x3 falls 334 ps and rises 410 ps after the ring's
-*    clk edge, and xa crosses mid-rail 43 ps (fb's rise: up, 85 ps after ck's fall) and 46 ps (fb's fall: down,
-*    57 ps after x3) before R's edge, two periods (513 ps) after the ring's; the div bench's chirp holds to 4.14 GHz
-*    there (21.3 %). Hold room at ff_cold, 3.2 GHz: at a data edge x3 moves (the ring's move from that same edge)
-*    188 ps (fall) and 225 ps (rise) after it, while xt rises 55 ps and xts falls 79 ps after it, cutting stage 1:
-*    133 and 146 ps of room. At the edge between, y (where it falls) is down 21 ps after it and xts rises 59 ps
-*    after it (38 ps of room; 69 ps at ss_hot), so the NMOS pair, which may then pull xa down with the ring's
-*    new x3, acts after that edge's evaluation.
-*    fb's own edges: its fall, not timed, ends in the clk period after (the first high half of ck takes it to
-*    0.19 / 0.34 / 0.12 V at tt / ss_hot / ff_cold at the div bench's f_see, 0.46 V at ss_hot near 4 GHz), and a
-*    held-high fb dips 0.12 V at each clk edge (the n-latch's foot conducts until y falls); the PFD takes fb's
-*    rises only.
-*    clk-to-fb 52 / 71 / 98 ps at ff_cold / tt / ss_hot (the divider with its converter from a sine at the ILFD's
-*    swing, a development study; 54.1 / 73.2 / 103.3 ps in the div bench at f_see).
-*  The closing window over the ILFD's phase (that study, with the lock bench's 30 ps release): -230 .. +82 /
-*  -214 .. +99 / -186 .. +127 ps at ff_cold / tt / ss_hot, o_miss 0.0 / -1.9 / -1.2 ps
-*  (before S and R: -241 .. +9 / -179 .. +125 / -23 .. +282 ps; the second try, R behind a transmission-gate
-*  mux on x3's inverter and fb through an inverter: -222 .. +89 / -205 .. +106 / -156 .. +155 ps, but 1.38 %
-*  of speed margin at ss_hot). The window is one clk period wide at every corner and moves only with
-*  clk-to-fb (a 46 ps spread): the preset moves it in whole clk periods only, and this position (upper ends
-*  +82 to +127 ps; one period later they would be +395 to +439 ps) is the nearer to centred.
+* tspc_div16: divide-by-16 of the ILFD's 3.2 GHz clock into fb for the PFD, with the 16 phases j0..j7 for the
+* logic's phase sampler (design review R10, R16, R23). A TSPC toggle flop T at the clock rate, a self-correcting
+* Johnson ring of 4 TSPC flops at half rate and 4 shadow flops on the other half-rate edge (the 16 phases), a
+* release synchroniser S that samples rstb on clk, and a full-rate retiming flop R whose output stage is fb.
+* Ports:
+*   clk, clkb  in   the divider converter's CMOS clock pair: clk drives T, S and R; clkb a dummy load that
+*                   matches clk's, so the converter's two sides see one load (about 48 fF a side with wire)
+*   rstb       in   the logic's div_rstb: low resets the divider at once (through S's reset PMOS); its rise is
+*                   taken on clk by S
+*   j0..j7     out  the Johnson state, 5 fF pins for the logic; j0, j1, j2 high in reset (state 3)
+*   fb         out  to the PFD's fb input (10 fF and 8 fF of wire): not j7 two clk edges late, high in reset
+*   vdd, vss        1.2 V supply
+*   ktff            T's devices, k times the ring flop's (2)
+* Timing budget (clk 3.2 GHz in lock, a 312.5 ps period; the div bench chirps from the highest clock the divider
+* can see at the corner, about 3.9 GHz at ss_hot, to 1.4 times it):
+*  - release: S's aperture o_miss (how long after rstb's rise a clk edge must come to be counted) lies within a few
+*    ps of zero at every corner. S's own edge E1 moves nothing; rst_s's fall after E1, its two inverters and T's
+*    recovery must fit the clk period before E2: about 175 ps of the 312.5 at ss_hot.
+*  - fb: R's clk-to-fb is 52 / 71 / 98 ps at ff_cold / tt / ss_hot (the divider with its converter from a sine at
+*    the ILFD's swing, a development study): fb rises that long after the 16th rising clk edge after release,
+*    then every 16. The closing window over the ILFD's phase at release (the same study, with the lock bench's
+*    30 ps release) is one clk period wide, -230 .. +82 / -214 .. +99 / -186 .. +127 ps at ff_cold / tt / ss_hot;
+*    the preset moves it in whole clk periods only, and this position is the nearer to centred.
+*  - R's setup at ss_hot, 3.90 GHz (a 256 ps period): x3 falls 334 ps and rises 410 ps after the ring's clk edge,
+*    and xa crosses mid-rail 43 ps (fb's rise: up, 85 ps after ck's fall) and 46 ps (fb's fall: down, 57 ps after
+*    x3) before R's edge, two periods (513 ps) after the ring's. R's hold at ff_cold, 3.2 GHz: at a data edge x3
+*    moves 188 ps (fall) and 225 ps (rise) after it, while xt rises 55 ps and xts falls 79 ps after it, cutting
+*    stage 1 (133 and 146 ps of room); at the edge between, y is down 21 ps after it and xts rises 59 ps after it
+*    (38 ps of room; 69 ps at ss_hot).
+*  - every other link has a whole clk period (the ring two) to settle.
+*  - fb's fall is not timed (the PFD takes fb's rises only): it ends in the clk period after its edge (0.19 / 0.34 /
+*    0.12 V after ck's first high half at tt / ss_hot / ff_cold), and a held-high fb dips 0.12 V at each clk edge
+*    (the n-latch's foot conducts until y falls).
+* Why S and R (design review R23): the loop closes on the first fb edge after release, so the release's latency
+* (o_miss plus the delay from the counted clk edge to fb) must move little with the corner against the fixed clk
+* period. S takes rstb's rise through its first stage's NMOS, also while ck is high, so o_miss is S's aperture, a
+* few ps; its output rst_s holds the rest of the divider in reset (asynchronously when rstb falls) and lets it go
+* just after E1, and T has the next clk period to recover. R takes fb from the ring two clk periods after the ring
+* moves, so the latency's second part is one TSPC flop, clk-to-fb.
+* R: it takes the ring's node x3 (= e3) on clk at the clk edges where the ring moves, two clk periods after the
+* move that it takes, and holds at the edges between. x3 goes straight to gates of R's first stage (a TSPC output
+* floats while its clock is low, so it may not feed a pass gate), and the 2:1 mux is merged into that stage: while
+* xt is low (the ring's next edge is a data edge) stage 1 is the flop's p-latch on x3, through a third series PMOS
+* (sh = xt) and a second series NMOS (sd = xts = not xt); while xt is high both are cut and xa keeps the value taken
+* at the data edge, so the edge between re-evaluates the same value (no hold input, no loop through fb). R
+* inverts, x = not e3, which is fb's own polarity: fb is R's output stage, with no inverter after it. fb's rise
+* (the PFD's edge, e3's fall): x3 falls (F3's one-stage edge), xa rises through the three PMOS in ck's low half
+* before R's edge, then at the edge y falls and fb rises. fb's fall (e3's rise): x3 rises (F3's two-stage edge), xa
+* falls through the NMOS pair (no clock in it, so it may come late in ck's low half), and fb falls at the edge.
 * Toggle flop T (d = its own x: the flop inverts) halves the clock: xt toggles on every rising clk
 * edge from E2 on. ckr = xt through two inverters clocks the ring on xt's rise (E2, E4, ...); ckh =
 * not xt through five inverters clocks the shadows on xt's fall (E3, E5, ...), one clk period (and
-* three inverters) later. T, S and R run at the full rate; every other link has a whole clk period
-* (ring: two) to settle.
+* three inverters) later. T, S and R run at the full rate.
 * Ring (even phases e0..e3 = j1, j3, j5, j7): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
 * input is MAJ(e0, e1, e2): on the 8 legal states it equals e1; from any of the 8 illegal states the
 * ring is back on the legal sequence within 3 half-rate clocks (exhaustive check of all 16).
@@ -60,10 +58,10 @@
 * one 8-bit Johnson ring at the clk rate, one bit each clk edge: e0, s0, e1, s1, e2, s2, e3, s3.
 * Pins: j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3: j(i) <= j(i-1), j0 <= not j7 at each clk edge.
 * Preset (design review R23): the ring resets to e = 1000 and the shadows to its copy, so the pins read
-* Johnson state 3 in reset (j0, j1, j2 high, fb high); E1 (S's edge) moves nothing, E2 moves the ring
-* (state 4), and from then on state n + 2 at edge En: j7 = e3 falls at E14 (the ring's 7th move) and R
-* takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
-* plus R's clk-to-fb delay, then every 16 (unchanged by the third try: the same edge, the same preset).
+* Johnson state 3 in reset (j0, j1, j2 high, fb high), two states ahead of the clk edges counted after release:
+* E1 (S's edge) moves nothing, E2 moves the ring (state 4), and from then on state n + 2 at edge En: j7 = e3
+* falls at E14 (the ring's 7th move) and R takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th
+* rising clk edge after release (the pins' 1 -> 2), plus R's clk-to-fb delay, then every 16.
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
@@ -176,8 +174,8 @@ XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: fb held 
 * use clkb; the dummy loads it as T, S and R load clk (T: 2 PMOS of 2u k, 2 NMOS of 1.5u k; S: 2 PMOS of
 * 1u, NMOS of 0.75u and 1.5u; R: PMOS of 4u and 2u, NMOS of 2u and 1.5u), so the converter's two sides see
 * one load (design review). Gate on clk: 8 + 2 + 6 = 16 um PMOS, 6 + 2.25 + 3.5 = 11.75 um NMOS: 27.75 um in
-* all against 14 um before S and R (T alone): about 48 fF a side with the wire (the charge drawn over a clk
-* edge at tt, a development run; benches/stress.py's CELL_LOAD_CK carries it into the RF benches).
+* all, about 48 fF a side with the wire (the charge drawn over a clk edge at tt, a development run;
+* benches/netlist.py's CELL_LOAD_CK carries it into the RF benches).
 XDCP vdd clkb vdd vdd sg13_lv_pmos w={2u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked PMOS, S/D at vdd
 XDCN vss clkb vss vss sg13_lv_nmos w={1.5u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked NMOS, S/D at vss
 XDSP vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S's 2 clocked PMOS of 1 um
@@ -210,17 +208,16 @@ Cw_rstb rstb vss 1f $ wire: rstb from the logic's pin to S (~10 um)
 * edge that saw rstb high, E1), through two inverters to the 10 flops: rstb_s drives their reset PMOS and
 * rst_s their reset NMOS. Only S's aperture is timed (o_miss). rst_s's fall after E1 and T's own recovery
 * (xa up through stage 1's PMOS pair) must fit in the clk period before E2: about 175 ps of the 312.5 at
-* ss_hot (a NOR with a PMOS pair in its place took ~250 ps and T missed E2 at ss_hot: doc/failures.md).
+* ss_hot, so S's output is the reset itself, through two inverters (doc/failures.md).
 XS rstb clk xs vdd vss tspc_div16_sync                     $ S: xs = not rstb at the last clk edge = rst_s, before buffering
-* No delay ahead of S: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
-* corners' middle) moved it 41 / 49 / 64 ps at ff_cold / tt / ss_hot (S's threshold on a slow ramp follows
-* the MOS corner), widening the corner spread of the latency from ~70 to ~90 ps (doc/failures.md).
+* No delay ahead of S: S's threshold on a slow ramp follows the MOS corner, so a delay there would widen the
+* corner spread of the release's latency (doc/failures.md).
 XMn1 rstb_s xs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ rstb_s's rise is timed: ~4 fF on S's x
 XMn3 rstb_s xs vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 $ pull-up 3x: 10 reset PMOS, rst_s's inverter and wire (~12 fF) in ~40 ps at ss_hot
 XMs1 rst_s rstb_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 10 flops' reset NMOS (~16 fF with wire) in ~30 ps at ss_hot
 XMs2 rst_s rstb_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rst_s's rise (reset entry) is not timed
-* --- toggle flop at the clk rate: the one full-rate stage, its devices twice the ring flop's (k = 2:
-* 21.6 % of margin at ss_hot against 19.0 % at k = 1.5, div bench runs of an earlier step of this design)
+* --- toggle flop at the clk rate: the one full-rate stage, its devices twice the ring flop's (k = 2: more
+* margin at ss_hot than k = 1.5 in the div bench)
 XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt low in reset: E2 raises ckr (E1 is S's)
 * --- half-rate clocks: ckr = xt (two inverters), ckh = not xt (five inverters, three stages later than
 * ckr). xt's high phase is the shorter (T's x rises in two stages, y then x, and falls in one), so ckh's
@@ -245,11 +242,8 @@ XF2 d2 ckr rst_s rstb_s x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(
 XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u wn=3u wb=2u   $ x3 = e3; x3 carries F0, S3, j7's inverter and R's stage 1 (~20 fF): pull-up 3 um, pull-down pair 3 um (x3's fall, fb's rise, must reach ~0 before ckr falls and x3 floats: at 1.5 um it stalled at 0.25 to 0.33 V at ss_hot), stage 2 2 um
 * --- R: fb retimed on clk at the ring's own edges, two clk periods after the ring moved (see the header). Its data
 * is the ring's node x3 itself, its selects xt (in the pull-up, low about 0.8 clk period before each data edge at
-* ss_hot) and xts from one light inverter on xt (in the pull-down). Before: x3 through an inverter and a
-* transmission-gate mux whose selects came an inverter later (x3b fell ~80 ps after x3 at ss_hot, xa then rose in
-* ck's low half through a PMOS pair), 1.38 % of margin; R's data straight from x3 through the pass gate
-* let x3's floating low share charge with R's input (x2 rose back from 0.28 to 0.40 V in a trial); a hold branch
-* from fb's complement made a loop through fb's slow fall (doc/failures.md).
+* ss_hot) and xts from one light inverter on xt (in the pull-down). x3 reaches gates only: through a pass gate
+* its floating low would share charge with R's input (doc/failures.md).
 XRT x3 xts xt clk rst_s rstb_s fb vdd vss tspc_div16_rtf   $ fb high in reset
 Cw_x3r x3 vss 2f $ wire: x3 from the ring's end to R beside the toggle flop (~20 um)
 XMh1n xts xt vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1  $ ~2.4 um on xt; xts drives R's 2 um data-select NMOS and wire (~5 fF), ~50 ps after xt at ss_hot

@@ -671,3 +671,31 @@ the bench.
 - **Two fills on the top metals.** Seen: 88 TM1Fil.b items (3 um between TopMetal1 fill shapes) with ORFS's and
   the kit's fill both on TopMetal1 and TopMetal2 (build/sim-flow-1). Fix: flow/fill.json leaves the top metals to
   the kit's script: 0 DRC items (build/sim-flow-2).
+
+## Histories moved from comments (design review R44)
+
+Tries and old figures that stood in block headers, bench docstrings and comments, moved here when those were trimmed
+to what each part does (issue 25, part 4). Where the failure itself is recorded above, the entry says where.
+
+- **tspc_div16 (blocks/tspc_div16.sp), the release's latency before S and R.** The header kept the first cut (an
+  8-flop ring clocked at 3.2 GHz, which divided by 17 at ss_hot with its wire loads: "c2c, tspc_div16" above) and
+  the divider before the release synchroniser and the retiming flop: from the counted clk edge to fb through the
+  toggle flop, ckr's inverters, the ring's flop and fb's inverter 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and
+  o_miss (the toggle flop's own reset) 55 / 72 / 100 ps, so the closing window over the ILFD's phase moved by 260 ps
+  over the corners (-241 .. +9 / -179 .. +125 / -23 .. +282 ps). The second try (R behind a transmission-gate mux on
+  x3's inverter, fb through an inverter) gave -222 .. +89 / -205 .. +106 / -156 .. +155 ps but 1.38 % of speed
+  margin at ss_hot. Cause and fix: "A preset in whole clock periods cannot centre the closing", "Second try at R23"
+  and "Third try at R23" above; the third try's window is the header's.
+- **tspc_div16: a delay ahead of S.** An RC of about 50 ps ahead of the release synchroniser, meant to move the
+  closing window about 30 ps later to centre it at the corners' middle, moved it 41 / 49 / 64 ps at ff_cold / tt /
+  ss_hot and widened the corner spread of the release's latency from about 70 to about 90 ps. Cause: S's threshold
+  on a slow ramp follows the MOS corner. Fix: no delay ahead of S.
+- **tspc_div16: R's data path before the third try.** x3 through an inverter and a transmission-gate mux whose
+  selects came an inverter later (x3b fell about 80 ps after x3 at ss_hot, and xa then rose in ck's low half
+  through a PMOS pair): 1.38 % of margin at ss_hot. Feeding R from x3 straight through the pass gate let x3's
+  floating low share charge with R's input (x2 rose back from 0.28 to 0.40 V in a trial); a hold branch from fb's
+  complement made a loop through fb's slow fall. Fix: x3 to gates of R's first stage only, the mux merged into that
+  stage ("Third try at R23" above).
+- **tspc_div16: the toggle flop's size and the clock load.** k = 2 gave 21.6 % of margin at ss_hot against 19.0 %
+  at k = 1.5 (div bench runs of an earlier step of the design). The clocked gate on clk was 14 um with the toggle flop
+  alone, 27.75 um with S and R; the benches' CELL_LOAD_CK was 25 fF before it became 48 fF (now in benches/netlist.py).

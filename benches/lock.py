@@ -1,89 +1,50 @@
 #!/usr/bin/env python3
 """Bench lock: the whole transistor loop at one corner, 40 reference cycles from near lock.
 
-1. Short VCO runs of its own (bias cell, VCO, coil, buffer and the ILFD as the buffer's load, vint and vprop
-   from ideal sources) find the band code whose frequency at vmid is nearest 6.4 GHz, then a first guess of the
-   vint that gives 6.4 GHz on it. Each band runs with its ILFD code from the joint table (model/table.csv, design
-   review R20), the one table that the logic's reset values and the model read too.
-2. The settled start (design review R31). A settle run: the VCO deck (the bias cell, VCO, buffer and ILFD) on that
-   band at the guess, from the cells' operating point for SETTLE_NS = 150 ns; each slow node's voltage is its mean
-   over whole ILFD periods of the last 4 ns. The slow nodes (HANDOVER_CELLS, HANDOVER_NETS: 29 on the drawn ILFD
-   core's netlist): the internal nodes of the VCO, its buffer and the ILFD (the AC-coupled varactor and injection
-   gates, their ladders, the bias and mirror nodes; not the banks' bottom plates and their bias, which follow each
-   run's code, nor an extraction's floating wiring nets), the three mirror gates, and the two tanks' common modes:
-   the VCO's centre tap (the coil holds tp and tn to it at DC; tp and tn themselves are never given) and the ILFD's
-   op and on (ILFD_KICK either side of their mean, the ILFD's start as before). The tanks' common modes are what
-   matters: the VCO's falls about 120 mV and the ILFD's rises about 170 mV from the operating point once they
-   oscillate (tt), the coupling capacitors carry that step onto the varactor gates, and the gates' bias resistors and
-   ladders take 20 to 30 ns to bring them back. From the settled start the tank gets a strong kick (KICK_SETTLED)
-   that leaves it near its full swing in its first cycle, so its common mode holds. Left at their operating point:
-   the bias cell and the pumps (nothing in them swings, so their DC is their settled state) and the converters
-   (self-biased inverters behind 96 fF, settled within a nanosecond).
-   The refinement's runs (the secant on vint, to 1 MHz) start from that state, each SETTLED_NS = 25 ns long and
-   read over 32 cycles ending 1 ns before its end, past most of the start's own transient (at the settle run's vint
-   they read +1.0 / -0.5 / +0.6 MHz from its 150 ns frequency at tt / ss_hot / ff_cold, about 2 to 5 mV of vint);
-   the last of them, at the vint the loop is preset to, writes its own state, and the loop's probe and run start
-   from it (.ic).
-   Why a run of the VCO deck and not of the whole loop with the PFD and divider held: the deck is the refinement's
-   own, 214 of the loop's 629 devices and about 0.9 s a simulated ns against about 3.7 for the loop, and
-   what the loop adds (PFD, pumps, the divider's logic, the converters) holds no slow node. With the converters
-   and the divider held in reset in it, the deck ran 2.6 s a simulated ns and read the same frequency (a
-   development run at tt). Costs, in the runs named below against CI's run of d0b5107 at tt: the settle run 101 to
-   129 s (new); the refinement's runs 50.5 to 25.5 ns each (33 to 37 s to 19 to 32 s); the loop's warm-up 50 to 15 ns,
-   in the probe (153 s to 59 to 64 s) and in the run (about 930 s to 708 to 857 s).
-   Measured at tt on band 7 at vint 0.7298 V (development runs on CI's netlist of d0b5107): from the operating point
-   the chain reads 6.4085 GHz at 10 to 20 ns, 6.3998 at 40 to 50 ns (where the runs before the settled start read
-   it) and 6.3974 from 110 ns on; from the settled start with the strong kick, 6.4014 at 1 to 2.4 ns, 6.3982 at 15
-   ns and 6.3977 to 6.3974 from 20 ns on.
-   What the settled start changed (development runs build/sim-sloop1-lock-tt, -ss_hot, -ff_cold, against the
-   README's runs before it: CI's run of d0b5107 at tt, build/sim-lock5-ss_hot and -ff_cold):
-     corner   vint preset       closing           cycle 40        first_lock      vint, 1 to 40    wall time
-     tt       0.7375 (0.7298)   +119.4 (+120.2)   -48.5 (-41.1)   48.32 (40.63)   12.1 mV (13.9)   1422 s (1706)
-     ss_hot   0.7195            +280.0 (+276.0)   -71.7 (-62.5)   70.96 (61.63)   21.1 mV          1267 s
-     ff_cold  0.6199            +15.0 (+14.3)     -33.1 (-28.3)   33.20 (27.86)   3.7 mV           1338 s
-   (ps but for vint; wall times on a machine loaded with other runs). vint no longer walks for the chain's settling:
-   what is left is the closing error's integral (6.0 / 18.7 / 0.3 mV of pump charge from the late cycles) and the
-   proportional path's answer to the loop's static phase (its mean vprop 12.0 / 17.3 / 8.7 mV below vcm at lock,
-   which vint makes up). The tail at cycle 40 is that static phase: vint moves under 0.5 mV and the phase under
-   6 ps over the last 10 cycles at every corner. Before, the chain's frequency was still falling during the run,
-   which moved fb late and hid 5 to 9 ps of it (7 at tt); first_lock at tt rises to 48.32 ps against the row's 50.
-3. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset to the refinement's value (the chain's
-   settled one), vprop at vcm, the PFD held in reset and the divider held in reset for WARMUP_CYCLES = 3 reference
-   cycles (15 ns; 10 cycles from the operating point before the settled start) while the VCO takes its swing and the
-   ILFD locks; both are released on one reference edge (design review R8), then 40 reference cycles at trap, 50 steps
-   a VCO cycle. Three cycles hold the start's transient (the chain is within 1 MHz of its settled frequency by 15 ns,
-   under 2 ps of phase over the next 10 ns) and the probe's 3 ns window of the ILFD's swing before the closing edge.
-   The four enables (R18) are on from the start; the proportional pump's code is the table's, TRIM[200 MHz] + the
-   band's ip_adj.
-   The loop closes at its worst ILFD phase at release (design review R23): the one that gives the latest
-   first fb edge. The divider's release synchroniser (tspc_div16's flop S, which samples rstb on the clock)
-   counts a rising clock edge only when it comes more than o_miss after the release (S's aperture: rstb's
-   rise must reach S's first stage about as the edge comes; within a few ps of zero, of either sign, where
-   the toggle flop's own reset took 55 to 100 ps before S); an edge just inside that window is lost and the
-   first counted edge comes almost a whole ILFD period later, so fb's first edge is the latest when a clock
+1. Band search: short runs of the RF chain alone (benches/loopdeck.py's VCO deck: the bias cell, VCO, coil, buffer
+   and the ILFD as the buffer's load, vint and vprop from ideal sources) find the band whose frequency at vmid is
+   nearest 6.4 GHz (both bands that bracket it are run, design review R6), then a first guess of the vint that gives
+   6.4 GHz on it by the secant on two points. Each band runs with its ILFD code from the joint table (model/table.csv,
+   design review R20), the one table that the logic's reset values and the model read too.
+2. The settled start (design review R31). The tanks' common modes move once they oscillate (the VCO's falls and the
+   ILFD's rises by 100 to 200 mV from the operating point), the coupling capacitors carry that step onto the
+   varactor and injection gates, and the gates' bias resistors and ladders take 20 to 30 ns to bring them back. So
+   a settle run of the VCO deck on the chosen band at the guess runs SETTLE_NS = 150 ns from the cells' operating
+   point, and each slow node's voltage is its mean over whole ILFD periods of its last 4 ns. The slow nodes
+   (HANDOVER_CELLS, HANDOVER_NETS): the internal nodes of the VCO, its buffer and the ILFD (not the banks' bottom
+   plates and their bias, which follow each run's code, nor an extraction's floating wiring nets), the three mirror
+   gates, the VCO's centre tap (the coil holds tp and tn to it at DC) and the ILFD's op and on (ILFD_KICK either
+   side of their mean). From the settled start the tank gets a strong kick (KICK_SETTLED) that leaves it near its
+   full swing in its first cycle, so its common mode holds. The bias cell and the pumps (nothing in them swings)
+   and the converters (self-biased, settled within a nanosecond) start from their operating point.
+   The vint refinement (the secant, to 1 MHz) runs SETTLED_NS = 25 ns from that state, each read over 32 cycles
+   ending 1 ns before its end; the last, at the vint the loop is preset to, writes its own state, and the loop's
+   probe and run start from it (.ic). The refinement runs the VCO deck and not the whole loop with the PFD and the
+   divider held: the deck is a third of the loop's devices and several times faster a simulated ns, and what the
+   loop adds (PFD, pumps, the divider's logic, the converters) holds no slow node.
+3. The whole loop (blocks/mystrobe_top.sp) runs from that state: vint preset to the refinement's value, vprop at
+   vcm, the PFD and the divider held in reset for WARMUP_CYCLES = 3 reference cycles (15 ns, the start's transient
+   and the probe's 3 ns window of the ILFD's swing before the closing edge); both are released on one reference
+   edge (design review R8), then 40 reference cycles at trap, 50 steps a VCO cycle. The four enables (R18) are on
+   from the start; the proportional pump's code is the table's, TRIM[200 MHz] + the band's ip_adj.
+   The loop closes at its worst ILFD phase at release (design review R23): the one that gives the latest first fb
+   edge. The divider's release synchroniser (tspc_div16's flop S, which samples rstb on the clock) counts a rising
+   clock edge only when it comes more than o_miss after the release; an edge just inside that window is lost and
+   the first counted edge comes almost a whole ILFD period later, so fb's first edge is the latest when a clock
    edge falls just inside the window. The bench finds it in three steps:
-     a. o_miss at the corner: the converter and divider alone (c2c, tspc_div16), driven by a sine at the
-        ILFD's swing and common mode as the probe (b) saw them, released at a bisected offset before a clock
-        edge; o_miss is the largest offset at which the divider ignores that edge (to 2 ps), seen as its first
-        fb edge coming one clock period later than after a release 200 ps before the edge (the same whatever
-        the divider counts from that edge: fb follows the 16th counted edge since S and the retiming flop R,
-        which takes the ring's move two clk periods later at every corner, so the edge lost is the only thing
-        that moves fb by a whole period);
-     b. a probe: the loop deck itself up to 0.7 ns after the closing edge, which gives the divider's clock
-        edges there (the RF chain runs free while the PFD and the divider are held, so they do not depend on
-        the reference's timing);
-     c. the reference, and with it the release, shifted by phi (0 .. one ILFD period) so that a clock edge
-        comes o_miss - 15 ps after the release (before it, as o_miss is under 15 ps): 15 ps inside the
-        window, so the edge is lost in the run too (the probe and the run differ by the reference's
-        breakpoints, well under a picosecond of phase); the first counted edge then follows about one ILFD
-        period minus 15 ps after release.
+     a. o_miss at the corner: the converter and divider alone (c2c, tspc_div16), driven by a sine at the ILFD's
+        swing and common mode as the probe (b) saw them, released at a bisected offset before a clock edge; o_miss
+        is the largest offset at which the divider ignores that edge (to 2 ps), seen as its first fb edge coming one
+        clock period later than after a release 200 ps before the edge (fb follows the 16th counted edge through
+        S and the retiming flop R, so the edge lost is the only thing that moves fb by a whole period);
+     b. a probe: the loop deck itself up to 0.7 ns after the closing edge, which gives the divider's clock edges
+        there (the RF chain runs free while the PFD and the divider are held, so they do not depend on the
+        reference's timing);
+     c. the reference, and with it the release, shifted by phi (0 .. one ILFD period) so that a clock edge comes
+        o_miss - 15 ps after the release: 15 ps inside the window, so the edge is lost in the run too (the probe
+        and the run differ by the reference's breakpoints, well under a picosecond of phase); the first counted
+        edge then follows about one ILFD period minus 15 ps after release.
    --shift-ps sets phi by hand instead (development runs only).
-   With design review R23's third try at tspc_div16 (fb from the retiming flop's own output stage, its data the
-   ring's node x3), the bench's close from its worst phase lands 15 ps inside the late end of the divider's
-   window as the divider alone gives it (+98.9 / +126.6 / +82.4 ps at tt / ss_hot / ff_cold, a development
-   study): close_err_ps +85.6 / +112.9 / +68.1, phase error at cycle 40 -28.8 / -34.7 / -28.1 ps, phase_err_ps
-   28.34 / 34.23 / 28.60 (development runs build/sim-lock-r23c-tt, -ss_hot, -ff_cold). The loop bench on the same
-   tree at ss_hot: phase_err_ps (lock_corners) 27.42 ps, 51.33 before; model_match 5.06 % (build/sim-loop-r23c-ss_hot).
 4. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
@@ -126,9 +87,8 @@ def miss_window(args, folder, bhv, amp, cm, log):
     first fb edge moves by a whole clock period when the edge is lost: a release 200 ps before the edge (counted)
     is the yardstick, and a run whose first fb edge comes more than half a period after the yardstick's lost it.
     o_miss may be negative: tspc_div16's release synchroniser takes rstb's rise through its first stage's NMOS
-    also while the clock is high, so an edge a few ps before the release's ramp starts can still count (the
-    divider alone gave -1.9 / -1.2 / 0.0 ps at tt / ss_hot / ff_cold with design review R23's third try, -0.6 / -0.6 /
-    +1.3 with the second); the bisection starts 100 ps before."""
+    also while the clock is high, so an edge a few ps before the release's ramp starts can still count; the
+    bisection starts 100 ps before."""
     t0 = 2e-9
 
     def run(t_rel, name):

@@ -23,8 +23,8 @@ FTARGET = N * FREF
 STEP = 1 / (FTARGET * 50)          # 50 steps a VCO cycle
 TABLE = ROOT / "model/table.csv"    # the joint table (design review R20), written by model/make_table.py
 REF_CODE = 2                       # the reference's code in the table's TRIM rows: 200 MHz
-WARMUP_CYCLES = 3                  # reference cycles from the settled start to loop close (10 from the cells'
-                                   # operating point before it): the start's transient and the probe's 3 ns of swing
+WARMUP_CYCLES = 3                  # reference cycles from the settled start to loop close: the start's transient
+                                   # and the probe's 3 ns of swing
 # The RF chain started from its operating point settles slowly: the tanks' common modes move once they oscillate
 # and the AC-coupled varactor and injection gates follow them back over tens of ns. So every run that the loop's
 # figures rest on starts settled (design review R31): one settle run of the chain from its operating point,
@@ -35,8 +35,8 @@ SHORT_NS = 9                       # band search: 32 cycles from the 20th rising
 SETTLE_NS = 150                    # the settle run, from the operating point (tt band 7: no change from 110 ns on)
 SETTLE_AVG_NS = 4                  # a settled run's node voltages: means over whole ILFD periods of its last 4 ns
 SETTLED_NS = 25                    # vint refinement from the settled start: 32 cycles ending 1 ns before 25 ns, past
-                                   # most of the start's own transient: +1.0 / -0.5 / +0.6 MHz from the settle run's
-                                   # 150 ns frequency at its own vint at tt / ss_hot / ff_cold (build/sim-sloop1-lock-*)
+                                   # most of the start's own transient (within about 1 MHz of the settle run's 150 ns
+                                   # frequency at its own vint, at every corner)
 KICK_SEARCH = "PULSE(0 1m 5p 5p 5p 30p 1)"    # the band search's start: the tank grows from 1 mA for 30 ps
 KICK_SETTLED = "PULSE(0 16m 5p 5p 5p 30p 1)"  # a settled start's: 16 mA for 30 ps leaves the tank near its full swing
                                    # (0.42 V a side against 0.40 V settled at tt) in its first cycle, so its common
@@ -54,7 +54,7 @@ HANDOVER_NETS = {"ct": "vco", "ib_vco": "vco", "ib_buf": "vco_buf", "ib_ilfd": "
 # which then take 20 to 30 ns to return (the varactors' bias resistors and ladders). The VCO's is handed over on its
 # centre tap (the coil holds tp and tn to it at DC; an .ic on tp and tn would fight the coil), the ILFD's on op and
 # on, ILFD_KICK either side of their mean.
-ILFD_KICK = 0.02                   # V either side: the ILFD tank's start, as before the settled start
+ILFD_KICK = 0.02                   # V either side: the ILFD tank's start
 LAST = 8                           # cycles measured at the end
 
 

@@ -1,37 +1,24 @@
 #!/usr/bin/env python3
 """Bench loop: the whole transistor loop against the model fitted at the corner, on a 50 ps reference phase step.
 
-1. The model's fit at this corner (model/fit.py's steps 1 and 2, every block measured through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST, every RF run from the RF chain's settled start (design review R31, fit.py's settle_start), the
-   chosen bands' curves refined by two settled points and the PFD's gain near zero
-   offset measured with the real pumps): the band that the logic picks for 6.40 GHz, its ILFD code and the ip code
-   that the logic applies at 200 MHz (TRIM[200 MHz] + the band's ip_adj, the joint table's).
-2. On that band, vint for 6.40 GHz from the lock bench's settled runs (design review R31; lock.settle_and_refine): a
-   150 ns settle run of the bias cell and RF chain from its operating point at the fit's vint, then the secant on
-   runs of 25 ns from its slow nodes' voltages, each read past its start's transient; the last of them, at the vint
-   the loop is preset to, hands its slow nodes (29 on the drawn ILFD core's netlist: the internal nodes of the VCO,
-   its buffer and the ILFD, the mirror gates, the VCO's centre tap and the ILFD's tank; the lock bench's docstring
-   says which and why) to the loop decks (.ic), which kick the VCO tank to near its full swing.
+1. The model's fit at this corner (model/lib/measure.py, the model bench's steps 1 and 2: every block measured
+   through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every RF run from the RF chain's settled start, design review R31,
+   the chosen bands' curves refined by two settled points and the PFD's gain near zero offset measured with the real
+   pumps): the band that the logic picks for 6.40 GHz, its ILFD code and the ip code that the logic applies at
+   200 MHz (TRIM[200 MHz] + the band's ip_adj, the joint table's).
+2. On that band, vint for 6.40 GHz from settled runs (design review R31; benches/loopdeck.py's settle_and_refine, as
+   the lock bench): a 150 ns settle run of the bias cell and RF chain from its operating point at the fit's vint,
+   then the secant on runs of 25 ns from its slow nodes' voltages, each read past its start's transient; the last of
+   them, at the vint the loop is preset to, hands its slow nodes (the internal nodes of the VCO, its buffer and the
+   ILFD, the mirror gates, the VCO's centre tap and the ILFD's tank; the lock bench's docstring says which and why)
+   to the loop decks (.ic), which kick the VCO tank to near its full swing.
 3. The settled start: the whole loop (blocks/mystrobe_top.sp, the drawn ILFD core's extraction) starts from that
-   state with the PFD and the divider held in reset; the divider is released WARMUP_NS = 5 ns later (30 ns from the
-   cells' operating point before the settled start: the chain is within about 1 MHz of its settled frequency after
-   the start's first 15 ns, so the closing edge, about 15 ns in, sees it near its settled state), the PFD half a
-   reference period before the closing edge.
+   state with the PFD and the divider held in reset; the divider is released WARMUP_NS = 5 ns later (the chain is
+   within about 1 MHz of its settled frequency after the start's first 15 ns, so the closing edge, about 15 ns in,
+   sees it near its settled state), the PFD half a reference period before the closing edge.
    A first run to a little past the divider's first fb edge gives that edge's time; the reference is then placed
    one reference period after it, so that the loop closes on a zero phase error with vint preset where the band
-   gives 6.40 GHz in the chain's settled state. Cut by the settled start: 25 ns of the whole loop in each of the
-   three decks, and the refinement's runs from 40 to 25 ns each.
-   What it changed, at tt (development run build/sim-sloop1-loop-tt against CI's run of d0b5107): vint 0.7388 V
-   (0.7266: the fit's guess, which the unsettled 40 ns runs had taken within 1 MHz), closing error 4.6 ps (5.4),
-   pre_step_err_ps -17.0 (-11.3), model_match 8.34 % (8.16), phase_err_ps 38.57 (24.95), period_err_ppm 49.5
-   (42.6), power 17.07 mW (17.07); the two step decks 494 s side by side, the whole bench 1337 s (1472). vint
-   walks 4.6 mV over the 28 cycles from the closing edge, and the phase error is still moving to the loop's static
-   phase (-39.2 ps at cycle 27): the lock bench finds -48.5 ps at tt after 40 cycles, with vint flat. The run from
-   the operating point hid part of it while the chain's frequency fell. At ss_hot (build/sim-sloop1-loop-ss_hot
-   against CI's run): vint 0.7209 V (0.7083), closing error 6.3 ps, pre_step_err_ps -22.1, model_match 2.75 %
-   (2.86), phase_err_ps 52.16 (39.44), over row lock_corners' 50 ps: the static phase again (-53.0 ps at cycle 28
-   and still moving; the lock bench ends at -71.7 ps there after 40 cycles), period_err_ppm 57.4 (27.3), power
-   15.27 mW; the two step decks 450 s, the whole bench 1109 s. Not run at ff_cold (the lock bench: -33.1 ps).
+   gives 6.40 GHz in the chain's settled state.
 4. Two decks of the whole loop, the same to the letter but for the reference's selector: from SETTLE_CYCLES
    reference cycles after the closing edge on, every reference edge of the second comes STEP_PS later. They run
    side by side (two ngspice, one thread each). The transistor response is each fb edge's shift between them.
@@ -41,8 +28,9 @@
    step on, as a share of the step; the responses' peaks and their edge of largest difference; the settled start's
    closing error and its phase error just before the step; and, from the run without the step, phase_err_ps
    (mean magnitude of the reference-to-fb offset over its last 8 cycles), period_err_ppm and power_mw (the loop's
-   supply power there): the whole loop's lock at this corner from near lock. loop_step.csv in the run folder has
-   both responses, one row an fb edge; loop_cycles.csv the phase error and vint of each cycle of both runs.
+   supply power there): the whole loop's lock at this corner from near lock, 28 cycles from the closing edge, where
+   the phase error may still be moving to the loop's static phase (the lock bench runs 40). loop_step.csv in the run folder has both responses, one row an fb edge; loop_cycles.csv
+   the phase error and vint of each cycle of both runs.
 Any simulation failure, a missing edge or a figure that was not measured exits non-zero.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml loop --corner C`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
@@ -70,7 +58,7 @@ from spice import SimFailed, measured, run_ngspice  # noqa: E402
 TREF = loopdeck.TREF
 STEP = loopdeck.STEP              # 50 steps a VCO cycle
 STEP_PS = 50.0                    # the reference phase step
-WARMUP_NS = 5.0                   # from the settled start to the divider's release, the PFD held (30 before it)
+WARMUP_NS = 5.0                   # from the settled start to the divider's release, the PFD held
 SETTLE_CYCLES = 8                 # reference cycles from the closing edge to the step
 AFTER_CYCLES = 20                 # fb edges compared from the step on
 LAST = 8                          # cycles of the run without the step for its phase error, period and power

@@ -9,10 +9,8 @@ corner, its pump currents into 10 kohm each and its taps open (its own devices a
 vprop = vdd/2.
 
 Four transient runs at the corner (from $SIGNOFF_HEADER): VCO bands 0 and 15 at vint 0.3 V and vdd - 0.3 V, the
-ILFD's code (and injection bias, where its cell has that port) from the joint table model/table.csv when it
-exists, else from the lock bench's mapping (benches/lock.py ILFD_CODE), 50 steps a VCO cycle. The runs read the
-oscillation, not its start-up (before and now): row device_stress is about the running chain, so no run keeps the
-start from rest for its own sake.
+ILFD's code (and injection bias, where its cell has that port) from the joint table model/table.csv, 50 steps a VCO
+cycle. The runs read the oscillation, not its start-up: row device_stress is about the running chain.
 
 Settled starts (design review R31). Each band's run at vint vdd - 0.3 V is that band's settle run: from the DC
 operating point and the kicks (1 mA for 40 ps across the VCO tank, the ILFD tank from a 40 mV offset) for
@@ -20,32 +18,12 @@ SETTLE_STOP = 40 ns, read over its last WINDOW = 2 ns (~13 VCO cycles, ~6 ILFD c
 nodes' means over the whole ILFD periods of its last SETTLE_AVG = 4 ns (slow_nodes: the VCO's centre tap, the three
 mirror gates, every internal node of the VCO, buffer, ILFD and both converters, with the banks' bottom plates, since
 the receiving run has the same band and ILFD code) to the band's run at vint 0.3 V, which starts its tanks from 4 mA
-kicks of 40 ps and is read over WINDOW after START = 3 ns. Before: every run from the kicks at the DC operating
-point, read over 8 to 14 ns, while the VCO's varactor bias and the ILFD's injector gate still recovered from the
-start. What was measured at tt (development runs build/sim-ssp-stress1..6-tt; before: CI's run of d0b5107):
-  - figures, before -> after: b0 at 0.3 V 1.3567 -> 1.3441, b0 at 0.9 V 1.4025 -> 1.4225, b15 at 0.3 V 1.3435 ->
-    1.3506, b15 at 0.9 V 1.3862 -> 1.3636; worst_v 1.4025 (xilfd.x3 vgb) -> 1.4225 (xvco.xvp1 vgb); per cell vco
-    1.4018 -> 1.4225, vco_buf 1.3096 -> 1.3267, ilfd 1.4025 -> 1.3676, c2c 1.2893 -> 1.2910; ILFD swing at b0 0.9 V
-    0.594 -> 0.654 V. Settled, the VCO's varactor gates sit higher (xvco.ga1 1.011 -> 1.041 V, mean over the read
-    window of that run) and set the worst; the ILFD's injector gate sits higher too (xilfd.gp 0.247 -> 0.316 V),
-    which lowers the ILFD's gate-to-bulk figure.
-  - one settle run a band, not a corner: band 0's nodes handed to band 15's runs (ILFD code 2 to 13) read them 5 to
-    7 mV lower than their own settle runs' (the VCO bank's off level vgb sits 20 to 22 mV apart between the bands, the
-    ILFD's tail node 12 mV); within a band the two vint ends' nodes differ by 8 mV at most.
-  - the hand-over does not carry the AC-coupled gates through the tanks' growth from the kicks, which displaces them
-    again: in the vint 0.3 V runs the ILFD's injector gate sits at 0.24 to 0.26 V over 3 to 9 ns against 0.316 V at
-    the settle run's end, the ILFD swing 0.587 against 0.646 V (band 0), and against each run as its own 40 ns
-    settle run read at its end (STRESS_SETTLE_EACH=1, build/sim-ssp-stress6-tt) the vint 0.3 V runs read 5 mV
-    (band 0) and 9 mV (band 15) low. That is why the vint vdd - 0.3 V runs, which set the worst at every corner
-    (CI's runs and these), are read at their own settle run's end and not handed on; the 0.3 V runs sit 60 mV or
-    more under the worst at tt.
-  - the window caps the figure: at 40 ns the chain still creeps (band 0 at 0.9 V: 1.4215, 1.4219, 1.4223, 1.4225 V
-    over 36..37 to 39..40 ns; vga 14 mV under the ladder's DC, where it ends), so worst_v may lie some 10 to 15 mV
-    under the fully settled chain's.
-  At ss_hot and ff_cold (build/sim-ssp-stress5-*; before CI's run of d0b5107): worst_v 1.3540 -> 1.3540 (xilfd.x3
-  vgb -> xvco.xvp1 vgb) and 1.4684 -> 1.4854 (xvco.xvp1 vgb both), the vdd - 0.3 V runs the worst at each corner.
-  Simulated: 2 x 40 ns + 2 x 5 ns (was 4 x 14 ns); the settle runs write only their last 4.2 ns. Wall time 91 / 113
-  / 126 s at tt / ss_hot / ff_cold on a machine loaded by other runs (CI's run of d0b5107: 75 / 69 / 65 s).
+kicks of 40 ps and is read over WINDOW after START = 3 ns. One settle run serves a band, not a corner: the banks'
+off levels differ between bands. The hand-over does not carry the AC-coupled gates through the tanks' growth from
+the kicks, which displaces them again, so the vint vdd - 0.3 V runs, which set the worst at every corner, are read
+at their own settle run's end and not handed on (STRESS_SETTLE_EACH=1 reads every run at its own settle run's end,
+for development). The window caps the figure: at 40 ns the chain still creeps by a few tenths of a mV a ns, so
+worst_v may lie some 10 to 15 mV under the fully settled chain's.
 
 Every MOS instance (sg13_lv_nmos and sg13_lv_pmos, varactors included) is found by walking the subcircuits of
 the netlist from the instances of the deck; its drain, gate, source and bulk nets are taken as written on its
@@ -79,8 +57,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMIT = 1.6                         # the kit's lv model cards: VGS/VGD/VGB/VDS/VDB/VSB_MAX
 FVCO = 6.4e9
 STEP = 1 / (FVCO * 50)              # 50 steps a VCO cycle
-START = 3e-9                        # from the settled start: VCO grown from its kick, ILFD pulled in (was 8 ns)
-WINDOW = 2e-9                       # ~13 VCO cycles, ~6 ILFD cycles (was 6 ns)
+START = 3e-9                        # from the settled start: VCO grown from its kick, ILFD pulled in
+WINDOW = 2e-9                       # ~13 VCO cycles, ~6 ILFD cycles
 SETTLE_STOP = 40e-9                 # the settle run: 40 ns from the DC operating point (as the ilfd and pump benches')
 SETTLE_AVG = 4e-9                   # its slow nodes' means over the whole ILFD periods of its last 4 ns
 SETTLE_END = "hi"                   # each band's settle run at vint vdd - 0.3 V serves both of that band's runs

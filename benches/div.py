@@ -1,143 +1,85 @@
 #!/usr/bin/env python3
 """Bench div: the divider's speed margin with its converter (design review R16).
 
-The highest frequency that the divider can see at a corner is half the top of that corner's VCO range. The top
-is measured here at the corner: the VCO with its coil and CML buffer (biased by the bias cell, design review R28) on band 0,
-the fastest, with vint on the rail (vdd, beyond the 0.3 ... vdd - 0.3 V that the loop uses and the vint tie of the
-end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop range), from a settled start
-(design review R31, below): a kicked TOP_NS = 5.5 ns run, its frequency from the 12th to the 36th rising zero crossing
-of v(tp) - v(tn) (about 1.7 to 5.1 ns, 24 cycles, as the vco bench reads its points):
-    f_see = f_vco_top / 2
-    The VCO's top from a settled start (design review R31; the shared parts of benches/spice.py, as model/fit.py's
-RF runs): the same deck from its operating point for TOP_SETTLE_NS = 10 ns (the settle run), then TOP_PROBES = 1
-probe of TOP_NS, then the point. The slow nodes (TOP_SLOW: the centre tap and both mirror gates, and the VCO's and
-the buffer's internal nodes but the bank's bottom plates and their bias: spice.inner_nodes) are read over the
-settle run's last 24 cycles: each one's mean there is its target, but the resistor-biased gates and ladders
-(spice.bias_gates: ga1, ga2, gb1, gb2, vga, vgb of the VCO, gp, gn, vb of the buffer) settle at their operating
-point, which is theirs; the probe starts from the targets and the point from the targets less each node's
-shortfall over the probe's window (spice.settled_start: 2 op - mean for a gate). Printed beside f_vco_top_ghz:
-top_settle_ghz (the settle run's own reading over crossings 12 to 36, from the operating point) and top_probe1_ghz.
-Development runs (build/dev, outside the tree, this deck at each corner's header and netlist) against 100 ns runs
-from the operating point read over their last 6 ns (7.05523 / 6.81785 / 7.29223 GHz at tt / ss_hot / ff_cold, each
-within 0.5 MHz of its reading over 35 to 41 ns): the 11.2 ns run that the bench made before read 7.06133 / 6.82582 /
-7.29675 (+6.1 / +8.0 / +4.5 MHz), the settled start 7.05413 / 6.81712 / 7.29120 (-1.1 / -0.7 / -1.0 MHz). Tried at
-tt: no probe after a 5.5 ns settle run, 7.04649 (-8.7 MHz); one probe after it, every node but the gates handed on
-at its last mean, 7.05266 (-2.6); two probes after a 20 ns settle run, 7.05498 (-0.3, but 36.5 ns of simulation).
-The figure needs about 0.1 % (7 MHz: at ss_hot f_ok moves with f_see within one fb period of the chirp), so the settle
-run is 10 ns: 10 + 2 x 5.5 = 21 ns simulated where the run before simulated 11.2, about 5 s more a run; the window
-itself is 5.5 ns, not 11.2. The window caps the figure: a top below about 6.6 GHz has no 36th crossing in 5.5 ns
-and the bench stops with an error (no figure, never a pass); the lowest top read is 6.8171 GHz at ss_hot. What it
-changed, the bench at every corner (build/sim-r31d1-tt, -ss_hot, -ff_cold:
-`signoff sim ... div --corner C -j 1 --samples 0`, the three corners side by side beside other runs): f_vco_top_ghz
-7.0613 / 6.8258 / 7.2968 (the development runs above) -> 7.0541 / 6.8171 / 7.2912; margin_pct 40 / 35.02 / 40 (CI's
-run of daa8770) -> 40 / 35.06 / 40 (at ss_hot the first failing fb period is the same one, from 70.607
-ns where it was from 70.53, f_ok 4.608 -> 4.6035 GHz against f_see 3.4129 -> 3.4086 GHz); the least swing 0.3060 /
-0.3090 / 0.2894 V a side, unchanged; wall_s 171.6 / 161.2 / 203.9 s (179.9 / 177.4 / 223.1 in build/sim-sdiv3, on a
-machine loaded differently). The mismatch row's 30 samples were not run again (each sample's f_see moves as the
-nominal's, by about 0.1 %).
-    The least ILFD swing (design review R28) is measured here at the corner, before the VCO's top: the VCO (bias cell,
-coil, buffer, wired by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for
-cell ilfd) with coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the
-divider's into its clock load, the stress bench's CELL_LOAD_CK of 48 fF, and its dummy's), vint at VINT_SWING = 0.3 V on VCO and ILFD
-alike, vprop at vdd/2, the ILFD's bias from the bias cell's ib_ilfd. Each candidate band runs with its ILFD code
-from the joint table model/table.csv, 50 steps a 6.4 GHz cycle, from the settled start below (the VCO from a kick,
-the ILFD's tank 40 mV apart about vdd/2), and is read over its last WIN_NS = 2 ns (4 to 6 whole ILFD cycles): the
-run must divide by 2 there (every ILFD cycle holds two VCO cycles, f_vco / f_ilfd within 0.1 % of 2), and the band's
-swing a side is the least over those cycles and both sides of half the peak to peak of v(op) and of v(on). The
-converter is then driven at the least of them over the candidates.
-    Candidates: bands 0, 7 and 15 (the top, the middle and the bottom of the range), not all 16, to keep the bench
-short: at tt the swing falls steadily from the top band to the bottom (0.32 / 0.31 / 0.30 V a side on bands 0, 7,
-15 after 37 ns in development runs at vint 0.3 V), falling with the band's frequency and ILFD code, so the
-bottom band sets it and the other two show the trend at each corner. The bench's own runs keep to it: bands
-0 / 7 / 15 gave 0.316 / 0.303 / 0.291 V a side at tt, 0.331 / 0.316 / 0.293 at ss_hot and 0.296 / 0.283 / 0.277 at
-ff_cold (build/sim-div-2-tt, build/sim-divmm-2 (its nominal), build/sim-div-2-ff_cold). Bands 1 to 6 and 8 to 14
-are not run: a corner whose least swing lay on one of them would not be seen. vint 0.3 V: at band 7 it gave the least
-swing of 0.3 / 0.6 / 0.9 V (0.304 / 0.311 / 0.309 V after 28 ns, development runs at tt).
-    Settled start (design review R31). The slow nodes (slow_nodes: the deck's ct, ibv, ibb, ibi and every internal
-node of the VCO, buffer, ILFD and both converters, the AC-coupled gates, bias and mirror nodes and centre taps; not
-the tanks, the outputs or the banks' bottom plates and their bias, which follow each run's own band or code) start
-from voltages handed over by .ic, in three steps:
-    settle  band SETTLE_BAND (15, the band that sets the least swing at every corner so far) and its code from the
-            cells' operating point, SETTLE_NS = 60 ns; S = each slow node's mean over the whole ILFD cycles of its
-            last 4 ns;
-    probes  the same band, RUN_NS = 6 ns, first from S; M = each slow node's mean over the whole ILFD cycles of
-            its read window (4 to 6 ns). M - S is the start's own offset: the tanks start from rest, and as they
-            grow the common modes of the tanks and of the buffer's outputs move and carry the AC-coupled gates with
-            them through their capacitors (the ILFD's varactor gates rose about 100 mV, its injector gate fell
-            25 mV). The next start is the last one less that offset (ic + S - M); PROBES = 2 such runs;
-    bands   each candidate band from the start that the last probe gave, RUN_NS = 6 ns, read over 4 to 6 ns.
-    What it changed. Development runs (build/dev, outside the tree, one ngspice at a time): 100 ns runs from the
-operating point, read over their last 2 ns, give band 15 0.3048 / 0.3074 / 0.2898 V a side at tt / ss_hot /
-ff_cold and band 0 0.3297 at tt (each moving 0.5 mV or less over its last 20 ns but ss_hot's, 0.8 mV, still
-rising about 0.1 mV a 2 ns), where the 30 ns runs that the bench made before read 0.2906 / 0.2933 / 0.2769 and 0.3155 (4.3 to 4.7 %
-under); the 60 ns settle run's own last 2 ns read 0.3026 / 0.3043 / 0.2884 on band 15. Handed over with no
-correction (S from the 100 ns run's last 4 ns, tt), band 15 read 0.2959 V at 4 to 8 ns and 0.2967 at 10 to 12 ns:
-the start's offset, 9 mV under. The bench with one probe (build/sim-sdiv2-tt, build/sim-sdiv2-ff_cold; its probe2
-at ss_hot in build/sim-sdiv3) read band 15 at 0.3050 / 0.3098 / 0.2860 and band 0 at 0.3269 at tt; with two, as
-now (build/sim-sdiv3), 0.3060 / 0.3090 / 0.2894 and 0.3281: within 1.6 mV (0.5 %) of the 100 ns runs at every
-corner and band compared, high by 1.2 and 1.6 mV at tt and ss_hot, low by 0.4 mV at ff_cold and by 1.6 mV on band
-0 at tt (handed over from band 15's settle run, with its code's bank nodes left to that run's operating point).
-One settle run a corner serves the three bands: the band that sets the least swing (15) has its own settle run,
-and the other two lie 6 to 33 mV above it. Starting the ILFD's tank about its settled common mode (0.776 V) in
-place of vdd/2 read lower still with no correction (0.2919 at 4 to 6 ns: the tank falls to its resting common mode
-first), so the kick stays at vdd/2. The bench's figures before and after are in the module's last paragraph.
-    The start of R31's first attempt, every node's mean by .ic (the tanks and outputs among them), stopped ngspice
-at its first time step; the tanks keep their kick here. Printed: ilfd_swing_min_v, ilfd_swing_band,
-ilfd_swing_code, ilfd_swing_max_v (the largest of the candidates' least swings), ilfd_swing_drift_mv (the largest
-change of a band's least swing between the window's halves), settle_swing_v, probe1_swing_v and probe2_swing_v
-(the settle run's and the probe runs' least swings over their last 2 ns), ilfd_swing_handover_mv (band SETTLE_BAND's least swing from
-the settled start less the settle run's: what the hand-over moved it by), swing_wall_s, and a line a run.
-Then the divider's converter (c2c, the cell that the top instantiates as xc2cd) is driven by an ideal
-differential sine of that least swing a side, common mode 0.6 V (the converter's input is AC-coupled). At 150 mV
-a side, the converter's design minimum, it has no room left under mismatch at ss_hot (3 of 20 samples below 15 %,
-least 13.3 %, on the converter with stage 3 self-biased; doc/failures.md); until this bench measured the swing it
-was driven at a fixed 0.20 V a side. The chirp run: the converter drives tspc_div16 on clk, its dummy on clkb; j0..j7 carry 5 fF pins and fb the PFD's input (10 fF). The sine starts at f_see with the divider in reset, rstb rises at 2.0 ns, and from
-4 ns the frequency rises linearly to CHIRP_TOP x f_see at CHIRP_NS. The input's phase is known in closed form,
-so every check counts input cycles exactly:
-    - every fb period (rising edge to rising edge) spans 16 input cycles (to within half a cycle);
-    - at every rising zero crossing of the input, j0..j7 read at vdd/2 form a legal 8-bit Johnson word
-      (one run of ones, or of zeros, in the ring's order) whose state moves 0, 1 or 2 steps from the previous
-      crossing's (1 when settled; 0 or 2 while the divider's delay, in cycles, grows with the chirp), never
-      standing still at two crossings running;
-    - fb keeps rising to the chirp's end (no more than 19 input cycles after its last rise);
-The chirp's window: 2 ns in reset, 2 ns at f_see (the supply currents), then 76 ns of chirp, about 19 fb periods
-of about 2 % of f_see each, 50 steps a cycle at its top. It needs no settled start: the sine starts at its
-common mode and the converter's AC-coupled gates (ap, an, cp3, cn3) settle within 1 mV of their means by 4.5 to
-5.7 ns (their high-pass is about 0.3 GHz), before the first fb rise (about 6.5 ns) that starts the checks (a 20 ns development
-run at tt, 0.3048 V a side, each gate's mean over 4 input cycles); the divider is a logic ring released from reset.
-The divider holds up to f_ok, the input frequency at the start of the fb period in which the first check
-failed (the whole chirp when none failed: then f_ok is a lower bound). Printed:
-    margin_pct       100 (f_ok / f_see - 1)     (project rows div_margin, div_margin_mismatch: min 15)
-    f_ok_ghz, f_see_ghz, f_vco_top_ghz, chirp_top_ghz, first_fail (0 none, 1 an fb period, 2 an illegal j word,
-    3 a j state moving back or by more than 2, 4 fb stopped, 5 the j state standing still twice running),
-    first_fb_cycles (input cycles from the release to the first fb rise: 15 plus the delay, the divider's
-    reset state reading as state 1), fb_periods_checked,
-    words_checked, clk_to_fb_ps (fb's second rising edge less the last rising edge of clk before it, at f_see: the
-    divider's delay modulo one clk period, since that delay, 252 to 467 ps over the corners, spans one to two
-    periods; 67.2 / 184.8 / 253.6 ps at tt / ss_hot / ff_cold in CI's run of d0b5107), div_power_mw, c2c_power_mw
-    (at f_see, before the chirp), wall_s (the whole bench)
+1. The highest frequency that the divider can see at a corner, f_see = f_vco_top / 2, half the top of that corner's
+   VCO range. The top is measured here: the VCO with its coil and CML buffer (biased by the bias cell, design
+   review R28) on band 0, the fastest, with vint on the rail (vdd, beyond the 0.3 ... vdd - 0.3 V that the loop
+   uses and the vint tie of the end-band reach check) and vprop at vdd/2 + 0.1 V (the top of the vco bench's vprop
+   range), from a settled start (design review R31; benches/spice.py's settled_start, as the model's RF runs): the
+   deck from its operating point for TOP_SETTLE_NS = 10 ns (the settle run), then TOP_PROBES = 1 probe of TOP_NS =
+   5.5 ns, then the point, its frequency from the 12th to the 36th rising zero crossing of v(tp) - v(tn) (about 1.7
+   to 5.1 ns, 24 cycles, as the vco bench reads its points). The slow nodes (TOP_SLOW: the centre tap and both
+   mirror gates, and the VCO's and the buffer's internal nodes but the bank's bottom plates and their bias:
+   spice.inner_nodes) are read over the settle run's last 24 cycles: each one's mean there is its target, but the
+   resistor-biased gates and ladders (spice.bias_gates) settle at their operating point; the probe starts from the
+   targets and the point from the targets less each node's shortfall over the probe's window (2 op - mean for a
+   gate). The figure needs about 0.1 % (at ss_hot f_ok moves with f_see within one fb period of the chirp); the
+   settled point reads within about 1 MHz of a 100 ns run's last 6 ns at every corner (development runs). A top
+   below about 6.6 GHz has no 36th crossing in 5.5 ns and the bench stops with an error (no figure, never a pass).
+   Printed beside f_vco_top_ghz: top_settle_ghz (the settle run's own reading over crossings 12 to 36) and
+   top_probe1_ghz.
+2. The least ILFD swing (design review R28), measured before the VCO's top: the VCO (bias cell, coil, buffer, wired
+   by spice.vco_chain) injects the drawn ILFD core (its extraction, as signoff substitutes it for cell ilfd) with
+   coil_ilfd, loaded as in the top by both converters on its tank (the PHY's into 100 fF a side, the divider's into
+   its clock load, benches/netlist.py's CELL_LOAD_CK, and its dummy's), vint at VINT_SWING = 0.3 V on VCO and ILFD
+   alike (at band 7 the least swing of vint 0.3 / 0.6 / 0.9 V), vprop at vdd/2, the ILFD's bias from the bias
+   cell's ib_ilfd. Each candidate band runs with its ILFD code from the joint table model/table.csv, 50 steps a
+   6.4 GHz cycle, and is read over its last WIN_NS = 2 ns (4 to 6 whole ILFD cycles): the run must divide by 2 there
+   (every ILFD cycle holds two VCO cycles, f_vco / f_ilfd within 0.1 % of 2), and the band's swing a side is the
+   least over those cycles and both sides of half the peak to peak of v(op) and of v(on). The converter is then
+   driven at the least of them over the candidates.
+   Candidates: bands 0, 7 and 15 (the top, the middle and the bottom of the range), not all 16, to keep the bench
+   short: the swing falls steadily from the top band to the bottom, with the band's frequency and ILFD code, so the
+   bottom band sets it and the other two show the trend at each corner. Bands 1 to 6 and 8 to 14 are not run: a
+   corner whose least swing lay on one of them would not be seen.
+   Settled start (design review R31). The slow nodes (slow_nodes: the deck's ct, ibv, ibb, ibi and every internal
+   node of the VCO, buffer, ILFD and both converters; not the tanks, the outputs or the banks' bottom plates and
+   their bias, which follow each run's own band or code; an .ic on the tanks stops ngspice at its first step) start
+   from voltages handed over by .ic, in three steps:
+     settle  band SETTLE_BAND (15, the band that sets the least swing) and its code from the cells' operating
+             point, SETTLE_NS = 60 ns; S = each slow node's mean over the whole ILFD cycles of its last 4 ns;
+     probes  the same band, RUN_NS = 6 ns, first from S; M = each slow node's mean over the whole ILFD cycles of
+             its read window (4 to 6 ns). M - S is the start's own offset: the tanks start from rest, and as they
+             grow the common modes of the tanks and of the buffer's outputs move and carry the AC-coupled gates
+             with them through their capacitors. The next start is the last one less that offset (ic + S - M);
+             PROBES = 2 such runs;
+     bands   each candidate band from the start that the last probe gave, RUN_NS = 6 ns, read over 4 to 6 ns.
+   One settle run a corner serves the three bands: the band that sets the least swing has its own settle run. The
+   ILFD's tank starts 40 mV apart about vdd/2 (started about its settled common mode it falls to its resting common
+   mode first and reads lower). Printed: ilfd_swing_min_v, ilfd_swing_band, ilfd_swing_code, ilfd_swing_max_v (the
+   largest of the candidates' least swings), ilfd_swing_drift_mv (the largest change of a band's least swing between
+   the window's halves), settle_swing_v, probe1_swing_v and probe2_swing_v (the settle run's and the probe runs'
+   least swings over their last 2 ns), ilfd_swing_handover_mv (band SETTLE_BAND's least swing from the settled start
+   less the settle run's: what the hand-over moved it by), swing_wall_s, and a line a run.
+3. The chirp. The divider's converter (c2c, the cell that the top instantiates as xc2cd) is driven by an ideal
+   differential sine of that least swing a side, common mode 0.6 V (the converter's input is AC-coupled); it drives
+   tspc_div16 on clk, its dummy on clkb; j0..j7 carry 5 fF pins and fb the PFD's input (10 fF). The sine starts at
+   f_see with the divider in reset, rstb rises at 2.0 ns, and from 4 ns the frequency rises linearly to CHIRP_TOP x
+   f_see at CHIRP_NS: 2 ns in reset, 2 ns at f_see (the supply currents), then 76 ns of chirp, about 19 fb periods of
+   about 2 % of f_see each, 50 steps a cycle at its top. It needs no settled start: the sine starts at its common
+   mode and the converter's AC-coupled gates settle within 1 mV of their means before the first fb rise (about
+   6.5 ns) that starts the checks (their high-pass is about 0.3 GHz); the divider is a logic ring released from
+   reset. The input's phase is known in closed form, so every check counts input cycles exactly:
+     - every fb period (rising edge to rising edge) spans 16 input cycles (to within half a cycle);
+     - at every rising zero crossing of the input, j0..j7 read at vdd/2 form a legal 8-bit Johnson word (one run
+       of ones, or of zeros, in the ring's order) whose state moves 0, 1 or 2 steps from the previous crossing's (1
+       when settled; 0 or 2 while the divider's delay, in cycles, grows with the chirp), never standing still at
+       two crossings running;
+     - fb keeps rising to the chirp's end (no more than 19 input cycles after its last rise).
+   The divider holds up to f_ok, the input frequency at the start of the fb period in which the first check failed
+   (the whole chirp when none failed: then f_ok is a lower bound). Printed:
+     margin_pct       100 (f_ok / f_see - 1)     (project rows div_margin, div_margin_mismatch: min 15)
+     f_ok_ghz, f_see_ghz, f_vco_top_ghz, chirp_top_ghz, first_fail (0 none, 1 an fb period, 2 an illegal j word,
+     3 a j state moving back or by more than 2, 4 fb stopped, 5 the j state standing still twice running),
+     first_fb_cycles (input cycles from the release to the first fb rise: fb rises R's clk-to-fb after the 16th
+     clk edge that the divider counts, the divider leaving reset in state 3), fb_periods_checked, words_checked,
+     clk_to_fb_ps (fb's second rising edge less the last rising edge of clk before it, at f_see), div_power_mw,
+     c2c_power_mw (at f_see, before the chirp), wall_s (the whole bench)
 It exits non-zero when ngspice fails, a waveform is missing or short, the joint table can't be read, the ILFD
 does not divide by 2 in a swing run's window, the VCO does not oscillate, or the divider gives no fb edge at all.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml div --corner tt`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD (and a sample's mismatch in the header for the mismatch row).
-
-Before and after the settled start (design review R31), at tt / ss_hot / ff_cold: before, CI's run of d0b5107
-(the mismatch row: development run build/sim-divmm-2); after, build/sim-sdiv3 (`signoff sim -j 1 ... --corner
-tt,ss_hot,ff_cold --samples 0`, one ngspice at a time beside other runs on the machine) and the mismatch run
-build/sim-sdivmm. The least swing 0.2906 / 0.293 / 0.277 -> 0.3060 / 0.3090 / 0.2894 V a side (band 15, ILFD code
-13, at every corner); ilfd_swing_max_v (band 0) 0.3155 at tt (build/sim-sdiv0-tt) -> 0.3281 / 0.3418 / 0.3063; margin_pct 40 / 35.02 /
-40 -> 40 / 35.02 / 40 (the chirp's top at tt and ff_cold; at ss_hot the first failing fb period is the same, from
-70.53 ns, so f_ok stays 4.608 GHz); div_margin_mismatch at ss_hot least 29.39 % (sample 19) of 30, none under 15 %, before and after, sample by sample the same margins at swings of 0.2971 to 0.3232 V (build/sim-sdivmm). The swing runs simulate 60 + 5 x 6 = 90 ns a corner, as
-the 3 x 30 ns before: swing_wall_s 115.4 / 110.9 / 113.0 s and wall_s 179.9 / 177.4 / 223.1 s in build/sim-sdiv3
-(the settle run 66 to 75 s of it), against swing_wall_s 90.6 and wall_s 148.9 s at tt in the development run
-build/sim-divmerge-tt before (the machine's load then not known).
-    Design review R23's third try at tspc_div16 (the retiming flop takes the ring's node x3 through a mux merged
-into its first stage, fb is its output stage) and CELL_LOAD_CK 25 -> 48 fF (its real clock load): margin_pct 40 /
-21.33 / 40 at tt / ss_hot / ff_cold (f_ok 4.1409 GHz at ss_hot; the second try, a transmission-gate mux behind an
-inverter on x3, 40 / 1.38 / 40), clk_to_fb_ps 73.2 / 103.3 / 54.1, the least swing unchanged (0.3060 / 0.3090 /
-0.2894 V a side) (build/sim-div-r23c2-tt, -ss_hot, -ff_cold, `-j 1 --samples 0`); div_margin_mismatch at ss_hot
-19.26 to 23.36 % over the 30 samples, the least sample 1 (build/sim-divmm-r23c).
 """
 
 import csv

@@ -6,9 +6,9 @@ cell's ports read from its .subckt line), fed by the bias cell at the corner as 
 (spice.bias_cell, as the div and vco_drift benches: ib_vco, ib_buf, ib_ilfd into the three ib pins through ammeters,
 the pump currents into 10 kohm; design review R28), and the ILFD's tank loaded by the two real converters (c2c) as
 the top has them: the PHY's into its 100 fF a side, the divider's into its clock load and its matched
-dummy (the stress bench's CELL_LOAD_CK, 48 fF a side: tspc_div16's clock gates and wire) in place of the divider
-itself. Before R28 the bench fed ideal 50 uA and loaded the tank with 15 fF a side. One vint node reaches the VCO and the ILFD (the ILFD's
-varactor tracks the VCO within a band, design review R5). Each band b runs with its joint-table row from
+dummy (benches/netlist.py's CELL_LOAD_CK, 48 fF a side: tspc_div16's clock gates and wire) in place of the divider
+itself. One vint node reaches the VCO and the ILFD (the ILFD's varactor tracks the VCO within a band, design review
+R5). Each band b runs with its joint-table row from
 model/table.csv (vco_code = b: ilfd_code, inj_bias); with --auto-codes (development only, to bootstrap the table)
 the code is the one whose free-running centre is nearest the band's centre.
 
@@ -94,27 +94,10 @@ row_source which one), and ilfd_mode.csv (one row a start-up run), and exits non
 oscillate free, a margin can't be formed, or a start-up run does not start, still grows into its late window or
 can't be read (the mode_* figures are then not printed).
 
-Time (design review R31). With the bias cell and the converters in the deck (R28) and the windows before the cuts,
-the development run build/sim-ilfd-1-tt (two decks at once) spent per run: free 15.2 s (16 ns), edge 31.2 s (30.1 ns),
-start-up 4.4 s undriven and 10.1 s driven: 486 + 997 + 231 = 1714 s one after another (28.6 min on a quiet machine;
-a session's lost run of the same bench took 71 min at tt on a loaded one): the edge runs 58 %, the free runs 28 %,
-the start-up runs 13 %. The cuts, and what each changed at tt (build/sim-ilfd-1-tt before, build/sim-ilfd-3-tt after):
-  - a settled start: four 40 ns settle runs (~170 s) hand their slow nodes' voltages to every free and edge run
-    (.ic), which no longer grow them over their first 7..12 ns: the free runs read 4..7 ns (were 12..16 ns, 16 ns
-    a run: now 7 ns), the edge runs' step A reads from 4 ns (was 7 ns);
-  - shorter windows: WIN 3 -> 2 ns (~13 VCO cycles, ~6 ILFD cycles: the frequencies to ~0.1 MHz and the lock
-    test's >= 4 ILFD crossings at 2.8 GHz), SETTLE 3.5 -> 2.5 ns after each step (the pull-in's time constant at
-    these lock ranges is ~1 ns): an edge run 20.1 ns (was 30.1 ns);
-  - the start-up runs (R21) and the 32 free runs (make_table.py reads every code's) stay as they were.
-  At tt, before against after: margin_mhz 43.801 (band 0 low edge, direct) against 45.373 (band 0 high edge,
-  direct): with the settled start the VCO no longer drifts down ~10 MHz between E and E2, which the edge's figure
-  took as min/max(E, E2); law_margin_mhz 404.842 against 425.005 (band 15 high edge both); fit_rms_deg_max 0.414
-  against 0.191; inj_gate_v 0.2867..0.2948 against 0.2824..0.2929 V; ilfd_power_mw 2.5475 against 2.5498; the free
-  runs' f_free within 1 MHz of before at every code; mode_wrong 0 and mode_second_db_max -64.78 dB both (the
-  start-up runs unchanged). Per run after: settle 48.5 s, free 8.2 s, edge 22.7 s, start-up 4.4 / 10.1 s: wall_s
-  1418.5 (23.6 min, one ngspice at a time beside the other two corners; ss_hot 1414.5, ff_cold 1453.6). No window
-  caps a figure. The settle runs' bank nodes are left out: handed on from code 7, they held bank bit 3 off at codes
-  8..15 (code 15 read 3.107 GHz free, against 2.805).
+Run lengths (design review R31): the four settle runs 40 ns each; a free run 7 ns, read over 4 to 7 ns; an edge run
+20.1 ns, step A read from 4 ns, SETTLE = 2.5 ns after each step (the pull-in's time constant at these lock ranges is
+about 1 ns) and WIN = 2 ns windows (~13 VCO cycles, ~6 ILFD cycles: the frequencies to ~0.1 MHz and the lock test's
+>= 4 ILFD crossings at 2.8 GHz); the start-up runs SU_FREE_STOP and SU_DRIVE_STOP. No window caps a figure.
 Run by signoff (`signoff sim signoff/mystrobe.toml ilfd --corner tt`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_COIL_L. --jobs N runs N decks at once
 (development; sign-off uses one); --bands and --codes take subsets (development; --codes also the start-up runs').
@@ -146,11 +129,11 @@ VEDGE = 0.3                         # band edges at vint 0.3 V and vdd - 0.3 V
 DV_IN = 0.3                         # vprop step toward the band's inside (step A)
 BEYOND = 50e6                       # step B: the VCO this far beyond the edge (>= 40 MHz at every corner, printed)
 LDIFF = 1e-9                        # coil_vco's differential inductance before coil_l: sizes step B's capacitor
-T_START = 4e-9                      # VCO grown from its kick and the ILFD pulled in (was 7 ns before the settled start)
-SETTLE = 2.5e-9                     # after each step (was 3.5 ns)
-WIN = 2e-9                          # read window: ~13 VCO cycles, ~6 ILFD cycles (was 3 ns)
+T_START = 4e-9                      # VCO grown from its kick and the ILFD pulled in
+SETTLE = 2.5e-9                     # after each step
+WIN = 2e-9                          # read window: ~13 VCO cycles, ~6 ILFD cycles
 RAMP = 0.2e-9
-FREE_START, FREE_WIN = 4e-9, 3e-9   # free-running, from the settled start: ~10 cycles (was 12 + 4 ns)
+FREE_START, FREE_WIN = 4e-9, 3e-9   # free-running, from the settled start: ~10 cycles
 SETTLE_STOP = 40e-9                 # a settle run: 40 ns from the DC operating point, its slow nodes' voltages
 SETTLE_AVG = 4e-9                   # taken as their mean over whole ILFD periods in its last 4 ns
 SETTLE_CELLS = {"Xv": "vco", "Xb": "vco_buf", "Xd": "ilfd", "Xco": "c2c", "Xcd": "c2c"}

@@ -17,32 +17,12 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
    spice.inner_nodes without the bank's bottom plates and their bias, which follow each run's band), each one's
    mean over the whole VCO periods of its last SETTLE_AVG = 4 ns, to every gain run (.ic). A gain run starts its
    tank from a 4 mA kick of 40 ps and reads f over the 16 cycles from its 8th rising crossing (about 1.3 to 3.8
-   ns), VCO_STOP = 5 ns. Before: the tank started at vdd (.ic), 9 ns, f over crossings 20 to 52 (about 3 to 8 ns),
-   while the varactors' gate bias was still pulled down by the start (at tt vga 0.84 to 0.86 V over 6 to 10 ns
-   against 1.044 V at the settle run's end; its DC 1.054 V). Measured at tt (development runs of this deck, build/dev; the bench's runs build/sim-ssp-pump2-tt
-   after, CI's run of d0b5107 before):
-     - one settle run serves every run of the bench: band 11 from band 7's nodes reads within 0.26 MHz of band 11
-       from its own settle run, band 7 at vint 0.3 and 0.9 V from vint 0.6 V's within 0.4 and 0.1 MHz (their
-       nodes differ by 7 mV at most, the bank's off level vgb);
-     - the centre tap must be handed on (without it a gain run reads 30 MHz high); a gain run still reads about
-       5 MHz above the settle run's own end (the tank's growth from the kick displaces the AC-coupled gates
-       again) and drifts down about 0.35 MHz/ns, alike at every point, so Kvi and Kvp (differences) keep little of
-       it; absolute frequencies (the band search) lie within about 5 to 10 MHz of the settled chain's;
-     - the window: band 7 at vint 0.6 V from the settled start gives Kvi 303.4 / 303.9 / 304.9 MHz/V and Kvp
-       138.5 / 138.1 / 137.7 MHz/V over crossings 8 to 24 (this bench), 8 to 40 and 20 to 52 (build/dev/dev4):
-       within 0.5 %, so the 16 cycles cap no figure;
-     - figures, before -> after: band 7 both, at vint 0.6 V 6.432 -> 6.374 GHz; Kvi 279.0 / 117.9 / 21.8 ->
-       296.7 / 303.4 / 79.6 MHz/V and Kvp 59.4 / 64.1 / 69.8 -> 129.1 / 138.5 / 146.9 MHz/V at vint 0.3 / 0.6 /
-       0.9 V (design review R40's 72 ns runs: 293 / 280 / 79 and 128 to 145); ip_code 15 -> 5 (the lock bench's
-       5), kp_per_s 1.804e7 -> 2.338e7; static_phase_ps 11.084 -> 10.796; spur_dbc -67.56 -> -63.74 (the
-       doubled Kvp carries vprop's ripple).
-     - at ss_hot / ff_cold (build/sim-ssp-pump2-ss_hot, -ff_cold; before CI's run of d0b5107): band 4 -> 4 and
-       11 -> 10 (the loop and lock benches' bands); ip_code 15 -> 5 and 15 -> 3; Kvp at vdd/2 on the mid point 60.1
-       -> 137.4 and 73.0 -> 142.5 MHz/V; static_phase_ps 9.340 -> 9.179 and 13.751 -> 13.083; spur_dbc -76.53 ->
-       -67.26 and -59.77 -> -60.95.
-   Simulated in VCO runs: 40 + 16 x 5 = 120 ns (was 16 x 9 = 144 ns). Wall time 257 / 187 / 200 s at tt / ss_hot /
-   ff_cold on a machine loaded by other runs (CI's run of d0b5107: 213 / 211 / 214 s); the six loop runs, not RF
-   runs and not changed here, take most of it.
+   ns), VCO_STOP = 5 ns. One settle run serves every run of the bench (the bands' and vint points' slow nodes differ
+   by a few mV, the bank's off level). The centre tap must be handed on. A gain run still reads a few MHz above the
+   settle run's own end (the tank's growth from the kick displaces the AC-coupled gates again) and drifts down
+   alike at every point, so Kvi and Kvp (differences) keep little of it; absolute frequencies (the band search) lie
+   within about 5 to 10 MHz of the settled chain's. The 16 cycles cap no figure: over crossings 8 to 40 and 20 to 52
+   Kvi and Kvp read within 0.5 % (development runs at tt).
 2. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
    Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO and divider: the excess
    phase a(t) (seconds of fb advance) integrates (f - 32 fref)/(32 fref) with
@@ -96,8 +76,8 @@ SETTLE_BAND = 7                    # the settle run's band (mid-range; the band 
 SETTLE_STOP = 40e-9                # the settle run: 40 ns from the DC operating point (as the ilfd bench's)
 SETTLE_AVG = 4e-9                  # its slow nodes' means over the whole VCO periods of its last 4 ns
 SLOW_TOP = ("ct", "ib_vco", "ib_buf")   # the deck's nets among the slow nodes: centre tap, the two mirror gates
-VCO_STOP = 5e-9                    # a gain run from the settled start (was 9 ns from a tank at vdd)
-RISE_A, RISE_B = 8, 24             # f over 16 cycles from the 8th rising crossing, ~1.3 to ~3.8 ns (was 20 to 52)
+VCO_STOP = 5e-9                    # a gain run from the settled start
+RISE_A, RISE_B = 8, 24             # f over 16 cycles from the 8th rising crossing, ~1.3 to ~3.8 ns
 DV_INT = 0.05                      # V: half-step of vint for Kvi
 DV_PROP = 0.08                     # V: step of vprop about vdd/2 for Kvp and its curvature
 CYCLES = 24                        # reference cycles of each closed-loop run

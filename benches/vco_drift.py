@@ -31,28 +31,12 @@ It hands over, by .ic, every internal node of the VCO and its buffer but the ban
 tap and ib nets; not the tank, the coil or the bias cell. The AC-coupled gates start raised by the shortfall that
 the grown swing's rectified charge gives their mean over a window (settle's docstring), so that a point reads the
 state the chain settles in, where a run grown from the operating point reads the ladders about 50 mV low,
-recovering over tens of ns. Measured at tt (development runs outside the tree): band 7 at vmid from the operating
-point 6.391 GHz at 3 to 9 ns, 6.367 at 52 to 58 ns, 6.3652 at 94 to 98 ns; from band 7's own hand-over 6.3656 at
-2 to 5 ns and 6.3650 at 16 to 19 ns. Why two settle runs, not one (the vco bench's single run on band 7 reads
-within 3 MHz at tt): at -40 and 105 C band 7's hand-over left the end bands 3 to 5 MHz off, of opposite sign at
-the two temperatures, and a drift is their difference. Against 100 ns runs from the operating point at tt's
-process (read over 94 to 98 ns, the ladders within 2.5 mV of their operating point), band 0 at vmid reads 6977.0
-MHz at -40 C and 6894.4 at 105 C (drift 82.7 MHz), band 15 5858.7 and 5823.9 (34.7): with band 7's hand-over the
-bench read 6980.2 / 6891.2 (drift 89.0) and 5853.9 / 5825.3 (28.6); with the two settle runs 6976.4 / 6893.7 (82.7)
-and 5861.6 / 5824.4 (37.2, band 15 at -40 C still 3 MHz high); from the operating point (CI's run of d0b5107)
-band 0 drifted 95.5 MHz.
-Each point is a kicked 7 ns run (it was 11.2 ns): frequency over 24 cycles from the 12th to the 36th rising
-zero crossing of v(tp) - v(tn) (it was 40 cycles from the 20th), the bias currents over the same window (they were
-over 7 to 11.2 ns). 80 x 11.2 = 896 ns of simulation before, 6 x 11 + 80 x 7 = 626 ns now.
-The window caps the lowest frequency a point can show: below about 5.15 GHz there is no 36th crossing in 7 ns,
-and the bench stops with the point's frequency missing.
-What it changed (CI's run of d0b5107 before; build/sim-svd2-tt, -ss_hot, -ff_cold after, development runs): at tt
-drift_room_mhz -47.92 -> -26.57, drift_room_side_mhz -80.93 -> -52.57, drift_max_mhz 95.5 -> 82.7 (band 0), the
-worst band 0 -> 1; at ss_hot -27.03 -> -19.07 and -55.88 -> -44.22; at ff_cold -54.75 -> -30.00 and -86.61 ->
--52.10. The runs from the operating point read each band high by an amount that itself moved with temperature.
-The bias cell's currents as before (50.15, 39.03 and 66.20 uA into the VCO at 27, -40 and 105 C at tt). Wall time
-6.7 / 5.3 / 6.1 minutes at tt / ss_hot / ff_cold on a machine loaded with other runs (7.2 to 8.0 a corner in CI's
-run of d0b5107).
+recovering over tens of ns. Two settle runs, not one: at -40 and 105 C one band's hand-over left the end bands
+3 to 5 MHz off, of opposite sign at the two temperatures, and a drift is their difference; with the two, band 0's
+drift at tt reads as a 100 ns run from the operating point reads it (development runs outside the tree).
+Each point is a kicked 7 ns run: frequency over 24 cycles from the 12th to the 36th rising zero crossing of
+v(tp) - v(tn), the bias currents over the same window. The window caps the lowest frequency a point can show: below
+about 5.15 GHz there is no 36th crossing in 7 ns, and the bench stops with the point's frequency missing.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml vco_drift --corner tt`).
 """

@@ -12,8 +12,7 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           compliance, Rp; Ci and Cp by an AC probe. The pumps take their ib from the bias cell.
    pfd    the PFD loaded by the real pumps: reset pulse and clock-to-up delay at zero offset; and the charge
           per cycle of both pumps against the ref-to-fb offset (0, +-10 .. +-300 ps; vint at the 6.40 GHz band's
-          lock vint, vprop at vcm): Q = I D + X tanh(D/x0), X of either sign, a gain of 1 + X/(I x0) near lock
-          (about 1.8 with the first PFD, whose later pulse ended early when the edges were close).
+          lock vint, vprop at vcm): Q = I D + X tanh(D/x0), X of either sign, a gain of 1 + X/(I x0) near lock.
    vco    VCO + coil + buffer + ILFD + coil (rf_deck: the bias cell's currents as the dc deck measures them,
           the two converters' AC-coupled inputs as 30 fF a side), every run from the settled start of design
           review R31 (settle_start, below): every table band at vint 0.3 V, vdd/2, vdd - 0.3 V (vprop = vcm); the
@@ -23,7 +22,7 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           the code and code +- 2: Adler's w_L and psi0 (design review R11), w_free and its slope on vint.
           Windows: a locked run RF_STOP = 6 ns read from RF_FROM = 3 ns (the band points, the rail points, the
           refining points, Kvp and the ILFD at its own code); the ILFD at its code +- 2 LOCK_STOP = 8 ns read
-          from 5 ns; a free run FREE_STOP = 6 ns read from 3 ns (8 ns read from 3 ns before).
+          from 5 ns; a free run FREE_STOP = 6 ns read from 3 ns.
    div    c2c + tspc_div16 from a sine at the ILFD's measured swing, 27 ns: converter delay, ring delay to
           the first fb edge after release, and the ring's steady division (clock edges between the last two
           fb rises); a ring that does not divide by 16 ends the bench with an error (the model divides by 16).
@@ -37,64 +36,17 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
    run twice from identical states, with and without a 50 ps reference step (10 ps maximum step); the
    difference of the fb edges against the formula's step response: step_agree_pct (largest difference, % of
    the step) and step_rms_pct.
-5. The co-simulation (model/harness.py, the harness helper's): lock_us, oob_cases, oob_false_locks,
-   oob_missed_flags and the stopped-reference case. Until it exists this bench says so and exits non-zero.
+5. The co-simulation (model/lib/cosimharness.py's run_corner): lock_us, oob_cases, oob_false_locks,
+   oob_missed_flags and the stopped-reference case.
 Any simulation failure, a missing figure or a failed fit exits non-zero.
 
-The settled start (design review R31, issue 13). Until it, every RF run started from the cells' operating point
-with a kick and read 3 to 6 ns (free runs 3 to 8 ns), while the varactors' AC-coupled gates and their ladder still
-recovered from the charge the growing swing pulled through them, and the chosen bands' curves were then moved by
-two 41 ns runs each (settle_bands). Now one settle run (SETTLE_S = 40 ns) and SETTLE_PROBES = 3 probes a state,
-the VCO on and the VCO off, hand the slow nodes over (.ic) to every run of that state: see settle_start. Checked in
-development runs (build/dev, outside the tree: this module's decks at each corner's header and netlist) on the
-6.40 GHz band at the lock vint of CI's run of daa8770 (band 7 at 0.7266 V, band 4 at 0.7083 V, band 10 at 0.6107 V
-at tt / ss_hot / ff_cold), against runs of 150 ns from the operating point read over 144 to 150 ns:
-    VCO (MHz, against 6396.80 / 6396.58 / 6396.20): a point from the settled start -0.03 / +0.78 / +0.76; a 6 ns
-        run from the operating point as before +21.2 / +21.0 / +27.7; settle_bands' 41 ns runs +3.2 / +3.4 / +3.8;
-        a 41 ns run from the settled start moves the point by -0.06 / -0.77 / -0.68 MHz.
-    ILFD free-running at the band's code (MHz, against 3174.35 / 3181.55 / 3194.24): +0.34 / -0.41 / +0.35 from
-        the settled start, -2.54 / -3.82 / -5.75 from the operating point (3 to 8 ns).
-    ILFD's locked phase psi at the band's code (cycles, against 0.3348 / 0.3467 / 0.3050): 0.3332 / 0.3450 /
-        0.3041 from the settled start, 0.3266 / 0.3514 / 0.2993 from the operating point.
-The settle_bands runs no longer move the curve by more than about 2 MHz (their 41 ns from the settled start read
-within 0.8 MHz of the 6 ns point), so they are replaced by two points of the settled start (refine_bands), which
-keep the secant's correction of the quadratic curve between its points. Windows, tried from the settled start at the
-three corners: the VCO over 2 to 5 ns reads within 0.2 MHz of 3 to 6 ns, but the ILFD at its code + 2 still pulls
-in at 3 ns at ss_hot (3200.59 MHz over 3 to 6 ns for a locked 3198.7, psi 0.4285 against 0.4260 over 6 to 10 ns),
-so locked runs keep 3 to 6 ns and the runs off the band's code read 5 to 8 ns; a free run reads 3 to 6 ns within
-0.15 MHz of 3 to 8 ns. Tried and left: the non-gate slow nodes handed over at their last mean (no target) walked
-the ILFD's injector bias gpb from 0.329 V to 0.263 V in three probes at tt (0.338 settled; psi 0.3139 / 0.3371 /
-0.2835); held at the settle run's mean, psi 0.3256 / 0.3430 / 0.2940, and with a settle run of 80 ns in place of
-40, 0.3271 at tt; a secant step a node (each node's mean against its start over two probes) diverged, the nodes
-being coupled (gpb to 1.0 V).
-
-What it changed (build/sim-r31m1-tt, -ss_hot, -ff_cold: `signoff sim signoff/mystrobe.toml model --corner C`, the
-three corners side by side beside other runs on the machine; before: CI's run of daa8770, whose loop figures the
-unchanged module gives again in development runs on the same headers and netlists, build/dev, outside the tree):
-    simulated in RF runs a corner 718 -> 614 ns (81 -> 89 runs: the settle runs and probes 116 ns, the refining
-        points 36 ns where settle_bands took 246); the RF runs' own time at tt 380 -> 312 s.
-    Kvp on the chosen bands 3 to 10 % higher (tt 125.4 / 130.4 / 137.5 -> 136.0 / 141.5 / 148.7 MHz/V for 6.24 /
-        6.40 / 6.56 GHz; ss_hot 123.6 / 128.0 / 131.0 -> 136.6 / 141.3 / 144.5; ff_cold 128.8 / 136.4 / 143.3 ->
-        133.2 / 140.6 / 149.4), as the vco bench found when it was settled (130.5 -> 137.5 on band 7 at tt).
-    The 6.40 GHz band's lock vint 0.7266 / 0.7083 / 0.6107 -> 0.7425 / 0.7226 / 0.6193 V (the loop bench's own
-        settled refinement in CI's run of daa8770: 0.7388 / 0.7209 / 0.6206 V).
-    Every band's curve is now from the settled chain, not only the chosen bands': at tt the 6.56 GHz target moves
-        from band 5 (vint 0.7572 V, Kvi 197.6 MHz/V) to band 4 (0.5138 V, 413.9 MHz/V), band 4 now nearer at vdd/2
-        (6.5937 GHz, 33.7 MHz away, against band 5's 6.5143, 45.7; the short curves read band 4 at 6.6234 and band
-        5 at about 6.541, the band search's figures before settle_bands moved band 5).
-    bw_mhz 5.503 / 4.419 / 5.738 -> 6.447 / 4.881 / 5.957 (tt: the 6.56 GHz band 4, Ki about twice band 5's, over
-        the row's 6.25 MHz; the 6.24 and 6.40 GHz bands 5.990 and 5.698); peaking_db 1.064 / 1.005 / 1.457 -> 1.390
-        / 0.912 / 1.416; step_agree_pct 7.648 / 7.853 / 10.657 -> 7.567 / 7.683 / 10.978; lock_us 6.3145 -> 6.3145
-        at ff_cold, and the harness's 30 cases there as before (oob 5, 0, 0).
-    At tt and ss_hot the co-simulation stops (HarnessError: the closing phases at 200 MHz, at 195 MHz, do not cover
-        the ILFD cycle), so those corners' model rows are not measured: the settled curves put the target nearly
-        midway between two bands (tt: bands 6 and 7 at vdd/2 37.1 and 33.4 MHz from 6.40 GHz; ss_hot: bands 5 and 6
-        41.0 and 36.9 MHz from 6.24 GHz; the vco bench's settled run at tt reads bands 6 and 7 39.4 and 34.6 MHz
-        from 6.40 GHz), and the logic's band search chose by the closing phase (at tt phases 2 and 3 locked on band
-        6 at vint 0.484 V, the rest on band 7; at ss_hot phase 3 on band 5 at 0.441 V), each case locking.
-    Wall time 766 / 744 / 811 s (tt and ss_hot stopped in the co-simulation; CI's 13.2 to 13.8 minutes); measured
-        and fitted in 451 / 442 / 473 s (518 / 545 / 594 in the development runs of the module before, on the machine
-        loaded otherwise).
+The settled start (design review R31): one settle run (SETTLE_S = 40 ns) and SETTLE_PROBES = 3 probes a state, the
+VCO on and the VCO off, hand the slow nodes over (.ic) to every RF run of that state (model/lib/measure.py's
+settle_start). A settled point reads within about 1 MHz of a 150 ns run from the operating point at every corner
+(development runs of this module's decks at each corner's header and netlist). The chosen bands' curves are refined
+by two points of the settled start (refine_bands), which keep the secant's correction of the quadratic curve between
+its points. Windows: the VCO over 3 to 6 ns; the ILFD at its code + 2 still pulls in at 3 ns at ss_hot, so the runs
+off the band's code read 5 to 8 ns; a free run reads 3 to 6 ns, within 0.15 MHz of 3 to 8 ns.
 """
 
 import math

@@ -29,9 +29,8 @@ What it runs (the bias cell's currents feed the RF runs as ideal sources at thei
 4. The VCO's impulse sensitivity function: two identical 200-steps-a-cycle transients, one with KICKS charge kicks
    of KICK_Q into tp, KICK_GAP cycles apart and spread over the cycle, the other with the same source at zero;
    each kick's phase step against the twin gives h(x) (rad/C), fitted by a Fourier series of ISF_HARM harmonics;
-   tn's is tp's half a cycle later. The kicks act linearly: 2.5 fC kicks gave the same ISF within 0.05 % (rms
-   7.400e11 against 7.397e11 rad/C) and the same white frequency noise within 0.04 % (a development run of this
-   module's steps 1, 2 and 4 on build/sim-noise6-tt's header and netlist, build/dev/kick25, outside the tree).
+   tn's is tp's half a cycle later. The kicks act linearly: 2.5 fC kicks gave the same ISF within 0.05 % and the
+   same white frequency noise within 0.04 % (a development run of this module's steps 1, 2 and 4).
    .noise at POINTS bias points of the cycle (tp and tn held at the twin's voltages, ct free through the coil;
    the AC-coupled varactor and bank nodes at their DC): the current densities into tp and tn and their cross
    density at f0 give the white frequency noise <sum h h' S>; the cross-coupled pair alone at the same points

@@ -16,37 +16,16 @@
 * its operating point raised by the shortfall of its mean over the settle run's window (2 op - mean), so that its
 * mean over a point's window sits at its settled value; the other slow nodes (they follow the swing within a ns)
 * start at their means over the settle run's window. The settle run's figures are printed as 'settle' lines.
-* Measured at tt (development runs outside the tree, this deck's circuit): band 7 at (vmid, vcm) from its
-* operating point read 6.391 GHz at 3 to 9 ns and 6.367 GHz at 52 to 58 ns, still falling (vga 1.007 V at 3 to 9 ns,
-* 1.049 V at 52 ns, its operating point 1.054 V); from this hand-over it reads 6.3656 GHz at 2 to 5 ns and 6.3650
-* at 16 to 19 ns. One settle run serves every band and vint: from band 7's hand-over, bands 0 and 15 at vint 0.3 V
-* and vdd - 0.3 V move under 0.5 MHz between their 5 ns and their 16 ns windows (1.4 MHz from 2 ns at band 15,
-* vint 0.3 V), where from the operating point they read 10 to 30 MHz high. Against 100 ns runs from the operating
-* point (tt, read over 94 to 98 ns, the ladders within 2 mV of their operating point): band 7 at vmid 6.3652 GHz
-* (this bench 6.3654, before 6.3907), band 15 at vint 0.3 V (fmin) 5.7633 (5.7620, before 5.7850), band 0 at
-* vdd - 0.3 V (fmax) 7.0217 (7.0188, before 7.0336): within +0.2 / -1.3 / -2.9 MHz, where the runs from the
-* operating point read +25.5 / +21.7 / +11.9 MHz high. A settle run at the point's own vint took the fmax point
-* to -1.0 MHz (a development run); not taken: three settle runs for under 2 MHz. Nor two on bands 0 and 15 with
-* the straight line between them, which the vco_drift bench takes (there a drift is the difference of two
-* temperatures' residuals, of opposite sign with band 7's hand-over): at tt its corner deck read band 7 at vmid
-* +1.4 MHz (against +0.2 here), band 15 at 0.3 V +0.3 (-1.3), band 0 at vdd - 0.3 V -2.5 (-2.9): no gain on the
-* rows (build/sim-svd2-tt). ngspice 45 applies the .ic's
-* parameters as alterparam last set them before the reset (checked: v(ct) at t = 0 is the value set).
-* Windows, before and after this settled start: each point ran 11.2 ns and read 40 cycles from the 20th rising
-* crossing, its swing from the 50th to the 60th, its supplies over 7 to 10.5 ns; now 7 ns, 24 cycles from the
-* 12th, the swing from the 28th to the 36th, the supplies over the 12th to the 36th; the settle run adds 11 ns
-* (80 x 11.2 = 896 ns of simulation before, 11 + 80 x 7 = 571 ns now). The window caps the lowest frequency a point
+* One settle run serves every band and vint: from band 7's hand-over the end bands move under 0.5 MHz between a
+* point's window and a window 11 ns later, and the points read within 3 MHz of 100 ns runs from the operating point
+* at tt (development runs of this deck's circuit, outside the tree). A settle run at each point's own vint, or two
+* on bands 0 and 15 with the straight line between them (the vco_drift bench's hand-over), gained under 2 MHz on the
+* rows. ngspice 45 applies the .ic's parameters as alterparam last set them before the reset (checked: v(ct) at
+* t = 0 is the value set).
+* Windows: 7 ns a point, the frequency over 24 cycles from the 12th crossing, the swing from the 28th to the 36th,
+* the supplies over the 12th to the 36th; the settle run adds 11 ns. The window caps the lowest frequency a point
 * can show: a band below about 5.15 GHz has no 36th crossing in 7 ns and counts as a dead point (it fails
-* vco_dead_points, it cannot pass a row); the lowest point reads 5.762 GHz at tt.
-* What it changed at tt (build/sim-vcotab-tt before, build/sim-svco2-tt after; development runs of
-* `signoff sim ... vco --corner tt`): every band 22 to 32 MHz lower at vint 0.3 V and vmid, 11 to 15 MHz lower at
-* vdd - 0.3 V; fmin 5.785 -> 5.762 GHz, fmax 7.034 -> 7.019 GHz, overlap 49.4 -> 53.8 %; the 6.4 GHz band stays 7,
-* vint_6g4_v 0.639 -> 0.746 V, Kvi 251 -> 274 MHz/V (below vmid 346 -> 350, above 156 -> 199), Kvp 130.3 -> 137.5
-* MHz/V; buffer swing 0.402 -> 0.395 V, least 0.398 -> 0.391 V; tank swing 0.403 -> 0.399 V; powers within 0.04 mW;
-* the off-state figures unchanged. At ss_hot and ff_cold (CI's run of d0b5107 before, build/sim-svco2-ss_hot and
-* -ff_cold after): fmin 5.545 -> 5.516 and 6.030 -> 6.012 GHz, fmax 6.802 -> 6.788 and 7.264 -> 7.250 GHz, overlap
-* 36.6 -> 43.4 and 59.2 -> 61.5 %; no dead point at any corner. Wall time 5.4 / 6.0 / 5.9 minutes at tt / ss_hot /
-* ff_cold on a machine loaded with other runs (7.0 at tt and 7.1 at ff_cold before, on a quieter machine).
+* vco_dead_points, it cannot pass a row).
 * The bias cell feeds the VCO's and the buffer's ib pins as the top wires it, at the corner's process, supply and
 * temperature, on its own supply ammeter and enable (en_bias of the top, held high); its other current outputs
 * into 10 kohm (about a block's NMOS diode), its taps open. vco_power_mw and buf_power_mw are the VCO's and the

@@ -1,4 +1,17 @@
-* mystrobe pfd: dynamic (TSPC-style) tri-state phase-frequency detector, IHP SG13G2 1.2 V
+* mystrobe pfd: dynamic (TSPC-style) tri-state phase-frequency detector, IHP SG13G2 1.2 V. Sets up on ref's rising
+* edge and dn on fb's, resets both when both are high, and drives the two pumps' switches directly.
+* Ports:
+*   ref, fb     in   the reference (200 MHz) and the divider's fb, rising edges only
+*   rst         in   the logic's pfd_rst, active high: holds up and dn low; on release a side sets only on its next
+*                    rising edge, since x can only recharge while its input is low
+*   up, upb     out  the up pulse and its complement to cp_prop's and cp_int's switches (36u of PMOS switch gate)
+*   dn, dnb     out  the dn pulse and its complement (18u of NMOS switch gate plus an 18u dummy)
+*   vdd, vss         1.2 V supply
+* Timing budget (reference period 5 ns): the overlap of up and dn at the pumps' gates at zero offset (pfd_tr's
+* reset_ps) is 143 ps at tt, 198 ps at ss_hot, 106 ps at ff_cold, above design review R2's 100 / 150 ps (not met:
+* the three-stage reset loops left the widths 9-39 % steeper near lock, doc/failures.md); the net width's slope
+* over +-25 ps against 100..300 ps is 0.988 / 0.971 / 1.011 (up-dn), 1.016 / 1.007 / 1.025 (upb-dnb) with the real
+* bias and pumps (tt / ss_hot / ff_cold).
 *
 * Per side (ref -> up shown; fb -> dn is its mirror image):
 *   xu : precharged high through two series PMOS while ref and rst are low; pulled low by the reset
@@ -10,29 +23,16 @@
 *   upb = inv(inv(tg(yu)))      (always-on transmission gate, au, then the driver)
 * Reset from the driven outputs: the stacks that pull x low are gated by up and dn themselves, so the
 * reset loop is x -> y -> q -> c -> up -> x (five stages) and the later side's pulse cannot end before
-* it has reached the rail at the pumps' gates.
-* Why (doc/failures.md): with the reset taken from qu/qd (three stages, ~88 ps overlap at tt) the
-* later side's nodes had not settled when the reset came: y still at 0.11 V, q peaking at 1.10 V, a at
-* 0.95 V, so its pulses ended 14-22 ps early and the charge per cycle went as I*D + X*tanh(D/x0), a
-* small-signal gain ~1.8 x I. Taking the reset from up/dn alone (5u set stack) was not enough: y is a
-* dynamic node discharged through a two-device stack into q, the TG and au's gates; its fall has a
-* tail of ~60 ps time constant (the later side's y still at 70 mV when x starts to fall, tt, +25 ps),
-* so that y rose ~1.3 ps early at +-25 ps and the widths stayed ~5 % steeper near lock.
-* A 10u set stack takes y to 6 mV by then, and the later side's y now ends within 0.4 ps of the
-* earlier side's at +-25 ps (tt). The wider y pull-up, the 8u reset stacks and the wider stack
-* dummies take back part of the time that the heavier x and y cost.
-* Overlap (up/dn overlap at the pumps' gates at zero offset, pfd_tr's reset_ps): 143 ps at tt, 198 ps
-* at ss_hot, 106 ps at ff_cold. Design review R2 (<= 100 / <= 150 ps) is not met: the three-stage
-* loops tried (100-132 ps at tt) left the widths 9-39 % steeper near lock.
-* Measured (Q(D) with the real bias and pumps, tt / ss_hot / ff_cold): net width slope over +-25 ps
-* against 100..300 ps 0.988 / 0.971 / 1.011 (up-dn), 1.016 / 1.007 / 1.025 (upb-dnb).
-* Inputs: ref and fb each see the 10u set device and a 1.5u precharge gate (was 5u + 1.5u).
+* it has reached the rail at the pumps' gates: a pulse that ends early makes the charge per cycle steeper
+* near lock than I*D (doc/failures.md). y is a dynamic node discharged through a two-device stack into q, the
+* TG and au's gates, so the set stack is 10u: the later side's y is at 6 mV when x falls, and its pulse ends
+* within 0.4 ps of the earlier side's at +-25 ps (tt). The wider y pull-up, the 8u reset stacks and the wider
+* stack dummies take back part of the time that the heavier x and y cost.
+* Inputs: ref and fb each see the 10u set device and a 1.5u precharge gate.
 * Drivers (design review R13): each output drives the real pump gates, up/upb 36u of PMOS switch
 * (cp_prop 32u + cp_int 4u), dn/dnb 18u of NMOS plus an 18u dummy NMOS gate, about 100 fF with the
 * wire; up and dn also carry the reset stacks' gates (4 x 8u), matched on upb and dnb by a 24u dummy
 * gate each (the stack tops' gates see less than a full gate: their sources ride on the stack nodes).
-* rst (active high) holds x low, hence up and dn low, while high; on release a side sets only on its
-* next rising edge, since x can only recharge while its input is low.
 * 48 devices (four of them dummy loads) and four wire capacitors.
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 

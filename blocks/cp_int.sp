@@ -1,4 +1,11 @@
 * cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 10 pF (IHP SG13G2, 1.2 V)
+* Ports: up, upb, dn, dnb (in, the PFD's pulses and complements); hold (in, high: the pump cut from vint and
+* vint tied to a tap); tsel1, tsel0 (in, the tap: 00 vmid, 01 vlo, 10 and 11 vhi); vmid, vlo, vhi (in, the bias
+* cell's taps); ib (in, 20 uA from the bias cell's V/R leg); vint (out, Ci's node: the VCO's and the ILFD's
+* varactors); en (in, low: off, vint tied as in hold); vdd, vss.
+* Timing budget: one pulse pair a 5 ns reference cycle (the steering switches at minimum length for 80 ps
+* pulses); the servo settles a 20 mV step of vint in 50 to 100 ns; a lone up or dn held for long drives the dummy
+* to a rail, from which amplifier B takes some 30 ns (so the PFD is held in reset while hold is high).
 *
 * Current-steering pump (design review R2). The PMOS source and NMOS sink run all the time; up/dn
 * (with upb/dnb, time-aligned) only steer them between the output po and a dummy node that

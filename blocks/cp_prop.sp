@@ -1,4 +1,12 @@
-* cp_prop: proportional charge pump of mystrobe with its Rp and Cp (IHP SG13G2, 1.2 V)
+* cp_prop: proportional charge pump of mystrobe with its Rp and Cp (IHP SG13G2, 1.2 V): steers Ip into vprop
+* for the PFD's pulses; Rp ties vprop to vcm and Cp filters it.
+* Ports: up, upb, dn, dnb (in, the PFD's pulses and complements); t0..t3 (in, the trim code from the logic);
+* hold (in, high: the sources off, vprop on vcm through Rp); vcm (in, the bias cell's tap: Rp's reference); vcas
+* (in, the bias cell's vdd/2 tap: the cascodes' gates); ib (in, 50 uA from the bias cell's V/R leg); vprop (out,
+* the VCO's proportional varactor); en (in, low: off, leakage only); vdd, vss.
+* Timing budget: one pulse pair a 5 ns reference cycle, the PFD's overlap 106 to 198 ps over the corners; the
+* charge per cycle keeps its large-signal slope near zero offset for overlaps of 80 to 200 ps (below); the
+* switches' crossover glitch settles in ~30 ps.
 *
 * Ip = 0.5 mA x (0.6 + 0.06 code), code = 8 t3 + 4 t2 + 2 t1 + t0 (code 7 = 0.51 mA, nominal).
 * ib (50 uA, from the bias cell's V/R leg) sets a 2.5 uA unit; a trimmed NMOS mirror of 10 + code
@@ -23,26 +31,25 @@
 *  2. the dummy's excursion. While only one side is on, the other's whole current is drawn from dmp
 *     (amplifier D slews far slower); when the later switch turns on, its drain node (sn or sp) jumps
 *     by that excursion with charge taken from vprop: a loss that grows with D. Cut by a larger dummy
-*     capacitance (1 pF MIM plus two MOS capacitors, was 1 pF), 80 uA tails in amplifier D (were
-*     40 uA) and smaller drain nodes (ng=2 sources and sinks, shorter source units, the switches'
+*     capacitance (1 pF MIM plus two MOS capacitors), 80 uA tails in amplifier D and smaller drain nodes (ng=2 sources and sinks, shorter source units, the switches'
 *     smaller diffusion on sp/sn).
 *  Left: the switches' crossover glitch on sp/sn (both switches of a pair nearly off as up/upb cross
 *  at vdd/2) settles in ~30 ps, so pulses near the overlap width carry a little more than I x width;
 *  with the PFD's edges and the switch sizes fixed this is ~1.4 % at ff_cold, R = 90 ps.
 *  Measured ratio (ideal pulses, code 3, overlap 80..200 ps, tt/ss_hot/ff_cold): 1.008 .. 1.025; over
-*  1.02 at ss_hot for 80 and 90 ps and at tt for 80 ps (was 1.037 .. 1.087).
+*  1.02 at ss_hot for 80 and 90 ps and at tt for 80 ps.
 * No servo on vprop: the residual mismatch only shifts vprop's mean, which the integral path absorbs.
 * hold = 1 or en = 0: the PMOS gate pd is pulled to vdd, so neither source runs (nor the replica, whose
 * servo then pulls the sink diode down); Rp ties vprop to vcm.
 * en = 0 also opens the ib input and grounds the NMOS gate line, so the bias's current, the mirrors,
-* the servo and the amplifier are off: no static current beyond leakage (design review R18); the
-* leakage is higher than before (pump_dc ioff_na 87 nA against 57 nA at tt), likely the MOS capacitors.
+* the servo and the amplifier are off: no static current beyond leakage (design review R18; pump_dc ioff_na 87 nA
+* at tt, most of it likely the MOS capacitors).
 * Loads on the PFD (unchanged): up and upb each drive PMOS w=32u l=0.13u; dn and dnb each NMOS w=16u
 * l=0.13u (the switches' drain and source are swapped in the netlist: same devices, same gate loads).
 * Wire loads (R19, estimates until drawn): vprop's route to the VCO's proportional varactor, vcm's
 * from the bias.
 * 53 MOS devices (two of them capacitors), Rp, Cp, the dummy's and the servo's MIM caps; 1.02 mW at tt,
-* code 7, without ib (Q(D) bench at D = 0; the previous version 0.86 mW on the same bench).
+* code 7, without ib (Q(D) bench at D = 0).
 .subckt cp_prop up upb dn dnb t0 t1 t2 t3 hold vcm vcas ib vprop en vdd vss
 
 *** enable: en = 0 opens the ib input (the bias's mirror output then rises to vdd with no current)

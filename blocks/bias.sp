@@ -1,21 +1,26 @@
 * mystrobe bias cell: beta-multiplier (constant-gm) reference with start-up, V/R leg for the pump
 * currents, rppd ladders for the taps.
+* Ports: en (in, low: every current off); vdd, vss; ib_vco, ib_buf, ib_ilfd, ib_cpp, ib_cpi (out, currents into
+* the blocks' NMOS diodes); vmid, vlo, vhi (out, the hold tie's taps), vcm (out, buffered: cp_prop's Rp
+* reference and the VCO's vprop rest), vcas (out, cp_prop's cascode gates).
+* Timing budget: a DC cell, no clocked path; vcm's buffer holds it low-impedance up to the loop's crossover and a
+* 1 pF capacitor beyond it.
 *
 * ib_vco, ib_buf, ib_ilfd: 50 uA each from the beta multiplier (core 25 uA a branch, PMOS mirror x2).
 * ib_cpp 50 uA, ib_cpi 20 uA: an amplifier forces vdd/2 across R_vr, an rppd of w=1u like the
 *   proportional pump's Rp (12 kohm, l=46.5u), so I = (vdd/2)/R_vr and Ip*Rp tracks only vdd.
 * vmid = vdd/2, vlo = 5/18 vdd, vhi = 13/18 vdd: a ladder of 18 equal rppd units (5, 4, 4, 5), so the
 *   taps sit inside 0.3 V ... vdd - 0.3 V at every corner (design review R17): 0.320 / 0.825 V at
-*   ss_hot, 0.353 / 0.911 V at ff_cold in bias_dc (vlo = vdd/4 was 0.285 V at ss_hot).
+*   ss_hot, 0.353 / 0.911 V at ff_cold in bias_dc.
 * vcm = vdd/2 from a buffer (design review R14): a copy of the V/R amplifier and pass device forcing
 *   vref onto an rppd load like R_vr, so vcm is low-impedance (77 to 154 ohm at DC over the corners
-*   in bias_dc, 1 pF beyond the loop's crossover) and takes only Rp's current (the proportional pump's steered-off current now
-*   goes to its own buffered dummy).
+*   in bias_dc, 1 pF beyond the loop's crossover) and takes only Rp's current (the proportional pump's
+*   steered-off current goes to its own buffered dummy).
 * vcas = vdd/2 for cp_prop's cascode gates: its own divider, quiet (R14: not vcm).
 * vref = vdd/2 for the two amplifiers: a divider of its own, quiet.
 * Every ib pin sources current into the block's NMOS diode (pin 0.35 ... 0.9 V).
 * en low: every current off (pmos gate lines to vdd, nmos gate line to vss) and every divider's foot
-* open, so the cell draws only leakage (design review R18: the ladders drew 0.35 mA with en low).
+* open, so the cell draws only leakage (design review R18).
 .subckt bias en vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas
 
 * --- enable inverter

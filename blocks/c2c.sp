@@ -1,4 +1,9 @@
 * c2c: CML-to-CMOS converter, 3.2 GHz, differential in (ILFD tank, CM ~0.6 V), rail-to-rail CMOS out.
+* Ports: inp, inn (in, the ILFD's tank op, on: AC-coupled, 150 mV a side at least); outp, outn (out, CMOS, outp in
+* phase with inp: the output driver's inputs, or the divider's clk and clkb); en (in, low: outp 0, outn 1); vdd, vss.
+* Timing budget: 2.8 to 3.5 GHz in use, and at least 15 % beyond the highest clock the divider can see (row
+* div_margin); about 260 ps from input to output at tt (div_tr), a fixed part of the divider's latency; duty
+* within about 1 % of 50 % at 150 mV a side (div_tr).
 * Per side: MIM coupling cap -> self-biased inverter (rppd feedback holds its input at its own trip
 * point, so the duty cycle does not depend on the input common mode) -> a second inverter of the same
 * P/N ratio, biased by the first -> a second MIM coupling cap -> a second self-biased inverter (stage 3)
@@ -6,8 +11,8 @@
 * peak per side needs all four gain stages at ss_hot, where an inverter's gain at 3.2 GHz is only ~1.7.
 * Stage 3 is re-biased at its own trip point because a stage biased by the one before sits off its own
 * trip point by the two stages' mismatch offset times the gain between: with stages 2 to 4 each biased
-* by the stage before (the first cut), three offsets added up and skewed the duty cycle under mismatch
-* until the edges vanished near 3.7 GHz at ss_hot (doc/failures.md, R16). Cut after stage 2, each
+* by the stage before, three offsets add up and skew the duty cycle under mismatch
+* until the edges vanish near 3.7 GHz at ss_hot (doc/failures.md, R16). Cut after stage 2, each
 * offset goes through one stage's gain at most before a self-biased input takes it out; cutting after
 * stage 1 as well costs a second cap divider and load on stage 1's output for little offset gained.
 * -> taper inverter -> driver. Six inversions: outp is in phase with inp.

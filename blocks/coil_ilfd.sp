@@ -1,4 +1,6 @@
 * coil_ilfd: the ILFD's three coupled coils as pi models (the kit has no inductor model).
+* Ports: l1p, l1n (L1, the tank op, on); l2p, l2n (L2, the ILFD's bank); ljp, ljn (the injection gap). Passive: no
+* timing budget.
 *  L1   l1p-l1n  tank coil, 2.5 nH diff, no centre tap (the complementary core sets the common mode)
 *  L2   l2p-l2n  1.25 nH, stacked over L1 (k13 = 0.7), loaded by the ILFD's switched-capacitor bank
 *  Linj 2.6 nH in two halves, l1p-ljp and ljn-l1n, wound so that L1's current raises V(ljp)-V(ljn)

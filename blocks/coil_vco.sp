@@ -1,4 +1,5 @@
 * coil_vco: centre-tapped VCO tank coil, coupled pi model (no inductor in the kit).
+* Ports: p, n (the tank, the VCO's tp, tn); ct (the centre tap, the VCO's PMOS tail). Passive: no timing budget.
 * Differential inductance 1 nH x coil_l; Q = coil_q at 6.4 GHz, set by the series R of each half.
 * Each half is L_h = Ldiff/(2(1+k)) with mutual coupling k between the halves (symmetric octagon,
 * centre tap on the axis); current p->ct->n sees Ldiff = 2 L_h (1+k). Ends load to ct, not to ground.

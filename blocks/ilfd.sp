@@ -3,6 +3,11 @@
 * Ma, Yeo, Lim), section II; injection saturation: the reference paper on an ultra-low-power millimetre-
 * wave ILFD with transformer feedback and transformer distribution (its stored text carries no title),
 * section II, "Injection-saturation phenomenon".
+* Ports: op, on (the tank: out to both converters); injp, injn (in, from vco_buf); ljp, ljn, l2p, l2n (to
+* coil_ilfd's injection gap and L2); c0..c3 (in, the ILFD code); vint (in, the varactor's control, shared with the
+* VCO); ib (in, 50 uA from the bias cell); en (in, low: off); vdd, vss.
+* Timing budget: 6.4 GHz in, 3.2 GHz out (2.8 to 3.5 GHz over the bands); its input lock range must cover a VCO
+* band with 40 MHz to spare at each edge (row ilfd_margin), and a start from rest must end in the intended mode.
 *
 * Core: complementary cross-coupled pairs on the tank op/on (coil_ilfd's L1, no centre tap), NMOS tail
 * 44 x ib = 2.2 mA; the tank common mode is vdd - Vsg(PMOS), ~0.68 V at DC and ~0.77 V oscillating (tt).
@@ -11,10 +16,9 @@
 * injn, so the gap conductance g(t) is modulated at 2 f_out and mixes with the gap voltage into a
 * current at f_out (the reference's drain-pumped mixer, its eq. (2)). Its gate is AC-coupled (cap_cmim)
 * and biased by a replica of the injector at the tank common mode, one Vsg at 0.5 uA/um below it
-* (design review R4, R15). The first cut's NMOS injector (gate from injp) is gone: a threshold above the
-* common mode plus the body effect put its gate at ~1.15 V, so no current source above its replica kept
-* 0.2 V at vdd 1.14 V (R15: 18..35 mV), and with the drive it peaked at 1.67 V (R12). injp now sees a
-* matched dummy load. Measured (ideal 0.35 V drive into the real buffer, code 7, vint 0.6 V, 100 ns
+* (design review R4, R15). No NMOS injector: its gate would sit a threshold above the common mode plus the body
+* effect, leaving its replica no headroom and peaking near the kit's limit with the drive (R12, R15,
+* doc/failures.md). injp sees a matched dummy load. Measured (ideal 0.35 V drive into the real buffer, code 7, vint 0.6 V, 100 ns
 * input chirps, varactor gate then at vdd; exploratory, not committed): input lock range 1027 / 764 / 1062 MHz at tt / ss_hot /
 * ff_cold, the replica's sink 0.33 / 0.25 / 0.42 V above vss.
 * Bank: 4-bit binary cap_cmim + NMOS switches on L2, stacked over L1 (k13 = 0.7): c3..c0 = 1 adds C
@@ -24,8 +28,8 @@
 * en low pulls the ib diode to vss: tail and replica off, the tank rests near vdd.
 * Layout: the core is drawn (layout/ilfd.py, `make layout`) and signed off alone by signoff/ilfd.toml. Every
 * bench simulates Magic's capacitance-only extraction of it (signoff/mystrobe.toml's [[cell]] ilfd), which takes
-* the place of the estimated wire loads (the Cw_ capacitors of design review R19) that this netlist carried
-* before; it carries none now, since LVS refuses ideal elements.
+* the place of estimated wire loads (design review R19): this netlist carries none, since LVS refuses ideal
+* elements.
 *
 * Peaking coil, re-derived for this tank (the reference starts from k12 = 0.6, L_inj/L1,eff = 2.2):
 * 1. Gap gain. The reference's eq. (3) adds to the transformer ratio a resonance of L_inj with C_T;

@@ -2,6 +2,11 @@
 * cell (signoff/mystrobe.toml lists the leaf cells). The logic (rtl/) is not in this transistor netlist: its
 * outputs (rst = pfd_rst, rstb = div_rstb, hold, tsel, band codes b and c, trim t, the four enables) are ports
 * that a bench drives.
+* Ports: ref (in, 200 MHz); rst, rstb, hold, tsel1, tsel0, b0..b3, c0..c3, t0..t3, en_bias, en_rf, en_div, en_cp
+* (in, the logic's outputs); outp, outn (out, 3.2 GHz to the PHY, 100 fF a side); fb, j0..j7 (out, to the logic);
+* vint, vprop (the loop filter's nodes, given for .ic and probes); vdd, vss.
+* Timing budget: the reference period 5 ns; the VCO at 32 times the reference, 6.4 GHz, the ILFD and the divider's
+* clock at 3.2 GHz (312.5 ps); fb rises after the 16th divider clock edge after rstb's release.
 *
 *  ref -> pfd -> cp_int  -> vint  -> vco (+ coil_vco) -> vco_buf -> ilfd (+ coil_ilfd) -> c2c -> outdrv -> outp/outn
 *             -> cp_prop -> vprop -^                                                   -> c2c -> tspc_div16 -> fb

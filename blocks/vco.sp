@@ -1,8 +1,13 @@
 * vco: 6.4 GHz NMOS cross-coupled LC VCO, 4-bit binary MIM bank, integral and proportional varactors.
+* Ports: tp, tn (the tank, to coil_vco and vco_buf); ct (out, the PMOS tail into coil_vco's centre tap); vint,
+* vprop (in, the integral and proportional controls: 0.3 V to vdd - 0.3 V in use); b0..b3 (in, the band code);
+* ib (in, 50 uA from the bias cell); en (in, low: no oscillation); vdd, vss.
+* Timing budget: 5.8 to 7.0 GHz over the 16 bands at tt; the slow nodes (the AC-coupled varactor gates and their
+* ladders) settle over tens of ns after the swing grows, which the benches' settled starts take (design review R31).
 * Tank: coil_vco (1 nH diff, Q 11), its centre tap ct fed by a PMOS tail (3.2 mA), the NMOS pair's
 * sources on vss: the tank's DC is the pair's Vgs, ~0.5 V, not vdd, so it swings ~0.05..0.95 V and no
-* MOS terminal pair sees more than 1.48 V at ff_cold (benches/stress.py; design review R12: the first cut's tank sat at
-* vdd and peaked at 1.77 V). The swing is held by the pair going into triode at the trough (voltage
+* MOS terminal pair sees more than 1.48 V at ff_cold (benches/stress.py; design review R12, doc/failures.md). The
+* swing is held by the pair going into triode at the trough (voltage
 * limit near 0.45 V a side), so it cannot grow much at ff_cold; ~0.4 V a side at tt, ~0.25 V on band
 * 15 at ss_hot. ~620 fF diff at 6.4 GHz.
 * Band code b3..b0 = 1 switches its capacitors in: higher code, lower frequency (b0 the LSB).

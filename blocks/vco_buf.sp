@@ -1,4 +1,7 @@
 * vco_buf: CML buffer between the VCO tank and the ILFD's injection coupling capacitors.
+* Ports: inp, inn (in, the VCO's tank tp, tn); outp, outn (out, to the ILFD's injp, injn); ib (in, 50 uA from
+* the bias cell); en (in, low: off); vdd, vss.
+* Timing budget: 5.8 to 7.0 GHz; its delay is part of the ILFD's locked phase, not of any timed edge.
 * Inputs AC-coupled from the tank (which sits near 0.5 V, fed by the VCO's PMOS tail) and re-biased
 * near 0.95 V, so the tail keeps its headroom and the outputs can swing down to ~0.35 V. Rppd loads;
 * tail 64 x ib = 3.2 mA. Gate peaks ~1.4 V at ff_cold (vb + ~0.8 of the tank swing), drains >= 0.35 V:

@@ -699,3 +699,16 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
 - **tspc_div16: the toggle flop's size and the clock load.** k = 2 gave 21.6 % of margin at ss_hot against 19.0 %
   at k = 1.5 (div bench runs of an earlier step of the design). The clocked gate on clk was 14 um with the toggle flop
   alone, 27.75 um with S and R; the benches' CELL_LOAD_CK was 25 fF before it became 48 fF (now in benches/netlist.py).
+- **Stale statements of the divider's timing.** Seen: the README said the divider leaves reset in Johnson state 1
+  with its pins one state ahead, rtl/mystrobe_phase.sv that fb = not j7 rises at 15 -> 0, and the div bench's
+  docstring that the first fb rise comes 15 input cycles plus the delay after release, from state 1; the netlist,
+  rtl/mystrobe_fbcount.sv, the model and the fit all have state 3, the pins two states ahead, and fb not j7 two
+  clk edges late (rising at 1 -> 2), since design review R23's preset and retiming flop. Cause: the comments were not
+  read again when the divider changed. Fix: each says what the netlist does; the phase sampler's count selection
+  is restated with the margins that timing leaves (two states after a count's own edge, six before its next).
+- **Bench docstrings and configuration comments as run logs.** The lock, loop, stress, div, ilfd, pump, vco_drift,
+  model and noise benches, benches/vco_tune.sp and signoff/mystrobe.toml carried the settled start's before-and-after
+  tables (design review R31), older windows and run lengths ("was 8 ns", "was 11.2 ns") and wall times of runs whose
+  folders are not in the tree. The failures among them are recorded above ("Settled starts in the other RF benches",
+  "The model bench's settled start"); the rest were changes that worked, whose standing figures are the README's
+  and doc/review.md's (R31's row). Each docstring now says what its bench measures and how.

@@ -11,8 +11,8 @@
 *   fb         out  to the PFD's fb input (10 fF and 8 fF of wire): not j7 two clk edges late, high in reset
 *   vdd, vss        1.2 V supply
 *   ktff            T's devices, k times the ring flop's (2)
-* Timing budget (clk 3.2 GHz in lock, a 312.5 ps period; the div bench chirps from the highest clock the divider
-* can see at the corner, about 3.9 GHz at ss_hot, to 1.4 times it):
+* Timing budget (clk 3.2 GHz in lock, a 312.5 ps period; the highest clock the divider can see is half the VCO's
+* top, about 3.4 GHz at ss_hot, and row div_margin asks 15 % above it; the div bench chirps to 1.4 times it):
 *  - release: S's aperture o_miss (how long after rstb's rise a clk edge must come to be counted) lies within a few
 *    ps of zero at every corner. S's own edge E1 moves nothing; rst_s's fall after E1, its two inverters and T's
 *    recovery must fit the clk period before E2: about 175 ps of the 312.5 at ss_hot.
@@ -21,7 +21,7 @@
 *    then every 16. The closing window over the ILFD's phase at release (the same study, with the lock bench's
 *    30 ps release) is one clk period wide, -230 .. +82 / -214 .. +99 / -186 .. +127 ps at ff_cold / tt / ss_hot;
 *    the preset moves it in whole clk periods only, and this position is the nearer to centred.
-*  - R's setup at ss_hot, 3.90 GHz (a 256 ps period): x3 falls 334 ps and rises 410 ps after the ring's clk edge,
+*  - R's setup at ss_hot, 3.90 GHz (a 256 ps period: the corner's VCO top halved + 15 %): x3 falls 334 ps and rises 410 ps after the ring's clk edge,
 *    and xa crosses mid-rail 43 ps (fb's rise: up, 85 ps after ck's fall) and 46 ps (fb's fall: down, 57 ps after
 *    x3) before R's edge, two periods (513 ps) after the ring's. R's hold at ff_cold, 3.2 GHz: at a data edge x3
 *    moves 188 ps (fall) and 225 ps (rise) after it, while xt rises 55 ps and xts falls 79 ps after it, cutting

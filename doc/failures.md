@@ -726,7 +726,8 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   5 MHz crossover that Ki moved the bandwidth over 4.88 to 6.45 MHz across the bands and corners, more than the
   row's room. Fix: Ci = 30 pF (three 10 pF units in cp_int): the zero at 90 to 290 kHz, and the worst over every
   band within one count of the nearer 5.869 / 4.682 / 5.453 MHz at tt / ss_hot / ff_cold, peaking 0.535 / 0.451 /
-  0.535 dB (build/sim-bwc30f-model-tt, -ss_hot, -ff_cold); the model bench judges each tied band at its own lock
+  0.535 dB, lock_us 6.3196 at each with 16 forced cases at tt and ss_hot (build/sim-bwc30g-model-tt, -ss_hot,
+  build/sim-bwc30f-model-ff_cold); the model bench judges each tied band at its own lock
   vint, Kvi, Kvp and trim (model/lib/measure.py choose_bands, model/fit.py loop_report), and the harness runs each
   band of a tie through the eight start phases with the band forced (model/lib/cosimharness.py forced_cases, the
   force in model/cosim/mystrobe_cosim.sv). The choice, from the fit records of CI's run before any run (the
@@ -755,3 +756,8 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   the next reference edge; the two cases then close at 0.249 alike. Seen on the way: whether start phase 2 ends
   on band 6 or 7 at tt changes between runs of the same fit (a tie 0.24 MHz from even at vdd/2), which is why each
   band of a tie is run forced rather than judged from the split.
+- **The forced cases' early phase check crashed (harness).** Seen: "the co-simulation failed: TypeError: 'NoneType'
+  object is not iterable" after lock_200MHz_b6_ph1 at tt and the like at ss_hot (build/sim-bwc30f-model-tt,
+  -ss_hot). Cause: the check of start phases 0 and 1 named its partner case with a force and no tie, and the case
+  list copied the tie whenever a force was given. Fix: the tie is copied when given (model/lib/cosimharness.py
+  lock_case); tests/test_model_ties.py runs that check on a forced pair.

@@ -26,8 +26,20 @@ Printed: range_mhz (row, >= 300 MHz), f_lo_ghz, f_hi_ghz (input edges of that sp
 down_lo_ghz, down_hi_ghz, swing_v (the drive used), code, cut_by_sweep (1 when the span reaches within 1 % of the
 sweep's width of either end, so that the range printed is only a lower bound), wall_s. Exits non-zero when
 ngspice fails, a waveform is missing or the core does not divide anywhere in a run.
+
+Development knobs (design review R4's sweeps, run by hand; signoff's runs set neither, and the bench is then as
+above): ILFD_CORE_DRIVE_DB=D scales the drive by D dB; ILFD_CORE_BIAS_OFS=V moves the injector's gate bias by V
+volts from the replica's, through a source in series with the injector's bias resistor (the rppd from gp to gpb)
+in a copy of the netlist written to the run folder (the cell itself is not changed; the matched dummy's bias is
+left as it is). With either set the bench also prints, from the up run over its locked span: gate_dc_v (the mean
+of the injector's gate gp), gate_op_v (gp at the operating point, before the tank swings), gate_swing_v (half the
+peak-to-peak of gp), tank_cm_v (the mean of the tank's common mode, op and on averaged), vsg_v (tank_cm_v -
+gate_dc_v: the injector's mean source-gate voltage, its source and drain sitting at the tank's common mode),
+tank_swing_v (the tank's differential swing, peak, as root-mean-square times sqrt(2) over the span: it falls as the
+injector loads the tank), drive_db and bias_ofs_v.
 """
 
+import math
 import os
 import re
 import sys
@@ -49,6 +61,10 @@ VCM_IN = 0.77
 SWING = {"tt": 0.397, "ss_hot": 0.348, "ff_cold": 0.398}   # V peak a side, from buf_swing_min_v (see above)
 WIN = 16                          # output cycles a lock window
 SLIP = 0.05                       # largest phase movement over a window, output cycles (18 degrees)
+# development knobs (R4's sweeps, see above); unset in signoff's runs
+KNOB_DB = "ILFD_CORE_DRIVE_DB"
+KNOB_OFS = "ILFD_CORE_BIAS_OFS"
+PROBES = ("xd.gp", "op", "on")      # the injector's gate and the tank, read in the sweeps
 
 
 def phase_in(t, f_a, f_b):
@@ -135,6 +151,73 @@ def locked_span(t, v, f_a, f_b):
     return fin(cross[best[1]]), fin(cross[best[2]])
 
 
+def knobs():
+    """(drive in dB, gate-bias offset in V) from the environment, or None when neither knob is set."""
+    raw = {k: os.environ.get(k) for k in (KNOB_DB, KNOB_OFS)}
+    if all(v is None for v in raw.values()):
+        return None
+    try:
+        return tuple(float(raw[k]) if raw[k] is not None else 0.0 for k in (KNOB_DB, KNOB_OFS))
+    except ValueError:
+        raise BenchError(f"{KNOB_DB}={raw[KNOB_DB]!r}, {KNOB_OFS}={raw[KNOB_OFS]!r}: not numbers") from None
+
+
+def offset_netlist(text, ofs):
+    """The netlist with a source of OFS volts in series with the injector's bias resistor (the one rppd between
+    gp and gpb in .subckt ilfd), so that gp's DC sits OFS above gpb; BenchError unless exactly one is found."""
+    lines = text.split("\n")
+    inside, hits = False, []
+    for i, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        low = [w.lower() for w in words]
+        if low[0] == ".subckt":
+            inside = len(low) > 1 and low[1] == "ilfd"
+        elif low[0] == ".ends":
+            inside = False
+        elif inside and low[0].startswith("x") and len(low) >= 5 and low[4] == "rppd" and \
+                sorted(low[1:3]) == ["gp", "gpb"]:
+            hits.append(i)
+    if len(hits) != 1:
+        raise BenchError(f"{len(hits)} rppd between gp and gpb in .subckt ilfd (one expected)")
+    i = hits[0]
+    words = lines[i].split()
+    k = 1 if words[1].lower() == "gpb" else 2
+    words[k] = "gpb_ofs"
+    lines[i] = " ".join(words) + f"\nVofs_r4 gpb_ofs gpb DC {ofs:.4f}"
+    return "\n".join(lines)
+
+
+def probe_figures(folder, name, t_span):
+    """The injector's gate and the tank's common mode over T_SPAN (the up run's locked span), from NAME_r4.dat."""
+    data = folder / f"{name}_r4.dat"
+    if not data.exists():
+        raise BenchError(f"{name}: no probe waveform written")
+    rows = [[float(w) for w in line.split()] for line in data.read_text().split("\n")[1:] if line.strip()]
+    if len(rows) < 1000 or any(len(r) != 1 + len(PROBES) for r in rows):
+        raise BenchError(f"{name}_r4.dat: short or ragged")
+    t = [r[0] for r in rows]
+    gp = [r[1] for r in rows]
+    cm = [0.5 * (r[2] + r[3]) for r in rows]
+    a, b = t_span
+    seg = [i for i, tt in enumerate(t) if a <= tt <= b]
+    if len(seg) < 100:
+        raise BenchError(f"{name}: too few samples in the locked span")
+    mean = lambda v: sum(v[i] for i in seg) / len(seg)
+    diff = [r[2] - r[3] for r in rows]
+    return {"gate_dc_v": mean(gp), "gate_op_v": gp[0], "gate_swing_v": 0.5 * (max(gp[i] for i in seg) -
+            min(gp[i] for i in seg)), "tank_cm_v": mean(cm),
+            "tank_swing_v": math.sqrt(2 * sum(diff[i] ** 2 for i in seg) / len(seg))}
+
+
+def locked_times(t, v, f_a, f_b):
+    """The times of the locked span's first and last output crossings (as locked_span, in seconds)."""
+    lo, hi = locked_span(t, v, f_a, f_b)
+    at = lambda f: T_HOLD + (f - f_a) / (f_b - f_a) * T_CHIRP
+    return sorted((at(lo), at(hi)))
+
+
 def main():
     t0 = time.time()
     header, netlist, folder, vdd = signoff_env("ilfd_core.py")
@@ -144,8 +227,21 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     ports = subckt_ports(Path(netlist).read_text(), "ilfd")
     swing = SWING[corner]
-    t, v = run(folder, "up", deck("up", header, netlist, ports, vdd, swing, F_LO, F_HI))
+    knob = knobs()
+    if knob is not None:
+        # R4's sweeps: the drive scaled, the gate bias offset in a copy of the netlist, the gate and tank probed
+        swing = round(swing * 10 ** (knob[0] / 20), 4)
+        copy = folder / "ilfd_r4.spice"
+        copy.write_text(offset_netlist(Path(netlist).read_text(), knob[1]))
+        netlist = str(copy)
+        probe = lambda text: text.replace(".save v(op) v(on)", ".save v(op) v(on) v(xd.gp)").replace(
+            "wrdata up.dat di", "wrdata up.dat di\nset wr_singlescale\nset wr_vecnames\nwrdata up_r4.dat " +
+            " ".join(f"v({p})" for p in PROBES))
+    text = deck("up", header, netlist, ports, vdd, swing, F_LO, F_HI)
+    t, v = run(folder, "up", text if knob is None else probe(text))
     up = locked_span(t, v, F_LO, F_HI)
+    if knob is not None:
+        extra = probe_figures(folder, "up", locked_times(t, v, F_LO, F_HI))
     t, v = run(folder, "down", deck("down", header, netlist, ports, vdd, swing, F_HI, F_LO))
     dn = sorted(locked_span(t, v, F_HI, F_LO))
     lo, hi = max(up[0], dn[0]), min(up[1], dn[1])
@@ -158,6 +254,12 @@ def main():
     print(f"cut_by_sweep = {cut}")
     print(f"code = {CODE}")
     print(f"range_mhz = {max(hi - lo, 0) / 1e6:.1f}")
+    if knob is not None:
+        for name, val in extra.items():
+            print(f"{name} = {val:.4f}")
+        print(f"vsg_v = {extra['tank_cm_v'] - extra['gate_dc_v']:.4f}")
+        print(f"drive_db = {knob[0]:g}")
+        print(f"bias_ofs_v = {knob[1]:g}")
     print(f"wall_s = {time.time() - t0:.0f}")
 
 

@@ -56,13 +56,15 @@ def main(argv):
         ax.axhline(300, color="grey", lw=0.8, ls="--")
     axes[0][0].set_ylabel("input lock range (MHz)")
     axes[1][0].set_ylabel("tank swing, differential peak (V)")
-    axes[1][0].set_xlabel("drive (dB from the corner's least buffer swing)")
-    axes[1][1].set_xlabel("injector's mean Vsg (V): gate bias -0.1, 0, +0.1 V from the replica's")
+    axes[1][0].set_xlabel("drive, dB from the least buffer swing")
+    axes[1][1].set_xlabel("injector mean Vsg, V (gate bias +-0.1 V)")
     axes[0][0].legend(fontsize=8)
     for row in axes:
         for ax in row:
             ax.grid(alpha=0.3)
-    fig.suptitle("ILFD core (drawn, extracted), code 7: design review R4's drive and bias sweeps", fontsize=10)
+    names = ", ".join(f"{Path(prefix).name}-dbD-ofsO" for prefix in runs.values())
+    fig.suptitle(f"ILFD core (drawn, extracted), code 7: design review R4's drive and bias sweeps\n(runs {names})",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=90)
 

@@ -26,7 +26,7 @@ released to run free; then the search, and en_cp on entering CLOSE, CLOSE_CYCLES
           logic's 200 ns compressed to RF_NS: the VCO's and the ILFD's swings have settled and the VCO's frequency
           drifts by a few MHz over the rest, printed as f_vco_drift_mhz, which the divider's counting does not see);
           the bands stay at the reset row (the band search, 350 reference cycles that move the codes, is not run);
-          en_cp rises on the first logic edge CP_AFTER_REL_NS after the release (about four fb cycles after the
+          en_cp rises on the first logic edge CP_AFTER_REL_NS after the release (about five fb cycles after the
           first fb edge: printed as t_cp_after_fb1_ns), hold and pfd_rst still high (the search and the close
           compressed away), and the run ends CP_NS later. 50 steps a 6.4 GHz cycle, trap.
 Printed (times in ns from the enable that starts them): i_off_ma (the supply current, every enable low, at the
@@ -73,7 +73,7 @@ T_BIAS = 1 * TREF + RELEASE_AFTER  # en_bias in the bias run
 T_RF = 1 * TREF + RELEASE_AFTER    # en_rf and en_div in the rf run
 KICK_AFTER = 1e-9                  # the tanks' kicks after en_rf: the tails and the ILFD's replica are on by then
 RF_NS = 50                         # en_rf to the divider's release, compressed from the logic's 200 ns
-CP_AFTER_REL_NS = 30               # en_cp after the release: the first fb edge (about 10 ns) and four fb cycles
+CP_AFTER_REL_NS = 30               # en_cp after the release: the first fb edge (about 5 ns) and five fb cycles
 CP_AFTER_FB = 3                    # fb edges needed before en_cp, besides the first
 CP_NS = 16                         # the run's end after en_cp: two or three fb cycles after CP_SETTLE_NS
 CP_SETTLE_NS = 4                   # en_cp's supply current read from this long after it

@@ -150,6 +150,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, bias_gates, ic_card, inner_nodes, mean_over, run_ngspice  # noqa: E402
 from spice import settled_start, signoff_env, vco_chain  # noqa: E402
+from johnson import crossings, johnson_state  # noqa: E402,F401  (shared with the div_release bench)
 from stress import CELL_LOAD_CK, BenchError, port_nets, read_subckts  # noqa: E402  (the same netlist reader as the stress bench)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -489,15 +490,6 @@ def read_wrdata(path, n, least=1000):
     return t, cols
 
 
-def crossings(t, v, level, rising=True):
-    out = []
-    for i in range(1, len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if (a < 0 <= b) if rising else (a >= 0 > b):
-            out.append(t[i - 1] - a * (t[i] - t[i - 1]) / (b - a))
-    return out
-
-
 def at(t, v, when, lo=[0]):
     """v at time when (linear), searching on from the last index (calls come in time order)."""
     i = lo[0]
@@ -507,16 +499,6 @@ def at(t, v, when, lo=[0]):
     if i + 1 >= len(t):
         return v[-1]
     return v[i] + (v[i + 1] - v[i]) * (when - t[i]) / (t[i + 1] - t[i])
-
-
-def johnson_state(bits):
-    """State 0..15 of a legal Johnson word j0..j7 (s = popcount for j7 = 0, 16 - popcount for j7 = 1), or None."""
-    n = sum(bits)
-    if bits[7] == 0:
-        want = [1] * n + [0] * (8 - n)
-        return n if bits == want else None
-    want = [0] * (8 - n) + [1] * n
-    return (16 - n) % 16 if bits == want else None
 
 
 def check(t, cols, f0, kr, vdd):

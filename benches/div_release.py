@@ -62,7 +62,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from johnson import crossings, johnson_state  # noqa: E402
-from spice import SimFailed, ic_card, read_subckts, run_ngspice, signoff_env  # noqa: E402
+from netlist import BenchError, port_nets, read_columns, read_subckts  # noqa: E402
+from spice import SimFailed, ic_card, run_ngspice, signoff_env  # noqa: E402
 
 F_CLK = 3.2e9
 TCLK = 1 / F_CLK
@@ -87,18 +88,11 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MOS_PREFIX = ("sg13_", )
 
 
-class BenchError(Exception):
-    pass
-
-
 def wire(subckts, cell, nets):
-    """The instance's nets in the order of the cell's ports; an unknown port is an error."""
+    """The instance's nets in the order of the cell's ports (netlist.port_nets: an unknown port is an error)."""
     if cell not in subckts:
         raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
-    missing = [p for p in subckts[cell][0] if p not in nets]
-    if missing:
-        raise BenchError(f"div_release.py does not know how to wire port(s) {', '.join(missing)} of cell {cell}")
-    return " ".join(nets[p] for p in subckts[cell][0])
+    return " ".join(port_nets(cell, subckts[cell][0], nets, set()))
 
 
 def all_nodes(subckts, inst, cell):
@@ -178,22 +172,14 @@ wrdata {name}.dat {vecs}
 
 
 def read_dat(path, n, least=20):
-    """wrdata with wr_singlescale and wr_vecnames: a header line, then time and n columns."""
+    """A wrdata file (netlist.read_columns) as time and its n columns in order; BenchError when it is missing,
+    has another number of columns, or has fewer than LEAST samples."""
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
-    t, cols = [], [[] for _ in range(n)]
-    for line in path.read_text().split("\n")[1:]:
-        w = line.split()
-        if not w:
-            continue
-        if len(w) != n + 1:
-            raise BenchError(f"{path.name}: a line of {len(w)} columns, {n + 1} expected")
-        t.append(float(w[0]))
-        for i in range(n):
-            cols[i].append(float(w[i + 1]))
+    t, cols = read_columns(path, [str(i) for i in range(n)])
     if len(t) < least:
         raise BenchError(f"{path.name}: {len(t)} samples")
-    return t, cols
+    return t, [cols[str(i)] for i in range(n)]
 
 
 def value_at(t, v, when):

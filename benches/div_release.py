@@ -16,11 +16,12 @@ wire and S's gates. Its 20-80 % rise is printed (rstb_rise_ps).
 Times and edges. E is the clk rising edge that the sweep straddles: the first rising crossing of v(clk) (the
 converter's output at S's ck input) through vdd/2 after T_E0 = 1.0 ns of the run. rstb's release time is its
 mid-point (v(rstb) rising through vdd/2), and a step's offset is that mid-point less E's (positive: rstb after E).
-    The aperture's centre c: the offset at which the divider's choice between counting E and losing it is made,
-read as the toggle flop's output xt standing at vdd/2 half a period after E's next edge (xt high there: T toggled
-at the edge after E, so E was S's edge E1); found by bisection to BISECT_PS on short runs (to E + 1.6 periods)
-from [-BRACKET_PS, +BRACKET_PS], whose ends must fall on either side. (S's own output xs is graded over about 15 ps
-of offsets half a period after E, and stands at vdd/2 some ps later than T's choice: each bisection run prints it.) The sweep: STEPS = 41 runs, offsets
+    The aperture's centre c: the offset at which the divider's choice between counting E and losing it flips, read
+from the contract alone: the pins' Johnson state at clk edge E + SAMPLE_EDGE is one state later when E is counted
+than when it is lost. A run with rstb BRACKET_PS before E (counted) and one BRACKET_PS after (lost) must read two
+successive states there; the bisection to BISECT_PS (short runs to E + 6.2 periods) keeps the runs that read the
+first as counted, and c is the mean of the measured offsets of the last counted and the last lost run. Each run
+prints the release's own output (xs, rst_s before its buffers) half a period after E. The sweep: STEPS = 41 runs, offsets
 c + k x 0.5 ps for k = -20 .. 20 (c +- 10 ps), each run to E + 17.5 periods.
     The edge count n of a step: the clk rising edges (crossings through vdd/2) from E itself up to the first fb rise
 (fb through vdd/2) after rstb's mid-point. Every step releases within 10 ps of the aperture about E, so E is the
@@ -76,8 +77,9 @@ SETTLE_NS = 10.0
 T_HAND = SETTLE_NS * 1e-9 + TCLK / 4
 T_E0 = 1.0e-9
 PERIOD_TOL_PS = 1.0
-BRACKET_PS = 40.0
+BRACKET_PS = 40.0        # ps
 BISECT_PS = 0.25
+SAMPLE_EDGE = 6           # the bisection reads the state at clk edge E + 6
 STEP_PS = 0.5
 STEPS = 41
 RUN_PERIODS = 17.5
@@ -134,7 +136,7 @@ def deck(env, subckts, name, t_stop, t_ramp=None, ic=None, fine=None, scale=1.0,
             x += MID_PS * scale * 1e-12
         vals = " ".join(f"{p:.7e} {(k % 2) * 1e-3:g}" for k, p in enumerate(pts))
         grid = f"* breakpoints only: the time step near the edge\nVgrid grid 0 PWL(0 0 {vals})\nRgrid grid 0 1meg\n"
-    vecs = "v(ck) v(rstb) v(fb) v(xd.xs) " + " ".join(f"v(j{i})" for i in range(8)) + " v(xd.xt)"
+    vecs = "v(ck) v(rstb) v(fb) v(xd.xs) " + " ".join(f"v(j{i})" for i in range(8))
     keep = ""
     if sample:
         keep = "wrdata " + name + "_end.dat " + " ".join(f"v({n})" for n in sample) + "\n"
@@ -250,7 +252,7 @@ def main():
                 raise BenchError(f"cell {cell} is not in $SIGNOFF_NETLIST")
         env = dict(header=header, netlist=netlist, vdd=vdd, amp=SWING[corner], stdcell=str(Path(pdk) / STDCELL))
         nodes = TOP_NETS + all_nodes(subckts, "xc", "c2c") + all_nodes(subckts, "xd", "tspc_div16")
-        nvec = 13
+        nvec = 12
 
         # settle run and hand-over
         run_ngspice(deck(env, subckts, "settle", T_HAND, scale=scale, sample=nodes), "settle", folder)
@@ -289,35 +291,38 @@ def main():
             seen.append((t_rel - t_e, t_rel - t_ramp))
             return t, cols, t_rel, t_rel - t_e, rise, t_ramp
 
-        # the buffer's delay, then the aperture by bisection on short runs
-        short = t_e + 1.6 * TCLK
+        # the output stage's delay, then the aperture by bisection on short runs
+        short = t_e + (SAMPLE_EDGE + 0.2) * TCLK
 
-        def counted(offset, k, c_fine):
+        def state_after(offset, k, c_fine):
+            """The Johnson state at clk edge E + SAMPLE_EDGE (None: not a legal word), S's output half a period
+            after E, and the run's measured offset, rise and output-stage delay."""
             t, cols, t_rel, got, rise, t_ramp = release(f"aperture_{k}", offset, short, c_fine)
-            xt = value_at(t, cols[12], t_e + 1.5 * TCLK)
-            xs = value_at(t, cols[3], t_e + 0.5 * TCLK)
-            return xt > vdd / 2, got, rise, t_rel - t_ramp, (xt, xs)
+            ups = [x for x in crossings(t, cols[0], vdd / 2) if x > t_e - 0.25 * TCLK]
+            if len(ups) <= SAMPLE_EDGE:
+                raise BenchError(f"aperture_{k}: {len(ups)} clk edges from E")
+            bits = [1 if value_at(t, j, ups[SAMPLE_EDGE]) > vdd / 2 else 0 for j in cols[4:12]]
+            return johnson_state(bits), value_at(t, cols[3], t_e + 0.5 * TCLK), got, rise, t_rel - t_ramp
 
-        _, got, rise, d, _ = counted(0.0, 0, 0.0)
+        s_c, xs_c, got_lo, rise, d = state_after(-BRACKET_PS * 1e-12, 0, -BRACKET_PS * 1e-12)
+        s_l, xs_l, got_hi, _, _ = state_after(BRACKET_PS * 1e-12, 1, BRACKET_PS * 1e-12)
         print(f"output stage: rstb's mid-point {d * 1e12:.2f} ps after its ramp starts, 20-80 % rise {rise * 1e12:.2f} ps")
+        if s_c is None or s_l is None or (s_c - s_l) % 16 != 1:
+            raise BenchError(f"the bracket does not straddle the aperture: state {s_c} at edge {SAMPLE_EDGE} with rstb "
+                             f"{got_lo * 1e12:+.2f} ps from E, {s_l} with rstb {got_hi * 1e12:+.2f} ps")
         lo, hi = -BRACKET_PS * 1e-12, BRACKET_PS * 1e-12
-        ok_lo, got_lo, _, _, xs_lo = counted(lo, 1, lo)
-        ok_hi, got_hi, _, _, xs_hi = counted(hi, 2, hi)
-        if not ok_lo or ok_hi:
-            raise BenchError(f"the bracket does not straddle the aperture: xt at E + 1.5 T {xs_lo[0]:.3f} V with "
-                             f"rstb {-BRACKET_PS:g} ps from E, {xs_hi[0]:.3f} V at +{BRACKET_PS:g} ps")
-        k = 3
+        k = 2
         while hi - lo > BISECT_PS * 1e-12:
             mid = 0.5 * (lo + hi)
-            ok, got, _, _, (xt, xs) = counted(mid, k, mid)
-            print(f"  aperture run {k}: rstb {got * 1e12:+.3f} ps from E: xt {xt:.3f} V at E + 1.5 T, S's x "
-                  f"{xs:.3f} V at E + T/2")
-            lo, hi, got_lo, got_hi = (mid, hi, got, got_hi) if ok else (lo, mid, got_lo, got)
+            st, xs, got, _, _ = state_after(mid, k, mid)
+            print(f"  aperture run {k}: rstb {got * 1e12:+.3f} ps from E: state {st} at edge {SAMPLE_EDGE} "
+                  f"({'E counted' if st == s_c else 'E lost' if st == s_l else 'neither'}), S's output {xs:.3f} V "
+                  f"at E + T/2")
+            lo, hi, got_lo, got_hi = (mid, hi, got, got_hi) if st == s_c else (lo, mid, got_lo, got)
             k += 1
         c = 0.5 * (got_lo + got_hi)          # the measured offsets of the last runs either side
-        print(f"aperture: the toggle flop's xt at vdd/2 half a period after E's next edge with rstb {c * 1e12:+.2f} ps "
-              f"from E "
-              f"({time.time() - start:.0f} s)")
+        print(f"aperture: E counted with rstb up to {got_lo * 1e12:+.2f} ps from E, lost from {got_hi * 1e12:+.2f} ps; "
+              f"centre {c * 1e12:+.2f} ps ({time.time() - start:.0f} s)")
 
         # the sweep
         fails, counted_n, lost_n, ns, words, illegal, off_err = 0, 0, 0, [], 0, 0, 0.0

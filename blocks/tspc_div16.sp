@@ -124,9 +124,8 @@ XMb4 nc ck vss vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1 $ clocked foot, as X
 XMc1 x y vdd vdd sg13_lv_pmos w={3u*k} l=0.13u ng=1 m=1     $ 1.5x the ring's ratio: x rises in two stages and falls in one; evens xt's duty
 XMc3 x y nd vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1    $ x fall
 XMc2 nd ck vss vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1 $ clocked foot, as XMc3
-XMr1 xa rst vss vss sg13_lv_nmos w={1u*k} l=0.13u ng=1 m=1  $ beats stage 1's two-stack pull-up (reset only)
-XMr2 y rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1    $ reset only: holds y high
-XMr3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     $ reset only: pulls x low
+XMr1 y rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ reset: y low (fights the precharge only while ck is low, when x is held anyway)
+XMr2 x rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ reset: x high (xa follows low); released, y precharges and x falls at the next edge
 .ends tspc_div16_tff
 
 * Release synchroniser S: the TSPC flip-flop sampling rstb (d), x = not rstb as it was at the last rising
@@ -147,6 +146,30 @@ XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1       $ x fall at E1: one s
 XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ clocked foot, as XMc3
 XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ reset with the clock stopped: x high while rstb is low
 .ends tspc_div16_sync
+
+* S1, the first stage: the same flop with a regenerative latch on x (design review R42). A release inside the aperture
+* leaves x part-way after ck's high half; the latch inverter xb and the keeper close a loop on x's few fF that takes
+* x to a rail well inside the next clk period, before S2 samples xb. The keeper's pull-down acts only with rstb high
+* (reset entry: XMr2 is not fought), its pull-up only while ck is low (stage 3's pull-down, x's fall, is not fought);
+* the clocked device sits next to x, so the keeper's inner node does not share charge with x in ck's high half.
+.subckt tspc_div16_sync1 d ck x xb vdd vss
+XMa1 na d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
+XMa2 xa ck na vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
+XMa3 xa d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync: the aperture
+XMb2 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
+XMb3 y xa nc vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ as tspc_div16_sync
+XMb4 nc ck vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1   $ as tspc_div16_sync
+XMc1 x y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1      $ as tspc_div16_sync
+XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1       $ as tspc_div16_sync
+XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ as tspc_div16_sync
+XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ as tspc_div16_sync: x high while rstb is low
+XMl1 xb x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     $ latch inverter: S2's d (~3 fF) and the keeper's gates
+XMl2 xb x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       $ ratio 2.5: trip near mid-rail at ss_hot
+XMl3 x xb kn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1      $ keeper pull-down: takes x low
+XMl4 kn d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     $ ... only while rstb is high
+XMl6 x ck kp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      $ keeper pull-up, only while ck is low (0.8 um of clocked gate)
+XMl5 kp xb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1    $ ... takes x high (reset, a lost edge)
+.ends tspc_div16_sync1
 
 * Retiming flop R: a positive-edge TSPC flip-flop whose first stage is the 2:1 mux. sd = xts and sh = xt:
 * while xt is low (sd high, sh low) stage 1 is the p-latch xa = not dat while ck is low; while xt is high both
@@ -169,6 +192,7 @@ XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1      $ 1.5 um: fb falls to 
 XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ wider dips a held-high fb deeper at each clk edge (foot on before y falls): 0.12 V at 1.5 um, 0.24 V at 2 um (a trial), at ss_hot
 XMr1 y rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: y low (stage 3's pull-down off)
 XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: fb held high
+XMr3 p2 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ reset only: xt is high in reset (hold), so this takes xa high through ck and dat (x3 = e3 = 0) in ck's low half
 .ends tspc_div16_rtf
 
 .subckt tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss ktff=2
@@ -181,6 +205,10 @@ XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: fb held 
 XDCP vdd clkb vdd vdd sg13_lv_pmos w={2u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked PMOS, S/D at vdd
 XDCN vss clkb vss vss sg13_lv_nmos w={1.5u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked NMOS, S/D at vss
 XDSP vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S's 2 clocked PMOS of 1 um
+XDSL vdd clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ dummy: S1's keeper's clocked PMOS
+XDSP2 vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S2's 2 clocked PMOS of 1 um
+XDSN2 vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S2's stage-2 foot
+XDRN4 vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ dummy: S2's stage-3 foot
 XDRP vdd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ dummy: R's precharge PMOS
 XDRP1 vdd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ dummy: R's stage-1 clocked PMOS
 XDSN vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S's stage-2 foot
@@ -194,7 +222,8 @@ Cw_xt xt vss 1f $ wire: T's output to its own input and the clock buffer (~10 um
 Cw_ckr ckr vss 8f $ wire: ckr along the 4 ring flops (~80 um, M2/M3)
 Cw_ckh ckh vss 8f $ wire: ckh along the 4 shadow flops (~80 um, beside ckr)
 Cw_fb fb vss 8f $ wire: fb from R to the PFD's fb input (~80 um)
-Cw_xs xs vss 0.5f $ wire: S to rstb_s's inverter (abutted)
+Cw_xs xs vss 0.5f $ wire: S2 to rstb_s's inverter (abutted)
+Cw_xsb1 xsb1 vss 0.5f $ wire: S1's latch to S2 (abutted)
 Cw_rsts rst_s vss 4f $ wire: rst_s to the 10 flops (~50 um), as Cw_rst was
 Cw_rstbs rstb_s vss 4f $ wire: rstb_s to the 10 flops
 Cw_x0 x0 vss 0.5f $ wire: ring link flop 0 -> flop 1 (abutted flops, ~5 um)
@@ -211,7 +240,8 @@ Cw_rstb rstb vss 1f $ wire: rstb from the logic's pin to S (~10 um)
 * rst_s their reset NMOS. Only S's aperture is timed (o_miss). rst_s's fall after E1 and T's own recovery
 * (xa up through stage 1's PMOS pair) must fit in the clk period before E2: about 175 ps of the 312.5 at
 * ss_hot (a NOR with a PMOS pair in its place took ~250 ps and T missed E2 at ss_hot: doc/failures.md).
-XS rstb clk xs vdd vss tspc_div16_sync                     $ S: xs = not rstb at the last clk edge = rst_s, before buffering
+XSY1 rstb clk xs1 xsb1 vdd vss tspc_div16_sync1             $ S1: xs1 = not rstb at the last clk edge, regenerated; xsb1 = not xs1
+XSY2 xsb1 clk xs vdd vss tspc_div16_sync                     $ S2: xs = not xsb1 at the last clk edge = rst_s, before buffering
 * No delay ahead of S: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
 * corners' middle) moved it 41 / 49 / 64 ps at ff_cold / tt / ss_hot (S's threshold on a slow ramp follows
 * the MOS corner), widening the corner spread of the latency from ~70 to ~90 ps (doc/failures.md).
@@ -221,7 +251,7 @@ XMs1 rst_s rstb_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 10 flops' reset N
 XMs2 rst_s rstb_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rst_s's rise (reset entry) is not timed
 * --- toggle flop at the clk rate: the one full-rate stage, its devices twice the ring flop's (k = 2:
 * 21.6 % of margin at ss_hot against 19.0 % at k = 1.5, div bench runs of an earlier step of this design)
-XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt low in reset: E2 raises ckr (E1 is S's)
+XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt high in reset: its first fall (E3, after S1's E1 and S2's E2) raises ckh
 * --- half-rate clocks: ckr = xt (two inverters), ckh = not xt (five inverters, three stages later than
 * ckr). xt's high phase is the shorter (T's x rises in two stages, y then x, and falls in one), so ckh's
 * low phase, in which a shadow's stage 1 must settle, is short: its delay stages are kept few, since each
@@ -240,7 +270,7 @@ XMb6n ckh xte vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1   $ 4 shadow flops' clo
 XMb6p ckh xte vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1   $ ratio 2
 * --- ring at half rate: x straight from flop to flop; flop 2 takes the majority gate's output d2
 XF0 x3 ckr rst_s rstb_s x0 vdd vss tspc_div16_ffh   $ x0 = e0 = j1: high in reset (the preset e = 1000)
-XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffh   $ x1 = not e1
+XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffl   $ x1 = not e1: low in reset (the preset e = 1100)
 XF2 d2 ckr rst_s rstb_s x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(not e0, x1, not e2): self-correction
 XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u wn=3u wb=2u   $ x3 = e3; x3 carries F0, S3, j7's inverter and R's stage 1 (~20 fF): pull-up 3 um, pull-down pair 3 um (x3's fall, fb's rise, must reach ~0 before ckr falls and x3 floats: at 1.5 um it stalled at 0.25 to 0.33 V at ss_hot), stage 2 2 um
 * --- R: fb retimed on clk at the ring's own edges, two clk periods after the ring moved (see the header). Its data

@@ -14,22 +14,23 @@ into LOAD_RSTB = 10 fF (the flow's load on every output, flow/mystrobe_logic.sdc
 wire and S's gates. Its 20-80 % rise is printed (rstb_rise_ps).
 
 Times and edges. E is the clk rising edge that the sweep straddles: the first rising crossing of v(clk) (the
-converter's output at S's ck input) through vdd/2 after T_E0 = 1.0 ns of the run. rstb's release time is its
+converter's output at the release synchroniser's ck input) through vdd/2 after T_E0 = 0.7 ns of the run. rstb's release time is its
 mid-point (v(rstb) rising through vdd/2), and a step's offset is that mid-point less E's (positive: rstb after E).
     The aperture's centre c: the offset at which the divider's choice between counting E and losing it flips, read
-from the contract alone: the pins' Johnson state at clk edge E + SAMPLE_EDGE is one state later when E is counted
-than when it is lost. A run with rstb BRACKET_PS before E (counted) and one BRACKET_PS after (lost) must read two
-successive states there; the bisection to BISECT_PS (short runs to E + 6.2 periods) keeps the runs that read the
-first as counted, and c is the mean of the measured offsets of the last counted and the last lost run. Each run
-prints the release's own output (xs, rst_s before its buffers) half a period after E. The sweep: STEPS = 41 runs, offsets
-c + k x 0.5 ps for k = -20 .. 20 (c +- 10 ps), each run to E + 17.5 periods.
+from the contract alone: when E is lost, everything after it comes one clk period later, the pins' first move
+after E among it. A run with rstb BRACKET_PS before E (counted) and one BRACKET_PS after (lost) must see the pins
+first move one period apart (within a quarter); the bisection to BISECT_PS (short runs to E + SHORT_PERIODS
+periods) counts a run whose pins first move before the midway time as counted, and c is the mean of the measured
+offsets of the last counted and the last lost run. Each run prints the release's output (xs, rst_s before its
+buffers) half a period after E. The sweep: STEPS = 41 runs, offsets c + k x 0.5 ps for k = -20 .. 20 (c +- 10 ps),
+each run to E + RUN_PERIODS = 17.5 periods.
     The edge count n of a step: the clk rising edges (crossings through vdd/2) from E itself up to the first fb rise
 (fb through vdd/2) after rstb's mid-point. Every step releases within 10 ps of the aperture about E, so E is the
-first edge that the release can make S count (edge 1): the synchroniser either counts E (E1 = E, fb follows the
-16th edge, n = 16) or loses it (E1 is the next edge, fb follows the 17th, n = 17); both are the divider's contract
-(fb rises at the 16th clk edge after S's edge E1, blocks/tspc_div16.sp). Counted from rstb's mid-point instead, a
-step with rstb after E whose E is still counted (S's stage-1 NMOS takes rstb's rise also while ck is high) would
-read 15 for a legal release. Any other n, or no fb rise by the run's end, fails the step.
+first edge that the release can make the synchroniser count (edge 1): it either counts E (E1 = E, fb follows
+the 16th edge, n = 16) or loses it (E1 is the next edge, fb follows the 17th, n = 17); both are the divider's
+contract (fb rises at the 16th clk edge from E1, the first clk edge that saw rstb high; blocks/tspc_div16.sp).
+Counted from rstb's mid-point instead, a step with rstb after E whose E is still counted (the first stage's NMOS
+takes rstb's rise also while ck is high) would read 15 for a legal release. Any other n, or no fb rise by the run's end, fails the step.
     j words: at each clk rising crossing from E's to the run's last, j0..j7 read at vdd/2 must form a legal word of
 the netlist's 16-state Johnson sequence (one run of ones, or of zeros, in the ring's order: johnson.johnson_state);
 that covers every sampled clock after E2. A step fails if its n is wrong or any sampled word is illegal.
@@ -39,10 +40,10 @@ common mode); every node of the converter and the divider (their flops' inner no
 read at T_HAND (10 ns and a quarter clk period: the sine at its peak, the converter's output flat) and handed to
 each later run by .ic, whose sine starts at that phase. A reference run from the hand-over with rstb low gives E and
 checks the hand-over: every clk period from 0.2 ns to E within PERIOD_TOL_PS of 312.5 ps.
-    Time step: near the edge a grid of breakpoints (an unconnected PWL source) every FINE_PS = 0.25 ps from c - 50
-ps to c + 50 ps after E (every step's rstb ramp, and S's edge E), then every MID_PS = 1 ps to two periods after E
-(S's x resolving in ck's low half, rst_s's fall, the toggle flop's recovery at E2), and at most TMAX_PS = 5 ps
-elsewhere (62.5 steps a clk period); trap. DIV_RELEASE_STEP_SCALE (development only, never set in sign-off) scales
+    Time step: near the edge a grid of breakpoints (an unconnected PWL source) every FINE_PS = 0.25 ps from
+c - FINE_HALF to c + FINE_HALF after E (40 ps: rstb's ramp through the synchroniser's threshold, and E), then
+every MID_PS = 2 ps to two periods and 50 ps after E (the synchroniser resolving, rst_s's fall, the toggle flop's
+recovery), and at most TMAX_PS = 6.25 ps elsewhere (50 steps a clk period); trap. DIV_RELEASE_STEP_SCALE (development only, never set in sign-off) scales
 all three; the bench prints step_scale.
 
 Printed: failures (the steps that fail; project row release_aperture, 0), aperture_ps (c), counted_steps (n = 16),
@@ -75,15 +76,15 @@ LOAD_RSTB = "10f"
 RAMP = 20e-12               # the output stage's input ramp
 SETTLE_NS = 10.0
 T_HAND = SETTLE_NS * 1e-9 + TCLK / 4
-T_E0 = 1.0e-9
+T_E0 = 0.7e-9
 PERIOD_TOL_PS = 1.0
-BRACKET_PS = 40.0        # ps
+BRACKET_PS = 30.0        # ps
 BISECT_PS = 0.25
-SAMPLE_EDGE = 6           # the bisection reads the state at clk edge E + 6
+SHORT_PERIODS = 6.0       # the bisection's runs: to E + 6 clk periods (the pins move up to ~2.1 periods after their edge at ss_hot)
 STEP_PS = 0.5
 STEPS = 41
 RUN_PERIODS = 17.5
-FINE_PS, MID_PS, TMAX_PS = 0.25, 2.0, 5.0
+FINE_PS, MID_PS, TMAX_PS = 0.25, 2.0, 6.25
 FINE_HALF = 40e-12        # the fine grid: c +- FINE_HALF about E
 OFFSET_TOL_PS = 0.1
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -278,47 +279,55 @@ def main():
 
         def release(name, offset, t_stop, c_fine):
             """A run whose rstb mid-point aims at E + offset (the ramp placed by the delay of the run whose measured
-            offset came nearest); returns the waveforms, rstb's mid-point, the measured offset, its rise, the ramp."""
+            offset came nearest, and run again from its own delay, up to twice, while it misses by OFFSET_TOL_PS);
+            returns the waveforms, rstb's mid-point, the measured offset, its rise, the ramp."""
             d = min(seen, key=lambda p: abs(p[0] - offset))[1] if seen else 90e-12
             t_ramp = t_e + offset - d
             fine = (t_e + c_fine - FINE_HALF, t_e + c_fine + FINE_HALF, t_e + 2 * TCLK + 50e-12)
             for f in (f"{name}.dat",):
                 if (folder / f).exists():
                     (folder / f).unlink()
-            run_ngspice(deck(env, subckts, name, t_stop, t_ramp=t_ramp, ic=ic, fine=fine, scale=scale), name, folder)
-            t, cols = read_dat(folder / f"{name}.dat", nvec)
-            t_rel, rise = mid_rise(t, cols[1], vdd, after=t_ramp - 10e-12)
-            seen.append((t_rel - t_e, t_rel - t_ramp))
+            for _ in range(3):            # again from this run's own delay while the offset misses its aim
+                run_ngspice(deck(env, subckts, name, t_stop, t_ramp=t_ramp, ic=ic, fine=fine, scale=scale), name,
+                            folder)
+                t, cols = read_dat(folder / f"{name}.dat", nvec)
+                t_rel, rise = mid_rise(t, cols[1], vdd, after=t_ramp - 10e-12)
+                seen.append((t_rel - t_e, t_rel - t_ramp))
+                if abs(t_rel - t_e - offset) <= OFFSET_TOL_PS * 1e-12:
+                    break
+                t_ramp = t_e + offset - (t_rel - t_ramp)
             return t, cols, t_rel, t_rel - t_e, rise, t_ramp
 
         # the output stage's delay, then the aperture by bisection on short runs
-        short = t_e + (SAMPLE_EDGE + 0.2) * TCLK
+        short = t_e + SHORT_PERIODS * TCLK
 
-        def state_after(offset, k, c_fine):
-            """The Johnson state at clk edge E + SAMPLE_EDGE (None: not a legal word), S's output half a period
-            after E, and the run's measured offset, rise and output-stage delay."""
+        def first_move(offset, k, c_fine):
+            """The time of the pins' first move after E (any j pin through vdd/2; None: none), S's output half a
+            period after E, and the run's measured offset, rise and output-stage delay."""
             t, cols, t_rel, got, rise, t_ramp = release(f"aperture_{k}", offset, short, c_fine)
-            ups = [x for x in crossings(t, cols[0], vdd / 2) if x > t_e - 0.25 * TCLK]
-            if len(ups) <= SAMPLE_EDGE:
-                raise BenchError(f"aperture_{k}: {len(ups)} clk edges from E")
-            bits = [1 if value_at(t, j, ups[SAMPLE_EDGE]) > vdd / 2 else 0 for j in cols[4:12]]
-            return johnson_state(bits), value_at(t, cols[3], t_e + 0.5 * TCLK), got, rise, t_rel - t_ramp
+            moves = [x for j in cols[4:12] for up in (True, False) for x in crossings(t, j, vdd / 2, up) if x > t_e]
+            return (min(moves) if moves else None), value_at(t, cols[3], t_e + 0.5 * TCLK), got, rise, t_rel - t_ramp
 
-        s_c, xs_c, got_lo, rise, d = state_after(-BRACKET_PS * 1e-12, 0, -BRACKET_PS * 1e-12)
-        s_l, xs_l, got_hi, _, _ = state_after(BRACKET_PS * 1e-12, 1, BRACKET_PS * 1e-12)
+        m_c, _, got_lo, rise, d = first_move(-BRACKET_PS * 1e-12, 0, -BRACKET_PS * 1e-12)
+        m_l, _, got_hi, _, _ = first_move(BRACKET_PS * 1e-12, 1, BRACKET_PS * 1e-12)
         print(f"output stage: rstb's mid-point {d * 1e12:.2f} ps after its ramp starts, 20-80 % rise {rise * 1e12:.2f} ps")
-        if s_c is None or s_l is None or (s_c - s_l) % 16 != 1:
-            raise BenchError(f"the bracket does not straddle the aperture: state {s_c} at edge {SAMPLE_EDGE} with rstb "
-                             f"{got_lo * 1e12:+.2f} ps from E, {s_l} with rstb {got_hi * 1e12:+.2f} ps")
+        if m_c is None or m_l is None or abs(m_l - m_c - TCLK) > 0.25 * TCLK:
+            raise BenchError("the bracket does not straddle the aperture: the pins first move "
+                             f"{'never' if m_c is None else '%.1f ps after E' % ((m_c - t_e) * 1e12)} with rstb "
+                             f"{got_lo * 1e12:+.2f} ps from E and "
+                             f"{'never' if m_l is None else '%.1f ps after E' % ((m_l - t_e) * 1e12)} with rstb "
+                             f"{got_hi * 1e12:+.2f} ps, not one clk period apart")
+        split = 0.5 * (m_c + m_l)
         lo, hi = -BRACKET_PS * 1e-12, BRACKET_PS * 1e-12
         k = 2
         while hi - lo > BISECT_PS * 1e-12:
             mid = 0.5 * (lo + hi)
-            st, xs, got, _, _ = state_after(mid, k, mid)
-            print(f"  aperture run {k}: rstb {got * 1e12:+.3f} ps from E: state {st} at edge {SAMPLE_EDGE} "
-                  f"({'E counted' if st == s_c else 'E lost' if st == s_l else 'neither'}), S's output {xs:.3f} V "
-                  f"at E + T/2")
-            lo, hi, got_lo, got_hi = (mid, hi, got, got_hi) if st == s_c else (lo, mid, got_lo, got)
+            mv, xs, got, _, _ = first_move(mid, k, mid)
+            ok = mv is not None and mv < split
+            print(f"  aperture run {k}: rstb {got * 1e12:+.3f} ps from E: the pins first move "
+                  f"{'never' if mv is None else '%.1f ps after E' % ((mv - t_e) * 1e12)} "
+                  f"({'E counted' if ok else 'E lost'}), S's output {xs:.3f} V at E + T/2")
+            lo, hi, got_lo, got_hi = (mid, hi, got, got_hi) if ok else (lo, mid, got_lo, got)
             k += 1
         c = 0.5 * (got_lo + got_hi)          # the measured offsets of the last runs either side
         print(f"aperture: E counted with rstb up to {got_lo * 1e12:+.2f} ps from E, lost from {got_hi * 1e12:+.2f} ps; "
@@ -330,9 +339,6 @@ def main():
             aim = c + (k - STEPS // 2) * STEP_PS * 1e-12
             t, cols, t_rel, got, rise_k, _ = release(f"step_{k:02d}", aim, t_e + RUN_PERIODS * TCLK, c)
             err = abs(got - aim) * 1e12
-            if err > OFFSET_TOL_PS:       # once more, from this run's own delay
-                t, cols, t_rel, got, rise_k, _ = release(f"step_{k:02d}", aim, t_e + RUN_PERIODS * TCLK, c)
-                err = abs(got - aim) * 1e12
             off_err = max(off_err, err)
             if err > OFFSET_TOL_PS:
                 raise BenchError(f"step {k}: rstb {got * 1e12:+.3f} ps from E, aimed at {aim * 1e12:+.3f}")

@@ -8,11 +8,12 @@
 * clk period. Through the toggle flop, ckr's inverters, the ring's flop and fb's inverter that was
 * 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and o_miss (the toggle flop's own reset) 55 / 72 / 100 ps:
 * the window of closing errors over the ILFD's phase moved by 260 ps over the corners. Now:
-*  - S samples rstb on clk (a TSPC flop whose stage-1 NMOS takes rstb's rise directly), so o_miss is S's
-*    setup time, a few ps; S's output rst_s holds the rest of the divider in reset (asynchronously
-*    when rstb falls) and lets it go just after the first clk edge that saw rstb high (E1). The toggle
-*    flop then has the next clk period to recover (at ss_hot S's output, two inverters and the flop's
-*    own recovery, about 175 ps of the 312.5).
+*  - S is two stages on clk (design review R42). S1 samples rstb (a TSPC flop whose stage-1 NMOS takes rstb's
+*    rise directly), so o_miss is S1's setup time, a few ps; a regenerative latch on S1's output takes a
+*    release inside its aperture to a rail within the next clk period. S2 samples S1's latch at the next clk
+*    edge, so its output rst_s, which holds the rest of the divider in reset (asynchronously when rstb falls),
+*    is let go cleanly just after E2, one clk edge after the first edge that saw rstb high (E1). The toggle
+*    flop then has the next clk period to recover, and the preset is one state on to keep fb's edge count.
 *  - R takes the ring's node x3 (= e3) on clk, but only at the clk edges where the ring moves, two clk
 *    periods after the move that it takes, and holds at the edges between. x3 goes straight to gates of R's
 *    first stage (a TSPC output floats while its clock is low, so it may not feed a pass gate), and the 2:1
@@ -49,9 +50,9 @@
 *  clk-to-fb (a 46 ps spread): the preset moves it in whole clk periods only, and this position (upper ends
 *  +82 to +127 ps; one period later they would be +395 to +439 ps) is the nearer to centred.
 * Toggle flop T (d = its own x: the flop inverts) halves the clock: xt toggles on every rising clk
-* edge from E2 on. ckr = xt through two inverters clocks the ring on xt's rise (E2, E4, ...); ckh =
-* not xt through five inverters clocks the shadows on xt's fall (E3, E5, ...), one clk period (and
-* three inverters) later. T, S and R run at the full rate; every other link has a whole clk period
+* edge from E3 on, high in reset. ckh = not xt through five inverters clocks the shadows on xt's fall
+* (E3, E5, ...); ckr = xt through two inverters clocks the ring on xt's rise (E4, E6, ...), one clk period
+* later. T, S and R run at the full rate; every other link has a whole clk period
 * (ring: two) to settle.
 * Ring (even phases e0..e3 = j1, j3, j5, j7): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
 * input is MAJ(e0, e1, e2): on the 8 legal states it equals e1; from any of the 8 illegal states the
@@ -59,19 +60,19 @@
 * Shadows: s(m) <= the ring's e(m) one clk period after the ring moved, so the ring and its shadows step as
 * one 8-bit Johnson ring at the clk rate, one bit each clk edge: e0, s0, e1, s1, e2, s2, e3, s3.
 * Pins: j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3: j(i) <= j(i-1), j0 <= not j7 at each clk edge.
-* Preset (design review R23): the ring resets to e = 1000 and the shadows to its copy, so the pins read
-* Johnson state 3 in reset (j0, j1, j2 high, fb high); E1 (S's edge) moves nothing, E2 moves the ring
-* (state 4), and from then on state n + 2 at edge En: j7 = e3 falls at E14 (the ring's 7th move) and R
-* takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
-* plus R's clk-to-fb delay, then every 16 (unchanged by the third try: the same edge, the same preset).
+* Preset (design review R23, moved one state by R42's second stage): the ring resets to e = 1100 and the
+* shadows to s = 0001, so the pins read Johnson state 4 in reset (j0..j3 high, fb high); E1 (S1's edge) and
+* E2 (S2's) move nothing, E3 moves the shadows (state 5), and from then on state n + 2 at edge En: j7 = e3
+* falls at E14 (a ring move) and R takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th
+* rising clk edge from E1, plus R's clk-to-fb delay, then every 16.
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
 * inversion. Shadow m samples the ring's x(m) directly (the pin buffers would eat its setup time).
-* rstb low (asynchronous, through S's reset PMOS and rst_s) sets xt low (ckr low, ckh high), the ring to 1000,
-* the shadows to its copy (s0 low, s3 high), R's x = fb high; rst_s holds them until just after
-* E1. j7 and fb come from separate stages: j7 = e3 through two inverters (the logic's phase), fb from R two clk
-* edges after the ring's move.
+* rstb low (asynchronous, through S1's and S2's reset PMOS and rst_s) sets xt high (ckr high, ckh low), the
+* ring to 1100, the shadows to 0001 (s0 low, s3 high), R's x = fb high and its stage 1 high; rst_s holds
+* them until just after E2. j7 and fb come from separate stages: j7 = e3 through two inverters (the logic's
+* phase), fb from R two clk edges after the ring's move.
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson); reset forces x high.
 .subckt tspc_div16_ffh d ck rst rstb x vdd vss wc=2u wa=2u
@@ -235,14 +236,13 @@ Cw_x0s x0 vss 1f $ wire: ring node x0 also to shadow 0 across the row (~10 um); 
 Cw_x2s x2 vss 1f $ wire: as Cw_x0s
 Cw_x3s x3 vss 1f $ wire: as Cw_x0s
 Cw_rstb rstb vss 1f $ wire: rstb from the logic's pin to S (~10 um)
-* reset, asserted at once and released on a clk edge: rst_s = S's x (high until just after the first clk
-* edge that saw rstb high, E1), through two inverters to the 10 flops: rstb_s drives their reset PMOS and
-* rst_s their reset NMOS. Only S's aperture is timed (o_miss). rst_s's fall after E1 and T's own recovery
-* (xa up through stage 1's PMOS pair) must fit in the clk period before E2: about 175 ps of the 312.5 at
-* ss_hot (a NOR with a PMOS pair in its place took ~250 ps and T missed E2 at ss_hot: doc/failures.md).
+* reset, asserted at once and released on a clk edge: rst_s = S2's x (high until just after E2, the clk edge
+* after the first that saw rstb high), through two inverters to the 10 flops: rstb_s drives their reset PMOS
+* and rst_s their reset NMOS. Only S1's aperture is timed (o_miss). rst_s's fall after E2 and T's own recovery
+* (y's precharge) must fit in the clk period before E3.
 XSY1 rstb clk xs1 xsb1 vdd vss tspc_div16_sync1             $ S1: xs1 = not rstb at the last clk edge, regenerated; xsb1 = not xs1
 XSY2 xsb1 clk xs vdd vss tspc_div16_sync                     $ S2: xs = not xsb1 at the last clk edge = rst_s, before buffering
-* No delay ahead of S: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
+* No delay ahead of S1: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
 * corners' middle) moved it 41 / 49 / 64 ps at ff_cold / tt / ss_hot (S's threshold on a slow ramp follows
 * the MOS corner), widening the corner spread of the latency from ~70 to ~90 ps (doc/failures.md).
 XMn1 rstb_s xs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ rstb_s's rise is timed: ~4 fF on S's x

@@ -39,11 +39,11 @@ Settled start: one settle run a corner (SETTLE_NS = 10 ns from the operating poi
 common mode); every node of the converter and the divider (their flops' inner nodes too) and the deck's nets are
 read at T_HAND (10 ns and a quarter clk period: the sine at its peak, the converter's output flat) and handed to
 each later run by .ic, whose sine starts at that phase. A reference run from the hand-over with rstb low gives E and
-checks the hand-over: every clk period from 0.2 ns to E within PERIOD_TOL_PS of 312.5 ps.
+checks the hand-over: every clk period from 0.2 ns to the run's end (two periods after E) within PERIOD_TOL_PS of
+312.5 ps.
     Time step: near the edge a grid of breakpoints (an unconnected PWL source) every FINE_PS = 0.25 ps from
-c - FINE_HALF to c + FINE_HALF after E (40 ps: rstb's ramp through the synchroniser's threshold, and E), then
-every MID_PS = 2 ps to two periods and 50 ps after E (the synchroniser resolving, rst_s's fall, the toggle flop's
-recovery), and at most TMAX_PS = 6.25 ps elsewhere (50 steps a clk period); trap. DIV_RELEASE_STEP_SCALE (development only, never set in sign-off) scales
+c - FINE_HALF to c + FINE_HALF after E (15 ps: every step's rstb mid-point, and E's rise at its mid-point), and
+at most TMAX_PS = 6.25 ps elsewhere (50 steps a clk period), shorter where the truncation error asks; trap. DIV_RELEASE_STEP_SCALE (development only, never set in sign-off) scales
 all three; the bench prints step_scale.
 
 Printed: failures (the steps that fail; project row release_aperture, 0), aperture_ps (c), counted_steps (n = 16),
@@ -84,8 +84,8 @@ SHORT_PERIODS = 6.0       # the bisection's runs: to E + 6 clk periods (the pins
 STEP_PS = 0.5
 STEPS = 41
 RUN_PERIODS = 17.5
-FINE_PS, MID_PS, TMAX_PS = 0.25, 2.0, 6.25
-FINE_HALF = 40e-12        # the fine grid: c +- FINE_HALF about E
+FINE_PS, TMAX_PS = 0.25, 6.25
+FINE_HALF = 15e-12        # the fine grid: c +- FINE_HALF about E
 OFFSET_TOL_PS = 0.1
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MOS_PREFIX = ("sg13_", )
@@ -116,8 +116,8 @@ TOP_NETS = ["ip", "in", "ck", "ckb", "rstb"] + [f"j{i}" for i in range(8)] + ["f
 
 def deck(env, subckts, name, t_stop, t_ramp=None, ic=None, fine=None, scale=1.0, sample=None):
     """The converter and divider deck. t_ramp: the output stage's input ramp starts there (None: rstb held low).
-    ic: the hand-over ({node: volts}); the sine then starts at a quarter period (its peak). fine: (t0, t1, t2), the
-    breakpoint grid (FINE_PS from t0 to t1, MID_PS from t1 to t2). sample: nodes written at the run's last point."""
+    ic: the hand-over ({node: volts}); the sine then starts at a quarter period (its peak). fine: (t0, t1), the
+    breakpoint grid (FINE_PS from t0 to t1). sample: nodes written at the run's last point."""
     header, netlist, vdd, amp = env["header"], env["netlist"], env["vdd"], env["amp"]
     ph = 90 if ic else 0
     c2c = wire(subckts, "c2c", {"vdd": "vdd", "vss": "0", "en": "en", "inp": "ip", "inn": "in", "outp": "ck",
@@ -127,14 +127,11 @@ def deck(env, subckts, name, t_stop, t_ramp=None, ic=None, fine=None, scale=1.0,
     ramp = (f"PWL(0 0 {t_ramp:.6e} 0 {t_ramp + RAMP:.6e} {vdd})" if t_ramp is not None else "0")
     grid = ""
     if fine:
-        t0, t1, t2 = fine
+        t0, t1 = fine
         pts, x = [], t0
-        while x < t1 - 1e-16:
+        while x < t1 + 1e-16:
             pts.append(x)
             x += FINE_PS * scale * 1e-12
-        while x < t2 - 1e-16:
-            pts.append(x)
-            x += MID_PS * scale * 1e-12
         vals = " ".join(f"{p:.7e} {(k % 2) * 1e-3:g}" for k, p in enumerate(pts))
         grid = f"* breakpoints only: the time step near the edge\nVgrid grid 0 PWL(0 0 {vals})\nRgrid grid 0 1meg\n"
     vecs = "v(ck) v(rstb) v(fb) v(xd.xs) " + " ".join(f"v(j{i})" for i in range(8))
@@ -270,10 +267,10 @@ def main():
         t_e = next((x for x in ups if x > T_E0), None)
         if t_e is None:
             raise BenchError("the reference run has no clk edge after T_E0")
-        pers = [(b - a) * 1e12 for a, b in zip(ups, ups[1:]) if a > 0.2e-9 and b <= t_e + 1e-13]
+        pers = [(b - a) * 1e12 for a, b in zip(ups, ups[1:]) if a > 0.2e-9]
         if len(pers) < 2 or max(abs(p - TCLK * 1e12) for p in pers) > PERIOD_TOL_PS:
             raise BenchError(f"the hand-over's clock is not steady: periods {['%.2f' % p for p in pers]} ps")
-        print(f"reference: E at {t_e * 1e9:.5f} ns; clk periods {min(pers):.2f} .. {max(pers):.2f} ps from 0.2 ns")
+        print(f"reference: E at {t_e * 1e9:.5f} ns; {len(pers)} clk periods {min(pers):.2f} .. {max(pers):.2f} ps from 0.2 ns")
 
         seen = []                 # (measured offset, the output stage's delay to rstb's mid-point) of each run
 
@@ -283,7 +280,7 @@ def main():
             returns the waveforms, rstb's mid-point, the measured offset, its rise, the ramp."""
             d = min(seen, key=lambda p: abs(p[0] - offset))[1] if seen else 90e-12
             t_ramp = t_e + offset - d
-            fine = (t_e + c_fine - FINE_HALF, t_e + c_fine + FINE_HALF, t_e + 2 * TCLK + 50e-12)
+            fine = (t_e + c_fine - FINE_HALF, t_e + c_fine + FINE_HALF)
             for f in (f"{name}.dat",):
                 if (folder / f).exists():
                     (folder / f).unlink()

@@ -73,3 +73,16 @@ def test_bench_imports_no_bench():
     text = (ROOT / "benches/div_release.py").read_text()
     for bench in ("div", "stress", "lock", "loop", "pump", "ilfd", "vco_drift", "outbuf", "flow"):
         assert f"from {bench} import" not in text and f"import {bench}\n" not in text
+
+
+def test_plot_reads_the_benchs_step_lines(tmp_path):
+    import plot_release
+    log = tmp_path / "command.log"
+    log.write_text(
+        "step  0: rstb  -17.738 ps from E ( -17.641 from this run's E; aim -10.0 about c), first fb 4788.9 ps after "
+        "E, after edge 16, 18 j words, 0 illegal (161 s)\n"
+        "step 20: rstb   -7.732 ps from E (  -7.598 from this run's E; aim  +0.0 about c), first fb 5413.9 ps after "
+        "E, after edge 18, 18 j words, 0 illegal  FAIL (474 s)\n"
+        "step 21: rstb   -7.232 ps from E (  -7.098 from this run's E; aim  +0.5 about c), first fb none, after edge "
+        "None, 18 j words, 2 illegal, first illegal word 11011000 at 3.1875 ns  FAIL (490 s)\n")
+    assert plot_release.read_steps(log) == [(-17.738, 16, False), (-7.732, 18, True), (-7.232, 0, True)]

@@ -141,7 +141,7 @@ foreach part a b
   echo "c2c_{$part}_power_mw = $&pw"
 end
 * ---- divider at 3.2 GHz: first fb rise after rstb, the 16th clk rise after rstb (release synchroniser, preset
-* state 4 and fb's retiming flop, design reviews R23 and R42), period
+* state 3 and fb's retiming flop, design review R23), period
 meas tran trel when v(rstb)=$&vh rise=1
 meas tran tfb1 when v(fbc)=$&vh rise=1 td=$&trel
 meas tran tck1 when v(clkc)=$&vh rise=1 td=$&trel

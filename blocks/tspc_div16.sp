@@ -8,12 +8,11 @@
 * clk period. Through the toggle flop, ckr's inverters, the ring's flop and fb's inverter that was
 * 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and o_miss (the toggle flop's own reset) 55 / 72 / 100 ps:
 * the window of closing errors over the ILFD's phase moved by 260 ps over the corners. Now:
-*  - S is two stages on clk (design review R42). S1 samples rstb (a TSPC flop whose stage-1 NMOS takes rstb's
-*    rise directly), so o_miss is S1's setup time, a few ps; a regenerative latch on S1's output takes a
-*    release inside its aperture to a rail within the next clk period. S2 samples S1's latch at the next clk
-*    edge, so its output rst_s, which holds the rest of the divider in reset (asynchronously when rstb falls),
-*    is let go cleanly just after E2, one clk edge after the first edge that saw rstb high (E1). The toggle
-*    flop then has the next clk period to recover, and the preset is one state on to keep fb's edge count.
+*  - S samples rstb on clk (a TSPC flop whose stage-1 NMOS takes rstb's rise directly), so o_miss is S's
+*    setup time, a few ps; S's output rst_s holds the rest of the divider in reset (asynchronously
+*    when rstb falls) and lets it go just after the first clk edge that saw rstb high (E1). The toggle
+*    flop then has the next clk period to recover (at ss_hot S's output, two inverters and the flop's
+*    own recovery, about 175 ps of the 312.5).
 *  - R takes the ring's node x3 (= e3) on clk, but only at the clk edges where the ring moves, two clk
 *    periods after the move that it takes, and holds at the edges between. x3 goes straight to gates of R's
 *    first stage (a TSPC output floats while its clock is low, so it may not feed a pass gate), and the 2:1
@@ -50,9 +49,9 @@
 *  clk-to-fb (a 46 ps spread): the preset moves it in whole clk periods only, and this position (upper ends
 *  +82 to +127 ps; one period later they would be +395 to +439 ps) is the nearer to centred.
 * Toggle flop T (d = its own x: the flop inverts) halves the clock: xt toggles on every rising clk
-* edge from E3 on, high in reset. ckh = not xt through five inverters clocks the shadows on xt's fall
-* (E3, E5, ...); ckr = xt through two inverters clocks the ring on xt's rise (E4, E6, ...), one clk period
-* later. T, S and R run at the full rate; every other link has a whole clk period
+* edge from E2 on. ckr = xt through two inverters clocks the ring on xt's rise (E2, E4, ...); ckh =
+* not xt through five inverters clocks the shadows on xt's fall (E3, E5, ...), one clk period (and
+* three inverters) later. T, S and R run at the full rate; every other link has a whole clk period
 * (ring: two) to settle.
 * Ring (even phases e0..e3 = j1, j3, j5, j7): e(i) <= e(i-1), e0 <= not e3, except stage 2, whose
 * input is MAJ(e0, e1, e2): on the 8 legal states it equals e1; from any of the 8 illegal states the
@@ -60,19 +59,19 @@
 * Shadows: s(m) <= the ring's e(m) one clk period after the ring moved, so the ring and its shadows step as
 * one 8-bit Johnson ring at the clk rate, one bit each clk edge: e0, s0, e1, s1, e2, s2, e3, s3.
 * Pins: j(2m+1) = e(m), j(2m+2) = s(m), j0 = not s3: j(i) <= j(i-1), j0 <= not j7 at each clk edge.
-* Preset (design review R23, moved one state by R42's second stage): the ring resets to e = 1100 and the
-* shadows to s = 0001, so the pins read Johnson state 4 in reset (j0..j3 high, fb high); E1 (S1's edge) and
-* E2 (S2's) move nothing, E3 moves the shadows (state 5), and from then on state n + 2 at edge En: j7 = e3
-* falls at E14 (a ring move) and R takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th
-* rising clk edge from E1, plus R's clk-to-fb delay, then every 16.
+* Preset (design review R23): the ring resets to e = 1000 and the shadows to its copy, so the pins read
+* Johnson state 3 in reset (j0, j1, j2 high, fb high); E1 (S's edge) moves nothing, E2 moves the ring
+* (state 4), and from then on state n + 2 at edge En: j7 = e3 falls at E14 (the ring's 7th move) and R
+* takes x3 at E16, so fb = not j7 two clk edges later rises at the 16th rising clk edge after release,
+* plus R's clk-to-fb delay, then every 16 (unchanged by the third try: the same edge, the same preset).
 * Each TSPC flop inverts (x = not d at the rising edge). Ring: x0 = e0, x1 = not e1, x2 = not e2,
 * x3 = e3; the mirror majority gate (inverting) in front of flop 2 takes x1 directly (its critical
 * input) and not e0, not e2 from the pin buffers (glitch-free side inputs), and is the ring's odd
 * inversion. Shadow m samples the ring's x(m) directly (the pin buffers would eat its setup time).
-* rstb low (asynchronous, through S1's and S2's reset PMOS and rst_s) sets xt high (ckr high, ckh low), the
-* ring to 1100, the shadows to 0001 (s0 low, s3 high), R's x = fb high and its stage 1 high; rst_s holds
-* them until just after E2. j7 and fb come from separate stages: j7 = e3 through two inverters (the logic's
-* phase), fb from R two clk edges after the ring's move.
+* rstb low (asynchronous, through S's reset PMOS and rst_s) sets xt low (ckr low, ckh high), the ring to 1000,
+* the shadows to its copy (s0 low, s3 high), R's x = fb high; rst_s holds them until just after
+* E1. j7 and fb come from separate stages: j7 = e3 through two inverters (the logic's phase), fb from R two clk
+* edges after the ring's move.
 
 * Positive-edge TSPC flip-flop (Yuan-Svensson); reset forces x high.
 .subckt tspc_div16_ffh d ck rst rstb x vdd vss wc=2u wa=2u
@@ -125,8 +124,9 @@ XMb4 nc ck vss vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1 $ clocked foot, as X
 XMc1 x y vdd vdd sg13_lv_pmos w={3u*k} l=0.13u ng=1 m=1     $ 1.5x the ring's ratio: x rises in two stages and falls in one; evens xt's duty
 XMc3 x y nd vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1    $ x fall
 XMc2 nd ck vss vss sg13_lv_nmos w={1.5u*k} l=0.13u ng=1 m=1 $ clocked foot, as XMc3
-XMr1 y rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ reset: y low (fights the precharge only while ck is low, when x is held anyway)
-XMr2 x rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ reset: x high (xa follows low); released, y precharges and x falls at the next edge
+XMr1 xa rst vss vss sg13_lv_nmos w={1u*k} l=0.13u ng=1 m=1  $ beats stage 1's two-stack pull-up (reset only)
+XMr2 y rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1    $ reset only: holds y high
+XMr3 x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     $ reset only: pulls x low
 .ends tspc_div16_tff
 
 * Release synchroniser S: the TSPC flip-flop sampling rstb (d), x = not rstb as it was at the last rising
@@ -147,30 +147,6 @@ XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1       $ x fall at E1: one s
 XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ clocked foot, as XMc3
 XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ reset with the clock stopped: x high while rstb is low
 .ends tspc_div16_sync
-
-* S1, the first stage: the same flop with a regenerative latch on x (design review R42). A release inside the aperture
-* leaves x part-way after ck's high half; the latch inverter xb and the keeper close a loop on x's few fF that takes
-* x to a rail well inside the next clk period, before S2 samples xb. The keeper's pull-down acts only with rstb high
-* (reset entry: XMr2 is not fought), its pull-up only while ck is low (stage 3's pull-down, x's fall, is not fought);
-* the clocked device sits next to x, so the keeper's inner node does not share charge with x in ck's high half.
-.subckt tspc_div16_sync1 d ck x xb vdd vss
-XMa1 na d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
-XMa2 xa ck na vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
-XMa3 xa d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync: the aperture
-XMb2 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ as tspc_div16_sync
-XMb3 y xa nc vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ as tspc_div16_sync
-XMb4 nc ck vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1   $ as tspc_div16_sync
-XMc1 x y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1      $ as tspc_div16_sync
-XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1       $ as tspc_div16_sync
-XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1    $ as tspc_div16_sync
-XMr2 x d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1      $ as tspc_div16_sync: x high while rstb is low
-XMl1 xb x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     $ latch inverter: S2's d (~3 fF) and the keeper's gates
-XMl2 xb x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1       $ ratio 2.5: trip near mid-rail at ss_hot
-XMl3 x xb kn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1      $ keeper pull-down: takes x low
-XMl4 kn d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1     $ ... only while rstb is high
-XMl6 x ck kp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1      $ keeper pull-up, only while ck is low (0.8 um of clocked gate)
-XMl5 kp xb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1    $ ... takes x high (reset, a lost edge)
-.ends tspc_div16_sync1
 
 * Retiming flop R: a positive-edge TSPC flip-flop whose first stage is the 2:1 mux. sd = xts and sh = xt:
 * while xt is low (sd high, sh low) stage 1 is the p-latch xa = not dat while ck is low; while xt is high both
@@ -193,7 +169,6 @@ XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1      $ 1.5 um: fb falls to 
 XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ wider dips a held-high fb deeper at each clk edge (foot on before y falls): 0.12 V at 1.5 um, 0.24 V at 2 um (a trial), at ss_hot
 XMr1 y rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: y low (stage 3's pull-down off)
 XMr2 x rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ reset only: fb held high
-XMr3 p2 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ reset only: xt is high in reset (hold), so this takes xa high through ck and dat (x3 = e3 = 0) in ck's low half
 .ends tspc_div16_rtf
 
 .subckt tspc_div16 clk clkb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd vss ktff=2
@@ -206,10 +181,6 @@ XMr3 p2 rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ reset only: xt is hi
 XDCP vdd clkb vdd vdd sg13_lv_pmos w={2u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked PMOS, S/D at vdd
 XDCN vss clkb vss vss sg13_lv_nmos w={1.5u*ktff} l=0.13u ng=1 m=2 $ dummy: T's 2 clocked NMOS, S/D at vss
 XDSP vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S's 2 clocked PMOS of 1 um
-XDSL vdd clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 $ dummy: S1's keeper's clocked PMOS
-XDSP2 vdd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=2 $ dummy: S2's 2 clocked PMOS of 1 um
-XDSN2 vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S2's stage-2 foot
-XDRN4 vss clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 $ dummy: S2's stage-3 foot
 XDRP vdd clkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ dummy: R's precharge PMOS
 XDRP1 vdd clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 $ dummy: R's stage-1 clocked PMOS
 XDSN vss clkb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 $ dummy: S's stage-2 foot
@@ -223,8 +194,7 @@ Cw_xt xt vss 1f $ wire: T's output to its own input and the clock buffer (~10 um
 Cw_ckr ckr vss 8f $ wire: ckr along the 4 ring flops (~80 um, M2/M3)
 Cw_ckh ckh vss 8f $ wire: ckh along the 4 shadow flops (~80 um, beside ckr)
 Cw_fb fb vss 8f $ wire: fb from R to the PFD's fb input (~80 um)
-Cw_xs xs vss 0.5f $ wire: S2 to rstb_s's inverter (abutted)
-Cw_xsb1 xsb1 vss 0.5f $ wire: S1's latch to S2 (abutted)
+Cw_xs xs vss 0.5f $ wire: S to rstb_s's inverter (abutted)
 Cw_rsts rst_s vss 4f $ wire: rst_s to the 10 flops (~50 um), as Cw_rst was
 Cw_rstbs rstb_s vss 4f $ wire: rstb_s to the 10 flops
 Cw_x0 x0 vss 0.5f $ wire: ring link flop 0 -> flop 1 (abutted flops, ~5 um)
@@ -236,13 +206,13 @@ Cw_x0s x0 vss 1f $ wire: ring node x0 also to shadow 0 across the row (~10 um); 
 Cw_x2s x2 vss 1f $ wire: as Cw_x0s
 Cw_x3s x3 vss 1f $ wire: as Cw_x0s
 Cw_rstb rstb vss 1f $ wire: rstb from the logic's pin to S (~10 um)
-* reset, asserted at once and released on a clk edge: rst_s = S2's x (high until just after E2, the clk edge
-* after the first that saw rstb high), through two inverters to the 10 flops: rstb_s drives their reset PMOS
-* and rst_s their reset NMOS. Only S1's aperture is timed (o_miss). rst_s's fall after E2 and T's own recovery
-* (y's precharge) must fit in the clk period before E3.
-XSY1 rstb clk xs1 xsb1 vdd vss tspc_div16_sync1             $ S1: xs1 = not rstb at the last clk edge, regenerated; xsb1 = not xs1
-XSY2 xsb1 clk xs vdd vss tspc_div16_sync                     $ S2: xs = not xsb1 at the last clk edge = rst_s, before buffering
-* No delay ahead of S1: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
+* reset, asserted at once and released on a clk edge: rst_s = S's x (high until just after the first clk
+* edge that saw rstb high, E1), through two inverters to the 10 flops: rstb_s drives their reset PMOS and
+* rst_s their reset NMOS. Only S's aperture is timed (o_miss). rst_s's fall after E1 and T's own recovery
+* (xa up through stage 1's PMOS pair) must fit in the clk period before E2: about 175 ps of the 312.5 at
+* ss_hot (a NOR with a PMOS pair in its place took ~250 ps and T missed E2 at ss_hot: doc/failures.md).
+XS rstb clk xs vdd vss tspc_div16_sync                     $ S: xs = not rstb at the last clk edge = rst_s, before buffering
+* No delay ahead of S: an RC of ~50 ps there (meant to move the window ~30 ps later, to centre it at the
 * corners' middle) moved it 41 / 49 / 64 ps at ff_cold / tt / ss_hot (S's threshold on a slow ramp follows
 * the MOS corner), widening the corner spread of the latency from ~70 to ~90 ps (doc/failures.md).
 XMn1 rstb_s xs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ rstb_s's rise is timed: ~4 fF on S's x
@@ -251,7 +221,7 @@ XMs1 rst_s rstb_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ 10 flops' reset N
 XMs2 rst_s rstb_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 $ rst_s's rise (reset entry) is not timed
 * --- toggle flop at the clk rate: the one full-rate stage, its devices twice the ring flop's (k = 2:
 * 21.6 % of margin at ss_hot against 19.0 % at k = 1.5, div bench runs of an earlier step of this design)
-XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt high in reset: its first fall (E3, after S1's E1 and S2's E2) raises ckh
+XT clk rst_s rstb_s xt vdd vss tspc_div16_tff k={ktff}   $ xt low in reset: E2 raises ckr (E1 is S's)
 * --- half-rate clocks: ckr = xt (two inverters), ckh = not xt (five inverters, three stages later than
 * ckr). xt's high phase is the shorter (T's x rises in two stages, y then x, and falls in one), so ckh's
 * low phase, in which a shadow's stage 1 must settle, is short: its delay stages are kept few, since each
@@ -270,7 +240,7 @@ XMb6n ckh xte vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1   $ 4 shadow flops' clo
 XMb6p ckh xte vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1   $ ratio 2
 * --- ring at half rate: x straight from flop to flop; flop 2 takes the majority gate's output d2
 XF0 x3 ckr rst_s rstb_s x0 vdd vss tspc_div16_ffh   $ x0 = e0 = j1: high in reset (the preset e = 1000)
-XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffl   $ x1 = not e1: low in reset (the preset e = 1100)
+XF1 x0 ckr rst_s rstb_s x1 vdd vss tspc_div16_ffh   $ x1 = not e1
 XF2 d2 ckr rst_s rstb_s x2 vdd vss tspc_div16_ffh   $ x2 = not e2; d2 = not MAJ(not e0, x1, not e2): self-correction
 XF3 x2 ckr rst_s rstb_s x3 vdd vss tspc_div16_ffl wc=3u wn=3u wb=2u   $ x3 = e3; x3 carries F0, S3, j7's inverter and R's stage 1 (~20 fF): pull-up 3 um, pull-down pair 3 um (x3's fall, fb's rise, must reach ~0 before ckr falls and x3 floats: at 1.5 um it stalled at 0.25 to 0.33 V at ss_hot), stage 2 2 um
 * --- R: fb retimed on clk at the ring's own edges, two clk periods after the ring moved (see the header). Its data

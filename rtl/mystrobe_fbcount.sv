@@ -4,7 +4,7 @@
 // The phase sampler reads whichever of the two is not moving at its sampling instant.
 //
 // Reset (cnt_rst_n low) while the divider is held (div_rstb low): the divider then sits in its preset
-// Johnson state 4 (design reviews R23, R42: fb rises 16 clock edges after release, through the divider's
+// Johnson state 3 (design review R23: fb rises 16 clock edges after release, through the divider's
 // retiming flop) with fb high, so both counts start at 0 with fb high and, from then on, gr = gf while fb
 // is high and gr = gf - 1 while it is low. A divider reset from fb low gives one fb rise, which keeps
 // the relation. cnt_rst_n is rst_n AND the logic's div_rstb flop: both edges of it come while fb is

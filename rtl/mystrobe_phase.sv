@@ -13,9 +13,9 @@
 // (states 8..15); one state a divider clock period (312.5 ps in lock). fb is not j7 two states late
 // (blocks/tspc_div16.sp: its retiming flop takes the ring's last node two clock edges after the ring
 // moves): j7 falls at 15 -> 0 and rises at 7 -> 8, so fb rises at 1 -> 2 and falls at 9 -> 10, and is
-// high in states 2..9. The divider reads state 4 in reset with fb high and state n + 2 at the n-th clock
-// edge counted after release from the third on (its pins two states ahead; rtl/mystrobe_fbcount.sv), and fb
-// first rises 16 clock edges after release.
+// high in states 2..9. The divider leaves reset in state 3 with fb high (its pins two states ahead of the
+// clock edges counted after release; rtl/mystrobe_fbcount.sv), and fb first rises 16 clock edges after
+// release.
 // Count selection (case 1): gr moves just after 1 -> 2, gf just after 9 -> 10 (the retiming flop's
 // clock-to-fb and the counters' delays, a few hundred ps). The sampled state picks the count whose own
 // edge lies at least two states (625 ps in lock, less those delays) before it and six states after it:

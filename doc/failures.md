@@ -674,30 +674,42 @@ the bench.
 
 ## The release's aperture (issue 25, part 2; design review R42; benches/div_release.py, blocks/tspc_div16.sp)
 
-- **A release in the one-stage synchroniser's aperture put fb two clk periods late at ss_hot.** Seen: the sweep of
-  41 releases 0.5 ps apart about the divider's own aperture, rstb from the logic's output stage (a 101 ps 20-80 %
-  rise at ss_hot, 74 ps at tt), gave one failing step at ss_hot: rstb 7.7 ps before E, first fb after the 18th clk
-  edge from E (build/sim-rel4-ss_hot). tt passed all 41 (build/sim-rel3-tt). Cause: S, a dynamic TSPC flop, does not
-  regenerate. With rstb's slow edge its stage-1 node is still falling as E evaluates, so its output x is left
-  part-way (at ss_hot it fell only to 0.16 V by E + T/2 and drifted back to 0.35 V in ck's low half, for releases
-  from 20 ps before E on; at tt x at E + T/2 ran from 0.28 to 0.92 V over 15 ps of offsets). rst_s then holds the
-  toggle flop part-way at E2, and its output rose late and slowly (0.37 to 0.97 V at E + 1.5 T over 1.2 ps of
-  offsets): R42's half-released toggle flop. Fix: a second stage S2 on clk behind a regenerative latch on S1's
-  output, and the preset moved one state so that fb still follows the 16th clk edge from E1 (the pins read
-  state 4 in reset; the toggle flop resets high, so its first toggle, at E3, moves the shadows; ring flop F1 resets
-  low; the retiming flop's stage 1 is held high in reset through one PMOS, since with xt high it is in hold).
-- **A keeper on the one stage's output did not help.** Tried first: a latch inverter and a keeper on S's x (the
-  keeper's pull-down enabled by rstb, its pull-up by ck low). At ss_hot x still fell only slowly (0.77 / 0.52 /
-  0.40 V at 55 / 105 / 155 ps after E, the keeper 0.6 um against x's ~10 fF with rstb_s's inverter on it) and the
-  latch took x back up for releases up to 14 ps before E; a regenerated x that falls late in ck's low half leaves
-  the toggle flop's recovery before E2 no room at ss_hot (about 175 of the 312.5 ps) whichever way it resolves.
-  Hence the second stage, with S1's x carrying only the latch.
+- **A release in the synchroniser's aperture puts fb two clk periods late at ss_hot (open).** Seen: the sweep of 41
+  releases 0.5 ps apart about the divider's own aperture, rstb from the logic's output stage (a 101 to 109 ps
+  20-80 % rise at ss_hot, 74 ps at tt), has one failing step at ss_hot: rstb 7.7 ps before E, first fb after the
+  18th clk edge from E (build/sim-rel4-ss_hot); tt passed all 41 (build/sim-rel3-tt). Cause: S, a dynamic TSPC flop,
+  does not regenerate. With rstb's slow edge its stage-1 node is still falling as E evaluates, so its output x is
+  left part-way (at ss_hot it fell only to 0.16 V by E + T/2 and drifted back to 0.35 V in ck's low half, for
+  releases from 20 ps before E on; at tt x at E + T/2 ran from 0.28 to 0.92 V over 15 ps of offsets). rst_s then
+  holds the toggle flop part-way at E2, and its output rose late and slowly (0.37 to 0.97 V at E + 1.5 T over 1.2 ps
+  of offsets): R42's half-released toggle flop. Not repaired: the two tries below did not hold at ss_hot, and the
+  netlist is left as it was.
+- **Try 1, a keeper on S's output.** A latch inverter and a keeper on S's x (its pull-down enabled by rstb, its
+  pull-up by ck low). At ss_hot x still fell only slowly (0.77 / 0.52 / 0.40 V at 55 / 105 / 155 ps after E: a
+  0.6 um keeper against x's ~10 fF with rstb_s's inverter on it), and the latch took x back up for releases up to
+  14 ps before E; an x that resolves late in ck's low half leaves the toggle flop's recovery before E2 (about 175 of
+  the 312.5 ps at ss_hot) no room, whichever way it resolves (development scans outside the tree).
+- **Try 2, a second stage with the preset moved one state.** S1 (S with that latch, its x carrying only the latch)
+  and S2 (S as it was) sampling S1's latch one clk edge later; the pins read state 4 in reset (the toggle flop reset
+  high, so that its first toggle, at E3, moves the shadows; ring flop F1 reset low; a PMOS on the retiming flop's
+  stage 1 to hold it high in reset, as xt high puts it in hold), so fb still followed the 16th clk edge from E1.
+  ff_cold passed all 41 (build/sim-rel9-ff_cold), ss_hot failed one step at the aperture's centre, first fb after the
+  18th edge (build/sim-rel8-ss_hot). Cause: at 1.14 V, 105 C and the ss corner a CMOS latch near mid-rail has
+  almost no gain (both devices a few tens of mV above threshold): S1's latch output stood at 0.40 to 0.99 V at E + T
+  over 4 ps of offsets, so S2 sampled it part-way and the toggle flop was released part-way at E3 instead. A latch
+  2.5 to 7 times wider regenerated, but S1's stage 3 could then no longer pull x below its trip: no release up to
+  70 ps before E was counted. What is left to try: a sense-amplifier flip-flop in S1's place (a StrongARM front end
+  comparing rstb with its complement, regenerating from a precharged state at full gate drive, and an SR latch),
+  behind which S2 and the moved preset would stand as in try 2; or the same with S2's input given two clk periods.
 - **The aperture's centre read from S's output sat 6 ps off the divider's choice.** Centred where S's x stood at
   vdd/2 half a period after E (+8.1 ps at tt), the sweep's flip came at +1.9 ps (build/sim-rel3-tt): S's x is
-  graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (circuit-bound,
-  and it reset the other way after the fix), then from the Johnson state at a fixed edge (ambiguous at ss_hot,
-  whose pins move up to ~2.1 clk periods after their edge). Fix: the pins' first move after E, one clk period
-  later when E is lost, which the contract alone fixes (build/sim-rel8-ss_hot).
-- **The output stage's delay moves with the release's offset.** The ramp placed from one measured delay missed its
-  aim by up to 1.7 ps 30 ps away (kick-back of clk through S's gates into rstb). Fix: each run places its ramp from
-  the delay of the run whose offset came nearest and runs again while it misses by more than 0.1 ps.
+  graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (bound to one
+  circuit), then from the Johnson state at a fixed edge (ambiguous at ss_hot, whose pins move up to ~2.1 clk
+  periods after their edge). Fix: the pins' first move after E, one clk period later when E is lost, which the
+  divider's contract alone fixes.
+- **The output stage's delay moves with the release's offset.** A ramp placed from one measured delay missed its aim
+  by up to 1.7 ps 30 ps away (clk's kick-back through S's gates into rstb). Fix: each run places its ramp from the
+  delay of the run whose offset came nearest and runs again while it misses by more than 0.1 ps.
+- **Breakpoints are dear.** A 0.25 ps grid over 80 ps and a 2 ps grid over two periods made three quarters of a
+  run's time points (ngspice takes several short steps after each breakpoint). Fix: the 0.25 ps grid over the
+  aperture's 30 ps only; the halved run below shows the result does not move.

@@ -14,8 +14,9 @@ into LOAD_RSTB = 10 fF (the flow's load on every output, flow/mystrobe_logic.sdc
 wire and S's gates. Its 20-80 % rise is printed (rstb_rise_ps).
 
 Times and edges. E is the clk rising edge that the sweep straddles: the first rising crossing of v(clk) (the
-converter's output at the release synchroniser's ck input) through vdd/2 after T_E0 = 0.7 ns of the run. rstb's release time is its
-mid-point (v(rstb) rising through vdd/2), and a step's offset is that mid-point less E's (positive: rstb after E).
+converter's output at the release synchroniser's ck input) through vdd/2 after T_E0 = 0.7 ns of the run. rstb's
+release time is its mid-point (v(rstb) rising through vdd/2), and a step's offset is that mid-point less E's
+(positive: rstb after E).
     The aperture's centre c: the offset at which the divider's choice between counting E and losing it flips, read
 from the contract alone: when E is lost, everything after it comes one clk period later, the pins' first move
 after E among it. A run with rstb BRACKET_PS before E (counted) and one BRACKET_PS after (lost) must see the pins
@@ -29,8 +30,9 @@ each run to E + RUN_PERIODS = 17.5 periods.
 first edge that the release can make the synchroniser count (edge 1): it either counts E (E1 = E, fb follows
 the 16th edge, n = 16) or loses it (E1 is the next edge, fb follows the 17th, n = 17); both are the divider's
 contract (fb rises at the 16th clk edge from E1, the first clk edge that saw rstb high; blocks/tspc_div16.sp).
-Counted from rstb's mid-point instead, a step with rstb after E whose E is still counted (the first stage's NMOS
-takes rstb's rise also while ck is high) would read 15 for a legal release. Any other n, or no fb rise by the run's end, fails the step.
+Counted from rstb's mid-point instead, a step with rstb after E whose E is still counted (S's stage-1 NMOS takes
+rstb's rise also while ck is high) would read 15 for a legal release. Any other n, or no fb rise by the run's end,
+fails the step.
     j words: at each clk rising crossing from E's to the run's last, j0..j7 read at vdd/2 must form a legal word of
 the netlist's 16-state Johnson sequence (one run of ones, or of zeros, in the ring's order: johnson.johnson_state);
 that covers every sampled clock after E2. A step fails if its n is wrong or any sampled word is illegal.
@@ -42,16 +44,17 @@ each later run by .ic, whose sine starts at that phase. A reference run from the
 checks the hand-over: every clk period from 0.2 ns to the run's end (two periods after E) within PERIOD_TOL_PS of
 312.5 ps.
     Time step: near the edge a grid of breakpoints (an unconnected PWL source) every FINE_PS = 0.25 ps from
-c - FINE_HALF to c + FINE_HALF after E (15 ps: every step's rstb mid-point, and E's rise at its mid-point), and
-at most TMAX_PS = 6.25 ps elsewhere (50 steps a clk period), shorter where the truncation error asks; trap. DIV_RELEASE_STEP_SCALE (development only, never set in sign-off) scales
-all three; the bench prints step_scale.
+c - FINE_HALF to c + FINE_HALF after E (15 ps: every step's rstb mid-point), and at most TMAX_PS = 6.25 ps
+elsewhere (50 steps a clk period), shorter where the truncation error asks; trap. DIV_RELEASE_STEP_SCALE
+(development only, never set in sign-off) scales both; the bench prints step_scale.
 
 Printed: failures (the steps that fail; project row release_aperture, 0), aperture_ps (c), counted_steps (n = 16),
 lost_steps (n = 17), edges_min and edges_max (n over the steps; 0 where a step has no fb), illegal_words (over all
 steps), words_checked, offset_err_ps (the largest distance of a step's measured offset from its aim), rstb_rise_ps,
 buffer_delay_ps (the ramp's start to rstb's mid-point), swing_v, step_scale, wall_s, and a line a step. It exits
 non-zero when ngspice fails, a waveform is missing or short, the corner has no swing, the hand-over's clock is not
-steady, the bisection's bracket does not straddle the aperture, or a step's offset misses its aim by OFFSET_TOL_PS.
+steady, the bisection's bracket does not straddle the aperture, or a step's offset misses its aim by OFFSET_TOL_PS
+after two more tries.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml div_release --corner tt`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER.
@@ -80,7 +83,7 @@ T_E0 = 0.7e-9
 PERIOD_TOL_PS = 1.0
 BRACKET_PS = 30.0        # ps
 BISECT_PS = 0.25
-SHORT_PERIODS = 6.0       # the bisection's runs: to E + 6 clk periods (the pins move up to ~2.1 periods after their edge at ss_hot)
+SHORT_PERIODS = 6.0       # the bisection's runs to E + 6 periods: the pins move up to ~2.1 periods after their edge
 STEP_PS = 0.5
 STEPS = 41
 RUN_PERIODS = 17.5

@@ -682,8 +682,9 @@ the bench.
   left part-way (at ss_hot it fell only to 0.16 V by E + T/2 and drifted back to 0.35 V in ck's low half, for
   releases from 20 ps before E on; at tt x at E + T/2 ran from 0.28 to 0.92 V over 15 ps of offsets). rst_s then
   holds the toggle flop part-way at E2, and its output rose late and slowly (0.37 to 0.97 V at E + 1.5 T over 1.2 ps
-  of offsets): R42's half-released toggle flop. Not repaired: the two tries below did not hold at ss_hot, and the
-  netlist is left as it was.
+  of offsets): R42's half-released toggle flop. The bench as it stands: one failing step at ss_hot, -7.35 ps
+  (build/sim-relA-ss_hot). Not repaired: the three tries below did not hold at ss_hot, and the netlist is left as
+  it was.
 - **Try 1, a keeper on S's output.** A latch inverter and a keeper on S's x (its pull-down enabled by rstb, its
   pull-up by ck low). At ss_hot x still fell only slowly (0.77 / 0.52 / 0.40 V at 55 / 105 / 155 ps after E: a
   0.6 um keeper against x's ~10 fF with rstb_s's inverter on it), and the latch took x back up for releases up to
@@ -698,9 +699,14 @@ the bench.
   almost no gain (both devices a few tens of mV above threshold): S1's latch output stood at 0.40 to 0.99 V at E + T
   over 4 ps of offsets, so S2 sampled it part-way and the toggle flop was released part-way at E3 instead. A latch
   2.5 to 7 times wider regenerated, but S1's stage 3 could then no longer pull x below its trip: no release up to
-  70 ps before E was counted. What is left to try: a sense-amplifier flip-flop in S1's place (a StrongARM front end
-  comparing rstb with its complement, regenerating from a precharged state at full gate drive, and an SR latch),
-  behind which S2 and the moved preset would stand as in try 2; or the same with S2's input given two clk periods.
+  70 ps before E was counted.
+- **Try 3, a sense-amplifier flip-flop as S1 (not finished).** A StrongARM front end comparing rstb with its
+  complement on ck's rise (both outputs precharged, so the cross-coupled pair starts at full gate drive) and an SR
+  latch, ahead of S2 and the preset of try 2. Alone at ss_hot (an ideal 3.2 GHz clock, rstb a 120 ps ramp, a 3 fF
+  load; outside the tree) its front end took 120 to 150 ps to decide with a 4 um tail and 3 um inputs, nearly all of
+  ck's 156 ps high half, and the SR latch behind it did not hold the set before the precharge came back (q 0.4 to
+  0.8 V 285 ps after the edge for releases 20 to 5 ps before it). Left for the next part: a faster front end (or an
+  SR latch set by the front end's first 100 mV), then the sweep at every corner.
 - **The aperture's centre read from S's output sat 6 ps off the divider's choice.** Centred where S's x stood at
   vdd/2 half a period after E (+8.1 ps at tt), the sweep's flip came at +1.9 ps (build/sim-rel3-tt): S's x is
   graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (bound to one
@@ -711,5 +717,8 @@ the bench.
   by up to 1.7 ps 30 ps away (clk's kick-back through S's gates into rstb). Fix: each run places its ramp from the
   delay of the run whose offset came nearest and runs again while it misses by more than 0.1 ps.
 - **Breakpoints are dear.** A 0.25 ps grid over 80 ps and a 2 ps grid over two periods made three quarters of a
-  run's time points (ngspice takes several short steps after each breakpoint). Fix: the 0.25 ps grid over the
-  aperture's 30 ps only; the halved run below shows the result does not move.
+  run's time points (ngspice takes several short steps after each breakpoint; a step run took 17 to 20 s). Fix: the
+  0.25 ps grid over the aperture's 30 ps only (5 to 6 s a step). Halving both steps at ss_hot found the same
+  aperture (E counted up to -7.97 ps, lost from -7.73 ps) and the same failing step at -7.35 ps, and one more at
+  -7.85 ps, the centre itself, which the full step counted (build/sim-relA-ss_hot, build/sim-relA-half-ss_hot): the
+  failing band is under 1 ps wide and the time step moves its edge by less than one 0.5 ps step.

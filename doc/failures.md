@@ -745,9 +745,13 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   complement on ck's rise (both outputs precharged, so the cross-coupled pair starts at full gate drive) and an SR
   latch, ahead of S2 and the preset of try 2. Alone at ss_hot (an ideal 3.2 GHz clock, rstb a 120 ps ramp, a 3 fF
   load; outside the tree) its front end took 120 to 150 ps to decide with a 4 um tail and 3 um inputs, nearly all of
-  ck's 156 ps high half, and the SR latch behind it did not hold the set before the precharge came back (q 0.4 to
-  0.8 V 285 ps after the edge for releases 20 to 5 ps before it). Left for the next part: a faster front end (or an
-  SR latch set by the front end's first 100 mV), then the sweep at every corner.
+  ck's 156 ps high half, and the NAND latch behind it did not hold the set before the precharge came back (q 0.4 to
+  0.8 V 285 ps after the edge for releases 20 to 5 ps before it). With q set and cleared directly by the front end's
+  outputs through a 2 um PMOS and a 1 um NMOS and held by a weak keeper, q was clean 285 ps after the edge for
+  releases far from the aperture but graded over 4 ps of offsets about it (0.81 to 0.30 V for releases 8 to 12 ps
+  after the edge): near its aperture the front end still leaves sb part-way when the precharge returns. Left for
+  the next part: a front end that decides within about 60 ps at ss_hot, or one that evaluates for a whole clk
+  period (a pulsed precharge), then the sweep at every corner.
 - **The aperture's centre read from S's output sat 6 ps off the divider's choice.** Centred where S's x stood at
   vdd/2 half a period after E (+8.1 ps at tt), the sweep's flip came at +1.9 ps (build/sim-rel3-tt): S's x is
   graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (bound to one

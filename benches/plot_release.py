@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws the div_release bench's sweeps: the clk edge (counted from E) that the first fb follows against rstb's
-offset from E, one panel a run (doc/plots/release_aperture.png). Steps that fail are drawn red.
+offset from E, one panel a run (a PNG at OUT, not committed). Steps that fail are drawn red.
 
 Reads the step lines that benches/div_release.py printed in each run's command.log. Usage:
     python3 benches/plot_release.py OUT.png TITLE LABEL=RUN_FOLDER [LABEL=RUN_FOLDER ...]

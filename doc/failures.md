@@ -671,3 +671,99 @@ the bench.
 - **Two fills on the top metals.** Seen: 88 TM1Fil.b items (3 um between TopMetal1 fill shapes) with ORFS's and
   the kit's fill both on TopMetal1 and TopMetal2 (build/sim-flow-1). Fix: flow/fill.json leaves the top metals to
   the kit's script: 0 DRC items (build/sim-flow-2).
+
+## Histories moved from comments (design review R44)
+
+Tries and old figures that stood in block headers, bench docstrings and comments, moved here when those were trimmed
+to what each part does (issue 25, part 4). Where the failure itself is recorded above, the entry says where.
+
+- **tspc_div16 (blocks/tspc_div16.sp), the release's latency before S and R.** The header kept the first cut (an
+  8-flop ring clocked at 3.2 GHz, which divided by 17 at ss_hot with its wire loads: "c2c, tspc_div16" above) and
+  the divider before the release synchroniser and the retiming flop: from the counted clk edge to fb through the
+  toggle flop, ckr's inverters, the ring's flop and fb's inverter 252 / 339 / 467 ps at ff_cold / tt / ss_hot, and
+  o_miss (the toggle flop's own reset) 55 / 72 / 100 ps, so the closing window over the ILFD's phase moved by 260 ps
+  over the corners (-241 .. +9 / -179 .. +125 / -23 .. +282 ps). The second try (R behind a transmission-gate mux on
+  x3's inverter, fb through an inverter) gave -222 .. +89 / -205 .. +106 / -156 .. +155 ps but 1.38 % of speed
+  margin at ss_hot. Cause and fix: "A preset in whole clock periods cannot centre the closing", "Second try at R23"
+  and "Third try at R23" above; the third try's window is the header's.
+- **tspc_div16: a delay ahead of S.** An RC of about 50 ps ahead of the release synchroniser, meant to move the
+  closing window about 30 ps later to centre it at the corners' middle, moved it 41 / 49 / 64 ps at ff_cold / tt /
+  ss_hot and widened the corner spread of the release's latency from about 70 to about 90 ps. Cause: S's threshold
+  on a slow ramp follows the MOS corner. Fix: no delay ahead of S.
+- **tspc_div16: R's data path before the third try.** x3 through an inverter and a transmission-gate mux whose
+  selects came an inverter later (x3b fell about 80 ps after x3 at ss_hot, and xa then rose in ck's low half
+  through a PMOS pair): 1.38 % of margin at ss_hot. Feeding R from x3 straight through the pass gate let x3's
+  floating low share charge with R's input (x2 rose back from 0.28 to 0.40 V in a trial); a hold branch from fb's
+  complement made a loop through fb's slow fall. Fix: x3 to gates of R's first stage only, the mux merged into that
+  stage ("Third try at R23" above).
+- **tspc_div16: the toggle flop's size and the clock load.** k = 2 gave 21.6 % of margin at ss_hot against 19.0 %
+  at k = 1.5 (div bench runs of an earlier step of the design). The clocked gate on clk was 14 um with the toggle flop
+  alone, 27.75 um with S and R; the benches' CELL_LOAD_CK was 25 fF before it became 48 fF (now in benches/netlist.py).
+- **Stale statements of the divider's timing.** Seen: the README said the divider leaves reset in Johnson state 1
+  with its pins one state ahead, rtl/mystrobe_phase.sv that fb = not j7 rises at 15 -> 0, and the div bench's
+  docstring that the first fb rise comes 15 input cycles plus the delay after release, from state 1; the netlist,
+  rtl/mystrobe_fbcount.sv, the model and the fit all have state 3, the pins two states ahead, and fb not j7 two
+  clk edges late (rising at 1 -> 2), since design review R23's preset and retiming flop. Cause: the comments were not
+  read again when the divider changed. Fix: each says what the netlist does; the phase sampler's count selection
+  is restated with the margins that timing leaves (two states after a count's own edge, six before its next).
+- **Bench docstrings and configuration comments as run logs.** The lock, loop, stress, div, ilfd, pump, vco_drift,
+  model and noise benches, benches/vco_tune.sp and signoff/mystrobe.toml carried the settled start's before-and-after
+  tables (design review R31), older windows and run lengths ("was 8 ns", "was 11.2 ns") and wall times of runs whose
+  folders are not in the tree. The failures among them are recorded above ("Settled starts in the other RF benches",
+  "The model bench's settled start"); the rest were changes that worked, whose standing figures are the README's
+  and doc/review.md's (R31's row). Each docstring now says what its bench measures and how.
+
+## The release's aperture (issue 25, part 2; design review R42; benches/div_release.py, blocks/tspc_div16.sp)
+
+- **A release in the synchroniser's aperture puts fb two clk periods late at ss_hot (open).** Seen: the sweep of 41
+  releases 0.5 ps apart about the divider's own aperture, rstb from the logic's output stage (a 101 to 109 ps
+  20-80 % rise at ss_hot, 74 ps at tt), has one failing step at ss_hot: rstb 7.7 ps before E, first fb after the
+  18th clk edge from E (build/sim-rel4-ss_hot); tt passed all 41 (build/sim-rel3-tt). Cause: S, a dynamic TSPC flop,
+  does not regenerate. With rstb's slow edge its stage-1 node is still falling as E evaluates, so its output x is
+  left part-way (at ss_hot it fell only to 0.16 V by E + T/2 and drifted back to 0.35 V in ck's low half, for
+  releases from 20 ps before E on; at tt x at E + T/2 ran from 0.28 to 0.92 V over 15 ps of offsets). rst_s then
+  holds the toggle flop part-way at E2, and its output rose late and slowly (0.37 to 0.97 V at E + 1.5 T over 1.2 ps
+  of offsets): R42's half-released toggle flop. The bench as it stands: one failing step at ss_hot, -7.35 ps
+  (build/sim-relA-ss_hot). Not repaired: the three tries below did not hold at ss_hot, and the netlist is left as
+  it was.
+- **Try 1, a keeper on S's output.** A latch inverter and a keeper on S's x (its pull-down enabled by rstb, its
+  pull-up by ck low). At ss_hot x still fell only slowly (0.77 / 0.52 / 0.40 V at 55 / 105 / 155 ps after E: a
+  0.6 um keeper against x's ~10 fF with rstb_s's inverter on it), and the latch took x back up for releases up to
+  14 ps before E; an x that resolves late in ck's low half leaves the toggle flop's recovery before E2 (about 175 of
+  the 312.5 ps at ss_hot) no room, whichever way it resolves (development scans outside the tree).
+- **Try 2, a second stage with the preset moved one state.** S1 (S with that latch, its x carrying only the latch)
+  and S2 (S as it was) sampling S1's latch one clk edge later; the pins read state 4 in reset (the toggle flop reset
+  high, so that its first toggle, at E3, moves the shadows; ring flop F1 reset low; a PMOS on the retiming flop's
+  stage 1 to hold it high in reset, as xt high puts it in hold), so fb still followed the 16th clk edge from E1.
+  ff_cold passed all 41 (build/sim-rel9-ff_cold), ss_hot failed one step at the aperture's centre, first fb after the
+  18th edge (build/sim-rel8-ss_hot). Cause: at 1.14 V, 105 C and the ss corner a CMOS latch near mid-rail has
+  almost no gain (both devices a few tens of mV above threshold): S1's latch output stood at 0.40 to 0.99 V at E + T
+  over 4 ps of offsets, so S2 sampled it part-way and the toggle flop was released part-way at E3 instead. A latch
+  2.5 to 7 times wider regenerated, but S1's stage 3 could then no longer pull x below its trip: no release up to
+  70 ps before E was counted.
+- **Try 3, a sense-amplifier flip-flop as S1 (not finished).** A StrongARM front end comparing rstb with its
+  complement on ck's rise (both outputs precharged, so the cross-coupled pair starts at full gate drive) and an SR
+  latch, ahead of S2 and the preset of try 2. Alone at ss_hot (an ideal 3.2 GHz clock, rstb a 120 ps ramp, a 3 fF
+  load; outside the tree) its front end took 120 to 150 ps to decide with a 4 um tail and 3 um inputs, nearly all of
+  ck's 156 ps high half, and the NAND latch behind it did not hold the set before the precharge came back (q 0.4 to
+  0.8 V 285 ps after the edge for releases 20 to 5 ps before it). With q set and cleared directly by the front end's
+  outputs through a 2 um PMOS and a 1 um NMOS and held by a weak keeper, q was clean 285 ps after the edge for
+  releases far from the aperture but graded over 4 ps of offsets about it (0.81 to 0.30 V for releases 8 to 12 ps
+  after the edge): near its aperture the front end still leaves sb part-way when the precharge returns. Left for
+  the next part: a front end that decides within about 60 ps at ss_hot, or one that evaluates for a whole clk
+  period (a pulsed precharge), then the sweep at every corner.
+- **The aperture's centre read from S's output sat 6 ps off the divider's choice.** Centred where S's x stood at
+  vdd/2 half a period after E (+8.1 ps at tt), the sweep's flip came at +1.9 ps (build/sim-rel3-tt): S's x is
+  graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (bound to one
+  circuit), then from the Johnson state at a fixed edge (ambiguous at ss_hot, whose pins move up to ~2.1 clk
+  periods after their edge). Fix: the pins' first move after E, one clk period later when E is lost, which the
+  divider's contract alone fixes.
+- **The output stage's delay moves with the release's offset.** A ramp placed from one measured delay missed its aim
+  by up to 1.7 ps 30 ps away (clk's kick-back through S's gates into rstb). Fix: each run places its ramp from the
+  delay of the run whose offset came nearest and runs again while it misses by more than 0.1 ps.
+- **Breakpoints are dear.** A 0.25 ps grid over 80 ps and a 2 ps grid over two periods made three quarters of a
+  run's time points (ngspice takes several short steps after each breakpoint; a step run took 17 to 20 s). Fix: the
+  0.25 ps grid over the aperture's 30 ps only (5 to 6 s a step). Halving both steps at ss_hot found the same
+  aperture (E counted up to -7.97 ps, lost from -7.73 ps) and the same failing step at -7.35 ps, and one more at
+  -7.85 ps, the centre itself, which the full step counted (build/sim-relA-ss_hot, build/sim-relA-half-ss_hot): the
+  failing band is under 1 ps wide and the time step moves its edge by less than one 0.5 ps step.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench ilfd_eta: the injection efficiency of the ILFD core, locked at the middle of its input range (design review
-R5; run by hand, no row: signoff sim signoff/ilfd.toml ilfd_eta --corner tt).
+R5; run by hand, no row: signoff sim signoff/ilfd.toml ilfd_eta --corner C, C one of tt, ss_hot, ff_cold).
 
 The deck is ilfd_core's (benches/ilfd_core.py): the cell ilfd from $SIGNOFF_NETLIST (the drawn core's extraction in
 signoff's runs) with coil_ilfd at its pins, ideal 50 uA into ib, en high, vint at vdd/2, code 7, 15 fF a side on the
@@ -54,10 +54,10 @@ CODE = 7
 CLOAD = "15f"
 VCM_IN = 0.77
 # as ilfd_core: V peak a side, the least buffer swing of the corner (benches/ilfd_core.py says where from)
-SWING = {"tt": 0.397}
-# the range ilfd_core measured (f_lo, f_hi in GHz, its width in MHz), by corner: tt from build/sim-r4-tt-db0-ofs0
-# (ilfd_core at tt with its development knobs at 0 dB and 0 V: the range of CI's run of eaaff5a, 828.6 MHz)
-RANGE = {"tt": (5.9298, 6.7584, 828.6)}
+SWING = {"tt": 0.397, "ss_hot": 0.348, "ff_cold": 0.398}
+# the range ilfd_core measured (f_lo, f_hi in GHz, its width in MHz), by corner, from build/sim-r4-C-db0-ofs0
+# (ilfd_core with its development knobs at 0 dB and 0 V: the ranges of CI's run of eaaff5a)
+RANGE = {"tt": (5.9298, 6.7584, 828.6), "ss_hot": (5.8439, 6.3179, 473.9), "ff_cold": (6.0443, 7.1582, 1114.0)}
 COIL_Q = {"tt": 11, "ss_hot": 10, "ff_cold": 12}   # signoff/ilfd.limits.toml's coil_q by corner
 T_STOP = 60e-9                    # the tank grows and the AC-coupled gates settle, then the window
 N_CYC = 64                        # output cycles in the window (20 ns at 3.2 GHz), ending at T_STOP
@@ -255,7 +255,7 @@ def main():
     header, netlist, folder, vdd = signoff_env("ilfd_eta.py")
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in SWING or corner not in RANGE:
-        raise BenchError(f"no buffer swing or ilfd_core range known for corner '{corner}' (known: tt)")
+        raise BenchError(f"no buffer swing or ilfd_core range known for corner '{corner}' (known: {', '.join(RANGE)})")
     folder.mkdir(parents=True, exist_ok=True)
     f_lo, f_hi, range_mhz = RANGE[corner]
     mid = 0.5 * (f_lo + f_hi) * 1e9

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws design review R4's sweeps of the ILFD core (doc/plots/ilfd_r4_sweep.png): the input lock range and the tank's
+"""Draws design review R4's sweeps of the ILFD core (a PNG written on demand, not committed): the input lock range and the tank's
 swing against the drive (dB from the corner's least buffer swing, the gate bias as the replica sets it) and against
 the injector's gate-bias offset (V from the replica's, at the corner's drive), one line a corner.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the whole top's start-up from reset (doc/plots/startup_tt.png, design review R18): the bias run (en_bias
+"""Draws the whole top's start-up from reset (a PNG written on demand, not committed; design review R18): the bias run (en_bias
 and the logic's 300 ns bias wait: the RF chain's bias currents, vint and the supply current) and the rf run (en_rf
 and en_div, the divider's release and en_cp: the VCO's and the ILFD's differential swings, fb and the supply
 current), one column a run.

@@ -14,7 +14,7 @@ those of CI's `signoff run` (the README's table names them).
 | R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12), every point from a settled start (R31): fmin 5.762 / 5.516 / 6.012 GHz, fmax 7.019 / 6.788 / 7.250 GHz at tt / ss_hot / ff_cold (vco bench in CI's run of a9aeb5f; the development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold give the same, doc/plots/vco_tuning.png): 228 MHz to spare at ff_cold's bottom, 228 MHz at ss_hot's top. lock_time at 195 and 205 MHz at every corner: the model bench, 6.3145 µs worst of 195, 200 and 205 MHz × 8 closing phases at each corner (CI's run of a9aeb5f) |
 | R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown for the row, not for the reset target: static_phase 10.80 / 9.18 / 13.08 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (pump bench in CI's run of a9aeb5f; design review R46 finds the whole loop holding 46.7 ps at slow-cold, outside CI, where this bench drives ideal edges: open); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc, build/sim-pump_dc-3-*); up/dn skew at most 0.68 ps rise, 2.38 ps fall (pfd_tr, build/sim-pfd_tr-3-*). The reset pulse is 143 / 198 / 106 ps, above this finding's 100 ps at tt and 150 ps at ss_hot: the PFD whose reset waits for both driven outputs is the shortest one found that is linear near lock (the three-gate loop of 88 / 121 / 65 ps gave the loop 1.8 times its gain there; doc/failures.md). The static phase rose from 2.96 / 1.79 / 3.28 ps with it, mostly from cp_int's net charge at zero offset (+10.2 / +9.7 / +8.6 ps of Ii with the slower edges). Skew under mismatch was not rerun on this PFD |
 | R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias bench (Ip·Rp per corner); vco bench's Kvp; model bench's Kp and bw_mhz for the 6.24, 6.40, 6.56 GHz bands | The V/R leg and the trim are shown; the bandwidth row is not met. Ip·Rp 6.015 / 5.710 / 6.316 V at tt / ss_hot / ff_cold (bias_dc, 5·vdd within 0.25 %, build/sim-pump-33-*); Kvp 137.5 / 137.4 / 139.7 MHz/V on the 6.4 GHz band (vco bench, build/sim-vco-sheet-*); the table's trim (TRIM[ref_code] + ip_adj, model/make_table.py) holds Kp within 5.3 % over the bands on the tt vco run (model/table.csv's header). bw_mhz 6.447 / 4.881 / 5.957 MHz, peaking 1.390 / 0.912 / 1.416 dB (model bench in CI's run of a9aeb5f, worst of the three targets): over the row's 6.25 MHz at tt, where with every band's curve from a settled start the 6.56 GHz target takes band 4 at vint 0.514 V and Kvi about 414 MHz/V; the trim corrects Kp only, so Ki's spread over the bands is not held. Open on signoff/pending (design review R22, R41); the history of the PFD's gain is in doc/failures.md |
-| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); on the drawn core injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V (the README's block figures). The ±3 dB drive and ±0.1 V bias sweeps, as development runs of the drawn core alone at code 7 (ilfd_core with its knobs ILFD_CORE_DRIVE_DB and ILFD_CORE_BIAS_OFS: the drive scaled from the corner's least buffer swing, the gate's bias moved by a source in series with the injector's bias resistor in a copy of the extraction; runs build/sim-r4-C-dbD-ofsO, doc/plots/ilfd_r4_sweep.png; the 0 dB, 0 V runs print the rows' 828.6 / 473.9 / 1114 MHz). Input lock range at drive -3 / 0 / +3 dB: 483.2 / 828.6 / 1117.0 MHz at tt, 379.9 / 473.9 / 732.8 at ss_hot, 807.1 / 1114 / 1572.1 at ff_cold, the injector's mean gate 0.321-0.326 / 0.235-0.239 / 0.416-0.425 V, its gate swing 0.24 / 0.34 / 0.47 V at tt. At gate bias -0.1 / 0 / +0.1 V (mean gate 0.204 / 0.325 / 0.434 V at tt, 0.119 / 0.238 / 0.347 at ss_hot, 0.300 / 0.420 / 0.529 at ff_cold; mean Vsg 0.543 / 0.442 / 0.338, 0.551 / 0.450 / 0.348, 0.529 / 0.428 / 0.325 V): 1098.3 / 828.6 / 540.8 MHz at tt, 688.2 / 473.9 / 261.7 at ss_hot, 1573.2 / 1114 / 862.2 at ff_cold; at tt also -0.2 V (Vsg 0.643 V): 1487.4 MHz, and +3 dB with -0.1 V: 1445.7, -3 dB with +0.1 V: 357.5. Against the finding's claim: more bias widens the range at every corner over the whole sweep (by 29 to 81 % for each 0.1 V more Vsg), and injection saturation shows as the tank's loss: the tank's swing (differential peak) falls with bias, 0.712 / 0.602 / 0.486 / 0.363 V at tt for +0.1 / 0 / -0.1 / -0.2 V (0.714 / 0.608 / 0.481 at ss_hot, 0.683 / 0.572 / 0.457 at ff_cold), while more drive raises it slightly (0.582 / 0.602 / 0.619 V at tt). The range had not yet turned down at 0.2 V more Vsg, so the turning point lies beyond it; what limits the bias first is the swing handed to the converters (0.18 V a side at tt at -0.2 V against their 0.15 V design minimum), not the range. The direction of less bias is the thin one: 0.1 V less Vsg takes ss_hot's range to 261.7 MHz, below the row's 300 MHz. Not shown: the sweeps in the ilfd bench (real buffer, every band, margin_mhz) and the stress of the +3 dB drive on the injector's gate |
+| R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); on the drawn core injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V (the README's block figures). The ±3 dB drive and ±0.1 V bias sweeps, as development runs of the drawn core alone at code 7 (ilfd_core with its knobs ILFD_CORE_DRIVE_DB and ILFD_CORE_BIAS_OFS: the drive scaled from the corner's least buffer swing, the gate's bias moved by a source in series with the injector's bias resistor in a copy of the extraction; runs build/sim-r4-C-dbD-ofsO (benches/plot_r4.py draws them); the 0 dB, 0 V runs print the rows' 828.6 / 473.9 / 1114 MHz). Input lock range at drive -3 / 0 / +3 dB: 483.2 / 828.6 / 1117.0 MHz at tt, 379.9 / 473.9 / 732.8 at ss_hot, 807.1 / 1114 / 1572.1 at ff_cold, the injector's mean gate 0.321-0.326 / 0.235-0.239 / 0.416-0.425 V, its gate swing 0.24 / 0.34 / 0.47 V at tt. At gate bias -0.1 / 0 / +0.1 V (mean gate 0.204 / 0.325 / 0.434 V at tt, 0.119 / 0.238 / 0.347 at ss_hot, 0.300 / 0.420 / 0.529 at ff_cold; mean Vsg 0.543 / 0.442 / 0.338, 0.551 / 0.450 / 0.348, 0.529 / 0.428 / 0.325 V): 1098.3 / 828.6 / 540.8 MHz at tt, 688.2 / 473.9 / 261.7 at ss_hot, 1573.2 / 1114 / 862.2 at ff_cold; at tt also -0.2 V (Vsg 0.643 V): 1487.4 MHz, and +3 dB with -0.1 V: 1445.7, -3 dB with +0.1 V: 357.5. Against the finding's claim: more bias widens the range at every corner over the whole sweep (by 29 to 81 % for each 0.1 V more Vsg), and injection saturation shows as the tank's loss: the tank's swing (differential peak) falls with bias, 0.712 / 0.602 / 0.486 / 0.363 V at tt for +0.1 / 0 / -0.1 / -0.2 V (0.714 / 0.608 / 0.481 at ss_hot, 0.683 / 0.572 / 0.457 at ff_cold), while more drive raises it slightly (0.582 / 0.602 / 0.619 V at tt). The range had not yet turned down at 0.2 V more Vsg, so the turning point lies beyond it; what limits the bias first is the swing handed to the converters (0.18 V a side at tt at -0.2 V against their 0.15 V design minimum), not the range. The direction of less bias is the thin one: 0.1 V less Vsg takes ss_hot's range to 261.7 MHz, below the row's 300 MHz. Not shown: the sweeps in the ilfd bench (real buffer, every band, margin_mhz) and the stress of the +3 dB drive on the injector's gate |
 | R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands, with the ILFD's table codes and the real VCO and buffer, on the drawn core: ilfd_margin 45.68 / 43.18 / 48.37 MHz at tt / ss_hot / ff_cold (CI's run of a9aeb5f), every edge set against the budget directly; the ILFD's varactor and the VCO's share the one vint node; the drawn core alone locks over 828.6 / 473.9 / 1114 MHz at its middle code (ilfd_core_range, signoff/ilfd.toml in the same run). η measured at tt (benches/ilfd_eta.py, by hand, development run build/sim-r5-eta2-tt): the drawn core's extraction locked at 6.3441 GHz in (the middle of ilfd_core's 5.9298-6.7584 GHz at tt) and at ±0.225 and ±0.45 of that width, the injector's current at the output frequency, from the Fourier components over the last 64 whole output cycles, split into the injector's own admittance and the mixing product by a circle fitted to the five runs (rms 0.43 % of its radius, 59° of arc): the reference paper's η = |I_mix| / |V_o,SW| = 1.928 mS (|V_o,SW| 1.049 V, |I_mix| 2.02 mA), beside a mean channel conductance of 3.07 mS that loads the tank (the whole injector current at the middle is 1.151 mS times V_o,SW). In the review's sense, the mixing current referred to the tank's voltage (gap gain 1.642: 3.32 mA) against the core's current at the output frequency (3.07 mA): η = 1.080, which with coil Q 11 gives f_in η / Q = 623 MHz in Adler's relation against the 828.6 MHz measured (the Q that would give the measured range: 8.3). The review budgeted η 0.3-0.4 (185-245 MHz at the top of the range, coil Q 12); the drawn core's η is 2.7 to 3.6 times that. The split assumes the admittance and the mixing product constant over the runs: three runs over a narrower arc (±1/3 of the width, 34°; build/sim-r5-eta-tt, a first cut of the same bench) give 2.41 mS and η 1.35 (779 MHz), so the figures hold to about 20 %; an η above 1 also lies outside the small-injection form of Adler's relation that the budget used. At the other corners (build/sim-r5-eta2-ss_hot, -ff_cold; the middles of ilfd_core's 473.9 and 1114 MHz): η = 1.529 / 2.612 mS, mean conductance 2.45 / 4.02 mS, η in the review's sense 0.917 / 1.318, Adler's range at coil Q 10 / 12 558 / 725 MHz against the 473.9 / 1114 measured (the Q that fits: 11.8 / 7.8), so one Q does not carry Adler's relation over the corners: the tank's loaded Q moves with the injector's and the core's conductance. Not shown: η at other codes; the ilfd bench still fits the law's locking strength w_L per band (its ilfd_wl lines) rather than η |
 | R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 41 cases, 0 failures in CI's run of a9aeb5f); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6), 6.3145 µs at every corner in CI's run of a9aeb5f; Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
 | R7 | End bands rejected in-spec references: vint tie to vmid, vlo or vhi | logic bench cases r7_end_band15_at_vlo, r7_end_band0_at_vhi, r7_beyond_reach_band_err | Shown in the logic bench (all three pass). On the fitted models the 195 MHz and 205 MHz cases land on inner bands (13 and 2 at ff_cold and ss_hot), so the end-band path is shown by the logic bench only |
@@ -33,7 +33,7 @@ those of CI's `signoff run` (the README's table names them).
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
 | R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); with R23's retiming flop, CI's run of a9aeb5f gives div_margin >= 40 / 21.36 / >= 40 % and div_margin_mismatch 19.28 to 23.39 % over the 30 samples at ss_hot, the converter driven at the least ILFD swing the bench measures on the drawn core. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
-| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). The transistor start-up from reset (benches/startup.py, by hand; development runs build/sim-r18-startup-tt, -ss_hot, -ff_cold, 11.6 / 10.1 / 10.0 minutes of one core; doc/plots/startup_tt.png): the whole top flattened from blocks/mystrobe_top.sp (the drawn ILFD core's extraction), every enable low and the logic's reset values (hold and the PFD's reset high, the divider held, tsel 00, the table's row 0: VCO code 0, ILFD code 2, ip code 4), the logic's outputs as ideal sources 30 ps after its reference edges. Figures at tt / ss_hot / ff_cold. Every enable low: 1.627 / 1.152 / 2.283 mA (at tt the divider 1.112, each converter 0.209, the ladders 0.096 mA: R25's). en_bias: the RF chain's three bias currents at 90 % after 47.2 / 63.0 / 33.2 ns (51.5 / 56.4 / 49.2 uA); vint, which sits at vdd while the bias cell is off (vmid's ladder open), falls to 0.602 / 0.574 / 0.632 V and stays within 2 mV from 200 / 241 / 161 ns, inside the logic's 300 ns wait, which is run in full; 2.215 / 1.706 / 2.911 mA. en_rf and en_div from that state (checked within 0.01 %), the logic's 200 ns before the search compressed to 50 ns since both swings had settled by 36 ns: the ILFD divides by two from 24.5 / 27.0 / 20.1 ns, the VCO's swing is at 90 % at 33.3 / 35.5 / 30.0 ns (0.824 / 0.775 / 0.870 V; 6.909 / 6.689 / 7.128 GHz, drifting about 5 MHz in 5 ns at the release; its kick decayed before its tail was on and it grew from the residue); 14.68 / 13.17 / 16.16 mA. The divider released: first fb edge 4.64 / 4.67 / 4.29 ns later, fb = f_vco / 32.003 / 32.003 / 32.002; 14.74 / 13.52 / 15.90 mA. en_cp, hold still high: the pumps' bias currents flow within 12 ps; 15.10 / 13.82 / 16.32 mA. Not shown: the band search and the close on transistors (the codes stay at row 0, en_cp comes 25 ns after the first fb edge instead of after the search; R35's wake at the close), the logic's own cells (ideal sources), the slow-cold crossing |
+| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). The transistor start-up from reset (benches/startup.py, by hand; development runs build/sim-r18-startup-tt, -ss_hot, -ff_cold, 11.6 / 10.1 / 10.0 minutes of one core; benches/plot_startup.py draws them): the whole top flattened from blocks/mystrobe_top.sp (the drawn ILFD core's extraction), every enable low and the logic's reset values (hold and the PFD's reset high, the divider held, tsel 00, the table's row 0: VCO code 0, ILFD code 2, ip code 4), the logic's outputs as ideal sources 30 ps after its reference edges. Figures at tt / ss_hot / ff_cold. Every enable low: 1.627 / 1.152 / 2.283 mA (at tt the divider 1.112, each converter 0.209, the ladders 0.096 mA: R25's). en_bias: the RF chain's three bias currents at 90 % after 47.2 / 63.0 / 33.2 ns (51.5 / 56.4 / 49.2 uA); vint, which sits at vdd while the bias cell is off (vmid's ladder open), falls to 0.602 / 0.574 / 0.632 V and stays within 2 mV from 200 / 241 / 161 ns, inside the logic's 300 ns wait, which is run in full; 2.215 / 1.706 / 2.911 mA. en_rf and en_div from that state (checked within 0.01 %), the logic's 200 ns before the search compressed to 50 ns since both swings had settled by 36 ns: the ILFD divides by two from 24.5 / 27.0 / 20.1 ns, the VCO's swing is at 90 % at 33.3 / 35.5 / 30.0 ns (0.824 / 0.775 / 0.870 V; 6.909 / 6.689 / 7.128 GHz, drifting about 5 MHz in 5 ns at the release; its kick decayed before its tail was on and it grew from the residue); 14.68 / 13.17 / 16.16 mA. The divider released: first fb edge 4.64 / 4.67 / 4.29 ns later, fb = f_vco / 32.003 / 32.003 / 32.002; 14.74 / 13.52 / 15.90 mA. en_cp, hold still high: the pumps' bias currents flow within 12 ps; 15.10 / 13.82 / 16.32 mA. Not shown: the band search and the close on transistors (the codes stay at row 0, en_cp comes 25 ns after the first fb edge instead of after the search; R35's wake at the close), the logic's own cells (ideal sources), the slow-cold crossing |
 | R19 | No wire loads | the blocks; the drawn ILFD core's extraction | Done as estimates in every block but the ILFD, each capacitor commented with the wire it stands for. The ILFD core is drawn (layout/ilfd.py) and every bench that uses it simulates its capacitance-only extraction (1457.9 fF of wiring, about 125 fF a side on the tank against the 12 fF estimate; signoff run signoff/ilfd.toml, pex); its estimates left blocks/ilfd.sp. The wires between the core and its neighbours that those estimates also stood for (injp/injn from the buffer, vint, ib) are estimated nowhere now: listed below |
 | R20 | Band table and ILFD drive not from the built blocks | ilfd bench; model/make_table.py | Shown: model/make_table.py writes model/table.csv and rtl/mystrobe_table.svh from the ilfd bench's tt run and the vco bench's tt run (both named in the files' headers); the logic's reset values, the model (fit.py), the stress bench and the lock bench read it; every ILFD run is driven by the real VCO and buffer (benches/ilfd_lock.sp, which drove ideal sines, is retired) |
 | R21 | ILFD second mode at start-up | ilfd bench (benches/ilfd.py): 32 start-up runs a corner, every code undriven and driven, each from a 6 mV kick; project row ilfd_start_mode (runs not ending in the ~3.2 GHz mode, max 0) | Shown; the mode did not need moving. Every start lands in the intended mode: mode_wrong 0 at tt / ss_hot / ff_cold on the schematic (largest second-mode part -66.8 / -71.4 / -64.8 dB; build/sim-r21-10, -12, -11) and on the drawn core (-64.8 / -70.7 / -64.5 dB; build/sim-r21-3, -2, -1; --startup-only development runs on copies of the bench). The risky case the review names, ff_cold, band 0 at vint vdd - 0.3 V (7.29 GHz in) with codes 0 to 2, divides. A small-signal AC run puts the L1-L2 mode at 17.3 GHz (code 0) down to 6.4 GHz (code 15), following the bank, so the reader looks at 5.5 to 18 GHz. On the drawn core at ff_cold that mode is no longer damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz, against -107 ohm for the main mode) and barely at code 14; the table uses neither (band 15 takes code 13), and every start there still ends in the main mode. Listed below as a weakness |

@@ -87,8 +87,8 @@ XMFC fcm en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1       $ foot: RCM open wh
 XME4 pq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1        $ pq to vdd: pass device off when disabled
 XCCM vcm vss cap_cmim w=25.8u l=25.8u                         $ CL 1 pF: holds vcm beyond the crossover
 
-* --- taps: ladder of 18 rppd units of ~475 ohm (w=1u l=1.5u), 140 uA; vmid sees 2.1 kohm, so a 10 pF
-* hold tie (~1.5 kohm) from 0.3 V settles to 3 mV in ~0.17 us (by hand)
+* --- taps: ladder of 18 rppd units of ~475 ohm (w=1u l=1.5u), 140 uA; vmid sees 2.1 kohm, so the 30 pF
+* hold tie (Ci, ~1.5 kohm) settles from 0.9 V to within 5 mV in about 0.42 us at tt (cp_int's header)
 XRA1 vdd ra1 vss rppd w=1u l=1.5u b=0                       $ vdd - vhi: 5 units
 XRA2 ra1 ra2 vss rppd w=1u l=1.5u b=0
 XRA3 ra2 ra3 vss rppd w=1u l=1.5u b=0
@@ -108,7 +108,7 @@ XRA16 ra15 ra16 vss rppd w=1u l=1.5u b=0
 XRA17 ra16 ra17 vss rppd w=1u l=1.5u b=0
 XRA18 ra17 fla vss rppd w=1u l=1.5u b=0
 XMFA fla en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1     $ foot ~15 ohm (0.6 % of the bottom 5 units): vlo -2 mV
-XCHI vhi vss cap_cmim w=36u l=36u                           $ 1.9 pF: shares charge with a 10 pF hold tie
+XCHI vhi vss cap_cmim w=36u l=36u                           $ 1.9 pF: shares charge with the 30 pF hold tie
 XCMD vmid vss cap_cmim w=36u l=36u                          $ 1.9 pF: same
 XCLO vlo vss cap_cmim w=36u l=36u                           $ 1.9 pF: same
 * V/R reference: its own divider, so neither Rp's current on vcm nor a hold tie on vmid reach ib_cpp

@@ -2,7 +2,7 @@
 
 mystrobe is a 6.4 GHz LC integer-N dual-path charge-pump PLL on IHP SG13G2 1.2 V that gives a DRAM PHY
 its differential 3.2 GHz clock. A 200 MHz reference drives a tri-state PFD and two charge pumps: an
-integral pump into a 10 pF capacitor (vint) and a proportional pump into Rp and Cp (vprop), each steering
+integral pump into a 30 pF capacitor (vint) and a proportional pump into Rp and Cp (vprop), each steering
 its own varactor in an NMOS cross-coupled LC VCO with a 4-bit MIM bank. A CML buffer injects the VCO into
 a direct-injection divide-by-2 ILFD with modified inductive peaking, whose 3.2 GHz tank feeds two
 CML-to-CMOS converters: one for the PHY, one clocking the divide-by-16 that closes the loop (N = 32): a TSPC

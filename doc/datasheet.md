@@ -22,7 +22,7 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
   each side at 50 %; each side benched into 100 fF (the PHY's load).
 - Reference: 200 MHz nominal; the logic's trim is set for 195 to 205 MHz in five steps (REF register); N = 32
   (ILFD ÷2, then a TSPC ÷16), integer-N, fixed.
-- Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 10 pF) and proportional pump (0.5 mA × trim
+- Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 30 pF) and proportional pump (0.5 mA × trim
   into Rp = 12 kΩ, Cp = 0.5 pF), each steering its own varactor in the VCO; 5 MHz bandwidth by design (specified
   3.75 to 6.25 MHz after trim).
 - VCO: NMOS cross-coupled LC with a 4-bit MIM bank (16 bands, at least 30 % overlap at every corner); the ILFD's

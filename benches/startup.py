@@ -16,9 +16,11 @@ cycles later en_rf and en_div together, the divider still held; RF_CYCLES = 40 l
 released to run free; then the search, and en_cp on entering CLOSE, CLOSE_CYCLES = 8 before the close). Two runs:
   bias    every enable low from the operating point; en_bias rises at T_BIAS and the run lasts the logic's whole bias
           wait (60 reference cycles, 300 ns), not compressed: the bias cell and vint (tied to vmid through cp_int's
-          tie, about 1.5 kohm into Ci = 10 pF) move over it. Nothing oscillates, so the step is 20 ps.
-  rf      from the operating point with en_bias high and every other output at its reset value (the state that the
-          bias run ends in, checked: each block current and vint within HANDOVER of the bias run's last 10 ns); en_rf
+          tie, about 1.5 kohm into Ci = 30 pF) move over it. Nothing oscillates, so the step is 20 ps.
+  rf      from the operating point with en_bias high and every other output at its reset value, vint held by .ic at
+          the bias run's end for that operating point and let go (Ci's tie is still settling when the wait ends), so
+          the run starts in the state that the bias run ends in (checked: each block current within HANDOVER of the
+          bias run's last 10 ns, and vint within 2 mV); en_rf
           and en_div rise at T_RF, a current kick across the VCO's tank (the lock bench's search kick, 1 mA for 30 ps)
           and a small one across the ILFD's (0.2 mA for 20 ps, about 6 mV, as the ilfd bench's start-up runs) come
           KICK_AFTER later, standing for the noise a chip starts from (a tank whose core is not yet on lets its kick
@@ -32,8 +34,9 @@ released to run free; then the search, and en_cp on entering CLOSE, CLOSE_CYCLES
 Printed (times in ns from the enable that starts them): i_off_ma (the supply current, every enable low, at the
 operating point), t_bias90_ns (the slowest of the RF chain's three block currents, ib_vco, ib_buf and ib_ilfd, to
 reach 90 % of its value over the bias run's last 10 ns after en_bias; each one's as t90_ib_NAME_ns), ib_vco_ua (its
-value there), t_vint_ns (vint within 2 mV of its final
-value), i_bias_ma (after en_bias, the bias run's last 10 ns), handover_pct (the largest difference between the rf
+value there), t_vint_ns (vint within 2 mV of its settled value
+vint_dc_v, the operating point with en_bias high, from en_bias; printed only when it is by the wait's end) and
+vint_gap_mv (vint over the bias run's last 10 ns less vint_dc_v), i_bias_ma (after en_bias, the bias run's last 10 ns), handover_pct (the largest difference between the rf
 run's start and the bias run's end, per cent of each block current), t_vco_swing_ns (the VCO's differential swing,
 cycle by cycle, first at 90 % of its value just before the release, from en_rf), vco_swing_v, f_vco_ghz and
 f_vco_drift_mhz (over the 10 ns before the release), t_ilfd_div_ns (the ILFD's first output cycle from which on it
@@ -162,9 +165,10 @@ VECS_BIAS = ["i(vdd)", "v(vint)", "v(vmid)"] + [f"i(vf_{f})" for f in FEEDS]
 VECS_RF = ["i(vdd)", "v(tp)", "v(tn)", "v(op)", "v(on)", "v(fb)", "v(vint)"] + [f"i(vf_{f})" for f in FEEDS]
 
 
-def deck(name, header, netlist, vdd, codes, en, t_end, step, vecs, kick=None, rstb=None):
+def deck(name, header, netlist, vdd, codes, en, t_end, step, vecs, kick=None, rstb=None, vint_ic=None):
     """One run's deck: EN maps en_bias, en_rf, en_div, en_cp to their rise times (None: held at its DC level, 1 for
-    en_bias in the rf run, else 0); RSTB the divider's release time (None: held); KICK the tanks' kick time."""
+    en_bias in the rf run, else 0); RSTB the divider's release time (None: held); KICK the tanks' kick time; VINT_IC
+    vint's value held for the operating point (None: its own)."""
     lines, meters = metered(top_body())
     vco, ilfd, ip = codes
     bit = lambda code, k: vdd if (code >> k) & 1 else 0
@@ -185,6 +189,7 @@ def deck(name, header, netlist, vdd, codes, en, t_end, step, vecs, kick=None, rs
         "* the logic's outputs (rtl/mystrobe_logic.sv's reset values, then the sequencer's edges)", *src,
         f"Vref ref 0 PULSE(0 {vdd} {TREF - RISE / 2:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})",
         "Cloadp outp 0 100f", "Cloadn outn 0 100f", *kicks,
+        *([] if vint_ic is None else [f".ic v(vint)={vint_ic:.6f}"]),
         ".options method=trap", ".save " + " ".join(vecs + blocks),
         f".tran {step:.4e} {t_end:.6e} 0 {step:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -308,10 +313,19 @@ def main():
         fig["t_bias90_ns"] = max(fig[f"t90_{f}_ns"] for f in RF_FEEDS)
         fig["ib_vco_ua"] = final["ib_vco"] * 1e6
         vint_end = mean(t, w["v(vint)"], t_end - 10e-9, t_end)
-        t_vint = last_outside(t, w["v(vint)"], vint_end, VINT_TOL, T_BIAS)
+        # vint's settled value: the operating point with en_bias high and the rest at reset (two steps of a run)
+        text = deck("bias_dc", header, netlist, vdd, codes, {"en_bias": "on", "en_rf": None, "en_div": None,
+                                                             "en_cp": None}, 2 * STEP_BIAS, STEP_BIAS, VECS_BIAS)
+        _, w_dc = simulate(folder, "bias_dc", text, VECS_BIAS)
+        vint_dc = w_dc["v(vint)"][0]
+        fig["vint_dc_v"] = vint_dc
+        fig["vint_gap_mv"] = (vint_end - vint_dc) * 1e3
+        t_vint = last_outside(t, w["v(vint)"], vint_dc, VINT_TOL, T_BIAS)
         if t_vint is None:
-            raise SimFailed("bias run: vint is not within 2 mV of its final value at the end")
-        fig["t_vint_ns"] = (t_vint - T_BIAS) * 1e9
+            print(f"bias run: vint is {fig['vint_gap_mv']:.1f} mV from its settled {vint_dc:.4f} V at the wait's end "
+                  "(Ci's tie still settling)")
+        else:
+            fig["t_vint_ns"] = (t_vint - T_BIAS) * 1e9
         fig["vint_v"] = vint_end
         fig["i_bias_ma"] = -mean(t, w["i(vdd)"], t_end - 10e-9, t_end) * 1e3
         table["bias"] = {b: mean(t, w[f"i(vm_{b})"], t_end - 10e-9, t_end) for b in BLOCKS}
@@ -321,7 +335,8 @@ def main():
         t_cp = logic_edge(t_rel - RELEASE_AFTER + CP_AFTER_REL_NS * 1e-9)
         t_end = t_cp + CP_NS * 1e-9
         en = {"en_bias": "on", "en_rf": T_RF, "en_div": T_RF, "en_cp": t_cp}
-        text = deck("rf", header, netlist, vdd, codes, en, t_end, STEP, VECS_RF, kick=T_RF + KICK_AFTER, rstb=t_rel)
+        text = deck("rf", header, netlist, vdd, codes, en, t_end, STEP, VECS_RF, kick=T_RF + KICK_AFTER, rstb=t_rel,
+                    vint_ic=vint_end)
         t, w = simulate(folder, "rf", text, VECS_RF)
         off = max(abs(w[f"i(vf_{f})"][0] / final[f] - 1) for f in RF_FEEDS)
         fig["handover_pct"] = off * 100

@@ -1,7 +1,8 @@
 # mystrobe: the project's review table
 
 Each finding of the plan's design review (findings R1 to R11), of the review of the first transistor loop
-(R12 to R21), of the review of the drawn core and the corners (R22 to R31) and each case of the second review of the plan, with the test or run in this project that shows
+(R12 to R21), of the review of the drawn core and the corners (R22 to R31), of the review of the retimed divider and the
+settled starts (R41 to R46) and each case of the second review of the plan, with the test or run in this project that shows
 it, where it stands now, and, where it is not shown yet, the part that will show it. "Shown" means a run of this
 project printed the figure named; nothing here is marked shown on reading alone. Runs named `build/sim-...` are
 `signoff sim` runs made while the blocks were designed (one bench at one corner); the rows' sign-off figures are
@@ -59,6 +60,17 @@ its bench lists them in `as_printed`.
 | R30 | The drawn core's neighbours and its spare mode | stress and lock benches with the top's wires; ilfd start-up runs | Open: the next issue's |
 | R31 | CI has no room for the benches still to come | the README's profile from CI's run; every RF bench's settled start (benches/spice.py inner_nodes, mean_over, ic_card) | Shown. Settled starts: the ilfd bench (four 40 ns settle runs, 2 ns windows, build/sim-ilfd-3-tt); the div bench's swing runs (a 60 ns settle run and two probe runs, 6 ns runs, build/sim-sdiv3, margins unchanged); the vco bench (one settle run a corner, each gate started at 2 op - its settled mean, 7 ns points: band 7 within 0.2 MHz of a 100 ns run, fmin 5.762 / 5.516 / 6.012 and fmax 7.019 / 6.788 / 7.250 GHz, 20 to 30 MHz below the unsettled reading, build/sim-svco2-*); vco_drift (two settle runs a temperature, vco_drift_room -26.57 / -19.07 / -30.00 MHz, build/sim-svd2-*); the stress bench (the worst runs are each band's 40 ns settle run, worst_v 1.4225 / 1.3540 / 1.4854 V, build/sim-ssp-stress5-*); the pump bench (one settle run a corner, Kvp 129 to 147 MHz/V where the unsettled runs read 59 to 70, build/sim-ssp-pump2-*); the lock and loop decks (a 150 ns settle run of the VCO deck hands 29 nodes to the refinement and the loop, warm-up 3 reference cycles and 5 ns, vint flat within 0.5 mV over the last 10 cycles, build/sim-sloop1-*). The joint table made again from the settled vco run (build/sim-vcotab2-tt: ILFD codes and ip_adj stand, TRIM one code lower). The model bench's RF runs and the div bench's vco_top run (benches/spice.py settled_start: one 40 ns settle run a state, VCO on and off, and three probes that move each slow node by its shortfall; the chosen bands' two 41 ns runs replaced by two settled 6 ns points; 718 to 614 ns of RF simulation a corner): a settled point within -0.03 / +0.78 / +0.76 MHz of a 150 ns run at tt / ss_hot / ff_cold, where the 6 ns point was 21 to 28 MHz high; the VCO's top within 1.1 MHz of a 100 ns run (build/sim-r31m1-*, build/sim-r31d1-*). The settled curves of the bands not chosen showed two near-ties in the band search (the harness now judges the closing phases band by band) and a bandwidth of 6.447 MHz at tt against 6.25 (band 4 at vint 0.514 V for 6.56 GHz; build/sim-r31m2-tt): bandwidth is on signoff/pending. The settled start showed the whole loop's static phase, which the unsettled chain's drift had hidden: lock_corners is unmet at ss_hot (signoff/pending). CI's time is in the README's profile |
 
+## The review of the retimed divider and the settled starts (R41 to R46)
+
+| # | Finding (short) | Test or run that shows it | Status now |
+|---|---|---|---|
+| R41 | The band search's near-ties decide the lock vint, and no row sees the other band | model bench: each target's nearer band and every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at 200 MHz) judged at its own lock vint, Kvi, Kvp and trim, bw_mhz and peaking_db the worst over them (model/lib/loopfit.py tied_bands, worst_bandwidth; tests/test_model_ties.py); the co-simulation runs each band of a tie through the eight start phases with the band forced in the harness's wrapper (model/cosim/mystrobe_cosim.sv), lock_us the worst over all cases | Repaired: Ci 10 to 30 pF (blocks/cp_int.sp, three MIM units): the integral path's zero at 90 to 290 kHz, far enough below the 5 MHz crossover that Kvi's 2.7 : 1 spread over the lock vints moves the bandwidth less than the row's room. Development runs build/sim-bwc30g-model-tt, -ss_hot, build/sim-bwc30f-model-ff_cold: bw_mhz 5.869 / 4.682 / 5.453, peaking_db 0.535 / 0.451 / 0.535, lock_us 6.3196 at each corner, 16 forced cases at tt (200 MHz, bands 6 and 7) and at ss_hot (195 MHz, bands 5 and 6), none at ff_cold. CI's figures: the README's table |
+| R42 | The release synchroniser is one stage, and its aperture is never swept | div_release bench (benches/div_release.py): the converter and divider at the corner's least ILFD swing, rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart over ±10 ps about the divider's own aperture; the first fb must follow the 16th or 17th clk edge counted from the edge in the aperture, and every j word must be a legal Johnson state; project row release_aperture (max 0 steps); tests/test_div_release.py | Found, not repaired: 0 / 1 / 0 failing steps at tt / ss_hot / ff_cold (development runs build/sim-relA-tt, -ss_hot, -ff_cold; 2 at ss_hot with the time step halved, build/sim-relA-half-ss_hot): the failing release puts the first fb after the 18th edge, R23's closing error by two clk periods. Three repairs tried (a keeper on S's output; a latched second stage with the preset moved one state; a sense-amplifier first stage), none held at ss_hot (doc/failures.md); the row is listed on signoff/pending |
+| R43 | At slow-cold the converter does not toggle at the ILFD's least swing, and the div bench stops | recorded for the issue "The corners crossed" (its slow-cold repair, R33); nothing run here | Open: that issue's |
+| R44 | Comments and documents carry histories, and they rot | the files read again: blocks/*.sp headers (what the block does, ports, timing budget; comment lines only changed), the bench and model docstrings, signoff/mystrobe.toml's comments; the README's divider statements and rtl/mystrobe_phase.sv against blocks/tspc_div16.sp and rtl/mystrobe_fbcount.sv; the histories moved to doc/failures.md ("Histories moved from comments (design review R44)") | Done on reading, nothing simulated for it: the divider leaves reset in Johnson state 3, its pins two states ahead, fb is not j7 two states late (rising at 1 -> 2). The README's and the datasheet's figures come from one CI run (the README names it) |
+| R45 | Benches are each other's libraries | tests/test_imports.py (the import graph, importlib included: no bench or model file imports a bench); the stress bench at tt before and after the move (build/sim-house-stress-before-tt, -after-tt); the lock and loop benches at tt after it (build/sim-house-lock-tt, build/sim-house-loop-tt) against CI's run of eaaff5a | Shown: shared code in benches/spice.py, benches/netlist.py, benches/loopdeck.py, benches/johnson.py, benches/offset.py, model/lib/measure.py, model/lib/cosimharness.py and model/lib/cosimbuild.py; the stress decks and figures identical, the lock bench's 28.34 ps / 30.187 ppm / 18.751 mW and the loop bench's figures at tt equal to CI's run of eaaff5a with identical decks |
+| R46 | The whole loop holds a static phase above the row's 40 ps at slow-cold, where the pump bench reads 13 ps | R46_TEST | R46_STATUS |
+
 ## Ports changed from the plan
 
 | Cell | Change | Why |
@@ -78,6 +90,7 @@ its bench lists them in `as_printed`.
 | ILFD injection | NMOS and PMOS injectors, replica-biased | one PMOS injector, replica-biased a Vsg below the tank's common mode | R15: an NMOS replica above the tank's common mode cannot keep 0.2 V of headroom at vdd 1.14 V (blocks/ilfd.sp; doc/failures.md) |
 | VCO tank | centre tap on vdd | PMOS tail into the centre tap, tank at ~0.5 V | R12 (doc/failures.md) |
 | VCO integral gain | Kvi about 225 MHz/V | 251 / 259 / 252 MHz/V on the 6.4 GHz band at tt / ss_hot / ff_cold, compressing towards vdd - 0.3 V (346 MHz/V below vmid, 156 above, band 7 at tt) | the AC-coupled varactors' C-V curve; the trim and the model take the measured gains |
+| Integral capacitor | Ci = 10 pF cap_cmim (the plan's section 1) | Ci = 30 pF, three 10 pF units | design review R41: the integral zero moved far below the crossover so that a tie's band choice does not move the bandwidth out of its row (blocks/cp_int.sp; the model bench's tied bands) |
 | Device count | about 250 PSP devices in the loop | the lock bench prints it (devices) | the pumps' servo amplifiers and cp_prop's dummy buffer, the vcm buffer, the self-correcting ring, and the dummy loads |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)

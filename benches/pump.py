@@ -85,6 +85,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, measured, run_ngspice  # noqa: E402  (the shared runner)
 from stress import BenchError, read_columns, read_subckts  # noqa: E402  (the stress bench's netlist and data readers)
+from offset import NoLock, offsets, settled_offset  # noqa: E402  (the loop's settled offset, one definition)
 
 FREF = 200e6
 TREF = 1 / FREF
@@ -103,7 +104,17 @@ DV_PROP = 0.08                     # V: step of vprop about vdd/2 for Kvp and it
 CYCLES = 24                        # reference cycles of each closed-loop run
 OPEN_CYCLES = 7                    # reference cycles of each open-loop run
 LAST = 8                           # cycles measured at the end
-EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz
+DELAY_CYCLES = 3                   # reference cycles of the fb delay run
+CLOCK_NS = 2e-9                    # the clock run: the converter's clk edges over 2 ns after its first
+EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz (R's data)
+REF_RISE = 20e-12                  # the reference's stated source: ideal, zero impedance, 0-100 % linear edges of
+                                   # 20 ps, as the lock and loop decks drive it
+ILFD_AMP = 0.30                    # V a side: the divider's converter driven as by the ILFD's tank in lock (the lock
+ILFD_CM = 0.75                     # bench's probe at tt: 0.307 V a side, common mode 0.766 V; the converter is
+                                   # AC-coupled and saturates from 0.15 V a side, so neither is critical)
+CK_LOAD = "35f"                    # the divider's clock load besides R's own gates: the toggle flop's and S's and
+CKB_LOAD = "48f"                   # the wire, of the 48 fF a side that the converter sees (tspc_div16's header)
+MAX_STEP = 5e-12                   # the loop runs' largest time step: 62 a clk period
 
 
 
@@ -123,6 +134,15 @@ def instance(name, cell, ports, nets):
         raise SimFailed(f"pump.py does not know how to wire port(s) {', '.join(missing)} of {cell}; "
                         f"its ports are: {' '.join(ports)}")
     return f"{name} {' '.join(nets[p.lower()] for p in ports)} {cell}"
+
+
+def fb_wire(args):
+    """The divider's fb wire, tspc_div16's own estimate (its Cw_fb line), so that fb sees the load it has."""
+    text = re.sub(r"\n\+", " ", Path(args.netlist).read_text())
+    match = re.search(r"(?mi)^\s*cw_fb\s+fb\s+\S+\s+(\S+)", text)
+    if not match:
+        raise SimFailed(f"no Cw_fb line (fb's wire) in tspc_div16 in {args.netlist}")
+    return match[1]
 
 
 def header(args):
@@ -273,9 +293,12 @@ def vco_gain(args, folder, band, vk, log, seen):
 
 # ---------------------------------------------------------------- loop
 
-def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, vp_lock=None, a0=0.0, vprop0=None):
-    """The loop at vint point vk. vp_lock: the vprop at which the behavioural VCO sits at 32 fref with
-    vint = vk (None: open loop, fb held at zero offset); a0: initial fb advance (ps); vprop0: .ic."""
+def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, ck_lag, vp_lock=None, a0=0.0, vprop0=None,
+              hold_reset=False):
+    """The loop at vint point vk. ck_lag: the converter's clk edge after the ILFD's rising zero crossing (s, 0 ..
+    one clk period, clock_lag); vp_lock: the vprop at which the behavioural VCO sits at 32 fref with vint = vk
+    (None: open loop, the fb advance held at a0); a0: initial fb advance (ps); vprop0: .ic; hold_reset: the PFD
+    held in reset throughout (the fb delay run)."""
     vdd = args.vdd
     vp0 = vdd / 2
     t_end = cycles * TREF + 0.5 * TREF
@@ -289,6 +312,11 @@ def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, vp_lock=None, a0=0.0, v
                    dict(common, ref="ref", fb="fb", rst="rst"))
     cpi = instance("xcpi", "cp_int", subckt_ports(args.netlist, "cp_int"), dict(common, ib="ib_cpi"))
     cpp = instance("xcpp", "cp_prop", subckt_ports(args.netlist, "cp_prop"), dict(common, ib="ib_cpp"))
+    c2c = instance("xc2cd", "c2c", subckt_ports(args.netlist, "c2c"),
+                   {"inp": "opx", "inn": "onx", "outp": "ck", "outn": "ckb", "en": "en", "vdd": "vdd", "vss": "0"})
+    rtf = instance("xrt", "tspc_div16_rtf", subckt_ports(args.netlist, "tspc_div16_rtf"),
+                   {"dat": "dat", "sd": "vdd", "sh": "0", "ck": "ck", "rst": "0", "rstb": "vdd", "x": "fb",
+                    "vdd": "vdd", "vss": "0"})
     bits = [(code >> i) & 1 for i in range(4)]
     # fb advance a(t) in ps on node va: d(va)/dt = 1e12 (f - 32 fref) / (32 fref)
     # the curvature is measured over +-0.08 V: it is held at its value at +-0.2 V beyond that, so that
@@ -300,7 +328,15 @@ def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, vp_lock=None, a0=0.0, v
     else:
         df = f"({kvi:.6e}*(v(vint)-{vk:.6f}) + {g('v(vprop)')} - {g(f'{vp_lock:.6f}')})"
     ic_prop = "" if vprop0 is None else f" v(vprop)={vprop0:.5f}"
-    phase = f"2*pi*({FREF:.6e}*time - 0.25)"
+    # the ILFD's phase (16 clk periods a reference period) and the divider's data phase, both advanced by a(t)
+    clk_phase = f"2*pi*{FREF * N / 2:.6e}*(time + v(va)*1e-12)"
+    # x3 falls in the middle of the clk high half before the clk edge that R times (ck_lag after the zero
+    # crossing at (k + 1/4) Tref - a): R's p-latch opens in the low half after it, with the whole half to settle
+    tclk = 2 * TREF / N
+    dat_phase = f"2*pi*({FREF:.6e}*(time + v(va)*1e-12) - {0.25 + (ck_lag - 0.75 * tclk) / TREF:.6f})"
+    t_ref0 = 0.25 * TREF
+    rst = (f"Vrst rst 0 {{vdd}}" if hold_reset else
+           "* PFD held in reset for 0.5 ns while ref and fb are low\nVrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)")
     return f"""* pump bench: loop at vint {vk:.4f} V, behavioural VCO (Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V), code {code}
 {header(args)}
 Vdd vdd 0 {{vdd}}
@@ -309,16 +345,29 @@ Vhold hold 0 0
 {chr(10).join(f"Vt{i} t{i} 0 {vdd if bits[i] else 0}" for i in range(4))}
 * the RF blocks' bias pins (NMOS diodes near 0.6 V in the loop)
 Vpin pin 0 0.6
-* PFD held in reset for 0.5 ns while ref and fb are low
-Vrst rst 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
+{rst}
 {bias}
 {pfd}
 {cpi}
 {cpp}
-* behavioural VCO (measured gain) and ideal divide-by-32: ref and fb the same smooth square wave,
-* rising through vdd/2 at t = (k + 1/4) Tref; fb advanced by a(t) = v(va) ps
-Bref ref 0 V = {vdd / 2:.5f}*(1 + tanh({EDGE_S}*sin({phase})))
-Bfb fb 0 V = {vdd / 2:.5f}*(1 + tanh({EDGE_S}*sin({phase} + 2*pi*{FREF:.6e}*v(va)*1e-12)))
+* ref: the reference's stated source, as the lock and loop decks drive it: an ideal source, zero impedance,
+* 0-100 % linear edges of REF_RISE, rising through vdd/2 at t = (k + 1/4) Tref
+Vref ref 0 PULSE(0 {{vdd}} {t_ref0 - REF_RISE / 2:.6e} {REF_RISE:.3e} {REF_RISE:.3e} {TREF / 2 - REF_RISE:.6e} {TREF:.6e})
+* fb: the divider's converter (c2c) from the ILFD's tank, a sine of ILFD_AMP a side at 16 fref, and the
+* divider's output stage (its retiming flop R, tspc_div16_rtf) on the converter's clock; R's data is the
+* ring's x3 from an ideal divide-by-16 of that phase, falling in the clk high half before the clk edge that
+* R times (the first after t = (k + 1/4) Tref - a(t)), so fb = not x3 rises that edge's clk-to-fb later;
+* R's selects held so that every clk edge takes the data (the divider's edges between take the same value
+* again). fb carries the divider's wire (Cw_fb) and the PFD's input; the clk lines the rest of the
+* divider's clock load.
+Bop opx 0 V = {ILFD_CM} + {ILFD_AMP}*sin({clk_phase})
+Bon onx 0 V = {ILFD_CM} - {ILFD_AMP}*sin({clk_phase})
+{c2c}
+Cck ck 0 {CK_LOAD}
+Cckb ckb 0 {CKB_LOAD}
+Bdat dat 0 V = {vdd / 2:.5f}*(1 - tanh({EDGE_S}*sin({dat_phase})))
+{rtf}
+Cwfb fb 0 {fb_wire(args)}
 Bva 0 va I = 1e12*{df}/{FTARGET:.6e}
 Cva va 0 1
 Rva va 0 1e15
@@ -326,7 +375,7 @@ Rva va 0 1e15
 .options method=trap reltol=1e-4
 .save v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
 .control
-tran 2p {t_end:.6e} 0 10p
+tran 2p {t_end:.6e} 0 {MAX_STEP:.3e}
 linearize v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
 wrdata {out} v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
 .endc
@@ -401,16 +450,14 @@ def analyse(args, data, vk, kvi, kvp, c2):
     fbs = crossings(t, data["fb"], vdd / 2)
     if len(refs) < LAST or not fbs:
         raise SimFailed("too few ref or fb edges in the last cycles")
-    offsets = []
-    for r in refs[-LAST:]:
-        # the nearest fb edge (one a period while fb runs): a loop that lost lock reads as a large offset,
-        # a failed row, not a crash
-        f = min(fbs, key=lambda x: abs(x - r))
-        if abs(f - r) > TREF / 2 + 1e-12:
-            raise SimFailed(f"fb stopped: no edge within half a cycle of the ref edge at {r * 1e9:.3f} ns")
-        offsets.append(r - f)             # fb early: positive
-    phase = sum(offsets) / len(offsets)
-    drift = offsets[-1] - offsets[0]
+    # the settled offset as the lock and loop benches take it (benches/offset.py): t_fb - t_ref against the
+    # nearest fb edge, + = fb late, the signed mean over the last LAST reference edges
+    try:
+        phase = settled_offset(refs[-LAST:], fbs, TREF, LAST)
+    except NoLock as error:
+        raise SimFailed(f"the loop did not hold lock: {error}") from None
+    found = offsets(refs[-LAST:], fbs, TREF)
+    drift = found[-1] - found[0]
     vprop_m = window_mean(t, data["vprop"], t0, t1)
     vint_m = window_mean(t, data["vint"], t0, t1)
     vcm_m = window_mean(t, data["vcm"], t0, t1)
@@ -428,6 +475,79 @@ def analyse(args, data, vk, kvi, kvp, c2):
                 vcm_shift_mv=(vcm_m - vdd / 2) * 1e3, vprop_vcm_mv=(vprop_m - vcm_m) * 1e3,
                 kvp_here=kvp_here, spur1=spurs[0], spur2=spurs[1], spur3=spurs[2],
                 vint_a1_uv=a_i * 1e6, vprop_a1_uv=a_p * 1e6)
+
+
+def clock_lag(args, folder, log):
+    """The converter's delay modulo a clk period: its clk output (loaded as in the loop decks, R on it) rising
+    through vdd/2, after the ILFD's rising zero crossings, over CLOCK_NS after its first nanosecond."""
+    c2c = instance("xc2cd", "c2c", subckt_ports(args.netlist, "c2c"),
+                   {"inp": "opx", "inn": "onx", "outp": "ck", "outn": "ckb", "en": "en", "vdd": "vdd", "vss": "0"})
+    rtf = instance("xrt", "tspc_div16_rtf", subckt_ports(args.netlist, "tspc_div16_rtf"),
+                   {"dat": "0", "sd": "vdd", "sh": "0", "ck": "ck", "rst": "0", "rstb": "vdd", "x": "fb",
+                    "vdd": "vdd", "vss": "0"})
+    deck = f"""* pump bench: the divider's converter and its clock's place against the ILFD's phase
+{header(args)}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vop opx 0 SIN({ILFD_CM} {ILFD_AMP} {FREF * N / 2:.6e} 0 0 0)
+Von onx 0 SIN({ILFD_CM} {-ILFD_AMP} {FREF * N / 2:.6e} 0 0 0)
+{c2c}
+Cck ck 0 {CK_LOAD}
+Cckb ckb 0 {CKB_LOAD}
+{rtf}
+Cwfb fb 0 {fb_wire(args)}
+.options method=trap
+.control
+tran 1p {1e-9 + CLOCK_NS:.4e} 0 2p
+linearize v(ck)
+wrdata {folder / 'clock.dat'} v(ck)
+.endc
+.end
+"""
+    run_ngspice(deck, "clock", folder)
+    data = read_wrdata(folder / "clock.dat", ["ck"])
+    tclk = 2 * TREF / N
+    lags = [x % tclk for x in crossings(data["time"], data["ck"], args.vdd / 2) if x > 1e-9]
+    if len(lags) < 4:
+        raise SimFailed("the divider's converter gave no clk edges")
+    # the mean on the circle (a lag near 0 or near tclk must not average to tclk / 2)
+    z = sum(cmath.exp(2j * math.pi * x / tclk) for x in lags) / len(lags)
+    lag = (cmath.phase(z) / (2 * math.pi) % 1.0) * tclk
+    log(f"clk lag {lag * 1e12:.1f} ps after the ILFD's rising zero crossing (mod {tclk * 1e12:.1f} ps; "
+        f"{len(lags)} edges)")
+    return lag
+
+
+def rise_10_90(times, values, vdd, near):
+    """10-90 % rise time of the rising edge whose vdd/2 crossing is NEAR (the last crossings of 0.1 and 0.9 vdd
+    before and first after it)."""
+    lo = [x for x in crossings(times, values, 0.1 * vdd) if x <= near]
+    hi = [x for x in crossings(times, values, 0.9 * vdd) if x >= near]
+    if not lo or not hi:
+        raise SimFailed(f"no whole rising edge at {near * 1e9:.3f} ns")
+    return hi[0] - lo[-1]
+
+
+def fb_delay(args, folder, vk, kvi, kvp, c2, code, ck_lag, log):
+    """The fb path's delay: the PFD held in reset, a held at 0, DELAY_CYCLES reference cycles; the mean of t_fb -
+    t_ref over the cycles after the first (the converter's bias settles in the first). Logs both edges' 10-90 %
+    rise at the PFD's pins."""
+    tag = "fb_delay"
+    out = folder / f"{tag}.dat"
+    run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, DELAY_CYCLES, ck_lag, hold_reset=True), tag, folder)
+    data = read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"])
+    t = data["time"]
+    refs = [x for x in crossings(t, data["ref"], args.vdd / 2) if x > 0.9 * TREF]
+    fbs = crossings(t, data["fb"], args.vdd / 2)
+    found = offsets(refs, fbs, TREF)
+    if len(refs) < DELAY_CYCLES - 1 or any(x is None for x in found):
+        raise SimFailed(f"fb_delay: no fb edge near every reference edge after the first ({len(fbs)} fb edges)")
+    delay = sum(found) / len(found)
+    fb_edge = min(fbs, key=lambda x: abs(x - refs[-1]))
+    log(f"fb delay {delay * 1e12:.2f} ps with a = 0 (spread {(max(found) - min(found)) * 1e12:.2f} ps); 10-90 % rise "
+        f"at the PFD's pins: ref {rise_10_90(t, data['ref'], args.vdd, refs[-1]) * 1e12:.1f} ps, fb "
+        f"{rise_10_90(t, data['fb'], args.vdd, fb_edge) * 1e12:.1f} ps")
+    return delay
 
 
 def main():
@@ -468,6 +588,10 @@ def main():
         code = min(max(code, 0), 15)
         kp = 0.3 * args.vdd * (10 + code) * kvp_mid / N
         log(f"ip_code {code}: Kp = {kp:.4g} 1/s at Kvp {kvp_mid / 1e6:.1f} MHz/V")
+        # the fb path's delay: with a = 0 fb rises delta after its reference edge (the converter, R and the
+        # clk edge's place); the open loop holds a = delta (fb at zero offset), the closed loop starts from it
+        ck_lag = clock_lag(args, folder, log)
+        delay = fb_delay(args, folder, points[len(points) // 2], *gains[len(gains) // 2], code, ck_lag, log)
         for vk, (kvi, kvp, c2) in zip(points, gains):
             log(f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
                 f"c2 {c2 / 1e6:.1f} MHz/V^2")
@@ -477,22 +601,22 @@ def main():
             # to theta_s gives the vprop where the loop settles (Ip Rp = 0.3 vdd (10 + code))
             tag = f"open_v{vk:.3f}"
             out = folder / f"{tag}.dat"
-            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES), tag, folder)
+            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES, ck_lag, a0=delay * 1e12), tag, folder)
             q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES)
             # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
             theta0 = min(max(q0 / 80e-6, -100e-12), 100e-12)
             vp_lock = vprop_open - 0.3 * args.vdd * (10 + code) * theta0 / TREF
-            log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start at "
-                f"{theta0 * 1e12:+.2f} ps, vprop {vp_lock:.4f} V")
+            log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start with fb "
+                f"{theta0 * 1e12:.2f} ps early, vprop {vp_lock:.4f} V")
             tag = f"loop_v{vk:.3f}"
             out = folder / f"{tag}.dat"
-            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, CYCLES, vp_lock, theta0 * 1e12, vp_lock),
-                        tag, folder)
+            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, CYCLES, ck_lag, vp_lock,
+                                  (delay + theta0) * 1e12, vp_lock), tag, folder)
             data = read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"])
             r = analyse(args, data, vk, kvi, kvp, c2)
             r.update(vk=vk, kvi=kvi, kvp=kvp, wall=time.time() - t_run)
             results.append(r)
-            log(f"  static phase {r['phase_ps']:+.3f} ps (fb early +), drift {r['drift_ps']:+.3f} ps over the last "
+            log(f"  settled offset {r['phase_ps']:+.3f} ps (fb late +), drift {r['drift_ps']:+.3f} ps over the last "
                 f"{LAST} cycles; spur {r['spur1']:.2f} dBc (400 MHz {r['spur2']:.2f}, 600 MHz {r['spur3']:.2f}); "
                 f"vint {r['vint_v']:.4f} V, vprop {r['vprop_v']:.4f} V ({r['vprop_vcm_mv']:+.2f} mV from vcm), "
                 f"vcm shift {r['vcm_shift_mv']:+.2f} mV, Kvp there {r['kvp_here'] / 1e6:.1f} MHz/V; "
@@ -514,7 +638,10 @@ def main():
     print(f"band = {band}")
     print(f"ip_code = {code}")
     print(f"kp_per_s = {kp:.4e}")
-    print(f"static_phase_ps = {max(abs(r['phase_ps']) for r in results):.4f}")
+    worst = max(results, key=lambda r: abs(r["phase_ps"]))
+    print(f"static_phase_ps = {abs(worst['phase_ps']):.4f}")
+    print(f"static_phase_signed_ps = {worst['phase_ps']:.4f}")
+    print(f"fb_delay_ps = {delay * 1e12:.3f}")
     print(f"spur_dbc = {max(r['spur1'] for r in results):.3f}")
     print(f"wall_s = {time.time() - started:.1f}")
     return 0

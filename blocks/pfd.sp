@@ -36,9 +36,22 @@
 * 48 devices (four of them dummy loads) and four wire capacitors.
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
+* ---------------- input buffers: the two input paths matched ----------------
+* Each input goes through two inverters before the set stack, so the PFD takes each edge at a small
+* inverter's trip point (near vdd/2, P/N = 1.8) behind ~4 fF, whatever drives it: the 10u set device and
+* the precharge gate are driven by the second inverter, not by the source (the divider's output stage).
+XMRI1n rb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ light input: ~4 fF on ref
+XMRI1p rb ref vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1     $ P/N 1.8: trip near vdd/2
+XMRI2n ri rb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1        $ drives the set device and the precharge gate (~20 fF)
+XMRI2p ri rb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=1 m=1      $ P/N 1.8
+XMFI1n fbb fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ as XMRI1n
+XMFI1p fbb fb vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1     $ as XMRI1p
+XMFI2n fbi fbb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1      $ as XMRI2n
+XMFI2p fbi fbb vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=1 m=1    $ as XMRI2p
+
 * ---------------- up side (ref) ----------------
 XMPU1 xu1 rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1     $ precharge, off while rst
-XMPU2 xu ref xu1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1      $ precharge, gated by ref; weak against the stacks
+XMPU2 xu ri xu1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1       $ precharge, gated by ref; weak against the stacks
 XMNU1 xu rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ rst hold of x, static
 * reset stacks up.dn in both orders in parallel: x falls the same whichever of ref, fb came last
 XMNU8 xu up nu8 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1         $ stack A top (own output): reset waits for both driven outputs
@@ -46,7 +59,7 @@ XMNU9 nu8 dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1        $ stack A foot (o
 XMNU10 xu dn nu10 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1       $ stack B top (other output), mirror of stack A
 XMNU11 nu10 up vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1      $ stack B foot (own output)
 XMPU3 yu xu vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1        $ y pull-up ends the pulse: 20u against y's load and the 10u set stack's drain
-XMNU2 yu ref nu2 vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1       $ set: ref device next to y; 10u: the later side's y at 6 mV when x falls (tt)
+XMNU2 yu ri nu2 vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1       $ set: ref device next to y; 10u: the later side's y at 6 mV when x falls (tt)
 XMNU3 nu2 xu vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1       $ set stack foot, predischarged while ref is low; as XMNU2
 XMPU4 qu yu vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1        $ q: drives cu only (no stack gates); 2:1 keeps rise = fall
 XMNU4 qu yu vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1         $ q fall is in the reset loop
@@ -63,14 +76,14 @@ XMNU7 upb au vss vss sg13_lv_nmos w=12u l=0.13u ng=3 m=1       $ upb driver, as 
 
 * ---------------- dn side (fb), mirror of the up side ----------------
 XMPD1 xd1 rst vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1     $ as XMPU1
-XMPD2 xd fb xd1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1       $ as XMPU2
+XMPD2 xd fbi xd1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1       $ as XMPU2
 XMND1 xd rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ as XMNU1
 XMND8 xd dn nd8 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1         $ as XMNU8
 XMND9 nd8 up vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1        $ as XMNU9
 XMND10 xd up nd10 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1       $ as XMNU10
 XMND11 nd10 dn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1      $ as XMNU11
 XMPD3 yd xd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1        $ as XMPU3
-XMND2 yd fb nd2 vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1        $ as XMNU2
+XMND2 yd fbi nd2 vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1        $ as XMNU2
 XMND3 nd2 xd vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1       $ as XMNU3
 XMPD4 qd yd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1        $ as XMPU4
 XMND4 qd yd vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1         $ as XMNU4

@@ -86,6 +86,8 @@
    tree at ss_hot: phase_err_ps (lock_corners) 27.42 ps, 51.33 before; model_match 5.06 % (build/sim-loop-r23c-ss_hot).
 4. It prints, over the last 8 reference cycles:
      phase_err_ps    mean magnitude of the reference-to-feedback rising-edge offset
+     settled_offset_ps  the signed mean of the same offsets, t_fb - t_ref at the PFD's pins (+ = fb late):
+                     the loop's settled offset (benches/offset.py, the pump bench's static_phase_signed_ps)
      period_err_ppm  magnitude of (mean feedback period - 5 ns) / 5 ns
      power_mw        mean supply power of the loop (vdd times the mean supply current)
    and band, vint_v, ilfd_code, ip_code, devices, settled_nodes (the values handed over), vint_walk_mv (vint at
@@ -111,6 +113,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, measured, run_ngspice  # noqa: E402
+from offset import NoLock, settled_offset  # noqa: E402  (the loop's settled offset, one definition)
 from loopdeck import (FTARGET, LAST, RELEASE_AFTER, TABLE, TCLK, TREF, WARMUP_CYCLES, BadTable,  # noqa: E402
                       crossings, divider_deck, find_band_and_vint, ilfd_code, ip_code, loop_deck, read_cols,
                       read_table, read_wrdata, settle_and_refine)
@@ -311,6 +314,11 @@ def main():
             log(f"  cycle {k:2d}: fb {'none' if near is None else f'{err * 1e12:8.1f} ps'}  vint {vi:.4f}")
         return 1
     phase_err = sum(abs(row[3]) for row in last) / LAST
+    try:
+        offset_s = settled_offset(refs, edges, TREF, LAST)
+    except NoLock as error:
+        print(f"Error: {error}")
+        return 1
     fb_last = [row[2] for row in last]
     period = (fb_last[-1] - fb_last[0]) / (LAST - 1)
     for k, t_ref, near, err, vi, vp in rows:
@@ -324,6 +332,7 @@ def main():
     print(f"settled_nodes = {len(state)}")
     print(f"vint_walk_mv = {(rows[-1][4] - rows[0][4]) * 1e3:.3f}")
     print(f"phase_err_ps = {phase_err * 1e12:.4f}")
+    print(f"settled_offset_ps = {offset_s * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
     print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")
     first = rows[0][3]

@@ -40,7 +40,9 @@
 6. Prints step_mismatch_pct: the largest difference of the two responses over the AFTER_CYCLES fb edges from the
    step on, as a share of the step; the responses' peaks and their edge of largest difference; the settled start's
    closing error and its phase error just before the step; and, from the run without the step, phase_err_ps
-   (mean magnitude of the reference-to-fb offset over its last 8 cycles), period_err_ppm and power_mw (the loop's
+   (mean magnitude of the reference-to-fb offset over its last 8 cycles), settled_offset_ps (the signed mean of the
+   same offsets, t_fb - t_ref at the PFD's pins, + = fb late: benches/offset.py, the pump bench's
+   static_phase_signed_ps), period_err_ppm and power_mw (the loop's
    supply power there): the whole loop's lock at this corner from near lock. loop_step.csv in the run folder has
    both responses, one row an fb edge; loop_cycles.csv the phase error and vint of each cycle of both runs.
 Any simulation failure, a missing edge or a figure that was not measured exits non-zero.
@@ -66,6 +68,7 @@ import loopdeck  # noqa: E402  (the joint table, the VCO decks, the settled star
 import measure  # noqa: E402  (the model's measurements, its fit, the behavioural step decks)
 import loopfit as lf  # noqa: E402
 from spice import SimFailed, measured, run_ngspice  # noqa: E402
+from offset import NoLock, settled_offset  # noqa: E402  (the loop's settled offset, one definition)
 
 TREF = loopdeck.TREF
 STEP = loopdeck.STEP              # 50 steps a VCO cycle
@@ -271,6 +274,11 @@ def main():
     if any(e is None for e in last + pre) or closing is None:
         print("Error: the run without the step has no fb edge near every reference edge: the loop did not lock")
         return 1
+    try:
+        offset_s = settled_offset([tl["t_close"] + k * TREF for k in range(cycles + 1)], off["edges"], TREF, LAST)
+    except NoLock as error:
+        print(f"Error: the run without the step: {error}")
+        return 1
     fb_last = [tl["t_close"] + (cycles - LAST + 1 + k) * TREF + e for k, e in enumerate(last)]
     period = (fb_last[-1] - fb_last[0]) / (LAST - 1)
     for k in range(AFTER_CYCLES):
@@ -295,6 +303,7 @@ def main():
     print(f"step_mismatch_pct = {diff.max() / STEP_PS * 100:.3f}")
     print(f"step_rms_pct = {math.sqrt(float(np.mean(diff ** 2))) / STEP_PS * 100:.3f}")
     print(f"phase_err_ps = {np.mean([abs(e) for e in last]) * 1e12:.4f}")
+    print(f"settled_offset_ps = {offset_s * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")
     print(f"power_mw = {-ivdd * args.vdd * 1e3:.4f}")
     print(f"wall_s = {time.time() - started:.1f}")

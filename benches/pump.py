@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Bench pump: the transistor PFD, bias and both pumps with their filters, the VCO as its measured gain.
+"""Bench pump: the transistor PFD, bias and both pumps with their filters, the VCO as its measured gain, the PFD
+driven as in the chip.
 
 Rows: ref_spur (pump.spur_dbc <= -40 dBc) and static_phase (pump.static_phase_ps <= 40 ps), worst of
-vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
+vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14, R46).
 
 1. VCO gain. Short transient runs of the real VCO with its coil and buffer (the buffer loaded by 40 fF a
    side for the ILFD's injection gates; vint, vprop from ideal sources; the bias cell's ib_vco and ib_buf into
@@ -11,66 +12,60 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14).
    that band, at each vint point v_k, f at (v_k -+ 0.05 V, vdd/2) for Kvi and at (v_k, vdd/2 -+ 0.08 V)
    for Kvp and its curvature. The vco's port list is read from its .subckt line in $SIGNOFF_NETLIST, so
    a tank centre-tap port `ct` (a PMOS tail into the coil's centre tap) is wired to the coil's ct.
-   Settled start (design review R31, R40). One settle run a corner (band SETTLE_BAND = 7, vint = vprop = vdd/2,
+   Settled start (design review R31, R40): one settle run a corner (band SETTLE_BAND = 7, vint = vprop = vdd/2,
    SETTLE_STOP = 40 ns from the DC operating point and a 1 mA kick) hands its slow nodes (the centre tap, both
    mirror gates, the varactors' AC-coupled gates and their bias ladder, the buffer's AC-coupled gates and tail:
    spice.inner_nodes without the bank's bottom plates and their bias, which follow each run's band), each one's
    mean over the whole VCO periods of its last SETTLE_AVG = 4 ns, to every gain run (.ic). A gain run starts its
    tank from a 4 mA kick of 40 ps and reads f over the 16 cycles from its 8th rising crossing (about 1.3 to 3.8
-   ns), VCO_STOP = 5 ns. Before: the tank started at vdd (.ic), 9 ns, f over crossings 20 to 52 (about 3 to 8 ns),
-   while the varactors' gate bias was still pulled down by the start (at tt vga 0.84 to 0.86 V over 6 to 10 ns
-   against 1.044 V at the settle run's end; its DC 1.054 V). Measured at tt (development runs of this deck, build/dev; the bench's runs build/sim-ssp-pump2-tt
-   after, CI's run of d0b5107 before):
-     - one settle run serves every run of the bench: band 11 from band 7's nodes reads within 0.26 MHz of band 11
-       from its own settle run, band 7 at vint 0.3 and 0.9 V from vint 0.6 V's within 0.4 and 0.1 MHz (their
-       nodes differ by 7 mV at most, the bank's off level vgb);
-     - the centre tap must be handed on (without it a gain run reads 30 MHz high); a gain run still reads about
-       5 MHz above the settle run's own end (the tank's growth from the kick displaces the AC-coupled gates
-       again) and drifts down about 0.35 MHz/ns, alike at every point, so Kvi and Kvp (differences) keep little of
-       it; absolute frequencies (the band search) lie within about 5 to 10 MHz of the settled chain's;
-     - the window: band 7 at vint 0.6 V from the settled start gives Kvi 303.4 / 303.9 / 304.9 MHz/V and Kvp
-       138.5 / 138.1 / 137.7 MHz/V over crossings 8 to 24 (this bench), 8 to 40 and 20 to 52 (build/dev/dev4):
-       within 0.5 %, so the 16 cycles cap no figure;
-     - figures, before -> after: band 7 both, at vint 0.6 V 6.432 -> 6.374 GHz; Kvi 279.0 / 117.9 / 21.8 ->
-       296.7 / 303.4 / 79.6 MHz/V and Kvp 59.4 / 64.1 / 69.8 -> 129.1 / 138.5 / 146.9 MHz/V at vint 0.3 / 0.6 /
-       0.9 V (design review R40's 72 ns runs: 293 / 280 / 79 and 128 to 145); ip_code 15 -> 5 (the lock bench's
-       5), kp_per_s 1.804e7 -> 2.338e7; static_phase_ps 11.084 -> 10.796; spur_dbc -67.56 -> -63.74 (the
-       doubled Kvp carries vprop's ripple).
-     - at ss_hot / ff_cold (build/sim-ssp-pump2-ss_hot, -ff_cold; before CI's run of d0b5107): band 4 -> 4 and
-       11 -> 10 (the loop and lock benches' bands); ip_code 15 -> 5 and 15 -> 3; Kvp at vdd/2 on the mid point 60.1
-       -> 137.4 and 73.0 -> 142.5 MHz/V; static_phase_ps 9.340 -> 9.179 and 13.751 -> 13.083; spur_dbc -76.53 ->
-       -67.26 and -59.77 -> -60.95.
-   Simulated in VCO runs: 40 + 16 x 5 = 120 ns (was 16 x 9 = 144 ns). Wall time 257 / 187 / 200 s at tt / ss_hot /
-   ff_cold on a machine loaded by other runs (CI's run of d0b5107: 213 / 211 / 214 s); the six loop runs, not RF
-   runs and not changed here, take most of it.
-2. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
-   Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO and divider: the excess
-   phase a(t) (seconds of fb advance) integrates (f - 32 fref)/(32 fref) with
+   ns), VCO_STOP = 5 ns.
+2. The PFD's inputs, as in the chip (design review R46):
+     ref  the reference's stated source, as the lock and loop decks drive it: an ideal source of zero impedance
+          with 0-100 % linear edges of REF_RISE = 20 ps (design review R34's reference driver replaces it in all
+          three benches);
+     fb   the divider's converter (c2c) driven by a sine of ILFD_AMP a side at 16 fref (the ILFD's tank), its
+          clk loaded as the divider loads it, and the divider's output stage, its retiming flop R
+          (tspc_div16_rtf), on that clk; R's data is the ring's x3 from an ideal divide-by-16 of the same
+          phase, falling in the clk high half before the edge R times; fb carries the divider's fb wire (its
+          Cw_fb) and the PFD's input.
+   A clock run (the converter alone, CLOCK_NS) places the converter's clk edge against the ILFD's phase, so R's
+   data is placed a quarter period from either clk edge; a delay run (the PFD held in reset, DELAY_CYCLES
+   reference cycles, no fb advance) gives fb's delay behind ref, which the open and closed loops take as their
+   zero, and both edges' 10-90 % rise at the PFD's pins.
+3. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
+   Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO: the excess phase a(t) (seconds
+   of fb advance) integrates (f - 32 fref)/(32 fref) with
    f - 32 fref = g(vprop) - g(vp_lock) + Kvi (vint - v_k),  g(v) = Kvp0 (v - vp0) + c2/2 (v - vp0)^2,
-   vp0 = vdd/2, so the loop locks at vint = v_k; ref and fb are the same smooth square wave (tanh of a sine), fb
-   shifted by a(t): an ideal divide-by-32 taken from the phase. First an open-loop run (a held at 0,
-   OPEN_CYCLES cycles) gives cp_int's charge a cycle q0 and vprop's mean; the closed-loop run then starts
-   near lock: a = q0 / 80 uA (the static phase to start from, held within +-100 ps), vprop at the open
-   loop's mean plus the proportional pump's answer to that phase, vint = v_k, and the VCO law locked at
-   that vprop; the PFD is held in reset for 0.5 ns; it runs CYCLES reference cycles. The curvature c2 is
-   held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over +-0.08 V only).
-3. Figures, over the last LAST cycles of each run:
-     static_phase_ps  worst of the three points of |mean(t_ref - t_fb)| at the rising crossings of
-                      vdd/2 (fb early is positive in the per-point lines), no trim applied
-     spur_dbc         worst of the three points of the 200 MHz sideband at the VCO by narrowband FM
-                      from the settled ripple: the 200 MHz Fourier component F1 of
-                      df(t) = Kvi vint(t) + (Kvp0 + c2 (vprop - vp0)) vprop(t), both paths summed with
-                      their phase; beta = |F1| / fref; spur = 20 log10(beta / 2). The 400 and 600 MHz
-                      sidebands (harmonics) are printed too.
-     kp_per_s         Ip Rp Kvp / N at the code used (Kvp at vdd/2 on the vdd/2 point); the code is clamped
-                      to 0..15, so Kp falls short of 2.27e7 when Kvp is below ~81 MHz/V
-     A loop that lost lock reads as a large static phase (nearest fb edge), a failed row, not a crash.
+   vp0 = vdd/2, so the loop locks at vint = v_k; the ILFD's phase driving the converter and R's data are both
+   advanced by a(t). First an open-loop run (a held at fb's delay: fb at zero offset, OPEN_CYCLES cycles) gives
+   cp_int's charge a cycle q0 and vprop's mean; the closed-loop run then starts near lock: fb q0 / 80 uA early
+   (held within +-100 ps), vprop at the open loop's mean plus the proportional pump's answer to that phase,
+   vint = v_k, and the VCO law locked at that vprop; the PFD is held in reset for 0.5 ns; it runs CYCLES
+   reference cycles. The curvature c2 is held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over
+   +-0.08 V only).
+4. Figures, over the last LAST cycles of each run:
+     static_phase_ps         worst of the three points of the magnitude of the settled offset, no trim applied:
+                             the signed mean of t_fb - t_ref at the rising crossings of vdd/2 at the PFD's pins,
+                             each reference edge against its nearest fb edge (benches/offset.py, as the lock and
+                             loop benches print their settled_offset_ps)
+     static_phase_signed_ps  the worst point's settled offset, signed (+ = fb late); static_phase_ps_lo, _mid,
+                             _hi each point's, signed
+     spur_dbc                worst of the three points of the 200 MHz sideband at the VCO by narrowband FM
+                             from the settled ripple: the 200 MHz Fourier component F1 of
+                             df(t) = Kvi vint(t) + (Kvp0 + c2 (vprop - vp0)) vprop(t), both paths summed with
+                             their phase; beta = |F1| / fref; spur = 20 log10(beta / 2). The 400 and 600 MHz
+                             sidebands (harmonics) are printed too.
+     kp_per_s                Ip Rp Kvp / N at the code used (Kvp at vdd/2 on the vdd/2 point); the code is
+                             clamped to 0..15, so Kp falls short of 2.27e7 when Kvp is below ~81 MHz/V
+     fb_delay_ps             fb's delay behind ref with no fb advance (the delay run)
+     A loop that lost lock (a reference edge with no fb edge within half a period) fails the run.
      per point: vcm_shift_mv (mean vcm minus vdd/2), vprop_v (settled mean), vprop_vcm_mv, kvi_mhz_v,
                 kvp_mhz_v (at the settled vprop), drift_ps (phase change over the last LAST cycles)
    and ip_code, band, wall_s. It exits non-zero when any simulation fails or a figure is missing.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml pump --corner tt`), which sets SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD.
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD. PUMP_BAND and PUMP_POINTS (development only) skip the band search
+and set the vint points.
 """
 
 import argparse
@@ -105,6 +100,8 @@ CYCLES = 24                        # reference cycles of each closed-loop run
 OPEN_CYCLES = 7                    # reference cycles of each open-loop run
 LAST = 8                           # cycles measured at the end
 DELAY_CYCLES = 3                   # reference cycles of the fb delay run
+RESET_CYCLES = 1.1                 # the PFD held in reset to here (reference periods): the first fb edge, from the
+                                   # converter's and R's start, may come a clk period late (seen at ss_hot)
 CLOCK_NS = 2e-9                    # the clock run: the converter's clk edges over 2 ns after its first
 EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz (R's data)
 REF_RISE = 20e-12                  # the reference's stated source: ideal, zero impedance, 0-100 % linear edges of
@@ -114,7 +111,7 @@ ILFD_CM = 0.75                     # bench's probe at tt: 0.307 V a side, common
                                    # AC-coupled and saturates from 0.15 V a side, so neither is critical)
 CK_LOAD = "35f"                    # the divider's clock load besides R's own gates: the toggle flop's and S's and
 CKB_LOAD = "48f"                   # the wire, of the 48 fF a side that the converter sees (tspc_div16's header)
-MAX_STEP = 5e-12                   # the loop runs' largest time step: 62 a clk period
+MAX_STEP = float(os.environ.get('PUMP_MAX_STEP', '5e-12'))  # the loop runs' largest time step: 62 a clk period
 
 
 
@@ -335,8 +332,10 @@ def loop_deck(args, vk, kvi, kvp, c2, code, out, cycles, ck_lag, vp_lock=None, a
     tclk = 2 * TREF / N
     dat_phase = f"2*pi*({FREF:.6e}*(time + v(va)*1e-12) - {0.25 + (ck_lag - 0.75 * tclk) / TREF:.6f})"
     t_ref0 = 0.25 * TREF
+    t_rst = RESET_CYCLES * TREF
     rst = (f"Vrst rst 0 {{vdd}}" if hold_reset else
-           "* PFD held in reset for 0.5 ns while ref and fb are low\nVrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)")
+           f"* PFD held in reset through the first reference cycle (the converter's and R's first clk edges), released\n"
+           f"* while ref and fb are low\nVrst rst 0 pwl(0 {{vdd}} {t_rst:.4e} {{vdd}} {t_rst + 20e-12:.4e} 0)")
     return f"""* pump bench: loop at vint {vk:.4f} V, behavioural VCO (Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V), code {code}
 {header(args)}
 Vdd vdd 0 {{vdd}}

@@ -22,7 +22,7 @@
 * current, the mirrors, the replica and both amplifiers are off (the PMOS tails' gate line vbp is pulled
 * to vdd); the sources' gate vgp is left to the idle amplifier, since with the sinks off the sources have
 * no path (a pull-up on vgp drove 25 uA back through amplifier A's PMOS pair); po is cut from vint and vint is tied to its tap as in hold: no static current beyond leakage.
-* Loads on the PFD: up and upb each drive PMOS w=4u l=0.13u; dn and dnb each NMOS w=2u l=0.13u.
+* Loads on the PFD: up and upb each drive PMOS w=4u l=0.13u; dn and dnb each NMOS w=8u l=0.13u.
 * Wire loads (R19, estimates until drawn): vint's route to the VCO's and the ILFD's varactors.
 
 .subckt cp_int up upb dn dnb hold tsel1 tsel0 vmid vlo vhi ib vint en vdd vss
@@ -45,13 +45,13 @@ XMP1 sp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=4 $ main source, 4 x 20 uA 
 * steering switches: minimum length for 80 ps pulses; they cascode the source at the far end of vint
 XMS1 sp upb po vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 $ up: source to the output
 XMS2 sp up dum vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=4 $ up off: source to dummy
-XMS3 po dn sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 $ dn: output to sink
-XMS4 dum dnb sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 $ dn off: dummy to sink
+XMS3 po dn sn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 $ dn: output to sink; 2u: the dn pulse's charge meets the up pulse's at the PFD's edges (R46)
+XMS4 dum dnb sn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 $ dn off: dummy to sink, as XMS3
 
 *** replica: 20 uA, one unit of each main device, switches held on
 XMP2 rp vgp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 m=1 $ replica source, 1/4 of main
 XMS5 rp vss vrep vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ replica of the on up switch
-XMS6 vrep vdd rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ replica of the on dn switch
+XMS6 vrep vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ replica of the on dn switch (one unit of XMS3)
 XMN2 rn ig vss vss sg13_lv_nmos w=16u l=2u ng=1 m=1 $ replica sink, 1/4 of main
 * servo compensation: vrep is a high-impedance node (two current sources) and so a second low pole;
 * a Miller cap across the replica PMOS (gate vgp, drain side vrep) splits the two poles, and Rz

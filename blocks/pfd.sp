@@ -26,14 +26,18 @@
 * loops tried (100-132 ps at tt) left the widths 9-39 % steeper near lock.
 * Measured (Q(D) with the real bias and pumps, tt / ss_hot / ff_cold): net width slope over +-25 ps
 * against 100..300 ps 0.988 / 0.971 / 1.011 (up-dn), 1.016 / 1.007 / 1.025 (upb-dnb).
-* Inputs: ref and fb each see the 10u set device and a 1.5u precharge gate (was 5u + 1.5u).
+* Inputs (design review R46): ref and fb each see one small inverter (n 1u, p 1.8u, about 4 fF) of a matched
+* two-inverter buffer, so both are taken at the same trip point near vdd/2 behind the same load; the set device
+* and precharge gate hang on the buffer, not on the divider's output stage. Timing budget: ref or fb to its
+* set stack ~65 ps at tt (two inverters), the same on both sides; the static phase is set by the edges'
+* shapes at the pins and by the pumps, not by this delay.
 * Drivers (design review R13): each output drives the real pump gates, up/upb 36u of PMOS switch
 * (cp_prop 32u + cp_int 4u), dn/dnb 18u of NMOS plus an 18u dummy NMOS gate, about 100 fF with the
 * wire; up and dn also carry the reset stacks' gates (4 x 8u), matched on upb and dnb by a 24u dummy
 * gate each (the stack tops' gates see less than a full gate: their sources ride on the stack nodes).
 * rst (active high) holds x low, hence up and dn low, while high; on release a side sets only on its
 * next rising edge, since x can only recharge while its input is low.
-* 48 devices (four of them dummy loads) and four wire capacitors.
+* 56 devices (four of them dummy loads) and four wire capacitors.
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
 * ---------------- input buffers: the two input paths matched ----------------
@@ -99,10 +103,10 @@ XMPD7 dnb ad vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 m=1       $ as XMPU7
 XMND7 dnb ad vss vss sg13_lv_nmos w=12u l=0.13u ng=3 m=1       $ as XMNU7
 
 * ---------------- loads ----------------
-* dn and dnb drive NMOS switches of 18u (cp_prop 16u + cp_int 2u), up and upb PMOS of 36u (32u + 4u):
-* a dummy NMOS gate of 18u on each of dn, dnb makes the four loads alike (R13)
-XMLD vss dn vss vss sg13_lv_nmos w=18u l=0.13u ng=4 m=1        $ dummy gate load on dn (a MOS capacitor)
-XMLDB vss dnb vss vss sg13_lv_nmos w=18u l=0.13u ng=4 m=1      $ dummy gate load on dnb
+* dn and dnb drive NMOS switches of 24u (cp_prop 16u + cp_int 8u), up and upb PMOS of 36u (32u + 4u):
+* a dummy NMOS gate of 12u on each of dn, dnb makes the four loads alike (R13)
+XMLD vss dn vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1        $ dummy gate load on dn (a MOS capacitor): 24u + 12u = 36u, as up's
+XMLDB vss dnb vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1      $ dummy gate load on dnb
 XMLU2 vss upb vss vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1      $ dummy for the 4 x 8u reset stack gates on up: upb edges as up's
 XMLD2 vss dnb vss vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1      $ dummy for the 4 x 8u reset stack gates on dn: dnb edges as dn's
 * estimated wire loads (R19): plain capacitors until drawn

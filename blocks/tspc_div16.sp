@@ -164,7 +164,7 @@ XMb2 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1      $ precharge of y (~9 f
 XMb3 y xa nc vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1       $ y down ~47 ps after the edge at ss_hot: fb's rise is y's fall then x's rise
 XMb4 nc ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1     $ clocked foot, as XMb3
 * stage 3, n-latch on fb: x's rise (fb's timed edge) from the PMOS, its fall untimed
-XMc1 x y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1       $ fb's rise: the PFD's 10 fF and 8 fF of wire, ~58 ps after y's fall at ss_hot
+XMc1 x y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1       $ fb's rise: the PFD's input buffer (~4 fF) and 8 fF of wire
 XMc3 x y nd vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1      $ 1.5 um: fb falls to ~0.3 V in ck's first high half at ss_hot and the rest in the next;
 XMc2 nd ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1   $ wider dips a held-high fb deeper at each clk edge (foot on before y falls): 0.12 V at 1.5 um, 0.24 V at 2 um (a trial), at ss_hot
 XMr1 y rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ reset only: y low (stage 3's pull-down off)

@@ -160,7 +160,8 @@ def transistor_step(args, folder, band, vint, table):
     decks = {name: step_deck(args, folder, band, vint, table, tl, switch, tl["t_end"], name)
              for name, switch in (("loop_off", 0), ("loop_on", 1))}
     started = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # LOOP_SERIAL=1 (development only): one deck after the other, for a machine whose cores are counted
+    with ThreadPoolExecutor(max_workers=1 if os.environ.get("LOOP_SERIAL") else 2) as pool:
         jobs = {name: pool.submit(run_ngspice, text, name, folder) for name, text in decks.items()}
         texts = {name: job.result() for name, job in jobs.items()}
     log(f"  the two step decks side by side: {time.time() - started:.0f} s")

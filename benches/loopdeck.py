@@ -339,7 +339,8 @@ Ikick xtop.tp xtop.tn {KICK_SETTLED if getattr(args, "settled", None) else KICK_
 
 
 RELEASE_AFTER = 30e-12               # the PFD's and the divider's release after the closing reference edge
-RISE = 20e-12                        # the reference's and the releases' edges
+RISE = 20e-12                        # the reference's and the releases' edges: ref's stated source, ideal, zero
+                                     # impedance, 0-100 % linear (the pump bench drives its PFD the same way)
 TCLK = 2 / FTARGET                   # the divider's clock period in lock (the ILFD's), 312.5 ps
 PROBE_AFTER = 0.7e-9                 # the probe runs this far past the closing edge
 

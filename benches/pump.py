@@ -81,6 +81,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import SimFailed, ic_card, inner_nodes, mean_over, measured, run_ngspice  # noqa: E402  (the shared runner)
 from netlist import BenchError, read_columns, read_subckts  # noqa: E402
 from offset import NoLock, offsets, settled_offset  # noqa: E402  (the loop's settled offset, one definition)
+from loopdeck import RISE  # noqa: E402  (the reference's source, as the lock and loop decks drive it)
 
 FREF = 200e6
 TREF = 1 / FREF
@@ -104,8 +105,8 @@ RESET_CYCLES = 1.1                 # the PFD held in reset to here (reference pe
                                    # converter's and R's start, may come a clk period late (seen at ss_hot)
 CLOCK_NS = 2e-9                    # the clock run: the converter's clk edges over 2 ns after its first
 EDGE_S = 110.0                     # tanh gain on the sine: 10-90 % edges of about 15 ps at 200 MHz (R's data)
-REF_RISE = 20e-12                  # the reference's stated source: ideal, zero impedance, 0-100 % linear edges of
-                                   # 20 ps, as the lock and loop decks drive it
+REF_RISE = RISE                    # the reference's stated source: ideal, zero impedance, 0-100 % linear edges of
+                                   # 20 ps, the lock and loop decks' (loopdeck.RISE)
 ILFD_AMP = 0.30                    # V a side: the divider's converter driven as by the ILFD's tank in lock (the lock
 ILFD_CM = 0.75                     # bench's probe at tt: 0.307 V a side, common mode 0.766 V; the converter is
                                    # AC-coupled and saturates from 0.15 V a side, so neither is critical)

@@ -671,3 +671,33 @@ the bench.
 - **Two fills on the top metals.** Seen: 88 TM1Fil.b items (3 um between TopMetal1 fill shapes) with ORFS's and
   the kit's fill both on TopMetal1 and TopMetal2 (build/sim-flow-1). Fix: flow/fill.json leaves the top metals to
   the kit's script: 0 DRC items (build/sim-flow-2).
+
+## The loop's static phase (issue 25, part 3; design review R46; benches/pump.py, blocks/pfd.sp, blocks/cp_int.sp)
+- **The pump bench's static phase was three times too small.** Seen: 10.8 / 9.2 / 13.1 ps (CI's run of eaaff5a)
+  where the whole loop held fb 28.8 / 34.7 / 28.1 ps early at cycle 40, and 46.7 ps at slow-cold. Cause: the bench
+  drove ref and fb with identical 15 ps tanh edges, while in the loop fb comes from the retiming flop's n-latch
+  output stage (one 4 um PMOS) into the PFD's 10 um set device and precharge gate and 8 fF of wire: a 56 ps 10-90
+  % rise at tt against ref's 16 ps; the set stack takes the slow edge well after its vdd/2 crossing, so the loop
+  holds fb early. Fix: the bench drives fb through the divider's converter and R at their real loads and ref from
+  the lock and loop decks' source: -34.8 ps at tt at the lock vint (build/sim-sp-pump1-tt).
+- **fb's slow edge at the PFD's set device.** Seen: that -34.8 ps. Fix: a matched two-inverter buffer on each
+  input (about 4 fF on the pin, the set device and precharge gate on the buffer): fb's rise 39 ps, -24.7 ps at tt,
+  -16.2 ps at ss_hot, -14.3 ps at slow-cold (build/sim-sp-pump2-*, one point at each lock vint). The rest of the
+  input path's share: ref's 16 ps edge against fb's 39 ps reaches the set stacks 11 ps apart (the buffered nodes
+  of a development rerun of build/sim-sp-pump2-tt's loop deck).
+- **cp_int's net up charge at the PFD's own edges.** Seen: with ideal 20 ps inputs at zero offset cp_int took
+  +11.5 ps of Ii a cycle at vint 0.74 V (its currents matched to 0.1 % in DC), +1.6 ps with ideal 25 ps
+  complementary switch drive, 4.4 and 7.7 ps with 50 and 70 ps edges. Cause, as far as it was measured: a
+  dynamic charge of the steering switches that grows with the PFD's edge times (about 40 ps 10-90 %) and falls as
+  the NMOS pair widens (the PFD's recorded edges into cp_int alone: +11.5 / -0.4 / -10.3 ps at 0.5 / 1 / 2 um, with
+  the PMOS pair doubled +16.8 ps); the likely mechanism, not isolated, is the NMOS pair's source node near vint, so
+  that 0.5 um conducts fully only near the top of dn's swing. Fix: the NMOS steering switches (and the replica's) 2 um, the PFD's
+  dn dummies 12 um so dn and dnb still carry 36 um; the zero offset of the PFD and pumps from ideal inputs at vint
+  0.6 V: -6.4 / -4.5 / -2.9 ps at 1 / 1.5 / 2 um, -5.9 ps at 0.9 V with 2 um (development decks, ideal biases).
+- **Tried: R's output stage made stronger.** Stage 2's pair and precharge 3 um, the fb PMOS 6 um: fb's rise 39 ->
+  31.6 ps at tt, the offset -24.7 -> -21.0 ps (build/sim-sp-pump3-tt). Not kept: the wider stage-2 gate loads R's
+  xa, whose setup room at ss_hot near 4 GHz is 43 ps, and adds clk load; it was not run through the div bench.
+- **The pump bench's first fb edge a clk period late.** Seen at ss_hot: the first reference cycle's fb 332 ps late
+  (the converter's and R's start), the kick left the 24-cycle run still moving 4.4 ps over its last 8 cycles
+  (build/sim-sp-pump4-ss_hot). Fix: the PFD held in reset through the first reference cycle; drift 0.5 ps
+  (build/sim-sp-pump5-ss_hot).

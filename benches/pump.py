@@ -18,7 +18,12 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14, R46).
    spice.inner_nodes without the bank's bottom plates and their bias, which follow each run's band), each one's
    mean over the whole VCO periods of its last SETTLE_AVG = 4 ns, to every gain run (.ic). A gain run starts its
    tank from a 4 mA kick of 40 ps and reads f over the 16 cycles from its 8th rising crossing (about 1.3 to 3.8
-   ns), VCO_STOP = 5 ns.
+   ns), VCO_STOP = 5 ns. One settle run serves every run of the bench (the bands' and vint points' slow nodes differ
+   by a few mV, the bank's off level). The centre tap must be handed on. A gain run still reads a few MHz above the
+   settle run's own end (the tank's growth from the kick displaces the AC-coupled gates again) and drifts down
+   alike at every point, so Kvi and Kvp (differences) keep little of it; absolute frequencies (the band search) lie
+   within about 5 to 10 MHz of the settled chain's. The 16 cycles cap no figure: over crossings 8 to 40 and 20 to 52
+   Kvi and Kvp read within 0.5 % (development runs at tt).
 2. The PFD's inputs, as in the chip (design review R46):
      ref  the reference's stated source, as the lock and loop decks drive it: an ideal source of zero impedance
           with 0-100 % linear edges of REF_RISE = 20 ps (design review R34's reference driver replaces it in all
@@ -40,7 +45,8 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14, R46).
    advanced by a(t). First an open-loop run (a held at fb's delay: fb at zero offset, OPEN_CYCLES cycles) gives
    cp_int's charge a cycle q0 and vprop's mean; the closed-loop run then starts near lock: fb q0 / 80 uA early
    (held within +-100 ps), vprop at the open loop's mean plus the proportional pump's answer to that phase,
-   vint = v_k, and the VCO law locked at that vprop; the PFD is held in reset for 0.5 ns; it runs CYCLES
+   vint = v_k, and the VCO law locked at that vprop; the PFD is held in reset through the first reference
+   cycle (RESET_CYCLES; fb's first edge may come a clk period late from the converter's start); it runs CYCLES
    reference cycles. The curvature c2 is held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over
    +-0.08 V only).
 4. Figures, over the last LAST cycles of each run:
@@ -93,8 +99,8 @@ SETTLE_BAND = 7                    # the settle run's band (mid-range; the band 
 SETTLE_STOP = 40e-9                # the settle run: 40 ns from the DC operating point (as the ilfd bench's)
 SETTLE_AVG = 4e-9                  # its slow nodes' means over the whole VCO periods of its last 4 ns
 SLOW_TOP = ("ct", "ib_vco", "ib_buf")   # the deck's nets among the slow nodes: centre tap, the two mirror gates
-VCO_STOP = 5e-9                    # a gain run from the settled start (was 9 ns from a tank at vdd)
-RISE_A, RISE_B = 8, 24             # f over 16 cycles from the 8th rising crossing, ~1.3 to ~3.8 ns (was 20 to 52)
+VCO_STOP = 5e-9                    # a gain run from the settled start
+RISE_A, RISE_B = 8, 24             # f over 16 cycles from the 8th rising crossing, ~1.3 to ~3.8 ns
 DV_INT = 0.05                      # V: half-step of vint for Kvi
 DV_PROP = 0.08                     # V: step of vprop about vdd/2 for Kvp and its curvature
 CYCLES = 24                        # reference cycles of each closed-loop run
@@ -112,7 +118,8 @@ ILFD_CM = 0.75                     # bench's probe at tt: 0.307 V a side, common
                                    # AC-coupled and saturates from 0.15 V a side, so neither is critical)
 CK_LOAD = "35f"                    # the divider's clock load besides R's own gates: the toggle flop's and S's and
 CKB_LOAD = "48f"                   # the wire, of the 48 fF a side that the converter sees (tspc_div16's header)
-MAX_STEP = float(os.environ.get('PUMP_MAX_STEP', '5e-12'))  # the loop runs' largest time step: 62 a clk period
+MAX_STEP = 5e-12                   # the loop runs' largest time step: 62 a clk period (10 ps moved the static phase
+                                   # 0.1 ps at tt and saved no time)
 
 
 

@@ -742,3 +742,12 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   (the converter's and R's start), the kick left the 24-cycle run still moving 4.4 ps over its last 8 cycles
   (build/sim-sp-pump4-ss_hot). Fix: the PFD held in reset through the first reference cycle; drift 0.5 ps
   (build/sim-sp-pump5-ss_hot).
+- **Recorded edges overstated the switch fix.** Seen: cp_int alone, driven by the PFD's recorded up/upb/dn/dnb
+  waveforms, read -0.4 ps at vint 0.74 V with 1 um NMOS switches; in place (PFD and pumps together) the zero
+  offset moved only about 4 ps (the pump bench's open-loop charge +1.87 -> +1.52 fC a cycle). Cause: the wider
+  switches load dn and dnb differently from the dummy gates they replace (their drains and sources move), so the
+  edges they are driven by change with them. Fix: the sizes chosen from decks of the PFD and pumps together (2 um).
+- **What is left at slow-cold.** The lock bench at ss, 1.14 V, -40 C holds fb 32.6 ps early over its last 8
+  cycles, still closing at 0.2 ps a cycle (build/sim-sp-lock-sc; 46.7 ps before): within the row's 40 ps but not
+  well within. fb's rise there is 46 ps against ref's 16 ps, so the input path's share is the largest; a stronger
+  R output stage (above) or a reference driver with edges like fb's (design review R34) would take most of it.

@@ -749,5 +749,6 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   edges they are driven by change with them. Fix: the sizes chosen from decks of the PFD and pumps together (2 um).
 - **What is left at slow-cold.** The lock bench at ss, 1.14 V, -40 C holds fb 32.6 ps early over its last 8
   cycles, still closing at 0.2 ps a cycle (build/sim-sp-lock-sc; 46.7 ps before): within the row's 40 ps but not
-  well within. fb's rise there is 46 ps against ref's 16 ps, so the input path's share is the largest; a stronger
-  R output stage (above) or a reference driver with edges like fb's (design review R34) would take most of it.
+  well within. fb's rise there is 46 ps against ref's 16 ps; at tt that difference (40 against 16 ps) accounts for
+  about 8 of the loop's 17 ps (decks of the PFD and pumps with ideal inputs of both edges); a stronger R output
+  stage (above) or a reference driver whose edges match fb's (design review R34) would take that share.

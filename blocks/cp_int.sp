@@ -1,4 +1,4 @@
-* cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 10 pF (IHP SG13G2, 1.2 V)
+* cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 30 pF (IHP SG13G2, 1.2 V)
 * Ports: up, upb, dn, dnb (in, the PFD's pulses and complements); hold (in, high: the pump cut from vint and
 * vint tied to a tap); tsel1, tsel0 (in, the tap: 00 vmid, 01 vlo, 10 and 11 vhi); vmid, vlo, vhi (in, the bias
 * cell's taps); ib (in, 20 uA from the bias cell's V/R leg); vint (out, Ci's node: the VCO's and the ILFD's
@@ -22,8 +22,8 @@
 * The PFD should be held in reset (up = dn = 0) while hold is high: a lone up or dn held for long
 * drives the dummy to a rail, which amplifier B then takes some 30 ns to recover.
 * ib takes 20 uA from the bias cell's V/R leg (vcm across an rppd matched to Rp).
-* 55 MOS devices, Ci, three small MIM caps, one rppd and a wire capacitor; 0.19 mW at tt (ib
-* included; pump_tr).
+* 55 MOS devices, Ci (three MIM units), three small MIM caps, one rppd and a wire capacitor; 0.19 mW at
+* tt (ib included; pump_tr).
 * The servo settles a 20 mV step of vint in 50 to 100 ns, well damped, at every corner.
 * en = 0 (design review R18): the ib input is opened and the NMOS gate line grounded, so the bias's
 * current, the mirrors, the replica and both amplifiers are off (the PMOS tails' gate line vbp is pulled
@@ -93,8 +93,15 @@ XMB10 bt2 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 $ 10 uA tail
 * the dummy moves 80 uA x 100 ps / 0.5 pF = 16 mV in a lone up or dn pulse
 XCB dum vss cap_cmim w=18.26u l=18.26u $ 0.5 pF on the dummy
 
-*** integrating capacitor
-XCI vint vss cap_cmim w=81.65u l=81.65u $ Ci = 10 pF (1.5 fF/um^2)
+*** integrating capacitor: Ci = 30 pF, three 10 pF units (1.5 fF/um^2). The VCO's Kvi falls about 2.7 : 1 over
+* the lock vints a band search can leave (150 to 415 MHz/V, 0.45 to 0.75 V), and the trim holds Kp only; with
+* 30 pF the integral path's zero Ki/(2 pi Kp) lies at 90 to 290 kHz, 17 to 54 times below the 5 MHz crossover,
+* so Kvi moves the bandwidth little: 4.68 to 5.87 MHz over every band the search can take at the three corners
+* (design review R41; doc/failures.md). Ci, not Ii, so that the pump's current, matching and switches (the
+* PFD's load) stay as they are; 40 pF would add 0.08 MHz of room for a third more area
+XCI1 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 1, 10 pF
+XCI2 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 2, 10 pF
+XCI3 vint vss cap_cmim w=81.65u l=81.65u $ Ci unit 3, 10 pF
 *** estimated wire loads (R19): plain capacitors until drawn
 CWI vint vss 30f $ wire: vint from the pump to the VCO's and the ILFD's varactors, ~300 um
 
@@ -113,8 +120,10 @@ XIH6 h hb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 XIT1 t1b tsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ tsel1 inverter
 XIT2 t1b tsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $
 
-*** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, 10 pF goes from
-* 0.9 V to within 5 mV of vmid in 33 ns (60 ns at ss_hot); off, all leak under 1.2 nA into vint
+*** tie: vint -> tg (hold) -> tn -> tap, under about 1.5 kohm in all: from ideal taps, Ci goes from 0.9 V
+* to within 5 mV of vmid in 98 ns (180 ns at ss_hot), from the bias cell's taps (2.1 kohm more) in 420 ns
+* (590 ns); the search's first measurement after a restart starts 100 ns in and only sorts bands 300 MHz or
+* more apart, its last at 1.3 us; off, all leak under 1.2 nA into vint
 XMT1 vint h tn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 $ hold transmission gate, NMOS
 XMT2 vint hb tn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 $ hold transmission gate, PMOS
 * vlo (0.3 V) passes through NMOS alone: on for tsel = 01 only

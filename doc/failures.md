@@ -713,6 +713,110 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   "The model bench's settled start"); the rest were changes that worked, whose standing figures are the README's
   and doc/review.md's (R31's row). Each docstring now says what its bench measures and how.
 
+## Bandwidth that does not hang on a tie (issue 25, part 1; design review R41; blocks/cp_int.sp, model/, benches/pump.py)
+
+- **bandwidth missed at tt, and the band a tie's search can also take never judged (model bench).** Seen: bw_mhz
+  6.447 MHz at tt against 6.25 (CI's clean-clone run of eaaff5a), from band 4, the nearer band to 6.56 GHz, locking
+  at vint 0.514 V where its Kvi is 414 MHz/V; at tt and 200 MHz bands 6 and 7 lie within one count of the search
+  (2 fref/W = 6.25 MHz at the VCO) of a tie at vdd/2, start phases 2 and 3 locked on band 6 at 0.484 V and the rest
+  on band 7 at 0.74 V, and at ss_hot and 195 MHz phase 3 on band 5 at 0.441 V; the bench judged the nearer band
+  alone (band 7: 5.698 MHz), and the lock cases split between the bands by start phase, so neither band's lock
+  time covered the ILFD cycle. Cause: the VCO's Kvi falls about 2.7 : 1 from vint 0.45 to 0.75 V, the trim holds
+  Kp only, and with Ci = 10 pF the integral path's zero Ki/(2 pi Kp) sat at 0.28 to 0.88 MHz, near enough to the
+  5 MHz crossover that Ki moved the bandwidth over 4.88 to 6.45 MHz across the bands and corners, more than the
+  row's room. Fix: Ci = 30 pF (three 10 pF units in cp_int): the zero at 90 to 290 kHz, and the worst over every
+  band within one count of the nearer 5.869 / 4.682 / 5.453 MHz at tt / ss_hot / ff_cold, peaking 0.535 / 0.451 /
+  0.535 dB, lock_us 6.3196 at each with 16 forced cases at tt and ss_hot (build/sim-bwc30g-model-tt, -ss_hot,
+  build/sim-bwc30f-model-ff_cold); the model bench judges each tied band at its own lock
+  vint, Kvi, Kvp and trim (model/lib/measure.py choose_bands, model/fit.py loop_report), and the harness runs each
+  band of a tie through the eight start phases with the band forced (model/lib/cosimharness.py forced_cases, the
+  force in model/cosim/mystrobe_cosim.sv). The choice, from the fit records of CI's run before any run (the
+  loop's equations of model/lib/loopfit.py on each band's lock vint and gains): Ki scaled by 1/2, 1/3 or 1/4
+  leaves 0.23, 0.38 or 0.46 MHz of room at the top of the row (tt, band 4) and 0.85 to 0.93 MHz at the bottom
+  (ss_hot, band 6), the rest of the spread being Kp's (2.11 to 2.55e7 1/s after trim); by Ci rather than Ii, so
+  that the pump's current, its up/down matching and its steering switches (the PFD's load) stay as they are, and
+  the static phase (a charge balance) with them. 40 pF (build/sim-bwc40-model-tt, -ss_hot, a scratch copy of the
+  tree: 5.790 / 4.645 MHz, lock_us 6.3196 at both) gave 0.08 MHz more room for a third more MIM and a slower
+  relock after a stopped reference (26.4 against 5.4 ps of phase error at the relock, tt). What the larger Ci
+  costs: 13,300 um^2 more MIM; the hold tie settles three times slower (from 0.9 V to within 5 mV of vmid in 98 /
+  180 ns at tt / ss_hot from ideal taps, 420 / 590 ns from the bias cell's taps, build/ana/tie development decks
+  outside the tree), so an end band's reach check at vlo or vhi (100 ns settle, then a 320 ns window) reads about
+  one count fast at ss_hot, toward BAND_ERR, 500 MHz and more outside the specified range.
+- **The pump bench took Ci as 10 pF and Ii as 80 uA (benches/pump.py).** Seen: with Ci = 30 pF its static phase read
+  4.015 ps at tt (build/sim-bwc30-pump-tt) where CI's run of eaaff5a read 10.796 with 10 pF, and the open loop's
+  charge a cycle a third of CI's. Cause: the open loop's charge was Ci x vint's rise with Ci written as 10 pF, so
+  the closed loop started from a third of the static phase, and its 24 cycles, three times slower with 30 pF, did
+  not reach the balance. Fix: cpi_probe measures Ci (an AC probe) and Ii (up and dn currents) of cp_int as the loop
+  decks wire it: 30.163 pF, 84.18 uA; static_phase 10.384 ps, spur -64.10 dBc at tt (build/sim-bwc30-pump2-tt).
+- **The band force at the search's decision edge came one cycle early (harness).** Seen: a forced case whose search
+  ended on the forced band closed at another ILFD phase than the unforced case of its start phase on that band
+  (0.424 against 0.249 cycle at tt, 200 MHz, start phase 3, on CI's fit of eaaff5a). Cause: the wrapper gave the
+  model the forced row on the edge at which the logic enters CLOSE, one reference cycle before the logic itself
+  applies the chosen row (a 5 ns band change of 70 MHz is 0.175 ILFD cycle). Fix: the force is registered, from
+  the next reference edge; the two cases then close at 0.249 alike. Seen on the way: whether start phase 2 ends
+  on band 6 or 7 at tt changes between runs of the same fit (a tie 0.24 MHz from even at vdd/2), which is why each
+  band of a tie is run forced rather than judged from the split.
+- **The forced cases' early phase check crashed (harness).** Seen: "the co-simulation failed: TypeError: 'NoneType'
+  object is not iterable" after lock_200MHz_b6_ph1 at tt and the like at ss_hot (build/sim-bwc30f-model-tt,
+  -ss_hot). Cause: the check of start phases 0 and 1 named its partner case with a force and no tie, and the case
+  list copied the tie whenever a force was given. Fix: the tie is copied when given (model/lib/cosimharness.py
+  lock_case); tests/test_model_ties.py runs that check on a forced pair.
+
+## The release's aperture (issue 25, part 2; design review R42; benches/div_release.py, blocks/tspc_div16.sp)
+
+- **A release in the synchroniser's aperture puts fb two clk periods late at ss_hot (open).** Seen: the sweep of 41
+  releases 0.5 ps apart about the divider's own aperture, rstb from the logic's output stage (a 101 to 109 ps
+  20-80 % rise at ss_hot, 74 ps at tt), has one failing step at ss_hot: rstb 7.7 ps before E, first fb after the
+  18th clk edge from E (build/sim-rel4-ss_hot); tt passed all 41 (build/sim-rel3-tt). Cause: S, a dynamic TSPC flop,
+  does not regenerate. With rstb's slow edge its stage-1 node is still falling as E evaluates, so its output x is
+  left part-way (at ss_hot it fell only to 0.16 V by E + T/2 and drifted back to 0.35 V in ck's low half, for
+  releases from 20 ps before E on; at tt x at E + T/2 ran from 0.28 to 0.92 V over 15 ps of offsets). rst_s then
+  holds the toggle flop part-way at E2, and its output rose late and slowly (0.37 to 0.97 V at E + 1.5 T over 1.2 ps
+  of offsets): R42's half-released toggle flop. The bench as it stands: one failing step at ss_hot, -7.35 ps
+  (build/sim-relA-ss_hot). Not repaired: the three tries below did not hold at ss_hot, and the netlist is left as
+  it was.
+- **Try 1, a keeper on S's output.** A latch inverter and a keeper on S's x (its pull-down enabled by rstb, its
+  pull-up by ck low). At ss_hot x still fell only slowly (0.77 / 0.52 / 0.40 V at 55 / 105 / 155 ps after E: a
+  0.6 um keeper against x's ~10 fF with rstb_s's inverter on it), and the latch took x back up for releases up to
+  14 ps before E; an x that resolves late in ck's low half leaves the toggle flop's recovery before E2 (about 175 of
+  the 312.5 ps at ss_hot) no room, whichever way it resolves (development scans outside the tree).
+- **Try 2, a second stage with the preset moved one state.** S1 (S with that latch, its x carrying only the latch)
+  and S2 (S as it was) sampling S1's latch one clk edge later; the pins read state 4 in reset (the toggle flop reset
+  high, so that its first toggle, at E3, moves the shadows; ring flop F1 reset low; a PMOS on the retiming flop's
+  stage 1 to hold it high in reset, as xt high puts it in hold), so fb still followed the 16th clk edge from E1.
+  ff_cold passed all 41 (build/sim-rel9-ff_cold), ss_hot failed one step at the aperture's centre, first fb after the
+  18th edge (build/sim-rel8-ss_hot). Cause: at 1.14 V, 105 C and the ss corner a CMOS latch near mid-rail has
+  almost no gain (both devices a few tens of mV above threshold): S1's latch output stood at 0.40 to 0.99 V at E + T
+  over 4 ps of offsets, so S2 sampled it part-way and the toggle flop was released part-way at E3 instead. A latch
+  2.5 to 7 times wider regenerated, but S1's stage 3 could then no longer pull x below its trip: no release up to
+  70 ps before E was counted.
+- **Try 3, a sense-amplifier flip-flop as S1 (not finished).** A StrongARM front end comparing rstb with its
+  complement on ck's rise (both outputs precharged, so the cross-coupled pair starts at full gate drive) and an SR
+  latch, ahead of S2 and the preset of try 2. Alone at ss_hot (an ideal 3.2 GHz clock, rstb a 120 ps ramp, a 3 fF
+  load; outside the tree) its front end took 120 to 150 ps to decide with a 4 um tail and 3 um inputs, nearly all of
+  ck's 156 ps high half, and the NAND latch behind it did not hold the set before the precharge came back (q 0.4 to
+  0.8 V 285 ps after the edge for releases 20 to 5 ps before it). With q set and cleared directly by the front end's
+  outputs through a 2 um PMOS and a 1 um NMOS and held by a weak keeper, q was clean 285 ps after the edge for
+  releases far from the aperture but graded over 4 ps of offsets about it (0.81 to 0.30 V for releases 8 to 12 ps
+  after the edge): near its aperture the front end still leaves sb part-way when the precharge returns. Left for
+  the next part: a front end that decides within about 60 ps at ss_hot, or one that evaluates for a whole clk
+  period (a pulsed precharge), then the sweep at every corner.
+- **The aperture's centre read from S's output sat 6 ps off the divider's choice.** Centred where S's x stood at
+  vdd/2 half a period after E (+8.1 ps at tt), the sweep's flip came at +1.9 ps (build/sim-rel3-tt): S's x is
+  graded and the toggle flop chooses at its own threshold. Read next from the toggle flop's xt (bound to one
+  circuit), then from the Johnson state at a fixed edge (ambiguous at ss_hot, whose pins move up to ~2.1 clk
+  periods after their edge). Fix: the pins' first move after E, one clk period later when E is lost, which the
+  divider's contract alone fixes.
+- **The output stage's delay moves with the release's offset.** A ramp placed from one measured delay missed its aim
+  by up to 1.7 ps 30 ps away (clk's kick-back through S's gates into rstb). Fix: each run places its ramp from the
+  delay of the run whose offset came nearest and runs again while it misses by more than 0.1 ps.
+- **Breakpoints are dear.** A 0.25 ps grid over 80 ps and a 2 ps grid over two periods made three quarters of a
+  run's time points (ngspice takes several short steps after each breakpoint; a step run took 17 to 20 s). Fix: the
+  0.25 ps grid over the aperture's 30 ps only (5 to 6 s a step). Halving both steps at ss_hot found the same
+  aperture (E counted up to -7.97 ps, lost from -7.73 ps) and the same failing step at -7.35 ps, and one more at
+  -7.85 ps, the centre itself, which the full step counted (build/sim-relA-ss_hot, build/sim-relA-half-ss_hot): the
+  failing band is under 1 ps wide and the time step moves its edge by less than one 0.5 ps step.
+
 ## The loop's static phase (issue 25, part 3; design review R46; benches/pump.py, blocks/pfd.sp, blocks/cp_int.sp)
 - **The pump bench's static phase was three times too small.** Seen: 10.8 / 9.2 / 13.1 ps (CI's run of eaaff5a)
   where the whole loop held fb 28.8 / 34.7 / 28.1 ps early at cycle 40, and 46.7 ps at slow-cold. Cause: the bench

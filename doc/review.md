@@ -34,7 +34,7 @@ those of CI's `signoff run` (the README's table names them).
 | R15 | ILFD injection replica in triode; inj_bias trim had no port | ilfd bench: injector bias, replica and feed headroom, sense offset, at every corner | Shown: replica headroom 0.312 V at tt, 0.418 V at ff_cold (>= 0.2 V) (ilfd bench, build/sim-ilfd-11, -12); ss_hot in the README. inj_bias trim not built, for the measured reason in blocks/ilfd.sp's header: every corner's margin is far above 40 MHz with the replica's bias alone, and a step up would take ss_hot's replica headroom below 0.2 V; the table's field is 0 |
 | R16 | Divider speed margin | div bench (benches/div.py) at every corner with wire loads: project rows div_margin (every corner) and div_margin_mismatch (30 samples at ss_hot), min 15 % | Shown. tspc_div16 is redesigned: a TSPC toggle flop at the clock rate, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops on the other half-rate edge, the same 16 phases and fb contract. With its converter driven at 0.2 V a side it divides, with every fb period and j word checked, up to 40 % (the chirp's top, a lower bound) / 33.3 % / 40 % above half the top of the corner's VCO range (3.531 / 3.416 / 3.645 GHz) at tt / ss_hot / ff_cold. Under mismatch at ss_hot the first converter fell short (6 of 30 samples below 15 %, least 6.55 %): its duty cycle collapsed as the offsets of gain stages biased one by the other added up, while the divider alone reached 4.42 GHz on the worst sample (doc/failures.md). With the converter's stage 3 AC-coupled and self-biased like stage 1, 30 samples at ss_hot give 23.7 to 35.15 % (nominal 33.34 %) and tt and ff_cold still 40 % (`signoff sim signoff/mystrobe.toml div --corner ss_hot --samples 30 -j 2`, build/sim-c2c-1; build/sim-c2c-2n, -3n; development runs on a copy of the tree); with R23's retiming flop, CI's run of a9aeb5f gives div_margin >= 40 / 21.36 / >= 40 % and div_margin_mismatch 19.28 to 23.39 % over the 30 samples at ss_hot, the converter driven at the least ILFD swing the bench measures on the drawn core. At 150 mV a side, the converter's design minimum, there is no room under mismatch (3 of 20 samples below 15 %, build/sim-c2c-8) |
 | R17 | vint taps vlo, vhi outside 0.3 ... vdd - 0.3 V | bias_dc at every corner | Shown: vlo = 5/18·vdd, vhi = 13/18·vdd: 0.337 / 0.320 / 0.353 V and 0.868 / 0.825 / 0.911 V, margins >= 15 mV at ss_hot (bias_dc, build/sim-pump-33-*) |
-| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). The transistor start-up from reset (benches/startup.py, by hand; development runs build/sim-r18-startup-tt, -ss_hot, -ff_cold, 11.6 / 10.1 / 10.0 minutes of one core; benches/plot_startup.py draws them): the whole top flattened from blocks/mystrobe_top.sp (the drawn ILFD core's extraction), every enable low and the logic's reset values (hold and the PFD's reset high, the divider held, tsel 00, the table's row 0: VCO code 0, ILFD code 2, ip code 4), the logic's outputs as ideal sources 30 ps after its reference edges. Figures at tt / ss_hot / ff_cold. Every enable low: 1.627 / 1.152 / 2.283 mA (at tt the divider 1.112, each converter 0.209, the ladders 0.096 mA: R25's). en_bias: the RF chain's three bias currents at 90 % after 47.2 / 63.0 / 33.2 ns (51.5 / 56.4 / 49.2 uA); vint, which sits at vdd while the bias cell is off (vmid's ladder open), falls to 0.602 / 0.574 / 0.632 V and stays within 2 mV from 200 / 241 / 161 ns, inside the logic's 300 ns wait, which is run in full; 2.215 / 1.706 / 2.911 mA. en_rf and en_div from that state (checked within 0.01 %), the logic's 200 ns before the search compressed to 50 ns since both swings had settled by 36 ns: the ILFD divides by two from 24.5 / 27.0 / 20.1 ns, the VCO's swing is at 90 % at 33.3 / 35.5 / 30.0 ns (0.824 / 0.775 / 0.870 V; 6.909 / 6.689 / 7.128 GHz, drifting about 5 MHz in 5 ns at the release; its kick decayed before its tail was on and it grew from the residue); 14.68 / 13.17 / 16.16 mA. The divider released: first fb edge 4.64 / 4.67 / 4.29 ns later, fb = f_vco / 32.003 / 32.003 / 32.002; 14.74 / 13.52 / 15.90 mA. en_cp, hold still high: the pumps' bias currents flow within 12 ps; 15.10 / 13.82 / 16.32 mA. Not shown: the band search and the close on transistors (the codes stay at row 0, en_cp comes 25 ns after the first fb edge instead of after the search; R35's wake at the close), the logic's own cells (ideal sources), the slow-cold crossing |
+| R18 | One enable for everything | logic bench (sequence_r18_r8); bias_dc and pump_dc with en low | Shown: en_bias, en_rf, en_div and en_cp are separate top-level ports, driven in order by the sequencer (edges 3, 63, 63, 453, close at 460: logic bench); bias off 15 / 92 / 3 nW, pumps off 57 / 375 / 9 nA (bias_dc, pump_dc). The transistor start-up from reset (benches/startup.py, by hand; development runs build/sim-r18-startup-tt, -ss_hot, -ff_cold, 11.6 / 10.1 / 10.0 minutes of one core; benches/plot_startup.py draws them): the whole top flattened from blocks/mystrobe_top.sp (the drawn ILFD core's extraction), every enable low and the logic's reset values (hold and the PFD's reset high, the divider held, tsel 00, the table's row 0: VCO code 0, ILFD code 2, ip code 4), the logic's outputs as ideal sources 30 ps after its reference edges. Figures at tt / ss_hot / ff_cold. Every enable low: 1.627 / 1.152 / 2.283 mA (at tt the divider 1.112, each converter 0.209, the ladders 0.096 mA: R25's). en_bias: the RF chain's three bias currents at 90 % after 47.2 / 63.0 / 33.2 ns (51.5 / 56.4 / 49.2 uA); vint, which sits at vdd while the bias cell is off (vmid's ladder open), falls to 0.602 / 0.574 / 0.632 V and stays within 2 mV from 200 / 241 / 161 ns, inside the logic's 300 ns wait, which is run in full (these runs had Ci = 10 pF, before design review R41's 30 pF; with 30 pF, build/sim-r18-startup-c30c-tt at tt: vint is still 20.6 mV above its settled 0.6023 V when the wait ends, and the rf run starts from there with vint held by .ic for its operating point; the rest of the tt figures unchanged: bias at 90 % after 47.2 ns, ILFD divides from 24.4 ns, VCO swing at 90 % at 33.3 ns, first fb 4.58 ns after release; the band search's first measurement only sorts bands 300 MHz or more apart, blocks/cp_int.sp); 2.215 / 1.706 / 2.911 mA. en_rf and en_div from that state (checked within 0.01 %), the logic's 200 ns before the search compressed to 50 ns since both swings had settled by 36 ns: the ILFD divides by two from 24.5 / 27.0 / 20.1 ns, the VCO's swing is at 90 % at 33.3 / 35.5 / 30.0 ns (0.824 / 0.775 / 0.870 V; 6.909 / 6.689 / 7.128 GHz, drifting about 5 MHz in 5 ns at the release; its kick decayed before its tail was on and it grew from the residue); 14.68 / 13.17 / 16.16 mA. The divider released: first fb edge 4.64 / 4.67 / 4.29 ns later, fb = f_vco / 32.003 / 32.003 / 32.002; 14.74 / 13.52 / 15.90 mA. en_cp, hold still high: the pumps' bias currents flow within 12 ps; 15.10 / 13.82 / 16.32 mA. Not shown: the band search and the close on transistors (the codes stay at row 0, en_cp comes 25 ns after the first fb edge instead of after the search; R35's wake at the close), the logic's own cells (ideal sources), the slow-cold crossing |
 | R19 | No wire loads | the blocks; the drawn ILFD core's extraction | Done as estimates in every block but the ILFD, each capacitor commented with the wire it stands for. The ILFD core is drawn (layout/ilfd.py) and every bench that uses it simulates its capacitance-only extraction (1457.9 fF of wiring, about 125 fF a side on the tank against the 12 fF estimate; signoff run signoff/ilfd.toml, pex); its estimates left blocks/ilfd.sp. The wires between the core and its neighbours that those estimates also stood for (injp/injn from the buffer, vint, ib) are estimated nowhere now: listed below |
 | R20 | Band table and ILFD drive not from the built blocks | ilfd bench; model/make_table.py | Shown: model/make_table.py writes model/table.csv and rtl/mystrobe_table.svh from the ilfd bench's tt run and the vco bench's tt run (both named in the files' headers); the logic's reset values, the model (fit.py), the stress bench and the lock bench read it; every ILFD run is driven by the real VCO and buffer (benches/ilfd_lock.sp, which drove ideal sines, is retired) |
 | R21 | ILFD second mode at start-up | ilfd bench (benches/ilfd.py): 32 start-up runs a corner, every code undriven and driven, each from a 6 mV kick; project row ilfd_start_mode (runs not ending in the ~3.2 GHz mode, max 0) | Shown; the mode did not need moving. Every start lands in the intended mode: mode_wrong 0 at tt / ss_hot / ff_cold on the schematic (largest second-mode part -66.8 / -71.4 / -64.8 dB; build/sim-r21-10, -12, -11) and on the drawn core (-64.8 / -70.7 / -64.5 dB; build/sim-r21-3, -2, -1; --startup-only development runs on copies of the bench). The risky case the review names, ff_cold, band 0 at vint vdd - 0.3 V (7.29 GHz in) with codes 0 to 2, divides. A small-signal AC run puts the L1-L2 mode at 17.3 GHz (code 0) down to 6.4 GHz (code 15), following the bank, so the reader looks at 5.5 to 18 GHz. On the drawn core at ff_cold that mode is no longer damped at rest at code 15 (Re Z = -3340 ohm at 6.82 GHz, against -107 ohm for the main mode) and barely at code 14; the table uses neither (band 15 takes code 13), and every start there still ends in the main mode. Listed below as a weakness |
@@ -69,7 +69,7 @@ its bench lists them in `as_printed`.
 | R43 | At slow-cold the converter does not toggle at the ILFD's least swing, and the div bench stops | recorded for the issue "The corners crossed" (its slow-cold repair, R33); nothing run here | Open: that issue's |
 | R44 | Comments and documents carry histories, and they rot | the files read again: blocks/*.sp headers (what the block does, ports, timing budget; comment lines only changed), the bench and model docstrings, signoff/mystrobe.toml's comments; the README's divider statements and rtl/mystrobe_phase.sv against blocks/tspc_div16.sp and rtl/mystrobe_fbcount.sv; the histories moved to doc/failures.md ("Histories moved from comments (design review R44)") | Done on reading, nothing simulated for it: the divider leaves reset in Johnson state 3, its pins two states ahead, fb is not j7 two states late (rising at 1 -> 2). The README's and the datasheet's figures come from one CI run (the README names it) |
 | R45 | Benches are each other's libraries | tests/test_imports.py (the import graph, importlib included: no bench or model file imports a bench); the stress bench at tt before and after the move (build/sim-house-stress-before-tt, -after-tt); the lock and loop benches at tt after it (build/sim-house-lock-tt, build/sim-house-loop-tt) against CI's run of eaaff5a | Shown: shared code in benches/spice.py, benches/netlist.py, benches/loopdeck.py, benches/johnson.py, benches/offset.py, model/lib/measure.py, model/lib/cosimharness.py and model/lib/cosimbuild.py; the stress decks and figures identical, the lock bench's 28.34 ps / 30.187 ppm / 18.751 mW and the loop bench's figures at tt equal to CI's run of eaaff5a with identical decks |
-| R46 | The whole loop holds a static phase above the row's 40 ps at slow-cold, where the pump bench reads 13 ps | R46_TEST | R46_STATUS |
+| R46 | The whole loop holds a static phase above the row's 40 ps at slow-cold, where the pump bench reads 13 ps | pump bench (benches/pump.py): its PFD driven as in the chip, fb from the divider's converter and retiming flop R (tspc_div16_rtf) at their real loads, ref from the lock and loop decks' stated source (ideal, zero impedance, 20 ps linear edges); static_phase_signed_ps beside the row's magnitude; the lock and loop benches print settled_offset_ps, one definition in benches/offset.py (signed mean of t_fb - t_ref at the PFD's pins over the last 8 cycles, + = fb late; tests/test_settled_offset.py); the lock bench at slow-cold (ss_hot with --at temp=-40) | Repaired in part. Causes measured: fb's slow edge into the PFD (56 ps 10-90 % against ref's 16 ps; the pump bench driven so read -34.8 ps at tt, build/sim-sp-pump1-tt) and cp_int's net up charge at the PFD's own edges; repairs: matched two-inverter input buffers on ref and fb in the PFD, cp_int's NMOS steering switches and replica 0.5u to 2u. Development runs before Ci = 30 pF (R41): loop settled offset -16.89 / -19.13 / -6.55 ps at tt / ss_hot / ff_cold (build/sim-sp-loop-*; was 28 / 35 / 28), the pump bench at the loop's lock vint -17.9 / -18.8 / -10.7 ps (within 1.0 / 0.3 / 4.2 ps), static_phase 21.14 / 22.31 / 23.42 ps (build/sim-sp-pump6-*); slow-cold lock bench -32.62 ps, band 4, vint 0.5645 V (build/sim-sp-lock-sc; 46.7 before), within the 40 ps but not with wide room. Not met as asked: the row's figure is the worst of vint 0.3 V, vdd/2 and vdd - 0.3 V, and at ff_cold that worst point (0.3 V) is 16.9 ps from the loop's offset, where the issue asks 5 ps; what remains is ref's 16 ps edge against fb's 39 to 53 ps, left to the reference driver of the issue "The close made real" (R34) or a stronger R output stage. CI's figures: the README's table |
 
 ## Ports changed from the plan
 

@@ -42,167 +42,129 @@ the loop measured in the same run. doc/datasheet.md is what a PHY team integrate
 
 ## Results
 
-Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). The figures
-below name the runs that made them: CI's run, or `signoff sim signoff/mystrobe.toml BENCH --corner C` development
-runs (one bench at one corner, on a machine loaded with other runs), their folders named `build/sim-...` (not
-committed). CI's run on a clean clone of eaaff5a (`bash .ci/run`, an empty HOME, CI=true, on an otherwise idle
-machine; the clone had no copy of shared/ beside it, so signoff's lock check there read N/A, and `signoff lock` in this
-tree reads LOCK PASS) ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (29 of 31 rows met; the two failing rows,
-bandwidth and vco_drift_room, are on signoff/pending; the four planted faults were caught), and SIGNOFF PASS for
-signoff/ilfd.toml (the drawn core alone); the project's tests gave 239 passed. The whole run took 67.4 minutes of wall
-time on this 8-core machine (18:29:06 to 19:36:29 UTC): the set-up, `make layout` and the tests about 2.5 minutes,
-the main run's benches 57.2 minutes (3430 s), the faults' reruns 8.0 minutes (479 s); signoff/ilfd.toml ran beside
-it. The development runs named below of the session of eaaff5a (build/sim-noise8-tt, build/sim-obmm3,
-build/sim-obnom-*, build/sim-obtank-*, build/sim-lockob-tt, build/sim-flow-2, build/sim-logic-f3, build/sim-model-f2,
-build/sim-vco-sheet-*, build/sim-power-sheet-*, build/sim-power-od-*) were made in helpers' worktrees or in this tree
-and copied into this tree's build/; the older ones are named as their sessions printed them.
-Every figure below with no other run named comes from that run. Limits are the specification's.
+Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). Every figure
+in this section comes from CI's run on a clean clone of 5b53336 unless another run is named: `bash .ci/run`, an empty
+HOME, CI=true, a copy of shared/ beside the clone (signoff's lock check: PASS), on a machine that also ran one
+development run at nice 19. It ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (30 of 32 items met; the failing rows,
+vco_drift_room and release_aperture (1 step at ss_hot), are on signoff/pending; the four planted faults were caught), and SIGNOFF PASS for signoff/ilfd.toml (the
+drawn core alone); the project's tests gave 333 passed. The whole run took 82.5 minutes on this 8-core machine
+(00:15:11 to 01:37:39 UTC). Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at one
+corner) are named by their folders, `build/sim-...` (not committed). Limits are the specification's; "project row"
+marks a row of signoff/mystrobe.toml that is not the specification's.
 
-| Row | Limit | Figure (tt / ss_hot / ff_cold) | Run | Status |
+| Row | Limit | Figure (tt / ss_hot / ff_cold) | Bench | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 28.34, closed at the worst ILFD phase 85.6 ps late, the whole loop started from the RF chain's settled state (R31), the divider with its release synchroniser and retiming flop (design review R23, third try; 49.31 in CI's run of daa8770, closed 119.4 ps late) | lock bench in CI's run of eaaff5a, on the drawn ILFD core (28.34 in CI's run of a9aeb5f) | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 30.19 (30.22 in CI's run of a9aeb5f) | same run | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 18.75 with the output driver (outdrv) in the top (17.34 without it, CI's run of a9aeb5f) | same run | met |
-| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012, every point from a settled start (R31; 5.785 / 5.545 / 6.030 unsettled, in CI's run of d0b5107) | vco bench in CI's run of eaaff5a, the bias cell in the deck | met on the schematic |
-| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 (7.034 / 6.802 / 7.264 unsettled) | same runs | met on the schematic |
-| vco_overlap (vco.overlap_pct) | ≥ 30 % | 53.8 / 43.4 / 61.5 (49.4 / 36.6 / 59.2 unsettled) | same runs | met on the schematic |
-| vco_dead_points (project row, design review R29) | 0 points | 0 / 0 / 0 (every one of the 80 points measured) | same runs | met |
-| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854, the worst runs read at the end of each band's 40 ns settle run (R31; 1.403 / 1.354 / 1.468 from 14 ns runs before) | stress bench in CI's run of eaaff5a, the drawn ILFD core, both converters and the divider's clock load of 48 fF a side in it (25 fF before R23's third try; the figures did not move) | met |
-| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37: per band and edge the smaller of the law's margin and the step beyond the edge at which the run saw the ILFD divide (design review R24), set at every corner by band 0's high edge, direct (the law's least 425.0 / 250.6 / 634.6, band 15 high); the ILFD fed by the bias cell and loaded by both real converters (design review R28), its free and edge runs from settled starts (R31); 43.807 at tt before both (build/sim-ilfdR24-tt) | ilfd bench in CI's run of eaaff5a, on the drawn core's extraction (the converters loaded with the divider's 48 fF a side; the figures did not move) | met, with a few MHz of room by construction (the direct step is about 50 MHz nominal): 3.2 MHz at ss_hot |
-| ilfd_start_mode (project row, design review R21) | 0 runs in the wrong mode | 0 / 0 / 0 of 32 | ilfd bench's start-up runs in CI's run of eaaff5a, on the drawn core, the bias cell and both converters | met |
-| ilfd_core_range (signoff/ilfd.toml, the drawn core alone) | ≥ 300 MHz | 828.6 / 473.9 / 1114 | `signoff run signoff/ilfd.toml` in CI's run of eaaff5a: SIGNOFF PASS (DRC, LVS and extraction passed) | met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -63.74 / -67.26 / -60.95, with the VCO's gains from a settled start (Kvp 129 to 147 MHz/V; the unsettled runs read 59 to 70 and gave -67.6 / -76.5 / -59.8) | pump bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
-| static_phase (pump.static_phase_ps) | ≤ 40 ps | 10.80 / 9.18 / 13.08 | same runs | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 6.447 / 4.881 / 5.957 (worst of the 6.24, 6.40, 6.56 GHz bands), every band's curve from a settled start (R31): at tt the 6.56 GHz target now takes band 4 at vint 0.514 V, where Kvi is 414 MHz/V (band 5 at 0.757 V before, 198 MHz/V); 5.503 / 4.419 / 5.738 in CI's run of daa8770 from the unsettled curves | model bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | **not met** at tt (pending: the varactors' C-V step, design review R22, and a band choice that weighs the lock vint, R33) |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 1.390 / 0.912 / 1.416 (1.064 / 1.005 / 1.457 in CI's run of daa8770) | same runs | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196, the logic with the flow's register stages (6.3145 in CI's run of a9aeb5f; worst of 195, 200, 205 MHz × 8 closing phases; at tt the 200 MHz cases end on band 6 or 7 with the start phase, at ss_hot the 195 MHz cases on band 5 or 6: near-ties of the band search, the harness judging the closing phases band by band) | same runs | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | same runs | met |
-| div_margin (project row, design review R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), with the release synchroniser and the retiming flop of R23's third try (35.02 at ss_hot before it), the converter driven at the least ILFD swing the bench measures on the drawn core with both converters from a settled start (R31), 0.306 / 0.309 / 0.289 V a side (band 15, ILFD code 13) | div bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39, none below 15, each sample at its own least swing (29.39 to 40 before R23's third try) | div bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
-| logic_failures, logic_cases (logic.*) | 0, ≥ 20 | 0, 41 | logic bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 from settled starts (two settle runs a temperature, R31; -47.92 / -27.03 / -54.75 unsettled in CI's run of d0b5107) with the bias cell's own currents in the bench (design review R28: they rise about 1.7 times from -40 to 105 C); the shorter side -52.57 / -44.22 / -52.10 (development runs build/sim-svd2-*) | vco_drift bench in CI's run of eaaff5a (the same figures as CI's run of a9aeb5f) | **not met** (pending: the VCO's tail bias follows the beta multiplier's temperature coefficient; the RF chain's issue) |
-| jitter (stretch jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2907, an estimate: VCO 0.165, bias cell 0.139, cp_int 0.137, supply 0.090 (at a stated 20 nV/√Hz), cp_prop 0.084, Rp 0.034, reference 0.033 (a stated crystal-oscillator profile), PFD 0.024, divider 0.024, ILFD 0.022, output converter 0.014 ps (the sources' shares from the development run build/sim-noise8-tt, whose total is the same) | noise bench in CI's run of eaaff5a | met, and the stretch row met |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.371 / 4.077 / 8.585 (4.373 / 4.080 / 8.586 in CI's run of a9aeb5f; 4.414 / 2.220 / 9.476 in CI's run of daa8770; 26.86 / 33.36 / 25.86 before the model held the PFD's gain near lock, build/sim-loop1-*) | loop bench in CI's run of eaaff5a | met |
-| lock_corners (loop.phase_err_ps) | ≤ 50 ps, every corner | 25.47 / 29.42 / 15.72: the whole transistor loop from the RF chain's settled state, without the step, mean magnitude over its last 8 cycles, with R23's retiming flop (38.44 / 51.33 / 32.21 in CI's run of daa8770) | same runs | met |
-| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm, every corner | 32.6 / 37.5 / 26.4 | same runs | met |
-| duty (stretch) | 48–52 %, 30 samples | 48.80 to 50.84 over the 30 samples at tt, the output converter into the output driver (outdrv) with its duty-cycle loop, at 3.12 and 3.28 GHz into 100 fF a side, driven by the ILFD tank's waveform at its least swing; signoff runs a row's samples at the typical corner when the row names no corners; 30 samples at each corner in the development run build/sim-obmm3: 48.80..50.84 / 48.58..50.87 / 49.38..51.10 (the output converter alone, build/sim-obmm: 50.59..52.14 / 49.61..53.21 / 50.07..51.35, 7 of 90 outside) | outbuf bench in CI's run of eaaff5a | met (stretch) |
-| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | +0.326 ns at the slow corner (ref at 4.8 ns, fb at 4.5 ns), +0.0528 ns at the fast corner, 0 DRC items (the kit's run_drc.py, deep, on the filled GDS), 0 LVS mismatches (the kit's run_lvs.py, 3,396 cells) | flow bench in CI's run of eaaff5a | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 10.76 (settled_offset_ps -10.76), band 7, vint 0.7375 V, closed at its worst ILFD phase 77.6 ps late; 727 devices | lock | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 20.23 | lock | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 18.78 | lock | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps | 14.85 / 17.43 / 2.68 (settled_offset_ps -14.85 / -17.43 / -2.68) | loop | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm | 4.87 / 8.23 / 3.76 | loop | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 6.33 / 3.02 / 11.91 | loop | met |
+| ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37 (band 0's high edge, direct, at every corner) | ilfd, on the drawn core's extraction | met |
+| ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd | met |
+| ilfd_core_range (signoff/ilfd.toml) | ≥ 300 MHz | 828.6 / 473.9 / 1114 (DRC, LVS and extraction passed) | ilfd_core | met |
+| vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012 | vco | met |
+| vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 | vco | met |
+| vco_overlap (vco.overlap_pct) | ≥ 30 % | 53.8 / 43.4 / 61.5 | vco | met |
+| vco_dead_points (project row, R29) | 0 points | 0 / 0 / 0 of 80 | vco | met |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 (the shorter side -52.57 / -44.22 / -52.10) | vco_drift | **not met** (pending) |
+| device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.916 / 4.580 / 6.053, the worst over every tied band (below) | model | met |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.486 / 0.598, the same bands | model | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more) | model | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | model | met |
+| jitter (and the stretch row jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2923, an estimate (the noise budget: a stated 200 MHz crystal-oscillator reference and a stated 20 nV/√Hz supply noise) | noise | met, and the stretch row met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.96 / -68.30 / -64.14 | pump | met |
+| static_phase (pump.static_phase_ps) | ≤ 40 ps | 19.80 / 25.85 / 17.41, the PFD driven by the divider's own output stage (below) | pump | met |
+| div_margin (project row, R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), at the least ILFD swing the bench measures | div | met |
+| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39 | div | met |
+| release_aperture (project row, R42) | 0 steps | 0 / 1 / 0 of 41 | div_release | **not met** at ss_hot (pending, three repairs recorded) |
+| duty (stretch) | 48–52 %, 30 samples | 48.80 to 50.84 over the 30 samples (signoff runs a row's samples at tt when the row names no corners) | outbuf | met (stretch) |
+| logic_failures, logic_cases | 0, ≥ 20 | 0, 41 | logic | met |
+| flow_setup, flow_hold, flow_drc, flow_lvs | ≥ 0 ns, ≥ 0 ns, 0, 0 | +0.326 ns (slow), +0.0528 ns (fast), 0, 0; 3,396 cells | flow | met |
 
-The lock run named above is the lock bench in CI's run of eaaff5a (`make lock` runs the same bench alone; it chose the same band and vint, shifted the reference by the same 13.7 ps and printed the same phase error as CI's run of a9aeb5f, whose wall time and device count are below; the output driver now adds its devices):
-the drawn ILFD core's extraction, the joint table measured on it. A 150 ns settle run of the bench's VCO deck (the
-bias cell, VCO, buffer and ILFD) hands 29 slow nodes (the AC-coupled gates, bias and mirror nodes, the VCO's centre
-tap and the ILFD's outputs) to the settled vint refinement (25 ns runs) and to the whole loop (design review R31).
-The band search chose band 7 (ILFD code 7 from the joint table, ip code 4), vint 0.7375 V; the loop closed after 3
-reference cycles of warm-up on one reference edge and ran 40 reference cycles at trap with 50 steps a VCO cycle:
-663 device instances, 1358 s of wall time (one core, beside the other benches). The divider (design review R23, third
-try) leaves reset in Johnson state 3 behind a release synchroniser S, a TSPC flop on clk that samples rstb, so a
-clock edge is counted from about 0 ps after release (73 ps through the toggle flop's own reset before); fb comes from a
-full-rate retiming flop R that takes the ring's last node at the clk edge two periods after the ring moves, its
-first stage the mux and its output stage fb itself: fb follows the 16th clock edge after release by 71 ps at tt
-(98 at ss_hot, 52 at ff_cold: the divider alone with its converter, a development study outside the tree), where it
-followed the 15th by 339 / 467 / 252 ps. The bench closes at its worst ILFD phase at release, the one that gives the
-latest first fb edge: it shifts the reference until a clock edge falls 15 ps inside the divider's recovery window
-(benches/lock.py says how; here the reference shifted 13.7 ps). At tt the loop closed 85.6 ps late: first_lock
-28.34 ps, first_lock_period 30.22 ppm, power 17.34 mW. The same bench at ss_hot and ff_cold, each from its worst phase
-(development runs build/sim-lock-r23c-ss_hot and build/sim-lock-r23c-ff_cold of the merged divider; first_lock is
-judged at tt only):
+The rows in brief:
+- bandwidth and peaking are judged over every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at
+  200 MHz) of the band nearest each target, at its own lock vint (design review R41). Ties in this run: at tt 6.40 GHz
+  bands 7 and 6 (5.426 and 5.565 MHz, 0.290 and 0.535 dB); at ss_hot 6.24 GHz bands 6 and 5 (4.580 and 4.957 MHz,
+  0.227 and 0.486 dB). The worst: tt band 4 at 6.56 GHz, ss_hot band 6 at 6.24 GHz, ff_cold band 8 at 6.56 GHz.
+  Ci = 30 pF puts the integral path's zero at 90 to 290 kHz, far below the 5 MHz crossover (blocks/cp_int.sp).
+- lock_time covers 8 closing phases at each reference, and 8 more on each band of a tie with the band forced in the
+  co-simulation (16 forced cases at tt and at ss_hot, none at ff_cold); every case locks at the same time.
+- static_phase is read with the PFD driven as in the chip: fb from the divider's converter and retiming flop at their
+  loads, ref from the lock and loop decks' source (ideal, 20 ps edges). Its signed figure at the three vint points
+  against the loop bench's settled offset (settled_offset_ps, benches/offset.py; + = fb late):
 
-| Corner | Band, ip code | Closing error (worst phase) | Phase error at cycle 40 | Mean over the last 8 | Period error | Power |
-|---|---|---|---|---|---|---|
-| tt | 7, 4 | +85.6 ps | -28.8 ps | 28.34 ps | 30.2 ppm | 17.34 mW |
-| ss_hot | 4, 5 | +112.9 ps | -34.7 ps | 34.23 ps | 30.3 ppm | 15.49 mW |
-| ff_cold | 10, 3 | +68.1 ps | -28.1 ps | 28.60 ps | 23.5 ppm | 19.32 mW |
+| Corner | pump bench at vint 0.3 V / vdd/2 / vdd - 0.3 V | loop bench's settled offset | lock bench's (tt) |
+|---|---|---|---|
+| tt | -19.80 / -15.11 / -18.65 | -14.85 | -10.76 |
+| ss_hot | -25.85 / -21.78 / -22.52 | -17.43 | |
+| ff_cold | -17.41 / -8.09 / -14.05 | -2.68 | |
 
-Every corner ends within the 50 ps that design review R23 asks of these runs (from the settled start before the third
-try: -49.7 / -72.5 / -33.9 ps at cycle 40, build/sim-lock6-*). Over every phase at release the closing error spans
--214 to +99 ps at tt, -186 to +127 ps at ss_hot and -230 to +82 ps at ff_cold (the divider alone, its release swept
-over one ILFD period, plus the bench's 30 ps release after the reference edge; -179..+125, -23..+282 and -241..+9
-before): the window is one clk period wide, and the corner spread of clk-to-fb (46 ps, was 215) sets where it lies,
-so its early end stays beyond the ±160 ps of R23 at every corner (the preset moves it only by whole clk periods). The
-retiming flop costs the divider's speed (div_margin 21.36 % at ss_hot, was 35.02) and clock load (48 fF a side, was
-25); doc/failures.md has the three tries.
-doc/plots/lock_tt.png shows the phase error and vint per reference cycle of CI's run of eaaff5a, drawn by benches/plot_lock.py from
-its run folder (`make plot` draws it from a `make lock` run).
+  The issue asks the two to agree within 5 ps at each corner: the row's figure (the worst of the three points) is 4.95 / 8.42 / 14.73 ps from the loop's settled offset, so that agreement holds at tt only; at the loop's own lock vint the pump bench reads within 1.0 / 0.3 / 4.2 ps of the loop in the development runs before Ci = 30 pF (build/sim-sp-pump6-*, build/sim-sp-loop-*). What is left is ref's 16 ps edge against fb's 39 to 53 ps, for the reference driver of the issue "The close made real" (R34).
+- The lock bench at slow-cold (ss, 1.14 V, -40 C: `signoff sim signoff/mystrobe.toml lock --corner ss_hot --at
+  temp=-40 --samples 0`, development run build/sim-sc-lock-5b53336 on this commit, made beside CI at nice 19): band 4, vint 0.5645 V,
+  closed 99.7 ps late, settled_offset_ps -27.87 over cycles 33 to 40, 15.3 ppm, 12.40 mW. With Ci = 30 pF vint still
+  moves over the 40 cycles (1.4 mV here), so the offset is still growing towards its settled value, as at tt (the lock
+  bench -10.76 against the loop bench's -14.85 ps); the same bench with Ci = 10 pF, where vint had settled, read
+  -32.62 ps (build/sim-sp-lock-sc, the tree before R41's repair). Both within the row's 40 ps, the second with 7 ps of
+  room; the loop bench does not run at slow-cold yet (the corners' issue)
+- release_aperture (project row, design review R42): the divider and its converter at the corner's least ILFD swing,
+  rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart about the divider's own aperture.
+  In CI's run 0 / 1 / 0 of the 41 steps fail at tt / ss_hot / ff_cold (aperture centre +1.52 / -7.85 / +3.87 ps from
+  the clk edge, rstb's rise 100 ps at ss_hot); the failing release at ss_hot, 0.5 ps past the aperture's centre,
+  puts the first fb after the 18th clk edge, two periods late, with every j word legal. Three repairs of the one-stage synchroniser are recorded in doc/failures.md; the row stays on
+  signoff/pending.
+- vco_drift_room's repair (a tail bias with a smaller temperature coefficient, with the varactors' C-V step centred,
+  design review R22) is the RF chain's issue.
+
+Plots (each drawn by its committed script from the run named in its title):
+- doc/plots/lock_tt.png: the lock bench's phase error and vint per reference cycle (benches/plot_lock.py, CI's run of
+  5b53336). With Ci = 30 pF vint moves about 3.4 mV over the 40 cycles, so the phase error at cycle 40 (-10.8 ps) is
+  still on its way to the loop bench's settled -14.9 ps.
+- doc/plots/loop_step.png: the loop bench's 50 ps reference step, transistors against the model at each corner
+  (benches/plot_loop.py, CI's run of 5b53336).
+- doc/plots/phase_noise_tt.png: phase noise at the 3.2 GHz output by source (benches/plot_noise.py, the noise bench in
+  CI's run of 5b53336).
+- doc/plots/vco_tuning.png: the 16 tuning curves at the three corners (benches/plot_vco.py, development runs
+  build/sim-vco-sheet-*; the VCO has not changed since).
+- doc/plots/ilfd_layout.png: the drawn ILFD core, 589 × 145 µm (layout/plot.py in `make layout`).
 
 ![lock at tt](doc/plots/lock_tt.png)
-
-The loop bench (benches/loop.py, row model_match) fits the model at its corner (model/fit.py's measurements), finds
-vint on the 6.40 GHz band from settled runs, releases the divider first and places the reference on its fb edge, so
-that the whole transistor loop closes on a near-zero phase error; then it runs the loop twice side by side, the same
-decks but for a 50 ps reference step 8 cycles after the close, and the model the same way, and compares each fb edge's
-shift over the 20 edges from the step on. Both decks start from the RF chain's settled state (the lock bench's settle
-run and hand-over, design review R31) after 5 ns of warm-up (was 30). CI's run of a9aeb5f (the three corners side by
-side, beside the lock bench and the three ilfd benches; CI's run of eaaff5a, with the output driver in the top, gave
-lock_corners 25.47 / 29.42 / 15.72 ps, model_match 4.371 / 4.077 / 8.585 % and took 28.3 / 26.5 / 28.4 minutes a
-corner, the pool fuller with the new benches):
-
-| Corner | Band, ILFD code, ip code | vint (loop / model) | Phase error, last 8 cycles without the step (lock_corners) | Period error | Power | PFD gain near lock (integral / proportional) | model_match | Wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7, 7, 4 | 0.7425 / 0.7425 V | 25.46 ps | 32.6 ppm | 17.34 mW | 1.30 / 1.05 | 4.37 % | 20.9 min (the two decks 11.1 min side by side) |
-| ss_hot | 4, 4, 5 | 0.7226 / 0.7226 V | 29.42 ps | 37.5 ppm | 15.49 mW | 1.21 / 0.95 | 4.08 % | 20.6 min (11.1) |
-| ff_cold | 10, 9, 3 | 0.6193 / 0.6193 V | 15.69 ps | 26.3 ppm | 19.32 mW | 1.05 / 1.03 | 8.59 % | 21.6 min (11.4) |
-
-The model's vint is now the loop's: fit.py's chosen bands come from settled points (R31), and the loop bench's own
-settled run confirms it within 0.6 MHz.
-(CI's run of ce7f7a0, on the PFD before this one, gave 10.87 / 8.49 / 4.70 % with gains near lock of 1.85 / 1.74,
-1.91 / 1.78 and 1.98 / 1.83.)
-
-The whole transistor loop locks from near lock at every corner: from the settled start and with R23's retiming flop
-its phase error over the last cycles is 16 to 29 ps (32 to 51 ps in CI's run of daa8770, before the flop, when
-lock_corners missed at ss_hot), against the pump bench's static phase of 10.80 / 9.18 / 13.08 ps; design review R32
-asks for the rest of this offset's explanation in the corners' issue. The two decks of a corner agree to 0.0000 ps at every fb edge before the step (pre_step_shift_ps).
-
-The first runs (build/sim-loop1-*) missed the row at 26.86 / 33.36 / 25.86 %: the transistors answered the step about
-1.8 times faster than the model. Cause: the PFD's gain near zero offset. Driving both pumps, the first PFD (a
-three-gate reset loop) moved I (D + X tanh(D/x0)) of charge per cycle for an offset D, a gain of 1.7 to 2.0 near
-lock: when the two edges were close, the later side's pulse ended early. fit.py measures that charge with the real PFD
-and pumps and filter.va holds it (either sign); fit.py also moves the chosen bands' curves to the RF chain's settled
-state (the short runs read them about 20 MHz high). The same gain put the loop's bandwidth at 10.0 to 12.1 MHz. The PFD
-now takes its reset from the driven outputs (a five-stage loop: the later pulse reaches the rail at the pumps' gates
-before the reset starts), and cp_prop has a sink servoed to its source and a stiffer dummy node: the gain near lock
-is 0.96 to 1.05 on the proportional path, the bandwidth back inside its row, at the cost of a longer reset pulse
-(143 / 198 / 106 ps, above design review R2's 100 / 150 ps) and a larger static phase. doc/failures.md has each step.
-
 ![loop bench: step responses](doc/plots/loop_step.png)
-
-doc/plots/loop_step.png is drawn by benches/plot_loop.py from the loop_step.csv of CI's run of eaaff5a (`make plot-loop` draws it from a `make test` run in the tree).
-
-The drawn ILFD core (doc/plots/ilfd_layout.png, drawn from build/layout/ilfd.gds by layout/plot.py in `make layout`):
-589 × 145 µm, the bias left, the core mirrored about x = 0 with the tail shared alike by both sides, the L2 bank
-right; MOS devices below the Metal4 channel, MIM capacitors and rppd resistors above; the coils stay pi models
-outside, at its pins.
-
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of eaaff5a on a clean clone, all benches side by side on 8 cores)
+### CI's profile (CI's run of 5b53336 on a clean clone, all benches side by side on 8 cores)
 
-Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches); core-minutes
-add a bench's runs (the loop bench also runs its two decks side by side, whose second deck's time is not read here:
-its figure is the walls plus the a9aeb5f share of 11 minutes a corner). Every RF bench starts settled (R31).
+Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches and the flow);
+core-minutes add a bench's runs (the loop bench also runs its two decks side by side, whose second deck is not
+counted here). Every RF bench starts settled (R31).
 
 | Bench | What it runs | Wall time a corner | Core-minutes, all corners |
 |---|---|---|---|
-| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement (25 ns runs), the divider's recovery window and a probe, then the whole transistor loop from the settled state: 3 cycles of warm-up and 40 reference cycles (tt only) | 31.2 minutes (22.6 in CI's run of a9aeb5f) | 31 |
-| loop | the model's fit, vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 28.3 / 26.5 / 28.4 minutes | about 116 |
-| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs from their settled state, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 31.5 / 31.6 / 32.5 minutes | 96 |
-| model | measure and fit from settled starts, then 30 co-simulated cases from reset | 13.0 / 12.6 / 12.7 minutes | 38 |
-| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | about 6.1 / 5.2 / 8.1 minutes (the files' times) | 19 |
-| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C | 6.0 / 5.8 / 6.3 minutes | 18 |
-| pump | one 40 ns settle run, the VCO gain runs, three closed-loop runs | 3.3 / 3.2 / 3.3 minutes | 10 |
-| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 2.5 / 2.3 / 2.6 minutes | 7 |
-| div | the least ILFD swing, the VCO's top, then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 3.7 / 3.1 / 3.4 minutes a corner run; 3.1 a sample | about 103 |
-| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band (Kvi, Kvp, pushing), 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | about 3.5 minutes | 4 |
-| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt (the row's samples) | 16 s a sample | 8 |
-| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | 21.9 minutes (ORFS 738 s, DRC 451 s, LVS 90 s, fill 28 s) | 22 |
+| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement, the divider's recovery window and a probe, then the whole transistor loop: 3 cycles of warm-up and 40 reference cycles (tt only) | 28.5 minutes | 29 |
+| loop | the model's fit, vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 26.8 / 25.7 / 27.2 minutes | about 113 |
+| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 29.3 / 29.3 / 29.9 minutes | 89 |
+| model | measure and fit from settled starts, every band of a tie refined and judged, then the co-simulated cases from reset (16 forced-band cases at tt and ss_hot besides) | 16.6 / 16.2 / 13.6 minutes | 46 |
+| pump | one 40 ns settle run, the VCO gain runs, cp_int's probe, the clock and fb-delay runs of the divider's output stage, three closed-loop runs with the converter and retiming flop driving the PFD | 8.7 / 8.2 / 11.3 minutes | 28 |
+| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | 5.2 / 5.1 / 6.8 minutes (the files' times) | 17 |
+| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C | 6.0 / 5.7 / 6.3 minutes | 18 |
+| div_release | the converter and divider, the aperture found by bisection, 41 releases 0.5 ps apart | 5.1 / 4.7 / 5.2 minutes | 15 |
+| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 2.9 / 2.3 / 2.7 minutes | 8 |
+| div | the least ILFD swing, the VCO's top, then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 3.2 / 3.1 / 3.5 minutes a corner run; 2.8 a sample | about 94 |
+| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band, 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | 3.3 minutes | 3 |
+| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt (the row's samples) | 17 s a sample | 9 |
+| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | 20.5 minutes | 21 |
 | logic | Verilator build and 41 cases | under a minute | 0.3 |
 | ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | beside the main run | about 4 |
-| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 239 tests | about 2.5 minutes (pytest 2.0) | |
-| faults | stress and pump faults at every corner, two logic faults | 8.0 minutes in all, after the benches | |
+| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 333 tests | about 2.2 minutes (pytest 2.0) | |
+| faults | stress and pump faults at every corner, two logic faults | 20.0 minutes in all (1198 s), after the benches: the pump fault reruns the slower pump bench at every corner | |
 
-The main run's benches took 57.2 minutes (3430 s; 42.2 in CI's run of a9aeb5f) for about 475 core-minutes. The
-flow bench sets the end: its rows stand last in the locked file, so signoff starts it only when a core frees, about
-35 minutes in (19:06:38), and it ran 21.9 minutes to 19:28:29. With the faults and the set-up, 67.4 of CI's 120
-minutes, within the 100 the project keeps to.
+The main run's benches took 60.3 minutes (3617 s) for about 500 core-minutes. The flow bench's rows stand last in the
+locked file, so signoff starts it when a core frees (00:52:01) and it ran to 01:12:30; the div bench's 30 samples and
+div_release ran last. With the faults and the set-up, 82.5 of CI's 120 minutes, within the 100 the project keeps to.
+By-hand benches, not in CI: power_split (about 2 minutes of one core a corner), startup (the whole top from reset,
+10 to 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr, pump_dc, pump_tr, div_tr.
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 

@@ -108,7 +108,7 @@ The rows in brief:
   moves over the 40 cycles (1.4 mV here), so the offset is still growing towards its settled value, as at tt (the lock
   bench -10.76 against the loop bench's -14.85 ps); the same bench with Ci = 10 pF, where vint had settled, read
   -32.62 ps (build/sim-sp-lock-sc, the tree before R41's repair). Both within the row's 40 ps, the second with 7 ps of
-  room; the loop bench does not run at slow-cold yet (the corners' issue)
+  room; the loop bench does not run at slow-cold yet (the corners' issue).
 - release_aperture (project row, design review R42): the divider and its converter at the corner's least ILFD swing,
   rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart about the divider's own aperture.
   In CI's run 0 / 1 / 0 of the 41 steps fail at tt / ss_hot / ff_cold (aperture centre +1.52 / -7.85 / +3.87 ps from
@@ -171,8 +171,8 @@ By-hand benches, not in CI: power_split (about 2 minutes of one core a corner), 
 | Block | Bench | Figure |
 |---|---|---|
 | bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 50.05 / 42.6 / 58.9 µA; Ip·Rp 6.015 / 5.710 / 6.316 V (5·vdd within 0.25 %); taps vlo 0.337 / 0.320 / 0.353 V, vhi 0.868 / 0.825 / 0.911 V; vcm buffered, 107 / 154 / 77 Ω; 0.78 / 0.69 / 0.89 mW; off with en low 15 / 92 / 3 nW (build/sim-pump-33-*) |
-| pfd | pfd_tr, loaded by the real pumps | reset pulse 143.3 / 198.0 / 106.1 ps (above design review R2's 100 / 150 ps: the reset waits for both driven outputs, so that the PFD is linear near lock); net width at ±20 ps against ±200 ps 0.984 / 0.973 / 0.998 of its slope; rise skew -0.48 / -0.68 / -0.29 ps, fall skew -1.88 / -2.38 / -1.58 ps; swing at the pumps' gates 103.1 / 103.3 / 103.0 % of vdd; cp_int's net charge at zero offset +10.2 / +9.7 / +8.6 ps of Ii; PFD with the pumps' bias 1.64 / 1.50 / 1.81 mW (development runs build/sim-pfd_tr-3-tt, -ss_hot, -ff_cold) |
-| cp_int, cp_prop | pump_dc, pump_tr | integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.04 / 1.31 / 2.47 %; Ii 83.4 / 80.3 / 87.3 µA; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 87 / 511 / 27 nA; cp_int 0.19 / 0.17 / 0.21 mW, cp_prop 1.07 / 0.99 / 1.17 mW (development runs build/sim-pump_dc-3-*, build/sim-pump_tr-3-*) |
+| pfd | pfd_tr, loaded by the real pumps (development runs build/sim-pfd_tr-5b5-tt, -ss_hot, -ff_cold, on 5b53336) | matched two-inverter input buffers on ref and fb (design review R46); up and dn pulses at a 20 ps offset 160 / 141 ps at tt, 214 / 195 ps at ss_hot, 123 / 104 ps at ff_cold (the reset waits for both driven outputs, so that the PFD is linear near lock; above design review R2's 100 / 150 ps); net width at 20 ps 0.976 / 0.973 / 0.979 of the offset; up and dn 10-90 % rise 41 / 45, 55 / 60, 30 / 34 ps; cp_int's net charge at zero offset 2.7 / 2.1 / 0.6 ps of Ii; PFD with the pumps' bias 1.67 / 1.52 / 1.85 mW |
+| cp_int, cp_prop | pump_dc, pump_tr (development runs build/sim-pump_dc-5b5-*, build/sim-pump_tr-5b5-*, on 5b53336) | Ci = 30 pF (design review R41), cp_int's steering switches 2 µm (R46); integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.16 / 1.53 / 2.61 %; Ii up 87.5 / 84.5 / 91.1 µA at vdd/2; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 88 / 514 / 28 nA |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 274 / 283 / 268 MHz/V and Kvp 137.5 / 137.4 / 139.7 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V), from the settled start (251 / 259 / 252 and 130.5 / 135.0 / 134.0 unsettled); VCO 3.86 / 3.76 / 4.13 mW, buffer 3.47 / 3.06 / 3.71 mW; least buffer swing 0.391 / 0.359 / 0.386 V a side (CI's run of daa8770) |
 | ilfd, coil_ilfd | ilfd, on the drawn core | injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V; replica headroom 0.300 / 0.214 / 0.403 V (≥ 0.2 V, R15; schematic 0.312 / 0.222 / 0.418 V); tank common mode 0.766 / 0.687 / 0.849 V; 2.52 / 2.20 / 2.84 mW; free-running 80 to 110 MHz (output) lower than the schematic at codes 0 to 7, the tank's extracted wiring (build/sim-lay-ilfd-2, -3, -4) |
 | c2c, tspc_div16 | div_tr at tt (build/sim-div_tr-r23c-tt, a development run of a9aeb5f's divider); div at every corner | converter at 3.2 GHz, 150 mV a side into 100 fF: duty 50.86 %, 258.8 ps, 2.37 mW, 0.25 mW with en low (four feedback resistors); divider (toggle flop, half-rate ring and shadows, its pins read two states ahead so that it leaves reset in state 3, a release synchroniser and a full-rate retiming flop for fb, design review R23): fb period 5.000 ns, duty 50.0 %, 73 ps after the 16th clk rise after release (341 ps after the 15th before the retiming flop, build/sim-div_tr5-tt; 479 ps after the 16th before the preset, build/sim-c2c-7), 0.98 mW (0.88 before); from the slowest illegal state legal within 7 clocks. Clock load 27.75 um of clocked gate, about 48 fF a side (14 um before). Margin above the highest clock it can see: see div_margin above |
@@ -181,7 +181,7 @@ By-hand benches, not in CI: power_split (about 2 minutes of one core a corner), 
 | the whole top, by block | power_split, by hand (build/sim-power-od-tt, -ss_hot, -ff_cold) | 18.31 / 15.10 / 20.92 mW in all over 4 reference cycles after 10 ns from the operating point, the loop near lock: doc/datasheet.md section 6 gives every block (the output driver's loop is not yet settled in that window) |
 
 `doc/failures.md` keeps each design failure met with its cause and fix, and `doc/review.md` maps each finding of
-the design reviews (R1 to R31) and each case of the second review to its test or run.
+the design reviews (R1 to R31 and R41 to R46; R32 to R40 are the later issues') and each case of the second review to its test or run.
 
 ## Commands
 
@@ -224,13 +224,16 @@ the plot), the logic's flow OpenROAD and Yosys through ORFS in $FLOW_HOME with t
 ## Layout of the repository
 
 `blocks/` one leaf cell a file (`mystrobe_top.sp` wires them and is included by decks, never listed);
-`benches/` the plain decks and the command benches' scripts (lock, loop, stress, vco_drift, ilfd, ilfd_core, pump, div,
-outbuf, flow, power_split, the shared ngspice runner spice.py; `logic/` the logic's bench), and the scripts of the
-plots and of the datasheet's generated tables (plot_*.py, datasheet_rows.py); `flow/` the logic's ORFS set-up (config,
+`benches/` the plain decks and the command benches' scripts (lock, loop, stress, vco_drift, ilfd, ilfd_core, ilfd_eta,
+pump, div, div_release, outbuf, flow, power_split, startup; `logic/` the logic's bench), the modules that benches share
+(spice.py the ngspice runner and settled starts, netlist.py the netlist and data readers, loopdeck.py the joint table
+and the RF chain's and loop's decks, johnson.py the divider's states, offset.py the settled offset; no bench imports
+another, tests/test_imports.py), and the scripts of the plots and of the datasheet's generated tables (plot_*.py,
+datasheet_rows.py); `flow/` the logic's ORFS set-up (config,
 SDC, post-CTS and final timing scripts, the kit's fill); `layout/` the ILFD core's klayout.db script
 (ilfd.py), the extraction's finger merge (pex.py) and the plot (plot.py); `rtl/` the logic, one module a file, its register map in rtl/README.md and the generated joint
 table; `fw/` the C bring-up and its register header; `model/` the Verilog-A model, its fit (the model bench),
-the co-simulation harness (`cosim/`, `harness.py`), the noise budget (noise.py, its arithmetic in lib/noisecalc.py), the table's generator and the table, and the behavioural
+the co-simulation's command lines (`harness.py`, `cosim/build.py`, `cosim/` the logic's wrapper) over lib/cosimharness.py and lib/cosimbuild.py, the measurements and fit shared with the loop bench (lib/measure.py), the loop's equations (lib/loopfit.py), the noise budget (noise.py, its arithmetic in lib/noisecalc.py), the table's generator and the table, and the behavioural
 stand-ins the loop was first closed on; `signoff/` the configuration, the drawn core's own configuration (ilfd.toml), the copy of the locked
 limits, the pending list; `doc/` the datasheet, the review table, the design failures, plots; `tests/` the project's own tests, their
 cases and the planted faults (`tests/faults/`).

@@ -64,12 +64,12 @@ its bench lists them in `as_printed`.
 
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
-| R41 | The band search's near-ties decide the lock vint, and no row sees the other band | model bench: each target's nearer band and every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at 200 MHz) judged at its own lock vint, Kvi, Kvp and trim, bw_mhz and peaking_db the worst over them (model/lib/loopfit.py tied_bands, worst_bandwidth; tests/test_model_ties.py); the co-simulation runs each band of a tie through the eight start phases with the band forced in the harness's wrapper (model/cosim/mystrobe_cosim.sv), lock_us the worst over all cases | Repaired: Ci 10 to 30 pF (blocks/cp_int.sp, three MIM units): the integral path's zero at 90 to 290 kHz, far enough below the 5 MHz crossover that Kvi's 2.7 : 1 spread over the lock vints moves the bandwidth less than the row's room. Development runs build/sim-bwc30g-model-tt, -ss_hot, build/sim-bwc30f-model-ff_cold: bw_mhz 5.869 / 4.682 / 5.453, peaking_db 0.535 / 0.451 / 0.535, lock_us 6.3196 at each corner, 16 forced cases at tt (200 MHz, bands 6 and 7) and at ss_hot (195 MHz, bands 5 and 6), none at ff_cold. CI's figures: the README's table |
-| R42 | The release synchroniser is one stage, and its aperture is never swept | div_release bench (benches/div_release.py): the converter and divider at the corner's least ILFD swing, rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart over ±10 ps about the divider's own aperture; the first fb must follow the 16th or 17th clk edge counted from the edge in the aperture, and every j word must be a legal Johnson state; project row release_aperture (max 0 steps); tests/test_div_release.py | Found, not repaired: 0 / 1 / 0 failing steps at tt / ss_hot / ff_cold (development runs build/sim-relA-tt, -ss_hot, -ff_cold; 2 at ss_hot with the time step halved, build/sim-relA-half-ss_hot): the failing release puts the first fb after the 18th edge, R23's closing error by two clk periods. Three repairs tried (a keeper on S's output; a latched second stage with the preset moved one state; a sense-amplifier first stage), none held at ss_hot (doc/failures.md); the row is listed on signoff/pending |
+| R41 | The band search's near-ties decide the lock vint, and no row sees the other band | model bench: each target's nearer band and every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at 200 MHz) judged at its own lock vint, Kvi, Kvp and trim, bw_mhz and peaking_db the worst over them (model/lib/loopfit.py tied_bands, worst_bandwidth; tests/test_model_ties.py); the co-simulation runs each band of a tie through the eight start phases with the band forced in the harness's wrapper (model/cosim/mystrobe_cosim.sv), lock_us the worst over all cases | Repaired: Ci 10 to 30 pF (blocks/cp_int.sp, three MIM units): the integral path's zero at 90 to 290 kHz, far enough below the 5 MHz crossover that Kvi's 2.7 : 1 spread over the lock vints moves the bandwidth less than the row's room. Development runs build/sim-bwc30g-model-tt, -ss_hot, build/sim-bwc30f-model-ff_cold: bw_mhz 5.869 / 4.682 / 5.453, peaking_db 0.535 / 0.451 / 0.535, lock_us 6.3196 at each corner, 16 forced cases at tt (200 MHz, bands 6 and 7) and at ss_hot (195 MHz, bands 5 and 6), none at ff_cold. CI's run of 5b53336: bw_mhz 5.916 / 4.580 / 6.053, peaking_db 0.535 / 0.486 / 0.598, lock_us 6.3196 at every corner with 16 / 16 / 0 forced cases: met |
+| R42 | The release synchroniser is one stage, and its aperture is never swept | div_release bench (benches/div_release.py): the converter and divider at the corner's least ILFD swing, rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart over ±10 ps about the divider's own aperture; the first fb must follow the 16th or 17th clk edge counted from the edge in the aperture, and every j word must be a legal Johnson state; project row release_aperture (max 0 steps); tests/test_div_release.py | Found, not repaired: 0 / 1 / 0 failing steps at tt / ss_hot / ff_cold (development runs build/sim-relA-tt, -ss_hot, -ff_cold; 2 at ss_hot with the time step halved, build/sim-relA-half-ss_hot): the failing release puts the first fb after the 18th edge, R23's closing error by two clk periods. Three repairs tried (a keeper on S's output; a latched second stage with the preset moved one state; a sense-amplifier first stage), none held at ss_hot (doc/failures.md); the row is listed on signoff/pending. CI's run of 5b53336: 0 / 1 / 0 failing steps, the same step at ss_hot |
 | R43 | At slow-cold the converter does not toggle at the ILFD's least swing, and the div bench stops | recorded for the issue "The corners crossed" (its slow-cold repair, R33); nothing run here | Open: that issue's |
 | R44 | Comments and documents carry histories, and they rot | the files read again: blocks/*.sp headers (what the block does, ports, timing budget; comment lines only changed), the bench and model docstrings, signoff/mystrobe.toml's comments; the README's divider statements and rtl/mystrobe_phase.sv against blocks/tspc_div16.sp and rtl/mystrobe_fbcount.sv; the histories moved to doc/failures.md ("Histories moved from comments (design review R44)") | Done on reading, nothing simulated for it: the divider leaves reset in Johnson state 3, its pins two states ahead, fb is not j7 two states late (rising at 1 -> 2). The README's and the datasheet's figures come from one CI run (the README names it) |
 | R45 | Benches are each other's libraries | tests/test_imports.py (the import graph, importlib included: no bench or model file imports a bench); the stress bench at tt before and after the move (build/sim-house-stress-before-tt, -after-tt); the lock and loop benches at tt after it (build/sim-house-lock-tt, build/sim-house-loop-tt) against CI's run of eaaff5a | Shown: shared code in benches/spice.py, benches/netlist.py, benches/loopdeck.py, benches/johnson.py, benches/offset.py, model/lib/measure.py, model/lib/cosimharness.py and model/lib/cosimbuild.py; the stress decks and figures identical, the lock bench's 28.34 ps / 30.187 ppm / 18.751 mW and the loop bench's figures at tt equal to CI's run of eaaff5a with identical decks |
-| R46 | The whole loop holds a static phase above the row's 40 ps at slow-cold, where the pump bench reads 13 ps | pump bench (benches/pump.py): its PFD driven as in the chip, fb from the divider's converter and retiming flop R (tspc_div16_rtf) at their real loads, ref from the lock and loop decks' stated source (ideal, zero impedance, 20 ps linear edges); static_phase_signed_ps beside the row's magnitude; the lock and loop benches print settled_offset_ps, one definition in benches/offset.py (signed mean of t_fb - t_ref at the PFD's pins over the last 8 cycles, + = fb late; tests/test_settled_offset.py); the lock bench at slow-cold (ss_hot with --at temp=-40) | Repaired in part. Causes measured: fb's slow edge into the PFD (56 ps 10-90 % against ref's 16 ps; the pump bench driven so read -34.8 ps at tt, build/sim-sp-pump1-tt) and cp_int's net up charge at the PFD's own edges; repairs: matched two-inverter input buffers on ref and fb in the PFD, cp_int's NMOS steering switches and replica 0.5u to 2u. Development runs before Ci = 30 pF (R41): loop settled offset -16.89 / -19.13 / -6.55 ps at tt / ss_hot / ff_cold (build/sim-sp-loop-*; was 28 / 35 / 28), the pump bench at the loop's lock vint -17.9 / -18.8 / -10.7 ps (within 1.0 / 0.3 / 4.2 ps), static_phase 21.14 / 22.31 / 23.42 ps (build/sim-sp-pump6-*); slow-cold lock bench -32.62 ps, band 4, vint 0.5645 V (build/sim-sp-lock-sc; 46.7 before), within the 40 ps but not with wide room. Not met as asked: the row's figure is the worst of vint 0.3 V, vdd/2 and vdd - 0.3 V, and at ff_cold that worst point (0.3 V) is 16.9 ps from the loop's offset, where the issue asks 5 ps; what remains is ref's 16 ps edge against fb's 39 to 53 ps, left to the reference driver of the issue "The close made real" (R34) or a stronger R output stage. CI's figures: the README's table |
+| R46 | The whole loop holds a static phase above the row's 40 ps at slow-cold, where the pump bench reads 13 ps | pump bench (benches/pump.py): its PFD driven as in the chip, fb from the divider's converter and retiming flop R (tspc_div16_rtf) at their real loads, ref from the lock and loop decks' stated source (ideal, zero impedance, 20 ps linear edges); static_phase_signed_ps beside the row's magnitude; the lock and loop benches print settled_offset_ps, one definition in benches/offset.py (signed mean of t_fb - t_ref at the PFD's pins over the last 8 cycles, + = fb late; tests/test_settled_offset.py); the lock bench at slow-cold (ss_hot with --at temp=-40) | Repaired in part. Causes measured: fb's slow edge into the PFD (56 ps 10-90 % against ref's 16 ps; the pump bench driven so read -34.8 ps at tt, build/sim-sp-pump1-tt) and cp_int's net up charge at the PFD's own edges; repairs: matched two-inverter input buffers on ref and fb in the PFD, cp_int's NMOS steering switches and replica 0.5u to 2u. Development runs before Ci = 30 pF (R41): loop settled offset -16.89 / -19.13 / -6.55 ps at tt / ss_hot / ff_cold (build/sim-sp-loop-*; was 28 / 35 / 28), the pump bench at the loop's lock vint -17.9 / -18.8 / -10.7 ps (within 1.0 / 0.3 / 4.2 ps), static_phase 21.14 / 22.31 / 23.42 ps (build/sim-sp-pump6-*); slow-cold lock bench -32.62 ps, band 4, vint 0.5645 V (build/sim-sp-lock-sc; 46.7 before), within the 40 ps but not with wide room. Not met as asked: the row's figure is the worst of vint 0.3 V, vdd/2 and vdd - 0.3 V, and at ff_cold that worst point (0.3 V) is 16.9 ps from the loop's offset, where the issue asks 5 ps; what remains is ref's 16 ps edge against fb's 39 to 53 ps, left to the reference driver of the issue "The close made real" (R34) or a stronger R output stage. CI's run of 5b53336 (Ci = 30 pF): static_phase 19.80 / 25.85 / 17.41 ps, the loop's settled offset -14.85 / -17.43 / -2.68 ps, 4.95 / 8.42 / 14.73 ps apart (the 5 ps asked holds at tt only); the lock bench at slow-cold on the same commit -27.87 ps over its last 8 cycles, vint still moving (build/sim-sc-lock-5b53336) |
 
 ## Ports changed from the plan
 

@@ -210,7 +210,8 @@ blocks/mystrobe_top.sp with each block's vdd behind its own ammeter, the loop re
 the lock bench's search takes at the corner, with its joint table row and trim, averaged over 4 reference cycles
 after 10 ns of warm-up), run by hand at each corner (`signoff sim signoff/mystrobe.toml power_split --corner C`,
 POWER_SPLIT_BAND=4 at ss_hot and 10 at ff_cold; run folders build/sim-power-od-tt, -ss_hot, -ff_cold, 130 to 142 s
-of one core each). Without the output driver (the same bench on the tree before it, build/sim-power-sheet-*) its
+of one core each; these runs predate the PFD's input buffers and cp_int's wider switches of design review R46
+and Ci = 30 pF of R41, so the PFD's and the pumps' shares are of the earlier cells). Without the output driver (the same bench on the tree before it, build/sim-power-sheet-*) its
 totals were within 0.9 % of the lock bench's whole-loop power at each corner.
 
 | Block | Cell | tt (mW) | ss_hot (mW) | ff_cold (mW) | Note |
@@ -231,9 +232,9 @@ totals were within 0.9 % of the lock bench's whole-loop power at each corner.
 
 The loop is released near lock but not settled in these runs (the RF chain starts from its operating point, not
 the lock bench's settled start): the pumps' and the PFD's share is that of a loop pulling in, not of one held
-in lock. With every enable low the whole top is not yet benched; design review R25 measured 1.45 / 1.04 /
-2.03 mA at tt / ss_hot / ff_cold on an earlier top, and its repair is open, so power-down is not a feature of this
-release.
+in lock. With every enable low the whole top draws 1.63 / 1.15 / 2.28 mA at tt / ss_hot / ff_cold (the by-hand
+startup bench's operating point, build/sim-r18-startup-tt, -ss_hot, -ff_cold; design review R25 measured 1.45 / 1.04 /
+2.03 mA on an earlier top); its repair is open, so power-down is not a feature of this release.
 
 ## 7. Jitter, phase noise and the output clock
 
@@ -296,8 +297,8 @@ windows, and **LOCKCFG windows must stay at 3 or more** (reset 4): with 2, which
 start ends in LOCK_ERR with the loop open.
 
 **Lock time of the whole PLL** (row lock_time, limit 10 µs, from reset with the band search, worst of 195, 200
-and 205 MHz and 8 closing phases, the logic co-simulated and the C bring-up driving its bus): 6.3145 µs at every
-corner in CI's run of a9aeb5f (the model bench; an estimate on the behavioural loop fitted to the transistor
+and 205 MHz and 8 closing phases, and 8 more on each band of a tie with the band forced, the logic co-simulated and
+the C bring-up driving its bus): 6.3196 µs at every corner in CI's run of 5b53336 (the model bench; an estimate on the behavioural loop fitted to the transistor
 blocks at each corner). The whole transistor loop's first lock (row first_lock) is run from near lock, not from
 reset: the lock bench closes the loop at its worst ILFD phase and runs 40 reference cycles (section 4).
 

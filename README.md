@@ -18,8 +18,9 @@ fitted to the transistor blocks at each corner. The ILFD core is drawn with the 
 signed off alone (signoff/ilfd.toml: DRC, LVS, extraction, its own lock range); every bench that uses the ILFD
 simulates its extraction. The loop bench runs the whole transistor loop against the model fitted at each corner on a
 50 ps reference step; the lock bench closes the whole transistor loop at its worst ILFD phase at release. The
-PHY's converter drives an output driver (outdrv) whose duty-cycle loop holds each side at 50 % under mismatch (the
-outbuf bench, row duty). The logic goes through OpenROAD (flow/, ORFS on the kit's platform and Liberty) to a block
+PHY's converter drives an output driver (outdrv) whose duty-cycle loop holds each side at 50 % under mismatch at tt,
+ss_hot and ff_cold (the outbuf bench, row duty); at ff and 105 °C it fails: with nominal devices each side stays
+outside 48 to 52 %. The logic goes through OpenROAD (flow/, ORFS on the kit's platform and Liberty) to a block
 that the kit's DRC and LVS judge clean (the flow bench). The noise budget (model/noise.py, the noise bench) estimates
 the jitter from each source's phase noise: the VCO through its impulse sensitivity function and .noise over its
 cycle, the pumps, bias, PFD, divider, ILFD, converter, a stated reference and a stated supply noise, each shaped by

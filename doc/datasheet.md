@@ -19,7 +19,8 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
 
 - Output: differential 3.2 GHz, rail-to-rail CMOS (outp, outn), from a divide-by-2 injection-locked divider
   (ILFD) after a 6.4 GHz LC VCO, through a CML-to-CMOS converter and an output driver whose duty-cycle loop holds
-  each side at 50 %; each side benched into 100 fF (the PHY's load).
+  each side at 50 % at tt, ss_hot and ff_cold, the corners the outbuf bench judges; each side benched into 100 fF
+  (the PHY's load). At ff and 105 °C the loop fails: with nominal devices each side stays outside 48 to 52 %.
 - Reference: 200 MHz nominal; the logic's trim is set for 195 to 205 MHz in five steps (REF register); N = 32
   (ILFD ÷2, then a TSPC ÷16), integer-N, fixed.
 - Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 30 pF) and proportional pump (0.5 mA × trim
@@ -71,7 +72,7 @@ logic's outputs drive the macro's control ports; the macro's fb and j[7:0] clock
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V ± 5 % (1.14 to 1.26 V) | the PHY's analog supply; one supply for every block |
 | ref | in | CMOS, 0 to vdd; 195 to 205 MHz | the reference; benched from an ideal source with 20 ps edges (no reference driver is benched yet: design review R34 is open) |
-| outp, outn | out | CMOS, 0 to vdd, differential 3.2 GHz | the PHY; through the output driver (outdrv, a duty-cycle loop a side), benched into 100 fF a side; duty cycle 48.58 to 51.10 % over 30 mismatch samples at each corner, 3.12 and 3.28 GHz (outbuf bench, development run build/sim-obmm3); about 140 ps from the converter to the pin at tt; the duty loop settles within about 45 ns of en_div at ss_hot, before which the output may hold high |
+| outp, outn | out | CMOS, 0 to vdd, differential 3.2 GHz | the PHY; through the output driver (outdrv, a duty-cycle loop a side), benched into 100 fF a side; duty cycle 48.58 to 51.10 % over 30 mismatch samples at each of tt, ss_hot and ff_cold, 3.12 and 3.28 GHz (outbuf bench, development run build/sim-obmm3); at ff and 105 °C the duty loop fails: with nominal devices each side stays outside 48 to 52 %; about 140 ps from the converter to the pin at tt; the duty loop settles within about 45 ns of en_div at ss_hot, before which the output may hold high |
 | fb | out | CMOS, 200 MHz at lock | the logic's fb_clk (and the PFD inside the macro) |
 | j0 .. j7 | out | CMOS, the divider's Johnson state | the logic's j[7:0] |
 | rst | in | CMOS, 1 holds the PFD in reset | the logic's pfd_rst |

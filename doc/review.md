@@ -112,6 +112,7 @@ its bench lists them in `as_printed`.
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the varactors' bias ladder vga, vgb is pulled about 50 mV low by the start-up's charge through the AC-coupled gates and recovers over tens of ns); benches that read the frequency in the first 10 ns read it high. The model's fit now moves the chosen bands to their settled state (two 41 ns runs each); the other bands and the vco bench still read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones); a 60 ns run of band 7 at tt (doc/failures.md) |
 | pfd | the reset pulse is 143 / 198 / 106 ps at tt / ss_hot / ff_cold, above design review R2's 100 / 150 ps: the reset waits for both driven outputs so that the PFD is linear near lock (the three-gate loop's later pulse ended early, a gain of 1.7 to 2.0); the static phase is 11.1 / 9.3 / 13.7 ps (limit 40), mostly cp_int's net charge at zero offset with the slower edges (+8.6 to +10.2 ps of Ii) | pfd_tr, pump bench (build/sim-pfd_tr-3-*, build/sim-pump3-*) |
 | loop | the bandwidth's room at ff_cold is thin: 6.14 MHz on the 6.56 GHz band against 6.25 (5.95 with a linear gain), and the peaking there 1.31 dB against 1.5; the trim is made from the tt runs alone, and Kvp is higher at ff_cold | the model's loop figures from the loop bench's fits (build/sim-loop3-ff_cold) |
+| outdrv | at ff, 105 °C, 1.26 V, nominal devices, least ILFD swing: each side stays outside 48 to 52 % over 120 ns; the duty claims name tt, ss_hot, ff_cold only | a reported crossing run, not rerun here |
 | cp_prop | the sink servo (a replica twelfth of the pump and an OTA) was seen settle only in transients (release from hold, the pump and loop benches); no AC run of its loop | pump bench, loop bench |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |
 | loop | the closing error over every ILFD phase at release spans -179 to +125 ps at tt, -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold: the divider's delay from its 15th clock edge to fb moves 215 ps over the corners (252 / 339 / 467 ps) and its reset's recovery window 45 ps (54.7 / 71.9 / 100.0 ps), so no preset in whole clock periods holds ±160 ps at every corner; ss_hot from its worst phase ends at -62.5 ps at cycle 40. A retimed fb (a full-rate flop on the divider's clock) and a faster reset release in the toggle flop would narrow the spread | the divider alone with its converter, its release swept over one ILFD period in 7.8 ps steps at each corner (a development study outside the tree); lock bench build/sim-lock5-ss_hot, -ff_cold |

@@ -33,6 +33,12 @@
    this corner from near lock, 28 cycles from the closing edge, where the phase error may still be moving to the
    loop's static phase (the lock bench runs 40). loop_step.csv in the run folder has both responses, one row an fb
    edge; loop_cycles.csv the phase error and vint of each cycle of both runs.
+7. The loop's bandwidth from its step: the model's sampled loop of this band (model/lib/loopfit.py, its
+   proportional path from the fit's kick runs) with both paths' gains scaled by the one factor that fits the
+   transistor step best over the AFTER_CYCLES edges (least squares): loop_gain_scale and its fit's rms,
+   loop_bw_mhz and loop_peaking_db of the scaled loop; the same fit of the model's own step (model_gain_scale);
+   model_bw_mhz, the model bench's bandwidth of this band, and bw_agree_pct, its distance from loop_bw_mhz as a
+   share of it.
 Any simulation failure, a missing edge or a figure that was not measured exits non-zero.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml loop --corner C`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
@@ -291,6 +297,24 @@ def main():
     print(f"worst_edge = {worst}")
     print(f"step_mismatch_pct = {diff.max() / STEP_PS * 100:.3f}")
     print(f"step_rms_pct = {math.sqrt(float(np.mean(diff ** 2))) / STEP_PS * 100:.3f}")
+    # the loop's bandwidth from its step (the review case of the bandwidth at ff and 105 C): the model's sampled loop of this band, its two paths'
+    # gains scaled by the one factor that fits the transistor step best, against the model's own bandwidth
+    near = [r for r in bench.m["loop"] if r["ft"] == 6.40e9 and r["near"]][0]
+    try:
+        k_tr, rms_tr = lf.fit_loop_scale(near["sampled"], shift, STEP_PS * 1e-12)
+        k_md, rms_md = lf.fit_loop_scale(near["sampled"], shift_model, STEP_PS * 1e-12)
+        bw_tr, pk_tr = near["sampled"].scaled(k_tr).bandwidth_peaking()
+    except measure.FitError as error:
+        print(f"Error: the loop-gain fit: {error}")
+        return 1
+    print(f"loop_gain_scale = {k_tr:.4f}")
+    print(f"loop_fit_rms_pct = {rms_tr * 100:.3f}")
+    print(f"model_gain_scale = {k_md:.4f}")
+    print(f"model_fit_rms_pct = {rms_md * 100:.3f}")
+    print(f"loop_bw_mhz = {bw_tr / 1e6:.4f}")
+    print(f"loop_peaking_db = {pk_tr:.4f}")
+    print(f"model_bw_mhz = {near['bw'] / 1e6:.4f}")
+    print(f"bw_agree_pct = {abs(near['bw'] / bw_tr - 1) * 100:.3f}")
     print(f"phase_err_ps = {np.mean([abs(e) for e in last]) * 1e12:.4f}")
     print(f"settled_offset_ps = {offset_s * 1e12:.4f}")
     print(f"period_err_ppm = {abs(period - TREF) / TREF * 1e6:.3f}")

@@ -25,6 +25,11 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
           Windows: a locked run RF_STOP = 6 ns read from RF_FROM = 3 ns (the band points, the rail points, the
           refining points, Kvp and the ILFD at its own code); the ILFD at its code +- 2 LOCK_STOP = 8 ns read
           from 5 ns; a free run FREE_STOP = 6 ns read from 3 ns.
+   kick   the bias cell, PFD and both pumps on the RF chain of the 6.40 GHz band (vint held at its lock vint,
+          cp_prop's Rp and Cp on vprop with the VCO's varactor), ideal reference and fb aligned but for one
+          reference edge 20 ps early in one run and 20 ps late in the other, 50 ns after it (measure_kick): the
+          VCO edges' advance per second of error, A(t), fitted as k_prop [1 - a1 e^(-t/tau1) - a2 e^(-t/tau2)],
+          and vprop's node capacitance from its first step.
    div    c2c + tspc_div16 from a sine at the ILFD's measured swing, 27 ns: converter delay, ring delay to
           the first fb edge after release, and the ring's steady division (clock edges between the last two
           fb rises); a ring that does not divide by 16 ends the bench with an error (the model divides by 16).
@@ -33,16 +38,17 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
 3. Loop figures: per target (6.24, 6.40, 6.56 GHz at 195, 200, 205 MHz) every band the search can end on: the
    nearer band at vdd/2 and each band whose distance from the target there is within one count of the nearer's
    (one count 2 fref/W at the VCO, W = 64: 6.25 MHz at 200 MHz; the counts' quantisation and the start phase
-   decide between them, design review R41). Each band at its own lock vint: Kp = Ip Rp Kvp/N with Ip at the
-   code the logic applies (TRIM[ref_code] + ip_adj[band]), Ki = Ii Kvi/(N Ci), each times the PFD's gain near
-   lock, and bandwidth and peaking of H = G/(1 + G), G = (Kp s + Ki)/s^2/(1 + s/wp) e^(-sT/2) (loop_report: the
-   nearer band under the target's names, every judged band under names with its band, bw_6g40_b6_mhz); prints
-   the worst over all judged bands: bw_mhz (least room to either limit of 3.75 .. 6.25 MHz) and peaking_db
-   (largest).
-4. The behavioural loop (model/loop.sp, logic replaced by fixed levels, closed near lock on the 6.40 GHz band)
-   run twice from identical states, with and without a 50 ps reference step (10 ps maximum step); the
-   difference of the fb edges against the formula's step response: step_agree_pct (largest difference, % of
-   the step) and step_rms_pct.
+   decide between them, design review R41). Each band at its own lock vint, as the sampled loop of
+   model/lib/loopfit.py (one charge a reference cycle, H = L/(1 + L) at z = e^(j 2 pi f T)): the proportional
+   path the kick's, k_prop times Kvp Ip/f of the band over the kick's (Ip at the code the logic applies,
+   TRIM[ref_code] + ip_adj[band]); the integral path Kvi Ii/(Ci f); fb the divider's delay after the VCO's edge.
+   Bandwidth and peaking of each (loop_report: the nearer band under the target's names, every judged band under
+   names with its band, bw_6g40_b6_mhz); prints the worst over all judged bands: bw_mhz (least room to either
+   limit of 3.75 .. 6.25 MHz) and peaking_db (largest). kp and ki are the continuous gains of the same paths.
+4. The behavioural loop (model/loop.sp, logic replaced by fixed levels, closed near lock on the 6.40 GHz band; its
+   proportional pump moves the kick's charge onto the kick's vprop node) run twice from identical states, with and
+   without a 50 ps reference step (10 ps maximum step); the difference of the fb edges against the sampled loop's
+   step response, edge by edge: step_agree_pct (largest difference, % of the step) and step_rms_pct.
 5. The co-simulation (model/lib/cosimharness.py's run_corner): lock_us, oob_cases, oob_false_locks,
    oob_missed_flags and the stopped-reference case; each target's judged bands passed as its reference's tie, so
    that every band of a tie runs the 8 closing phases forced (lock_cases_forced counts them) and lock_us is the
@@ -111,6 +117,16 @@ def main():
         print(f"pfd_gain_int = {1 + g['xi'] / g['x0']:.4f}")
         print(f"pfd_gain_prop = {1 + g['xp'] / g['x0']:.4f}")
         print(f"pfd_gain_fit_rms_ps = {g['rms_ps']:.3f}")
+        k = m["kick"]
+        print(f"kick_band = {k['band']}")
+        print(f"kick_k_prop = {k['k_prop']:.5f}")
+        print(f"kick_eta = {k['eta']:.4f}")
+        for j, (a, tau) in enumerate(k["parts"], 1):
+            print(f"kick_a{j} = {a:.4f}")
+            print(f"kick_tau{j}_ns = {tau * 1e9:.3f}")
+        print(f"kick_fit_rms_pct = {k['rms_pct']:.3f}")
+        print(f"vprop_node_pf = {k['c_node'] * 1e12:.4f}")
+        print(f"loop_delay_ps = {bench.loop_delay() * 1e12:.1f}")
         for c, pts in sorted(m["vco_points"].items()):
             for tag, (_, fx) in zip(("lo", "mid", "hi"), pts):
                 print(f"f_code{c}_{tag}_ghz = {fx / 1e9:.5f}")

@@ -41,13 +41,51 @@ def test_loop_gains_units():
     assert ki == pytest.approx(5.625e13)
 
 
-def test_step_response_settles_and_overshoots_as_peaking_says():
-    kp, ki, wp, t = 2.27e7, 5.7e13, 1 / 6e-9, 5e-9
-    times = [k * 5e-9 for k in range(1, 600)]
-    y = lf.step_response(kp, ki, wp, t, times)
-    assert y[0] < 0.05
-    assert abs(y[-1] - 1) < 0.01
-    assert 1.02 < max(y) < 1.2
+def plan_loop(t_d=0.0):
+    # the plan's blocks (architecture section 1) with Ci 30 pF: Ip 0.5 mA x code, Rp 12 kohm, Cp 0.5 pF, Kvp 137.5
+    # MHz/V, Ii 87.5 uA, Kvi 274 MHz/V, T = 5 ns
+    return lf.SampledLoop.from_blocks(0.433e-3, 12e3, 0.69e-12, 141.5e6, 88e-6, 30e-12, 198.5e6, 5e-9, t_d)
+
+
+def test_sampled_loop_reads_below_the_half_period_delay_formula():
+    # one charge a reference cycle: about 7 % less bandwidth than G e^(-sT/2) on the same blocks
+    loop = plan_loop()
+    bw, pk = loop.bandwidth_peaking()
+    kp, ki = lf.loop_gains(0.433e-3, 12e3, 141.5e6, 88e-6, 198.5e6, 30e-12)
+    bw_c, _ = lf.bandwidth_peaking(kp, ki, 1 / (12e3 * 0.69e-12), 5e-9)
+    assert 0.90 < bw / bw_c < 0.96
+    assert 4.4e6 < bw < 5.0e6 and 0 < pk < 1.0
+
+
+def test_sampled_step_agrees_with_its_transfer():
+    # the step's differences are the impulse response of H; its DFT at f is H(exp(j 2 pi f T))
+    loop = plan_loop(0.4e-9)
+    y = np.array(loop.step(4000))
+    assert y[0] == 0 and abs(y[-1] - 1) < 1e-3
+    assert y[1] == pytest.approx(loop.advance(5e-9 - 0.4e-9))
+    h = np.diff(np.concatenate([y, [y[-1]]]))
+    for f in (0.3e6, 3e6, 20e6):
+        z = np.exp(-2j * np.pi * f * 5e-9 * np.arange(len(h)))
+        assert abs(np.sum(h * z)) == pytest.approx(loop.closed_loop(f), rel=2e-3)
+
+
+def test_loop_scale_fit_recovers_a_known_scale():
+    loop = plan_loop(0.4e-9)
+    shifts = [50e-12 * x for x in loop.scaled(0.87).step(20)]
+    k, rms = lf.fit_loop_scale(loop, shifts, 50e-12)
+    assert k == pytest.approx(0.87, rel=1e-3) and rms < 1e-4
+    with pytest.raises(lf.FitError):
+        lf.fit_loop_scale(loop, shifts[:3], 50e-12)
+
+
+def test_kick_fit_recovers_a_two_part_kick():
+    t = np.linspace(0.3e-9, 49e-9, 300)
+    parts = [(1.6, 8.5e-9), (-0.6, 5.25e-9)]
+    a = 0.107 * (1 - sum(c * np.exp(-t / tau) for c, tau in parts))
+    fit = lf.fit_kick(t, a)
+    assert fit["k_prop"] == pytest.approx(0.107, rel=1e-3) and fit["rms"] < 1e-3
+    loop = lf.SampledLoop(9.2e4, fit["k_prop"], fit["parts"], 5e-9, 0.4e-9)
+    assert loop.advance(20e-9) - 9.2e4 * 20e-9 == pytest.approx(float(np.interp(20e-9, t, a)), rel=2e-3)
 
 
 def test_no_bandwidth_raises():

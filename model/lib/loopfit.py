@@ -58,38 +58,164 @@ def bandwidth_peaking(kp, ki, wp, t_ref, f_lo=1e4, f_hi=2e9, points_per_decade=4
     return math.sqrt(a * b), 20 * math.log10(peak) if peak > 1 else 0.0
 
 
-def step_response(kp, ki, wp, t_ref, times, dt=10e-12):
-    """Output phase of the loop for a unit reference phase step at t = 0, at each of `times` (s):
-    the time-domain loop with the half-period delay as an exact delay line, integrated at dt."""
-    delay_steps = max(1, int(round(t_ref / 2 / dt)))
-    line = [0.0] * delay_steps
-    head = 0
-    z = a = out = 0.0
-    t_end = max(times)
-    results = {}
-    wanted = sorted(times)
-    w = 0
-    t = 0.0
-    steps = int(t_end / dt) + 2
-    for _ in range(steps):
-        while w < len(wanted) and wanted[w] <= t:
-            results[wanted[w]] = out
-            w += 1
-        if w >= len(wanted):
-            break
-        err = 1.0 - out
-        delayed = line[head]
-        line[head] = err
-        head = (head + 1) % delay_steps
-        # z: the ripple pole on the pumps' output; a: the integral path; out: the VCO's phase
-        z += dt * wp * (delayed - z)
-        a += dt * ki * z
-        out += dt * (kp * z + a)
-        t += dt
-    while w < len(wanted):
-        results[wanted[w]] = out
-        w += 1
-    return [results[t] for t in times]
+# --- the sampled loop: one charge a reference cycle -------------------------------------------------
+#
+# The PFD turns each reference cycle's timing error e_k = d_k - r_k (fb's delay less the reference's, s; + = fb
+# late) into one charge a pump: Ii e_k onto Ci (a step of vint) and Ip e_k onto vprop's node, which Rp drains (a
+# decaying pulse of vprop). The VCO's frequency moves by Kvi vint + Kvp vprop and fb's delay by -(T/N) = -1/f0
+# times its integral, so one second of error's charge has advanced the VCO's edges, t after the reference edge, by
+#     A(t) = k_int t + k_prop [1 - sum_j a_j exp(-t/tau_j)]
+# with k_int = Kvi Ii/(Ci f0), k_prop = Kvp Ip Rp/f0 and one term a = 1, tau = Rp Cp for ideal blocks; the model
+# bench measures A(t) on the transistors (the kick runs) and fits k_prop, a_j and tau_j. fb follows the VCO edge
+# that makes it by the divider's delay t_d, so the fb edge m cycles later has moved by A(m T - t_d). The open loop
+# from e to -d is L(z) = sum_{m>=1} A(m T - t_d) z^-m; in closed form, with u = 1/z and E_j = exp(-T/tau_j),
+#     L = k_int (T u/(1-u)^2 - t_d u/(1-u)) + k_prop (u/(1-u) - sum_j a_j exp(t_d/tau_j) E_j u/(1 - E_j u))
+# and H = L/(1 + L) carries a reference phase to fb's (and the output's) phase, at z = exp(j 2 pi f T).
+
+class SampledLoop:
+    """The sampled loop of one band: k_int (1/s) and k_prop (dimensionless) the integral and proportional paths'
+    advance per second of error (A(t) above), parts [(a_j, tau_j)] the proportional kick's shape, t_ref (s) and
+    t_d (s, 0 <= t_d < t_ref) the delay from the VCO edge to fb."""
+
+    def __init__(self, k_int, k_prop, parts, t_ref, t_d=0.0):
+        if min(k_int, k_prop, t_ref) <= 0 or not parts or min(tau for _, tau in parts) <= 0:
+            raise FitError(f"sampled loop: every gain and time constant must be positive (k_int {k_int:.3g}, "
+                           f"k_prop {k_prop:.3g}, parts {parts}, T {t_ref:.3g})")
+        if not 0 <= t_d < t_ref:
+            raise FitError(f"sampled loop: the delay {t_d:.3g} s is outside 0 .. T ({t_ref:.3g} s)")
+        self.k_int, self.k_prop, self.parts = k_int, k_prop, [(float(a), float(tau)) for a, tau in parts]
+        self.t, self.t_d = t_ref, t_d
+
+    @classmethod
+    def from_blocks(cls, ip, rp, cp, kvp, ii, ci, kvi, t_ref, t_d=0.0, n=N):
+        """The loop of ideal blocks: the pumps' charge per second of error ip, ii (A), Rp || Cp on vprop, Ci, the VCO's
+        gains kvp, kvi (Hz/V) at f0 = n/t_ref."""
+        if min(ip, rp, cp, kvp, ii, ci, kvi) <= 0:
+            raise FitError(f"sampled loop: every block gain must be positive (Ip {ip:.3g} A, Rp {rp:.3g}, Cp {cp:.3g}, "
+                           f"Kvp {kvp:.3g}, Ii {ii:.3g} A, Ci {ci:.3g}, Kvi {kvi:.3g})")
+        f0 = n / t_ref
+        return cls(kvi * ii / (ci * f0), kvp * ip * rp / f0, [(1.0, rp * cp)], t_ref, t_d)
+
+    def scaled(self, k):
+        """The same loop with both paths' gains times k (a loop-gain scale)."""
+        return SampledLoop(self.k_int * k, self.k_prop * k, self.parts, self.t, self.t_d)
+
+    def advance(self, t):
+        """A(t): the VCO edges' advance (s) t seconds after the reference edge, per second of error."""
+        if t <= 0:
+            return 0.0
+        return self.k_int * t + self.k_prop * (1 - sum(a * math.exp(-t / tau) for a, tau in self.parts))
+
+    def open_loop(self, f):
+        """L at z = exp(j 2 pi f T)."""
+        t, d = self.t, self.t_d
+        u = cmath.exp(-2j * math.pi * f * t)
+        prop = u / (1 - u)
+        for a, tau in self.parts:
+            e = math.exp(-t / tau)
+            prop -= a * math.exp(d / tau) * e * u / (1 - e * u)
+        return self.k_int * (t * u / (1 - u) ** 2 - d * u / (1 - u)) + self.k_prop * prop
+
+    def closed_loop(self, f):
+        """|H| at f (0 < f < fref/2)."""
+        g = self.open_loop(f)
+        return abs(g / (1 + g))
+
+    def bandwidth_peaking(self, f_lo=1e4, points_per_decade=400):
+        """(-3 dB bandwidth in Hz, peaking in dB) of H below half the reference rate: the highest frequency where
+        |H| falls through 1/sqrt(2), found on a log grid and refined by bisection."""
+        f_hi = 0.4999 / self.t
+        decades = math.log10(f_hi / f_lo)
+        count = int(decades * points_per_decade) + 1
+        freqs = [f_lo * 10 ** (decades * k / (count - 1)) for k in range(count)]
+        mags = [self.closed_loop(f) for f in freqs]
+        peak = max(mags)
+        level = 1 / math.sqrt(2)
+        crossing = None
+        for k in range(count - 1, 0, -1):
+            if mags[k - 1] >= level > mags[k]:
+                crossing = (freqs[k - 1], freqs[k])
+                break
+        if crossing is None:
+            raise FitError(f"the sampled loop never falls through -3 dB between {f_lo:g} Hz and half the reference "
+                           f"rate (k_int {self.k_int:.3g}, k_prop {self.k_prop:.3g})")
+        a, b = crossing
+        for _ in range(60):
+            m = math.sqrt(a * b)
+            if self.closed_loop(m) >= level:
+                a = m
+            else:
+                b = m
+        return math.sqrt(a * b), 20 * math.log10(peak) if peak > 1 else 0.0
+
+    def step(self, count):
+        """fb's delay at the reference edges 0 .. count-1 from a unit reference step at edge 0 (the reference's
+        edges from edge 0 on one unit later): d_0 = 0, d_n = sum_{k<n} A((n-k) T - t_d) (1 - d_k)."""
+        a = [self.advance(m * self.t - self.t_d) for m in range(count + 1)]
+        d = [0.0] * count
+        for n in range(1, count):
+            d[n] = sum(a[n - k] * (1 - d[k]) for k in range(n))
+        return d
+
+
+def fit_kick(t, advance, taus_slow=None, taus_fast=None):
+    """The proportional kick A(t) = k_prop [1 - a1 exp(-t/tau1) - a2 exp(-t/tau2)] fitted (least squares on a grid of
+    tau1 > 1.5 tau2) to the VCO edges' measured advance per second of error at times t (s) after the reference edge,
+    the integral path held. Returns dict(k_prop, parts=[(a1, tau1), (a2, tau2)], rms) with rms a share of k_prop."""
+    import numpy as np
+    t = np.asarray(t, float)
+    y = np.asarray(advance, float)
+    if len(t) < 20:
+        raise FitError(f"the kick fit needs 20 points or more (got {len(t)})")
+    slow = taus_slow if taus_slow is not None else np.arange(4e-9, 30e-9, 0.25e-9)
+    fast = taus_fast if taus_fast is not None else np.arange(0.25e-9, 10e-9, 0.25e-9)
+    best = None
+    for t1 in slow:
+        for t2 in fast:
+            if t1 < 1.5 * t2:
+                continue
+            x = np.column_stack([np.ones_like(t), -np.exp(-t / t1), -np.exp(-t / t2)])
+            c, *_ = np.linalg.lstsq(x, y, rcond=None)
+            r = float(np.sqrt(np.mean((x @ c - y) ** 2)))
+            if best is None or r < best[0]:
+                best = (r, t1, t2, c)
+    r, t1, t2, c = best
+    if c[0] <= 0:
+        raise FitError(f"the kick fit gives no positive proportional advance (k_prop {c[0]:.3g})")
+    return dict(k_prop=float(c[0]), parts=[(float(c[1] / c[0]), float(t1)), (float(c[2] / c[0]), float(t2))],
+                rms=r / float(c[0]))
+
+
+def fit_loop_scale(loop, shifts, step, lo=0.3, hi=3.0):
+    """The loop-gain scale k for which the sampled loop's step response, k times both paths' gains, fits a measured
+    response best (least squares): shifts are fb's measured moves (s) at the reference edges 0, 1, ... from a
+    reference step of `step` (s). Returns (k, rms residual as a share of the step)."""
+    shifts = list(shifts)
+    if len(shifts) < 4 or step == 0:
+        raise FitError(f"the loop-gain fit needs a step and four edges or more (got {len(shifts)} edges)")
+
+    def cost(k):
+        model = loop.scaled(k).step(len(shifts))
+        return sum((s / step - y) ** 2 for s, y in zip(shifts, model)) / len(shifts)
+
+    # golden-section search on log k (the cost is smooth and has one minimum over a sensible span)
+    g = (math.sqrt(5) - 1) / 2
+    a, b = math.log(lo), math.log(hi)
+    c, d = b - g * (b - a), a + g * (b - a)
+    fc, fd = cost(math.exp(c)), cost(math.exp(d))
+    for _ in range(60):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - g * (b - a)
+            fc = cost(math.exp(c))
+        else:
+            a, c, fc = c, d, fd
+            d = a + g * (b - a)
+            fd = cost(math.exp(d))
+    k = math.exp((a + b) / 2)
+    if k <= lo * 1.01 or k >= hi * 0.99:
+        raise FitError(f"the loop-gain fit ran to the edge of its span ({lo} .. {hi}): k = {k:.3f}")
+    return k, math.sqrt(cost(k))
 
 
 # --- the band search's ties (design review R41) ----------------------------------------------------

@@ -47,6 +47,10 @@ RF_FROM = 3e-9        # ... read from here to its end
 FREE_STOP = 6e-9      # a free-running ILFD run (VCO off), read from RF_FROM
 LOCK_STOP = 8e-9      # the ILFD locked at its code +- 2 (Adler's points off the band's code) ...
 LOCK_FROM = 5e-9      # ... read from here: at ss_hot code + 2 still pulls in at 3 ns
+KICK_EPS = 20e-12     # the kick runs' reference offset, one run each sign (measure_kick)
+KICK_AT = 11e-9       # the offset reference edge: the third after the PFD's release at 0.5 ns
+KICK_STOP = 61e-9     # 50 ns after it: vprop's pulse (about 11 ns on its node) has run out within 1 %
+KICK_FROM = 0.3e-9    # the fit's first VCO edge after the offset edge
 
 
 class SimFailed(Exception):
@@ -525,6 +529,90 @@ wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
                              code=code,
                              d=ds.tolist(), q_int=qi.tolist(), q_prop=qp.tolist())
 
+    def measure_kick(self):
+        """The proportional path's kick on the transistors (the review case of the bandwidth at ff and 105 C): the bias cell, the PFD and both pumps
+        (vint held at the 6.40 GHz band's lock vint, cp_prop on vprop with its Rp and Cp and the VCO's proportional
+        varactor) drive the RF chain of rf_deck on that band from its settled start; the reference and fb are ideal,
+        every edge aligned, but for one reference edge at KICK_AT that comes KICK_EPS early in one run and KICK_EPS
+        late in the other. The VCO edges' advance between the two runs over 2 KICK_EPS is A(t) per second of error
+        (loopfit.SampledLoop), fitted by loopfit.fit_kick: k_prop, the kick's shape, and, from vprop's first step, the
+        capacitance on vprop's node. What the kick holds that Kvp Ip Rp/f does not: the charge that the PFD and
+        cp_prop really move for a small offset, the varactor's load on vprop, and the AC-coupled varactor gates' lag."""
+        m, v = self.m, self.vdd
+        band, vint, ref_code = m["chosen"][6.40e9]
+        row = self.rows[band]
+        code = lf.ip_code(self.trim, ref_code, row["ip_adj"])
+        supply, pfd, cpi, cpp = self.pfd_pumps({f"t{k}": "vdd" if (code >> k) & 1 else "0" for k in range(4)})
+        supply = "\n".join(line for line in supply.split("\n") if not line.startswith(("Vdd ", "Ven ")))
+        period, first = 5e-9, 1e-9
+
+        def train(kick):
+            pts = ["0 0"]
+            for k in range(int((KICK_STOP - first) / period) + 1):
+                t = first + k * period
+                t -= kick if abs(t - KICK_AT) < 1e-12 else 0.0
+                pts.append(f"{t - 10e-12:.6e} 0 {t + 10e-12:.6e} {v} {t + period / 2 - 10e-12:.6e} {v} "
+                           f"{t + period / 2 + 10e-12:.6e} 0")
+            return " ".join(pts)
+
+        texts = {}
+        for name, kick in (("kick_p", KICK_EPS), ("kick_m", -KICK_EPS)):
+            extra = f"""{supply}
+Vref ref 0 PWL({train(kick)})
+Vfb fb 0 PWL({train(0.0)})
+Vrst rst 0 PWL(0 {v} 0.5n {v} 0.52n 0)
+{pfd}
+{cpi}
+{cpp}"""
+            values = self.code_values(row["vco_code"], row["ilfd_code"], vint, m["vcm"], _tstop=KICK_STOP,
+                                      _driven=("Vprop",), _extra=extra, _third="vprop")
+            texts[name] = self.rf_deck(f"fit kick: the reference edge at {KICK_AT * 1e9:g} ns {kick * 1e12:+.0f} ps, "
+                                       f"band {band} (corner {self.corner})", values, name)
+        # the two runs side by side, one ngspice thread each
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {name: pool.submit(run_ngspice, text, name, self.dir) for name, text in texts.items()}
+            for name, job in jobs.items():
+                _, secs = job.result()
+                self.runs.append((name, secs))
+                log(f"  ran {name}: {secs:.1f} s")
+        waves = {name: read_columns(self.dir / f"{name}.dat", 3) for name in texts}
+        edges = {name: rising(t, cols[0]) for name, (t, cols) in waves.items()}
+        zp, zm = edges["kick_p"], edges["kick_m"]
+        before = [z[z < KICK_AT] for z in (zp, zm)]
+        if len(before[0]) != len(before[1]) or np.abs(before[0] - before[1]).max() > 1e-15:
+            raise SimFailed("kick runs: the two runs differ before the offset edge (they must run alike until it)")
+        n = min(len(zp), len(zm))
+        zp, zm = zp[:n], zm[:n]
+        if np.abs(zm - zp).max() > 50e-12:
+            raise SimFailed("kick runs: a VCO edge of one run has no partner within 50 ps in the other")
+        t = (zp + zm) / 2 - KICK_AT
+        adv = (zm - zp) / (2 * KICK_EPS)
+        sel = (t >= KICK_FROM) & (t <= KICK_STOP - KICK_AT - 0.5e-9)
+        fit = lf.fit_kick(t[sel], adv[sel])
+        fv = (len(zp) - 1) / (zp[-1] - zp[0])
+        ip = (m["ip_up"][code] + m["ip_dn"][code]) / 2
+        kvp = m["kvp"][row["vco_code"]]
+        # vprop's node: its step 0.3 ns after the offset edge over the charge 2 Ip KICK_EPS
+        (tp_, cp_), (tm_, cm_) = waves["kick_p"], waves["kick_m"]
+        at = KICK_AT + 0.3e-9
+        step = float(np.interp(at, tp_, cp_[2]) - np.interp(at, tm_, cm_[2]))
+        if step <= 0:
+            raise SimFailed(f"kick runs: vprop does not step up with the earlier reference edge ({step * 1e3:.3f} mV)")
+        formula = kvp * ip * m["rp"] / fv
+        m["kick"] = dict(band=band, code=code, f=fv, kvp=kvp, ip=ip, k_prop=fit["k_prop"], parts=fit["parts"],
+                         rms_pct=fit["rms"] * 100, eta=fit["k_prop"] / formula, c_node=2 * ip * KICK_EPS / step,
+                         t=t[sel].tolist(), adv=adv[sel].tolist())
+        log(f"  kick: band {band}, code {code}: k_prop {fit['k_prop']:.5f} ({fit['k_prop'] / formula:.4f} of Kvp Ip Rp/f),"
+            f" shape {', '.join(f'{a:+.3f} exp(-t/{tau * 1e9:.2f} ns)' for a, tau in fit['parts'])}, fit rms "
+            f"{fit['rms'] * 100:.3f} %; vprop's node {m['kick']['c_node'] * 1e12:.3f} pF")
+
+    def loop_delay(self):
+        """t_d of the sampled loop: from the VCO edge that makes fb to fb, the ILFD's edge through the converter
+        (dck ILFD cycles) and the divider's last stage (measure_div)."""
+        m = self.m
+        return m["dck"] / 3.2e9 + m["div_delay_ps"] * 1e-12
+
     # --- the RF chain ------------------------------------------------------------------------------------
     def rf_deck(self, title, values, name):
         """VCO + coil + buffer + ILFD + coil, fed with the bias cell's currents as measured by the dc deck (the
@@ -545,7 +633,10 @@ wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
                                                       ljn="ljn"))
         nodes = dict(Vb0="b0", Vb1="b1", Vb2="b2", Vb3="b3", Vc0="c0", Vc1="c1", Vc2="c2", Vc3="c3", Vint="vint",
                      Vprop="vprop", Venv="env")
-        src = "\n".join(f"{k} {node} 0 {values[k]:.6g}" for k, node in nodes.items())
+        # _driven: sources left out, their nodes driven by _extra's circuit (the kick runs' pumps on vprop)
+        src = "\n".join(f"{k} {node} 0 {values[k]:.6g}" for k, node in nodes.items()
+                        if k not in values.get("_driven", ()))
+        src += "\n" + values["_extra"] if values.get("_extra") else ""
         tstop = values.get("_tstop", RF_STOP)
         step = values.get("_step", VCO_STEP)
         nodes = " ".join(f"v({n})" for n in values.get("_nodes", ()))
@@ -573,7 +664,7 @@ Iki op on PWL(0 0 10p 1m 30p 1m 40p 0)
 {spice.ic_card(values.get("_ic") or {})}.options method=trap
 .control
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v(op)
+wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op")})
 {keep}.endc
 .end
 """
@@ -1000,9 +1091,11 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
         vco["dck"], vco["dff"], vco["dj"], vco["npre"], vco["nfb"] = m["dck"], m["dff"], m["dj"], DIV_PRESET, DIV_FB_LAG
         m["wfree"] = wfree
         iu, idn = m["ii_fit"]["up"], m["ii_fit"]["dn"]
+        # the proportional path as the kick measured it (measure_kick): the charge it moves, Kvp Ip Rp/f times eta,
+        # onto vprop's whole node (Cp, the varactor and the wiring)
         flt = dict(ii_up=iu[0], ii_sup=iu[1], vk_up=iu[2], ii_dn=idn[0], ii_sdn=idn[1], vk_dn=idn[2],
-                   ip_scale=m["ip_scale"], ip_mm=m["ip_mm"], vkp_up=m["ip_vk"]["up"], vkp_dn=m["ip_vk"]["dn"],
-                   ci=m["ci"], rp=m["rp"], cp=m["cp"], vmid=m["tie_mid"], vlo=m["tie_lo"], vhi=m["tie_hi"],
+                   ip_scale=m["ip_scale"] * m["kick"]["eta"], ip_mm=m["ip_mm"], vkp_up=m["ip_vk"]["up"],
+                   vkp_dn=m["ip_vk"]["dn"], ci=m["ci"], rp=m["rp"], cp=m["kick"]["c_node"], vmid=m["tie_mid"], vlo=m["tie_lo"], vhi=m["tie_hi"],
                    vcm=m["vcm"], rtie=float(np.mean([m["rtie_mid"], m["rtie_lo"], m["rtie_hi"]])),
                    xi=m["pfd_gain"]["xi"], xp=m["pfd_gain"]["xp"], x0=m["pfd_gain"]["x0"])
         # PFD: the AND gate's delay makes the reset pulse (10 ps in the flops' reset, 1 ps in the OR and 1 ps in
@@ -1062,11 +1155,16 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
 
     # --- loop figures ---------------------------------------------------------------------------------
     def loop_figures(self):
-        """Kp, Ki, bandwidth and peaking of each judged band (bands_judged: the nearer band of each target and its
-        tied ones), each at its own lock vint, Kvi, Kvp and proportional code. Rows in m["loop"], `near` true for
-        the nearer band."""
+        """Bandwidth and peaking of each judged band (bands_judged: the nearer band of each target and its tied ones),
+        each at its own lock vint, Kvi, Kvp and proportional code, from the sampled loop (loopfit.SampledLoop: one
+        charge a reference cycle): the proportional path the kick measured on the transistors (measure_kick) on the
+        6.40 GHz band, taken to each band in proportion to Kvp Ip/f; the integral path Kvi Ii/(Ci f) of the measured
+        blocks; t_d the divider's delay (loop_delay). Rows in m["loop"], `near` true for the nearer band; kp and ki
+        are the continuous loop's gains of the same paths (k_prop/T, k_int/T)."""
         m = self.m
+        kick = m["kick"]
         rows = []
+        t_d = self.loop_delay()
         for ft, band, vint, ref_code, nearer in self.bands_judged():
             row = self.rows[band]
             c = row["vco_code"]
@@ -1075,15 +1173,13 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
             kvi = lf.lagrange_slope(m["vco_points"][c], vint)
             kvp = m["kvp"][c]
             ii = self.ii_at(vint)
-            kp, ki = lf.loop_gains(ip, m["rp"], kvp, ii, kvi, m["ci"])
-            # the PFD's gain near zero offset (measure_pfd_gain): the loop runs there in lock
-            g = m["pfd_gain"]
-            kp *= 1 + g["xp"] / g["x0"]
-            ki *= 1 + g["xi"] / g["x0"]
-            wp = 1 / (m["rp"] * m["cp"])
-            bw, pk = lf.bandwidth_peaking(kp, ki, wp, N / ft)
-            rows.append(dict(ft=ft, band=band, vint=vint, code=code, ip=ip, kvi=kvi, kvp=kvp, ii=ii, kp=kp, ki=ki,
-                             wp=wp, bw=bw, pk=pk, near=nearer))
+            k_prop = kick["k_prop"] * (kvp * ip / ft) / (kick["kvp"] * kick["ip"] / kick["f"])
+            k_int = kvi * ii / (m["ci"] * ft)
+            t_ref = N / ft
+            loop = lf.SampledLoop(k_int, k_prop, kick["parts"], t_ref, t_d)
+            bw, pk = loop.bandwidth_peaking()
+            rows.append(dict(ft=ft, band=band, vint=vint, code=code, ip=ip, kvi=kvi, kvp=kvp, ii=ii,
+                             kp=k_prop / t_ref, ki=k_int / t_ref, bw=bw, pk=pk, near=nearer, sampled=loop))
         m["loop"] = rows
         return rows
 
@@ -1133,7 +1229,7 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
 
     def step_run(self):
         """The behavioural loop closed near lock on the 6.40 GHz band, run from identical states with and without
-        a reference step of STEP_PS."""
+        a reference step of STEP_PS, against the sampled loop of its band (loop_figures)."""
         m, v = self.m, self.vdd
         band, vint, ref_code = m["chosen"][6.40e9]
         code = lf.ip_code(self.trim, ref_code, self.rows[band]["ip_adj"])
@@ -1157,12 +1253,12 @@ wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)
         err_pre = (pre - np.round(pre / tref) * tref) * 1e12
         diff = diff * 1e12                          # ps: the fb edges' move caused by the step
         times = a - t_step
-        after = times > 0
+        # the fb edge that answers the first stepped reference edge is edge 0 of the response (its own offset from
+        # the reference may put it a little before t_step)
+        after = times > -tref / 4
         m_loop = [r for r in m["loop"] if r["ft"] == 6.40e9 and r["near"]][0]
-        # the formula: fb moves by step x (unit step response of H) at each edge's time; its delay from the PFD
-        # sample to the edge is inside the half-period of e^(-sT/2) and the run's own timing
-        y = lf.step_response(m_loop["kp"], m_loop["ki"], m_loop["wp"], tref, list(times[after]))
-        form = STEP_PS * np.array(y)
+        # the sampled loop's fb edges: the n-th after the step moves by step x its unit step response at edge n
+        form = STEP_PS * np.array(m_loop["sampled"].step(int(after.sum())))
         mism = np.abs(diff[after] - form)
         m["step"] = dict(agree_pct=float(mism.max() / STEP_PS * 100), rms_pct=float(np.sqrt(np.mean(mism ** 2))
                                                                                     / STEP_PS * 100),
@@ -1222,6 +1318,7 @@ def fit_corner(bench):
     bench.measure_pfd_gain()
     bench.measure_ilfd()
     bench.measure_div()
+    bench.measure_kick()
     bench.write_params()
     bench.save_record()
     bench.compile_va()

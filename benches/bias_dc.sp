@@ -3,7 +3,8 @@
 * A sweep of the pin voltage over 0.35 ... 0.9 V gives each current's spread (ib_span_pct, of its value
 * at 0.6 V). en rises at 20 ns: settle_ns is the last time any ib current is outside 1 % of its final.
 * iprp_v = ib_cpp * 10 * Rp, with Rp the pump's resistor (rppd w=1u l=46.5u) read with 1 V across it;
-* it should be 5*vdd at every corner (iprp_vdd_pct is its departure). kick_vgs: the start-up device's
+* ib_cpp is half (vdd/2)/R_vr and half ib_vco/2, so iprp_v should be 2.5*vdd + 5*ib_vco*Rp at every
+* corner (iprp_rel_pct is its departure: the halves' split and copies). kick_vgs: the start-up device's
 * gate-source voltage once running (must be well below threshold). ib_span_pct: worst spread of a pin
 * current over pin 0.35 ... 0.9 V, in % of its value at 0.6 V.
 * vlo_margin_mv = vlo - 0.3 V and vhi_margin_mv = (vdd - 0.3 V) - vhi: both must be positive (R17).
@@ -66,8 +67,8 @@ let ib_cpi_ua = i(Vcpi)*1e6
 let ib_cpp_ua = i(Vcpp)*1e6
 let rp_kohm = -1/i(Vrp)/1e3
 let iprp_v = i(Vcpp)*10*rp_kohm*1e3
-* Ip*Rp should be 5*vdd (10 x (vdd/2)/R x R): its departure from that, in %
-let iprp_vdd_pct = (iprp_v/(5*v(vdd)) - 1)*100
+* Ip*Rp should be 2.5*vdd + 5*ib_vco*Rp (10 x ((vdd/2)/(2 R) + ib_vco/2) x R): its departure, in %
+let iprp_rel_pct = (iprp_v/(2.5*v(vdd) + 5*i(Vvco)*rp_kohm*1e3) - 1)*100
 let power_mw = -i(Vdd)*v(vdd)*1e3
 let vmid = v(vmid)
 let vcm = v(vcm)
@@ -81,7 +82,7 @@ print vcas vlo_margin_mv vhi_margin_mv vcm_mv
 * start-up device gate-source voltage once running: must sit well below threshold (off)
 let kick_vgs = v(xb.st) - v(xb.nb)
 print kick_vgs
-print ib_vco_ua ib_buf_ua ib_ilfd_ua ib_cpi_ua ib_cpp_ua vmid vcm vlo vhi power_mw rp_kohm iprp_v iprp_vdd_pct
+print ib_vco_ua ib_buf_ua ib_ilfd_ua ib_cpi_ua ib_cpp_ua vmid vcm vlo vhi power_mw rp_kohm iprp_v iprp_rel_pct
 let vcm0 = v(vcm)
 set vcm0s = $&vcm0
 alter Icm dc = -17u

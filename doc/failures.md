@@ -856,3 +856,19 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   well within. fb's rise there is 46 ps against ref's 16 ps; at tt that difference (40 against 16 ps) accounts for
   about 8 of the loop's 17 ps (decks of the PFD and pumps with ideal inputs of both edges); a stronger R output
   stage (above) or a reference driver whose edges match fb's (design review R34) would take that share.
+
+## Pump currents that follow the beta multiplier (design review R3; blocks/bias.sp, benches/bias_dc.sp)
+- **Bandwidth spread with Ip·Rp tracking only vdd.** Seen: in model bench runs at the crossings, Kvp 185 to
+  194 MHz/V at ss, -40 C, 1.26 V against 99 to 121 MHz/V at ff, 105 C, while ib_vco ran 34 uA there against 77 to
+  80 uA; with the pump currents from the V/R leg alone (Ip·Rp = 5·vdd within 0.8 %) the bandwidth spread about
+  2.1 : 1 against the row's 1.67 : 1. Cause: Kvp falls as the VCO's tail current rises (about ib_vco^-0.6: a harder
+  swing averages the varactor's C-V flatter), and nothing in Kp = Ip·Rp·Kvp/N answered it. Fix: ib_cpp and ib_cpi
+  each half a beta-multiplier copy and half a V/R copy (50.0 / 20.1 uA at tt as before), so Ip·Rp = 2.5·vdd +
+  5·ib_vco·Rp: 5.38 V at ss, -40 C, 1.26 V and 7.59 V at ff, 105 C, 1.26 V (6.31 / 6.35 V before; bias_dc,
+  build/sim-hb-bias-*). Estimated from the same runs: about 1.5 : 1; not yet read from the model bench.
+- **A passing singular matrix voided the pump bench at ss_hot.** Seen: with the new bias cell, cpi_probe.sp's
+  first operating point warned "singular matrix: check node xcpi.vz" during its gmin stepping and then converged
+  (build/sim-hb-pump-ss_hot); benches/spice.py voids any run that prints it. The point it reached is the right one
+  (Ii 83.9 uA up, between the 83.3 and 84.4 uA of decks with XMO7 0.1 um narrower or wider, neither of which
+  warns), and the bench with that one warning let pass (a scratch copy) gives 22.07 ps and -69.34 dBc. Cause: the
+  Newton path of that deck's operating point, not the circuit. Not fixed here.

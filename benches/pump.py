@@ -38,7 +38,8 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14, R46).
    reference cycles, no fb advance) gives fb's delay behind ref, which the open and closed loops take as their
    zero, and both edges' 10-90 % rise at the PFD's pins.
 3. Loop. For each v_k: bias, PFD and both pumps (transistors, as in blocks/), the trim code that gives
-   Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp, and a behavioural VCO: the excess phase a(t) (seconds
+   Kp = Ip Rp Kvp / N = 2.27e7 1/s at the measured Kvp (Ip Rp from the bias cell's ib_cpp and cp_prop's Rp,
+   cpi_probe), and a behavioural VCO: the excess phase a(t) (seconds
    of fb advance) integrates (f - 32 fref)/(32 fref) with
    f - 32 fref = g(vprop) - g(vp_lock) + Kvi (vint - v_k),  g(v) = Kvp0 (v - vp0) + c2/2 (v - vp0)^2,
    vp0 = vdd/2, so the loop locks at vint = v_k; the ILFD's phase driving the converter and R's data are both
@@ -394,7 +395,10 @@ def cpi_probe(args, folder):
     """cp_int as the loop decks wire it (the bias cell's ib_cpi, pumps idle, out of hold): Ci from an AC probe of
     vint at 1 MHz (vint held at vdd/2) and Ii, the mean of its up and dn currents into vint there. The open loop's
     charge a cycle (q0 = Ci x vint's rise a cycle) and the static phase the closed loop starts from (q0 / Ii) are
-    taken from them, so that both follow the cell. Returns (ci in F, ii in A)."""
+    taken from them, so that both follow the cell. cp_prop, in hold, on the bias cell's ib_cpp: ib_cpp and Rp
+    (vprop moved 0.1 V about vdd/2), so that Ip Rp = 0.6 ib_cpp Rp (10 + code) (cp_prop's mirror: Ip = 12 x 2.5 uA
+    x (10 + code) per 50 uA of ib) follows the bias cell, whose ib_cpp is half a V/R copy and half a beta-multiplier
+    copy. Returns (ci in F, ii in A, iprp_unit in V: Ip Rp per unit of 10 + code)."""
     vdd = args.vdd
     common = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
               "hold": "0", "tsel1": "0", "tsel0": "0", "vmid": "vmid", "vlo": "vlo", "vhi": "vhi", "vcm": "vcm",
@@ -402,23 +406,38 @@ def cpi_probe(args, folder):
     bias = instance("xbias", "bias", subckt_ports(args.netlist, "bias"),
                     dict(common, ib_vco="pin", ib_buf="pin", ib_ilfd="pin", ib_cpi="ib_cpi", ib_cpp="ib_cpp"))
     cpi = instance("xcpi", "cp_int", subckt_ports(args.netlist, "cp_int"), dict(common, ib="ib_cpi"))
-    text = run_ngspice(f"""* pump bench: cp_int's Ci and Ii as the loop decks wire it
+    cpp = instance("xcpp", "cp_prop", subckt_ports(args.netlist, "cp_prop"),
+                   dict(common, hold="vdd", ib="ibp", vprop="vpx", t0="0", t1="0", t2="0", t3="0"))
+    text = run_ngspice(f"""* pump bench: cp_int's Ci and Ii, cp_prop's ib and Rp, as the loop decks wire them
 {header(args)}
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vpin pin 0 0.6
-Rlcp ib_cpp 0 10k
+Vicp ib_cpp ibp 0
 {bias}
 {cpi}
+{cpp}
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vsi vint 0 dc {vdd / 2:.5f} ac 1
+Vpx vpx 0 dc {vdd / 2 + 0.05:.5f}
+* the operating point by fixed gmin steps: with the pumps' half-beta bias, dynamic gmin stepping met a singular
+* matrix at cp_int's Miller node (vz) at ss_hot on its way to the same point
+.options gminsteps=20
 .control
 op
 let a = i(vsi)
 echo "cpi_idle = $&a"
+let a = i(vicp)
+echo "cpp_ib = $&a"
+let a = i(vpx)
+echo "cpp_ihi = $&a"
+alter Vpx dc = {vdd / 2 - 0.05:.5f}
+op
+let a = i(vpx)
+echo "cpp_ilo = $&a"
 alter Vup dc = {vdd}
 alter Vupb dc = 0
 op
@@ -445,7 +464,15 @@ echo "cpi_ci = $&ci"
     ii = None if None in cur else ((cur[1] - cur[0]) - (cur[2] - cur[0])) / 2
     if ci is None or ii is None or not (1e-12 < ci < 1e-9 and 1e-6 < ii < 1e-3):
         raise SimFailed(f"cp_int's probe: Ci {ci} F, Ii {ii} A (not measured, or not a pump's)")
-    return ci, ii
+    ib, ihi, ilo = (measured(text, k) for k in ("cpp_ib", "cpp_ihi", "cpp_ilo"))
+    # the source's current flows in at its + node: vprop 0.1 V higher drives 0.1 V / Rp more out of it
+    if None in (ib, ihi, ilo) or not (5e-6 < ib < 500e-6) or not (ilo - ihi) > 0:
+        raise SimFailed(f"cp_prop's probe: ib_cpp {ib} A, Rp's currents {ihi}, {ilo} A (not measured, or not a "
+                        f"pump's)")
+    rp = 0.1 / (ilo - ihi)
+    if not 1e3 < rp < 1e5:
+        raise SimFailed(f"cp_prop's probe: Rp {rp:.4g} ohm is not the pump's")
+    return ci, ii, 0.6 * ib * rp
 
 
 def read_wrdata(path, columns):
@@ -647,25 +674,26 @@ def main():
         log(f"band {band}")
         gains = [vco_gain(args, folder, band, vk, log, seen) for vk in points]
         # trim: the code whose Ip gives Kp = 2.27e7 1/s at the measured Kvp at vdd/2, with
-        # Ip Rp = 0.3 vdd (10 + code) (bias V/R leg and cp_prop's mirror)
+        # Ip Rp = iprp (10 + code), iprp from the bias cell's ib_cpp and cp_prop's Rp (cpi_probe)
+        ci, ii, iprp = cpi_probe(args, folder)
+        log(f"cp_int: Ci {ci * 1e12:.3f} pF, Ii {ii * 1e6:.2f} uA at vint vdd/2; cp_prop: Ip Rp = {iprp:.4f} V "
+            f"x (10 + code)")
         kvp_mid = gains[len(gains) // 2][1]
-        code = round(KP_TARGET * N / (kvp_mid * 0.3 * args.vdd) - 10)
+        code = round(KP_TARGET * N / (kvp_mid * iprp) - 10)
         code = min(max(code, 0), 15)
-        kp = 0.3 * args.vdd * (10 + code) * kvp_mid / N
+        kp = iprp * (10 + code) * kvp_mid / N
         log(f"ip_code {code}: Kp = {kp:.4g} 1/s at Kvp {kvp_mid / 1e6:.1f} MHz/V")
         # the fb path's delay: with a = 0 fb rises delta after its reference edge (the converter, R and the
         # clk edge's place); the open loop holds a = delta (fb at zero offset), the closed loop starts from it
         ck_lag = clock_lag(args, folder, log)
         delay = fb_delay(args, folder, points[len(points) // 2], *gains[len(gains) // 2], code, ck_lag, log)
-        ci, ii = cpi_probe(args, folder)
-        log(f"cp_int: Ci {ci * 1e12:.3f} pF, Ii {ii * 1e6:.2f} uA at vint vdd/2")
         for vk, (kvi, kvp, c2) in zip(points, gains):
             log(f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
                 f"c2 {c2 / 1e6:.1f} MHz/V^2")
             t_run = time.time()
             # open loop (fb at zero offset): cp_int's net charge gives the static phase to start from,
             # theta_s = q0 / Ii (cpi_probe's), and vprop's mean plus the proportional pump's answer
-            # to theta_s gives the vprop where the loop settles (Ip Rp = 0.3 vdd (10 + code))
+            # to theta_s gives the vprop where the loop settles (Ip Rp = iprp (10 + code))
             tag = f"open_v{vk:.3f}"
             out = folder / f"{tag}.dat"
             run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES, ck_lag, a0=delay * 1e12), tag, folder)
@@ -673,7 +701,7 @@ def main():
                                        ci)
             # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
             theta0 = min(max(q0 / ii, -100e-12), 100e-12)
-            vp_lock = vprop_open - 0.3 * args.vdd * (10 + code) * theta0 / TREF
+            vp_lock = vprop_open - iprp * (10 + code) * theta0 / TREF
             log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start with fb "
                 f"{theta0 * 1e12:.2f} ps early, vprop {vp_lock:.4f} V")
             tag = f"loop_v{vk:.3f}"

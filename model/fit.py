@@ -53,7 +53,8 @@ and SIGNOFF_VDD. Every figure comes from this run's own simulations (benches sha
    oob_missed_flags and the stopped-reference case; each target's judged bands passed as its reference's tie, so
    that every band of a tie runs the 8 closing phases forced (lock_cases_forced counts them) and lock_us is the
    worst of all lock cases.
-Any simulation failure, a missing figure or a failed fit exits non-zero.
+Any simulation failure, a missing figure or a failed fit exits non-zero. With --loop-only (the bench model_loop,
+which the rows at crossings of supply and temperature use) steps 1 to 4 alone.
 
 The settled start (design review R31): one settle run (SETTLE_S = 40 ns) and SETTLE_PROBES = 3 probes a state, the
 VCO on and the VCO off, hand the slow nodes over (.ic) to every RF run of that state (model/lib/measure.py's
@@ -80,6 +81,9 @@ def main():
     parser = signoff_parser(__doc__)
     parser.add_argument("--no-harness", action="store_true",
                         help="development only: stop before the co-simulation (the bench then exits non-zero)")
+    parser.add_argument("--loop-only", action="store_true",
+                        help="the bench model_loop: steps 1 to 4 alone, whose figures are whole without the "
+                             "co-simulation (the rows at crossings judge the loop's bandwidth and peaking)")
     args = signoff_args(parser, "fit.py")
     started = time.time()
     Path(args.dir).mkdir(parents=True, exist_ok=True)
@@ -172,7 +176,9 @@ def main():
         print(f"model_vprop_settled_v = {m['vprop_settled']:.5f}")
         print(f"model_vint_settled_v = {m['vint_settled']:.5f}")
         # --- the co-simulation (harness helper's model/harness.py)
-        if args.no_harness:
+        if args.loop_only:
+            log("model_loop: the co-simulation is the model bench's (steps 1 to 4 only)")
+        elif args.no_harness:
             missing = ["lock_us", "oob_cases", "oob_false_locks", "oob_missed_flags"]
             log("harness not run (--no-harness)")
         else:

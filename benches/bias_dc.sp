@@ -3,8 +3,8 @@
 * A sweep of the pin voltage over 0.35 ... 0.9 V gives each current's spread (ib_span_pct, of its value
 * at 0.6 V). en rises at 20 ns: settle_ns is the last time any ib current is outside 1 % of its final.
 * iprp_v = ib_cpp * 10 * Rp, with Rp the pump's resistor (rppd w=1u l=46.5u) read with 1 V across it;
-* ib_cpp is half (vdd/2)/R_vr and half ib_vco/2, so iprp_v should be 2.5*vdd + 5*ib_vco*Rp at every
-* corner (iprp_rel_pct is its departure: the halves' split and copies). kick_vgs: the start-up device's
+* ib_cpp is 0.4 (vdd/2)/R_vr and 0.6 ib_vco, so iprp_v should be 2*vdd + 6*ib_vco*Rp at every
+* corner (iprp_rel_pct is its departure: the shares' split and copies). kick_vgs: the start-up device's
 * gate-source voltage once running (must be well below threshold). ib_span_pct: worst spread of a pin
 * current over pin 0.35 ... 0.9 V, in % of its value at 0.6 V.
 * vlo_margin_mv = vlo - 0.3 V and vhi_margin_mv = (vdd - 0.3 V) - vhi: both must be positive (R17).
@@ -68,7 +68,7 @@ let ib_cpp_ua = i(Vcpp)*1e6
 let rp_kohm = -1/i(Vrp)/1e3
 let iprp_v = i(Vcpp)*10*rp_kohm*1e3
 * Ip*Rp should be 2.5*vdd + 5*ib_vco*Rp (10 x ((vdd/2)/(2 R) + ib_vco/2) x R): its departure, in %
-let iprp_rel_pct = (iprp_v/(2.5*v(vdd) + 5*i(Vvco)*rp_kohm*1e3) - 1)*100
+let iprp_rel_pct = (iprp_v/(2*v(vdd) + 6*i(Vvco)*rp_kohm*1e3) - 1)*100
 let power_mw = -i(Vdd)*v(vdd)*1e3
 let vmid = v(vmid)
 let vcm = v(vcm)

@@ -397,7 +397,7 @@ def cpi_probe(args, folder):
     charge a cycle (q0 = Ci x vint's rise a cycle) and the static phase the closed loop starts from (q0 / Ii) are
     taken from them, so that both follow the cell. cp_prop, in hold, on the bias cell's ib_cpp: ib_cpp and Rp
     (vprop moved 0.1 V about vdd/2), so that Ip Rp = 0.6 ib_cpp Rp (10 + code) (cp_prop's mirror: Ip = 12 x 2.5 uA
-    x (10 + code) per 50 uA of ib) follows the bias cell, whose ib_cpp is half a V/R copy and half a beta-multiplier
+    x (10 + code) per 50 uA of ib) follows the bias cell, whose ib_cpp is 0.4 a V/R copy and 0.6 a beta-multiplier
     copy. Returns (ci in F, ii in A, iprp_unit in V: Ip Rp per unit of 10 + code)."""
     vdd = args.vdd
     common = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
@@ -423,7 +423,7 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vsi vint 0 dc {vdd / 2:.5f} ac 1
 Vpx vpx 0 dc {vdd / 2 + 0.05:.5f}
-* the operating point by fixed gmin steps: with the pumps' half-beta bias, dynamic gmin stepping met a singular
+* the operating point by fixed gmin steps: with the pumps' bias partly from the beta multiplier, dynamic gmin stepping met a singular
 * matrix at cp_int's Miller node (vz) at ss_hot on its way to the same point
 .options gminsteps=20
 .control

@@ -1,4 +1,4 @@
-* mystrobe bias cell: beta-multiplier (constant-gm) reference with start-up, V/R leg for half of the
+* mystrobe bias cell: beta-multiplier (constant-gm) reference with start-up, V/R leg for 0.4 of the
 * pump currents, rppd ladders for the taps.
 * Ports: en (in, low: every current off); vdd, vss; ib_vco, ib_buf, ib_ilfd, ib_cpp, ib_cpi (out, currents into
 * the blocks' NMOS diodes); vmid, vlo, vhi (out, the hold tie's taps), vcm (out, buffered: cp_prop's Rp
@@ -7,11 +7,12 @@
 * 1 pF capacitor beyond it.
 *
 * ib_vco, ib_buf, ib_ilfd: 50 uA each from the beta multiplier (core 25 uA a branch, PMOS mirror x2).
-* ib_cpp 50 uA, ib_cpi 20 uA: each half from the beta multiplier (pb) and half from a V/R leg (pg), where
+* ib_cpp 50 uA, ib_cpi 20 uA: each 0.6 from the beta multiplier (pb) and 0.4 from a V/R leg (pg), where
 *   an amplifier forces vdd/2 across R_vr, an rppd of w=1u like the proportional pump's Rp (12 kohm,
-*   l=46.5u): ib_cpp = (vdd/2)/(2 R_vr) + ib_vco/2, ib_cpi = 0.4 ib_cpp. So half of Ip*Rp tracks vdd and
-*   half ib_vco*Rp: it rises with ib_vco, against the VCO's Kvp, which falls as ib_vco rises, and so
-*   narrows the spread of the loop's Kp = Ip*Rp*Kvp/N over process, supply and temperature.
+*   l=46.5u): ib_cpp = 0.4 (vdd/2)/R_vr + 0.6 ib_vco, ib_cpi = 0.4 ib_cpp. So Ip*Rp rises with ib_vco, against
+*   the VCO's Kvp, which falls as ib_vco rises (a harder swing averages the varactor's C-V flatter), and the
+*   loop's Kp = Ip*Rp*Kvp/N spreads less over process, supply and temperature: 0.6 centres the model's bandwidth
+*   over the crossings of tt, ss and ff with -40 and 105 C and 1.14 and 1.26 V (doc/failures.md).
 * vmid = vdd/2, vlo = 5/18 vdd, vhi = 13/18 vdd: a ladder of 18 equal rppd units (5, 4, 4, 5), so the
 *   taps sit inside 0.3 V ... vdd - 0.3 V at every corner (design review R17): 0.320 / 0.825 V at
 *   ss_hot, 0.353 / 0.911 V at ff_cold in bias_dc.
@@ -48,17 +49,17 @@ XMS3 pb st nb vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1        $ kick from pb into 
 XMS4 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1   $ holds st low when disabled
 
 * --- disable: gate lines to their off rails
-XME1 pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ pb to vdd: core, ib_vco/buf/ilfd and the pb halves of ib_cpp, ib_cpi off
+XME1 pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ pb to vdd: core, ib_vco/buf/ilfd and the pb shares of ib_cpp, ib_cpi off
 XME2 nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1     $ nb to vss: M1, M2 and the amplifier tail off
-XME3 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ pg to vdd: V/R leg and the V/R halves of ib_cpp, ib_cpi off
+XME3 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ pg to vdd: V/R leg and the V/R shares of ib_cpp, ib_cpi off
 
 * --- outputs of the beta multiplier: 2 units = 50 uA each
 XMO1 ib_vco pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2     $ 2 x 25 uA unit = 50 uA
 XMO2 ib_buf pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2     $ 2 x 25 uA unit = 50 uA
 XMO3 ib_ilfd pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2    $ 2 x 25 uA unit = 50 uA
-* the pumps' beta-multiplier halves: the same unit and current density, so saturated as ib_vco
-XMO6 ib_cpp pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1     $ 1 unit = 25 uA: half of ib_cpp
-XMO7 ib_cpi pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1      $ 0.4 unit (8u of 20u, L as the unit) = 10 uA: half of ib_cpi; one 8u finger, near the unit's 10u (narrower ones carry more per um)
+* the pumps' beta-multiplier shares: the same unit and current density, so saturated as ib_vco
+XMO6 ib_cpp pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2 m=1     $ 1.2 units (two 12u fingers) = 30 uA: 0.6 of ib_cpp
+XMO7 ib_cpi pb vdd vdd sg13_lv_pmos w=9.6u l=1u ng=1 m=1    $ 0.48 unit (one 9.6u finger, near the unit's 10u fingers) = 12 uA: 0.6 of ib_cpi
 
 * --- V/R leg: amplifier forces x = vref (= vdd/2) across R_vr; pass PMOS MP in 5 units of 10 uA
 * Loop: amplifier (gm 0.4 mS) into pg, MP into x; Miller CC with RZ (~1/gm of MP, kills the RHP zero):
@@ -74,8 +75,8 @@ XRZ xc x vss rppd w=1u l=6u b=0                             $ 1.6 kohm ~ 1/gm of
 * within ~3 % over pin 0.35..0.9 V; half the width of a 0.1 V design keeps pg's capacitance (and the loop) lean
 XMP x pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=5            $ pass device, 5 units = 50 uA at tt
 XRVR x vss vss rppd w=1u l=46.5u b=0                        $ R_vr: same rppd, width and length as the pump's Rp (12 kohm)
-XMO4 ib_cpp pg vdd vdd sg13_lv_pmos w=20u l=2u ng=5 m=1     $ 2.5 units (five 4u fingers, as the unit's) = 25 uA: half of ib_cpp
-XMO5 ib_cpi pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=1      $ 1 unit = 10 uA: half of ib_cpi
+XMO4 ib_cpp pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=2      $ 2 units = 20 uA: 0.4 of ib_cpp
+XMO5 ib_cpi pg vdd vdd sg13_lv_pmos w=6.4u l=2u ng=2 m=1    $ 0.8 unit (two 3.2u fingers) = 8 uA: 0.4 of ib_cpi
 
 * --- vcm buffer: the V/R loop again (same amplifier, Miller CC and RZ, pass device and rppd load), so
 * the same crossover (14-29 MHz) and margin; CL 1 pF on vcm lowers the margin by ~10 deg by hand (its

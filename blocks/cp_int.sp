@@ -1,7 +1,7 @@
 * cp_int: integral charge pump of mystrobe, Ii = 80 uA into Ci = 30 pF (IHP SG13G2, 1.2 V)
 * Ports: up, upb, dn, dnb (in, the PFD's pulses and complements); hold (in, high: the pump cut from vint and
 * vint tied to a tap); tsel1, tsel0 (in, the tap: 00 vmid, 01 vlo, 10 and 11 vhi); vmid, vlo, vhi (in, the bias
-* cell's taps); ib (in, 20 uA from the bias cell, half beta multiplier and half V/R leg); vint (out, Ci's node:
+* cell's taps); ib (in, 20 uA from the bias cell, 0.6 beta multiplier and 0.4 V/R leg); vint (out, Ci's node:
 * the VCO's and the ILFD's varactors); en (in, low: off, vint tied as in hold); vdd, vss.
 * Timing budget: one pulse pair a 5 ns reference cycle (the steering switches at minimum length for 80 ps
 * pulses); the servo settles a 20 mV step of vint in 50 to 100 ns; a lone up or dn held for long drives the dummy
@@ -21,7 +21,7 @@
 * (tsel1 tsel0 = 00), vlo (01) or vhi (10; 11 also gives vhi). hold = 0: the tie is open.
 * The PFD should be held in reset (up = dn = 0) while hold is high: a lone up or dn held for long
 * drives the dummy to a rail, which amplifier B then takes some 30 ns to recover.
-* ib takes 20 uA from the bias cell: 0.4 of cp_prop's ib, made the same way (half beta multiplier, half V/R leg).
+* ib takes 20 uA from the bias cell: 0.4 of cp_prop's ib, made the same way (0.6 beta multiplier, 0.4 V/R leg).
 * 55 MOS devices, Ci (three MIM units), three small MIM caps, one rppd and a wire capacitor; 0.19 mW at
 * tt (ib included; pump_tr).
 * The servo settles a 20 mV step of vint in 50 to 100 ns, well damped, at every corner.

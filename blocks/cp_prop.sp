@@ -2,8 +2,8 @@
 * for the PFD's pulses; Rp ties vprop to vcm and Cp filters it.
 * Ports: up, upb, dn, dnb (in, the PFD's pulses and complements); t0..t3 (in, the trim code from the logic);
 * hold (in, high: the sources off, vprop on vcm through Rp); vcm (in, the bias cell's tap: Rp's reference); vcas
-* (in, the bias cell's vdd/2 tap: the cascodes' gates); ib (in, 50 uA from the bias cell, half beta multiplier and
-* half V/R leg); vprop (out, the VCO's proportional varactor); en (in, low: off, leakage only); vdd, vss.
+* (in, the bias cell's vdd/2 tap: the cascodes' gates); ib (in, 50 uA from the bias cell, 0.6 beta multiplier and
+* 0.4 V/R leg); vprop (out, the VCO's proportional varactor); en (in, low: off, leakage only); vdd, vss.
 * Timing budget: one pulse pair a 5 ns reference cycle, the PFD's overlap 106 to 198 ps over the corners; the
 * charge per cycle keeps its large-signal slope near zero offset for overlaps of 80 to 200 ps (below); the
 * switches' crossover glitch settles in ~30 ps.
@@ -12,8 +12,8 @@
 * ib (50 uA from the bias cell) sets a 2.5 uA unit; a trimmed NMOS mirror of 10 + code
 * units (the code's segments switched by t0..t3 in series, so no inverters) feeds a PMOS diode; the
 * main PMOS source is 12 of it, and a PMOS copy and an NMOS diode set the main NMOS sink to 12 of
-* the same current. Ip then tracks ib = (vdd/2)/(2 Rrppd) + ib_vco/2, so half of Ip x Rp tracks vdd and
-* half the beta multiplier's ib_vco x Rp, which rises as the VCO's Kvp falls (design review R3).
+* the same current. Ip then tracks ib = 0.4 (vdd/2)/Rrppd + 0.6 ib_vco, so Ip x Rp is 0.4 a share of vdd and
+* 0.6 the beta multiplier's ib_vco x Rp, which rises as the VCO's Kvp falls (design review R3).
 * Low-voltage cascodes with their gates at vcas (the bias cell's own tap, vdd/2, design review R14)
 * give the ib diode and the trim segments the same drain voltage at every corner.
 * Current steering: the sources run all the time and up/dn steer them between vprop and a dummy node

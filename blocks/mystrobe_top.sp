@@ -15,7 +15,7 @@
 * en_div both converters and the output driver (the divider itself is held by rstb); en_cp both pumps.
 .subckt mystrobe_top ref rst rstb en_bias en_rf en_div en_cp hold tsel1 tsel0 b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3
 + outp outn fb j0 j1 j2 j3 j4 j5 j6 j7 vint vprop vdd vss
-* bias: beta multiplier for the RF blocks and half of the pump currents, V/R leg for their other half, taps
+* bias: beta multiplier for the RF blocks and 0.6 of the pump currents, V/R leg for their other 0.4, taps
 * vmid, vcm (buffered), vlo, vhi, and vcas for cp_prop's cascodes (design review R14)
 xbias en_bias vdd vss ib_vco ib_buf ib_ilfd ib_cpi ib_cpp vmid vcm vlo vhi vcas bias
 * phase-frequency detector

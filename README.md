@@ -7,8 +7,9 @@ its own varactor in an NMOS cross-coupled LC VCO with a 4-bit MIM bank. A CML bu
 a direct-injection divide-by-2 ILFD with modified inductive peaking, whose 3.2 GHz tank feeds two
 CML-to-CMOS converters: one for the PHY, one clocking the divide-by-16 that closes the loop (N = 32): a TSPC
 toggle flop at 3.2 GHz, a self-correcting 4-flop Johnson ring at half rate and 4 shadow flops that give the
-logic all 16 phases. A beta-multiplier bias with a V/R leg sets the pump currents so that Ip·Rp tracks only
-vdd. Every analog block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd; the coils
+logic all 16 phases. A beta-multiplier bias sets the RF blocks' currents; each pump current is 0.6 a copy of it and
+0.4 a V/R leg's (vdd/2 across an rppd like Rp), so that Ip·Rp rises with the VCO's tail current as the VCO's Kvp
+falls with it. Every analog block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd; the coils
 are the project's coupled pi models. The logic (rtl/, SystemVerilog) sequences four enables (bias; RF chain;
 converters; pumps), searches the joint band table (VCO bank and ILFD bank together, with the end-band reach
 check through the vint tie), trims the proportional pump by reference code and band, detects lock, loss of
@@ -37,7 +38,7 @@ the loop measured in the same run. doc/datasheet.md is what a PHY team integrate
           | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
           +--------------------------------------------------------------------------------------------------|  Johnson   |
                                                                                                                +------------+
- bias: beta multiplier (VCO, buffer, ILFD currents) + V/R leg (pump currents) + taps vmid, vcm (buffered), vlo, vhi, vcas
+ bias: beta multiplier (VCO, buffer, ILFD currents; 0.6 of the pump currents) + V/R leg (0.4) + taps
  logic (rtl/): sequencer, band search from the joint table, trim, lock/LOL/errors, registers; fw/: C bring-up
 ```
 

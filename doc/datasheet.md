@@ -55,7 +55,7 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
           | fb 200 MHz                                                                       +---->| c2c |-->| tspc_div16 |
           +--------------------------------------------------------------------------------------------------|  Johnson   |
                                                                                                                +------------+
- bias: beta multiplier (VCO, buffer, ILFD currents) + V/R leg (pump currents) + taps vmid, vcm (buffered), vlo, vhi, vcas
+ bias: beta multiplier (VCO, buffer, ILFD currents; 0.6 of the pump currents) + V/R leg (0.4) + taps
  logic (rtl/, mystrobe_logic): sequencer, band search from the joint table, trim, lock/LOL/errors, registers
  bring-up (fw/, C): mystrobe_bringup() over mystrobe_rd() / mystrobe_wr()
 ```

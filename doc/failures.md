@@ -857,6 +857,30 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   about 8 of the loop's 17 ps (decks of the PFD and pumps with ideal inputs of both edges); a stronger R output
   stage (above) or a reference driver whose edges match fb's (design review R34) would take that share.
 
+## The model's bandwidth against the whole loop's (model/lib/loopfit.py, model/lib/measure.py, benches/loop.py)
+- **The model read 20 to 30 % above the whole transistor loop.** Seen: at tt on band 7 the model bench printed
+  5.43 MHz where the whole loop's 50 ps step fits 4.12 to 4.43 MHz (the model's own blocks as a sampled loop, one
+  loop-gain scale fitted, build/sim-l-tt and build/sim-m-tt under a worktree of 3685c76); model_match, the largest
+  step difference, read 6.33 %. Causes, measured: (1) G(s) e^(-sT/2) reads about 7 % above a loop that takes one
+  charge a reference cycle; (2) the near-lock PFD gain 1 + X/(I x0), fitted with x0 at its 10 ps bound on a sweep
+  whose two zero-offset cycles differ by 7 ps of charge, added 5 to 16 % (1.05 at tt, 1.13 and 1.16 at ff, 105 C);
+  (3) a kick deck (the PFD, both pumps and the RF chain, one reference edge 20 ps early against a twin 20 ps late)
+  showed the proportional path moving 0.914 (tt) and 0.904 (ff, 105 C, 1.14 V) of Kvp Ip Rp/f, onto a vprop node of
+  0.90 pF where the AC probe of cp_prop alone reads 0.69 pF (the varactor's channel and the wiring), and the
+  AC-coupled varactor gates delaying the VCO's answer by a few ns (a second, negative exponential in the fit). Fix:
+  the bandwidth from the sampled loop (closed-form L(z)) with the proportional path as the kick measured it, scaled
+  to each band by Kvp Ip/f; the behavioural filter's Ip and Cp from the kick; the loop bench fits one loop-gain scale
+  to the transistor step and prints the loop's bandwidth (rows loop_bandwidth, bandwidth_agree). With it the
+  transistor step at tt fits the model's loop at a scale of 0.979 (rms 0.14 % of the step), 4.42 against the model's
+  4.54 MHz (development runs of 68b3ab2, build/sim-s2l-tt, build/sim-s2m-tt).
+- **The co-simulation's closing phases at ff, 105 C, 1.14 V.** Seen: the model bench stops there with "the start
+  phases did not reach the model", on 3685c76 as on 68b3ab2: at 195 MHz start phase 0 closes at 0.180 ILFD cycle,
+  where the steps of phases 1 to 7 (0.953, 0.077, 0.199, 0.320, 0.444, 0.572, 0.694) put it near 0.827; every case
+  locks on band 12 with 2.3 to 3.0 ps of phase error (harness runs of build/sim-s2m-ffh114's fit, one phase each).
+  Cause not found: one start phase's search ends on another ILFD phase. Not fixed: the rows at crossings judge the
+  loop's bandwidth and peaking, which the fit gives before the co-simulation, so they take the bench model_loop (the
+  fit's steps 1 to 4); lock_time and the out-of-band rows stay the model bench's at the three corners.
+
 ## Pump currents that follow the beta multiplier (design review R3; blocks/bias.sp, benches/bias_dc.sp)
 - **Bandwidth spread with Ip·Rp tracking only vdd.** Seen: in model bench runs at the crossings, Kvp 185 to
   194 MHz/V at ss, -40 C, 1.26 V against 99 to 121 MHz/V at ff, 105 C, while ib_vco ran 34 uA there against 77 to

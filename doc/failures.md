@@ -882,17 +882,23 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   fit's steps 1 to 4); lock_time and the out-of-band rows stay the model bench's at the three corners.
 
 ## Pump currents that follow the beta multiplier (design review R3; blocks/bias.sp, benches/bias_dc.sp)
-- **Bandwidth spread with Ip·Rp tracking only vdd.** Seen: in model bench runs at the crossings, Kvp 185 to
-  194 MHz/V at ss, -40 C, 1.26 V against 99 to 121 MHz/V at ff, 105 C, while ib_vco ran 34 uA there against 77 to
-  80 uA; with the pump currents from the V/R leg alone (Ip·Rp = 5·vdd within 0.8 %) the bandwidth spread about
-  2.1 : 1 against the row's 1.67 : 1. Cause: Kvp falls as the VCO's tail current rises (about ib_vco^-0.6: a harder
-  swing averages the varactor's C-V flatter), and nothing in Kp = Ip·Rp·Kvp/N answered it. Fix: ib_cpp and ib_cpi
-  each half a beta-multiplier copy and half a V/R copy (50.0 / 20.1 uA at tt as before), so Ip·Rp = 2.5·vdd +
-  5·ib_vco·Rp: 5.38 V at ss, -40 C, 1.26 V and 7.59 V at ff, 105 C, 1.26 V (6.31 / 6.35 V before; bias_dc,
-  build/sim-hb-bias-*). Estimated from the same runs: about 1.5 : 1; not yet read from the model bench.
+- **Bandwidth spread with Ip·Rp tracking only vdd.** Seen: at ff, 105 C the loop's bandwidth fell to 3.49 MHz at
+  1.14 V and 3.62 MHz at 1.26 V (the model bench with the kick, build/sim-s2m-ffh114, -ffh126), and the same
+  model over the crossings of tt, ss and ff with -40 and 105 C and 1.14 and 1.26 V spread about 2.0 : 1 against
+  the row's 1.67 : 1 (7.27 MHz at ss, -40 C, 1.26 V, from the parent tree's fits with the kick's share taken from
+  tt). Kvp 185 to 194 MHz/V at ss, -40 C, 1.26 V against 99 to 121 MHz/V at ff, 105 C, while ib_vco ran 34 uA there
+  against 77 to 80 uA. Cause: Kvp falls as the VCO's tail current rises (about ib_vco^-0.6: a harder swing averages
+  the varactor's C-V flatter), nothing in Kp = Ip·Rp·Kvp/N answered it, and the table's ip_adj, made from the tt
+  runs, adds a code on the low bands that ss and cold pick and takes one off the high bands that ff and hot pick.
+  Fix: ib_cpp and ib_cpi each part a beta-multiplier copy and part a V/R copy (50.0 / 20.1 uA at tt as before).
+  First half and half: the bandwidth over 12 crossings 3.93 to 6.40 MHz, over the row at ss, -40 C, 1.26 V
+  (model_loop, build/sim-x-*). Then 0.6 and 0.4, chosen by scaling those runs' pump currents (0.55 still over,
+  0.65 and 0.7 with less room); ip_adj left as the table's generator makes it (the trim by band, which the
+  requirements name). Where 0.6 is run: see the README's crossing table.
 - **A passing singular matrix voided the pump bench at ss_hot.** Seen: with the new bias cell, cpi_probe.sp's
   first operating point warned "singular matrix: check node xcpi.vz" during its gmin stepping and then converged
   (build/sim-hb-pump-ss_hot); benches/spice.py voids any run that prints it. The point it reached is the right one
   (Ii 83.9 uA up, between the 83.3 and 84.4 uA of decks with XMO7 0.1 um narrower or wider, neither of which
   warns), and the bench with that one warning let pass (a scratch copy) gives 22.07 ps and -69.34 dBc. Cause: the
-  Newton path of that deck's operating point, not the circuit. Not fixed here.
+  Newton path of that deck's operating point, not the circuit. Fix: cpi_probe's operating point by 20 fixed gmin steps (.options gminsteps=20), which
+  reach the same point without the warning (build/sim-s3p-ss_hot: 24.76 ps, -69.28 dBc).

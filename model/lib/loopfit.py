@@ -31,13 +31,14 @@ def closed_loop(f, kp, ki, wp, t_ref):
     return abs(g / (1 + g))
 
 
-def bandwidth_peaking(kp, ki, wp, t_ref, f_lo=1e4, f_hi=2e9, points_per_decade=400):
-    """(-3 dB bandwidth in Hz, peaking in dB) of H: the highest frequency where |H| falls through
-    1/sqrt(2), found on a log grid and refined by bisection."""
+def minus_3db(mag, f_lo, f_hi, points_per_decade, what):
+    """(-3 dB bandwidth in Hz, peaking in dB) of a closed loop's magnitude mag(f): the highest frequency in
+    f_lo .. f_hi where it falls through 1/sqrt(2), found on a log grid and refined by bisection; FitError when it
+    never does (what names the loop in the message)."""
     decades = math.log10(f_hi / f_lo)
     count = int(decades * points_per_decade) + 1
     freqs = [f_lo * 10 ** (decades * k / (count - 1)) for k in range(count)]
-    mags = [closed_loop(f, kp, ki, wp, t_ref) for f in freqs]
+    mags = [mag(f) for f in freqs]
     peak = max(mags)
     level = 1 / math.sqrt(2)
     crossing = None
@@ -46,16 +47,21 @@ def bandwidth_peaking(kp, ki, wp, t_ref, f_lo=1e4, f_hi=2e9, points_per_decade=4
             crossing = (freqs[k - 1], freqs[k])
             break
     if crossing is None:
-        raise FitError(f"the closed loop never falls through -3 dB between {f_lo:g} and {f_hi:g} Hz "
-                       f"(Kp {kp:.3g}, Ki {ki:.3g})")
+        raise FitError(f"{what} never falls through -3 dB between {f_lo:g} and {f_hi:g} Hz")
     a, b = crossing
     for _ in range(60):
         m = math.sqrt(a * b)
-        if closed_loop(m, kp, ki, wp, t_ref) >= level:
+        if mag(m) >= level:
             a = m
         else:
             b = m
     return math.sqrt(a * b), 20 * math.log10(peak) if peak > 1 else 0.0
+
+
+def bandwidth_peaking(kp, ki, wp, t_ref, f_lo=1e4, f_hi=2e9, points_per_decade=400):
+    """(-3 dB bandwidth in Hz, peaking in dB) of H (closed_loop)."""
+    return minus_3db(lambda f: closed_loop(f, kp, ki, wp, t_ref), f_lo, f_hi, points_per_decade,
+                     f"the closed loop (Kp {kp:.3g}, Ki {ki:.3g})")
 
 
 # --- the sampled loop: one charge a reference cycle -------------------------------------------------
@@ -122,31 +128,9 @@ class SampledLoop:
         return abs(g / (1 + g))
 
     def bandwidth_peaking(self, f_lo=1e4, points_per_decade=400):
-        """(-3 dB bandwidth in Hz, peaking in dB) of H below half the reference rate: the highest frequency where
-        |H| falls through 1/sqrt(2), found on a log grid and refined by bisection."""
-        f_hi = 0.4999 / self.t
-        decades = math.log10(f_hi / f_lo)
-        count = int(decades * points_per_decade) + 1
-        freqs = [f_lo * 10 ** (decades * k / (count - 1)) for k in range(count)]
-        mags = [self.closed_loop(f) for f in freqs]
-        peak = max(mags)
-        level = 1 / math.sqrt(2)
-        crossing = None
-        for k in range(count - 1, 0, -1):
-            if mags[k - 1] >= level > mags[k]:
-                crossing = (freqs[k - 1], freqs[k])
-                break
-        if crossing is None:
-            raise FitError(f"the sampled loop never falls through -3 dB between {f_lo:g} Hz and half the reference "
-                           f"rate (k_int {self.k_int:.3g}, k_prop {self.k_prop:.3g})")
-        a, b = crossing
-        for _ in range(60):
-            m = math.sqrt(a * b)
-            if self.closed_loop(m) >= level:
-                a = m
-            else:
-                b = m
-        return math.sqrt(a * b), 20 * math.log10(peak) if peak > 1 else 0.0
+        """(-3 dB bandwidth in Hz, peaking in dB) of H below half the reference rate (minus_3db)."""
+        return minus_3db(self.closed_loop, f_lo, 0.4999 / self.t, points_per_decade,
+                         f"the sampled loop (k_int {self.k_int:.3g}, k_prop {self.k_prop:.3g})")
 
     def step(self, count):
         """fb's delay at the reference edges 0 .. count-1 from a unit reference step at edge 0 (the reference's

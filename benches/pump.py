@@ -50,6 +50,7 @@ vint at 0.3 V, vdd/2 and vdd - 0.3 V (design review R2, R13, R14, R46).
    cycle (RESET_CYCLES; fb's first edge may come a clk period late from the converter's start); it runs CYCLES
    reference cycles. The curvature c2 is held at its value at +-0.2 V beyond vp0 +- 0.2 V (measured over
    +-0.08 V only).
+   The three points' runs are independent and run side by side (three ngspice, one thread each).
 4. Figures, over the last LAST cycles of each run:
      static_phase_ps         worst of the three points of the magnitude of the settled offset, no trim applied:
                              the signed mean of t_fb - t_ref at the rising crossings of vdd/2 at the PFD's pins,
@@ -82,6 +83,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -642,6 +644,38 @@ def fb_delay(args, folder, vk, kvi, kvp, c2, code, ck_lag, log):
     return delay
 
 
+def point_runs(args, folder, vk, kvi, kvp, c2, code, ck_lag, delay, ci, ii, iprp):
+    """One vint point's open and closed loop runs: returns the analysis and the lines to print."""
+    lines = [f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
+             f"c2 {c2 / 1e6:.1f} MHz/V^2"]
+    t_run = time.time()
+    # open loop (fb at zero offset): cp_int's net charge gives the static phase to start from,
+    # theta_s = q0 / Ii (cpi_probe's), and vprop's mean plus the proportional pump's answer
+    # to theta_s gives the vprop where the loop settles (Ip Rp = iprp (10 + code))
+    tag = f"open_v{vk:.3f}"
+    out = folder / f"{tag}.dat"
+    run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES, ck_lag, a0=delay * 1e12), tag, folder)
+    q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES, ci)
+    # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
+    theta0 = min(max(q0 / ii, -100e-12), 100e-12)
+    vp_lock = vprop_open - iprp * (10 + code) * theta0 / TREF
+    lines.append(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start with fb "
+                 f"{theta0 * 1e12:.2f} ps early, vprop {vp_lock:.4f} V")
+    tag = f"loop_v{vk:.3f}"
+    out = folder / f"{tag}.dat"
+    run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, CYCLES, ck_lag, vp_lock,
+                          (delay + theta0) * 1e12, vp_lock), tag, folder)
+    data = read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"])
+    r = analyse(args, data, vk, kvi, kvp, c2)
+    r.update(vk=vk, kvi=kvi, kvp=kvp, wall=time.time() - t_run)
+    lines.append(f"  settled offset {r['phase_ps']:+.3f} ps (fb late +), drift {r['drift_ps']:+.3f} ps over the last "
+                 f"{LAST} cycles; spur {r['spur1']:.2f} dBc (400 MHz {r['spur2']:.2f}, 600 MHz {r['spur3']:.2f}); "
+                 f"vint {r['vint_v']:.4f} V, vprop {r['vprop_v']:.4f} V ({r['vprop_vcm_mv']:+.2f} mV from vcm), "
+                 f"vcm shift {r['vcm_shift_mv']:+.2f} mV, Kvp there {r['kvp_here'] / 1e6:.1f} MHz/V; "
+                 f"vint a1 {r['vint_a1_uv']:.2f} uV, vprop a1 {r['vprop_a1_uv']:.2f} uV; {r['wall']:.0f} s")
+    return r, lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -687,36 +721,15 @@ def main():
         # clk edge's place); the open loop holds a = delta (fb at zero offset), the closed loop starts from it
         ck_lag = clock_lag(args, folder, log)
         delay = fb_delay(args, folder, points[len(points) // 2], *gains[len(gains) // 2], code, ck_lag, log)
-        for vk, (kvi, kvp, c2) in zip(points, gains):
-            log(f"point vint {vk:.3f} V: Kvi {kvi / 1e6:.1f} MHz/V, Kvp {kvp / 1e6:.1f} MHz/V at vdd/2, "
-                f"c2 {c2 / 1e6:.1f} MHz/V^2")
-            t_run = time.time()
-            # open loop (fb at zero offset): cp_int's net charge gives the static phase to start from,
-            # theta_s = q0 / Ii (cpi_probe's), and vprop's mean plus the proportional pump's answer
-            # to theta_s gives the vprop where the loop settles (Ip Rp = iprp (10 + code))
-            tag = f"open_v{vk:.3f}"
-            out = folder / f"{tag}.dat"
-            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, OPEN_CYCLES, ck_lag, a0=delay * 1e12), tag, folder)
-            q0, vprop_open = open_loop(args, read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"]), OPEN_CYCLES,
-                                       ci)
-            # (a start only: held within +-100 ps and +-0.2 V, the closed loop settles the rest)
-            theta0 = min(max(q0 / ii, -100e-12), 100e-12)
-            vp_lock = vprop_open - iprp * (10 + code) * theta0 / TREF
-            log(f"  open loop: {q0 * 1e15:+.3f} fC a cycle into Ci, vprop {vprop_open:.4f} V: start with fb "
-                f"{theta0 * 1e12:.2f} ps early, vprop {vp_lock:.4f} V")
-            tag = f"loop_v{vk:.3f}"
-            out = folder / f"{tag}.dat"
-            run_ngspice(loop_deck(args, vk, kvi, kvp, c2, code, out, CYCLES, ck_lag, vp_lock,
-                                  (delay + theta0) * 1e12, vp_lock), tag, folder)
-            data = read_wrdata(out, ["ref", "fb", "vint", "vprop", "vcm", "va"])
-            r = analyse(args, data, vk, kvi, kvp, c2)
-            r.update(vk=vk, kvi=kvi, kvp=kvp, wall=time.time() - t_run)
+        # the three points' open and closed runs are independent: they run side by side (three ngspice, one
+        # thread each), and each point's lines are printed in order once all are done
+        with ThreadPoolExecutor(max_workers=len(points)) as pool:
+            done = list(pool.map(lambda point: point_runs(args, folder, point[0], *point[1], code, ck_lag, delay, ci,
+                                                          ii, iprp), zip(points, gains)))
+        for r, lines in done:
+            for line in lines:
+                log(line)
             results.append(r)
-            log(f"  settled offset {r['phase_ps']:+.3f} ps (fb late +), drift {r['drift_ps']:+.3f} ps over the last "
-                f"{LAST} cycles; spur {r['spur1']:.2f} dBc (400 MHz {r['spur2']:.2f}, 600 MHz {r['spur3']:.2f}); "
-                f"vint {r['vint_v']:.4f} V, vprop {r['vprop_v']:.4f} V ({r['vprop_vcm_mv']:+.2f} mV from vcm), "
-                f"vcm shift {r['vcm_shift_mv']:+.2f} mV, Kvp there {r['kvp_here'] / 1e6:.1f} MHz/V; "
-                f"vint a1 {r['vint_a1_uv']:.2f} uV, vprop a1 {r['vprop_a1_uv']:.2f} uV; {r['wall']:.0f} s")
     except SimFailed as error:
         print(f"Error: {error}")
         return 1

@@ -4,7 +4,7 @@ R6, R8, R9, R10).
 The loop is model/loop.sp (the fitted VCO, ILFD, ring, PFD and pumps), the logic is rtl/ through d_cosim and
 Verilator (model/cosim/mystrobe_cosim.sv), and the register bus is driven by the C bring-up, fw/mystrobe.c,
 compiled with gcc into the same d_cosim library (model/lib/cosimbuild.py) and run as a coroutine by
-model/cosim/bus_master.c. One ngspice run a case, all in the caller's run folder:
+model/cosim/bus_master.c. One ngspice run a case, CASE_WORKERS of them side by side, all in the caller's run folder:
 
   lock      rst_n rises at T_RST; the bring-up is told the true reference; 195, 200, 205 MHz, each from 8
             closing phases k = 0..7: the VCO and the ILFD start k/4 and k/8 of a cycle on (the model's th0,
@@ -47,6 +47,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -67,6 +68,7 @@ REFLOST_FOR = 2e-6         # ... for this long (architecture section 4, R9)
 REFLOST_POST = 0.4e-6      # run on after the re-lock
 LOCK_REFS = (195e6, 200e6, 205e6)
 N_PHASES = 8
+CASE_WORKERS = 3           # cases run side by side (run_corner)
 OOB_FIXED = (100e6, 160e6, 250e6)
 OOB_MARGIN = 0.015
 TOLD_KHZ = 200000          # what the bring-up is told in the out-of-band cases
@@ -527,13 +529,20 @@ def run_corner(params, corner, vdd, reach_hz, workdir, osdi, loop_sp=ROOT / "mod
         raise HarnessError(f"{loop_sp}: mystrobe_model takes no th0, thi0: the closing phases cannot be set")
     if only:
         cases = [c for c in cases if re.search(only, c["name"])]
+    # the cases are independent: up to CASE_WORKERS run side by side (one ngspice and one thread each), and each is
+    # logged and checked in order as it ends; a failed check stops the cases not yet started
     results = []
-    for c in cases:
-        r = run_case(c, params, loop_sp, lib, vdd, workdir, keep_raw)
-        results.append(r)
-        log(_line(corner, r))
-        _check_phase_step(c, r, results)
-        _check_force(c, r, results, ties)
+    pool = ThreadPoolExecutor(max_workers=CASE_WORKERS)
+    try:
+        jobs = [pool.submit(run_case, c, params, loop_sp, lib, vdd, workdir, keep_raw) for c in cases]
+        for c, job in zip(cases, jobs):
+            r = job.result()
+            results.append(r)
+            log(_line(corner, r))
+            _check_phase_step(c, r, results)
+            _check_force(c, r, results, ties)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     out = {"corner": corner, "cases": results}
     locks = [r for r in results if r["kind"] == "lock"]

@@ -16,6 +16,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,7 @@ SETTLE_S = 40e-9      # the settle run a state, from the operating point (R31) .
 SETTLE_PROBES = 3     # ... and the probe runs of a point's length that move the gates to their settled mean
 SLOW_TOP = ("ct", "ib_vco", "ib_buf", "ib_ilfd")      # the VCO's centre tap and the three mirror gates of rf_deck
 SLOW_CELLS = {"xvco": "vco", "xbuf": "vco_buf", "xilfd": "ilfd"}
+RF_WORKERS = 3        # a list of independent RF runs (run_rf) runs this many side by side
 RF_STOP = 6e-9        # a locked RF run from the settled start ...
 RF_FROM = 3e-9        # ... read from here to its end
 FREE_STOP = 6e-9      # a free-running ILFD run (VCO off), read from RF_FROM
@@ -569,7 +571,6 @@ Vrst rst 0 PWL(0 {v} 0.5n {v} 0.52n 0)
             texts[name] = self.rf_deck(f"fit kick: the reference edge at {KICK_AT * 1e9:g} ns {kick * 1e12:+.0f} ps, "
                                        f"band {band} (corner {self.corner})", values, name)
         # the two runs side by side, one ngspice thread each
-        from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {name: pool.submit(run_ngspice, text, name, self.dir) for name, text in texts.items()}
             for name, job in jobs.items():
@@ -670,7 +671,9 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op
 """
 
     def run_rf(self, title, runs):
-        for name, values in runs:
+        """The runs of a list are independent: up to RF_WORKERS side by side (one ngspice and one thread each)."""
+        def one(item):
+            name, values = item
             try:
                 self.sim(self.rf_deck(f"{title}: {name}", values, name), name)
             except SimFailed as error:
@@ -681,6 +684,10 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op
                 text = text.replace("Iki op on PWL(0 0 10p 1m 30p 1m", "Iki op on PWL(0 0 10p 0.5m 30p 0.5m")
                 text = text.replace("Ikv tp tn PWL(0 0 10p 2m 30p 2m", "Ikv tp tn PWL(0 0 10p 1m 30p 1m")
                 self.sim(text, name)
+
+        with ThreadPoolExecutor(max_workers=min(RF_WORKERS, max(1, len(runs)))) as pool:
+            for _ in pool.map(one, runs):
+                pass
 
     def code_values(self, vco_code, ilfd_code, vint, vprop, vco_on=True, **extra):
         v = self.vdd
@@ -755,7 +762,8 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op
         except spice.SimFailed as error:
             raise SimFailed(str(error)) from None
         self.start, m["settle_start"] = {}, {}
-        for key, on in (("on", True), ("off", False)):
+
+        def chain(key, on):
             stop = RF_STOP if on else FREE_STOP
             record = []
 
@@ -785,6 +793,11 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op
             log(f"  the VCO {key}: the slow nodes' window means within {', '.join(f'{x * 1e3:.2f}' for x in offs)} mV "
                 f"of their targets, run by run")
             m["settle_start"][key] = dict(runs=record, start=dict(self.start[key]), gates=sorted(gates))
+
+        # the two states' chains are independent: they run side by side (two ngspice, one thread each)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for _ in pool.map(lambda state: chain(*state), (("on", True), ("off", False))):
+                pass
 
     def measure_vco(self):
         m, v = self.m, self.vdd

@@ -44,24 +44,32 @@ the loop measured in the same run. doc/datasheet.md is what a PHY team integrate
 
 ## Results
 
-Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). Every figure
-in this section comes from CI's run on a clean clone of 5b53336 unless another run is named: `bash .ci/run`, an empty
-HOME, CI=true, a copy of shared/ beside the clone (signoff's lock check: PASS), on a machine that also ran one
-development run at nice 19. It ended SIGNOFF OPEN for signoff/mystrobe.toml, exit 0 (30 of 32 items met; the failing rows,
-vco_drift_room and release_aperture (1 step at ss_hot), are on signoff/pending; the four planted faults were caught), and SIGNOFF PASS for signoff/ilfd.toml (the
-drawn core alone); the project's tests gave 333 passed. The whole run took 82.5 minutes on this 8-core machine
-(00:15:11 to 01:37:39 UTC). Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at one
-corner) are named by their folders, `build/sim-...` (not committed). Limits are the specification's; "project row"
-marks a row of signoff/mystrobe.toml that is not the specification's.
+Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). A figure
+marked "the local run of de9eca8" comes from `bash .ci/run` on a clean clone of de9eca8 on this machine (an empty
+HOME, CI=true, a copy of shared/ beside the clone), started 19:35 UTC on 24 December and ended by the session's end 96
+minutes in, before its last benches: every bench that the pump currents' change (0.6 of the beta multiplier, 0.4 of
+the V/R leg) and the model's sampled loop move (lock, loop, model at tt and ff_cold and the model's fit at ss_hot,
+pump, noise) had ended; its ilfd, vco, stress, outbuf and logic figures equal those of CI's run of 5b53336 to the last
+digit printed. Every other figure comes from CI's run on a clean clone of 5b53336 (`bash .ci/run`, 82.5 minutes on
+the machine of that time: SIGNOFF OPEN for signoff/mystrobe.toml, the two failing rows vco_drift_room and
+release_aperture on signoff/pending, the four planted faults caught; SIGNOFF PASS for signoff/ilfd.toml; 333 tests
+passed), for benches whose blocks and decks have not changed since (div, div_release, vco_drift, flow), or from the
+development run named. Neither run is CI's of the present tree: CI does not finish within its 120 minutes on this
+machine (CI's profile below). Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at
+one corner) are named by their folders, `build/sim-...` (not committed). Limits are the specification's; "project
+row" marks a row of signoff/mystrobe.toml that is not the specification's.
 
 | Row | Limit | Figure (tt / ss_hot / ff_cold) | Bench | Status |
 |---|---|---|---|---|
-| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 10.76 (settled_offset_ps -10.76), band 7, vint 0.7375 V, closed at its worst ILFD phase 77.6 ps late; 727 devices | lock | met |
-| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 20.23 | lock | met |
-| power (lock.power_mw) | ≤ 36 mW at tt | 18.78 | lock | met |
-| lock_corners (loop.phase_err_ps) | ≤ 50 ps | 14.85 / 17.43 / 2.68 (settled_offset_ps -14.85 / -17.43 / -2.68) | loop | met |
-| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm | 4.87 / 8.23 / 3.76 | loop | met |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 6.33 / 3.02 / 11.91 | loop | met |
+| first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 11.65 (settled_offset_ps -11.65), band 7, vint 0.7382 V, closed at its worst ILFD phase 77.5 ps late; 729 devices (the local run of de9eca8) | lock | met |
+| first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 19.62 (the local run of de9eca8) | lock | met |
+| power (lock.power_mw) | ≤ 36 mW at tt | 18.78 (the local run of de9eca8) | lock | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps | 14.85 / 19.39 / 2.18 (settled_offset_ps -14.85 / -19.39 / -2.18; the local run of de9eca8) | loop | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm | 4.81 / 0.70 / 6.98 (the local run of de9eca8) | loop | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.76 / 2.59 / 5.29 (the local run of de9eca8) | loop | met |
+| loop_bandwidth (project row, the review case of the bandwidth at ff and 105 °C) | 3.75–6.25 MHz | 4.428 / 5.760 / 3.886, the whole transistor loop's 50 ps step on the 6.40 GHz band read by the model's sampled loop with its gain scaled to fit (0.980 / 0.993 / 0.958, rms 0.14 / 0.31 / 0.27 % of the step; the local run of de9eca8) | loop | met |
+| bandwidth_agree (project row, the same case) | ≤ 10 % | 2.53 / 0.82 / 4.87: the model's 4.540 / 5.807 / 4.075 MHz on that band against the loop's (the local run of de9eca8) | loop | met |
+| loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V: not yet run with the pump currents of this tree (the local run of de9eca8 stopped before it ended); before them, with the pump currents from the V/R leg alone, 3.639 MHz and 2.04 % (development run build/sim-s2l-ffh114 of 68b3ab2, not met) | loop | not run on this tree |
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37 (band 0's high edge, direct, at every corner) | ilfd, on the drawn core's extraction | met |
 | ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd | met |
 | ilfd_core_range (signoff/ilfd.toml) | ≥ 300 MHz | 828.6 / 473.9 / 1114 (DRC, LVS and extraction passed) | ilfd_core | met |
@@ -71,13 +79,14 @@ marks a row of signoff/mystrobe.toml that is not the specification's.
 | vco_dead_points (project row, R29) | 0 points | 0 / 0 / 0 of 80 | vco | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 (the shorter side -52.57 / -44.22 / -52.10) | vco_drift | **not met** (pending) |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 5.916 / 4.580 / 6.053, the worst over every tied band (below) | model | met |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.486 / 0.598, the same bands | model | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more) | model | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner | model | met |
-| jitter (and the stretch row jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2923, an estimate (the noise budget: a stated 200 MHz crystal-oscillator reference and a stated 20 nV/√Hz supply noise) | noise | met, and the stretch row met |
-| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -66.96 / -68.30 / -64.14 | pump | met |
-| static_phase (pump.static_phase_ps) | ≤ 40 ps | 19.80 / 25.85 / 17.41, the PFD driven by the divider's own output stage (below) | pump | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 6.000 / 4.037, the worst over every tied band (below; the local run of de9eca8) | model | met |
+| bandwidth_ff_hot, peaking_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures), 1.26 V below | model_loop | met at 1.14 V |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.344 / 0.704, the same bands (the local run of de9eca8) | model | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 at tt and ff_cold (the local run of de9eca8; 195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 0 cases); 6.3196 at ss_hot in CI's run of 5b53336 | model | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (tt and ff_cold the local run of de9eca8) | model | met |
+| jitter (and the stretch row jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2910 (the local run of de9eca8), an estimate (the noise budget: a stated 200 MHz crystal-oscillator reference and a stated 20 nV/√Hz supply noise) | noise | met, and the stretch row met |
+| ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.20 / -69.54 / -61.87 (the local run of de9eca8) | pump | met |
+| static_phase (pump.static_phase_ps) | ≤ 40 ps | 19.93 / 24.56 / 19.90, the PFD driven by the divider's own output stage (below; the local run of de9eca8) | pump | met |
 | div_margin (project row, R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), at the least ILFD swing the bench measures | div | met |
 | div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39 | div | met |
 | release_aperture (project row, R42) | 0 steps | 0 / 1 / 0 of 41 | div_release | **not met** at ss_hot (pending, three repairs recorded) |
@@ -87,25 +96,48 @@ marks a row of signoff/mystrobe.toml that is not the specification's.
 
 The rows in brief:
 - bandwidth and peaking are judged over every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at
-  200 MHz) of the band nearest each target, at its own lock vint (design review R41). Ties in this run: at tt 6.40 GHz
-  bands 7 and 6 (5.426 and 5.565 MHz, 0.290 and 0.535 dB); at ss_hot 6.24 GHz bands 6 and 5 (4.580 and 4.957 MHz,
-  0.227 and 0.486 dB). The worst: tt band 4 at 6.56 GHz, ss_hot band 6 at 6.24 GHz, ff_cold band 8 at 6.56 GHz.
-  Ci = 30 pF puts the integral path's zero at 90 to 290 kHz, far below the 5 MHz crossover (blocks/cp_int.sp).
+  200 MHz) of the band nearest each target, at its own lock vint (design review R41), through the model's sampled loop
+  (one charge a reference cycle, model/lib/loopfit.py): the proportional path's gain is read from two kick runs of
+  the real pumps on the RF chain (the VCO edge's advance after one reference edge 20 ps early or late: about 0.91 of
+  Ip·Rp·Kvp·T, with vprop's own node of about 0.9 pF), so that the model's bandwidth is the whole transistor loop's
+  (row bandwidth_agree). In the local run of de9eca8: at tt 4.729 / 4.540 / 5.007 MHz for 6.24 / 6.40 / 6.56 GHz
+  (band 6, tied with 7 at 6.40 GHz, 4.711 MHz and 0.535 dB); at ss_hot 5.557 / 5.807 / 5.586 (band 5, tied with 6 at
+  6.24 GHz, 6.000 MHz and 0.344 dB); at ff_cold 4.037 / 4.075 / 4.277. Ci = 30 pF puts the integral path's zero at 90
+  to 290 kHz, far below the 5 MHz crossover (blocks/cp_int.sp). At the crossings of supply and temperature (the model
+  alone: `signoff sim signoff/mystrobe.toml model_loop --corner C --at temp=T --at vdd=V --samples 0`, passives of
+  the corner named) the worst band reads:
+
+| Transistors (passives) | -40 °C, 1.14 V | -40 °C, 1.26 V | 105 °C, 1.14 V | 105 °C, 1.26 V |
+|---|---|---|---|---|
+| tt (tt) | 4.410 MHz, 0.37 dB, band 7 | 4.512, 0.35, band 7 | 5.249, 0.50, band 4 | 5.551, 0.46, band 4 |
+| ss (ss_hot's) | not evaluated (below) | 6.127, 0.28, band 4 | 6.000, 0.34, band 5 (the ss_hot corner) | 6.046, 0.40, band 5 |
+| ff (ff_cold's) | 3.848, 0.78, band 13 | 4.037, 0.70, band 13 (the ff_cold corner) | 4.520, 0.62, band 12 | 4.478, 0.64, band 11 |
+
+  Development runs of model_loop: build/sim-z-* of 1d4c593 (tt's four, ss at -40 °C, 1.14 V and at 105 °C, 1.14 V,
+  ff at -40 °C, 1.26 V and at 105 °C, 1.26 V) and build/sim-y-* of 596a817 (the same circuit and model: ss at 1.26 V,
+  ff at 1.14 V); the two runs at the corners' own conditions read the model bench's figures of the local run of
+  de9eca8 to the last digit. Every crossing evaluated is within 3.75 to 6.25 MHz and 1.5 dB: 3.848 MHz at ff, -40 °C,
+  1.14 V (2.6 % of room) to 6.127 MHz at ss, -40 °C, 1.26 V (2.0 %). ss, -40 °C, 1.14 V is not evaluated: the fit
+  stops on band 6 ("fewer than two locked ILFD runs", build/sim-z-ss_hot_-40_1.14): at vint 0.580 V its ILFD runs at
+  the table's code 6 (both Kvp runs, 6 ns from the settled start) and at code 8 (8 ns) do not divide, the ILFD at 3.115
+  and 3.137 GHz against the VCO's half 3.109 and 3.126 GHz; code 4 divides. The ilfd bench, which judges the ILFD's
+  margin, runs at the three corners only and has not run at this crossing.
+
 - lock_time covers 8 closing phases at each reference, and 8 more on each band of a tie with the band forced in the
   co-simulation (16 forced cases at tt and at ss_hot, none at ff_cold); every case locks at the same time.
 - static_phase is read with the PFD driven as in the chip: fb from the divider's converter and retiming flop at their
   loads, ref from the lock and loop decks' source (ideal, 20 ps edges). Its signed figure at the three vint points
-  against the loop bench's settled offset (settled_offset_ps, benches/offset.py; + = fb late):
+  against the loop bench's settled offset (settled_offset_ps, benches/offset.py; + = fb late), the local run of de9eca8:
 
 | Corner | pump bench at vint 0.3 V / vdd/2 / vdd - 0.3 V | loop bench's settled offset | lock bench's (tt) |
 |---|---|---|---|
-| tt | -19.80 / -15.11 / -18.65 | -14.85 | -10.76 |
-| ss_hot | -25.85 / -21.78 / -22.52 | -17.43 | |
-| ff_cold | -17.41 / -8.09 / -14.05 | -2.68 | |
+| tt | -19.93 / -15.29 / -18.80 | -14.85 | -11.65 |
+| ss_hot | -24.56 / -21.76 / -20.66 | -19.39 | |
+| ff_cold | -19.90 / -8.04 / -15.21 | -2.18 | |
 
-  The issue asks the two to agree within 5 ps at each corner: the row's figure (the worst of the three points) is 4.95 / 8.42 / 14.73 ps from the loop's settled offset, so that agreement holds at tt only; at the loop's own lock vint the pump bench reads within 1.0 / 0.3 / 4.2 ps of the loop in the development runs before Ci = 30 pF (build/sim-sp-pump6-*, build/sim-sp-loop-*). What is left is ref's 16 ps edge against fb's 39 to 53 ps, for the reference driver of the issue "The close made real" (R34).
+  The issue asks the two to agree within 5 ps at each corner: the row's figure (the worst of the three points) is 5.08 / 5.17 / 17.72 ps from the loop's settled offset, so that agreement holds nowhere by that measure; at the loop's own lock vint the pump bench reads within 1.0 / 0.3 / 4.2 ps of the loop in the development runs before Ci = 30 pF (build/sim-sp-pump6-*, build/sim-sp-loop-*). What is left is ref's 16 ps edge against fb's 39 to 53 ps, for the reference driver of the issue "The close made real" (R34).
 - The lock bench at slow-cold (ss, 1.14 V, -40 C: `signoff sim signoff/mystrobe.toml lock --corner ss_hot --at
-  temp=-40 --samples 0`, development run build/sim-sc-lock-5b53336 on this commit, made beside CI at nice 19): band 4, vint 0.5645 V,
+  temp=-40 --samples 0`, development run build/sim-sc-lock-5b53336 on 5b53336, before the pump currents' change): band 4, vint 0.5645 V,
   closed 99.7 ps late, settled_offset_ps -27.87 over cycles 33 to 40, 15.3 ppm, 12.40 mW. With Ci = 30 pF vint still
   moves over the 40 cycles (1.4 mV here), so the offset is still growing towards its settled value, as at tt (the lock
   bench -10.76 against the loop bench's -14.85 ps); the same bench with Ci = 10 pF, where vint had settled, read
@@ -121,13 +153,13 @@ The rows in brief:
   design review R22) is the RF chain's issue.
 
 Plots (each drawn by its committed script from the run named in its title):
-- doc/plots/lock_tt.png: the lock bench's phase error and vint per reference cycle (benches/plot_lock.py, CI's run of
-  5b53336). With Ci = 30 pF vint moves about 3.4 mV over the 40 cycles, so the phase error at cycle 40 (-10.8 ps) is
-  still on its way to the loop bench's settled -14.9 ps.
+- doc/plots/lock_tt.png: the lock bench's phase error and vint per reference cycle (benches/plot_lock.py, the local
+  run of de9eca8). With Ci = 30 pF vint moves about 3.3 mV over the 40 cycles, so the phase error at cycle 40
+  (-11.6 ps) is still on its way to the loop bench's settled -14.9 ps.
 - doc/plots/loop_step.png: the loop bench's 50 ps reference step, transistors against the model at each corner
-  (benches/plot_loop.py, CI's run of 5b53336).
+  (benches/plot_loop.py, the local run of de9eca8).
 - doc/plots/phase_noise_tt.png: phase noise at the 3.2 GHz output by source (benches/plot_noise.py, the noise bench in
-  CI's run of 5b53336).
+  the local run of de9eca8).
 - doc/plots/vco_tuning.png: the 16 tuning curves at the three corners (benches/plot_vco.py, development runs
   build/sim-vco-sheet-*; the VCO has not changed since).
 - doc/plots/ilfd_layout.png: the drawn ILFD core, 589 × 145 µm (layout/plot.py in `make layout`).
@@ -172,7 +204,7 @@ By-hand benches, not in CI: power_split (about 2 minutes of one core a corner), 
 
 | Block | Bench | Figure |
 |---|---|---|
-| bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 50.05 / 42.6 / 58.9 µA; Ip·Rp 6.015 / 5.710 / 6.316 V (5·vdd within 0.25 %); taps vlo 0.337 / 0.320 / 0.353 V, vhi 0.868 / 0.825 / 0.911 V; vcm buffered, 107 / 154 / 77 Ω; 0.78 / 0.69 / 0.89 mW; off with en low 15 / 92 / 3 nW (build/sim-pump-33-*) |
+| bias | bias_dc | ib_vco 50.0 / 54.9 / 47.7 µA; ib_cpp 49.87 / 49.83 / 51.97 µA (0.6 of the beta multiplier's copy, 0.4 of the V/R leg's), ib_cpi 20.13 / 20.08 / 21.03 µA; Ip·Rp at code 0 5.993 / 6.683 / 5.573 V, within 0.25 % of 2·vdd + 6·ib_vco·Rp; Rp 12.02 / 13.41 / 10.72 kΩ; taps vlo 0.337 / 0.320 / 0.353 V, vhi 0.868 / 0.825 / 0.911 V; vcm buffered, 107 / 154 / 77 Ω; 0.78 / 0.71 / 0.88 mW; off with en low 15 / 93 / 3 nW (build/sim-bias6-tt, -ss_hot, -ff_cold) |
 | pfd | pfd_tr, loaded by the real pumps (development runs build/sim-pfd_tr-5b5-tt, -ss_hot, -ff_cold, on 5b53336) | matched two-inverter input buffers on ref and fb (design review R46); up and dn pulses at a 20 ps offset 160 / 141 ps at tt, 214 / 195 ps at ss_hot, 123 / 104 ps at ff_cold (the reset waits for both driven outputs, so that the PFD is linear near lock; above design review R2's 100 / 150 ps); net width at 20 ps 0.976 / 0.973 / 0.979 of the offset; up and dn 10-90 % rise 41 / 45, 55 / 60, 30 / 34 ps; cp_int's net charge at zero offset 2.7 / 2.1 / 0.6 ps of Ii; PFD with the pumps' bias 1.67 / 1.52 / 1.85 mW |
 | cp_int, cp_prop | pump_dc, pump_tr (development runs build/sim-pump_dc-5b5-*, build/sim-pump_tr-5b5-*, on 5b53336) | Ci = 30 pF (design review R41), cp_int's steering switches 2 µm (R46); integral up/down mismatch over vint 0.3 V to vdd - 0.3 V 1.16 / 1.53 / 2.61 %; Ii up 87.5 / 84.5 / 91.1 µA at vdd/2; Ip (code 7) up 512 / 504 / 525 µA, down 516 / 507 / 531 µA (the sink servoed to the source); off (both pumps) 88 / 514 / 28 nA |
 | vco, coil_vco, vco_buf | vco | 6.4 GHz band 7 / 4 / 10; Kvi 274 / 283 / 268 MHz/V and Kvp 137.5 / 137.4 / 139.7 MHz/V on it (Kvp at vprop = vdd/2 ± 0.1 V), from the settled start (251 / 259 / 252 and 130.5 / 135.0 / 134.0 unsettled); VCO 3.86 / 3.76 / 4.13 mW, buffer 3.47 / 3.06 / 3.71 mW; least buffer swing 0.391 / 0.359 / 0.386 V a side (CI's run of daa8770) |

@@ -25,7 +25,7 @@ project's review table (doc/review.md) and its design failures (doc/failures.md)
   (ILFD ÷2, then a TSPC ÷16), integer-N, fixed.
 - Loop: tri-state PFD, separate integral pump (about 80 µA into Ci = 30 pF) and proportional pump (0.5 mA × trim
   into Rp = 12 kΩ, Cp = 0.5 pF), each steering its own varactor in the VCO; 5 MHz bandwidth by design (specified
-  3.75 to 6.25 MHz after trim).
+  3.75 to 6.25 MHz after trim; 4.0 to 6.0 MHz over the bands at tt, ss_hot and ff_cold, section 10).
 - VCO: NMOS cross-coupled LC with a 4-bit MIM bank (16 bands, at least 30 % overlap at every corner); the ILFD's
   L2 bank follows it from one joint table, so the ILFD divides in every band the search visits.
 - Calibration in logic, no measured trim at start-up: a joint band search (VCO and ILFD banks together, the end
@@ -322,8 +322,23 @@ the joint table, model/table.csv, from the tt runs). TRIMTAB's reset values: 5, 
 6.4 GHz band (vco bench, development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold): band 7 / 4 / 10 at tt /
 ss_hot / ff_cold, reaching 6.4 GHz at vint 0.746 / 0.713 / 0.610 V; Kvi 274 / 283 / 268 MHz/V as the mean slope
 from vint 0.3 V to vdd - 0.3 V, 350 / 373 / 325 MHz/V below vdd/2 and 199 / 194 / 211 MHz/V above it; Kvp 137.5 /
-137.4 / 139.7 MHz/V at vprop = vcm ± 0.1 V. The loop's own bandwidth and peaking per chosen band are the model
-bench's (rows bandwidth, peaking).
+137.4 / 139.7 MHz/V at vprop = vcm ± 0.1 V. Each pump current is 0.6 a copy of the beta multiplier's and 0.4 a V/R
+leg's, so that Ip·Rp rises with the VCO's tail current as Kvp falls with it (bias_dc: Ip·Rp at code 0 5.993 / 6.683 /
+5.573 V at tt / ss_hot / ff_cold, build/sim-bias6-*).
+
+The loop's bandwidth and peaking per chosen band (model bench, the model's sampled loop with the proportional gain
+from the pumps' kick runs; the README's local run of de9eca8), MHz and dB:
+
+| Target | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 6.24 GHz | 4.729, 0.35 (band 9) | 5.557, 0.16 (band 6); 6.000, 0.34 (band 5, tied) | 4.037, 0.54 (band 13) |
+| 6.40 GHz | 4.540, 0.30 (band 7); 4.711, 0.53 (band 6, tied) | 5.807, 0.18 (band 4) | 4.075, 0.70 (band 10) |
+| 6.56 GHz | 5.007, 0.51 (band 4) | 5.586, 0.26 (band 2) | 4.277, 0.57 (band 8) |
+
+The whole transistor loop's 50 ps reference step on the 6.40 GHz band (loop bench, same run) reads 4.428 / 5.760 /
+3.886 MHz, the model's bandwidth within 2.5 / 0.8 / 4.9 % of it. At the crossings of supply and temperature the
+least bandwidth is 3.848 MHz (ff, -40 °C, 1.14 V) and the largest 6.127 MHz (ss, -40 °C, 1.26 V), peaking at most
+0.78 dB; ss, -40 °C, 1.14 V is not evaluated (README, the rows in brief).
 
 ## 11. Register map and bit fields
 
@@ -413,14 +428,14 @@ vdd/2 and vdd - 0.3 V, vprop at vcm, every point 7 ns from a settled start; shad
 
 ![VCO tuning curves](plots/vco_tuning.png)
 
-**Lock transient at tt** (doc/plots/lock_tt.png; benches/plot_lock.py from the lock bench in CI's run of
-5b53336): phase error and vint per reference cycle after the close, the whole transistor loop closed at its worst
-ILFD phase (77.6 ps late), the last 8 cycles shaded (first_lock 10.76 ps; with Ci = 30 pF vint still moves about 3.4 mV
+**Lock transient at tt** (doc/plots/lock_tt.png; benches/plot_lock.py from the lock bench in the README's local run
+of de9eca8): phase error and vint per reference cycle after the close, the whole transistor loop closed at its worst
+ILFD phase (77.5 ps late), the last 8 cycles shaded (first_lock 11.65 ps; with Ci = 30 pF vint still moves about 3.3 mV
 over the 40 cycles, so the loop bench's settled offset, -14.85 ps at tt in the same run, is the settled figure).
 
 ![lock at tt](plots/lock_tt.png)
 
-**Phase noise by source at tt** (doc/plots/phase_noise_tt.png; benches/plot_noise.py, `make plot-noise`, from the noise bench in CI's run of 5b53336): each source's phase noise at the 3.2 GHz output, shaped by the loop fitted in the same run (bandwidth 4.99 MHz, peaking 0.27 dB on band 7 at tt), and their total: 0.292 ps, of which the VCO 0.176, the bias cell 0.141, cp_int 0.125, the supply 0.089 (at the stated 20 nV/√Hz) and cp_prop 0.085 ps. Every noise figure is an estimate: the VCO through its impulse sensitivity function (40 charge kicks) and .noise at 32 bias points of its cycle, the pumps from their on-state .noise gated by the PFD's overlap, the ILFD's own noise taken above its 110 MHz tracking corner; what the bench does not model is listed in model/noise.py's docstring.
+**Phase noise by source at tt** (doc/plots/phase_noise_tt.png; benches/plot_noise.py, `make plot-noise`, from the noise bench in the README's local run of de9eca8): each source's phase noise at the 3.2 GHz output, shaped by the noise bench's own continuous loop fitted in the same run (bandwidth 4.995 MHz, peaking 0.27 dB on band 7 at tt, where the model bench's sampled loop reads 4.540 MHz and the whole transistor loop 4.428), and their total: 0.291 ps, of which the VCO 0.176, the bias cell 0.139, cp_int 0.124, the supply 0.089 (at the stated 20 nV/√Hz) and cp_prop 0.085 ps. Every noise figure is an estimate: the VCO through its impulse sensitivity function (40 charge kicks) and .noise at 32 bias points of its cycle, the pumps from their on-state .noise gated by the PFD's overlap, the ILFD's own noise taken above its 110 MHz tracking corner; what the bench does not model is listed in model/noise.py's docstring.
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -430,8 +445,8 @@ outside, at its pins.
 
 ![drawn ILFD core](plots/ilfd_layout.png)
 
-**Model against transistors** (doc/plots/loop_step.png; benches/plot_loop.py from the loop bench in CI's run of
-a9aeb5f): the whole transistor loop's and the fitted model's answers to a 50 ps reference step at each corner
-(row model_match).
+**Model against transistors** (doc/plots/loop_step.png; benches/plot_loop.py from the loop bench in the README's
+local run of de9eca8): the whole transistor loop's and the fitted model's answers to a 50 ps reference step at each
+corner (row model_match: 4.8 / 2.6 / 5.3 % of the step).
 
 ![loop bench: step responses](plots/loop_step.png)

@@ -46,8 +46,8 @@ the loop measured in the same run. doc/datasheet.md is what a PHY team integrate
 
 Rows of the specification's check and the project's own rows, as `signoff` judges them (`make test`). A figure
 marked "the local run of de9eca8" comes from `bash .ci/run` on a clean clone of de9eca8 on this machine (an empty
-HOME, CI=true, a copy of shared/ beside the clone), started 19:35 UTC on 24 December and ended by the session's end 96
-minutes in, before its last benches: every bench that the pump currents' change (0.6 of the beta multiplier, 0.4 of
+HOME, CI=true, a copy of shared/ beside the clone), started 19:32 UTC on 24 December and ended by the session's end
+with its benches 96 minutes in, before the last of them: every bench that the pump currents' change (0.6 of the beta multiplier, 0.4 of
 the V/R leg) and the model's sampled loop move (lock, loop, model at tt and ff_cold and the model's fit at ss_hot,
 pump, noise) had ended; its ilfd, vco, stress, outbuf and logic figures equal those of CI's run of 5b53336 to the last
 digit printed. Every other figure comes from CI's run on a clean clone of 5b53336 (`bash .ci/run`, 82.5 minutes on
@@ -80,7 +80,7 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 (the shorter side -52.57 / -44.22 / -52.10) | vco_drift | **not met** (pending) |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
 | bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 6.000 / 4.037, the worst over every tied band (below; the local run of de9eca8) | model | met |
-| bandwidth_ff_hot, peaking_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures), 1.26 V below | model_loop | met at 1.14 V |
+| bandwidth_ff_hot, peaking_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures); 4.478 MHz and 0.638 dB at 1.26 V (build/sim-z-ff_cold_105_1.26) | model_loop | met |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.344 / 0.704, the same bands (the local run of de9eca8) | model | met |
 | lock_time (model.lock_us) | ≤ 10 µs | 6.3196 at tt and ff_cold (the local run of de9eca8; 195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 0 cases); 6.3196 at ss_hot in CI's run of 5b53336 | model | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (tt and ff_cold the local run of de9eca8) | model | met |
@@ -168,37 +168,50 @@ Plots (each drawn by its committed script from the run named in its title):
 ![loop bench: step responses](doc/plots/loop_step.png)
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile (CI's run of 5b53336 on a clean clone, all benches side by side on 8 cores)
+### CI's profile: CI does not finish within its 120 minutes on this machine
 
-Wall time a run from the run folders' own figures (wall_s, or the files' times for the deck benches and the flow);
-core-minutes add a bench's runs (the loop bench also runs its two decks side by side, whose second deck is not
-counted here). Every RF bench starts settled (R31).
+CI runs on a machine of the developers' kind right after a session. On the present one a ngspice run of the kit's
+PSP devices takes about twice what it took when CI last passed: the vco bench of 5b53336 (that CI's commit), alone on
+an idle machine here, took 11.2 minutes (this tree's 10.5), against 5.2 minutes in that CI beside every other bench;
+eight copies of one 6 s RF deck side by side took 8.5 to 11.4 s each. pytest's stand-in runs take what they took then
+(2.1 minutes idle). The last submission's CI was stopped at 120 minutes, inside the benches.
 
-| Bench | What it runs | Wall time a corner | Core-minutes, all corners |
+A run of `bash .ci/run` on a clean clone of de9eca8 here (24 December from 19:32 UTC, nothing else running; set-up and
+tests 3.5 minutes) was ended by the session's end with its benches 96 minutes in. Its benches, wall a corner (tt / ss_hot / ff_cold)
+against CI's run of 5b53336:
+
+| Bench | What it runs | Wall a corner here | Then |
 |---|---|---|---|
-| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement, the divider's recovery window and a probe, then the whole transistor loop: 3 cycles of warm-up and 40 reference cycles (tt only) | 28.5 minutes | 29 |
-| loop | the model's fit, vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 26.8 / 25.7 / 27.2 minutes | about 113 |
-| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 29.3 / 29.3 / 29.9 minutes | 89 |
-| model | measure and fit from settled starts, every band of a tie refined and judged, then the co-simulated cases from reset (16 forced-band cases at tt and ss_hot besides) | 16.6 / 16.2 / 13.6 minutes | 46 |
-| pump | one 40 ns settle run, the VCO gain runs, cp_int's probe, the clock and fb-delay runs of the divider's output stage, three closed-loop runs with the converter and retiming flop driving the PFD | 8.7 / 8.2 / 11.3 minutes | 28 |
-| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | 5.2 / 5.1 / 6.8 minutes (the files' times) | 17 |
-| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C | 6.0 / 5.7 / 6.3 minutes | 18 |
-| div_release | the converter and divider, the aperture found by bisection, 41 releases 0.5 ps apart | 5.1 / 4.7 / 5.2 minutes | 15 |
-| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 2.9 / 2.3 / 2.7 minutes | 8 |
-| div | the least ILFD swing, the VCO's top, then the converter and divider over an 80 ns chirp; 30 mismatch samples at ss_hot besides | 3.2 / 3.1 / 3.5 minutes a corner run; 2.8 a sample | about 94 |
-| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band, 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | 3.3 minutes | 3 |
-| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt (the row's samples) | 17 s a sample | 9 |
-| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | 20.5 minutes | 21 |
-| logic | Verilator build and 41 cases | under a minute | 0.3 |
-| ilfd_core (signoff/ilfd.toml) | the drawn core alone, an input chirp up and one down; DRC, LVS and extraction | beside the main run | about 4 |
-| set-up, make layout and the tests | the GDS, Magic's extraction through signoff, the fingers merged, the plot; 333 tests | about 2.2 minutes (pytest 2.0) | |
-| faults | stress and pump faults at every corner, two logic faults | 20.0 minutes in all (1198 s), after the benches: the pump fault reruns the slower pump bench at every corner | |
+| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement, the divider's recovery window and a probe, then the whole transistor loop: 3 cycles of warm-up and 40 reference cycles (tt only) | 62.7 | 28.5 |
+| loop | the model's fit (with two 61 ns kick runs side by side), vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 61.1 / 60.2 / 64.1; at ff, 105 °C, 1.14 V not ended (started at 84) | 26.8 / 25.7 / 27.2 |
+| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 66.9 / 68.0 / 69.3 | 29.3 / 29.3 / 29.9 |
+| model | the fit as the loop bench's, every band of a tie refined and judged, then the co-simulated cases from reset (16 forced-band cases at tt and ss_hot besides) | 39.9 / not ended (35.2 at the end) / 31.2 | 16.6 / 16.2 / 13.6 |
+| model_loop | the model's fit alone, at ff, 105 °C, 1.14 and 1.26 V | not ended (started at 79 and 84) | (new) |
+| pump | one 40 ns settle run, the VCO gain runs, cp_int's probe, the clock and fb-delay runs of the divider's output stage, three closed-loop runs with the converter and retiming flop driving the PFD | 19.3 / 16.9 / 22.0 | 8.7 / 8.2 / 11.3 |
+| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | 11.8 / 10.8 / 13.3 (the files' times) | 5.2 / 5.1 / 6.8 |
+| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 5.3 / 5.1 / 6.3 | 2.9 / 2.3 / 2.7 |
+| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band, 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | 7.0 | 3.3 |
+| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt | 0.4 to 0.8 a sample | 17 s a sample |
+| logic | Verilator build and 41 cases | 0.9 | under a minute |
+| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | not ended (started at 78) | 20.5 |
+| vco_drift, div, div_release | two settle runs a temperature and 16 bands at -40 and 105 °C; the least ILFD swing, the VCO's top and an 80 ns chirp, 30 samples at ss_hot besides; 41 releases about the divider's aperture | vco_drift started at 90, the others not started | 6.0 / 5.7 / 6.3; 3.2 a corner and 2.8 a sample; about 5 |
+| faults | stress and pump faults at every corner, two logic faults | not reached | 20.0 in all |
 
-The main run's benches took 60.3 minutes (3617 s) for about 500 core-minutes. The flow bench's rows stand last in the
-locked file, so signoff starts it when a core frees (00:52:01) and it ran to 01:12:30; the div bench's 30 samples and
-div_release ran last. With the faults and the set-up, 82.5 of CI's 120 minutes, within the 100 the project keeps to.
-By-hand benches, not in CI: power_split (about 2 minutes of one core a corner), startup (the whole top from reset,
-10 to 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr, pump_dc, pump_tr, div_tr.
+At 96 minutes about 350 core-minutes of benches were left at the walls above (twice those of the last column where
+none ran), and the faults after them: about 185 minutes in all. The specification's own rows alone (lock, loop with
+its second deck, ilfd, model, pump, vco, stress, noise, outbuf, logic, flow) take about 820 core-minutes here, about
+100 minutes on 8 cores before their faults, so no choice of the project's own rows brings CI within 120 minutes on
+this machine.
+
+1d4c593 runs independent ngspice runs side by side inside three benches, with the same figures: the pump bench's three
+vint points (580 s alone at tt, against 1160 s in the run above), the model's independent RF runs three at a time and
+its settled start's two chains (benches loop, model, model_loop), and the co-simulation's cases three at a time (the
+46 cases at tt in 329 s, against 952 s). That shortens the faults, which rerun the pump bench at every corner, and the
+runs that start last, but not the core-minutes. CI_1D4C593
+
+By-hand benches, not in CI: power_split (about 2 minutes of one core a corner, before this machine), startup (the
+whole top from reset, 10 to 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr,
+pump_dc, pump_tr, div_tr.
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 
@@ -223,7 +236,7 @@ On a fresh machine with this image (ngspice, Verilator, OpenVAF, KLayout, `signo
 commands do all the set-up, in this order:
 
     bash .ci/run   # installs what the project imports (apt: make, python3, gcc, g++, patch; pip: pytest,
-                   # matplotlib, numpy) and runs `make test`, the tests and both sign-off runs (about 70 minutes)
+                   # matplotlib, numpy) and runs `make test`, the tests and both sign-off runs (over 120 minutes on this machine)
     make           # the main job: the drawn core when missing, the lock bench at tt and doc/plots/lock_tt.png
 
 The other commands:

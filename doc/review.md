@@ -118,6 +118,6 @@ its bench lists them in `as_printed`.
 | loop | the closing error over every ILFD phase at release spans -179 to +125 ps at tt, -23 to +282 ps at ss_hot and -241 to +9 ps at ff_cold: the divider's delay from its 15th clock edge to fb moves 215 ps over the corners (252 / 339 / 467 ps) and its reset's recovery window 45 ps (54.7 / 71.9 / 100.0 ps), so no preset in whole clock periods holds ±160 ps at every corner; ss_hot from its worst phase ends at -62.5 ps at cycle 40. A retimed fb (a full-rate flop on the divider's clock) and a faster reset release in the toggle flop would narrow the spread | the divider alone with its converter, its release swept over one ILFD period in 7.8 ps steps at each corner (a development study outside the tree); lock bench build/sim-lock5-ss_hot, -ff_cold |
 | loop | the whole transistor loop still walks vint 9 to 23 mV after the 50 ns warm-up (the RF chain's bias networks settle over tens of ns), so its phase error drifts toward -28 to -62 ps at cycle 40 even from a 14 ps close (ff_cold) | lock bench build/sim-lock5-*; loop bench's phase error from a settled close 20.9 / 34.3 / 10.5 ps |
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
-| ilfd bench | 32 free-running, 32 edge and 32 start-up runs: about 35 to 40 minutes a corner of one core on the drawn core (the plan's 10) | ilfd bench wall times (README) |
-| model bench | about 24 minutes a corner in CI's runs, against the plan's 15 | model bench wall time |
-| CI | 50.6 minutes of CI's 120 on a clean clone of a9aeb5f with every bench in the tree and the settled starts of design review R31 in every RF bench, the model bench's own RF runs included (58.9 for daa8770, 60.9 for d0b5107, 86.1 for ce7f7a0 and 85.7 for c6b6795 on the machines of their days, 80.5 for 5b07172 without the loop bench); the main run's benches 42.2 minutes for about 370 core-minutes, the faults 6.6. The noise, outbuf and flow benches are still to come | CI's runs of 5b07172, ce7f7a0, c6b6795, d0b5107, daa8770 and a9aeb5f; the README's profile |
+| ilfd bench | 32 free-running, 32 edge and 32 start-up runs: 67 to 69 minutes a corner on this machine beside the other benches, 29 to 30 in CI's run of 5b53336 (the plan's 10) | ilfd bench wall times (README's profile) |
+| model bench | 31 to 40 minutes a corner on this machine beside the other benches, 14 to 17 in CI's run of 5b53336, against the plan's 15 | model bench wall times (README's profile) |
+| CI | CI does not finish within its 120 minutes on this machine: a ngspice run of the kit's devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336), and the specification's own rows alone need about 820 core-minutes here | the README's profile (a local run of .ci/run on de9eca8, stopped at 96 minutes of benches) |

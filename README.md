@@ -54,8 +54,9 @@ digit printed. Every other figure comes from CI's run on a clean clone of 5b5333
 the machine of that time: SIGNOFF OPEN for signoff/mystrobe.toml, the two failing rows vco_drift_room and
 release_aperture on signoff/pending, the four planted faults caught; SIGNOFF PASS for signoff/ilfd.toml; 333 tests
 passed), for benches whose blocks and decks have not changed since (div, div_release, vco_drift, flow), or from the
-development run named. Neither run is CI's of the present tree: CI does not finish within its 120 minutes on this
-machine (CI's profile below). Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at
+development run named. A figure marked "the local run of 1d4c593" comes from the same on a clean clone of 1d4c593 (the same circuit and
+figures, 207 minutes: CI's profile below). None of these runs is a CI that landed: CI does not finish within its 120
+minutes on this machine. Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at
 one corner) are named by their folders, `build/sim-...` (not committed). Limits are the specification's; "project
 row" marks a row of signoff/mystrobe.toml that is not the specification's.
 
@@ -69,7 +70,7 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.76 / 2.59 / 5.29 (the local run of de9eca8) | loop | met |
 | loop_bandwidth (project row, the review case of the bandwidth at ff and 105 °C) | 3.75–6.25 MHz | 4.428 / 5.760 / 3.886, the whole transistor loop's 50 ps step on the 6.40 GHz band read by the model's sampled loop with its gain scaled to fit (0.980 / 0.993 / 0.958, rms 0.14 / 0.31 / 0.27 % of the step; the local run of de9eca8) | loop | met |
 | bandwidth_agree (project row, the same case) | ≤ 10 % | 2.53 / 0.82 / 4.87: the model's 4.540 / 5.807 / 4.075 MHz on that band against the loop's (the local run of de9eca8) | loop | met |
-| loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V: not yet run with the pump currents of this tree (the local run of de9eca8 stopped before it ended); before them, with the pump currents from the V/R leg alone, 3.639 MHz and 2.04 % (development run build/sim-s2l-ffh114 of 68b3ab2, not met) | loop | not run on this tree |
+| loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V, band 9, ip_code 4: the whole loop 4.703 MHz (gain scale 0.978, rms 0.19 % of the step), the model's 4.826 MHz on that band, 2.62 % apart (the local run of 1d4c593; 3.639 MHz before the pump currents' change) | loop | met |
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37 (band 0's high edge, direct, at every corner) | ilfd, on the drawn core's extraction | met |
 | ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd | met |
 | ilfd_core_range (signoff/ilfd.toml) | ≥ 300 MHz | 828.6 / 473.9 / 1114 (DRC, LVS and extraction passed) | ilfd_core | met |
@@ -77,13 +78,13 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 | vco | met |
 | vco_overlap (vco.overlap_pct) | ≥ 30 % | 53.8 / 43.4 / 61.5 | vco | met |
 | vco_dead_points (project row, R29) | 0 points | 0 / 0 / 0 of 80 | vco | met |
-| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.07 / -30.00 (the shorter side -52.57 / -44.22 / -52.10) | vco_drift | **not met** (pending) |
+| vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.86 / -30.05 (the local run of 1d4c593; -26.57 / -19.07 / -30.00 in CI's run of 5b53336, before the pump currents' change moved the bias cell's shares) | vco_drift | **not met** (pending) |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
 | bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 6.000 / 4.037, the worst over every tied band (below; the local run of de9eca8) | model | met |
 | bandwidth_ff_hot, peaking_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures); 4.478 MHz and 0.638 dB at 1.26 V (build/sim-z-ff_cold_105_1.26) | model_loop | met |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.344 / 0.704, the same bands (the local run of de9eca8) | model | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 at tt and ff_cold (the local run of de9eca8; 195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 0 cases); 6.3196 at ss_hot in CI's run of 5b53336 | model | met |
-| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (tt and ff_cold the local run of de9eca8) | model | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 16 / 0 cases; tt and ff_cold the local run of de9eca8, ss_hot the local run of 1d4c593 below) | model | met |
+| oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (the same runs) | model | met |
 | jitter (and the stretch row jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2910 (the local run of de9eca8), an estimate (the noise budget: a stated 200 MHz crystal-oscillator reference and a stated 20 nV/√Hz supply noise) | noise | met, and the stretch row met |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.20 / -69.54 / -61.87 (the local run of de9eca8) | pump | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 19.93 / 24.56 / 19.90, the PFD driven by the divider's own output stage (below; the local run of de9eca8) | pump | met |
@@ -207,7 +208,19 @@ this machine.
 vint points (580 s alone at tt, against 1160 s in the run above), the model's independent RF runs three at a time and
 its settled start's two chains (benches loop, model, model_loop), and the co-simulation's cases three at a time (the
 46 cases at tt in 329 s, against 952 s). That shortens the faults, which rerun the pump bench at every corner, and the
-runs that start last, but not the core-minutes. CI_1D4C593
+runs that start last, but not the core-minutes.
+
+A run of `bash .ci/run` on a clean clone of 1d4c593 here (25 December from 00:04 UTC; its set-up, tests and first
+45 minutes of benches shared the machine with eight model_loop development runs, about 20 ngspice processes) took 207
+minutes and ended SIGNOFF FAIL: beside the two rows on signoff/pending, the ilfd bench hit its 90-minute time-out at
+every corner (rows ilfd_margin and ilfd_start_mode gave no value) and the flow bench its 40 minutes (the four flow
+rows); the faults took 1146 s (4 of 4 caught); signoff/ilfd.toml SIGNOFF PASS. Every figure that both it and the
+run of de9eca8 printed is equal (1766 figures; wall times aside), and it added: the whole loop at ff, 105 °C, 1.14 V
+4.703 MHz (bandwidth_agree 2.62 %), the model at ss_hot lock_us 6.3196 with 16 forced cases, model_loop 4.520 /
+4.478 MHz at 1.14 / 1.26 V, div_margin 40 / 21.36 / 40 % with 19.28 to 23.38 % over the 30 samples,
+release_aperture 0 / 1 / 0, vco_drift_room -26.57 / -19.86 / -30.05 MHz. Its walls: lock 89, loop 78.6 / 77.6 /
+80.8 and 54.2 at the crossing, model 41.2 / 41.3 / 38.0, model_loop 22.6 and 23.0, pump 18.8 / 17.3 / 24.6,
+vco_drift 15.5 / 14.2 / 14.2, div_release 10.0 / 8.7 / 9.7, div 7.4 at tt and 189 minutes over its 33 runs.
 
 By-hand benches, not in CI: power_split (about 2 minutes of one core a corner, before this machine), startup (the
 whole top from reset, 10 to 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr,

@@ -64,7 +64,7 @@ its bench lists them in `as_printed`.
 
 | # | Finding (short) | Test or run that shows it | Status now |
 |---|---|---|---|
-| R41 | The band search's near-ties decide the lock vint, and no row sees the other band | model bench: each target's nearer band and every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at 200 MHz) judged at its own lock vint, Kvi, Kvp and trim, bw_mhz and peaking_db the worst over them (model/lib/loopfit.py tied_bands, worst_bandwidth; tests/test_model_ties.py); the co-simulation runs each band of a tie through the eight start phases with the band forced in the harness's wrapper (model/cosim/mystrobe_cosim.sv), lock_us the worst over all cases | Repaired: Ci 10 to 30 pF (blocks/cp_int.sp, three MIM units): the integral path's zero at 90 to 290 kHz, far enough below the 5 MHz crossover that Kvi's 2.7 : 1 spread over the lock vints moves the bandwidth less than the row's room. Development runs build/sim-bwc30g-model-tt, -ss_hot, build/sim-bwc30f-model-ff_cold: bw_mhz 5.869 / 4.682 / 5.453, peaking_db 0.535 / 0.451 / 0.535, lock_us 6.3196 at each corner, 16 forced cases at tt (200 MHz, bands 6 and 7) and at ss_hot (195 MHz, bands 5 and 6), none at ff_cold. With the model's sampled loop and the pump currents of R3 (the README's local run of de9eca8): bw_mhz 4.540 / 6.000 / 4.037, the worst over every band of a tie, peaking_db 0.535 / 0.344 / 0.704; lock_us 6.3196 at tt and ff_cold with 16 / 0 forced cases (at ss_hot 6.3196 with 16 in CI's run of 5b53336): met |
+| R41 | The band search's near-ties decide the lock vint, and no row sees the other band | model bench: each target's nearer band and every band within one count of the search (2 fref / W at the VCO, 6.25 MHz at 200 MHz) judged at its own lock vint, Kvi, Kvp and trim, bw_mhz and peaking_db the worst over them (model/lib/loopfit.py tied_bands, worst_bandwidth; tests/test_model_ties.py); the co-simulation runs each band of a tie through the eight start phases with the band forced in the harness's wrapper (model/cosim/mystrobe_cosim.sv), lock_us the worst over all cases | Repaired: Ci 10 to 30 pF (blocks/cp_int.sp, three MIM units): the integral path's zero at 90 to 290 kHz, far enough below the 5 MHz crossover that Kvi's 2.7 : 1 spread over the lock vints moves the bandwidth less than the row's room. Development runs build/sim-bwc30g-model-tt, -ss_hot, build/sim-bwc30f-model-ff_cold: bw_mhz 5.869 / 4.682 / 5.453, peaking_db 0.535 / 0.451 / 0.535, lock_us 6.3196 at each corner, 16 forced cases at tt (200 MHz, bands 6 and 7) and at ss_hot (195 MHz, bands 5 and 6), none at ff_cold. With the model's sampled loop and the pump currents of R3 (the README's local run of de9eca8): bw_mhz 4.540 / 6.000 / 4.037, the worst over every band of a tie, peaking_db 0.535 / 0.344 / 0.704; lock_us 6.3196 at every corner with 16 / 16 / 0 forced cases (ss_hot from the README's local run of 1d4c593): met |
 | R42 | The release synchroniser is one stage, and its aperture is never swept | div_release bench (benches/div_release.py): the converter and divider at the corner's least ILFD swing, rstb from a kit buffer as the logic's output stage, 41 releases 0.5 ps apart over ±10 ps about the divider's own aperture; the first fb must follow the 16th or 17th clk edge counted from the edge in the aperture, and every j word must be a legal Johnson state; project row release_aperture (max 0 steps); tests/test_div_release.py | Found, not repaired: 0 / 1 / 0 failing steps at tt / ss_hot / ff_cold (development runs build/sim-relA-tt, -ss_hot, -ff_cold; 2 at ss_hot with the time step halved, build/sim-relA-half-ss_hot): the failing release puts the first fb after the 18th edge, R23's closing error by two clk periods. Three repairs tried (a keeper on S's output; a latched second stage with the preset moved one state; a sense-amplifier first stage), none held at ss_hot (doc/failures.md); the row is listed on signoff/pending. CI's run of 5b53336: 0 / 1 / 0 failing steps, the same step at ss_hot |
 | R43 | At slow-cold the converter does not toggle at the ILFD's least swing, and the div bench stops | recorded for the issue "The corners crossed" (its slow-cold repair, R33); nothing run here | Open: that issue's |
 | R44 | Comments and documents carry histories, and they rot | the files read again: blocks/*.sp headers (what the block does, ports, timing budget; comment lines only changed), the bench and model docstrings, signoff/mystrobe.toml's comments; the README's divider statements and rtl/mystrobe_phase.sv against blocks/tspc_div16.sp and rtl/mystrobe_fbcount.sv; the histories moved to doc/failures.md ("Histories moved from comments (design review R44)") | Done on reading, nothing simulated for it: the divider leaves reset in Johnson state 3, its pins two states ahead, fb is not j7 two states late (rising at 1 -> 2). The README's and the datasheet's figures come from one CI run (the README names it) |
@@ -120,4 +120,4 @@ its bench lists them in `as_printed`.
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running, 32 edge and 32 start-up runs: 67 to 69 minutes a corner on this machine beside the other benches, 29 to 30 in CI's run of 5b53336 (the plan's 10) | ilfd bench wall times (README's profile) |
 | model bench | 31 to 40 minutes a corner on this machine beside the other benches, 14 to 17 in CI's run of 5b53336, against the plan's 15 | model bench wall times (README's profile) |
-| CI | CI does not finish within its 120 minutes on this machine: a ngspice run of the kit's devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336), and the specification's own rows alone need about 820 core-minutes here | the README's profile (a local run of .ci/run on de9eca8, stopped at 96 minutes of benches) |
+| CI | CI does not finish within its 120 minutes on this machine: a ngspice run of the kit's devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336), and the specification's own rows alone need about 820 core-minutes here; a local run of 1d4c593 took 207 minutes, its ilfd and flow benches past their time-outs | the README's profile (local runs of .ci/run on de9eca8 and 1d4c593) |

@@ -61,20 +61,24 @@ layout:
 	$(PYTHON) layout/plot.py build/layout/ilfd.gds doc/plots/ilfd_layout.png
 
 # CI: the drawn ILFD core first (make layout), then the project's own tests and signoff's run of every check of both
-# configurations: signoff/ilfd.toml (the core alone: DRC, LVS, extraction, ilfd_core_range) runs in the background
-# beside the main one, each into its own log. Fails on SIGNOFF FAIL (or no verdict) in either or a failed test, and
-# prints the pending list and both verdicts either way.
+# configurations side by side: signoff/ilfd.toml (the core alone: DRC, LVS, extraction, ilfd_core_range) and the
+# project's tests (build/pytest.log) run in the background beside the main configuration's run, each into its own log.
+# Fails on SIGNOFF FAIL (or no verdict) in either or a failed test, and prints the tests' log, the pending list and both
+# verdicts either way.
 test: layout
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/ilfd.toml > build/signoff-ilfd.log 2>&1 & ilfd_pid=$$!; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & test_pid=$$!; \
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
+	wait $$test_pid || status=1; \
 	wait $$ilfd_pid; \
+	echo "--- the project's tests: $(PYTHON) -m pytest -q tests (build/pytest.log) ---"; \
+	cat build/pytest.log; \
 	echo "--- signoff run signoff/ilfd.toml (build/signoff-ilfd.log) ---"; \
 	cat build/signoff-ilfd.log; \
 	tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	tail -n 1 build/signoff-ilfd.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	echo "--- signoff/pending: open rows and parts not built yet ---"; \
+	echo "--- signoff/pending: open rows, parts not built yet and rows CI does not run ---"; \
 	cat signoff/pending; \
 	echo "$(CONFIG): $$(tail -n 1 build/signoff-run.log)"; \
 	echo "signoff/ilfd.toml: $$(tail -n 1 build/signoff-ilfd.log)"; \

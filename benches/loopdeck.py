@@ -154,7 +154,7 @@ xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
 * a kick across the tank: a small one (band search), which the core grows from the tank's operating point; a
 * strong one from a settled start, which leaves the tank near its full swing about its settled centre tap
 Ikick tp tn {KICK_SETTLED if ic else KICK_SEARCH}
-{ic_card(start_ic(vdd, ic))}.options method=trap
+{ic_card(start_ic(vdd, ic))}.options method=trap klu
 {measure(settled, settled_ns, folder / f"{name}_nodes.dat", nodes)}
 .end
 """
@@ -354,7 +354,7 @@ def loop_deck(args, folder, bhv, band, vint, cycles, table, shift=0.0, probe=Fal
     t_release = t_close + RELEASE_AFTER   # just after the closing edge: the PFD's first edge is the next one
     t_end = t_close + PROBE_AFTER if probe else t_close + (cycles + 0.3) * TREF
     if probe:
-        tail = f""".options method=trap
+        tail = f""".options method=trap klu
 .save v(xtop.ck) v(xtop.ckb) v(xtop.op) v(xtop.on)
 .control
 tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
@@ -364,7 +364,7 @@ quit
 .end
 """
     else:
-        tail = f""".options method=trap
+        tail = f""".options method=trap klu
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
 .meas tran ivdd avg i(vdd) from={t_close + (cycles - LAST) * TREF:.6e} to={t_close + cycles * TREF:.6e}
@@ -414,7 +414,7 @@ Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + RISE:.6e} {{vdd}})
 xc2cd op on ck ckb en vdd 0 {inst('c2c')}
 xdiv ck ckb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd 0 {inst('tspc_div16')}
 Cfb fb 0 10f
-.options method=trap
+.options method=trap klu
 .save v(ck) v(ckb) v(fb)
 .control
 tran 1e-12 {t_rel + 16 * TCLK + 1.0e-9:.6e} 0 1e-12

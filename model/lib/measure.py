@@ -65,11 +65,85 @@ def log(text=""):
 
 # --- ngspice ---------------------------------------------------------------------------------------
 
-def run_ngspice(deck_text, name, folder):
+# The loop bench (benches/loop.py) fits the model at its corner with the same runs as the model bench (model/fit.py)
+# and model_loop: where two benches of one signoff run write the same deck on the same inputs, ngspice runs it once.
+# A run's key is its deck (its own folder's path taken out) and the content of every file that it reads (its
+# .include, .lib and pre_osdi files, comment lines taken out, and theirs in turn; the kit's by path, size and time),
+# the .spiceinit that signoff hands ngspice, and the ngspice binary. Kept in SHARED_DIR beside the benches' folders
+# of that run (spec/BENCH/CORNER), which signoff empties at every run: no result passes from one signoff run to
+# another. The first bench to reach a deck runs it and keeps its output and every file that its wrdata lines write;
+# another that reaches it meanwhile waits for that run (or runs it itself if that bench has stopped). Outside a
+# signoff run's spec/ folder (tests, scratch folders) every deck runs.
+SHARED_DIR = ".shared_runs"
+READS = re.compile(r'^[ \t]*(?:\.include|\.lib|\.inc|pre_osdi|osdi)[ \t]+"?([^"\s]+)"?', re.I | re.M)
+WRITES = re.compile(r'^[ \t]*wrdata[ \t]+"?([^"\s]+)"?', re.I | re.M)
+_digests = {}
+
+
+def _file_digest(path):
+    import hashlib
+    path = Path(path).resolve()
+    stat = path.stat()
+    memo = (str(path), stat.st_size, stat.st_mtime_ns)
+    if memo in _digests:
+        return _digests[memo]
+    pdk = os.environ.get("PDK_ROOT")
+    if pdk and str(path).startswith(str(Path(pdk).resolve()) + os.sep):
+        digest = f"{path}:{stat.st_size}:{stat.st_mtime_ns}"
+    else:
+        raw = path.read_bytes()
+        try:
+            text = raw.decode()
+        except UnicodeDecodeError:
+            digest = hashlib.sha256(raw).hexdigest()
+        else:
+            body = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+            parts = [body] + [_file_digest(path.parent / ref) for ref in READS.findall(text)
+                              if (path.parent / ref).is_file()]
+            digest = hashlib.sha256("\0".join(parts).encode()).hexdigest()
+    _digests[memo] = digest
+    return digest
+
+
+def _run_key(deck_text, folder):
+    import hashlib
+    here = str(folder.resolve())
+    parts = [deck_text.replace(here, "<RUN>")]
+    for ref in READS.findall(deck_text):
+        target = folder / ref
+        if not target.is_file():
+            return None                      # a file the deck reads is missing: run it and let ngspice say so
+        parts.append(_file_digest(target))
+    init = Path(folder).resolve().parents[2] / "spice" / ".spiceinit"
+    parts.append(init.read_text() if init.is_file() else "")
+    binary = shutil.which("ngspice")
+    if binary:
+        stat = Path(binary).stat()
+        parts.append(f"{Path(binary).resolve()}:{stat.st_size}:{stat.st_mtime_ns}")
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
+def _shared_dir(folder):
+    folder = Path(folder).resolve()
+    if folder.parent.parent.name != "spec":
+        return None
+    return folder.parent.parent / SHARED_DIR
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _ngspice(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     out = folder / f"{name}.log"
     deck.write_text(deck_text)
-    started = time.time()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True, errors="replace")
     out.write_text(done.stdout + "\n--- stderr\n" + done.stderr)
@@ -80,7 +154,70 @@ def run_ngspice(deck_text, name, folder):
            and not re.search(r"(?i)^\s*warning", line)]
     if done.returncode != 0 or bad:
         raise SimFailed(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}; see {out}")
-    return done.stdout, time.time() - started
+    return done.stdout, done.stderr
+
+
+def _outputs(deck_text, folder):
+    return [Path(folder) / ref for ref in WRITES.findall(deck_text)]
+
+
+def run_ngspice(deck_text, name, folder):
+    """Run NAME.sp in FOLDER; returns (ngspice's output, seconds). A deck that another bench of the same signoff run
+    has run on the same inputs is not run again: its output and its wrdata files are taken from that run."""
+    import json
+    folder = Path(folder)
+    started = time.time()
+    shared = _shared_dir(folder)
+    key = _run_key(deck_text, folder) if shared else None
+    if key is None:
+        stdout, _ = _ngspice(deck_text, name, folder)
+        return stdout, time.time() - started
+    here = str(folder.resolve())
+    entry, claim = shared / key, shared / f"{key}.claim"
+    shared.mkdir(exist_ok=True)
+    while True:
+        if (entry / "run.json").is_file():
+            meta = json.loads((entry / "run.json").read_text())
+            for index, target in enumerate(_outputs(deck_text, folder)):
+                shutil.copyfile(entry / f"out{index}", target)
+            stdout = meta["stdout"].replace("<RUN>", here)
+            (folder / f"{name}.sp").write_text(deck_text)
+            (folder / f"{name}.log").write_text(
+                f"* not run again: the same deck on the same inputs as {meta['deck']}, run by that bench\n"
+                + stdout + "\n--- stderr\n" + meta["stderr"].replace("<RUN>", here))
+            log(f"  {name}: the same deck as {meta['deck']} (run there, {meta['seconds']:.1f} s), not run again")
+            return stdout, time.time() - started
+        try:
+            fd = os.open(claim, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            try:
+                owner = int(claim.read_text() or "0")
+            except (OSError, ValueError):
+                owner = 0
+            if owner and not _alive(owner):
+                claim.unlink(missing_ok=True)
+            time.sleep(2)
+            continue
+        with os.fdopen(fd, "w") as stream:
+            stream.write(str(os.getpid()))
+        try:
+            stdout, stderr = _ngspice(deck_text, name, folder)
+            seconds = time.time() - started
+            staging = shared / f"{key}.{os.getpid()}.part"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir()
+            for index, target in enumerate(_outputs(deck_text, folder)):
+                shutil.copyfile(target, staging / f"out{index}")
+            (staging / "run.json").write_text(json.dumps({
+                "deck": str(folder.resolve() / f"{name}.sp"), "seconds": seconds,
+                "stdout": stdout.replace(here, "<RUN>"), "stderr": stderr.replace(here, "<RUN>")}))
+            if entry.exists():
+                shutil.rmtree(staging, ignore_errors=True)
+            else:
+                os.replace(staging, entry)
+            return stdout, seconds
+        finally:
+            claim.unlink(missing_ok=True)
 
 
 def read_columns(path, count):
@@ -425,7 +562,7 @@ Vrst rst 0 PWL(0 {v} 0.5n {v} 0.525n 0)
 {cpi}
 {cpp}
 Vvi vint 0 {v / 2}
-.options method=trap
+.options method=trap klu
 .control
 tran 1p 7.2n 0 1p
 wrdata {d}/pfd.dat v(ref) v(up) v(dn)
@@ -481,7 +618,7 @@ Vvi vint 0 {vint:.5f}
 * vprop held at vcm's DC level (the dc deck's): the pump's charge goes into the source, Rp's small steady current
 * goes into the fit's constant
 Vvp vprop 0 {m['vcm']:.5f}
-.options method=trap
+.options method=trap klu
 .control
 tran 1p {t_end:.5e} 0 1p
 wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
@@ -662,7 +799,7 @@ Cln on 0 30f
 * kicks that start the VCO tank and the ILFD tank
 Ikv tp tn PWL(0 0 10p 2m 30p 2m 40p 0)
 Iki op on PWL(0 0 10p 1m 30p 1m 40p 0)
-{spice.ic_card(values.get("_ic") or {})}.options method=trap
+{spice.ic_card(values.get("_ic") or {})}.options method=trap klu
 .control
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op")})
@@ -1022,7 +1159,7 @@ Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {v})
 {c2cd}
 {div}
 Cfb fb 0 10f
-.options method=trap
+.options method=trap klu
 .control
 tran {ILFD_STEP:.4e} 27n 0 {ILFD_STEP:.4e}
 wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
@@ -1231,7 +1368,7 @@ X1 ref pfd_rst div_rstb lo lo lo {' '.join(lvl(x) for x in b)} {' '.join(lvl(x) 
 + {' '.join(lvl(x) for x in kk)} {' '.join(lvl(x) for x in t)} hi hi hi hi
 + fb j0 j1 j2 j3 j4 j5 j6 j7 theta thetai vint vprop vdd 0 mystrobe_model
 .ic v(vint)={vint:.6f} v(vprop)={m['vcm']:.6f}
-.options method=trap
+.options method=trap klu
 .control
 {''.join(f"pre_osdi {p}" + chr(10) for p in self.osdi)}tran 5p {t_end:.6e} 0 10p
 wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)

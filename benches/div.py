@@ -135,7 +135,7 @@ Vs0 b0 0 0
 Vs1 b1 0 0
 Vs2 b2 0 0
 Vs3 b3 0 0
-{ic_card(ic or {})}.options method=trap klu
+{ic_card(ic or {})}.options method=trap
 .save v(dd) {vecs}
 .control
 set num_threads=1
@@ -254,7 +254,7 @@ Con outn 0 100f
 Cck ck 0 {CELL_LOAD_CK}
 Cckb ckb 0 {CELL_LOAD_CK}
 {start}
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -398,7 +398,7 @@ Xc {' '.join(c2c)} c2c
 Xd {' '.join(div)} tspc_div16
 {chr(10).join(f"Cj{i} j{i} 0 5f" for i in range(8))}
 Cfb fb 0 10f
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale

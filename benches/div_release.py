@@ -160,7 +160,7 @@ Crl rstb 0 {LOAD_RSTB}
 Xd {div} tspc_div16
 {chr(10).join(f"Cj{i} j{i} 0 5f" for i in range(8))}
 Cfb fb 0 10f
-{grid}{ic_card(ic or {})}.options method=trap klu
+{grid}{ic_card(ic or {})}.options method=trap
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,7 @@
 *    clocks by exhaustive logic check, 6 clk cycles, and the shadows one clk later), odd phases 1010, ideal clock
 * E: c2c (150 mV in) -> tspc_div16 at 4.0 GHz (margin)
 * F: c2c with en low, 400 mV in: outp held low, outn held high, supply current
-.options method=trap klu
+.options method=trap
 Vdd vdd 0 {vdd}
 * per-part supply ammeters
 VmA vdd vdda 0

@@ -229,7 +229,7 @@ def deck(args, ports, name, band, code, inj, vint, vco_on, vprop_pwl, t_stop, cx
               # step B: an ideal capacitor across the VCO tank (bench only), its value v(cx) in fF
               f"Vcx cx 0 PWL({cx_pwl})",
               "Bcx tp tn I = v(cx)*1e-15*ddt(v(tp)-v(tn))",
-              ".options method=trap klu",
+              ".options method=trap",
               # a settled start (design review R31): the slow nodes given the voltages a settle run ends at
               *([ic_card(ic).rstrip()] if ic else []),
               f".tran {step:.4e} {t_stop:.4e} {t_save:.4e} {step:.4e}",

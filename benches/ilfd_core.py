@@ -96,7 +96,7 @@ def deck(name, header, netlist, ports, vdd, swing, f_a, f_b):
               "Xl op on l2p l2n ljp ljn coil_ilfd",
               f"Clp op 0 {CLOAD}", f"Cln on 0 {CLOAD}",
               "Iki on op PULSE(0 4m 20p 10p 10p 60p 1)",
-              ".options method=trap klu", ".save v(op) v(on)",
+              ".options method=trap", ".save v(op) v(on)",
               f".tran {STEP:.4e} {t_stop:.4e} 0 {STEP:.4e}",
               ".control", "run", "let di = v(op)-v(on)", f"wrdata {name}.dat di", ".endc", ".end"]
     return "\n".join(lines) + "\n"

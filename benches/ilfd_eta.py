@@ -132,7 +132,7 @@ def deck(header, netlist, ports, vdd, swing, f_in, meters, name):
               "Xl op on l2p l2n ljp ljn coil_ilfd",
               f"Clp op 0 {CLOAD}", f"Cln on 0 {CLOAD}",
               "Iki on op PULSE(0 4m 20p 10p 10p 60p 1)",
-              ".options method=trap klu", ".save " + " ".join(vecs),
+              ".options method=trap", ".save " + " ".join(vecs),
               f".tran {STEP:.4e} {T_STOP:.4e} 0 {STEP:.4e}",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.dat " + " ".join(vecs), ".endc", ".end"]

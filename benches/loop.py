@@ -124,7 +124,7 @@ Bref ref 0 V = v(sel) > 0.5 ? v(r1) : v(r0)
 * the divider released first, the PFD half a reference period before the closing edge
 Vrstb rstb 0 PWL(0 0 {tl['t_rd']:.6e} 0 {tl['t_rd'] + RISE:.6e} {{vdd}})
 Vrst rst 0 PWL(0 {{vdd}} {tl['t_rst']:.6e} {{vdd}} {tl['t_rst'] + RISE:.6e} 0)
-{loopdeck.loop_body(args, band, vint, table)}.options method=trap klu
+{loopdeck.loop_body(args, band, vint, table)}.options {loopdeck.WHOLE_TOP_OPTIONS}
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .control
 tran {STEP:.4e} {t_stop:.6e} 0 {STEP:.4e}

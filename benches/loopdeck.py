@@ -154,7 +154,7 @@ xlilfd op on l2p l2n ljp ljn {inst('coil_ilfd')}
 * a kick across the tank: a small one (band search), which the core grows from the tank's operating point; a
 * strong one from a settled start, which leaves the tank near its full swing about its settled centre tap
 Ikick tp tn {KICK_SETTLED if ic else KICK_SEARCH}
-{ic_card(start_ic(vdd, ic))}.options method=trap klu
+{ic_card(start_ic(vdd, ic))}.options method=trap
 {measure(settled, settled_ns, folder / f"{name}_nodes.dat", nodes)}
 .end
 """
@@ -338,6 +338,14 @@ Ikick xtop.tp xtop.tn {KICK_SETTLED if getattr(args, "settled", None) else KICK_
 {ic_card({"vint": vint, "vprop": vdd / 2, **start_ic(vdd, getattr(args, "settled", None), "xtop.")})}"""
 
 
+# The whole top's decks (this module's loop_deck, the loop bench's step decks): ngspice's KLU solver, about a third
+# faster than its default one on this matrix of some 700 devices with the same time points and waveforms (a 12 ns deck
+# of the loop bench at tt, run by hand with each solver: 125 s and 83 s, within 1e-11 V, KLU's operating point found by
+# gmin stepping), and the operating point by gmin stepping alone (noopiter): KLU's first Newton pass there reports node
+# xtop.ck singular before gmin stepping finds the point, and a run that prints a singular matrix is void
+# (benches/spice.py).
+WHOLE_TOP_OPTIONS = "method=trap klu noopiter"
+
 RELEASE_AFTER = 30e-12               # the PFD's and the divider's release after the closing reference edge
 RISE = 20e-12                        # the reference's and the releases' edges: ref's stated source, ideal, zero
                                      # impedance, 0-100 % linear (the pump bench drives its PFD the same way)
@@ -353,8 +361,9 @@ def loop_deck(args, folder, bhv, band, vint, cycles, table, shift=0.0, probe=Fal
     t_close = WARMUP_CYCLES * TREF + shift
     t_release = t_close + RELEASE_AFTER   # just after the closing edge: the PFD's first edge is the next one
     t_end = t_close + PROBE_AFTER if probe else t_close + (cycles + 0.3) * TREF
+    # The whole top on ngspice's KLU solver (WHOLE_TOP_OPTIONS), as the loop bench's decks
     if probe:
-        tail = f""".options method=trap klu
+        tail = f""".options {WHOLE_TOP_OPTIONS}
 .save v(xtop.ck) v(xtop.ckb) v(xtop.op) v(xtop.on)
 .control
 tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
@@ -364,7 +373,7 @@ quit
 .end
 """
     else:
-        tail = f""".options method=trap klu
+        tail = f""".options {WHOLE_TOP_OPTIONS}
 .save v(ref) v(fb) v(vint) v(vprop) i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
 .meas tran ivdd avg i(vdd) from={t_close + (cycles - LAST) * TREF:.6e} to={t_close + cycles * TREF:.6e}
@@ -414,7 +423,7 @@ Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + RISE:.6e} {{vdd}})
 xc2cd op on ck ckb en vdd 0 {inst('c2c')}
 xdiv ck ckb rstb j0 j1 j2 j3 j4 j5 j6 j7 fb vdd 0 {inst('tspc_div16')}
 Cfb fb 0 10f
-.options method=trap klu
+.options method=trap
 .save v(ck) v(ckb) v(fb)
 .control
 tran 1e-12 {t_rel + 16 * TCLK + 1.0e-9:.6e} 0 1e-12

@@ -149,7 +149,7 @@ Xo {' '.join(drv)} outdrv
 Clp outp 0 {LOAD}
 Cln outn 0 {LOAD}
 .ic {start}
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale

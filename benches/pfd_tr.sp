@@ -55,7 +55,7 @@ Vvi vint 0 {vdd/2}
 Vvp vprop 0 {vdd/2}
 XCPI up upb dn dnb 0 0 0 vmid vlo vhi ibi vint vdd vdd vss cp_int
 XCPP up upb dn dnb vdd vdd vdd 0 0 vcm vcm ibp vprop vdd vdd vss cp_prop
-.options method=trap klu
+.options method=trap
 .control
 tran 1p 58n 0 1p
 let hv = v(vdd)[0]/2

@@ -153,7 +153,7 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 Ikick tp tn {KICK}
 .ic v(vint)={VINT_FRAC * vdd:.4f} v(vprop)={vdd / 2:.4f}
-.options method=trap klu
+.options method=trap
 .save v(fb) {' '.join(f'i({n})' for n in names)} i(vdd)
 .tran {STEP:.4e} {t_end:.6e} 0 {STEP:.4e}
 {chr(10).join(f".meas tran a_{n[3:]} avg i({n}) from={t_close:.6e} to={t_end:.6e}" for n in names)}

@@ -183,7 +183,7 @@ def vco_deck(args, band, vint, vprop, ic=None):
         nodes = " ".join(f"v({n})" for n in slow_nodes(args))
         run = f"""* a settle run: from the DC operating point and a 1 mA kick (the tank grows from its own DC)
 Ikick tp tn PULSE(0 1m 5p 5p 5p 30p 1)
-.options method=trap klu
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -196,7 +196,7 @@ wrdata settle_b{band}.dat v(tp)-v(tn) {nodes}
     else:
         run = f"""* a settled start (design review R31): the slow nodes at a settle run's means, the tank from a 4 mA kick
 Ikick tp tn PULSE(0 4m 5p 5p 5p 30p 1)
-{ic_card(ic)}.options method=trap klu
+{ic_card(ic)}.options method=trap
 .tran {STEP_VCO:.4e} {VCO_STOP:.4e} 0 {STEP_VCO:.4e}
 .meas tran ta when v(tp)=v(tn) rise={RISE_A}
 .meas tran tb when v(tp)=v(tn) rise={RISE_B}
@@ -382,7 +382,7 @@ Bva 0 va I = 1e12*{df}/{FTARGET:.6e}
 Cva va 0 1
 Rva va 0 1e15
 .ic v(vint)={vk:.5f}{ic_prop} v(va)={a0:.4f}
-.options method=trap klu reltol=1e-4
+.options method=trap reltol=1e-4
 .save v(ref) v(fb) v(vint) v(vprop) v(vcm) v(va)
 .control
 tran 2p {t_end:.6e} 0 {MAX_STEP:.3e}
@@ -590,7 +590,7 @@ Cck ck 0 {CK_LOAD}
 Cckb ckb 0 {CKB_LOAD}
 {rtf}
 Cwfb fb 0 {fb_wire(args)}
-.options method=trap klu
+.options method=trap
 .control
 tran 1p {1e-9 + CLOCK_NS:.4e} 0 2p
 linearize v(ck)

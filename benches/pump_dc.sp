@@ -62,7 +62,7 @@ XIO vddo 0 0 vddo hx 0 0 vmid vlo vhi ibo1 vio 0 vddo 0 cp_int
 XPO vddo 0 0 vddo vddo vddo vddo 0 hx vmid vmid ibo2 vpo 0 vddo 0 cp_prop
 * vint of the disabled cp_int must sit at its tie (vmid, tsel 00)
 
-.options method=trap klu
+.options method=trap
 .control
 set noaskquit
 * --- runs: 1 idle, 2 up, 3 dn (both pumps at once; cp_prop at code 7)

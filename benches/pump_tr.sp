@@ -38,7 +38,7 @@ XIM u80 ub80 d100 db100 0 0 0 vmid vlo vhi ib2 vim vdd vdd 0 cp_int
 Ipb0 vddp pb0 50u
 XP0 u80 ub80 d80 db80 vdd vdd vdd 0 0 vmid vmid pb0 vp0 vddp vddp 0 cp_prop
 
-.options method=trap klu
+.options method=trap
 .control
 set noaskquit
 * values kept across runs live in shell variables (let vectors belong to each run's plot)

@@ -190,7 +190,7 @@ def deck(name, header, netlist, vdd, codes, en, t_end, step, vecs, kick=None, rs
         f"Vref ref 0 PULSE(0 {vdd} {TREF - RISE / 2:.6e} {RISE:.3e} {RISE:.3e} {TREF / 2 - RISE:.6e} {TREF:.6e})",
         "Cloadp outp 0 100f", "Cloadn outn 0 100f", *kicks,
         *([] if vint_ic is None else [f".ic v(vint)={vint_ic:.6f}"]),
-        ".options method=trap klu", ".save " + " ".join(vecs + blocks),
+        ".options method=trap", ".save " + " ".join(vecs + blocks),
         f".tran {step:.4e} {t_end:.6e} 0 {step:.4e}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.dat " + " ".join(vecs + blocks), "quit", ".endc", ".end"]) + "\n"

@@ -189,7 +189,7 @@ Coutp outp 0 100f
 Coutn outn 0 100f
 Cck ck 0 {CELL_LOAD_CK}
 Cckb ckb 0 {CELL_LOAD_CK}
-.options method=trap klu
+.options method=trap
 """
     return deck, insts, tstop
 

@@ -72,7 +72,7 @@ Vs0 b0 0 {{pb0}}
 Vs1 b1 0 {{pb1}}
 Vs2 b2 0 {{pb2}}
 Vs3 b3 0 {{pb3}}
-.options method=trap klu
+.options method=trap
 """
 
 

@@ -47,7 +47,7 @@
 * 15 given 20, 9 or 6 mS of extra loss across its tank): from the settled start all five band-15 points read dead,
 * with no 12th crossing at 20 and 9 mS and a ring-down to a few uV by the 28th crossing at 6 mS; band 14 measured
 * as in the full run; the summary was withheld.
-.options method=trap klu
+.options method=trap
 * run settings, changed by alterparam and a reset before each run, so every run solves its own
 * operating point from scratch (with alter alone, ngspice started a run from the last run's state and
 * at ff_cold found a false operating point with the tank at -0.9 V in a few runs)

@@ -378,7 +378,7 @@ Vrst rst 0 PWL(0 {v} {t0 - period / 2:.5e} {v} {t0 - period / 2 + 20e-12:.5e} 0)
 {cpp}
 Vvi vint 0 {m['vint']:.5f}
 Vvp vprop 0 {m['vcm']:.5f}
-.options method=trap klu
+.options method=trap
 .control
 tran 1p {t_end:.5e} 0 1p
 wrdata {d}/pfd_gain.dat i(Vvi) i(Vvp) v(up) v(dn)
@@ -477,7 +477,7 @@ Ict 0 ct {p.get('i_ct', 0.0):.6g}
 Iga 0 xvco.vga {p.get('i_vga', 0.0):.6g}
 Igb 0 xvco.vgb {p.get('i_vgb', 0.0):.6g}
 Ikv tp tn PWL(0 0 10p 2m 30p 2m 40p 0)
-{kick}{spice.ic_card(ic or {})}.options method=trap klu
+{kick}{spice.ic_card(ic or {})}.options method=trap
 .control
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {self.dir}/{name}.dat {rec}
@@ -815,7 +815,7 @@ Vin inn 0 SIN({v / 2} {-amp:.5f} {F_OUT:.6e})
 {c2c}
 Clp outp 0 100f
 Cln outn 0 100f
-.options method=trap klu
+.options method=trap
 .control
 tran {per / 200:.4e} {12 * per:.4e} 0 {per / 200:.4e}
 wrdata {d}/c2c_tr.dat v(xc.bp)-v(xc.bn) v(outp)-v(outn)

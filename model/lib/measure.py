@@ -562,7 +562,7 @@ Vrst rst 0 PWL(0 {v} 0.5n {v} 0.525n 0)
 {cpi}
 {cpp}
 Vvi vint 0 {v / 2}
-.options method=trap klu
+.options method=trap
 .control
 tran 1p 7.2n 0 1p
 wrdata {d}/pfd.dat v(ref) v(up) v(dn)
@@ -618,7 +618,7 @@ Vvi vint 0 {vint:.5f}
 * vprop held at vcm's DC level (the dc deck's): the pump's charge goes into the source, Rp's small steady current
 * goes into the fit's constant
 Vvp vprop 0 {m['vcm']:.5f}
-.options method=trap klu
+.options method=trap
 .control
 tran 1p {t_end:.5e} 0 1p
 wrdata {self.dir}/pfd_gain.dat i(Vvi) i(Vvp)
@@ -799,7 +799,7 @@ Cln on 0 30f
 * kicks that start the VCO tank and the ILFD tank
 Ikv tp tn PWL(0 0 10p 2m 30p 2m 40p 0)
 Iki op on PWL(0 0 10p 1m 30p 1m 40p 0)
-{spice.ic_card(values.get("_ic") or {})}.options method=trap klu
+{spice.ic_card(values.get("_ic") or {})}.options method=trap
 .control
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op")})
@@ -1159,7 +1159,7 @@ Vrstb rstb 0 PWL(0 0 {t_rel:.6e} 0 {t_rel + 20e-12:.6e} {v})
 {c2cd}
 {div}
 Cfb fb 0 10f
-.options method=trap klu
+.options method=trap
 .control
 tran {ILFD_STEP:.4e} 27n 0 {ILFD_STEP:.4e}
 wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
@@ -1368,7 +1368,7 @@ X1 ref pfd_rst div_rstb lo lo lo {' '.join(lvl(x) for x in b)} {' '.join(lvl(x) 
 + {' '.join(lvl(x) for x in kk)} {' '.join(lvl(x) for x in t)} hi hi hi hi
 + fb j0 j1 j2 j3 j4 j5 j6 j7 theta thetai vint vprop vdd 0 mystrobe_model
 .ic v(vint)={vint:.6f} v(vprop)={m['vcm']:.6f}
-.options method=trap klu
+.options method=trap
 .control
 {''.join(f"pre_osdi {p}" + chr(10) for p in self.osdi)}tran 5p {t_end:.6e} 0 10p
 wrdata {self.dir}/{name}.dat v(fb) v(vint) v(vprop)

@@ -3,7 +3,10 @@
 (flow/config.mk, flow/mystrobe_logic.sdc), then the kit's DRC and LVS on the final GDS.
 
 Steps, each in its own folder under the run's work folder ($SIGNOFF_DIR, else build/flow/):
-  orfs/   `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=orfs NUM_CORES=1 finish`: synthesis of
+  orfs/   `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=orfs NUM_CORES=1 grt`, then the same with
+          NUM_CORES=--route-threads and `finish` (detailed routing, about 20 of ORFS's 25 minutes here, and
+          what follows it; every step before it on one thread, where OpenROAD's placement can give other results
+          on more): synthesis of
           the same rtl/*.sv files the logic bench builds (Yosys with its slang front end), floorplan,
           placement, clock tree, timing repair at the slow and fast corners, routing, filler cells, metal
           fill (flow/fill.json), RCX extraction (6_final.spef), 6_final.gds.
@@ -13,7 +16,8 @@ Steps, each in its own folder under the run's work folder ($SIGNOFF_DIR, else bu
           block's CDL. (The dummy fill is floating and not in the extraction.)
   fill/   flow/kit_fill.py: the kit's own fill scripts (Activ and GatPoly, Metal1..5, TopMetal1..2) on
           6_final.gds; the result, mystrobe_logic.gds, is the flow's final GDS, the one DRC and LVS read.
-  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode with its main deck as shipped
+  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode, its decks side by side (--mp=--drc-jobs),
+          with its main deck as shipped
           (FEOL, BEOL, density, off-grid, angle, recommended rules), its extra rules (sg13g2_maximal) and
           its antenna rules: the whole deck that bears on a routed digital block; its other switches
           (--precheck_drc, --no_*) only leave rules out. Errors are the items of its merged report
@@ -29,7 +33,10 @@ Prints `name = number`:
     cells, cell_area_um2, die_area_um2, power_mw, drv_violations, lvs_matched_cells, each step's wall time (*_s)
 Exits non-zero when a step fails or a report is missing, empty or can't be read: never a zero by default.
 
-  --threads N   ORFS and OpenROAD threads (default 1, as signoff counts a bench as one core)
+  --threads N   ORFS's and OpenROAD's threads before detailed routing, and final timing's (default 1)
+  --route-threads N  detailed routing's and the steps after it (default 4: the flow is the last of CI's long
+                runs, on a machine whose other cores are then free)
+  --drc-jobs N  the kit's DRC decks run side by side (default 4; each deck on one thread)
   --keep        reuse a finished ORFS run in the work folder (development only)
 """
 
@@ -185,7 +192,7 @@ def parse_lvsdb(path):
 
 
 # ------------------------------------------------------------------ steps
-def orfs(work, threads, keep):
+def orfs(work, threads, route_threads, keep):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise BenchError("FLOW_HOME is not set to ORFS's flow folder")
@@ -196,7 +203,9 @@ def orfs(work, threads, keep):
             shutil.rmtree(home)
         home.mkdir(parents=True)
         run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={home}",
-             f"NUM_CORES={threads}", "finish"], work / "orfs.log", timeout=ORFS_TIMEOUT_S)
+             f"NUM_CORES={threads}", "grt"], work / "orfs.log", timeout=ORFS_TIMEOUT_S)
+        run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={home}",
+             f"NUM_CORES={route_threads}", "finish"], work / "orfs_route.log", timeout=ORFS_TIMEOUT_S)
     for f in ("6_final.odb", "6_final.gds", "6_final.spef", "6_final.v"):
         p = results / f
         if not p.is_file() or p.stat().st_size == 0:
@@ -260,7 +269,7 @@ def drc_result(rundir, log_text, exit_code):
     return counts, dbs[0].name
 
 
-def drc(work, gds, threads):
+def drc(work, gds, threads, jobs):
     tech = kit_tech()
     rundir = work / "drc"
     if rundir.exists():
@@ -270,7 +279,7 @@ def drc(work, gds, threads):
     with open(log, "w") as out:
         try:
             r = subprocess.run([sys.executable, str(tech / "drc" / "run_drc.py"), f"--path={gds}",
-                                f"--topcell={DESIGN}", f"--run_dir={rundir}", "--run_mode=deep", "--mp=1",
+                                f"--topcell={DESIGN}", f"--run_dir={rundir}", "--run_mode=deep", f"--mp={jobs}",
                                 f"--density_thr={threads}", "--antenna"],
                                stdout=out, stderr=subprocess.STDOUT, timeout=CHECK_TIMEOUT_S)
         except subprocess.TimeoutExpired:
@@ -317,6 +326,8 @@ def lvs(work, gds, cdl):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--threads", type=int, default=1)
+    ap.add_argument("--route-threads", type=int, default=4)
+    ap.add_argument("--drc-jobs", type=int, default=4)
     ap.add_argument("--keep", action="store_true")
     args = ap.parse_args()
 
@@ -324,13 +335,13 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     try:
         t0 = time.time()
-        results = orfs(work, args.threads, args.keep)
+        results = orfs(work, args.threads, args.route_threads, args.keep)
         t1 = time.time()
         figs, cdl = sta(work, results, args.threads)
         t2 = time.time()
         gds = fill(work, results)
         t2f = time.time()
-        drc_counts, drc_db = drc(work, gds, args.threads)
+        drc_counts, drc_db = drc(work, gds, args.threads, args.drc_jobs)
         t3 = time.time()
         lvs_errors, lvs_matched, lvs_details = lvs(work, gds, cdl)
         t4 = time.time()

@@ -101,9 +101,12 @@ about 1 ns) and WIN = 2 ns windows (~13 VCO cycles, ~6 ILFD cycles: the frequenc
 Run by signoff (`signoff sim signoff/mystrobe.toml ilfd --corner tt`), which sets SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_COIL_L. --jobs N runs N decks at once
 (development; sign-off uses one); --bands and --codes take subsets (development; --codes also the start-up runs').
-Development only, never in the configuration's sign-off command: --startup-only runs the start-up runs alone (no
-free or edge runs, no margin, no csv files but ilfd_mode.csv), --startup-kinds free|drive one kind of them,
---startup-kick-ma the kick's amplitude (0: no kick), --startup-ns their lengths.
+Sign-off runs the bench in two parts (signoff/mystrobe.toml): bench ilfd with --no-startup (the settle, free and edge
+runs and the margin, row ilfd_margin) and bench ilfd_start with --startup-only (the start-up runs alone, from the
+joint table's codes and bands as the whole bench takes them; no free or edge runs, no margin, no csv files but
+ilfd_mode.csv; row ilfd_start_mode), so that two runs of about 55 and 12 minutes share the machine in place of one
+of about 67. Development only: --startup-kinds free|drive one kind of the start-up runs, --startup-kick-ma the
+kick's amplitude (0: no kick), --startup-ns their lengths.
 """
 
 import argparse
@@ -779,8 +782,10 @@ def main():
     parser.add_argument("--codes", default="0-15", help="development: free-running and start-up runs of these "
                         "codes only")
     parser.add_argument("--startup-only", action="store_true",
-                        help="development: the start-up runs alone (no free or edge runs, no margin; of the csv "
-                        "files only ilfd_mode.csv)")
+                        help="the start-up runs alone (no free or edge runs, no margin; of the csv files only "
+                        "ilfd_mode.csv): bench ilfd_start")
+    parser.add_argument("--no-startup", action="store_true",
+                        help="no start-up runs (the settle, free and edge runs and the margin): bench ilfd")
     parser.add_argument("--startup-kick-ma", type=float, default=None,
                         help="development: the ILFD's start-up kick in mA (0: none, the ILFD starts from its DC "
                         "operating point; the VCO's own kick stays, as in the free runs); default 0.2 mA for 20 ps")
@@ -792,6 +797,8 @@ def main():
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir) or math.isnan(args.vdd) or math.isnan(args.coil_l):
         sys.exit("ilfd.py: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_COIL_L")
+    if args.startup_only and args.no_startup:
+        sys.exit("ilfd.py: --startup-only and --no-startup exclude each other")
     bands = parse_list(args.bands)
     started = time.time()
     Path(args.dir).mkdir(parents=True, exist_ok=True)
@@ -902,7 +909,9 @@ def main():
                           "".join("L" if x else "u" for x in r["locked"])])
 
     startup_failed = False
-    if table_all is not None:
+    if args.no_startup:
+        print("start-up runs (R21): not run here (--no-startup; bench ilfd_start runs them)")
+    elif table_all is not None:
         pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs))
         try:
             startup_failed = startup_section(args, ports, table_all, inj_all, pool, None) != 0

@@ -16,8 +16,7 @@ Steps, each in its own folder under the run's work folder ($SIGNOFF_DIR, else bu
           block's CDL. (The dummy fill is floating and not in the extraction.)
   fill/   flow/kit_fill.py: the kit's own fill scripts (Activ and GatPoly, Metal1..5, TopMetal1..2) on
           6_final.gds; the result, mystrobe_logic.gds, is the flow's final GDS, the one DRC and LVS read.
-  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode, its decks side by side (--mp=--drc-jobs),
-          with its main deck as shipped
+  drc/    the kit's run_drc.py (libs.tech/klayout/tech/drc) in deep mode (--mp=--drc-jobs) with its main deck as shipped
           (FEOL, BEOL, density, off-grid, angle, recommended rules), its extra rules (sg13g2_maximal) and
           its antenna rules: the whole deck that bears on a routed digital block; its other switches
           (--precheck_drc, --no_*) only leave rules out. Errors are the items of its merged report
@@ -36,7 +35,8 @@ Exits non-zero when a step fails or a report is missing, empty or can't be read:
   --threads N   ORFS's and OpenROAD's threads before detailed routing, and final timing's (default 1)
   --route-threads N  detailed routing's and the steps after it (default 4: the flow is the last of CI's long
                 runs, on a machine whose other cores are then free)
-  --drc-jobs N  the kit's DRC decks run side by side (default 4; each deck on one thread)
+  --drc-jobs N  the kit's DRC decks run side by side (default 1: with more the kit's script splits its main deck
+                into tables and its log has no main checks, which drc_result requires)
   --keep        reuse a finished ORFS run in the work folder (development only)
 """
 
@@ -327,7 +327,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--threads", type=int, default=1)
     ap.add_argument("--route-threads", type=int, default=4)
-    ap.add_argument("--drc-jobs", type=int, default=4)
+    ap.add_argument("--drc-jobs", type=int, default=1)
     ap.add_argument("--keep", action="store_true")
     args = ap.parse_args()
 

@@ -55,8 +55,10 @@ the machine of that time: SIGNOFF OPEN for signoff/mystrobe.toml, the two failin
 release_aperture on signoff/pending, the four planted faults caught; SIGNOFF PASS for signoff/ilfd.toml; 333 tests
 passed), for benches whose blocks and decks have not changed since (div, div_release, vco_drift, flow), or from the
 development run named. A figure marked "the local run of 1d4c593" comes from the same on a clean clone of 1d4c593 (the same circuit and
-figures, 207 minutes: CI's profile below). None of these runs is a CI that landed: CI does not finish within its 120
-minutes on this machine. Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at
+figures, 207 minutes: CI's profile below). None of these runs is a CI that landed. The local run of ba4b056 (this
+tree's benches, the same way, 25 December from 08:35 UTC: CI's profile below) printed every figure of the rows it judged
+equal to those runs' to the last digit; its flow bench, routed on four threads, read the same slacks as on one, and
+gave no row a value (its DRC run side by side was refused: below). Development runs (`signoff sim signoff/mystrobe.toml BENCH --corner C`, one bench at
 one corner) are named by their folders, `build/sim-...` (not committed). Limits are the specification's; "project
 row" marks a row of signoff/mystrobe.toml that is not the specification's.
 
@@ -70,9 +72,9 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.76 / 2.59 / 5.29 (the local run of de9eca8) | loop | met |
 | loop_bandwidth (project row, the review case of the bandwidth at ff and 105 °C) | 3.75–6.25 MHz | 4.428 / 5.760 / 3.886, the whole transistor loop's 50 ps step on the 6.40 GHz band read by the model's sampled loop with its gain scaled to fit (0.980 / 0.993 / 0.958, rms 0.14 / 0.31 / 0.27 % of the step; the local run of de9eca8) | loop | met |
 | bandwidth_agree (project row, the same case) | ≤ 10 % | 2.53 / 0.82 / 4.87: the model's 4.540 / 5.807 / 4.075 MHz on that band against the loop's (the local run of de9eca8) | loop | met |
-| loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V, band 9, ip_code 4: the whole loop 4.703 MHz (gain scale 0.978, rms 0.19 % of the step), the model's 4.826 MHz on that band, 2.62 % apart (the local run of 1d4c593; 3.639 MHz before the pump currents' change) | loop | met |
+| loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V, band 9, ip_code 4: the whole loop 4.703 MHz (gain scale 0.978, rms 0.19 % of the step), the model's 4.826 MHz on that band, 2.62 % apart (the local run of 1d4c593; 3.639 MHz before the pump currents' change) | loop | met in that run |
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37 (band 0's high edge, direct, at every corner) | ilfd, on the drawn core's extraction | met |
-| ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd | met |
+| ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd_start (the ilfd bench's start-up runs) | met |
 | ilfd_core_range (signoff/ilfd.toml) | ≥ 300 MHz | 828.6 / 473.9 / 1114 (DRC, LVS and extraction passed) | ilfd_core | met |
 | vco_fmin (vco.fmin_ghz) | ≤ 6.24 GHz | 5.762 / 5.516 / 6.012 | vco | met |
 | vco_fmax (vco.fmax_ghz) | ≥ 6.56 GHz | 7.019 / 6.788 / 7.250 | vco | met |
@@ -81,7 +83,7 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.86 / -30.05 (the local run of 1d4c593; -26.57 / -19.07 / -30.00 in CI's run of 5b53336, before the pump currents' change moved the bias cell's shares) | vco_drift | **not met** (pending) |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
 | bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 6.000 / 4.037, the worst over every tied band (below; the local run of de9eca8) | model | met |
-| bandwidth_ff_hot, peaking_ff_hot (project rows, the same case) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures); 4.478 MHz and 0.638 dB at 1.26 V (build/sim-z-ff_cold_105_1.26) | model_loop | met |
+| bandwidth_ff_hot, peaking_ff_hot (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures); 4.478 MHz and 0.638 dB at 1.26 V (build/sim-z-ff_cold_105_1.26) | model_loop | met in those runs |
 | peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.344 / 0.704, the same bands (the local run of de9eca8) | model | met |
 | lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 16 / 0 cases; tt and ff_cold the local run of de9eca8, ss_hot the local run of 1d4c593 below) | model | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (the same runs) | model | met |
@@ -89,7 +91,7 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.20 / -69.54 / -61.87 (the local run of de9eca8) | pump | met |
 | static_phase (pump.static_phase_ps) | ≤ 40 ps | 19.93 / 24.56 / 19.90, the PFD driven by the divider's own output stage (below; the local run of de9eca8) | pump | met |
 | div_margin (project row, R16) | ≥ 15 % | ≥ 40 / 21.36 / ≥ 40 (40: the chirp's top), at the least ILFD swing the bench measures | div | met |
-| div_margin_mismatch (project row, R16) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.39 | div | met |
+| div_margin_mismatch (R16; not run by CI, signoff/pending) | ≥ 15 %, 30 samples at ss_hot | 19.28 to 23.38 (the local run of 1d4c593; 19.28 to 23.39 in CI's run of 5b53336) | div | met in those runs |
 | release_aperture (project row, R42) | 0 steps | 0 / 1 / 0 of 41 | div_release | **not met** at ss_hot (pending, three repairs recorded) |
 | duty (stretch) | 48–52 %, 30 samples | 48.80 to 50.84 over the 30 samples (signoff runs a row's samples at tt when the row names no corners) | outbuf | met (stretch) |
 | logic_failures, logic_cases | 0, ≥ 20 | 0, 41 | logic | met |
@@ -169,62 +171,74 @@ Plots (each drawn by its committed script from the run named in its title):
 ![loop bench: step responses](doc/plots/loop_step.png)
 ![drawn ILFD core](doc/plots/ilfd_layout.png)
 
-### CI's profile: CI does not finish within its 120 minutes on this machine
+### CI's profile on this machine
 
 CI runs on a machine of the developers' kind right after a session. On the present one a ngspice run of the kit's
-PSP devices takes about twice what it took when CI last passed: the vco bench of 5b53336 (that CI's commit), alone on
-an idle machine here, took 11.2 minutes (this tree's 10.5), against 5.2 minutes in that CI beside every other bench;
-eight copies of one 6 s RF deck side by side took 8.5 to 11.4 s each. pytest's stand-in runs take what they took then
-(2.1 minutes idle). The last submission's CI was stopped at 120 minutes, inside the benches.
+PSP devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336: the vco bench of that
+commit, alone on an idle machine here, 11.2 minutes against 5.2 in that CI), and eight runs side by side each take
+1.4 to 1.9 times what one takes alone, so CI is held by the machine's core-minutes. The last submission's CI
+(39d4bf9) was stopped at 120 minutes inside its benches, and a local run of 1d4c593 took 207 minutes (below). Since
+then:
+- the model bench takes the loop bench's fit at its corner: the 93 to 99 decks of the fit that both benches write to
+  the letter run once within a signoff run (model/lib/measure.py, tests/test_shared_runs.py), and the model bench at
+  each corner is left with its bandwidth over the tied bands and the co-simulation (about 10 minutes, against 31 to
+  41);
+- the whole top's decks (the lock bench's and the loop bench's) take ngspice's KLU solver with the operating point by
+  gmin stepping alone (benches/loopdeck.py), a third faster; every figure of the lock and loop benches printed again
+  to the last digit (the local run of c05bd99 against that of de9eca8); the other decks keep the default solver, on
+  which KLU gains 0 to 12 % (eleven decks of the run of 1d4c593, run by hand both ways);
+- the ilfd bench's 32 start-up runs are a bench of their own, ilfd_start (row ilfd_start_mode), and the first of the
+  project's rows to start;
+- the flow bench routes on four threads after global routing on one (the same slacks as on one thread): it starts
+  late in CI, beside the last runs, and on one thread did not end within its 40 minutes (the run of c05bd99: ORFS
+  25.4 minutes, 20.0 of them in detailed routing); its time-out is 60 minutes;
+- the project's tests and signoff/ilfd.toml run beside the main configuration (the tests about 5 minutes there);
+- the project's rows that cost most, and the two planted faults of transistor benches, leave CI:
+  div_margin_mismatch (the div bench's 30 samples at ss_hot, about 200 core-minutes), the review case of the
+  bandwidth at ff and 105 °C (a second loop bench and two model_loop runs, about 170), and pump_cpi_half_source and
+  stress_tank_at_vdd (the pump and stress benches again at every corner, after every other run; `signoff run
+  --release` runs them). signoff/pending lists each with its limit and last figures.
 
-A run of `bash .ci/run` on a clean clone of de9eca8 here (24 December from 19:32 UTC, nothing else running; set-up and
-tests 3.5 minutes) was ended by the session's end with its benches 96 minutes in. Its benches, wall a corner (tt / ss_hot / ff_cold)
-against CI's run of 5b53336:
+A run of `bash .ci/run` on a clean clone of ba4b056 here (25 December from 08:35 UTC, nothing else running; an empty
+HOME, CI=true, a copy of shared/ beside the clone): the tests (340 passed) and signoff/ilfd.toml (SIGNOFF PASS) beside
+the main run, whose benches took 6185 s (103 minutes), then the faults. Every row met but the two on signoff/pending
+(vco_drift_room -26.57 / -19.86 / -30.05 MHz, release_aperture 1 step at ss_hot) and the four flow rows, which gave no
+value: the flow bench refused the kit's DRC run side by side (doc/failures.md), though that DRC passed and the flow's
+timing read the same slacks as on one thread (+0.326 ns setup, +0.053 ns hold). All 107 figures of its rows equal
+those of the local run of c05bd99 (the run before, with the start-up runs still in the ilfd bench and the flow on one
+thread). The tree after it takes the DRC back to one process (about 2.5 minutes more) and the stress fault out of CI
+(about 6 less), and starts ilfd_start first of the project's rows; it has not been run whole: by the walls below CI
+takes about 110 minutes of its 120 on this machine at that run's pace, about 100 at the pace of the run of c05bd99.
 
-| Bench | What it runs | Wall a corner here | Then |
-|---|---|---|---|
-| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement, the divider's recovery window and a probe, then the whole transistor loop: 3 cycles of warm-up and 40 reference cycles (tt only) | 62.7 | 28.5 |
-| loop | the model's fit (with two 61 ns kick runs side by side), vint checked by a settled run, a start run, then two decks of the whole loop side by side and the model's two step runs | 61.1 / 60.2 / 64.1; at ff, 105 °C, 1.14 V not ended (started at 84) | 26.8 / 25.7 / 27.2 |
-| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs, 32 start-up runs (R21), on the drawn core with the bias cell and both converters | 66.9 / 68.0 / 69.3 | 29.3 / 29.3 / 29.9 |
-| model | the fit as the loop bench's, every band of a tie refined and judged, then the co-simulated cases from reset (16 forced-band cases at tt and ss_hot besides) | 39.9 / not ended (35.2 at the end) / 31.2 | 16.6 / 16.2 / 13.6 |
-| model_loop | the model's fit alone, at ff, 105 °C, 1.14 and 1.26 V | not ended (started at 79 and 84) | (new) |
-| pump | one 40 ns settle run, the VCO gain runs, cp_int's probe, the clock and fb-delay runs of the divider's output stage, three closed-loop runs with the converter and retiming flop driving the PFD | 19.3 / 16.9 / 22.0 | 8.7 / 8.2 / 11.3 |
-| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | 11.8 / 10.8 / 13.3 (the files' times) | 5.2 / 5.1 / 6.8 |
-| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 5.3 / 5.1 / 6.3 | 2.9 / 2.3 / 2.7 |
-| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band, 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free at two supplies, the converter (tt only) | 7.0 | 3.3 |
-| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt | 0.4 to 0.8 a sample | 17 s a sample |
-| logic | Verilator build and 41 cases | 0.9 | under a minute |
-| flow | ORFS (synthesis to a routed GDS, one thread), final timing, the kit's fill, DRC and LVS (no corners) | not ended (started at 78) | 20.5 |
-| vco_drift, div, div_release | two settle runs a temperature and 16 bands at -40 and 105 °C; the least ILFD swing, the VCO's top and an 80 ns chirp, 30 samples at ss_hot besides; 41 releases about the divider's aperture | vco_drift started at 90, the others not started | 6.0 / 5.7 / 6.3; 3.2 a corner and 2.8 a sample; about 5 |
-| faults | stress and pump faults at every corner, two logic faults | not reached | 20.0 in all |
+| Bench | What it runs | Wall a corner (tt / ss_hot / ff_cold), the run of ba4b056 | The run of c05bd99 | CI's run of 5b53336 |
+|---|---|---|---|---|
+| lock | a 150 ns settle run of the VCO deck, band search, settled vint refinement, the divider's recovery window and a probe, then the whole loop: 3 cycles of warm-up and 40 reference cycles (tt only) | 66.6 | 58.3 | 28.5 |
+| loop | the model's fit (two 61 ns kick runs side by side), vint from a settled run, a start run, two decks of the whole loop side by side, the model's two step runs | 56.7 / 54.9 / 57.2 | 49.5 / 47.7 / 50.2 | 26.8 / 25.7 / 27.2 |
+| ilfd | four 40 ns settle runs, 32 free-running and 32 edge runs, on the drawn core with the bias cell and both converters | 65.2 / 64.1 / 67.4 | 68.7 / 69.7 / 70.0 (with its start-up runs) | 29.3 / 29.3 / 29.9 (with them) |
+| ilfd_start | the 32 start-up runs (R21) | 9.9 / 8.0 / 7.7 (the last runs of that CI) | in the ilfd bench | in the ilfd bench |
+| model | the fit's runs taken from the loop bench's, every band of a tie refined and judged, the co-simulated cases from reset | 10.2 / 10.4 / 7.9 | 9.8 / 9.9 / 7.4 | 16.6 / 16.2 / 13.6 |
+| pump | one 40 ns settle run, the VCO gain runs, cp_int's probe, the divider output stage's clock and fb-delay runs, three closed-loop runs side by side | 13.5 / 12.5 / 16.1 | 12.4 / 11.1 / 14.2 | 8.7 / 8.2 / 11.3 |
+| vco | one settle run a corner, then 16 bands × 5 control points of 7 ns | 16.1 / 12.1 / 17.8 | 12.1 / 11.7 / 13.5 | 5.2 / 5.1 / 6.8 |
+| stress | bands 0 and 15, a 40 ns settle run and a 5 ns run each, RF chain with both converters | 6.6 / 4.2 / 5.9 | 4.6 / 4.5 / 4.9 | 2.9 / 2.3 / 2.7 |
+| noise | the pumps', bias cell's and PFD's runs, the VCO on the 6.40 GHz band, 40 charge kicks and .noise at 32 points of the cycle, the ILFD driven and free, the converter (tt only) | 10.6 | 9.7 | 3.3 |
+| outbuf | the output converter and driver on the ILFD tank's waveform at 3.12 and 3.28 GHz; 30 mismatch samples at tt | 24.3 over its 30 runs | 23.3 | 17 s a sample |
+| logic | Verilator build and 41 cases | 1.0 | 0.9 | under a minute |
+| flow | ORFS to global routing on one thread, detailed routing on four, final timing, the kit's fill, DRC, LVS (no corners) | 24.4 to the DRC, whose decks ran side by side there and which the bench then refused (below); the DRC on one process about 14 more | past its 40-minute time-out (one thread) | 20.5 |
+| vco_drift | two settle runs a temperature, 16 bands at -40 and 105 °C | 17.6 / 16.9 / 17.6 | 11.1 / 10.9 / 11.4 | 6.0 / 5.7 / 6.3 |
+| div | the least ILFD swing, the VCO's top and an 80 ns chirp (nominal only) | 10.8 / 8.7 / 10.1 | 6.4 / 6.1 / 6.6 | 3.2 |
+| div_release | 41 releases about the divider's aperture | 14.8 / 12.9 / 11.7 | 10.4 / 10.7 / 11.8 | about 5 |
 
-At 96 minutes about 350 core-minutes of benches were left at the walls above (twice those of the last column where
-none ran), and the faults after them: about 185 minutes in all. The specification's own rows alone (lock, loop with
-its second deck, ilfd, model, pump, vco, stress, noise, outbuf, logic, flow) take about 820 core-minutes here, about
-100 minutes on 8 cores before their faults, so no choice of the project's own rows brings CI within 120 minutes on
-this machine.
+A run of `bash .ci/run` on a clean clone of 1d4c593 here (25 December from 00:04 UTC; its first 45 minutes of
+benches shared the machine with eight model_loop development runs) took 207 minutes and ended SIGNOFF FAIL: beside the
+two rows on signoff/pending, the ilfd bench hit its 90-minute time-out at every corner and the flow bench its 40
+minutes; the faults took 1146 s (4 of 4 caught); signoff/ilfd.toml SIGNOFF PASS. Every figure that both it and the
+run of de9eca8 printed is equal (1766 figures), and it added the figures of the rows that CI no longer runs
+(signoff/pending): the whole loop at ff, 105 °C, 1.14 V 4.703 MHz (bandwidth_agree 2.62 %), model_loop 4.520 / 4.478
+MHz at 1.14 / 1.26 V, and 19.28 to 23.38 % over the div bench's 30 samples at ss_hot.
 
-1d4c593 runs independent ngspice runs side by side inside three benches, with the same figures: the pump bench's three
-vint points (580 s alone at tt, against 1160 s in the run above), the model's independent RF runs three at a time and
-its settled start's two chains (benches loop, model, model_loop), and the co-simulation's cases three at a time (the
-46 cases at tt in 329 s, against 952 s). That shortens the faults, which rerun the pump bench at every corner, and the
-runs that start last, but not the core-minutes.
-
-A run of `bash .ci/run` on a clean clone of 1d4c593 here (25 December from 00:04 UTC; its set-up, tests and first
-45 minutes of benches shared the machine with eight model_loop development runs, about 20 ngspice processes) took 207
-minutes and ended SIGNOFF FAIL: beside the two rows on signoff/pending, the ilfd bench hit its 90-minute time-out at
-every corner (rows ilfd_margin and ilfd_start_mode gave no value) and the flow bench its 40 minutes (the four flow
-rows); the faults took 1146 s (4 of 4 caught); signoff/ilfd.toml SIGNOFF PASS. Every figure that both it and the
-run of de9eca8 printed is equal (1766 figures; wall times aside), and it added: the whole loop at ff, 105 °C, 1.14 V
-4.703 MHz (bandwidth_agree 2.62 %), the model at ss_hot lock_us 6.3196 with 16 forced cases, model_loop 4.520 /
-4.478 MHz at 1.14 / 1.26 V, div_margin 40 / 21.36 / 40 % with 19.28 to 23.38 % over the 30 samples,
-release_aperture 0 / 1 / 0, vco_drift_room -26.57 / -19.86 / -30.05 MHz. Its walls: lock 89, loop 78.6 / 77.6 /
-80.8 and 54.2 at the crossing, model 41.2 / 41.3 / 38.0, model_loop 22.6 and 23.0, pump 18.8 / 17.3 / 24.6,
-vco_drift 15.5 / 14.2 / 14.2, div_release 10.0 / 8.7 / 9.7, div 7.4 at tt and 189 minutes over its 33 runs.
-
-By-hand benches, not in CI: power_split (about 2 minutes of one core a corner, before this machine), startup (the
-whole top from reset, 10 to 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr,
-pump_dc, pump_tr, div_tr.
+By-hand benches, not in CI: model_loop (the model's fit alone, for crossings: about 15 to 23 minutes a crossing here),
+power_split (about 2 minutes of one core a corner, before this machine), startup (the whole top from reset, 10 to
+12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr, pump_dc, pump_tr, div_tr.
 
 ### Block figures (block benches, `signoff sim signoff/mystrobe.toml BENCH --corner C`, tt / ss_hot / ff_cold)
 

@@ -926,3 +926,9 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   minutes). Cause: KLU's first Newton pass at the operating point of the whole top. Fix: the whole top's decks skip
   that pass (`.options noopiter`, benches/loopdeck.py WHOLE_TOP_OPTIONS) and go straight to gmin stepping, which gives
   the point without the warning (a 0.2 ns run of that deck by hand).
+- **The kit's DRC side by side lost the flow's figures.** Seen: with run_drc.py's --mp=4 the DRC passed ("No DRC
+  violations detected", 690 s, its extra rules' deck alone 684 s), but the flow bench stopped with "the kit's DRC did
+  not run its main deck" and the four flow rows gave no value (the local run of ba4b056). Cause: with more than one
+  process the kit's script splits its main deck into tables, and its log then has no "main checks" line, which
+  benches/flow.py's drc_result requires. Fix: the DRC back on one process (--drc-jobs 1); the side-by-side run saves
+  little, since the extra rules' deck alone takes most of it.

@@ -201,14 +201,14 @@ then:
 
 A run of `bash .ci/run` on a clean clone of ba4b056 here (25 December from 08:35 UTC, nothing else running; an empty
 HOME, CI=true, a copy of shared/ beside the clone): the tests (340 passed) and signoff/ilfd.toml (SIGNOFF PASS) beside
-the main run, whose benches took 6185 s (103 minutes), then the faults. Every row met but the two on signoff/pending
+the main run, whose benches took 6185 s (103 minutes), then the faults (540 s: the stress fault and the two logic faults, 3 of 3 caught): 112.5 minutes in all. Every row met but the two on signoff/pending
 (vco_drift_room -26.57 / -19.86 / -30.05 MHz, release_aperture 1 step at ss_hot) and the four flow rows, which gave no
 value: the flow bench refused the kit's DRC run side by side (doc/failures.md), though that DRC passed and the flow's
 timing read the same slacks as on one thread (+0.326 ns setup, +0.053 ns hold). All 107 figures of its rows equal
 those of the local run of c05bd99 (the run before, with the start-up runs still in the ilfd bench and the flow on one
 thread). The tree after it takes the DRC back to one process (about 2.5 minutes more) and the stress fault out of CI
 (about 6 less), and starts ilfd_start first of the project's rows; it has not been run whole: by the walls below CI
-takes about 110 minutes of its 120 on this machine at that run's pace, about 100 at the pace of the run of c05bd99.
+takes about 108 minutes of its 120 on this machine at that run's pace, about 98 at the pace of the run of c05bd99.
 
 | Bench | What it runs | Wall a corner (tt / ss_hot / ff_cold), the run of ba4b056 | The run of c05bd99 | CI's run of 5b53336 |
 |---|---|---|---|---|

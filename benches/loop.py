@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Bench loop: the whole transistor loop against the model fitted at the corner, on a 50 ps reference phase step.
 
+--fref MHz (195, 200 or 205; 200 when not given) sets the reference and with it the target 32 fref, the band the
+logic picks for it and the TRIM row applied: "the 6.40 GHz band" and "200 MHz" below stand for that target's band and
+that reference (the bench loop_195 runs 195 MHz, the band of 6.24 GHz, at the crossing where the bandwidth is least).
+
 1. The model's fit at this corner (model/lib/measure.py, the model bench's steps 1 and 2: every block measured
    through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every RF run from the RF chain's settled start, design review R31,
    the chosen bands' curves refined by two settled points and the PFD's gain near zero offset measured with the real
@@ -39,6 +43,8 @@
    loop_bw_mhz and loop_peaking_db of the scaled loop; the same fit of the model's own step (model_gain_scale);
    model_bw_mhz, the model bench's bandwidth of this band, and bw_agree_pct, its distance from loop_bw_mhz as a
    share of it.
+   Then the model's figures of every judged band as the model bench prints them (model/lib/loopfit.py's
+   loop_report: bw_mhz, the band with least room, and peaking_db, the largest), from this run's fit.
 Any simulation failure, a missing edge or a figure that was not measured exits non-zero.
 
 Run by signoff (`signoff sim signoff/mystrobe.toml loop --corner C`), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
@@ -64,8 +70,9 @@ import loopfit as lf  # noqa: E402
 from spice import SimFailed, measured, run_ngspice  # noqa: E402
 from offset import NoLock, settled_offset  # noqa: E402  (the loop's settled offset, one definition)
 
-TREF = loopdeck.TREF
-STEP = loopdeck.STEP              # 50 steps a VCO cycle
+N = loopdeck.N
+TREF = loopdeck.TREF              # the reference's period and the time step (50 a VCO cycle): use_reference
+STEP = loopdeck.STEP
 STEP_PS = 50.0                    # the reference phase step
 WARMUP_NS = 5.0                   # from the settled start to the divider's release, the PFD held
 SETTLE_CYCLES = 8                 # reference cycles from the closing edge to the step
@@ -103,6 +110,13 @@ def timeline(first_fb=None):
     return dict(t_rd=t_rd, e1=e1, t_close=t_close, t_rst=t_close - TREF / 2,
                 t_step=t_close + SETTLE_CYCLES * TREF,
                 t_end=t_close + (SETTLE_CYCLES + AFTER_CYCLES + 0.3) * TREF)
+
+
+def use_reference(fref):
+    """The reference for this bench's decks and timeline (loopdeck.use_reference, and this module's copies)."""
+    global TREF, STEP
+    loopdeck.use_reference(fref)
+    TREF, STEP = loopdeck.TREF, loopdeck.STEP
 
 
 def step_deck(args, folder, band, vint, table, tl, switch, t_stop, name):
@@ -174,7 +188,7 @@ def model_step(bench, band, vint_model, code):
     t_end = MODEL_T_STEP + (AFTER_CYCLES + 0.3) * TREF
     edges = {}
     for name, text in bench.step_decks(band, vint_model, code, 20e-9, MODEL_T_STEP, t_end, STEP_PS,
-                                       tag="model_step").items():
+                                       tag="model_step", tref=TREF).items():
         bench.sim(text, name)
         tt, (fbm, _, _) = measure.read_columns(bench.dir / f"{name}.dat", 3)
         edges[name] = rising(tt, fbm, bench.vdd / 2)
@@ -200,16 +214,23 @@ def phase_errors(edges, t_first, count):
 
 
 def main():
-    args = measure.signoff_args(measure.signoff_parser(__doc__), "loop.py")
+    parser = measure.signoff_parser(__doc__)
+    parser.add_argument("--fref", type=float, default=200.0, help="the reference, MHz: 195, 200 or 205")
+    args = measure.signoff_args(parser, "loop.py")
     folder = Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
     try:
+        use_reference(args.fref * 1e6)
+        target = N * loopdeck.FREF
         table = loopdeck.read_table()
         # 1. the model's fit at this corner
         bench = measure.Bench(args)
         measure.fit_corner(bench)
-        band, vint_model, ref_code = bench.m["chosen"][6.40e9]
+        if target not in bench.m["chosen"]:
+            raise SimFailed(f"the model judges no band for {target / 1e9:.2f} GHz (it judges "
+                            f"{', '.join(f'{f / 1e9:.2f}' for f in sorted(bench.m['chosen']))} GHz)")
+        band, vint_model, ref_code = bench.m["chosen"][target]
         row = bench.rows[band]
         code = lf.ip_code(bench.trim, ref_code, row["ip_adj"])
         if (row["ilfd_code"], code) != (loopdeck.ilfd_code(table, band), loopdeck.ip_code(table, band)):
@@ -279,6 +300,7 @@ def main():
     for k in range(AFTER_CYCLES):
         log(f"  edge {k:2d}: transistors {tr_ps[k]:7.2f} ps  model {md_ps[k]:7.2f} ps  difference "
             f"{tr_ps[k] - md_ps[k]:7.2f} ps")
+    print(f"fref_mhz = {loopdeck.FREF / 1e6:g}")
     print(f"band = {band}")
     print(f"ilfd_code = {row['ilfd_code']}")
     print(f"ip_code = {code}")
@@ -299,7 +321,7 @@ def main():
     print(f"step_rms_pct = {math.sqrt(float(np.mean(diff ** 2))) / STEP_PS * 100:.3f}")
     # the loop's bandwidth from its step (the review case of the bandwidth at ff and 105 C): the model's sampled loop of this band, its two paths'
     # gains scaled by the one factor that fits the transistor step best, against the model's own bandwidth
-    near = [r for r in bench.m["loop"] if r["ft"] == 6.40e9 and r["near"]][0]
+    near = [r for r in bench.m["loop"] if r["ft"] == target and r["near"]][0]
     try:
         k_tr, rms_tr = lf.fit_loop_scale(near["sampled"], shift, STEP_PS * 1e-12)
         k_md, rms_md = lf.fit_loop_scale(near["sampled"], shift_model, STEP_PS * 1e-12)
@@ -314,6 +336,14 @@ def main():
     print(f"loop_bw_mhz = {bw_tr / 1e6:.4f}")
     print(f"loop_peaking_db = {pk_tr:.4f}")
     print(f"model_bw_mhz = {near['bw'] / 1e6:.4f}")
+    # the model's own figures at this corner, as the model bench prints them (every judged band, and the worst:
+    # bw_mhz, peaking_db), so that a corner that the model bench does not run is judged from this run's fit
+    try:
+        for line in lf.loop_report(bench.m["loop"]):
+            print(line)
+    except measure.FitError as error:
+        print(f"Error: the model's loop figures: {error}")
+        return 1
     print(f"bw_agree_pct = {abs(near['bw'] / bw_tr - 1) * 100:.3f}")
     print(f"phase_err_ps = {np.mean([abs(e) for e in last]) * 1e12:.4f}")
     print(f"settled_offset_ps = {offset_s * 1e12:.4f}")

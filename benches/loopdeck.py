@@ -62,6 +62,24 @@ class BadTable(Exception):
     pass
 
 
+REF_CODES = {195e6: 0, 197.5e6: 1, 200e6: 2, 202.5e6: 3, 205e6: 4}   # the table's TRIM rows by reference
+
+
+def use_reference(fref):
+    """Takes the loop's reference to FREF (one of REF_CODES, Hz) for every deck and code of this module: the
+    reference period, the VCO's target 32 fref, the time step (50 a VCO cycle), the divider's clock period and the
+    TRIM row that ip_code applies. The lock bench keeps 200 MHz; the loop bench takes --fref."""
+    global FREF, TREF, FTARGET, STEP, REF_CODE, TCLK
+    if fref not in REF_CODES:
+        raise BadTable(f"reference {fref / 1e6:g} MHz: the table's TRIM rows hold "
+                       f"{', '.join(f'{f / 1e6:g}' for f in REF_CODES)} MHz only")
+    FREF, REF_CODE = fref, REF_CODES[fref]
+    TREF = 1 / FREF
+    FTARGET = N * FREF
+    STEP = 1 / (FTARGET * 50)
+    TCLK = 2 / FTARGET
+
+
 def read_table(path=TABLE):
     """The joint table: {band: (vco_code, ilfd_code, ip_adj)} and {ref_code: trim}, as the logic's reset values
     hold them. The lock bench applies the band's ILFD code and ip code = clamp(TRIM[200 MHz] + ip_adj, 0, 15)."""

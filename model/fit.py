@@ -195,41 +195,9 @@ def main():
     return 1 if missing or faults else 0
 
 
-BW_LIMITS = (3.75e6, 6.25e6)    # the bandwidth row: 5 MHz +- 25 % (the specification's check)
-
-
-def loop_report(rows):
-    """The loop figures' lines (`name = number`) from loop_figures' rows. Per target (tag 6g24, 6g40, 6g56) the nearer
-    band under the target's own names (band_6g40, bw_6g40_mhz, ...), and every judged band, the nearer and each tied
-    one (model/lib/measure.py, choose_bands), under names with its band (bw_6g40_b6_mhz, peaking_6g40_b6_db, ...),
-    each at its own lock vint, Kvi, Kvp and proportional code; tie_6g40 counts the target's judged bands. Then
-    bw_mhz, the judged band whose bandwidth has least room to either limit of BW_LIMITS (a band outside has negative
-    room), with bw_worst_band and bw_worst_ghz naming it, and peaking_db, the largest over the same bands."""
-    lines = []
-    if not rows:
-        raise FitError("no loop figures to report")
-    for ft in sorted({r["ft"] for r in rows}):
-        tag = f"{ft / 1e9:.2f}".replace(".", "g")
-        group = [r for r in rows if r["ft"] == ft]
-        near = [r for r in group if r["near"]]
-        if len(near) != 1:
-            raise FitError(f"{ft / 1e9:.2f} GHz: {len(near)} nearer bands in the loop figures (need one)")
-        r = near[0]
-        lines += [f"band_{tag} = {r['band']}", f"vint_{tag}_v = {r['vint']:.4f}", f"ip_code_{tag} = {r['code']}",
-                  f"kvi_{tag}_mhz_v = {r['kvi'] / 1e6:.2f}", f"kvp_{tag}_mhz_v = {r['kvp'] / 1e6:.2f}",
-                  f"kp_{tag} = {r['kp']:.5g}", f"ki_{tag} = {r['ki']:.5g}", f"bw_{tag}_mhz = {r['bw'] / 1e6:.4f}",
-                  f"peaking_{tag}_db = {r['pk']:.4f}", f"tie_{tag} = {len(group)}"]
-        for r in near + [r for r in group if not r["near"]]:
-            bt = f"{tag}_b{r['band']}"
-            lines += [f"vint_{bt}_v = {r['vint']:.4f}", f"ip_code_{bt} = {r['code']}",
-                      f"kvi_{bt}_mhz_v = {r['kvi'] / 1e6:.2f}", f"kvp_{bt}_mhz_v = {r['kvp'] / 1e6:.2f}",
-                      f"kp_{bt} = {r['kp']:.5g}", f"ki_{bt} = {r['ki']:.5g}", f"bw_{bt}_mhz = {r['bw'] / 1e6:.4f}",
-                      f"peaking_{bt}_db = {r['pk']:.4f}"]
-    worst = lf.worst_bandwidth([r["bw"] for r in rows], *BW_LIMITS)
-    wr = next(r for r in rows if r["bw"] == worst)
-    lines += [f"bw_mhz = {worst / 1e6:.4f}", f"bw_worst_band = {wr['band']}", f"bw_worst_ghz = {wr['ft'] / 1e9:.2f}",
-              f"peaking_db = {max(r['pk'] for r in rows):.4f}"]
-    return lines
+# the bandwidth row's limits and the loop figures' lines live in model/lib/loopfit.py, which the loop bench shares
+BW_LIMITS = lf.BW_LIMITS
+loop_report = lf.loop_report
 
 
 def run_harness(bench, f_lo, f_hi):

@@ -20,14 +20,23 @@ For each VCO band b (vco_code = b):
              new table and generate again, until the codes stand (the table says whether they do).
   inj_bias   0 for every band: the ilfd cell has no inj_bias port; its injector bias is set by the replica alone,
              and the ilfd bench's margins at every corner (doc/review.md, R15) show the trim is not needed.
-  ip_adj     from the band's measured Kvp (vco run, vint = vdd/2, vprop = vcm +- 0.1 V) against the f^3 law.
+  ip_adj     from the band's measured Kvp (vco run, vint = vdd/2, vprop = vcm +- 0.1 V) against the fitted law below,
+             plus one code on a band that holds no target at tt (below).
 TRIM[ref_code] (ref_code 0..4 = 195, 197.5, 200, 202.5, 205 MHz): the base ip code.
 Trim law (architecture section 3, R3): Kp = Ip Rp Kvp / N = 2.27e7 1/s (Kvp in Hz/V) within +-15 %; at lock
-Kvp ~ f^3 L dC/dV with f = 32 fref, so Kvp_model(f) = K0 (f / 6.4 GHz)^3, K0 the geometric mean over the bands
-of Kvp_b / (f_mid_b / 6.4 GHz)^3. Ip = 0.5 mA x (0.6 + 0.06 code); Rp = 12 kohm; N = 32.
+Kvp ~ f^3 L dC/dV with f = 32 fref. dC/dV is the varactor's slope averaged over the tank's swing, and the swing
+grows with frequency (the tank's parallel resistance Q w L), so over the bands Kvp grows more slowly than f^3:
+Kvp_model(f) = K0 (f / 6.4 GHz)^alpha, K0 and alpha fitted to the 16 bands' (f_mid_b, Kvp_b) at tt by least
+squares on the logarithms (alpha about 1.8; every band within 1 % of the law). Ip = 0.5 mA x (0.6 + 0.06 code);
+Rp = 12 kohm; N = 32.
   TRIM[r]  = round(code(Kvp_model(32 fref_r)))
-  ip_adj_b = round(code(Kvp_b) - code(Kvp_model(f_mid_b))), within -8..7
+  ip_adj_b = round(code(Kvp_b) - code(Kvp_model(f_mid_b))) + FAST_ADJ if f_hi_b < 32 x 195 MHz, else without
+             FAST_ADJ; within -8..7
   code(Kvp) = (Kp N / (Rp Kvp) / 0.5 mA - 0.6) / 0.06
+FAST_ADJ: a band whose tt range (vint 0.3 V to vdd - 0.3 V) lies wholly below the lowest target, 6.24 GHz, holds a
+target only where the VCO runs faster than at tt: ff transistors or cold. There Ip Rp runs low (the pump current's
+beta-multiplier share falls at cold and Rp is least at bcs: at ff, -40 C, 1.14 V, 0.86 of tt's at one code) while
+Kvp at a given frequency stays within a few per cent of tt's, so such a band takes one code more (doc/failures.md).
 It prints the worst Kp error over every (ref_code, band) pair whose band holds 32 fref within its vint range,
 and exits non-zero when it is over 15 %, when an input is missing or unreadable, or a run is not at tt.
 """
@@ -45,6 +54,7 @@ N = 32
 RP = 12e3
 FREFS = [195e6, 197.5e6, 200e6, 202.5e6, 205e6]
 HYSTERESIS = 20e6                   # a code replaces the run's only if its least margin is this much larger
+FAST_ADJ = 1                        # ip codes more on a band that holds no target at tt (the docstring)
 TABLE = ROOT / "model/table.csv"
 SVH = ROOT / "rtl/mystrobe_table.svh"
 
@@ -112,6 +122,28 @@ def ip_code(kvp_hz):
     return (ip / 0.5e-3 - 0.6) / 0.06
 
 
+def trim_law(rows):
+    """The trim law of the docstring on the bands' rows (band, f_mid and f_hi in GHz, kvp in MHz/V, as the vco run
+    gives them): sets each row's ip_adj and returns (TRIM, K0 in Hz/V, alpha)."""
+    xs = [math.log(r["f_mid"] / 6.4) for r in rows]
+    ys = [math.log(r["kvp"] * 1e6) for r in rows]
+    xm, ym = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - xm) ** 2 for x in xs)
+    if spread <= 0:
+        raise TableError("every band has the same mid frequency: the Kvp law cannot be fitted")
+    alpha = sum((x - xm) * (y - ym) for x, y in zip(xs, ys)) / spread
+    k0 = math.exp(ym - alpha * xm)
+    kvp_model = lambda f: k0 * (f / 6.4e9) ** alpha
+    trim = [min(15, max(0, round(ip_code(kvp_model(N * fr))))) for fr in FREFS]
+    for r in rows:
+        fast = r["f_hi"] * 1e9 < N * FREFS[0]
+        adj = round(ip_code(r["kvp"] * 1e6) - ip_code(kvp_model(r["f_mid"] * 1e9))) + (FAST_ADJ if fast else 0)
+        if not -8 <= adj <= 7:
+            raise TableError(f"band {r['band']}: ip_adj {adj} outside -8..7 (Kvp {r['kvp']:.1f} MHz/V)")
+        r["ip_adj"] = adj
+    return trim, k0, alpha
+
+
 def build(ilfd_dirs, vco_path):
     runs = [read_ilfd(d) for d in ilfd_dirs]
     meta, free, bands = runs[0]
@@ -153,15 +185,7 @@ def build(ilfd_dirs, vco_path):
             changed.append(b)
         rows.append({"band": b, "ilfd_code": best, "margin_est": least(best), "f_lo": vco[("f03", b)],
                      "f_mid": vco[("f06", b)], "f_hi": vco[("f09", b)], "kvp": vco[("kvp", b)]})
-    # trim
-    k0 = math.exp(sum(math.log(r["kvp"] * 1e6 / (r["f_mid"] / 6.4) ** 3) for r in rows) / 16)
-    kvp_model = lambda f: k0 * (f / 6.4e9) ** 3
-    trim = [min(15, max(0, round(ip_code(kvp_model(32 * fr))))) for fr in FREFS]
-    for r in rows:
-        adj = round(ip_code(r["kvp"] * 1e6) - ip_code(kvp_model(r["f_mid"] * 1e9)))
-        if not -8 <= adj <= 7:
-            raise TableError(f"band {r['band']}: ip_adj {adj} outside -8..7 (Kvp {r['kvp']:.1f} MHz/V)")
-        r["ip_adj"] = adj
+    trim, k0, alpha = trim_law(rows)
     worst, pairs = 0.0, 0
     for ri, fr in enumerate(FREFS):
         f = 32 * fr
@@ -169,13 +193,14 @@ def build(ilfd_dirs, vco_path):
             if r["f_lo"] * 1e9 <= f <= r["f_hi"] * 1e9:
                 code = min(15, max(0, trim[ri] + r["ip_adj"]))
                 ip = 0.5e-3 * (0.6 + 0.06 * code)
-                kvp = r["kvp"] * 1e6 * (f / (r["f_mid"] * 1e9)) ** 3
+                kvp = r["kvp"] * 1e6 * (f / (r["f_mid"] * 1e9)) ** alpha
                 err = ip * RP * kvp / N / KP - 1
                 worst = max(worst, abs(err))
                 pairs += 1
     if pairs == 0:
         raise TableError("no band holds any of the five reference frequencies x 32: the vco run is not usable")
-    return {"meta": meta, "vlog": vlog, "rows": rows, "trim": trim, "k0": k0, "worst": worst, "pairs": pairs,
+    return {"meta": meta, "vlog": vlog, "rows": rows, "trim": trim, "k0": k0, "alpha": alpha, "worst": worst,
+            "pairs": pairs,
             "changed": changed, "ilfd_dir": ilfd_dirs[0], "more": ilfd_dirs[1:]}
 
 
@@ -191,8 +216,9 @@ def texts(res):
             stand,
             "inj_bias 0: the ilfd cell has no inj_bias port (its replica sets the injector bias; margins in "
             "doc/review.md, R15)",
-            f"trim: K0 = {res['k0'] / 1e6:.2f} MHz/V at 6.4 GHz (Kvp ~ f^3); worst Kp error {100 * res['worst']:.1f} % "
-            f"over {res['pairs']} (ref_code band) pairs (limit 15 %)"]
+            f"trim: K0 = {res['k0'] / 1e6:.2f} MHz/V at 6.4 GHz (Kvp ~ f^{res['alpha']:.3f}; fitted over the bands); "
+            f"worst Kp error {100 * res['worst']:.1f} % over {res['pairs']} (ref_code band) pairs (limit 15 %); "
+            f"ip_adj +{FAST_ADJ} on the bands wholly below {N * FREFS[0] / 1e9:.2f} GHz at tt"]
     cols = ["band", "vco_code", "ilfd_code", "inj_bias", "ip_adj", "f_lo_ghz", "f_mid_ghz", "f_hi_ghz", "kvp_mhz_v",
             "ip_code", "fref_mhz"]
     lines = [",".join(cols)] + ["# " + h.replace(",", ";") for h in head]

@@ -49,6 +49,8 @@ RF_FROM = 3e-9        # ... read from here to its end
 FREE_STOP = 6e-9      # a free-running ILFD run (VCO off), read from RF_FROM
 LOCK_STOP = 8e-9      # the ILFD locked at its code +- 2 (Adler's points off the band's code) ...
 LOCK_FROM = 5e-9      # ... read from here: at ss_hot code + 2 still pulls in at 3 ns
+PULL_STOP = 50e-9     # a band with fewer than two of those runs dividing runs them again this long ...
+PULL_FROM = 44e-9     # ... read from here: at ss, -40 C, 1.14 V the ILFD pulls in over 20 to 40 ns
 KICK_EPS = 20e-12     # the kick runs' reference offset, one run each sign (measure_kick)
 KICK_AT = 11e-9       # the offset reference edge: the third after the PFD's release at 0.5 ns
 KICK_STOP = 61e-9     # 50 ns after it: vprop's pulse (about 11 ns on its node) has run out within 1 %
@@ -1103,19 +1105,37 @@ wrdata {self.dir}/{name}.dat v(tp)-v(tn) v(op)-v(on) v({values.get("_third", "op
         for tag, x in (("lo", 0.3), ("hi", v - 0.3)):
             runs.append((f"free_slope_{tag}", self.code_values(c_m, ic_m, x, vcm, vco_on=False)))
         self.run_rf(f"fit ilfd: Kvp and Adler's law on the chosen bands (corner {self.corner})", runs)
+        got = {name: self.analyse_rf(name, locked=not name.startswith("free_"),
+                                     t_from=LOCK_FROM if name.startswith("lk_") else RF_FROM) for name, _ in runs}
+        # a band whose ILFD pulls in too slowly for these runs (fewer than two of its locked runs divide) runs those
+        # that did not divide again, PULL_STOP long and read from PULL_FROM, and takes their figures instead
+        values = dict(runs)
+        again = []
+        for ft, band, vint, c, ic, icodes in plan:
+            tag = f"b{band}"
+            names = [f"kvp_{tag}_m", f"kvp_{tag}_p"] + [f"lk_{tag}_i{k}" for k in icodes if k != ic]
+            if sum(got[n]["divides"] for n in names) < 2:
+                again += [(n, n + "_long") for n in names if not got[n]["divides"]]
+        if again:
+            log(f"  the ILFD did not divide in {len(again)} runs of bands that need it: run again "
+                f"{PULL_STOP * 1e9:.0f} ns long, read from {PULL_FROM * 1e9:.0f} ns")
+            self.run_rf(f"fit ilfd: slow pull-in, the runs again {PULL_STOP * 1e9:.0f} ns long (corner {self.corner})",
+                        [(long, {**values[n], "_tstop": PULL_STOP}) for n, long in again])
+            for n, long in again:
+                got[n] = self.analyse_rf(long, t_from=PULL_FROM)
         free_at = {}
         per_band = {}
         kvp = {}
         swings = []
         for ft, band, vint, c, ic, icodes in plan:
             tag = f"b{band}"
-            rm, rp_ = self.analyse_rf(f"kvp_{tag}_m"), self.analyse_rf(f"kvp_{tag}_p")
+            rm, rp_ = got[f"kvp_{tag}_m"], got[f"kvp_{tag}_p"]
             kvp[c] = (rp_["fv"] - rm["fv"]) / 0.2
             points = []
             for k in icodes:
-                fr = self.analyse_rf(f"free_{tag}_i{k}", locked=False)["fi"]
+                fr = got[f"free_{tag}_i{k}"]["fi"]
                 free_at[(k, round(vint, 4))] = fr
-                locked = [rm, rp_] if k == ic else [self.analyse_rf(f"lk_{tag}_i{k}", t_from=LOCK_FROM)]
+                locked = [rm, rp_] if k == ic else [got[f"lk_{tag}_i{k}"]]
                 for r in locked:
                     swings.append((r["swing"], r["cm"]))
                     if r["divides"]:
@@ -1333,15 +1353,14 @@ wrdata {d}/div.dat v(op)-v(on) v(ck)-v(ckb) v(fb) v(j0)
         m["loop"] = rows
         return rows
 
-    def step_decks(self, band, vint, code, t_rel, t_step, t_end, step_ps=STEP_PS, tag="step"):
+    def step_decks(self, band, vint, code, t_rel, t_step, t_end, step_ps=STEP_PS, tag="step", tref=5e-9):
         """The behavioural loop closed on `band` (the table's ILFD code, proportional code `code`), fixed levels
         for the logic's outputs, vint preset: two decks that are the same to the letter but for the reference's
         selector, TAG_off and TAG_on, the second with every reference edge from t_step on `step_ps` later. The
-        reference's 50 % crossings lie at k tref; the divider and the PFD are released at t_rel. Returns
-        {name: deck text}; each deck writes NAME.dat (fb, vint, vprop) into the run folder."""
+        reference's 50 % crossings lie at k tref (5 ns, 200 MHz, unless given); the divider and the PFD are released
+        at t_rel. Returns {name: deck text}; each deck writes NAME.dat (fb, vint, vprop) into the run folder."""
         m, v = self.m, self.vdd
         row = self.rows[band]
-        tref = 5e-9
         lvl = lambda x: "hi" if x else "lo"
         b = [(row["vco_code"] >> k) & 1 for k in range(4)]
         c = [(row["ilfd_code"] >> k) & 1 for k in range(4)]

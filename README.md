@@ -67,11 +67,11 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | first_lock (lock.phase_err_ps) | ≤ 50 ps at tt | 11.65 (settled_offset_ps -11.65), band 7, vint 0.7382 V, closed at its worst ILFD phase 77.5 ps late; 729 devices (the local run of de9eca8) | lock | met |
 | first_lock_period (lock.period_err_ppm) | ≤ 500 ppm at tt | 19.62 (the local run of de9eca8) | lock | met |
 | power (lock.power_mw) | ≤ 36 mW at tt | 18.78 (the local run of de9eca8) | lock | met |
-| lock_corners (loop.phase_err_ps) | ≤ 50 ps | 14.85 / 19.39 / 2.18 (settled_offset_ps -14.85 / -19.39 / -2.18; the local run of de9eca8) | loop | met |
-| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm | 4.81 / 0.70 / 6.98 (the local run of de9eca8) | loop | met |
-| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.76 / 2.59 / 5.29 (the local run of de9eca8) | loop | met |
-| loop_bandwidth (project row, the review case of the bandwidth at ff and 105 °C) | 3.75–6.25 MHz | 4.428 / 5.760 / 3.886, the whole transistor loop's 50 ps step on the 6.40 GHz band read by the model's sampled loop with its gain scaled to fit (0.980 / 0.993 / 0.958, rms 0.14 / 0.31 / 0.27 % of the step; the local run of de9eca8) | loop | met |
-| bandwidth_agree (project row, the same case) | ≤ 10 % | 2.53 / 0.82 / 4.87: the model's 4.540 / 5.807 / 4.075 MHz on that band against the loop's (the local run of de9eca8) | loop | met |
+| lock_corners (loop.phase_err_ps) | ≤ 50 ps | 14.85 / 18.54 / 2.57 (settled_offset_ps -14.85 / -18.54 / -2.57; tt the local run of de9eca8, ss_hot and ff_cold development runs build/loop1-ss_hot, -ff_cold of this tree's table) | loop | met |
+| lock_corners_period (loop.period_err_ppm) | ≤ 500 ppm | 4.81 / 3.66 / 4.43 (the same runs) | loop | met |
+| model_match (loop.step_mismatch_pct) | ≤ 20 % | 4.76 / 2.57 / 6.55 (the same runs) | loop | met |
+| loop_bandwidth (project row, the review case of the bandwidth at ff and 105 °C) | 3.75–6.25 MHz | 4.428 / 5.327 / 4.470, the whole transistor loop's 50 ps step on the 6.40 GHz band read by the model's sampled loop with its gain scaled to fit (0.980 / 0.992 / 0.959, rms 0.14 / 0.26 / 0.29 % of the step; the same runs) | loop | met |
+| bandwidth_agree (project row, the same case) | ≤ 10 % | 2.53 / 0.95 / 4.89: the model's 4.540 / 5.378 / 4.688 MHz on that band against the loop's (the same runs) | loop | met |
 | loop_bandwidth_ff_hot, bandwidth_agree_ff_hot (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 10 % | ff, 105 °C, 1.14 V, band 9, ip_code 4: the whole loop 4.703 MHz (gain scale 0.978, rms 0.19 % of the step), the model's 4.826 MHz on that band, 2.62 % apart (the local run of 1d4c593; 3.639 MHz before the pump currents' change) | loop | met in that run |
 | ilfd_margin (ilfd.margin_mhz) | ≥ 40 MHz | 45.68 / 43.18 / 48.37 (band 0's high edge, direct, at every corner) | ilfd, on the drawn core's extraction | met |
 | ilfd_start_mode (project row, R21) | 0 runs | 0 / 0 / 0 of 32 | ilfd_start (the ilfd bench's start-up runs) | met |
@@ -82,10 +82,12 @@ row" marks a row of signoff/mystrobe.toml that is not the specification's.
 | vco_dead_points (project row, R29) | 0 points | 0 / 0 / 0 of 80 | vco | met |
 | vco_drift_room (project row, second review case 2) | ≥ 0 MHz | -26.57 / -19.86 / -30.05 (the local run of 1d4c593; -26.57 / -19.07 / -30.00 in CI's run of 5b53336, before the pump currents' change moved the bias cell's shares) | vco_drift | **not met** (pending) |
 | device_stress (stress.worst_v) | ≤ 1.6 V | 1.4225 / 1.3540 / 1.4854 | stress | met |
-| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 6.000 / 4.037, the worst over every tied band (below; the local run of de9eca8) | model | met |
-| bandwidth_ff_hot, peaking_ff_hot (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.520 MHz and 0.620 dB at 1.14 V (development runs build/sim-y-ffh114 of 596a817 and build/sim-par-ml-ffh114 of 1d4c593, the same figures); 4.478 MHz and 0.638 dB at 1.26 V (build/sim-z-ff_cold_105_1.26) | model_loop | met in those runs |
-| peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.344 / 0.704, the same bands (the local run of de9eca8) | model | met |
-| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 16 / 0 cases; tt and ff_cold the local run of de9eca8, ss_hot the local run of 1d4c593 below) | model | met |
+| bandwidth (model.bw_mhz) | 3.75–6.25 MHz | 4.540 / 5.604 / 4.615, the band with least room over every tied band (below; tt the local run of de9eca8, ss_hot and ff_cold development runs build/model1-ss_hot, -ff_cold of this tree's table) | model | met |
+| bandwidth_ff_hot, peaking_ff_hot (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, 105 °C: 4.826 MHz (band 9) and 0.620 dB at 1.14 V, 5.270 MHz (band 12) and 0.582 dB at 1.26 V (development runs build/ml1-ff_cold-105-1.14, -1.26) | model_loop | met in those runs |
+| bandwidth_ff_m40_114, peaking_ff_m40_114 (project rows, issue 35) | 3.75–6.25 MHz, ≤ 1.5 dB | ff, -40 °C, 1.14 V: 4.365 MHz (band 8 at 6.56 GHz; band 13 at 6.24 GHz 4.397, band 10 at 6.40 GHz 4.430) and 0.623 dB (the model's figures of development run build/l195-1, which the model_loop bench prints from the same fit) | model_loop | met in that run |
+| loop_bandwidth_ff_m40_114, bandwidth_agree_ff_m40_114 (the same case; not run by CI, signoff/pending) | 3.75–6.25 MHz, ≤ 10 % | 195 MHz, band 13, ip code 6: the whole loop 4.302 MHz (gain scale 0.981, rms 0.14 % of the step), the model's 4.397 MHz on that band, 2.20 % apart (build/l195-1) | loop_195 | met in that run |
+| peaking (model.peaking_db) | ≤ 1.5 dB | 0.535 / 0.381 / 0.562, the largest over the same bands (the same runs) | model | met |
+| lock_time (model.lock_us) | ≤ 10 µs | 6.3196 / 6.3196 / 6.3196 (195, 200, 205 MHz × 8 closing phases, and each band of a tie forced through 8 more: 16 / 16 / 0 cases; tt the local run of de9eca8, ss_hot and ff_cold the same development runs) | model | met |
 | oob_cases, oob_false_locks, oob_missed_flags | ≥ 5, 0, 0 | 5, 0, 0 at each corner (the same runs) | model | met |
 | jitter (and the stretch row jitter_stretch) | ≤ 1.5 ps (1.2) at tt | 0.2910 (the local run of de9eca8), an estimate (the noise budget: a stated 200 MHz crystal-oscillator reference and a stated 20 nV/√Hz supply noise) | noise | met, and the stretch row met |
 | ref_spur (pump.spur_dbc) | ≤ -40 dBc | -67.20 / -69.54 / -61.87 (the local run of de9eca8) | pump | met |
@@ -103,9 +105,13 @@ The rows in brief:
   (one charge a reference cycle, model/lib/loopfit.py): the proportional path's gain is read from two kick runs of
   the real pumps on the RF chain (the VCO edge's advance after one reference edge 20 ps early or late: about 0.91 of
   Ip·Rp·Kvp·T, with vprop's own node of about 0.9 pF), so that the model's bandwidth is the whole transistor loop's
-  (row bandwidth_agree). In the local run of de9eca8: at tt 4.729 / 4.540 / 5.007 MHz for 6.24 / 6.40 / 6.56 GHz
-  (band 6, tied with 7 at 6.40 GHz, 4.711 MHz and 0.535 dB); at ss_hot 5.557 / 5.807 / 5.586 (band 5, tied with 6 at
-  6.24 GHz, 6.000 MHz and 0.344 dB); at ff_cold 4.037 / 4.075 / 4.277. Ci = 30 pF puts the integral path's zero at 90
+  (row bandwidth_agree). At tt (the local run of de9eca8) 4.729 / 4.540 / 5.007 MHz for 6.24 / 6.40 / 6.56 GHz
+  (band 6, tied with 7 at 6.40 GHz, 4.711 MHz and 0.535 dB); at ss_hot 5.558 / 5.378 / 5.587 (band 5, tied with 6 at
+  6.24 GHz, 5.604 MHz and 0.381 dB) and at ff_cold 4.626 / 4.688 / 4.615 (development runs build/model1-ss_hot,
+  -ff_cold of this tree's table). The trim (model/make_table.py) fits Kvp = K0 (f / 6.4 GHz)^1.758 over the 16
+  bands at tt, so TRIM carries the frequency law and each band's ip_adj its residual (0 on every band), and gives one
+  code more to bands 10 to 15, whose tt range lies below 6.24 GHz: they hold a target only where the VCO runs faster
+  than at tt (ff or cold), where the pump currents' beta-multiplier share and Rp run low (doc/failures.md, issue 35). Ci = 30 pF puts the integral path's zero at 90
   to 290 kHz, far below the 5 MHz crossover (blocks/cp_int.sp). At the crossings of supply and temperature (the model
   alone: `signoff sim signoff/mystrobe.toml model_loop --corner C --at temp=T --at vdd=V --samples 0`, passives of
   the corner named) the worst band reads:
@@ -113,32 +119,34 @@ The rows in brief:
 | Transistors (passives) | -40 °C, 1.14 V | -40 °C, 1.26 V | 105 °C, 1.14 V | 105 °C, 1.26 V |
 |---|---|---|---|---|
 | tt (tt) | 4.410 MHz, 0.37 dB, band 7 | 4.512, 0.35, band 7 | 5.249, 0.50, band 4 | 5.551, 0.46, band 4 |
-| ss (ss_hot's) | not evaluated (below) | 6.127, 0.28, band 4 | 6.000, 0.34, band 5 (the ss_hot corner) | 6.046, 0.40, band 5 |
-| ff (ff_cold's) | 3.848, 0.78, band 13 | 4.037, 0.70, band 13 (the ff_cold corner) | 4.520, 0.62, band 12 | 4.478, 0.64, band 11 |
+| ss (ss_hot's) | 4.772, 0.36, band 4 | 5.897, 0.28, band 6 | 5.604, 0.38, band 5 (the ss_hot corner) | 5.812, 0.41, band 1 |
+| ff (ff_cold's) | 4.365, 0.62, band 8 | 4.615, 0.56, band 8 (the ff_cold corner) | 4.826, 0.62, band 9 | 5.270, 0.58, band 12 |
 
-  Development runs of model_loop: build/sim-z-* of 1d4c593 (tt's four, ss at -40 °C, 1.14 V and at 105 °C, 1.14 V,
-  ff at -40 °C, 1.26 V and at 105 °C, 1.26 V) and build/sim-y-* of 596a817 (the same circuit and model: ss at 1.26 V,
-  ff at 1.14 V); the two runs at the corners' own conditions read the model bench's figures of the local run of
-  de9eca8 to the last digit. Every crossing evaluated is within 3.75 to 6.25 MHz and 1.5 dB: 3.848 MHz at ff, -40 °C,
-  1.14 V (2.6 % of room) to 6.127 MHz at ss, -40 °C, 1.26 V (2.0 %). ss, -40 °C, 1.14 V is not evaluated: the fit
-  stops on band 6 ("fewer than two locked ILFD runs", build/sim-z-ss_hot_-40_1.14): at vint 0.580 V its ILFD runs at
-  the table's code 6 (both Kvp runs, 6 ns from the settled start) and at code 8 (8 ns) do not divide, the ILFD at 3.115
-  and 3.137 GHz against the VCO's half 3.109 and 3.126 GHz; code 4 divides. The ilfd bench, which judges the ILFD's
-  margin, runs at the three corners only and has not run at this crossing.
+  Each cell is the band with least room to either limit and the largest peaking over the judged bands. Development
+  runs: build/ml0-tt-* (tt's four, run with the table before, which applies at tt the codes this one applies, 5, 4
+  and 4 at 195, 200 and 205 MHz on bands 4 to 9; they read the earlier runs' figures to the last digit), and with
+  this tree's table build/ml1-* (ss at -40 °C, 1.14 and 1.26 V and at 105 °C, 1.26 V; ff at 105 °C, 1.14 and
+  1.26 V), build/l195-1 (ff at -40 °C, 1.14 V: the loop_195 bench's fit) and build/model1-ss_hot, -ff_cold (the
+  corners, the model bench). Every crossing is within 3.75 to
+  6.25 MHz and 1.5 dB: every judged band reads 4.365 MHz (ff, -40 °C, 1.14 V, 16 % of room) to 5.897 MHz (ss, -40 °C,
+  1.26 V, 5.7 %), peaking at most 0.62 dB; the whole transistor loop at ff, -40 °C, 1.14 V on the 195 MHz reference
+  reads 4.302 MHz (build/l195-1). ss, -40 °C, 1.14 V is evaluated since the fit runs again, 50 ns long, the
+  runs of a band whose ILFD pulls in too slowly for its short runs (there band 6 at codes 6 and 8: 20 to 40 ns).
 
 - lock_time covers 8 closing phases at each reference, and 8 more on each band of a tie with the band forced in the
   co-simulation (16 forced cases at tt and at ss_hot, none at ff_cold); every case locks at the same time.
 - static_phase is read with the PFD driven as in the chip: fb from the divider's converter and retiming flop at their
   loads, ref from the lock and loop decks' source (ideal, 20 ps edges). Its signed figure at the three vint points
-  against the loop bench's settled offset (settled_offset_ps, benches/offset.py; + = fb late), the local run of de9eca8:
+  against the loop bench's settled offset (settled_offset_ps, benches/offset.py; + = fb late), the local run of de9eca8
+  (the loop bench at ss_hot and ff_cold: build/loop1-ss_hot, -ff_cold of this tree's table):
 
 | Corner | pump bench at vint 0.3 V / vdd/2 / vdd - 0.3 V | loop bench's settled offset | lock bench's (tt) |
 |---|---|---|---|
 | tt | -19.93 / -15.29 / -18.80 | -14.85 | -11.65 |
-| ss_hot | -24.56 / -21.76 / -20.66 | -19.39 | |
-| ff_cold | -19.90 / -8.04 / -15.21 | -2.18 | |
+| ss_hot | -24.56 / -21.76 / -20.66 | -18.54 | |
+| ff_cold | -19.90 / -8.04 / -15.21 | -2.57 | |
 
-  The issue asks the two to agree within 5 ps at each corner: the row's figure (the worst of the three points) is 5.08 / 5.17 / 17.72 ps from the loop's settled offset, so that agreement holds nowhere by that measure; at the loop's own lock vint the pump bench reads within 1.0 / 0.3 / 4.2 ps of the loop in the development runs before Ci = 30 pF (build/sim-sp-pump6-*, build/sim-sp-loop-*). What is left is ref's 16 ps edge against fb's 39 to 53 ps, for the reference driver of the issue "The close made real" (R34).
+  The issue asks the two to agree within 5 ps at each corner: the row's figure (the worst of the three points) is 5.08 / 6.02 / 17.33 ps from the loop's settled offset, so that agreement holds nowhere by that measure; at the loop's own lock vint the pump bench reads within 1.0 / 0.3 / 4.2 ps of the loop in the development runs before Ci = 30 pF (build/sim-sp-pump6-*, build/sim-sp-loop-*). What is left is ref's 16 ps edge against fb's 39 to 53 ps, for the reference driver of the issue "The close made real" (R34).
 - The lock bench at slow-cold (ss, 1.14 V, -40 C: `signoff sim signoff/mystrobe.toml lock --corner ss_hot --at
   temp=-40 --samples 0`, development run build/sim-sc-lock-5b53336 on 5b53336, before the pump currents' change): band 4, vint 0.5645 V,
   closed 99.7 ps late, settled_offset_ps -27.87 over cycles 33 to 40, 15.3 ppm, 12.40 mW. With Ci = 30 pF vint still
@@ -193,6 +201,11 @@ then:
   late in CI, beside the last runs, and on one thread did not end within its 40 minutes (the run of c05bd99: ORFS
   25.4 minutes, 20.0 of them in detailed routing); its time-out is 60 minutes;
 - the project's tests and signoff/ilfd.toml run beside the main configuration (the tests about 5 minutes there);
+- issue 35's rows at ff, -40 °C, 1.14 V: the model's bandwidth and peaking there run in CI (model_loop at that
+  crossing, about 25 minutes of one core here, the first of the project's rows to start); the whole loop's rows there
+  (the loop_195 bench, 51 minutes in build/l195-1 beside other runs) do not: the project's rows start once every
+  locked row's run has started (the flow bench, the last of them, about 70 minutes in: the local run of ba4b056), so
+  a whole loop started there would end past CI's 120 minutes; signoff/pending lists them with their figures;
 - the project's rows that cost most, and the two planted faults of transistor benches, leave CI:
   div_margin_mismatch (the div bench's 30 samples at ss_hot, about 200 core-minutes), the review case of the
   bandwidth at ff and 105 °C (a second loop bench and two model_loop runs, about 170), and pump_cpi_half_source and
@@ -236,7 +249,7 @@ run of de9eca8 printed is equal (1766 figures), and it added the figures of the 
 (signoff/pending): the whole loop at ff, 105 °C, 1.14 V 4.703 MHz (bandwidth_agree 2.62 %), model_loop 4.520 / 4.478
 MHz at 1.14 / 1.26 V, and 19.28 to 23.38 % over the div bench's 30 samples at ss_hot.
 
-By-hand benches, not in CI: model_loop (the model's fit alone, for crossings: about 15 to 23 minutes a crossing here),
+By-hand benches, not in CI: loop_195 (the loop bench on 195 MHz, for issue 35's whole-loop rows), model_loop at other crossings (the model's fit alone: about 15 to 25 minutes a crossing here),
 power_split (about 2 minutes of one core a corner, before this machine), startup (the whole top from reset, 10 to
 12), ilfd_eta (signoff/ilfd.toml, about 1.5), and the block decks bias_dc, pfd_tr, pump_dc, pump_tr, div_tr.
 

@@ -903,6 +903,40 @@ to what each part does (issue 25, part 4). Where the failure itself is recorded 
   Newton path of that deck's operating point, not the circuit. Fix: cpi_probe's operating point by 20 fixed gmin steps (.options gminsteps=20), which
   reach the same point without the warning (build/sim-s3p-ss_hot: 24.76 ps, -69.28 dBc).
 
+## The bandwidth at ff, -40 C, 1.14 V (issue 35; model/make_table.py, model/lib/measure.py, benches/loop.py)
+- **The trim took a code off the bands that fast, cold corners pick.** Seen: at ff transistors with ff_cold's
+  passives, -40 C, 1.14 V, on the 195 MHz reference (band 13, ip code 4), the whole transistor loop's 50 ps step read
+  3.758 MHz by the loop bench's method (the model's sampled loop of the band fitted to the step at gain scale 0.979:
+  0.2 % of room; build/l195-0, the loop bench with `--fref 195`), and 3.52 MHz by the issue's own sampled model of
+  gains measured on the blocks, fitted to its paired step at 0.96; the model there read 3.848 MHz (2.4 % above the
+  loop bench's figure). Over the crossings of tt, ss and ff with -40 and 105 C and 1.14 and 1.26 V the model read 3.848
+  to 6.127 MHz, centred below the row's middle. Cause, two parts. (1) The pumps' beta-multiplier share runs low at
+  cold and Rp is least at bcs: at that crossing Ip Rp at one code is 0.86 of tt's, while Kvp at a given frequency
+  stays within a few per cent of tt's on whichever band holds it (6.4 GHz: 137.5 / 137.4 / 139.7 MHz/V on bands 7 / 4
+  / 10 at tt / ss_hot / ff_cold). (2) model/make_table.py read each band's Kvp at its own mid-frequency at tt against
+  an f^3 law. Over the bands Kvp grows only as f^1.76 (the tank's swing grows with frequency and flattens the
+  varactor's averaged C-V), so the residuals, ip_adj from +1 on bands 0 to 5 down to -2 on bands 14 and 15, carried
+  the frequency dependence that f^3 misses. At tt they cancel against TRIM on the band that holds each reference; a
+  corner that moves a reference onto another band moved Ip against the loop: a code off on the bands that ff and
+  cold pick (ip code 4 at 195 MHz and 3 at 200 MHz at that crossing, where tt applies 5 and 4), a code on at ss.
+  Fix: the generator fits Kvp = K0 (f / 6.4 GHz)^alpha to the 16 bands at tt (alpha 1.758, every band within 1 %),
+  so that TRIM carries the frequency law (5, 5, 4, 4, 4) and each ip_adj is its band's residual (0 on every band);
+  and a band whose tt range lies wholly below 6.24 GHz (bands 10 to 15, which hold a target only where the VCO runs
+  faster than at tt: ff or cold, where part (1) bites) takes one code more (FAST_ADJ). tt applies the same codes as
+  before (5, 4, 4 at 195, 200, 205 MHz), so its figures stand. Weighed first, on the crossing runs' fits with the
+  codes changed (offline, the sampled loop of each judged band): the fitted law alone gives 4.109 MHz at ff, -40 C,
+  1.14 V (band 13, code 5), about 3.77 by the issue's method; that and TRIM a code higher at 195 MHz gives 6.339 MHz
+  at ss, -40 C, 1.26 V (band 6, code 6). The bias cell's shares were not changed (nor tried here): the share of 0.6 was
+  chosen for ff at 105 C (above), which a smaller share would take back towards its old 3.6 MHz. The trim touches neither
+  listed miss (vco_drift_room and release_aperture: their benches run no pump). Runs after the fix: the README's
+  crossing table.
+- **The fit could not evaluate ss, -40 C, 1.14 V.** Seen: "band 6: fewer than two locked ILFD runs; Adler's law cannot
+  be fitted": at vint 0.580 V the ILFD at its table code 6 (both Kvp runs, 6 ns) and at code 8 (8 ns) did not divide,
+  3.115 and 3.137 GHz against the VCO's half at 3.109 and 3.126 GHz (build/ml0-ss_hot--40-1.14). Cause: at slow-cold
+  the ILFD pulls in over 20 to 40 ns, longer than those runs. Fix: measure_ilfd runs again, 50 ns long and read from
+  44 ns, the runs of a band of which fewer than two divide; every other crossing and corner divides in the short runs
+  and runs nothing more. That crossing now reads 4.772 MHz (band 4 at 6.40 GHz, build/ml1-ss_hot--40-1.14).
+
 ## CI's time on this machine (the last submission, 39d4bf9, did not land)
 
 - **CI did not finish within its 120 minutes.** Seen: the submission's CI was stopped at 7200 s inside the benches; a

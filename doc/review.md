@@ -14,7 +14,7 @@ those of CI's `signoff run` (the README's table names them).
 |---|---|---|---|
 | R1 | VCO range had no margin at its ends: design 5.80 to 7.05 GHz at tt | vco bench at every corner (vco_fmin, vco_fmax); lock_time at 195 and 205 MHz | Shown on the redesigned VCO (R12), every point from a settled start (R31): fmin 5.762 / 5.516 / 6.012 GHz, fmax 7.019 / 6.788 / 7.250 GHz at tt / ss_hot / ff_cold (vco bench in CI's run of a9aeb5f; the development runs build/sim-vco-sheet-tt, -ss_hot, -ff_cold give the same, doc/plots/vco_tuning.png): 228 MHz to spare at ff_cold's bottom, 228 MHz at ss_hot's top. lock_time at 195 and 205 MHz at every corner: the model bench, 6.3145 µs worst of 195, 200 and 205 MHz × 8 closing phases at each corner (CI's run of a9aeb5f) |
 | R2 | Static phase error at ss_hot: matched pumps, short reset, skew | pump bench at three vint points at every corner; pump_dc sweep of the integral pump's currents against vint | Shown for the row, not for the reset target: static_phase 10.80 / 9.18 / 13.08 ps (limit 40), worst of vint 0.3 V, vdd/2, vdd - 0.3 V, no trim (pump bench in CI's run of a9aeb5f; design review R46 finds the whole loop holding 46.7 ps at slow-cold, outside CI, where this bench drives ideal edges: open); integral up/down mismatch 1.04 / 1.31 / 2.47 % (limit 5, pump_dc, build/sim-pump_dc-3-*); up/dn skew at most 0.68 ps rise, 2.38 ps fall (pfd_tr, build/sim-pfd_tr-3-*). The reset pulse is 143 / 198 / 106 ps, above this finding's 100 ps at tt and 150 ps at ss_hot: the PFD whose reset waits for both driven outputs is the shortest one found that is linear near lock (the three-gate loop of 88 / 121 / 65 ps gave the loop 1.8 times its gain there; doc/failures.md). The static phase rose from 2.96 / 1.79 / 3.28 ps with it, mostly from cp_int's net charge at zero offset (+10.2 / +9.7 / +8.6 ps of Ii with the slower edges). Skew under mismatch was not rerun on this PFD |
-| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias_dc (ib_cpp, Ip·Rp); the model bench's bandwidth of every judged band; the loop bench's whole-loop step (loop_bandwidth, bandwidth_agree); model_loop at the crossings of supply and temperature | Shown. Each pump current is 0.6 a copy of the beta multiplier and 0.4 a V/R leg's (blocks/bias.sp), so that Ip·Rp rises with the VCO's tail current as Kvp falls with it; the trim is by reference code and band (model/table.csv). bias_dc: ib_cpp 49.87 / 49.83 / 51.97 µA, Ip·Rp at code 0 5.993 / 6.683 / 5.573 V at tt / ss_hot / ff_cold, within 0.25 % of 2·vdd + 6·ib_vco·Rp (build/sim-bias6-*). bw_mhz 4.540 / 6.000 / 4.037, peaking_db 0.535 / 0.344 / 0.704 (model bench, the README's local run of de9eca8); the whole loop's step on the 6.40 GHz band 4.428 / 5.760 / 3.886 MHz, the model within 2.5 / 0.8 / 4.9 % of it (loop bench, same run); the crossings: the README's table |
+| R3 | Bandwidth spread: pump currents from a V/R leg so Ip·Rp tracks vdd only; trim by reference code | bias_dc (ib_cpp, Ip·Rp); the model bench's bandwidth of every judged band; the loop bench's whole-loop step (loop_bandwidth, bandwidth_agree); model_loop at the crossings of supply and temperature | Shown. Each pump current is 0.6 a copy of the beta multiplier and 0.4 a V/R leg's (blocks/bias.sp), so that Ip·Rp rises with the VCO's tail current as Kvp falls with it; the trim is by reference code and band (model/table.csv: TRIM on Kvp's fitted frequency law, a code more on bands 10 to 15). bias_dc: ib_cpp 49.87 / 49.83 / 51.97 µA, Ip·Rp at code 0 5.993 / 6.683 / 5.573 V at tt / ss_hot / ff_cold, within 0.25 % of 2·vdd + 6·ib_vco·Rp (build/sim-bias6-*). bw_mhz 4.540 / 5.604 / 4.615, peaking_db 0.535 / 0.381 / 0.562 (model bench; tt the README's local run of de9eca8, ss_hot and ff_cold development runs build/model1-*); the whole loop's step on the 6.40 GHz band 4.428 / 5.327 / 4.470 MHz, the model within 2.5 / 0.9 / 4.9 % of it (loop bench; build/loop1-* at ss_hot and ff_cold); the crossings, every one evaluated, 4.365 to 5.897 MHz: the README's table |
 | R4 | ILFD injection devices could not conduct: complementary core at vdd/2, AC-coupled replica-biased injection | ilfd bench at every corner with the injector's bias | Shown with the injection rebuilt under R15 (one PMOS injector biased a replica Vsg below the tank's common mode): injector gate 0.30 to 0.31 V at tt, 0.41 V at ff_cold, tank common mode 0.77 / 0.85 V (ilfd bench, build/sim-ilfd-11, -12); on the drawn core injector gate 0.289-0.297 / 0.206-0.213 / 0.395-0.400 V (the README's block figures). The ±3 dB drive and ±0.1 V bias sweeps, as development runs of the drawn core alone at code 7 (ilfd_core with its knobs ILFD_CORE_DRIVE_DB and ILFD_CORE_BIAS_OFS: the drive scaled from the corner's least buffer swing, the gate's bias moved by a source in series with the injector's bias resistor in a copy of the extraction; runs build/sim-r4-C-dbD-ofsO (benches/plot_r4.py draws them); the 0 dB, 0 V runs print the rows' 828.6 / 473.9 / 1114 MHz). Input lock range at drive -3 / 0 / +3 dB: 483.2 / 828.6 / 1117.0 MHz at tt, 379.9 / 473.9 / 732.8 at ss_hot, 807.1 / 1114 / 1572.1 at ff_cold, the injector's mean gate 0.321-0.326 / 0.235-0.239 / 0.416-0.425 V, its gate swing 0.24 / 0.34 / 0.47 V at tt. At gate bias -0.1 / 0 / +0.1 V (mean gate 0.204 / 0.325 / 0.434 V at tt, 0.119 / 0.238 / 0.347 at ss_hot, 0.300 / 0.420 / 0.529 at ff_cold; mean Vsg 0.543 / 0.442 / 0.338, 0.551 / 0.450 / 0.348, 0.529 / 0.428 / 0.325 V): 1098.3 / 828.6 / 540.8 MHz at tt, 688.2 / 473.9 / 261.7 at ss_hot, 1573.2 / 1114 / 862.2 at ff_cold; at tt also -0.2 V (Vsg 0.643 V): 1487.4 MHz, and +3 dB with -0.1 V: 1445.7, -3 dB with +0.1 V: 357.5. Against the finding's claim: more bias widens the range at every corner over the whole sweep (by 29 to 81 % for each 0.1 V more Vsg), and injection saturation shows as the tank's loss: the tank's swing (differential peak) falls with bias, 0.712 / 0.602 / 0.486 / 0.363 V at tt for +0.1 / 0 / -0.1 / -0.2 V (0.714 / 0.608 / 0.481 at ss_hot, 0.683 / 0.572 / 0.457 at ff_cold), while more drive raises it slightly (0.582 / 0.602 / 0.619 V at tt). The range had not yet turned down at 0.2 V more Vsg, so the turning point lies beyond it; what limits the bias first is the swing handed to the converters (0.18 V a side at tt at -0.2 V against their 0.15 V design minimum), not the range. The direction of less bias is the thin one: 0.1 V less Vsg takes ss_hot's range to 261.7 MHz, below the row's 300 MHz. Not shown: the sweeps in the ilfd bench (real buffer, every band, margin_mhz) and the stress of the +3 dB drive on the injector's gate |
 | R5 | ILFD lock range not budgeted: vint-driven ILFD varactor, matched MIM share | ilfd bench at every corner, every band, both edges | Shown by the ilfd bench's margins at both edges of all 16 bands, with the ILFD's table codes and the real VCO and buffer, on the drawn core: ilfd_margin 45.68 / 43.18 / 48.37 MHz at tt / ss_hot / ff_cold (CI's run of a9aeb5f), every edge set against the budget directly; the ILFD's varactor and the VCO's share the one vint node; the drawn core alone locks over 828.6 / 473.9 / 1114 MHz at its middle code (ilfd_core_range, signoff/ilfd.toml in the same run). η measured at tt (benches/ilfd_eta.py, by hand, development run build/sim-r5-eta2-tt): the drawn core's extraction locked at 6.3441 GHz in (the middle of ilfd_core's 5.9298-6.7584 GHz at tt) and at ±0.225 and ±0.45 of that width, the injector's current at the output frequency, from the Fourier components over the last 64 whole output cycles, split into the injector's own admittance and the mixing product by a circle fitted to the five runs (rms 0.43 % of its radius, 59° of arc): the reference paper's η = |I_mix| / |V_o,SW| = 1.928 mS (|V_o,SW| 1.049 V, |I_mix| 2.02 mA), beside a mean channel conductance of 3.07 mS that loads the tank (the whole injector current at the middle is 1.151 mS times V_o,SW). In the review's sense, the mixing current referred to the tank's voltage (gap gain 1.642: 3.32 mA) against the core's current at the output frequency (3.07 mA): η = 1.080, which with coil Q 11 gives f_in η / Q = 623 MHz in Adler's relation against the 828.6 MHz measured (the Q that would give the measured range: 8.3). The review budgeted η 0.3-0.4 (185-245 MHz at the top of the range, coil Q 12); the drawn core's η is 2.7 to 3.6 times that. The split assumes the admittance and the mixing product constant over the runs: three runs over a narrower arc (±1/3 of the width, 34°; build/sim-r5-eta-tt, a first cut of the same bench) give 2.41 mS and η 1.35 (779 MHz), so the figures hold to about 20 %; an η above 1 also lies outside the small-injection form of Adler's relation that the budget used. At the other corners (build/sim-r5-eta2-ss_hot, -ff_cold; the middles of ilfd_core's 473.9 and 1114 MHz): η = 1.529 / 2.612 mS, mean conductance 2.45 / 4.02 mS, η in the review's sense 0.917 / 1.318, Adler's range at coil Q 10 / 12 558 / 725 MHz against the 473.9 / 1114 measured (the Q that fits: 11.8 / 7.8), so one Q does not carry Adler's relation over the corners: the tank's loaded Q moves with the injector's and the core's conductance. Not shown: η at other codes; the ilfd bench still fits the law's locking strength w_L per band (its ilfd_wl lines) rather than η |
 | R6 | Acquisition and lock time: nearer bracketing band, pre-alignment at close, Kvp about 120 MHz/V | logic bench cases r6_nearer_band_upper, r6_nearer_band_lower; model bench lock_us, 8 closing phases, every corner | Shown: both logic cases pass (logic bench, 41 cases, 0 failures in CI's run of a9aeb5f); lock_us 6.314 µs worst of 195/200/205 MHz × 8 closing phases at tt (model bench, build/sim-fit-6), 6.3145 µs at every corner in CI's run of a9aeb5f; Kvp 130.5 MHz/V on the 6.4 GHz band at tt (vco bench) |
@@ -111,7 +111,7 @@ its bench lists them in `as_printed`.
 | ilfd (drawn) | the wires between the drawn core and its neighbours (injp/injn from the buffer, about 80 um; vint from cp_int, about 150 um; ib from the bias cell, about 100 um), which the schematic's Cw_ lines also stood for, are estimated nowhere since those lines left blocks/ilfd.sp (about 8 to 15 fF each) | blocks/ilfd.sp's history |
 | vco | the RF chain started from its operating point settles slowly: its frequency falls about 15 MHz in the first 20 ns and 3 MHz more by 60 ns (the varactors' bias ladder vga, vgb is pulled about 50 mV low by the start-up's charge through the AC-coupled gates and recovers over tens of ns); benches that read the frequency in the first 10 ns read it high. The model's fit now moves the chosen bands to their settled state (two 41 ns runs each); the other bands and the vco bench still read it high | the lock bench's band search (settled runs read 15-20 MHz below the short ones); a 60 ns run of band 7 at tt (doc/failures.md) |
 | pfd | the reset pulse is 143 / 198 / 106 ps at tt / ss_hot / ff_cold, above design review R2's 100 / 150 ps: the reset waits for both driven outputs so that the PFD is linear near lock (the three-gate loop's later pulse ended early, a gain of 1.7 to 2.0); the static phase is 11.1 / 9.3 / 13.7 ps (limit 40), mostly cp_int's net charge at zero offset with the slower edges (+8.6 to +10.2 ps of Ii) | pfd_tr, pump bench (build/sim-pfd_tr-3-*, build/sim-pump3-*) |
-| loop | least bandwidth 3.85 MHz at ff, -40 °C, 1.14 V (model); ss, -40 °C, 1.14 V unevaluated: band 6's ILFD runs do not divide in the fit | model_loop at the crossings (README) |
+| loop | issue 35: band codes worked against ff and cold; repaired (fitted Kvp law, a code more on bands 10-15): 4.365-5.897 MHz over every crossing; the whole loop at ff, -40 °C, 1.14 V runs outside CI | README; loop_195 |
 | outdrv | at ff, 105 °C, 1.26 V, nominal devices, least ILFD swing: each side stays outside 48 to 52 % over 120 ns; the duty claims name tt, ss_hot, ff_cold only | a reported crossing run, not rerun here |
 | cp_prop | the sink servo (a replica twelfth of the pump and an OTA) was seen settle only in transients (release from hold, the pump and loop benches); no AC run of its loop | pump bench, loop bench |
 | vco | the tuning curve is steep below vmid and flat above (band 7 at tt: 346 against 156 MHz/V), so the drift room on the upper side is short | vco and vco_drift benches |

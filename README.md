@@ -202,15 +202,28 @@ then:
   25.4 minutes, 20.0 of them in detailed routing); its time-out is 60 minutes;
 - the project's tests and signoff/ilfd.toml run beside the main configuration (the tests about 5 minutes there);
 - issue 35's rows at ff, -40 °C, 1.14 V: the model's bandwidth and peaking there run in CI (model_loop at that
-  crossing, about 25 minutes of one core here, the first of the project's rows to start); the whole loop's rows there
-  (the loop_195 bench, 51 minutes in build/l195-1 beside other runs) do not: the project's rows start once every
-  locked row's run has started (the flow bench, the last of them, about 70 minutes in: the local run of ba4b056), so
-  a whole loop started there would end past CI's 120 minutes; signoff/pending lists them with their figures;
+  crossing, 18 to 25 minutes of one core here, the first of the project's rows to start); the whole loop's rows there
+  (the loop_195 bench, 51 minutes in build/l195-1 beside other runs, the loop bench 45 minutes a corner in the run of
+  a6fc88f) do not: the project's rows start once every locked row's run has started (the flow bench, the last of
+  them, 58 to 73 minutes in: the local runs of a6fc88f and ba4b056), so a whole loop started there would take CI past
+  the 100 of its 120 minutes that it keeps to, or past 120; signoff/pending lists them with their figures;
 - the project's rows that cost most, and the two planted faults of transistor benches, leave CI:
   div_margin_mismatch (the div bench's 30 samples at ss_hot, about 200 core-minutes), the review case of the
   bandwidth at ff and 105 °C (a second loop bench and two model_loop runs, about 170), and pump_cpi_half_source and
   stress_tank_at_vdd (the pump and stress benches again at every corner, after every other run; `signoff run
   --release` runs them). signoff/pending lists each with its limit and last figures.
+
+A run of `bash .ci/run` on a clean clone of a6fc88f here (issue 35's tree; 25 December from 16:32 UTC, nothing else
+running; an empty HOME, CI=true, a copy of shared/ beside the clone) took 87.4 minutes: its benches 5192 s, the faults
+34 s (the two logic faults, caught), 349 tests passed, signoff/ilfd.toml SIGNOFF PASS, signoff/mystrobe.toml SIGNOFF
+OPEN with only the two rows of signoff/pending failing (vco_drift_room -26.57 / -19.86 / -30.05 MHz, release_aperture 1
+step at ss_hot); the loop and model benches' figures at ss_hot and ff_cold and model_loop's at ff, -40 °C, 1.14 V,
+which the rows above name from development runs of this tree's table, printed the same there to the last digit, and
+doc/datasheet.md's generated table is that run's. Walls a corner (tt / ss_hot / ff_cold), minutes:
+lock 55.9; loop 45.3 / 44.8 / 45.4; ilfd 48.1 / 48.5 / 50.4; ilfd_start 12.6 / 13.9 / 13.4; model 7.0 / 7.2 / 5.6;
+model_loop at ff, -40 °C, 1.14 V 17.8; pump 13.6 / 12.6 / 15.4; stress 4.1 / 4.0 / 4.5; vco_drift 12.9 / 12.2 / 10.9;
+div 5.6 / 5.3 / 5.4; div_release 8.7 / 8.0 / 8.9; the flow bench started 58 minutes in (17:30 UTC) and ended last, 29 minutes later. This
+machine ran that run about a fifth faster than the run of ba4b056 below.
 
 A run of `bash .ci/run` on a clean clone of ba4b056 here (25 December from 08:35 UTC, nothing else running; an empty
 HOME, CI=true, a copy of shared/ beside the clone): the tests (340 passed) and signoff/ilfd.toml (SIGNOFF PASS) beside

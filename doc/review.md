@@ -120,4 +120,4 @@ its bench lists them in `as_printed`.
 | pfd | up/dn skew under mismatch was not rerun on the new drivers (the first cut's sigma was 2 ps) | pfd_tr |
 | ilfd bench | 32 free-running and 32 edge runs: 64 to 70 minutes a corner on this machine beside the other benches (the local runs of c05bd99 and ba4b056), 29 to 30 with its start-up runs in CI's run of 5b53336 (the plan's 10); its 32 start-up runs are bench ilfd_start's, about 10 minutes a corner | the README's profile |
 | model bench | about 8 to 10 minutes a corner on this machine once it takes the loop bench's fit runs (the local runs of c05bd99 and ba4b056; 31 to 41 before), 14 to 17 in CI's run of 5b53336, against the plan's 15; the fit itself, in the loop bench, about 18 to 21 minutes | the README's profile |
-| CI | On this machine a ngspice run of the kit's devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336): CI fits in its 120 minutes only with the fit's runs shared between the loop and model benches, KLU on the whole top's decks, and the project's costliest rows (div_margin_mismatch, the review case at ff and 105 °C) and the two transistor-bench faults out of CI, on signoff/pending; the local run of ba4b056 took 112.5 minutes (its benches 103), and the tree after it about 4 to 5 fewer by its walls | the README's profile (local runs of .ci/run on de9eca8, 1d4c593, c05bd99 and ba4b056) |
+| CI | On this machine a ngspice run of the kit's devices takes about twice what it took when CI last passed (82.5 minutes for 5b53336): CI fits in its 120 minutes only with the fit's runs shared between the loop and model benches, KLU on the whole top's decks, and the project's costliest rows (div_margin_mismatch, the review case at ff and 105 °C, the whole loop at ff, -40 °C, 1.14 V) and the two transistor-bench faults out of CI, on signoff/pending; the local run of a6fc88f took 87.4 minutes, that of ba4b056 112.5 (the machine's pace varies) | the README's profile (local runs of .ci/run on de9eca8, 1d4c593, c05bd99, ba4b056 and a6fc88f) |
